@@ -1,0 +1,47 @@
+# ochre-canceller: netlists, benches, tests and sign-off
+
+CELLS := lnta_unit lnta_core mixer_quad tia_ota bias_mirror
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all netlist test check signoff rx_tran sim deps clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, so each netlist gets a home of its own
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem build/xschem_home/$*/.xschem
+	cd build/xschem && HOME=$(CURDIR)/build/xschem_home/$* xschem -n -s -q -x \
+	  --rcfile $(CURDIR)/xschem/xschemrc -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+build/xschem/lnta_core.spice: xschem/lnta_unit.sch
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole-circuit transient at typical, the receiver's main job
+rx_tran: netlist
+	signoff sim signoff/rx.toml rx_tran --corner tt
+
+# one bench at one corner while working: make sim BENCH=rf_ac CORNER=ss_hot
+sim: netlist
+	signoff sim signoff/rx.toml $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+check: netlist test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* receiver with the I switches held on, as the RF benches drive it
+.include spice/lnta_rx.spice
+.include spice/tia.spice
+
+* supply and bias reference
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+
+* LO drivers held: lo_0 high, the other phases low
+vlo_0 lo_0_drive 0 {vlo}
+vlo_90 lo_90_drive 0 0
+vlo_180 lo_180_drive 0 0
+vlo_270 lo_270_drive 0 0
+rlo_0 lo_0_drive lo_0 25
+rlo_90 lo_90_drive lo_90 25
+rlo_180 lo_180_drive lo_180 25
+rlo_270 lo_270_drive lo_270 25
+
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn ibias vdd 0 lnta_rx
+
+* baseband loads
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p

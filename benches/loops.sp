@@ -1,0 +1,151 @@
+* loops: each loop broken by double injection at its zero-volt probe, I switches held on
+.include spice/lnta_rx.spice
+.include spice/tia.spice
+
+* The blocks are joined here as lnta_rx joins them, so that the Am loop's and
+* the banks' probe nodes (rf, gate_n, gate_p) can take an injected current.
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+vrf source 0 dc 0 ac 0
+rsource source rf_in 50
+
+vlo_0 lo_0_drive 0 {vlo}
+vlo_90 lo_90_drive 0 0
+vlo_180 lo_180_drive 0 0
+vlo_270 lo_270_drive 0 0
+rlo_0 lo_0_drive lo_0 25
+rlo_90 lo_90_drive lo_90 25
+rlo_180 lo_180_drive lo_180 25
+rlo_270 lo_270_drive lo_270 25
+
+xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
+xcore rf am_out gate_n gate_p out_n out_p vdd 0 lnta_core
+xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
+xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd 0 tia
+xbias ibias ib_i ib_q vcm vdd 0 bias_mirror
+
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+* current injection, idle until a run sets its AC magnitude
+iinj_rf 0 rf dc 0 ac 0
+iinj_gate_n 0 gate_n dc 0 ac 0
+iinj_gate_p 0 gate_p dc 0 ac 0
+iinj_ip 0 bb_ip dc 0 ac 0
+iinj_in 0 bb_in dc 0 ac 0
+iinj_qp 0 bb_qp dc 0 ac 0
+iinj_qn 0 bb_qn dc 0 ac 0
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Tv = -v_driver/v_load with the probe driven; Ti = i_driver/i_load with 1 A
+* into the node, both currents leaving it. Each probe's p pin is on its driver side.
+
+* Am loop: Rf drives, the rf node loads
+alter @v.xcore.vam_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xcore.am_fb)/v(rf)
+wrdata am_tv.txt tv
+alter @v.xcore.vam_probe[acmag]=0
+alter @iinj_rf[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xcore.vam_probe)/(1 + i(v.xcore.vam_probe))
+wrdata am_ti.txt ti
+alter @iinj_rf[acmag]=0
+
+* gmn bank self-bias: Rbn drives, gate_n loads
+alter @v.xcore.vbn_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xcore.gate_n_fb)/v(gate_n)
+wrdata gmn_bias_tv.txt tv
+alter @v.xcore.vbn_probe[acmag]=0
+alter @iinj_gate_n[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xcore.vbn_probe)/(1 + i(v.xcore.vbn_probe))
+wrdata gmn_bias_ti.txt ti
+alter @iinj_gate_n[acmag]=0
+
+* gmp bank self-bias: Rbp drives, gate_p loads
+alter @v.xcore.vbp_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xcore.gate_p_fb)/v(gate_p)
+wrdata gmp_bias_tv.txt tv
+alter @v.xcore.vbp_probe[acmag]=0
+alter @iinj_gate_p[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xcore.vbp_probe)/(1 + i(v.xcore.vbp_probe))
+wrdata gmp_bias_ti.txt ti
+alter @iinj_gate_p[acmag]=0
+
+* TIA I differential loop: the OTA output drives, R_F and C_F load
+alter @v.xtia_i.vfb_probe_p[acmag]=1
+alter @v.xtia_i.vfb_probe_n[acmag]=1
+alter @v.xtia_i.vfb_probe_n[acphase]=180
+ac dec 20 100 20e9
+let tv = -(v(bb_ip) - v(bb_in))/(v(xtia_i.fbp) - v(xtia_i.fbn))
+wrdata tia_i_dm_tv.txt tv
+alter @v.xtia_i.vfb_probe_p[acmag]=0
+alter @v.xtia_i.vfb_probe_n[acmag]=0
+alter @iinj_ip[acmag]=1
+alter @iinj_in[acmag]=1
+alter @iinj_in[acphase]=180
+ac dec 20 100 20e9
+let branch = i(v.xtia_i.vfb_probe_p) - i(v.xtia_i.vfb_probe_n)
+let ti = (2 - branch)/branch
+wrdata tia_i_dm_ti.txt ti
+
+* TIA I common-mode loop: the outputs drive, the CM sense loads
+alter @iinj_in[acphase]=0
+ac dec 20 100 20e9
+let branch = i(v.xtia_i.xota.vcm_probe_p) + i(v.xtia_i.xota.vcm_probe_n)
+let ti = (2 - branch)/branch
+wrdata tia_i_cm_ti.txt ti
+alter @iinj_ip[acmag]=0
+alter @iinj_in[acmag]=0
+alter @v.xtia_i.xota.vcm_probe_p[acmag]=1
+alter @v.xtia_i.xota.vcm_probe_n[acmag]=1
+ac dec 20 100 20e9
+let tv = -(v(bb_ip) + v(bb_in))/(v(xtia_i.xota.senp) + v(xtia_i.xota.senn))
+wrdata tia_i_cm_tv.txt tv
+alter @v.xtia_i.xota.vcm_probe_p[acmag]=0
+alter @v.xtia_i.xota.vcm_probe_n[acmag]=0
+
+* TIA Q differential loop: the OTA output drives, R_F and C_F load
+alter @v.xtia_q.vfb_probe_p[acmag]=1
+alter @v.xtia_q.vfb_probe_n[acmag]=1
+alter @v.xtia_q.vfb_probe_n[acphase]=180
+ac dec 20 100 20e9
+let tv = -(v(bb_qp) - v(bb_qn))/(v(xtia_q.fbp) - v(xtia_q.fbn))
+wrdata tia_q_dm_tv.txt tv
+alter @v.xtia_q.vfb_probe_p[acmag]=0
+alter @v.xtia_q.vfb_probe_n[acmag]=0
+alter @iinj_qp[acmag]=1
+alter @iinj_qn[acmag]=1
+alter @iinj_qn[acphase]=180
+ac dec 20 100 20e9
+let branch = i(v.xtia_q.vfb_probe_p) - i(v.xtia_q.vfb_probe_n)
+let ti = (2 - branch)/branch
+wrdata tia_q_dm_ti.txt ti
+
+* TIA Q common-mode loop: the outputs drive, the CM sense loads
+alter @iinj_qn[acphase]=0
+ac dec 20 100 20e9
+let branch = i(v.xtia_q.xota.vcm_probe_p) + i(v.xtia_q.xota.vcm_probe_n)
+let ti = (2 - branch)/branch
+wrdata tia_q_cm_ti.txt ti
+alter @iinj_qp[acmag]=0
+alter @iinj_qn[acmag]=0
+alter @v.xtia_q.xota.vcm_probe_p[acmag]=1
+alter @v.xtia_q.xota.vcm_probe_n[acmag]=1
+ac dec 20 100 20e9
+let tv = -(v(bb_qp) + v(bb_qn))/(v(xtia_q.xota.senp) + v(xtia_q.xota.senn))
+wrdata tia_q_cm_tv.txt tv
+alter @v.xtia_q.xota.vcm_probe_p[acmag]=0
+alter @v.xtia_q.xota.vcm_probe_n[acmag]=0
+.endc
+.end

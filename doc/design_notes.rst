@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of the receiver,
+with its cause and the fix. Figures come from block characterisation decks on
+the schematic, with simplified loads, unless an entry names a sign-off bench.
+
+Mixer and bias
+--------------
+
+Switch threshold above the plan's figure
+  The plan took the switch threshold with body effect as about 0.75 V at
+  ss_cold. The kit's nfet_01v8 gives 0.82 V at tt and 0.88 V at ss_cold with
+  the source at VDD/3, so only about 0.25 V of overdrive is left at ss_cold,
+  and the highest on-resistance comes at ss_hot. The switches were sized on
+  that (W 60 um, L 0.15 um, 12 fingers), which gives 15 to 41 ohm over the
+  corners against a 1 to 3 kohm bank output, with 0.18 pF of gate load per
+  phase.
+
+VDD/3 divider upside down
+  The first divider had one strip above vcm and two below, which gives
+  2 VDD/3. The fix puts two strips between vdd and vcm and one to vss.
+
+Decoupling capacitor larger than one MIM unit
+  The vcm decoupling capacitor was drawn as one 45 x 45 um MIM. Magic's
+  sky130 MIM generator stops at 30 um on a side, so it became two 30 x 30 um
+  units (3.6 pF).
+
+Mirror compliance under a weak diode load
+  A pfet_01v8 W 4 L 1 diode at the TIA bias pin held it 1.4 V below vdd and
+  pushed the bias mirror out of saturation (19.2 uA at ss_cold). The TIA's
+  bias diode must keep its pin within about 1.1 V of vdd at 1.7 V. The TIA's
+  own diode (pfet_01v8 8/1, two fingers, two copies) does.
+
+TIA
+---
+
+Common-mode error of 14.5 mV at tt
+  A plain diode load into the CMFB pull-downs gave only 17 dB of CM loop
+  gain. A split load (M11, which returns half of the sense-side current into
+  the drive node) and a wider error pair raised it to 33 dB, with output
+  common-mode errors within 2.8 mV of vcm.
+
+Common-mode error of 115 mV with lvt pull-ups
+  pfet_01v8_lvt output devices at L 0.35 um have five times the output
+  conductance of pfet_01v8, so the class-AB balance moved the common mode far
+  off. The pull-ups went back to pfet_01v8.
+
+Low first-stage gain
+  With nfet_01v8 loads only 0.22 V was left across the input pair, the TIA
+  input impedance was 22 ohm per side and the transimpedance read 5% low.
+  nfet_01v8_lvt loads, a pair length of 1 um and a larger R1 brought the
+  input to about 9.5 ohm.
+
+Differential margin of 47 degrees that Miller capacitance did not fix
+  The crossover sat in a phase dip of the feedback network, between its pole
+  near 1 MHz and the R_F C_F zero at 4 MHz, while the output pole, loaded by
+  C_F in series with C_sh, was near 13 MHz. A larger Cc only moved the
+  crossover into the dip. A 5 kohm zero-nulling resistor in series with Cc
+  fixed it (67 to 76 degrees over the corners).
+
+Common-mode offset under mismatch
+  The first mirror references were only 0.3 um2, and the output common-mode
+  offset had a sigma of about 12 mV. Units four times larger brought it to
+  about 5.5 mV.
+
+Benches
+-------
+
+Mismatch seed after the corner header
+  ngspice keeps the first ``.option seed`` it reads and warns about the rest.
+  A seed placed after a header that already sets one changes nothing, so
+  every sample is the same. Hand-run decks put their seed first, and the
+  sign-off benches leave the seed to the sign-off tool.

@@ -1,0 +1,39 @@
+* Receiver top level and its RF couplers
+
+* MIM units are 30 um wide at most. Each bottom plate (c1, the second pin)
+* carries its metal3 load to substrate as an estimated wire load: 12.4 aF/um2
+* over the MIM area plus 41 aF/um over the outer edge of the merged plate.
+
+.subckt rx_couplers rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss
+
+* antenna coupler, 30 pF, plate on the 50 ohm side
+xc_in rf rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=31 mult=16 m=16
+c_in_plate rf_in vss 205f
+
+* gmn gate coupler, 10 pF, plate on rf inside the 1.2 pF node budget
+xc_gn gate_n rf sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=6 m=6
+c_gn_plate rf vss 73f
+
+* gmp gate coupler, 2 pF, plate on the low-impedance Am output
+xc_gp gate_p am_out sky130_fd_pr__cap_mim_m3_1 w=30 l=16.4 mult=2 m=2
+c_gp_plate am_out vss 18f
+
+* output couplers, 20 pF, plates on the mixer side where C_sh holds the node
+xc_op out_p cop sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=12 m=12
+c_op_plate cop vss 139f
+xc_on out_n con sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=12 m=12
+c_on_plate con vss 139f
+
+* mixer input ammeters
+vmix_p cop mix_p 0
+vmix_n con mix_n 0
+.ends rx_couplers
+
+.subckt lnta_rx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn ibias vdd vss
+xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss rx_couplers
+xcore rf am_out gate_n gate_p out_n out_p vdd vss lnta_core
+xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
+xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd vss tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd vss tia
+xbias ibias ib_i ib_q vcm vdd vss bias_mirror
+.ends lnta_rx

@@ -1,0 +1,239 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from receiver_measure import benches
+from receiver_measure.waveform import MeasurementError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_table(path, scale_name, scale, columns):
+    """Write a table as ngspice's wrdata does with wr_vecnames and wr_singlescale."""
+    names = [scale_name]
+    data = [np.asarray(scale, dtype=float)]
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values.astype(float))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack(data):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def figures_of(capsys):
+    printed = capsys.readouterr().out
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", printed, re.M)}
+
+
+# table reading
+
+def test_read_complex_and_real_columns(tmp_path):
+    write_table(tmp_path / "t.txt", "frequency", [1e6, 2e6], {"a": np.array([1 + 2j, 3 - 1j]), "b": [0.5, 0.25]})
+    table = read_wrdata(tmp_path / "t.txt")
+    assert table["a"][1] == 3 - 1j
+    assert table["b"][0] == 0.5
+    with pytest.raises(MeasurementError, match="missing"):
+        table["c"]
+
+
+@pytest.mark.parametrize("case", ["garbled_table.txt", "short_row_table.txt", "header_only_table.txt"])
+def test_bad_tables_fail(case):
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / case)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not written"):
+        benches.run("rf_balance", tmp_path)
+
+
+def test_unknown_bench_and_unset_folder_fail(monkeypatch):
+    with pytest.raises(MeasurementError):
+        benches.run("rf_nothing", ".")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_DIR"):
+        benches.run("rf_balance")
+
+
+# rf_balance and rf_blocker
+
+def test_rf_balance_prints_magnitudes(tmp_path, capsys):
+    i_p = 0.9 * np.exp(-1j * math.radians(8)) * 1e-3
+    write_table(tmp_path / "balance.txt", "frequency", [960e6], {"i_p": np.array([i_p]), "i_n": np.array([-1e-3 + 0j])})
+    benches.run("rf_balance", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["imbalance_db"] == pytest.approx(-20 * math.log10(0.9), abs=1e-4)
+    assert figures["imbalance_deg"] == pytest.approx(8.0, abs=1e-4)
+
+
+def test_rf_blocker_drop(tmp_path, capsys):
+    t = np.linspace(0, 30e-9, 30001)
+    blocker = 5e-3 * np.cos(2 * math.pi * 800e6 * t)
+    for case, wanted in (("alone", 1e-4), ("blocked", 0.8e-4)):
+        i_d = wanted * np.cos(2 * math.pi * 900e6 * t) + (blocker if case == "blocked" else 0)
+        write_table(tmp_path / f"blocker_{case}.txt", "time", t, {"i_p": i_d + 1e-3, "i_n": -i_d + 1e-3})
+    benches.run("rf_blocker", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["drop_db"] == pytest.approx(-20 * math.log10(0.8), abs=0.01)
+    assert figures["wanted_ua"] == pytest.approx(100, rel=1e-3)
+
+
+# loops
+
+def write_loop(folder, name, frequency, gain, source=50.0, load=5e3):
+    """Injection ratios that a driver of gain -A(f), Zs, into Zl would give, for the loop A Zl/(Zs+Zl)."""
+    drive = gain * (source + load) / load
+    write_table(folder / f"{name}_tv.txt", "frequency", frequency, {"tv": drive + source / load})
+    write_table(folder / f"{name}_ti.txt", "frequency", frequency, {"ti": (1 + drive) * load / source})
+
+
+def two_pole(frequency, dc_gain, first, second):
+    return dc_gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def write_all_loops(folder, tia_i_second_pole, tia_q_second_pole):
+    frequency = np.logspace(2, 10.3, 167)
+    write_loop(folder, "am", frequency, two_pole(frequency, 20.0, 5e6, 5e9))
+    write_loop(folder, "gmn_bias", frequency, two_pole(frequency, 19.0, 3e5, 1e8))
+    write_loop(folder, "gmp_bias", frequency, two_pole(frequency, 19.0, 3e5, 2e8))
+    write_loop(folder, "tia_i_dm", frequency, two_pole(frequency, 1000.0, 1e4, tia_i_second_pole))
+    write_loop(folder, "tia_q_dm", frequency, two_pole(frequency, 1000.0, 1e4, tia_q_second_pole))
+    write_loop(folder, "tia_i_cm", frequency, two_pole(frequency, 300.0, 1e4, tia_q_second_pole))
+    write_loop(folder, "tia_q_cm", frequency, two_pole(frequency, 300.0, 1e4, tia_i_second_pole))
+
+
+@pytest.mark.parametrize("order", ["i_worse", "q_worse"])
+def test_loops_take_worse_channel(tmp_path, capsys, order):
+    worse, better = 1e6, 1e8
+    if order == "i_worse":
+        write_all_loops(tmp_path, worse, better)
+    else:
+        write_all_loops(tmp_path, better, worse)
+    benches.run("loops", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["tia_pm_deg"] < 60
+    assert figures["tia_cm_pm_deg"] < 70
+    assert figures["am_pm_deg"] > 80
+    assert figures["gmn_bias_pm_deg"] > figures["gmp_bias_pm_deg"] - 20
+
+
+def test_loops_with_mismatched_sweeps_fail(tmp_path):
+    write_all_loops(tmp_path, 1e6, 1e8)
+    write_table(tmp_path / "am_ti.txt", "frequency", [1e3, 1e4], {"ti": np.array([1 + 0j, 1 + 0j])})
+    with pytest.raises(MeasurementError, match="different frequencies"):
+        benches.run("loops", tmp_path)
+
+
+# rx_tran
+
+def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_current=14e-3):
+    t = np.linspace(0, stop, int(stop / 25e-12) + 1)
+    f_rf = 961e6
+    settle = 0.6 + start_offset * np.exp(-np.maximum(t - release, 0) / tau)
+    v_rf = 1e-3 * np.cos(2 * math.pi * f_rf * t)
+    v_i = gain * 1e-3 * np.cos(2 * math.pi * 1e6 * t)
+    v_q = gain * 1e-3 * np.cos(2 * math.pi * 1e6 * t + math.pi / 2)
+    columns = {
+        "v(bb_ip)": settle + v_i / 2, "v(bb_in)": settle - v_i / 2,
+        "v(bb_qp)": settle + v_q / 2, "v(bb_qn)": settle - v_q / 2,
+        "v(rf_in)": v_rf,
+        "v(xrx.am_out)": 0.2 + settle, "v(xrx.out_p)": 0.3 + settle, "v(xrx.out_n)": 0.3 + settle,
+        "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -supply_current),
+    }
+    write_table(path, "time", t, columns)
+
+
+@pytest.mark.parametrize("slower", ["ramp", "preset"])
+def test_rx_tran_figures_and_worse_start(tmp_path, capsys, slower):
+    slow, fast = 300e-9, 50e-9
+    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, slow if slower == "ramp" else fast, 0.2)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, slow if slower == "preset" else fast, 1.2)
+    benches.run("rx_tran", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(20), abs=0.02)
+    assert figures["power_mw"] == pytest.approx(1.8 * 14, rel=1e-4)
+    start_offset = 0.2 if slower == "ramp" else 1.2
+    expected = slow * math.log(start_offset / 10e-3) * 1e6
+    assert figures["settle_us"] == pytest.approx(expected, abs=0.01)
+    assert figures["settle_us"] == max(figures["settle_ramp_us"], figures["settle_preset_us"])
+
+
+def test_rx_tran_stuck_preset_reads_unsettled(tmp_path, capsys):
+    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 1.0, 1.2)
+    benches.run("rx_tran", tmp_path)
+    assert figures_of(capsys)["settle_us"] > 2.0
+
+
+def test_rx_tran_missing_vector_fails(tmp_path):
+    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    write_table(tmp_path / "rx_preset.txt", "time", [0, 1e-9], {"v(bb_ip)": [0.0, 0.1]})
+    with pytest.raises(MeasurementError):
+        benches.run("rx_tran", tmp_path)
+
+
+# rf_noise
+
+NOISE_DEVICES = {
+    "onoise_r.xrx.xcore.xrf.rbody": 0.10,
+    "onoise.m.xrx.xcore.xam1.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.05,
+    "onoise.m.xrx.xcore.xgn1.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.20,
+    "onoise.m.xrx.xcore.xgp1.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.05,
+    "onoise_r.xrx.xcore.xrbn.rbody": 0.06,
+    "onoise.m.xrx.xmix.xm1.msky130_fd_pr__nfet_01v8": 0.01,
+    "onoise.m.xrx.xtia_i.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt": 0.01,
+    "onoise_r.xrx.xbias.xr1.rbody": 0.01,
+    "onoise_rlo_0": 0.01,
+}
+
+
+def write_noise_summary(path, source_k=290.0, gain=0.025, extra=()):
+    """A noise1 print-out, as ngspice names it, of a circuit whose source makes half the output noise."""
+    source = math.sqrt(4 * 1.380649e-23 * source_k * 50) * gain
+    total_power = 2 * source**2
+    lines = ["frequency = 9.600000e+08", f"onoise_rsource = {source:.7e}", f"onoise_rsource_thermal = {source:.7e}"]
+    for name, share in NOISE_DEVICES.items():
+        value = math.sqrt(share * total_power)
+        part = ".id" if name.startswith("onoise.m.") else "_thermal"
+        lines += [f"{name} = {value:.7e}", f"{name}{part} = {value:.7e}"]
+    lines += list(extra)
+    output = math.sqrt(total_power)
+    lines += [f"onoise_spectrum = {output:.7e}", f"inoise_spectrum = {output / gain:.7e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_rf_noise_figure_and_shares(tmp_path, capsys):
+    write_noise_summary(tmp_path / "noise_contributions.txt")
+    benches.run("rf_noise", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+    assert figures["source_k"] == pytest.approx(290, abs=0.01)
+    assert figures["am_noise_pct"] == pytest.approx(5, abs=1e-3)
+    assert figures["gmn_noise_pct"] == pytest.approx(20, abs=1e-3)
+
+
+def test_rf_noise_source_at_wrong_temperature_fails(tmp_path):
+    write_noise_summary(tmp_path / "noise_contributions.txt", source_k=317.15)
+    with pytest.raises(MeasurementError, match="K"):
+        benches.run("rf_noise", tmp_path)
+
+
+def test_rf_noise_unknown_device_fails(tmp_path):
+    write_noise_summary(tmp_path / "noise_contributions.txt", extra=["onoise_rstray = 1e-12"])
+    with pytest.raises(MeasurementError):
+        benches.run("rf_noise", tmp_path)
+
+
+def test_rf_noise_missing_total_fails(tmp_path):
+    (tmp_path / "noise_contributions.txt").write_text("onoise_rsource = 1e-11\n")
+    with pytest.raises(MeasurementError, match="onoise_spectrum"):
+        benches.run("rf_noise", tmp_path)

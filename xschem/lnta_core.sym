@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=rf dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=am_out dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=gate_n dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=gate_p dir=inout}
+B 5 97.5 -22.5 102.5 -17.5 {name=out_n dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=out_p dir=inout}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+T {rf} -75 -47 0 0 0.2 0.2 {}
+T {am_out} -75 -27 0 0 0.2 0.2 {}
+T {gate_n} -75 13 0 0 0.2 0.2 {}
+T {gate_p} -75 33 0 0 0.2 0.2 {}
+T {out_n} 75 -27 0 1 0.2 0.2 {}
+T {out_p} 75 13 0 1 0.2 0.2 {}
+T {vdd} 5 -57 0 0 0.2 0.2 {}
+T {vss} 5 45 0 0 0.2 0.2 {}
+T {@name} 85 -75 0 0 0.2 0.2 {}
+T {lnta_core} -30 -5 0 0 0.25 0.25 {}
