@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff rx_tran sim deps clean
+.PHONY: all netlist test check signoff rx_tran sim unit datasheet deps clean
 
 all: netlist
 
@@ -45,3 +45,12 @@ check: netlist test signoff
 
 clean:
 	rm -rf build
+
+# the unit inverter at every corner, for the table in doc/design_notes.rst
+unit: netlist
+	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim signoff/rx.toml unit --corner $$corner | head -n 1; done
+
+# the README's results table, from the last signoff run of signoff/rx.toml
+datasheet:
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
+	  build/signoff/rx/spec README.md "$(RUN)"

@@ -32,6 +32,67 @@ Mirror compliance under a weak diode load
   bias diode must keep its pin within about 1.1 V of vdd at 1.7 V. The TIA's
   own diode (pfet_01v8 8/1, two fingers, two copies) does.
 
+LNTA core
+---------
+
+The unit inverter
+  lnta_unit is nfet_01v8_lvt 5/0.15 um with pfet_01v8_lvt 10/0.35 um. The
+  ``unit`` testbench reads one Am unit inside lnta_core at its self-biased
+  trip point (``make unit``, schematic):
+
+  ========  ======  =======  ===============  ===========
+  Corner    gm mS   I mA     C input, fF      trip, V
+  ========  ======  =======  ===============  ===========
+  tt        3.09    0.323    25.8             0.846
+  ss_cold   2.40    0.137    23.9             0.811
+  ss_hot    2.30    0.209    25.1             0.826
+  ff_cold   4.15    0.489    26.3             0.869
+  ========  ======  =======  ===============  ===========
+
+The plan's gm-ratio rule pushed the phase imbalance over its row
+  The plan sets gmn/gmp at the mean of the simulated abs(Av) over the corners
+  (4.90 at 960 MHz, so 21:5 units). That balanced the gain, but the fifth gmp
+  unit loads am_out, and the phase imbalance at ss_hot reached 25.8 degrees,
+  over the 25 degree row, while Am's residual noise doubled. The fix keeps 4
+  gmp units (5.25, 7% above the mean, because the n bank loses more current
+  into its own output impedance) and raises abs(Av) with 13 Am units and Rf
+  275 ohm instead. The cost of each step, from the block characterisation
+  decks with a simplified mixer and TIA load:
+
+  ======================  =========  =======  =================  ============  ==========
+  Sizing                  S11 worst  Gm min   Imbalance worst    NF tt/ss_hot  I at tt
+  ======================  =========  =======  =================  ============  ==========
+  plan, 10/21/4, Rf 300   -13.0 dB   35.3 mS  -1.89 dB, 24.4 deg  2.83/3.82 dB  11.4 mA
+  ratio rule, 10/21/5     -12.9 dB   38.6 mS  +1.38 dB, 25.8 deg  2.83/3.85 dB  11.7 mA
+  chosen, 13/21/4, Rf 275 -12.5 dB   37.8 mS  +0.66 dB, 22.8 deg  2.88/3.82 dB  12.4 mA
+  ======================  =========  =======  =================  ============  ==========
+
+  Rf 250 ohm with 14 Am units bought only 1.1 degrees more, for 0.15 dB of
+  noise figure and S11 at -11.5 dB, and was not taken.
+
+Phase imbalance and Am output pole budgets missed
+  Before mismatch the phase imbalance is 16.6 to 22.8 degrees over the
+  corners, against a budget of 15 degrees, and Am's output pole is 2.74 GHz
+  at ss_hot against 3 GHz. The binding row (25 degrees over the mismatch
+  samples) holds, with little margin at ss_hot. The 4 gmp gates are most of
+  the am_out load, and a 3 GHz pole alone already costs about 18 degrees at
+  960 MHz, so the two budgets cannot both hold with this unit. Lighter am_out
+  wiring and a gmp device with less gate capacitance are the levers left.
+
+Sign of the current-injection ratio
+  The first Am loop run gave 35 degrees of margin, because the ratio of the
+  current injection was taken with the wrong current. The formula was checked
+  on a loop that can be solved by hand (a driver of gain -A and output
+  impedance Zs into a load Zl), which the measurement tests now hold, and the
+  margin came to 140 to 149 degrees.
+
+Source noise temperature
+  ngspice 45 reads a resistor's own ``temp`` as 27 C above the value given,
+  at every circuit temperature, so ``temp=16.85`` made a 317 K source and the
+  noise factor read about 0.1 high. The source now carries ``temp=-10.15``,
+  and rf_noise's post script derives the source temperature from its own
+  noise contribution and refuses a run where it is not 290 K.
+
 TIA
 ---
 

@@ -1,0 +1,19 @@
+* unit: one Am unit at its self-biased trip point, for the table of the unit over the corners
+
+vdd vdd 0 {vdd}
+xcore rf am_out gate_n gate_p out_n out_p vdd 0 lnta_core
+
+.control
+op
+let n = @m.xcore.xam1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let p = @m.xcore.xam1.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
+let unit_gm_ms = (n + p)*1000
+let unit_ma = @m.xcore.xam1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]*1000
+let unit_cin_ff = (@m.xcore.xam1.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xcore.xam1.xm2.msky130_fd_pr__pfet_01v8_lvt[cgg])*1e15
+let trip_v = v(rf)
+echo "unit_gm_ms = $&unit_gm_ms"
+echo "unit_ma = $&unit_ma"
+echo "unit_cin_ff = $&unit_cin_ff"
+echo "trip_v = $&trip_v"
+.endc
+.end

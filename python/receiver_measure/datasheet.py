@@ -1,0 +1,144 @@
+"""Results table of the README, made from a sign-off run's spec/values.csv and the locked limits."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from .waveform import MeasurementError
+
+BEGIN = "<!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->"
+END = "<!-- end of results table -->"
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {row['unit']}"
+    if "min" in row:
+        return f"at least {row['min']} {row['unit']}"
+    if "max" in row:
+        return f"at most {row['max']} {row['unit']}"
+    return "shown"
+
+
+def worst(row, values):
+    """The figure nearest its limit (or the lowest where there is none), with where it was."""
+    if "max" in row:
+        return max(values, key=lambda item: item[1])
+    return min(values, key=lambda item: item[1])
+
+
+def read_values(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing: run signoff first")
+    figures = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, ValueError):
+                raise MeasurementError(f"{path}: unreadable record {record}") from None
+            figures.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    return figures
+
+
+def table(limits_path, values_path, run_name):
+    limits = tomllib.loads(Path(limits_path).read_text())
+    figures = read_values(Path(values_path))
+    lines = [
+        "| Row | Limit | At tt | Worst | Worst at | From | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in limits["spec"]:
+        name = row["name"]
+        label = row["about"].replace("|", "\\|")
+        if name not in figures:
+            lines.append(f"| {label} | {limit_text(row)} | not run | | | | open |")
+            continue
+        values = [(where, value) for where, value, _ in figures[name]]
+        sources = sorted({netlist for _, _, netlist in figures[name]})
+        at_tt = [value for where, value in values if where.split()[0] == "tt"]
+        tt_text = f"{max(at_tt) if 'max' in row else min(at_tt):.4g}" if at_tt else "not run"
+        where, value = worst(row, values)
+        met = all(
+            ("min" not in row or item >= row["min"]) and ("max" not in row or item <= row["max"])
+            for _, item in values
+        )
+        status = "shown" if "min" not in row and "max" not in row else ("met" if met else "missed")
+        if row.get("stretch") and status != "shown":
+            status += " (stretch)"
+        lines.append(f"| {label} | {limit_text(row)} | {tt_text} | {value:.4g} | {where} | {', '.join(sources)} | {status} |")
+    lines.append("")
+    lines.append(f"Figures from {run_name}. The worst figure of a row with samples is the worst sample.")
+    return "\n".join(lines)
+
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+# figures that the benches print besides their rows, shown per corner
+SHOWN = (
+    ("unit", "unit_gm_ms", "Unit inverter gm at its trip point", "mS"),
+    ("unit", "unit_ma", "Unit inverter current", "mA"),
+    ("unit", "unit_cin_ff", "Unit inverter input capacitance, output at AC ground", "fF"),
+    ("rf_ac", "gm_450_ms", "Transconductance at 450 MHz", "mS"),
+    ("rf_noise", "source_noise_pct", "Output noise from the 50 ohm source at 960 MHz", "%"),
+    ("rf_noise", "am_noise_pct", "Residual Am noise at 960 MHz", "%"),
+    ("rf_noise", "rf_noise_pct", "Rf noise at 960 MHz", "%"),
+    ("rf_noise", "gmn_noise_pct", "gmn bank noise at 960 MHz", "%"),
+    ("rf_noise", "gmp_noise_pct", "gmp bank noise at 960 MHz", "%"),
+    ("rf_noise", "mixer_noise_pct", "Mixer switch noise at 960 MHz", "%"),
+    ("loops", "am_crossing_mhz", "Am loop 0 dB crossing", "MHz"),
+    ("loops", "gmn_bias_pm_deg", "gmn bank self-bias loop phase margin", "deg"),
+    ("loops", "gmp_bias_pm_deg", "gmp bank self-bias loop phase margin", "deg"),
+    ("rf_blocker", "wanted_ua", "Wanted 900 MHz current at -40 dBm, alone", "uA"),
+    ("rx_tran", "settle_ramp_us", "Settling after the supply ramp", "us"),
+    ("rx_tran", "settle_preset_us", "Settling from the TIA nodes preset to vdd", "us"),
+)
+
+
+def printed_figures(log):
+    figures = {}
+    if log.is_file():
+        for line in log.read_text().splitlines():
+            parts = line.split(" = ")
+            if len(parts) == 2 and parts[0].isidentifier():
+                try:
+                    figures[parts[0]] = float(parts[1])
+                except ValueError:
+                    pass
+    return figures
+
+
+def shown_table(run_folder, run_name):
+    """Per-corner table of the figures that no row judges; a figure not found reads 'not run'."""
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for bench, name, label, unit in SHOWN:
+        cells = []
+        for corner in CORNERS:
+            folder = Path(run_folder) / bench / corner
+            figures = {**printed_figures(folder / "run.log"), **printed_figures(folder / "post.log")}
+            cells.append(f"{figures[name]:.4g}" if name in figures else "not run")
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    lines.append("")
+    lines.append(f"Figures from {run_name}, schematic. Noise shares are parts of the total output noise power.")
+    return "\n".join(lines)
+
+
+def update_readme(readme, text):
+    content = Path(readme).read_text()
+    if BEGIN not in content or END not in content:
+        raise MeasurementError(f"{readme} has no results table markers")
+    head, rest = content.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    Path(readme).write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER README RUN_NAME")
+    try:
+        limits, folder, readme, run_name = sys.argv[1:]
+        rows = table(limits, Path(folder) / "values.csv", run_name)
+        update_readme(readme, rows + "\n\n" + shown_table(folder, run_name))
+    except MeasurementError as error:
+        sys.exit(f"datasheet failed: {error}")

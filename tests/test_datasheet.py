@@ -1,0 +1,69 @@
+import pytest
+
+from receiver_measure import datasheet
+from receiver_measure.waveform import MeasurementError
+
+LIMITS = '''
+[[spec]]
+name = "nf"
+figure = "rf_noise.nf_db"
+max = 4.5
+unit = "dB"
+about = "Noise figure"
+
+[[spec]]
+name = "gm"
+figure = "rf_ac.gm_ms"
+min = 30
+unit = "mS"
+about = "Transconductance"
+
+[[spec]]
+name = "iip3"
+figure = "model.iip3_dbm"
+min = -10
+unit = "dBm"
+about = "In-band IIP3"
+'''
+
+
+def write_case(tmp_path, records):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    lines = ["row,where,value,unit,netlist"] + records
+    (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+    return datasheet.table(tmp_path / "limits.toml", tmp_path / "values.csv", "a test run")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_corner_in_both_orders(tmp_path, flip):
+    nf = ["nf,tt,2.8,dB,schematic", "nf,ss_hot,3.8,dB,schematic"]
+    gm = ["gm,tt,49,mS,schematic", "gm,ss_hot,37,mS,schematic"]
+    if flip:
+        nf.reverse()
+        gm.reverse()
+    text = write_case(tmp_path, nf + gm)
+    assert "| Noise figure | at most 4.5 dB | 2.8 | 3.8 | ss_hot | schematic | met |" in text
+    assert "| Transconductance | at least 30 mS | 49 | 37 | ss_hot | schematic | met |" in text
+    assert "| In-band IIP3 | at least -10 dBm | not run |" in text
+
+
+def test_missed_row_reads_missed(tmp_path):
+    text = write_case(tmp_path, ["nf,tt,2.8,dB,schematic", "nf,ss_hot,4.7,dB,schematic"])
+    assert "| 4.7 | ss_hot | schematic | missed |" in text
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.table(tmp_path / "limits.toml", tmp_path / "none.csv", "x")
+    with pytest.raises(MeasurementError, match="unreadable"):
+        write_case(tmp_path, ["nf,tt,two,dB,schematic"])
+
+
+def test_shown_table_reads_run_logs(tmp_path):
+    folder = tmp_path / "loops" / "ss_hot"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("gmn_bias_pm_deg = 91.7\nnoise line\ngmp_bias_pm_deg = 80.4\n")
+    text = datasheet.shown_table(tmp_path, "a test run")
+    row = [line for line in text.splitlines() if line.startswith("| gmn bank self-bias")][0]
+    assert row == "| gmn bank self-bias loop phase margin | deg | not run | not run | 91.7 | not run |"

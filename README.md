@@ -26,7 +26,83 @@ ibias (20 uA) --> bias_mirror --> TIA tail references, vcm = VDD/3
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with junction areas on every
+MOSFET and the MIM bottom plates as estimated wire loads. The LNTA core is not
+drawn yet, so no figure comes from an extracted layout, and the rows that the
+specification holds on the extracted core are still open on that account
+(`signoff/pending`). The noise figure is an estimate of the clocked receiver's
+noise from `.noise` with the I switches held on, because ngspice has no
+periodic noise analysis. The two model rows have no figure until the
+Verilog-A model is built.
+
+<!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->
+| Row | Limit | At tt | Worst | Worst at | From | Status |
+|---|---|---|---|---|---|---|
+| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -15.26 | -12.42 | ff_cold | schematic | met |
+| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 2.846 | 3.784 | ss_hot | schematic | met |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 2.846 | 2.846 | tt | schematic | met (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 50.14 | 37.44 | ss_hot | schematic | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.6561 | 0.7989 | ff_cold sample 19 | schematic | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 14.32 | 17.85 | ss_hot sample 4 | schematic | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2646 | 0.5729 | ss_cold | schematic | met |
+| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 25.86 | 25.86 | tt | schematic | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 26.46 | 26.46 | tt | schematic | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 26.46 | 25.22 | ss_hot | schematic | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.1854 | 0.325 | ss_hot | schematic | met |
+| Phase margin of the Am shunt-feedback loop | at least 45 deg | 150.6 | 140.9 | ss_hot | schematic | met |
+| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 69.12 | 67.84 | ff_cold | schematic | met |
+| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 52.51 | 49.64 | ff_cold | schematic | met |
+| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.5348 | -1.918 | ss_hot | schematic | shown |
+| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 48.09 | 46.25 | ss_hot | schematic | shown |
+| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 32.47 | 31.84 | ss_hot | schematic | shown |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | not run | | | | open |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | not run | | | | open |
+
+Figures from signoff run signoff/rx.toml, 2026-12-19. The worst figure of a row with samples is the worst sample.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Unit inverter gm at its trip point | mS | not run | not run | not run | not run |
+| Unit inverter current | mA | not run | not run | not run | not run |
+| Unit inverter input capacitance, output at AC ground | fF | not run | not run | not run | not run |
+| Transconductance at 450 MHz | mS | 49.5 | 40.88 | 37.87 | 62.79 |
+| Output noise from the 50 ohm source at 960 MHz | % | 51.92 | 54.97 | 41.84 | 60.87 |
+| Residual Am noise at 960 MHz | % | 3.228 | 3.811 | 5.917 | 1.401 |
+| Rf noise at 960 MHz | % | 12.4 | 10.04 | 11.67 | 12.12 |
+| gmn bank noise at 960 MHz | % | 25.84 | 25.16 | 32.41 | 20.35 |
+| gmp bank noise at 960 MHz | % | 6.234 | 5.752 | 7.768 | 4.937 |
+| Mixer switch noise at 960 MHz | % | 0.2754 | 0.1916 | 0.3177 | 0.2305 |
+| Am loop 0 dB crossing | MHz | 264.1 | 173.4 | 127.3 | 987.2 |
+| gmn bank self-bias loop phase margin | deg | 90.91 | 86.59 | 88.62 | 92.6 |
+| gmp bank self-bias loop phase margin | deg | 76.45 | 64.84 | 69.89 | 81.59 |
+| Wanted 900 MHz current at -40 dBm, alone | uA | 153 | 131.2 | 126 | 181.4 |
+| Settling after the supply ramp | us | 0.1854 | 0.3229 | 0.325 | 0.15 |
+| Settling from the TIA nodes preset to vdd | us | 0.1458 | 0.3229 | 0.2031 | 0.1062 |
+
+Figures from signoff run signoff/rx.toml, 2026-12-19, schematic. Noise shares are parts of the total output noise power.
+<!-- end of results table -->
+
+## Design choices
+
+Cancelling Am's noise needs gmn/gmp = Rf/Rs + 1, and balancing the two
+outputs needs gmn = abs(Av) gmp with abs(Av) = Rf/Rs - 1. Both can't hold at
+once, so the ratio sits between them, nearer the balance condition, and we
+accept some residual Am noise for it.
+
+| Quantity | Value | Why |
+|---|---|---|
+| Unit inverter | nfet_01v8_lvt 5/0.15 um, pfet_01v8_lvt 10/0.35 um | about 3.1 mS and 0.32 mA at tt |
+| Am | 13 units | Rin near 45 ohm at tt and 54 ohm at ss_hot |
+| Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
+| gmn / gmp | 21 / 4 units (5.25) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz in the block characterisation of the core |
+| C_in, C_gn, C_gp, C_op, C_on | 30, 10, 2, 20, 20 pF | reactance at 450 MHz and the gate and output divisions |
+| R_F, C_F | 498 ohm, 80 pF per side | 4 MHz baseband pole |
+| Effective C_sh | 255 pF differential, 3.2 C_F | blockers go into C_sh rather than through C_F |
+
+What the ratio costs: Am's residual noise is 1.4 to 5.9% of the output noise
+at 960 MHz over the corners, and the phase imbalance reaches 17.8 degrees at
+ss_hot over the mismatch samples. The sizing steps that led here, with the
+noise and balance of each, are in `doc/design_notes.rst`.
 
 ## Using it
 
@@ -69,3 +145,14 @@ corner.
 
 - `doc/design_review.rst` keeps the plan's review findings and what covers each.
 - `doc/design_notes.rst` keeps each design failure met, with its cause and fix.
+
+The specification was written from a master's thesis, *Receiver front ends
+for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
+4.2, Gain switching LNTA based RX).
+
+## Not built yet
+
+The drawn and extracted LNTA core with its own configuration, the Verilog-A
+model with the in-band IIP3 and model agreement rows, the in-band compression
+run at ff_cold, the clocked blocker run at 100 MHz offset, and the planted
+faults. `signoff/pending` lists each, and CI prints that list.
