@@ -3,10 +3,11 @@
 CELLS := lnta_unit lnta_core mixer_quad tia_ota bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff rx_tran sim unit datasheet deps clean
+.PHONY: all netlist test check signoff sim unit_table datasheet deps clean $(BENCHES)
 
 all: netlist
 
@@ -27,13 +28,10 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the whole-circuit transient at typical, the receiver's main job
-rx_tran: netlist
-	signoff sim signoff/rx.toml rx_tran --corner tt
-
-# one bench at one corner while working: make sim BENCH=rf_ac CORNER=ss_hot
-sim: netlist
-	signoff sim signoff/rx.toml $(BENCH) --corner $(CORNER)
+# one bench at one corner while working: make rf_ac CORNER=ss_hot
+# (make rx_tran is the whole-circuit transient at typical, the receiver's main job)
+$(BENCHES): netlist
+	signoff sim signoff/rx.toml $@ --corner $(CORNER)
 
 signoff: netlist
 	@status=0; for config in $(CONFIGS); do \
@@ -47,10 +45,14 @@ clean:
 	rm -rf build
 
 # the unit inverter at every corner, for the table in doc/design_notes.rst
-unit: netlist
-	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim signoff/rx.toml unit --corner $$corner | head -n 1; done
+unit_table: netlist
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  signoff sim signoff/rx.toml unit --corner $$corner | head -n 1; \
+	done | tee build/unit_table.txt
 
-# the README's results table, from the last signoff run of signoff/rx.toml
+# the README's results tables, from the last signoff run of signoff/rx.toml
+# and make unit_table; RUN names the run in the README
+SPEC_RUN ?= build/signoff/rx/spec
 datasheet:
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
-	  build/signoff/rx/spec README.md "$(RUN)"
+	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)"

@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut of the receiver,
-with its cause and the fix. Figures come from block characterisation decks on
-the schematic, with simplified loads, unless an entry names a sign-off bench.
+with its cause and the fix. Figures come from the block characterisation decks
+used while sizing each block, on the schematic with simplified loads, unless
+an entry names a testbench of the project. Those sizing decks are not kept in
+the project, so their figures can't be rerun from it.
 
 Mixer and bias
 --------------
@@ -38,7 +40,7 @@ LNTA core
 The unit inverter
   lnta_unit is nfet_01v8_lvt 5/0.15 um with pfet_01v8_lvt 10/0.35 um. The
   ``unit`` testbench reads one Am unit inside lnta_core at its self-biased
-  trip point (``make unit``, schematic):
+  trip point (``make unit_table``, schematic):
 
   ========  ======  =======  ===============  ===========
   Corner    gm mS   I mA     C input, fF      trip, V
@@ -125,6 +127,14 @@ Common-mode offset under mismatch
   offset had a sigma of about 12 mV. Units four times larger brought it to
   about 5.5 mV.
 
+Common-mode margin lower in the receiver than on the block bench
+  The block bench, with ideal vcm and bias and a 20 ohm plus 10 pF stand-in
+  at each input, gave 57.7 degrees of CM margin at ff_cold. The loops bench
+  on the whole receiver (signoff run signoff/rx.toml, schematic) gives 49.6
+  degrees there, against the 45 degree row. Nothing was changed for it in
+  this first cut, but it is the thinnest stability margin of the receiver
+  and the first to watch when the TIA load changes.
+
 Benches
 -------
 
@@ -133,3 +143,9 @@ Mismatch seed after the corner header
   A seed placed after a header that already sets one changes nothing, so
   every sample is the same. Hand-run decks put their seed first, and the
   sign-off benches leave the seed to the sign-off tool.
+
+The unit cannot be simulated on its own
+  signoff brings into a run only the listed cells that the deck instantiates,
+  and lnta_unit is a child of lnta_core, not a listed cell. The unit bench
+  therefore instantiates lnta_core and reads one Am unit at its self-biased
+  trip point through the devices' own operating-point values.

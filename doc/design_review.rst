@@ -32,8 +32,9 @@ does not exist yet, the row says so.
      - Ratio set from the simulated abs(Av) over the corners, 1.3 dB and
        15 degrees budgeted before mismatch, Am output pole at least 3 GHz.
      - Rows ``imbalance_gain`` and ``imbalance_phase`` (rf_balance, 20
-       mismatch samples, every corner). The ratio choice and its cost are in
-       doc/design_notes.rst.
+       mismatch samples, every corner). The sizing steps of the ratio, with
+       their noise and balance cost, are recorded in doc/design_notes.rst
+       from the sizing decks, which the project does not keep.
    * - 3
      - The conversion gain formula picked the image, reading near zero on a
        working receiver and twice the channel gain when fixed by sign alone.
@@ -47,8 +48,9 @@ does not exist yet, the row says so.
        52 mS, Rin 26 to 42 ohm and S11 -8.4 dB at ff_cold.
      - serious
      - lnta_unit sized explicitly, counts derived from it.
-     - Row ``s11``. The unit's gm, current and capacitance at each corner are
-       tabulated in doc/design_notes.rst from the block characterisation.
+     - Row ``s11``. The unit bench gives the unit's gm, current and input
+       capacitance at each corner (``make unit_table``), tabulated in
+       doc/design_notes.rst and the README.
    * - 5
      - The S11 budget left out C_in's reactance and plate and the rise of Rin
        at ss_hot. With 1.5 pF on the RF node S11 was -9.3 to -10.4 dB there.
@@ -61,8 +63,9 @@ does not exist yet, the row says so.
        ss_hot, the complex cancellation ratio and the divider losses.
      - serious
      - NF budgeted at ss_hot with these terms.
-     - Row ``nf`` at every corner, with the source resistor at 290 K. The
-       noise-contribution table (residual Am noise) is not produced yet.
+     - Row ``nf`` at every corner, with the source resistor at 290 K, checked
+       from its own noise. rf_noise prints each block's share of the output
+       noise (residual Am noise among them), shown in the README.
    * - 7
      - An IIP3 of -10 dBm needs about 0.45 V per side of TIA swing below the
        VDD/3 common mode, which a class-A output cannot give.

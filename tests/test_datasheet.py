@@ -67,3 +67,12 @@ def test_shown_table_reads_run_logs(tmp_path):
     text = datasheet.shown_table(tmp_path, "a test run")
     row = [line for line in text.splitlines() if line.startswith("| gmn bank self-bias")][0]
     assert row == "| gmn bank self-bias loop phase margin | deg | not run | not run | 91.7 | not run |"
+
+
+def test_shown_table_takes_unit_figures_from_sim_summary(tmp_path):
+    summary = tmp_path / "unit_table.txt"
+    summary.write_text("unit tt: unit_gm_ms=3.0855, unit_ma=0.32262\nunit ss_hot: unit_gm_ms=2.3039, unit_ma=0.20924\n")
+    text = datasheet.shown_table(tmp_path, "a test run", summary, "make unit_table")
+    row = [line for line in text.splitlines() if line.startswith("| Unit inverter gm")][0]
+    assert row == "| Unit inverter gm at its trip point | mS | 3.086 | not run | 2.304 | not run |"
+    assert "make unit_table" in text

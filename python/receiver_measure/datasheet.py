@@ -109,18 +109,40 @@ def printed_figures(log):
     return figures
 
 
-def shown_table(run_folder, run_name):
+def summary_figures(path):
+    """Figures from the first lines that signoff sim prints, such as 'unit tt: unit_ma=0.32, ...'."""
+    figures = {}
+    if path is not None and Path(path).is_file():
+        for line in Path(path).read_text().splitlines():
+            head, _, tail = line.partition(": ")
+            words = head.split()
+            if len(words) != 2 or not tail:
+                continue
+            for item in tail.split(", "):
+                name, _, value = item.partition("=")
+                try:
+                    figures[(words[0], words[1], name)] = float(value)
+                except ValueError:
+                    pass
+    return figures
+
+
+def shown_table(run_folder, run_name, summary=None, summary_name=""):
     """Per-corner table of the figures that no row judges; a figure not found reads 'not run'."""
+    summaries = summary_figures(summary)
     lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for bench, name, label, unit in SHOWN:
         cells = []
         for corner in CORNERS:
             folder = Path(run_folder) / bench / corner
             figures = {**printed_figures(folder / "run.log"), **printed_figures(folder / "post.log")}
+            if (bench, corner, name) in summaries:
+                figures[name] = summaries[(bench, corner, name)]
             cells.append(f"{figures[name]:.4g}" if name in figures else "not run")
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
     lines.append("")
-    lines.append(f"Figures from {run_name}, schematic. Noise shares are parts of the total output noise power.")
+    source = f"{run_name}, and the unit's from {summary_name}" if summaries else run_name
+    lines.append(f"Figures from {source}, all on the schematic. Noise shares are parts of the total output noise power.")
     return "\n".join(lines)
 
 
@@ -134,11 +156,12 @@ def update_readme(readme, text):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER README RUN_NAME")
+    if len(sys.argv) != 6:
+        sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER UNIT_TABLE README RUN_NAME")
     try:
-        limits, folder, readme, run_name = sys.argv[1:]
+        limits, folder, unit_table, readme, run_name = sys.argv[1:]
         rows = table(limits, Path(folder) / "values.csv", run_name)
-        update_readme(readme, rows + "\n\n" + shown_table(folder, run_name))
+        shown = shown_table(folder, run_name, unit_table, "make unit_table")
+        update_readme(readme, rows + "\n\n" + shown)
     except MeasurementError as error:
         sys.exit(f"datasheet failed: {error}")

@@ -17,10 +17,10 @@ capacitors have shunted the blockers away. All three inverters are built from
 one unit inverter, so the cancellation and balance ratios are unit counts.
 
 ```
-rf_in -|C_in|- rf --+-- Am (10 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank - out_p -|C_op|- mix_p --+
-                    |                                                                                   | mixer_quad --> I --> tia --> bb_ip, bb_in
-                    +-|C_gn|- gate_n - gmn bank ------------------------------------ out_n -|C_on|- mix_n --+            --> Q --> tia --> bb_qp, bb_qn
-                                                                               lo_0, lo_90, lo_180, lo_270
+rf_in -|C_in|- rf --+-- Am (13 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (4 units) - out_p -|C_op|- mix_p --+
+                    |                                                                                             | mixer_quad --> I --> tia --> bb_ip, bb_in
+                    +-|C_gn|- gate_n - gmn bank (21 units) ------------------------------------ out_n -|C_on|- mix_n --+            --> Q --> tia --> bb_qp, bb_qn
+                                                                                         lo_0, lo_90, lo_180, lo_270
 ibias (20 uA) --> bias_mirror --> TIA tail references, vcm = VDD/3
 ```
 
@@ -58,13 +58,13 @@ Verilog-A model is built.
 | In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | not run | | | | open |
 | Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | not run | | | | open |
 
-Figures from signoff run signoff/rx.toml, 2026-12-19. The worst figure of a row with samples is the worst sample.
+Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19. The worst figure of a row with samples is the worst sample.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Unit inverter gm at its trip point | mS | not run | not run | not run | not run |
-| Unit inverter current | mA | not run | not run | not run | not run |
-| Unit inverter input capacitance, output at AC ground | fF | not run | not run | not run | not run |
+| Unit inverter gm at its trip point | mS | 3.086 | 2.398 | 2.304 | 4.151 |
+| Unit inverter current | mA | 0.3226 | 0.1373 | 0.2092 | 0.4889 |
+| Unit inverter input capacitance, output at AC ground | fF | 25.81 | 23.89 | 25.07 | 26.32 |
 | Transconductance at 450 MHz | mS | 49.5 | 40.88 | 37.87 | 62.79 |
 | Output noise from the 50 ohm source at 960 MHz | % | 51.92 | 54.97 | 41.84 | 60.87 |
 | Residual Am noise at 960 MHz | % | 3.228 | 3.811 | 5.917 | 1.401 |
@@ -79,7 +79,7 @@ Figures from signoff run signoff/rx.toml, 2026-12-19. The worst figure of a row 
 | Settling after the supply ramp | us | 0.1854 | 0.3229 | 0.325 | 0.15 |
 | Settling from the TIA nodes preset to vdd | us | 0.1458 | 0.3229 | 0.2031 | 0.1062 |
 
-Figures from signoff run signoff/rx.toml, 2026-12-19, schematic. Noise shares are parts of the total output noise power.
+Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19, and the unit's from make unit_table, all on the schematic. Noise shares are parts of the total output noise power.
 <!-- end of results table -->
 
 ## Design choices
@@ -138,7 +138,7 @@ On a fresh machine, from the project's root:
 | `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job |
 | `make deps check` | netlists from source, the measurement tests, and `signoff run` on every configuration; `.ci/run` calls it |
 
-While working, `make sim BENCH=rf_ac CORNER=ss_hot` runs one testbench at one
+While working, `make rf_ac CORNER=ss_hot` runs one testbench at one
 corner.
 
 ## Documents
