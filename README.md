@@ -91,15 +91,18 @@ accept some residual Am noise for it.
 
 | Quantity | Value | Why |
 |---|---|---|
-| Unit inverter | nfet_01v8_lvt 5/0.15 um, pfet_01v8_lvt 10/0.35 um | about 3.1 mS and 0.32 mA at tt |
-| Am | 13 units | Rin near 45 ohm at tt and 54 ohm at ss_hot |
+| Unit inverter | nfet_01v8_lvt 5/0.15 um, pfet_01v8_lvt 10/0.35 um | 3.1 mS and 0.32 mA at tt (make unit_table) |
+| Am | 13 units | core input resistance near 45 ohm at tt and 54 ohm at ss_hot |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
-| gmn / gmp | 21 / 4 units (5.25) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz in the block characterisation of the core |
+| gmn / gmp | 21 / 4 units (5.25) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz over the corners |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 10, 2, 20, 20 pF | reactance at 450 MHz and the gate and output divisions |
 | R_F, C_F | 498 ohm, 80 pF per side | 4 MHz baseband pole |
 | Effective C_sh | 255 pF differential, 3.2 C_F | blockers go into C_sh rather than through C_F |
 
-What the ratio costs: Am's residual noise is 1.4 to 5.9% of the output noise
+The input resistance and abs(Av) figures come from the block
+characterisation of the core used while sizing it, with a simplified mixer
+and TIA load, and are not rerun by the project's testbenches. What the ratio
+costs in the sign-off run: Am's residual noise is 1.4 to 5.9% of the output noise
 at 960 MHz over the corners, and the phase imbalance reaches 17.8 degrees at
 ss_hot over the mismatch samples. The sizing steps that led here, with the
 noise and balance of each, are in `doc/design_notes.rst`.
