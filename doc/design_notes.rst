@@ -135,6 +135,15 @@ Common-mode margin lower in the receiver than on the block bench
   this first cut, but it is the thinnest stability margin of the receiver
   and the first to watch when the TIA load changes.
 
+MIM multiplier passed under a name the model ignores
+  tia.spice first gave its large MIMs ``mf=``, which the kit's
+  cap_mim_m3_1 subcircuit does not declare, and ngspice dropped it without a
+  word. The capacitance was right through ``m``, but the mismatch term scales
+  with ``mult``, so each 44-unit C_F had the mismatch of a single 30 um unit.
+  The SPICE levels now pass ``mult`` with ``m``. The kit's xschem symbol
+  writes ``MF``, which leaves the same overstatement on the vcm decoupling
+  capacitor (two units), where mismatch does not matter.
+
 Benches
 -------
 

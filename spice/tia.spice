@@ -10,16 +10,16 @@ Vfb_probe_p outp fbp 0
 Vfb_probe_n outn fbn 0
 xrfp fbp inn vss sky130_fd_pr__res_high_po w=5.73 l=7.5
 xrfn fbn inp vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-xcfp inn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=44 m=44
-xcfn inp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=44 m=44
+xcfp inn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=44 m=44
+xcfn inp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=44 m=44
 
 * input shunt, 2 x 116 pF + 22 pF = 3.2 C_F in differential mode
 * The differential part is two halves with swapped plates, so each input
 * carries one bottom plate.
-xcdp inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=32 m=32
-xcdn inn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=32 m=32
-xcsp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=12 m=12
-xcsn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=12 m=12
+xcdp inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=32 m=32
+xcdn inn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=32 m=32
+xcsp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
+xcsn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
 
 * estimated wire load of the bottom plates, metal3 to substrate
 * Each 30 x 30 um unit gets 12.4 aF/um2 and 41 aF/um, 16.1 fF. Units are at
