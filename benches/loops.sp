@@ -19,7 +19,13 @@ rlo_180 lo_180_drive lo_180 25
 rlo_270 lo_270_drive lo_270 25
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
-xcore rf am_out gate_n gate_p out_n out_p vdd 0 lnta_core
+xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p vdd 0 lnta_core
+
+* loop probes between the core's feedback ports and the nodes they close on,
+* each with its p pin on the driver side
+vam_probe rf_fb rf 0
+vbn_probe gate_n_fb gate_n 0
+vbp_probe gate_p_fb gate_p 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd 0 tia
@@ -47,38 +53,38 @@ set wr_singlescale
 * into the node, both currents leaving it. Each probe's p pin is on its driver side.
 
 * Am loop: Rf drives, the rf node loads
-alter @v.xcore.vam_probe[acmag]=1
+alter @vam_probe[acmag]=1
 ac dec 20 100 20e9
-let tv = -v(xcore.am_fb)/v(rf)
+let tv = -v(rf_fb)/v(rf)
 wrdata am_tv.txt tv
-alter @v.xcore.vam_probe[acmag]=0
+alter @vam_probe[acmag]=0
 alter @iinj_rf[acmag]=1
 ac dec 20 100 20e9
-let ti = -i(v.xcore.vam_probe)/(1 + i(v.xcore.vam_probe))
+let ti = -i(vam_probe)/(1 + i(vam_probe))
 wrdata am_ti.txt ti
 alter @iinj_rf[acmag]=0
 
 * gmn bank self-bias: Rbn drives, gate_n loads
-alter @v.xcore.vbn_probe[acmag]=1
+alter @vbn_probe[acmag]=1
 ac dec 20 100 20e9
-let tv = -v(xcore.gate_n_fb)/v(gate_n)
+let tv = -v(gate_n_fb)/v(gate_n)
 wrdata gmn_bias_tv.txt tv
-alter @v.xcore.vbn_probe[acmag]=0
+alter @vbn_probe[acmag]=0
 alter @iinj_gate_n[acmag]=1
 ac dec 20 100 20e9
-let ti = -i(v.xcore.vbn_probe)/(1 + i(v.xcore.vbn_probe))
+let ti = -i(vbn_probe)/(1 + i(vbn_probe))
 wrdata gmn_bias_ti.txt ti
 alter @iinj_gate_n[acmag]=0
 
 * gmp bank self-bias: Rbp drives, gate_p loads
-alter @v.xcore.vbp_probe[acmag]=1
+alter @vbp_probe[acmag]=1
 ac dec 20 100 20e9
-let tv = -v(xcore.gate_p_fb)/v(gate_p)
+let tv = -v(gate_p_fb)/v(gate_p)
 wrdata gmp_bias_tv.txt tv
-alter @v.xcore.vbp_probe[acmag]=0
+alter @vbp_probe[acmag]=0
 alter @iinj_gate_p[acmag]=1
 ac dec 20 100 20e9
-let ti = -i(v.xcore.vbp_probe)/(1 + i(v.xcore.vbp_probe))
+let ti = -i(vbp_probe)/(1 + i(vbp_probe))
 wrdata gmp_bias_ti.txt ti
 alter @iinj_gate_p[acmag]=0
 

@@ -1,7 +1,7 @@
 * unit: one Am unit at its self-biased trip point, for the table of the unit over the corners
 
 vdd vdd 0 {vdd}
-xcore rf am_out gate_n gate_p out_n out_p vdd 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
 
 .control
 op

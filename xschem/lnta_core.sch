@@ -8,13 +8,16 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=rf}
-C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=am_out}
-C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=gate_n}
-C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=gate_p}
-C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=out_n}
-C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=out_p}
-C {devices/iopin.sym} -300 20 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -300 40 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=rf_fb}
+C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=am_out}
+C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=gate_n}
+C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=gate_n_fb}
+C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=gate_p}
+C {devices/iopin.sym} -300 20 0 0 {name=p7 lab=gate_p_fb}
+C {devices/iopin.sym} -300 40 0 0 {name=p8 lab=out_n}
+C {devices/iopin.sym} -300 60 0 0 {name=p9 lab=out_p}
+C {devices/iopin.sym} -300 80 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -300 100 0 0 {name=p11 lab=vss}
 T {Am, 13 units: Rin near 45 ohm at tt and 54 ohm at ss_hot} 0 -180 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 -80 0 0 {name=xam1}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l1 sig_type=std_logic lab=rf}
@@ -88,164 +91,164 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1360 -110 0 1 {name=l53 sig_type=std_logic lab=am_out}
-C {devices/lab_pin.sym} 1360 -50 0 1 {name=l54 sig_type=std_logic lab=am_fb}
+C {devices/lab_pin.sym} 1360 -50 0 1 {name=l54 sig_type=std_logic lab=rf_fb}
 C {devices/lab_pin.sym} 1340 -80 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {Rf, 275 ohm at tt. 5.73 um wide to keep the head small} 1420 -130 0 0 0.3 0.3 {}
-C {devices/vsource.sym} 1360 40 0 0 {name=Vam_probe value=0 savecurrent=false}
-C {devices/lab_pin.sym} 1360 10 0 1 {name=l56 sig_type=std_logic lab=am_fb}
-C {devices/lab_pin.sym} 1360 70 0 1 {name=l57 sig_type=std_logic lab=rf}
-T {Loop probes: zero-volt ammeters, where the loops bench
-breaks the Am loop and the two self-bias loops} 1420 20 0 0 0.3 0.3 {}
-T {gmn, 21 units: gmn/gmp 5.25, 7% above the mean abs(Av) because the n bank loses more current into its own output} 0 140 0 0 0.3 0.3 {}
+T {Rf, 275 ohm at tt, 5.73 um wide to keep the head small.
+Its far end is a port, so that the level above closes the loop} 1420 -130 0 0 0.3 0.3 {}
+T {gmn, 22 units against 4 gmp units} 0 140 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 240 0 0 {name=xgn1}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l58 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l59 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 0 210 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 270 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l56 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l57 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 0 210 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 270 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 100 240 0 0 {name=xgn2}
-C {devices/lab_pin.sym} 80 240 0 0 {name=l62 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 120 240 0 1 {name=l63 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 100 210 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 100 270 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 240 0 0 {name=l60 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 120 240 0 1 {name=l61 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 100 210 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 270 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 200 240 0 0 {name=xgn3}
-C {devices/lab_pin.sym} 180 240 0 0 {name=l66 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 220 240 0 1 {name=l67 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 200 210 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 270 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 240 0 0 {name=l64 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 220 240 0 1 {name=l65 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 200 210 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 270 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 300 240 0 0 {name=xgn4}
-C {devices/lab_pin.sym} 280 240 0 0 {name=l70 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 320 240 0 1 {name=l71 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 300 210 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 270 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 240 0 0 {name=l68 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 320 240 0 1 {name=l69 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 300 210 0 1 {name=l70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 270 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 400 240 0 0 {name=xgn5}
-C {devices/lab_pin.sym} 380 240 0 0 {name=l74 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 420 240 0 1 {name=l75 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 400 210 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 270 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 240 0 0 {name=l72 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 420 240 0 1 {name=l73 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 400 210 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 270 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 500 240 0 0 {name=xgn6}
-C {devices/lab_pin.sym} 480 240 0 0 {name=l78 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 520 240 0 1 {name=l79 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 500 210 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 270 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 240 0 0 {name=l76 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 520 240 0 1 {name=l77 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 500 210 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 270 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 600 240 0 0 {name=xgn7}
-C {devices/lab_pin.sym} 580 240 0 0 {name=l82 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 620 240 0 1 {name=l83 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 600 210 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 240 0 0 {name=l80 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 620 240 0 1 {name=l81 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 600 210 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 270 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 700 240 0 0 {name=xgn8}
-C {devices/lab_pin.sym} 680 240 0 0 {name=l86 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 720 240 0 1 {name=l87 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 700 210 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 700 270 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 240 0 0 {name=l84 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 720 240 0 1 {name=l85 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 700 210 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 270 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 800 240 0 0 {name=xgn9}
-C {devices/lab_pin.sym} 780 240 0 0 {name=l90 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 820 240 0 1 {name=l91 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 800 210 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 240 0 0 {name=l88 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 820 240 0 1 {name=l89 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 800 210 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 270 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 900 240 0 0 {name=xgn10}
-C {devices/lab_pin.sym} 880 240 0 0 {name=l94 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 920 240 0 1 {name=l95 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 900 210 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 900 270 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 240 0 0 {name=l92 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 920 240 0 1 {name=l93 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 900 210 0 1 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 270 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 1000 240 0 0 {name=xgn11}
-C {devices/lab_pin.sym} 980 240 0 0 {name=l98 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1020 240 0 1 {name=l99 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 1000 210 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 240 0 0 {name=l96 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 1020 240 0 1 {name=l97 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1000 210 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 270 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 0 380 0 0 {name=xgn12}
-C {devices/lab_pin.sym} -20 380 0 0 {name=l102 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 20 380 0 1 {name=l103 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 0 350 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 410 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 380 0 0 {name=l100 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 20 380 0 1 {name=l101 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 0 350 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 410 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 100 380 0 0 {name=xgn13}
-C {devices/lab_pin.sym} 80 380 0 0 {name=l106 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 120 380 0 1 {name=l107 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 100 350 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 100 410 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 380 0 0 {name=l104 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 120 380 0 1 {name=l105 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 100 350 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 410 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 200 380 0 0 {name=xgn14}
-C {devices/lab_pin.sym} 180 380 0 0 {name=l110 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 220 380 0 1 {name=l111 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 200 350 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 410 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 380 0 0 {name=l108 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 220 380 0 1 {name=l109 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 200 350 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 410 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 300 380 0 0 {name=xgn15}
-C {devices/lab_pin.sym} 280 380 0 0 {name=l114 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 320 380 0 1 {name=l115 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 300 350 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 410 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 380 0 0 {name=l112 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 320 380 0 1 {name=l113 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 300 350 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 410 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 400 380 0 0 {name=xgn16}
-C {devices/lab_pin.sym} 380 380 0 0 {name=l118 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 420 380 0 1 {name=l119 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 400 350 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 410 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 380 0 0 {name=l116 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 420 380 0 1 {name=l117 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 400 350 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 410 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 500 380 0 0 {name=xgn17}
-C {devices/lab_pin.sym} 480 380 0 0 {name=l122 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 520 380 0 1 {name=l123 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 500 350 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 410 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 380 0 0 {name=l120 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 520 380 0 1 {name=l121 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 500 350 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 410 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 600 380 0 0 {name=xgn18}
-C {devices/lab_pin.sym} 580 380 0 0 {name=l126 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 620 380 0 1 {name=l127 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 600 350 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 410 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 380 0 0 {name=l124 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 620 380 0 1 {name=l125 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 600 350 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 410 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 700 380 0 0 {name=xgn19}
-C {devices/lab_pin.sym} 680 380 0 0 {name=l130 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 720 380 0 1 {name=l131 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 700 350 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 700 410 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 380 0 0 {name=l128 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 720 380 0 1 {name=l129 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 700 350 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 410 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 800 380 0 0 {name=xgn20}
-C {devices/lab_pin.sym} 780 380 0 0 {name=l134 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 820 380 0 1 {name=l135 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 800 350 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 410 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 380 0 0 {name=l132 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 820 380 0 1 {name=l133 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 800 350 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 410 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 900 380 0 0 {name=xgn21}
-C {devices/lab_pin.sym} 880 380 0 0 {name=l138 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 920 380 0 1 {name=l139 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 900 350 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 900 410 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 380 0 0 {name=l136 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 920 380 0 1 {name=l137 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 900 350 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 410 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lnta_unit.sym} 1000 380 0 0 {name=xgn22}
+C {devices/lab_pin.sym} 980 380 0 0 {name=l140 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 1020 380 0 1 {name=l141 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1000 350 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 410 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1160 240 0 0 {name=Rbn
 W=0.69
 L=136
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1160 210 0 1 {name=l142 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 1160 270 0 1 {name=l143 sig_type=std_logic lab=gate_n_fb}
-C {devices/vsource.sym} 1160 340 0 0 {name=Vbn_probe value=0 savecurrent=false}
-C {devices/lab_pin.sym} 1160 310 0 1 {name=l200 sig_type=std_logic lab=gate_n_fb}
-C {devices/lab_pin.sym} 1160 370 0 1 {name=l201 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1140 240 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 210 0 1 {name=l144 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1160 270 0 1 {name=l145 sig_type=std_logic lab=gate_n_fb}
+C {devices/lab_pin.sym} 1140 240 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {Rbn, 65 kohm at tt: 0.5 us with C_gn and the gates at ff_cold} 1220 190 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 390 0 1 {name=l147 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1160 450 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {C_lag: lags the n path as Am's output pole lags the p path.
+Set on the extracted core, where the out_n wiring counts towards it} 1220 390 0 0 0.3 0.3 {}
 T {gmp, 4 units: their gates set most of the Am output pole} 0 560 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 660 0 0 {name=xgp1}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l145 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 20 660 0 1 {name=l146 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l147 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 690 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l149 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 20 660 0 1 {name=l150 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 690 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 100 660 0 0 {name=xgp2}
-C {devices/lab_pin.sym} 80 660 0 0 {name=l149 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 120 660 0 1 {name=l150 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 100 630 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 100 690 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 660 0 0 {name=l153 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 120 660 0 1 {name=l154 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 100 630 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 690 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 200 660 0 0 {name=xgp3}
-C {devices/lab_pin.sym} 180 660 0 0 {name=l153 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 220 660 0 1 {name=l154 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 690 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 660 0 0 {name=l157 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 220 660 0 1 {name=l158 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 200 630 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 690 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 300 660 0 0 {name=xgp4}
-C {devices/lab_pin.sym} 280 660 0 0 {name=l157 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 320 660 0 1 {name=l158 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 300 630 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 690 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 660 0 0 {name=l161 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 320 660 0 1 {name=l162 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 300 630 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 690 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 460 660 0 0 {name=Rbp
 W=0.69
 L=680
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 460 630 0 1 {name=l161 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 460 690 0 1 {name=l162 sig_type=std_logic lab=gate_p_fb}
-C {devices/vsource.sym} 460 760 0 0 {name=Vbp_probe value=0 savecurrent=false}
-C {devices/lab_pin.sym} 460 730 0 1 {name=l202 sig_type=std_logic lab=gate_p_fb}
-C {devices/lab_pin.sym} 460 790 0 1 {name=l203 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 440 660 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 630 0 1 {name=l165 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 460 690 0 1 {name=l166 sig_type=std_logic lab=gate_p_fb}
+C {devices/lab_pin.sym} 440 660 0 0 {name=l167 sig_type=std_logic lab=vss}
 T {Rbp, 320 kohm at tt: 0.5 us with C_gp at ff_cold} 520 610 0 0 0.3 0.3 {}

@@ -8,10 +8,12 @@ V {}
 S {}
 E {}
 T {unit inverter, 3.1 mS and 0.33 mA at tt, about 26 fF at its input} 0 -160 0 0 0.3 0.3 {}
+T {four fingers each: the models have no gate resistance,
+so a long single finger would add noise that no figure shows} 0 -130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=M2
 L=0.35
 W=10
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -25,7 +27,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 60 0 0 {name=M1
 L=0.15
 W=5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
