@@ -7,7 +7,7 @@ BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff sim unit_table datasheet deps clean $(BENCHES)
+.PHONY: all netlist test check signoff sim unit_table clocked_blocker datasheet ratio_sweep layout wiring layout_png deps clean $(BENCHES)
 
 all: netlist
 
@@ -33,7 +33,7 @@ test:
 $(BENCHES): netlist
 	signoff sim signoff/rx.toml $@ --corner $(CORNER)
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -47,8 +47,14 @@ clean:
 # the unit inverter at every corner, for the table in doc/design_notes.rst
 unit_table: netlist
 	@for corner in tt ss_cold ss_hot ff_cold; do \
-	  signoff sim signoff/rx.toml unit --corner $$corner | head -n 1; \
+	  signoff sim signoff/rx.toml unit --schematic --corner $$corner | head -n 1; \
 	done | tee build/unit_table.txt
+
+# the wanted tone at LO + 1 MHz under a -20 dBm blocker 100 MHz below the LO, a record at tt and ss_hot
+clocked_blocker: netlist
+	@for corner in tt ss_hot; do \
+	  signoff sim signoff/rx.toml clocked_blocker --corner $$corner || exit 1; \
+	done
 
 # the README's results tables, from the last signoff run of signoff/rx.toml
 # and make unit_table; RUN names the run in the README
@@ -56,3 +62,29 @@ SPEC_RUN ?= build/signoff/rx/spec
 datasheet:
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
 	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)"
+
+# the gm ratio, Rf and C_lag choice rerun on the schematic at tt and ss_hot,
+# each point with its own configuration under build/ratio_sweep
+ratio_sweep: netlist
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.ratio_sweep build/xschem/lnta_core.spice \
+	  signoff/rx.toml build/ratio_sweep doc/ratio_sweep.rst
+
+# the drawn LNTA core, from the Magic script; GDS under build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/lnta_core.gds
+
+build/layout/lnta_core.gds: layout/lnta_core.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/lnta_core.log 2>&1
+	@grep -q 'lnta_core bounding box' build/layout/lnta_core.log || { rm -f $@; echo "magic did not finish (see build/layout/lnta_core.log)"; exit 1; }
+
+# extracted wiring capacitance of the core's output nets
+wiring: layout netlist
+	signoff extract signoff/lnta_core.toml lnta_core
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.wiring build/extracted/lnta_core.spice \
+	  am_out out_p out_n --difference out_p out_n
+
+# the layout picture in doc/, drawn by KLayout's Python module
+PYTHON_EXE ?= python3
+layout_png: layout
+	$(PYTHON_EXE) layout/lnta_core_png.py build/layout/lnta_core.gds doc/lnta_core_layout.png

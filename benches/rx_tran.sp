@@ -35,16 +35,16 @@ cload_qn bb_qn 0 2p
 .ic v(xrx.i_p)={preset*vdd} v(xrx.i_n)={preset*vdd} v(xrx.q_p)={preset*vdd} v(xrx.q_n)={preset*vdd}
 
 .control
-save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(vdd) vdd#branch
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch
 set wr_vecnames
 set wr_singlescale
 
 tran 20p 3.2u 0 20p
-wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(vdd) i(vdd)
+wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
 
 alterparam preset=1
 reset
 tran 20p 2.3u 0 20p
-wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(vdd) i(vdd)
+wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
 .endc
 .end

@@ -134,3 +134,94 @@ Two more concerns were worked through and found not to be faults. Am's loop
 crosses 0 dB near the C_in corner with 130 to 147 degrees of margin, so its
 phase-margin row is defined at every corner. Adjacent 25% LO phases never
 conduct together, because the switches turn on only above about 70% of vlo.
+
+Second round
+------------
+
+The plan was revised after the first cut (the equaliser C_lag, the feedback
+ports of the drawn core, the am_out wiring budget, the core floorplan and the
+structure of the behavioural model) and read again from the specification,
+the revised plan and the landed design, by hand calculation. R1 and R2 are
+cases that were raised separately on the plan. Each fix is in the plan, and no
+limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A TIA that latches at vdd passes the start-up row. Its settling time,
+       taken against its own final value, reads near 0 us, and the
+       conversion gain and power come only from the first start.
+     - serious
+     - Both starts are measured against the first start's final values.
+       Each TIA output common mode must end within 30 mV of vcm, the lower
+       conversion gain of the two starts is printed, and a start that never
+       settles reads the whole span.
+     - Row ``startup`` and both conversion-gain rows (rx_tran). Measurement
+       tests with a start latched at vdd and a start that never arrives.
+   * - R2
+     - S11, noise figure and imbalance were judged on the schematic only.
+       120 fF more on am_out than estimated puts the phase imbalance at
+       ss_hot past 25 degrees while core_gm still passes.
+     - serious
+     - lnta_core has its layout in signoff/rx.toml, so every receiver bench
+       simulates the core extracted in the same run.
+     - Rows ``s11``, ``nf``, ``gm``, ``imbalance_gain``, ``imbalance_phase``
+       and ``blocker_drop`` on the extracted core, and the am_out, out_p and
+       out_n wiring printed by ``make wiring``.
+   * - R3
+     - rf_noise finds no Am device on the extracted core, because the
+       extracted netlist is flat and renumbers its devices, so the nf row
+       can't run. The unit bench's device reads fail the same way.
+     - serious
+     - Noise sources are grouped by each device's nets, read from the run's
+       own netlist. The unit bench runs on the schematic.
+     - Row ``nf`` on the extracted core, and a measurement test on a
+       renumbered flat netlist.
+   * - R4
+     - A held-on model drives its TIA 6.9 dB too hard, because a 25% mixer
+       gives each channel only 0.45 of i_d.
+     - serious
+     - Each TIA model gets 0.45 i_d with Q in quadrature, and the model's
+       conversion gain is checked against rx_tran.
+     - Not run yet. It belongs to the behavioural model, which is not built.
+   * - R5
+     - A model fitted to the core's own .ac and compared with that same run
+       agrees whatever it holds.
+     - serious
+     - The LNTA is fitted into short circuits, and the assembled model is
+       compared with a held-on .ac of the whole receiver.
+     - Not run yet. It belongs to the behavioural model, which is not built.
+   * - R6
+     - The noise figure margin at ss_hot is thinner than budgeted. C_lag
+       adds about 0.17 dB, and the gate resistance of a single 5 um finger,
+       which neither the models nor a capacitance-only extraction hold, about
+       0.14 dB more.
+     - minor
+     - Unit devices in four fingers, each bank's gate resistance below
+       1 ohm, and the hand estimate of what is not simulated recorded.
+     - Row ``nf``. The estimate is in doc/design_notes.rst.
+   * - R7
+     - C_lag and the am_out wiring take Gm under the plan's 36 mS budget at
+       ss_hot, though the 30 mS row holds.
+     - minor
+     - A 22nd gmn unit with C_lag.
+     - Row ``gm`` and ``make ratio_sweep``.
+   * - R8
+     - The CI time was understated. With the extraction, the layout checks
+       and the faults it is about 68 CPU-minutes.
+     - minor
+     - Critical path is rx_tran at its slowest corner, so the wall time on
+       8 cores stays under 30 minutes.
+     - The CI wall time, printed by .ci/run.
+
+Two points of the revision were checked and hold. C_lag's lag per picofarad
+at the corners of the schematic what-if implies a 17 to 35 ohm load at out_n,
+which matches the switch resistance, and signoff writes the extracted netlist
+in the schematic's port order, so the new ports can't be miswired.

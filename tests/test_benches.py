@@ -135,18 +135,19 @@ def test_loops_with_mismatched_sweeps_fail(tmp_path):
 
 # rx_tran
 
-def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_current=14e-3):
+def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_current=14e-3, q_shift=0.0, end_offset=0.0):
     t = np.linspace(0, stop, int(stop / 25e-12) + 1)
     f_rf = 961e6
-    settle = 0.6 + start_offset * np.exp(-np.maximum(t - release, 0) / tau)
+    settle = 0.6 + end_offset + (start_offset - end_offset) * np.exp(-np.maximum(t - release, 0) / tau)
     v_rf = 1e-3 * np.cos(2 * math.pi * f_rf * t)
     v_i = gain * 1e-3 * np.cos(2 * math.pi * 1e6 * t)
     v_q = gain * 1e-3 * np.cos(2 * math.pi * 1e6 * t + math.pi / 2)
     columns = {
         "v(bb_ip)": settle + v_i / 2, "v(bb_in)": settle - v_i / 2,
-        "v(bb_qp)": settle + v_q / 2, "v(bb_qn)": settle - v_q / 2,
+        "v(bb_qp)": settle + q_shift + v_q / 2, "v(bb_qn)": settle + q_shift - v_q / 2,
         "v(rf_in)": v_rf,
         "v(xrx.am_out)": 0.2 + settle, "v(xrx.out_p)": 0.3 + settle, "v(xrx.out_n)": 0.3 + settle,
+        "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -supply_current),
     }
     write_table(path, "time", t, columns)
@@ -155,23 +156,53 @@ def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_curre
 @pytest.mark.parametrize("slower", ["ramp", "preset"])
 def test_rx_tran_figures_and_worse_start(tmp_path, capsys, slower):
     slow, fast = 300e-9, 50e-9
-    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, slow if slower == "ramp" else fast, 0.2)
-    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, slow if slower == "preset" else fast, 1.2)
+    ramp_gain, preset_gain = (20.0, 14.0) if slower == "ramp" else (14.0, 20.0)
+    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, slow if slower == "ramp" else fast, 0.2, gain=ramp_gain)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, slow if slower == "preset" else fast, 1.2, gain=preset_gain)
     benches.run("rx_tran", tmp_path)
     figures = figures_of(capsys)
-    assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(20), abs=0.02)
+    assert figures["conversion_gain_ramp_db"] == pytest.approx(20 * math.log10(ramp_gain), abs=0.02)
+    assert figures["conversion_gain_preset_db"] == pytest.approx(20 * math.log10(preset_gain), abs=0.02)
+    assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(14.0), abs=0.02)
     assert figures["power_mw"] == pytest.approx(1.8 * 14, rel=1e-4)
     start_offset = 0.2 if slower == "ramp" else 1.2
     expected = slow * math.log(start_offset / 10e-3) * 1e6
     assert figures["settle_us"] == pytest.approx(expected, abs=0.01)
     assert figures["settle_us"] == max(figures["settle_ramp_us"], figures["settle_preset_us"])
+    assert figures["cm_offset_preset_mv"] < 10
 
 
-def test_rx_tran_stuck_preset_reads_unsettled(tmp_path, capsys):
+def test_rx_tran_preset_latched_at_vdd_fails(tmp_path, capsys):
     receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
     receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 1.0, 1.2)
+    with pytest.raises(MeasurementError, match="common mode .* preset start"):
+        benches.run("rx_tran", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["settle_preset_us"] == pytest.approx(2.3, abs=1e-3)
+    assert figures["settle_us"] >= figures["settle_preset_us"]
+    assert figures["cm_offset_preset_mv"] == pytest.approx(1200, rel=1e-3)
+
+
+def test_rx_tran_preset_that_never_arrives_reads_whole_span(tmp_path, capsys):
+    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 100e-9, 1.2, end_offset=25e-3)
     benches.run("rx_tran", tmp_path)
-    assert figures_of(capsys)["settle_us"] > 2.0
+    figures = figures_of(capsys)
+    assert figures["settle_preset_us"] == pytest.approx(2.3, abs=1e-3)
+    assert figures["settle_us"] == pytest.approx(2.3, abs=1e-3)
+    assert figures["cm_offset_preset_mv"] == pytest.approx(25, abs=0.1)
+
+
+@pytest.mark.parametrize("q_shift, fails", [(-40e-3, True), (40e-3, True), (-20e-3, False)])
+def test_rx_tran_q_common_mode_check(tmp_path, capsys, q_shift, fails):
+    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 50e-9, 1.2, q_shift=q_shift)
+    if fails:
+        with pytest.raises(MeasurementError, match="Q after the preset start"):
+            benches.run("rx_tran", tmp_path)
+    else:
+        benches.run("rx_tran", tmp_path)
+    assert figures_of(capsys)["cm_offset_preset_mv"] == pytest.approx(abs(q_shift) * 1e3, abs=0.1)
 
 
 def test_rx_tran_missing_vector_fails(tmp_path):
@@ -181,59 +212,52 @@ def test_rx_tran_missing_vector_fails(tmp_path):
         benches.run("rx_tran", tmp_path)
 
 
-# rf_noise
+# clocked_blocker
 
-NOISE_DEVICES = {
-    "onoise_r.xrx.xcore.xrf.rbody": 0.10,
-    "onoise.m.xrx.xcore.xam1.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.05,
-    "onoise.m.xrx.xcore.xgn1.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.20,
-    "onoise.m.xrx.xcore.xgp1.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.05,
-    "onoise_r.xrx.xcore.xrbn.rbody": 0.06,
-    "onoise.m.xrx.xmix.xm1.msky130_fd_pr__nfet_01v8": 0.01,
-    "onoise.m.xrx.xtia_i.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt": 0.01,
-    "onoise_r.xrx.xbias.xr1.rbody": 0.01,
-    "onoise_rlo_0": 0.01,
-}
-
-
-def write_noise_summary(path, source_k=290.0, gain=0.025, extra=()):
-    """A noise1 print-out, as ngspice names it, of a circuit whose source makes half the output noise."""
-    source = math.sqrt(4 * 1.380649e-23 * source_k * 50) * gain
-    total_power = 2 * source**2
-    lines = ["frequency = 9.600000e+08", f"onoise_rsource = {source:.7e}", f"onoise_rsource_thermal = {source:.7e}"]
-    for name, share in NOISE_DEVICES.items():
-        value = math.sqrt(share * total_power)
-        part = ".id" if name.startswith("onoise.m.") else "_thermal"
-        lines += [f"{name} = {value:.7e}", f"{name}{part} = {value:.7e}"]
-    lines += list(extra)
-    output = math.sqrt(total_power)
-    lines += [f"onoise_spectrum = {output:.7e}", f"inoise_spectrum = {output / gain:.7e}"]
-    path.write_text("\n".join(lines) + "\n")
+def blocker_run(path, gain, blocker=0.0, common_mode=0.6, drift_tau=None):
+    t = np.linspace(0.6e-6, 1.6e-6, 40001)
+    node = np.full_like(t, 0.85)
+    if drift_tau:
+        node = node + 0.3 * np.exp(-t / drift_tau)
+    v_rf = 1e-3 * np.cos(2 * math.pi * 961e6 * t) + blocker * np.cos(2 * math.pi * 860e6 * t)
+    product = 30 * blocker * np.cos(2 * math.pi * 100e6 * t)
+    v_i = gain * 1e-3 * np.cos(2 * math.pi * 1e6 * t + 0.3) + product
+    v_q = gain * 1e-3 * np.cos(2 * math.pi * 1e6 * t + 0.3 + math.pi / 2) - product
+    columns = {
+        "v(bb_ip)": common_mode + v_i / 2, "v(bb_in)": common_mode - v_i / 2,
+        "v(bb_qp)": common_mode + v_q / 2, "v(bb_qn)": common_mode - v_q / 2,
+        "v(rf_in)": v_rf, "v(xrx.vcm)": np.full_like(t, 0.6),
+        "v(xrx.am_out)": np.full_like(t, 0.85), "v(xrx.out_p)": node, "v(xrx.out_n)": np.full_like(t, 0.85),
+    }
+    write_table(path, "time", t, columns)
 
 
-def test_rf_noise_figure_and_shares(tmp_path, capsys):
-    write_noise_summary(tmp_path / "noise_contributions.txt")
-    benches.run("rf_noise", tmp_path)
+@pytest.mark.parametrize("blocked_gain", [18.0, 22.0])
+def test_clocked_blocker_drop(tmp_path, capsys, blocked_gain):
+    blocker_run(tmp_path / "alone.txt", 20.0)
+    blocker_run(tmp_path / "blocked.txt", blocked_gain, blocker=31.6e-3)
+    benches.run("clocked_blocker", tmp_path)
     figures = figures_of(capsys)
-    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
-    assert figures["source_k"] == pytest.approx(290, abs=0.01)
-    assert figures["am_noise_pct"] == pytest.approx(5, abs=1e-3)
-    assert figures["gmn_noise_pct"] == pytest.approx(20, abs=1e-3)
+    assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(20), abs=0.01)
+    assert figures["conversion_gain_blocked_db"] == pytest.approx(20 * math.log10(blocked_gain), abs=0.01)
+    assert figures["drop_db"] == pytest.approx(abs(20 * math.log10(blocked_gain / 20)), abs=0.01)
 
 
-def test_rf_noise_source_at_wrong_temperature_fails(tmp_path):
-    write_noise_summary(tmp_path / "noise_contributions.txt", source_k=317.15)
-    with pytest.raises(MeasurementError, match="K"):
-        benches.run("rf_noise", tmp_path)
+def test_clocked_blocker_away_from_vcm_fails(tmp_path):
+    blocker_run(tmp_path / "alone.txt", 20.0)
+    blocker_run(tmp_path / "blocked.txt", 18.0, blocker=31.6e-3, common_mode=0.65)
+    with pytest.raises(MeasurementError, match="blocked"):
+        benches.run("clocked_blocker", tmp_path)
 
 
-def test_rf_noise_unknown_device_fails(tmp_path):
-    write_noise_summary(tmp_path / "noise_contributions.txt", extra=["onoise_rstray = 1e-12"])
-    with pytest.raises(MeasurementError):
-        benches.run("rf_noise", tmp_path)
+def test_clocked_blocker_missing_run_fails(tmp_path):
+    blocker_run(tmp_path / "alone.txt", 20.0)
+    with pytest.raises(MeasurementError, match="blocked.txt"):
+        benches.run("clocked_blocker", tmp_path)
 
 
-def test_rf_noise_missing_total_fails(tmp_path):
-    (tmp_path / "noise_contributions.txt").write_text("onoise_rsource = 1e-11\n")
-    with pytest.raises(MeasurementError, match="onoise_spectrum"):
-        benches.run("rf_noise", tmp_path)
+def test_clocked_blocker_still_settling_fails(tmp_path):
+    blocker_run(tmp_path / "alone.txt", 20.0, drift_tau=0.3e-6)
+    blocker_run(tmp_path / "blocked.txt", 18.0, blocker=31.6e-3)
+    with pytest.raises(MeasurementError, match="alone is still settling .*out_p"):
+        benches.run("clocked_blocker", tmp_path)

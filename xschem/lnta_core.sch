@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1360 -50 0 1 {name=l54 sig_type=std_logic lab=rf_fb}
 C {devices/lab_pin.sym} 1340 -80 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {Rf, 275 ohm at tt, 5.73 um wide to keep the head small.
 Its far end is a port, so that the level above closes the loop} 1420 -130 0 0 0.3 0.3 {}
-T {gmn, 22 units against 4 gmp units} 0 140 0 0 0.3 0.3 {}
+T {gmn, 24 units: gmn/gmp 6.0, which recentres the gain that C_lag takes from the n path} 0 140 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 240 0 0 {name=xgn1}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l56 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l57 sig_type=std_logic lab=out_n}
@@ -206,49 +206,59 @@ C {devices/lab_pin.sym} 980 380 0 0 {name=l140 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1020 380 0 1 {name=l141 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1000 350 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 410 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lnta_unit.sym} 0 520 0 0 {name=xgn23}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l144 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l145 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 0 490 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 550 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lnta_unit.sym} 100 520 0 0 {name=xgn24}
+C {devices/lab_pin.sym} 80 520 0 0 {name=l148 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 120 520 0 1 {name=l149 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 100 490 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 550 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1160 240 0 0 {name=Rbn
 W=0.69
 L=136
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1160 210 0 1 {name=l144 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 1160 270 0 1 {name=l145 sig_type=std_logic lab=gate_n_fb}
-C {devices/lab_pin.sym} 1140 240 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 210 0 1 {name=l152 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1160 270 0 1 {name=l153 sig_type=std_logic lab=gate_n_fb}
+C {devices/lab_pin.sym} 1140 240 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {Rbn, 65 kohm at tt: 0.5 us with C_gn and the gates at ff_cold} 1220 190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 390 0 1 {name=l147 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 1160 450 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {C_lag: lags the n path as Am's output pole lags the p path.
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 390 0 1 {name=l155 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1160 450 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {C_lag, 1.6 pF: lags the n path as Am's output pole lags the p path.
 Set on the extracted core, where the out_n wiring counts towards it} 1220 390 0 0 0.3 0.3 {}
 T {gmp, 4 units: their gates set most of the Am output pole} 0 560 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 660 0 0 {name=xgp1}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l149 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 20 660 0 1 {name=l150 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 690 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l157 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 20 660 0 1 {name=l158 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 690 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 100 660 0 0 {name=xgp2}
-C {devices/lab_pin.sym} 80 660 0 0 {name=l153 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 120 660 0 1 {name=l154 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 100 630 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 100 690 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 660 0 0 {name=l161 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 120 660 0 1 {name=l162 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 100 630 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 690 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 200 660 0 0 {name=xgp3}
-C {devices/lab_pin.sym} 180 660 0 0 {name=l157 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 220 660 0 1 {name=l158 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 690 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 660 0 0 {name=l165 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 220 660 0 1 {name=l166 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 200 630 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 200 690 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {lnta_unit.sym} 300 660 0 0 {name=xgp4}
-C {devices/lab_pin.sym} 280 660 0 0 {name=l161 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 320 660 0 1 {name=l162 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 300 630 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 690 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 660 0 0 {name=l169 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 320 660 0 1 {name=l170 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 300 630 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 690 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 460 660 0 0 {name=Rbp
 W=0.69
 L=680
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 460 630 0 1 {name=l165 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 460 690 0 1 {name=l166 sig_type=std_logic lab=gate_p_fb}
-C {devices/lab_pin.sym} 440 660 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 630 0 1 {name=l173 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 460 690 0 1 {name=l174 sig_type=std_logic lab=gate_p_fb}
+C {devices/lab_pin.sym} 440 660 0 0 {name=l175 sig_type=std_logic lab=vss}
 T {Rbp, 320 kohm at tt: 0.5 us with C_gp at ff_cold} 520 610 0 0 0.3 0.3 {}

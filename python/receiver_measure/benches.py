@@ -8,14 +8,17 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
+from .netlist import flatten, read_netlist, subcircuit_devices
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
 LO_HZ = 960e6
 TONE_OFFSET_HZ = 1e6
 SETTLE_TOLERANCE_V = 10e-3
+CM_TOLERANCE_V = 30e-3
 RAMP_END_S = 100e-9
 WANTED_HZ = 900e6
 BLOCKER_WINDOW_S = 10e-9
+SETTLE_BLOCK_S = 100e-9
 
 
 def report(name, value):
@@ -102,19 +105,43 @@ def settle_signals(table):
     }
 
 
-def rx_tran(folder):
-    ramp = read_wrdata(folder / "rx_ramp.txt")
-    preset = read_wrdata(folder / "rx_preset.txt")
-    t = ramp.scale
-    stop = t[-1]
-    start = stop - 1.0 / TONE_OFFSET_HZ
+def last_baseband_period(table):
+    stop = table.scale[-1]
+    return stop - 1.0 / TONE_OFFSET_HZ, stop
 
-    # conversion gain over the last whole baseband period
-    v_i = phasor(t, ramp["v(bb_ip)"] - ramp["v(bb_in)"], TONE_OFFSET_HZ, start, stop)
-    v_q = phasor(t, ramp["v(bb_qp)"] - ramp["v(bb_qn)"], TONE_OFFSET_HZ, start, stop)
-    v_rf = phasor(t, ramp["v(rf_in)"], LO_HZ + TONE_OFFSET_HZ, start, stop)
-    report("conversion_gain_db", figures.conversion_gain_db(v_i, v_q, v_rf))
-    report("image_rejection_db", figures.db20(abs(v_i - 1j * v_q) / max(abs(v_i + 1j * v_q), 1e-30)))
+
+def wanted_gain(table):
+    """Conversion gain and image rejection of one start over its last whole baseband period, in dB."""
+    t = table.scale
+    start, stop = last_baseband_period(table)
+    v_i = phasor(t, table["v(bb_ip)"] - table["v(bb_in)"], TONE_OFFSET_HZ, start, stop)
+    v_q = phasor(t, table["v(bb_qp)"] - table["v(bb_qn)"], TONE_OFFSET_HZ, start, stop)
+    v_rf = phasor(t, table["v(rf_in)"], LO_HZ + TONE_OFFSET_HZ, start, stop)
+    rejection = figures.db20(abs(v_i - 1j * v_q) / max(abs(v_i + 1j * v_q), 1e-30))
+    return figures.conversion_gain_db(v_i, v_q, v_rf), rejection
+
+
+def mean_over(t, x, start, stop):
+    return float(period_averages(t, x, stop - start, start, stop)[1][0])
+
+
+def common_mode_offsets(table):
+    """Each TIA output common mode less vcm over the last whole baseband period, in volts."""
+    t = table.scale
+    start, stop = last_baseband_period(table)
+    vcm = mean_over(t, table["v(xrx.vcm)"], start, stop)
+    offsets = {}
+    for channel in ("i", "q"):
+        common = (table[f"v(bb_{channel}p)"] + table[f"v(bb_{channel}n)"]) / 2.0
+        offsets[channel] = mean_over(t, common, start, stop) - vcm
+    return offsets
+
+
+def rx_tran(folder):
+    starts = {"ramp": read_wrdata(folder / "rx_ramp.txt"), "preset": read_wrdata(folder / "rx_preset.txt")}
+    ramp = starts["ramp"]
+    t = ramp.scale
+    start, stop = last_baseband_period(ramp)
 
     # final values from the ramp start, which both starts must reach
     finals = {}
@@ -122,7 +149,7 @@ def rx_tran(folder):
         _, means = period_averages(t, signal, 1.0 / LO_HZ, start, stop)
         finals[name] = float(np.mean(means))
     settle_ramp = settle_of(ramp, RAMP_END_S, finals)
-    settle_preset = settle_of(preset, 0.0, finals)
+    settle_preset = settle_of(starts["preset"], 0.0, finals)
     report("settle_ramp_us", settle_ramp * 1e6)
     report("settle_preset_us", settle_preset * 1e6)
     report("settle_us", max(settle_ramp, settle_preset) * 1e6)
@@ -130,24 +157,46 @@ def rx_tran(folder):
     supply_current = -ramp["i(vdd)"]
     report("power_mw", figures.mean_power(t, ramp["v(vdd)"], supply_current, start, stop) * 1e3)
 
+    # a start that ends away from vcm has found another operating point
+    stuck = []
+    for name, table in starts.items():
+        offsets = common_mode_offsets(table)
+        report(f"cm_offset_{name}_mv", max(abs(value) for value in offsets.values()) * 1e3)
+        stuck += [(name, channel, value) for channel, value in offsets.items() if abs(value) > CM_TOLERANCE_V]
+    if stuck:
+        described = ", ".join(f"{channel.upper()} after the {name} start {value * 1e3:+.1f} mV" for name, channel, value in stuck)
+        raise MeasurementError(
+            f"TIA output common mode away from vcm by more than {CM_TOLERANCE_V * 1e3:.0f} mV ({described}), "
+            "so that start has not reached the operating point"
+        )
+
+    gains = {}
+    rejections = {}
+    for name, table in starts.items():
+        gains[name], rejections[name] = wanted_gain(table)
+        report(f"conversion_gain_{name}_db", gains[name])
+    report("conversion_gain_db", min(gains.values()))
+    report("image_rejection_db", min(rejections.values()))
+
 
 BOLTZMANN = 1.380649e-23
 SOURCE_K = 290.0
 SOURCE_OHM = 50.0
 
-# groups of the noise table, by the instance path of each device
-NOISE_GROUPS = (
+# devices outside the core are grouped by their instance path
+PATH_GROUPS = (
     ("source", r"^rsource$"),
-    ("am", r"^xrx\.xcore\.xam\d+\."),
-    ("rf", r"^xrx\.xcore\.xrf\."),
-    ("gmn", r"^xrx\.xcore\.xgn\d+\."),
-    ("gmp", r"^xrx\.xcore\.xgp\d+\."),
-    ("bias_resistors", r"^xrx\.xcore\.xrb[np]\."),
     ("mixer", r"^xrx\.xmix\."),
     ("tia", r"^xrx\.xtia_[iq]\."),
     ("bias", r"^xrx\.xbias\."),
     ("lo_drivers", r"^rlo_\d+$"),
 )
+NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
+OPTIONAL_GROUPS = ("dummy",)
+CORE_CELL = "lnta_core"
+RAILS = ("vdd", "vss")
+DUMMY_SHARE_MAX = 1e-3
+
 NOISE_PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|corl)|_(1overf|thermal))$")
 
 
@@ -176,6 +225,65 @@ def read_noise_summary(path):
     return values["onoise_spectrum"], values["inoise_spectrum"], devices
 
 
+def core_group(device):
+    """Noise group of a device of lnta_core from its nets on the core's own ports; None for a capacitor."""
+    if device.kind == "capacitor":
+        return None
+    if device.kind == "mos":
+        gate = device.nets[1]
+        if all(net in RAILS for net in device.nets[:4]):
+            return "dummy"
+        for net, group in (("rf", "am"), ("gate_n", "gmn"), ("gate_p", "gmp")):
+            if gate == net:
+                return group
+    if device.kind == "resistor":
+        ends = set(device.nets[:2])
+        if ends == {"rf_fb", "am_out"}:
+            return "rf"
+        if ends in ({"out_n", "gate_n_fb"}, {"out_p", "gate_p_fb"}):
+            return "bias_resistors"
+    raise MeasurementError(
+        f"{CORE_CELL} device {device.path} ({device.kind} {device.model}) on nets {' '.join(device.nets)} fits no noise group"
+    )
+
+
+def noise_device_groups(folder):
+    """Noise group of each device path of the run, from its own run.sp and cells.spice.
+
+    The core is classified inside lnta_core, where rf_fb, gate_n_fb and gate_p_fb
+    are still nets of their own; lnta_rx merges them with rf, gate_n and gate_p.
+    """
+    deck = read_netlist(folder / "run.sp")
+    top = flatten(deck, deck.top, stop=(CORE_CELL,))
+    cores = [device.path for device in top if device.kind == "instance"]
+    if not cores:
+        raise MeasurementError(f"the run's netlist has no instance of {CORE_CELL}")
+
+    groups = {}
+    for device in top:
+        if device.kind == "instance":
+            continue
+        for group, pattern in PATH_GROUPS:
+            if re.search(pattern, device.path):
+                groups[device.path] = group
+    for device in subcircuit_devices(deck, CORE_CELL):
+        group = core_group(device)
+        if group is not None:
+            for core in cores:
+                groups[f"{core}.{device.path}"] = group
+    return groups
+
+
+def group_of(name, groups):
+    """Group of a noise source, from the longest device path that holds it."""
+    parts = name.split(".")
+    for count in range(len(parts), 0, -1):
+        path = ".".join(parts[:count])
+        if path in groups:
+            return groups[path]
+    return None
+
+
 def rf_noise(folder):
     output, referred, devices = read_noise_summary(folder / "noise_contributions.txt")
     if referred <= 0 or output <= 0:
@@ -185,16 +293,22 @@ def rf_noise(folder):
     if abs(sum(value**2 for value in devices.values()) / total_power - 1) > 1e-3:
         raise MeasurementError("the device contributions do not add up to the output noise")
 
-    shares = {}
-    for group, pattern in NOISE_GROUPS:
-        members = [name for name in devices if re.search(pattern, name)]
-        if not members:
+    groups = noise_device_groups(folder)
+    shares = dict.fromkeys(NOISE_GROUPS, 0.0)
+    members = dict.fromkeys(NOISE_GROUPS, 0)
+    outside = []
+    for name, value in devices.items():
+        group = group_of(name, groups)
+        if group is None:
+            outside.append(name)
+            continue
+        shares[group] += value**2 / total_power
+        members[group] += 1
+    if outside:
+        raise MeasurementError(f"devices outside every noise group: {sorted(outside)[:5]}")
+    for group in NOISE_GROUPS:
+        if members[group] == 0 and group not in OPTIONAL_GROUPS:
             raise MeasurementError(f"no device of group {group} in the noise table")
-        shares[group] = sum(devices[name] ** 2 for name in members) / total_power
-        for name in members:
-            devices.pop(name)
-    if devices:
-        raise MeasurementError(f"devices outside every noise group: {sorted(devices)[:5]}")
 
     # the source must sit at 290 K, whatever the circuit's temperature
     source_k = shares["source"] * total_power / gain**2 / (4 * BOLTZMANN * SOURCE_OHM)
@@ -203,11 +317,53 @@ def rf_noise(folder):
 
     report("nf_db", 10 * math.log10(referred**2 / (4 * BOLTZMANN * SOURCE_K * SOURCE_OHM)))
     report("source_k", source_k)
-    for group, _ in NOISE_GROUPS:
+    for group in NOISE_GROUPS:
         report(f"{group}_noise_pct", 100 * shares[group])
 
+    # a dummy has every terminal on a rail, so noise from one means a wrong tie
+    if shares["dummy"] > DUMMY_SHARE_MAX:
+        raise MeasurementError(f"the dummy devices make {100 * shares['dummy']:.3g}% of the output noise")
 
-BENCHES = {"rf_noise": rf_noise, "rf_balance": rf_balance, "rf_blocker": rf_blocker, "loops": loops, "rx_tran": rx_tran}
+
+def drift_in_window(table):
+    """Largest move of each node's 100 ns averages over the last baseband period, in volts."""
+    t = table.scale
+    start, stop = last_baseband_period(table)
+    drift = {}
+    for name, signal in settle_signals(table).items():
+        _, means = period_averages(t, signal, SETTLE_BLOCK_S, start, stop)
+        drift[name] = float(np.max(np.abs(means - means[-1])))
+    return drift
+
+
+def clocked_blocker(folder):
+    gains = {}
+    for case in ("alone", "blocked"):
+        table = read_wrdata(folder / f"{case}.txt")
+        moving = {name: value for name, value in drift_in_window(table).items() if value > SETTLE_TOLERANCE_V}
+        if moving:
+            described = ", ".join(f"{name} by {value * 1e3:.1f} mV" for name, value in sorted(moving.items()))
+            raise MeasurementError(f"the run {case} is still settling in its measurement window ({described})")
+        offsets = common_mode_offsets(table)
+        worst = max(offsets.values(), key=abs)
+        if abs(worst) > CM_TOLERANCE_V:
+            raise MeasurementError(
+                f"TIA output common mode {worst * 1e3:+.1f} mV from vcm in the run {case}, so the receiver is not at its operating point"
+            )
+        gains[case] = wanted_gain(table)[0]
+    report("conversion_gain_db", gains["alone"])
+    report("conversion_gain_blocked_db", gains["blocked"])
+    report("drop_db", abs(gains["alone"] - gains["blocked"]))
+
+
+BENCHES = {
+    "rf_noise": rf_noise,
+    "rf_balance": rf_balance,
+    "rf_blocker": rf_blocker,
+    "loops": loops,
+    "rx_tran": rx_tran,
+    "clocked_blocker": clocked_blocker,
+}
 
 
 def run(bench, folder=None):

@@ -1,0 +1,49 @@
+* clocked_blocker: wanted tone at LO + 1 MHz with the LO running, with and without a -20 dBm blocker at LO - 100 MHz
+.include spice/lnta_rx.spice
+.include spice/tia.spice
+
+* blocker=0 for the run without the blocker
+.param blocker=1
+.param period={1/960e6}
+
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+
+* -50 dBm at 961 MHz and -20 dBm at 860 MHz, both available from 50 ohm
+vrf source blocker_drive dc 0 sin(0 2m 961e6)
+vblocker blocker_drive 0 dc 0 sin(0 {blocker*63.246m} 860e6)
+rsource source rf_in 50
+
+* four-phase 25% LO, 50 ps edges, 25 ohm drivers
+vlo_0 lo_0_drive 0 pulse(0 {vlo} 0 50p 50p {period/4-50p} {period})
+vlo_90 lo_90_drive 0 pulse(0 {vlo} {period/4} 50p 50p {period/4-50p} {period})
+vlo_180 lo_180_drive 0 pulse(0 {vlo} {period/2} 50p 50p {period/4-50p} {period})
+vlo_270 lo_270_drive 0 pulse(0 {vlo} {3*period/4} 50p 50p {period/4-50p} {period})
+rlo_0 lo_0_drive lo_0 25
+rlo_90 lo_90_drive lo_90 25
+rlo_180 lo_180_drive lo_180 25
+rlo_270 lo_270_drive lo_270 25
+
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn ibias vdd 0 lnta_rx
+
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+* The couplers and TIAs settle from the operating point within 0.6 us. The
+* last 1 us then holds whole periods of the 1 MHz tone and the 100 MHz product.
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
+set wr_vecnames
+set wr_singlescale
+
+tran 20p 1.6u 0 20p
+wrdata blocked.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
+
+alterparam blocker=0
+reset
+tran 20p 1.6u 0 20p
+wrdata alone.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
+.endc
+.end

@@ -1,0 +1,307 @@
+# LNTA core layout from the kit's device generators, written to build/layout/lnta_core.gds
+
+# C_lag, retuned on the extracted core
+set clag_w 28
+set clag_l 28
+
+set out_dir build/layout
+file mkdir $out_dir
+
+# unit pitch and the pfet above the nfet in every unit
+set pitch 4.2
+set pfet_y 4.6
+
+# row tracks, relative to a row's nfet centre line
+set track_in_a -2.2
+set track_in_b -3.0
+set track_out_a 7.4
+set track_out_b 8.2
+
+# x of the unit's vertical metal3 lines, relative to the unit centre
+set in_x -0.3
+set out_x 1.6
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via_box {x1 y1 x2 y2 draw} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::$draw
+}
+
+proc via1 {x y} { via_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] via1_draw }
+# via1 on a vertical stripe: both metals overhang it up and down
+proc via1v {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+proc via2 {x y} { via_box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] via2_draw }
+proc via3 {x y} { via_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] via3_draw }
+
+# li pad up to metal3, for the resistor ends
+proc stack_li_m3 {x y} {
+    via_box [expr {$x - 0.145}] [expr {$y - 0.5}] [expr {$x + 0.145}] [expr {$y + 0.5}] mcon_draw
+    via_box [expr {$x - 0.13}] [expr {$y - 0.4}] [expr {$x + 0.13}] [expr {$y + 0.4}] via1_draw
+    via_box [expr {$x - 0.14}] [expr {$y - 0.4}] [expr {$x + 0.14}] [expr {$y + 0.4}] via2_draw
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+proc place {cell name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+    identify $name
+}
+
+# the generators do not all put the origin at the centre, so each device is moved there
+proc device {gencell name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$gencell $name {*}$args
+    center_cell $name $x $y
+}
+
+proc cell_box {name} {
+    select cell $name
+    set um {}
+    foreach value [box values] { lappend um [expr {$value / 200.0}] }
+    return $um
+}
+
+proc center_cell {name x y} {
+    lassign [cell_box $name] x1 y1 x2 y2
+    set dx [expr {round(($x - ($x1 + $x2) / 2.0) * 200) / 200.0}]
+    set dy [expr {round(($y - ($y1 + $y2) / 2.0) * 200) / 200.0}]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+    select clear
+}
+
+# nfet and pfet of one unit, with their gate straps and the ring ties
+proc unit_devices {} {
+    global pfet_y
+    device sky130_fd_pr__nfet_01v8_lvt mn 0 0 w 1.25 l 0.15 nf 4 guard 1 topc 1 botc 1
+    device sky130_fd_pr__pfet_01v8_lvt mp 0 $pfet_y w 2.5 l 0.35 nf 4 guard 1 topc 1 botc 1
+
+    # nfet fingers alternate their single gate contact at this length
+    foreach x {-0.24 0.72} { via1 $x 0.9 }
+    foreach x {-0.72 0.24} { via1 $x -0.9 }
+    rect m2 -0.6 0.72 0.9 1.08
+    rect m2 -0.9 -1.08 0.6 -0.72
+
+    # pfet gates are contacted at both ends
+    foreach x {-0.96 -0.32 0.32 0.96} {
+        via1 $x [expr {$pfet_y - 1.57}]
+        via1 $x [expr {$pfet_y + 1.57}]
+    }
+    rect m2 -1.14 [expr {$pfet_y - 1.75}] 1.14 [expr {$pfet_y - 1.39}]
+    rect m2 -1.14 [expr {$pfet_y + 1.39}] 1.14 [expr {$pfet_y + 1.75}]
+
+    # outer sources to the guard rings
+    rect li 0.96 -0.085 1.53 0.085
+    rect li -1.53 -0.085 -0.96 0.085
+    rect li 1.28 [expr {$pfet_y - 0.085}] 1.85 [expr {$pfet_y + 0.085}]
+    rect li -1.85 [expr {$pfet_y - 0.085}] -1.28 [expr {$pfet_y + 0.085}]
+
+    # supply rails, continuous along the row
+    global pitch
+    set half [expr {$pitch / 2.0}]
+    foreach x {-0.96 0 0.96} { via1v $x -0.3 }
+    rect m2 -$half -0.48 $half -0.12
+    foreach x {-1.28 0 1.28} { via1v $x [expr {$pfet_y - 0.5}] }
+    rect m2 -$half [expr {$pfet_y - 0.68}] $half [expr {$pfet_y - 0.32}]
+}
+
+# active unit
+load lnta_unit
+unit_devices
+foreach x {-0.48 0.48} { via1v $x 0.3 }
+rect m2 -0.66 0.12 [expr {$out_x + 0.19}] 0.48
+foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y + 0.5}] }
+rect m2 -0.82 [expr {$pfet_y + 0.32}] [expr {$out_x + 0.19}] [expr {$pfet_y + 0.68}]
+
+set in_bottom [expr {$track_in_b - 0.25}]
+set out_top [expr {$track_out_b + 0.25}]
+rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 1.735}]
+foreach y [list -0.9 0.9 [expr {$pfet_y - 1.57}] [expr {$pfet_y + 1.57}]] { via2 $in_x $y }
+rect m3 [expr {$out_x - 0.19}] 0.135 [expr {$out_x + 0.19}] $out_top
+foreach y [list 0.3 [expr {$pfet_y + 0.5}]] { via2 $out_x $y }
+
+# shorted dummy: drains and gates on the rails, no in or out lines
+load lnta_dummy
+unit_devices
+foreach x {-0.48 0.48} { via1v $x -0.3 }
+foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y - 0.5}] }
+rect m3 [expr {$in_x - 0.19}] -1.065 [expr {$in_x + 0.19}] 1.065
+foreach y {-0.9 -0.3 0.9} { via2 $in_x $y }
+rect m3 [expr {$in_x - 0.19}] [expr {$pfet_y - 1.735}] [expr {$in_x + 0.19}] [expr {$pfet_y + 1.735}]
+foreach y [list [expr {$pfet_y - 1.57}] [expr {$pfet_y - 0.5}] [expr {$pfet_y + 1.57}]] { via2 $in_x $y }
+
+load lnta_core
+
+# one row of units with a dummy at each end; kinds is a list of "in out" track pairs
+proc row {prefix y0 kinds} {
+    global pitch in_x out_x
+    set slot 0
+    place lnta_dummy ${prefix}_dummy_left [expr {$pitch / 2.0}] $y0
+    foreach kind $kinds {
+        incr slot
+        set xc [expr {$pitch * $slot + $pitch / 2.0}]
+        place lnta_unit ${prefix}$slot $xc $y0
+        lassign $kind in_y out_y
+        via2 [expr {$xc + $in_x}] [expr {$y0 + $in_y}]
+        via2 [expr {$xc + $out_x}] [expr {$y0 + $out_y}]
+    }
+    incr slot
+    place lnta_dummy ${prefix}_dummy_right [expr {$pitch * $slot + $pitch / 2.0}] $y0
+    return [expr {$pitch * ($slot + 1)}]
+}
+
+proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
+
+# gm row: gmn and gmp interleaved as n5 p n5 p n4 p n5 p n5
+set gmn [list $track_in_a $track_out_a]
+set gmp [list $track_in_b $track_out_b]
+set kinds {}
+foreach group {5 5 4 5 5} {
+    for {set i 0} {$i < $group} {incr i} { lappend kinds $gmn }
+    lappend kinds $gmp
+}
+set kinds [lrange $kinds 0 end-1]
+set gm_y 0
+set gm_end [row xg $gm_y $kinds]
+
+# Am row above it
+set am_y 15
+set am_kinds {}
+for {set i 0} {$i < 13} {incr i} { lappend am_kinds [list $track_in_a $track_out_a] }
+set am_end [row xa $am_y $am_kinds]
+
+# supply bars at the left end
+set rail_left -4.5
+foreach y0 [list $gm_y $am_y] {
+    rect m2 $rail_left [expr {$y0 - 0.48}] 0 [expr {$y0 - 0.12}]
+    rect m2 $rail_left [expr {$y0 + $pfet_y - 0.68}] 0 [expr {$y0 + $pfet_y - 0.32}]
+    via2 -1.5 [expr {$y0 - 0.3}]
+    via2 -3.5 [expr {$y0 + $pfet_y - 0.5}]
+}
+pin vss m3 -2.0 [expr {$gm_y - 1.0}] -1.0 [expr {$am_y + 1.0}]
+pin vdd m3 -4.0 [expr {$gm_y + $pfet_y - 1.0}] -3.0 [expr {$am_y + $pfet_y + 1.0}]
+
+# Am tracks and Rf beside the row end
+set track_start 5.0
+track [expr {$am_y + $track_in_a}] $track_start [expr {$am_end + 1.0}]
+track [expr {$am_y + $track_out_a}] $track_start [expr {$am_end + 8.5}]
+box [expr {$am_end + 0.5}]um [expr {$am_y + $track_in_a - 0.25}]um [expr {$am_end + 1.0}]um [expr {$am_y + $track_in_a + 0.25}]um
+label rf c m2
+
+set rf_x [expr {$am_end + 7.0}]
+set rf_y [expr {$am_y + 3.0}]
+device sky130_fd_pr__res_high_po_5p73 rf $rf_x $rf_y w 5.73 l 3.57 nx 1 guard 1
+rect m2 [expr {$rf_x - 2.0}] [expr {$rf_y + 2.2}] [expr {$rf_x + 1.5}] [expr {$am_y + $track_out_a + 0.25}]
+via_box [expr {$rf_x - 1.8}] [expr {$rf_y + 2.3}] [expr {$rf_x + 1.3}] [expr {$rf_y + 3.3}] via1_draw
+box [expr {$rf_x - 2.0}]um [expr {$am_y + $track_out_a - 0.25}]um [expr {$rf_x + 1.5}]um [expr {$am_y + $track_out_a + 0.25}]um
+label am_out c m2
+pin rf_fb m1 [expr {$rf_x - 2.8}] [expr {$rf_y - 3.8}] [expr {$rf_x + 2.8}] [expr {$rf_y - 1.8}]
+
+# gm tracks: out_n and out_p run the same length to the row end
+set out_n_drop [expr {$gm_end + 3.6}]
+set out_p_drop [expr {$gm_end + 2.4}]
+track [expr {$gm_y + $track_in_a}] $track_start [expr {$gm_end + 1.5}]
+track [expr {$gm_y + $track_in_b}] $track_start [expr {$gm_end + 1.5}]
+track [expr {$gm_y + $track_out_a}] $track_start [expr {$out_n_drop + 0.19}]
+track [expr {$gm_y + $track_out_b}] [expr {$track_start - 1.2}] [expr {$out_p_drop + 0.19}]
+foreach {name y} [list gate_n $track_in_a gate_p $track_in_b] {
+    box [expr {$gm_end + 1.0}]um [expr {$gm_y + $y - 0.25}]um [expr {$gm_end + 1.5}]um [expr {$gm_y + $y + 0.25}]um
+    label $name c m2
+}
+
+# C_lag at the out_n pin; its bottom plate is reached from below at the far side
+set out_n_y [expr {$gm_y + $track_out_a}]
+set clag_x [expr {$out_n_drop + 3.0 + ($clag_w > $clag_l ? $clag_w : $clag_l) / 2.0}]
+device sky130_fd_pr__cap_mim_m3_1 clag $clag_x $out_n_y w $clag_w l $clag_l nx 1 ny 1
+lassign [cell_box clag] clag_left clag_bottom clag_right clag_top
+select clear
+via2 $out_n_drop $out_n_y
+via3 $out_n_drop $out_n_y
+rect m4 [expr {$out_n_drop - 0.2}] [expr {$out_n_y - 0.3}] [expr {$clag_left + 1.0}] [expr {$out_n_y + 0.3}]
+box [expr {$out_n_drop + 0.5}]um [expr {$out_n_y - 0.3}]um [expr {$out_n_drop + 1.5}]um [expr {$out_n_y + 0.3}]um
+label out_n c m4
+set clag_tap [expr {$clag_right - 0.7}]
+rect m2 $gm_end [expr {$gm_y - 0.48}] [expr {$clag_tap + 0.2}] [expr {$gm_y - 0.12}]
+rect m2 [expr {$clag_tap - 0.2}] [expr {$gm_y - 0.48}] [expr {$clag_tap + 0.2}] [expr {$out_n_y + 0.2}]
+via2 $clag_tap $out_n_y
+set out_p_y [expr {$gm_y + $track_out_b}]
+box [expr {$out_p_drop - 1.5}]um [expr {$out_p_y - 0.25}]um [expr {$out_p_drop - 0.5}]um [expr {$out_p_y + 0.25}]um
+label out_p c m2
+
+# Rbn and Rbp below the gm row, ends up
+set rbn_nx 10
+set rbn_seg 13.67
+set rbp_nx 40
+set rbp_seg 17.18
+set rbn_x [expr {$gm_end - 5.0}]
+set rbn_y [expr {$gm_y - 15.0}]
+device sky130_fd_pr__res_high_po_0p69 rbn $rbn_x $rbn_y w 0.69 l $rbn_seg nx $rbn_nx snake 1 guard 1
+set rbp_x [expr {$rbn_x - 33.0}]
+set rbp_y [expr {$gm_y - 16.0}]
+device sky130_fd_pr__res_high_po_0p69 rbp $rbp_x $rbp_y w 0.69 l $rbp_seg nx $rbp_nx snake 1 guard 1
+foreach {cell x y} [list rbn $rbn_x $rbn_y rbp $rbp_x $rbp_y] {
+    select cell $cell
+    upsidedown
+    center_cell $cell $x $y
+    set ${cell}_box [cell_box $cell]
+}
+select clear
+
+# resistor ends sit 1.12 um in from the sides and 1.855 um down from the top
+proc res_ends {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    set y [expr {$y2 - 1.855}]
+    return [list [expr {$x1 + 1.12}] $y [expr {$x2 - 1.12}] $y]
+}
+lassign [res_ends $rbn_box] rbn_lx rbn_ly rbn_rx rbn_ry
+lassign [res_ends $rbp_box] rbp_lx rbp_ly rbp_rx rbp_ry
+
+stack_li_m3 $rbn_rx $rbn_ry
+rect m3 [expr {$out_n_drop - 0.2}] [expr {$rbn_ry - 0.2}] [expr {$out_n_drop + 0.2}] $out_n_y
+rect m3 [expr {$rbn_rx - 0.19}] [expr {$rbn_ry - 0.2}] $out_n_drop [expr {$rbn_ry + 0.2}]
+stack_li_m3 $rbn_lx $rbn_ly
+pin gate_n_fb m3 [expr {$rbn_lx - 0.3}] [expr {$rbn_ly - 0.4}] [expr {$rbn_lx + 0.3}] [expr {$rbn_ly + 0.4}]
+
+set out_p_turn [expr {[lindex $rbn_box 3] + 1.5}]
+via2 $out_p_drop $out_p_y
+rect m3 [expr {$out_p_drop - 0.2}] [expr {$out_p_turn - 0.2}] [expr {$out_p_drop + 0.2}] $out_p_y
+rect m3 [expr {$rbp_rx - 0.2}] [expr {$out_p_turn - 0.2}] $out_p_drop [expr {$out_p_turn + 0.2}]
+rect m3 [expr {$rbp_rx - 0.2}] [expr {$rbp_ry - 0.2}] [expr {$rbp_rx + 0.2}] $out_p_turn
+stack_li_m3 $rbp_rx $rbp_ry
+stack_li_m3 $rbp_lx $rbp_ly
+pin gate_p_fb m3 [expr {$rbp_lx - 0.3}] [expr {$rbp_ly - 0.4}] [expr {$rbp_lx + 0.3}] [expr {$rbp_ly + 0.4}]
+
+# resistor guard rings to vss: Rf from the Am rail, Rbp from the gm rail, Rbn through Rbp
+set ring_x [expr {$rf_x - 3.43}]
+rect m2 $am_end [expr {$am_y - 0.48}] [expr {$ring_x + 0.13}] [expr {$am_y - 0.12}]
+via_box [expr {$ring_x - 0.085}] [expr {$am_y - 0.3}] [expr {$ring_x + 0.085}] [expr {$am_y + 0.3}] mcon_draw
+via1v $ring_x [expr {$am_y - 0.3}]
+
+set tie_x [expr {$pitch * 16 + 0.55}]
+set ring_y [expr {[lindex $rbp_box 3] - 0.21}]
+via2 $tie_x [expr {$gm_y - 0.3}]
+rect m3 [expr {$tie_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$tie_x + 0.2}] [expr {$gm_y - 0.1}]
+via_box [expr {$tie_x - 0.5}] [expr {$ring_y - 0.085}] [expr {$tie_x + 0.5}] [expr {$ring_y + 0.085}] mcon_draw
+via_box [expr {$tie_x - 0.4}] [expr {$ring_y - 0.13}] [expr {$tie_x + 0.4}] [expr {$ring_y + 0.13}] via1_draw
+via_box [expr {$tie_x - 0.4}] [expr {$ring_y - 0.14}] [expr {$tie_x + 0.4}] [expr {$ring_y + 0.14}] via2_draw
+rect li [expr {[lindex $rbp_box 2] - 0.3}] [expr {$rbn_y - 0.15}] [expr {[lindex $rbn_box 0] + 0.3}] [expr {$rbn_y + 0.15}]
+
+gds write $out_dir/lnta_core.gds
+select top cell
+set bbox {}
+foreach value [box values] { lappend bbox [expr {$value / 200.0}] }
+puts "lnta_core bounding box (um): $bbox"
+quit -noprompt
