@@ -31,7 +31,10 @@ test:
 # one bench at one corner while working: make rf_ac CORNER=ss_hot
 # (make rx_tran is the whole-circuit transient at typical, the receiver's main job)
 $(BENCHES): netlist
-	signoff sim signoff/rx.toml $@ --corner $(CORNER)
+	signoff sim signoff/rx.toml $@ --corner $(CORNER) $(SIM_FLAGS)
+
+# the unit bench reads devices by name, which the extracted core renumbers
+unit: SIM_FLAGS = --schematic
 
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \

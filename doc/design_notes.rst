@@ -1,11 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the receiver,
-with its cause and the fix. Figures come from the block characterisation decks
+Each entry is a failure met while building the receiver, with its cause and
+the fix. Figures of the first cut come from the block characterisation decks
 used while sizing each block, on the schematic with simplified loads, unless
 an entry names a testbench of the project. Those sizing decks are not kept in
-the project, so their figures can't be rerun from it.
+the project, so their figures can't be rerun from it. Figures of the drawn
+core name the testbench and say whether the core was the schematic or the
+extracted layout.
 
 Mixer and bias
 --------------
@@ -40,16 +42,19 @@ LNTA core
 The unit inverter
   lnta_unit is nfet_01v8_lvt 5/0.15 um with pfet_01v8_lvt 10/0.35 um. The
   ``unit`` testbench reads one Am unit inside lnta_core at its self-biased
-  trip point (``make unit_table``, schematic):
+  trip point (``make unit_table``, schematic, four fingers a device):
 
   ========  ======  =======  ===============  ===========
   Corner    gm mS   I mA     C input, fF      trip, V
   ========  ======  =======  ===============  ===========
-  tt        3.09    0.323    25.8             0.846
-  ss_cold   2.40    0.137    23.9             0.811
-  ss_hot    2.30    0.209    25.1             0.826
-  ff_cold   4.15    0.489    26.3             0.869
+  tt        2.92    0.299    26.1             0.859
+  ss_cold   2.21    0.125    24.0             0.832
+  ss_hot    2.14    0.192    25.3             0.844
+  ff_cold   4.02    0.461    26.7             0.875
   ========  ======  =======  ===============  ===========
+
+  These are the four-finger devices of the drawn core. The first cut's
+  single-finger unit gave 3.09 mS and 0.323 mA at tt.
 
 The plan's gm-ratio rule pushed the phase imbalance over its row
   The plan sets gmn/gmp at the mean of the simulated abs(Av) over the corners
@@ -58,19 +63,10 @@ The plan's gm-ratio rule pushed the phase imbalance over its row
   over the 25 degree row, while Am's residual noise doubled. The fix keeps 4
   gmp units (5.25, 7% above the mean, because the n bank loses more current
   into its own output impedance) and raises abs(Av) with 13 Am units and Rf
-  275 ohm instead. The cost of each step, from the block characterisation
-  decks with a simplified mixer and TIA load:
-
-  ======================  =========  =======  =================  ============  ==========
-  Sizing                  S11 worst  Gm min   Imbalance worst    NF tt/ss_hot  I at tt
-  ======================  =========  =======  =================  ============  ==========
-  plan, 10/21/4, Rf 300   -13.0 dB   35.3 mS  -1.89 dB, 24.4 deg  2.83/3.82 dB  11.4 mA
-  ratio rule, 10/21/5     -12.9 dB   38.6 mS  +1.38 dB, 25.8 deg  2.83/3.85 dB  11.7 mA
-  chosen, 13/21/4, Rf 275 -12.5 dB   37.8 mS  +0.66 dB, 22.8 deg  2.88/3.82 dB  12.4 mA
-  ======================  =========  =======  =================  ============  ==========
-
-  Rf 250 ohm with 14 Am units bought only 1.1 degrees more, for 0.15 dB of
-  noise figure and S11 at -11.5 dB, and was not taken.
+  275 ohm instead. The first cut's sizing table came from the block
+  characterisation decks, which the project does not keep. It is replaced by
+  the sweep that ``make ratio_sweep`` reruns from the project's own
+  testbenches (see `Gm ratio, Rf and C_lag sweep`_ below).
 
 Phase imbalance and Am output pole budgets missed
   Before mismatch the phase imbalance is 16.6 to 22.8 degrees over the
@@ -80,6 +76,50 @@ Phase imbalance and Am output pole budgets missed
   the am_out load, and a 3 GHz pole alone already costs about 18 degrees at
   960 MHz, so the two budgets cannot both hold with this unit. Lighter am_out
   wiring and a gmp device with less gate capacitance are the levers left.
+
+Four fingers cost 5% of the unit's gm
+  The unit devices were split into four fingers (1.25 um for the nfet,
+  2.5 um for the pfet), so that the gate resistance, which neither the kit's
+  models nor a capacitance-only extraction hold, stays small. The kit's model
+  reads narrower fingers with less gm, and the unit at tt fell from 3.09 to
+  2.92 mS and from 0.323 to 0.299 mA (``signoff sim signoff/rx.toml unit``,
+  schematic). The nfet's fingers and the pfet's take about equal shares. At
+  ss_hot on the schematic, with 21 gmn units and no C_lag, Gm fell from 37.4
+  to 34.3 mS and the noise figure rose from 3.78 to 3.96 dB. Nothing was
+  changed for it, because the rows keep their margin and the unit's size is
+  what the counts were derived from.
+
+C_lag set on the schematic was too small on the extracted core
+  A 1 pF C_lag (W 22 L 22) took the phase imbalance at 960 MHz, before
+  mismatch, from 17.6 to 4.8 degrees at ss_hot on the schematic. On the
+  extracted core it read 10.4 to 12.4 degrees over the corners, with the p
+  path still lagging, because the extraction adds 70 fF on am_out, which lags
+  the p path, while C_lag already stood for the n path's share. C_lag became
+  1.6 pF (W 28 L 28), which brought the phase to 4.3 to 7.6 degrees, but the
+  gain imbalance grew to 0.5 to 1.0 dB (p larger), because C_lag also takes
+  current from the n path. Two more gmn units (24, gmn/gmp 6.0) recentred it.
+  Each step at ss_hot, from ``signoff sim signoff/rx.toml`` rf_ac, rf_balance
+  (``--samples 0``) and rf_noise. The first two rows hold a 2 x 2 um MIM,
+  about 10 fF, in C_lag's place:
+
+  ================================  ==========  =====  =====  ==========  =========  ==========
+  Step                              Core        Gm mS  NF dB  Am noise %  Gain dB    Phase deg
+  ================================  ==========  =====  =====  ==========  =========  ==========
+  first cut sizing, 21 gmn          schematic   37.4   3.78   6.0         0.13       17.6
+  four fingers                      schematic   34.3   3.96   5.8         0.34       17.6
+  C_lag 1 pF                        schematic   33.2   4.10   10.2        0.39       4.8
+  22 gmn                            schematic   33.8   4.04   9.7         0.06       4.9
+  22 gmn, C_lag 1 pF                extracted   33.1   4.13   10.4        0.06       10.9
+  22 gmn, C_lag 1.6 pF              extracted   32.1   4.27   13.3        0.67       4.3
+  24 gmn, C_lag 1.6 pF (chosen)     extracted   33.1   4.18   12.6        0.07       4.6
+  ================================  ==========  =====  =====  ==========  =========  ==========
+
+  The noise figure at ss_hot moved the wrong way by 0.40 dB over these steps,
+  0.18 dB of it for the fingers and most of the rest for C_lag, and Am's
+  residual noise share doubled. The equaliser corrects the signal, whose p
+  path carries Am's output pole, but Am's own noise reaches rf through Rf from
+  am_out, so it carries that pole on both paths. The row (4.5 dB) keeps 0.3 dB
+  of margin.
 
 Sign of the current-injection ratio
   The first Am loop run gave 35 degrees of margin, because the ratio of the
@@ -94,6 +134,81 @@ Source noise temperature
   noise factor read about 0.1 high. The source now carries ``temp=-10.15``,
   and rf_noise's post script derives the source temperature from its own
   noise contribution and refuses a run where it is not 290 K.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/lnta_core.tcl`` from the kit's Magic device
+generators (``make layout``). ``signoff run signoff/lnta_core.toml`` passes
+DRC (the kit's KLayout deck and Magic's full rules), LVS and core_gm at every
+corner. The figures below are from the extracted layout.
+
+Gate resistance above the plan's 1 ohm a bank
+  The kit's MOS models have no gate resistance and the extraction is
+  capacitance only, so this is a hand estimate. The poly is 48.2 ohm/sq and a
+  poly contact 152 ohm (the kit's Magic technology file). At L 0.15 um the
+  nfet generator contacts each finger at one end only, alternating top and
+  bottom, so a 1.25 um finger has 48.2 x 8.33/3 + 152 = 286 ohm and a unit
+  71.5 ohm. The pfet (L 0.35 um) is contacted at both ends, 48.2 x 7.14/12 +
+  76 = 105 ohm a finger and 26.2 ohm a unit. For the banks:
+
+  =========  =========  ===========  ===========  ============================
+  Bank       Units      nfet gates   pfet gates   Effective, equal n and p gm
+  =========  =========  ===========  ===========  ============================
+  Am         13         5.5 ohm      2.0 ohm      1.9 ohm
+  gmn        24         3.0 ohm      1.1 ohm      1.0 ohm
+  gmp        4          17.9 ohm     6.5 ohm      6.1 ohm
+  =========  =========  ===========  ===========  ============================
+
+  The plan's budget of 1 ohm a bank counted poly alone and both ends
+  contacted. The contact resistance dominates, and the gmn bank's nfet gates
+  miss it. Referred to the 50 ohm source, the gmn bank's gate noise is about
+  Rg/Rs = 2% of the source noise, the gmp bank's about 6.1/(abs(Av)^2 Rs),
+  0.5%, and Am's is cancelled with the rest of Am's noise. That is about
+  0.1 dB of noise figure at ss_hot that no figure holds. More contacts on each
+  gate pad, which the generator does not draw at this length, would be the
+  fix.
+
+out_p and out_n wiring differ by more than the plan's 20 fF
+  ``make wiring`` sums every extracted capacitor on a net. am_out carries
+  69.7 fF (budget 100 fF), out_p 42.8 fF and out_n 208.9 fF, so the two
+  outputs differ by 166 fF. The out_p and out_n tracks are parallel and of
+  the same length (116 um). The difference is in the units' own drain wiring,
+  about 4.8 fF a unit (a separate extraction of the unit cell), which out_n
+  has for 20 more units, and in C_lag's plate and its strap at out_n. Both
+  follow the design rather than the routing. The unit wiring scales with the
+  unit count as the banks' drain junctions do, and C_lag's wiring counts
+  towards C_lag, whose value was set on the extracted core. The effect of the
+  whole difference is in the phase imbalance measured on the extracted core.
+  The 20 fF figure of the plan is not met as a whole-net sum.
+
+Generator cells placed off their intended centre
+  Not every device generator centres its cell on the cursor box, and turning
+  a cell upside down moves it. Devices first landed over the gm row. The
+  script now measures each cell's box after placing or flipping it and moves
+  it to the intended centre.
+
+C_lag's bottom plate open in LVS
+  The via2 to C_lag's bottom plate lay outside the plate's metal3, so LVS
+  found vss short of one MIM bottom plate. The tap is now placed from the
+  capacitor's measured box, so it stays on the plate when C_lag is resized.
+
+Serpentine bias resistors short by the bends
+  Magic extracts each bend of a serpentine a little short, so Rbp read 673.0
+  against 680 um, 1.03% off, over LVS's 1%. The segments were lengthened
+  (40 of 17.18 um for Rbp, 10 of 13.67 um for Rbn), which extract as 680.2
+  and 136.0 um, and the schematic keeps its lengths.
+
+Metal1 spacing at the dummy units
+  The kit's via1 helper draws 0.36 um metal1 pads, which broke the metal1
+  spacing on stripes 0.48 um apart. Those vias now overhang along the stripe
+  (0.26 um wide).
+
+core_ac found no mixer
+  A kind-analog configuration lists only the drawn core, so ngspice stopped
+  at the unknown mixer_quad subcircuit. core_ac includes the netlisted
+  mixer, TIA OTA and bias mirror schematics itself, and its run folder holds
+  the extracted core with its 40 wiring capacitors beside them.
 
 TIA
 ---

@@ -76,3 +76,46 @@ def test_shown_table_takes_unit_figures_from_sim_summary(tmp_path):
     row = [line for line in text.splitlines() if line.startswith("| Unit inverter gm")][0]
     assert row == "| Unit inverter gm at its trip point | mS | 3.086 | not run | 2.304 | not run |"
     assert "make unit_table" in text
+
+
+SCHEMATIC_CORE = """.subckt lnta_core rf rf_fb am_out vdd vss
+xam1 rf am_out vdd vss lnta_unit
+.ends
+"""
+EXTRACTED_CORE = """.subckt lnta_core rf rf_fb am_out vdd vss
+X0 am_out rf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35
+C0 am_out vss 1.2f
+.ends
+"""
+
+
+def run_folder_with(tmp_path, bench, cores):
+    for corner, core in cores.items():
+        folder = tmp_path / "run" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(core + ".subckt mixer_quad a b\n.ends\n")
+    return tmp_path / "run"
+
+
+def test_rows_name_the_extracted_core(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ngm,tt,47,mS,schematic\nnf,tt,3.0,dB,schematic\n")
+    folder = run_folder_with(tmp_path, "rf_ac", {"tt": EXTRACTED_CORE, "ss_hot": EXTRACTED_CORE})
+    (folder / "rf_noise" / "tt").mkdir(parents=True)
+    (folder / "rf_noise" / "tt" / "cells.spice").write_text(SCHEMATIC_CORE)
+    text = datasheet.table(tmp_path / "limits.toml", tmp_path / "values.csv", "a test run", folder)
+    assert "| 47 | tt | extracted core | met |" in text
+    assert "| 3 | tt | schematic | met |" in text
+
+
+def test_mixed_core_views_fail(tmp_path):
+    folder = run_folder_with(tmp_path, "rf_ac", {"tt": EXTRACTED_CORE, "ss_hot": SCHEMATIC_CORE})
+    with pytest.raises(MeasurementError, match="different"):
+        datasheet.bench_source(folder, "rf_ac", "schematic")
+
+
+def test_core_without_devices_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lnta_core rf vss\nC0 rf vss 1f\n.ends\n")
+    with pytest.raises(MeasurementError, match="neither"):
+        datasheet.core_view(path)

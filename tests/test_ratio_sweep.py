@@ -85,17 +85,27 @@ def test_sweep_points():
     points = ratio_sweep.sweep_points(ratio_sweep.read_core(NETLIST))
     ratio_points = [point for point in points if point.rf_length is None]
     assert sorted((point.gmn, point.lag) for point in ratio_points) == [
-        (gmn, lag) for gmn in (20, 21, 22, 23, 26) for lag in (False, True)
+        (gmn, lag) for gmn in range(20, 27) for lag in (False, True)
     ]
     assert all(point.gmp == 4 for point in points)
     roles = {(point.gmn, point.lag): point.role for point in ratio_points}
     assert roles[(22, True)] == "chosen" and roles[(22, False)] == ""
     assert roles[(20, False)] == "balance" and roles[(26, True)] == "cancellation"
+    assert roles[(21, True)] == roles[(23, False)] == ""
 
     steps = sorted((point for point in points if point.rf_length is not None), key=lambda point: point.rf_ohm)
     assert [round(point.rf_ohm) for point in steps] == [250, 300]
     assert all((point.gmn, point.lag) == (22, True) for point in steps)
     assert len({point.slug for point in points}) == len(points)
+
+
+def test_sweep_reaches_past_a_chosen_ratio_outside_the_span():
+    text = NETLIST.replace("xgn22 gate_n out_n vdd vss lnta_unit", "\n".join(
+        f"xgn{index} gate_n out_n vdd vss lnta_unit" for index in range(22, 29)))
+    core = ratio_sweep.read_core(text)
+    assert core.count("gmn") == 28
+    counts = sorted({point.gmn for point in ratio_sweep.sweep_points(core) if point.rf_length is None})
+    assert counts == list(range(20, 30))
 
 
 def test_missing_or_garbled_core_fails():
@@ -145,16 +155,34 @@ def test_point_config():
 # signoff sim output
 
 def test_summary_figures_and_failures():
-    figures, reason = ratio_sweep.summary("rf_ac", "tt", 0, "rf_ac tt: s11_max_db=-15.36, gm_ms=46.49\nrow s11, met\n")
-    assert (figures, reason) == ({"s11_max_db": -15.36, "gm_ms": 46.49}, "")
+    figures, reason, missed = ratio_sweep.summary("rf_ac", "tt", 0, "rf_ac tt: s11_max_db=-15.36, gm_ms=46.49\nrow s11, met\n")
+    assert (figures, reason, missed) == ({"s11_max_db": -15.36, "gm_ms": 46.49}, "", [])
 
-    figures, reason = ratio_sweep.summary("rf_ac", "tt", 1, "rf_ac tt: the schematic of lnta_core has no .subckt x\n")
+    figures, reason, _ = ratio_sweep.summary("rf_ac", "tt", 1, "rf_ac tt: the schematic of lnta_core has no .subckt x\n")
     assert figures == {} and "exit 1" in reason and "no .subckt x" in reason
 
-    assert ratio_sweep.summary("rf_ac", "ss_hot", 0, "rf_ac tt: gm_ms=46.49\n") == ({}, "no summary line")
+    assert ratio_sweep.summary("rf_ac", "ss_hot", 0, "rf_ac tt: gm_ms=46.49\n") == ({}, "no summary line", [])
     assert "unreadable" in ratio_sweep.summary("rf_ac", "tt", 0, "rf_ac tt: gm_ms=forty\n")[1]
     assert "unreadable" in ratio_sweep.summary("rf_ac", "tt", 0, "rf_ac tt: gm_ms\n")[1]
     assert "timed out" in ratio_sweep.summary("rf_ac", "tt", None, "timed out after 900 s")[1]
+
+
+def test_missed_row_is_a_figure_not_a_failure():
+    output = ("rf_noise ss_hot: nf_db=4.5172, am_noise_pct=13.54\n"
+              "row nf, missed on the schematic: 4.51718 dB (at most 4.5) at ss_hot\n"
+              "row nf_typical, missed on the schematic: 4.51718 dB (at most 3.5) at ss_hot\n")
+    figures, reason, missed = ratio_sweep.summary("rf_noise", "ss_hot", 1, output)
+    assert (figures, reason) == ({"nf_db": 4.5172, "am_noise_pct": 13.54}, "")
+    assert missed == ["nf", "nf_typical"]
+
+    unmeasured = output + "row s11, not measured: 1 of 1 runs gave no value\n"
+    assert ratio_sweep.summary("rf_noise", "ss_hot", 1, unmeasured)[:2] == ({}, f"exit 1, {unmeasured.splitlines()[-1]}")
+    assert "every row met" in ratio_sweep.summary("rf_noise", "ss_hot", 1, output.splitlines()[0])[1]
+
+    rows = {"nf": {}, "nf_typical": {"stretch": True, "corners": ["tt"]}, "power": {"corners": ["tt"]}}
+    assert ratio_sweep.judged(rows, "nf", "ss_hot")
+    assert not ratio_sweep.judged(rows, "nf_typical", "tt")
+    assert not ratio_sweep.judged(rows, "power", "ss_hot") and ratio_sweep.judged(rows, "power", "tt")
 
 
 GOOD = {
@@ -172,15 +200,39 @@ def fake_runs(failing=(), short=""):
             assert options == ("--samples", "0")
         if (point, bench, corner) in failing:
             return 1, f"{bench} {corner}: ngspice found no operating point\n"
+        if point == "22_4-rf250-lag" and (bench, corner) == ("rf_noise", "ss_hot"):
+            return 1, (f"{bench} {corner}: nf_db=4.52, am_noise_pct=13.5\n"
+                       "row nf, missed on the schematic: 4.52 dB (at most 4.5) at ss_hot\n"
+                       "row nf_typical, missed on the schematic: 4.52 dB (at most 3.5) at ss_hot\n")
         if short and point.startswith(short) and bench == "rf_noise":
             return 0, f"{bench} {corner}: nf_db=2.85\n"
         return 0, f"{bench} {corner}: {GOOD[bench]}\n"
     return run
 
 
-def run_sweep(tmp_path, run):
+LIMITS = '''
+[[spec]]
+name = "nf"
+figure = "rf_noise.nf_db"
+max = 4.5
+
+[[spec]]
+name = "nf_typical"
+figure = "rf_noise.nf_db"
+max = 3.5
+stretch = true
+corners = ["tt"]
+'''
+
+
+def write_inputs(tmp_path):
     (tmp_path / "core.spice").write_text(NETLIST)
-    (tmp_path / "rx.toml").write_text(REFERENCE)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "rx.toml").write_text(REFERENCE.replace("signoff/rx.limits.toml", str(tmp_path / "limits.toml")))
+
+
+def run_sweep(tmp_path, run):
+    write_inputs(tmp_path)
     return ratio_sweep.sweep(tmp_path / "core.spice", tmp_path / "rx.toml", tmp_path / "points",
                              tmp_path / "sweep.rst", run=run)
 
@@ -203,7 +255,7 @@ def test_failed_point_keeps_its_row(tmp_path):
     text = (tmp_path / "sweep.rst").read_text()
     assert text.startswith(".. Generated by make ratio_sweep")
     rows = table_rows(text)
-    assert len(rows) == 2 * len(points) == 24
+    assert len(rows) == 2 * len(points) == 32
 
     failed = [row for row in rows if row[0] == "21/4" and row[2] == "on" and row[4] == "ss_hot"]
     assert len(failed) == 1
@@ -211,8 +263,21 @@ def test_failed_point_keeps_its_row(tmp_path):
     assert "rf_noise at ss_hot failed" in failed[0][11] and "no operating point" in failed[0][11]
 
     same_at_tt = [row for row in rows if row[0] == "21/4" and row[2] == "on" and row[4] == "tt"]
-    assert same_at_tt[0][7:9] == ["2.97", "5.05"] and same_at_tt[0][11] == "ok"
-    assert sum(row[11] != "ok" for row in rows) == 1
+    assert same_at_tt[0][7:9] == ["2.97", "5.05"] and same_at_tt[0][11] == "met"
+    assert sum(row[11] != "met" for row in rows) == 2
+
+    missing = [row for row in rows if row[1] == "250" and row[4] == "ss_hot"]
+    assert missing[0][7:9] == ["4.52", "13.50"] and missing[0][11] == "misses nf"
+    assert [point.misses for point in points if point.slug == "22_4-rf250-lag"] == [[("ss_hot", "nf")]]
+
+
+def test_stale_points_are_removed(tmp_path):
+    stale = tmp_path / "points" / "21_5-lag"
+    stale.mkdir(parents=True)
+    (stale / "point.toml").write_text("")
+    run_sweep(tmp_path, fake_runs())
+    assert not stale.exists()
+    assert len(list((tmp_path / "points").glob("*/point.toml"))) == 16
 
 
 def test_missing_figure_fails_instead_of_zero(tmp_path):
@@ -228,8 +293,7 @@ def test_missing_figure_fails_instead_of_zero(tmp_path):
 
 
 def test_main_fails_when_a_point_failed(tmp_path):
-    (tmp_path / "core.spice").write_text(NETLIST)
-    (tmp_path / "rx.toml").write_text(REFERENCE)
+    write_inputs(tmp_path)
     arguments = [str(tmp_path / name) for name in ("core.spice", "rx.toml", "points", "sweep.rst")]
     with pytest.raises(SystemExit, match="points failed"):
         ratio_sweep.main(arguments, run=fake_runs([("22_4-rf300-lag", "rf_ac", "tt")]))

@@ -42,7 +42,48 @@ def read_values(path):
     return figures
 
 
-def table(limits_path, values_path, run_name):
+def core_view(cells_path):
+    """'extracted' or 'schematic': the lnta_core that a run simulated, from its cells.spice.
+
+    The schematic core instantiates lnta_unit; the extracted one is flat and
+    holds the kit's devices itself.
+    """
+    lines = Path(cells_path).read_text().lower().splitlines()
+    body = None
+    for number, line in enumerate(lines):
+        if line.split()[:2] == [".subckt", "lnta_core"]:
+            body = []
+            for inner in lines[number + 1 :]:
+                if inner.startswith(".ends"):
+                    break
+                body.append(inner.split())
+            break
+    if body is None:
+        return None
+    if any(words and words[0].startswith("x") and words[-1] == "lnta_unit" for words in body):
+        return "schematic"
+    if any(words and words[0].startswith("x") and "fet_01v8" in " ".join(words) for words in body):
+        return "extracted"
+    raise MeasurementError(f"{cells_path}: lnta_core holds neither units nor devices")
+
+
+def bench_source(run_folder, bench, netlist):
+    """Source of a bench's figures: the csv's netlist, naming the extracted core where the run used it."""
+    if run_folder is None:
+        return netlist
+    runs = sorted((Path(run_folder) / bench).glob("*/cells.spice"))
+    if not runs:
+        return netlist
+    views = {core_view(path) for path in runs}
+    if len(views) != 1:
+        raise MeasurementError(f"the runs of {bench} simulated different lnta_core views: {sorted(map(str, views))}")
+    view = views.pop()
+    if view == "extracted":
+        return "extracted core"
+    return netlist
+
+
+def table(limits_path, values_path, run_name, run_folder=None):
     limits = tomllib.loads(Path(limits_path).read_text())
     figures = read_values(Path(values_path))
     lines = [
@@ -56,7 +97,8 @@ def table(limits_path, values_path, run_name):
             lines.append(f"| {label} | {limit_text(row)} | not run | | | | open |")
             continue
         values = [(where, value) for where, value, _ in figures[name]]
-        sources = sorted({netlist for _, _, netlist in figures[name]})
+        bench = row["figure"].split(".")[0]
+        sources = sorted({bench_source(run_folder, bench, netlist) for _, _, netlist in figures[name]})
         at_tt = [value for where, value in values if where.split()[0] == "tt"]
         tt_text = f"{max(at_tt) if 'max' in row else min(at_tt):.4g}" if at_tt else "not run"
         where, value = worst(row, values)
@@ -141,8 +183,12 @@ def shown_table(run_folder, run_name, summary=None, summary_name=""):
             cells.append(f"{figures[name]:.4g}" if name in figures else "not run")
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
     lines.append("")
-    source = f"{run_name}, and the unit's from {summary_name}" if summaries else run_name
-    lines.append(f"Figures from {source}, all on the schematic. Noise shares are parts of the total output noise power.")
+    views = {bench_source(run_folder, bench, "schematic") for bench, *_ in SHOWN if bench != "unit"}
+    core = "the extracted core" if views == {"extracted core"} else "the schematic" if views == {"schematic"} else "mixed views"
+    source = f"{run_name} on {core}"
+    if summaries:
+        source += f", and the unit's from {summary_name} on the schematic"
+    lines.append(f"Figures from {source}. Noise shares are parts of the total output noise power.")
     return "\n".join(lines)
 
 
@@ -160,7 +206,7 @@ if __name__ == "__main__":
         sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER UNIT_TABLE README RUN_NAME")
     try:
         limits, folder, unit_table, readme, run_name = sys.argv[1:]
-        rows = table(limits, Path(folder) / "values.csv", run_name)
+        rows = table(limits, Path(folder) / "values.csv", run_name, folder)
         shown = shown_table(folder, run_name, unit_table, "make unit_table")
         update_readme(readme, rows + "\n\n" + shown)
     except MeasurementError as error:

@@ -2,6 +2,7 @@
 
 import json
 import re
+import shutil
 import subprocess
 import sys
 import textwrap
@@ -181,6 +182,7 @@ class Point:
     role: str = ""
     figures: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
 
     @property
     def slug(self):
@@ -189,15 +191,17 @@ class Point:
 
 
 def sweep_points(core):
-    """Balance and cancellation ratios, the chosen ratio and one unit each side, and Rf one step each side."""
+    """Each gmn count from balance to cancellation and past the chosen one, and Rf one step each side."""
     gmn = core.count("gmn")
     gmp = core.count("gmp")
     rf = core.rf_ohm
-    roles = {gmn: "chosen"}
-    roles.setdefault(round(BALANCE_GAIN * gmp), "balance")
-    roles.setdefault(round((rf / SOURCE_OHM + 1) * gmp), "cancellation")
-    for count in (gmn - 1, gmn + 1):
-        roles.setdefault(count, "")
+    balance = round(BALANCE_GAIN * gmp)
+    cancellation = round((rf / SOURCE_OHM + 1) * gmp)
+    counts = range(min(balance, cancellation, gmn - 1), max(balance, cancellation, gmn + 1) + 1)
+    roles = {count: "" for count in counts}
+    roles[balance] = "balance"
+    roles[cancellation] = "cancellation"
+    roles[gmn] = "chosen"
     lags = (False, True) if core.lag else (False,)
 
     points = []
@@ -280,35 +284,59 @@ def signoff_sim(config, bench, corner, options):
     return done.returncode, done.stdout + done.stderr
 
 
-def summary(bench, corner, returncode, output):
-    """Figures of the 'BENCH CORNER: name=value, ...' line, or why there are none."""
-    if returncode is None:
-        return {}, output
-    head = f"{bench} {corner}: "
-    line = next((line for line in output.splitlines() if line.startswith(head)), None)
-    if returncode != 0:
-        reason = line[len(head):] if line else (output.strip().splitlines() or ["no output"])[-1]
-        return {}, f"exit {returncode}, {reason}"
-    if line is None:
-        return {}, "no summary line"
+def parse_figures(text):
     figures = {}
-    for item in line[len(head):].split(", "):
+    for item in text.split(", "):
         name, equals, value = item.partition("=")
         try:
             if not equals:
                 raise ValueError
             figures[name.strip()] = float(value)
         except ValueError:
-            return {}, f"unreadable figure {item!r}"
+            return {}, item
     return figures, ""
 
 
-def run_point(point, config, run=signoff_sim):
+def summary(bench, corner, returncode, output):
+    """Figures of the 'BENCH CORNER: name=value, ...' line and the rows missed, or why there are none.
+
+    signoff sim also exits 1 when a row is missed, so a run counts as failed
+    only where its figures can't be read or a row was not measured.
+    """
+    if returncode is None:
+        return {}, output, []
+    lines = output.splitlines()
+    head = f"{bench} {corner}: "
+    line = next((line[len(head):] for line in lines if line.startswith(head)), None)
+    if line is None:
+        last = lines[-1] if lines else "no output"
+        return {}, f"exit {returncode}, {last}" if returncode else "no summary line", []
+
+    figures, unreadable = parse_figures(line)
+    unmeasured = [text for text in lines if re.match(r"^row \S+, not measured", text)]
+    missed = [match.group(1) for match in (re.match(r"^row (\S+), missed\b", text) for text in lines) if match]
+    if returncode != 0 and (unreadable or unmeasured):
+        return {}, f"exit {returncode}, {unmeasured[0] if unmeasured else line}", []
+    if returncode != 0 and not missed:
+        return {}, f"exit {returncode} with every row met", []
+    if unreadable:
+        return {}, f"unreadable figure {unreadable!r}", []
+    return figures, "", missed
+
+
+def judged(rows, name, corner):
+    """Whether a missed row counts at this corner: stretch rows and rows of other corners don't."""
+    row = rows.get(name, {})
+    return not row.get("stretch") and corner in row.get("corners", [corner])
+
+
+def run_point(point, config, rows=None, run=signoff_sim):
     for corner in CORNERS:
         for bench, options, names in BENCHES:
-            figures, reason = summary(bench, corner, *run(config, bench, corner, options))
+            figures, reason, missed = summary(bench, corner, *run(config, bench, corner, options))
             if reason:
                 point.failures.append(f"{bench} at {corner} failed ({reason})")
+            point.misses += [(corner, name) for name in missed if judged(rows or {}, name, corner)]
             for name in names:
                 if name in figures:
                     point.figures[(corner, name)] = figures[name]
@@ -341,6 +369,9 @@ def document(core, points):
     for corner in CORNERS:
         for point in points:
             failures = [text for text in point.failures if f" at {corner} " in text]
+            missed = [name for where, name in point.misses if where == corner]
+            if missed:
+                failures.append(f"misses {', '.join(missed)}")
             rows.append([
                 f"{point.gmn}/{point.gmp}",
                 f"{point.rf_ohm:.0f}",
@@ -348,7 +379,7 @@ def document(core, points):
                 point.role,
                 corner,
                 *(cell_text(point, corner, name, style) for name, _, style in COLUMNS),
-                ". ".join(failures) if failures else "ok",
+                ". ".join(failures) if failures else "met",
             ])
 
     lag = core.lag
@@ -366,8 +397,9 @@ def document(core, points):
         f"at 960 MHz, and the cancellation ratio is Rf/Rs + 1 with Rs of {SOURCE_OHM:g} ohm. "
         "S11 is the worst from 450 to 960 MHz. Gm, the noise figure, Am's share of the output noise "
         "power and the imbalances are at 960 MHz. The imbalances are magnitudes, as rf_balance prints "
-        "them, from one run without mismatch. A point that failed keeps its row, with the failed "
-        "testbench in the last column."
+        "them, from one run without mismatch. The last column names the rows of the specification "
+        "that a point misses. A point that failed keeps its row, with the failed testbench in the "
+        "last column."
     )
     lines = [
         ".. Generated by make ratio_sweep from the netlisted schematic. Do not edit by hand.",
@@ -385,11 +417,28 @@ def document(core, points):
     return "\n".join(lines)
 
 
+def limit_rows(config):
+    includes = config.get("include", [])
+    rows = {}
+    for include in [includes] if isinstance(includes, str) else includes:
+        if not Path(include).is_file():
+            raise MeasurementError(f"{include} is missing")
+        rows.update({row["name"]: row for row in tomllib.loads(Path(include).read_text()).get("spec", [])})
+    return rows
+
+
 def sweep(netlist, reference, folder, output, run=signoff_sim):
     core = read_core(Path(netlist).read_text())
     config = tomllib.loads(Path(reference).read_text())
+    rows = limit_rows(config)
     folder = Path(folder)
     points = sweep_points(core)
+
+    # points of an earlier design would otherwise stay beside the new ones
+    if folder.is_dir():
+        for stale in folder.glob("*/point.toml"):
+            shutil.rmtree(stale.parent)
+
     jobs = []
     for point in points:
         place = folder / point.slug
@@ -401,8 +450,9 @@ def sweep(netlist, reference, folder, output, run=signoff_sim):
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for point in pool.map(lambda job: run_point(*job, run=run), jobs):
-            print(f"{point.slug}: {'ok' if not point.failures else '. '.join(point.failures)}", flush=True)
+        for point in pool.map(lambda job: run_point(*job, rows, run), jobs):
+            misses = [f"misses {name} at {corner}" for corner, name in point.misses]
+            print(f"{point.slug}: {'. '.join(point.failures + misses) or 'met'}", flush=True)
     text = document(core, points)
     Path(output).write_text(text)
     print(text)

@@ -10,30 +10,44 @@ A shunt-feedback CMOS inverter (Am, with its feedback resistor Rf) matches the
 antenna. A gmn inverter bank senses the RF node and a gmp bank senses Am's
 output. Am's own noise reaches both banks with the same sign, so it leaves
 them as common mode and cancels in the differential output current, while the
-signal adds. The balanced current goes through AC couplers into a 25% passive
-mixer of nfet_01v8 switches, and two TIAs turn the I and Q currents into
-voltages. Voltage gain appears only at baseband, after the TIA input
-capacitors have shunted the blockers away. All three inverters are built from
-one unit inverter, so the cancellation and balance ratios are unit counts.
+signal adds. A MIM capacitor on out_n (C_lag) lags the n path by as much as
+Am's output pole lags the p path, so the two outputs stay in phase. The
+balanced current goes through AC couplers into a 25% passive mixer of
+nfet_01v8 switches, and two TIAs turn the I and Q currents into voltages.
+Voltage gain appears only at baseband, after the TIA input capacitors have
+shunted the blockers away. All three inverters are built from one unit
+inverter, so the cancellation and balance ratios are unit counts.
 
 ```
 rf_in -|C_in|- rf --+-- Am (13 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (4 units) - out_p -|C_op|- mix_p --+
                     |                                                                                             | mixer_quad --> I --> tia --> bb_ip, bb_in
-                    +-|C_gn|- gate_n - gmn bank (21 units) ------------------------------------ out_n -|C_on|- mix_n --+            --> Q --> tia --> bb_qp, bb_qn
-                                                                                         lo_0, lo_90, lo_180, lo_270
+                    +-|C_gn|- gate_n - gmn bank (24 units) --------------------------------- out_n -+-|C_on|- mix_n --+            --> Q --> tia --> bb_qp, bb_qn
+                                                                                           C_lag 1.6 pF          lo_0, lo_90, lo_180, lo_270
 ibias (20 uA) --> bias_mirror --> TIA tail references, vcm = VDD/3
 ```
 
+The LNTA core (Am, Rf, both banks with their self-bias resistors, and C_lag)
+is drawn. Every receiver testbench simulates the core as extracted from its
+layout in the same sign-off run, with the mixer, the TIAs and the bias mirror
+as schematics.
+
+![LNTA core layout](doc/lnta_core_layout.png)
+
+The picture is made by `make layout_png` from the layout that
+`layout/lnta_core.tcl` draws. The 13 Am units sit in the upper row beside Rf,
+the 24 gmn and 4 gmp units share the lower row (n5 p n5 p n4 p n5 p n5, a
+dummy at each end of each row), C_lag is on the right at the out_n pin, and
+the two serpentines below are Rbp and Rbn. The core is 8,327 um2.
+
 ## Results
 
-Every figure below comes from the schematic, with junction areas on every
-MOSFET and the MIM bottom plates as estimated wire loads. The LNTA core is not
-drawn yet, so no figure comes from an extracted layout, and the rows that the
-specification holds on the extracted core are still open on that account
-(`signoff/pending`). The noise figure is an estimate of the clocked receiver's
-noise from `.noise` with the I switches held on, because ngspice has no
-periodic noise analysis. The two model rows have no figure until the
-Verilog-A model is built.
+The figures of the rows on S11, noise, transconductance, imbalance and the
+blocker, and the transient rows, come from the extracted core with the
+schematic mixer, TIAs and bias mirror. The MIM couplers, which are not drawn,
+carry their bottom plates as estimated wire loads. The noise figure is an
+estimate of the clocked receiver's noise from `.noise` with the I switches
+held on, because ngspice has no periodic noise analysis. The two model rows
+have no figure until the Verilog-A model is built.
 
 <!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->
 | Row | Limit | At tt | Worst | Worst at | From | Status |
@@ -86,26 +100,27 @@ Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19
 
 Cancelling Am's noise needs gmn/gmp = Rf/Rs + 1, and balancing the two
 outputs needs gmn = abs(Av) gmp with abs(Av) = Rf/Rs - 1. Both can't hold at
-once, so the ratio sits between them, nearer the balance condition, and we
-accept some residual Am noise for it.
+once. The ratio sits between them, and we accept some residual Am noise for
+it. C_lag corrects the phase of the signal but not of Am's own noise, which
+reaches rf from am_out through Rf and so carries Am's output pole on both
+paths, so the equaliser roughly doubles the residual Am noise.
 
 | Quantity | Value | Why |
 |---|---|---|
-| Unit inverter | nfet_01v8_lvt 5/0.15 um, pfet_01v8_lvt 10/0.35 um | 3.1 mS and 0.32 mA at tt (make unit_table) |
+| Unit inverter | nfet_01v8_lvt 5/0.15 um, pfet_01v8_lvt 10/0.35 um, four fingers each | 2.9 mS and 0.30 mA at tt (make unit_table); four fingers keep the gate resistance small |
 | Am | 13 units | core input resistance near 45 ohm at tt and 54 ohm at ss_hot |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
-| gmn / gmp | 21 / 4 units (5.25) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz over the corners |
+| gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
+| C_lag | cap_mim_m3_1 28 x 28 um, 1.6 pF | phase imbalance before mismatch 4.6 to 8.1 degrees on the extracted core, set there because the layout adds 70 fF on am_out |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 10, 2, 20, 20 pF | reactance at 450 MHz and the gate and output divisions |
 | R_F, C_F | 498 ohm, 80 pF per side | 4 MHz baseband pole |
 | Effective C_sh | 255 pF differential, 3.2 C_F | blockers go into C_sh rather than through C_F |
 
-The input resistance and abs(Av) figures come from the block
-characterisation of the core used while sizing it, with a simplified mixer
-and TIA load, and are not rerun by the project's testbenches. What the ratio
-costs in the sign-off run: Am's residual noise is 1.4 to 5.9% of the output noise
-at 960 MHz over the corners, and the phase imbalance reaches 17.8 degrees at
-ss_hot over the mismatch samples. The sizing steps that led here, with the
-noise and balance of each, are in `doc/design_notes.rst`.
+`make ratio_sweep` reruns the choice on the schematic at tt and ss_hot, from
+the balance ratio to the cancellation ratio with C_lag off and on, and with
+Rf one step each side. It writes `doc/ratio_sweep.rst`. What the chosen point
+costs on the extracted core, and each sizing step from the first cut to it,
+is in `doc/design_notes.rst`.
 
 ## Using it
 
@@ -119,35 +134,48 @@ The receiver is the SPICE subcircuit `lnta_rx` in `spice/lnta_rx.spice`.
 | ibias | input | 20 uA into the pin |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-A tone above the LO gives a Q output that leads I by 90 degrees. The leaf
-cells are xschem schematics in `xschem/`, the two levels above them are
-hand-written SPICE in `spice/`, and the testbenches are plain ngspice decks in
-`benches/`. The figures that ngspice's own measures can't give are computed by
-the Python package in `python/receiver_measure`, which has its own tests.
+A tone above the LO gives a Q output that leads I by 90 degrees. The drawn
+core `lnta_core` has the far ends of Rf, Rbn and Rbp as ports of their own
+(rf_fb, gate_n_fb, gate_p_fb), so that it holds no ideal element. `lnta_rx`
+joins them to rf, gate_n and gate_p, and the loops testbench puts its
+zero-volt probes between them. The leaf cells are xschem schematics in
+`xschem/`, the two levels above them are hand-written SPICE in `spice/`, the
+core's layout is the Magic script `layout/lnta_core.tcl`, and the testbenches
+are plain ngspice decks in `benches/`. The figures that ngspice's own measures
+can't give are computed by the Python package in `python/receiver_measure`,
+which has its own tests.
 
 ## Running it
 
-The project needs the tools of the machine image: xschem, ngspice, the sky130A
-PDK under `PDK_ROOT`, Python 3 with pip, and `signoff`, the project's
-sign-off tool. `signoff` runs every testbench at every corner of the
-specification and judges each figure against its limit. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
-is on the list in `signoff/pending`.
+The project needs the tools of the machine image: xschem, ngspice, Magic,
+Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and
+`signoff`, the project's sign-off tool. `signoff` runs every testbench at
+every corner of the specification and judges each figure against its limit,
+and for the drawn core it also runs DRC, LVS and the extraction. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failure is on the list in `signoff/pending`.
 
 On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
 | `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job |
-| `make deps check` | netlists from source, the measurement tests, and `signoff run` on every configuration; `.ci/run` calls it |
+| `make deps check` | netlists and the core layout from source, the measurement tests, and `signoff run` on every configuration; `.ci/run` calls it |
+| `make layout` | the core layout into `build/layout/` |
+| `make wiring` | the extracted wiring of am_out, out_p and out_n |
+| `make ratio_sweep` | the gm ratio, Rf and C_lag sweep on the schematic, into `doc/ratio_sweep.rst` |
+| `make clocked_blocker` | the wanted tone under a blocker 100 MHz below the LO, with the LO running, at tt and ss_hot |
+| `make unit_table` | the unit inverter at every corner, on the schematic |
 
 While working, `make rf_ac CORNER=ss_hot` runs one testbench at one
-corner.
+corner, and `signoff extract signoff/lnta_core.toml lnta_core` checks the
+core's LVS in seconds.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the plan's review findings and what covers each.
 - `doc/design_notes.rst` keeps each design failure met, with its cause and fix.
+- `doc/ratio_sweep.rst` is the ratio and equaliser sweep, generated by `make ratio_sweep`.
 
 The specification was written from a master's thesis, *Receiver front ends
 for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
@@ -155,7 +183,6 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 
 ## Not built yet
 
-The drawn and extracted LNTA core with its own configuration, the Verilog-A
-model with the in-band IIP3 and model agreement rows, the in-band compression
-run at ff_cold, the clocked blocker run at 100 MHz offset, and the planted
-faults. `signoff/pending` lists each, and CI prints that list.
+The Verilog-A model with the in-band IIP3 and model agreement rows, the
+in-band compression run at ff_cold, and the planted fault that moves a
+figure of the model. `signoff/pending` lists each, and CI prints that list.
