@@ -7,7 +7,7 @@ BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff sim unit_table clocked_blocker datasheet ratio_sweep layout wiring layout_png deps clean $(BENCHES)
+.PHONY: all netlist test check signoff sim unit_table clocked_blocker datasheet ratio_sweep layout merged_core wiring layout_png deps clean $(BENCHES)
 
 all: netlist
 
@@ -30,13 +30,13 @@ test:
 
 # one bench at one corner while working: make rf_ac CORNER=ss_hot
 # (make rx_tran is the whole-circuit transient at typical, the receiver's main job)
-$(BENCHES): netlist
+$(BENCHES): netlist merged_core
 	signoff sim signoff/rx.toml $@ --corner $(CORNER) $(SIM_FLAGS)
 
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic
 
-signoff: netlist layout
+signoff: netlist layout merged_core
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -54,7 +54,7 @@ unit_table: netlist
 	done | tee build/unit_table.txt
 
 # the wanted tone at LO + 1 MHz under a -20 dBm blocker 100 MHz below the LO, a record at tt and ss_hot
-clocked_blocker: netlist
+clocked_blocker: netlist merged_core
 	@for corner in tt ss_hot; do \
 	  signoff sim signoff/rx.toml clocked_blocker --corner $$corner || exit 1; \
 	done
@@ -80,6 +80,14 @@ build/layout/lnta_core.gds: layout/lnta_core.tcl
 	@mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/lnta_core.log 2>&1
 	@grep -q 'lnta_core bounding box' build/layout/lnta_core.log || { rm -f $@; echo "magic did not finish (see build/layout/lnta_core.log)"; exit 1; }
+
+# the extracted core with its parallel fingers merged, which signoff/rx.toml simulates
+merged_core: build/extracted/lnta_core_merged.spice
+
+build/extracted/lnta_core_merged.spice: build/layout/lnta_core.gds build/xschem/lnta_core.spice python/receiver_measure/fingers.py
+	signoff extract signoff/lnta_core.toml lnta_core
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.fingers build/extracted/lnta_core.spice \
+	  build/xschem/lnta_core.spice lnta_core $@
 
 # extracted wiring capacitance of the core's output nets
 wiring: layout netlist

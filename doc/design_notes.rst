@@ -182,6 +182,21 @@ out_p and out_n wiring differ by more than the plan's 20 fF
   whole difference is in the phase imbalance measured on the extracted core.
   The 20 fF figure of the plan is not met as a whole-net sum.
 
+Transients four times slower on the extracted core
+  Magic writes every finger as a device of its own, 364 MOSFETs against the
+  schematic's 76, and rx_tran at tt did not finish within its 20 minutes.
+  ``make merged_core`` now merges each group of parallel fingers (same nets,
+  model, length and finger width) into devices of the schematic's geometry
+  (W 5 or 10 um in four fingers), with m and mult set to their count, and
+  keeps every extracted capacitor and resistor. signoff/rx.toml simulates
+  that netlist. Mismatch scales with mult, so a merged bank keeps the
+  mismatch of its units taken together. The kit's corner threshold shift
+  scales with each device's width, which Magic's netlist gives as one finger
+  (1.25 um). On the merged netlist Gm reads 1.4% higher at ss_hot and 3% at
+  ss_cold than on Magic's (``signoff sim signoff/rx.toml rf_ac`` against the
+  core_gm row of ``signoff run signoff/lnta_core.toml``, which keeps Magic's
+  netlist), and within 0.6% at tt and ff_cold.
+
 Generator cells placed off their intended centre
   Not every device generator centres its cell on the cursor box, and turning
   a cell upside down moves it. Devices first landed over the gm row. The
