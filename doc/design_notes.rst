@@ -197,6 +197,14 @@ Transients four times slower on the extracted core
   core_gm row of ``signoff run signoff/lnta_core.toml``, which keeps Magic's
   netlist), and within 0.6% at tt and ff_cold.
 
+Clocked blocker at 100 MHz offset
+  ``make clocked_blocker`` runs the receiver with the LO running at 960 MHz,
+  a wanted tone at LO + 1 MHz at -50 dBm and a -20 dBm blocker at 860 MHz,
+  and compares the conversion gain with the same run without the blocker.
+  On the extracted core (merged fingers) the gain falls from 26.07 to
+  25.73 dB at tt (0.33 dB) and from 24.23 to 23.71 dB at ss_hot (0.51 dB).
+  This is a record, and no row judges it.
+
 Generator cells placed off their intended centre
   Not every device generator centres its cell on the cursor box, and turning
   a cell upside down moves it. Devices first landed over the gm row. The
@@ -288,3 +296,28 @@ The unit cannot be simulated on its own
   and lnta_unit is a child of lnta_core, not a listed cell. The unit bench
   therefore instantiates lnta_core and reads one Am unit at its self-biased
   trip point through the devices' own operating-point values.
+
+Noise groups by instance name found nothing on the extracted core
+  rf_noise grouped its noise sources by instance paths such as
+  ``xcore.xam3``, which the extracted netlist renumbers. It now reads the
+  run's own netlist, flattens it and classifies each device of lnta_core by
+  its nets on the core's own ports (a MOS with its gate on rf is Am, on
+  gate_n gmn, on gate_p gmp, the resistor from rf_fb to am_out Rf). The
+  dummies make no noise, and a dummy share over 0.1% fails the run. On the
+  schematic the new grouping gives the same shares as the old one on the
+  same run.
+
+A latched TIA passed the start-up row
+  The second start of rx_tran was measured for settling only. A TIA held at
+  vdd would settle at once to the wrong point. Each start must now end with
+  both TIA output common modes within 30 mV of vcm, both starts are measured
+  against the first start's final values, and the conversion gain printed is
+  the lower of the two starts.
+
+A missed row read as a failed sweep point
+  ``signoff sim`` exits with an error when a row is missed, and the first
+  ratio sweep marked such a point as failed, although its figures were
+  measured. A point now fails only when its figures can't be read, and the
+  rows that it misses are named in the table. ``signoff sim`` also judges
+  rows that the specification limits to tt at every corner it runs, so the
+  sweep leaves stretch rows and rows of other corners out of that column.

@@ -23,8 +23,8 @@ does not exist yet, the row says so.
      - serious
      - Unit stated (5/10 um), Am, gmn and gmp counted in units, Gm budgeted
        with every loss at ss_hot.
-     - Row ``gm`` (rf_ac) at every corner. Row ``core_gm`` (core_ac) waits
-       for the drawn core.
+     - Row ``gm`` (rf_ac) at every corner on the extracted core, and row
+       ``core_gm`` (core_ac) of signoff/lnta_core.toml.
    * - 2
      - A fixed gm ratio cannot follow abs(Av) over the corners. Gain
        imbalance reached -2.2 to -3.1 dB and phase 21 to 23 degrees at ss_hot.
@@ -32,9 +32,8 @@ does not exist yet, the row says so.
      - Ratio set from the simulated abs(Av) over the corners, 1.3 dB and
        15 degrees budgeted before mismatch, Am output pole at least 3 GHz.
      - Rows ``imbalance_gain`` and ``imbalance_phase`` (rf_balance, 20
-       mismatch samples, every corner). The sizing steps of the ratio, with
-       their noise and balance cost, are recorded in doc/design_notes.rst
-       from the sizing decks, which the project does not keep.
+       mismatch samples, every corner). ``make ratio_sweep`` reruns the
+       ratio, Rf and C_lag choice with its noise and balance cost.
    * - 3
      - The conversion gain formula picked the image, reading near zero on a
        working receiver and twice the channel gain when fixed by sign alone.
@@ -100,7 +99,7 @@ does not exist yet, the row says so.
        OTA output, because C_F was larger than C_sh.
      - minor
      - Effective differential shunt at least 3 C_F.
-     - The clocked blocker run at 100 MHz offset is not built yet.
+     - ``make clocked_blocker``, a record in doc/design_notes.rst (no row).
    * - 12
      - The gmp bank self-bias loop had 23 to 33 degrees of margin.
      - minor
@@ -116,7 +115,7 @@ does not exist yet, the row says so.
        high.
      - minor
      - core_ac carries the same load as rf_ac.
-     - Row ``core_gm``, which waits for the drawn core.
+     - Row ``core_gm`` (signoff/lnta_core.toml).
    * - 15
      - The noise output was not named, and a TIA output node would count OTA
        noise as LNTA noise.
