@@ -100,7 +100,8 @@ C_lag set on the schematic was too small on the extracted core
   current from the n path. Two more gmn units (24, gmn/gmp 6.0) recentred it.
   Each step at ss_hot, from ``signoff sim signoff/rx.toml`` rf_ac, rf_balance
   (``--samples 0``) and rf_noise. The first two rows hold a 2 x 2 um MIM,
-  about 10 fF, in C_lag's place:
+  about 10 fF, in C_lag's place. The extracted rows are Magic's netlist,
+  before its fingers were merged (see below):
 
   ================================  ==========  =====  =====  ==========  =========  ==========
   Step                              Core        Gm mS  NF dB  Am noise %  Gain dB    Phase deg

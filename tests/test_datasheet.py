@@ -45,6 +45,7 @@ def test_worst_corner_in_both_orders(tmp_path, flip):
     assert "| Noise figure | at most 4.5 dB | 2.8 | 3.8 | ss_hot | schematic | met |" in text
     assert "| Transconductance | at least 30 mS | 49 | 37 | ss_hot | schematic | met |" in text
     assert "| In-band IIP3 | at least -10 dBm | not run |" in text
+    assert "Extracted core means" not in text
 
 
 def test_missed_row_reads_missed(tmp_path):
@@ -106,6 +107,7 @@ def test_rows_name_the_extracted_core(tmp_path):
     text = datasheet.table(tmp_path / "limits.toml", tmp_path / "values.csv", "a test run", folder)
     assert "| 47 | tt | extracted core | met |" in text
     assert "| 3 | tt | schematic | met |" in text
+    assert "Extracted core means" in text
 
 
 def test_mixed_core_views_fail(tmp_path):

@@ -111,7 +111,10 @@ def table(limits_path, values_path, run_name, run_folder=None):
             status += " (stretch)"
         lines.append(f"| {label} | {limit_text(row)} | {tt_text} | {value:.4g} | {where} | {', '.join(sources)} | {status} |")
     lines.append("")
-    lines.append(f"Figures from {run_name}. The worst figure of a row with samples is the worst sample.")
+    text = f"Figures from {run_name}. The worst figure of a row with samples is the worst sample."
+    if any("| extracted core |" in line for line in lines):
+        text += " Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics."
+    lines.append(text)
     return "\n".join(lines)
 
 

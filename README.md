@@ -43,57 +43,66 @@ the two serpentines below are Rbp and Rbn. The core is 8,327 um2.
 
 The figures of the rows on S11, noise, transconductance, imbalance and the
 blocker, and the transient rows, come from the extracted core with the
-schematic mixer, TIAs and bias mirror. The MIM couplers, which are not drawn,
+schematic mixer, TIAs and bias mirror. The extracted core is Magic's netlist
+with each group of parallel fingers merged into devices of the schematic's
+geometry (`make merged_core`), which keeps every extracted capacitor and makes
+the transients four times faster. The MIM couplers, which are not drawn,
 carry their bottom plates as estimated wire loads. The noise figure is an
 estimate of the clocked receiver's noise from `.noise` with the I switches
-held on, because ngspice has no periodic noise analysis. The two model rows
-have no figure until the Verilog-A model is built.
+held on, because ngspice has no periodic noise analysis. The gate resistance
+of the unit devices is in no figure, because the kit's models have none and
+the extraction is capacitance only. A hand estimate puts it at about 0.1 dB
+of noise figure at ss_hot (`doc/design_notes.rst`). The two model rows
+have no figure until the Verilog-A model is built. signoff's own row lines
+read "on the schematic" in this configuration of kind models, while its note
+names only the mixer, the TIA OTA and the bias mirror as schematic, so the
+table below names the core's view from each run's own netlist.
 
 <!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -15.26 | -12.42 | ff_cold | schematic | met |
-| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 2.846 | 3.784 | ss_hot | schematic | met |
-| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 2.846 | 2.846 | tt | schematic | met (stretch) |
-| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 50.14 | 37.44 | ss_hot | schematic | met |
-| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.6561 | 0.7989 | ff_cold sample 19 | schematic | met |
-| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 14.32 | 17.85 | ss_hot sample 4 | schematic | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2646 | 0.5729 | ss_cold | schematic | met |
-| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 25.86 | 25.86 | tt | schematic | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 26.46 | 26.46 | tt | schematic | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 26.46 | 25.22 | ss_hot | schematic | met |
-| Settling from the supply ramp with the LO running | at most 2 us | 0.1854 | 0.325 | ss_hot | schematic | met |
-| Phase margin of the Am shunt-feedback loop | at least 45 deg | 150.6 | 140.9 | ss_hot | schematic | met |
-| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 69.12 | 67.84 | ff_cold | schematic | met |
-| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 52.51 | 49.64 | ff_cold | schematic | met |
-| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.5348 | -1.918 | ss_hot | schematic | shown |
-| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 48.09 | 46.25 | ss_hot | schematic | shown |
-| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 32.47 | 31.84 | ss_hot | schematic | shown |
+| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -14.78 | -12.24 | ff_cold | extracted core | met |
+| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 2.985 | 4.146 | ss_hot | extracted core | met |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 2.985 | 2.985 | tt | extracted core | met (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 47.61 | 33.54 | ss_hot | extracted core | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.4213 | 0.4213 | tt sample 19 | extracted core | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 6.926 | 8.283 | ff_cold sample 17 | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2792 | 0.5633 | ss_cold | extracted core | met |
+| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 26.58 | 26.58 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 26.06 | 26.06 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 26.06 | 24.23 | ss_hot | extracted core | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.2 | 0.3344 | ss_cold | extracted core | met |
+| Phase margin of the Am shunt-feedback loop | at least 45 deg | 146.1 | 137.5 | ss_hot | extracted core | met |
+| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 69.12 | 67.84 | ff_cold | extracted core | met |
+| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 52.51 | 49.64 | ff_cold | extracted core | met |
+| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.9233 | -2.398 | ss_hot | extracted core | shown |
+| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 48.09 | 46.25 | ss_hot | extracted core | shown |
+| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 32.47 | 31.84 | ss_hot | extracted core | shown |
 | In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | not run | | | | open |
 | Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | not run | | | | open |
 
-Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19. The worst figure of a row with samples is the worst sample.
+Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19. The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Unit inverter gm at its trip point | mS | 3.086 | 2.398 | 2.304 | 4.151 |
-| Unit inverter current | mA | 0.3226 | 0.1373 | 0.2092 | 0.4889 |
-| Unit inverter input capacitance, output at AC ground | fF | 25.81 | 23.89 | 25.07 | 26.32 |
-| Transconductance at 450 MHz | mS | 49.5 | 40.88 | 37.87 | 62.79 |
-| Output noise from the 50 ohm source at 960 MHz | % | 51.92 | 54.97 | 41.84 | 60.87 |
-| Residual Am noise at 960 MHz | % | 3.228 | 3.811 | 5.917 | 1.401 |
-| Rf noise at 960 MHz | % | 12.4 | 10.04 | 11.67 | 12.12 |
-| gmn bank noise at 960 MHz | % | 25.84 | 25.16 | 32.41 | 20.35 |
-| gmp bank noise at 960 MHz | % | 6.234 | 5.752 | 7.768 | 4.937 |
-| Mixer switch noise at 960 MHz | % | 0.2754 | 0.1916 | 0.3177 | 0.2305 |
-| Am loop 0 dB crossing | MHz | 264.1 | 173.4 | 127.3 | 987.2 |
-| gmn bank self-bias loop phase margin | deg | 90.91 | 86.59 | 88.62 | 92.6 |
-| gmp bank self-bias loop phase margin | deg | 76.45 | 64.84 | 69.89 | 81.59 |
-| Wanted 900 MHz current at -40 dBm, alone | uA | 153 | 131.2 | 126 | 181.4 |
-| Settling after the supply ramp | us | 0.1854 | 0.3229 | 0.325 | 0.15 |
-| Settling from the TIA nodes preset to vdd | us | 0.1458 | 0.3229 | 0.2031 | 0.1062 |
+| Unit inverter gm at its trip point | mS | 2.925 | 2.21 | 2.144 | 4.018 |
+| Unit inverter current | mA | 0.2992 | 0.1245 | 0.1922 | 0.4615 |
+| Unit inverter input capacitance, output at AC ground | fF | 26.11 | 24.02 | 25.25 | 26.71 |
+| Transconductance at 450 MHz | mS | 48.02 | 38.26 | 35.59 | 61.66 |
+| Output noise from the 50 ohm source at 960 MHz | % | 50.29 | 51.94 | 38.5 | 60.9 |
+| Residual Am noise at 960 MHz | % | 6.459 | 8.255 | 12.58 | 2.624 |
+| Rf noise at 960 MHz | % | 12.42 | 10.24 | 11.7 | 12.3 |
+| gmn bank noise at 960 MHz | % | 22.44 | 20.97 | 25.56 | 17.99 |
+| gmp bank noise at 960 MHz | % | 6.839 | 6.401 | 8.601 | 5.356 |
+| Mixer switch noise at 960 MHz | % | 1.46 | 2.104 | 2.968 | 0.7191 |
+| Am loop 0 dB crossing | MHz | 222.1 | 153.7 | 117.6 | 549.7 |
+| gmn bank self-bias loop phase margin | deg | 91.38 | 86.61 | 88.84 | 93.63 |
+| gmp bank self-bias loop phase margin | deg | 77.35 | 63.81 | 69.59 | 84.38 |
+| Wanted 900 MHz current at -40 dBm, alone | uA | 147.4 | 121.5 | 115.8 | 179.7 |
+| Settling after the supply ramp | us | 0.2 | 0.3344 | 0.3344 | 0.1719 |
+| Settling from the TIA nodes preset to vdd | us | 0.149 | 0.3344 | 0.2083 | 0.1094 |
 
-Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19, and the unit's from make unit_table, all on the schematic. Noise shares are parts of the total output noise power.
+Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19 on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
 <!-- end of results table -->
 
 ## Design choices
@@ -111,7 +120,7 @@ paths, so the equaliser roughly doubles the residual Am noise.
 | Am | 13 units | core input resistance near 45 ohm at tt and 54 ohm at ss_hot |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
 | gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
-| C_lag | cap_mim_m3_1 28 x 28 um, 1.6 pF | phase imbalance before mismatch 4.6 to 8.1 degrees on the extracted core, set there because the layout adds 70 fF on am_out |
+| C_lag | cap_mim_m3_1 28 x 28 um, 1.6 pF | phase imbalance 4.5 to 8.2 degrees before mismatch on the extracted core, set there because the layout adds 70 fF on am_out |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 10, 2, 20, 20 pF | reactance at 450 MHz and the gate and output divisions |
 | R_F, C_F | 498 ohm, 80 pF per side | 4 MHz baseband pole |
 | Effective C_sh | 255 pF differential, 3.2 C_F | blockers go into C_sh rather than through C_F |
