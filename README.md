@@ -37,7 +37,8 @@ The picture is made by `make layout_png` from the layout that
 `layout/lnta_core.tcl` draws. The 13 Am units sit in the upper row beside Rf,
 the 24 gmn and 4 gmp units share the lower row (n5 p n5 p n4 p n5 p n5, a
 dummy at each end of each row), C_lag is on the right at the out_n pin, and
-the two serpentines below are Rbp and Rbn. The core is 8,327 um2.
+the two serpentines below are Rbp and Rbn. The core is 8,327 um2
+(`signoff run signoff/lnta_core.toml`).
 
 ## Results
 
@@ -120,7 +121,7 @@ paths, so the equaliser roughly doubles the residual Am noise.
 | Am | 13 units | core input resistance near 45 ohm at tt and 54 ohm at ss_hot |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
 | gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
-| C_lag | cap_mim_m3_1 28 x 28 um, 1.6 pF | phase imbalance 4.5 to 8.2 degrees before mismatch on the extracted core, set there because the layout adds 70 fF on am_out |
+| C_lag | cap_mim_m3_1 28 x 28 um, 1.6 pF | phase imbalance 4.5 to 8.2 degrees before mismatch on the extracted core (`signoff sim signoff/rx.toml rf_balance --samples 0` at the four corners), set there because the layout adds 70 fF on am_out |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 10, 2, 20, 20 pF | reactance at 450 MHz and the gate and output divisions |
 | R_F, C_F | 498 ohm, 80 pF per side | 4 MHz baseband pole |
 | Effective C_sh | 255 pF differential, 3.2 C_F | blockers go into C_sh rather than through C_F |
