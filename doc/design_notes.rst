@@ -171,17 +171,18 @@ Gate resistance above the plan's 1 ohm a bank
   fix.
 
 out_p and out_n wiring differ by more than the plan's 20 fF
-  ``make wiring`` sums every extracted capacitor on a net. am_out carries
-  69.7 fF (budget 100 fF), out_p 42.8 fF and out_n 208.9 fF, so the two
-  outputs differ by 166 fF. The out_p and out_n tracks are parallel and of
-  the same length (116 um). The difference is in the units' own drain wiring,
-  about 4.8 fF a unit (a separate extraction of the unit cell), which out_n
-  has for 20 more units, and in C_lag's plate and its strap at out_n. Both
-  follow the design rather than the routing. The unit wiring scales with the
-  unit count as the banks' drain junctions do, and C_lag's wiring counts
-  towards C_lag, whose value was set on the extracted core. The effect of the
-  whole difference is in the phase imbalance measured on the extracted core.
-  The 20 fF figure of the plan is not met as a whole-net sum.
+  ``make wiring`` sums every extracted capacitor on a net. am_out carries 69.7
+  fF (budget 100 fF), out_p 42.8 fF and out_n 208.9 fF, so the two outputs
+  differ by 166 fF. The out_p and out_n tracks are parallel and drawn to the
+  same length along the gm row. The difference is in the units' own drain
+  wiring, about 4.8 fF a unit from a one-off extraction of the unit cell alone
+  (no make target reruns it), which out_n has for 20 more units, and in
+  C_lag's plate and its strap at out_n. Both follow the design rather than the
+  routing. The unit wiring scales with the unit count as the banks' drain
+  junctions do, and C_lag's wiring counts towards C_lag, whose value was set
+  on the extracted core. The effect of the whole difference is in the phase
+  imbalance measured on the extracted core. The 20 fF figure of the plan is
+  not met as a whole-net sum.
 
 Transients four times slower on the extracted core
   Magic writes every finger as a device of its own, 364 MOSFETs against the
