@@ -2,6 +2,8 @@
 
 CELLS := lnta_unit lnta_core mixer_quad tia_ota bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MODULES := lnta mixer tia
+OSDI := $(MODULES:%=build/model/%.osdi)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
@@ -11,7 +13,8 @@ PYTHON ?= python3
 
 all: netlist
 
-netlist: $(NETLISTS)
+# signoff/rx.toml loads the model's modules into every simulation
+netlist: $(NETLISTS) $(OSDI)
 
 # xschem wants a writable ~/.xschem, so each netlist gets a home of its own
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
@@ -30,19 +33,24 @@ test:
 
 # one bench at one corner while working: make rf_ac CORNER=ss_hot
 # (make rx_tran is the whole-circuit transient at typical, the receiver's main job)
-$(BENCHES): netlist merged_core
+$(BENCHES): netlist merged_core model
 	signoff sim signoff/rx.toml $@ --corner $(CORNER) $(SIM_FLAGS)
 
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic
 
-signoff: netlist layout merged_core
+signoff: netlist layout merged_core model
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: netlist test signoff
+check: netlist test signoff model_check
+
+# the model's conversion gain against rx_tran's, from the same sign-off run
+.PHONY: model_check
+model_check:
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.model_check build/signoff/rx/spec
 
 clean:
 	rm -rf build
@@ -59,18 +67,32 @@ clocked_blocker: netlist merged_core
 	  signoff sim signoff/rx.toml clocked_blocker --corner $$corner || exit 1; \
 	done
 
-# the README's results tables, from the last signoff run of signoff/rx.toml
-# and make unit_table; RUN names the run in the README
+# the README's results tables and doc/datasheet_figures.rst, from the last
+# signoff run of signoff/rx.toml, make unit_table and the records of
+# make bb_noise and make power_split where they exist; RUN names the run
 SPEC_RUN ?= build/signoff/rx/spec
+DATASHEET_RECORDS ?= $(wildcard build/bb_noise/*/spec build/power_split/*/spec)
 datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="name of the run"'; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
 	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)"
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet_figures signoff/rx.limits.toml \
+	  $(SPEC_RUN) build/unit_table.txt doc/datasheet_figures.rst "$(RUN)" \
+	  $(DATASHEET_RECORDS:%=--records %)
 
 # the gm ratio, Rf and C_lag choice rerun on the schematic at tt and ss_hot,
 # each point with its own configuration under build/ratio_sweep
 ratio_sweep: netlist
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.ratio_sweep build/xschem/lnta_core.spice \
 	  signoff/rx.toml build/ratio_sweep doc/ratio_sweep.rst
+
+# the behavioural model's Verilog-A, compiled for ngspice's OSDI loader
+.PHONY: model
+model: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 
 # the drawn LNTA core, from the Magic script; GDS under build/layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -99,3 +121,49 @@ wiring: layout netlist
 PYTHON_EXE ?= python3
 layout_png: layout
 	$(PYTHON_EXE) layout/lnta_core_png.py build/layout/lnta_core.gds doc/lnta_core_layout.png
+
+# linearity records of the extracted core: two tones at tt, 1 dB compression at ff_cold
+# Each level is a run of its own, three at a time, and the sweep is measured from their folders.
+TWOTONE_LEVELS ?= -35,-30,-25
+COMPRESSION_LEVELS ?= -40,-24,-20,-18,-16,-14,-12,-10,-8
+
+.PHONY: twotone compression
+
+twotone: netlist merged_core
+	signoff sim signoff/rx.toml twotone --corner tt --at level=$(TWOTONE_LEVELS) -j 3
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.linearity twotone build/signoff/rx.sim.twotone/spec/twotone $(TWOTONE_LEVELS)
+	signoff sim signoff/rx.toml model --corner tt -j 1 --out build/twotone_model
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.twotone_plot build/twotone_model/spec/model/tt doc/twotone.png \
+	  build/signoff/rx.sim.twotone/spec/twotone/tt_level_*
+
+compression: netlist merged_core
+	signoff sim signoff/rx.toml compression --corner ff_cold --at level=$(COMPRESSION_LEVELS) -j 3
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.linearity compression build/signoff/rx.sim.compression/spec/compression $(COMPRESSION_LEVELS)
+
+# datasheet records: the band plots and baseband noise at four corners, the
+# power split at tt, and the xschem pictures. Each signoff sim gets an --out
+# folder of its own, so that the same bench run by hand at the same time
+# does not spoil it.
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: plots bb_noise power_split pictures
+
+plots: netlist merged_core
+	@for bench in rf_ac rf_noise; do \
+	  for corner in $(RECORD_CORNERS); do \
+	    signoff sim signoff/rx.toml $$bench --corner $$corner -j 1 --out build/plots/$$bench/$$corner || exit 1; \
+	  done; \
+	done
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.plots build/plots signoff/rx.limits.toml doc
+
+bb_noise: netlist merged_core
+	@for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/rx.toml bb_noise --corner $$corner -j 1 --out build/bb_noise/$$corner || exit 1; \
+	done
+
+power_split: netlist merged_core
+	signoff sim signoff/rx.toml power_split --corner tt -j 1 --out build/power_split/tt
+
+# xschem exports PNG only to a display: this needs xvfb-run (Debian package xvfb)
+pictures:
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.pictures doc

@@ -23,5 +23,10 @@ echo "s11_max_db = $&s11_max_db"
 echo "s11_960_db = $&s11_960_db"
 echo "gm_ms = $&gm_ms"
 echo "gm_450_ms = $&gm_450_ms"
+
+* the sweep for the datasheet's plots
+set wr_vecnames
+set wr_singlescale
+wrdata rf_ac_sweep.txt s11_db gm
 .endc
 .end

@@ -14,5 +14,13 @@ hd_n id_out id_half v.xrx.xcpl.vmix_n -0.5
 noise v(id_out) vrf lin 1 960e6 960e6 1
 setplot noise1
 print all > noise_contributions.txt
+
+* the band for the datasheet's plot, from a fresh noise1
+destroy all
+noise v(id_out) vrf lin 52 450e6 960e6
+setplot noise1
+set wr_vecnames
+set wr_singlescale
+wrdata rf_noise_band.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -284,6 +284,21 @@ MIM multiplier passed under a name the model ignores
   writes ``MF``, which leaves the same overstatement on the vcm decoupling
   capacitor (two units), where mismatch does not matter.
 
+Baseband noise adds 3.1 to 4.0 dB to the held-on estimate
+  The nf row reads i_d at 960 MHz, where the TIAs' own noise hardly arrives.
+  ``make bb_noise`` (extracted core, switches held on) refers the I TIA's
+  output noise at 100 kHz to the RF pin through the conversion gain. The TIA
+  input noise is 15 to 21 pA/rtHz, about 73% of it from the first-stage
+  nfet loads XM3P and XM3N (W 2 um, L 0.6 um, four each) and about 57% of
+  it flicker noise at tt. Referred to the pin that is 0.74 to 1.35 nV/rtHz,
+  more than the source's own noise there, and it takes the estimate from
+  2.2 to 4.1 dB to 5.3 to 8.1 dB over the corners. The rows judge the
+  held-on figure as the specification defines it, so they still pass. We
+  have not changed the TIA for it. Bringing the addition under 1 dB needs
+  the OTA's input noise about three times lower, through larger-area loads
+  and input pair and more first-stage current, within the 7.4 mW left under
+  the power row at tt.
+
 Benches
 -------
 
@@ -323,3 +338,150 @@ A missed row read as a failed sweep point
   rows that it misses are named in the table. ``signoff sim`` also judges
   rows that the specification limits to tt at every corner it runs, so the
   sweep leaves stretch rows and rows of other corners out of that column.
+
+Behavioural model
+-----------------
+
+The model testbench fits its blocks at each corner on the extracted core of
+the same run (benches/model). Figures below name that testbench, or say that
+they come from one-off decks on the same extracted netlist at tt, which the
+project does not keep.
+
+The LNTA's reference plane moved behind the output couplers
+  The first fit took the LNTA with all its couplers, shorted at the mixer
+  inputs. There the n side carried a phase lead (about 5 degrees at
+  960 MHz), which no pair of real poles can give, and its output admittance
+  held the 20 pF coupler in series with C_lag. rx_couplers is now two halves
+  of the same circuit, and the LNTA is fitted between them, with its core
+  outputs held at RF through ideal 1 uF DC blocks, because the banks
+  self-bias through their outputs. The response per side is then the
+  antenna coupler's high-pass times one pole, and the output couplers are
+  the kit's own MIMs in the assembled model. The fit is within 0.06 to
+  0.20 dB over the band and gm_error_db is 0.05 to 0.09 dB.
+
+Model IIP3 2.2 dB above the transistors
+  With the LNTA's cubic from its short-circuit compression and the TIA's
+  from its own two-tone run, the model gave -2.0 dBm at tt against -4.2 dBm
+  from ``make twotone`` at the same level. One-off decks at tt placed the
+  difference. The LNTA alone, shorted, with two tones 200 kHz apart, gives
+  -1.4 dBm, as its compression fit predicts, so the cubic and the
+  memoryless form hold. The held-on receiver's mixer current gives
+  -2.3 dBm, and -1.8 dBm with linear 28.4 ohm resistors in place of the
+  I switches. The switches and the LNTA's own output swing into its real
+  load therefore cost about 0.9 dB, and the TIA (IM3 75 dB under the tones
+  at this level) almost nothing. The mixer model now carries a cubic of its
+  input current, fitted from the LNTA driving the held-on mixer at the same
+  source levels (mixer_tran), and the model reads -3.0 dBm at tt. The
+  remaining 1.3 to 1.4 dB is the commutated mixer. With the LO running, a
+  single tone at -30 dBm puts 21.6 mV on out_p against 14.2 mV held on, as
+  the 25% mixer's input looks like about 47 ohm rather than 29 ohm, and the
+  model does not commutate its mixer.
+
+The TIA's fitted C_F is an effective pole
+  The TIA's transimpedance is fitted on its magnitude up to 1.5 MHz. The
+  OTA's second pole lifts the closed-loop magnitude near the C_F pole, so
+  the fitted pole sits at 7.9 MHz at tt (41 pF per side) where the drawn C_F
+  gives 4 MHz (80 pF). The model's conversion gain at LO + 1 MHz then stays
+  within 0.3 dB of rx_tran's at every corner (``make model_check``).
+
+An output-stage slip in the TIA could not fail the IIP3 row
+  The TIA keeps its IM3 70 dB or more under the tones at the levels of the
+  model's two-tone run, and the LNTA sets the receiver's IIP3, so a fault
+  in the TIA must raise the TIA's cubic about forty times without breaking
+  it. In a patched copy at tt (model testbench), the class-AB pull-ups M7
+  at mult=12 instead of 32 raised the cubic seven times and left the IIP3
+  above -10 dBm. At mult=3, or with the mirror diodes M9 at mult=12, the
+  outputs lost their operating point (input resistance 0.5 to 1 kohm,
+  conversion gain 0.5 to 16 dB), so the row failed for a reason other than
+  linearity. The planted fault is the feedback resistors at a tenth of
+  their width. The TIA works, its gain rises 11.7 dB, and the model's IIP3
+  falls to -12.1 to -14.6 dBm over the corners.
+
+Linearity records
+-----------------
+
+Both records run the whole receiver with the LO running as in rx_tran
+(four-phase 25% LO at 960 MHz, 50 ps edges, 25 ohm drivers), from a steady
+supply and the operating point. The core is the extracted layout with its
+fingers merged, and the mixer, TIAs and bias mirror are schematics. Each input
+level is a run of its own, three at a time, and the sweep is measured from the
+run folders by ``receiver_measure.linearity``. Levels are the available power
+of one tone from the 50 ohm source, read from the source's own open-circuit
+voltage, and the baseband outputs are combined as the wanted sideband
+V_I - j V_Q. A run counts only if the same window taken 0.5 us earlier gives
+the same fundamentals within 0.05 dB (and the same IM3 within 0.3 dB). No row
+judges these records.
+
+Two-tone intercept at tt
+  ``make twotone`` drives two equal tones at LO + 1.0 and LO + 1.2 MHz for
+  7 us and measures the last 5 us, which holds whole periods of the 200 kHz
+  spacing and of the LO. Both TIA output common modes must end within 30 mV
+  of vcm. From the run of ``make twotone`` at tt (build/signoff/rx.sim.twotone,
+  extracted core with the schematic mixer and TIAs):
+
+  ===========  =======  ===========  ============  ============  =============
+  Tone, dBm    Gain dB  IM3 low dBc  IM3 high dBc  IIP3 low dBm  IIP3 high dBm
+  ===========  =======  ===========  ============  ============  =============
+  -35          26.04    -61.61       -61.33        -4.20         -4.34
+  -30          26.00    -51.63       -51.58        -4.18         -4.21
+  -25          25.85    -41.63       -41.54        -4.19         -4.23
+  ===========  =======  ===========  ============  ============  =============
+
+  The low product is 2 f1 - f2 (LO + 0.8 MHz) and the high one 2 f2 - f1
+  (LO + 1.4 MHz). They rise 2.98 and 2.96 dB/dB over the three levels, so the
+  levels are in the third-order region. The high side is the worse one at
+  every level, and the lowest of the three, -4.3 dBm, is the transistors'
+  IIP3 at tt. The specification's -10 dBm row is judged on the behavioural
+  model at every corner, and the transistors were run at tt only, because a
+  corner costs about 23 CPU-minutes (three runs of 7.5 minutes).
+
+Behavioural model against the transistors
+  The model's two-tone run at tt sits beside the transistors' figure. Both
+  come from ``make twotone``, which also reruns the model testbench at tt
+  and draws doc/twotone.png:
+
+  ==============================================================  =======  =========
+  Source                                                          Corner   IIP3, dBm
+  ==============================================================  =======  =========
+  Extracted core, schematic mixer and TIAs (``make twotone``)     tt       -4.3
+  Behavioural model, fitted at tt (model testbench, -30 dBm)      tt       -3.0
+  ==============================================================  =======  =========
+
+  The model reads 1.4 dB high. Most of the rest is the commutated mixer,
+  which the model does not carry (see Behavioural model below).
+
+In-band compression at ff_cold
+  ``make compression`` drives one tone at LO + 1 MHz at a fixed list of
+  levels from -40 to -8 dBm, 3 us each, and measures the last 1 us. ff_cold
+  is the corner with the largest conversion gain. The 1 dB point is
+  interpolated between the two levels around the first gain that is 1 dB
+  under the gain at -40 dBm. The swing of an output is its peak about its own
+  mean over the window. From the run of ``make compression`` at ff_cold
+  (build/signoff/rx.sim.compression, extracted core with the schematic mixer
+  and TIAs):
+
+  =========  =======  ==========  ==============  ========  ========  ==========
+  Tone, dBm  Gain dB  Swing, V    Differential,   To vdd,   To vss,   Common
+                      per side    V               V         V         mode, mV
+  =========  =======  ==========  ==============  ========  ========  ==========
+  -40        27.06    0.033       0.063           1.233     0.601     0.3
+  -24        27.01    0.205       0.398           1.056     0.444     6.4
+  -20        26.93    0.325       0.625           0.927     0.346     15.5
+  -18        26.85    0.408       0.780           0.835     0.283     24.1
+  -16        26.72    0.514       0.966           0.715     0.218     38.3
+  -14        26.46    0.650       1.176           0.552     0.171     65.7
+  -12        25.93    0.782       1.376           0.377     0.145     108.4
+  -10        24.82    0.813       1.457           0.315     0.122     139.6
+  -8         23.12    0.817       1.473           0.295     0.121     155.5
+  =========  =======  ==========  ==============  ========  ========  ==========
+
+  The input P1dB is -12.5 dBm. At that point each TIA output swings 0.75 V
+  peak about its mean and 1.33 V peak differential, and comes within 0.15 V
+  of vss and 0.42 V of vdd. The swing is not symmetric. The bottom of each
+  output flattens at 0.12 to 0.15 V, about 0.5 V under vcm (0.633 V), while
+  the top still keeps 0.3 V from vdd at -8 dBm, and the mean of each output
+  rises about 0.1 V above vcm by the 1 dB point. So the pull-down half of the
+  class-AB output compresses first, near the 0.45 V below the VDD/3 common
+  mode that the swing budget allowed. The P1dB is 7.5 dB above the -20 dBm
+  that an IIP3 of -10 dBm implies. The sweep costs about 33 CPU-minutes
+  (nine runs of 3.6 minutes).

@@ -70,9 +70,12 @@ does not exist yet, the row says so.
        VDD/3 common mode, which a class-A output cannot give.
      - serious
      - R_F about 500 ohm, class-AB outputs, swing budget at ff_cold.
-     - Row ``iip3`` waits for the behavioural model. The in-band compression
-       run of the transistors at ff_cold comes with the model and has not
-       been run.
+     - Row ``iip3`` (model testbench, every corner). The in-band compression
+       of the transistors at ff_cold (``make compression``, extracted core,
+       recorded in the design notes under Linearity records) gives an input
+       P1dB of -12.5 dBm, with each TIA output 0.15 V from vss and 0.42 V
+       from vdd at that point. ``make twotone`` gives -4.3 dBm of IIP3 at tt
+       on the same netlist, against -3.0 dBm from the model at tt.
    * - 8
      - With inputs and outputs at vdd the TIA input pair is off and nothing
        pulls the outputs down. A start from 0 V never tries that state.
@@ -189,14 +192,17 @@ limit was eased.
      - serious
      - Each TIA model gets 0.45 i_d with Q in quadrature, and the model's
        conversion gain is checked against rx_tran.
-     - Not run yet. It belongs to the behavioural model, which is not built.
+     - Row ``iip3`` of the command bench ``model``, and the check of the
+       model's conversion gain against rx_tran at the same corner
+       (``make model_check``, part of ``make check``).
    * - R5
      - A model fitted to the core's own .ac and compared with that same run
        agrees whatever it holds.
      - serious
      - The LNTA is fitted into short circuits, and the assembled model is
        compared with a held-on .ac of the whole receiver.
-     - Not run yet. It belongs to the behavioural model, which is not built.
+     - Row ``model_gm_agreement`` of the command bench ``model``, and the
+       test with a mixer resistance twice too large (tests/test_model.py).
    * - R6
      - The noise figure margin at ss_hot is thinner than budgeted. C_lag
        adds about 0.17 dB, and the gate resistance of a single 5 um finger,

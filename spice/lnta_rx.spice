@@ -4,7 +4,7 @@
 * carries its metal3 load to substrate as an estimated wire load: 12.4 aF/um2
 * over the MIM area plus 41 aF/um over the outer edge of the merged plate.
 
-.subckt rx_couplers rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss
+.subckt rx_input_couplers rf_in rf am_out gate_n gate_p vss
 
 * antenna coupler, 30 pF, plate on the 50 ohm side
 xc_in rf rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=31 mult=16 m=16
@@ -17,12 +17,22 @@ c_gn_plate rf vss 73f
 * gmp gate coupler, 2 pF, plate on the low-impedance Am output
 xc_gp gate_p am_out sky130_fd_pr__cap_mim_m3_1 w=30 l=16.4 mult=2 m=2
 c_gp_plate am_out vss 18f
+.ends rx_input_couplers
+
+.subckt rx_output_couplers out_n out_p cop con vss
 
 * output couplers, 20 pF, plates on the mixer side where C_sh holds the node
 xc_op out_p cop sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=12 m=12
 c_op_plate cop vss 139f
 xc_on out_n con sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=12 m=12
 c_on_plate con vss 139f
+.ends rx_output_couplers
+
+* The behavioural model's testbench takes the two halves apart, so the LNTA
+* can be fitted between them.
+.subckt rx_couplers rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss
+xin rf_in rf am_out gate_n gate_p vss rx_input_couplers
+xout out_n out_p cop con vss rx_output_couplers
 
 * mixer input ammeters
 vmix_p cop mix_p 0

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from receiver_measure import datasheet
+from receiver_measure import datasheet, datasheet_figures, estimates
 from receiver_measure.waveform import MeasurementError
 
 LIMITS = '''
@@ -64,6 +66,8 @@ def test_missing_or_garbled_values_fail(tmp_path):
 def test_shown_table_reads_run_logs(tmp_path):
     folder = tmp_path / "loops" / "ss_hot"
     folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n")
+    (folder / "post.log.cmd").write_text("python3 -m receiver_measure loops\n")
     (folder / "post.log").write_text("gmn_bias_pm_deg = 91.7\nnoise line\ngmp_bias_pm_deg = 80.4\n")
     text = datasheet.shown_table(tmp_path, "a test run")
     row = [line for line in text.splitlines() if line.startswith("| gmn bank self-bias")][0]
@@ -121,3 +125,345 @@ def test_core_without_devices_fails(tmp_path):
     path.write_text(".subckt lnta_core rf vss\nC0 rf vss 1f\n.ends\n")
     with pytest.raises(MeasurementError, match="neither"):
         datasheet.core_view(path)
+
+
+MODEL_LIMITS = LIMITS + '''
+[[spec]]
+name = "model_gm_agreement"
+figure = "model.gm_error_db"
+max = 0.5
+unit = "dB"
+about = "Model Gm"
+'''
+
+
+def test_model_rows_read_model(tmp_path):
+    (tmp_path / "limits.toml").write_text(MODEL_LIMITS)
+    records = ["iip3,tt,-7.2,dBm,schematic", "iip3,ss_hot,-8.4,dBm,schematic", "model_gm_agreement,tt,0.12,dB,schematic"]
+    (tmp_path / "values.csv").write_text("\n".join(["row,where,value,unit,netlist"] + records) + "\n")
+    folder = run_folder_with(tmp_path, "model", {"tt": EXTRACTED_CORE})
+    text = datasheet.table(tmp_path / "limits.toml", tmp_path / "values.csv", "a test run", folder)
+    assert "| In-band IIP3 | at least -10 dBm | -7.2 | -8.4 | ss_hot | model | met |" in text
+    assert "| Model Gm | at most 0.5 dB | 0.12 | 0.12 | tt | model | met |" in text
+    assert "Model means" in text
+
+
+def test_log_with_a_garbled_figure_fails(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("gm_ms = 47.6\ngm_450_ms = 4.8e+O1\n")
+    with pytest.raises(MeasurementError, match="gm_450_ms is not a number"):
+        datasheet.read_log(log)
+    log.write_text("gm_ms = nan\n")
+    with pytest.raises(MeasurementError, match="gm_ms is nan"):
+        datasheet.read_log(log)
+    log.write_text("gm_ms = 47.6\ngm_ms = 12.0\n")
+    with pytest.raises(MeasurementError, match="twice"):
+        datasheet.read_log(log)
+
+
+def test_run_folder_without_its_logs_fails(tmp_path):
+    assert datasheet.bench_figures(tmp_path / "absent") is None
+    folder = tmp_path / "rf_noise" / "tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(MeasurementError, match="neither run.log nor command.log"):
+        datasheet.bench_figures(folder)
+    (folder / "run.log").write_text("No. of Data Rows : 1\n")
+    (folder / "post.log.cmd").write_text("python3 -m receiver_measure rf_noise\n")
+    with pytest.raises(MeasurementError, match="no post.log"):
+        datasheet.bench_figures(folder)
+    (folder / "post.log").write_text("measurement failed: the noise totals are not positive\n")
+    with pytest.raises(MeasurementError, match="no figures"):
+        datasheet.bench_figures(folder)
+
+
+def test_command_bench_reads_its_command_log(tmp_path):
+    (tmp_path / "command.log").write_text("fitting the LNTA\nlnta_gm_p_ms = -70.9\niip3_dbm = 0.0104\n")
+    assert datasheet.bench_figures(tmp_path) == {"lnta_gm_p_ms": -70.9, "iip3_dbm": 0.0104}
+
+
+# generated datasheet figures
+
+RUN_LIMITS = '''
+[[corner]]
+name = "tt"
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+temp = 85
+
+[[spec]]
+name = "nf"
+figure = "rf_noise.nf_db"
+max = 4.5
+unit = "dB"
+about = "Noise figure"
+
+[[spec]]
+name = "iip3"
+figure = "model.iip3_dbm"
+min = -10
+unit = "dBm"
+about = "In-band IIP3"
+
+[[spec]]
+name = "model_gm_agreement"
+figure = "model.gm_error_db"
+max = 0.5
+unit = "dB"
+about = "Model Gm"
+'''
+
+RUN_LOGS = {
+    "rf_ac": ("s11_max_db = -14.8\ngm_ms = {gm}\ngm_450_ms = 48.0\n", False),
+    "rf_noise": (
+        "nf_db = {nf}\nsource_k = 290\nsource_noise_pct = 50\nam_noise_pct = 6.5\nrf_noise_pct = 12.4\n"
+        "gmn_noise_pct = 22.4\ngmp_noise_pct = 6.8\nbias_resistors_noise_pct = 0.08\n",
+        True,
+    ),
+    "rf_blocker": ("wanted_ua = 147\ndrop_db = 0.28\n", True),
+    "loops": ("am_pm_deg = 146\ngmp_bias_pm_deg = 77.4\n", True),
+    "rx_tran": ("settle_us = 0.2\npower_mw = 26.6\nconversion_gain_db = 26.1\n", True),
+}
+CORNER_FIGURES = {"tt": {"nf": 2.99, "gm": 47.6}, "ss_hot": {"nf": 4.15, "gm": 33.5}}
+
+
+def write_run_folder(folder, bench, corner, text, post):
+    folder = folder / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(EXTRACTED_CORE)
+    if post:
+        (folder / "run.log").write_text("No. of Data Rows : 1\n")
+        (folder / "post.log.cmd").write_text(f"python3 -m receiver_measure {bench}\n")
+        (folder / "post.log").write_text(text)
+    else:
+        (folder / "run.log").write_text("Circuit: * run\n" + text)
+    return folder
+
+
+def make_run(tmp_path, figures=CORNER_FIGURES):
+    spec = tmp_path / "spec"
+    for bench, (text, post) in RUN_LOGS.items():
+        for corner, values in figures.items():
+            write_run_folder(spec, bench, corner, text.format(**values), post)
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f"nf,{corner},{values['nf']},dB,schematic\n" for corner, values in figures.items())
+    )
+    (tmp_path / "limits.toml").write_text(RUN_LIMITS)
+    (tmp_path / "unit_table.txt").write_text(
+        "unit tt: unit_gm_ms=2.92, unit_ma=0.299, unit_cin_ff=26.1, trip_v=0.859\n"
+        "unit ss_hot: unit_gm_ms=2.14, unit_ma=0.192, unit_cin_ff=25.3, trip_v=0.844\n"
+    )
+    return spec
+
+
+def generate(tmp_path, records=()):
+    output = tmp_path / "datasheet_figures.rst"
+    datasheet_figures.write(tmp_path / "limits.toml", tmp_path / "spec", tmp_path / "unit_table.txt", output, "a test run", records)
+    return output.read_text()
+
+
+def section(text, name):
+    return text.split(f".. <{name}>", 1)[1].split(f".. </{name}>", 1)[0]
+
+
+def table_row(text, printed):
+    """Cells after the name column of the list-table row that prints a figure."""
+    lines = text.splitlines()
+    start = lines.index(f"     - ``{printed}``")
+    cells = []
+    for line in lines[start + 1 :]:
+        if not line.startswith("     -"):
+            break
+        cells.append(line[len("     -") :].strip())
+    return cells
+
+
+def test_figures_file_says_it_is_generated(tmp_path):
+    make_run(tmp_path)
+    text = generate(tmp_path)
+    assert text.splitlines()[0].startswith(".. Generated by make datasheet (python/receiver_measure/datasheet_figures.py)")
+    assert "a test run" in text.splitlines()[0]
+    for name in ("rows", "unit", "rf", "noise", "loops", "transient", "power", "model", "gate-resistance", "folding",
+                 "baseband", "self-bias", "clocked-noise"):
+        assert text.count(f".. <{name}>") == 1 and text.count(f".. </{name}>") == 1
+
+
+def test_missing_model_run_reads_not_run(tmp_path):
+    make_run(tmp_path)
+    model = section(generate(tmp_path), "model")
+    assert table_row(model, "iip3_dbm") == ["dBm", "not run", "not run"]
+    assert table_row(model, "gm_error_db") == ["dB", "not run", "not run"]
+    assert "model figures" in model
+    assert "every model figure is not yet run" in model
+
+
+def test_model_figures_are_read_generically(tmp_path):
+    make_run(tmp_path)
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m receiver_measure.model_bench\n")
+    (folder / "command.log").write_text("lnta_pole1_ghz = 3.83\nlnta_c3_per_v2 = -14.8\niip3_dbm = -7.46\ncubic_fit_spread = 0.02\n")
+    model = section(generate(tmp_path), "model")
+    assert table_row(model, "iip3_dbm") == ["dBm", "-7.46", "not run"]
+    assert table_row(model, "lnta_pole1_ghz") == ["GHz", "3.83", "not run"]
+    assert table_row(model, "lnta_c3_per_v2") == ["1/V^2", "-14.8", "not run"]
+    assert table_row(model, "cubic_fit_spread") == ["", "0.02", "not run"]
+    assert table_row(model, "gm_error_db") == ["dB", "not printed", "not run"]
+    assert "no folder of the command bench model at ss_hot" in model
+
+
+def test_garbled_model_log_fails(tmp_path):
+    make_run(tmp_path)
+    folder = tmp_path / "spec" / "model" / "ss_hot"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("iip3_dbm = -7.46 dBm\n")
+    with pytest.raises(MeasurementError, match="iip3_dbm is not a number"):
+        generate(tmp_path)
+
+
+def test_missing_bench_corner_fails(tmp_path):
+    make_run(tmp_path)
+    for item in (tmp_path / "spec" / "loops" / "ss_hot").iterdir():
+        item.unlink()
+    (tmp_path / "spec" / "loops" / "ss_hot").rmdir()
+    with pytest.raises(MeasurementError, match="no loops at ss_hot"):
+        generate(tmp_path)
+
+
+def test_missing_bench_log_fails(tmp_path):
+    make_run(tmp_path)
+    (tmp_path / "spec" / "rf_ac" / "tt" / "run.log").unlink()
+    with pytest.raises(MeasurementError, match="neither run.log"):
+        generate(tmp_path)
+
+
+def test_bench_tables_name_run_and_view(tmp_path):
+    make_run(tmp_path)
+    text = generate(tmp_path)
+    noise = section(text, "noise")
+    assert "rf_noise, extracted core, a test run" in noise
+    assert table_row(noise, "am_noise_pct") == ["%", "6.5", "6.5"]
+    assert table_row(section(text, "loops"), "gmp_bias_pm_deg") == ["deg", "77.4", "77.4"]
+    power = section(text, "power")
+    assert table_row(power, "power_mw") == ["mW", "26.6", "26.6"]
+    assert "power_split testbench) is not yet run" in power
+    assert "``power_mw``" not in section(text, "transient")
+    assert "bb_noise testbench) is not yet run" in section(text, "baseband")
+
+
+def test_records_fill_baseband_and_power(tmp_path):
+    make_run(tmp_path)
+    records = tmp_path / "records"
+    for corner in ("tt", "ss_hot"):
+        write_run_folder(records, "bb_noise", corner, "bb_nf_db = 5.5\nnf_with_bb_db = 6.6\n", True)
+    write_run_folder(records, "power_split", "tt", "core_mw = 21.0\ntia_i_mw = 2.0\ntotal_mw = 25.1\n", True)
+    text = generate(tmp_path, [records])
+    baseband = section(text, "baseband")
+    assert "bb_noise, extracted core, make bb_noise, outside the a test run" in baseband
+    assert table_row(baseband, "nf_with_bb_db") == ["dB", "6.6", "6.6"]
+    assert table_row(section(text, "power"), "total_mw") == ["mW", "25.1", "not run"]
+    clocked = section(text, "clocked-noise").splitlines()
+    row = clocked.index("   * - With the TIA's baseband noise as well, switched")
+    assert "not run" not in clocked[row + 2 : row + 4]
+
+
+def test_clocked_estimate_names_the_rows_it_exceeds(tmp_path):
+    make_run(tmp_path, {"tt": {"nf": 2.0, "gm": 47.6}, "ss_hot": {"nf": 4.4, "gm": 33.5}})
+    clocked = section(generate(tmp_path), "clocked-noise")
+    assert "row nf (at most 4.5 dB) at ss_hot (" in clocked
+    assert "at tt" not in clocked
+
+
+@pytest.mark.parametrize(
+    "name, unit",
+    [("lnta_pole1_ghz", "GHz"), ("gm_ms", "mS"), ("iip3_dbm", "dBm"), ("drop_db", "dB"), ("output_noise_nv_rthz", "nV/sqrt(Hz)"),
+     ("lnta_c3_per_v2", "1/V^2"), ("am_noise_pct", "%"), ("source_k", "K"), ("tia_cf_pf", "pF"), ("mixer_ohm", "ohm"), ("cubic", "")],
+)
+def test_unit_follows_the_name(name, unit):
+    assert datasheet_figures.unit_of(name) == unit
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_noise_corner_in_both_orders(flip):
+    items = [("tt", {"nf_db": 2.9}), ("ss_hot", {"nf_db": 4.1})]
+    if flip:
+        items.reverse()
+    assert datasheet_figures.worst_noise_corner(dict(items)) == "ss_hot"
+
+
+# hand estimates, each against a figure worked by hand
+
+
+def test_gate_resistance_of_the_banks():
+    # at 290 K with no residual Am noise only the banks count
+    result = estimates.gate_resistance(3.0, 0.0, 2.0, 16.85)
+    share = 24 / (24 + 4.9 * 4)
+    assert result["gmn"] == pytest.approx((2 * share) ** 2 * 1.0 / 50, rel=1e-6)
+    assert result["gmn"] == pytest.approx(0.02424, rel=1e-3)
+    assert result["gmp"] == pytest.approx((2 * 4 / 43.6) ** 2 * 6.1 / 50, rel=1e-6)
+    assert result["am"] == 0
+    factor = 10 ** 0.3
+    assert result["nf_db"] == pytest.approx(10 * math.log10(factor + result["gmn"] + result["gmp"]), rel=1e-9)
+
+
+def test_gate_resistance_scales_residual_am_noise():
+    result = estimates.gate_resistance(3.0, 10.0, 2.0, 85)
+    # 10% of F = 1.995, times 1.9 ohm x 13 x 2 mS
+    assert result["am"] == pytest.approx(0.1 * 1.9953 * 1.9 * 0.026, rel=1e-3)
+    assert result["gmn"] == pytest.approx(0.02424 * 358.15 / 290, rel=1e-3)
+
+
+def test_folding_of_flat_noise_is_the_bound():
+    shares = {"source": 50, "am": 10, "rf": 10, "bias_resistors": 0, "gmn": 25, "gmp": 5}
+    result = estimates.harmonic_folding(shares, 48.0, 48.0)
+    assert math.isinf(result["pole_ghz"])
+    assert result["added"] == pytest.approx(1 / 9 + 1 / 25)
+    assert result["added_db"] == pytest.approx(result["bound_db"]) and result["bound_db"] == pytest.approx(0.6112, abs=1e-4)
+
+
+def test_folding_recovers_a_known_pole():
+    # Gm of one pole at 2 GHz, read at 450 and 960 MHz
+    gm = {frequency: 50 / math.sqrt(1 + (frequency / 2000) ** 2) for frequency in (450, 960)}
+    shares = {"source": 60, "am": 10, "rf": 10, "bias_resistors": 0, "gmn": 15, "gmp": 5}
+    result = estimates.harmonic_folding(shares, gm[960], gm[450])
+    assert result["pole_ghz"] == pytest.approx(2.0, rel=1e-6)
+    rolled = (1 + 0.48**2) / (1 + 1.44**2)
+    assert result["terms"][3][0] == pytest.approx(rolled, rel=1e-6)
+    assert result["terms"][3][1] == pytest.approx((0.2 + 0.8 * rolled) / 9, rel=1e-6)
+
+
+def test_tia_noise_gain_ratio():
+    # at DC only the bank conductance counts: (1 + 996 x 2 mS / pi^2)^2
+    assert estimates.tia_noise_gain_ratio(1e-3, 1e3) == pytest.approx((1 + 996 * 2e-3 / math.pi**2) ** 2, rel=1e-6)
+    assert estimates.tia_noise_gain_ratio(1e6, 1e12) == pytest.approx(1.0)
+    assert estimates.tia_noise_gain_ratio(1e5, 1e3) > estimates.tia_noise_gain_ratio(1e5, 3e3) > 1
+
+
+def test_self_bias_drift():
+    assert estimates.blocker_swing_v() == pytest.approx(0.031623, rel=1e-4)
+    result = estimates.self_bias_drift(2.0, 0.2)
+    assert result["overdrive_v"] == pytest.approx(0.4)
+    swing = 4.9 * 0.031623
+    assert result["shift_v"]["gmp"] == pytest.approx(0.5 * swing**2 / 1.6, rel=1e-4)
+    assert result["change"]["gmp"] == pytest.approx(-0.25 * swing**2 / 0.64, rel=1e-4)
+    assert result["gm_change"] < 0 and result["gm_change_db"] < 0
+
+
+def test_model_conversion_gain_beside_rx_tran(tmp_path):
+    make_run(tmp_path)
+    folder = tmp_path / "spec" / "model" / "ss_hot"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("conversion_gain_db = 25.8\n")
+    model = section(generate(tmp_path), "model")
+    lines = model.splitlines()
+    row = lines.index("   * - Model less rx_tran")
+    assert [line[len("     -") :].strip() for line in lines[row + 1 : row + 4]] == ["dB", "not run", "-0.3"]
+
+
+def test_estimate_without_its_figure_fails(tmp_path):
+    make_run(tmp_path)
+    log = tmp_path / "spec" / "rf_noise" / "ss_hot" / "post.log"
+    log.write_text(log.read_text().replace("am_noise_pct = 6.5\n", ""))
+    with pytest.raises(MeasurementError, match="rf_noise at ss_hot printed no am_noise_pct"):
+        generate(tmp_path)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures
+from . import budget, figures, linearity
 from .netlist import flatten, read_netlist, subcircuit_devices
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
@@ -363,6 +363,10 @@ BENCHES = {
     "loops": loops,
     "rx_tran": rx_tran,
     "clocked_blocker": clocked_blocker,
+    "twotone": linearity.twotone,
+    "compression": linearity.compression,
+    "bb_noise": budget.bb_noise,
+    "power_split": budget.power_split,
 }
 
 

@@ -1,11 +1,16 @@
 """Results table of the README, made from a sign-off run's spec/values.csv and the locked limits."""
 
 import csv
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 from .waveform import MeasurementError
+
+# the command bench of the behavioural model, whose figures are the model's
+MODEL_BENCH = "model"
 
 BEGIN = "<!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->"
 END = "<!-- end of results table -->"
@@ -69,6 +74,8 @@ def core_view(cells_path):
 
 def bench_source(run_folder, bench, netlist):
     """Source of a bench's figures: the csv's netlist, naming the extracted core where the run used it."""
+    if bench == MODEL_BENCH:
+        return "model"
     if run_folder is None:
         return netlist
     runs = sorted((Path(run_folder) / bench).glob("*/cells.spice"))
@@ -83,18 +90,18 @@ def bench_source(run_folder, bench, netlist):
     return netlist
 
 
-def table(limits_path, values_path, run_name, run_folder=None):
+ROW_HEADER = ("Row", "Limit", "At tt", "Worst", "Worst at", "From", "Status")
+
+
+def spec_rows(limits_path, values_path, run_folder=None):
+    """One list of cells for each row of the specification, in the order of ROW_HEADER."""
     limits = tomllib.loads(Path(limits_path).read_text())
     figures = read_values(Path(values_path))
-    lines = [
-        "| Row | Limit | At tt | Worst | Worst at | From | Status |",
-        "|---|---|---|---|---|---|---|",
-    ]
+    rows = []
     for row in limits["spec"]:
         name = row["name"]
-        label = row["about"].replace("|", "\\|")
         if name not in figures:
-            lines.append(f"| {label} | {limit_text(row)} | not run | | | | open |")
+            rows.append([row["about"], limit_text(row), "not run", "", "", "", "open"])
             continue
         values = [(where, value) for where, value, _ in figures[name]]
         bench = row["figure"].split(".")[0]
@@ -109,12 +116,28 @@ def table(limits_path, values_path, run_name, run_folder=None):
         status = "shown" if "min" not in row and "max" not in row else ("met" if met else "missed")
         if row.get("stretch") and status != "shown":
             status += " (stretch)"
-        lines.append(f"| {label} | {limit_text(row)} | {tt_text} | {value:.4g} | {where} | {', '.join(sources)} | {status} |")
-    lines.append("")
+        rows.append([row["about"], limit_text(row), tt_text, f"{value:.4g}", where, ", ".join(sources), status])
+    return rows
+
+
+def rows_note(run_name, rows):
     text = f"Figures from {run_name}. The worst figure of a row with samples is the worst sample."
-    if any("| extracted core |" in line for line in lines):
+    sources = {row[5] for row in rows}
+    if "extracted core" in sources:
         text += " Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics."
-    lines.append(text)
+    if "model" in sources:
+        text += " Model means the Verilog-A behavioural model, fitted to block runs of the same corner."
+    return text
+
+
+def table(limits_path, values_path, run_name, run_folder=None):
+    rows = spec_rows(limits_path, values_path, run_folder)
+    lines = ["| " + " | ".join(ROW_HEADER) + " |", "|" + "---|" * len(ROW_HEADER)]
+    for row in rows:
+        cells = [row[0].replace("|", "\\|")] + row[1:]
+        lines.append("|" + "|".join(f" {cell} " if cell else " " for cell in cells) + "|")
+    lines.append("")
+    lines.append(rows_note(run_name, rows))
     return "\n".join(lines)
 
 
@@ -141,16 +164,49 @@ SHOWN = (
 )
 
 
-def printed_figures(log):
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
+
+
+def read_log(path):
+    """Figures that a bench printed into one log as 'name = number'; a figure that is no number fails."""
     figures = {}
-    if log.is_file():
-        for line in log.read_text().splitlines():
-            parts = line.split(" = ")
-            if len(parts) == 2 and parts[0].isidentifier():
-                try:
-                    figures[parts[0]] = float(parts[1])
-                except ValueError:
-                    pass
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {name} is not a number ({text.strip()!r})") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: {name} is {text.strip()}")
+        if name in figures and figures[name] != value:
+            raise MeasurementError(f"{path}:{number}: {name} printed twice with different values")
+        figures[name] = value
+    return figures
+
+
+def bench_figures(folder):
+    """Figures of one run folder from its logs; None where the folder is missing.
+
+    A deck writes run.log and its post script post.log, a command bench command.log.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        return None
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    if not logs:
+        raise MeasurementError(f"{folder} has neither run.log nor command.log")
+    if (folder / "post.log.cmd").is_file() and not (folder / "post.log").is_file():
+        raise MeasurementError(f"{folder} ran a post script but has no post.log")
+    if (folder / "post.log").is_file():
+        logs.append(folder / "post.log")
+    figures = {}
+    for log in logs:
+        figures.update(read_log(log))
+    if not figures:
+        raise MeasurementError(f"{folder}: the logs hold no figures")
     return figures
 
 
@@ -179,8 +235,7 @@ def shown_table(run_folder, run_name, summary=None, summary_name=""):
     for bench, name, label, unit in SHOWN:
         cells = []
         for corner in CORNERS:
-            folder = Path(run_folder) / bench / corner
-            figures = {**printed_figures(folder / "run.log"), **printed_figures(folder / "post.log")}
+            figures = bench_figures(Path(run_folder) / bench / corner) or {}
             if (bench, corner, name) in summaries:
                 figures[name] = summaries[(bench, corner, name)]
             cells.append(f"{figures[name]:.4g}" if name in figures else "not run")

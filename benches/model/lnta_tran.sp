@@ -1,0 +1,33 @@
+* model block: LNTA with its input couplers, outputs into short circuits, one tone swept in level
+.include header.spice
+.include cells.spice
+.include spice/lnta_rx.spice
+
+.param amplitude=0.02
+vdd vdd 0 {vdd}
+
+vrf source 0 dc 0 sin(0 {amplitude} 960e6)
+rsource source rf_in 50
+
+xin rf_in rf am_out gate_n gate_p 0 rx_input_couplers
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
+
+cblock_p out_p short_p 1u
+cblock_n out_n short_n 1u
+vshort_p short_p 0 0
+vshort_n short_n 0 0
+
+.control
+save v(rf_in) i(vshort_p) i(vshort_n)
+set wr_singlescale
+set wr_vecnames
+
+* source peak amplitudes, from small signal to past the in-band limit
+foreach level 0.02 0.06 0.1 0.14 0.18 0.22
+  alterparam amplitude=$level
+  reset
+  tran 2p 45n 0 2p
+  wrdata lnta_tone_$level v(rf_in) i(vshort_p) i(vshort_n)
+end
+.endc
+.end

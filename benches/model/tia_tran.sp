@@ -1,0 +1,33 @@
+* model block: one TIA with its bias, two baseband tones of current swept in level
+.include header.spice
+.include cells.spice
+.include spice/tia.spice
+
+.param amplitude=50u
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+xbias ibias ib vdd vcm vdd 0 bias_mirror
+
+* the two tones of the in-band test after the mixer, 1.0 and 1.2 MHz
+iin_p1 0 inp sin(0 {amplitude} 1.0e6)
+iin_p2 0 inp sin(0 {amplitude} 1.2e6)
+iin_n1 0 inn sin(0 {-amplitude} 1.0e6)
+iin_n2 0 inn sin(0 {-amplitude} 1.2e6)
+xtia inp inn outp outn vcm ib vdd 0 tia
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+.control
+save v(outp) v(outn)
+set wr_singlescale
+set wr_vecnames
+
+* per-tone peak current of each input, up to about 0.5 V per side and tone
+foreach level 25u 50u 100u 150u 200u 300u
+  alterparam amplitude=$level
+  reset
+  tran 2n 7u 0 2n
+  wrdata tia_tones_$level v(outp) v(outn)
+end
+.endc
+.end

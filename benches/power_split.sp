@@ -1,0 +1,45 @@
+* power_split: supply power of each block at the operating point, I switches held on
+.include spice/lnta_rx.spice
+.include spice/tia.spice
+
+* The blocks are joined here as lnta_rx joins them, each with a zero-volt
+* meter in its vdd pin; the post script checks the instances against lnta_rx.
+vdd vdd 0 {vdd}
+vmeter_ref vdd vdd_ref 0
+iref vdd_ref ibias 20u
+
+vlo_0 lo_0_drive 0 {vlo}
+vlo_90 lo_90_drive 0 0
+vlo_180 lo_180_drive 0 0
+vlo_270 lo_270_drive 0 0
+rlo_0 lo_0_drive lo_0 25
+rlo_90 lo_90_drive lo_90 25
+rlo_180 lo_180_drive lo_180 25
+rlo_270 lo_270_drive lo_270 25
+
+vrf source 0 dc 0
+rsource source rf_in 50
+
+xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd_core 0 lnta_core
+xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
+xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd_tia_i 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd_tia_q 0 tia
+xbias ibias ib_i ib_q vcm vdd_bias 0 bias_mirror
+
+vmeter_core vdd vdd_core 0
+vmeter_tia_i vdd vdd_tia_i 0
+vmeter_tia_q vdd vdd_tia_q 0
+vmeter_bias vdd vdd_bias 0
+
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+.control
+op
+print v(vdd) i(vdd) i(vmeter_core) i(vmeter_tia_i) i(vmeter_tia_q) i(vmeter_bias) i(vmeter_ref) > power_op.txt
+print v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(vcm) >> power_op.txt
+.endc
+.end

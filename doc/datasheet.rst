@@ -1,0 +1,495 @@
+Noise-cancelling LNTA receiver front end
+========================================
+
+``lnta_rx`` is the first stage of an NB-IoT receiver for 450 to 960 MHz on
+SKY130. It takes the antenna directly, with no SAW filter and no inductor, and
+hands I and Q voltages to the baseband at a common mode of VDD/3. A
+noise-cancelling low-noise transconductance amplifier (LNTA) turns the antenna
+voltage into a balanced current, a 25% passive quadrature mixer commutates
+that current into two transimpedance amplifiers (TIAs), and the TIAs turn it
+into voltage. Voltage gain appears only at baseband, after the TIA input
+capacitors have shunted the blockers away.
+
+The LNTA is three CMOS inverters built from one unit inverter (nfet_01v8_lvt
+5/0.15 um and pfet_01v8_lvt 10/0.35 um, four fingers each). Am, 13 units with
+the feedback resistor Rf, matches the 50 ohm antenna with its input resistance
+of about 1/gm. The gmn bank (24 units) senses the RF node and the gmp bank
+(4 units) senses Am's output. Am's own noise reaches both nodes with the same
+sign, so it leaves the banks as common mode and cancels in the differential
+current, while the signal, inverted once more by Am, adds. Each bank gate is
+AC-coupled and self-biased at its trip point by a res_high_po resistor from
+its output (Rbn, Rbp). A MIM capacitor on out_n (C_lag) lags the n path by as
+much as Am's output pole lags the p path, so that the two outputs stay in
+phase.
+
+The bank outputs reach the mixer through 20 pF couplers. The mixer is eight
+nfet_01v8 switches (W 60 um, L 0.15 um), which connect mix_p and mix_n to the
+I and Q TIA inputs during lo_0, lo_90, lo_180 and lo_270. Each TIA is a
+two-stage Miller OTA with class-AB outputs, R_F of 498 ohm and C_F of 80 pF
+per side (a 4 MHz pole), an input shunt C_sh of 255 pF differential, and
+resistive-sense common-mode feedback that also sets the mixer's DC level. A
+current mirror copies the 20 uA reference into each TIA, and a res_high_po
+divider makes vcm = VDD/3.
+
+Only the LNTA core (``lnta_core``: Am, Rf, both banks with Rbn and Rbp, and
+C_lag) is drawn, in 8,327 um2 (``signoff run signoff/lnta_core.toml``). The
+couplers, the mixer, the TIAs and the bias mirror are schematics with
+estimated wire loads. Their MIM capacitors, counted from the schematics in
+30 x 30 um units, take about 0.36 mm2, of which 0.32 mm2 is C_F and C_sh.
+
+Symbol and schematic
+--------------------
+
+.. image:: lnta_core_symbol.png
+   :alt: Symbol of lnta_core
+
+.. image:: lnta_core_schematic.png
+   :alt: Schematic of lnta_core
+
+.. image:: lnta_unit_schematic.png
+   :alt: Schematic of the unit inverter lnta_unit
+
+.. image:: lnta_core_layout.png
+   :alt: Layout of lnta_core
+
+The core's ports rf_fb, gate_n_fb and gate_p_fb are the far ends of Rf, Rbn
+and Rbp, so that the drawn cell holds no ideal element. ``lnta_rx`` joins them
+to rf, gate_n and gate_p.
+
+Pins
+----
+
+The pins of ``lnta_rx``, in its port order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Direction
+     - Voltage range
+     - Notes
+   * - rf_in
+     - RF
+     - input
+     - DC set by the antenna side (0 V in the testbenches), blocker up to
+       -20 dBm (32 mV peak at a matched pin)
+     - 50 ohm, 450 to 960 MHz, through the on-chip 30 pF C_in
+   * - lo_0, lo_90, lo_180, lo_270
+     - clock
+     - input
+     - 0 V to vlo, with vlo = vdd in every testbench
+     - 25% LO phases; lo_k is lo_0 delayed by k/360 of the LO period; two
+       switch gates a phase, about 0.18 pF
+   * - bb_ip, bb_in, bb_qp, bb_qn
+     - analog
+     - output
+     - common mode VDD/3 (0.57 to 0.63 V); the output stage was sized for a
+       swing of 0.45 V per side below it
+     - I and Q; a tone above the LO gives Q leading I by 90 degrees
+   * - ibias
+     - bias
+     - input
+     - about 0.8 V at tt, the gate-source voltage of the mirror's nfet_01v8
+       diode
+     - 20 uA into the pin
+   * - vdd
+     - supply
+     - power
+     - 1.7 to 1.9 V
+     - LNTA, TIAs and bias; the LO drivers are not supplied from it
+   * - vss
+     - ground
+     - power
+     - 0 V
+     - ground and substrate
+
+Operating conditions
+--------------------
+
+Every figure of this datasheet was simulated under these conditions. The LO
+drivers are outside the IP and are not counted in its power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.7 to 1.9 V (1.8 V at tt, 1.7 V at the slow corners, 1.9 V at the fast
+       corner)
+   * - Temperature
+     - -40 to 85 C
+   * - LO frequency
+     - 450 to 960 MHz; the testbenches with the LO running use 960 MHz
+   * - LO drive
+     - four pulse sources from 0 V to vlo = vdd, 25% wide at their 50% points,
+       50 ps rise and fall, 25 ohm each
+   * - Bias current
+     - 20 uA into ibias, taken from vdd and counted in the power
+   * - RF source
+     - 50 ohm; held at 290 K for noise at every corner
+   * - Baseband load
+     - 2 pF from each of bb_ip, bb_in, bb_qp and bb_qn to vss
+
+Adjacent LO phases must not conduct together. The switches turn on only above
+about 70% of vlo, which leaves a gap at each edge with 50 ps edges. An LO
+swing above vdd was not simulated.
+
+Design choices
+--------------
+
+Cancelling Am's noise needs gmn/gmp = Rf/Rs + 1, and balancing the two outputs
+needs gmn/gmp = abs(Av), with abs(Av) near Rf/Rs - 1. Both can't hold at once,
+so the ratio sits between them and we accept some residual Am noise for it.
+The drawn core has Rf = 275 ohm (Rf/Rs = 5.5, res_high_po 5.73 um wide so that
+its head resistance stays small) and gmn/gmp = 24/4 = 6.0, between the balance
+ratio abs(Av) of 4.7 to 5.1 at 960 MHz and the cancellation ratio of 6.5.
+C_lag is a 28 x 28 um MIM of 1.6 pF, set on the extracted core.
+
+C_lag corrects the phase of the signal but not of Am's own noise, which
+reaches rf from am_out through Rf and so carries Am's output pole on both
+paths. The equaliser therefore costs noise. Its cost and that of the ratio, on
+the schematic at 960 MHz, from the ratio sweep (*Gm ratio, Rf and C_lag sweep*,
+made by ``make ratio_sweep``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Corner
+     - NF dB
+     - Am noise %
+     - Gain imbalance dB
+     - Phase imbalance deg
+   * - 20/4, balance ratio
+     - tt / ss_hot
+     - 3.11 / 4.31
+     - 7.21 / 13.70
+     - 1.39 / 1.32
+     - 1.4 / 2.0
+   * - 24/4, chosen
+     - tt / ss_hot
+     - 2.96 / 4.09
+     - 5.93 / 11.88
+     - 0.11 / 0.01
+     - 2.1 / 1.4
+   * - 26/4, cancellation ratio
+     - tt / ss_hot
+     - 2.90 / 4.00
+     - 5.52 / 11.23
+     - 0.44 / 0.56
+     - 2.4 / 1.1
+   * - 24/4 without C_lag
+     - tt / ss_hot
+     - 2.86 / 3.81
+     - 2.53 / 4.64
+     - 0.71 / 1.30
+     - 14.5 / 17.8
+   * - 24/4, Rf 300 ohm
+     - tt / ss_hot
+     - 2.82 / 3.94
+     - 6.67 / 13.13
+     - 0.59 / 0.54
+     - 2.5 / 0.7
+
+So the chosen ratio costs 0.06 dB at tt and 0.09 dB at ss_hot against the
+cancellation ratio, and buys a gain balance within 0.11 dB. C_lag costs
+0.10 dB at tt and 0.28 dB at ss_hot, more than doubles the residual Am noise
+and takes Gm from 36.2 to 33.9 mS at ss_hot, for a phase imbalance of 1.4 to
+2.1 degrees in place of 14.5 to 17.8. One Rf step up (300 ohm) reads 0.14 to
+0.15 dB less noise on the schematic, with S11 still at -14.9 dB or better, but
+0.54 to 0.59 dB of gain imbalance, which the gm ratio would have to follow.
+The sweep covers tt and ss_hot only, while ff_cold is where the extracted
+core's S11 is tightest.
+
+On the extracted core the layout adds 70 fF on am_out, which lags the p path
+further, so C_lag grew from 1 pF to 1.6 pF and the gmn bank from 22 to 24
+units to recentre the gain. At ss_hot those two steps took the noise figure
+from 4.13 to 4.18 dB and the residual Am noise from 10.4 to 12.6%, with a
+phase imbalance of 4.6 degrees before mismatch (*Design notes*, section LNTA
+core, ``signoff sim`` of rf_ac, rf_balance and rf_noise on Magic's extracted
+netlist before its fingers were merged). The figures of the sign-off run are
+in the tables below.
+
+Performance
+-----------
+
+Every figure below was printed by a testbench, and each table names the run
+that made it and the view that the testbench simulated. Extracted core means
+the LNTA core as Magic extracts it from its layout (capacitance only, each
+group of parallel fingers merged into devices of the schematic's geometry),
+with the mixer, TIAs and bias mirror as schematics. signoff's own table reads
+"met on the schematic" in this configuration of kind models, so the tables
+name the core's view from each run's own netlist instead. Model figures come
+from the Verilog-A behavioural model and say so.
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <rows>
+   :end-before: .. </rows>
+
+Input match, transconductance and blocker
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The blocker figures come from a held-on transient of 40 ns, so they show the
+short-term drop with the bank gates still at their DC (see `Self-bias drift
+under a long blocker`_).
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <rf>
+   :end-before: .. </rf>
+
+.. image:: rf_ac.png
+   :alt: S11 and Gm from 450 to 960 MHz at each corner
+
+The curves of this plot and the next come from ``make plots``, which reruns
+rf_ac and rf_noise on the extracted core at each corner with ``signoff sim``,
+outside the sign-off run.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate of
+the clocked receiver's noise from ``.noise`` in the held-on state. There lo_0
+sits at vlo and the other phases at 0 V, so mix_p feeds i_p and mix_n feeds
+i_n through the I switches. The noise output is i_d = (i_p - i_n)/2 at 960 MHz,
+read through the mixer-input ammeters into a current-controlled source on a
+node of its own, and the 50 ohm source is held at 290 K while the circuit runs
+at the corner's temperature. rf_noise also splits the output noise power into
+the share of each block, so the residual Am noise after cancellation is its
+own row. What this leaves out (the mixer's harmonic folding, the TIAs' noise at
+baseband and the gate resistance) is estimated in `What no simulation here
+holds`_.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <noise>
+   :end-before: .. </noise>
+
+.. image:: rf_noise.png
+   :alt: Held-on noise figure from 450 to 960 MHz at each corner
+
+Held on, the TIAs' own noise hardly reaches i_d at 960 MHz, so the nf row
+does not count what they add at baseband. The bb_noise testbench refers the I
+TIA's output noise at 100 kHz to the RF pin through the held-on RF path. The
+receiver's noise figure with this baseband noise, the mixer's folding and the
+gate resistance is estimated in `Noise folding of the clocked mixer`_, and
+that estimate, rather than the held-on row, is the one to plan a link budget
+with.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <baseband>
+   :end-before: .. </baseband>
+
+Stability
+~~~~~~~~~
+
+Each loop is broken by double injection in the loops testbench, Am's with the
+source and C_in in place, where its gain falls through 0 dB near the C_in
+corner. A margin where the loop gain never crosses 0 dB reads 180 degrees. The
+two bank self-bias loops have the same low-frequency gain, gm ro of the unit,
+because both banks are made of the same unit at the same trip point.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <loops>
+   :end-before: .. </loops>
+
+Whole receiver with the LO running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rx_tran ramps the supply in 100 ns with the LO running at 960 MHz and a tone
+at LO + 1 MHz at -50 dBm, then starts again with the TIA nodes preset to vdd.
+The conversion gain is abs(V_I - j V_Q)/(2 abs(v(rf_in))) over the last whole
+1 MHz period, the lower of the two starts. Settling is the time until the
+LO-period averages of am_out, out_p, out_n and both TIA output common modes
+stay within 10 mV of their final values.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <transient>
+   :end-before: .. </transient>
+
+Power
+~~~~~
+
+The power is the mean power from vdd over whole LO periods at the end of
+rx_tran, with the 20 uA reference counted and the LO drivers excluded. The
+specification holds it at tt only. The other corners are given for the supply
+design, and the fast cold corner draws the most.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <power>
+   :end-before: .. </power>
+
+Unit inverter
+~~~~~~~~~~~~~
+
+The unit testbench reads one Am unit inside lnta_core at its self-biased trip
+point through the devices' own operating-point values, so it runs on the
+schematic.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <unit>
+   :end-before: .. </unit>
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+The model is Verilog-A for OpenVAF (model/lnta.va, mixer.va and tia.va),
+with continuous-time constructs only. Each block's parameters are fitted by
+the command bench ``model`` from block runs at the same corner on the
+extracted core of the same run:
+
+- LNTA (Am, the banks, Rf, C_lag, with the input couplers): input
+  admittance at the pin (Rin, C_rf), the current of each output per volt at
+  the pin with the antenna coupler's high-pass and one pole a side, the
+  output admittance of each side, and a cubic of the pin voltage. The fit
+  holds the core outputs at RF through ideal DC blocks into zero-volt
+  sources, and the cubic comes from one tone at 960 MHz swept in level.
+- Mixer, with its I switches held on: on-resistance, input shunt, and a
+  cubic of its input current, fitted as the extra compression when the LNTA
+  drives the held-on mixer rather than a short.
+- TIA: R_F with an effective C_F pole fitted to the transimpedance's
+  magnitude up to 1.5 MHz, the input resistance and C_sh of each input, and
+  a cubic of the differential output from two current tones at 1.0 and
+  1.2 MHz swept in level.
+
+The assembled model (LNTA, the kit's output couplers, held-on mixer, TIA
+input) is compared at 960 MHz with a held-on ``.ac`` of the whole receiver,
+which none of the fits used. That difference is gm_error_db. For the
+in-band test, the whole RF path at 960 MHz enters as one gain, the assembled
+model's own, and each TIA model is fed 0.45 of it with Q in quadrature, as a
+25% mixer gives one channel. Two tones at LO + 1.0 and LO + 1.2 MHz run as
+their baseband equivalent. iip3_dbm is the worse side at -30 dBm a tone,
+referred to the available power at rf_in, and the conversion gain is taken
+at -40 dBm. ``make model_check`` holds the model's conversion gain within
+0.5 dB of rx_tran's at every corner of the sign-off run. The model does not
+commutate its mixer. The unit of each parameter below follows its name, and
+every figure of this table comes from the model.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <model>
+   :end-before: .. </model>
+
+.. image:: twotone.png
+   :alt: Two-tone output and IM3 against input power at tt, model and transistors
+
+The transistors' two-tone run (``make twotone``, extracted core with the
+schematic mixer and TIAs, LO running, tt, 7 us a level) gives -4.3 dBm,
+with IM3 rising 2.96 to 2.98 dB/dB from -35 to -25 dBm a tone. The model at
+tt gives -3.0 dBm, 1.4 dB higher. One-off runs at tt put about 0.9 dB of
+the first difference on the switches and the LNTA's output swing into its
+real load, which the mixer's cubic now carries, and most of the rest on the
+commutated mixer, whose input looks like about 47 ohm at the LNTA outputs
+against 29 ohm held on (*Design notes*, section Behavioural model). The
+in-band 1 dB compression at ff_cold, the corner with the largest gain, is
+-12.5 dBm at the input, with each TIA output 0.15 V from vss at that point
+(``make compression``, extracted core, *Design notes*, section Linearity
+records).
+
+What no simulation here holds
+-----------------------------
+
+These are hand estimates. ``make datasheet`` works them out from the figures
+of the run, so their numbers follow the run that the tables name.
+
+Gate resistance of the unit devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's MOS models have rgatemod = 0 and the extraction is capacitance only,
+so no figure holds the gate resistance. Worked from the kit's poly
+(48.2 ohm/sq) and poly contact (152 ohm) on the drawn fingers (*Design notes*,
+section Drawn core), a unit's nfet has 71.5 ohm and its pfet 26.2 ohm. Over a
+bank, with equal n and p gm, that is 1.9 ohm for Am, 1.0 ohm for gmn and
+6.1 ohm for gmp. The gmn bank's nfet gates alone come to 3.0 ohm, against the
+plan's 1 ohm a bank, because the contact resistance dominates.
+
+A gate resistance Rg adds its thermal noise at the bank's gate, where the
+matched input puts the source noise at half its EMF. A bank that carries a
+part s of i_d per volt at its gate then adds a noise factor of
+(T/290 K) x (2 s)^2 x Rg/Rs, with s = gmn/(gmn + abs(Av) gmp) for the gmn
+bank and gmp/(gmn + abs(Av) gmp) for the gmp bank (unit counts, abs(Av) taken
+as 4.9). Am's gate noise is a current at am_out, as its channel noise is, so
+it cancels with it and adds Am's residual share times Rg gm_Am (channel noise
+taken as 4kT gm).
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <gate-resistance>
+   :end-before: .. </gate-resistance>
+
+More contacts on each gate pad would be the fix, which the kit's generator
+does not draw at this length.
+
+Noise folding of the clocked mixer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Held on, the LNTA's noise near the LO reaches i_d once. The clocked 25% mixer
+also converts what lies near 3 LO and 5 LO. Its switching waveform (+1 during
+lo_0, -1 during lo_180, 0 between) has harmonics of 1/k of its fundamental,
+so the noise density of i_d near k LO folds in with the weight (1/k)^2 of the
+fundamental's, (1/3)^2 and (1/5)^2, and the clocked noise is the held-on noise
+times 1 + (1/9) N(3 LO)/N(LO) + (1/25) N(5 LO)/N(LO).
+
+No run here gives N above 960 MHz. We take the bank channel noise as flat,
+because it is a current at the bank outputs, and let the source, Rf, Am and
+bias resistor noise fall with Gm, extrapolated with one pole through rf_ac's
+Gm at 450 and 960 MHz. With every noise flat to 5 LO the bound is 0.61 dB. The
+estimate leans high: C_lag (1.8 pF with its wiring) into the 35 ohm or so of
+the mixer and TIA input at ss_hot passes only about half as much of the gmn
+bank's noise at 3 LO as at the LO. The harmonic-recombination baseband of
+later work would remove both terms.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <folding>
+   :end-before: .. </folding>
+
+Switching also changes the TIA's noise gain, 1 + Z_F/Z_s. Held on, the
+couplers block the bank outputs at baseband, and each TIA sees C_sh alone
+(255 pF differential, 6.2 kohm at 100 kHz). Switched, each TIA also sees the
+bank outputs through the mixer. Only the real part of their output admittance
+at the LO reaches baseband, because the C_lag susceptance at LO + f and
+LO - f cancels, scaled by the squared fundamental of the switching, so the
+TIA sees about pi^2/(G_p + G_n) across its inputs, 4.9 to 15 kohm for bank
+outputs of 1 to 3 kohm. The power ratio of the noise gain, switched against
+held on, is given with the bb_noise table under Noise above for both ends of
+that range. It scales the OTA's own noise voltage but not the R_F noise
+current, so the clocked estimate below, which applies the larger ratio to the
+whole baseband noise, leans high.
+
+Together with the gate resistance, the clocked receiver's noise figure is then
+estimated as below. Note that the noise rows judge the held-on figure, as the
+specification defines it, so the estimate is stated here and judged nowhere.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <clocked-noise>
+   :end-before: .. </clocked-noise>
+
+Self-bias drift under a long blocker
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bank gate follows its own output through Rbn or Rbp (65 and 320 kohm at
+tt) with a time constant of 0.5 us or more against its coupler, longer than
+rf_blocker's 40 ns. Under a blocker that lasts, the gate settles where the
+mean n and p currents of the bank agree. A square law rectifies k a^2/4 in
+each device for a gate swing a, and the two devices rectify the same only if
+their curvatures k_n and k_p agree. With d = (k_n - k_p)/(k_n + k_p) and the
+effective overdrive V_ov = 2I/gm of each device, the gate moves by
+d a^2/(4 V_ov) and the bank's gm changes by -d^2 a^2/(4 V_ov^2), a loss
+whichever way the gate moves.
+
+We take d = 0.5, because the nfet at L 0.15 um is velocity saturated while the
+pfet at L 0.35 um is closer to a square law, and the unit's gm and current
+from ``make unit_table``. A -20 dBm blocker puts 31.6 mV peak on gate_n and
+abs(Av) times that on gate_p, so the gmp gates carry almost all of the drift.
+The square law holds while a stays well below V_ov, which the gmp gates at
+ss_cold approach, so that corner is the least certain.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <self-bias>
+   :end-before: .. </self-bias>
+
+The clocked blocker record (*Design notes*, section Clocked blocker at 100 MHz
+offset, ``make clocked_blocker`` on the extracted core with merged fingers)
+holds the blocker for 1.6 us and measures over the last 1 us, so it includes
+part of this drift. It reads a drop of 0.33 dB at tt and 0.51 dB at ss_hot.

@@ -1,0 +1,586 @@
+"""Figures of the datasheet (doc/datasheet_figures.rst), from a sign-off run's folders and the locked limits."""
+
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from . import estimates
+from .datasheet import MODEL_BENCH, ROW_HEADER, bench_figures, core_view, rows_note, spec_rows, summary_figures
+from .waveform import MeasurementError
+
+GENERATOR = "python/receiver_measure/datasheet_figures.py"
+
+# benches that no row runs, with the make target that records them into signoff sim folders
+RECORD_BENCHES = {"bb_noise": "make bb_noise", "power_split": "make power_split"}
+
+LABELS = {
+    "rf_ac": {
+        "s11_max_db": "S11, worst from 450 to 960 MHz",
+        "s11_960_db": "S11 at 960 MHz",
+        "gm_ms": "Transconductance at 960 MHz",
+        "gm_450_ms": "Transconductance at 450 MHz",
+    },
+    "rf_noise": {
+        "nf_db": "Noise figure at 960 MHz, I switches held on",
+        "source_k": "Noise temperature of the 50 ohm source",
+        "source_noise_pct": "Share of the 50 ohm source",
+        "am_noise_pct": "Share of Am, residual after cancellation",
+        "rf_noise_pct": "Share of Rf",
+        "gmn_noise_pct": "Share of the gmn bank",
+        "gmp_noise_pct": "Share of the gmp bank",
+        "bias_resistors_noise_pct": "Share of Rbn and Rbp",
+        "dummy_noise_pct": "Share of the dummy units",
+        "mixer_noise_pct": "Share of the mixer switches",
+        "tia_noise_pct": "Share of the TIAs",
+        "bias_noise_pct": "Share of the bias mirror",
+        "lo_drivers_noise_pct": "Share of the LO driver resistors",
+    },
+    "rf_blocker": {
+        "wanted_ua": "Wanted 900 MHz current at -40 dBm, alone",
+        "wanted_blocked_ua": "Wanted current under a -20 dBm blocker at 800 MHz",
+        "drop_db": "Drop of the wanted current",
+    },
+    "loops": {
+        "am_pm_deg": "Am loop phase margin",
+        "am_crossing_mhz": "Am loop 0 dB crossing",
+        "am_gain_db": "Am loop gain at 450 MHz",
+        "gmn_bias_pm_deg": "gmn self-bias loop phase margin",
+        "gmn_bias_gain_db": "gmn self-bias loop gain at 100 Hz",
+        "gmp_bias_pm_deg": "gmp self-bias loop phase margin",
+        "gmp_bias_gain_db": "gmp self-bias loop gain at 100 Hz",
+        "tia_pm_deg": "TIA differential loop phase margin, worse of I and Q",
+        "tia_gain_db": "TIA differential loop gain at 100 kHz, worse of I and Q",
+        "tia_cm_pm_deg": "TIA common-mode loop phase margin, worse of I and Q",
+        "tia_cm_gain_db": "TIA common-mode loop gain at 100 kHz, worse of I and Q",
+    },
+    "rx_tran": {
+        "settle_ramp_us": "Settling after the 100 ns supply ramp",
+        "settle_preset_us": "Settling from the TIA nodes preset to vdd",
+        "settle_us": "Settling, worse of the two starts",
+        "power_mw": "Supply power with the LO running, LO drivers excluded",
+        "cm_offset_ramp_mv": "TIA output common mode from vcm, ramp start",
+        "cm_offset_preset_mv": "TIA output common mode from vcm, preset start",
+        "conversion_gain_ramp_db": "Conversion gain at LO + 1 MHz, ramp start",
+        "conversion_gain_preset_db": "Conversion gain at LO + 1 MHz, preset start",
+        "conversion_gain_db": "Conversion gain at LO + 1 MHz, lower of the two starts",
+        "image_rejection_db": "Image rejection at LO + 1 MHz",
+    },
+    "power_split": {
+        "core_mw": "LNTA core",
+        "tia_i_mw": "I TIA",
+        "tia_q_mw": "Q TIA",
+        "bias_mw": "Bias mirror, VDD/3 divider and the 20 uA reference",
+        "total_mw": "Total",
+    },
+    "bb_noise": {
+        "rf_nf_db": "Noise figure at 960 MHz, RF path alone",
+        "gm_ms": "Transconductance at 960 MHz",
+        "tia_transimpedance_ohm": "I TIA transimpedance at 100 kHz",
+        "conversion_gain_estimate_db": "Conversion gain from Gm and the transimpedance",
+        "output_noise_nv_rthz": "I TIA output noise at 100 kHz",
+        "input_noise_pa_rthz": "Baseband noise referred to the TIA input",
+        "pin_noise_nv_rthz": "Baseband noise referred to the RF pin",
+        "bb_nf_db": "Baseband noise alone, as a noise figure",
+        "nf_with_bb_db": "Noise figure with the baseband noise",
+        "nf_added_db": "Noise figure added by the baseband",
+        "tia_noise_pct": "Share of the TIA in the baseband noise",
+        "bias_noise_pct": "Share of the bias mirror in the baseband noise",
+        "mixer_noise_pct": "Share of the mixer switches in the baseband noise",
+    },
+    MODEL_BENCH: {
+        "iip3_dbm": "In-band IIP3 at the RF input pin, worse IM3 side",
+        "iip3_low_dbm": "In-band IIP3 from the lower IM3 product",
+        "iip3_high_dbm": "In-band IIP3 from the upper IM3 product",
+        "gm_error_db": "Model Gm against the held-on receiver at 960 MHz, magnitude",
+        "gm_model_ms": "Model Gm at 960 MHz",
+        "gm_receiver_ms": "Held-on receiver Gm at 960 MHz, transistors",
+        "conversion_gain_db": "Model conversion gain",
+        "lnta_rin_ohm": "LNTA input resistance at the pin",
+        "lnta_crf_pf": "LNTA input capacitance at the pin",
+        "lnta_gm_p_ms": "LNTA transconductance into out_p",
+        "lnta_gm_n_ms": "LNTA transconductance into out_n",
+        "lnta_f_in_mhz": "Corner of the antenna coupler",
+        "lnta_f_p_ghz": "Pole of the p output",
+        "lnta_f_n_ghz": "Pole of the n output",
+        "lnta_gout_p_ms": "Output conductance of the p side",
+        "lnta_cout_p_pf": "Output capacitance of the p side",
+        "lnta_gout_n_ms": "Output conductance of the n side",
+        "lnta_cout_n_pf": "Output capacitance of the n side",
+        "lnta_fit_error_db": "Residual of the LNTA fit",
+        "lnta_c3_per_v2": "LNTA cubic term of the pin voltage",
+        "lnta_iip3_dbm": "LNTA IIP3 from its cubic term",
+        "mixer_ron_ohm": "Mixer on-resistance of each side",
+        "mixer_cin_pf": "Mixer input shunt of each side",
+        "tia_rf_ohm": "TIA R_F of each side, fitted",
+        "tia_cf_pf": "TIA C_F of each side, fitted",
+        "tia_rin_ohm": "TIA virtual-ground resistance of each input",
+        "tia_csh_pf": "TIA shunt capacitance of each input",
+        "tia_c3_per_v2": "TIA cubic term of the differential output",
+    },
+}
+
+# unit of a figure from the end of its name
+SUFFIX_UNITS = {
+    "nv_rthz": "nV/sqrt(Hz)",
+    "per_v2": "1/V^2",
+    "pa_rthz": "pA/sqrt(Hz)",
+    "dbm": "dBm",
+    "db": "dB",
+    "deg": "deg",
+    "pct": "%",
+    "ms": "mS",
+    "ohm": "ohm",
+    "kohm": "kohm",
+    "ghz": "GHz",
+    "mhz": "MHz",
+    "khz": "kHz",
+    "pf": "pF",
+    "ff": "fF",
+    "ua": "uA",
+    "ma": "mA",
+    "mw": "mW",
+    "mv": "mV",
+    "us": "us",
+    "ns": "ns",
+    "k": "K",
+    "v": "V",
+}
+
+UNIT_LABELS = (
+    ("unit_gm_ms", "Unit inverter gm at its trip point"),
+    ("unit_ma", "Unit inverter current"),
+    ("unit_cin_ff", "Unit inverter input capacitance, output at AC ground"),
+    ("trip_v", "Unit inverter trip point"),
+)
+
+
+def unit_of(name):
+    words = name.split("_")
+    for count in (2, 1):
+        if len(words) > count and "_".join(words[-count:]) in SUFFIX_UNITS:
+            return SUFFIX_UNITS["_".join(words[-count:])]
+    return ""
+
+
+def escape(text):
+    return str(text).replace("\\", "\\\\").replace("|", "\\|").replace("*", "\\*").replace("`", "\\`")
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def list_table(caption, header, rows):
+    lines = [f".. list-table:: {escape(caption)}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        for position, cell in enumerate(row):
+            bullet = "   * -" if position == 0 else "     -"
+            lines.append(f"{bullet} {cell}" if cell != "" else bullet)
+    lines.append("")
+    return lines
+
+
+def block(name, lines):
+    return [f".. <{name}>", ""] + lines + [f".. </{name}>", ""]
+
+
+class Run:
+    """The folders of one sign-off run, with its corners and the record folders beside it."""
+
+    def __init__(self, limits_path, spec_folder, run_name, unit_table=None, records=()):
+        self.limits = tomllib.loads(Path(limits_path).read_text())
+        self.limits_path = Path(limits_path)
+        self.spec = Path(spec_folder)
+        self.name = run_name
+        self.records = [Path(folder) for folder in records]
+        self.corners = [corner["name"] for corner in self.limits.get("corner", [])]
+        if not self.corners:
+            raise MeasurementError(f"{limits_path} lists no corners")
+        self.temps = {corner["name"]: float(corner["temp"]) for corner in self.limits["corner"]}
+        self.units = summary_figures(unit_table)
+
+    def corner_folder(self, bench, corner):
+        """Run folder of a bench at a corner: the sign-off run's, else a record's; None where neither has it."""
+        if bench not in RECORD_BENCHES or (self.spec / bench).is_dir():
+            return self.spec / bench / corner
+        for folder in self.records:
+            if (folder / bench / corner).is_dir():
+                return folder / bench / corner
+        return None
+
+    def figures(self, bench, required):
+        """Figures of a bench at each corner, None at a corner without a run folder."""
+        found = {}
+        for corner in self.corners:
+            folder = self.corner_folder(bench, corner)
+            figures = bench_figures(folder) if folder is not None else None
+            if figures is None and required:
+                raise MeasurementError(f"{self.spec / bench / corner} is missing: the run has no {bench} at {corner}")
+            found[corner] = figures
+        return found
+
+    def source(self, bench):
+        """View of the core that a bench simulated, from the cells.spice of each of its run folders."""
+        if bench == MODEL_BENCH:
+            return "model figures"
+        views = set()
+        for corner in self.corners:
+            folder = self.corner_folder(bench, corner)
+            if folder is not None and (folder / "cells.spice").is_file():
+                views.add(core_view(folder / "cells.spice"))
+        if len(views) > 1:
+            raise MeasurementError(f"the runs of {bench} simulated different lnta_core views: {sorted(map(str, views))}")
+        return "extracted core" if views == {"extracted"} else "schematic"
+
+    def origin(self, bench):
+        if bench in RECORD_BENCHES and not (self.spec / bench).is_dir():
+            return f"{RECORD_BENCHES[bench]}, outside the {self.name}"
+        return self.name
+
+    def unit_figure(self, corner, name):
+        key = ("unit", corner, name)
+        if key not in self.units:
+            raise MeasurementError(f"the unit table has no {name} at {corner}: run make unit_table")
+        return self.units[key]
+
+
+def corner_cells(found, name):
+    cells = []
+    for figures in found.values():
+        if figures is None:
+            cells.append("not run")
+        elif name in figures:
+            cells.append(number(figures[name]))
+        else:
+            cells.append("not printed")
+    return cells
+
+
+def figure_names(found, first=(), keep=lambda name: True):
+    names = [name for name in first]
+    for figures in found.values():
+        for name in figures or {}:
+            if name not in names and keep(name):
+                names.append(name)
+    return names
+
+
+def figure_rows(bench, found, names):
+    labels = LABELS.get(bench, {})
+    return [[escape(labels.get(name, name)), f"``{name}``", unit_of(name)] + corner_cells(found, name) for name in names]
+
+
+def corner_table(run, bench, found, names, caption):
+    header = ["Figure", "Printed as", "Unit"] + run.corners
+    name = f"command bench {bench}" if bench == MODEL_BENCH else bench
+    text = f"{caption}, {name}, {run.source(bench)}, {run.origin(bench)}"
+    return list_table(text, header, figure_rows(bench, found, names))
+
+
+def rows_block(run, values_path):
+    rows = spec_rows(run.limits_path, values_path, run.spec)
+    cells = [[escape(row[0])] + [escape(cell) for cell in row[1:]] for row in rows]
+    return block("rows", list_table(f"Rows of the specification, {run.name}", list(ROW_HEADER), cells) + [rows_note(run.name, rows), ""])
+
+
+def unit_block(run):
+    header = ["Figure", "Printed as", "Unit"] + run.corners
+    rows = []
+    for name, label in UNIT_LABELS:
+        cells = [number(run.units[("unit", corner, name)]) if ("unit", corner, name) in run.units else "not run" for corner in run.corners]
+        rows.append([label, f"``{name}``", unit_of(name)] + cells)
+    return block("unit", list_table("The unit inverter at each corner, unit testbench on the schematic, make unit_table", header, rows))
+
+
+def simple_block(run, name, benches):
+    lines = []
+    for bench, caption in benches:
+        found = run.figures(bench, required=True)
+        lines += corner_table(run, bench, found, figure_names(found, keep=lambda figure: unit_of(figure) != "mW"), caption)
+    return block(name, lines)
+
+
+def noise_block(run):
+    found = run.figures("rf_noise", required=True)
+    names = figure_names(found)
+    lines = corner_table(run, "rf_noise", found, names, "Noise at 960 MHz, shares of the output noise power")
+    return block("noise", lines)
+
+
+def power_block(run):
+    transient = run.figures("rx_tran", required=True)
+    names = figure_names(transient, keep=lambda name: unit_of(name) == "mW")
+    lines = corner_table(run, "rx_tran", transient, names, "Supply power with the LO running")
+    split = run.figures("power_split", required=False)
+    if all(figures is None for figures in split.values()):
+        lines += [
+            "The power of each block (power_split testbench) is not yet run, so only the total above is given.",
+            "",
+        ]
+    else:
+        lines += corner_table(run, "power_split", split, figure_names(split), "Supply power of each block, I switches held on")
+    return block("power", lines)
+
+
+def model_block(run):
+    found = run.figures(MODEL_BENCH, required=False)
+    judged = [row["figure"].split(".", 1)[1] for row in run.limits["spec"] if row["figure"].startswith(MODEL_BENCH + ".")]
+    lines = corner_table(run, MODEL_BENCH, found, figure_names(found, first=judged), "Behavioural model figures and fitted parameters")
+    missing = [corner for corner, figures in found.items() if figures is None]
+    if len(missing) == len(found):
+        lines += ["The run has no folder of the command bench model, so every model figure is not yet run.", ""]
+        return block("model", lines)
+    if missing:
+        lines += [f"The run has no folder of the command bench model at {', '.join(missing)}.", ""]
+
+    # the model's conversion gain beside the transistors'
+    transient = run.figures("rx_tran", required=True)
+    name = "conversion_gain_db"
+    model = corner_cells(found, name)
+    transistors = corner_cells(transient, name)
+    difference = []
+    for corner in run.corners:
+        figures = found[corner]
+        if figures is None or name not in figures:
+            difference.append("not run")
+        else:
+            difference.append(number(figures[name] - transient[corner][name], 3))
+    rows = [
+        ["Model (model figure)", "dB"] + model,
+        [f"rx_tran ({run.source('rx_tran')})", "dB"] + transistors,
+        ["Model less rx_tran", "dB"] + difference,
+    ]
+    lines += list_table(f"Conversion gain at LO + 1 MHz, model against rx_tran, {run.name}", ["Figure", "Unit"] + run.corners, rows)
+    return block("model", lines)
+
+
+# figures that the hand estimates are worked from
+ESTIMATE_NOISE = ("nf_db",) + tuple(f"{group}_noise_pct" for group in ("source", "am", "rf", "gmn", "gmp", "bias_resistors"))
+
+
+def require(found, bench, names):
+    for corner, figures in found.items():
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise MeasurementError(f"{bench} at {corner} printed no {', '.join(missing)}, which the hand estimates need")
+    return found
+
+
+def worst_noise_corner(noise):
+    return max(noise, key=lambda corner: noise[corner]["nf_db"])
+
+
+def gate_block(run, noise):
+    results = {
+        corner: estimates.gate_resistance(
+            figures["nf_db"], figures["am_noise_pct"], run.unit_figure(corner, "unit_gm_ms"), run.temps[corner]
+        )
+        for corner, figures in noise.items()
+    }
+    header = ["Estimate", "Unit"] + run.corners
+    rows = [
+        ["Noise figure held on (rf_noise)", "dB"] + [number(noise[corner]["nf_db"]) for corner in run.corners],
+        ["Added noise factor, gmn gates", ""] + [number(results[corner]["gmn"], 3) for corner in run.corners],
+        ["Added noise factor, gmp gates", ""] + [number(results[corner]["gmp"], 3) for corner in run.corners],
+        ["Added noise factor, Am gates", ""] + [number(results[corner]["am"], 3) for corner in run.corners],
+        ["Noise figure with the gate resistance", "dB"] + [number(results[corner]["nf_db"]) for corner in run.corners],
+        ["Added by the gate resistance", "dB"] + [number(results[corner]["added_db"], 2) for corner in run.corners],
+    ]
+    corner = worst_noise_corner(noise)
+    result = results[corner]
+    gmn_share, gmp_share = estimates.path_shares()
+    worked = (
+        f"Worked at {corner}, where the held-on noise figure is highest: F = 10^({number(noise[corner]['nf_db'])}/10)"
+        f" = {result['factor']:.3f}. The gmn gates add {result['hot']:.3f} x (2 x {gmn_share:.3f})^2"
+        f" x {estimates.GATE_OHM['gmn']}/{estimates.SOURCE_OHM:g} = {result['gmn']:.4f}, the gmp gates"
+        f" {result['hot']:.3f} x (2 x {gmp_share:.3f})^2 x {estimates.GATE_OHM['gmp']}/{estimates.SOURCE_OHM:g}"
+        f" = {result['gmp']:.4f}, and Am's gates {noise[corner]['am_noise_pct'] / 100:.4f} x {result['factor']:.3f}"
+        f" x {estimates.GATE_OHM['am']} ohm x {result['am_gm_ms']:.1f} mS = {result['am']:.4f}."
+        f" NF becomes {result['nf_db']:.3f} dB, {result['added_db']:.2f} dB above the held-on figure."
+    )
+    caption = f"Gate resistance, hand estimate on rf_noise of the {run.name} and the unit's gm from make unit_table"
+    return block("gate-resistance", list_table(caption, header, rows) + [worked, ""]), results
+
+
+def pole_text(pole_ghz):
+    return number(pole_ghz, 3) if math.isfinite(pole_ghz) else "none, Gm rises"
+
+
+def folding_block(run, noise, transconductance):
+    results = {
+        corner: estimates.harmonic_folding(
+            {group: noise[corner][f"{group}_noise_pct"] for group in ("source", "am", "rf", "gmn", "gmp", "bias_resistors")},
+            transconductance[corner]["gm_ms"],
+            transconductance[corner]["gm_450_ms"],
+        )
+        for corner in run.corners
+    }
+    header = ["Estimate", "Unit"] + run.corners
+    rows = [
+        ["Bank channel noise, taken flat", "%"] + [number(100 * results[corner]["banks"]) for corner in run.corners],
+        ["Noise through the LNTA, falling with Gm", "%"] + [number(100 * results[corner]["lnta"]) for corner in run.corners],
+        ["Pole of Gm from 450 and 960 MHz", "GHz"] + [pole_text(results[corner]["pole_ghz"]) for corner in run.corners],
+    ]
+    for harmonic in estimates.HARMONICS:
+        rows.append([f"Folded from {harmonic} LO, part of the held-on noise", ""]
+                    + [number(results[corner]["terms"][harmonic][1], 3) for corner in run.corners])
+    rows.append(["Added by folding", "dB"] + [number(results[corner]["added_db"], 2) for corner in run.corners])
+    rows.append(["Added if every noise were flat to 5 LO", "dB"] + [number(results[corner]["bound_db"], 2) for corner in run.corners])
+    worked = []
+    for corner in dict.fromkeys(["tt", worst_noise_corner(noise)]):
+        if corner not in results:
+            continue
+        result = results[corner]
+        terms = " + ".join(
+            f"({result['banks']:.3f} + {result['lnta']:.3f} x {result['terms'][harmonic][0]:.3f})/{harmonic ** 2}"
+            for harmonic in estimates.HARMONICS
+        )
+        slope = f"Gm falls as a pole at {result['pole_ghz']:.2f} GHz" if math.isfinite(result["pole_ghz"]) else "Gm does not fall"
+        worked.append(
+            f"At {corner}, {slope}, and the folded noise is {terms}"
+            f" = {result['added']:.3f} of the held-on noise, {result['added_db']:.2f} dB."
+        )
+    caption = f"Harmonic folding of the 25% mixer, hand estimate on rf_noise and rf_ac of the {run.name}"
+    return block("folding", list_table(caption, header, rows) + [" ".join(worked), ""]), results
+
+
+def baseband_block(run):
+    found = run.figures("bb_noise", required=False)
+    high = estimates.tia_noise_gain_ratio(estimates.BASEBAND_HZ, estimates.BANK_OHM[0])
+    low = estimates.tia_noise_gain_ratio(estimates.BASEBAND_HZ, estimates.BANK_OHM[1])
+    lines = [
+        f"At {estimates.BASEBAND_HZ / 1e3:g} kHz, switching raises the power of the TIA's noise gain by"
+        f" {low:.2f} times with bank outputs of {estimates.BANK_OHM[1] / 1e3:g} kohm and {high:.2f} times with"
+        f" {estimates.BANK_OHM[0] / 1e3:g} kohm. The last row of the clocked estimate takes the larger.",
+        "",
+    ]
+    if all(figures is None for figures in found.values()):
+        lines += ["The baseband noise (bb_noise testbench) is not yet run, so what the TIAs add is not in these figures.", ""]
+    else:
+        lines = corner_table(run, "bb_noise", found, figure_names(found), "Baseband noise at 100 kHz, I switches held on") + lines
+        ran = [figures for figures in found.values() if figures is not None and {"nf_with_bb_db", "nf_added_db"} <= set(figures)]
+        if ran:
+            total = [figures["nf_with_bb_db"] for figures in ran]
+            added = [figures["nf_added_db"] for figures in ran]
+            lines += [
+                f"With the baseband noise, the held-on noise figure is {min(total):.2f} to {max(total):.2f} dB over the"
+                f" corners that bb_noise ran, {min(added):.2f} to {max(added):.2f} dB above the RF path alone.",
+                "",
+            ]
+    return block("baseband", lines), found, high
+
+
+def drift_block(run):
+    results = {
+        corner: estimates.self_bias_drift(run.unit_figure(corner, "unit_gm_ms"), run.unit_figure(corner, "unit_ma"))
+        for corner in run.corners
+    }
+    header = ["Estimate", "Unit"] + run.corners
+    rows = [
+        ["Effective overdrive 2I/gm of each unit device", "V"] + [number(results[corner]["overdrive_v"], 3) for corner in run.corners],
+        ["gmn gate shift", "mV"] + [number(1e3 * results[corner]["shift_v"]["gmn"], 2) for corner in run.corners],
+        ["gmp gate shift", "mV"] + [number(1e3 * results[corner]["shift_v"]["gmp"], 3) for corner in run.corners],
+        ["gmn bank gm change", "%"] + [number(100 * results[corner]["change"]["gmn"], 2) for corner in run.corners],
+        ["gmp bank gm change", "%"] + [number(100 * results[corner]["change"]["gmp"], 3) for corner in run.corners],
+        ["Receiver Gm change", "dB"] + [number(results[corner]["gm_change_db"], 2) for corner in run.corners],
+    ]
+    corner = min(results, key=lambda name: results[name]["gm_change"])
+    result = results[corner]
+    swing = result["swing_v"]
+    worked = (
+        f"Worked at {corner}, where the loss is largest: the blocker puts {1e3 * swing['gmn']:.1f} mV peak on gate_n"
+        f" and {estimates.AV} x {1e3 * swing['gmn']:.1f} = {1e3 * swing['gmp']:.0f} mV on gate_p. With an overdrive of"
+        f" {result['overdrive_v']:.3f} V, the gmp gate moves by {estimates.CURVATURE_SPLIT} x {swing['gmp']:.3f}^2/(4 x"
+        f" {result['overdrive_v']:.3f}) = {1e3 * result['shift_v']['gmp']:.1f} mV, and the gmp bank loses"
+        f" {estimates.CURVATURE_SPLIT} x {1e3 * result['shift_v']['gmp']:.1f} mV/{result['overdrive_v']:.3f} V ="
+        f" {-100 * result['change']['gmp']:.2f}% of its gm. The receiver's Gm falls by {-100 * result['gm_change']:.2f}%"
+        f" ({-result['gm_change_db']:.2f} dB)."
+    )
+    caption = "Self-bias drift under a -20 dBm blocker, hand estimate on the unit's gm and current from make unit_table"
+    return block("self-bias", list_table(caption, header, rows) + [worked, ""])
+
+
+def clocked_block(run, noise, gate, folding, baseband, baseband_ratio):
+    header = ["Noise figure", "Unit"] + run.corners
+    estimate = {}
+    with_baseband = {}
+    for corner in run.corners:
+        factor = 10 ** (gate[corner]["nf_db"] / 10) * (1 + folding[corner]["added"])
+        estimate[corner] = estimates.db10(factor)
+        figures = baseband.get(corner)
+        if figures is not None and "bb_nf_db" in figures:
+            _, switched = estimates.baseband_switched(figures["bb_nf_db"], baseband_ratio)
+            with_baseband[corner] = estimates.db10(factor + switched)
+    rows = [
+        ["Held on (rf_noise, the row's figure)", "dB"] + [number(noise[corner]["nf_db"]) for corner in run.corners],
+        ["With gate resistance and folding", "dB"] + [number(estimate[corner]) for corner in run.corners],
+        ["With the TIA's baseband noise as well, switched", "dB"]
+        + [number(with_baseband[corner]) if corner in with_baseband else "not run" for corner in run.corners],
+    ]
+    caption = f"Noise figure of the clocked receiver, hand estimate on the {run.name}"
+    return block("clocked-noise", list_table(caption, header, rows) + [limits_sentence(run, estimate, with_baseband), ""])
+
+
+def limits_sentence(run, estimate, with_baseband):
+    """Where the clocked estimate passes a noise row's limit, which the row itself never judges."""
+    sentences = []
+    for row in run.limits["spec"]:
+        if row["figure"] != "rf_noise.nf_db" or "max" not in row:
+            continue
+        over = []
+        for corner in row.get("corners", run.corners):
+            value = with_baseband.get(corner, estimate[corner])
+            if value > row["max"]:
+                over.append(f"{corner} ({number(value, 3)} dB)")
+        if over:
+            places = over[0] if len(over) == 1 else ", ".join(over[:-1]) + " and " + over[-1]
+            kind = ", stretch" if row.get("stretch") else ""
+            sentences.append(f"The clocked estimate exceeds the limit of row {row['name']} (at most {row['max']} dB{kind}) at {places}.")
+    return " ".join(sentences) or "The clocked estimate stays within the limit of every noise row."
+
+
+def write(limits_path, spec_folder, unit_table, output, run_name, records=()):
+    run = Run(limits_path, spec_folder, run_name, unit_table, records)
+    noise = require(run.figures("rf_noise", required=True), "rf_noise", ESTIMATE_NOISE)
+    transconductance = require(run.figures("rf_ac", required=True), "rf_ac", ("gm_ms", "gm_450_ms"))
+    gate_lines, gate = gate_block(run, noise)
+    folding_lines, folding = folding_block(run, noise, transconductance)
+    baseband_lines, baseband, ratio = baseband_block(run)
+
+    lines = [
+        f".. Generated by make datasheet ({GENERATOR}) from the {run_name}. Do not edit by hand.",
+        "",
+    ]
+    lines += rows_block(run, run.spec / "values.csv")
+    lines += unit_block(run)
+    lines += simple_block(run, "rf", [("rf_ac", "Input match and transconductance"), ("rf_blocker", "Blocker, I switches held on")])
+    lines += noise_block(run)
+    lines += simple_block(run, "loops", [("loops", "Loop gains and margins")])
+    lines += simple_block(run, "transient", [("rx_tran", "Whole receiver with the LO running")])
+    lines += power_block(run)
+    lines += model_block(run)
+    lines += gate_lines + folding_lines + baseband_lines
+    lines += drift_block(run)
+    lines += clocked_block(run, noise, gate, folding, baseband, ratio)
+    Path(output).write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m receiver_measure.datasheet_figures")
+    parser.add_argument("limits")
+    parser.add_argument("spec_folder", help="the spec folder of a signoff run of signoff/rx.toml")
+    parser.add_argument("unit_table", help="the output of make unit_table")
+    parser.add_argument("output")
+    parser.add_argument("run_name")
+    parser.add_argument("--records", action="append", default=[], help="a spec folder of a signoff sim run of a bench that no row runs")
+    options = parser.parse_args(arguments)
+    write(options.limits, options.spec_folder, options.unit_table, options.output, options.run_name, options.records)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasurementError as error:
+        sys.exit(f"datasheet figures failed: {error}")

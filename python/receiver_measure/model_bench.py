@@ -1,0 +1,181 @@
+"""The model testbench: block fits at the run's corner, the assembled model, and its figures."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import model_fit as fit
+from .waveform import MeasurementError, read_wrdata
+
+DECKS = Path("benches/model")
+
+# per tone at the pin, from well inside the cubic to near compression
+TONE_LEVELS_DBM = (-40, -35, -30, -25, -20, -15)
+JUDGED_LEVEL_DBM = -30
+TONES_WINDOW = (2e-6, 7e-6)
+LNTA_PERIODS = 24
+
+SIMULATOR_FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                             r"unable to open|cannot open|undefined parameter|incorrect model type", re.I | re.M)
+
+
+def deck_text(name, header, netlist):
+    text = (DECKS / f"{name}.sp").read_text()
+    text = text.replace(".include header.spice", f'.include "{header}"')
+    return text.replace(".include cells.spice", f'.include "{netlist}"')
+
+
+def swept_levels(name):
+    """Values of the deck's foreach loop, which name its output files."""
+    found = re.search(r"(?m)^\s*foreach\s+level\s+(.+)$", (DECKS / f"{name}.sp").read_text())
+    if not found:
+        raise MeasurementError(f"{DECKS / name}.sp has no foreach level loop")
+    return found.group(1).split()
+
+
+def simulate(name, folder, header, netlist, text=None):
+    """Run one deck in the run folder; any simulator error fails the bench."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text if text is not None else deck_text(name, header, netlist))
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    fault = SIMULATOR_FAULT.search(report)
+    if done.returncode != 0 or fault:
+        reason = fault.group(0).strip() if fault else f"exit status {done.returncode}"
+        raise MeasurementError(f"{name} failed ({reason}); see {log}")
+
+
+def card(name, module, values):
+    words = " ".join(f"{key}={value:.9g}" for key, value in values.items())
+    return f".model {name} {module} {words}"
+
+
+def write_parameters(folder, lnta, mixer, tia, carrier_gm=None):
+    lines = ["* fitted at this corner by the model testbench", card("lnta_fit", "lnta", vars(lnta)),
+             card("mixer_held", "mixer", {**vars(mixer), "share": 1}),
+             card("mixer_channel", "mixer", {**vars(mixer), "share": fit.CHANNEL_SHARE}),
+             card("tia_fit", "tia", vars(tia))]
+    if carrier_gm is not None:
+        # the whole RF path at the carrier as one balanced gain, with the LNTA's cubic
+        lines.append(card("lnta_carrier", "lnta", {"rin": 1e6, "gm_p": abs(carrier_gm) , "gm_n": -abs(carrier_gm),
+                                                   "c3": lnta.c3}))
+    (folder / "model_parameters.spice").write_text("\n".join(lines) + "\n")
+    (folder / "model_parameters.json").write_text(json.dumps(
+        {**fit.parameters(lnta, mixer, tia), "carrier_gm_s": abs(carrier_gm) if carrier_gm is not None else None},
+        indent=2, default=float) + "\n")
+
+
+def fit_blocks(folder):
+    lnta, fit_error = fit.fit_lnta_small_signal(read_wrdata(folder / "lnta_forward.txt"),
+                                                read_wrdata(folder / "lnta_reverse.txt"))
+    levels = [fit.tone_phasors(read_wrdata(folder / f"lnta_tone_{level}"), "v(rf_in)",
+                               ("i(vshort_p)", "i(vshort_n)"), fit.CARRIER, LNTA_PERIODS)
+              for level in swept_levels("lnta_tran")]
+    lnta.c3 = fit.fit_cubic(levels)
+
+    mixer = fit.fit_mixer(read_wrdata(folder / "mixer_baseband.txt"), read_wrdata(folder / "mixer_carrier.txt"))
+    driven = [fit.tone_phasors(read_wrdata(folder / f"mixer_tone_{level}"), "v(rf_in)",
+                               ("i(v.xcpl.vmix_p)", "i(v.xcpl.vmix_n)"), fit.CARRIER, LNTA_PERIODS)
+              for level in swept_levels("mixer_tran")]
+    if swept_levels("mixer_tran") != swept_levels("lnta_tran"):
+        raise MeasurementError("lnta_tran and mixer_tran must sweep the same source levels")
+    mixer.c3 = fit.fit_mixer_cubic(levels, driven)
+
+    tia = fit.fit_tia_small_signal(read_wrdata(folder / "tia_transimpedance.txt"), read_wrdata(folder / "tia_carrier.txt"))
+    tones = []
+    for level in swept_levels("tia_tran"):
+        table = read_wrdata(folder / f"tia_tones_{level}")
+        tones.append(fit.two_tone_products(table.scale, table["v(outp)"] - table["v(outn)"], *TONES_WINDOW))
+    tia.c3 = fit.fit_tia_cubic(tones)
+    return lnta, fit_error, mixer, tia
+
+
+def run_tones(folder, lnta):
+    """The model's two-tone runs, one a level, each a two_tone_record."""
+    rows = []
+    for level in TONE_LEVELS_DBM:
+        (folder / "model_level.spice").write_text(f".param pin_amplitude={fit.pin_amplitude(level, lnta):.9g}\n")
+        simulate("model_tones", folder, None, None, (DECKS / "model_tones.sp").read_text())
+        table = read_wrdata(folder / "model_tones.txt")
+        rows.append(fit.two_tone_record(table, level, *TONES_WINDOW))
+        (folder / "model_tones.txt").rename(folder / f"model_tones_{level}dbm.txt")
+    return rows
+
+
+def figures(folder, header, netlist):
+    for name in ("lnta_ac", "lnta_tran", "mixer_ac", "mixer_tran", "tia_ac", "tia_tran", "receiver_ac"):
+        simulate(name, folder, header, netlist)
+    lnta, fit_error, mixer, tia = fit_blocks(folder)
+    write_parameters(folder, lnta, mixer, tia)
+
+    simulate("model_ac", folder, header, netlist)
+    model_gm = fit.differential_gm(read_wrdata(folder / "model_carrier.txt"))
+    receiver_gm = fit.differential_gm(read_wrdata(folder / "receiver_carrier.txt"),
+                                      currents=("i(v.xrx.xcpl.vmix_p)", "i(v.xrx.xcpl.vmix_n)"))
+    write_parameters(folder, lnta, mixer, tia, model_gm)
+
+    rows = run_tones(folder, lnta)
+    with (folder / "model_tones.csv").open("w") as table:
+        table.write(",".join(rows[0]) + "\n")
+        for row in rows:
+            table.write(",".join(f"{value:.6g}" for value in row.values()) + "\n")
+    judged = next(row for row in rows if row["input_dbm"] == JUDGED_LEVEL_DBM)
+
+    return {
+        "lnta_rin_ohm": lnta.rin,
+        "lnta_crf_pf": lnta.crf * 1e12,
+        "lnta_gm_p_ms": lnta.gm_p * 1e3,
+        "lnta_gm_n_ms": lnta.gm_n * 1e3,
+        "lnta_f_in_mhz": lnta.f_in / 1e6,
+        "lnta_f_p_ghz": lnta.f_p / 1e9,
+        "lnta_f_n_ghz": lnta.f_n / 1e9,
+        "lnta_gout_p_ms": lnta.gout_p * 1e3,
+        "lnta_cout_p_pf": lnta.cout_p * 1e12,
+        "lnta_gout_n_ms": lnta.gout_n * 1e3,
+        "lnta_cout_n_pf": lnta.cout_n * 1e12,
+        "lnta_fit_error_db": fit_error,
+        "lnta_c3_per_v2": lnta.c3,
+        "lnta_iip3_dbm": fit.lnta_iip3_dbm(lnta),
+        "mixer_ron_ohm": mixer.ron,
+        "mixer_cin_pf": mixer.cin * 1e12,
+        "mixer_c3_per_a2": mixer.c3,
+        "tia_rf_ohm": tia.rf,
+        "tia_cf_pf": tia.cf * 1e12,
+        "tia_rin_ohm": tia.rin,
+        "tia_csh_pf": tia.csh * 1e12,
+        "tia_c3_per_v2": tia.c3,
+        "gm_model_ms": abs(model_gm) * 1e3,
+        "gm_receiver_ms": abs(receiver_gm) * 1e3,
+        "gm_error_db": fit.gm_error_db(model_gm, receiver_gm),
+        "conversion_gain_db": rows[0]["conversion_gain_db"],
+        "iip3_low_dbm": judged["iip3_low_dbm"],
+        "iip3_high_dbm": judged["iip3_high_dbm"],
+        "iip3_dbm": min(judged["iip3_low_dbm"], judged["iip3_high_dbm"]),
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    except KeyError as missing:
+        sys.exit(f"model testbench: {missing} is not set; run it through signoff")
+    try:
+        values = figures(folder, header, netlist)
+    except MeasurementError as error:
+        sys.exit(f"model testbench failed: {error}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.exit(f"model testbench failed: {name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -50,11 +50,13 @@ geometry (`make merged_core`), which keeps every extracted capacitor and makes
 the transients four times faster. The MIM couplers, which are not drawn,
 carry their bottom plates as estimated wire loads. The noise figure is an
 estimate of the clocked receiver's noise from `.noise` with the I switches
-held on, because ngspice has no periodic noise analysis. The gate resistance
-of the unit devices is in no figure, because the kit's models have none and
-the extraction is capacitance only. A hand estimate puts it at about 0.1 dB
-of noise figure at ss_hot (`doc/design_notes.rst`). The two model rows
-have no figure until the Verilog-A model is built. signoff's own row lines
+held on, because ngspice has no periodic noise analysis. The
+[datasheet](doc/datasheet.rst) gives every figure of the run at each corner
+with its source, and works out by hand what no simulation here holds: the
+gate resistance of the unit devices, the mixer's harmonic folding and what
+the TIAs add at baseband. The two model rows come from the command bench
+`model` and show "model" in the From column, or "not run" in a run without
+that bench. signoff's own row lines
 read "on the schematic" in this configuration of kind models, while its note
 names only the mixer, the TIA OTA and the bias mirror as schematic, so the
 table below names the core's view from each run's own netlist.
@@ -82,7 +84,7 @@ table below names the core's view from each run's own netlist.
 | In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | not run | | | | open |
 | Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | not run | | | | open |
 
-Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19. The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics.
+Figures from clean-clone CI run of stop 8. The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -103,7 +105,7 @@ Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19
 | Settling after the supply ramp | us | 0.2 | 0.3344 | 0.3344 | 0.1719 |
 | Settling from the TIA nodes preset to vdd | us | 0.149 | 0.3344 | 0.2083 | 0.1094 |
 
-Figures from signoff run signoff/rx.toml in .ci/run on a clean clone, 2026-12-19 on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
+Figures from clean-clone CI run of stop 8 on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
 <!-- end of results table -->
 
 ## Design choices
@@ -157,8 +159,8 @@ which has its own tests.
 
 ## Running it
 
-The project needs the tools of the machine image: xschem, ngspice, Magic,
-Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and
+The project needs the tools of the machine image: xschem, ngspice, OpenVAF,
+Magic, Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and
 `signoff`, the project's sign-off tool. `signoff` runs every testbench at
 every corner of the specification and judges each figure against its limit,
 and for the drawn core it also runs DRC, LVS and the extraction. Only a run
@@ -170,12 +172,21 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job |
-| `make deps check` | netlists and the core layout from source, the measurement tests, and `signoff run` on every configuration; `.ci/run` calls it |
+| `make deps check` | netlists, the model and the core layout from source, the measurement tests, `signoff run` on every configuration and `make model_check`; `.ci/run` calls it |
 | `make layout` | the core layout into `build/layout/` |
 | `make wiring` | the extracted wiring of am_out, out_p and out_n |
 | `make ratio_sweep` | the gm ratio, Rf and C_lag sweep on the schematic, into `doc/ratio_sweep.rst` |
 | `make clocked_blocker` | the wanted tone under a blocker 100 MHz below the LO, with the LO running, at tt and ss_hot |
 | `make unit_table` | the unit inverter at every corner, on the schematic |
+| `make model` | the Verilog-A model compiled by OpenVAF into `build/model/`; every simulation of `signoff/rx.toml` loads it |
+| `make model_check` | the model's conversion gain against rx_tran's at every corner of the last sign-off run, within 0.5 dB |
+| `make twotone` | the transistors' two-tone run at tt at three levels, the model at tt beside it, and `doc/twotone.png` |
+| `make compression` | the in-band 1 dB compression of the transistors at ff_cold |
+| `make plots` | S11, Gm and the held-on noise figure over the band at four corners, into `doc/` |
+| `make bb_noise` | the TIAs' baseband noise at 100 kHz referred to the pin, at four corners |
+| `make power_split` | the power of the core, each TIA and the bias at tt |
+| `make pictures` | the core's symbol and schematics exported by xschem (needs xvfb-run) |
+| `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off run in `SPEC_RUN` (default `build/signoff/rx/spec`), `make unit_table` and the records of `make bb_noise` and `make power_split` where they exist |
 
 While working, `make rf_ac CORNER=ss_hot` runs one testbench at one
 corner, and `signoff extract signoff/lnta_core.toml lnta_core` checks the
@@ -183,6 +194,8 @@ core's LVS in seconds.
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet for integrating the IP. Its tables are
+  `doc/datasheet_figures.rst`, generated by `make datasheet`.
 - `doc/design_review.rst` keeps the plan's review findings and what covers each.
 - `doc/design_notes.rst` keeps each design failure met, with its cause and fix.
 - `doc/ratio_sweep.rst` is the ratio and equaliser sweep, generated by `make ratio_sweep`.
@@ -191,8 +204,14 @@ The specification was written from a master's thesis, *Receiver front ends
 for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 4.2, Gain switching LNTA based RX).
 
-## Not built yet
+## Known limits
 
-The Verilog-A model with the in-band IIP3 and model agreement rows, the
-in-band compression run at ff_cold, and the planted fault that moves a
-figure of the model. `signoff/pending` lists each, and CI prints that list.
+The noise rows judge `.noise` with the switches held on at 960 MHz, as the
+specification defines them, and the TIAs' own noise hardly reaches that
+figure. Referred to the pin at 100 kHz, it adds 3.1 to 4.0 dB to the
+held-on estimate (`make bb_noise`), so the receiver as drawn needs a
+quieter TIA before its link budget can use the 4.5 dB of the noise row. The
+datasheet works out the clocked estimate, and doc/design_notes.rst gives the
+cause. The behavioural model reads the in-band IIP3 about 1.4 dB higher than
+the transistors' two-tone run at tt, because it does not commutate its
+mixer.
