@@ -81,10 +81,10 @@ table below names the core's view from each run's own netlist.
 | Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.9233 | -2.398 | ss_hot | extracted core | shown |
 | TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 48.09 | 46.25 | ss_hot | extracted core | shown |
 | TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 32.47 | 31.84 | ss_hot | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | not run | | | | open |
-| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | not run | | | | open |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -2.979 | -4.075 | ss_hot | model | met |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.06297 | 0.08687 | ss_hot | model | met |
 
-Figures from clean-clone CI run of stop 8. The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics.
+Figures from the clean-clone CI run of commit a36b1c7 (2026-12-19). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Figures from clean-clone CI run of stop 8. The worst figure of a row with sample
 | Settling after the supply ramp | us | 0.2 | 0.3344 | 0.3344 | 0.1719 |
 | Settling from the TIA nodes preset to vdd | us | 0.149 | 0.3344 | 0.2083 | 0.1094 |
 
-Figures from clean-clone CI run of stop 8 on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
+Figures from the clean-clone CI run of commit a36b1c7 (2026-12-19) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
 <!-- end of results table -->
 
 ## Design choices
