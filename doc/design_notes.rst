@@ -66,7 +66,7 @@ The plan's gm-ratio rule pushed the phase imbalance over its row
   275 ohm instead. The first cut's sizing table came from the block
   characterisation decks, which the project does not keep. It is replaced by
   the sweep that ``make ratio_sweep`` reruns from the project's own
-  testbenches (see `Gm ratio, Rf and C_lag sweep`_ below).
+  testbenches (see *Gm ratio, Rf and C_lag sweep*, made by ``make ratio_sweep``).
 
 Phase imbalance and Am output pole budgets missed
   Before mismatch the phase imbalance is 16.6 to 22.8 degrees over the

@@ -211,7 +211,7 @@ specification defines them, and the TIAs' own noise hardly reaches that
 figure. Referred to the pin at 100 kHz, it adds 3.1 to 4.0 dB to the
 held-on estimate (`make bb_noise`), so the receiver as drawn needs a
 quieter TIA before its link budget can use the 4.5 dB of the noise row. The
-datasheet works out the clocked estimate, and doc/design_notes.rst gives the
+datasheet works out the clocked estimate, and the design notes (section TIA) give the
 cause. The behavioural model reads the in-band IIP3 about 1.4 dB higher than
 the transistors' two-tone run at tt, because it does not commutate its
 mixer.
