@@ -136,6 +136,17 @@ twotone: netlist merged_core
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.twotone_plot build/twotone_model/spec/model/tt doc/twotone.png \
 	  build/signoff/rx.sim.twotone/spec/twotone/tt_level_*
 
+# the RF path's own two-tone runs and the clocked mixer's load, at tt, each
+# bench in a folder of its own so the four run at once
+DIAGNOSIS := lnta_tones held_tones linear_tones clocked_tone
+.PHONY: model_diagnosis
+model_diagnosis: netlist merged_core
+	@mkdir -p build/diagnosis; pids=""; for bench in $(DIAGNOSIS); do \
+	  signoff sim signoff/rx.toml $$bench --corner tt -j 1 --out build/diagnosis/$$bench > build/diagnosis/$$bench.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(DIAGNOSIS); do head -n 1 build/diagnosis/$$bench.log; done; exit $$status
+
 compression: netlist merged_core
 	signoff sim signoff/rx.toml compression --corner ff_cold --at level=$(COMPRESSION_LEVELS) -j 3
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.linearity compression build/signoff/rx.sim.compression/spec/compression $(COMPRESSION_LEVELS)

@@ -378,11 +378,12 @@ every figure of this table comes from the model.
 The transistors' two-tone run (``make twotone``, extracted core with the
 schematic mixer and TIAs, LO running, tt, 7 us a level) gives -4.3 dBm,
 with IM3 rising 2.96 to 2.98 dB/dB from -35 to -25 dBm a tone. The model at
-tt gives -3.0 dBm, 1.4 dB higher. One-off runs at tt put about 0.9 dB of
-the first difference on the switches and the LNTA's output swing into its
-real load, which the mixer's cubic now carries, and most of the rest on the
-commutated mixer, whose input looks like about 47 ohm at the LNTA outputs
-against 29 ohm held on (*Design notes*, section Behavioural model). The
+tt gives -3.0 dBm, 1.4 dB higher. ``make model_diagnosis`` (tt, extracted
+core) puts about 0.9 dB of the first difference on the switches and the
+LNTA's output swing into its real load, which the mixer's cubic now carries,
+and most of the rest on the commutated mixer, whose input reads 45 ohm at
+LO + 1 MHz against 28 ohm held on (*Design notes*, section Behavioural
+model). The
 in-band 1 dB compression at ff_cold, the corner with the largest gain, is
 -12.5 dBm at the input, with each TIA output 0.15 V from vss at that point
 (``make compression``, extracted core, *Design notes*, section Linearity
@@ -469,7 +470,7 @@ Self-bias drift under a long blocker
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each bank gate follows its own output through Rbn or Rbp (65 and 320 kohm at
-tt) with a time constant of 0.5 us or more against its coupler, longer than
+tt, from their drawn size) with a time constant of 0.5 us or more against its coupler, longer than
 rf_blocker's 40 ns. Under a blocker that lasts, the gate settles where the
 mean n and p currents of the bank agree. A square law rectifies k a^2/4 in
 each device for a gate swing a, and the two devices rectify the same only if

@@ -343,14 +343,14 @@ Behavioural model
 -----------------
 
 The model testbench fits its blocks at each corner on the extracted core of
-the same run (benches/model). Figures below name that testbench, or say that
-they come from one-off decks on the same extracted netlist at tt, which the
-project does not keep.
+the same run (benches/model). Figures below name that testbench or the make
+target that made them.
 
 The LNTA's reference plane moved behind the output couplers
   The first fit took the LNTA with all its couplers, shorted at the mixer
-  inputs. There the n side carried a phase lead (about 5 degrees at
-  960 MHz), which no pair of real poles can give, and its output admittance
+  inputs (a first version of the model testbench at tt). There the n side
+  carried a phase lead (about 5 degrees at 960 MHz), which no pair of real
+  poles can give, and its output admittance
   held the 20 pF coupler in series with C_lag. rx_couplers is now two halves
   of the same circuit, and the LNTA is fitted between them, with its core
   outputs held at RF through ideal 1 uF DC blocks, because the banks
@@ -362,20 +362,20 @@ The LNTA's reference plane moved behind the output couplers
 Model IIP3 2.2 dB above the transistors
   With the LNTA's cubic from its short-circuit compression and the TIA's
   from its own two-tone run, the model gave -2.0 dBm at tt against -4.2 dBm
-  from ``make twotone`` at the same level. One-off decks at tt placed the
-  difference. The LNTA alone, shorted, with two tones 200 kHz apart, gives
-  -1.4 dBm, as its compression fit predicts, so the cubic and the
-  memoryless form hold. The held-on receiver's mixer current gives
-  -2.3 dBm, and -1.8 dBm with linear 28.4 ohm resistors in place of the
-  I switches. The switches and the LNTA's own output swing into its real
-  load therefore cost about 0.9 dB, and the TIA (IM3 75 dB under the tones
-  at this level) almost nothing. The mixer model now carries a cubic of its
-  input current, fitted from the LNTA driving the held-on mixer at the same
-  source levels (mixer_tran), and the model reads -3.0 dBm at tt. The
-  remaining 1.3 to 1.4 dB is the commutated mixer. With the LO running, a
-  single tone at -30 dBm puts 21.6 mV on out_p against 14.2 mV held on, as
-  the 25% mixer's input looks like about 47 ohm rather than 29 ohm, and the
-  model does not commutate its mixer.
+  from ``make twotone`` at the same level. ``make model_diagnosis`` places
+  the difference, with two tones at -30 dBm each at tt on the extracted
+  core. The LNTA alone, its outputs held at RF, gives -1.4 dBm, as its
+  compression fit predicts, so the cubic and the memoryless form hold. The
+  held-on receiver's mixer current gives -2.3 dBm, and -1.8 dBm with linear
+  28.4 ohm resistors in place of the I switches. The switches and the
+  LNTA's own output swing into its real load therefore cost about 0.9 dB,
+  and the TIA (IM3 75 dB under the tones at this level) almost nothing. The
+  mixer model now carries a cubic of its input current, fitted from the
+  LNTA driving the held-on mixer at the same source levels (mixer_tran), and
+  the model reads -3.0 dBm at tt. The remaining 1.3 to 1.4 dB is the
+  commutated mixer. With the LO running the mixer's input at LO + 1 MHz
+  reads 45 ohm against 28 ohm held on, so the LNTA outputs swing about
+  1.6 times as far, and the model does not commutate its mixer.
 
 The TIA's fitted C_F is an effective pole
   The TIA's transimpedance is fitted on its magnitude up to 1.5 MHz. The
@@ -395,7 +395,8 @@ An output-stage slip in the TIA could not fail the IIP3 row
   conversion gain 0.5 to 16 dB), so the row failed for a reason other than
   linearity. The planted fault is the feedback resistors at a tenth of
   their width. The TIA works, its gain rises 11.7 dB, and the model's IIP3
-  falls to -12.1 to -14.6 dBm over the corners.
+  falls to -12.1 to -14.6 dBm over the corners (faults check of
+  ``signoff run signoff/rx.toml``).
 
 Linearity records
 -----------------

@@ -182,6 +182,7 @@ On a fresh machine, from the project's root:
 | `make model_check` | the model's conversion gain against rx_tran's at every corner of the last sign-off run, within 0.5 dB |
 | `make twotone` | the transistors' two-tone run at tt at three levels, the model at tt beside it, and `doc/twotone.png` |
 | `make compression` | the in-band 1 dB compression of the transistors at ff_cold |
+| `make model_diagnosis` | the RF path's own two-tone runs (LNTA alone, held on, linear switches) and the clocked mixer's load at tt, where the model's IIP3 parts from the transistors' |
 | `make plots` | S11, Gm and the held-on noise figure over the band at four corners, into `doc/` |
 | `make bb_noise` | the TIAs' baseband noise at 100 kHz referred to the pin, at four corners |
 | `make power_split` | the power of the core, each TIA and the bias at tt |
