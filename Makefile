@@ -175,6 +175,15 @@ bb_noise: netlist merged_core
 power_split: netlist merged_core
 	signoff sim signoff/rx.toml power_split --corner tt -j 1 --out build/power_split/tt
 
+# the held-on receiver with ideal supplies and through 1 nH and 0.1 ohm in
+# each of vdd and vss, side by side at tt and ss_hot
+SUPPLY_LEADS_CORNERS := tt,ss_hot
+.PHONY: supply_leads
+supply_leads: netlist merged_core
+	signoff sim signoff/rx.toml supply_leads --corner $(SUPPLY_LEADS_CORNERS) --at lead=0,1 -j 1 --out build/supply_leads
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.supply_leads build/supply_leads/table.txt \
+	  build/supply_leads/spec/supply_leads $(SUPPLY_LEADS_CORNERS)
+
 # xschem exports PNG only to a display: this needs xvfb-run (Debian package xvfb)
 pictures:
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.pictures doc

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, linearity
+from . import budget, diagnosis, figures, linearity, supply_leads
 from .netlist import flatten, read_netlist, subcircuit_devices
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
@@ -367,6 +367,7 @@ BENCHES = {
     "compression": linearity.compression,
     "bb_noise": budget.bb_noise,
     "power_split": budget.power_split,
+    "supply_leads": supply_leads.supply_leads,
     "lnta_tones": diagnosis.lnta_tones,
     "held_tones": diagnosis.held_tones,
     "linear_tones": diagnosis.linear_tones,

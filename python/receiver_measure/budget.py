@@ -119,18 +119,19 @@ def supply_meters(deck):
     return meters
 
 
-def check_like_receiver(deck, meters):
-    """The deck's blocks must be lnta_rx's own, with the metered nets in place of vdd."""
+def check_like_receiver(deck, rename, outside=()):
+    """The deck's blocks must be lnta_rx's own once rename maps its nets onto lnta_rx's.
+
+    Instances of the subcircuits in outside stand beside the receiver and are not compared.
+    """
     if RECEIVER not in deck.subcircuits:
         raise MeasurementError(f"the run's netlist has no subcircuit {RECEIVER}")
-    rename = {net: "vdd" for net in meters.values()}
-    rename["0"] = "vss"
 
     def instances(lines, nets):
         found = {}
         for line in lines:
             name, letter, model, nodes = parse_instance(line)
-            if letter == "x":
+            if letter == "x" and model not in outside:
                 found[name] = (model, tuple(nets.get(node, node) for node in nodes))
         return found
 
@@ -144,7 +145,7 @@ def check_like_receiver(deck, meters):
 def power_split(folder):
     deck = read_netlist(folder / "run.sp")
     meters = supply_meters(deck)
-    check_like_receiver(deck, meters)
+    check_like_receiver(deck, {**{net: "vdd" for net in meters.values()}, "0": "vss"})
 
     values = read_printed(folder / "power_op.txt")
     nodes = ["v(vdd)", "i(vdd)", "v(vcm)", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)"]

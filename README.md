@@ -186,6 +186,7 @@ On a fresh machine, from the project's root:
 | `make plots` | S11, Gm and the held-on noise figure over the band at four corners, into `doc/` |
 | `make bb_noise` | the TIAs' baseband noise at 100 kHz referred to the pin, at four corners |
 | `make power_split` | the power of the core, each TIA and the bias at tt |
+| `make supply_leads` | the held-on receiver with ideal supplies and with 1 nH and 0.1 ohm in each of vdd and vss, side by side at tt and ss_hot, into `build/supply_leads/table.txt` |
 | `make pictures` | the core's symbol and schematics exported by xschem (needs xvfb-run) |
 | `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off run in `SPEC_RUN` (default `build/signoff/rx/spec`), `make unit_table` and the records of `make bb_noise` and `make power_split` where they exist |
 
