@@ -11,6 +11,19 @@ file mkdir $out_dir
 set pitch 4.2
 set pfet_y 4.6
 
+# metal2 rails and nfet drain strap, metal4 straps, relative to a row's nfet centre line
+set vss_rail_bottom -0.58
+set vss_rail_top 0.0
+set vdd_rail_bottom [expr {$pfet_y - 1.23}]
+set vdd_rail_top [expr {$pfet_y + 0.16}]
+set vss_strap_bottom -1.8
+set vss_strap_top 1.75
+set vdd_strap_bottom 2.15
+set vdd_strap_top 7.0
+set drain_y 0.32
+set spine_w 4.8
+set spine_gap 1.6
+
 # row tracks, relative to a row's nfet centre line
 set track_in_a -2.2
 set track_in_b -3.0
@@ -38,8 +51,31 @@ proc via1v {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
+# via1 cuts along a source or drain stripe, as many as the rail holds
+proc via1_column {x y1 y2} {
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
+}
 proc via2 {x y} { via_box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] via2_draw }
+# two via2 cuts one above the other, from a metal2 tab to a vertical metal3 line
+proc via2_pair {x y1 y2} {
+    rect m2 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+    rect via2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+}
+# via2 from a metal2 strap to a vertical metal3 line, with no metal2 of its own
+proc via2_line {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
 proc via3 {x y} { via_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] via3_draw }
+
+# via2 array from a metal2 rail or pad, metal3 pad, via3 array up to the metal4 strap
+proc stack {x1 x2 via2_x1 via2_y1 via2_x2 via2_y2 pad_y1 pad_y2} {
+    rect m3 $x1 $pad_y1 $x2 $pad_y2
+    rect m4 $x1 $pad_y1 $x2 $pad_y2
+    rect via2 $via2_x1 $via2_y1 $via2_x2 $via2_y2
+    rect via3 [expr {$x1 + 0.05}] [expr {$pad_y1 + 0.1}] [expr {$x2 - 0.05}] [expr {$pad_y2 - 0.1}]
+}
 
 # li pad up to metal3, for the resistor ends
 proc stack_li_m3 {x y} {
@@ -83,25 +119,32 @@ proc center_cell {name x y} {
     select clear
 }
 
-# nfet and pfet of one unit, with their gate straps and the ring ties
+# nfet and pfet of one unit, with their gate straps, rails and the ring ties
 proc unit_devices {} {
-    global pfet_y
+    global pfet_y pitch vss_rail_bottom vss_rail_top vdd_rail_bottom vdd_rail_top
     device sky130_fd_pr__nfet_01v8_lvt mn 0 0 w 1.25 l 0.15 nf 4 guard 1 topc 1 botc 1
     device sky130_fd_pr__pfet_01v8_lvt mp 0 $pfet_y w 2.5 l 0.35 nf 4 guard 1 topc 1 botc 1
 
-    # nfet fingers alternate their single gate contact at this length
-    foreach x {-0.24 0.72} { via1 $x 0.9 }
-    foreach x {-0.72 0.24} { via1 $x -0.9 }
-    rect m2 -0.6 0.72 0.9 1.08
-    rect m2 -0.9 -1.08 0.6 -0.72
+    # At this length the generator contacts each nfet finger at one end only, so
+    # a poly strap joins the finger heads at both ends, with a contact on every
+    # finger and one beyond each outer finger.
+    foreach y {0.9 -0.9} {
+        rect poly -1.275 [expr {$y - 0.165}] 1.275 [expr {$y + 0.165}]
+        rect li -1.275 [expr {$y - 0.085}] 1.275 [expr {$y + 0.085}]
+        foreach x {-1.11 -0.72 -0.24 0.24 0.72 1.11} {
+            rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        rect m1 -1.255 [expr {$y - 0.13}] 1.255 [expr {$y + 0.13}]
+        foreach x {-0.72 -0.24 0.24 0.72} { via1 $x $y }
+        rect m2 -0.9 [expr {$y - 0.18}] 0.9 [expr {$y + 0.18}]
+    }
 
     # pfet gates are contacted at both ends
-    foreach x {-0.96 -0.32 0.32 0.96} {
-        via1 $x [expr {$pfet_y - 1.57}]
-        via1 $x [expr {$pfet_y + 1.57}]
+    foreach y [list [expr {$pfet_y - 1.57}] [expr {$pfet_y + 1.57}]] {
+        foreach x {-0.96 -0.32 0.32 0.96} { via1 $x $y }
+        rect m2 -1.09 [expr {$y - 0.18}] 1.09 [expr {$y + 0.18}]
     }
-    rect m2 -1.14 [expr {$pfet_y - 1.75}] 1.14 [expr {$pfet_y - 1.39}]
-    rect m2 -1.14 [expr {$pfet_y + 1.39}] 1.14 [expr {$pfet_y + 1.75}]
 
     # outer sources to the guard rings
     rect li 0.96 -0.085 1.53 0.085
@@ -109,41 +152,59 @@ proc unit_devices {} {
     rect li 1.28 [expr {$pfet_y - 0.085}] 1.85 [expr {$pfet_y + 0.085}]
     rect li -1.85 [expr {$pfet_y - 0.085}] -1.28 [expr {$pfet_y + 0.085}]
 
-    # supply rails, continuous along the row
-    global pitch
+    # supply rails along the row, two via1 cuts on each nfet source and four on each pfet source
     set half [expr {$pitch / 2.0}]
-    foreach x {-0.96 0 0.96} { via1v $x -0.3 }
-    rect m2 -$half -0.48 $half -0.12
-    foreach x {-1.28 0 1.28} { via1v $x [expr {$pfet_y - 0.5}] }
-    rect m2 -$half [expr {$pfet_y - 0.68}] $half [expr {$pfet_y - 0.32}]
+    rect m2 -$half $vss_rail_bottom $half $vss_rail_top
+    foreach x {-0.96 0 0.96} { via1_column $x $vss_rail_bottom $vss_rail_top }
+    rect m2 -$half $vdd_rail_bottom $half $vdd_rail_top
+    foreach x {-1.28 0 1.28} { via1_column $x [expr {$vdd_rail_bottom + 0.08}] [expr {$vdd_rail_top - 0.09}] }
 }
 
 # active unit
 load lnta_unit
 unit_devices
-foreach x {-0.48 0.48} { via1v $x 0.3 }
-rect m2 -0.66 0.12 [expr {$out_x + 0.19}] 0.48
+foreach x {-0.48 0.48} { via1v $x $drain_y }
+rect m2 -0.66 [expr {$drain_y - 0.18}] [expr {$out_x + 0.19}] [expr {$drain_y + 0.18}]
 foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y + 0.5}] }
 rect m2 -0.82 [expr {$pfet_y + 0.32}] [expr {$out_x + 0.19}] [expr {$pfet_y + 0.68}]
 
-set in_bottom [expr {$track_in_b - 0.25}]
+set in_bottom [expr {$track_in_b - 0.4}]
 set out_top [expr {$track_out_b + 0.25}]
-rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 1.735}]
-foreach y [list -0.9 0.9 [expr {$pfet_y - 1.57}] [expr {$pfet_y + 1.57}]] { via2 $in_x $y }
-rect m3 [expr {$out_x - 0.19}] 0.135 [expr {$out_x + 0.19}] $out_top
-foreach y [list 0.3 [expr {$pfet_y + 0.5}]] { via2 $out_x $y }
+rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 2.15}]
+# two via2 cuts from each gate strap to the in line, on a tab away from the device
+foreach {y1 y2} [list 0.72 1.4 -1.4 -0.72 [expr {$pfet_y - 2.07}] [expr {$pfet_y - 1.39}] \
+        [expr {$pfet_y + 1.39}] [expr {$pfet_y + 2.07}]] {
+    via2_pair $in_x $y1 $y2
+}
+rect m3 [expr {$out_x - 0.19}] [expr {$drain_y - 0.165}] [expr {$out_x + 0.19}] $out_top
+foreach y [list $drain_y [expr {$pfet_y + 0.5}]] { via2_line $out_x $y }
 
 # shorted dummy: drains and gates on the rails, no in or out lines
 load lnta_dummy
 unit_devices
-foreach x {-0.48 0.48} { via1v $x -0.3 }
-foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y - 0.5}] }
+foreach x {-0.48 0.48} { via1_column $x $vss_rail_bottom $vss_rail_top }
+foreach x {-0.64 0.64} { via1_column $x [expr {$vdd_rail_bottom + 0.08}] [expr {$vdd_rail_top - 0.09}] }
 rect m3 [expr {$in_x - 0.19}] -1.065 [expr {$in_x + 0.19}] 1.065
-foreach y {-0.9 -0.3 0.9} { via2 $in_x $y }
+foreach y {-0.9 -0.3 0.9} { via2_line $in_x $y }
 rect m3 [expr {$in_x - 0.19}] [expr {$pfet_y - 1.735}] [expr {$in_x + 0.19}] [expr {$pfet_y + 1.735}]
-foreach y [list [expr {$pfet_y - 1.57}] [expr {$pfet_y - 0.5}] [expr {$pfet_y + 1.57}]] { via2 $in_x $y }
+foreach y [list [expr {$pfet_y - 1.57}] [expr {$pfet_y - 0.5}] [expr {$pfet_y + 1.57}]] { via2_line $in_x $y }
 
 load lnta_core
+
+# Supply stacks across the boundary between two units, over metal2 pads off the
+# rails. The metal3 pads keep about 0.5 um from the in and out lines, which they
+# flank over most of their length, to hold down the lines' capacitance.
+proc boundary_stacks {xb y0} {
+    global vss_strap_bottom vss_strap_top vdd_strap_bottom vdd_strap_top
+    set x1 [expr {$xb + 0.165}]
+    set x2 [expr {$xb + 1.11}]
+    rect m2 [expr {$xb + 0.19}] [expr {$y0 - 1.7}] [expr {$xb + 1.06}] [expr {$y0 + 1.6}]
+    stack $x1 $x2 [expr {$xb + 0.19}] [expr {$y0 - 1.65}] [expr {$xb + 1.02}] [expr {$y0 + 1.55}] \
+        [expr {$y0 + $vss_strap_bottom}] [expr {$y0 + $vss_strap_top}]
+    rect m2 [expr {$xb + 0.19}] [expr {$y0 + 2.3}] [expr {$xb + 0.87}] [expr {$y0 + 6.9}]
+    stack $x1 $x2 [expr {$xb + 0.19}] [expr {$y0 + 2.35}] [expr {$xb + 0.87}] [expr {$y0 + 6.85}] \
+        [expr {$y0 + $vdd_strap_bottom}] [expr {$y0 + $vdd_strap_top}]
+}
 
 # one row of units with a dummy at each end; kinds is a list of "in out" track pairs
 proc row {prefix y0 kinds} {
@@ -155,11 +216,14 @@ proc row {prefix y0 kinds} {
         set xc [expr {$pitch * $slot + $pitch / 2.0}]
         place lnta_unit ${prefix}$slot $xc $y0
         lassign $kind in_y out_y
-        via2 [expr {$xc + $in_x}] [expr {$y0 + $in_y}]
+        via2_pair [expr {$xc + $in_x}] [expr {$y0 + $in_y - 0.34}] [expr {$y0 + $in_y + 0.34}]
         via2 [expr {$xc + $out_x}] [expr {$y0 + $out_y}]
     }
     incr slot
     place lnta_dummy ${prefix}_dummy_right [expr {$pitch * $slot + $pitch / 2.0}] $y0
+    for {set boundary 1} {$boundary <= $slot} {incr boundary} {
+        boundary_stacks [expr {$pitch * $boundary}] $y0
+    }
     return [expr {$pitch * ($slot + 1)}]
 }
 
@@ -183,16 +247,38 @@ set am_kinds {}
 for {set i 0} {$i < 13} {incr i} { lappend am_kinds [list $track_in_a $track_out_a] }
 set am_end [row xa $am_y $am_kinds]
 
-# supply bars at the left end
-set rail_left -4.5
-foreach y0 [list $gm_y $am_y] {
-    rect m2 $rail_left [expr {$y0 - 0.48}] 0 [expr {$y0 - 0.12}]
-    rect m2 $rail_left [expr {$y0 + $pfet_y - 0.68}] 0 [expr {$y0 + $pfet_y - 0.32}]
-    via2 -1.5 [expr {$y0 - 0.3}]
-    via2 -3.5 [expr {$y0 + $pfet_y - 0.5}]
+# Supply network: metal4 straps over both rows, fed at both ends from metal5
+# spines that carry the pins. The right spines stand between the gm row's end
+# and C_lag, whose top plate is metal4, and every strap ends at them.
+set vss_left [list -4.5 [expr {-4.5 + $spine_w}]]
+set vdd_left [list [expr {-4.5 + $spine_w + $spine_gap}] [expr {-4.5 + 2 * $spine_w + $spine_gap}]]
+set vss_right [list [expr {$gm_end + 0.5}] [expr {$gm_end + 0.5 + $spine_w}]]
+set vdd_right [list [expr {$gm_end + 0.5 - $spine_gap - $spine_w}] [expr {$gm_end + 0.5 - $spine_gap}]]
+set spine_bottom [expr {$gm_y + $vss_strap_bottom}]
+set spine_top [expr {$am_y + $vdd_strap_top}]
+
+proc spine {name x1 x2 y1 y2 pin_y} {
+    rect m5 $x1 $y1 $x2 $y2
+    pin $name m5 $x1 [expr {$pin_y - 1.0}] $x2 [expr {$pin_y + 1.0}]
 }
-pin vss m3 -2.0 [expr {$gm_y - 1.0}] -1.0 [expr {$am_y + 1.0}]
-pin vdd m3 -4.0 [expr {$gm_y + $pfet_y - 1.0}] -3.0 [expr {$am_y + $pfet_y + 1.0}]
+
+proc strap {spines y1 y2} {
+    rect m4 [lindex $spines 0 0] $y1 [lindex $spines end 1] $y2
+    foreach spine $spines {
+        lassign $spine sx1 sx2
+        rect via4 [expr {$sx1 + 0.12}] $y1 [expr {$sx2 - 0.12}] $y2
+    }
+}
+
+foreach y0 [list $gm_y $am_y] {
+    strap [list $vss_left $vss_right] [expr {$y0 + $vss_strap_bottom}] [expr {$y0 + $vss_strap_top}]
+    strap [list $vdd_left $vdd_right] [expr {$y0 + $vdd_strap_bottom}] [expr {$y0 + $vdd_strap_top}]
+}
+# pins halfway between the rows
+set pin_y [expr {($gm_y + $pfet_y + $am_y) / 2.0}]
+foreach {name spines} [list vss [list $vss_left $vss_right] vdd [list $vdd_left $vdd_right]] {
+    foreach x_range $spines { spine $name {*}$x_range $spine_bottom $spine_top $pin_y }
+}
 
 # Am tracks and Rf beside the row end
 set track_start 5.0
