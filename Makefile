@@ -111,6 +111,12 @@ build/extracted/lnta_core_merged.spice: build/layout/lnta_core.gds build/xschem/
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.fingers build/extracted/lnta_core.spice \
 	  build/xschem/lnta_core.spice lnta_core $@
 
+# supply drop and Gm of the drawn core with Magic's resistance extraction,
+# one corner a run: make ir_drop CORNER=ff_cold
+.PHONY: ir_drop
+ir_drop: netlist layout
+	signoff sim signoff/lnta_core.toml ir_drop --corner $(CORNER) -j 1 --out build/ir_drop/$(CORNER)
+
 # extracted wiring capacitance of the core's output nets
 wiring: layout netlist
 	signoff extract signoff/lnta_core.toml lnta_core

@@ -235,6 +235,75 @@ core_ac found no mixer
   mixer, TIA OTA and bias mirror schematics itself, and its run folder holds
   the extracted core with its 40 wiring capacitors beside them.
 
+Supply drop of the first drawn rails
+  The sign-off extraction is capacitance only, so no row of
+  signoff/rx.toml sees the resistance of the core's rails, vias and source
+  contacts. The ir_drop testbench of signoff/lnta_core.toml
+  (``make ir_drop CORNER=tt``) extracts the built GDS again with Magic's
+  extresist, in the style of the corner's resistor corner (ngspice() at tt,
+  ngspice(hrhc) at the slow corners, ngspice(lrlc) at ff_cold). It solves
+  the core's DC operating point alone from an ideal supply, with the
+  feedback ends joined as lnta_rx joins them, and runs core_ac with the
+  receiver's own text, its xcore instance pointed at the resistance-extracted
+  core. Its rows ir_drop (at most 10 mV) and rc_gm (at least 30 mS) miss on
+  the first drawn rails, which are 0.36 um of metal2 fed from the left end:
+
+  =====================================  =======  =======  =======  =======
+  Figure                                 tt       ss_cold  ss_hot   ff_cold
+  =====================================  =======  =======  =======  =======
+  Core current, C only (mA)              12.66    4.98     7.83     20.20
+  Core current, R and C (mA)             8.38     3.29     5.18     13.47
+  Drop on vdd, pins to stack tops (mV)   130.7    68.7     108.3    153.4
+  Drop on vss (mV)                       117.0    63.1     99.3     134.1
+  Worst contact stack, vdd (mV)          12.3     7.2      11.3     12.0
+  Worst contact stack, vss (mV)          10.9     6.5      10.2     10.0
+  Gm, C only (mS)                        47.61    35.48    33.08    64.25
+  Gm, R and C (mS)                       29.46    18.58    17.80    44.49
+  Gm, R and C, contacts shorted (mS)     31.80    20.43    19.51    46.99
+  =====================================  =======  =======  =======  =======
+
+  The worst stack tops are at the far right end of the gm row. The contacts
+  alone cost 4 to 5% of the capacitance-only Gm. Their drop is lower than
+  the 14 to 19 mV expected at ff_cold with the full current, because the
+  rails take a third of it.
+
+  Magic merges a source stripe's licon, li, mcon, metal1 and via1 into one
+  resistor (69.7 ohm on an nfet middle stripe at tt, 34.5 ohm at ff_cold)
+  from the diffusion contact to the metal2 rail, so there is no metal1 node.
+  The bench takes the rail node at the stripe's via1 in its place. On each
+  source terminal's path of least resistance to the pins, that is the last
+  node at the stripe's x, or the first node where another stripe's path
+  joins, whichever comes first. We added the second condition because a
+  via stack to the straps at a stripe's x carries the rail's current and
+  must not count as that stripe's contacts. On the first drawn rails both
+  give the same node for all 328 source terminals. Every label of a supply
+  becomes a node named after the net, so all pins of a supply are one node
+  and the testbench's supply feeds them together. A second vdd and vss label
+  at the gm row's right end, tried on a copy of the layout, brought the drop
+  at tt to 51 mV. Each run folder holds ir_drop_stacks.csv with the place
+  and drop of every stack.
+
+Gate tracks add to the gate resistance
+  extresist skips a net that reaches only gates, because it has no drive
+  point there. The ir_drop testbench makes the rf, gate_n and gate_p labels
+  ports, which gives each net one, so its Gm carries the gate resistance too
+  (30.08 mS at tt without it) and each bank's resistance comes from the
+  network, from the pin to every gate of one polarity shorted together:
+
+  =========  ==========  ==========  ==========  ==========
+  Bank       nfet, tt    pfet, tt    nfet, ss    pfet, ss
+  =========  ==========  ==========  ==========  ==========
+  Am         14.0 ohm    9.2 ohm     18.7 ohm    12.2 ohm
+  gmn        13.0 ohm    9.2 ohm     16.7 ohm    12.0 ohm
+  gmp        40.0 ohm    25.1 ohm    54.1 ohm    33.9 ohm
+  =========  ==========  ==========  ==========  ==========
+
+  These stop at the channel's edge, so the poly inside each finger (48.2 x
+  8.33/3 ohm a finger on the nfet) comes on top. Most of the rest is in the
+  gate tracks. gate_n runs on 0.5 um of metal2 along the whole gm row from a
+  label at its right end, about 30 ohm end to end, where the estimate above
+  gave 3.0 ohm for the gmn nfet gates from poly and contacts alone.
+
 TIA
 ---
 

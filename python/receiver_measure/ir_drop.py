@@ -1,0 +1,328 @@
+"""The ir_drop testbench: supply drop and Gm of the drawn core with Magic's resistance extraction."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from . import rc_network as rc
+from .model_bench import simulate
+from .waveform import MeasurementError
+
+LAYOUT = Path("build/layout/lnta_core.gds")
+LIMITS = Path("signoff/lnta_core.limits.toml")
+CORE_AC = Path("benches/core_ac.sp")
+HELD_ON = Path("benches/common/held_on.spice")
+RECEIVER = Path("spice/lnta_rx.spice")
+
+CELL = "lnta_core"
+FLAT_CELL = "lnta_core_flat"
+RC_CELL = "lnta_core_rc"
+PORTS = ("rf", "rf_fb", "am_out", "gate_n", "gate_n_fb", "gate_p", "gate_p_fb", "out_n", "out_p", "vdd", "vss")
+
+# the feedback ends as lnta_rx joins them; out_n and out_p stay open at DC
+JOINED = {"rf_fb": "rf", "gate_n_fb": "gate_n", "gate_p_fb": "gate_p"}
+
+MAGIC_SCRIPT = """\
+gds read {layout}
+load {cell}
+flatten {flat}
+load {flat}
+select top cell
+
+select area label
+foreach label [lindex [what -list] 1] {{
+    puts "ir_drop label [lindex $label 0]"
+}}
+select clear
+
+# A net of gates alone has no drive point for extresist, which then skips it.
+# A port on its label gives it one.
+foreach net {{{gates}}} {{
+    findlabel $net
+    port make n s e w
+    puts "ir_drop port $net [port $net index]"
+}}
+
+extract style {style}
+extract all
+ext2sim labels on
+ext2sim
+
+# extresist does nothing, and says nothing, unless the cell is selected
+select top cell
+extresist tolerance 1
+extresist all
+ext2spice cthresh 0.01
+ext2spice extresist on
+ext2spice
+puts "ir_drop extraction finished"
+quit -noprompt
+"""
+
+# The receiver's operating point needs gmin stepping, which KLU does four
+# times faster than the default solver on the resistance-extracted core.
+SOLVER = ".option klu"
+
+TRANSIENT_OP = re.compile(r"transient op", re.I)
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+# Extraction
+
+def extraction_style(corner, limits=LIMITS):
+    """Magic's extraction style for the corner's resistor and capacitor corners."""
+    try:
+        corners = tomllib.loads(Path(limits).read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read the corners of {limits}: {error}") from None
+    found = [entry for entry in corners if entry.get("name") == corner]
+    if len(found) != 1:
+        raise MeasurementError(f"{limits} has no corner {corner}")
+    res, cap = found[0].get("res"), found[0].get("cap")
+    if "SIGNOFF_RES" in os.environ:
+        given = os.environ["SIGNOFF_RES"]
+        if (given if given in ("high", "low") else None) != res:
+            raise MeasurementError(f"corner {corner}: signoff gives res {given!r}, {limits} gives {res!r}")
+    if res is None and cap is None:
+        return "ngspice()"
+    letters = {"high": "h", "low": "l"}
+    if res not in letters or cap not in letters:
+        raise MeasurementError(f"corner {corner}: no Magic style for res {res!r} with cap {cap!r}")
+    return f"ngspice({letters[res]}r{letters[cap]}c)"
+
+
+def extract(folder, style, layout=None):
+    """Magic's resistance extraction of the layout in the run folder; returns the network."""
+    layout = Path(layout if layout is not None else LAYOUT).resolve()
+    if not layout.is_file():
+        raise MeasurementError(f"{layout} is missing (make layout)")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MeasurementError("PDK_ROOT is not set")
+    netlist, nodes = folder / f"{FLAT_CELL}.spice", folder / f"{FLAT_CELL}.res.ext"
+    for stale in (netlist, nodes):
+        stale.unlink(missing_ok=True)
+
+    script = folder / "extract_rc.tcl"
+    script.write_text(MAGIC_SCRIPT.format(layout=layout, cell=CELL, flat=FLAT_CELL,
+                                          gates=" ".join(rc.BANKS), style=style))
+    log = folder / "extract_rc.log"
+    with log.open("w") as output:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                               f"{pdk_root}/sky130A/libs.tech/magic/sky130A.magicrc", script.name],
+                              cwd=folder, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    if done.returncode != 0 or "ir_drop extraction finished" not in report:
+        raise MeasurementError(f"Magic did not finish the extraction (exit status {done.returncode}); see {log}")
+    if f'Extraction style is now "{style}"' not in report:
+        raise MeasurementError(f"Magic did not take the extraction style {style}; see {log}")
+    for net in rc.BANKS:
+        if not re.search(rf"^ir_drop port {net} \d+\s*$", report, re.M):
+            raise MeasurementError(f"no label {net} in {layout.name} to make a port of; see {log}")
+    # Magic names the node of every label after its net, so all pins of a
+    # supply are one node of the netlist, fed together. A label that made no
+    # node would be a pin left unfed.
+    network = rc.read_extraction(netlist, nodes)
+    for supply in rc.SUPPLIES:
+        drawn = len(re.findall(rf"^ir_drop label {supply}\s*$", report, re.M))
+        if network.labels.get(supply, 0) != drawn:
+            raise MeasurementError(f"the layout labels {supply} {drawn} times, and Magic's network keeps "
+                                   f"{network.labels.get(supply, 0)} of them as pins")
+    return network
+
+
+# Simulation
+
+def run_deck(folder, name, text):
+    simulate(name, folder, None, None, text)
+    log = folder / f"{name}.log"
+    if TRANSIENT_OP.search(log.read_text(errors="replace")):
+        raise MeasurementError(f"{name}: the operating point did not converge and fell back to a transient; see {log}")
+
+
+def read_operating_point(path):
+    """Every vector of an ASCII rawfile of one operating point, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasurementError(f"{path} is not an ASCII rawfile") from None
+    if points != 1:
+        raise MeasurementError(f"{path} holds {points} points, not one operating point")
+    names = [line.split()[1] for line in lines[start:start + count]]
+    words = " ".join(lines[values_at:]).split()
+    if len(words) != count + 1 or words[0] != "0":
+        raise MeasurementError(f"{path} holds {len(words) - 1} values for {count} vectors")
+    try:
+        return dict(zip(names, (float(word) for word in words[1:])))
+    except ValueError:
+        raise MeasurementError(f"{path} holds a value that is not a number") from None
+
+
+def core_voltages(values, network):
+    """Node voltages of the instance xcore, with its ports on the deck's own nets."""
+    top = {port: JOINED.get(port, port) for port in PORTS}
+    voltages = {}
+    for node in network.nodes():
+        key = f"v({top[node]})" if node in top else f"v(xcore.{node})"
+        if key in values:
+            voltages[node] = values[key]
+    return voltages
+
+
+def core_current_ma(values, name):
+    try:
+        return -values["i(vsupply)"] * 1e3
+    except KeyError:
+        raise MeasurementError(f"{name} wrote no supply current") from None
+
+
+def operating_point(folder, name, header, netlist, cell):
+    """DC operating point of the core alone from an ideal supply."""
+    connections = " ".join(JOINED.get(port, port) for port in PORTS)
+    raw = f"{name}.raw"
+    text = f"""* {name}: operating point of the core alone
+.include "{header}"
+.include "{netlist}"
+
+{SOLVER}
+
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+xcore {connections} {cell}
+
+.control
+op
+set filetype=ascii
+write {raw}
+.endc
+.end
+"""
+    run_deck(folder, name, text)
+    return read_operating_point(folder / raw)
+
+
+def absolute_includes(text, replacements=None):
+    """Every .include of a project file as an absolute path, some of them replaced."""
+    replacements = replacements or {}
+
+    def rewrite(match):
+        target = match.group(1).strip("'\"")
+        if target in replacements:
+            return f'.include "{replacements[target]}"'
+        path = Path(target)
+        return f'.include "{path if path.is_absolute() else path.resolve()}"'
+
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", rewrite, text)
+
+
+def receiver_on(folder, cell):
+    """held_on.spice, and lnta_rx.spice with its core instance on cell, in the run folder."""
+    receiver = RECEIVER.read_text()
+    if cell != CELL:
+        pattern = re.compile(rf"(?im)^(xcore\s.*\s){CELL}\s*$")
+        if len(pattern.findall(receiver)) != 1:
+            raise MeasurementError(f"{RECEIVER} does not hold exactly one xcore instance of {CELL}")
+        receiver = pattern.sub(lambda match: match.group(1) + cell, receiver)
+    receiver_file = folder / f"lnta_rx_{cell}.spice"
+    receiver_file.write_text(absolute_includes(receiver))
+    held_on = absolute_includes(HELD_ON.read_text(), {str(RECEIVER): receiver_file})
+    if str(receiver_file) not in held_on:
+        raise MeasurementError(f"{HELD_ON} does not include {RECEIVER}")
+    held_on_file = folder / f"held_on_{cell}.spice"
+    held_on_file.write_text(held_on)
+    return held_on_file
+
+
+def core_gm_ms(folder, name, header, netlist, cell):
+    """Gm at 960 MHz of the core_ac testbench with the given core."""
+    deck = CORE_AC.read_text().split("\n", 1)[1]
+    held_on = receiver_on(folder, cell)
+    if str(HELD_ON) not in deck:
+        raise MeasurementError(f"{CORE_AC} does not include {HELD_ON}")
+    text = (f"* {name}: core_ac with {cell}\n.include \"{header}\"\n.include \"{netlist}\"\n{SOLVER}\n"
+            + absolute_includes(deck, {str(HELD_ON): held_on}))
+    run_deck(folder, name, text)
+    printed = re.findall(rf"(?m)^gm_ms = {NUMBER}\s*$", (folder / f"{name}.log").read_text(errors="replace"))
+    if len(printed) != 1:
+        raise MeasurementError(f"{name} printed gm_ms {len(printed)} times; see {folder / name}.log")
+    return float(printed[0])
+
+
+# Figures
+
+def write_stacks(path, stacks, voltages, positions):
+    with open(path, "w") as table:
+        table.write("supply,device,terminal,top,x_um,y_um,rail_drop_mv,contact_drop_mv\n")
+        for supply, pieces in stacks.items():
+            sign = 1.0 if supply == "vdd" else -1.0
+            pin = voltages[supply]
+            for stack in pieces:
+                x, y = (value * rc.UNIT_UM for value in positions[stack.top])
+                table.write(f"{supply},{stack.mosfet.name},{stack.terminal},{stack.top},{x:.3f},{y:.3f},"
+                            f"{sign * (pin - voltages[stack.top]) * 1e3:.4f},"
+                            f"{sign * (voltages[stack.top] - voltages[stack.terminal]) * 1e3:.4f}\n")
+
+
+def figures(folder, corner, header, netlist):
+    network = extract(folder, extraction_style(corner))
+    gates = rc.gate_resistances(network)
+    stacks = {supply: rc.contact_stacks(network, supply) for supply in rc.SUPPLIES}
+    rc_netlist = folder / f"{RC_CELL}.spice"
+    rc_netlist.write_text(rc.subcircuit(network, RC_CELL, PORTS))
+    shorted = rc.stack_resistors(network, [stack for pieces in stacks.values() for stack in pieces])
+    no_contacts = folder / f"{RC_CELL}_no_contacts.spice"
+    no_contacts.write_text(rc.subcircuit(network, RC_CELL, PORTS, shorted))
+
+    # core alone at DC
+    rc_point = operating_point(folder, "op_rc", header, rc_netlist, RC_CELL)
+    c_point = operating_point(folder, "op_c", header, netlist, CELL)
+    values = {"current_ma": core_current_ma(rc_point, "op_rc"), "current_c_ma": core_current_ma(c_point, "op_c")}
+    for supply in rc.SUPPLIES:
+        values[f"{supply}_pins"] = network.labels[supply]
+    voltages = core_voltages(rc_point, network)
+    values.update(rc.drop_figures(stacks, voltages))
+    write_stacks(folder / "ir_drop_stacks.csv", stacks, voltages, network.positions)
+
+    # Gm with the core_ac load
+    values["gm_ms"] = core_gm_ms(folder, "ac_rc", header, rc_netlist, RC_CELL)
+    values["gm_c_ms"] = core_gm_ms(folder, "ac_c", header, netlist, CELL)
+    values["gm_no_contacts_ms"] = core_gm_ms(folder, "ac_rc_no_contacts", header, no_contacts, RC_CELL)
+    # both losses are shares of the capacitance-only Gm, so the contacts' part is a part of the whole
+    values["gm_loss_pct"] = (values["gm_c_ms"] - values["gm_ms"]) / values["gm_c_ms"] * 100
+    values["contact_gm_loss_pct"] = (values["gm_no_contacts_ms"] - values["gm_ms"]) / values["gm_c_ms"] * 100
+
+    values.update(gates)
+    return values
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    except KeyError as missing:
+        sys.exit(f"ir_drop testbench: {missing} is not set; run it through signoff")
+    try:
+        values = figures(folder, corner, header, netlist)
+    except (MeasurementError, OSError) as error:
+        sys.exit(f"ir_drop testbench failed: {error}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.exit(f"ir_drop testbench failed: {name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

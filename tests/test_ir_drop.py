@@ -1,0 +1,198 @@
+from pathlib import Path
+
+import pytest
+
+from receiver_measure import ir_drop
+from receiver_measure import rc_network as rc
+from receiver_measure.waveform import MeasurementError
+
+CASES = Path("tests/cases")
+
+
+def network(name):
+    return rc.read_extraction(CASES / f"{name}.spice", CASES / f"{name}.res.ext")
+
+
+def drops(point):
+    extracted = network("ir_drop_network")
+    stacks = {supply: rc.contact_stacks(extracted, supply) for supply in rc.SUPPLIES}
+    values = ir_drop.read_operating_point(CASES / point)
+    return rc.drop_figures(stacks, ir_drop.core_voltages(values, extracted)), values
+
+
+# Drop of a hand-solved network
+#
+# Unit A draws 1 mA and unit B 2 mA from vdd through a 2 ohm rail piece each,
+# so B's stack top sits at 1.8 - 3 mA x 2 - 2 mA x 2 = 1.790 V. B's stack
+# (10 + 60 ohm at 2 mA) drops 140 mV. On vss, 1 and 2 mA through 1 and 3 ohm
+# give 9 mV and B's stack 96 mV; doubling both currents gives 18 and 192 mV.
+
+def test_drop_of_a_known_network():
+    figures, values = drops("ir_drop_point_vdd_worse.txt")
+    assert figures["vdd_drop_mv"] == pytest.approx(10.0, abs=3e-3)
+    assert figures["vss_drop_mv"] == pytest.approx(9.0, abs=3e-3)
+    assert figures["vdd_contact_drop_mv"] == pytest.approx(140.0, abs=3e-3)
+    assert figures["vss_contact_drop_mv"] == pytest.approx(96.0, abs=3e-3)
+    assert ir_drop.core_current_ma(values, "op_rc") == pytest.approx(3.0)
+
+
+def test_worse_supply_is_picked_either_way():
+    vdd_worse, _ = drops("ir_drop_point_vdd_worse.txt")
+    assert vdd_worse["drop_mv"] == pytest.approx(10.0, abs=3e-3)
+    vss_worse, _ = drops("ir_drop_point_vss_worse.txt")
+    assert vss_worse["vdd_drop_mv"] == pytest.approx(10.0, abs=3e-3)
+    assert vss_worse["vss_drop_mv"] == pytest.approx(18.0, abs=3e-3)
+    assert vss_worse["drop_mv"] == pytest.approx(18.0, abs=3e-3)
+    assert vss_worse["vss_contact_drop_mv"] == pytest.approx(192.0, abs=3e-3)
+
+
+def test_dummies_have_no_stack():
+    extracted = network("ir_drop_network")
+    for supply in rc.SUPPLIES:
+        stacks = rc.contact_stacks(extracted, supply)
+        assert sorted(stack.terminal for stack in stacks) == [f"{supply}.t1", f"{supply}.t2"]
+        assert {stack.terminal: stack.top for stack in stacks} == {f"{supply}.t1": f"{supply}.n1",
+                                                                   f"{supply}.t2": f"{supply}.n2"}
+
+
+def test_shorted_stacks_keep_the_rails():
+    extracted = network("ir_drop_network")
+    stacks = [stack for supply in rc.SUPPLIES for stack in rc.contact_stacks(extracted, supply)]
+    shorted = rc.stack_resistors(extracted, stacks)
+    assert shorted == {"R3", "R4", "R5", "R6", "R13", "R14", "R15", "R16"}
+    text = rc.subcircuit(extracted, "lnta_core_rc", ["vdd", "vss", "in", "out"], shorted)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt lnta_core_rc vdd vss in out"
+    assert lines[-1] == ".ends lnta_core_rc"
+    assert "R4 vdd.n3 vdd.n1 0.001" in lines
+    assert "R1 vdd vdd.n1 2" in lines
+    assert "FLOATING" not in text
+
+
+def test_port_missing_from_the_netlist_fails():
+    with pytest.raises(MeasurementError, match="rf_fb"):
+        rc.subcircuit(network("ir_drop_network"), "lnta_core_rc", ["vdd", "vss", "rf_fb"])
+
+
+# Stack tops
+
+def test_stack_top_where_the_path_leaves_the_column():
+    stacks = {stack.terminal: stack for stack in rc.contact_stacks(network("ir_drop_column"), "vdd")}
+    # B leaves its column at A's via stack
+    assert stacks["vdd.t2"].path == ["vdd.t2", "vdd.n5", "vdd.n4"]
+    # C is fed from the second pin
+    assert stacks["vdd.t3"].path == ["vdd.t3", "vdd.n7", "vdd.n8"]
+
+
+def test_stack_top_stops_where_another_stripe_joins():
+    # A's column goes on up the via stack to the straps, which carries B's current too
+    stacks = {stack.terminal: stack for stack in rc.contact_stacks(network("ir_drop_column"), "vdd")}
+    assert stacks["vdd.t1"].path == ["vdd.t1", "vdd.n1", "vdd.n2"]
+
+
+def test_every_label_of_a_supply_is_a_pin():
+    assert network("ir_drop_column").labels["vdd"] == 2
+    assert network("ir_drop_network").labels == {"vdd": 1, "vss": 1}
+
+
+# Gate resistance
+
+def test_effective_resistance_of_a_bridge():
+    resistors = [rc.Resistor(f"R{index}", ends, ohms) for index, (ends, ohms) in enumerate(
+        [(("a", "b"), 10), (("b", "c"), 20), (("b", "d"), 20), (("b", "e"), 30), (("c", "e"), 40)])]
+    # 10 + (20 || 20 || (30 + 40))
+    assert rc.effective_resistance(resistors, {"a"}, {"c", "d"}) == pytest.approx(18.75, rel=1e-9)
+    # 10 + (30 || (20 + 40)); d is a dead end
+    assert rc.effective_resistance(resistors, {"a"}, {"e"}) == pytest.approx(30.0, rel=1e-9)
+
+
+def test_gate_resistance_of_each_bank():
+    figures = rc.gate_resistances(network("ir_drop_gates"))
+    assert figures == pytest.approx({"rg_am_n_ohm": 18.75, "rg_am_p_ohm": 30.0, "rg_gmn_n_ohm": 9.0,
+                                     "rg_gmn_p_ohm": 11.0, "rg_gmp_n_ohm": 2.0, "rg_gmp_p_ohm": 6.0}, rel=1e-9)
+
+
+def test_gate_cut_off_from_its_pin_fails():
+    resistors = [rc.Resistor("R1", ("a", "b"), 10), rc.Resistor("R2", ("c", "d"), 10)]
+    with pytest.raises(MeasurementError, match="no resistive path"):
+        rc.effective_resistance(resistors, {"a"}, {"b", "d"})
+
+
+# Broken inputs
+
+def test_garbled_netlist_fails():
+    with pytest.raises(MeasurementError, match="3,5"):
+        rc.read_extraction(CASES / "ir_drop_garbled.spice", CASES / "ir_drop_network.res.ext")
+
+
+def test_garbled_nodes_fail():
+    with pytest.raises(MeasurementError, match="ir_drop_garbled.res.ext:18"):
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_garbled.res.ext")
+
+
+def test_empty_extraction_fails():
+    with pytest.raises(MeasurementError, match="no transistors"):
+        rc.read_extraction(CASES / "ir_drop_empty.spice", CASES / "ir_drop_network.res.ext")
+    with pytest.raises(MeasurementError, match="no nodes"):
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_empty.res.ext")
+
+
+def test_missing_files_fail():
+    with pytest.raises(MeasurementError, match="missing"):
+        rc.read_extraction(CASES / "no_such.spice", CASES / "ir_drop_network.res.ext")
+    with pytest.raises(MeasurementError, match="missing"):
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "no_such.res.ext")
+    with pytest.raises(MeasurementError, match="not written"):
+        ir_drop.read_operating_point(CASES / "no_such.raw")
+
+
+def test_unplaced_node_fails():
+    with pytest.raises(MeasurementError, match="no place"):
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_column.res.ext")
+
+
+def test_network_without_a_supply_fails():
+    with pytest.raises(MeasurementError, match="vdd"):
+        rc.contact_stacks(network("ir_drop_gates"), "vdd")
+
+
+def test_missing_voltage_fails():
+    extracted = network("ir_drop_network")
+    stacks = {supply: rc.contact_stacks(extracted, supply) for supply in rc.SUPPLIES}
+    with pytest.raises(MeasurementError, match="no voltage"):
+        rc.drop_figures(stacks, {"vdd": 1.8, "vss": 0.0})
+
+
+def test_short_rawfile_fails(tmp_path):
+    lines = (CASES / "ir_drop_point_vdd_worse.txt").read_text().splitlines()
+    (tmp_path / "short.raw").write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(MeasurementError, match="values"):
+        ir_drop.read_operating_point(tmp_path / "short.raw")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="make layout"):
+        ir_drop.extract(tmp_path, "ngspice()", tmp_path / "no_such.gds")
+
+
+# Decks
+
+def test_extraction_style_of_each_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RES", raising=False)
+    assert ir_drop.extraction_style("tt") == "ngspice()"
+    assert ir_drop.extraction_style("ss_hot") == "ngspice(hrhc)"
+    assert ir_drop.extraction_style("ff_cold") == "ngspice(lrlc)"
+    with pytest.raises(MeasurementError, match="no corner"):
+        ir_drop.extraction_style("fs_hot")
+    monkeypatch.setenv("SIGNOFF_RES", "low")
+    with pytest.raises(MeasurementError, match="signoff gives"):
+        ir_drop.extraction_style("ss_hot")
+
+
+def test_receiver_instantiates_the_resistance_extracted_core(tmp_path):
+    held_on = ir_drop.receiver_on(tmp_path, "lnta_core_rc")
+    receiver = (tmp_path / "lnta_rx_lnta_core_rc.spice").read_text()
+    original = ir_drop.RECEIVER.read_text()
+    assert "xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd vss lnta_core_rc" in receiver
+    assert receiver.replace("lnta_core_rc", "lnta_core") == original
+    assert f'.include "{tmp_path / "lnta_rx_lnta_core_rc.spice"}"' in held_on.read_text()

@@ -175,6 +175,7 @@ On a fresh machine, from the project's root:
 | `make deps check` | netlists, the model and the core layout from source, the measurement tests, `signoff run` on every configuration and `make model_check`; `.ci/run` calls it |
 | `make layout` | the core layout into `build/layout/` |
 | `make wiring` | the extracted wiring of am_out, out_p and out_n |
+| `make ir_drop CORNER=tt` | the core's supply drop, current and Gm with Magic's resistance extraction, and each bank's gate resistance, at one corner (after `make layout netlist`) |
 | `make ratio_sweep` | the gm ratio, Rf and C_lag sweep on the schematic, into `doc/ratio_sweep.rst` |
 | `make clocked_blocker` | the wanted tone under a blocker 100 MHz below the LO, with the LO running, at tt and ss_hot |
 | `make unit_table` | the unit inverter at every corner, on the schematic |
