@@ -196,3 +196,37 @@ def test_receiver_instantiates_the_resistance_extracted_core(tmp_path):
     assert "xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd vss lnta_core_rc" in receiver
     assert receiver.replace("lnta_core_rc", "lnta_core") == original
     assert f'.include "{tmp_path / "lnta_rx_lnta_core_rc.spice"}"' in held_on.read_text()
+
+
+# Capacitors of the sign-off netlist in place of extresist's own
+
+SIGNOFF_CELL = """* extracted lnta_core
+.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p vdd vss
+X0 out_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15
+Cw0 out_n vss 12f
+Cw1 gate_n out_n 3f
+.ends lnta_core
+"""
+
+
+def test_signoff_capacitors_replace_the_network_own(tmp_path):
+    signoff = tmp_path / "cells.spice"
+    signoff.write_text(SIGNOFF_CELL)
+    capacitors = ir_drop.signoff_capacitors(signoff)
+    assert capacitors == ["Cw0 out_n vss 12f", "Cw1 gate_n out_n 3f"]
+    extracted = network("ir_drop_network")
+    own = [line for line in extracted.lines if isinstance(line, str) and line.lower().startswith("c")]
+    text = rc.subcircuit(extracted, "lnta_core_rc", ("vdd", "vss"), capacitors=capacitors)
+    assert own, "the test network must hold capacitors of its own"
+    assert not any(line in text.splitlines() for line in own)
+    assert text.count("\nCw") == 2
+
+
+def test_signoff_netlist_without_capacitors_fails(tmp_path):
+    signoff = tmp_path / "cells.spice"
+    signoff.write_text(SIGNOFF_CELL.replace("Cw0 out_n vss 12f\n", "").replace("Cw1 gate_n out_n 3f\n", ""))
+    with pytest.raises(MeasurementError):
+        ir_drop.signoff_capacitors(signoff)
+    signoff.write_text(SIGNOFF_CELL.replace("Cw0 out_n vss 12f", "Cw0 out_n.n3 vss 12f"))
+    with pytest.raises(MeasurementError):
+        ir_drop.signoff_capacitors(signoff)

@@ -274,15 +274,41 @@ def write_stacks(path, stacks, voltages, positions):
                             f"{sign * (voltages[stack.top] - voltages[stack.terminal]) * 1e3:.4f}\n")
 
 
+def signoff_capacitors(netlist, cell=CELL):
+    """Capacitor lines of the sign-off netlist's cell, whose nets are the ports of the extracted core."""
+    lines = Path(netlist).read_text(errors="replace").splitlines()
+    inside, capacitors = False, []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "cC":
+            if len(words) != 4 or any(net not in PORTS for net in (words[1].lower(), words[2].lower())):
+                raise MeasurementError(f"{netlist}: capacitor {line!r} is not between two ports of {cell}")
+            capacitors.append(line)
+    if not capacitors:
+        raise MeasurementError(f"{netlist} holds no wiring capacitors of {cell}")
+    return capacitors
+
+
 def figures(folder, corner, header, netlist):
     network = extract(folder, extraction_style(corner))
     gates = rc.gate_resistances(network)
     stacks = {supply: rc.contact_stacks(network, supply) for supply in rc.SUPPLIES}
+
+    # Magic's netlist with extresist keeps each net's lumped capacitance and adds
+    # the same net's capacitance again on the pieces (out_p 20 fF at the pin and
+    # 31 fF over the pieces, against 16 fF in the capacitance-only extraction).
+    # The sign-off extraction's capacitors, on the port nodes, take their place,
+    # so that the two Gm figures differ by the resistance alone.
+    capacitors = signoff_capacitors(netlist)
     rc_netlist = folder / f"{RC_CELL}.spice"
-    rc_netlist.write_text(rc.subcircuit(network, RC_CELL, PORTS))
+    rc_netlist.write_text(rc.subcircuit(network, RC_CELL, PORTS, capacitors=capacitors))
     shorted = rc.stack_resistors(network, [stack for pieces in stacks.values() for stack in pieces])
     no_contacts = folder / f"{RC_CELL}_no_contacts.spice"
-    no_contacts.write_text(rc.subcircuit(network, RC_CELL, PORTS, shorted))
+    no_contacts.write_text(rc.subcircuit(network, RC_CELL, PORTS, shorted, capacitors))
 
     # core alone at DC
     rc_point = operating_point(folder, "op_rc", header, rc_netlist, RC_CELL)

@@ -158,8 +158,11 @@ def read_extraction(netlist, nodes):
     return network
 
 
-def subcircuit(network, name, ports, shorted=()):
-    """The flat netlist as one subcircuit, with the resistors in shorted set to SHORT_OHM."""
+def subcircuit(network, name, ports, shorted=(), capacitors=None):
+    """The flat netlist as one subcircuit, with the resistors in shorted set to SHORT_OHM.
+
+    With capacitors given, those lines stand in place of the network's own.
+    """
     used = {word.lower() for element in network.lines if isinstance(element, str) for word in element.split()[1:]}
     used |= network.nodes()
     missing = [port for port in ports if port not in used]
@@ -171,8 +174,10 @@ def subcircuit(network, name, ports, shorted=()):
         if isinstance(element, Resistor):
             ohms = SHORT_OHM if element.name in shorted else element.ohms
             body.append(f"{element.name} {element.ends[0]} {element.ends[1]} {ohms:.9g}")
-        else:
+        elif capacitors is None or not element.lower().startswith("c"):
             body.append(element)
+    if capacitors is not None:
+        body.extend(capacitors)
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}", ""])
 
 
