@@ -71,13 +71,14 @@ clocked_blocker: netlist merged_core
 # signoff run of signoff/rx.toml, make unit_table and the records of
 # make bb_noise and make power_split where they exist; RUN names the run
 SPEC_RUN ?= build/signoff/rx/spec
+CORE_RUN ?= build/signoff/lnta_core/spec
 DATASHEET_RECORDS ?= $(wildcard build/bb_noise/*/spec build/power_split/*/spec)
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="name of the run"'; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
 	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)"
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet_figures signoff/rx.limits.toml \
-	  $(SPEC_RUN) build/unit_table.txt doc/datasheet_figures.rst "$(RUN)" \
+	  $(SPEC_RUN) build/unit_table.txt doc/datasheet_figures.rst "$(RUN)" --core-run $(CORE_RUN) \
 	  $(DATASHEET_RECORDS:%=--records %)
 
 # the gm ratio, Rf and C_lag choice rerun on the schematic at tt and ss_hot,

@@ -230,3 +230,49 @@ Two points of the revision were checked and hold. C_lag's lag per picofarad
 at the corners of the schematic what-if implies a 17 to 35 ohm load at out_n,
 which matches the switch resistance, and signoff writes the extracted netlist
 in the schematic's port order, so the new ports can't be miswired.
+
+Third round
+-----------
+
+The drawn core, the model and the datasheet were read as an integrator
+would, with runs of the review's own: a resistance extraction of the built
+layout, the OTA's noise gain with the LO running and a transistor two-tone.
+The plan was then revised (supply network, noise estimate, baseband budget,
+gain steps) and read again from the specification and the plan alone. R9
+and R11 concern the supply network and are covered below. R10, R12 and R13
+(the noise estimate with the LO running) and R14 and R15 (the gain steps)
+belong to later work and have no covering run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R9
+     - The core's rails were 0.36 um of metal2, fed from one end through one
+       via2 cut. A resistance extraction drew 8.5 mA against 13.0 mA and
+       Gm fell to 30.1 mS at tt and 21.8 mS at ss_hot. The gm row's rail
+       carried 12.9 mA at ff_cold against the kit's 1.0 mA for that width.
+     - serious
+     - Metal4 straps over both rows, fed from both ends and from a pin on
+       each side through metal5 spines, via stacks at every unit, cut counts
+       and widths from the kit's current limits with 20% to spare.
+     - Rows ``ir_drop`` (at most 10 mV) and ``rc_gm`` (at least 30 mS) of
+       the ir_drop testbench in signoff/lnta_core.toml at every corner, and
+       the current table of doc/design_notes.rst (section Drawn core).
+   * - R11
+     - A 10 mV limit at each device's source can't be met, because the
+       units' own licon cuts (585 ohm a cut on p+, 185 ohm on n+) drop 14 to
+       19 mV on a middle source stripe at ff_cold and take 3 to 4% of each
+       device's gm.
+     - serious
+     - The 10 mV is held to the top of each source stripe's contact stack,
+       and the contacts' drop and their share of the Gm loss are printed
+       apart. The sign-off extraction stays capacitance only.
+     - The ir_drop testbench (figures ``vdd_contact_drop_mv``,
+       ``vss_contact_drop_mv``, ``gm_no_contacts_ms``,
+       ``contact_gm_loss_pct``), tabulated in the datasheet.

@@ -89,6 +89,26 @@ LABELS = {
         "bias_noise_pct": "Share of the bias mirror in the baseband noise",
         "mixer_noise_pct": "Share of the mixer switches in the baseband noise",
     },
+    "ir_drop": {
+        "current_c_ma": "Core current, capacitance-only extraction",
+        "current_ma": "Core current, resistance-extracted",
+        "vdd_drop_mv": "Drop on vdd, pins to the top of each source contact stack",
+        "vss_drop_mv": "Rise on vss, pins to the top of each source contact stack",
+        "drop_mv": "Supply drop, worse of vdd and vss",
+        "vdd_contact_drop_mv": "Drop across the units' own source contacts, vdd, worst",
+        "vss_contact_drop_mv": "Drop across the units' own source contacts, vss, worst",
+        "gm_c_ms": "Gm at 960 MHz, capacitance-only extraction",
+        "gm_no_contacts_ms": "Gm at 960 MHz, resistance-extracted, source contacts shorted",
+        "gm_ms": "Gm at 960 MHz, resistance-extracted",
+        "gm_loss_pct": "Gm lost to wire and contact resistance",
+        "contact_gm_loss_pct": "Part of that lost to the units' source contacts",
+        "rg_am_n_ohm": "Am nfet gates from the rf pin, extracted",
+        "rg_am_p_ohm": "Am pfet gates from the rf pin, extracted",
+        "rg_gmn_n_ohm": "gmn nfet gates from the gate_n pin, extracted",
+        "rg_gmn_p_ohm": "gmn pfet gates from the gate_n pin, extracted",
+        "rg_gmp_n_ohm": "gmp nfet gates from the gate_p pin, extracted",
+        "rg_gmp_p_ohm": "gmp pfet gates from the gate_p pin, extracted",
+    },
     MODEL_BENCH: {
         "iip3_dbm": "In-band IIP3 at the RF input pin, worse IM3 side",
         "iip3_low_dbm": "In-band IIP3 from the lower IM3 product",
@@ -191,8 +211,9 @@ def block(name, lines):
 class Run:
     """The folders of one sign-off run, with its corners and the record folders beside it."""
 
-    def __init__(self, limits_path, spec_folder, run_name, unit_table=None, records=()):
+    def __init__(self, limits_path, spec_folder, run_name, unit_table=None, records=(), core_spec=None):
         self.limits = tomllib.loads(Path(limits_path).read_text())
+        self.core_spec = Path(core_spec) if core_spec is not None else None
         self.limits_path = Path(limits_path)
         self.spec = Path(spec_folder)
         self.name = run_name
@@ -235,6 +256,18 @@ class Run:
         if len(views) > 1:
             raise MeasurementError(f"the runs of {bench} simulated different lnta_core views: {sorted(map(str, views))}")
         return "extracted core" if views == {"extracted"} else "schematic"
+
+    def core_figures(self, bench):
+        """Figures of a bench of the drawn core's own sign-off run at each corner; a missing one fails."""
+        if self.core_spec is None:
+            raise MeasurementError(f"no sign-off run of the drawn core was given, so {bench} has no figures")
+        found = {}
+        for corner in self.corners:
+            figures = bench_figures(self.core_spec / bench / corner)
+            if figures is None:
+                raise MeasurementError(f"{self.core_spec / bench / corner} is missing: the core's run has no {bench} at {corner}")
+            found[corner] = figures
+        return found
 
     def origin(self, bench):
         if bench in RECORD_BENCHES and not (self.spec / bench).is_dir():
@@ -374,10 +407,11 @@ def worst_noise_corner(noise):
     return max(noise, key=lambda corner: noise[corner]["nf_db"])
 
 
-def gate_block(run, noise):
+def gate_block(run, noise, banks):
     results = {
         corner: estimates.gate_resistance(
-            figures["nf_db"], figures["am_noise_pct"], run.unit_figure(corner, "unit_gm_ms"), run.temps[corner]
+            figures["nf_db"], figures["am_noise_pct"], run.unit_figure(corner, "unit_gm_ms"), run.temps[corner],
+            banks[corner],
         )
         for corner, figures in noise.items()
     }
@@ -396,14 +430,35 @@ def gate_block(run, noise):
     worked = (
         f"Worked at {corner}, where the held-on noise figure is highest: F = 10^({number(noise[corner]['nf_db'])}/10)"
         f" = {result['factor']:.3f}. The gmn gates add {result['hot']:.3f} x (2 x {gmn_share:.3f})^2"
-        f" x {estimates.GATE_OHM['gmn']}/{estimates.SOURCE_OHM:g} = {result['gmn']:.4f}, the gmp gates"
-        f" {result['hot']:.3f} x (2 x {gmp_share:.3f})^2 x {estimates.GATE_OHM['gmp']}/{estimates.SOURCE_OHM:g}"
+        f" x {number(result['gate_ohm']['gmn'], 3)}/{estimates.SOURCE_OHM:g} = {result['gmn']:.4f}, the gmp gates"
+        f" {result['hot']:.3f} x (2 x {gmp_share:.3f})^2 x {number(result['gate_ohm']['gmp'], 3)}/{estimates.SOURCE_OHM:g}"
         f" = {result['gmp']:.4f}, and Am's gates {noise[corner]['am_noise_pct'] / 100:.4f} x {result['factor']:.3f}"
-        f" x {estimates.GATE_OHM['am']} ohm x {result['am_gm_ms']:.1f} mS = {result['am']:.4f}."
+        f" x {number(result['gate_ohm']['am'], 3)} ohm x {result['am_gm_ms']:.1f} mS = {result['am']:.4f}."
         f" NF becomes {result['nf_db']:.3f} dB, {result['added_db']:.2f} dB above the held-on figure."
     )
-    caption = f"Gate resistance, hand estimate on rf_noise of the {run.name} and the unit's gm from make unit_table"
+    caption = (f"Gate resistance, hand estimate on rf_noise of the {run.name}, the banks' gate resistance of the"
+               f" {run.core_name} and the unit's gm from make unit_table")
     return block("gate-resistance", list_table(caption, header, rows) + [worked, ""]), results
+
+
+SUPPLY_FIGURES = ("current_c_ma", "current_ma", "vdd_drop_mv", "vss_drop_mv", "drop_mv", "vdd_contact_drop_mv",
+                  "vss_contact_drop_mv", "gm_c_ms", "gm_no_contacts_ms", "gm_ms", "gm_loss_pct", "contact_gm_loss_pct")
+GATE_FIGURES = tuple(f"rg_{bank}_{polarity}_ohm" for bank in ("am", "gmn", "gmp") for polarity in ("n", "p"))
+
+
+def supply_block(run, supply):
+    require(supply, "ir_drop", SUPPLY_FIGURES + GATE_FIGURES)
+    header = ["Figure", "Printed as", "Unit"] + run.corners
+    caption = f"Supply network and wire resistance, ir_drop testbench on the resistance-extracted core, {run.core_name}"
+    lines = list_table(caption, header, figure_rows("ir_drop", supply, SUPPLY_FIGURES))
+    banks = {corner: estimates.bank_gate_ohm(figures) for corner, figures in supply.items()}
+    rows = figure_rows("ir_drop", supply, GATE_FIGURES)
+    for bank, label in (("am", "Am"), ("gmn", "gmn"), ("gmp", "gmp")):
+        rows.append([f"{label} bank with the poly inside the channels, equal n and p gm", "", "ohm"]
+                    + [number(banks[corner][bank], 3) for corner in run.corners])
+    caption = f"Gate resistance of each bank, ir_drop testbench, {run.core_name}, and the channel poly by hand"
+    lines += list_table(caption, header, rows)
+    return block("supply", lines), banks
 
 
 def pole_text(pole_ghz):
@@ -543,11 +598,13 @@ def limits_sentence(run, estimate, with_baseband):
     return " ".join(sentences) or "The clocked estimate stays within the limit of every noise row."
 
 
-def write(limits_path, spec_folder, unit_table, output, run_name, records=()):
-    run = Run(limits_path, spec_folder, run_name, unit_table, records)
+def write(limits_path, spec_folder, unit_table, output, run_name, records=(), core_spec=None, core_name=None):
+    run = Run(limits_path, spec_folder, run_name, unit_table, records, core_spec)
+    run.core_name = core_name or f"sign-off run of the drawn core beside the {run_name}"
     noise = require(run.figures("rf_noise", required=True), "rf_noise", ESTIMATE_NOISE)
     transconductance = require(run.figures("rf_ac", required=True), "rf_ac", ("gm_ms", "gm_450_ms"))
-    gate_lines, gate = gate_block(run, noise)
+    supply_lines, banks = supply_block(run, run.core_figures("ir_drop"))
+    gate_lines, gate = gate_block(run, noise, banks)
     folding_lines, folding = folding_block(run, noise, transconductance)
     baseband_lines, baseband, ratio = baseband_block(run)
 
@@ -563,6 +620,7 @@ def write(limits_path, spec_folder, unit_table, output, run_name, records=()):
     lines += simple_block(run, "transient", [("rx_tran", "Whole receiver with the LO running")])
     lines += power_block(run)
     lines += model_block(run)
+    lines += supply_lines
     lines += gate_lines + folding_lines + baseband_lines
     lines += drift_block(run)
     lines += clocked_block(run, noise, gate, folding, baseband, ratio)
@@ -577,8 +635,10 @@ def main(arguments):
     parser.add_argument("output")
     parser.add_argument("run_name")
     parser.add_argument("--records", action="append", default=[], help="a spec folder of a signoff sim run of a bench that no row runs")
+    parser.add_argument("--core-run", required=True, help="the spec folder of a signoff run of signoff/lnta_core.toml")
     options = parser.parse_args(arguments)
-    write(options.limits, options.spec_folder, options.unit_table, options.output, options.run_name, options.records)
+    write(options.limits, options.spec_folder, options.unit_table, options.output, options.run_name, options.records,
+          options.core_run, f"sign-off run of the drawn core in the {options.run_name}")
 
 
 if __name__ == "__main__":

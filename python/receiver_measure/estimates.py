@@ -12,9 +12,12 @@ LO_MHZ = 960.0
 UNITS = {"am": 13, "gmn": 24, "gmp": 4}
 AV = 4.9
 
-# Effective gate resistance of each bank with equal n and p gm, worked from the
-# kit's poly and contact resistance on the drawn fingers (design notes, drawn core).
-GATE_OHM = {"am": 1.9, "gmn": 1.0, "gmp": 6.1}
+# Poly inside the channel, which no extraction holds: a finger contacted at both
+# ends has Rsh W/(12 L) of it (48.2 ohm/sq, the kit's typical poly), four fingers
+# a device.
+POLY_OHM_SQ = 48.2
+FINGERS = 4
+FINGER_OHM = {"n": POLY_OHM_SQ * 1.25 / (12 * 0.15), "p": POLY_OHM_SQ * 2.5 / (12 * 0.35)}
 
 # channel noise of Am as 4kT gamma gm
 GAMMA = 1.0
@@ -44,7 +47,29 @@ def path_shares():
     return UNITS["gmn"] / total, UNITS["gmp"] / total
 
 
-def gate_resistance(nf_db, am_share_pct, unit_gm_ms, temp_c):
+def bank_gate_ohm(extracted):
+    """Each bank's gate resistance with equal n and p gm, (R_n + R_p)/4.
+
+    extracted holds the ir_drop testbench's rg_BANK_n_ohm and rg_BANK_p_ohm (pin
+    to every gate of one polarity, wires, poly heads and contacts), to which the
+    poly inside the channels is added.
+    """
+    banks = {}
+    for bank, units in UNITS.items():
+        fingers = units * FINGERS
+        parts = []
+        for polarity in ("n", "p"):
+            name = f"rg_{bank}_{polarity}_ohm"
+            if name not in extracted:
+                raise MeasurementError(f"the ir_drop testbench printed no {name}")
+            if not extracted[name] > 0:
+                raise MeasurementError(f"{name} must be positive, not {extracted[name]}")
+            parts.append(extracted[name] + FINGER_OHM[polarity] / fingers)
+        banks[bank] = sum(parts) / 4
+    return banks
+
+
+def gate_resistance(nf_db, am_share_pct, unit_gm_ms, temp_c, gate_ohm):
     """Noise factor that the banks' gate resistance adds, in units of the source noise.
 
     A bank gate sees the source at half its EMF, so a gate resistance Rg in front of a
@@ -57,16 +82,17 @@ def gate_resistance(nf_db, am_share_pct, unit_gm_ms, temp_c):
     factor = 10.0 ** (nf_db / 10.0)
     hot = (temp_c + 273.15) / SOURCE_K
     gmn_share, gmp_share = path_shares()
-    gmn = hot * (2 * gmn_share) ** 2 * GATE_OHM["gmn"] / SOURCE_OHM
-    gmp = hot * (2 * gmp_share) ** 2 * GATE_OHM["gmp"] / SOURCE_OHM
+    gmn = hot * (2 * gmn_share) ** 2 * gate_ohm["gmn"] / SOURCE_OHM
+    gmp = hot * (2 * gmp_share) ** 2 * gate_ohm["gmp"] / SOURCE_OHM
     am_gm = UNITS["am"] * unit_gm_ms * 1e-3
-    am = am_share_pct / 100.0 * factor * GATE_OHM["am"] * am_gm / GAMMA
+    am = am_share_pct / 100.0 * factor * gate_ohm["am"] * am_gm / GAMMA
     added = gmn + gmp + am
     return {
         "factor": factor,
         "hot": hot,
         "gmn": gmn,
         "gmp": gmp,
+        "gate_ohm": dict(gate_ohm),
         "am_gm_ms": am_gm * 1e3,
         "am": am,
         "nf_db": db10(factor + added),
