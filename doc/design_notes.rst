@@ -298,11 +298,53 @@ Gate tracks add to the gate resistance
   gmp        40.0 ohm    25.1 ohm    54.1 ohm    33.9 ohm
   =========  ==========  ==========  ==========  ==========
 
-  These stop at the channel's edge, so the poly inside each finger (48.2 x
-  8.33/3 ohm a finger on the nfet) comes on top. Most of the rest is in the
-  gate tracks. gate_n runs on 0.5 um of metal2 along the whole gm row from a
-  label at its right end, about 30 ohm end to end, where the estimate above
-  gave 3.0 ohm for the gmn nfet gates from poly and contacts alone.
+  Most of it was in the gate tracks. gate_n ran on 0.5 um of metal2 along the
+  whole gm row from a label at its right end, about 30 ohm end to end.
+
+  The gm row's gates and outputs now run on metal4 buses. gate_n is 4.8 um of
+  metal4 below the row's vss strap with 3.6 um of metal5 over it (a via4
+  array at every unit boundary), gate_p is 1.6 um of metal4 below it, and both
+  are fed from pins at the core's left edge. Each unit's vertical metal3 gate
+  line reaches its bank's bus through a via3 array, so the gmp lines pass
+  under gate_n. out_n and out_p are 1.8 um of metal4 above the vdd strap,
+  drawn to the same length, with out_n nearer the row and C_lag's strap on
+  it. The metal2 gate and output tracks of the gm row are gone, and Rbp moved
+  down to make room. At tt:
+
+  ===========================  ==========  ==========
+  Figure                       Tracks      Buses
+  ===========================  ==========  ==========
+  rg_gmn_n, rg_gmn_p (ohm)     8.78, 9.03  2.20, 2.34
+  rg_gmp_n, rg_gmp_p (ohm)     23.6, 24.4  13.5, 14.3
+  gm_no_contacts (mS)          43.09       44.68
+  gm, R and C (mS)             39.51       40.90
+  gm, C only (mS)              46.85       46.61
+  Wiring of out_p, out_n (fF)  50.9, 253.4 58.1, 264.0
+  Wiring of gate_n, gate_p     215.6, 53.4 246.9, 57.2
+  ===========================  ==========  ==========
+
+  The buses are now a small part of what is left. With every bus piece
+  shorted, the gmn figures fall only to 1.94 and 2.08 ohm, the unit's own
+  share (46.7 ohm a unit nfet, 50.0 ohm a unit pfet). Note that extresist
+  puts the gate terminal at the centre of the channel and lumps the poly from
+  the contact to it into one piece, 236 ohm a half finger on the nfet and
+  382 ohm with its contact on the pfet. The figures therefore already hold a
+  lumped share of the channel poly (1.05 ohm on the gmn nfet gates, 0.90
+  ohm on the pfet gates), larger than the distributed W/(12 L) value of a
+  finger contacted at both ends (0.35 and 0.30 ohm for 96 fingers). With the
+  lumped share replaced by the distributed one, the gmn bank, (R_n + R_p)/4,
+  comes to (1.50 + 1.74)/4 = 0.81 ohm. Adding the distributed value on top
+  of the extracted figures instead gives 1.30 ohm. The gmp bank comes to
+  about 5 ohm the first way, most of it in its 16 fingers of each type.
+
+  The output buses moved gm_no_contacts by 3.7%, about what shorting the
+  output tracks had shown. They cost 7 fF on out_p and 11 fF on out_n, and
+  the phase imbalance before mismatch rose from 8.14 to 8.32 degrees at tt,
+  6.38 to 6.62 at ss_hot and 9.25 to 9.36 at ff_cold, with C_lag unchanged.
+  With out_p next to the vdd strap instead, out_p carried 9.5 fF more and the
+  imbalance was 0.1 to 0.15 degree higher. A via4 drawn as one array along the
+  whole gate_n bus made extresist drop the metal5 from the network, so the
+  via4 cuts are drawn in groups at the unit boundaries.
 
 TIA
 ---

@@ -24,11 +24,15 @@ set drain_y 0.32
 set spine_w 4.8
 set spine_gap 1.6
 
-# row tracks, relative to a row's nfet centre line
-set track_in_a -2.2
-set track_in_b -3.0
-set track_out_a 7.4
-set track_out_b 8.2
+# Am row's metal2 tracks and the gm row's metal4 buses (bottom and top),
+# relative to a row's nfet centre line. Metal4 wider than 3 um needs 0.4 um
+# of space, so the buses keep that from the straps and from gate_n.
+set track_in -2.2
+set track_out 7.4
+set gate_n_bus {-7.0 -2.2}
+set gate_p_bus {-9.0 -7.4}
+set out_p_bus {9.5 11.3}
+set out_n_bus {7.4 9.2}
 
 # x of the unit's vertical metal3 lines, relative to the unit centre
 set in_x -0.3
@@ -168,8 +172,8 @@ rect m2 -0.66 [expr {$drain_y - 0.18}] [expr {$out_x + 0.19}] [expr {$drain_y + 
 foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y + 0.5}] }
 rect m2 -0.82 [expr {$pfet_y + 0.32}] [expr {$out_x + 0.19}] [expr {$pfet_y + 0.68}]
 
-set in_bottom [expr {$track_in_b - 0.4}]
-set out_top [expr {$track_out_b + 0.25}]
+set in_bottom [expr {$track_in - 0.45}]
+set out_top [expr {$track_out + 0.35}]
 rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 2.15}]
 # two via2 cuts from each gate strap to the in line, on a tab away from the device
 foreach {y1 y2} [list 0.72 1.4 -1.4 -0.72 [expr {$pfet_y - 2.07}] [expr {$pfet_y - 1.39}] \
@@ -206,18 +210,43 @@ proc boundary_stacks {xb y0} {
         [expr {$y0 + $vdd_strap_bottom}] [expr {$y0 + $vdd_strap_top}]
 }
 
-# one row of units with a dummy at each end; kinds is a list of "in out" track pairs
+# The unit's vertical metal3 line runs on from its end at line_end through the
+# metal4 bus (bottom and top, relative to y0), widened there for its via3 array.
+proc bus_tap {x line_end bus y0} {
+    lassign $bus bottom top
+    set y1 [expr {$y0 + $bottom}]
+    set y2 [expr {$y0 + $top}]
+    set line_end [expr {$y0 + $line_end}]
+    rect m3 [expr {$x - 0.19}] [expr {min($y1, $line_end)}] [expr {$x + 0.19}] [expr {max($y2, $line_end)}]
+    rect m3 [expr {$x - 0.21}] $y1 [expr {$x + 0.21}] $y2
+    rect via3 [expr {$x - 0.16}] [expr {$y1 + 0.1}] [expr {$x + 0.16}] [expr {$y2 - 0.1}]
+}
+
+proc track_tap {x y} {
+    via2_pair $x [expr {$y - 0.34}] [expr {$y + 0.34}]
+}
+
+# One row of units with a dummy at each end. kinds holds an "in out" pair a
+# unit, each a metal2 track's y or a metal4 bus's bottom and top.
 proc row {prefix y0 kinds} {
-    global pitch in_x out_x
+    global pitch in_x out_x in_bottom out_top
     set slot 0
     place lnta_dummy ${prefix}_dummy_left [expr {$pitch / 2.0}] $y0
     foreach kind $kinds {
         incr slot
         set xc [expr {$pitch * $slot + $pitch / 2.0}]
         place lnta_unit ${prefix}$slot $xc $y0
-        lassign $kind in_y out_y
-        via2_pair [expr {$xc + $in_x}] [expr {$y0 + $in_y - 0.34}] [expr {$y0 + $in_y + 0.34}]
-        via2 [expr {$xc + $out_x}] [expr {$y0 + $out_y}]
+        lassign $kind in out
+        if {[llength $in] == 2} {
+            bus_tap [expr {$xc + $in_x}] $in_bottom $in $y0
+        } else {
+            track_tap [expr {$xc + $in_x}] [expr {$y0 + $in}]
+        }
+        if {[llength $out] == 2} {
+            bus_tap [expr {$xc + $out_x}] $out_top $out $y0
+        } else {
+            via2 [expr {$xc + $out_x}] [expr {$y0 + $out}]
+        }
     }
     incr slot
     place lnta_dummy ${prefix}_dummy_right [expr {$pitch * $slot + $pitch / 2.0}] $y0
@@ -230,8 +259,8 @@ proc row {prefix y0 kinds} {
 proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
 
 # gm row: gmn and gmp interleaved as n5 p n5 p n4 p n5 p n5
-set gmn [list $track_in_a $track_out_a]
-set gmp [list $track_in_b $track_out_b]
+set gmn [list $gate_n_bus $out_n_bus]
+set gmp [list $gate_p_bus $out_p_bus]
 set kinds {}
 foreach group {5 5 4 5 5} {
     for {set i 0} {$i < $group} {incr i} { lappend kinds $gmn }
@@ -244,7 +273,7 @@ set gm_end [row xg $gm_y $kinds]
 # Am row above it
 set am_y 15
 set am_kinds {}
-for {set i 0} {$i < 13} {incr i} { lappend am_kinds [list $track_in_a $track_out_a] }
+for {set i 0} {$i < 13} {incr i} { lappend am_kinds [list $track_in $track_out] }
 set am_end [row xa $am_y $am_kinds]
 
 # Supply network: metal4 straps over both rows, fed at both ends from metal5
@@ -282,50 +311,71 @@ foreach {name spines} [list vss [list $vss_left $vss_right] vdd [list $vdd_left 
 
 # Am tracks and Rf beside the row end
 set track_start 5.0
-track [expr {$am_y + $track_in_a}] $track_start [expr {$am_end + 1.0}]
-track [expr {$am_y + $track_out_a}] $track_start [expr {$am_end + 8.5}]
-box [expr {$am_end + 0.5}]um [expr {$am_y + $track_in_a - 0.25}]um [expr {$am_end + 1.0}]um [expr {$am_y + $track_in_a + 0.25}]um
+track [expr {$am_y + $track_in}] $track_start [expr {$am_end + 1.0}]
+track [expr {$am_y + $track_out}] $track_start [expr {$am_end + 8.5}]
+box [expr {$am_end + 0.5}]um [expr {$am_y + $track_in - 0.25}]um [expr {$am_end + 1.0}]um [expr {$am_y + $track_in + 0.25}]um
 label rf c m2
 
 set rf_x [expr {$am_end + 7.0}]
 set rf_y [expr {$am_y + 3.0}]
 device sky130_fd_pr__res_high_po_5p73 rf $rf_x $rf_y w 5.73 l 3.57 nx 1 guard 1
-rect m2 [expr {$rf_x - 2.0}] [expr {$rf_y + 2.2}] [expr {$rf_x + 1.5}] [expr {$am_y + $track_out_a + 0.25}]
+rect m2 [expr {$rf_x - 2.0}] [expr {$rf_y + 2.2}] [expr {$rf_x + 1.5}] [expr {$am_y + $track_out + 0.25}]
 via_box [expr {$rf_x - 1.8}] [expr {$rf_y + 2.3}] [expr {$rf_x + 1.3}] [expr {$rf_y + 3.3}] via1_draw
-box [expr {$rf_x - 2.0}]um [expr {$am_y + $track_out_a - 0.25}]um [expr {$rf_x + 1.5}]um [expr {$am_y + $track_out_a + 0.25}]um
+box [expr {$rf_x - 2.0}]um [expr {$am_y + $track_out - 0.25}]um [expr {$rf_x + 1.5}]um [expr {$am_y + $track_out + 0.25}]um
 label am_out c m2
 pin rf_fb m1 [expr {$rf_x - 2.8}] [expr {$rf_y - 3.8}] [expr {$rf_x + 2.8}] [expr {$rf_y - 1.8}]
 
-# gm tracks: out_n and out_p run the same length to the row end
-set out_n_drop [expr {$gm_end + 3.6}]
-set out_p_drop [expr {$gm_end + 2.4}]
-track [expr {$gm_y + $track_in_a}] $track_start [expr {$gm_end + 1.5}]
-track [expr {$gm_y + $track_in_b}] $track_start [expr {$gm_end + 1.5}]
-track [expr {$gm_y + $track_out_a}] $track_start [expr {$out_n_drop + 0.19}]
-track [expr {$gm_y + $track_out_b}] [expr {$track_start - 1.2}] [expr {$out_p_drop + 0.19}]
-foreach {name y} [list gate_n $track_in_a gate_p $track_in_b] {
-    box [expr {$gm_end + 1.0}]um [expr {$gm_y + $y - 0.25}]um [expr {$gm_end + 1.5}]um [expr {$gm_y + $y + 0.25}]um
-    label $name c m2
+# gm buses. gate_n and gate_p are fed from pins at the core's left edge, and
+# gate_n has metal5 over the part of its metal4 that keeps clear of the spines.
+proc bus {range y0 x1 x2} {
+    lassign $range bottom top
+    rect m4 $x1 [expr {$y0 + $bottom}] $x2 [expr {$y0 + $top}]
 }
 
+proc bus_pin {name range y0 x1 x2} {
+    lassign $range bottom top
+    pin $name m4 $x1 [expr {$y0 + $bottom}] $x2 [expr {$y0 + $top}]
+}
+
+set core_left [lindex $vss_left 0]
+# each gate bus ends just past its bank's last unit
+proc last_slot {kinds kind} { return [expr {[lindex [lsearch -all -exact $kinds $kind] end] + 1}] }
+set gate_n_end [expr {$pitch * [last_slot $kinds $gmn] + $pitch / 2.0 + $in_x + 0.5}]
+set gate_p_end [expr {$pitch * [last_slot $kinds $gmp] + $pitch / 2.0 + $in_x + 0.5}]
+bus $gate_n_bus $gm_y $core_left $gate_n_end
+bus $gate_p_bus $gm_y $core_left $gate_p_end
+set gate_m5_bottom [expr {$gm_y + [lindex $gate_n_bus 0]}]
+set gate_m5_top [expr {$spine_bottom - 1.6}]
+rect m5 $core_left $gate_m5_bottom $gate_n_end $gate_m5_top
+# Drawn as one array along the bus, the via4 made extresist leave the metal5
+# out of the network, so the cuts are grouped at the unit boundaries.
+for {set boundary 0} {$boundary * $pitch + 0.6 < $gate_n_end} {incr boundary} {
+    set xb [expr {$boundary * $pitch}]
+    rect via4 [expr {$xb - 0.6}] [expr {$gate_m5_bottom + 0.12}] [expr {$xb + 0.6}] [expr {$gate_m5_top - 0.12}]
+}
+bus_pin gate_n $gate_n_bus $gm_y $core_left [expr {$core_left + 1.0}]
+bus_pin gate_p $gate_p_bus $gm_y $core_left [expr {$core_left + 1.0}]
+
+# out_n and out_p run the same length to the row end, where each drops on metal3
+set out_n_drop [expr {$gm_end + 3.6}]
+set out_p_drop [expr {$gm_end + 2.4}]
+set out_start 7.4
+bus $out_n_bus $gm_y $out_start [expr {$out_n_drop + 0.21}]
+bus $out_p_bus $gm_y [expr {$out_start - 1.2}] [expr {$out_p_drop + 0.21}]
+
 # C_lag at the out_n pin; its bottom plate is reached from below at the far side
-set out_n_y [expr {$gm_y + $track_out_a}]
+set clag_y [expr {$gm_y + 7.4}]
 set clag_x [expr {$out_n_drop + 3.0 + ($clag_w > $clag_l ? $clag_w : $clag_l) / 2.0}]
-device sky130_fd_pr__cap_mim_m3_1 clag $clag_x $out_n_y w $clag_w l $clag_l nx 1 ny 1
+device sky130_fd_pr__cap_mim_m3_1 clag $clag_x $clag_y w $clag_w l $clag_l nx 1 ny 1
 lassign [cell_box clag] clag_left clag_bottom clag_right clag_top
 select clear
-via2 $out_n_drop $out_n_y
-via3 $out_n_drop $out_n_y
-rect m4 [expr {$out_n_drop - 0.2}] [expr {$out_n_y - 0.3}] [expr {$clag_left + 1.0}] [expr {$out_n_y + 0.3}]
-box [expr {$out_n_drop + 0.5}]um [expr {$out_n_y - 0.3}]um [expr {$out_n_drop + 1.5}]um [expr {$out_n_y + 0.3}]um
-label out_n c m4
+bus $out_n_bus $gm_y $out_n_drop [expr {$clag_left + 1.0}]
+bus_pin out_n $out_n_bus $gm_y [expr {$out_n_drop + 0.5}] [expr {$out_n_drop + 1.5}]
 set clag_tap [expr {$clag_right - 0.7}]
 rect m2 $gm_end [expr {$gm_y - 0.48}] [expr {$clag_tap + 0.2}] [expr {$gm_y - 0.12}]
-rect m2 [expr {$clag_tap - 0.2}] [expr {$gm_y - 0.48}] [expr {$clag_tap + 0.2}] [expr {$out_n_y + 0.2}]
-via2 $clag_tap $out_n_y
-set out_p_y [expr {$gm_y + $track_out_b}]
-box [expr {$out_p_drop - 1.5}]um [expr {$out_p_y - 0.25}]um [expr {$out_p_drop - 0.5}]um [expr {$out_p_y + 0.25}]um
-label out_p c m2
+rect m2 [expr {$clag_tap - 0.2}] [expr {$gm_y - 0.48}] [expr {$clag_tap + 0.2}] [expr {$clag_y + 0.2}]
+via2 $clag_tap $clag_y
+bus_pin out_p $out_p_bus $gm_y [expr {$out_p_drop - 1.5}] [expr {$out_p_drop - 0.5}]
 
 # Rbn and Rbp below the gm row, ends up
 set rbn_nx 10
@@ -333,10 +383,10 @@ set rbn_seg 13.67
 set rbp_nx 40
 set rbp_seg 17.18
 set rbn_x [expr {$gm_end - 5.0}]
-set rbn_y [expr {$gm_y - 15.0}]
+set rbn_y [expr {$gm_y - 16.5}]
 device sky130_fd_pr__res_high_po_0p69 rbn $rbn_x $rbn_y w 0.69 l $rbn_seg nx $rbn_nx snake 1 guard 1
 set rbp_x [expr {$rbn_x - 33.0}]
-set rbp_y [expr {$gm_y - 16.0}]
+set rbp_y [expr {$gm_y - 20.1}]
 device sky130_fd_pr__res_high_po_0p69 rbp $rbp_x $rbp_y w 0.69 l $rbp_seg nx $rbp_nx snake 1 guard 1
 foreach {cell x y} [list rbn $rbn_x $rbn_y rbp $rbp_x $rbp_y] {
     select cell $cell
@@ -356,14 +406,13 @@ lassign [res_ends $rbn_box] rbn_lx rbn_ly rbn_rx rbn_ry
 lassign [res_ends $rbp_box] rbp_lx rbp_ly rbp_rx rbp_ry
 
 stack_li_m3 $rbn_rx $rbn_ry
-rect m3 [expr {$out_n_drop - 0.2}] [expr {$rbn_ry - 0.2}] [expr {$out_n_drop + 0.2}] $out_n_y
+bus_tap $out_n_drop [expr {$rbn_ry - 0.2 - $gm_y}] $out_n_bus $gm_y
 rect m3 [expr {$rbn_rx - 0.19}] [expr {$rbn_ry - 0.2}] $out_n_drop [expr {$rbn_ry + 0.2}]
 stack_li_m3 $rbn_lx $rbn_ly
 pin gate_n_fb m3 [expr {$rbn_lx - 0.3}] [expr {$rbn_ly - 0.4}] [expr {$rbn_lx + 0.3}] [expr {$rbn_ly + 0.4}]
 
-set out_p_turn [expr {[lindex $rbn_box 3] + 1.5}]
-via2 $out_p_drop $out_p_y
-rect m3 [expr {$out_p_drop - 0.2}] [expr {$out_p_turn - 0.2}] [expr {$out_p_drop + 0.2}] $out_p_y
+set out_p_turn [expr {[lindex $rbn_box 3] - 0.3}]
+bus_tap $out_p_drop [expr {$out_p_turn - 0.2 - $gm_y}] $out_p_bus $gm_y
 rect m3 [expr {$rbp_rx - 0.2}] [expr {$out_p_turn - 0.2}] $out_p_drop [expr {$out_p_turn + 0.2}]
 rect m3 [expr {$rbp_rx - 0.2}] [expr {$rbp_ry - 0.2}] [expr {$rbp_rx + 0.2}] $out_p_turn
 stack_li_m3 $rbp_rx $rbp_ry

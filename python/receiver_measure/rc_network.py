@@ -369,8 +369,10 @@ def effective_resistance(resistors, sources, sinks):
 def gate_resistances(network):
     """Each bank's resistance from its gate pin to its nfet gates and to its pfet gates.
 
-    The kit's MOS models have no gate resistance, and extresist stops at the
-    channel's edge, so the poly inside each channel is in neither figure.
+    The kit's MOS models have no gate resistance. extresist puts each gate
+    terminal at the middle of its finger and lumps the poly from the contact
+    to it into one piece, so the figure holds the channel's poly as a lumped
+    share, larger than its distributed value.
     """
     figures = {}
     for net, bank in BANKS.items():

@@ -37,8 +37,10 @@ The picture is made by `make layout_png` from the layout that
 `layout/lnta_core.tcl` draws. The 13 Am units sit in the upper row beside Rf,
 the 24 gmn and 4 gmp units share the lower row (n5 p n5 p n4 p n5 p n5, a
 dummy at each end of each row), C_lag is on the right at the out_n pin, and
-the two serpentines below are Rbp and Rbn. The core is 8,327 um2
-(`signoff run signoff/lnta_core.toml`).
+the two serpentines below are Rbp and Rbn. The gm row's gates (gate_n,
+gate_p) run on metal4 buses below it, gate_n with metal5 over its bus, and
+its outputs (out_n, out_p) on metal4 buses between the rows. The core is
+8,892 um2 (`signoff run signoff/lnta_core.toml`).
 
 ## Results
 
