@@ -1,8 +1,9 @@
 # LNTA core layout from the kit's device generators, written to build/layout/lnta_core.gds
 
 # C_lag, retuned on the extracted core
-set clag_w 28
-set clag_l 28
+set clag_w 24.5
+set clag_l 24.5
+set clag_ny 2
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -366,15 +367,23 @@ bus $out_p_bus $gm_y [expr {$out_start - 1.2}] [expr {$out_p_drop + 0.21}]
 # C_lag at the out_n pin; its bottom plate is reached from below at the far side
 set clag_y [expr {$gm_y + 7.4}]
 set clag_x [expr {$out_n_drop + 3.0 + ($clag_w > $clag_l ? $clag_w : $clag_l) / 2.0}]
-device sky130_fd_pr__cap_mim_m3_1 clag $clag_x $clag_y w $clag_w l $clag_l nx 1 ny 1
+device sky130_fd_pr__cap_mim_m3_1 clag $clag_x $clag_y w $clag_w l $clag_l nx 1 ny $clag_ny
 lassign [cell_box clag] clag_left clag_bottom clag_right clag_top
 select clear
 bus $out_n_bus $gm_y $out_n_drop [expr {$clag_left + 1.0}]
 bus_pin out_n $out_n_bus $gm_y [expr {$out_n_drop + 0.5}] [expr {$out_n_drop + 1.5}]
+# one bottom-plate tap at the middle of each unit of the column
 set clag_tap [expr {$clag_right - 0.7}]
+set clag_pitch [expr {($clag_top - $clag_bottom) / $clag_ny}]
+set clag_taps {}
+for {set unit 0} {$unit < $clag_ny} {incr unit} {
+    lappend clag_taps [expr {$clag_bottom + ($unit + 0.5) * $clag_pitch}]
+}
 rect m2 $gm_end [expr {$gm_y - 0.48}] [expr {$clag_tap + 0.2}] [expr {$gm_y - 0.12}]
-rect m2 [expr {$clag_tap - 0.2}] [expr {$gm_y - 0.48}] [expr {$clag_tap + 0.2}] [expr {$clag_y + 0.2}]
-via2 $clag_tap $clag_y
+set tap_low [expr {min($gm_y - 0.48, [lindex $clag_taps 0] - 0.2)}]
+set tap_high [expr {max($gm_y - 0.12, [lindex $clag_taps end] + 0.2)}]
+rect m2 [expr {$clag_tap - 0.2}] $tap_low [expr {$clag_tap + 0.2}] $tap_high
+foreach y $clag_taps { via2 $clag_tap $y }
 bus_pin out_p $out_p_bus $gm_y [expr {$out_p_drop - 1.5}] [expr {$out_p_drop - 0.5}]
 
 # Rbn and Rbp below the gm row, ends up

@@ -10,22 +10,23 @@
 xc_in rf rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=31 mult=16 m=16
 c_in_plate rf_in vss 205f
 
-* gmn gate coupler, 10 pF, plate on rf inside the 1.2 pF node budget
-xc_gn gate_n rf sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=6 m=6
-c_gn_plate rf vss 73f
+* gmn gate coupler, 15 pF, plate on rf inside the 1.2 pF node budget; 15 rather
+* than 10 pF keeps 95% of rf on the gate against the bank's 0.9 pF
+xc_gn gate_n rf sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=9 m=9
+c_gn_plate rf vss 106f
 
-* gmp gate coupler, 2 pF, plate on the low-impedance Am output
-xc_gp gate_p am_out sky130_fd_pr__cap_mim_m3_1 w=30 l=16.4 mult=2 m=2
-c_gp_plate am_out vss 18f
+* gmp gate coupler, 3 pF, plate on the low-impedance Am output
+xc_gp gate_p am_out sky130_fd_pr__cap_mim_m3_1 w=30 l=16.4 mult=3 m=3
+c_gp_plate am_out vss 25f
 .ends rx_input_couplers
 
 .subckt rx_output_couplers out_n out_p cop con vss
 
-* output couplers, 20 pF, plates on the mixer side where C_sh holds the node
-xc_op out_p cop sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=12 m=12
-c_op_plate cop vss 139f
-xc_on out_n con sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=12 m=12
-c_on_plate con vss 139f
+* output couplers, 30 pF, plates on the mixer side where C_sh holds the node
+xc_op out_p cop sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=18 m=18
+c_op_plate cop vss 205f
+xc_on out_n con sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=18 m=18
+c_on_plate con vss 205f
 .ends rx_output_couplers
 
 * The behavioural model's testbench takes the two halves apart, so the LNTA

@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 1160 210 0 1 {name=l152 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1160 270 0 1 {name=l153 sig_type=std_logic lab=gate_n_fb}
 C {devices/lab_pin.sym} 1140 240 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {Rbn, 65 kohm at tt: 0.5 us with C_gn and the gates at ff_cold} 1220 190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=24.5 L=24.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 390 0 1 {name=l155 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1160 450 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {C_lag, 1.6 pF: lags the n path as Am's output pole lags the p path.

@@ -8,15 +8,15 @@ V {}
 S {}
 E {}
 T {I switches on lo_0 and lo_180, Q switches on lo_90 and lo_270} 0 -160 0 0 0.3 0.3 {}
-T {W 60 um in 12 fingers, L 0.15 um
-about 28 ohm on at tt and 41 ohm at ss_hot, small against the 1 to 3 kohm bank output
-0.18 pF per LO phase when on, about 5 ps on the 25 ohm LO driver} 0 240 0 0 0.25 0.25 {}
+T {W 120 um in 24 fingers, L 0.15 um
+about 14 ohm on at tt and 21 ohm at ss_hot, small against C_lag's 104 ohm at 960 MHz,
+which takes the rest of the n bank's current; 0.36 pF per LO phase when on, about 9 ps on the 25 ohm LO driver} 0 240 0 0 0.25 0.25 {}
 T {drain to the mix side, because it has one diffusion fewer than the source
 and the mix node capacitance steals RF current, while the TIA side is shorted by C_sh} 0 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 160 0 0 {name=M5
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 120 190 0 1 {name=l7 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 120 160 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 340 30 0 1 {name=l11 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 320 160 0 0 {name=M6
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} 340 190 0 1 {name=l15 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 340 160 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=M3
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,8 +105,8 @@ C {devices/lab_pin.sym} 560 30 0 1 {name=l19 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M7
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,8 +123,8 @@ C {devices/lab_pin.sym} 560 190 0 1 {name=l23 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 560 160 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M4
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,8 +141,8 @@ C {devices/lab_pin.sym} 780 30 0 1 {name=l27 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 160 0 0 {name=M8
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
