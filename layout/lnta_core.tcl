@@ -274,7 +274,7 @@ set gm_end [row xg $gm_y $kinds]
 # Am row above it
 set am_y 15
 set am_kinds {}
-for {set i 0} {$i < 13} {incr i} { lappend am_kinds [list $track_in $track_out] }
+for {set i 0} {$i < 15} {incr i} { lappend am_kinds [list $track_in $track_out] }
 set am_end [row xa $am_y $am_kinds]
 
 # Supply network: metal4 straps over both rows, fed at both ends from metal5

@@ -281,7 +281,7 @@ rg_gmp_p_ohm = {gmp}
 
 
 def make_core_run(tmp_path, corners=("tt", "ss_hot"), gates=None):
-    gates = gates or {"am": 2.0, "gmn": 1.0, "gmp": 4.0}
+    gates = gates or {"am": 3.0, "gmn": 2.0, "gmp": 9.0}
     core = tmp_path / "core_spec"
     for corner in corners:
         folder = core / "ir_drop" / corner
@@ -447,8 +447,8 @@ def test_gate_resistance_of_the_banks():
 
 def test_gate_resistance_scales_residual_am_noise():
     result = estimates.gate_resistance(3.0, 10.0, 2.0, 85, GATES)
-    # 10% of F = 1.995, times 1.9 ohm x 13 x 2 mS
-    assert result["am"] == pytest.approx(0.1 * 1.9953 * 1.9 * 0.026, rel=1e-3)
+    # 10% of F = 1.995, times 1.9 ohm x 15 x 2 mS
+    assert result["am"] == pytest.approx(0.1 * 1.9953 * 1.9 * 0.030, rel=1e-3)
     assert result["gmn"] == pytest.approx(0.02424 * 358.15 / 290, rel=1e-3)
 
 
@@ -507,15 +507,22 @@ def test_estimate_without_its_figure_fails(tmp_path):
         generate(tmp_path)
 
 
-def test_bank_gate_resistance_adds_the_channel_poly():
-    extracted = {f"rg_{bank}_{polarity}_ohm": value for bank, value in (("am", 2.0), ("gmn", 1.0), ("gmp", 4.0))
+def test_bank_gate_resistance_takes_off_the_lumped_channel_excess():
+    extracted = {f"rg_{bank}_{polarity}_ohm": value for bank, value in (("am", 3.0), ("gmn", 1.0), ("gmp", 9.0))
                  for polarity in ("n", "p")}
     extracted["rg_gmn_p_ohm"] = 3.0
     banks = estimates.bank_gate_ohm(extracted)
-    # nfet finger 48.2 x 1.25/(12 x 0.15) = 33.47 ohm, pfet 48.2 x 2.5/(12 x 0.35) = 28.69 ohm
-    assert banks["gmn"] == pytest.approx((1.0 + 33.472 / 96 + 3.0 + 28.690 / 96) / 4, rel=1e-4)
-    assert banks["gmp"] == pytest.approx((8.0 + (33.472 + 28.690) / 16) / 4, rel=1e-4)
-    assert banks["am"] == pytest.approx((4.0 + (33.472 + 28.690) / 52) / 4, rel=1e-4)
+    # excess a finger: nfet 48.2 x 1.25/(6 x 0.15) = 66.94 ohm, pfet 48.2 x 2.5/(6 x 0.35) = 57.38 ohm
+    assert banks["gmn"] == pytest.approx((1.0 - 66.944 / 96 + 3.0 - 57.381 / 96) / 4, rel=1e-4)
+    assert banks["gmp"] == pytest.approx((18.0 - (66.944 + 57.381) / 16) / 4, rel=1e-4)
+    assert banks["am"] == pytest.approx((6.0 - (66.944 + 57.381) / 60) / 4, rel=1e-4)
+
+
+def test_bank_gate_resistance_below_its_channel_fails():
+    extracted = {f"rg_{bank}_{polarity}_ohm": 5.0 for bank in ("am", "gmn", "gmp") for polarity in ("n", "p")}
+    extracted["rg_gmp_n_ohm"] = 66.944 / 16 - 0.1
+    with pytest.raises(MeasurementError):
+        estimates.bank_gate_ohm(extracted)
 
 
 def test_bank_gate_resistance_needs_every_figure():

@@ -84,6 +84,16 @@ C {devices/lab_pin.sym} 1180 -80 0 0 {name=l49 sig_type=std_logic lab=rf}
 C {devices/lab_pin.sym} 1220 -80 0 1 {name=l50 sig_type=std_logic lab=am_out}
 C {devices/lab_pin.sym} 1200 -110 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 -50 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lnta_unit.sym} 1200 -280 0 0 {name=xam14}
+C {devices/lab_pin.sym} 1180 -280 0 0 {name=l349 sig_type=std_logic lab=rf}
+C {devices/lab_pin.sym} 1220 -280 0 1 {name=l350 sig_type=std_logic lab=am_out}
+C {devices/lab_pin.sym} 1200 -310 0 1 {name=l351 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1200 -250 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {lnta_unit.sym} 1100 -280 0 0 {name=xam15}
+C {devices/lab_pin.sym} 1080 -280 0 0 {name=l353 sig_type=std_logic lab=rf}
+C {devices/lab_pin.sym} 1120 -280 0 1 {name=l354 sig_type=std_logic lab=am_out}
+C {devices/lab_pin.sym} 1100 -310 0 1 {name=l355 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 -250 0 1 {name=l356 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1360 -80 0 0 {name=Rf
 W=5.73
 L=3.57

@@ -9,15 +9,17 @@ SOURCE_K = 290.0
 LO_MHZ = 960.0
 
 # drawn core, and abs(Av) at 960 MHz taken at the middle of its spread over the corners
-UNITS = {"am": 13, "gmn": 24, "gmp": 4}
+UNITS = {"am": 15, "gmn": 24, "gmp": 4}
 AV = 4.9
 
-# Poly inside the channel, which no extraction holds: a finger contacted at both
-# ends has Rsh W/(12 L) of it (48.2 ohm/sq, the kit's typical poly), four fingers
-# a device.
+# Magic's resistance extraction puts each gate terminal at the middle of its
+# finger and lumps the poly from either end to there, Rsh W/(4 L) a finger
+# contacted at both ends, where the distributed gate of that finger acts as
+# Rsh W/(12 L). The difference, Rsh W/(6 L) a finger, is taken off (48.2 ohm/sq,
+# the kit's typical poly, four fingers a device).
 POLY_OHM_SQ = 48.2
 FINGERS = 4
-FINGER_OHM = {"n": POLY_OHM_SQ * 1.25 / (12 * 0.15), "p": POLY_OHM_SQ * 2.5 / (12 * 0.35)}
+LUMPED_EXCESS_OHM = {"n": POLY_OHM_SQ * 1.25 / (6 * 0.15), "p": POLY_OHM_SQ * 2.5 / (6 * 0.35)}
 
 # channel noise of Am as 4kT gamma gm
 GAMMA = 1.0
@@ -51,8 +53,9 @@ def bank_gate_ohm(extracted):
     """Each bank's gate resistance with equal n and p gm, (R_n + R_p)/4.
 
     extracted holds the ir_drop testbench's rg_BANK_n_ohm and rg_BANK_p_ohm (pin
-    to every gate of one polarity, wires, poly heads and contacts), to which the
-    poly inside the channels is added.
+    to every gate of one polarity: wires, contacts, poly heads and the channel
+    poly lumped at each finger's middle), from which the lumped channel poly's
+    excess over the distributed value is taken.
     """
     banks = {}
     for bank, units in UNITS.items():
@@ -64,7 +67,10 @@ def bank_gate_ohm(extracted):
                 raise MeasurementError(f"the ir_drop testbench printed no {name}")
             if not extracted[name] > 0:
                 raise MeasurementError(f"{name} must be positive, not {extracted[name]}")
-            parts.append(extracted[name] + FINGER_OHM[polarity] / fingers)
+            corrected = extracted[name] - LUMPED_EXCESS_OHM[polarity] / fingers
+            if not corrected > 0:
+                raise MeasurementError(f"{name} of {extracted[name]} ohm holds less than its own channel poly")
+            parts.append(corrected)
         banks[bank] = sum(parts) / 4
     return banks
 
