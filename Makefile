@@ -76,7 +76,7 @@ DATASHEET_RECORDS ?= $(wildcard build/bb_noise/*/spec build/power_split/*/spec)
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="name of the run"'; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
-	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)"
+	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)" $(CORE_RUN)
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet_figures signoff/rx.limits.toml \
 	  $(SPEC_RUN) build/unit_table.txt doc/datasheet_figures.rst "$(RUN)" --core-run $(CORE_RUN) \
 	  $(DATASHEET_RECORDS:%=--records %)

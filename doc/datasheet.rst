@@ -11,7 +11,7 @@ into voltage. Voltage gain appears only at baseband, after the TIA input
 capacitors have shunted the blockers away.
 
 The LNTA is three CMOS inverters built from one unit inverter (nfet_01v8_lvt
-5/0.15 um and pfet_01v8_lvt 10/0.35 um, four fingers each). Am, 13 units with
+5/0.15 um and pfet_01v8_lvt 10/0.35 um, four fingers each). Am, 15 units with
 the feedback resistor Rf, matches the 50 ohm antenna with its input resistance
 of about 1/gm. The gmn bank (24 units) senses the RF node and the gmp bank
 (4 units) senses Am's output. Am's own noise reaches both nodes with the same
@@ -22,8 +22,8 @@ its output (Rbn, Rbp). A MIM capacitor on out_n (C_lag) lags the n path by as
 much as Am's output pole lags the p path, so that the two outputs stay in
 phase.
 
-The bank outputs reach the mixer through 20 pF couplers. The mixer is eight
-nfet_01v8 switches (W 60 um, L 0.15 um), which connect mix_p and mix_n to the
+The bank outputs reach the mixer through 30 pF couplers. The mixer is eight
+nfet_01v8 switches (W 120 um, L 0.15 um), which connect mix_p and mix_n to the
 I and Q TIA inputs during lo_0, lo_90, lo_180 and lo_270. Each TIA is a
 two-stage Miller OTA with class-AB outputs, R_F of 498 ohm and C_F of 80 pF
 per side (a 4 MHz pole), an input shunt C_sh of 255 pF differential, and
@@ -80,7 +80,9 @@ The pins of ``lnta_rx``, in its port order:
      - input
      - 0 V to vlo, with vlo = vdd in every testbench
      - 25% LO phases; lo_k is lo_0 delayed by k/360 of the LO period; two
-       switch gates a phase, about 0.18 pF
+       switch gates a phase, about 0.36 pF when on (120 um switches, twice
+       the first cut's, so an LO driver switches about 1.1 mW a phase at
+       960 MHz and 1.8 V)
    * - bb_ip, bb_in, bb_qp, bb_qn
      - analog
      - output
@@ -145,7 +147,7 @@ so the ratio sits between them and we accept some residual Am noise for it.
 The drawn core has Rf = 275 ohm (Rf/Rs = 5.5, res_high_po 5.73 um wide so that
 its head resistance stays small) and gmn/gmp = 24/4 = 6.0, between the balance
 ratio abs(Av) of 4.7 to 5.1 at 960 MHz and the cancellation ratio of 6.5.
-C_lag is a 28 x 28 um MIM of 1.6 pF, set on the extracted core.
+C_lag is two 24.5 x 24.5 um MIM units, 2.4 pF, set on the extracted core.
 
 C_lag corrects the phase of the signal but not of Am's own noise, which
 reaches rf from am_out through Rf and so carries Am's output pole on both
@@ -164,44 +166,46 @@ made by ``make ratio_sweep``):
      - Phase imbalance deg
    * - 20/4, balance ratio
      - tt / ss_hot
-     - 3.11 / 4.31
-     - 7.21 / 13.70
-     - 1.39 / 1.32
-     - 1.4 / 2.0
+     - 2.98 / 4.10
+     - 6.42 / 11.92
+     - 1.79 / 1.70
+     - 3.4 / 1.6
    * - 24/4, chosen
      - tt / ss_hot
-     - 2.96 / 4.09
-     - 5.93 / 11.88
-     - 0.11 / 0.01
-     - 2.1 / 1.4
+     - 2.85 / 3.90
+     - 5.14 / 10.04
+     - 0.43 / 0.31
+     - 3.9 / 2.1
    * - 26/4, cancellation ratio
      - tt / ss_hot
-     - 2.90 / 4.00
-     - 5.52 / 11.23
-     - 0.44 / 0.56
-     - 2.4 / 1.1
+     - 2.79 / 3.82
+     - 4.74 / 9.38
+     - 0.16 / 0.29
+     - 4.2 / 2.3
    * - 24/4 without C_lag
      - tt / ss_hot
-     - 2.86 / 3.81
-     - 2.53 / 4.64
-     - 0.71 / 1.30
-     - 14.5 / 17.8
+     - 2.80 / 3.71
+     - 2.23 / 4.05
+     - 0.39 / 0.84
+     - 14.2 / 18.1
    * - 24/4, Rf 300 ohm
      - tt / ss_hot
-     - 2.82 / 3.94
-     - 6.67 / 13.13
-     - 0.59 / 0.54
-     - 2.5 / 0.7
+     - 2.71 / 3.75
+     - 5.80 / 11.18
+     - 0.86 / 0.79
+     - 4.4 / 2.7
 
-So the chosen ratio costs 0.06 dB at tt and 0.09 dB at ss_hot against the
-cancellation ratio, and buys a gain balance within 0.11 dB. C_lag costs
-0.10 dB at tt and 0.28 dB at ss_hot, more than doubles the residual Am noise
-and takes Gm from 36.2 to 33.9 mS at ss_hot, for a phase imbalance of 1.4 to
-2.1 degrees in place of 14.5 to 17.8. One Rf step up (300 ohm) reads 0.14 to
-0.15 dB less noise on the schematic, with S11 still at -14.9 dB or better, but
-0.54 to 0.59 dB of gain imbalance, which the gm ratio would have to follow.
-The sweep covers tt and ss_hot only, while ff_cold is where the extracted
-core's S11 is tightest.
+On the schematic the cancellation ratio (26/4) reads 0.06 to 0.08 dB less
+noise than the chosen 24/4 and now balances the gain as well (0.16 and
+0.29 dB against 0.43 and 0.31 dB). We keep 24/4 because the gain steps of
+later work switch its units in proportion (18/3 and 12/2), which 26/4 does
+not allow. C_lag costs 0.05 dB at tt and 0.19 dB at ss_hot, about doubles
+the residual Am noise and takes Gm from 40.4 to 38.2 mS at ss_hot, for a
+phase imbalance of 2.1 to 3.9 degrees in place of 14.2 to 18.1. One Rf step
+up (300 ohm) reads 0.14 to 0.15 dB less noise, with S11 still at -14.8 dB or
+better, but 0.79 to 0.86 dB of gain imbalance, which the gm ratio would have
+to follow. The sweep covers tt and ss_hot only, while ff_cold is where the
+extracted core's S11 is tightest.
 
 On the extracted core the layout adds 70 fF on am_out, which lags the p path
 further, so C_lag grew from 1 pF to 1.6 pF and the gmn bank from 22 to 24
@@ -209,8 +213,13 @@ units to recentre the gain. At ss_hot those two steps took the noise figure
 from 4.13 to 4.18 dB and the residual Am noise from 10.4 to 12.6%, with a
 phase imbalance of 4.6 degrees before mismatch (*Design notes*, section LNTA
 core, ``signoff sim`` of rf_ac, rf_balance and rf_noise on Magic's extracted
-netlist before its fingers were merged). The figures of the sign-off run are
-in the tables below.
+netlist before its fingers were merged). The resistance-extracted core then
+read under 30 mS at the slow corners, because the units' own source contacts
+take about 10% of Gm there. The mixer switches went from 60 to 120 um, C_gn
+from 10 to 15 pF, C_gp from 2 to 3 pF, the output couplers from 20 to 30 pF,
+C_lag to 2.4 pF for the lower switch resistance, and Am from 13 to 15 units
+(*Design notes*, section Drawn core). The figures of the sign-off run are in
+the tables below.
 
 Performance
 -----------
@@ -389,6 +398,38 @@ in-band 1 dB compression at ff_cold, the corner with the largest gain, is
 (``make compression``, extracted core, *Design notes*, section Linearity
 records).
 
+Supply network and wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off extraction counts capacitance only, so the rows above see no
+wire or contact resistance. The ir_drop testbench of signoff/lnta_core.toml
+extracts the built core again with Magic's extresist, in the style of the
+corner's resistor corner, solves the core's operating point alone from ideal
+supplies at both vdd and both vss pins, and runs core_ac on the
+resistance-extracted core. Its drop is taken from the pins to the top of
+each source stripe's contact stack, the metal2 rail node at the stripe's
+via1, because the extraction merges the stripe's via1, metal1, mcon, li and
+licon into one resistor. Gm loses more to the units' own source contacts
+(585 ohm a licon cut on p+, 185 ohm on n+) than to the wires, and the
+testbench prints that part apart, with the contact stacks shorted. Its two
+rows, a drop of at most 10 mV and Gm of at least 30 mS, are the project's
+own.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. <supply>
+   :end-before: .. </supply>
+
+Every rail, strap, spine and via array carries its current at ff_cold with
+at least 20% to spare against the kit's limits (the sky130_fd_sc_hd
+technology LEF, Tj 90 C). The table of each segment is in *Design notes*,
+section Drawn core.
+
+With 1 nH and 0.1 ohm in series with each of vdd and vss (``make
+supply_leads``, held-on receiver, XX_LEADS), Gm moves by at most XX_LEADS_GM dB
+and the phase balance by XX_LEADS_PHASE degrees at tt and ss_hot, so the core
+has no decoupling of its own. The balanced outputs return their current
+through the TIAs, and what the leads carry is mostly the RF input's current.
+
 What no simulation here holds
 -----------------------------
 
@@ -398,13 +439,17 @@ of the run, so their numbers follow the run that the tables name.
 Gate resistance of the unit devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit's MOS models have rgatemod = 0 and the extraction is capacitance only,
-so no figure holds the gate resistance. Worked from the kit's poly
-(48.2 ohm/sq) and poly contact (152 ohm) on the drawn fingers (*Design notes*,
-section Drawn core), a unit's nfet has 71.5 ohm and its pfet 26.2 ohm. Over a
-bank, with equal n and p gm, that is 1.9 ohm for Am, 1.0 ohm for gmn and
-6.1 ohm for gmp. The gmn bank's nfet gates alone come to 3.0 ohm, against the
-plan's 1 ohm a bank, because the contact resistance dominates.
+The kit's MOS models have rgatemod = 0, so no simulation holds the gate
+resistance's noise. Its resistance comes from the ir_drop testbench (see
+`Supply network and wire resistance`_), from each gate pin to every gate of
+one polarity. Magic's extraction lumps the channel poly of each finger at the
+finger's middle, Rsh W/(4 L) for a finger contacted at both ends, where the
+distributed gate acts as Rsh W/(12 L), so the estimate takes the difference
+off (48.2 ohm/sq, the kit's typical poly). The bank's figure is
+(R_n + R_p)/4, the nfet and pfet gates of one bank at equal gm. The gmn bank
+is within the plan's 1 ohm. The gmp bank is not, because its four units have
+only 16 fingers of each kind, and Am's gates reach the rf pin through the Am
+row's metal2 track, but both add little noise, for the reasons below.
 
 A gate resistance Rg adds its thermal noise at the bank's gate, where the
 matched input puts the source noise at half its EMF. A bank that carries a
@@ -418,9 +463,6 @@ taken as 4kT gm).
 .. include:: datasheet_figures.rst
    :start-after: .. <gate-resistance>
    :end-before: .. </gate-resistance>
-
-More contacts on each gate pad would be the fix, which the kit's generator
-does not draw at this length.
 
 Noise folding of the clocked mixer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

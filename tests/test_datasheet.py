@@ -547,3 +547,19 @@ def test_supply_table_and_a_missing_core_run(tmp_path):
     make_core_run(other, corners=("tt",))
     with pytest.raises(MeasurementError):
         generate(other)
+
+
+def test_core_table_names_the_resistance_extraction(tmp_path, monkeypatch):
+    limits = tmp_path / "core.limits.toml"
+    limits.write_text('[[spec]]\nname = "core_gm"\nfigure = "core_ac.gm_ms"\nmin = 30\nunit = "mS"\nabout = "Gm"\n')
+    config = tmp_path / "core.toml"
+    config.write_text('[[spec]]\nname = "ir_drop"\nfigure = "ir_drop.drop_mv"\nmax = 10\nunit = "mV"\nabout = "Drop"\n')
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "core_gm,tt,52.5,mS,layout\ncore_gm,ss_hot,36.7,mS,layout\n"
+                                         "ir_drop,tt,2.5,mV,layout\nir_drop,ss_hot,12.0,mV,layout\n")
+    monkeypatch.setattr(datasheet, "CORE_LIMITS", limits)
+    monkeypatch.setattr(datasheet, "CORE_CONFIG", config)
+    lines = datasheet.core_table(tmp_path, "a run").splitlines()
+    assert lines[2].split("|")[1:-1] == [" Gm ", " at least 30 mS ", " 52.5 ", " 36.7 ", " ss_hot ", " extracted core ", " met "]
+    assert lines[3].split("|")[1:-1] == [" Drop ", " at most 10 mV ", " 2.5 ", " 12 ", " ss_hot ", " resistance-extracted core ",
+                                         " missed "]

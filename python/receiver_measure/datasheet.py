@@ -93,12 +93,12 @@ def bench_source(run_folder, bench, netlist):
 ROW_HEADER = ("Row", "Limit", "At tt", "Worst", "Worst at", "From", "Status")
 
 
-def spec_rows(limits_path, values_path, run_folder=None):
+def spec_rows(limits_path, values_path, run_folder=None, extra_rows=()):
     """One list of cells for each row of the specification, in the order of ROW_HEADER."""
     limits = tomllib.loads(Path(limits_path).read_text())
     figures = read_values(Path(values_path))
     rows = []
-    for row in limits["spec"]:
+    for row in list(limits["spec"]) + list(extra_rows):
         name = row["name"]
         if name not in figures:
             rows.append([row["about"], limit_text(row), "not run", "", "", "", "open"])
@@ -250,6 +250,28 @@ def shown_table(run_folder, run_name, summary=None, summary_name=""):
     return "\n".join(lines)
 
 
+CORE_LIMITS = Path("signoff/lnta_core.limits.toml")
+CORE_CONFIG = Path("signoff/lnta_core.toml")
+
+
+def core_table(spec_folder, run_name):
+    """Rows of the drawn core's own configuration: the locked row and the project's own."""
+    own = tomllib.loads(CORE_CONFIG.read_text()).get("spec", [])
+    rows = spec_rows(CORE_LIMITS, Path(spec_folder) / "values.csv", None, own)
+    benches = [row["figure"].split(".")[0] for row in tomllib.loads(CORE_LIMITS.read_text())["spec"] + own]
+    for row, bench in zip(rows, benches):
+        if row[5] == "layout":
+            row[5] = "resistance-extracted core" if bench == "ir_drop" else "extracted core"
+    lines = ["| " + " | ".join(ROW_HEADER) + " |", "|" + "---|" * len(ROW_HEADER)]
+    for row in rows:
+        cells = [row[0].replace("|", "\\|")] + row[1:]
+        lines.append("|" + "|".join(f" {cell} " if cell else " " for cell in cells) + "|")
+    lines.append("")
+    lines.append(f"Rows of signoff/lnta_core.toml, from {run_name}. The ir_drop rows are the project's own and run on"
+                 " the core as Magic's resistance extraction gives it, with the core_ac load.")
+    return "\n".join(lines)
+
+
 def update_readme(readme, text):
     content = Path(readme).read_text()
     if BEGIN not in content or END not in content:
@@ -260,12 +282,13 @@ def update_readme(readme, text):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
-        sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER UNIT_TABLE README RUN_NAME")
+    if len(sys.argv) != 7:
+        sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER UNIT_TABLE README RUN_NAME CORE_SPEC_FOLDER")
     try:
-        limits, folder, unit_table, readme, run_name = sys.argv[1:]
+        limits, folder, unit_table, readme, run_name, core_folder = sys.argv[1:]
         rows = table(limits, Path(folder) / "values.csv", run_name, folder)
         shown = shown_table(folder, run_name, unit_table, "make unit_table")
-        update_readme(readme, rows + "\n\n" + shown)
+        core = core_table(core_folder, run_name)
+        update_readme(readme, rows + "\n\n" + core + "\n\n" + shown)
     except MeasurementError as error:
         sys.exit(f"datasheet failed: {error}")

@@ -19,10 +19,10 @@ shunted the blockers away. All three inverters are built from one unit
 inverter, so the cancellation and balance ratios are unit counts.
 
 ```
-rf_in -|C_in|- rf --+-- Am (13 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (4 units) - out_p -|C_op|- mix_p --+
+rf_in -|C_in|- rf --+-- Am (15 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (4 units) - out_p -|C_op|- mix_p --+
                     |                                                                                             | mixer_quad --> I --> tia --> bb_ip, bb_in
                     +-|C_gn|- gate_n - gmn bank (24 units) --------------------------------- out_n -+-|C_on|- mix_n --+            --> Q --> tia --> bb_qp, bb_qn
-                                                                                           C_lag 1.6 pF          lo_0, lo_90, lo_180, lo_270
+                                                                                           C_lag 2.4 pF          lo_0, lo_90, lo_180, lo_270
 ibias (20 uA) --> bias_mirror --> TIA tail references, vcm = VDD/3
 ```
 
@@ -34,10 +34,12 @@ as schematics.
 ![LNTA core layout](doc/lnta_core_layout.png)
 
 The picture is made by `make layout_png` from the layout that
-`layout/lnta_core.tcl` draws. The 13 Am units sit in the upper row beside Rf,
+`layout/lnta_core.tcl` draws. The 15 Am units sit in the upper row beside Rf,
 the 24 gmn and 4 gmp units share the lower row (n5 p n5 p n4 p n5 p n5, a
-dummy at each end of each row), C_lag is on the right at the out_n pin, and
-the two serpentines below are Rbp and Rbn. The gm row's gates (gate_n,
+dummy at each end of each row), C_lag (two MIM units) is on the right at the
+out_n pin, and the two serpentines below are Rbp and Rbn. vdd and vss run on
+metal4 straps over both rows, fed at both ends from metal5 spines that carry
+a vdd and a vss pin on each side, with a via stack at every unit. The gm row's gates (gate_n,
 gate_p) run on metal4 buses below it, gate_n with metal5 over its bus, and
 its outputs (out_n, out_p) on metal4 buses between the rows. The core is
 8,892 um2 (`signoff run signoff/lnta_core.toml`).
@@ -122,11 +124,12 @@ paths, so the equaliser roughly doubles the residual Am noise.
 | Quantity | Value | Why |
 |---|---|---|
 | Unit inverter | nfet_01v8_lvt 5/0.15 um, pfet_01v8_lvt 10/0.35 um, four fingers each | 2.9 mS and 0.30 mA at tt (make unit_table); four fingers keep the gate resistance small |
-| Am | 13 units | core input resistance near 45 ohm at tt and 54 ohm at ss_hot |
+| Am | 15 units | input resistance 47 ohm at tt and 59 ohm at ss_hot (the model's fit); two units over the first 13 return the Gm that the units' source contacts take |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
 | gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
-| C_lag | cap_mim_m3_1 28 x 28 um, 1.6 pF | phase imbalance 4.5 to 8.2 degrees before mismatch on the extracted core (`signoff sim signoff/rx.toml rf_balance --samples 0` at the four corners), set there because the layout adds 70 fF on am_out |
-| C_in, C_gn, C_gp, C_op, C_on | 30, 10, 2, 20, 20 pF | reactance at 450 MHz and the gate and output divisions |
+| C_lag | cap_mim_m3_1, two units of 24.5 x 24.5 um, 2.4 pF | phase imbalance near 10.5 degrees before mismatch on the extracted core (`signoff sim signoff/rx.toml rf_balance --samples 0`), set there with the 120 um mixer switches, whose lower resistance C_lag's pole is formed with |
+| C_in, C_gn, C_gp, C_op, C_on | 30, 15, 3, 30, 30 pF | reactance at 450 MHz and the gate and output divisions; C_gn, C_gp and the output couplers were raised for the resistance-extracted Gm |
+| Mixer switches | nfet_01v8 120/0.15 um in 24 fingers | 14 ohm on at tt and 21 ohm at ss_hot (the model's fit), so that less of the n bank's current goes into C_lag |
 | R_F, C_F | 498 ohm, 80 pF per side | 4 MHz baseband pole |
 | Effective C_sh | 255 pF differential, 3.2 C_F | blockers go into C_sh rather than through C_F |
 
