@@ -25,15 +25,17 @@ set drain_y 0.32
 set spine_w 4.8
 set spine_gap 1.6
 
-# Am row's metal2 tracks and the gm row's metal4 buses (bottom and top),
-# relative to a row's nfet centre line. Metal4 wider than 3 um needs 0.4 um
-# of space, so the buses keep that from the straps and from gate_n.
+# In lines' end, Am row's metal2 am_out track and the metal4 buses (bottom and
+# top), relative to a row's nfet centre line. Metal4 wider than 3 um needs 0.4
+# um of space, so the buses keep that from the straps and from gate_n. The Am
+# row's rf bus sits between the gm row's out_p bus and the Am vss strap.
 set track_in -2.2
 set track_out 7.4
 set gate_n_bus {-7.0 -2.2}
 set gate_p_bus {-9.0 -7.4}
 set out_p_bus {9.5 11.3}
 set out_n_bus {7.4 9.2}
+set rf_bus {-3.3 -2.2}
 
 # x of the unit's vertical metal3 lines, relative to the unit centre
 set in_x -0.3
@@ -257,6 +259,16 @@ proc row {prefix y0 kinds} {
     return [expr {$pitch * ($slot + 1)}]
 }
 
+proc bus {range y0 x1 x2} {
+    lassign $range bottom top
+    rect m4 $x1 [expr {$y0 + $bottom}] $x2 [expr {$y0 + $top}]
+}
+
+proc bus_pin {name range y0 x1 x2} {
+    lassign $range bottom top
+    pin $name m4 $x1 [expr {$y0 + $bottom}] $x2 [expr {$y0 + $top}]
+}
+
 proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
 
 # gm row: gmn and gmp interleaved as n5 p n5 p n4 p n5 p n5
@@ -271,10 +283,10 @@ set kinds [lrange $kinds 0 end-1]
 set gm_y 0
 set gm_end [row xg $gm_y $kinds]
 
-# Am row above it
+# Am row above it, its gates on a metal4 rf bus below the vss strap
 set am_y 15
 set am_kinds {}
-for {set i 0} {$i < 15} {incr i} { lappend am_kinds [list $track_in $track_out] }
+for {set i 0} {$i < 15} {incr i} { lappend am_kinds [list $rf_bus $track_out] }
 set am_end [row xa $am_y $am_kinds]
 
 # Supply network: metal4 straps over both rows, fed at both ends from metal5
@@ -287,35 +299,60 @@ set vdd_right [list [expr {$gm_end + 0.5 - $spine_gap - $spine_w}] [expr {$gm_en
 set spine_bottom [expr {$gm_y + $vss_strap_bottom}]
 set spine_top [expr {$am_y + $vdd_strap_top}]
 
+# Metal5 over each strap, split at the 1.6 um metal5 space between vss and
+# vdd. The vdd spines start above the gm row's vss metal5, which therefore
+# runs into the vss spines. The Am row's vss metal5 ends short of the vdd
+# spines and reaches the vss spines through its metal4.
+set vss_m5_top 1.25
+set vdd_m5_bottom [expr {$vss_m5_top + $spine_gap}]
+set vdd_spine_bottom [expr {$gm_y + $vdd_m5_bottom}]
+
 proc spine {name x1 x2 y1 y2 pin_y} {
     rect m5 $x1 $y1 $x2 $y2
     pin $name m5 $x1 [expr {$pin_y - 1.0}] $x2 [expr {$pin_y + 1.0}]
 }
 
-proc strap {spines y1 y2} {
+# via4 from each strap to its spines, over the part of the strap the spine covers
+proc strap {spines y1 y2 spine_y1} {
     rect m4 [lindex $spines 0 0] $y1 [lindex $spines end 1] $y2
+    set cut_bottom [expr {$y1 < $spine_y1 ? $spine_y1 + 0.12 : $y1}]
     foreach spine $spines {
         lassign $spine sx1 sx2
-        rect via4 [expr {$sx1 + 0.12}] $y1 [expr {$sx2 - 0.12}] $y2
+        rect via4 [expr {$sx1 + 0.12}] $cut_bottom [expr {$sx2 - 0.12}] $y2
+    }
+}
+
+# Drawn as one array, via4 made extresist leave metal5 out of the network, so
+# the cuts are grouped at the unit centres, clear of the boundary stacks.
+proc m5_strap {x1 x2 y1 y2} {
+    global pitch
+    rect m5 $x1 $y1 $x2 $y2
+    for {set slot 0} {$slot * $pitch < $x2} {incr slot} {
+        set xc [expr {$slot * $pitch + $pitch / 2.0}]
+        if {$xc - 0.72 < $x1 || $xc + 0.72 > $x2} continue
+        rect via4 [expr {$xc - 0.6}] [expr {$y1 + 0.12}] [expr {$xc + 0.6}] [expr {$y2 - 0.12}]
     }
 }
 
 foreach y0 [list $gm_y $am_y] {
-    strap [list $vss_left $vss_right] [expr {$y0 + $vss_strap_bottom}] [expr {$y0 + $vss_strap_top}]
-    strap [list $vdd_left $vdd_right] [expr {$y0 + $vdd_strap_bottom}] [expr {$y0 + $vdd_strap_top}]
+    strap [list $vss_left $vss_right] [expr {$y0 + $vss_strap_bottom}] [expr {$y0 + $vss_strap_top}] $spine_bottom
+    strap [list $vdd_left $vdd_right] [expr {$y0 + $vdd_strap_bottom}] [expr {$y0 + $vdd_strap_top}] $vdd_spine_bottom
+    m5_strap [lindex $vdd_left 0] [lindex $vdd_right 1] [expr {$y0 + $vdd_m5_bottom}] [expr {$y0 + $vdd_strap_top}]
 }
+m5_strap [lindex $vss_left 0] [lindex $vss_right 1] [expr {$gm_y + $vss_strap_bottom}] [expr {$gm_y + $vss_m5_top}]
+m5_strap [expr {[lindex $vdd_left 1] + $spine_gap}] [expr {[lindex $vdd_right 0] - $spine_gap}] \
+    [expr {$am_y + $vss_strap_bottom}] [expr {$am_y + $vss_m5_top}]
+
 # pins halfway between the rows
 set pin_y [expr {($gm_y + $pfet_y + $am_y) / 2.0}]
-foreach {name spines} [list vss [list $vss_left $vss_right] vdd [list $vdd_left $vdd_right]] {
-    foreach x_range $spines { spine $name {*}$x_range $spine_bottom $spine_top $pin_y }
-}
+foreach x_range [list $vss_left $vss_right] { spine vss {*}$x_range $spine_bottom $spine_top $pin_y }
+foreach x_range [list $vdd_left $vdd_right] { spine vdd {*}$x_range $vdd_spine_bottom $spine_top $pin_y }
 
-# Am tracks and Rf beside the row end
+# am_out track, rf bus and Rf beside the Am row end
 set track_start 5.0
-track [expr {$am_y + $track_in}] $track_start [expr {$am_end + 1.0}]
 track [expr {$am_y + $track_out}] $track_start [expr {$am_end + 8.5}]
-box [expr {$am_end + 0.5}]um [expr {$am_y + $track_in - 0.25}]um [expr {$am_end + 1.0}]um [expr {$am_y + $track_in + 0.25}]um
-label rf c m2
+bus $rf_bus $am_y $track_start [expr {$am_end + 1.0}]
+bus_pin rf $rf_bus $am_y $am_end [expr {$am_end + 1.0}]
 
 set rf_x [expr {$am_end + 7.0}]
 set rf_y [expr {$am_y + 3.0}]
@@ -328,16 +365,6 @@ pin rf_fb m1 [expr {$rf_x - 2.8}] [expr {$rf_y - 3.8}] [expr {$rf_x + 2.8}] [exp
 
 # gm buses. gate_n and gate_p are fed from pins at the core's left edge, and
 # gate_n has metal5 over the part of its metal4 that keeps clear of the spines.
-proc bus {range y0 x1 x2} {
-    lassign $range bottom top
-    rect m4 $x1 [expr {$y0 + $bottom}] $x2 [expr {$y0 + $top}]
-}
-
-proc bus_pin {name range y0 x1 x2} {
-    lassign $range bottom top
-    pin $name m4 $x1 [expr {$y0 + $bottom}] $x2 [expr {$y0 + $top}]
-}
-
 set core_left [lindex $vss_left 0]
 # each gate bus ends just past its bank's last unit
 proc last_slot {kinds kind} { return [expr {[lindex [lsearch -all -exact $kinds $kind] end] + 1}] }
@@ -427,6 +454,22 @@ rect m3 [expr {$rbp_rx - 0.2}] [expr {$rbp_ry - 0.2}] [expr {$rbp_rx + 0.2}] $ou
 stack_li_m3 $rbp_rx $rbp_ry
 stack_li_m3 $rbp_lx $rbp_ly
 pin gate_p_fb m3 [expr {$rbp_lx - 0.3}] [expr {$rbp_ly - 0.4}] [expr {$rbp_lx + 0.3}] [expr {$rbp_ly + 0.4}]
+
+# C_lag's bottom plates to the right vss spine: the upper unit on metal3 from
+# the Am row's vss strap, the lower one from a metal4 drop off the gm row's
+# vss strap, below the out_n turn. A metal2 tap alone put about 19 ohm in
+# series with C_lag and cost about 3% of Gm.
+lassign $vss_right drop_x1 drop_x2
+set bridge_x2 [expr {$clag_left + 1.0}]
+set lower_bottom [expr {$clag_bottom + 1.2}]
+set lower_top [expr {$rbn_ry - 1.0}]
+set upper_bottom [expr {$am_y + $vss_strap_bottom}]
+set upper_top [expr {$am_y + $vss_strap_top}]
+rect m4 $drop_x1 $lower_bottom $drop_x2 [expr {$gm_y + $vss_strap_bottom}]
+foreach {y1 y2} [list $lower_bottom $lower_top $upper_bottom $upper_top] {
+    rect m3 $drop_x1 $y1 $bridge_x2 $y2
+    rect via3 [expr {$drop_x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$drop_x2 - 0.1}] [expr {$y2 - 0.1}]
+}
 
 # resistor guard rings to vss: Rf from the Am rail, Rbp from the gm rail, Rbn through Rbp
 set ring_x [expr {$rf_x - 3.43}]
