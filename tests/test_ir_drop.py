@@ -59,14 +59,14 @@ def test_shorted_stacks_keep_the_rails():
     extracted = network("ir_drop_network")
     stacks = [stack for supply in rc.SUPPLIES for stack in rc.contact_stacks(extracted, supply)]
     shorted = rc.stack_resistors(extracted, stacks)
-    assert shorted == {"R3", "R4", "R5", "R6", "R13", "R14", "R15", "R16"}
+    assert shorted == {"r3", "r4", "r5", "r6", "r13", "r14", "r15", "r16"}
     text = rc.subcircuit(extracted, "lnta_core_rc", ["vdd", "vss", "in", "out"], shorted)
     lines = text.splitlines()
     assert lines[0] == ".subckt lnta_core_rc vdd vss in out"
     assert lines[-1] == ".ends lnta_core_rc"
-    assert "R4 vdd.n3 vdd.n1 0.001" in lines
-    assert "R1 vdd vdd.n1 2" in lines
-    assert "FLOATING" not in text
+    assert "r4 vdd.n3 vdd.n1 0.001" in lines
+    assert "r1 vdd vdd.n1 2" in lines
+    assert "floating" not in text.lower()
 
 
 def test_port_missing_from_the_netlist_fails():

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import logical_lines
 from .waveform import MeasurementError
 from .wiring import spice_number
 
@@ -70,24 +71,10 @@ class Network:
 def read_netlist(path):
     """Elements of Magic's flat netlist: every line must be an X, R or C element or a comment."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"extracted netlist {path} is missing")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasurementError(f"{path}: a continuation line opens the file")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
     elements, mosfets, resistors = [], [], []
-    for line in lines:
+    for line in logical_lines(path):
         # Magic marks capacitors to a net that it found floating, which ngspice rejects
-        line = line.replace("**FLOATING", "").strip()
+        line = line.replace("**floating", "").strip()
         fields = line.split()
         kind = fields[0][0].lower()
         if kind == "x":

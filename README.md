@@ -57,8 +57,12 @@ estimate of the clocked receiver's noise from `.noise` with the I switches
 held on, because ngspice has no periodic noise analysis. The
 [datasheet](doc/datasheet.rst) gives every figure of the run at each corner
 with its source, and works out by hand what no simulation here holds: the
-gate resistance of the unit devices, the mixer's harmonic folding and what
-the TIAs add at baseband. The two model rows come from the command bench
+noise of the gate resistance (its value comes from the resistance
+extraction), the mixer's harmonic folding and what the TIAs add at baseband.
+The sign-off extraction counts capacitance only, so the drawn core's own
+configuration also runs the ir_drop testbench, which extracts the core again
+with its wire and contact resistance, and judges its supply drop and Gm with
+two rows of the project's own (the second table below). The two model rows come from the command bench
 `model` and show "model" in the From column, or "not run" in a run without
 that bench. signoff's own row lines
 read "on the schematic" in this configuration of kind models, while its note
@@ -220,6 +224,14 @@ figure. Referred to the pin at 100 kHz, it adds 3.1 to 4.0 dB to the
 held-on estimate (`make bb_noise`), so the receiver as drawn needs a
 quieter TIA before its link budget can use the 4.5 dB of the noise row. The
 datasheet works out the clocked estimate, and the design notes (section TIA) give the
-cause. The behavioural model reads the in-band IIP3 about 1.4 dB higher than
+cause. The behavioural model reads the in-band IIP3 XX_IIP3_GAP dB higher than
 the transistors' two-tone run at tt, because it does not commutate its
 mixer.
+
+With wire and contact resistance, the core's Gm is 9 to 14% lower than the
+capacitance-only figure that the specification's rows judge (the ir_drop
+testbench, at every corner), against an aim of 5%. Most of it is the units'
+own source contacts, which the kit's generator draws and which cost 6 to 11%.
+The Gm rows of the resistance-extracted core (at least 30 mS) still hold at
+every corner. The mixer's switches are twice the first cut's, so each LO
+phase drives about 0.36 pF of gate when on.
