@@ -425,8 +425,8 @@ technology LEF, Tj 90 C). The table of each segment is in *Design notes*,
 section Drawn core.
 
 With 1 nH and 0.1 ohm in series with each of vdd and vss (``make
-supply_leads``, held-on receiver, XX_LEADS), Gm moves by at most XX_LEADS_GM dB
-and the phase balance by XX_LEADS_PHASE degrees at tt and ss_hot, so the core
+supply_leads``, held-on receiver on the extracted core), Gm moves by at most
+0.013 dB and the phase balance by 0.036 degrees at tt and ss_hot, so the core
 has no decoupling of its own. The balanced outputs return their current
 through the TIAs, and what the leads carry is mostly the RF input's current.
 

@@ -388,9 +388,22 @@ Supply current and electromigration
 Supply leads
   ``make supply_leads`` runs the held-on receiver with ideal supplies and
   with 1 nH and 0.1 ohm in series with each of vdd and vss, at tt and
-  ss_hot, XX_LEADS_RUN:
+  ss_hot, on the extracted core:
 
-  XX_LEADS_TABLE
+  ==========  ================================  ==========  ==========  ==========
+  Corner      Figure                            Ideal       Leads       Difference
+  ==========  ================================  ==========  ==========  ==========
+  tt          Gm at 960 MHz                     52.48 mS    52.53 mS    +0.008 dB
+  tt          S11, worst from 450 to 960 MHz    -13.95 dB   -14.73 dB   -0.78 dB
+  tt          Gain imbalance at 960 MHz         0.557 dB    0.515 dB    -0.041 dB
+  tt          Phase imbalance at 960 MHz        10.52 deg   10.53 deg   +0.010 deg
+  tt          Am loop phase margin              145.6 deg   144.3 deg   -1.38 deg
+  ss_hot      Gm at 960 MHz                     37.22 mS    37.16 mS    -0.013 dB
+  ss_hot      S11, worst from 450 to 960 MHz    -14.31 dB   -15.78 dB   -1.48 dB
+  ss_hot      Gain imbalance at 960 MHz         0.230 dB    0.187 dB    -0.043 dB
+  ss_hot      Phase imbalance at 960 MHz        10.47 deg   10.51 deg   +0.036 deg
+  ss_hot      Am loop phase margin              140.1 deg   139.3 deg   -0.74 deg
+  ==========  ================================  ==========  ==========  ==========
 
   Gm and the phase balance stay within 0.5 dB and 2 degrees, so the core
   has no decoupling of its own. The balanced outputs return their current

@@ -18,7 +18,7 @@ C {devices/iopin.sym} -300 40 0 0 {name=p8 lab=out_n}
 C {devices/iopin.sym} -300 60 0 0 {name=p9 lab=out_p}
 C {devices/iopin.sym} -300 80 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 100 0 0 {name=p11 lab=vss}
-T {Am, 13 units: Rin near 45 ohm at tt and 54 ohm at ss_hot} 0 -180 0 0 0.3 0.3 {}
+T {Am, 15 units: Rin near 47 ohm at tt and 59 ohm at ss_hot} 0 -180 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 -80 0 0 {name=xam1}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l1 sig_type=std_logic lab=rf}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l2 sig_type=std_logic lab=am_out}
@@ -239,7 +239,7 @@ T {Rbn, 65 kohm at tt: 0.5 us with C_gn and the gates at ff_cold} 1220 190 0 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=24.5 L=24.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 390 0 1 {name=l155 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1160 450 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {C_lag, 1.6 pF: lags the n path as Am's output pole lags the p path.
+T {C_lag, 2.4 pF in two units: lags the n path as Am's output pole lags the p path.
 Set on the extracted core, where the out_n wiring counts towards it} 1220 390 0 0 0.3 0.3 {}
 T {gmp, 4 units: their gates set most of the Am output pole} 0 560 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 660 0 0 {name=xgp1}

@@ -13,12 +13,12 @@ rsource source rf_in 50
 
 * lnta_rx's blocks, with the mixer left out. The switches' own distortion is
 * what this what-if removes, so each held-on switch is an ideal resistor at
-* the on-resistance that the model testbench fits at tt (28.4 ohm); the Q
+* the on-resistance that the model testbench fits at tt (14.2 ohm); the Q
 * paths are open, as their switches are held off.
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
-rswitch_p mix_p i_p 28.4
-rswitch_n mix_n i_n 28.4
+rswitch_p mix_p i_p 14.2
+rswitch_n mix_n i_n 14.2
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd 0 tia
 xbias ibias ib_i ib_q vcm vdd 0 bias_mirror

@@ -198,7 +198,7 @@ On a fresh machine, from the project's root:
 | `make power_split` | the power of the core, each TIA and the bias at tt |
 | `make supply_leads` | the held-on receiver with ideal supplies and with 1 nH and 0.1 ohm in each of vdd and vss, side by side at tt and ss_hot, into `build/supply_leads/table.txt` |
 | `make pictures` | the core's symbol and schematics exported by xschem (needs xvfb-run) |
-| `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off run in `SPEC_RUN` (default `build/signoff/rx/spec`), `make unit_table` and the records of `make bb_noise` and `make power_split` where they exist |
+| `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off runs in `SPEC_RUN` and `CORE_RUN` (default `build/signoff/rx/spec` and `build/signoff/lnta_core/spec`), `make unit_table` and the records of `make bb_noise` and `make power_split` where they exist |
 
 While working, `make rf_ac CORNER=ss_hot` runs one testbench at one
 corner, and `signoff extract signoff/lnta_core.toml lnta_core` checks the
@@ -220,7 +220,7 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 
 The noise rows judge `.noise` with the switches held on at 960 MHz, as the
 specification defines them, and the TIAs' own noise hardly reaches that
-figure. Referred to the pin at 100 kHz, it adds 3.1 to 4.0 dB to the
+figure. Referred to the pin at 100 kHz, it adds 2.9 to 3.6 dB to the
 held-on estimate (`make bb_noise`), so the receiver as drawn needs a
 quieter TIA before its link budget can use the 4.5 dB of the noise row. The
 datasheet works out the clocked estimate, and the design notes (section TIA) give the
