@@ -32,7 +32,7 @@ current mirror copies the 20 uA reference into each TIA, and a res_high_po
 divider makes vcm = VDD/3.
 
 Only the LNTA core (``lnta_core``: Am, Rf, both banks with Rbn and Rbp, and
-C_lag) is drawn, in 8,327 um2 (``signoff run signoff/lnta_core.toml``). The
+C_lag) is drawn, in 10,451 um2 (``signoff run signoff/lnta_core.toml``). The
 couplers, the mixer, the TIAs and the bias mirror are schematics with
 estimated wire loads. Their MIM capacitors, counted from the schematics in
 30 x 30 um units, take about 0.36 mm2, of which 0.32 mm2 is C_F and C_sh.
@@ -385,18 +385,20 @@ every figure of this table comes from the model.
    :alt: Two-tone output and IM3 against input power at tt, model and transistors
 
 The transistors' two-tone run (``make twotone``, extracted core with the
-schematic mixer and TIAs, LO running, tt, 7 us a level) gives -4.3 dBm,
-with IM3 rising 2.96 to 2.98 dB/dB from -35 to -25 dBm a tone. The model at
-tt gives -3.0 dBm, 1.4 dB higher. ``make model_diagnosis`` (tt, extracted
-core) puts about 0.9 dB of the first difference on the switches and the
-LNTA's output swing into its real load, which the mixer's cubic now carries,
-and most of the rest on the commutated mixer, whose input reads 45 ohm at
-LO + 1 MHz against 28 ohm held on (*Design notes*, section Behavioural
-model). The
+schematic mixer and TIAs, LO running, tt, 7 us a level) gives -4.4 dBm,
+with IM3 rising 2.98 dB/dB from -35 to -25 dBm a tone. The model at tt gives
+-3.1 dBm, 1.2 dB higher. ``make model_diagnosis`` (tt, extracted core, two
+tones at -30 dBm) gives -2.0 dBm for the LNTA alone with its outputs held at
+RF, -2.6 dBm for the held-on receiver's mixer current and -2.5 dBm with
+linear 14.2 ohm resistors in place of the I switches. So the switches' own
+distortion is now about 0.1 dB and the LNTA's output swing into its real load
+about 0.5 dB, which the mixer's cubic carries. Most of the rest is the
+commutated mixer, whose input reads 27 ohm at LO + 1 MHz with the LO running
+against 14 ohm held on (*Design notes*, section Behavioural model). The
 in-band 1 dB compression at ff_cold, the corner with the largest gain, is
--12.5 dBm at the input, with each TIA output 0.15 V from vss at that point
-(``make compression``, extracted core, *Design notes*, section Linearity
-records).
+-12.6 dBm at the input, with each TIA output 0.14 V from vss at that
+point (``make compression``, extracted core, *Design notes*, section
+Linearity records).
 
 Supply network and wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -447,9 +449,10 @@ finger's middle, Rsh W/(4 L) for a finger contacted at both ends, where the
 distributed gate acts as Rsh W/(12 L), so the estimate takes the difference
 off (48.2 ohm/sq, the kit's typical poly). The bank's figure is
 (R_n + R_p)/4, the nfet and pfet gates of one bank at equal gm. The gmn bank
-is within the plan's 1 ohm. The gmp bank is not, because its four units have
-only 16 fingers of each kind, and Am's gates reach the rf pin through the Am
-row's metal2 track, but both add little noise, for the reasons below.
+is within the plan's 1 ohm at tt and ff_cold and reads 1.25 ohm at the slow
+corners. The gmp bank is not within it, because its four units have only 16
+fingers of each kind, and neither is Am, mostly through its units' own
+contacts, but both add little noise, for the reasons below.
 
 A gate resistance Rg adds its thermal noise at the bank's gate, where the
 matched input puts the source noise at half its EMF. A bank that carries a
@@ -478,9 +481,9 @@ No run here gives N above 960 MHz. We take the bank channel noise as flat,
 because it is a current at the bank outputs, and let the source, Rf, Am and
 bias resistor noise fall with Gm, extrapolated with one pole through rf_ac's
 Gm at 450 and 960 MHz. With every noise flat to 5 LO the bound is 0.61 dB. The
-estimate leans high: C_lag (1.8 pF with its wiring) into the 35 ohm or so of
-the mixer and TIA input at ss_hot passes only about half as much of the gmn
-bank's noise at 3 LO as at the LO. The harmonic-recombination baseband of
+estimate leans high: C_lag (2.7 pF with its wiring) into the 30 ohm or so of
+the mixer and TIA input at ss_hot passes only about 0.6 times as much of the
+gmn bank's noise at 3 LO as at the LO. The harmonic-recombination baseband of
 later work would remove both terms.
 
 .. include:: datasheet_figures.rst
@@ -535,4 +538,4 @@ ss_cold approach, so that corner is the least certain.
 The clocked blocker record (*Design notes*, section Clocked blocker at 100 MHz
 offset, ``make clocked_blocker`` on the extracted core with merged fingers)
 holds the blocker for 1.6 us and measures over the last 1 us, so it includes
-part of this drift. It reads a drop of 0.33 dB at tt and 0.51 dB at ss_hot.
+part of this drift. It reads a drop of 0.35 dB at tt and 0.53 dB at ss_hot.

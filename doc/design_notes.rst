@@ -206,6 +206,8 @@ Clocked blocker at 100 MHz offset
   and compares the conversion gain with the same run without the blocker.
   On the extracted core (merged fingers) the gain falls from 26.07 to
   25.73 dB at tt (0.33 dB) and from 24.23 to 23.71 dB at ss_hot (0.51 dB).
+  With 15 Am units and the 120 um mixer switches it falls from 26.95 to
+  26.60 dB at tt (0.35 dB) and from 25.16 to 24.63 dB at ss_hot (0.53 dB).
   This is a record, and no row judges it.
 
 Generator cells placed off their intended centre
@@ -304,13 +306,17 @@ Gate resistance of the metal2 tracks
   poly from the contact to it (236 ohm a half finger on the nfet), so the
   figure holds Rsh W/(4 L) of channel poly a finger where the distributed
   gate acts as Rsh W/(12 L). The datasheet's estimate takes the difference
-  off. The gmn bank then comes within the plan's 1 ohm. The gmp bank stays
-  at about 5 ohm, most of it inside its four units, whose 16 fingers of each
+  off. The gmn bank then comes to 0.81 ohm at tt and 0.43 ohm at ff_cold,
+  within the plan's 1 ohm, but to 1.25 ohm at the slow corners, whose
+  extraction style reads poly and contacts higher (the correction takes the
+  typical poly, so those figures lean high). The gmp bank stays at about
+  5 ohm at tt, most of it inside its four units, whose 16 fingers of each
   kind hold about 0.97 ohm of distributed poly alone, so it can't reach 1 ohm
-  with this unit. Am comes to about 1.6 ohm at tt, most of it in the units'
-  own contacts. The gate noise of both adds under 0.05 dB (the datasheet's
-  gate-resistance table), because the gmp bank carries about 9% of i_d per
-  volt at its gate and Am's gate noise cancels with its channel noise.
+  with this unit. Am comes to about 1.7 ohm at tt, most of it in the units'
+  own contacts. The gmp and Am gates add about 0.05 dB at ss_hot together,
+  because the gmp bank carries about 9% of i_d per volt at its gate and Am's
+  gate noise cancels with its channel noise, and all gate resistance adds
+  0.03 to 0.11 dB (the datasheet's gate-resistance table).
 
 Gm on the resistance-extracted core under 30 mS at the slow corners
   With the new rails and the gm row's buses, the resistance-extracted Gm
@@ -343,7 +349,7 @@ Gm on the resistance-extracted core under 30 mS at the slow corners
   with C_lag, which cost 2.9% of Gm at ss_hot, while the metal5 over the
   straps halved the drop but moved Gm by 0.1%. With the contacts at 6 to 11%
   and the wires now about 3% of the capacitance-only Gm, the
-  resistance-extracted Gm stays 9 to 14% under it (the datasheet's supply
+  resistance-extracted Gm stays 8 to 14% under it (the datasheet's supply
   table), more than the 5% aimed for. The contacts' share is printed apart.
 
 am_out above the plan's 100 fF
@@ -550,7 +556,12 @@ Model IIP3 2.2 dB above the transistors
   the model reads -3.0 dBm at tt. The remaining 1.3 to 1.4 dB is the
   commutated mixer. With the LO running the mixer's input at LO + 1 MHz
   reads 45 ohm against 28 ohm held on, so the LNTA outputs swing about
-  1.6 times as far, and the model does not commutate its mixer.
+  1.6 times as far, and the model does not commutate its mixer. With the
+  120 um switches of the supply-network work the same runs give -2.0 dBm for
+  the LNTA alone, -2.6 dBm held on and -2.5 dBm with linear 14.2 ohm
+  resistors, and the mixer's input reads 27 ohm with the LO running against
+  14 ohm held on. The model then reads -3.1 dBm against the transistors'
+  -4.4 dBm at tt.
 
 The TIA's fitted C_F is an effective pole
   The TIA's transimpedance is fitted on its magnitude up to 1.5 MHz. The
@@ -598,16 +609,17 @@ Two-tone intercept at tt
   ===========  =======  ===========  ============  ============  =============
   Tone, dBm    Gain dB  IM3 low dBc  IM3 high dBc  IIP3 low dBm  IIP3 high dBm
   ===========  =======  ===========  ============  ============  =============
-  -35          26.04    -61.61       -61.33        -4.20         -4.34
-  -30          26.00    -51.63       -51.58        -4.18         -4.21
-  -25          25.85    -41.63       -41.54        -4.19         -4.23
+  -35          26.93    -61.48       -61.29        -4.26         -4.35
+  -30          26.88    -51.75       -51.56        -4.12         -4.22
+  -25          26.74    -41.51       -41.29        -4.25         -4.36
   ===========  =======  ===========  ============  ============  =============
 
   The low product is 2 f1 - f2 (LO + 0.8 MHz) and the high one 2 f2 - f1
-  (LO + 1.4 MHz). They rise 2.98 and 2.96 dB/dB over the three levels, so the
-  levels are in the third-order region. The high side is the worse one at
-  every level, and the lowest of the three, -4.3 dBm, is the transistors'
-  IIP3 at tt. The specification's -10 dBm row is judged on the behavioural
+  (LO + 1.4 MHz). They rise 2.98 dB/dB over the three levels, so the levels
+  are in the third-order region. The high side is the worse one at every
+  level, and the lowest of the three, -4.4 dBm, is the transistors' IIP3 at
+  tt. These figures are from the core with 15 Am units and the 120 um mixer
+  switches; the first drawn receiver gave -4.3 dBm. The specification's -10 dBm row is judged on the behavioural
   model at every corner, and the transistors were run at tt only, because a
   corner costs about 23 CPU-minutes (three runs of 7.5 minutes).
 
@@ -619,11 +631,11 @@ Behavioural model against the transistors
   ==============================================================  =======  =========
   Source                                                          Corner   IIP3, dBm
   ==============================================================  =======  =========
-  Extracted core, schematic mixer and TIAs (``make twotone``)     tt       -4.3
-  Behavioural model, fitted at tt (model testbench, -30 dBm)      tt       -3.0
+  Extracted core, schematic mixer and TIAs (``make twotone``)     tt       -4.4
+  Behavioural model, fitted at tt (model testbench, -30 dBm)      tt       -3.1
   ==============================================================  =======  =========
 
-  The model reads 1.4 dB high. Most of the rest is the commutated mixer,
+  The model reads 1.2 dB high. Most of the rest is the commutated mixer,
   which the model does not carry (see Behavioural model below).
 
 In-band compression at ff_cold
@@ -640,24 +652,25 @@ In-band compression at ff_cold
   Tone, dBm  Gain dB  Swing, V    Differential,   To vdd,   To vss,   Common
                       per side    V               V         V         mode, mV
   =========  =======  ==========  ==============  ========  ========  ==========
-  -40        27.06    0.033       0.063           1.233     0.601     0.3
-  -24        27.01    0.205       0.398           1.056     0.444     6.4
-  -20        26.93    0.325       0.625           0.927     0.346     15.5
-  -18        26.85    0.408       0.780           0.835     0.283     24.1
-  -16        26.72    0.514       0.966           0.715     0.218     38.3
-  -14        26.46    0.650       1.176           0.552     0.171     65.7
-  -12        25.93    0.782       1.376           0.377     0.145     108.4
-  -10        24.82    0.813       1.457           0.315     0.122     139.6
-  -8         23.12    0.817       1.473           0.295     0.121     155.5
+  -40        27.92    0.037       0.068           1.230     0.598     0.3
+  -24        27.88    0.221       0.428           1.038     0.429     7.3
+  -20        27.80    0.351       0.673           0.898     0.325     17.9
+  -18        27.73    0.442       0.840           0.797     0.259     28.0
+  -16        27.59    0.559       1.040           0.661     0.195     46.1
+  -14        27.33    0.711       1.265           0.474     0.158     82.3
+  -12        26.75    0.809       1.440           0.331     0.126     128.1
+  -10        25.39    0.810       1.468           0.303     0.121     153.2
+  -8         23.60    0.814       1.481           0.285     0.123     168.2
   =========  =======  ==========  ==============  ========  ========  ==========
 
-  The input P1dB is -12.5 dBm. At that point each TIA output swings 0.75 V
-  peak about its mean and 1.33 V peak differential, and comes within 0.15 V
-  of vss and 0.42 V of vdd. The swing is not symmetric. The bottom of each
-  output flattens at 0.12 to 0.15 V, about 0.5 V under vcm (0.633 V), while
-  the top still keeps 0.3 V from vdd at -8 dBm, and the mean of each output
-  rises about 0.1 V above vcm by the 1 dB point. So the pull-down half of the
-  class-AB output compresses first, near the 0.45 V below the VDD/3 common
-  mode that the swing budget allowed. The P1dB is 7.5 dB above the -20 dBm
-  that an IIP3 of -10 dBm implies. The sweep costs about 33 CPU-minutes
-  (nine runs of 3.6 minutes).
+  The input P1dB is -12.6 dBm, with 15 Am units and the 120 um mixer
+  switches (the first drawn receiver gave -12.5 dBm). At that point each TIA
+  output swings 0.78 V peak about its mean and 1.39 V peak differential, and
+  comes within 0.14 V of vss and 0.37 V of vdd. The swing is not symmetric.
+  The bottom of each output flattens at 0.12 to 0.13 V, about 0.5 V under
+  vcm (0.633 V), while the top still keeps 0.29 V from vdd at -8 dBm, and
+  the mean of each output rises above vcm by the 1 dB point. So the
+  pull-down half of the class-AB output compresses first, near the 0.45 V
+  below the VDD/3 common mode that the swing budget allowed. The P1dB is
+  7.4 dB above the -20 dBm that an IIP3 of -10 dBm implies. The sweep costs
+  about 33 CPU-minutes (nine runs of 3.6 minutes).

@@ -73,9 +73,9 @@ does not exist yet, the row says so.
      - Row ``iip3`` (model testbench, every corner). The in-band compression
        of the transistors at ff_cold (``make compression``, extracted core,
        recorded in the design notes under Linearity records) gives an input
-       P1dB of -12.5 dBm, with each TIA output 0.15 V from vss and 0.42 V
-       from vdd at that point. ``make twotone`` gives -4.3 dBm of IIP3 at tt
-       on the same netlist, against -3.0 dBm from the model at tt.
+       P1dB of -12.6 dBm, with each TIA output 0.14 V from vss and 0.37 V
+       from vdd at that point. ``make twotone`` gives -4.4 dBm of IIP3 at tt
+       on the same netlist, against -3.1 dBm from the model at tt.
    * - 8
      - With inputs and outputs at vdd the TIA input pair is off and nothing
        pulls the outputs down. A start from 0 V never tries that state.

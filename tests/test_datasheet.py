@@ -395,7 +395,7 @@ def test_records_fill_baseband_and_power(tmp_path):
     write_run_folder(records, "power_split", "tt", "core_mw = 21.0\ntia_i_mw = 2.0\ntotal_mw = 25.1\n", True)
     text = generate(tmp_path, [records])
     baseband = section(text, "baseband")
-    assert "bb_noise, extracted core, make bb_noise, outside the a test run" in baseband
+    assert "bb_noise, extracted core, make bb_noise, outside a test run" in baseband
     assert table_row(baseband, "nf_with_bb_db") == ["dB", "6.6", "6.6"]
     assert table_row(section(text, "power"), "total_mw") == ["mW", "25.1", "not run"]
     clocked = section(text, "clocked-noise").splitlines()

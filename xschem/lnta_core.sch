@@ -84,27 +84,27 @@ C {devices/lab_pin.sym} 1180 -80 0 0 {name=l49 sig_type=std_logic lab=rf}
 C {devices/lab_pin.sym} 1220 -80 0 1 {name=l50 sig_type=std_logic lab=am_out}
 C {devices/lab_pin.sym} 1200 -110 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 -50 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {lnta_unit.sym} 1200 -280 0 0 {name=xam14}
-C {devices/lab_pin.sym} 1180 -280 0 0 {name=l349 sig_type=std_logic lab=rf}
-C {devices/lab_pin.sym} 1220 -280 0 1 {name=l350 sig_type=std_logic lab=am_out}
-C {devices/lab_pin.sym} 1200 -310 0 1 {name=l351 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1200 -250 0 1 {name=l352 sig_type=std_logic lab=vss}
-C {lnta_unit.sym} 1100 -280 0 0 {name=xam15}
-C {devices/lab_pin.sym} 1080 -280 0 0 {name=l353 sig_type=std_logic lab=rf}
-C {devices/lab_pin.sym} 1120 -280 0 1 {name=l354 sig_type=std_logic lab=am_out}
-C {devices/lab_pin.sym} 1100 -310 0 1 {name=l355 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1100 -250 0 1 {name=l356 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 -80 0 0 {name=Rf
+C {lnta_unit.sym} 1300 -80 0 0 {name=xam14}
+C {devices/lab_pin.sym} 1280 -80 0 0 {name=l349 sig_type=std_logic lab=rf}
+C {devices/lab_pin.sym} 1320 -80 0 1 {name=l350 sig_type=std_logic lab=am_out}
+C {devices/lab_pin.sym} 1300 -110 0 1 {name=l351 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 -50 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {lnta_unit.sym} 1400 -80 0 0 {name=xam15}
+C {devices/lab_pin.sym} 1380 -80 0 0 {name=l353 sig_type=std_logic lab=rf}
+C {devices/lab_pin.sym} 1420 -80 0 1 {name=l354 sig_type=std_logic lab=am_out}
+C {devices/lab_pin.sym} 1400 -110 0 1 {name=l355 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 -50 0 1 {name=l356 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1560 -80 0 0 {name=Rf
 W=5.73
 L=3.57
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1360 -110 0 1 {name=l53 sig_type=std_logic lab=am_out}
-C {devices/lab_pin.sym} 1360 -50 0 1 {name=l54 sig_type=std_logic lab=rf_fb}
-C {devices/lab_pin.sym} 1340 -80 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1560 -110 0 1 {name=l53 sig_type=std_logic lab=am_out}
+C {devices/lab_pin.sym} 1560 -50 0 1 {name=l54 sig_type=std_logic lab=rf_fb}
+C {devices/lab_pin.sym} 1540 -80 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {Rf, 275 ohm at tt, 5.73 um wide to keep the head small.
-Its far end is a port, so that the level above closes the loop} 1420 -130 0 0 0.3 0.3 {}
+Its far end is a port, so that the level above closes the loop} 1620 -130 0 0 0.3 0.3 {}
 T {gmn, 24 units: gmn/gmp 6.0, which recentres the gain that C_lag takes from the n path} 0 140 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 240 0 0 {name=xgn1}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l56 sig_type=std_logic lab=gate_n}

@@ -38,11 +38,12 @@ The picture is made by `make layout_png` from the layout that
 the 24 gmn and 4 gmp units share the lower row (n5 p n5 p n4 p n5 p n5, a
 dummy at each end of each row), C_lag (two MIM units) is on the right at the
 out_n pin, and the two serpentines below are Rbp and Rbn. vdd and vss run on
-metal4 straps over both rows, fed at both ends from metal5 spines that carry
-a vdd and a vss pin on each side, with a via stack at every unit. The gm row's gates (gate_n,
-gate_p) run on metal4 buses below it, gate_n with metal5 over its bus, and
-its outputs (out_n, out_p) on metal4 buses between the rows. The core is
-8,892 um2 (`signoff run signoff/lnta_core.toml`).
+metal4 straps with metal5 over them along both rows, fed at both ends from
+metal5 spines that carry a vdd and a vss pin on each side, with a via stack
+at every unit. The gm row's gates (gate_n, gate_p) run on metal4 buses below
+it, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
+buses between the rows, and Am's gates (rf) on a metal4 bus below the Am
+row. The core is 10,451 um2 (`signoff run signoff/lnta_core.toml`).
 
 ## Results
 
@@ -72,48 +73,63 @@ table below names the core's view from each run's own netlist.
 <!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -14.78 | -12.24 | ff_cold | extracted core | met |
-| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 2.985 | 4.146 | ss_hot | extracted core | met |
-| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 2.985 | 2.985 | tt | extracted core | met (stretch) |
-| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 47.61 | 33.54 | ss_hot | extracted core | met |
-| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.4213 | 0.4213 | tt sample 19 | extracted core | met |
-| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 6.926 | 8.283 | ff_cold sample 17 | extracted core | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2792 | 0.5633 | ss_cold | extracted core | met |
-| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 26.58 | 26.58 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 26.06 | 26.06 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 26.06 | 24.23 | ss_hot | extracted core | met |
-| Settling from the supply ramp with the LO running | at most 2 us | 0.2 | 0.3344 | ss_cold | extracted core | met |
-| Phase margin of the Am shunt-feedback loop | at least 45 deg | 146.1 | 137.5 | ss_hot | extracted core | met |
-| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 69.12 | 67.84 | ff_cold | extracted core | met |
-| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 52.51 | 49.64 | ff_cold | extracted core | met |
-| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.9233 | -2.398 | ss_hot | extracted core | shown |
-| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 48.09 | 46.25 | ss_hot | extracted core | shown |
-| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 32.47 | 31.84 | ss_hot | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -2.979 | -4.075 | ss_hot | model | met |
-| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.06297 | 0.08687 | ss_hot | model | met |
+| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -13.95 | -11.45 | ff_cold | extracted core | met |
+| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 2.919 | 4.021 | ss_hot | extracted core | met |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 2.919 | 2.919 | tt | extracted core | met (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.48 | 37.22 | ss_hot | extracted core | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.6066 | 0.6066 | tt sample 2 | extracted core | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 10.82 | 13.23 | ss_cold sample 5 | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.3086 | 0.5915 | ss_cold | extracted core | met |
+| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 27.69 | 27.69 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 26.95 | 26.95 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 26.95 | 25.16 | ss_hot | extracted core | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.2542 | 0.4865 | ss_cold | extracted core | met |
+| Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.6 | 140.1 | ss_hot | extracted core | met |
+| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 69.12 | 67.83 | ff_cold | extracted core | met |
+| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 52.57 | 49.7 | ff_cold | extracted core | met |
+| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.469 | -1.872 | ss_hot | extracted core | shown |
+| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 47.96 | 46.12 | ss_hot | extracted core | shown |
+| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 32.3 | 31.62 | ss_hot | extracted core | shown |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -3.138 | -4.016 | ss_hot | model | met |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.03221 | 0.0368 | ss_hot | model | met |
+| Failed checks of the gain-step logic's self-checking testbench around the behavioural model | at most 0 count | not run | | | | open |
+| Outputs of the gain-step logic still unknown after reset, in Icarus | at most 0 count | not run | | | | open |
+| Routing and DRC violations of the gain-step logic after the stock OpenROAD flow | at most 0 count | not run | | | | open |
+| Clock period the flow closes the gain-step logic at, 26 MHz (38.46 ns) or faster | at most 38.5 ns | not run | | | | open |
+| Timing derate applied at both flow corners | at least 5 % | not run | | | | open |
+| Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | not run | | | | open |
+| Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | not run | | | | open |
 
-Figures from the clean-clone CI run of commit a36b1c7 (2026-12-19). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 03b80a6 (2026-12-19). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+
+| Row | Limit | At tt | Worst | Worst at | From | Status |
+|---|---|---|---|---|---|---|
+| Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 52.48 | 36.69 | ss_hot | extracted core | met |
+| Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.186 | 1.266 | ff_cold | resistance-extracted core | met |
+| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 46.63 | 31.88 | ss_hot | resistance-extracted core | met |
+
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 03b80a6 (2026-12-19). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Unit inverter gm at its trip point | mS | 2.925 | 2.21 | 2.144 | 4.018 |
 | Unit inverter current | mA | 0.2992 | 0.1245 | 0.1922 | 0.4615 |
 | Unit inverter input capacitance, output at AC ground | fF | 26.11 | 24.02 | 25.25 | 26.71 |
-| Transconductance at 450 MHz | mS | 48.02 | 38.26 | 35.59 | 61.66 |
-| Output noise from the 50 ohm source at 960 MHz | % | 50.29 | 51.94 | 38.5 | 60.9 |
-| Residual Am noise at 960 MHz | % | 6.459 | 8.255 | 12.58 | 2.624 |
-| Rf noise at 960 MHz | % | 12.42 | 10.24 | 11.7 | 12.3 |
-| gmn bank noise at 960 MHz | % | 22.44 | 20.97 | 25.56 | 17.99 |
-| gmp bank noise at 960 MHz | % | 6.839 | 6.401 | 8.601 | 5.356 |
-| Mixer switch noise at 960 MHz | % | 1.46 | 2.104 | 2.968 | 0.7191 |
-| Am loop 0 dB crossing | MHz | 222.1 | 153.7 | 117.6 | 549.7 |
-| gmn bank self-bias loop phase margin | deg | 91.38 | 86.61 | 88.84 | 93.63 |
-| gmp bank self-bias loop phase margin | deg | 77.35 | 63.81 | 69.59 | 84.38 |
-| Wanted 900 MHz current at -40 dBm, alone | uA | 147.4 | 121.5 | 115.8 | 179.7 |
-| Settling after the supply ramp | us | 0.2 | 0.3344 | 0.3344 | 0.1719 |
-| Settling from the TIA nodes preset to vdd | us | 0.149 | 0.3344 | 0.2083 | 0.1094 |
+| Transconductance at 450 MHz | mS | 52.96 | 42.11 | 39.44 | 67.8 |
+| Output noise from the 50 ohm source at 960 MHz | % | 51.07 | 52.95 | 39.62 | 61.38 |
+| Residual Am noise at 960 MHz | % | 6.121 | 7.598 | 11.27 | 2.701 |
+| Rf noise at 960 MHz | % | 12.2 | 9.991 | 11.34 | 12.17 |
+| gmn bank noise at 960 MHz | % | 22.72 | 21.19 | 26.58 | 18.03 |
+| gmp bank noise at 960 MHz | % | 6.389 | 5.986 | 7.953 | 5.009 |
+| Mixer switch noise at 960 MHz | % | 1.387 | 2.165 | 3.114 | 0.5821 |
+| Am loop 0 dB crossing | MHz | 315.3 | 215.8 | 146 | 676.1 |
+| gmn bank self-bias loop phase margin | deg | 91.15 | 86.11 | 88.48 | 93.49 |
+| gmp bank self-bias loop phase margin | deg | 76.68 | 63.05 | 68.85 | 83.86 |
+| Wanted 900 MHz current at -40 dBm, alone | uA | 158.2 | 130.1 | 125.6 | 192.2 |
+| Settling after the supply ramp | us | 0.2542 | 0.4865 | 0.4781 | 0.2208 |
+| Settling from the TIA nodes preset to vdd | us | 0.2125 | 0.4833 | 0.301 | 0.1604 |
 
-Figures from the clean-clone CI run of commit a36b1c7 (2026-12-19) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
+Figures from the clean-clone CI run of commit 03b80a6 (2026-12-19) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
 <!-- end of results table -->
 
 ## Design choices
@@ -224,11 +240,11 @@ figure. Referred to the pin at 100 kHz, it adds 2.9 to 3.6 dB to the
 held-on estimate (`make bb_noise`), so the receiver as drawn needs a
 quieter TIA before its link budget can use the 4.5 dB of the noise row. The
 datasheet works out the clocked estimate, and the design notes (section TIA) give the
-cause. The behavioural model reads the in-band IIP3 XX_IIP3_GAP dB higher than
+cause. The behavioural model reads the in-band IIP3 about 1.2 dB higher than
 the transistors' two-tone run at tt, because it does not commutate its
 mixer.
 
-With wire and contact resistance, the core's Gm is 9 to 14% lower than the
+With wire and contact resistance, the core's Gm is 8 to 14% lower than the
 capacitance-only figure that the specification's rows judge (the ir_drop
 testbench, at every corner), against an aim of 5%. Most of it is the units'
 own source contacts, which the kit's generator draws and which cost 6 to 11%.
