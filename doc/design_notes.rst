@@ -327,18 +327,18 @@ Gm on the resistance-extracted core under 30 mS at the slow corners
   contacts are the generator's, so the receiver was given more Gm, one step
   after the other (ss_hot, rf_balance with no samples for the phase):
 
-  ==============================================  ==========  ======  =========
-  Step                                            Gm, R (mS)  Phase   S11, worst
-  ==============================================  ==========  ======  =========
-  Gate and output buses in the gm row             27.27       6.6     -13.96 dB
-  Mixer switches 60 to 120 um, C_gn 10 to 15 pF,  30.43       15.7    -13.49 dB
-  C_gp 2 to 3 pF, C_op and C_on 20 to 30 pF
-  C_lag 1.6 pF to two units of 1.2 pF             29.32       10.6
-  Am 13 to 15 units                               30.85       10.5    -14.43 dB
-  C_lag's plates to the vss spine, metal5 over    31.88       10.5
-  the straps, rf bus
-  ==============================================  ==========  ======  =========
+  ==========================================  ==========  =========  ==========
+  Step                                        Gm, R (mS)  Phase deg  S11 worst
+  ==========================================  ==========  =========  ==========
+  Gate and output buses in the gm row         27.27       6.6        -13.96 dB
+  Mixer switches and couplers (below)         30.43       15.7       -13.49 dB
+  C_lag in two units of 1.2 pF                29.32       10.6
+  Am of 15 units                              30.85       10.5       -14.43 dB
+  C_lag's plates, metal5 straps, rf bus       31.88       10.5
+  ==========================================  ==========  =========  ==========
 
+  The second step took the mixer switches from 60 to 120 um, C_gn from 10 to
+  15 pF, C_gp from 2 to 3 pF and the output couplers from 20 to 30 pF.
   The smaller switch resistance moves the pole that C_lag forms with the
   mixer and TIA input, so C_lag had to grow with it. Two more Am units raise
   abs(Av), and with it the gmp path, for 1.1 mW, and take the worst match at
