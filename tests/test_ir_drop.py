@@ -10,7 +10,7 @@ CASES = Path("tests/cases")
 
 
 def network(name):
-    return rc.read_extraction(CASES / f"{name}.spice", CASES / f"{name}.res.ext")
+    return rc.read_extraction(CASES / f"{name}.spice", CASES / f"{name}_nodes.txt")
 
 
 def drops(point):
@@ -122,33 +122,33 @@ def test_gate_cut_off_from_its_pin_fails():
 
 def test_garbled_netlist_fails():
     with pytest.raises(MeasurementError, match="3,5"):
-        rc.read_extraction(CASES / "ir_drop_garbled.spice", CASES / "ir_drop_network.res.ext")
+        rc.read_extraction(CASES / "ir_drop_garbled.spice", CASES / "ir_drop_network_nodes.txt")
 
 
 def test_garbled_nodes_fail():
-    with pytest.raises(MeasurementError, match="ir_drop_garbled.res.ext:18"):
-        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_garbled.res.ext")
+    with pytest.raises(MeasurementError, match="ir_drop_garbled_nodes.txt:18"):
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_garbled_nodes.txt")
 
 
 def test_empty_extraction_fails():
     with pytest.raises(MeasurementError, match="no transistors"):
-        rc.read_extraction(CASES / "ir_drop_empty.spice", CASES / "ir_drop_network.res.ext")
+        rc.read_extraction(CASES / "ir_drop_empty.spice", CASES / "ir_drop_network_nodes.txt")
     with pytest.raises(MeasurementError, match="no nodes"):
-        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_empty.res.ext")
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_empty_nodes.txt")
 
 
 def test_missing_files_fail():
     with pytest.raises(MeasurementError, match="missing"):
-        rc.read_extraction(CASES / "no_such.spice", CASES / "ir_drop_network.res.ext")
+        rc.read_extraction(CASES / "no_such.spice", CASES / "ir_drop_network_nodes.txt")
     with pytest.raises(MeasurementError, match="missing"):
-        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "no_such.res.ext")
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "no_such_nodes.txt")
     with pytest.raises(MeasurementError, match="not written"):
         ir_drop.read_operating_point(CASES / "no_such.raw")
 
 
 def test_unplaced_node_fails():
     with pytest.raises(MeasurementError, match="no place"):
-        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_column.res.ext")
+        rc.read_extraction(CASES / "ir_drop_network.spice", CASES / "ir_drop_column_nodes.txt")
 
 
 def test_network_without_a_supply_fails():
