@@ -1,6 +1,6 @@
 # LNTA core layout from the kit's device generators, written to build/layout/lnta_core.gds
 
-# C_lag, retuned on the extracted core
+# C_lag, two units of 1.2 pF, retuned on the extracted core with the 120 um mixer switches
 set clag_w 24.5
 set clag_l 24.5
 set clag_ny 2
@@ -12,7 +12,9 @@ file mkdir $out_dir
 set pitch 4.2
 set pfet_y 4.6
 
-# metal2 rails and nfet drain strap, metal4 straps, relative to a row's nfet centre line
+# metal2 rails and nfet drain strap, metal4 straps, relative to a row's nfet centre line.
+# A strap end carries 6.9 mA and a spine 12.4 mA at ff_cold; the widths are set
+# by the 10 mV drop budget, well above what electromigration asks.
 set vss_rail_bottom -0.58
 set vss_rail_top 0.0
 set vdd_rail_bottom [expr {$pfet_y - 1.23}]

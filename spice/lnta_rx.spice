@@ -22,7 +22,9 @@ c_gp_plate am_out vss 25f
 
 .subckt rx_output_couplers out_n out_p cop con vss
 
-* output couplers, 30 pF, plates on the mixer side where C_sh holds the node
+* output couplers, 30 pF, plates on the mixer side where C_sh holds the node;
+* 30 rather than 20 pF, because the 14 to 21 ohm switches make their 5.5 ohm
+* at 960 MHz count
 xc_op out_p cop sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=18 m=18
 c_op_plate cop vss 205f
 xc_on out_n con sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 mult=18 m=18
