@@ -263,7 +263,7 @@ belong to later work and have no covering run yet.
        and widths from the kit's current limits with 20% to spare.
      - Rows ``ir_drop`` (at most 10 mV) and ``rc_gm`` (at least 30 mS) of
        the ir_drop testbench in signoff/lnta_core.toml at every corner, and
-       the current table of doc/design_notes.rst (section Drawn core).
+       the current table of *Design notes* (section Drawn core).
    * - R11
      - A 10 mV limit at each device's source can't be met, because the
        units' own licon cuts (585 ohm a cut on p+, 185 ohm on n+) drop 14 to
