@@ -3,7 +3,10 @@
 * outn feeds back to inp and outp to inn, so a current into inp raises outp
 * and lowers outn. tia_ota itself comes from the netlisted schematic.
 .subckt tia inp inn outp outn vcm ib vdd vss
-xota inp inn outp outn vcm ib vdd vss tia_ota
+* OTA input probes; the noise benches drive them as the OTA's input noise voltage
+Vin_probe_p inp ota_p 0
+Vin_probe_n inn ota_n 0
+xota ota_p ota_n outp outn vcm ib vdd vss tia_ota
 
 * feedback, 498 ohm and 80 pF (4.0 MHz at tt), probes at the output end
 Vfb_probe_p outp fbp 0

@@ -6,11 +6,14 @@
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
 
-* LO drivers held: lo_0 high, the other phases low
-vlo_0 lo_0_drive 0 {vlo}
-vlo_90 lo_90_drive 0 0
-vlo_180 lo_180_drive 0 0
-vlo_270 lo_270_drive 0 0
+* LO drivers held (lo_0 high, the other phases low) unless running=1, which
+* gives the four-phase 25% LO of rx_tran
+.param running=0
+.param period={1/960e6}
+vlo_0 lo_0_drive 0 pulse({vlo*(1-running)} {vlo} 0 50p 50p {period/4-50p} {period})
+vlo_90 lo_90_drive 0 pulse(0 {vlo*running} {period/4} 50p 50p {period/4-50p} {period})
+vlo_180 lo_180_drive 0 pulse(0 {vlo*running} {period/2} 50p 50p {period/4-50p} {period})
+vlo_270 lo_270_drive 0 pulse(0 {vlo*running} {3*period/4} 50p 50p {period/4-50p} {period})
 rlo_0 lo_0_drive lo_0 25
 rlo_90 lo_90_drive lo_90 25
 rlo_180 lo_180_drive lo_180 25
