@@ -9,7 +9,7 @@ BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff sim unit_table clocked_blocker datasheet ratio_sweep layout merged_core wiring layout_png deps clean $(BENCHES)
+.PHONY: all netlist test check signoff sim unit_table clocked_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
 
 all: netlist
 
@@ -68,11 +68,11 @@ clocked_blocker: netlist merged_core
 	done
 
 # the README's results tables and doc/datasheet_figures.rst, from the last
-# signoff run of signoff/rx.toml, make unit_table and the records of
-# make bb_noise and make power_split where they exist; RUN names the run
+# signoff run of signoff/rx.toml, make unit_table and the record of
+# make power_split where it exists; RUN names the run
 SPEC_RUN ?= build/signoff/rx/spec
 CORE_RUN ?= build/signoff/lnta_core/spec
-DATASHEET_RECORDS ?= $(wildcard build/bb_noise/*/spec build/power_split/*/spec)
+DATASHEET_RECORDS ?= $(wildcard build/power_split/*/spec)
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="name of the run"'; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
@@ -86,6 +86,12 @@ datasheet:
 ratio_sweep: netlist
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.ratio_sweep build/xschem/lnta_core.spice \
 	  signoff/rx.toml build/ratio_sweep doc/ratio_sweep.rst
+
+# the TIA's baseband noise levers on the schematic core at tt and ss_hot, from
+# the landed TIA to the chosen one and three side points, each point a copy
+# of the project under build/tia_levers that netlists itself
+tia_levers:
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.tia_levers signoff/rx.toml build/tia_levers doc/tia_levers.rst
 
 # the behavioural model's Verilog-A, compiled for ngspice's OSDI loader
 .PHONY: model
@@ -159,17 +165,29 @@ compression: netlist merged_core
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.linearity compression build/signoff/rx.sim.compression/spec/compression $(COMPRESSION_LEVELS)
 
 # datasheet records: the band plots and baseband noise at four corners, the
-# power split at tt, and the xschem pictures. Each signoff sim gets an --out
-# folder of its own, so that the same bench run by hand at the same time
-# does not spoil it.
+# power split at tt, the noise density at tt and ss_hot, and the xschem
+# pictures. Each signoff sim gets an --out folder of its own, so that the same
+# bench run by hand at the same time does not spoil it.
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold
+
+# one record run of signoff/rx.toml, $(call record_run,BENCH,CORNER,OUT), with its log in OUT.log
+# signoff sim exits 1 for a missed row as well, which the noise rows can be at
+# the slow corners, so a record run fails only where a row was not measured or
+# none was judged.
+define record_run
+signoff sim signoff/rx.toml $(1) --corner $(2) -j 1 --out $(3) > $(3).log 2>&1 || \
+  { grep -q '^row [^ ]*, missed' $(3).log && ! grep -q ', not measured' $(3).log; } || \
+  { tail -n 5 $(3).log; echo "$(1) at $(2) failed, see $(3).log"; exit 1; }; \
+head -n 1 $(3).log
+endef
 
 .PHONY: plots bb_noise power_split pictures
 
 plots: netlist merged_core
 	@for bench in rf_ac rf_noise; do \
 	  for corner in $(RECORD_CORNERS); do \
-	    signoff sim signoff/rx.toml $$bench --corner $$corner -j 1 --out build/plots/$$bench/$$corner || exit 1; \
+	    mkdir -p build/plots/$$bench; \
+	    $(call record_run,$$bench,$$corner,build/plots/$$bench/$$corner); \
 	  done; \
 	done
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.plots build/plots signoff/rx.limits.toml doc
@@ -190,6 +208,28 @@ supply_leads: netlist merged_core
 	signoff sim signoff/rx.toml supply_leads --corner $(SUPPLY_LEADS_CORNERS) --at lead=0,1 -j 1 --out build/supply_leads
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.supply_leads build/supply_leads/table.txt \
 	  build/supply_leads/spec/supply_leads $(SUPPLY_LEADS_CORNERS)
+
+# the I OTA's noise gain with the LO running at 40 and 80 kHz and at 1 MHz, a
+# record beside rf_noise's figure at tt and ss_hot. Each corner runs rf_noise and
+# then the record, both corners at once, so two simulations run at a time.
+NOISE_GAIN_CORNERS := tt ss_hot
+clocked_noise_gain: netlist merged_core
+	@mkdir -p build/clocked_noise_gain; pids=""; for corner in $(NOISE_GAIN_CORNERS); do \
+	  ( $(call record_run,rf_noise,$$corner,build/clocked_noise_gain/rf_noise_$$corner); \
+	    $(call record_run,clocked_noise_gain,$$corner,build/clocked_noise_gain/$$corner) ) & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; test $$status = 0
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.noise_gain build/clocked_noise_gain/table.txt \
+	  build/clocked_noise_gain $(NOISE_GAIN_CORNERS)
+
+# the I output's noise density of rf_noise's estimate at tt and ss_hot, into doc/
+NOISE_DENSITY_CORNERS := tt ss_hot
+noise_density: netlist merged_core
+	@mkdir -p build/noise_density; for corner in $(NOISE_DENSITY_CORNERS); do \
+	  $(call record_run,rf_noise,$$corner,build/noise_density/$$corner); \
+	done
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.noise_density_plot doc/rf_noise_density.png \
+	  $(foreach corner,$(NOISE_DENSITY_CORNERS),build/noise_density/$(corner)/spec/rf_noise/$(corner))
 
 # xschem exports PNG only to a display: this needs xvfb-run (Debian package xvfb)
 pictures:

@@ -18,24 +18,25 @@ of about 1/gm. The gmn bank (24 units) senses the RF node and the gmp bank
 sign, so it leaves the banks as common mode and cancels in the differential
 current, while the signal, inverted once more by Am, adds. Each bank gate is
 AC-coupled and self-biased at its trip point by a res_high_po resistor from
-its output (Rbn, Rbp). A MIM capacitor on out_n (C_lag) lags the n path by as
-much as Am's output pole lags the p path, so that the two outputs stay in
-phase.
+its output (Rbn, Rbp). A MIM capacitor on out_n (C_lag) lags the n path towards
+Am's output pole on the p path, so that the two outputs stay close to phase.
 
 The bank outputs reach the mixer through 30 pF couplers. The mixer is eight
 nfet_01v8 switches (W 120 um, L 0.15 um), which connect mix_p and mix_n to the
 I and Q TIA inputs during lo_0, lo_90, lo_180 and lo_270. Each TIA is a
-two-stage Miller OTA with class-AB outputs, R_F of 498 ohm and C_F of 80 pF
-per side (a 4 MHz pole), an input shunt C_sh of 255 pF differential, and
+two-stage Miller OTA with class-AB outputs and a 1.6 mA first stage sized
+for low noise in the channel, R_F of 742 ohm and C_F of 53 pF per side (a
+4 MHz pole), an input shunt C_sh of 255 pF differential, and
 resistive-sense common-mode feedback that also sets the mixer's DC level. A
 current mirror copies the 20 uA reference into each TIA, and a res_high_po
 divider makes vcm = VDD/3.
 
 Only the LNTA core (``lnta_core``: Am, Rf, both banks with Rbn and Rbp, and
-C_lag) is drawn, in 10,451 um2 (``signoff run signoff/lnta_core.toml``). The
+C_lag) is drawn, in 8,319 um2 (``signoff run signoff/lnta_core.toml``). The
 couplers, the mixer, the TIAs and the bias mirror are schematics with
 estimated wire loads. Their MIM capacitors, counted from the schematics in
-30 x 30 um units, take about 0.36 mm2, of which 0.32 mm2 is C_F and C_sh.
+30 x 30 um units, take about 0.43 mm2, of which 0.26 mm2 is C_F and C_sh
+and 0.12 mm2 the OTAs' Miller capacitors.
 
 Symbol and schematic
 --------------------
@@ -147,13 +148,18 @@ so the ratio sits between them and we accept some residual Am noise for it.
 The drawn core has Rf = 275 ohm (Rf/Rs = 5.5, res_high_po 5.73 um wide so that
 its head resistance stays small) and gmn/gmp = 24/4 = 6.0, between the balance
 ratio abs(Av) of 4.7 to 5.1 at 960 MHz and the cancellation ratio of 6.5.
-C_lag is two 24.5 x 24.5 um MIM units, 2.4 pF, set on the extracted core.
+C_lag is two 17.3 x 17.3 um MIM units, 1.2 pF. That is half the value that
+balances the phase on the extracted core, because with the LO running the
+mixer switches C_lag's charge into the TIA inputs, which raises the OTA's
+noise gain (*Design notes*, section TIA, C_lag halved for the running noise
+gain).
 
 C_lag corrects the phase of the signal but not of Am's own noise, which
 reaches rf from am_out through Rf and so carries Am's output pole on both
 paths. The equaliser therefore costs noise. Its cost and that of the ratio, on
-the schematic at 960 MHz, from the ratio sweep (*Gm ratio, Rf and C_lag sweep*,
-made by ``make ratio_sweep``):
+the schematic at 960 MHz with the noise figure of the held-on RF path (F_rf),
+from the ratio sweep (*Gm ratio, Rf and C_lag sweep*, made by ``make
+ratio_sweep``):
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +215,8 @@ extracted core's S11 is tightest.
 
 On the extracted core the layout adds 70 fF on am_out, which lags the p path
 further, so C_lag grew from 1 pF to 1.6 pF and the gmn bank from 22 to 24
-units to recentre the gain. At ss_hot those two steps took the noise figure
-from 4.13 to 4.18 dB and the residual Am noise from 10.4 to 12.6%, with a
+units to recentre the gain. At ss_hot those two steps took the held-on noise
+figure from 4.13 to 4.18 dB and the residual Am noise from 10.4 to 12.6%, with a
 phase imbalance of 4.6 degrees before mismatch (*Design notes*, section LNTA
 core, ``signoff sim`` of rf_ac, rf_balance and rf_noise on Magic's extracted
 netlist before its fingers were merged). The resistance-extracted core then
@@ -218,7 +224,8 @@ read under 30 mS at the slow corners, because the units' own source contacts
 take about 10% of Gm there. The mixer switches went from 60 to 120 um, C_gn
 from 10 to 15 pF, C_gp from 2 to 3 pF, the output couplers from 20 to 30 pF,
 C_lag to 2.4 pF for the lower switch resistance, and Am from 13 to 15 units
-(*Design notes*, section Drawn core). The figures of the sign-off run are in
+(*Design notes*, section Drawn core). The quiet TIA then took C_lag back to
+1.2 pF (*Design notes*, section TIA). The figures of the sign-off run are in
 the tables below.
 
 Performance
@@ -261,36 +268,70 @@ outside the sign-off run.
 Noise
 ~~~~~
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate of
-the clocked receiver's noise from ``.noise`` in the held-on state. There lo_0
-sits at vlo and the other phases at 0 V, so mix_p feeds i_p and mix_n feeds
-i_n through the I switches. The noise output is i_d = (i_p - i_n)/2 at 960 MHz,
-read through the mixer-input ammeters into a current-controlled source on a
-node of its own, and the 50 ohm source is held at 290 K while the circuit runs
-at the corner's temperature. rf_noise also splits the output noise power into
-the share of each block, so the residual Am noise after cancellation is its
-own row. What this leaves out (the mixer's harmonic folding, the TIAs' noise at
-baseband and the gate resistance) is estimated in `What no simulation here
-holds`_.
+ngspice has no periodic noise analysis, so the noise figure that the noise
+rows judge is an estimate of the clocked receiver's noise. rf_noise builds it
+from ``.noise`` in the held-on state and a short transient with the LO
+running. Held on, lo_0 sits at vlo and the other phases at 0 V, so mix_p feeds
+i_p and mix_n feeds i_n through the I switches. The 50 ohm source is held at
+290 K while the circuit runs at the corner's temperature. In units of the
+source's own noise, the estimate is F = F_rf + F_fold + F_bb:
+
+- F_rf is the held-on RF path, ``.noise`` of i_d = (i_p - i_n)/2 at
+  960 MHz. i_d is read through the mixer-input ammeters into a
+  current-controlled source on a node of its own.
+- F_fold is the noise that the 25% mixer converts from the odd harmonics of
+  the LO. Its switching waveform (+1 during lo_0, -1 during lo_180, 0
+  between) has harmonics of 1/k of its fundamental, so the held-on
+  ``.noise`` of i_d at 3, 5, 7 and 9 LO is weighted 1/k^2 and divided by the
+  source's own output noise at the LO.
+- F_bb is the TIAs' noise at baseband. The held-on ``.noise`` of the I
+  output from 1 kHz to 10 MHz gives each device's part, and the I OTA's part
+  is scaled by (NG_run/NG_held)^2. NG_held is the OTA's held-on noise gain at
+  each frequency, and NG_run the one that the transient with the LO running
+  measures at 1 MHz. At frequencies where NG_held is the larger, the OTA's
+  part is kept as it is. The sum is averaged over 1 to 90 kHz and divided
+  by the source noise that reaches the I output through the conversion gain
+  measured in the same transient, with both sidebands, because both fold
+  onto I.
+
+rf_noise prints each part and three noise figures: nf_rf_db (F_rf alone),
+nf_rf_bb_db (F_rf + F_bb) and nf_db (the whole estimate, which the rows
+judge). The harmonic-recombination baseband of later work removes most of
+F_fold, so nf_rf_bb_db is close to what it would leave. F_bb is also given
+over 1 to 15 kHz, where the innermost subcarriers sit and flicker noise is
+highest. The shares of each block are shares of the held-on RF path's output
+noise power at 960 MHz, so the residual Am noise after cancellation is its
+own row.
+
+The estimate leans on NG_run at 1 MHz over the whole channel. It reads above
+the in-channel noise gain, because the TIA's input shunt adds to the noise
+gain at 1 MHz, so F_bb leans high. The record ``make clocked_noise_gain``
+measures the running noise gain at 40 and 80 kHz beside rf_noise's figure,
+and *Design notes*, section TIA, gives how close the two are. F_bb leaves out
+the LNTA, the mixer and the Q TIA, whose share of the held-on baseband noise
+is printed. No simulation holds the gate resistance, which is estimated by
+hand in `Gate resistance of the unit devices`_ together with the whole
+estimate that it gives.
 
 .. include:: datasheet_figures.rst
    :start-after: .. <noise>
    :end-before: .. </noise>
 
 .. image:: rf_noise.png
-   :alt: Held-on noise figure from 450 to 960 MHz at each corner
+   :alt: Noise figure of the held-on RF path from 450 to 960 MHz at each corner
 
-Held on, the TIAs' own noise hardly reaches i_d at 960 MHz, so the nf row
-does not count what they add at baseband. The bb_noise testbench refers the I
-TIA's output noise at 100 kHz to the RF pin through the held-on RF path. The
-receiver's noise figure with this baseband noise, the mixer's folding and the
-gate resistance is estimated in `Noise folding of the clocked mixer`_, and
-that estimate, rather than the held-on row, is the one to plan a link budget
-with.
+The plot above is F_rf alone over the band, with nf_rf_db at its 960 MHz
+end. The plot below is the estimate's density at the I output from 1 kHz to
+10 MHz, the held-on ``.noise`` with the I OTA's part scaled by
+(NG_run/NG_held)^2, beside the source noise that reaches the output and the
+held-on parts of the OTA and of R_F with the bias mirror. It is made by
+``make noise_density``, which runs rf_noise at tt and ss_hot on the extracted
+core with ``signoff sim``, outside the sign-off run. The shaded band is F_bb's
+1 to 90 kHz. The bb_noise testbench (``make bb_noise``) still refers the
+TIA's held-on noise at 100 kHz to the pin, a figure that F_bb supersedes.
 
-.. include:: datasheet_figures.rst
-   :start-after: .. <baseband>
-   :end-before: .. </baseband>
+.. image:: rf_noise_density.png
+   :alt: Noise density at the I output from 1 kHz to 10 MHz at tt and ss_hot, estimate and its parts
 
 Stability
 ~~~~~~~~~
@@ -463,53 +504,14 @@ as 4.9). Am's gate noise is a current at am_out, as its channel noise is, so
 it cancels with it and adds Am's residual share times Rg gm_Am (channel noise
 taken as 4kT gm).
 
+These factors are added to F_rf (nf_rf_db), the held-on RF path that they
+correct, and the table also gives the whole estimate with them, which no row
+judges. The gate noise that the mixer folds from the LO's harmonics is left
+out.
+
 .. include:: datasheet_figures.rst
    :start-after: .. <gate-resistance>
    :end-before: .. </gate-resistance>
-
-Noise folding of the clocked mixer
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Held on, the LNTA's noise near the LO reaches i_d once. The clocked 25% mixer
-also converts what lies near 3 LO and 5 LO. Its switching waveform (+1 during
-lo_0, -1 during lo_180, 0 between) has harmonics of 1/k of its fundamental,
-so the noise density of i_d near k LO folds in with the weight (1/k)^2 of the
-fundamental's, (1/3)^2 and (1/5)^2, and the clocked noise is the held-on noise
-times 1 + (1/9) N(3 LO)/N(LO) + (1/25) N(5 LO)/N(LO).
-
-No run here gives N above 960 MHz. We take the bank channel noise as flat,
-because it is a current at the bank outputs, and let the source, Rf, Am and
-bias resistor noise fall with Gm, extrapolated with one pole through rf_ac's
-Gm at 450 and 960 MHz. With every noise flat to 5 LO the bound is 0.61 dB. The
-estimate leans high: C_lag (2.7 pF with its wiring) into the 30 ohm or so of
-the mixer and TIA input at ss_hot passes only about 0.6 times as much of the
-gmn bank's noise at 3 LO as at the LO. The harmonic-recombination baseband of
-later work would remove both terms.
-
-.. include:: datasheet_figures.rst
-   :start-after: .. <folding>
-   :end-before: .. </folding>
-
-Switching also changes the TIA's noise gain, 1 + Z_F/Z_s. Held on, the
-couplers block the bank outputs at baseband, and each TIA sees C_sh alone
-(255 pF differential, 6.2 kohm at 100 kHz). Switched, each TIA also sees the
-bank outputs through the mixer. Only the real part of their output admittance
-at the LO reaches baseband, because the C_lag susceptance at LO + f and
-LO - f cancels, scaled by the squared fundamental of the switching, so the
-TIA sees about pi^2/(G_p + G_n) across its inputs, 4.9 to 15 kohm for bank
-outputs of 1 to 3 kohm. The power ratio of the noise gain, switched against
-held on, is given with the bb_noise table under Noise above for both ends of
-that range. It scales the OTA's own noise voltage but not the R_F noise
-current, so the clocked estimate below, which applies the larger ratio to the
-whole baseband noise, leans high.
-
-Together with the gate resistance, the clocked receiver's noise figure is then
-estimated as below. Note that the noise rows judge the held-on figure, as the
-specification defines it, so the estimate is stated here and judged nowhere.
-
-.. include:: datasheet_figures.rst
-   :start-after: .. <clocked-noise>
-   :end-before: .. </clocked-noise>
 
 Self-bias drift under a long blocker
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -466,19 +466,92 @@ MIM multiplier passed under a name the model ignores
   capacitor (two units), where mismatch does not matter.
 
 Baseband noise adds 3.1 to 4.0 dB to the held-on estimate
-  The nf row reads i_d at 960 MHz, where the TIAs' own noise hardly arrives.
-  ``make bb_noise`` (extracted core, switches held on) refers the I TIA's
-  output noise at 100 kHz to the RF pin through the conversion gain. The TIA
-  input noise is 15 to 21 pA/rtHz, about 73% of it from the first-stage
-  nfet loads XM3P and XM3N (W 2 um, L 0.6 um, four each) and about 57% of
-  it flicker noise at tt. Referred to the pin that is 0.74 to 1.35 nV/rtHz,
-  more than the source's own noise there, and it takes the estimate from
-  2.2 to 4.1 dB to 5.3 to 8.1 dB over the corners. The rows judge the
-  held-on figure as the specification defines it, so they still pass. We
-  have not changed the TIA for it. Bringing the addition under 1 dB needs
-  the OTA's input noise about three times lower, through larger-area loads
-  and input pair and more first-stage current, within the 7.4 mW left under
-  the power row at tt.
+  The nf row used to read i_d at 960 MHz, where the TIAs' own noise hardly
+  arrives. ``make bb_noise`` (extracted core, switches held on) referred the
+  I TIA's output noise at 100 kHz to the RF pin through the conversion gain.
+  The TIA input noise was 15 to 21 pA/rtHz, about 73% of it from the
+  first-stage nfet loads XM3P and XM3N (W 2 um, L 0.6 um, four each) and
+  about 57% of it flicker noise at tt, which took the estimate from 2.2 to
+  4.1 dB to 5.3 to 8.1 dB over the corners. The row now judges
+  F_rf + F_fold + F_bb (next entries), and the OTA was redesigned for it.
+
+The estimate missed the running mixer by a factor of 9 in OTA noise
+  Held on, the couplers leave each TIA input on C_sh alone, so in the
+  channel the OTA's noise gain is 1.0. With the LO running, each mix node's
+  capacitance is charged to each TIA input in turn, which puts a
+  switched-capacitor resistance of about 1/(f_LO C) across the inputs (445
+  ohm differential with C_lag at 2.4 pF and R_F at 742 ohm, from
+  1 + 2 R_F/R = 4.37 at tt). The first rf_noise estimate, on the landed TIA,
+  read F_bb 125 at tt (21 dB): the held-on noise gain alone gave 12. rf_noise
+  therefore measures the OTA's noise gain in a short transient with the LO
+  running, 1 mV at the I OTA's input at 1 MHz, and scales the OTA's held-on
+  noise by its square. At 1 MHz the input shunt adds to the noise gain, so
+  the figure leans high against the channel. The conversion gain in the same
+  transient (an RF tone at LO + 2 MHz) refers the source noise. How close the
+  1 MHz figure is to the channel's is in the next entry.
+
+First quiet OTA: 8.7 degrees of differential margin
+  Sixteen times the first-stage current (1.6 mA) with an input pair of
+  4 x 960/2 um and loads of 20 x 32/16 um took the OTA's noise at tt from
+  45 to about 3 nV/rtHz averaged over 1 to 90 kHz (block deck, I TIA alone).
+  With Cc scaled eight times, the loops testbench read 8.7 degrees at tt.
+  A larger Cc did not move the 16 MHz crossover: above the Cc zero the
+  5 kohm RZ feeds the first stage forward with a gain of gm1 RZ, now 40.
+  RZ went to about 560 ohm (W 2 L 2.2) and Cc to 32 units, which gives 60
+  to 78 degrees over the corners (loops, schematic TIA, extracted core).
+
+First quiet OTA: rx_tran never settled
+  The ramp start and the preset start both ended with the TIA output common
+  mode 19 mV off vcm and still moving at 3.2 us, with 12 dB of conversion
+  gain. The first-stage CM node cmx drives the gates of both load banks
+  (about 100 pF) through the two 87 kohm R1, a 4 us pole inside the
+  first-stage CM loop. R1 went to about 8 kohm. Both starts then settle in
+  about 1 us (rx_tran, tt and ss_cold).
+
+First quiet OTA: model IIP3 of -16 dBm at tt and -36 dBm at ss_hot
+  The fitted TIA cubic rose from 0.006 to 0.42 1/V^2 at tt. The long loads
+  ran at 0.37 V of overdrive, so M6 and M8, which copy them, had little gm
+  a microampere, and sinking the output's peak current pushed xa up into the
+  input pair's headroom (0.23 V at ss_hot). The loads, M6 and M8 now share a
+  56/8 um unit at about 0.2 V of overdrive, which keeps xa near 0.63 V at
+  every corner. The TIA cubic is 0.005 to 0.044 1/V^2 over the corners and
+  the model's IIP3 is -0.5 to 2.4 dBm (model testbench). The loads' thermal
+  noise rose with their gm, about 10% on the OTA's noise voltage (block deck).
+
+C_lag halved for the running noise gain
+  C_lag was half of the capacitance that the running mixer switches into
+  the TIA inputs. At 1.2 pF (two units of 17.3 um) with the first quiet
+  OTA, the running noise gain at tt fell from 4.37 to 3.84 and the estimate
+  from 4.81 to 4.41 dB, and the RF part at ss_hot from 4.01 to 3.89 dB,
+  because C_lag also costs residual Am noise. The phase imbalance rose to 13.0 to 19.3 degrees over the 20
+  mismatch samples at every corner (ss_cold worst, against 25), and Gm at
+  ss_hot from 37.2 to 38.4 mS (rf_balance and rf_ac, extracted core). The
+  harmonic-recombination variant of later work is to set C_lag again for
+  both variants, against this cost.
+
+The nf row is out of reach at ss_hot
+  At ss_hot the circuit runs at 358 K against a 290 K source and Gm is at
+  its lowest, so F_rf is 2.45 and F_fold 0.28, 2.73 together against the
+  row's 2.82 (4.5 dB). That leaves 0.09 for the whole baseband, while R_F and
+  the TIA's other resistors alone take 0.14 of it (14.5% of F_bb), so no OTA
+  can close the row there. Three attempts were recorded, each with rf_noise
+  on the extracted core at ss_hot:
+
+  =================================================  =====  ======  ====  =====
+  Attempt                                            F_rf   F_fold  F_bb  NF dB
+  =================================================  =====  ======  ====  =====
+  quiet OTA, R_F 742 ohm                             2.52   0.29    2.06  6.87
+  C_lag 1.2 pF and an input pair of 6 x 960/2 um     2.45   0.28    1.13  5.86
+  loads at 0.2 V overdrive, R1 8 kohm, Cc 32 units   2.45   0.28    0.94  5.64
+  =================================================  =====  ======  ====  =====
+
+  The second attempt's OTA failed the model's IIP3 row (above), so the third
+  is the design. The same runs at tt read 4.81, 4.22 and 4.26 dB, and the
+  third meets the row at tt, ss_cold and ff_cold. More first-stage current,
+  a larger R_F and C_lag removed are side points of ``make tia_levers``
+  (*TIA noise levers*). The row stays pending at ss_hot with its best figure.
+  The harmonic-recombination baseband removes most of F_fold, and F_rf +
+  F_bb reads 5.30 dB at ss_hot (3.83 dB at tt).
 
 Benches
 -------

@@ -239,8 +239,8 @@ would, with runs of the review's own: a resistance extraction of the built
 layout, the OTA's noise gain with the LO running and a transistor two-tone.
 The plan was then revised (supply network, noise estimate, baseband budget,
 gain steps) and read again from the specification and the plan alone. R9
-and R11 concern the supply network and are covered below. R10, R12 and R13
-(the noise estimate with the LO running) and R14 and R15 (the gain steps)
+and R11 concern the supply network, and R10, R12 and R13 the noise estimate
+with the LO running. All five are covered below. R14 and R15 (the gain steps)
 belong to later work and have no covering run yet.
 
 .. list-table::
@@ -264,6 +264,20 @@ belong to later work and have no covering run yet.
      - Rows ``ir_drop`` (at most 10 mV) and ``rc_gm`` (at least 30 mS) of
        the ir_drop testbench in signoff/lnta_core.toml at every corner, and
        the current table of *Design notes* (section Drawn core).
+   * - R10
+     - The noise row counted no baseband noise. Held on, the TIAs added 3.1
+       to 4.0 dB at 100 kHz, and with the LO running the OTA's noise gain was
+       2.64 against 1.48 at 1 MHz (tt).
+     - serious
+     - The row's figure is F = F_rf + F_fold + F_bb. F_bb scales the I OTA's
+       held-on noise by the noise gain that a short transient with the LO
+       running measures at 1 MHz, and the TIA was redesigned for it (16 times
+       the first-stage current, large-area pair and loads, R_F 742 ohm), with
+       C_lag halved to lower the running noise gain.
+     - Row ``nf`` (rf_noise, every corner, extracted core), which prints each
+       part; the record ``make clocked_noise_gain`` (the running noise gain at
+       two in-channel frequencies beside the estimate's); the record
+       ``make tia_levers`` (what each lever cost).
    * - R11
      - A 10 mV limit at each device's source can't be met, because the
        units' own licon cuts (585 ohm a cut on p+, 185 ohm on n+) drop 14 to
@@ -276,3 +290,26 @@ belong to later work and have no covering run yet.
      - The ir_drop testbench (figures ``vdd_contact_drop_mv``,
        ``vss_contact_drop_mv``, ``gm_no_contacts_ms``,
        ``contact_gm_loss_pct``), tabulated in the datasheet.
+   * - R12
+     - A 10 to 90 kHz band leaves out the innermost NB-IoT subcarriers at
+       7.5 kHz, where flicker noise is highest. A TIA that just meets the
+       budget there read 4.53 dB over 1 to 90 kHz and 4.71 dB on the inner
+       subcarriers.
+     - serious
+     - F_bb is averaged over 1 to 90 kHz, and the 1 to 15 kHz figure is
+       printed beside it. The OTA's pair and loads have 11,520 and 8,960 um2
+       of gate a device for flicker.
+     - Row ``nf`` (figure ``f_bb`` in nf_db) and the printed ``f_bb_inner``
+       of rf_noise at every corner.
+   * - R13
+     - F = F_rf + F_bb left out the 25% mixer's folding from 3 and 5 LO,
+       0.40 to 0.47 dB on the drawn receiver, so ss_hot read 4.55 dB before
+       any TIA noise.
+     - serious
+     - F_fold from held-on .noise of i_d at 3, 5, 7 and 9 LO, weighted 1/9,
+       1/25, 1/49 and 1/81. At ss_hot F_rf + F_fold still reads 2.73 against
+       the row's 2.82, which leaves no room for any TIA, so the nf row stays
+       pending at ss_hot (*Design notes*, section TIA). The
+       harmonic-recombination baseband of later work removes most of F_fold.
+     - Row ``nf`` (figures ``f_fold_3`` to ``f_fold_9`` of rf_noise) at
+       every corner, and the pending row of the nf row at ss_hot.

@@ -1,8 +1,8 @@
 # LNTA core layout from the kit's device generators, written to build/layout/lnta_core.gds
 
-# C_lag, two units of 1.2 pF, retuned on the extracted core with the 120 um mixer switches
-set clag_w 24.5
-set clag_l 24.5
+# C_lag, two units of 0.6 pF; the running mixer switches its charge into the TIA inputs
+set clag_w 17.3
+set clag_l 17.3
 set clag_ny 2
 
 set out_dir build/layout
@@ -393,8 +393,11 @@ set out_start 7.4
 bus $out_n_bus $gm_y $out_start [expr {$out_n_drop + 0.21}]
 bus $out_p_bus $gm_y [expr {$out_start - 1.2}] [expr {$out_p_drop + 0.21}]
 
-# C_lag at the out_n pin; its bottom plate is reached from below at the far side
-set clag_y [expr {$gm_y + 7.4}]
+# C_lag at the out_n pin; its bottom plate is reached from below at the far side.
+# The column's lower edge stays 18.7 um below the gm row, so that the lower
+# bottom-plate bridge fits under the out_n turn; the generator spaces the
+# units 3.2 um apart.
+set clag_y [expr {$gm_y - 18.7 + ($clag_ny * $clag_l + 3.2) / 2.0}]
 set clag_x [expr {$out_n_drop + 3.0 + ($clag_w > $clag_l ? $clag_w : $clag_l) / 2.0}]
 device sky130_fd_pr__cap_mim_m3_1 clag $clag_x $clag_y w $clag_w l $clag_l nx 1 ny $clag_ny
 lassign [cell_box clag] clag_left clag_bottom clag_right clag_top

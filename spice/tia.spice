@@ -8,15 +8,15 @@ Vin_probe_p inp ota_p 0
 Vin_probe_n inn ota_n 0
 xota ota_p ota_n outp outn vcm ib vdd vss tia_ota
 
-* feedback, 498 ohm and 80 pF (4.0 MHz at tt), probes at the output end
+* feedback, 742 ohm and 53 pF (4.1 MHz at tt), probes at the output end
 Vfb_probe_p outp fbp 0
 Vfb_probe_n outn fbn 0
-xrfp fbp inn vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-xrfn fbn inp vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-xcfp inn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=44 m=44
-xcfn inp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=44 m=44
+xrfp fbp inn vss sky130_fd_pr__res_high_po w=5.73 l=11.8
+xrfn fbn inp vss sky130_fd_pr__res_high_po w=5.73 l=11.8
+xcfp inn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=29 m=29
+xcfn inp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=29 m=29
 
-* input shunt, 2 x 116 pF + 22 pF = 3.2 C_F in differential mode
+* input shunt, 2 x 116 pF + 22 pF = 4.8 C_F in differential mode
 * The differential part is two halves with swapped plates, so each input
 * carries one bottom plate.
 xcdp inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=32 m=32
@@ -27,8 +27,8 @@ xcsn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
 * estimated wire load of the bottom plates, metal3 to substrate
 * Each 30 x 30 um unit gets 12.4 aF/um2 and 41 aF/um, 16.1 fF. Units are at
 * the kit's 30 um limit, so the large capacitors are built with mf.
-cbfp fbp vss {44*(12.4e-18*30*30 + 41e-18*2*(30+30))}
-cbfn fbn vss {44*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbfp fbp vss {29*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbfn fbn vss {29*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 cbdp inn vss {32*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 cbdn inp vss {32*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 .ends tia

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from receiver_measure import benches, budget
+from receiver_measure import benches, budget, noise_table
 from receiver_measure.waveform import MeasurementError
 from test_rf_noise import OUTSIDE, SCHEMATIC_CORE, write_run
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCE_DENSITY = 4 * benches.BOLTZMANN * benches.SOURCE_K * benches.SOURCE_OHM
+SOURCE_DENSITY = 4 * noise_table.BOLTZMANN * noise_table.SOURCE_K * noise_table.SOURCE_OHM
 
 # baseband output noise shares at 100 kHz
 BASEBAND = {

@@ -32,7 +32,8 @@ def write_corner(runs, corner, nf_db=3.0, cells=EXTRACTED):
     referred = math.sqrt(SOURCE_DENSITY * 10 ** (nf_db / 10))
     rows = [f" {f:.10e} {referred:.10e} {referred * 0.02:.10e}" for f in FREQUENCIES]
     (noise / "rf_noise_band.txt").write_text(" frequency inoise_spectrum onoise_spectrum\n" + "\n".join(rows) + "\n")
-    (noise / "post.log").write_text(f"nf_db = {nf_db}\nsource_k = 290\n")
+    # the whole estimate reads above the held-on RF path that the band sweeps
+    (noise / "post.log").write_text(f"nf_db = {nf_db + 1.2}\nnf_rf_db = {nf_db}\nsource_k = 290\n")
     (noise / "cells.spice").write_text(cells)
 
 
@@ -88,14 +89,16 @@ def test_missing_corner_fails(tmp_path):
 
 def test_missing_printed_figure_fails(tmp_path):
     write_runs(tmp_path)
-    (plots.run_folder(tmp_path, "rf_noise", "tt") / "post.log").write_text("source_k = 290\n")
-    with pytest.raises(MeasurementError, match="printed no nf_db"):
+    (plots.run_folder(tmp_path, "rf_noise", "tt") / "post.log").write_text("nf_db = 3.0\nsource_k = 290\n")
+    with pytest.raises(MeasurementError, match="printed no nf_rf_db"):
         plots.collect(tmp_path)
 
 
-def test_sweep_unlike_printed_figure_fails(tmp_path):
+def test_band_is_checked_against_the_rf_path(tmp_path):
     write_runs(tmp_path)
-    (plots.run_folder(tmp_path, "rf_noise", "ss_cold") / "post.log").write_text("nf_db = 3.2\n")
+    sweeps, _ = plots.collect(tmp_path)
+    assert sweeps["tt"]["nf"][-1] == pytest.approx(3.0)
+    (plots.run_folder(tmp_path, "rf_noise", "ss_cold") / "post.log").write_text("nf_db = 3.0\nnf_rf_db = 3.2\n")
     with pytest.raises(MeasurementError, match="NF at ss_cold"):
         plots.collect(tmp_path)
 

@@ -168,11 +168,11 @@ def test_summary_figures_and_failures():
 
 
 def test_missed_row_is_a_figure_not_a_failure():
-    output = ("rf_noise ss_hot: nf_db=4.5172, am_noise_pct=13.54\n"
+    output = ("rf_noise ss_hot: nf_db=4.5172, nf_rf_db=3.9, am_noise_pct=13.54\n"
               "row nf, missed on the schematic: 4.51718 dB (at most 4.5) at ss_hot\n"
               "row nf_typical, missed on the schematic: 4.51718 dB (at most 3.5) at ss_hot\n")
     figures, reason, missed = ratio_sweep.summary("rf_noise", "ss_hot", 1, output)
-    assert (figures, reason) == ({"nf_db": 4.5172, "am_noise_pct": 13.54}, "")
+    assert (figures, reason) == ({"nf_db": 4.5172, "nf_rf_db": 3.9, "am_noise_pct": 13.54}, "")
     assert missed == ["nf", "nf_typical"]
 
     unmeasured = output + "row s11, not measured: 1 of 1 runs gave no value\n"
@@ -188,7 +188,7 @@ def test_missed_row_is_a_figure_not_a_failure():
 GOOD = {
     "rf_ac": "s11_max_db=-15.36, gm_ms=46.49",
     "rf_balance": "imbalance_db=0.37, imbalance_deg=6.16",
-    "rf_noise": "nf_db=2.97, am_noise_pct=5.05",
+    "rf_noise": "nf_db=4.12, nf_rf_db=2.97, nf_rf_bb_db=3.9, am_noise_pct=5.05",
 }
 
 
@@ -201,11 +201,11 @@ def fake_runs(failing=(), short=""):
         if (point, bench, corner) in failing:
             return 1, f"{bench} {corner}: ngspice found no operating point\n"
         if point == "22_4-rf250-lag" and (bench, corner) == ("rf_noise", "ss_hot"):
-            return 1, (f"{bench} {corner}: nf_db=4.52, am_noise_pct=13.5\n"
+            return 1, (f"{bench} {corner}: nf_db=4.52, nf_rf_db=3.71, am_noise_pct=13.5\n"
                        "row nf, missed on the schematic: 4.52 dB (at most 4.5) at ss_hot\n"
                        "row nf_typical, missed on the schematic: 4.52 dB (at most 3.5) at ss_hot\n")
         if short and point.startswith(short) and bench == "rf_noise":
-            return 0, f"{bench} {corner}: nf_db=2.85\n"
+            return 0, f"{bench} {corner}: nf_db=3.96, nf_rf_db=2.85\n"
         return 0, f"{bench} {corner}: {GOOD[bench]}\n"
     return run
 
@@ -267,8 +267,17 @@ def test_failed_point_keeps_its_row(tmp_path):
     assert sum(row[11] != "met" for row in rows) == 2
 
     missing = [row for row in rows if row[1] == "250" and row[4] == "ss_hot"]
-    assert missing[0][7:9] == ["4.52", "13.50"] and missing[0][11] == "misses nf"
+    assert missing[0][7:9] == ["3.71", "13.50"] and missing[0][11] == "misses nf"
     assert [point.misses for point in points if point.slug == "22_4-rf250-lag"] == [[("ss_hot", "nf")]]
+
+
+def test_nf_column_is_the_rf_path(tmp_path):
+    run_sweep(tmp_path, fake_runs())
+    text = (tmp_path / "sweep.rst").read_text()
+    assert sorted({row[7] for row in table_rows(text)}) == ["2.97", "3.71"]
+    prose = " ".join(text.split())
+    assert "The NF column is the held-on RF path at 960 MHz (F_rf, rf_noise's nf_rf_db)" in prose
+    assert "The noise rows judge the whole estimate" in prose
 
 
 def test_stale_points_are_removed(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from receiver_measure import benches
+from receiver_measure import noise_estimate
 from receiver_measure.waveform import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -73,6 +73,13 @@ def write_run(folder, core_case, shares, source_k=290.0, gain=0.025):
     (folder / "noise_contributions.txt").write_text("\n".join(lines) + "\n")
 
 
+def rf_figures(folder):
+    """F_rf of the run, with the source temperature and group shares printed."""
+    part = noise_estimate.rf_part(folder)
+    noise_estimate.report_groups(part)
+    return part.factor
+
+
 def figures_of(capsys):
     printed = capsys.readouterr().out
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", printed, re.M)}
@@ -84,9 +91,8 @@ def figures_of(capsys):
 ])
 def test_groups_from_nets(tmp_path, capsys, core_case, core):
     write_run(tmp_path, core_case, {**core, **OUTSIDE})
-    benches.run("rf_noise", tmp_path)
+    assert rf_figures(tmp_path) == pytest.approx(2, rel=1e-6)
     figures = figures_of(capsys)
-    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
     assert figures["source_k"] == pytest.approx(290, abs=0.01)
     assert figures["source_noise_pct"] == pytest.approx(50, abs=1e-4)
     for group, percent in EXPECTED_PCT.items():
@@ -100,7 +106,7 @@ def test_dummy_that_makes_noise_fails(tmp_path, capsys):
     core["onoise.m.xrx.xcore.x2.msky130_fd_pr__nfet_01v8_lvt"] -= 0.002
     write_run(tmp_path, "noise_core_extracted.spice", {**core, **OUTSIDE})
     with pytest.raises(MeasurementError, match="dummy"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)
     assert figures_of(capsys)["dummy_noise_pct"] == pytest.approx(0.2, abs=1e-4)
 
 
@@ -110,7 +116,7 @@ def test_core_device_on_unknown_net_fails(tmp_path):
     stray = "X23 out_p a_1210_388# vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n.ends\n"
     (tmp_path / "cells.spice").write_text(cells.replace(".ends\n", stray, 1))
     with pytest.raises(MeasurementError, match=r"x23 .* fits no noise group"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)
 
 
 def test_resistor_across_wrong_nets_fails(tmp_path):
@@ -118,14 +124,14 @@ def test_resistor_across_wrong_nets_fails(tmp_path):
     cells = (tmp_path / "cells.spice").read_text()
     (tmp_path / "cells.spice").write_text(cells.replace("XRbp gate_p_fb out_p", "XRbp gate_p_fb out_n"))
     with pytest.raises(MeasurementError, match="xrbp"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)
 
 
 def test_missing_netlist_fails(tmp_path):
     write_run(tmp_path, "noise_core_schematic.spice", {**SCHEMATIC_CORE, **OUTSIDE})
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(MeasurementError, match="cells.spice"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)
 
 
 def test_missing_group_fails(tmp_path):
@@ -133,13 +139,13 @@ def test_missing_group_fails(tmp_path):
     outside = dict(OUTSIDE, onoise_rlo_0=OUTSIDE["onoise_rlo_0"] + SCHEMATIC_CORE["onoise.m.xrx.xcore.xgp1.xm1.msky130_fd_pr__nfet_01v8_lvt"])
     write_run(tmp_path, "noise_core_schematic.spice", {**core, **outside})
     with pytest.raises(MeasurementError, match="group gmp"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)
 
 
 def test_source_at_wrong_temperature_fails(tmp_path):
     write_run(tmp_path, "noise_core_schematic.spice", {**SCHEMATIC_CORE, **OUTSIDE}, source_k=317.15)
     with pytest.raises(MeasurementError, match="K"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)
 
 
 def test_device_outside_the_netlist_fails(tmp_path):
@@ -147,11 +153,11 @@ def test_device_outside_the_netlist_fails(tmp_path):
     table = tmp_path / "noise_contributions.txt"
     table.write_text(table.read_text().replace("onoise_rlo_90", "onoise_rstray"))
     with pytest.raises(MeasurementError, match="outside every noise group"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)
 
 
 def test_missing_total_fails(tmp_path):
     write_run(tmp_path, "noise_core_schematic.spice", {**SCHEMATIC_CORE, **OUTSIDE})
     (tmp_path / "noise_contributions.txt").write_text("onoise_rsource = 1e-11\n")
     with pytest.raises(MeasurementError, match="onoise_spectrum"):
-        benches.run("rf_noise", tmp_path)
+        rf_figures(tmp_path)

@@ -236,11 +236,11 @@ C {devices/lab_pin.sym} 1160 210 0 1 {name=l152 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1160 270 0 1 {name=l153 sig_type=std_logic lab=gate_n_fb}
 C {devices/lab_pin.sym} 1140 240 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {Rbn, 65 kohm at tt: 0.5 us with C_gn and the gates at ff_cold} 1220 190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=24.5 L=24.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 420 0 0 {name=Clag model=cap_mim_m3_1 W=17.3 L=17.3 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 390 0 1 {name=l155 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1160 450 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {C_lag, 2.4 pF in two units: lags the n path as Am's output pole lags the p path.
-Set on the extracted core, where the out_n wiring counts towards it} 1220 390 0 0 0.3 0.3 {}
+T {C_lag, 1.2 pF in two units: lags the n path towards Am's output pole on the p path.
+Half the balancing value, because its switched charge sets the TIAs' noise gain} 1220 390 0 0 0.3 0.3 {}
 T {gmp, 4 units: their gates set most of the Am output pole} 0 560 0 0 0.3 0.3 {}
 C {lnta_unit.sym} 0 660 0 0 {name=xgp1}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l157 sig_type=std_logic lab=gate_p}

@@ -8,16 +8,16 @@ V {}
 S {}
 E {}
 T {ib diode, bias_mirror sinks 20 uA; L 1 for matching} -60 -720 0 0 0.25 0.25 {}
-T {tails: 10 units for the pair (100 uA), 4 for the CM amplifier (40 uA)} -60 -690 0 0 0.25 0.25 {}
-T {lvt pair with its well on the tail: ceiling near 0.79 V at ss_cold against 0.57 V} -60 -490 0 0 0.25 0.25 {}
-T {L 1 for first-stage gain, 50 uA each} -60 -465 0 0 0.25 0.25 {}
-T {loads gated from the R1 midpoint, so the first-stage CM is a diode} -60 -140 0 0 0.25 0.25 {}
-T {R1 about 87 k each sets the first-stage DM gain} -60 -115 0 0 0.25 0.25 {}
+T {tails: 160 units for the pair (1.6 mA), 4 for the CM amplifier (40 uA)} -60 -690 0 0 0.25 0.25 {}
+T {lvt pair with its well on the tail, for the 0.57 to 0.63 V input common mode} -60 -490 0 0 0.25 0.25 {}
+T {6 x 960/2 um each, 0.8 mA in moderate inversion: the area holds flicker down in 1 to 90 kHz} -60 -465 0 0 0.25 0.25 {}
+T {loads 20 x 56/8 um, gated from the R1 midpoint, so the first-stage CM is a diode; Vov near 0.2 V keeps xa low} -60 -140 0 0 0.25 0.25 {}
+T {R1 about 8 k each: with the loads' 100 pF of gate the cmx pole settles within the start-up row} -60 -115 0 0 0.25 0.25 {}
 T {class AB: each pull-up copies the opposite sink, 3/12 x 32/3 = 2.67 times} 640 -620 0 0 0.25 0.25 {}
-T {quiescent 145 uA sink, 250 uA pull-down, 390 uA pull-up per side} 640 -595 0 0 0.25 0.25 {}
-T {M6 with M10 sinks the 0.9 mA peak in triode down to about 0.25 V} 640 -570 0 0 0.25 0.25 {}
-T {Miller cap 1.8 pF, bottom plate on the output} 640 90 0 0 0.25 0.25 {}
-T {RZ about 5 k moves the zero onto the output pole} 640 115 0 0 0.25 0.25 {}
+T {M6 and M8 are the loads' 56/8 unit, so the quiescent tracks them: 156 uA sink, 415 uA pull-up per side at tt} 640 -595 0 0 0.25 0.25 {}
+T {M6 at Vov near 0.2 V keeps the gm that the output needs for in-band linearity} 640 -570 0 0 0.25 0.25 {}
+T {Miller cap 32 units (59 pF), bottom plate on the output, for the 16 times larger first-stage gm} 640 90 0 0 0.25 0.25 {}
+T {RZ about 560 ohm: between the output-pole zero and the plateau that a larger RZ feeds forward} 640 115 0 0 0.25 0.25 {}
 T {CM sense 22 k each, about 2 % of the R_F load} 1540 -640 0 0 0.25 0.25 {}
 T {M11 returns half of the MEP current into cmd, so MD2 carries 10 uA} 1540 160 0 0 0.25 0.25 {}
 T {and the gain into the pull-downs is three times a plain diode} 1540 185 0 0 0.25 0.25 {}
@@ -45,7 +45,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MT
 L=1
 W=8
 nf=2
-mult=10
+mult=160
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 420 -570 0 1 {name=l10 sig_type=std_logic lab=cmtail}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l12 sig_type=std_logic lab=ib}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1P
-L=1.0
-W=80
-nf=8
-mult=1
+L=2
+W=960
+nf=48
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -96,10 +96,10 @@ C {devices/lab_pin.sym} 20 -370 0 1 {name=l14 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l16 sig_type=std_logic lab=inp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M1N
-L=1.0
-W=80
-nf=8
-mult=1
+L=2
+W=960
+nf=48
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -114,10 +114,10 @@ C {devices/lab_pin.sym} 220 -370 0 1 {name=l18 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l20 sig_type=std_logic lab=inn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M3P
-L=0.6
-W=2
+L=8
+W=56
 nf=1
-mult=4
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -132,10 +132,10 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l24 sig_type=std_logic lab=cmx}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M3N
-L=0.6
-W=2
+L=8
+W=56
 nf=1
-mult=4
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 220 -200 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l28 sig_type=std_logic lab=cmx}
 C {sky130_fd_pr/res_high_po.sym} 400 -260 0 0 {name=R1P
 W=0.35
-L=86
+L=7.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 400 -230 0 1 {name=l30 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 -260 0 0 {name=R1N
 W=0.35
-L=86
+L=7.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -168,10 +168,10 @@ C {devices/lab_pin.sym} 500 -290 0 1 {name=l32 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 500 -230 0 1 {name=l33 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 480 -260 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=M6P
-L=0.6
-W=2
+L=8
+W=56
 nf=1
-mult=12
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -186,10 +186,10 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l38 sig_type=std_logic lab=xa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=M6N
-L=0.6
-W=2
+L=8
+W=56
 nf=1
-mult=12
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -204,10 +204,10 @@ C {devices/lab_pin.sym} 920 -170 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l42 sig_type=std_logic lab=xb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -200 0 0 {name=M8P
-L=0.6
-W=2
+L=8
+W=56
 nf=1
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -222,10 +222,10 @@ C {devices/lab_pin.sym} 1120 -170 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l46 sig_type=std_logic lab=xa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 0 {name=M8N
-L=0.6
-W=2
+L=8
+W=56
 nf=1
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -240,8 +240,8 @@ C {devices/lab_pin.sym} 1320 -170 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l50 sig_type=std_logic lab=xb}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=M9P
-L=0.5
-W=4
+L=1
+W=8
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -258,8 +258,8 @@ C {devices/lab_pin.sym} 1120 -470 0 1 {name=l52 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l54 sig_type=std_logic lab=yp}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -500 0 0 {name=M9N
-L=0.5
-W=4
+L=1
+W=8
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,8 +276,8 @@ C {devices/lab_pin.sym} 1320 -470 0 1 {name=l56 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=l58 sig_type=std_logic lab=yn}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=M7P
-L=0.5
-W=4
+L=1
+W=8
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,8 +294,8 @@ C {devices/lab_pin.sym} 720 -470 0 1 {name=l60 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l62 sig_type=std_logic lab=yp}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=M7N
-L=0.5
-W=4
+L=1
+W=8
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -312,8 +312,8 @@ C {devices/lab_pin.sym} 920 -470 0 1 {name=l64 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l66 sig_type=std_logic lab=yn}
 C {sky130_fd_pr/res_high_po.sym} 800 -80 0 0 {name=RZP
-W=1
-L=14.6
+W=2
+L=2.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -321,18 +321,18 @@ C {devices/lab_pin.sym} 800 -110 0 1 {name=l67 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 800 -50 0 1 {name=l68 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 780 -80 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 -80 0 0 {name=RZN
-W=1
-L=14.6
+W=2
+L=2.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 -110 0 1 {name=l70 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1000 -50 0 1 {name=l71 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 980 -80 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 20 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 20 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -10 0 1 {name=l73 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 700 50 0 1 {name=l74 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 20 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 20 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -10 0 1 {name=l75 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 900 50 0 1 {name=l76 sig_type=std_logic lab=outn}
 C {devices/vsource.sym} 1600 -560 0 0 {name=Vcm_probe_p value=0 savecurrent=false}

@@ -2,13 +2,12 @@
 
 import math
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, linearity, supply_leads
-from .netlist import flatten, read_netlist, subcircuit_devices
+from . import budget, diagnosis, figures, linearity, noise_estimate, noise_gain, supply_leads
+from .noise_table import report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
 LO_HZ = 960e6
@@ -19,19 +18,6 @@ RAMP_END_S = 100e-9
 WANTED_HZ = 900e6
 BLOCKER_WINDOW_S = 10e-9
 SETTLE_BLOCK_S = 100e-9
-
-
-def report(name, value):
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is not a finite number")
-    print(f"{name} = {value:.6g}")
-
-
-def single_point(table, name):
-    values = table[name]
-    if len(values) != 1:
-        raise MeasurementError(f"{name} should hold one frequency point, it holds {len(values)}")
-    return complex(values[0])
 
 
 def rf_balance(folder):
@@ -179,152 +165,6 @@ def rx_tran(folder):
     report("image_rejection_db", min(rejections.values()))
 
 
-BOLTZMANN = 1.380649e-23
-SOURCE_K = 290.0
-SOURCE_OHM = 50.0
-
-# devices outside the core are grouped by their instance path
-PATH_GROUPS = (
-    ("source", r"^rsource$"),
-    ("mixer", r"^xrx\.xmix\."),
-    ("tia", r"^xrx\.xtia_[iq]\."),
-    ("bias", r"^xrx\.xbias\."),
-    ("lo_drivers", r"^rlo_\d+$"),
-)
-NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
-OPTIONAL_GROUPS = ("dummy",)
-CORE_CELL = "lnta_core"
-RAILS = ("vdd", "vss")
-DUMMY_SHARE_MAX = 1e-3
-
-NOISE_PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|corl)|_(1overf|thermal))$")
-
-
-def read_noise_summary(path):
-    """Output noise of each device (V/sqrt(Hz)) and the totals, from ngspice's print all of noise1."""
-    if not path.is_file():
-        raise MeasurementError(f"{path} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"{path}: not a number in {line.strip()!r}") from None
-    for total in ("onoise_spectrum", "inoise_spectrum"):
-        if total not in values:
-            raise MeasurementError(f"{path} has no {total}")
-    devices = {}
-    for name, value in values.items():
-        if not name.startswith("onoise") or name == "onoise_spectrum" or NOISE_PART.search(name):
-            continue
-        device = re.sub(r"^onoise(_[a-z]\.|\.[a-z]\.|_)", "", name)
-        devices[device] = value
-    return values["onoise_spectrum"], values["inoise_spectrum"], devices
-
-
-def core_group(device):
-    """Noise group of a device of lnta_core from its nets on the core's own ports; None for a capacitor."""
-    if device.kind == "capacitor":
-        return None
-    if device.kind == "mos":
-        gate = device.nets[1]
-        if all(net in RAILS for net in device.nets[:4]):
-            return "dummy"
-        for net, group in (("rf", "am"), ("gate_n", "gmn"), ("gate_p", "gmp")):
-            if gate == net:
-                return group
-    if device.kind == "resistor":
-        ends = set(device.nets[:2])
-        if ends == {"rf_fb", "am_out"}:
-            return "rf"
-        if ends in ({"out_n", "gate_n_fb"}, {"out_p", "gate_p_fb"}):
-            return "bias_resistors"
-    raise MeasurementError(
-        f"{CORE_CELL} device {device.path} ({device.kind} {device.model}) on nets {' '.join(device.nets)} fits no noise group"
-    )
-
-
-def noise_device_groups(folder):
-    """Noise group of each device path of the run, from its own run.sp and cells.spice.
-
-    The core is classified inside lnta_core, where rf_fb, gate_n_fb and gate_p_fb
-    are still nets of their own; lnta_rx merges them with rf, gate_n and gate_p.
-    """
-    deck = read_netlist(folder / "run.sp")
-    top = flatten(deck, deck.top, stop=(CORE_CELL,))
-    cores = [device.path for device in top if device.kind == "instance"]
-    if not cores:
-        raise MeasurementError(f"the run's netlist has no instance of {CORE_CELL}")
-
-    groups = {}
-    for device in top:
-        if device.kind == "instance":
-            continue
-        for group, pattern in PATH_GROUPS:
-            if re.search(pattern, device.path):
-                groups[device.path] = group
-    for device in subcircuit_devices(deck, CORE_CELL):
-        group = core_group(device)
-        if group is not None:
-            for core in cores:
-                groups[f"{core}.{device.path}"] = group
-    return groups
-
-
-def group_of(name, groups):
-    """Group of a noise source, from the longest device path that holds it."""
-    parts = name.split(".")
-    for count in range(len(parts), 0, -1):
-        path = ".".join(parts[:count])
-        if path in groups:
-            return groups[path]
-    return None
-
-
-def rf_noise(folder):
-    output, referred, devices = read_noise_summary(folder / "noise_contributions.txt")
-    if referred <= 0 or output <= 0:
-        raise MeasurementError("the noise totals are not positive")
-    gain = output / referred
-    total_power = output**2
-    if abs(sum(value**2 for value in devices.values()) / total_power - 1) > 1e-3:
-        raise MeasurementError("the device contributions do not add up to the output noise")
-
-    groups = noise_device_groups(folder)
-    shares = dict.fromkeys(NOISE_GROUPS, 0.0)
-    members = dict.fromkeys(NOISE_GROUPS, 0)
-    outside = []
-    for name, value in devices.items():
-        group = group_of(name, groups)
-        if group is None:
-            outside.append(name)
-            continue
-        shares[group] += value**2 / total_power
-        members[group] += 1
-    if outside:
-        raise MeasurementError(f"devices outside every noise group: {sorted(outside)[:5]}")
-    for group in NOISE_GROUPS:
-        if members[group] == 0 and group not in OPTIONAL_GROUPS:
-            raise MeasurementError(f"no device of group {group} in the noise table")
-
-    # the source must sit at 290 K, whatever the circuit's temperature
-    source_k = shares["source"] * total_power / gain**2 / (4 * BOLTZMANN * SOURCE_OHM)
-    if abs(source_k - SOURCE_K) > 0.5:
-        raise MeasurementError(f"the source resistor makes the noise of {source_k:.1f} K, not {SOURCE_K:.0f} K")
-
-    report("nf_db", 10 * math.log10(referred**2 / (4 * BOLTZMANN * SOURCE_K * SOURCE_OHM)))
-    report("source_k", source_k)
-    for group in NOISE_GROUPS:
-        report(f"{group}_noise_pct", 100 * shares[group])
-
-    # a dummy has every terminal on a rail, so noise from one means a wrong tie
-    if shares["dummy"] > DUMMY_SHARE_MAX:
-        raise MeasurementError(f"the dummy devices make {100 * shares['dummy']:.3g}% of the output noise")
-
-
 def drift_in_window(table):
     """Largest move of each node's 100 ns averages over the last baseband period, in volts."""
     t = table.scale
@@ -357,12 +197,13 @@ def clocked_blocker(folder):
 
 
 BENCHES = {
-    "rf_noise": rf_noise,
+    "rf_noise": noise_estimate.rf_noise,
     "rf_balance": rf_balance,
     "rf_blocker": rf_blocker,
     "loops": loops,
     "rx_tran": rx_tran,
     "clocked_blocker": clocked_blocker,
+    "clocked_noise_gain": noise_gain.clocked_noise_gain,
     "twotone": linearity.twotone,
     "compression": linearity.compression,
     "bb_noise": budget.bb_noise,

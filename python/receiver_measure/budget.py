@@ -3,7 +3,9 @@
 import math
 import re
 
+from . import noise_table
 from .netlist import parse_instance, read_netlist
+from .noise_table import read_printed, report, single_point
 from .waveform import MeasurementError, read_wrdata
 
 # baseband current per RF current of a 25% mixer: the fundamental of its
@@ -15,44 +17,16 @@ SUPPLY_METER = re.compile(r"^vmeter_(\w+)$")
 RECEIVER = "lnta_rx"
 
 
-def read_printed(path):
-    """Values of an ngspice print to a file, one 'name = number' a line."""
-    if not path.is_file():
-        raise MeasurementError(f"{path} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            raise MeasurementError(f"{path}: unreadable line {line.strip()!r}")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"{path}: not a number in {line.strip()!r}") from None
-    return values
-
-
 def source_kelvin(output, referred, devices):
     """Temperature of the 50 ohm source from its own share of the output noise."""
     if "rsource" not in devices:
         raise MeasurementError("the noise table has no rsource")
     gain = output / referred
-    return devices["rsource"] ** 2 / gain**2 / (4 * benches.BOLTZMANN * benches.SOURCE_OHM)
+    return devices["rsource"] ** 2 / gain**2 / (4 * noise_table.BOLTZMANN * noise_table.SOURCE_OHM)
 
 
 def group_shares(folder, output, devices):
-    groups = benches.noise_device_groups(folder)
-    shares = dict.fromkeys(benches.NOISE_GROUPS, 0.0)
-    outside = []
-    for name, value in devices.items():
-        group = benches.group_of(name, groups)
-        if group is None:
-            outside.append(name)
-            continue
-        shares[group] += value**2 / output**2
-    if outside:
-        raise MeasurementError(f"devices outside every noise group: {sorted(outside)[:5]}")
+    shares, _ = noise_table.group_shares(folder, devices, output**2)
     if abs(sum(shares.values()) - 1) > 1e-3:
         raise MeasurementError("the device contributions do not add up to the output noise")
     return shares
@@ -61,23 +35,23 @@ def group_shares(folder, output, devices):
 def bb_noise(folder):
     # RF path at 960 MHz, from a 1 V source
     rf = read_wrdata(folder / "bb_rf_ac.txt")
-    v_pin = benches.single_point(rf, "v_pin")
+    v_pin = single_point(rf, "v_pin")
     if v_pin == 0:
         raise MeasurementError("the RF pin carries no signal")
-    gm = abs((benches.single_point(rf, "i_p") - benches.single_point(rf, "i_n")) / 2.0 / v_pin)
+    gm = abs((single_point(rf, "i_p") - single_point(rf, "i_n")) / 2.0 / v_pin)
 
-    rf_output, rf_referred, rf_devices = benches.read_noise_summary(folder / "bb_rf_noise.txt")
+    rf_output, rf_referred, rf_devices = noise_table.read_noise_summary(folder / "bb_rf_noise.txt")
     if rf_output <= 0 or rf_referred <= 0:
         raise MeasurementError("the RF noise totals are not positive")
     source_k = source_kelvin(rf_output, rf_referred, rf_devices)
-    if abs(source_k - benches.SOURCE_K) > 0.5:
-        raise MeasurementError(f"the source resistor makes the noise of {source_k:.1f} K, not {benches.SOURCE_K:.0f} K")
-    source_density = 4 * benches.BOLTZMANN * benches.SOURCE_K * benches.SOURCE_OHM
+    if abs(source_k - noise_table.SOURCE_K) > 0.5:
+        raise MeasurementError(f"the source resistor makes the noise of {source_k:.1f} K, not {noise_table.SOURCE_K:.0f} K")
+    source_density = 4 * noise_table.BOLTZMANN * noise_table.SOURCE_K * noise_table.SOURCE_OHM
     rf_factor = rf_referred**2 / source_density
 
     # I TIA at 100 kHz, per ampere of loop current into i_p and out of i_n
-    transimpedance = abs(benches.single_point(read_wrdata(folder / "bb_tia_ac.txt"), "v_out"))
-    output, current, devices = benches.read_noise_summary(folder / "bb_tia_noise.txt")
+    transimpedance = abs(single_point(read_wrdata(folder / "bb_tia_ac.txt"), "v_out"))
+    output, current, devices = noise_table.read_noise_summary(folder / "bb_tia_noise.txt")
     if output <= 0 or transimpedance <= 0:
         raise MeasurementError("the baseband noise or transimpedance is not positive")
     if abs(current * transimpedance / output - 1) > 1e-3:
@@ -90,18 +64,18 @@ def bb_noise(folder):
     pin_noise = output / gain
     excess = (pin_noise / abs(v_pin)) ** 2 / (2 * source_density)
 
-    benches.report("rf_nf_db", 10 * math.log10(rf_factor))
-    benches.report("gm_ms", gm * 1e3)
-    benches.report("tia_transimpedance_ohm", transimpedance)
-    benches.report("conversion_gain_estimate_db", 20 * math.log10(gain))
-    benches.report("output_noise_nv_rthz", output * 1e9)
-    benches.report("input_noise_pa_rthz", current * 1e12)
-    benches.report("pin_noise_nv_rthz", pin_noise * 1e9)
-    benches.report("bb_nf_db", 10 * math.log10(1 + excess))
-    benches.report("nf_with_bb_db", 10 * math.log10(rf_factor + excess))
-    benches.report("nf_added_db", 10 * math.log10((rf_factor + excess) / rf_factor))
+    report("rf_nf_db", 10 * math.log10(rf_factor))
+    report("gm_ms", gm * 1e3)
+    report("tia_transimpedance_ohm", transimpedance)
+    report("conversion_gain_estimate_db", 20 * math.log10(gain))
+    report("output_noise_nv_rthz", output * 1e9)
+    report("input_noise_pa_rthz", current * 1e12)
+    report("pin_noise_nv_rthz", pin_noise * 1e9)
+    report("bb_nf_db", 10 * math.log10(1 + excess))
+    report("nf_with_bb_db", 10 * math.log10(rf_factor + excess))
+    report("nf_added_db", 10 * math.log10((rf_factor + excess) / rf_factor))
     for group in BASEBAND_GROUPS:
-        benches.report(f"{group}_noise_pct", 100 * shares[group])
+        report(f"{group}_noise_pct", 100 * shares[group])
 
 
 def supply_meters(deck):
@@ -171,10 +145,10 @@ def power_split(folder):
     if "ref" in parts:
         parts["bias"] = parts.get("bias", 0.0) + parts.pop("ref")
     for block, power in parts.items():
-        benches.report(f"{block}_mw", power * 1e3)
-    benches.report("total_mw", total * 1e3)
+        report(f"{block}_mw", power * 1e3)
+    report("total_mw", total * 1e3)
 
 
-# benches imports this module to register its post scripts, so the shared
-# helpers are imported last, once every function here is defined
+# benches imports this module to register its post scripts, so it is
+# imported last, once every function here is defined
 from . import benches  # noqa: E402

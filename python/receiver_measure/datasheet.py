@@ -246,7 +246,7 @@ def shown_table(run_folder, run_name, summary=None, summary_name=""):
     source = f"{run_name} on {core}"
     if summaries:
         source += f", and the unit's from {summary_name} on the schematic"
-    lines.append(f"Figures from {source}. Noise shares are parts of the total output noise power.")
+    lines.append(f"Figures from {source}. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.")
     return "\n".join(lines)
 
 

@@ -1,7 +1,6 @@
 """Figures of the datasheet (doc/datasheet_figures.rst), from a sign-off run's folders and the locked limits."""
 
 import argparse
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ from .waveform import MeasurementError
 GENERATOR = "python/receiver_measure/datasheet_figures.py"
 
 # benches that no row runs, with the make target that records them into signoff sim folders
-RECORD_BENCHES = {"bb_noise": "make bb_noise", "power_split": "make power_split"}
+RECORD_BENCHES = {"power_split": "make power_split"}
 
 LABELS = {
     "rf_ac": {
@@ -23,7 +22,25 @@ LABELS = {
         "gm_450_ms": "Transconductance at 450 MHz",
     },
     "rf_noise": {
-        "nf_db": "Noise figure at 960 MHz, I switches held on",
+        "f_rf": "F_rf, held-on RF path at 960 MHz",
+        "f_fold": "F_fold, folded from 3 to 9 LO",
+        "f_fold_3": "Part of F_fold from 3 LO",
+        "f_fold_5": "Part of F_fold from 5 LO",
+        "f_fold_7": "Part of F_fold from 7 LO",
+        "f_fold_9": "Part of F_fold from 9 LO",
+        "f_bb": "F_bb, baseband noise over 1 to 90 kHz",
+        "f_bb_inner": "F_bb over 1 to 15 kHz",
+        "noise_gain_running": "I OTA noise gain with the LO running, at 1 MHz",
+        "noise_gain_held": "I OTA noise gain held on, mean over 1 to 90 kHz",
+        "nf_rf_db": "Noise figure of the held-on RF path, F_rf",
+        "nf_rf_bb_db": "Noise figure without folding, F_rf + F_bb",
+        "nf_db": "Noise figure estimate, F_rf + F_fold + F_bb",
+        "f_bb_held": "F_bb with the I OTA's noise gain held on",
+        "conversion_gain_running_db": "Conversion gain with the LO running, per volt of source EMF",
+        "bb_ota_pct": "Share of the I OTA in F_bb",
+        "bb_feedback_pct": "Share of the I TIA's feedback network in F_bb",
+        "bb_bias_pct": "Share of the bias mirror in F_bb",
+        "bb_excluded_pct": "Held-on baseband noise of the LNTA, mixer and Q TIA, left out of F_bb",
         "source_k": "Noise temperature of the 50 ohm source",
         "source_noise_pct": "Share of the 50 ohm source",
         "am_noise_pct": "Share of Am, residual after cancellation",
@@ -73,21 +90,6 @@ LABELS = {
         "tia_q_mw": "Q TIA",
         "bias_mw": "Bias mirror, VDD/3 divider and the 20 uA reference",
         "total_mw": "Total",
-    },
-    "bb_noise": {
-        "rf_nf_db": "Noise figure at 960 MHz, RF path alone",
-        "gm_ms": "Transconductance at 960 MHz",
-        "tia_transimpedance_ohm": "I TIA transimpedance at 100 kHz",
-        "conversion_gain_estimate_db": "Conversion gain from Gm and the transimpedance",
-        "output_noise_nv_rthz": "I TIA output noise at 100 kHz",
-        "input_noise_pa_rthz": "Baseband noise referred to the TIA input",
-        "pin_noise_nv_rthz": "Baseband noise referred to the RF pin",
-        "bb_nf_db": "Baseband noise alone, as a noise figure",
-        "nf_with_bb_db": "Noise figure with the baseband noise",
-        "nf_added_db": "Noise figure added by the baseband",
-        "tia_noise_pct": "Share of the TIA in the baseband noise",
-        "bias_noise_pct": "Share of the bias mirror in the baseband noise",
-        "mixer_noise_pct": "Share of the mixer switches in the baseband noise",
     },
     "ir_drop": {
         "current_c_ma": "Core current, capacitance-only extraction",
@@ -337,10 +339,67 @@ def simple_block(run, name, benches):
     return block(name, lines)
 
 
-def noise_block(run):
-    found = run.figures("rf_noise", required=True)
-    names = figure_names(found)
-    lines = corner_table(run, "rf_noise", found, names, "Noise at 960 MHz, shares of the output noise power")
+# the estimate and its parts, which rf_noise must print at every corner
+ESTIMATE_FIGURES = ("f_rf", "f_fold", "f_fold_3", "f_fold_5", "f_fold_7", "f_fold_9", "f_bb", "f_bb_inner",
+                    "noise_gain_running", "noise_gain_held", "nf_rf_db", "nf_rf_bb_db", "nf_db")
+FOLD_FIGURES = ("f_fold_3", "f_fold_5", "f_fold_7", "f_fold_9")
+BASEBAND_FIGURES = ("f_bb_held", "conversion_gain_running_db", "bb_ota_pct", "bb_feedback_pct", "bb_bias_pct", "bb_excluded_pct")
+NOISE_FIGURES = ESTIMATE_FIGURES + ("am_noise_pct",)
+
+# rf_noise prints six digits, so its sums agree far closer than this
+SUM_TOLERANCE_DB = 0.005
+
+
+def is_share(name):
+    return name == "source_k" or name.endswith("_noise_pct")
+
+
+def worst_corner(found, name):
+    return max(found, key=lambda corner: found[corner][name])
+
+
+def check_parts(noise):
+    """Each printed noise figure must be the sum of the printed noise factors."""
+    for corner, figures in noise.items():
+        f_rf, f_fold, f_bb = figures["f_rf"], figures["f_fold"], figures["f_bb"]
+        if not (f_rf > 0 and f_bb > 0 and f_fold >= 0 and all(figures[name] >= 0 for name in FOLD_FIGURES)):
+            raise MeasurementError(f"rf_noise at {corner} printed a negative or zero noise factor")
+        folded = sum(figures[name] for name in FOLD_FIGURES)
+        if abs(estimates.db10((f_rf + folded + f_bb) / (f_rf + f_fold + f_bb))) > SUM_TOLERANCE_DB:
+            raise MeasurementError(f"rf_noise at {corner}: f_fold = {f_fold:.4g} is not the sum of its parts, {folded:.4g}")
+        sums = (
+            ("nf_rf_db", f_rf, "F_rf"),
+            ("nf_rf_bb_db", f_rf + f_bb, "F_rf + F_bb"),
+            ("nf_db", f_rf + f_fold + f_bb, "F_rf + F_fold + F_bb"),
+        )
+        for name, factor, formula in sums:
+            if abs(figures[name] - estimates.db10(factor)) > SUM_TOLERANCE_DB:
+                raise MeasurementError(
+                    f"rf_noise at {corner}: {name} = {figures[name]:.4g} dB, but {formula} is {estimates.db10(factor):.4g} dB"
+                )
+
+
+def estimate_sentence(noise):
+    corner = worst_corner(noise, "nf_db")
+    figures = noise[corner]
+    total = figures["f_rf"] + figures["f_fold"] + figures["f_bb"]
+    parts = [f"{figures[name]:.3f}" for name in FOLD_FIGURES]
+    parts = ", ".join(parts[:-1]) + " and " + parts[-1]
+    return (
+        f"At {corner}, where the estimate is highest, F = {figures['f_rf']:.3f} + {figures['f_fold']:.3f}"
+        f" + {figures['f_bb']:.3f} = {total:.3f}, or {figures['nf_db']:.2f} dB. F_fold takes {parts} from 3, 5, 7"
+        f" and 9 LO, and without it the estimate would read {figures['nf_rf_bb_db']:.2f} dB."
+    )
+
+
+def noise_block(run, noise):
+    lines = corner_table(run, "rf_noise", noise, ESTIMATE_FIGURES,
+                         "Noise figure estimate at 960 MHz, noise factors in units of the source noise")
+    lines += [estimate_sentence(noise), ""]
+    baseband = figure_names(noise, first=BASEBAND_FIGURES, keep=lambda name: name not in ESTIMATE_FIGURES and not is_share(name))
+    lines += corner_table(run, "rf_noise", noise, baseband, "Baseband part of the estimate")
+    shares = figure_names(noise, keep=is_share)
+    lines += corner_table(run, "rf_noise", noise, shares, "Shares of the held-on RF path's output noise power at 960 MHz")
     return block("noise", lines)
 
 
@@ -391,54 +450,66 @@ def model_block(run):
     return block("model", lines)
 
 
-# figures that the hand estimates are worked from
-ESTIMATE_NOISE = ("nf_db",) + tuple(f"{group}_noise_pct" for group in ("source", "am", "rf", "gmn", "gmp", "bias_resistors"))
-
-
 def require(found, bench, names):
     for corner, figures in found.items():
         missing = [name for name in names if name not in figures]
         if missing:
-            raise MeasurementError(f"{bench} at {corner} printed no {', '.join(missing)}, which the hand estimates need")
+            raise MeasurementError(f"{bench} at {corner} printed no {', '.join(missing)}, which the datasheet needs")
     return found
-
-
-def worst_noise_corner(noise):
-    return max(noise, key=lambda corner: noise[corner]["nf_db"])
 
 
 def gate_block(run, noise, banks):
     results = {
         corner: estimates.gate_resistance(
-            figures["nf_db"], figures["am_noise_pct"], run.unit_figure(corner, "unit_gm_ms"), run.temps[corner],
+            figures["nf_rf_db"], figures["am_noise_pct"], run.unit_figure(corner, "unit_gm_ms"), run.temps[corner],
             banks[corner],
         )
         for corner, figures in noise.items()
     }
+    whole = {corner: estimates.db10(10 ** (noise[corner]["nf_db"] / 10) + results[corner]["added"]) for corner in run.corners}
     header = ["Estimate", "Unit"] + run.corners
     rows = [
-        ["Noise figure held on (rf_noise)", "dB"] + [number(noise[corner]["nf_db"]) for corner in run.corners],
+        ["RF path held on, nf_rf_db (rf_noise)", "dB"] + [number(noise[corner]["nf_rf_db"]) for corner in run.corners],
         ["Added noise factor, gmn gates", ""] + [number(results[corner]["gmn"], 3) for corner in run.corners],
         ["Added noise factor, gmp gates", ""] + [number(results[corner]["gmp"], 3) for corner in run.corners],
         ["Added noise factor, Am gates", ""] + [number(results[corner]["am"], 3) for corner in run.corners],
-        ["Noise figure with the gate resistance", "dB"] + [number(results[corner]["nf_db"]) for corner in run.corners],
+        ["RF path with the gate resistance", "dB"] + [number(results[corner]["nf_db"]) for corner in run.corners],
         ["Added by the gate resistance", "dB"] + [number(results[corner]["added_db"], 2) for corner in run.corners],
+        ["Whole estimate, nf_db (rf_noise)", "dB"] + [number(noise[corner]["nf_db"]) for corner in run.corners],
+        ["Whole estimate with the gate resistance", "dB"] + [number(whole[corner]) for corner in run.corners],
     ]
-    corner = worst_noise_corner(noise)
+    corner = worst_corner(noise, "nf_rf_db")
     result = results[corner]
     gmn_share, gmp_share = estimates.path_shares()
     worked = (
-        f"Worked at {corner}, where the held-on noise figure is highest: F = 10^({number(noise[corner]['nf_db'])}/10)"
+        f"Worked at {corner}, where the RF path's noise figure is highest: F_rf = 10^({number(noise[corner]['nf_rf_db'])}/10)"
         f" = {result['factor']:.3f}. The gmn gates add {result['hot']:.3f} x (2 x {gmn_share:.3f})^2"
         f" x {number(result['gate_ohm']['gmn'], 3)}/{estimates.SOURCE_OHM:g} = {result['gmn']:.4f}, the gmp gates"
         f" {result['hot']:.3f} x (2 x {gmp_share:.3f})^2 x {number(result['gate_ohm']['gmp'], 3)}/{estimates.SOURCE_OHM:g}"
         f" = {result['gmp']:.4f}, and Am's gates {noise[corner]['am_noise_pct'] / 100:.4f} x {result['factor']:.3f}"
         f" x {number(result['gate_ohm']['am'], 3)} ohm x {result['am_gm_ms']:.1f} mS = {result['am']:.4f}."
-        f" NF becomes {result['nf_db']:.3f} dB, {result['added_db']:.2f} dB above the held-on figure."
+        f" The RF path then reads {result['nf_db']:.3f} dB, {result['added_db']:.2f} dB above nf_rf_db, and the whole"
+        f" estimate {whole[corner]:.3f} dB against the {number(noise[corner]['nf_db'])} dB that rf_noise printed."
     )
     caption = (f"Gate resistance, hand estimate on rf_noise of {run.name}, the banks' gate resistance of the"
                f" {run.core_name} and the unit's gm from make unit_table")
-    return block("gate-resistance", list_table(caption, header, rows) + [worked, ""]), results
+    return block("gate-resistance", list_table(caption, header, rows) + [worked + " " + limits_sentence(run, whole), ""])
+
+
+def limits_sentence(run, whole):
+    """Where the whole estimate with the gate resistance passes a noise row's limit, which no row judges."""
+    sentences = []
+    for row in run.limits["spec"]:
+        if row["figure"] != "rf_noise.nf_db" or "max" not in row:
+            continue
+        over = [f"{corner} ({number(whole[corner], 3)} dB)" for corner in row.get("corners", run.corners)
+                if corner in whole and whole[corner] > row["max"]]
+        if over:
+            places = over[0] if len(over) == 1 else ", ".join(over[:-1]) + " and " + over[-1]
+            kind = ", stretch" if row.get("stretch") else ""
+            sentences.append(f"With the gate resistance, the whole estimate exceeds the limit of row {row['name']}"
+                             f" (at most {row['max']} dB{kind}) at {places}.")
+    return " ".join(sentences) or "With the gate resistance, the whole estimate stays within the limit of every noise row."
 
 
 SUPPLY_FIGURES = ("current_c_ma", "current_ma", "vdd_drop_mv", "vss_drop_mv", "drop_mv", "vdd_contact_drop_mv",
@@ -459,74 +530,6 @@ def supply_block(run, supply):
     caption = f"Gate resistance of each bank, ir_drop testbench, {run.core_name}, with the channel poly corrected by hand"
     lines += list_table(caption, header, rows)
     return block("supply", lines), banks
-
-
-def pole_text(pole_ghz):
-    return number(pole_ghz, 3) if math.isfinite(pole_ghz) else "none, Gm rises"
-
-
-def folding_block(run, noise, transconductance):
-    results = {
-        corner: estimates.harmonic_folding(
-            {group: noise[corner][f"{group}_noise_pct"] for group in ("source", "am", "rf", "gmn", "gmp", "bias_resistors")},
-            transconductance[corner]["gm_ms"],
-            transconductance[corner]["gm_450_ms"],
-        )
-        for corner in run.corners
-    }
-    header = ["Estimate", "Unit"] + run.corners
-    rows = [
-        ["Bank channel noise, taken flat", "%"] + [number(100 * results[corner]["banks"]) for corner in run.corners],
-        ["Noise through the LNTA, falling with Gm", "%"] + [number(100 * results[corner]["lnta"]) for corner in run.corners],
-        ["Pole of Gm from 450 and 960 MHz", "GHz"] + [pole_text(results[corner]["pole_ghz"]) for corner in run.corners],
-    ]
-    for harmonic in estimates.HARMONICS:
-        rows.append([f"Folded from {harmonic} LO, part of the held-on noise", ""]
-                    + [number(results[corner]["terms"][harmonic][1], 3) for corner in run.corners])
-    rows.append(["Added by folding", "dB"] + [number(results[corner]["added_db"], 2) for corner in run.corners])
-    rows.append(["Added if every noise were flat to 5 LO", "dB"] + [number(results[corner]["bound_db"], 2) for corner in run.corners])
-    worked = []
-    for corner in dict.fromkeys(["tt", worst_noise_corner(noise)]):
-        if corner not in results:
-            continue
-        result = results[corner]
-        terms = " + ".join(
-            f"({result['banks']:.3f} + {result['lnta']:.3f} x {result['terms'][harmonic][0]:.3f})/{harmonic ** 2}"
-            for harmonic in estimates.HARMONICS
-        )
-        slope = f"Gm falls as a pole at {result['pole_ghz']:.2f} GHz" if math.isfinite(result["pole_ghz"]) else "Gm does not fall"
-        worked.append(
-            f"At {corner}, {slope}, and the folded noise is {terms}"
-            f" = {result['added']:.3f} of the held-on noise, {result['added_db']:.2f} dB."
-        )
-    caption = f"Harmonic folding of the 25% mixer, hand estimate on rf_noise and rf_ac of {run.name}"
-    return block("folding", list_table(caption, header, rows) + [" ".join(worked), ""]), results
-
-
-def baseband_block(run):
-    found = run.figures("bb_noise", required=False)
-    high = estimates.tia_noise_gain_ratio(estimates.BASEBAND_HZ, estimates.BANK_OHM[0])
-    low = estimates.tia_noise_gain_ratio(estimates.BASEBAND_HZ, estimates.BANK_OHM[1])
-    lines = [
-        f"At {estimates.BASEBAND_HZ / 1e3:g} kHz, switching raises the power of the TIA's noise gain by"
-        f" {low:.2f} times with bank outputs of {estimates.BANK_OHM[1] / 1e3:g} kohm and {high:.2f} times with"
-        f" {estimates.BANK_OHM[0] / 1e3:g} kohm. The last row of the clocked estimate takes the larger.",
-        "",
-    ]
-    if all(figures is None for figures in found.values()):
-        lines += ["The baseband noise (bb_noise testbench) is not yet run, so what the TIAs add is not in these figures.", ""]
-    else:
-        lines = corner_table(run, "bb_noise", found, figure_names(found), "Baseband noise at 100 kHz, I switches held on") + lines
-        ran = [figures for figures in found.values() if figures is not None and {"nf_with_bb_db", "nf_added_db"} <= set(figures)]
-        if ran:
-            total = [figures["nf_with_bb_db"] for figures in ran]
-            added = [figures["nf_added_db"] for figures in ran]
-            lines += [
-                f"With the baseband noise, the held-on noise figure is {min(total):.2f} to {max(total):.2f} dB over the"
-                f" corners that bb_noise ran, {min(added):.2f} to {max(added):.2f} dB above the RF path alone.",
-                "",
-            ]
-    return block("baseband", lines), found, high
 
 
 def drift_block(run):
@@ -559,54 +562,12 @@ def drift_block(run):
     return block("self-bias", list_table(caption, header, rows) + [worked, ""])
 
 
-def clocked_block(run, noise, gate, folding, baseband, baseband_ratio):
-    header = ["Noise figure", "Unit"] + run.corners
-    estimate = {}
-    with_baseband = {}
-    for corner in run.corners:
-        factor = 10 ** (gate[corner]["nf_db"] / 10) * (1 + folding[corner]["added"])
-        estimate[corner] = estimates.db10(factor)
-        figures = baseband.get(corner)
-        if figures is not None and "bb_nf_db" in figures:
-            _, switched = estimates.baseband_switched(figures["bb_nf_db"], baseband_ratio)
-            with_baseband[corner] = estimates.db10(factor + switched)
-    rows = [
-        ["Held on (rf_noise, the row's figure)", "dB"] + [number(noise[corner]["nf_db"]) for corner in run.corners],
-        ["With gate resistance and folding", "dB"] + [number(estimate[corner]) for corner in run.corners],
-        ["With the TIA's baseband noise as well, switched", "dB"]
-        + [number(with_baseband[corner]) if corner in with_baseband else "not run" for corner in run.corners],
-    ]
-    caption = f"Noise figure of the clocked receiver, hand estimate on {run.name}"
-    return block("clocked-noise", list_table(caption, header, rows) + [limits_sentence(run, estimate, with_baseband), ""])
-
-
-def limits_sentence(run, estimate, with_baseband):
-    """Where the clocked estimate passes a noise row's limit, which the row itself never judges."""
-    sentences = []
-    for row in run.limits["spec"]:
-        if row["figure"] != "rf_noise.nf_db" or "max" not in row:
-            continue
-        over = []
-        for corner in row.get("corners", run.corners):
-            value = with_baseband.get(corner, estimate[corner])
-            if value > row["max"]:
-                over.append(f"{corner} ({number(value, 3)} dB)")
-        if over:
-            places = over[0] if len(over) == 1 else ", ".join(over[:-1]) + " and " + over[-1]
-            kind = ", stretch" if row.get("stretch") else ""
-            sentences.append(f"The clocked estimate exceeds the limit of row {row['name']} (at most {row['max']} dB{kind}) at {places}.")
-    return " ".join(sentences) or "The clocked estimate stays within the limit of every noise row."
-
-
 def write(limits_path, spec_folder, unit_table, output, run_name, records=(), core_spec=None, core_name=None):
     run = Run(limits_path, spec_folder, run_name, unit_table, records, core_spec)
     run.core_name = core_name or f"sign-off run of the drawn core beside {run.name}"
-    noise = require(run.figures("rf_noise", required=True), "rf_noise", ESTIMATE_NOISE)
-    transconductance = require(run.figures("rf_ac", required=True), "rf_ac", ("gm_ms", "gm_450_ms"))
+    noise = require(run.figures("rf_noise", required=True), "rf_noise", NOISE_FIGURES)
+    check_parts(noise)
     supply_lines, banks = supply_block(run, run.core_figures("ir_drop"))
-    gate_lines, gate = gate_block(run, noise, banks)
-    folding_lines, folding = folding_block(run, noise, transconductance)
-    baseband_lines, baseband, ratio = baseband_block(run)
 
     lines = [
         f".. Generated by make datasheet ({GENERATOR}) from {run.name}. Do not edit by hand.",
@@ -615,15 +576,14 @@ def write(limits_path, spec_folder, unit_table, output, run_name, records=(), co
     lines += rows_block(run, run.spec / "values.csv")
     lines += unit_block(run)
     lines += simple_block(run, "rf", [("rf_ac", "Input match and transconductance"), ("rf_blocker", "Blocker, I switches held on")])
-    lines += noise_block(run)
+    lines += noise_block(run, noise)
     lines += simple_block(run, "loops", [("loops", "Loop gains and margins")])
     lines += simple_block(run, "transient", [("rx_tran", "Whole receiver with the LO running")])
     lines += power_block(run)
     lines += model_block(run)
     lines += supply_lines
-    lines += gate_lines + folding_lines + baseband_lines
+    lines += gate_block(run, noise, banks)
     lines += drift_block(run)
-    lines += clocked_block(run, noise, gate, folding, baseband, ratio)
     Path(output).write_text("\n".join(lines).rstrip() + "\n")
 
 

@@ -6,7 +6,6 @@ from .waveform import MeasurementError
 
 SOURCE_OHM = 50.0
 SOURCE_K = 290.0
-LO_MHZ = 960.0
 
 # drawn core, and abs(Av) at 960 MHz taken at the middle of its spread over the corners
 UNITS = {"am": 15, "gmn": 24, "gmp": 4}
@@ -23,15 +22,6 @@ LUMPED_EXCESS_OHM = {"n": POLY_OHM_SQ * 1.25 / (6 * 0.15), "p": POLY_OHM_SQ * 2.
 
 # channel noise of Am as 4kT gamma gm
 GAMMA = 1.0
-
-HARMONICS = (3, 5)
-
-# TIA: R_F per side, effective differential C_sh, and the bank output resistance range,
-# at the frequency of the bb_noise testbench
-FEEDBACK_OHM = 498.0
-SHUNT_F = 255e-12
-BANK_OHM = (1e3, 3e3)
-BASEBAND_HZ = 100e3
 
 BLOCKER_DBM = -20.0
 
@@ -75,8 +65,8 @@ def bank_gate_ohm(extracted):
     return banks
 
 
-def gate_resistance(nf_db, am_share_pct, unit_gm_ms, temp_c, gate_ohm):
-    """Noise factor that the banks' gate resistance adds, in units of the source noise.
+def gate_resistance(nf_rf_db, am_share_pct, unit_gm_ms, temp_c, gate_ohm):
+    """Noise factor that the banks' gate resistance adds to the held-on RF path, in units of the source noise.
 
     A bank gate sees the source at half its EMF, so a gate resistance Rg in front of a
     bank that carries s of i_d per volt adds (2 s)^2 Rg/Rs of the source noise, at the
@@ -85,7 +75,7 @@ def gate_resistance(nf_db, am_share_pct, unit_gm_ms, temp_c, gate_ohm):
     """
     if unit_gm_ms <= 0:
         raise MeasurementError("the unit's gm must be positive")
-    factor = 10.0 ** (nf_db / 10.0)
+    factor = 10.0 ** (nf_rf_db / 10.0)
     hot = (temp_c + 273.15) / SOURCE_K
     gmn_share, gmp_share = path_shares()
     gmn = hot * (2 * gmn_share) ** 2 * gate_ohm["gmn"] / SOURCE_OHM
@@ -101,70 +91,10 @@ def gate_resistance(nf_db, am_share_pct, unit_gm_ms, temp_c, gate_ohm):
         "gate_ohm": dict(gate_ohm),
         "am_gm_ms": am_gm * 1e3,
         "am": am,
+        "added": added,
         "nf_db": db10(factor + added),
         "added_db": db10((factor + added) / factor),
     }
-
-
-def gm_pole_inverse_square(gm_960_ms, gm_450_ms):
-    """1/fp^2 in 1/MHz^2 of one pole through Gm at 450 and 960 MHz; 0 where Gm does not fall."""
-    if gm_960_ms <= 0 or gm_450_ms <= 0:
-        raise MeasurementError("Gm must be positive at 450 and 960 MHz")
-    ratio = (gm_960_ms / gm_450_ms) ** 2
-    if ratio >= 1.0:
-        return 0.0
-    return (1.0 - ratio) / (ratio * LO_MHZ**2 - 450.0**2)
-
-
-def harmonic_folding(shares_pct, gm_960_ms, gm_450_ms):
-    """Noise that a 25% mixer folds down from 3 and 5 LO, as a part of the held-on output noise.
-
-    The bank channel noise is a current at the bank outputs and is taken flat. The
-    source, Rf, Am and bias resistor noise reaches i_d through the LNTA and falls with
-    Gm, extrapolated with one pole from rf_ac's two frequencies.
-    """
-    banks = (shares_pct["gmn"] + shares_pct["gmp"]) / 100.0
-    lnta = (shares_pct["source"] + shares_pct["am"] + shares_pct["rf"] + shares_pct["bias_resistors"]) / 100.0
-    inverse_square = gm_pole_inverse_square(gm_960_ms, gm_450_ms)
-    terms = {}
-    for harmonic in HARMONICS:
-        frequency = harmonic * LO_MHZ
-        rolled = (1.0 + LO_MHZ**2 * inverse_square) / (1.0 + frequency**2 * inverse_square)
-        terms[harmonic] = (rolled, (banks + lnta * rolled) / harmonic**2)
-    added = sum(term for _, term in terms.values())
-    bound = sum(1.0 / harmonic**2 for harmonic in HARMONICS)
-    return {
-        "banks": banks,
-        "lnta": lnta,
-        "pole_ghz": 1e-3 / math.sqrt(inverse_square) if inverse_square > 0 else math.inf,
-        "terms": terms,
-        "added": added,
-        "added_db": db10(1.0 + added),
-        "bound_db": db10(1.0 + bound),
-    }
-
-
-def tia_noise_gain_ratio(frequency_hz, bank_ohm):
-    """Power ratio of the TIA's noise gain switched against held on, at one baseband frequency.
-
-    Held on, the couplers block the bank outputs at baseband and the TIA sees C_sh
-    alone. Switched, only the real part of the bank output admittance at the LO
-    reaches baseband (the C_lag susceptance at LO + f and LO - f cancels), scaled by
-    the squared fundamental of the switching, so each TIA also sees pi^2/(G_p + G_n)
-    across its inputs.
-    """
-    feedback = 2.0 * FEEDBACK_OHM
-    shunt = feedback * 2.0 * math.pi * frequency_hz * SHUNT_F
-    held = 1.0 + shunt**2
-    conductance = 2.0 / bank_ohm
-    switched = (1.0 + feedback * conductance / math.pi**2) ** 2 + shunt**2
-    return switched / held
-
-
-def baseband_switched(bb_nf_db, ratio):
-    """Baseband excess noise factor as bb_noise prints it held on, and scaled for switching."""
-    excess = 10.0 ** (bb_nf_db / 10.0) - 1.0
-    return excess, excess * ratio
 
 
 def blocker_swing_v():

@@ -99,7 +99,7 @@ def collect(runs):
         where = f"rf_ac at {corner}"
         agree(s11[-1], printed(ac_figures, "s11_960_db", where), AGREEMENT_DB, f"S11 at {corner}")
         agree(gm[-1], printed(ac_figures, "gm_ms", where), AGREEMENT_MS, f"Gm at {corner}")
-        agree(nf[-1], printed(noise_figures, "nf_db", f"rf_noise at {corner}"), AGREEMENT_DB, f"NF at {corner}")
+        agree(nf[-1], printed(noise_figures, "nf_rf_db", f"rf_noise at {corner}"), AGREEMENT_DB, f"NF at {corner}")
         if ac.scale[-1] != noise.scale[-1]:
             raise MeasurementError(f"the rf_ac and rf_noise sweeps at {corner} end at different frequencies")
 
@@ -145,10 +145,10 @@ def draw_noise(sweeps, view, limits, path):
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
     for corner, sweep in sweeps.items():
         axes.plot(sweep["noise_mhz"], sweep["nf"], color=COLOURS[corner], label=corner)
-    axes.axhline(limit_of(limits, "nf", "max"), color="grey", linestyle="--", label="limit at 960 MHz")
-    axes.set_title("Noise figure estimate: .noise with the I switches held on", fontsize=10)
+    axes.axhline(limit_of(limits, "nf", "max"), color="grey", linestyle="--", label="nf limit on the whole estimate, 960 MHz")
+    axes.set_title("Held-on RF path: .noise of i_d with the I switches held on", fontsize=10)
     axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("NF estimate of the clocked receiver (dB)", fontsize=8)
+    axes.set_ylabel("NF of the held-on RF path, F_rf (dB)", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     finish(figure, view, path)

@@ -1,0 +1,38 @@
+* clocked_noise_gain: noise gain of the I TIA's OTA with the LO running, at 40 and 80 kHz in the channel and at 1 MHz
+.include benches/common/held_on.spice
+
+* quiet antenna
+rsource rf_in 0 50
+
+* The window is the last 25 us, after 0.5 us of settling from the operating
+* point. It holds whole periods of 40 kHz, 80 kHz, 1 MHz and the LO.
+.control
+alterparam running=1
+reset
+
+* Vin_probe_p carries 40 kHz phase-modulated at 40 kHz with an index of 1
+* (sffm), because sin takes one tone. That is 1.30 mV at 40 kHz, 0.92 mV at
+* 80 kHz and little above. Vin_probe_n carries the 1 MHz tone of rf_noise,
+* and by the mixer's symmetry (I sides swapped, half an LO period later) it
+* sees the same noise gain as Vin_probe_p with the opposite sign.
+alter @v.xrx.xtia_i.vin_probe_p[sffm] = [ 0 2m 40e3 1 40e3 ]
+alter @v.xrx.xtia_i.vin_probe_n[sin] = [ 0 1m 1e6 ]
+
+* The maximum step is 100 ps, not rx_tran's 20 ps. ngspice merges breakpoints
+* closer than 1e-10 of the maximum step, 2e-21 s at 20 ps, and past 15.26 us
+* (2^-16 s) the time axis resolves only 3.4e-21 s. The abutting edges of two
+* LO phases then stop merging, and a 20 ps run stalls at every edge until the
+* timestep is too small (minbreak does not change it). Over the first 2.5 us
+* the two give the same 1 MHz noise gain within 0.2%.
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.vcm) v(xrx.i_p) v(xrx.i_n) v(xrx.xtia_i.ota_p) v(xrx.xtia_i.ota_n)
+tran 130.2083333p 25.5u 0 100p
+
+* eight points an LO period on a uniform grid, which keeps the table small
+linearize
+let probe_p = v(xrx.i_p) - v(xrx.xtia_i.ota_p)
+let probe_n = v(xrx.i_n) - v(xrx.xtia_i.ota_n)
+set wr_vecnames
+set wr_singlescale
+wrdata noise_gain.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.vcm) probe_p probe_n
+.endc
+.end

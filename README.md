@@ -22,7 +22,7 @@ inverter, so the cancellation and balance ratios are unit counts.
 rf_in -|C_in|- rf --+-- Am (15 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (4 units) - out_p -|C_op|- mix_p --+
                     |                                                                                             | mixer_quad --> I --> tia --> bb_ip, bb_in
                     +-|C_gn|- gate_n - gmn bank (24 units) --------------------------------- out_n -+-|C_on|- mix_n --+            --> Q --> tia --> bb_qp, bb_qn
-                                                                                           C_lag 2.4 pF          lo_0, lo_90, lo_180, lo_270
+                                                                                           C_lag 1.2 pF          lo_0, lo_90, lo_180, lo_270
 ibias (20 uA) --> bias_mirror --> TIA tail references, vcm = VDD/3
 ```
 
@@ -43,7 +43,7 @@ metal5 spines that carry a vdd and a vss pin on each side, with a via stack
 at every unit. The gm row's gates (gate_n, gate_p) run on metal4 buses below
 it, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
 buses between the rows, and Am's gates (rf) on a metal4 bus below the Am
-row. The core is 10,451 um2 (`signoff run signoff/lnta_core.toml`).
+row. The core is 8,319 um2 (`signoff run signoff/lnta_core.toml`).
 
 ## Results
 
@@ -53,13 +53,14 @@ schematic mixer, TIAs and bias mirror. The extracted core is Magic's netlist
 with each group of parallel fingers merged into devices of the schematic's
 geometry (`make merged_core`), which keeps every extracted capacitor and makes
 the transients four times faster. The MIM couplers, which are not drawn,
-carry their bottom plates as estimated wire loads. The noise figure is an
-estimate of the clocked receiver's noise from `.noise` with the I switches
-held on, because ngspice has no periodic noise analysis. The
-[datasheet](doc/datasheet.rst) gives every figure of the run at each corner
-with its source, and works out by hand what no simulation here holds: the
-noise of the gate resistance (its value comes from the resistance
-extraction), the mixer's harmonic folding and what the TIAs add at baseband.
+carry their bottom plates as estimated wire loads. ngspice has no periodic
+noise analysis, so the noise figure is an estimate of the clocked receiver's
+noise. It adds the held-on RF path at 960 MHz, the mixer's folding from 3 to
+9 LO and the TIAs' baseband noise, with the OTA's noise gain measured with the
+LO running. The [datasheet](doc/datasheet.rst) gives every figure of the run
+at each corner with its source, and works out by hand the one part that no
+simulation here holds, the noise of the gate resistance (its value comes from
+the resistance extraction).
 The sign-off extraction counts capacitance only, so the drawn core's own
 configuration also runs the ir_drop testbench, which extracts the core again
 with its wire and contact resistance, and judges its supply drop and Gm with
@@ -147,11 +148,13 @@ paths, so the equaliser roughly doubles the residual Am noise.
 | Am | 15 units | input resistance 47 ohm at tt and 59 ohm at ss_hot (the model's fit); two units over the first 13 return the Gm that the units' source contacts take |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
 | gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
-| C_lag | cap_mim_m3_1, two units of 24.5 x 24.5 um, 2.4 pF | phase imbalance near 10.5 degrees before mismatch on the extracted core (`signoff sim signoff/rx.toml rf_balance --samples 0`), set there with the 120 um mixer switches, whose lower resistance C_lag's pole is formed with |
+| C_lag | cap_mim_m3_1, two units of 17.3 x 17.3 um, 1.2 pF | half the value that balances the phase, because the running mixer switches C_lag's charge into the TIA inputs and so sets the OTA's noise gain; the phase imbalance is 13 to 19 degrees over the mismatch samples (row at most 25) |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 15, 3, 30, 30 pF | reactance at 450 MHz and the gate and output divisions; C_gn, C_gp and the output couplers were raised for the resistance-extracted Gm |
 | Mixer switches | nfet_01v8 120/0.15 um in 24 fingers | 14 ohm on at tt and 21 ohm at ss_hot (the model's fit), so that less of the n bank's current goes into C_lag |
-| R_F, C_F | 498 ohm, 80 pF per side | 4 MHz baseband pole |
-| Effective C_sh | 255 pF differential, 3.2 C_F | blockers go into C_sh rather than through C_F |
+| R_F, C_F | 742 ohm, 53 pF per side | 4 MHz baseband pole; R_F 1.5 times the first cut's lowers what R_F and the OTA add against the signal, for 3.5 dB less TIA swing headroom |
+| Effective C_sh | 255 pF differential, 4.8 C_F | blockers go into C_sh rather than through C_F |
+| TIA OTA first stage | 1.6 mA tail, pfet_01v8_lvt pair 6 x 960/2 um, nfet_01v8_lvt loads 20 x 56/8 um | the OTA's own noise, which the running mixer multiplies by about 4, in 1 to 90 kHz: gm for the thermal part and gate area for flicker; the loads' 0.2 V of overdrive keeps xa low enough for the output stage |
+| TIA compensation | Miller 32 MIM units (59 pF) with about 560 ohm in series | 60 to 78 degrees of differential margin over the corners with the 16 times larger first-stage gm |
 
 `make ratio_sweep` reruns the choice on the schematic at tt and ss_hot, from
 the balance ratio to the cancellation ratio with C_lag off and on, and with
@@ -202,19 +205,22 @@ On a fresh machine, from the project's root:
 | `make wiring` | the extracted wiring of am_out, out_p and out_n |
 | `make ir_drop CORNER=tt` | the core's supply drop, current and Gm with Magic's resistance extraction, and each bank's gate resistance, at one corner (after `make layout netlist`) |
 | `make ratio_sweep` | the gm ratio, Rf and C_lag sweep on the schematic, into `doc/ratio_sweep.rst` |
+| `make tia_levers` | the TIA's baseband noise levers, from the landed TIA to the chosen one and three side points, on the schematic at tt and ss_hot, into `doc/tia_levers.rst` |
 | `make clocked_blocker` | the wanted tone under a blocker 100 MHz below the LO, with the LO running, at tt and ss_hot |
+| `make clocked_noise_gain` | the I OTA's noise gain with the LO running at 40 and 80 kHz and at 1 MHz, beside rf_noise's figure, at tt and ss_hot, into `build/clocked_noise_gain/table.txt` |
 | `make unit_table` | the unit inverter at every corner, on the schematic |
 | `make model` | the Verilog-A model compiled by OpenVAF into `build/model/`; every simulation of `signoff/rx.toml` loads it |
 | `make model_check` | the model's conversion gain against rx_tran's at every corner of the last sign-off run, within 0.5 dB |
 | `make twotone` | the transistors' two-tone run at tt at three levels, the model at tt beside it, and `doc/twotone.png` |
 | `make compression` | the in-band 1 dB compression of the transistors at ff_cold |
 | `make model_diagnosis` | the RF path's own two-tone runs (LNTA alone, held on, linear switches) and the clocked mixer's load at tt, where the model's IIP3 parts from the transistors' |
-| `make plots` | S11, Gm and the held-on noise figure over the band at four corners, into `doc/` |
+| `make plots` | S11, Gm and the held-on RF path's noise figure over the band at four corners, into `doc/` |
+| `make noise_density` | rf_noise at tt and ss_hot and the I output's noise density of its estimate from 1 kHz to 10 MHz, into `doc/rf_noise_density.png` |
 | `make bb_noise` | the TIAs' baseband noise at 100 kHz referred to the pin, at four corners |
 | `make power_split` | the power of the core, each TIA and the bias at tt |
 | `make supply_leads` | the held-on receiver with ideal supplies and with 1 nH and 0.1 ohm in each of vdd and vss, side by side at tt and ss_hot, into `build/supply_leads/table.txt` |
 | `make pictures` | the core's symbol and schematics exported by xschem (needs xvfb-run) |
-| `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off runs in `SPEC_RUN` and `CORE_RUN` (default `build/signoff/rx/spec` and `build/signoff/lnta_core/spec`), `make unit_table` and the records of `make bb_noise` and `make power_split` where they exist |
+| `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off runs in `SPEC_RUN` and `CORE_RUN` (default `build/signoff/rx/spec` and `build/signoff/lnta_core/spec`), `make unit_table` and the record of `make power_split` where it exists |
 
 While working, `make rf_ac CORNER=ss_hot` runs one testbench at one
 corner, and `signoff extract signoff/lnta_core.toml lnta_core` checks the
@@ -234,15 +240,23 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 
 ## Known limits
 
-The noise rows judge `.noise` with the switches held on at 960 MHz, as the
-specification defines them, and the TIAs' own noise hardly reaches that
-figure. Referred to the pin at 100 kHz, it adds 2.9 to 3.6 dB to the
-held-on estimate (`make bb_noise`), so the receiver as drawn needs a
-quieter TIA before its link budget can use the 4.5 dB of the noise row. The
-datasheet works out the clocked estimate, and the design notes (section TIA) give the
-cause. The behavioural model reads the in-band IIP3 about 1.2 dB higher than
-the transistors' two-tone run at tt, because it does not commutate its
-mixer.
+The noise row judges an estimate of the clocked receiver's noise, because
+ngspice has no periodic noise analysis: the held-on RF path at 960 MHz, the
+mixer's folding from 3 to 9 LO, and the TIAs' baseband noise over 1 to
+90 kHz with the OTA's noise gain taken from a short transient with the LO
+running at 1 MHz. It meets 4.5 dB at tt, ss_cold and ff_cold, but not at
+ss_hot, where the RF path and the folding alone come within 0.1 of the
+row's noise factor (5.6 dB with the baseband). That row stays pending,
+and the design notes (section TIA) give the analysis and the three attempts.
+The harmonic-recombination baseband of later work removes most of the
+folding. The TIA's input pair is large (two devices of 11,520 um2 of gate
+each), and the TIAs take 4.5 mW each, so the power row keeps less than 1 mW
+of margin at tt.
+
+The behavioural model's IIP3 reads above the LNTA's own, because the fitted
+TIA cubic is expansive and partly cancels the LNTA's compressive one. The
+transistor two-tone record (`make twotone`) was last run with the previous
+TIA (498 ohm R_F), so it does not show the present one.
 
 With wire and contact resistance, the core's Gm is 8 to 14% lower than the
 capacitance-only figure that the specification's rows judge (the ir_drop
