@@ -540,4 +540,5 @@ ss_cold approach, so that corner is the least certain.
 The clocked blocker record (*Design notes*, section Clocked blocker at 100 MHz
 offset, ``make clocked_blocker`` on the extracted core with merged fingers)
 holds the blocker for 1.6 us and measures over the last 1 us, so it includes
-part of this drift. It reads a drop of 0.35 dB at tt and 0.53 dB at ss_hot.
+part of this drift. It reads a drop of 0.34 dB at tt and 0.51 dB at ss_hot
+with the present TIA.

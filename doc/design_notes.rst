@@ -208,7 +208,9 @@ Clocked blocker at 100 MHz offset
   25.73 dB at tt (0.33 dB) and from 24.23 to 23.71 dB at ss_hot (0.51 dB).
   With 15 Am units and the 120 um mixer switches it falls from 26.95 to
   26.60 dB at tt (0.35 dB) and from 25.16 to 24.63 dB at ss_hot (0.53 dB).
-  This is a record, and no row judges it.
+  With the quiet TIA and C_lag at 1.2 pF it falls from 31.23 to 30.88 dB at
+  tt (0.34 dB) and from 29.67 to 29.17 dB at ss_hot (0.51 dB). This is a
+  record, and no row judges it.
 
 Generator cells placed off their intended centre
   Not every device generator centres its cell on the cursor box, and turning
@@ -454,7 +456,10 @@ Common-mode margin lower in the receiver than on the block bench
   on the whole receiver (signoff run signoff/rx.toml, schematic) gives 49.6
   degrees there, against the 45 degree row. Nothing was changed for it in
   this first cut, but it is the thinnest stability margin of the receiver
-  and the first to watch when the TIA load changes.
+  and the first to watch when the TIA load changes. The quiet TIA's
+  common-mode loop, with the same error amplifier and the 16 times larger
+  first stage, reads 77 to 82 degrees over the corners (loops, extracted
+  core).
 
 MIM multiplier passed under a name the model ignores
   tia.spice first gave its large MIMs ``mf=``, which the kit's
@@ -487,8 +492,28 @@ The estimate missed the running mixer by a factor of 9 in OTA noise
   running, 1 mV at the I OTA's input at 1 MHz, and scales the OTA's held-on
   noise by its square. At 1 MHz the input shunt adds to the noise gain, so
   the figure leans high against the channel. The conversion gain in the same
-  transient (an RF tone at LO + 2 MHz) refers the source noise. How close the
-  1 MHz figure is to the channel's is in the next entry.
+  transient (an RF tone at LO + 2 MHz) refers the source noise.
+
+  ``make clocked_noise_gain`` checks the 1 MHz figure against the channel.
+  It runs the whole receiver with the LO running for 25.5 us, with 40 and
+  80 kHz together on Vin_probe_p (one phase-modulated tone, because ngspice's
+  sin takes one frequency) and 1 MHz on Vin_probe_n, and fits each tone over
+  the last 25 us, which holds whole periods of all three and of the LO. The
+  maximum step is 100 ps, because at 20 ps ngspice stopped at 15 us with
+  "timestep too small" where the LO edges' breakpoints stop merging. On the
+  extracted core it reads:
+
+  ======  ======  ======  =====  ========================  =============
+  Corner  40 kHz  80 kHz  1 MHz  rf_noise's figure (1 MHz)  Estimate over
+  ======  ======  ======  =====  ========================  =============
+  tt      3.653   3.655   3.930  3.928                     7.5%
+  ss_hot  3.835   3.851   4.277  4.294                     11.5%
+  ======  ======  ======  =====  ========================  =============
+
+  The noise gain is flat across the channel, and the estimate reads 7.5 to
+  11.5% above it, which puts 16 to 24% on the OTA's part of F_bb. At ss_hot
+  that is about 0.2 dB of the 5.64 dB, so the row misses there with the
+  in-channel figure too.
 
 First quiet OTA: 8.7 degrees of differential margin
   Sixteen times the first-stage current (1.6 mA) with an input pair of

@@ -166,6 +166,10 @@ def test_summary_figures_and_failures():
     assert "unreadable" in ratio_sweep.summary("rf_ac", "tt", 0, "rf_ac tt: gm_ms\n")[1]
     assert "timed out" in ratio_sweep.summary("rf_ac", "tt", None, "timed out after 900 s")[1]
 
+    # a summary line cut after 30 figures
+    figures, reason, _ = ratio_sweep.summary("rf_noise", "tt", 0, "rf_noise tt: nf_db=4.26, nf_rf_db=2.88 and 1 more\n")
+    assert (figures, reason) == ({"nf_db": 4.26, "nf_rf_db": 2.88}, "")
+
 
 def test_missed_row_is_a_figure_not_a_failure():
     output = ("rf_noise ss_hot: nf_db=4.5172, nf_rf_db=3.9, am_noise_pct=13.54\n"

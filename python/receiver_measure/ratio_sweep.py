@@ -308,6 +308,10 @@ def summary(bench, corner, returncode, output):
     lines = output.splitlines()
     head = f"{bench} {corner}: "
     line = next((line[len(head):] for line in lines if line.startswith(head)), None)
+    # signoff sim prints at most 30 figures on this line and ends it with
+    # "and N more", so the tail is dropped and the rest still parses
+    if line is not None:
+        line = re.sub(r" and \d+ more$", "", line)
     if line is None:
         last = lines[-1] if lines else "no output"
         return {}, f"exit {returncode}, {last}" if returncode else "no summary line", []

@@ -451,6 +451,7 @@ def sweep(reference, folder, output, root=".", run=signoff_sim, make=make_netlis
     design = read_design({path: (root / path).read_text() for path in EDITED})
     points = lever_points(design)
     folder = root / folder
+    source = state(root)
 
     # copies of an earlier run would otherwise stay beside the new ones
     if folder.is_dir():
@@ -476,7 +477,7 @@ def sweep(reference, folder, output, root=".", run=signoff_sim, make=make_netlis
         list(pool.map(one, jobs))
     minutes = (time.monotonic() - start) / 60
 
-    run_name = (f"make tia_levers on {time.strftime('%Y-%m-%d')} from {state(root)}, {len(jobs)} runs "
+    run_name = (f"make tia_levers on {time.strftime('%Y-%m-%d')} from {source}, {len(jobs)} runs "
                 f"in {minutes:.0f} minutes, {WORKERS} at a time")
     text = document(design, points, rows, run_name)
     (root / output).write_text(text)
