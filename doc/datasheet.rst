@@ -425,21 +425,24 @@ every figure of this table comes from the model.
 .. image:: twotone.png
    :alt: Two-tone output and IM3 against input power at tt, model and transistors
 
-The transistors' two-tone run (``make twotone``, extracted core with the
-schematic mixer and TIAs, LO running, tt, 7 us a level) gives -4.4 dBm,
-with IM3 rising 2.98 dB/dB from -35 to -25 dBm a tone. The model at tt gives
--3.1 dBm, 1.2 dB higher. ``make model_diagnosis`` (tt, extracted core, two
-tones at -30 dBm) gives -2.0 dBm for the LNTA alone with its outputs held at
-RF, -2.6 dBm for the held-on receiver's mixer current and -2.5 dBm with
-linear 14.2 ohm resistors in place of the I switches. So the switches' own
-distortion is now about 0.1 dB and the LNTA's output swing into its real load
-about 0.5 dB, which the mixer's cubic carries. Most of the rest is the
-commutated mixer, whose input reads 27 ohm at LO + 1 MHz with the LO running
-against 14 ohm held on (*Design notes*, section Behavioural model). The
-in-band 1 dB compression at ff_cold, the corner with the largest gain, is
--12.6 dBm at the input, with each TIA output 0.14 V from vss at that
-point (``make compression``, extracted core, *Design notes*, section
-Linearity records).
+The transistors' two-tone run (``make twotone TWOTONE_LEVELS=-40,-35,-30``,
+extracted core with the schematic mixer and TIAs, LO running, tt, 7 us a
+level) gives -6.1 dBm, with IM3 rising 2.93 and 2.96 dB/dB from -40 to
+-30 dBm a tone. At the default levels the -25 dBm run left the third-order
+region (3.44 dB/dB), because the conversion gain is now 31 dB. The model at
+tt gives 2.4 dBm, 8.6 dB higher. Its fitted TIA cubic is expansive and
+partly cancels the LNTA's compressive one, and the TIA is fitted from ideal
+current sources rather than the running mixer it sees in the receiver
+(*Design notes*, entry Model IIP3 8.6 dB above the transistors with the
+quiet TIA). The
+IIP3 row is judged on the model, as the specification asks, so it reads
+optimistic by that much, and the transistors meet the row at tt with 3.9 dB
+to spare. The in-band 1 dB compression at ff_cold, the corner with the
+largest gain, is -15.4 dBm at the input, with each TIA output 0.07 V from
+vss at that point (``make compression``, extracted core, *Design notes*,
+section Linearity records). The records of ``make model_diagnosis`` that
+place the earlier 1.2 dB between model and transistors were made with the
+previous TIA and have not been rerun.
 
 Supply network and wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -469,7 +472,7 @@ section Drawn core.
 
 With 1 nH and 0.1 ohm in series with each of vdd and vss (``make
 supply_leads``, held-on receiver on the extracted core), Gm moves by at most
-0.013 dB and the phase balance by 0.036 degrees at tt and ss_hot, so the core
+0.021 dB and the phase balance by 0.043 degrees at tt and ss_hot, so the core
 has no decoupling of its own. The balanced outputs return their current
 through the TIAs, and what the leads carry is mostly the RF input's current.
 

@@ -396,21 +396,22 @@ Supply current and electromigration
 Supply leads
   ``make supply_leads`` runs the held-on receiver with ideal supplies and
   with 1 nH and 0.1 ohm in series with each of vdd and vss, at tt and
-  ss_hot, on the extracted core:
+  ss_hot, on the extracted core (rerun with the quiet TIA and C_lag at
+  1.2 pF):
 
   ==========  ================================  ==========  ==========  ==========
   Corner      Figure                            Ideal       Leads       Difference
   ==========  ================================  ==========  ==========  ==========
-  tt          Gm at 960 MHz                     52.48 mS    52.53 mS    +0.008 dB
-  tt          S11, worst from 450 to 960 MHz    -13.95 dB   -14.73 dB   -0.78 dB
-  tt          Gain imbalance at 960 MHz         0.557 dB    0.515 dB    -0.041 dB
-  tt          Phase imbalance at 960 MHz        10.52 deg   10.53 deg   +0.010 deg
-  tt          Am loop phase margin              145.6 deg   144.3 deg   -1.38 deg
-  ss_hot      Gm at 960 MHz                     37.22 mS    37.16 mS    -0.013 dB
-  ss_hot      S11, worst from 450 to 960 MHz    -14.31 dB   -15.78 dB   -1.48 dB
-  ss_hot      Gain imbalance at 960 MHz         0.230 dB    0.187 dB    -0.043 dB
-  ss_hot      Phase imbalance at 960 MHz        10.47 deg   10.51 deg   +0.036 deg
-  ss_hot      Am loop phase margin              140.1 deg   139.3 deg   -0.74 deg
+  tt          Gm at 960 MHz                     53.59 mS    53.58 mS    -0.001 dB
+  tt          S11, worst from 450 to 960 MHz    -13.92 dB   -14.73 dB   -0.81 dB
+  tt          Gain imbalance at 960 MHz         0.107 dB    0.073 dB    -0.034 dB
+  tt          Phase imbalance at 960 MHz        15.47 deg   15.49 deg   +0.021 deg
+  tt          Am loop phase margin              145.6 deg   144.2 deg   -1.42 deg
+  ss_hot      Gm at 960 MHz                     38.39 mS    38.29 mS    -0.021 dB
+  ss_hot      S11, worst from 450 to 960 MHz    -14.24 dB   -15.75 dB   -1.51 dB
+  ss_hot      Gain imbalance at 960 MHz         0.435 dB    0.472 dB    +0.037 dB
+  ss_hot      Phase imbalance at 960 MHz        17.87 deg   17.91 deg   +0.043 deg
+  ss_hot      Am loop phase margin              140.0 deg   139.3 deg   -0.77 deg
   ==========  ================================  ==========  ==========  ==========
 
   Gm and the phase balance stay within 0.5 dB and 2 degrees, so the core
@@ -721,6 +722,23 @@ Two-tone intercept at tt
   model at every corner, and the transistors were run at tt only, because a
   corner costs about 23 CPU-minutes (three runs of 7.5 minutes).
 
+  With the quiet TIA the conversion gain is 31.2 dB, and at -25 dBm the IM3
+  products rose 3.44 dB/dB from -30 dBm, so ``make twotone`` refused the
+  default levels (the TIA outputs swing 0.6 V differential a tone there). At
+  -40, -35 and -30 dBm (``make twotone TWOTONE_LEVELS=-40,-35,-30``):
+
+  ===========  =======  ===========  ============  ============  =============
+  Tone, dBm    Gain dB  IM3 low dBc  IM3 high dBc  IIP3 low dBm  IIP3 high dBm
+  ===========  =======  ===========  ============  ============  =============
+  -40          31.22    -69.39       -67.75        -5.30         -6.13
+  -35          31.20    -60.11       -58.30        -4.95         -5.85
+  -30          31.16    -50.03       -48.09        -4.99         -5.95
+  ===========  =======  ===========  ============  ============  =============
+
+  The products rise 2.93 and 2.96 dB/dB, and the transistors' IIP3 at tt is
+  -6.1 dBm, 1.7 dB under the previous TIA's -4.4 dBm. The previous TIA's
+  R_F of 498 ohm put 3.5 dB less swing on its outputs for the same input.
+
 Behavioural model against the transistors
   The model's two-tone run at tt sits beside the transistors' figure. Both
   come from ``make twotone``, which also reruns the model testbench at tt
@@ -735,6 +753,23 @@ Behavioural model against the transistors
 
   The model reads 1.2 dB high. Most of the rest is the commutated mixer,
   which the model does not carry (see Behavioural model below).
+
+Model IIP3 8.6 dB above the transistors with the quiet TIA
+  With the quiet TIA, ``make twotone`` gives -6.1 dBm on the transistors and
+  2.4 dBm on the model at tt. The fitted TIA cubic is expansive
+  (+0.015 1/V^2 at tt, +0.005 to +0.044 over the corners), so in the model
+  it partly cancels the LNTA's compressive cubic, and the model reads above
+  the LNTA's own -1.9 dBm. The TIA's fit also finds no C_F pole below
+  1.5 MHz (tia_cf_pf is 0), because the OTA's second pole lifts the
+  closed-loop magnitude there. The TIA block run drives the TIA from ideal
+  current sources, while in the receiver each TIA input sees the running
+  mixer's 0.5 kohm or so, which lowers the loop gain at 1 MHz and raises its
+  distortion. The model's agreement row judges Gm at 960 MHz, which it
+  still holds (0.01 dB), and its conversion gain stays within 0.3 dB of
+  rx_tran's. The IIP3 row passes on the model at every corner, and the
+  transistors meet it at tt with 3.9 dB to spare. We have not refitted the
+  TIA cubic on the receiver's own load, which is the way to bring the two
+  together.
 
 In-band compression at ff_cold
   ``make compression`` drives one tone at LO + 1 MHz at a fixed list of
@@ -772,3 +807,26 @@ In-band compression at ff_cold
   below the VDD/3 common mode that the swing budget allowed. The P1dB is
   7.4 dB above the -20 dBm that an IIP3 of -10 dBm implies. The sweep costs
   about 33 CPU-minutes (nine runs of 3.6 minutes).
+
+  With the quiet TIA (R_F 742 ohm) the same levels give:
+
+  =========  =======  ==========  ==============  ========  ========  ==========
+  Tone, dBm  Gain dB  Swing, V    Differential,   To vdd,   To vss,   Common
+                      per side    V               V         V         mode, mV
+  =========  =======  ==========  ==============  ========  ========  ==========
+  -40        31.99    0.057       0.109           1.207     0.580     3.3
+  -24        31.94    0.350       0.685           0.905     0.306     12.6
+  -20        31.85    0.564       1.069           0.671     0.155     32.8
+  -18        31.70    0.732       1.314           0.464     0.115     70.7
+  -16        31.34    0.891       1.564           0.243     0.080     132.8
+  -14        30.21    0.893       1.619           0.210     0.049     163.9
+  -12        28.64    0.883       1.632           0.201     0.038     183.6
+  -10        26.74    0.884       1.640           0.192     0.034     191.6
+  -8         24.67    0.889       1.647           0.186     0.031     192.4
+  =========  =======  ==========  ==============  ========  ========  ==========
+
+  The input P1dB is -15.4 dBm, 2.8 dB under the previous TIA's, and each
+  output then swings 0.89 V about its mean, within 0.07 V of vss and 0.23 V
+  of vdd. The 1.5 times larger R_F takes the outputs to the same swing at a
+  3.5 dB lower input, so this is the linearity that the noise lever R_F
+  cost. It stays 4.6 dB above the -20 dBm that an IIP3 of -10 dBm implies.

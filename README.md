@@ -257,10 +257,14 @@ folding. The TIA's input pair is large (two devices of 11,520 um2 of gate
 each), and the TIAs take 4.5 mW each, so the power row keeps less than 1 mW
 of margin at tt.
 
-The behavioural model's IIP3 reads above the LNTA's own, because the fitted
-TIA cubic is expansive and partly cancels the LNTA's compressive one. The
-transistor two-tone record (`make twotone`) was last run with the previous
-TIA (498 ohm R_F), so it does not show the present one.
+The behavioural model's IIP3 reads 8.6 dB above the transistors' two-tone
+run at tt (2.4 against -6.1 dBm, `make twotone` at -40 to -30 dBm a tone),
+because the fitted TIA cubic is expansive and partly cancels the LNTA's
+compressive one, and the TIA is fitted from ideal current sources rather than
+the running mixer. The IIP3 row judges the model, as the specification asks,
+and the transistors meet it at tt with 3.9 dB to spare. The larger R_F also
+brought the in-band 1 dB compression at ff_cold from -12.6 to -15.4 dBm
+(`make compression`).
 
 With wire and contact resistance, the core's Gm is 8 to 14% lower than the
 capacitance-only figure that the specification's rows judge (the ir_drop
