@@ -459,7 +459,7 @@ Common-mode margin lower in the receiver than on the block bench
   this first cut, but it is the thinnest stability margin of the receiver
   and the first to watch when the TIA load changes. The quiet TIA's
   common-mode loop, with the same error amplifier and the 16 times larger
-  first stage, reads 77 to 82 degrees over the corners (loops, extracted
+  first stage, reads 77 to 81 degrees over the corners (loops, extracted
   core).
 
 MIM multiplier passed under a name the model ignores
@@ -481,7 +481,7 @@ Baseband noise adds 3.1 to 4.0 dB to the held-on estimate
   4.1 dB to 5.3 to 8.1 dB over the corners. The row now judges
   F_rf + F_fold + F_bb (next entries), and the OTA was redesigned for it.
 
-The estimate missed the running mixer by a factor of 9 in OTA noise
+The held-on noise gain missed the OTA's noise by about ten times
   Held on, the couplers leave each TIA input on C_sh alone, so in the
   channel the OTA's noise gain is 1.0. With the LO running, each mix node's
   capacitance is charged to each TIA input in turn, which puts a
@@ -549,9 +549,10 @@ C_lag halved for the running noise gain
   the TIA inputs. At 1.2 pF (two units of 17.3 um) with the first quiet
   OTA, the running noise gain at tt fell from 4.37 to 3.84 and the estimate
   from 4.81 to 4.41 dB, and the RF part at ss_hot from 4.01 to 3.89 dB,
-  because C_lag also costs residual Am noise. The phase imbalance rose to 13.0 to 19.3 degrees over the 20
-  mismatch samples at every corner (ss_cold worst, against 25), and Gm at
-  ss_hot from 37.2 to 38.4 mS (rf_balance and rf_ac, extracted core). The
+  because C_lag also costs residual Am noise. The phase imbalance rose to
+  13.0 to 19.3 degrees over the 20 mismatch samples at every corner
+  (ss_cold worst, against 25), and Gm at ss_hot from 37.2 to 38.4 mS
+  (rf_balance and rf_ac, extracted core). The
   harmonic-recombination variant of later work is to set C_lag again for
   both variants, against this cost.
 
@@ -573,9 +574,13 @@ The nf row is out of reach at ss_hot
 
   The second attempt's OTA failed the model's IIP3 row (above), so the third
   is the design. The same runs at tt read 4.81, 4.22 and 4.26 dB, and the
-  third meets the row at tt, ss_cold and ff_cold. More first-stage current,
-  a larger R_F and C_lag removed are side points of ``make tia_levers``
-  (*TIA noise levers*). The row stays pending at ss_hot with its best figure.
+  third meets the row at tt, ss_cold and ff_cold. Three more levers are
+  side points of ``make tia_levers`` (*TIA noise levers*, schematic core,
+  where the chosen design reads 5.50 dB at ss_hot): a 2.0 mA first stage
+  reads 5.30 dB for 2.2 mW more at tt, which the power row can't carry;
+  R_F of 1000 ohm reads 5.52 dB and takes the model's IIP3 to -14.7 dBm;
+  C_lag removed reads 5.05 dB with 18.1 degrees of phase imbalance before
+  mismatch. The row stays pending at ss_hot with its best figure.
   The harmonic-recombination baseband removes most of F_fold, and F_rf +
   F_bb reads 5.30 dB at ss_hot (3.83 dB at tt).
 

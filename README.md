@@ -74,25 +74,25 @@ table below names the core's view from each run's own netlist.
 <!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -13.95 | -11.45 | ff_cold | extracted core | met |
-| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 2.919 | 4.021 | ss_hot | extracted core | met |
-| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 2.919 | 2.919 | tt | extracted core | met (stretch) |
-| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.48 | 37.22 | ss_hot | extracted core | met |
-| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.6066 | 0.6066 | tt sample 2 | extracted core | met |
-| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 10.82 | 13.23 | ss_cold sample 5 | extracted core | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.3086 | 0.5915 | ss_cold | extracted core | met |
-| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 27.69 | 27.69 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 26.95 | 26.95 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 26.95 | 25.16 | ss_hot | extracted core | met |
-| Settling from the supply ramp with the LO running | at most 2 us | 0.2542 | 0.4865 | ss_cold | extracted core | met |
-| Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.6 | 140.1 | ss_hot | extracted core | met |
-| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 69.12 | 67.83 | ff_cold | extracted core | met |
-| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 52.57 | 49.7 | ff_cold | extracted core | met |
-| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.469 | -1.872 | ss_hot | extracted core | shown |
-| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 47.96 | 46.12 | ss_hot | extracted core | shown |
-| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 32.3 | 31.62 | ss_hot | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -3.138 | -4.016 | ss_hot | model | met |
-| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.03221 | 0.0368 | ss_hot | model | met |
+| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -13.92 | -11.44 | ff_cold | extracted core | met |
+| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 4.261 | 5.643 | ss_hot | extracted core | missed |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 4.261 | 4.261 | tt | extracted core | missed (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 53.59 | 38.39 | ss_hot | extracted core | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.1544 | 0.5262 | ss_hot sample 14 | extracted core | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.62 | 19.29 | ss_cold sample 5 | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2957 | 0.5754 | ss_cold | extracted core | met |
+| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 33.18 | 33.18 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.22 | 31.22 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.22 | 29.67 | ss_hot | extracted core | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.9625 | 1.018 | ss_cold | extracted core | met |
+| Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.6 | 140 | ss_hot | extracted core | met |
+| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 61.8 | 60.04 | ff_cold | extracted core | met |
+| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 77.09 | 76.99 | ss_hot | extracted core | met |
+| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.472 | -1.874 | ss_hot | extracted core | shown |
+| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 46.54 | 44.73 | ss_hot | extracted core | shown |
+| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 33.03 | 31.69 | ss_hot | extracted core | shown |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | 2.448 | -0.482 | ss_hot | model | met |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.01394 | 0.01394 | tt | model | met |
 | Failed checks of the gain-step logic's self-checking testbench around the behavioural model | at most 0 count | not run | | | | open |
 | Outputs of the gain-step logic still unknown after reset, in Icarus | at most 0 count | not run | | | | open |
 | Routing and DRC violations of the gain-step logic after the stock OpenROAD flow | at most 0 count | not run | | | | open |
@@ -101,36 +101,36 @@ table below names the core's view from each run's own netlist.
 | Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | not run | | | | open |
 | Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | not run | | | | open |
 
-Figures from the clean-clone CI run of commit 03b80a6 (2026-12-19). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit f25294a (2026-12-19). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 52.48 | 36.69 | ss_hot | extracted core | met |
+| Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 53.59 | 37.85 | ss_hot | extracted core | met |
 | Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.186 | 1.266 | ff_cold | resistance-extracted core | met |
-| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 46.63 | 31.88 | ss_hot | resistance-extracted core | met |
+| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 47.74 | 33.04 | ss_hot | resistance-extracted core | met |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 03b80a6 (2026-12-19). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit f25294a (2026-12-19). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Unit inverter gm at its trip point | mS | 2.925 | 2.21 | 2.144 | 4.018 |
 | Unit inverter current | mA | 0.2992 | 0.1245 | 0.1922 | 0.4615 |
 | Unit inverter input capacitance, output at AC ground | fF | 26.11 | 24.02 | 25.25 | 26.71 |
-| Transconductance at 450 MHz | mS | 52.96 | 42.11 | 39.44 | 67.8 |
-| Output noise from the 50 ohm source at 960 MHz | % | 51.07 | 52.95 | 39.62 | 61.38 |
-| Residual Am noise at 960 MHz | % | 6.121 | 7.598 | 11.27 | 2.701 |
-| Rf noise at 960 MHz | % | 12.2 | 9.991 | 11.34 | 12.17 |
-| gmn bank noise at 960 MHz | % | 22.72 | 21.19 | 26.58 | 18.03 |
-| gmp bank noise at 960 MHz | % | 6.389 | 5.986 | 7.953 | 5.009 |
-| Mixer switch noise at 960 MHz | % | 1.387 | 2.165 | 3.114 | 0.5821 |
-| Am loop 0 dB crossing | MHz | 315.3 | 215.8 | 146 | 676.1 |
-| gmn bank self-bias loop phase margin | deg | 91.15 | 86.11 | 88.48 | 93.49 |
-| gmp bank self-bias loop phase margin | deg | 76.68 | 63.05 | 68.85 | 83.86 |
-| Wanted 900 MHz current at -40 dBm, alone | uA | 158.2 | 130.1 | 125.6 | 192.2 |
-| Settling after the supply ramp | us | 0.2542 | 0.4865 | 0.4781 | 0.2208 |
-| Settling from the TIA nodes preset to vdd | us | 0.2125 | 0.4833 | 0.301 | 0.1604 |
+| Transconductance at 450 MHz | mS | 53.86 | 42.9 | 40.23 | 68.9 |
+| Output noise from the 50 ohm source at 960 MHz | % | 51.58 | 54 | 40.85 | 61.4 |
+| Residual Am noise at 960 MHz | % | 4.462 | 5.456 | 8.096 | 1.992 |
+| Rf noise at 960 MHz | % | 11.84 | 9.627 | 11.03 | 11.82 |
+| gmn bank noise at 960 MHz | % | 25.33 | 24.23 | 31 | 19.64 |
+| gmp bank noise at 960 MHz | % | 6.011 | 5.637 | 7.512 | 4.695 |
+| Mixer switch noise at 960 MHz | % | 0.6765 | 0.9685 | 1.424 | 0.3397 |
+| Am loop 0 dB crossing | MHz | 314.6 | 215.5 | 145.8 | 674.6 |
+| gmn bank self-bias loop phase margin | deg | 91.35 | 86.56 | 88.8 | 93.61 |
+| gmp bank self-bias loop phase margin | deg | 77.02 | 63.69 | 69.35 | 84.07 |
+| Wanted 900 MHz current at -40 dBm, alone | uA | 161.5 | 133.3 | 129.4 | 195.6 |
+| Settling after the supply ramp | us | 0.9625 | 1.018 | 0.95 | 0.8396 |
+| Settling from the TIA nodes preset to vdd | us | 0.925 | 1.012 | 0.924 | 0.7937 |
 
-Figures from the clean-clone CI run of commit 03b80a6 (2026-12-19) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the total output noise power.
+Figures from the clean-clone CI run of commit f25294a (2026-12-19) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ## Design choices
