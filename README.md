@@ -10,8 +10,8 @@ A shunt-feedback CMOS inverter (Am, with its feedback resistor Rf) matches the
 antenna. A gmn inverter bank senses the RF node and a gmp bank senses Am's
 output. Am's own noise reaches both banks with the same sign, so it leaves
 them as common mode and cancels in the differential output current, while the
-signal adds. A MIM capacitor on out_n (C_lag) lags the n path by as much as
-Am's output pole lags the p path, so the two outputs stay in phase. The
+signal adds. A MIM capacitor on out_n (C_lag) lags the n path towards Am's
+output pole on the p path, so the two outputs stay close to phase. The
 balanced current goes through AC couplers into a 25% passive mixer of
 nfet_01v8 switches, and two TIAs turn the I and Q currents into voltages.
 Voltage gain appears only at baseband, after the TIA input capacitors have
