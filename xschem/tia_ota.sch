@@ -13,12 +13,12 @@ T {lvt pair with its well on the tail, for the 0.57 to 0.63 V input common mode}
 T {6 x 960/2 um each, 0.8 mA in moderate inversion: the area holds flicker down in 1 to 90 kHz} -60 -465 0 0 0.25 0.25 {}
 T {loads 20 x 56/8 um, gated from the R1 midpoint, so the first-stage CM is a diode; Vov near 0.2 V keeps xa low} -60 -140 0 0 0.25 0.25 {}
 T {R1 about 8 k each: with the loads' 100 pF of gate the cmx pole settles within the start-up row} -60 -115 0 0 0.25 0.25 {}
-T {class AB: each pull-up copies the opposite sink, 3/12 x 32/3 = 2.67 times} 640 -620 0 0 0.25 0.25 {}
+T {class AB: each pull-up copies the opposite sink, 1/4 x 32/3 = 2.67 times} 640 -620 0 0 0.25 0.25 {}
 T {M6 and M8 are the loads' 56/8 unit, so the quiescent tracks them: 156 uA sink, 415 uA pull-up per side at tt} 640 -595 0 0 0.25 0.25 {}
 T {M6 at Vov near 0.2 V keeps the gm that the output needs for in-band linearity} 640 -570 0 0 0.25 0.25 {}
 T {Miller cap 32 units (59 pF), bottom plate on the output, for the 16 times larger first-stage gm} 640 90 0 0 0.25 0.25 {}
 T {RZ about 560 ohm: between the output-pole zero and the plateau that a larger RZ feeds forward} 640 115 0 0 0.25 0.25 {}
-T {CM sense 22 k each, about 2 % of the R_F load} 1540 -640 0 0 0.25 0.25 {}
+T {CM sense 21 k each, about 4 % of the R_F load} 1540 -640 0 0 0.25 0.25 {}
 T {M11 returns half of the MEP current into cmd, so MD2 carries 10 uA} 1540 160 0 0 0.25 0.25 {}
 T {and the gain into the pull-downs is three times a plain diode} 1540 185 0 0 0.25 0.25 {}
 T {a high sensed CM steers the whole tail into the pull-downs, which} 1540 210 0 0 0.25 0.25 {}
