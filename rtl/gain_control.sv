@@ -6,6 +6,8 @@
 // a two-stage synchroniser at once and is released on a clock edge, and reset
 // and the reserved code both select full gain.
 
+`timescale 1ns / 1ps
+
 module gain_control (
     input  logic       clk,
     input  logic       rst_n,
