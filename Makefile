@@ -9,7 +9,7 @@ BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff sim unit_table clocked_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
+.PHONY: all netlist test check signoff sim rtl_test flow unit_table clocked_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
 
 all: netlist
 
@@ -92,6 +92,14 @@ ratio_sweep: netlist
 # of the project under build/tia_levers that netlists itself
 tia_levers:
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.tia_levers signoff/rx.toml build/tia_levers doc/tia_levers.rst
+
+# gain_control's testbench and reset test in Icarus, on the model's Gm
+rtl_test: model
+	signoff sim signoff/rx.toml gain_logic --corner tt
+
+# gain_control through the stock OpenROAD flow, into build/flow/gain_control
+flow:
+	flow/gain_control/run
 
 # the behavioural model's Verilog-A, compiled for ngspice's OSDI loader
 .PHONY: model

@@ -3,9 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lnta(rf, out_p, out_n);
+module lnta(rf, out_p, out_n, seg_en_0, seg_en_1);
     inout rf, out_p, out_n;
-    electrical rf, out_p, out_n;
+    input seg_en_0, seg_en_1;
+    electrical rf, out_p, out_n, seg_en_0, seg_en_1;
     electrical coupled, lag_p, lag_n;
 
     // input admittance at the pin
@@ -30,7 +31,11 @@ module lnta(rf, out_p, out_n);
     parameter real gout_n = 0 from [0:inf);
     parameter real cout_n = 0 from [0:inf);
 
-    real drive;
+    // segment enables, each switching 6 of the 24 gmn units and 1 of the 4 gmp units
+    parameter real enable_threshold = 0.9;
+    parameter real enable_width = 0.05 from (0:inf);
+
+    real drive, units_on, share;
 
     analog begin
         I(rf) <+ V(rf)/rin + crf*ddt(V(rf));
@@ -52,7 +57,13 @@ module lnta(rf, out_p, out_n);
         else
             I(lag_n) <+ V(lag_n) - V(coupled);
 
-        I(out_p) <+ -gm_p*V(lag_p) + gout_p*V(out_p) + cout_p*ddt(V(out_p));
-        I(out_n) <+ -gm_n*V(lag_n) + gout_n*V(out_n) + cout_n*ddt(V(out_n));
+        // units on; a smooth step, because OpenVAF has no discrete events
+        units_on = 12 + 3*(1 + tanh((V(seg_en_0) - enable_threshold)/enable_width))
+                   + 3*(1 + tanh((V(seg_en_1) - enable_threshold)/enable_width));
+        share = units_on/24;
+
+        // a disabled unit still loads its output with its drain capacitance
+        I(out_p) <+ share*(-gm_p*V(lag_p) + gout_p*V(out_p)) + cout_p*ddt(V(out_p));
+        I(out_n) <+ share*(-gm_n*V(lag_n) + gout_n*V(out_n)) + cout_n*ddt(V(out_n));
     end
 endmodule

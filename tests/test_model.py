@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -157,7 +158,8 @@ ASSEMBLED = """* assembled model with ideal output couplers
 .include parameters.spice
 vrf source 0 dc 0 ac 1
 rsource source rf_in 50
-nlnta rf_in out_p out_n lnta_fit
+ven enable 0 1.8
+nlnta rf_in out_p out_n enable enable lnta_fit
 cop out_p mix_p 20p
 con out_n mix_n 20p
 vmix_p mix_p mp 0
@@ -253,3 +255,42 @@ def test_mixer_cubic_is_the_extra_compression_carried_by_the_mixer_current():
     mixer = [(pin, gain * pin * (1 + 0.75 * (-19.0 + k * gain**2) * abs(pin) ** 2)) for pin, _ in lnta]
     assert fit.fit_mixer_cubic(lnta, mixer) == pytest.approx(k, rel=1e-6)
     assert fit.fit_mixer_cubic(lnta, lnta) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_segment_enables_scale_the_lnta_model(tmp_path):
+    """Gm into short circuits for each enable pattern, and the output admittance seen from out_p."""
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "lnta.va"), "-o", str(tmp_path / "lnta.osdi")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (tmp_path / "header.spice").write_text(f".param vdd=1.7\n.control\npre_osdi {tmp_path / 'lnta.osdi'}\n.endc\n")
+    deck = (ROOT / "benches" / "gain_logic.sp").read_text().replace(".include header.spice", '.include "header.spice"')
+    (tmp_path / "gm.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "gm.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout
+    gm = {pattern: float(value) for pattern, value in re.findall(r"gm_(\d\d)_ms = (\S+)", done.stdout)}
+    assert gm == pytest.approx({"00": 25.0, "01": 37.5, "10": 37.5, "11": 50.0}, rel=1e-6)
+
+    (tmp_path / "output.sp").write_text(f"""* lnta output admittance with one segment off
+.control
+pre_osdi {tmp_path / 'lnta.osdi'}
+.endc
+vrf rf 0 0
+ven_0 seg_en_0 0 1.7
+ven_1 seg_en_1 0 0
+vout out_p 0 dc 0 ac 1
+vn out_n 0 0
+nlnta rf out_p out_n seg_en_0 seg_en_1 lnta_output
+.model lnta_output lnta gout_p=4e-3 cout_p=1e-12
+.control
+ac lin 1 1e9 1e9
+let admittance = -i(vout)
+print real(admittance) imag(admittance)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "output.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout
+    real = float(re.search(r"real\(admittance\) = (\S+)", done.stdout).group(1))
+    imaginary = float(re.search(r"imag\(admittance\) = (\S+)", done.stdout).group(1))
+    assert real == pytest.approx(0.75 * 4e-3, rel=1e-6)
+    assert imaginary == pytest.approx(2 * math.pi * 1e9 * 1e-12, rel=1e-6)

@@ -6,7 +6,12 @@
 vrf source 0 dc 0 ac 1
 rsource source rf_in 50
 
-nlnta rf_in out_p out_n lnta_fit
+* segment enables from the gain code, full gain unless given
+.param gain_code=0
+ven_0 seg_en_0 0 {gain_code == 2 ? 0 : vdd}
+ven_1 seg_en_1 0 {gain_code == 1 || gain_code == 2 ? 0 : vdd}
+
+nlnta rf_in out_p out_n seg_en_0 seg_en_1 lnta_fit
 xout out_n out_p cop con 0 rx_output_couplers
 vmix_p cop mix_p 0
 vmix_n con mix_n 0

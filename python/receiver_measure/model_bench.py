@@ -96,11 +96,12 @@ def fit_blocks(folder):
     return lnta, fit_error, mixer, tia
 
 
-def run_tones(folder, lnta):
-    """The model's two-tone runs, one a level, each a two_tone_record."""
+def run_tones(folder, lnta, supply):
+    """The model's two-tone runs in full gain, one a level, each a two_tone_record."""
     rows = []
     for level in TONE_LEVELS_DBM:
-        (folder / "model_level.spice").write_text(f".param pin_amplitude={fit.pin_amplitude(level, lnta):.9g}\n")
+        (folder / "model_level.spice").write_text(f".param pin_amplitude={fit.pin_amplitude(level, lnta):.9g}\n"
+                                                  f".param supply={supply:.6g}\n")
         simulate("model_tones", folder, None, None, (DECKS / "model_tones.sp").read_text())
         table = read_wrdata(folder / "model_tones.txt")
         rows.append(fit.two_tone_record(table, level, *TONES_WINDOW))
@@ -108,7 +109,7 @@ def run_tones(folder, lnta):
     return rows
 
 
-def figures(folder, header, netlist):
+def figures(folder, header, netlist, supply):
     for name in ("lnta_ac", "lnta_tran", "mixer_ac", "mixer_tran", "tia_ac", "tia_tran", "receiver_ac"):
         simulate(name, folder, header, netlist)
     lnta, fit_error, mixer, tia = fit_blocks(folder)
@@ -120,7 +121,7 @@ def figures(folder, header, netlist):
                                       currents=("i(v.xrx.xcpl.vmix_p)", "i(v.xrx.xcpl.vmix_n)"))
     write_parameters(folder, lnta, mixer, tia, model_gm)
 
-    rows = run_tones(folder, lnta)
+    rows = run_tones(folder, lnta, supply)
     with (folder / "model_tones.csv").open("w") as table:
         table.write(",".join(rows[0]) + "\n")
         for row in rows:
@@ -165,10 +166,13 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        supply = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"model testbench: {missing} is not set; run it through signoff")
+    except ValueError:
+        sys.exit(f"model testbench: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a supply voltage")
     try:
-        values = figures(folder, header, netlist)
+        values = figures(folder, header, netlist, supply)
     except MeasurementError as error:
         sys.exit(f"model testbench failed: {error}")
     for name, value in values.items():
