@@ -688,6 +688,29 @@ An output-stage slip in the TIA could not fail the IIP3 row
   falls to -12.1 to -14.6 dBm over the corners (faults check of
   ``signoff run signoff/rx.toml``).
 
+Gain-step logic
+---------------
+
+The co-simulated logic never moved without a timescale
+  In a first d_cosim deck with simulation="ivlng", both outputs of
+  gain_control_cosim stayed low, and so did those of a plain wire-through
+  module. With no timescale Icarus counts time in seconds, and the
+  nanosecond steps of ngspice never reached it. Both RTL files now set
+  ``timescale 1ns / 1ps``, after which the wrapper loaded code 2 and gave
+  seg_en 00 at the next edge in the same deck.
+
+d_cosim takes its node lists most significant bit first
+  The same wire-through module showed that the first node of each list is
+  the top bit of the vector. An instance of the wrapper therefore lists
+  [gain_code_1 gain_code_0 load rst_n clk] and [seg_en_1 seg_en_0].
+
+The conb_1 padding wants master names
+  Given the lib cells from ``get_lib_cells``, ``set_placement_padding
+  -masters`` matched nothing, and the detailed placement of the first flow
+  run stopped at DPL-0039. flow/gain_control/padding.tcl names the master
+  ``sky130_fd_sc_hd__conb_1`` itself. The synchroniser's constant input
+  needs that tie cell.
+
 Linearity records
 -----------------
 
