@@ -1,6 +1,6 @@
 # ochre-canceller: netlists, benches, tests and sign-off
 
-CELLS := lnta_unit lnta_core mixer_quad tia_ota bias_mirror
+CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad tia_ota bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODULES := lnta mixer tia
 OSDI := $(MODULES:%=build/model/%.osdi)
@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	  --rcfile $(CURDIR)/xschem/xschemrc -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
-build/xschem/lnta_core.spice: xschem/lnta_unit.sch
+build/xschem/lnta_core.spice: xschem/lnta_unit.sch xschem/lnta_unit_sw.sch
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

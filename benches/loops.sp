@@ -1,5 +1,6 @@
 * loops: each loop broken by double injection at its zero-volt probe, I switches held on
 .include spice/lnta_rx.spice
+.include benches/common/gain_enables.spice
 .include spice/tia.spice
 
 * The blocks are joined here as lnta_rx joins them, so that the Am loop's and
@@ -19,7 +20,8 @@ rlo_180 lo_180_drive lo_180 25
 rlo_270 lo_270_drive lo_270 25
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
-xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p vdd 0 lnta_core
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 
 * loop probes between the core's feedback ports and the nodes they close on,
 * each with its p pin on the driver side

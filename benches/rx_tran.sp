@@ -1,6 +1,7 @@
 * rx_tran: supply ramp with the LO running, then a start with the TIA nodes preset to vdd
 .include spice/lnta_rx.spice
 .include spice/tia.spice
+.include benches/common/gain_enables.spice
 
 * preset=0: 100 ns supply ramp; preset=1: steady supply, TIA inputs and outputs released from vdd
 .param preset=0
@@ -23,7 +24,8 @@ rlo_90 lo_90_drive lo_90 25
 rlo_180 lo_180_drive lo_180 25
 rlo_270 lo_270_drive lo_270 25
 
-xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn ibias vdd 0 lnta_rx
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p

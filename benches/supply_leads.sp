@@ -1,5 +1,6 @@
 * supply_leads: the held-on receiver fed through bond wire and package leads on vdd and vss
 .include spice/lnta_rx.spice
+.include benches/common/gain_enables.spice
 .include spice/tia.spice
 
 * lead: 1 nH and 0.1 ohm in each of vdd and vss at lead=1, ideal supplies at lead=0
@@ -36,7 +37,8 @@ rlo_270 lo_270_drive lo_270 25
 * The blocks are joined here as lnta_rx joins them, with the Am loop's probe
 * between rf_fb and rf. The post script checks them against lnta_rx.
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss rx_couplers
-xcore rf rf_fb am_out gate_n gate_n gate_p gate_p out_n out_p vdd vss lnta_core
+xenables seg_en_0 seg_en_1 vdd vss gain_enables
+xcore rf rf_fb am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss lnta_core
 vam_probe rf_fb rf 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd vss tia

@@ -1,7 +1,9 @@
 * unit: one Am unit at its self-biased trip point, for the table of the unit over the corners
+.include benches/common/gain_enables.spice
 
 vdd vdd 0 {vdd}
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 
 .control
 op

@@ -193,7 +193,7 @@ def test_receiver_instantiates_the_resistance_extracted_core(tmp_path):
     held_on = ir_drop.receiver_on(tmp_path, "lnta_core_rc")
     receiver = (tmp_path / "lnta_rx_lnta_core_rc.spice").read_text()
     original = ir_drop.RECEIVER.read_text()
-    assert "xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd vss lnta_core_rc" in receiver
+    assert "xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss lnta_core_rc" in receiver
     assert receiver.replace("lnta_core_rc", "lnta_core") == original
     assert f'.include "{tmp_path / "lnta_rx_lnta_core_rc.spice"}"' in held_on.read_text()
 

@@ -55,6 +55,31 @@ def test_reads_the_schematic_core():
     assert core.lag == (22.0, 22.0)
 
 
+def segmented(text):
+    """The case netlist with its bank units made switchable, the first of each bank always on."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[-1] == "lnta_unit" and words[1] in ("gate_n", "gate_p"):
+            on = words[0] in ("xgn1", "xgp1")
+            enables = "vdd vss" if on else "seg_en_0 seg_en_0_b"
+            line = f"{words[0]} {words[1]} {words[2]} {enables} {words[3]} {words[4]} lnta_unit_sw"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_reads_the_segmented_core():
+    core = ratio_sweep.read_core(segmented(NETLIST))
+    assert (core.count("am"), core.count("gmn"), core.count("gmp")) == (13, 22, 4)
+
+
+def test_segmented_unit_with_a_net_missing_is_no_unit():
+    text = segmented(NETLIST).replace("xgp1 gate_p out_p vdd vss vdd vss lnta_unit_sw", "xgp1 gate_p out_p vdd vdd vss lnta_unit_sw")
+    text = re.sub(r"(?m)^xgp\d+ gate_p out_p seg_en_0 seg_en_0_b vdd vss lnta_unit_sw\n", "", text)
+    with pytest.raises(MeasurementError, match="no gmp unit"):
+        ratio_sweep.read_core(text)
+
+
 @pytest.mark.parametrize("gmn, gmp, lag", [(20, 4, False), (23, 4, True), (21, 5, False), (26, 3, True)])
 def test_variant_has_the_units_and_lag(gmn, gmp, lag):
     text = ratio_sweep.variant(ratio_sweep.read_core(NETLIST), gmn, gmp, lag)

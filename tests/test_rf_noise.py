@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from receiver_measure import noise_estimate
+from receiver_measure import noise_estimate, noise_table
+from receiver_measure.netlist import read_netlist, subcircuit_devices
 from receiver_measure.waveform import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -117,6 +118,30 @@ def test_core_device_on_unknown_net_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(cells.replace(".ends\n", stray, 1))
     with pytest.raises(MeasurementError, match=r"x23 .* fits no noise group"):
         rf_figures(tmp_path)
+
+
+SEGMENT_SWITCHES = """X30 a_10_20# seg_en_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15
+X31 a_10_90# seg_en_0_b vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.15
+X32 a_14_20# vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15
+X33 seg_en_1_b seg_en_1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+"""
+
+
+def test_segment_switches_are_a_group_of_their_own(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "noise_core_extracted.spice").read_text().replace(".ends", SEGMENT_SWITCHES + ".ends", 1))
+    devices = {device.path: noise_table.core_group(device)
+               for device in subcircuit_devices(read_netlist(cells), "lnta_core")}
+    assert [devices[name] for name in ("x30", "x31", "x32", "x33")] == ["switches"] * 4
+    assert devices["x6"] == "gmn"
+
+
+def test_switch_with_its_gate_on_a_signal_net_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    stray = "X30 a_10_20# out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15\n.ends"
+    cells.write_text((CASES / "noise_core_extracted.spice").read_text().replace(".ends", stray, 1))
+    with pytest.raises(MeasurementError, match=r"x30 .* fits no noise group"):
+        [noise_table.core_group(device) for device in subcircuit_devices(read_netlist(cells), "lnta_core")]
 
 
 def test_resistor_across_wrong_nets_fails(tmp_path):

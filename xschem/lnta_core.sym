@@ -20,6 +20,8 @@ L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
 L 4 80 -20 100 -20 {}
 L 4 80 20 100 20 {}
+L 4 80 60 100 60 {}
+L 4 80 80 100 80 {}
 L 4 0 -140 0 -120 {}
 L 4 0 120 0 140 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=rf dir=inout}
@@ -31,6 +33,8 @@ B 5 -102.5 57.5 -97.5 62.5 {name=gate_p dir=inout}
 B 5 -102.5 77.5 -97.5 82.5 {name=gate_p_fb dir=inout}
 B 5 97.5 -22.5 102.5 -17.5 {name=out_n dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=out_p dir=inout}
+B 5 97.5 57.5 102.5 62.5 {name=seg_en_0 dir=inout}
+B 5 97.5 77.5 102.5 82.5 {name=seg_en_1 dir=inout}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
 T {rf} -75 -107 0 0 0.2 0.2 {}
@@ -42,6 +46,8 @@ T {gate_p} -75 53 0 0 0.2 0.2 {}
 T {gate_p_fb} -75 73 0 0 0.2 0.2 {}
 T {out_n} 75 -27 0 1 0.2 0.2 {}
 T {out_p} 75 13 0 1 0.2 0.2 {}
+T {seg_en_0} 75 53 0 1 0.2 0.2 {}
+T {seg_en_1} 75 73 0 1 0.2 0.2 {}
 T {vdd} 5 -117 0 0 0.2 0.2 {}
 T {vss} 5 105 0 0 0.2 0.2 {}
 T {@name} 85 -135 0 0 0.2 0.2 {}

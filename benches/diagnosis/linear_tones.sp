@@ -1,5 +1,6 @@
 * linear_tones: as held_tones, with linear resistors in place of the held-on I switches
 .include spice/lnta_rx.spice
+.include benches/common/gain_enables.spice
 .include spice/tia.spice
 
 * available power of each tone, dBm
@@ -16,7 +17,8 @@ rsource source rf_in 50
 * the on-resistance that the model testbench fits at tt (14.2 ohm); the Q
 * paths are open, as their switches are held off.
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 rswitch_p mix_p i_p 14.2
 rswitch_n mix_n i_n 14.2
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia

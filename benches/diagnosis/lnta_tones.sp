@@ -1,5 +1,6 @@
 * lnta_tones: the LNTA with its input couplers, outputs held at RF, two tones at LO + 1.0 and LO + 1.2 MHz
 .include spice/lnta_rx.spice
+.include benches/common/gain_enables.spice
 
 * available power of each tone, dBm
 .param level=-30
@@ -10,7 +11,8 @@ vtone_high between 0 dc 0 sin(0 {sqrt(400e-3*pwr(10, level/10))} 961.2e6)
 rsource source rf_in 50
 
 xin rf_in rf am_out gate_n gate_p 0 rx_input_couplers
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 
 * as the model testbench holds them: the banks self-bias through their outputs
 cblock_p out_p short_p 1u

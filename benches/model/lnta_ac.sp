@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include spice/lnta_rx.spice
+.include benches/common/gain_enables.spice
 
 vdd vdd 0 {vdd}
 
@@ -9,7 +10,8 @@ vrf source 0 dc 0 ac 1
 rsource source rf_in 50
 
 xin rf_in rf am_out gate_n gate_p 0 rx_input_couplers
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 
 * The banks self-bias through their output, so each short holds the output
 * only at RF, through an ideal DC block.

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include spice/lnta_rx.spice
+.include benches/common/gain_enables.spice
 
 .param amplitude=0.02
 vdd vdd 0 {vdd}
@@ -10,7 +11,8 @@ vrf source 0 dc 0 sin(0 {amplitude} 960e6)
 rsource source rf_in 50
 
 xin rf_in rf am_out gate_n gate_p 0 rx_input_couplers
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 
 cblock_p out_p short_p 1u
 cblock_n out_n short_n 1u

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include spice/lnta_rx.spice
+.include benches/common/gain_enables.spice
 
 .param amplitude=0.02
 vdd vdd 0 {vdd}
@@ -18,7 +19,8 @@ vrf source 0 dc 0 sin(0 {amplitude} 960e6)
 rsource source rf_in 50
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd 0 lnta_core
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
 
 * the TIA inputs are below 1 ohm at RF and hold the mixer at vcm

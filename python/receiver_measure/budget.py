@@ -15,6 +15,8 @@ MIXER_FACTOR = math.sqrt(2.0) / math.pi
 BASEBAND_GROUPS = ("tia", "bias", "mixer")
 SUPPLY_METER = re.compile(r"^vmeter_(\w+)$")
 RECEIVER = "lnta_rx"
+# the bench drivers of the segment enables, which stand for the gain logic
+ENABLES_CELL = "gain_enables"
 
 
 def source_kelvin(output, referred, devices):
@@ -119,7 +121,7 @@ def check_like_receiver(deck, rename, outside=()):
 def power_split(folder):
     deck = read_netlist(folder / "run.sp")
     meters = supply_meters(deck)
-    check_like_receiver(deck, {**{net: "vdd" for net in meters.values()}, "0": "vss"})
+    check_like_receiver(deck, {**{net: "vdd" for net in meters.values()}, "0": "vss"}, outside=(ENABLES_CELL,))
 
     values = read_printed(folder / "power_op.txt")
     nodes = ["v(vdd)", "i(vdd)", "v(vcm)", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)"]

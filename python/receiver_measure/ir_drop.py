@@ -21,10 +21,12 @@ RECEIVER = Path("spice/lnta_rx.spice")
 CELL = "lnta_core"
 FLAT_CELL = "lnta_core_flat"
 RC_CELL = "lnta_core_rc"
-PORTS = ("rf", "rf_fb", "am_out", "gate_n", "gate_n_fb", "gate_p", "gate_p_fb", "out_n", "out_p", "vdd", "vss")
+PORTS = ("rf", "rf_fb", "am_out", "gate_n", "gate_n_fb", "gate_p", "gate_p_fb", "out_n", "out_p",
+         "seg_en_0", "seg_en_1", "vdd", "vss")
 
-# the feedback ends as lnta_rx joins them; out_n and out_p stay open at DC
-JOINED = {"rf_fb": "rf", "gate_n_fb": "gate_n", "gate_p_fb": "gate_p"}
+# the feedback ends as lnta_rx joins them, and the segment enables on vdd for
+# full gain; out_n and out_p stay open at DC
+JOINED = {"rf_fb": "rf", "gate_n_fb": "gate_n", "gate_p_fb": "gate_p", "seg_en_0": "vdd", "seg_en_1": "vdd"}
 
 MAGIC_SCRIPT = """\
 gds read {layout}

@@ -20,10 +20,13 @@ PATH_GROUPS = (
     ("bias", r"^xrx\.xbias\."),
     ("lo_drivers", r"^rlo_\d+$"),
 )
-NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
-OPTIONAL_GROUPS = ("dummy",)
+NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
+OPTIONAL_GROUPS = ("dummy", "switches")
 CORE_CELL = "lnta_core"
 RAILS = ("vdd", "vss")
+# gates of the segment headers, footers and enable inverters: the enables,
+# their inverted nets and, in the always-on segment, the rails
+SWITCH_GATES = ("seg_en_0", "seg_en_1", "seg_en_0_b", "seg_en_1_b") + RAILS
 DUMMY_SHARE_MAX = 1e-3
 
 NOISE_PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|corl)|_(1overf|thermal))$")
@@ -122,6 +125,8 @@ def core_group(device):
         for net, group in (("rf", "am"), ("gate_n", "gmn"), ("gate_p", "gmp")):
             if gate == net:
                 return group
+        if gate in SWITCH_GATES:
+            return "switches"
     if device.kind == "resistor":
         ends = set(device.nets[:2])
         if ends == {"rf_fb", "am_out"}:

@@ -126,7 +126,8 @@ def read_core(text):
         words = lines[number].lower().split()
         if not words or words[0].startswith(("*", "+")):
             continue
-        if words[-1] == "lnta_unit" and len(words) == 6:
+        # a bank unit of the segmented core carries its enables (in out en en_b vdd vss)
+        if (words[-1], len(words)) in (("lnta_unit", 6), ("lnta_unit_sw", 8)):
             if words[1] not in BANKS:
                 raise MeasurementError(f"a unit with its input on {words[1]}: {lines[number].strip()!r}")
             core.units.setdefault(BANKS[words[1]], []).append(number)

@@ -70,7 +70,7 @@ def measure(folder):
 
 def supply_leads(folder):
     folder = Path(folder)
-    budget.check_like_receiver(read_netlist(folder / "run.sp"), {"rf_fb": "rf"}, outside=(LEAD_CELL,))
+    budget.check_like_receiver(read_netlist(folder / "run.sp"), {"rf_fb": "rf"}, outside=(LEAD_CELL, budget.ENABLES_CELL))
     run = measure(folder)
     benches.report("gm_ms", run.gm[-1] * 1e3)
     benches.report("s11_max_db", run.s11_max_db)
