@@ -43,6 +43,25 @@ set rf_bus {-3.3 -2.2}
 set in_x -0.3
 set out_x 1.6
 
+# Switched units of the gm row: the footer below the gate buses and the header
+# above the out buses, each with four fingers of foot_w and head_w, centred at
+# foot_y and head_y. The source lines (metal3 at source_x) join each device's
+# sources to its switch's drains. The enable lines run along the row on
+# metal3, under the footers and over the headers, one for each segment.
+set foot_w 30
+set head_w 75
+set foot_y -26.0
+set head_y 50.6
+set source_x -1.3
+set foot_lines {-43.2 -44.2 -45.2}
+set head_lines {90.2 91.2 92.2}
+set switch_strap_pitch 2.0
+# The units of one segment share their source nets, on metal2 buses between
+# the switches' straps: gmn segments 0, 1 and 2 and gmp segment 0, relative
+# to foot_y and head_y. gmp segments 1 and 2 have one unit each.
+set foot_buses {-11 -9 -7 -5}
+set head_buses {-35 -33 -31 -29}
+
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -75,6 +94,13 @@ proc via2_pair {x y1 y2} {
 proc via2_line {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+# Magic does not paint via4 over metal5 already drawn, so a via4 placed after
+# the spines clears the metal5 first
+proc via4_under {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    erase m5
+    paint via4
 }
 proc via3 {x y} { via_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] via3_draw }
 
@@ -128,8 +154,11 @@ proc center_cell {name x y} {
     select clear
 }
 
-# nfet and pfet of one unit, with their gate straps, rails and the ring ties
-proc unit_devices {} {
+# nfet and pfet of one unit, with their gate straps, rails and the ring ties.
+# A switched unit's sources go to its own switches, so it has neither ring
+# ties nor rails that reach its neighbours; its rings tie through the
+# substrate and the row's common n-well.
+proc unit_devices {{switched 0}} {
     global pfet_y pitch vss_rail_bottom vss_rail_top vdd_rail_bottom vdd_rail_top
     device sky130_fd_pr__nfet_01v8_lvt mn 0 0 w 1.25 l 0.15 nf 4 guard 1 topc 1 botc 1
     device sky130_fd_pr__pfet_01v8_lvt mp 0 $pfet_y w 2.5 l 0.35 nf 4 guard 1 topc 1 botc 1
@@ -156,29 +185,32 @@ proc unit_devices {} {
     }
 
     # outer sources to the guard rings
-    rect li 0.96 -0.085 1.53 0.085
-    rect li -1.53 -0.085 -0.96 0.085
-    rect li 1.28 [expr {$pfet_y - 0.085}] 1.85 [expr {$pfet_y + 0.085}]
-    rect li -1.85 [expr {$pfet_y - 0.085}] -1.28 [expr {$pfet_y + 0.085}]
+    if {!$switched} {
+        rect li 0.96 -0.085 1.53 0.085
+        rect li -1.53 -0.085 -0.96 0.085
+        rect li 1.28 [expr {$pfet_y - 0.085}] 1.85 [expr {$pfet_y + 0.085}]
+        rect li -1.85 [expr {$pfet_y - 0.085}] -1.28 [expr {$pfet_y + 0.085}]
+    }
 
     # supply rails along the row, two via1 cuts on each nfet source and four on each pfet source
-    set half [expr {$pitch / 2.0}]
+    set half [expr {$switched ? 1.6 : $pitch / 2.0}]
     rect m2 -$half $vss_rail_bottom $half $vss_rail_top
     foreach x {-0.96 0 0.96} { via1_column $x $vss_rail_bottom $vss_rail_top }
     rect m2 -$half $vdd_rail_bottom $half $vdd_rail_top
     foreach x {-1.28 0 1.28} { via1_column $x [expr {$vdd_rail_bottom + 0.08}] [expr {$vdd_rail_top - 0.09}] }
 }
 
-# active unit
-load lnta_unit
-unit_devices
+set in_bottom [expr {$track_in - 0.45}]
+set out_top [expr {$track_out + 0.35}]
+
+# drain straps, in and out lines of an active unit
+proc unit_wiring {} {
+global pfet_y drain_y out_x in_x track_in track_out in_bottom out_top
 foreach x {-0.48 0.48} { via1v $x $drain_y }
 rect m2 -0.66 [expr {$drain_y - 0.18}] [expr {$out_x + 0.19}] [expr {$drain_y + 0.18}]
 foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y + 0.5}] }
 rect m2 -0.82 [expr {$pfet_y + 0.32}] [expr {$out_x + 0.19}] [expr {$pfet_y + 0.68}]
 
-set in_bottom [expr {$track_in - 0.45}]
-set out_top [expr {$track_out + 0.35}]
 rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 2.15}]
 # two via2 cuts from each gate strap to the in line, on a tab away from the device
 foreach {y1 y2} [list 0.72 1.4 -1.4 -0.72 [expr {$pfet_y - 2.07}] [expr {$pfet_y - 1.39}] \
@@ -187,6 +219,110 @@ foreach {y1 y2} [list 0.72 1.4 -1.4 -0.72 [expr {$pfet_y - 2.07}] [expr {$pfet_y
 }
 rect m3 [expr {$out_x - 0.19}] [expr {$drain_y - 0.165}] [expr {$out_x + 0.19}] $out_top
 foreach y [list $drain_y [expr {$pfet_y + 0.5}]] { via2_line $out_x $y }
+}
+
+# Footer and header of a switched unit. Horizontal metal2 straps alternate
+# along each switch: the source straps go up to the metal4 strap through via
+# stacks right of centre, and the drain straps reach the source line at
+# source_x. The gate is taken out at the end towards the enable lines, on a
+# poly strap across the finger heads.
+proc switch_device {gencell name yc w end} {
+    global source_x switch_strap_pitch
+    device $gencell $name 0 $yc w $w l 0.15 nf 4 guard 1 topc 1 botc 1
+    set half [expr {$w / 2.0}]
+
+    # outer sources to the guard ring, along the fingers
+    foreach y [list [expr {$yc - $half / 2.0}] $yc [expr {$yc + $half / 2.0}]] {
+        rect li 0.96 [expr {$y - 0.085}] 1.53 [expr {$y + 0.085}]
+        rect li -1.53 [expr {$y - 0.085}] -0.96 [expr {$y + 0.085}]
+    }
+
+    set count [expr {int(floor(($half - 0.9) / $switch_strap_pitch))}]
+    for {set k [expr {-$count}]} {$k <= $count} {incr k} {
+        set y [expr {$yc + $k * $switch_strap_pitch}]
+        if {($k + $count) % 2 == 0} {
+            foreach x {-0.96 0 0.96} { via1v $x $y }
+            rect m2 -1.09 [expr {$y - 0.25}] 1.65 [expr {$y + 0.25}]
+            stack 0.95 1.65 1.05 [expr {$y - 0.2}] 1.55 [expr {$y + 0.2}] [expr {$y - 0.3}] [expr {$y + 0.3}]
+        } else {
+            foreach x {-0.48 0.48} { via1v $x $y }
+            rect m2 [expr {$source_x - 0.25}] [expr {$y - 0.25}] 0.61 [expr {$y + 0.25}]
+            via2 $source_x $y
+        }
+    }
+
+    # gate strap, its contacts and the via1 for the enable stub
+    set sign [expr {$end eq "top" ? 1 : -1}]
+    set edge [expr {$yc + $sign * $half}]
+    set poly_near [expr {$edge + $sign * 0.10}]
+    set poly_far [expr {$edge + $sign * ($gencell eq "sky130_fd_pr__pfet_01v8" ? 0.485 : 0.44)}]
+    rect poly -0.885 [expr {min($poly_near, $poly_far)}] 0.885 [expr {max($poly_near, $poly_far)}]
+    set pad_near [expr {$edge + $sign * 0.205}]
+    set pad_far [expr {$edge + $sign * 0.60}]
+    set stub_x [expr {$sign * 0.24}]
+    rect m1 -0.865 [expr {min($pad_near, $pad_far)}] 0.865 [expr {max($pad_near, $pad_far)}]
+    # the generator's gate pads at the far end are below the metal1 minimum area alone
+    set far_edge [expr {$yc - $sign * $half}]
+    rect m1 -0.865 [expr {min($far_edge - $sign * 0.205, $far_edge - $sign * 0.44)}] \
+        0.865 [expr {max($far_edge - $sign * 0.205, $far_edge - $sign * 0.44)}]
+    set via_y [expr {$edge + $sign * 0.40}]
+    via1 $stub_x $via_y
+    set stub_end [expr {$yc + $sign * ($half + 1.1)}]
+    rect m2 [expr {$stub_x - 0.2}] [expr {min($via_y - $sign * 0.18, $stub_end)}] \
+        [expr {$stub_x + 0.2}] [expr {max($via_y - $sign * 0.18, $stub_end)}]
+    return [list $count $stub_x $stub_end]
+}
+
+# active unit
+load lnta_unit
+unit_devices
+unit_wiring
+
+# switched unit: the unit between its footer (nfet, to vss) and header (pfet, to vdd)
+load lnta_unit_sw
+unit_devices 1
+unit_wiring
+lassign [switch_device sky130_fd_pr__nfet_01v8_lvt mf $foot_y $foot_w bottom] foot_count foot_stub_x foot_stub_end
+lassign [switch_device sky130_fd_pr__pfet_01v8 mh $head_y $head_w top] head_count head_stub_x head_stub_end
+set nfet_rail_y [expr {($vss_rail_bottom + $vss_rail_top) / 2.0}]
+set pfet_rail_y [expr {($vdd_rail_bottom + $vdd_rail_top) / 2.0}]
+via2 $source_x $nfet_rail_y
+via2 $source_x $pfet_rail_y
+set foot_last [expr {$foot_y - ($foot_count - 1) * $switch_strap_pitch}]
+set head_last [expr {$head_y + ($head_count - 1) * $switch_strap_pitch}]
+rect m3 [expr {$source_x - 0.19}] [expr {$foot_last - 0.2}] [expr {$source_x + 0.19}] [expr {$nfet_rail_y + 0.165}]
+rect m3 [expr {$source_x - 0.19}] [expr {$pfet_rail_y - 0.165}] [expr {$source_x + 0.19}] [expr {$head_last + 0.2}]
+
+# Header drive of one switched segment: an inverter with its rails on stacks
+# at the left, its input (via2 at in_y) and output (metal3 at x 1.0) on metal3
+set inv_pfet_y 7.45
+set inv_in_y 3.0
+set inv_out_x 1.0
+load lnta_enable_inverter
+device sky130_fd_pr__nfet_01v8 mn 0 0 w 3 l 0.15 nf 4 guard 1 topc 1 botc 1
+device sky130_fd_pr__pfet_01v8 mp 0 $inv_pfet_y w 6 l 0.15 nf 4 guard 1 topc 1 botc 1
+foreach {y drain_y pad_near pad_far poly_near poly_far via_y} [list \
+        0 0.9 1.705 2.10 1.60 1.94 1.90 \
+        $inv_pfet_y [expr {$inv_pfet_y - 1.2}] [expr {$inv_pfet_y - 3.205}] [expr {$inv_pfet_y - 3.60}] \
+        [expr {$inv_pfet_y - 3.10}] [expr {$inv_pfet_y - 3.485}] [expr {$inv_pfet_y - 3.40}]] {
+    rect li 0.96 [expr {$y - 0.085}] 1.53 [expr {$y + 0.085}]
+    rect li -1.53 [expr {$y - 0.085}] -0.96 [expr {$y + 0.085}]
+    foreach x {-0.96 0 0.96} { via1v $x $y }
+    rect m2 -1.8 [expr {$y - 0.3}] 1.2 [expr {$y + 0.3}]
+    stack -1.75 -0.95 -1.65 [expr {$y - 0.25}] -1.05 [expr {$y + 0.25}] [expr {$y - 0.35}] [expr {$y + 0.35}]
+    foreach x {-0.48 0.48} { via1v $x $drain_y }
+    rect m2 -0.61 [expr {$drain_y - 0.18}] 1.2 [expr {$drain_y + 0.18}]
+    via2 $inv_out_x $drain_y
+    rect poly -0.885 [expr {min($poly_near, $poly_far)}] 0.885 [expr {max($poly_near, $poly_far)}]
+    rect m1 -0.865 [expr {min($pad_near, $pad_far)}] 0.865 [expr {max($pad_near, $pad_far)}]
+    via1 -0.24 $via_y
+}
+foreach {y1 y2} [list -1.705 -1.94 [expr {$inv_pfet_y + 3.205}] [expr {$inv_pfet_y + 3.44}]] {
+    rect m1 -0.865 [expr {min($y1, $y2)}] 0.865 [expr {max($y1, $y2)}]
+}
+rect m2 -0.44 1.72 -0.04 [expr {$inv_pfet_y - 3.22}]
+via2 -0.24 $inv_in_y
+rect m3 [expr {$inv_out_x - 0.19}] 0.735 [expr {$inv_out_x + 0.19}] [expr {$inv_pfet_y - 1.035}]
 
 # shorted dummy: drains and gates on the rails, no in or out lines
 load lnta_dummy
@@ -273,20 +409,78 @@ proc bus_pin {name range y0 x1 x2} {
 
 proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
 
-# gm row: gmn and gmp interleaved as n5 p n5 p n4 p n5 p n5
+# Row of switched units with a dummy at each end, and the enable stubs of
+# each unit down to its footer line and up to its header line. The dummies'
+# rails reach the metal4 through stacks of their own.
+proc gm_row {prefix y0 kinds segments} {
+    global pitch in_x out_x in_bottom out_top foot_lines head_lines foot_stub_x foot_stub_end head_stub_x head_stub_end
+    global gmn foot_y head_y foot_buses head_buses source_x
+    set slot 0
+    set members {}
+    place lnta_dummy ${prefix}_dummy_left [expr {$pitch / 2.0}] $y0
+    foreach kind $kinds segment $segments {
+        incr slot
+        set xc [expr {$pitch * $slot + $pitch / 2.0}]
+        dict lappend members [expr {$kind eq $gmn ? $segment : 3 + $segment}] $xc
+        place lnta_unit_sw ${prefix}$slot $xc $y0
+        lassign $kind in out
+        bus_tap [expr {$xc + $in_x}] $in_bottom $in $y0
+        bus_tap [expr {$xc + $out_x}] $out_top $out $y0
+        foreach {stub_x stub_end line} [list $foot_stub_x $foot_stub_end [lindex $foot_lines $segment] \
+                $head_stub_x $head_stub_end [lindex $head_lines $segment]] {
+            set x [expr {$xc + $stub_x}]
+            rect m2 [expr {$x - 0.2}] [expr {min($stub_end, $line)}] [expr {$x + 0.2}] [expr {max($stub_end, $line)}]
+            via2 $x [expr {$y0 + $line}]
+        }
+    }
+    foreach bus {0 1 2 3} {
+        set xs [dict get $members $bus]
+        foreach yc [list $foot_y $head_y] offsets [list $foot_buses $head_buses] {
+            set y [expr {$y0 + $yc + [lindex $offsets $bus]}]
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] + $source_x - 0.2}] [expr {$y - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $source_x + 0.2}] [expr {$y + 0.2}]
+            foreach xc $xs { via2 [expr {$xc + $source_x}] $y }
+        }
+    }
+    incr slot
+    place lnta_dummy ${prefix}_dummy_right [expr {$pitch * $slot + $pitch / 2.0}] $y0
+    boundary_stacks 0 $y0
+    boundary_stacks [expr {$pitch * $slot}] $y0
+    return [expr {$pitch * ($slot + 1)}]
+}
+
+# gm row: gmn and gmp interleaved as n6 p n6 p p n6 p n6. Each segment's gmn
+# units sit in pairs mirrored about the row centre, and the two gmp units of
+# the switched segments sit at the centre, so that every gain step keeps the
+# row's centroid (the gmp centroid moves by a sixth of a pitch at -2.5 dB).
+# Segment 0 is always on, segments 1 and 2 follow seg_en_0 and seg_en_1.
 set gmn [list $gate_n_bus $out_n_bus]
 set gmp [list $gate_p_bus $out_p_bus]
+set gmp_segments {7 0 14 1 15 2 22 0}
+set gmn_left {1 2 3 4 5 6 8 9 10 11 12 13}
+set gmn_pattern {0 1 0 2 0 1 0 2 0 1 0 2}
 set kinds {}
-foreach group {5 5 4 5 5} {
-    for {set i 0} {$i < $group} {incr i} { lappend kinds $gmn }
-    lappend kinds $gmp
+set segments {}
+for {set slot 1} {$slot <= 28} {incr slot} {
+    if {[dict exists $gmp_segments $slot]} {
+        lappend kinds $gmp
+        lappend segments [dict get $gmp_segments $slot]
+        continue
+    }
+    set left [expr {$slot <= 14 ? $slot : 29 - $slot}]
+    lappend kinds $gmn
+    lappend segments [lindex $gmn_pattern [lsearch -exact $gmn_left $left]]
 }
-set kinds [lrange $kinds 0 end-1]
 set gm_y 0
-set gm_end [row xg $gm_y $kinds]
+set gm_end [gm_row xg $gm_y $kinds $segments]
+
+# The row's pfets share one n-well from the units' pfets to the header tops,
+# tied to vdd by the header rings: the units' own rings have no metal.
+set well_top [expr {$gm_y + $head_y + $head_w / 2.0 + 1.095}]
+rect nwell 0 [expr {$gm_y + $pfet_y + 1.4}] $gm_end $well_top
 
 # Am row above it, its gates on a metal4 rf bus below the vss strap
-set am_y 15
+set am_y 98
 set am_kinds {}
 for {set i 0} {$i < 15} {incr i} { lappend am_kinds [list $rf_bus $track_out] }
 set am_end [row xa $am_y $am_kinds]
@@ -298,16 +492,20 @@ set vss_left [list -4.5 [expr {-4.5 + $spine_w}]]
 set vdd_left [list [expr {-4.5 + $spine_w + $spine_gap}] [expr {-4.5 + 2 * $spine_w + $spine_gap}]]
 set vss_right [list [expr {$gm_end + 0.5}] [expr {$gm_end + 0.5 + $spine_w}]]
 set vdd_right [list [expr {$gm_end + 0.5 - $spine_gap - $spine_w}] [expr {$gm_end + 0.5 - $spine_gap}]]
-set spine_bottom [expr {$gm_y + $vss_strap_bottom}]
+# The gm row's vss strap lies over the footers and its vdd strap over the
+# headers. The vss spines run from the footers' strap to the Am row, the vdd
+# spines from the dummies' vdd stacks.
+set foot_strap [list [expr {$foot_y - $foot_w / 2.0 - 0.5}] [expr {$foot_y + $foot_w / 2.0 + 1.5}]]
+set head_strap [list [expr {$head_y - $head_w / 2.0 - 0.3}] [expr {$head_y + $head_w / 2.0 + 0.8}]]
+set spine_bottom [expr {$gm_y + [lindex $foot_strap 0]}]
 set spine_top [expr {$am_y + $vdd_strap_top}]
+set vdd_spine_bottom [expr {$gm_y + $vdd_strap_bottom}]
 
 # Metal5 over each strap, split at the 1.6 um metal5 space between vss and
-# vdd. The vdd spines start above the gm row's vss metal5, which therefore
-# runs into the vss spines. The Am row's vss metal5 ends short of the vdd
-# spines and reaches the vss spines through its metal4.
+# vdd. The Am row's vss metal5 ends short of the vdd spines and reaches the
+# vss spines through its metal4.
 set vss_m5_top 1.25
 set vdd_m5_bottom [expr {$vss_m5_top + $spine_gap}]
-set vdd_spine_bottom [expr {$gm_y + $vdd_m5_bottom}]
 
 proc spine {name x1 x2 y1 y2 pin_y} {
     rect m5 $x1 $y1 $x2 $y2
@@ -336,17 +534,36 @@ proc m5_strap {x1 x2 y1 y2} {
     }
 }
 
-foreach y0 [list $gm_y $am_y] {
-    strap [list $vss_left $vss_right] [expr {$y0 + $vss_strap_bottom}] [expr {$y0 + $vss_strap_top}] $spine_bottom
-    strap [list $vdd_left $vdd_right] [expr {$y0 + $vdd_strap_bottom}] [expr {$y0 + $vdd_strap_top}] $vdd_spine_bottom
-    m5_strap [lindex $vdd_left 0] [lindex $vdd_right 1] [expr {$y0 + $vdd_m5_bottom}] [expr {$y0 + $vdd_strap_top}]
+lassign $foot_strap foot_bottom foot_top
+lassign $head_strap head_bottom head_top
+strap [list $vss_left $vss_right] [expr {$gm_y + $foot_bottom}] [expr {$gm_y + $foot_top}] $spine_bottom
+# via3 and via4 painted on one spot leave only the later one, so the via4
+# under the right vdd spine keeps clear of the last unit's header stacks
+set vdd_right_clear [list [expr {$gm_end - 2 * $pitch + $pitch / 2.0 + 2.0}] [lindex $vdd_right 1]]
+strap [list $vdd_left $vdd_right_clear] [expr {$gm_y + $head_bottom}] [expr {$gm_y + $head_top}] $vdd_spine_bottom
+m5_strap [lindex $vss_left 0] [lindex $vss_right 1] [expr {$gm_y + $foot_bottom}] [expr {$gm_y + $foot_top}]
+m5_strap [lindex $vdd_left 0] [lindex $vdd_right 1] [expr {$gm_y + $head_bottom}] [expr {$gm_y + $head_top}]
+
+# the dummies' stacks to the spines at each end of the gm row
+foreach {x1 x2 spine} [list [lindex $vss_left 0] 1.11 $vss_left \
+        [expr {$gm_end - $pitch + 0.165}] [lindex $vss_right 1] $vss_right] {
+    rect m4 $x1 [expr {$gm_y + $vss_strap_bottom}] $x2 [expr {$gm_y + $vss_strap_top}]
+    rect via4 [expr {[lindex $spine 0] + 0.12}] [expr {$gm_y + $vss_strap_bottom}] [expr {[lindex $spine 1] - 0.12}] [expr {$gm_y + $vss_strap_top}]
 }
-m5_strap [lindex $vss_left 0] [lindex $vss_right 1] [expr {$gm_y + $vss_strap_bottom}] [expr {$gm_y + $vss_m5_top}]
+foreach {x1 x2 spine} [list 0.165 [lindex $vdd_left 1] $vdd_left \
+        [expr {$gm_end - $pitch + 0.165}] [lindex $vdd_right 1] [list [expr {$gm_end - $pitch + 1.4}] [lindex $vdd_right 1]]] {
+    rect m4 $x1 [expr {$gm_y + $vdd_strap_bottom}] $x2 [expr {$gm_y + $vdd_strap_top}]
+    rect via4 [expr {[lindex $spine 0] + 0.12}] [expr {$gm_y + $vdd_strap_bottom}] [expr {[lindex $spine 1] - 0.12}] [expr {$gm_y + $vdd_strap_top}]
+}
+
+strap [list $vss_left $vss_right] [expr {$am_y + $vss_strap_bottom}] [expr {$am_y + $vss_strap_top}] $spine_bottom
+strap [list $vdd_left $vdd_right] [expr {$am_y + $vdd_strap_bottom}] [expr {$am_y + $vdd_strap_top}] $vdd_spine_bottom
+m5_strap [lindex $vdd_left 0] [lindex $vdd_right 1] [expr {$am_y + $vdd_m5_bottom}] [expr {$am_y + $vdd_strap_top}]
 m5_strap [expr {[lindex $vdd_left 1] + $spine_gap}] [expr {[lindex $vdd_right 0] - $spine_gap}] \
     [expr {$am_y + $vss_strap_bottom}] [expr {$am_y + $vss_m5_top}]
 
-# pins halfway between the rows
-set pin_y [expr {($gm_y + $pfet_y + $am_y) / 2.0}]
+# pins halfway up the headers
+set pin_y [expr {$gm_y + $head_y}]
 foreach x_range [list $vss_left $vss_right] { spine vss {*}$x_range $spine_bottom $spine_top $pin_y }
 foreach x_range [list $vdd_left $vdd_right] { spine vdd {*}$x_range $vdd_spine_bottom $spine_top $pin_y }
 
@@ -375,16 +592,55 @@ set gate_p_end [expr {$pitch * [last_slot $kinds $gmp] + $pitch / 2.0 + $in_x + 
 bus $gate_n_bus $gm_y $core_left $gate_n_end
 bus $gate_p_bus $gm_y $core_left $gate_p_end
 set gate_m5_bottom [expr {$gm_y + [lindex $gate_n_bus 0]}]
-set gate_m5_top [expr {$spine_bottom - 1.6}]
-rect m5 $core_left $gate_m5_bottom $gate_n_end $gate_m5_top
+set gate_m5_top [expr {$gm_y + $vss_strap_bottom - 1.6}]
+set gate_m5_left [expr {[lindex $vss_left 1] + $spine_gap}]
+rect m5 $gate_m5_left $gate_m5_bottom $gate_n_end $gate_m5_top
 # Drawn as one array along the bus, the via4 made extresist leave the metal5
 # out of the network, so the cuts are grouped at the unit boundaries.
-for {set boundary 0} {$boundary * $pitch + 0.6 < $gate_n_end} {incr boundary} {
+for {set boundary 1} {$boundary * $pitch + 0.6 < $gate_n_end} {incr boundary} {
     set xb [expr {$boundary * $pitch}]
     rect via4 [expr {$xb - 0.6}] [expr {$gate_m5_bottom + 0.12}] [expr {$xb + 0.6}] [expr {$gate_m5_top - 0.12}]
 }
 bus_pin gate_n $gate_n_bus $gm_y $core_left [expr {$core_left + 1.0}]
 bus_pin gate_p $gate_p_bus $gm_y $core_left [expr {$core_left + 1.0}]
+
+# Enable lines on metal3 along the row: under the footers vdd (segment 0),
+# seg_en_0 and seg_en_1, over the headers vss, seg_en_0_b and seg_en_1_b. The
+# inverters stand left of the core, their rails on metal4 stubs from the
+# spines, and seg_en_0 and seg_en_1 come up to them from the pins.
+set line_end [expr {$gm_end - $pitch - 0.8}]
+set inv_y [expr {$gm_y + 78.0}]
+set inv_x {-8.5 -13.5}
+set vdd_drop_x 2.8
+lassign $foot_lines foot_vdd foot_en_0 foot_en_1
+lassign $head_lines head_vss head_en_0 head_en_1
+proc line {y x1 x2} { rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
+
+rect m3 [expr {$vdd_drop_x - 0.2}] [expr {$gm_y + $foot_vdd - 0.25}] [expr {$vdd_drop_x + 0.2}] [expr {$gm_y + $vdd_strap_top - 0.5}]
+via3 $vdd_drop_x [expr {$gm_y + $vdd_strap_top - 0.8}]
+line [expr {$gm_y + $foot_vdd}] [expr {$vdd_drop_x - 0.2}] $line_end
+
+lassign $vss_left spine_x1 spine_x2
+rect m4 $spine_x1 [expr {$gm_y + $head_vss - 0.9}] $spine_x2 [expr {$gm_y + $head_vss + 0.9}]
+via4_under [expr {$spine_x1 + 2.4}] [expr {$gm_y + $head_vss - 0.8}] [expr {$spine_x2 - 0.12}] [expr {$gm_y + $head_vss + 0.8}]
+rect via3 [expr {$spine_x1 + 0.1}] [expr {$gm_y + $head_vss - 0.2}] [expr {$spine_x1 + 2.0}] [expr {$gm_y + $head_vss + 0.2}]
+line [expr {$gm_y + $head_vss}] $spine_x1 $line_end
+
+set stub_left [expr {[lindex $inv_x end] - 2.0}]
+rect m4 $stub_left [expr {$inv_y - 1.0}] $spine_x2 [expr {$inv_y + 1.0}]
+via4_under [expr {$spine_x1 + 0.12}] [expr {$inv_y - 0.8}] [expr {$spine_x2 - 0.12}] [expr {$inv_y + 0.8}]
+rect m4 $stub_left [expr {$inv_y + $inv_pfet_y - 1.0}] [expr {[lindex $vdd_left 0] + 0.6}] [expr {$inv_y + $inv_pfet_y + 1.0}]
+
+foreach x $inv_x index {0 1} foot_y_line [list $foot_en_0 $foot_en_1] head_y_line [list $head_en_0 $head_en_1] {
+    place lnta_enable_inverter xinv$index $x $inv_y
+    set in_x_abs [expr {$x - 0.24}]
+    set out_x_abs [expr {$x + $inv_out_x}]
+    rect m3 [expr {$in_x_abs - 0.19}] [expr {$gm_y + $foot_y_line - 0.25}] [expr {$in_x_abs + 0.19}] [expr {$inv_y + $inv_in_y}]
+    line [expr {$gm_y + $foot_y_line}] [expr {$in_x_abs - 0.19}] $line_end
+    pin seg_en_$index m3 [expr {$in_x_abs - 0.19}] [expr {$gm_y + $foot_y_line + 4.0}] [expr {$in_x_abs + 0.19}] [expr {$gm_y + $foot_y_line + 6.0}]
+    rect m3 [expr {$out_x_abs - 0.19}] [expr {$inv_y + $inv_pfet_y - 1.2}] [expr {$out_x_abs + 0.19}] [expr {$gm_y + $head_y_line + 0.25}]
+    line [expr {$gm_y + $head_y_line}] [expr {$out_x_abs - 0.19}] $line_end
+}
 
 # out_n and out_p run the same length to the row end, where each drops on metal3
 set out_n_drop [expr {$gm_end + 3.6}]
@@ -418,16 +674,17 @@ rect m2 [expr {$clag_tap - 0.2}] $tap_low [expr {$clag_tap + 0.2}] $tap_high
 foreach y $clag_taps { via2 $clag_tap $y }
 bus_pin out_p $out_p_bus $gm_y [expr {$out_p_drop - 1.5}] [expr {$out_p_drop - 0.5}]
 
-# Rbn and Rbp below the gm row, ends up
+# Rbn and Rbp below the footers' enable lines, ends up
 set rbn_nx 10
 set rbn_seg 13.67
 set rbp_nx 40
 set rbp_seg 17.18
+set res_y [expr {$gm_y + [lindex $foot_lines end] - 13.0}]
 set rbn_x [expr {$gm_end - 5.0}]
-set rbn_y [expr {$gm_y - 16.5}]
+set rbn_y $res_y
 device sky130_fd_pr__res_high_po_0p69 rbn $rbn_x $rbn_y w 0.69 l $rbn_seg nx $rbn_nx snake 1 guard 1
 set rbp_x [expr {$rbn_x - 33.0}]
-set rbp_y [expr {$gm_y - 20.1}]
+set rbp_y [expr {$res_y - 3.6}]
 device sky130_fd_pr__res_high_po_0p69 rbp $rbp_x $rbp_y w 0.69 l $rbp_seg nx $rbp_nx snake 1 guard 1
 foreach {cell x y} [list rbn $rbn_x $rbn_y rbp $rbp_x $rbp_y] {
     select cell $cell
@@ -460,35 +717,40 @@ stack_li_m3 $rbp_rx $rbp_ry
 stack_li_m3 $rbp_lx $rbp_ly
 pin gate_p_fb m3 [expr {$rbp_lx - 0.3}] [expr {$rbp_ly - 0.4}] [expr {$rbp_lx + 0.3}] [expr {$rbp_ly + 0.4}]
 
-# C_lag's bottom plates to the right vss spine: the upper unit on metal3 from
-# the Am row's vss strap, the lower one from a metal4 drop off the gm row's
-# vss strap, below the out_n turn. A metal2 tap alone put about 19 ohm in
-# series with C_lag and cost about 3% of Gm.
+# C_lag's bottom plates to the right vss spine on metal3 bridges: the upper
+# unit from a metal4 patch under the spine above the out buses, the lower one
+# from a metal4 column off the footers' strap, right of the out_n drop. A
+# metal2 tap alone put about 19 ohm in series with C_lag and cost about 3% of Gm.
 lassign $vss_right drop_x1 drop_x2
 set bridge_x2 [expr {$clag_left + 1.0}]
-set lower_bottom [expr {$clag_bottom + 1.2}]
-set lower_top [expr {$rbn_ry - 1.0}]
-set upper_bottom [expr {$am_y + $vss_strap_bottom}]
-set upper_top [expr {$am_y + $vss_strap_top}]
-rect m4 $drop_x1 $lower_bottom $drop_x2 [expr {$gm_y + $vss_strap_bottom}]
-foreach {y1 y2} [list $lower_bottom $lower_top $upper_bottom $upper_top] {
-    rect m3 $drop_x1 $y1 $bridge_x2 $y2
-    rect via3 [expr {$drop_x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$drop_x2 - 0.1}] [expr {$y2 - 0.1}]
+set column_x1 [expr {$out_n_drop + 0.7}]
+set lower_bottom [expr {$gm_y + [lindex $gate_p_bus 0]}]
+set lower_top [expr {$gm_y + $vss_strap_bottom - 0.6}]
+set upper_bottom [expr {$gm_y + [lindex $out_p_bus 1] + 1.5}]
+set upper_top [expr {$upper_bottom + 5.0}]
+rect m4 $column_x1 [expr {$gm_y + $foot_top - 0.5}] $drop_x2 [expr {$gm_y + $vss_strap_bottom + 0.5}]
+rect m4 $drop_x1 $upper_bottom $drop_x2 $upper_top
+via4_under [expr {$drop_x1 + 0.12}] [expr {$upper_bottom + 0.12}] [expr {$drop_x1 + 2.2}] [expr {$upper_top - 0.12}]
+foreach {x1 y1 y2} [list $column_x1 $lower_bottom $lower_top [expr {$drop_x1 + 2.5}] $upper_bottom $upper_top] {
+    rect m3 $x1 $y1 $bridge_x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$drop_x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# resistor guard rings to vss: Rf from the Am rail, Rbp from the gm rail, Rbn through Rbp
+# Resistor guard rings to vss: Rf from the Am rail, Rbp from the footers'
+# vss strap on a metal2 drop that passes under the enable lines, Rbn through Rbp.
 set ring_x [expr {$rf_x - 3.43}]
 rect m2 $am_end [expr {$am_y - 0.48}] [expr {$ring_x + 0.13}] [expr {$am_y - 0.12}]
 via_box [expr {$ring_x - 0.085}] [expr {$am_y - 0.3}] [expr {$ring_x + 0.085}] [expr {$am_y + 0.3}] mcon_draw
 via1v $ring_x [expr {$am_y - 0.3}]
 
-set tie_x [expr {$pitch * 16 + 0.55}]
+set tie_x [expr {$pitch * 17}]
 set ring_y [expr {[lindex $rbp_box 3] - 0.21}]
-via2 $tie_x [expr {$gm_y - 0.3}]
-rect m3 [expr {$tie_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$tie_x + 0.2}] [expr {$gm_y - 0.1}]
+set tie_top [expr {$gm_y + $foot_bottom + 0.45}]
+stack [expr {$tie_x - 0.35}] [expr {$tie_x + 0.35}] [expr {$tie_x - 0.25}] [expr {$tie_top - 0.25}] \
+    [expr {$tie_x + 0.25}] [expr {$tie_top + 0.25}] [expr {$tie_top - 0.35}] [expr {$tie_top + 0.35}]
+rect m2 [expr {$tie_x - 0.3}] [expr {$ring_y - 0.2}] [expr {$tie_x + 0.3}] [expr {$tie_top + 0.3}]
 via_box [expr {$tie_x - 0.5}] [expr {$ring_y - 0.085}] [expr {$tie_x + 0.5}] [expr {$ring_y + 0.085}] mcon_draw
 via_box [expr {$tie_x - 0.4}] [expr {$ring_y - 0.13}] [expr {$tie_x + 0.4}] [expr {$ring_y + 0.13}] via1_draw
-via_box [expr {$tie_x - 0.4}] [expr {$ring_y - 0.14}] [expr {$tie_x + 0.4}] [expr {$ring_y + 0.14}] via2_draw
 rect li [expr {[lindex $rbp_box 2] - 0.3}] [expr {$rbn_y - 0.15}] [expr {[lindex $rbn_box 0] + 0.3}] [expr {$rbn_y + 0.15}]
 
 gds write $out_dir/lnta_core.gds

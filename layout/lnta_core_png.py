@@ -22,5 +22,7 @@ while not layer.at_end():
         node.visible = False
     layer.next()
 
+# the picture takes the core's own proportions, 1200 pixels wide
+box = view.active_cellview().layout().top_cell().dbbox()
 view.zoom_fit()
-view.save_image(png, 1800, 640)
+view.save_image(png, 1200, round(1200 * box.height() / box.width()))

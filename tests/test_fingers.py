@@ -58,3 +58,33 @@ def test_missing_cell_and_garbled_parameter_fail():
         fingers.merge(EXTRACTED.replace("ad=0.3 pd=2.0 as=0.3 ps=2.0\n+", "ad=0.3 pd=two as=0.3 ps=2.0\n+"), SCHEMATIC, "core")
     with pytest.raises(MeasurementError, match="not in the schematic"):
         fingers.merge(EXTRACTED, SCHEMATIC.replace("nfet_01v8_lvt", "nfet_01v8"), "core")
+
+
+
+SWITCHED = (CASES / "fingers_switched_extracted.spice").read_text()
+SWITCHED_SCHEMATIC = (CASES / "fingers_switched_schematic.spice").read_text()
+
+
+def test_one_model_in_two_sizes_merges_by_finger_width():
+    text = fingers.merge(SWITCHED, SWITCHED_SCHEMATIC, "core")
+    found = {}
+    for words in devices(text):
+        values = fingers.parameters(words[6:])
+        found[(tuple(sorted((words[1], words[3]))), words[2], values["w"])] = values["m"]
+    assert found == {
+        (("out", "s1"), "in", "5"): "1", (("out", "s2"), "in", "5"): "1", (("out", "s3"), "in", "5"): "1",
+        (("s1", "vss"), "en_a", "120"): "1", (("s2", "vss"), "en_a", "120"): "1", (("s3", "vss"), "en_b", "120"): "1",
+    }
+    assert "C0 s1 s2 0.1f" in text
+    assert fingers.count_fingers(text, "core") == fingers.count_fingers(SWITCHED, "core") == 24
+
+
+def test_two_sizes_of_one_finger_width_fail():
+    with pytest.raises(MeasurementError, match="two geometries of one finger width"):
+        fingers.merge(SWITCHED, SWITCHED_SCHEMATIC.replace(".ends\n", "XM4 source en vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=2\n.ends\n"), "core")
+
+def test_scaled_numbers_as_magic_writes_them():
+    assert fingers.number({"ps": "5.33688k"}, "ps", "X0") == pytest.approx(5336.88)
+    assert fingers.number({"ad": "2.5u"}, "ad", "X0") == pytest.approx(2.5e-6)
+    with pytest.raises(MeasurementError, match="no number for ps"):
+        fingers.number({"ps": "5.3x"}, "ps", "X0")

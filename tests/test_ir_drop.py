@@ -201,7 +201,7 @@ def test_receiver_instantiates_the_resistance_extracted_core(tmp_path):
 # Capacitors of the sign-off netlist in place of extresist's own
 
 SIGNOFF_CELL = """* extracted lnta_core
-.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p vdd vss
+.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd vss
 X0 out_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15
 Cw0 out_n vss 12f
 Cw1 gate_n out_n 3f
@@ -229,4 +229,45 @@ def test_signoff_netlist_without_capacitors_fails(tmp_path):
         ir_drop.signoff_capacitors(signoff)
     signoff.write_text(SIGNOFF_CELL.replace("Cw0 out_n vss 12f", "Cw0 out_n.n3 vss 12f"))
     with pytest.raises(MeasurementError):
+        ir_drop.signoff_capacitors(signoff)
+
+
+def test_split_inner_net_is_read_past(tmp_path):
+    nodes = (CASES / "ir_drop_network_nodes.txt").read_text().splitlines()
+    nodes.insert(1, 'killnode "a_120_340#"')
+    (tmp_path / "split_nodes.txt").write_text("\n".join(nodes) + "\n")
+    split = rc.read_extraction(CASES / "ir_drop_network.spice", tmp_path / "split_nodes.txt")
+    assert split.positions == network("ir_drop_network").positions
+
+
+SWITCHED_CELL = """* extracted lnta_core with switched units
+.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd vss
+X0 out_n gate_n net_5_0 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15
+X1 net_5_0 seg_en_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15
+X2 out_n gate_n net_5_3 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35
+X3 net_5_3 seg_en_0_b vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.15
+X4 seg_en_0_b seg_en_0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+X5 seg_en_0_b seg_en_0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+Cw0 out_n net_5_0 2f
+Cw1 gate_n net_5_3 1f
+Cw2 am_out seg_en_0_b 0.1f
+Cw3 net_5_0 net_5_3 0.5f
+Cw4 out_n vss 12f
+.ends lnta_core
+"""
+
+
+def test_capacitors_to_inner_nets_go_to_their_switched_supply(tmp_path):
+    signoff = tmp_path / "cells.spice"
+    signoff.write_text(SWITCHED_CELL)
+    assert ir_drop.signoff_capacitors(signoff) == [
+        "Cw0 out_n vss 2f", "Cw1 gate_n vdd 1f", "Cw2 am_out vss 0.1f", "Cw3 vss vdd 0.5f", "Cw4 out_n vss 12f",
+    ]
+
+
+def test_capacitor_to_an_inner_net_with_no_switch_on_fails(tmp_path):
+    signoff = tmp_path / "cells.spice"
+    # with its footer gate on a signal net, the inner net has no supply in full gain
+    signoff.write_text(SWITCHED_CELL.replace("X1 net_5_0 seg_en_0 vss", "X1 net_5_0 out_p vss"))
+    with pytest.raises(MeasurementError, match="net_5_0"):
         ir_drop.signoff_capacitors(signoff)

@@ -63,7 +63,9 @@ def segmented(text):
         if words and words[-1] == "lnta_unit" and words[1] in ("gate_n", "gate_p"):
             on = words[0] in ("xgn1", "xgp1")
             enables = "vdd vss" if on else "seg_en_0 seg_en_0_b"
-            line = f"{words[0]} {words[1]} {words[2]} {enables} {words[3]} {words[4]} lnta_unit_sw"
+            segment = 0 if on else 1
+            sources = f"source_n_{words[0][1:3]}_{segment} source_p_{words[0][1:3]}_{segment}"
+            line = f"{words[0]} {words[1]} {words[2]} {enables} {sources} {words[3]} {words[4]} lnta_unit_sw"
         out.append(line)
     return "\n".join(out) + "\n"
 
@@ -74,8 +76,8 @@ def test_reads_the_segmented_core():
 
 
 def test_segmented_unit_with_a_net_missing_is_no_unit():
-    text = segmented(NETLIST).replace("xgp1 gate_p out_p vdd vss vdd vss lnta_unit_sw", "xgp1 gate_p out_p vdd vdd vss lnta_unit_sw")
-    text = re.sub(r"(?m)^xgp\d+ gate_p out_p seg_en_0 seg_en_0_b vdd vss lnta_unit_sw\n", "", text)
+    text = segmented(NETLIST).replace("xgp1 gate_p out_p vdd vss source_n_gp_0", "xgp1 gate_p out_p vdd source_n_gp_0")
+    text = re.sub(r"(?m)^xgp\d+ gate_p out_p seg_en_0 seg_en_0_b .* lnta_unit_sw\n", "", text)
     with pytest.raises(MeasurementError, match="no gmp unit"):
         ratio_sweep.read_core(text)
 

@@ -110,6 +110,8 @@ Its far end is a port, so that the level above closes the loop} 1620 -130 0 0 0.
 T {gmn, 24 units: gmn/gmp 6.0, which recentres the gain that C_lag takes from the n path.
 Segment 0 (xgn1 to xgn12) always on, segment 1 (xgn13 to xgn18) on seg_en_0, segment 2 (xgn19 to xgn24) on seg_en_1} 0 140 0 0 0.3 0.3 {}
 C {lnta_unit_sw.sym} 0 240 0 0 {name=xgn1}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l2000 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l2001 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l1000 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l1001 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l56 sig_type=std_logic lab=gate_n}
@@ -117,6 +119,8 @@ C {devices/lab_pin.sym} 20 240 0 1 {name=l57 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 0 210 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 100 240 0 0 {name=xgn2}
+C {devices/lab_pin.sym} 120 260 0 1 {name=l2002 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 120 220 0 1 {name=l2003 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 80 260 0 0 {name=l1002 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 220 0 0 {name=l1003 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 240 0 0 {name=l60 sig_type=std_logic lab=gate_n}
@@ -124,6 +128,8 @@ C {devices/lab_pin.sym} 120 240 0 1 {name=l61 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 100 210 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 270 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 200 240 0 0 {name=xgn3}
+C {devices/lab_pin.sym} 220 260 0 1 {name=l2004 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 220 220 0 1 {name=l2005 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l1004 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l1005 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l64 sig_type=std_logic lab=gate_n}
@@ -131,6 +137,8 @@ C {devices/lab_pin.sym} 220 240 0 1 {name=l65 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 200 210 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 270 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 300 240 0 0 {name=xgn4}
+C {devices/lab_pin.sym} 320 260 0 1 {name=l2006 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 320 220 0 1 {name=l2007 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l1006 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 220 0 0 {name=l1007 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l68 sig_type=std_logic lab=gate_n}
@@ -138,6 +146,8 @@ C {devices/lab_pin.sym} 320 240 0 1 {name=l69 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 300 210 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 270 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 400 240 0 0 {name=xgn5}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l2008 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 420 220 0 1 {name=l2009 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l1008 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l1009 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l72 sig_type=std_logic lab=gate_n}
@@ -145,6 +155,8 @@ C {devices/lab_pin.sym} 420 240 0 1 {name=l73 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 400 210 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 270 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 500 240 0 0 {name=xgn6}
+C {devices/lab_pin.sym} 520 260 0 1 {name=l2010 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 520 220 0 1 {name=l2011 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 480 260 0 0 {name=l1010 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 220 0 0 {name=l1011 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 240 0 0 {name=l76 sig_type=std_logic lab=gate_n}
@@ -152,6 +164,8 @@ C {devices/lab_pin.sym} 520 240 0 1 {name=l77 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 500 210 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 600 240 0 0 {name=xgn7}
+C {devices/lab_pin.sym} 620 260 0 1 {name=l2012 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 620 220 0 1 {name=l2013 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l1012 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 220 0 0 {name=l1013 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l80 sig_type=std_logic lab=gate_n}
@@ -159,6 +173,8 @@ C {devices/lab_pin.sym} 620 240 0 1 {name=l81 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 600 210 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 270 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 700 240 0 0 {name=xgn8}
+C {devices/lab_pin.sym} 720 260 0 1 {name=l2014 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 720 220 0 1 {name=l2015 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 680 260 0 0 {name=l1014 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 220 0 0 {name=l1015 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 240 0 0 {name=l84 sig_type=std_logic lab=gate_n}
@@ -166,6 +182,8 @@ C {devices/lab_pin.sym} 720 240 0 1 {name=l85 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 700 210 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 800 240 0 0 {name=xgn9}
+C {devices/lab_pin.sym} 820 260 0 1 {name=l2016 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 820 220 0 1 {name=l2017 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l1016 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 220 0 0 {name=l1017 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l88 sig_type=std_logic lab=gate_n}
@@ -173,6 +191,8 @@ C {devices/lab_pin.sym} 820 240 0 1 {name=l89 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 800 210 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 270 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 900 240 0 0 {name=xgn10}
+C {devices/lab_pin.sym} 920 260 0 1 {name=l2018 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 920 220 0 1 {name=l2019 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l1018 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 220 0 0 {name=l1019 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l92 sig_type=std_logic lab=gate_n}
@@ -180,6 +200,8 @@ C {devices/lab_pin.sym} 920 240 0 1 {name=l93 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 900 210 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 1000 240 0 0 {name=xgn11}
+C {devices/lab_pin.sym} 1020 260 0 1 {name=l2020 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 1020 220 0 1 {name=l2021 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l1020 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 220 0 0 {name=l1021 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l96 sig_type=std_logic lab=gate_n}
@@ -187,6 +209,8 @@ C {devices/lab_pin.sym} 1020 240 0 1 {name=l97 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1000 210 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 0 380 0 0 {name=xgn12}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l2022 sig_type=std_logic lab=source_n_gmn_0}
+C {devices/lab_pin.sym} 20 360 0 1 {name=l2023 sig_type=std_logic lab=source_p_gmn_0}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l1022 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l1023 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l100 sig_type=std_logic lab=gate_n}
@@ -194,6 +218,8 @@ C {devices/lab_pin.sym} 20 380 0 1 {name=l101 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 410 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 100 380 0 0 {name=xgn13}
+C {devices/lab_pin.sym} 120 400 0 1 {name=l2024 sig_type=std_logic lab=source_n_gmn_1}
+C {devices/lab_pin.sym} 120 360 0 1 {name=l2025 sig_type=std_logic lab=source_p_gmn_1}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l1024 sig_type=std_logic lab=seg_en_0}
 C {devices/lab_pin.sym} 80 360 0 0 {name=l1025 sig_type=std_logic lab=seg_en_0_b}
 C {devices/lab_pin.sym} 80 380 0 0 {name=l104 sig_type=std_logic lab=gate_n}
@@ -201,6 +227,8 @@ C {devices/lab_pin.sym} 120 380 0 1 {name=l105 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 100 350 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 410 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 200 380 0 0 {name=xgn14}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l2026 sig_type=std_logic lab=source_n_gmn_1}
+C {devices/lab_pin.sym} 220 360 0 1 {name=l2027 sig_type=std_logic lab=source_p_gmn_1}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l1026 sig_type=std_logic lab=seg_en_0}
 C {devices/lab_pin.sym} 180 360 0 0 {name=l1027 sig_type=std_logic lab=seg_en_0_b}
 C {devices/lab_pin.sym} 180 380 0 0 {name=l108 sig_type=std_logic lab=gate_n}
@@ -208,6 +236,8 @@ C {devices/lab_pin.sym} 220 380 0 1 {name=l109 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 200 350 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 410 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 300 380 0 0 {name=xgn15}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l2028 sig_type=std_logic lab=source_n_gmn_1}
+C {devices/lab_pin.sym} 320 360 0 1 {name=l2029 sig_type=std_logic lab=source_p_gmn_1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l1028 sig_type=std_logic lab=seg_en_0}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l1029 sig_type=std_logic lab=seg_en_0_b}
 C {devices/lab_pin.sym} 280 380 0 0 {name=l112 sig_type=std_logic lab=gate_n}
@@ -215,6 +245,8 @@ C {devices/lab_pin.sym} 320 380 0 1 {name=l113 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 300 350 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 410 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 400 380 0 0 {name=xgn16}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l2030 sig_type=std_logic lab=source_n_gmn_1}
+C {devices/lab_pin.sym} 420 360 0 1 {name=l2031 sig_type=std_logic lab=source_p_gmn_1}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l1030 sig_type=std_logic lab=seg_en_0}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l1031 sig_type=std_logic lab=seg_en_0_b}
 C {devices/lab_pin.sym} 380 380 0 0 {name=l116 sig_type=std_logic lab=gate_n}
@@ -222,6 +254,8 @@ C {devices/lab_pin.sym} 420 380 0 1 {name=l117 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 400 350 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 410 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 500 380 0 0 {name=xgn17}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l2032 sig_type=std_logic lab=source_n_gmn_1}
+C {devices/lab_pin.sym} 520 360 0 1 {name=l2033 sig_type=std_logic lab=source_p_gmn_1}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l1032 sig_type=std_logic lab=seg_en_0}
 C {devices/lab_pin.sym} 480 360 0 0 {name=l1033 sig_type=std_logic lab=seg_en_0_b}
 C {devices/lab_pin.sym} 480 380 0 0 {name=l120 sig_type=std_logic lab=gate_n}
@@ -229,6 +263,8 @@ C {devices/lab_pin.sym} 520 380 0 1 {name=l121 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 500 350 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 410 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 600 380 0 0 {name=xgn18}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l2034 sig_type=std_logic lab=source_n_gmn_1}
+C {devices/lab_pin.sym} 620 360 0 1 {name=l2035 sig_type=std_logic lab=source_p_gmn_1}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l1034 sig_type=std_logic lab=seg_en_0}
 C {devices/lab_pin.sym} 580 360 0 0 {name=l1035 sig_type=std_logic lab=seg_en_0_b}
 C {devices/lab_pin.sym} 580 380 0 0 {name=l124 sig_type=std_logic lab=gate_n}
@@ -236,6 +272,8 @@ C {devices/lab_pin.sym} 620 380 0 1 {name=l125 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 600 350 0 1 {name=l126 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 410 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 700 380 0 0 {name=xgn19}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l2036 sig_type=std_logic lab=source_n_gmn_2}
+C {devices/lab_pin.sym} 720 360 0 1 {name=l2037 sig_type=std_logic lab=source_p_gmn_2}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l1036 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} 680 360 0 0 {name=l1037 sig_type=std_logic lab=seg_en_1_b}
 C {devices/lab_pin.sym} 680 380 0 0 {name=l128 sig_type=std_logic lab=gate_n}
@@ -243,6 +281,8 @@ C {devices/lab_pin.sym} 720 380 0 1 {name=l129 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l130 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 410 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 800 380 0 0 {name=xgn20}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l2038 sig_type=std_logic lab=source_n_gmn_2}
+C {devices/lab_pin.sym} 820 360 0 1 {name=l2039 sig_type=std_logic lab=source_p_gmn_2}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l1038 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} 780 360 0 0 {name=l1039 sig_type=std_logic lab=seg_en_1_b}
 C {devices/lab_pin.sym} 780 380 0 0 {name=l132 sig_type=std_logic lab=gate_n}
@@ -250,6 +290,8 @@ C {devices/lab_pin.sym} 820 380 0 1 {name=l133 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 800 350 0 1 {name=l134 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 410 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 900 380 0 0 {name=xgn21}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l2040 sig_type=std_logic lab=source_n_gmn_2}
+C {devices/lab_pin.sym} 920 360 0 1 {name=l2041 sig_type=std_logic lab=source_p_gmn_2}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l1040 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} 880 360 0 0 {name=l1041 sig_type=std_logic lab=seg_en_1_b}
 C {devices/lab_pin.sym} 880 380 0 0 {name=l136 sig_type=std_logic lab=gate_n}
@@ -257,6 +299,8 @@ C {devices/lab_pin.sym} 920 380 0 1 {name=l137 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 900 350 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 410 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 1000 380 0 0 {name=xgn22}
+C {devices/lab_pin.sym} 1020 400 0 1 {name=l2042 sig_type=std_logic lab=source_n_gmn_2}
+C {devices/lab_pin.sym} 1020 360 0 1 {name=l2043 sig_type=std_logic lab=source_p_gmn_2}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l1042 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} 980 360 0 0 {name=l1043 sig_type=std_logic lab=seg_en_1_b}
 C {devices/lab_pin.sym} 980 380 0 0 {name=l140 sig_type=std_logic lab=gate_n}
@@ -264,6 +308,8 @@ C {devices/lab_pin.sym} 1020 380 0 1 {name=l141 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1000 350 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 410 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 0 520 0 0 {name=xgn23}
+C {devices/lab_pin.sym} 20 540 0 1 {name=l2044 sig_type=std_logic lab=source_n_gmn_2}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l2045 sig_type=std_logic lab=source_p_gmn_2}
 C {devices/lab_pin.sym} -20 540 0 0 {name=l1044 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l1045 sig_type=std_logic lab=seg_en_1_b}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l144 sig_type=std_logic lab=gate_n}
@@ -271,6 +317,8 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l145 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 100 520 0 0 {name=xgn24}
+C {devices/lab_pin.sym} 120 540 0 1 {name=l2046 sig_type=std_logic lab=source_n_gmn_2}
+C {devices/lab_pin.sym} 120 500 0 1 {name=l2047 sig_type=std_logic lab=source_p_gmn_2}
 C {devices/lab_pin.sym} 80 540 0 0 {name=l1046 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} 80 500 0 0 {name=l1047 sig_type=std_logic lab=seg_en_1_b}
 C {devices/lab_pin.sym} 80 520 0 0 {name=l148 sig_type=std_logic lab=gate_n}
@@ -295,6 +343,8 @@ Half the balancing value, because its switched charge sets the TIAs' noise gain}
 T {gmp, 4 units: their gates set most of the Am output pole.
 xgp1 and xgp2 always on, xgp3 on seg_en_0, xgp4 on seg_en_1} 0 560 0 0 0.3 0.3 {}
 C {lnta_unit_sw.sym} 0 660 0 0 {name=xgp1}
+C {devices/lab_pin.sym} 20 680 0 1 {name=l2048 sig_type=std_logic lab=source_n_gmp_0}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l2049 sig_type=std_logic lab=source_p_gmp_0}
 C {devices/lab_pin.sym} -20 680 0 0 {name=l1048 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l1049 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l157 sig_type=std_logic lab=gate_p}
@@ -302,6 +352,8 @@ C {devices/lab_pin.sym} 20 660 0 1 {name=l158 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 100 660 0 0 {name=xgp2}
+C {devices/lab_pin.sym} 120 680 0 1 {name=l2050 sig_type=std_logic lab=source_n_gmp_0}
+C {devices/lab_pin.sym} 120 640 0 1 {name=l2051 sig_type=std_logic lab=source_p_gmp_0}
 C {devices/lab_pin.sym} 80 680 0 0 {name=l1050 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 640 0 0 {name=l1051 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 660 0 0 {name=l161 sig_type=std_logic lab=gate_p}
@@ -309,6 +361,8 @@ C {devices/lab_pin.sym} 120 660 0 1 {name=l162 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 100 630 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 690 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 200 660 0 0 {name=xgp3}
+C {devices/lab_pin.sym} 220 680 0 1 {name=l2052 sig_type=std_logic lab=source_n_gmp_1}
+C {devices/lab_pin.sym} 220 640 0 1 {name=l2053 sig_type=std_logic lab=source_p_gmp_1}
 C {devices/lab_pin.sym} 180 680 0 0 {name=l1052 sig_type=std_logic lab=seg_en_0}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l1053 sig_type=std_logic lab=seg_en_0_b}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l165 sig_type=std_logic lab=gate_p}
@@ -316,6 +370,8 @@ C {devices/lab_pin.sym} 220 660 0 1 {name=l166 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 690 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {lnta_unit_sw.sym} 300 660 0 0 {name=xgp4}
+C {devices/lab_pin.sym} 320 680 0 1 {name=l2054 sig_type=std_logic lab=source_n_gmp_2}
+C {devices/lab_pin.sym} 320 640 0 1 {name=l2055 sig_type=std_logic lab=source_p_gmp_2}
 C {devices/lab_pin.sym} 280 680 0 0 {name=l1054 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l1055 sig_type=std_logic lab=seg_en_1_b}
 C {devices/lab_pin.sym} 280 660 0 0 {name=l169 sig_type=std_logic lab=gate_p}

@@ -7,7 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {switchable bank unit: the lnta_unit inverter between a header and a footer} 0 -300 0 0 0.3 0.3 {}
+T {switchable bank unit: the lnta_unit inverter between a header and a footer.
+The sources are pins, which the units of one segment share, so that they are
+parallel devices: the extracted core then simulates as 32 devices, not 120} 0 -340 0 0 0.3 0.3 {}
 T {header, 300/0.15 in triode, about 11 ohm at tt, which takes 1.3% of Gm.
 It is 2.5 times the footer, because a pfet in triode has about
 4.5 times the resistance of an nfet of the same width} 160 -200 0 0 0.25 0.25 {}
@@ -91,5 +93,7 @@ C {devices/iopin.sym} -100 -100 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -100 -80 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -100 -60 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} -100 -40 0 0 {name=p4 lab=en_b}
-C {devices/iopin.sym} -100 -20 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -100 0 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} -100 -20 0 0 {name=p5 lab=source_n}
+C {devices/iopin.sym} -100 0 0 0 {name=p6 lab=source_p}
+C {devices/iopin.sym} -100 20 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -100 40 0 0 {name=p8 lab=vss}

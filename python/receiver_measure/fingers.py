@@ -1,7 +1,7 @@
 """Merge the parallel fingers of an extracted core back into devices of the schematic's geometry.
 
-Magic writes every finger as a device of its own, so the drawn core has 364
-MOSFETs where the schematic has 76, and a transient runs several times
+Magic writes every finger as a device of its own, so the drawn core has 616
+MOSFETs where the schematic has 146, and a transient runs several times
 slower. Fingers with the same nets, model, length and finger width are merged
 here into devices of the schematic's width and finger count, with m and mult
 set to the number of such devices. Every capacitor and resistor is kept as it
@@ -44,11 +44,17 @@ def parameters(words):
     return values
 
 
+# SPICE scale suffixes, which Magic writes on large areas and perimeters (5.33688k)
+SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALED = re.compile(rf"^({NUMBER})(meg|[tgkmunpf])?$", re.I)
+
+
 def number(values, name, line):
-    try:
-        return float(values[name])
-    except (KeyError, ValueError):
-        raise MeasurementError(f"no number for {name} in {line!r}") from None
+    match = SCALED.match(values.get(name, ""))
+    if not match:
+        raise MeasurementError(f"no number for {name} in {line!r}")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 def subcircuit(text, name):
@@ -67,7 +73,11 @@ def subcircuit(text, name):
 
 
 def schematic_geometry(text, cell):
-    """(width, fingers) of each MOS model in the schematic, from the cell's netlist."""
+    """(width, fingers) of each MOS model and finger width in the schematic, from the cell's netlist.
+
+    One model may come in several sizes (a unit's nfet and a footer), told apart
+    by their finger widths, which the layout keeps.
+    """
     geometry = {}
     for line in logical_lines(text):
         words = line.split()
@@ -78,9 +88,10 @@ def schematic_geometry(text, cell):
             continue
         values = parameters([word for word in words[1:] if "=" in word])
         width, fingers = number(values, "w", line), int(number(values, "nf", line))
-        known = geometry.setdefault(models[4], (width, fingers))
+        key = (models[4], round(width / fingers, 6))
+        known = geometry.setdefault(key, (width, fingers))
         if known != (width, fingers):
-            raise MeasurementError(f"{models[4]} has two geometries in the schematic, {known} and {(width, fingers)}")
+            raise MeasurementError(f"{models[4]} has two geometries of one finger width in the schematic, {known} and {(width, fingers)}")
     if not geometry:
         raise MeasurementError(f"no MOS device in the schematic of {cell}")
     return geometry
@@ -111,11 +122,14 @@ def merge(extracted_text, schematic_text, cell):
     merged = []
     for index, (key, group) in enumerate(sorted(groups.items())):
         model, gate, bulk, pair, length, finger_width = key
-        if model not in geometry:
+        sizes = {size: value for (name, size), value in geometry.items() if name == model}
+        if not sizes:
             raise MeasurementError(f"{model} is in the layout but not in the schematic")
-        width, fingers = geometry[model]
-        if abs(width / fingers - finger_width) > 1e-3 * finger_width:
-            raise MeasurementError(f"{model} fingers are {finger_width} um wide in the layout, {width / fingers:.6g} um in the schematic")
+        matching = [value for size, value in sizes.items() if abs(size - finger_width) <= 1e-3 * finger_width]
+        if not matching:
+            widths = ", ".join(f"{size:.6g}" for size in sorted(sizes))
+            raise MeasurementError(f"{model} fingers are {finger_width} um wide in the layout, {widths} um in the schematic")
+        width, fingers = matching[0]
         if group["count"] % fingers:
             raise MeasurementError(f"{group['count']} fingers of {model} on {pair} are no whole number of {fingers}-finger devices")
         copies = group["count"] // fingers

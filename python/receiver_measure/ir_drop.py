@@ -276,10 +276,36 @@ def write_stacks(path, stacks, voltages, positions):
                             f"{sign * (voltages[stack.top] - voltages[stack.terminal]) * 1e3:.4f}\n")
 
 
+# switch gates that are on in full gain, by polarity
+ON_GATES = {"n": ("vdd", "seg_en_0", "seg_en_1"), "p": ("vss", "seg_en_0_b", "seg_en_1_b")}
+
+
+def switched_rails(devices):
+    """The supply that each inner net reaches through a switch that is on in full gain.
+
+    devices holds (polarity, drain, gate, source) of the cell's MOSFETs. An
+    inner net between a bank device and its footer or header, or an enable
+    inverter's output, sits at AC ground on that supply.
+    """
+    rails = {}
+    for polarity, drain, gate, source in devices:
+        if gate not in ON_GATES[polarity]:
+            continue
+        for inner, rail in ((drain, source), (source, drain)):
+            if rail in ("vdd", "vss") and inner not in PORTS:
+                rails[inner] = rail
+    return rails
+
+
 def signoff_capacitors(netlist, cell=CELL):
-    """Capacitor lines of the sign-off netlist's cell, whose nets are the ports of the extracted core."""
+    """Capacitor lines of the sign-off netlist's cell, on the ports of the extracted core.
+
+    The resistance-extracted network names the inner nets otherwise, so a
+    capacitor to an inner net is put on the supply that the net's switch
+    holds it at in full gain, and one between two such nets is left out.
+    """
     lines = Path(netlist).read_text(errors="replace").splitlines()
-    inside, capacitors = False, []
+    inside, found, devices = False, [], []
     for line in lines:
         words = line.split()
         if words[:2] == [".subckt", cell]:
@@ -287,9 +313,23 @@ def signoff_capacitors(netlist, cell=CELL):
         elif inside and words[:1] == [".ends"]:
             break
         elif inside and words and words[0][0] in "cC":
-            if len(words) != 4 or any(net not in PORTS for net in (words[1].lower(), words[2].lower())):
-                raise MeasurementError(f"{netlist}: capacitor {line!r} is not between two ports of {cell}")
-            capacitors.append(line)
+            if len(words) != 4:
+                raise MeasurementError(f"{netlist}: capacitor {line!r} is not between two nets of {cell}")
+            found.append(words)
+        elif inside and words and words[0][0] in "xX" and len(words) > 5 and "fet_" in words[5]:
+            polarity = "p" if "pfet" in words[5] else "n"
+            devices.append((polarity, *(word.lower() for word in words[1:4])))
+    rails = switched_rails(devices)
+    capacitors = []
+    for words in found:
+        ends = []
+        for net in (words[1].lower(), words[2].lower()):
+            if net not in PORTS and net not in rails:
+                raise MeasurementError(f"{netlist}: capacitor {' '.join(words)!r} reaches {net}, "
+                                       f"neither a port of {cell} nor switched to a supply")
+            ends.append(net if net in PORTS else rails[net])
+        if ends[0] != ends[1]:
+            capacitors.append(f"{words[0]} {ends[0]} {ends[1]} {words[3]}")
     if not capacitors:
         raise MeasurementError(f"{netlist} holds no wiring capacitors of {cell}")
     return capacitors

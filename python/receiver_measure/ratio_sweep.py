@@ -126,8 +126,9 @@ def read_core(text):
         words = lines[number].lower().split()
         if not words or words[0].startswith(("*", "+")):
             continue
-        # a bank unit of the segmented core carries its enables (in out en en_b vdd vss)
-        if (words[-1], len(words)) in (("lnta_unit", 6), ("lnta_unit_sw", 8)):
+        # a bank unit of the segmented core carries its enables and its segment's
+        # source nets (in out en en_b source_n source_p vdd vss)
+        if (words[-1], len(words)) in (("lnta_unit", 6), ("lnta_unit_sw", 10)):
             if words[1] not in BANKS:
                 raise MeasurementError(f"a unit with its input on {words[1]}: {lines[number].strip()!r}")
             core.units.setdefault(BANKS[words[1]], []).append(number)

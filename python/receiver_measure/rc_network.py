@@ -120,7 +120,8 @@ def read_nodes(path):
     positions, labels = {}, defaultdict(int)
     for number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         line = raw.strip()
-        if not line or line.split()[0] in ("scale", "resist", "device"):
+        # killnode names a net that extresist has split into the pieces that follow
+        if not line or line.split()[0] in ("scale", "resist", "device", "killnode"):
             continue
         match = RNODE.match(line)
         if not match:
