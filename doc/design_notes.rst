@@ -584,6 +584,131 @@ The nf row is out of reach at ss_hot
   The harmonic-recombination baseband removes most of F_fold, and F_rf +
   F_bb reads 5.30 dB at ss_hot (3.83 dB at tt).
 
+Gain segments
+-------------
+
+Both banks are split into three segments for the gain steps. Segment 0 (12
+gmn and 2 gmp units) is always on, segment 1 (6 and 1) follows seg_en_0 and
+segment 2 (6 and 1) follows seg_en_1, so 18 and 3 units stay on at -2.5 dB and
+12 and 2 at -6 dB. Every bank unit is lnta_unit_sw, the unit inverter between
+a header (pfet_01v8 from vdd to the pfet's source) and a footer
+(nfet_01v8_lvt from the nfet's source to vss). The footer's gate is the
+segment's enable and the header's gate its inverse, from an inverter of the
+segment in the core. Segment 0 has its footers on vdd and its headers on vss,
+so that every enabled unit has the same switches in series. A disabled unit
+is off at both devices, and its drain stays on its bank's output with its
+junction alone. The units of a segment share their two source nets.
+
+We chose the header and footer over split gates, where each switchable
+segment would get gates of its own with their own couplers and self-bias
+resistors. The coupler of a disabled segment (0.625 pF a gmn unit) would then
+go from rf to a gate held at a rail, about 7.5 pF on rf at -6 dB, which
+breaks S11 in the reduced modes, and each segment would need two couplers and
+two self-bias resistors.
+
+==============================  ==================  ===========================================
+Device                          Size                Why
+==============================  ==================  ===========================================
+footer                          120/0.15 um, nf 4   about 6 ohm in triode at tt, 0.5% of Gm
+header                          300/0.15 um, nf 4   about 11 ohm at tt, 1.3% of Gm; a pfet in
+                                                    triode has about 4.5 times an nfet's
+                                                    resistance for its width
+enable inverter                 24/12 um, nf 4      edges of 1.3 ns or less (10 to 90%) into
+                                                    the seven header gates of a segment
+==============================  ==================  ===========================================
+
+The switches degenerate each device by gm R_on and add their own channel
+noise. Their cost in full gain, from the same benches on the extracted core
+before the segments (4970041) and with them, 20 mismatch samples for the
+balance:
+
+==========================  ======  ======  ======  ======
+Figure                      tt              ss_hot
+--------------------------  --------------  --------------
+(full gain, extracted)      before  after   before  after
+==========================  ======  ======  ======  ======
+nf_db (rf_noise)            4.261   4.294   5.643   5.685
+nf_rf_db (rf_noise)         2.875   2.884   3.888   3.894
+Gm, mS (rf_ac)              53.59   52.76   38.39   37.75
+S11 worst, dB (rf_ac)       -13.92  -14.06  -14.24  -14.53
+gain imbalance worst, dB    0.154   0.105   0.526   0.634
+phase imbalance worst, deg  15.62   15.99   18.16   18.67
+==========================  ======  ======  ======  ======
+
+Gm falls by 1.5% at tt and 1.6% at ss_hot, and the noise figure rises by
+0.03 dB at tt (0.21 dB of margin left against 4.5 dB) and 0.04 dB at ss_hot,
+where the row stays pending (5.68 dB). The switches make 0.27% of the output
+noise at 960 MHz at tt and 0.31% at ss_hot (switches_noise_pct). The rest of
+the rise is F_bb, which is referred to the source through the lower Gm.
+
+Each mode switches as intended. rf_ac at tt on the extracted core with
+``--at gain_code=0,1,2``:
+
+=========  ========  =========  ===========  ===============
+gain_code  Gm, mS    step, dB   nominal, dB  S11 worst, dB
+=========  ========  =========  ===========  ===============
+0          52.76     0          0            -14.06
+1          40.47     -2.30      -2.50        -14.20
+2          27.60     -5.63      -6.02        -14.35
+=========  ========  =========  ===========  ===============
+
+The steps are 0.2 and 0.4 dB smaller than the unit counts give. A likely
+cause is that a disabled unit's gates load the gate coupler less, and that
+the banks' output resistance rises as units go off, which improves the gate
+division and the current division into the mixer. No run here separates the
+two.
+
+Transients four times slower with a header and footer on each unit
+  With each switched unit's sources on nets of its own, no two units of a
+  segment were parallel, the merged core kept 120 devices where it had 8,
+  and rx_tran at tt ran out of its 20 minutes (the ramp start alone took 14
+  minutes on the extracted core, and the schematic core did not finish).
+  Merging the twin nets in ``make merged_core`` made the devices parallel,
+  but sign-off refuses an extraction with fewer devices than the schematic.
+  The units of a segment now share their source nets in the schematic and
+  on metal2 buses in the layout, which is the same circuit while the units
+  match, and the merged core has 32 devices. rx_tran at tt takes 11 minutes
+  for both starts.
+
+Stacked via3 and via4 lost in the layout
+  Magic keeps only the last of via3 and via4 painted on one spot, and it
+  does not paint via4 where metal5 is already drawn. The header line's vss
+  tap, the upper C_lag bridge and one unit's header stacks under the right
+  vdd spine lost their cuts, and LVS found the 14 always-on header gates on
+  a net of their own. The via3 and via4 of each tap now sit side by side,
+  and a via4 drawn after the spines clears the metal5 first. The via4 must
+  also be 1.18 um across or more, or Magic writes no cut to the GDS.
+
+Generator gate pads below the metal1 minimum area
+  The kit's generator draws each gate contact with a metal1 pad of 0.067
+  um2 (minimum 0.083). The units cover them with their metal1 gate straps,
+  but the switches and inverters, contacted at one end, left the pads at the
+  other end bare (120 DRC errors). Both ends now get a metal1 strap.
+
+extresist writes killnode for the inner nets
+  The resistance extraction splits every unlabelled net that carries
+  current, the switches' inner nets now among them, and marks each with a
+  killnode line, which rc_network did not read. The line names no node and
+  is skipped.
+
+Sign-off capacitors on inner nets
+  ir_drop replaces extresist's capacitors with the sign-off extraction's,
+  which were all between ports. The switched units add capacitors to their
+  inner nets, which the resistance-extracted network names otherwise. Each
+  such capacitor is now put on the supply that the net's switch holds it at
+  in full gain (a footer's or an inverter's nfet to vss, a header to vdd),
+  and one between two such nets is left out.
+
+Magic's scaled numbers
+  The extraction writes a large source perimeter as 5.33688k, which the
+  finger merge could not read. It now takes the SPICE scale suffixes.
+
+xschem exit status 10
+  A symbol pin declared as an input where the schematic has an iopin makes
+  xschem exit with status 10 and no message, although it writes the
+  netlist. Every pin of lnta_unit_sw and lnta_core is inout, as the other
+  symbols are.
+
 Benches
 -------
 

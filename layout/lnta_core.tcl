@@ -205,20 +205,20 @@ set out_top [expr {$track_out + 0.35}]
 
 # drain straps, in and out lines of an active unit
 proc unit_wiring {} {
-global pfet_y drain_y out_x in_x track_in track_out in_bottom out_top
-foreach x {-0.48 0.48} { via1v $x $drain_y }
-rect m2 -0.66 [expr {$drain_y - 0.18}] [expr {$out_x + 0.19}] [expr {$drain_y + 0.18}]
-foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y + 0.5}] }
-rect m2 -0.82 [expr {$pfet_y + 0.32}] [expr {$out_x + 0.19}] [expr {$pfet_y + 0.68}]
+    global pfet_y drain_y out_x in_x in_bottom out_top
+    foreach x {-0.48 0.48} { via1v $x $drain_y }
+    rect m2 -0.66 [expr {$drain_y - 0.18}] [expr {$out_x + 0.19}] [expr {$drain_y + 0.18}]
+    foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y + 0.5}] }
+    rect m2 -0.82 [expr {$pfet_y + 0.32}] [expr {$out_x + 0.19}] [expr {$pfet_y + 0.68}]
 
-rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 2.15}]
-# two via2 cuts from each gate strap to the in line, on a tab away from the device
-foreach {y1 y2} [list 0.72 1.4 -1.4 -0.72 [expr {$pfet_y - 2.07}] [expr {$pfet_y - 1.39}] \
-        [expr {$pfet_y + 1.39}] [expr {$pfet_y + 2.07}]] {
-    via2_pair $in_x $y1 $y2
-}
-rect m3 [expr {$out_x - 0.19}] [expr {$drain_y - 0.165}] [expr {$out_x + 0.19}] $out_top
-foreach y [list $drain_y [expr {$pfet_y + 0.5}]] { via2_line $out_x $y }
+    rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 2.15}]
+    # two via2 cuts from each gate strap to the in line, on a tab away from the device
+    foreach {y1 y2} [list 0.72 1.4 -1.4 -0.72 [expr {$pfet_y - 2.07}] [expr {$pfet_y - 1.39}] \
+            [expr {$pfet_y + 1.39}] [expr {$pfet_y + 2.07}]] {
+        via2_pair $in_x $y1 $y2
+    }
+    rect m3 [expr {$out_x - 0.19}] [expr {$drain_y - 0.165}] [expr {$out_x + 0.19}] $out_top
+    foreach y [list $drain_y [expr {$pfet_y + 0.5}]] { via2_line $out_x $y }
 }
 
 # Footer and header of a switched unit. Horizontal metal2 straps alternate

@@ -34,16 +34,23 @@ as schematics.
 ![LNTA core layout](doc/lnta_core_layout.png)
 
 The picture is made by `make layout_png` from the layout that
-`layout/lnta_core.tcl` draws. The 15 Am units sit in the upper row beside Rf,
-the 24 gmn and 4 gmp units share the lower row (n5 p n5 p n4 p n5 p n5, a
-dummy at each end of each row), C_lag (two MIM units) is on the right at the
-out_n pin, and the two serpentines below are Rbp and Rbn. vdd and vss run on
-metal4 straps with metal5 over them along both rows, fed at both ends from
-metal5 spines that carry a vdd and a vss pin on each side, with a via stack
-at every unit. The gm row's gates (gate_n, gate_p) run on metal4 buses below
-it, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
-buses between the rows, and Am's gates (rf) on a metal4 bus below the Am
-row. The core is 8,319 um2 (`signoff run signoff/lnta_core.toml`).
+`layout/lnta_core.tcl` draws. The 15 Am units sit in the top row beside Rf.
+The 24 gmn and 4 gmp units share the row below it (n6 p n6 p p n6 p n6, a
+dummy at each end of each row), each unit between its footer (below, to vss)
+and its header (above, to vdd), which switch it in and out with its gain
+segment. Each segment's gmn units sit in pairs mirrored about the row centre
+and the switched gmp units at the centre, so that every gain step keeps the
+row's centroid. C_lag (two MIM units) is on the right at the out_n pin, the
+two serpentines at the bottom are Rbp and Rbn, and the two inverters at the
+top left drive the headers of segments 1 and 2. vdd and vss run on metal4
+straps with metal5 over them, over the Am row and over the gm row's headers
+(vdd) and footers (vss), fed at both ends from metal5 spines that carry a vdd
+and a vss pin on each side, with a via stack on every source strap of every
+switch. The gm row's gates (gate_n, gate_p) run on metal4 buses below the
+units, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
+buses above them, the segment enables on metal3 lines under the footers and
+over the headers, and Am's gates (rf) on a metal4 bus below the Am row. The
+core's bounding box is 166 by 178 um.
 
 ## Results
 
