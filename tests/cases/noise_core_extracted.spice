@@ -1,5 +1,5 @@
 * lnta_core, flat as the extraction writes it: renumbered devices, port order and net names kept
-.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p vdd vss
+.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd vss
 X0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.58 as=0.725 ps=5.58 w=5 l=0.15
 X1 out_n gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.58 as=0.725 ps=5.58 w=10 l=0.35
 X2 out_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.58 as=0.725 ps=5.58 w=5 l=0.15

@@ -5,7 +5,7 @@ XM2 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=4 ad='int((nf+1)/2
 XM1 out in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=4 mult=1 m=1
 .ends
 
-.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p vdd vss
+.subckt lnta_core rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd vss
 *.PININFO rf:B rf_fb:B am_out:B gate_n:B gate_n_fb:B gate_p:B gate_p_fb:B out_n:B out_p:B vdd:B vss:B
 xam1 rf am_out vdd vss lnta_unit
 xam2 rf am_out vdd vss lnta_unit

@@ -13,9 +13,9 @@ vmix_p cop mix_p 0
 vmix_n con mix_n 0
 .ends rx_couplers
 
-.subckt lnta_rx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn ibias vdd vss
+.subckt lnta_rx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd vss
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss rx_couplers
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p vdd vss lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss lnta_core
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd vss tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd vss tia
@@ -35,7 +35,7 @@ rlo_0 lo_0_drive lo_0 25
 rlo_90 0 lo_90 25
 rlo_180 0 lo_180 25
 rlo_270 0 lo_270 25
-xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn ibias vdd 0 lnta_rx
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn vdd vdd ibias vdd 0 lnta_rx
 cload_ip bb_ip 0 2p
 vrf source 0 dc 0 ac 1
 rsource source rf_in 50 temp=-10.15
