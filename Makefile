@@ -16,6 +16,14 @@ all: netlist
 # signoff/rx.toml loads the model's modules into every simulation
 netlist: $(NETLISTS) $(OSDI)
 
+# gain_control behind its d_cosim wrapper, which gain_step loads into ngspice
+COSIM := build/rtl/gain_control_cosim.vvp
+netlist: $(COSIM)
+
+$(COSIM): rtl/gain_control_cosim.sv rtl/gain_control.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s gain_control_cosim -o $@ $^
+
 # xschem wants a writable ~/.xschem, so each netlist gets a home of its own
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem build/xschem_home/$*/.xschem
@@ -242,3 +250,23 @@ noise_density: netlist merged_core
 # xschem exports PNG only to a display: this needs xvfb-run (Debian package xvfb)
 pictures:
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.pictures doc
+
+# each gain mode's S11 and Gm (rf_ac), NF (rf_noise) and the model's IIP3 at
+# every corner, into doc/gain_modes.rst; RUN names the run. signoff sim still
+# judges the rows, which the reduced modes miss by design (Gm), so a bench
+# fails here only where a row was not measured.
+GAIN_CODES := 0,1,2
+GAIN_MODE_CORNERS := tt,ss_cold,ss_hot,ff_cold
+GAIN_MODE_BENCHES := rf_ac rf_noise model
+.PHONY: gain_modes
+gain_modes: netlist merged_core model
+	@test -n "$(RUN)" || { echo 'make gain_modes needs RUN="name of the run"'; exit 1; }
+	@mkdir -p build/gain_modes; for bench in $(GAIN_MODE_BENCHES); do \
+	  rm -rf build/gain_modes/$$bench; \
+	  signoff sim signoff/rx.toml $$bench --corner $(GAIN_MODE_CORNERS) --at gain_code=$(GAIN_CODES) -j 2 \
+	    --out build/gain_modes/$$bench > build/gain_modes/$$bench.log 2>&1 || \
+	    { grep -q '^row [^ ]*, missed' build/gain_modes/$$bench.log && ! grep -q ', not measured' build/gain_modes/$$bench.log; } || \
+	    { tail -n 5 build/gain_modes/$$bench.log; echo "$$bench failed, see build/gain_modes/$$bench.log"; exit 1; }; \
+	  head -n 12 build/gain_modes/$$bench.log; \
+	done
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.gain_modes build/gain_modes doc/gain_modes.rst "$(RUN)"

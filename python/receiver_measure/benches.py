@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, linearity, noise_estimate, noise_gain, supply_leads
+from . import budget, diagnosis, figures, gain_step, linearity, noise_estimate, noise_gain, supply_leads
 from .noise_table import report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
@@ -209,6 +209,7 @@ BENCHES = {
     "bb_noise": budget.bb_noise,
     "power_split": budget.power_split,
     "supply_leads": supply_leads.supply_leads,
+    "gain_step": gain_step.gain_step,
     "lnta_tones": diagnosis.lnta_tones,
     "held_tones": diagnosis.held_tones,
     "linear_tones": diagnosis.linear_tones,

@@ -23,10 +23,38 @@ SIMULATOR_FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|times
                              r"unable to open|cannot open|undefined parameter|incorrect model type", re.I | re.M)
 
 
-def deck_text(name, header, netlist):
+# The run's gain code sets the mode of the assembled model and of its
+# transistor reference. The block fits stay in full gain, because the model's
+# own enables take the mode's share of the fitted Gm.
+MODE_DECKS = ("model_ac", "receiver_ac")
+GAIN_CODES = (0, 1, 2, 3)
+
+
+def gain_code(text):
+    """The gain code as signoff gives it in SIGNOFF_GAIN_CODE (2.0 for --at gain_code=2), 0 when unset."""
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_GAIN_CODE is {text!r}, not a gain code") from None
+    if value not in GAIN_CODES:
+        raise MeasurementError(f"SIGNOFF_GAIN_CODE is {text!r}, not one of {GAIN_CODES}")
+    return int(value)
+
+
+def deck_text(name, header, netlist, code=0):
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace(".include header.spice", f'.include "{header}"')
-    return text.replace(".include cells.spice", f'.include "{netlist}"')
+    text = text.replace(".include cells.spice", f'.include "{netlist}"')
+
+    # A later .param wins in ngspice, so the deck's own gain_code=0 would
+    # override the header's from --at. Each deck ends with its mode instead.
+    lines = text.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise MeasurementError(f"{DECKS / name}.sp does not end with .end")
+    mode = code if name in MODE_DECKS else 0
+    return "\n".join(lines[:-1] + [f".param gain_code={mode}", ".end"]) + "\n"
 
 
 def swept_levels(name):
@@ -37,10 +65,10 @@ def swept_levels(name):
     return found.group(1).split()
 
 
-def simulate(name, folder, header, netlist, text=None):
+def simulate(name, folder, header, netlist, text=None, code=0):
     """Run one deck in the run folder; any simulator error fails the bench."""
     deck = folder / f"{name}.sp"
-    deck.write_text(text if text is not None else deck_text(name, header, netlist))
+    deck.write_text(text if text is not None else deck_text(name, header, netlist, code))
     log = folder / f"{name}.log"
     with log.open("w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -109,13 +137,13 @@ def run_tones(folder, lnta, supply):
     return rows
 
 
-def figures(folder, header, netlist, supply):
+def figures(folder, header, netlist, supply, code=0):
     for name in ("lnta_ac", "lnta_tran", "mixer_ac", "mixer_tran", "tia_ac", "tia_tran", "receiver_ac"):
-        simulate(name, folder, header, netlist)
+        simulate(name, folder, header, netlist, code=code)
     lnta, fit_error, mixer, tia = fit_blocks(folder)
     write_parameters(folder, lnta, mixer, tia)
 
-    simulate("model_ac", folder, header, netlist)
+    simulate("model_ac", folder, header, netlist, code=code)
     model_gm = fit.differential_gm(read_wrdata(folder / "model_carrier.txt"))
     receiver_gm = fit.differential_gm(read_wrdata(folder / "receiver_carrier.txt"),
                                       currents=("i(v.xrx.xcpl.vmix_p)", "i(v.xrx.xcpl.vmix_n)"))
@@ -167,12 +195,15 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         supply = float(os.environ["SIGNOFF_VDD"])
+        code = gain_code(os.environ.get("SIGNOFF_GAIN_CODE"))
     except KeyError as missing:
         sys.exit(f"model testbench: {missing} is not set; run it through signoff")
     except ValueError:
         sys.exit(f"model testbench: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a supply voltage")
+    except MeasurementError as error:
+        sys.exit(f"model testbench: {error}")
     try:
-        values = figures(folder, header, netlist, supply)
+        values = figures(folder, header, netlist, supply, code)
     except MeasurementError as error:
         sys.exit(f"model testbench failed: {error}")
     for name, value in values.items():

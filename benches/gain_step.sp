@@ -1,0 +1,113 @@
+* gain_step: the receiver steps full gain, -6 dB, -2.5 dB and back to full gain with the LO running, gain_control co-simulated in Icarus
+.include spice/lnta_rx.spice
+.include spice/tia.spice
+
+.param period={1/960e6}
+.param clock={1/26e6}
+
+* The wanted tone sits 4 MHz above the LO rather than rx_tran's 1 MHz, so that
+* the settling reads on windows of one baseband period (250 ns). The
+* conversion gain reads about 2.7 dB below rx_tran's there, because of the
+* TIA's 4.1 MHz pole, and the step sizes, as ratios at one frequency, do not
+* see it.
+.param offset=4e6
+
+* the first mode from the operating point, then three steps
+.param first=0.8u
+.param dwell=0.8u
+.param max_step=100p
+.csparam stop={first + 3*dwell}
+.csparam max_step={max_step}
+
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+
+* -50 dBm at LO + 4 MHz from 50 ohm
+vrf source 0 dc 0 sin(0 2m {1/period + offset})
+rsource source rf_in 50
+
+* four-phase 25% LO, 50 ps edges, 25 ohm drivers
+* Each phase is written as its low part, so that all four are high at the
+* operating point. The mixer nodes then start at the TIA input common mode
+* rather than floating, and the LNTA outputs start within 1 mV of their
+* running levels rather than 15 mV away and 0.8 us from them. The phases
+* overlap only in the first LO period.
+vlo_0 lo_0_drive 0 pulse({vlo} 0 {period/4} 50p 50p {3*period/4-50p} {period})
+vlo_90 lo_90_drive 0 pulse({vlo} 0 {period/2} 50p 50p {3*period/4-50p} {period})
+vlo_180 lo_180_drive 0 pulse({vlo} 0 {3*period/4} 50p 50p {3*period/4-50p} {period})
+vlo_270 lo_270_drive 0 pulse({vlo} 0 {period} 50p 50p {3*period/4-50p} {period})
+rlo_0 lo_0_drive lo_0 25
+rlo_90 lo_90_drive lo_90 25
+rlo_180 lo_180_drive lo_180 25
+rlo_270 lo_270_drive lo_270 25
+
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx
+
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+* control clock, 26 MHz with 500 ps edges, rising at clock/2 + k clock
+vclk clk 0 pulse(0 {vdd} {clock/2} 500p 500p {clock/2-500p} {clock})
+
+* Each strobe is the clock period that starts at the falling edge before a
+* step, and the code changes one period ahead of it, so both are set up half a
+* period before the rising edge that takes them. The enables change there.
+.param strobe_1={floor(first/clock)*clock}
+.param strobe_2={floor((first + dwell)/clock)*clock}
+.param strobe_3={floor((first + 2*dwell)/clock)*clock}
+.param edge=500p
+
+* reset released at the second falling edge
+vrst rst_n 0 pwl(0 0 {2*clock} 0 {2*clock + edge} {vdd})
+
+* load strobes
+vload load 0 pwl(0 0
++ {strobe_1} 0 {strobe_1 + edge} {vdd} {strobe_1 + clock} {vdd} {strobe_1 + clock + edge} 0
++ {strobe_2} 0 {strobe_2 + edge} {vdd} {strobe_2 + clock} {vdd} {strobe_2 + clock + edge} 0
++ {strobe_3} 0 {strobe_3 + edge} {vdd} {strobe_3 + clock} {vdd} {strobe_3 + clock + edge} 0)
+
+* gain code 2 (-6 dB), then 1 (-2.5 dB), then 0 (full gain)
+vcode_1 code_1 0 pwl(0 0
++ {strobe_1 - clock} 0 {strobe_1 - clock + edge} {vdd}
++ {strobe_2 - clock} {vdd} {strobe_2 - clock + edge} 0)
+vcode_0 code_0 0 pwl(0 0
++ {strobe_2 - clock} 0 {strobe_2 - clock + edge} {vdd}
++ {strobe_3 - clock} {vdd} {strobe_3 - clock + edge} 0)
+
+* logic inputs at half the supply
+* XSPICE bridges and d_cosim default to 1 ns of delay. The bridges get 10 ps,
+* and the logic's own 1 ns stays as a gate delay.
+acontrol [code_1 code_0 load rst_n clk] [code_1_d code_0_d load_d rst_n_d clk_d] control_in
+.model control_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* gain_control behind its d_cosim wrapper; vlnggen and ivlng take the first
+* node of a vector as its most significant bit
+alogic [code_1_d code_0_d load_d rst_n_d clk_d] [seg_en_1_d seg_en_0_d] gain_logic
+.model gain_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gain_control_cosim.vvp"]
+
+* enables at vdd levels with 200 ps edges, through 500 ohm for the output
+* resistance of the driving cell
+aenable [seg_en_1_d seg_en_0_d] [seg_en_1_drive seg_en_0_drive] enable_out
+.model enable_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+renable_1 seg_en_1_drive seg_en_1 500
+renable_0 seg_en_0_drive seg_en_0 500
+
+* The maximum step is 100 ps, as in clocked_noise_gain, rather than rx_tran's
+* 20 ps (STEP_CHECK).
+* XSPICE lowers trtol from 7 to 1 for the whole circuit once any A device is
+* in it, which makes the run slower and its time steps unlike every other
+* bench's; xtrtol keeps the default.
+.control
+set xtrtol=7
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd)
+tran 130.2083333p $&stop 0 $&max_step
+
+* eight points an LO period on a uniform grid, which keeps the table small
+linearize
+set wr_vecnames
+set wr_singlescale
+wrdata gain_step.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd)
+.endc
+.end
