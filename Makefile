@@ -258,13 +258,14 @@ pictures:
 GAIN_CODES := 0,1,2
 GAIN_MODE_CORNERS := tt,ss_cold,ss_hot,ff_cold
 GAIN_MODE_BENCHES := rf_ac rf_noise model
+GAIN_MODE_FLAGS ?=
 .PHONY: gain_modes
 gain_modes: netlist merged_core model
 	@test -n "$(RUN)" || { echo 'make gain_modes needs RUN="name of the run"'; exit 1; }
 	@mkdir -p build/gain_modes; for bench in $(GAIN_MODE_BENCHES); do \
 	  rm -rf build/gain_modes/$$bench; \
 	  signoff sim signoff/rx.toml $$bench --corner $(GAIN_MODE_CORNERS) --at gain_code=$(GAIN_CODES) -j 2 \
-	    --out build/gain_modes/$$bench > build/gain_modes/$$bench.log 2>&1 || \
+	    $(GAIN_MODE_FLAGS) --out build/gain_modes/$$bench > build/gain_modes/$$bench.log 2>&1 || \
 	    { grep -q '^row [^ ]*, missed' build/gain_modes/$$bench.log && ! grep -q ', not measured' build/gain_modes/$$bench.log; } || \
 	    { tail -n 5 build/gain_modes/$$bench.log; echo "$$bench failed, see build/gain_modes/$$bench.log"; exit 1; }; \
 	  head -n 12 build/gain_modes/$$bench.log; \

@@ -5,16 +5,18 @@
 .param period={1/960e6}
 .param clock={1/26e6}
 
-* The wanted tone sits 4 MHz above the LO rather than rx_tran's 1 MHz, so that
-* the settling reads on windows of one baseband period (250 ns). The
-* conversion gain reads about 2.7 dB below rx_tran's there, because of the
-* TIA's 4.1 MHz pole, and the step sizes, as ratios at one frequency, do not
-* see it.
-.param offset=4e6
+* The wanted tone sits 1 MHz above the LO, as in rx_tran, because the step
+* sizes move with the baseband frequency. On the schematic a 4 MHz tone read
+* the -6 dB step 0.38 dB smaller than rf_ac's held-on Gm does. The post script
+* fits the tone and a level to windows of half a baseband period (500 ns),
+* which read the wanted sideband as a whole period would, with baseband
+* offset and image left out, and so keep the record short.
+.param offset=1e6
 
-* the first mode from the operating point, then three steps
-.param first=0.8u
-.param dwell=0.8u
+* the first mode from the operating point, then three steps, each mode long
+* enough to show a settling of up to 0.8 us on 500 ns windows
+.param first=1.3u
+.param dwell=1.3u
 .param max_step=100p
 .csparam stop={first + 3*dwell}
 .csparam max_step={max_step}
@@ -22,7 +24,7 @@
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
 
-* -50 dBm at LO + 4 MHz from 50 ohm
+* -50 dBm at LO + 1 MHz from 50 ohm
 vrf source 0 dc 0 sin(0 2m {1/period + offset})
 rsource source rf_in 50
 

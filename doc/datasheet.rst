@@ -360,6 +360,38 @@ stay within 10 mV of their final values.
    :start-after: .. <transient>
    :end-before: .. </transient>
 
+Gain steps
+~~~~~~~~~~
+
+The LNTA has two reduced-gain modes. Each switches off units of both banks
+in proportion, through the footer and header of every unit, so gmn/gmp stays
+as in full gain, and Am and Rf stay on in every mode. gain_control takes a
+gain code when load is high at a rising edge of the 26 MHz control clock and
+changes both segment enables together on that edge. Reset selects full gain.
+
+=========  ==================  ===========  ===========  ===========
+Gain code  Mode                gmn units    gmp units    seg_en[1:0]
+=========  ==================  ===========  ===========  ===========
+0          full gain           24           4            11
+1          -2.5 dB             18           3            01
+2          -6 dB               12           2            00
+3          reserved, full      24           4            11
+=========  ==================  ===========  ===========  ===========
+
+The gain_step testbench runs the receiver with the LO running and
+gain_control co-simulated in Icarus, and steps from full gain to -6 dB,
+-2.5 dB and back to full gain. The tone is at LO + 1 MHz at -50 dBm, and each
+mode's conversion gain is rx_tran's wanted sideband, read over the last
+500 ns of the mode. The settling runs from the enable edge until the wanted
+amplitude over a sliding 500 ns window stays within 0.1 dB of the mode's
+final value, and am_out, out_p, out_n and the TIA output common modes within
+10 mV. At tt on the extracted core (signoff sim of gain_step) the steps read
+-5.44, +3.24 and +2.20 dB against -6.02, +3.52 and +2.50 dB, and each step
+settles in 0.57 to 0.59 us. The -6 dB step misses the project's 0.5 dB row
+there, as Design notes, section Gain steps, explains. Each mode's S11, Gm,
+noise figure and model IIP3 at every corner are in the Gain modes table,
+made by ``make gain_modes``.
+
 Power
 ~~~~~
 

@@ -711,6 +711,63 @@ The conb_1 padding wants master names
   ``sky130_fd_sc_hd__conb_1`` itself. The synchroniser's constant input
   needs that tie cell.
 
+Gain steps
+----------
+
+gain_step runs lnta_rx with the LO running and gain_control co-simulated in
+Icarus, and steps full gain, -6 dB, -2.5 dB and full gain again. Figures are
+from ``signoff sim signoff/rx.toml gain_step`` at tt on the extracted core,
+unless an entry says otherwise.
+
+XSPICE devices lowered trtol for the whole receiver
+  ngspice sets trtol to 1 for the whole circuit once it holds any XSPICE A
+  device, here the bridges and d_cosim, while every other bench runs at the
+  default of 7. The run log says so ("Reducing trtol to 1 for xspice 'A'
+  devices"). ``set xtrtol=7`` before the transient keeps the default, so
+  gain_step takes its time steps as rx_tran does.
+
+Slow start with the LO held low at the operating point
+  With every LO phase low at t = 0, all mixer switches are off at the
+  operating point and the mixer side of the output couplers sits at 0.15 V.
+  The LNTA outputs then started 15 mV from their running level and took
+  about 0.8 us to come within 1 mV (means over 500 ns windows, schematic).
+  The bench writes each LO phase as its low part, so all four are high at
+  the operating point, and the outputs start within 1 mV of their running
+  level. The phases overlap only in the first LO period.
+
+Step sizes move with the baseband frequency
+  A first gain_step put the tone 4 MHz above the LO, so that a whole period
+  fitted a 250 ns window. On the schematic it read the -6 dB step as
+  -5.29 dB, where rf_ac gives -5.67 dB of held-on Gm. The likely cause is
+  that the running mixer shows each bank the TIA input impedance, which
+  rises with frequency as the OTA's loop gain falls, so that the bank's own
+  output conductance, which falls with the units switched off, takes a
+  larger share of its current. The bench went back to rx_tran's 1 MHz. Its
+  post script fits the tone and a DC level to windows of half a period
+  (500 ns), which reads the wanted sideband as a whole period does, with any
+  baseband offset and the image left out, and keeps the record at 5.2 us.
+
+The -6 dB step misses its row by 0.08 dB at tt
+  gain_step reads the steps as -5.44, +3.24 and +2.20 dB against -6.02,
+  +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives 31.22 dB at
+  tt). Held on, rf_ac gives Gm of 52.76, 40.47 and 27.60 mS at tt, steps of
+  -2.30 and -5.63 dB. A switched-off unit takes its output conductance with
+  it, so the units left on deliver a larger share of their current to the
+  mixer and the steps come out smaller than the unit counts. The row
+  gain_step_size stands in signoff/pending. The unit counts are fixed by
+  the interface, so the fix is a change of the design, such as a load that
+  follows the units switched off.
+
+Settling and wall time
+  The settling is counted from the enable edge at the seg_en pins to the end
+  of the first 500 ns window after which every window stays within 0.1 dB
+  of the mode's last and every level (am_out, out_p, out_n and the TIA
+  output common modes) within 10 mV. It reads 0.57 to 0.59 us, the 500 ns
+  window included. The 5.2 us
+  record takes 10.6 minutes at tt on the extracted core, extraction
+  included, and did not finish in 20 minutes on the schematic, whose bank
+  units are separate instances.
+
 Linearity records
 -----------------
 

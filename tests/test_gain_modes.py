@@ -63,6 +63,28 @@ def test_table_known_answer(tmp_path):
     assert ff_mid[6] == f"{20 * math.log10(0.75):+.2f}"
 
 
+def test_corners_split_over_runs(tmp_path):
+    write_runs(tmp_path)
+    for corner in ("ss_hot", "ff_cold"):
+        for code in GM_MS:
+            folder = gain_modes.run_folder(tmp_path, "model", corner, code)
+            moved = tmp_path / "model_hot" / folder.relative_to(tmp_path / "model")
+            moved.parent.mkdir(parents=True, exist_ok=True)
+            folder.rename(moved)
+    assert gain_modes.run_folder(tmp_path, "model", "ss_hot", 1).parts[-4] == "model_hot"
+    values, views = gain_modes.collect(tmp_path)
+    assert values[("ff_cold", 2)]["iip3"] == pytest.approx(-3.0)
+
+
+def test_run_twice_fails(tmp_path):
+    write_runs(tmp_path)
+    folder = gain_modes.run_folder(tmp_path, "rf_noise", "tt", 1)
+    copy = tmp_path / "rf_noise_again" / folder.relative_to(tmp_path / "rf_noise")
+    copy.mkdir(parents=True)
+    with pytest.raises(MeasurementError, match="more than once"):
+        gain_modes.collect(tmp_path)
+
+
 def test_extracted_core_is_named(tmp_path):
     write_runs(tmp_path, cells=EXTRACTED_CELLS)
     values, views = gain_modes.collect(tmp_path)

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +14,9 @@ STEP = 1 / 960e6 / 8
 VDD = 1.8
 RF_AMPLITUDE = 2e-3
 FULL_AMPLITUDE = 50e-3
-FIRST = 0.8e-6
-DWELL = 0.8e-6
-WINDOW = 250e-9
+FIRST = 1.3e-6
+DWELL = 1.3e-6
+WINDOW = 500e-9
 EDGES = (FIRST, FIRST + DWELL, FIRST + 2 * DWELL)
 STATES = ((1, 1), (0, 0), (0, 1), (1, 1))
 
@@ -82,33 +83,65 @@ def test_known_gains_and_steps():
 def test_exact_modes_settle_within_one_window():
     values = gain_step.gain_step_figures(record())
     assert values["step_error_db"] < 0.01
-    assert values["settle_us"] == pytest.approx(0.25, abs=0.01)
-    assert values["settle_start_us"] == pytest.approx(0.25, abs=0.01)
+    assert values["settle_us"] == pytest.approx(0.5, abs=0.01)
+    assert values["settle_start_us"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_window_fit_against_least_squares():
+    t = np.arange(0.0, 2e-6, STEP)
+    x = 0.02 + 0.05 * np.cos(2 * math.pi * 1e6 * t + 0.7) + 0.01 * np.cos(2 * math.pi * 960e6 * t)
+    x = x * (1 + 0.2 * (t > 0.9e-6))
+    ends = np.array([0.6e-6, 1.1e-6, 1.7e-6])
+    fitted = gain_step.sliding_fit(t, x, 1e6, WINDOW, ends)
+    for end, phasor in zip(ends, fitted):
+        inside = (t >= end - WINDOW) & (t <= end)
+        phase = 2 * math.pi * 1e6 * t[inside]
+        basis = np.column_stack([np.ones(inside.sum()), np.cos(phase), np.sin(phase)])
+        _, cosine, sine = np.linalg.lstsq(basis, x[inside], rcond=None)[0]
+        assert phasor == pytest.approx(cosine - 1j * sine, abs=2e-4)
+    assert abs(fitted[0]) == pytest.approx(0.05, rel=1e-3)
+    assert abs(fitted[2]) == pytest.approx(0.06, rel=1e-3)
+
+
+def test_baseband_offset_and_image_leave_the_gain():
+    clean = gain_step.gain_step_figures(record())
+    table = record()
+    table.columns["v(bb_ip)"] = table.columns["v(bb_ip)"] + 10e-3
+    phase = 2 * math.pi * gain_step.TONE_OFFSET_HZ * table.scale
+    image = 5e-3 * np.cos(phase)
+    table.columns["v(bb_qp)"] = table.columns["v(bb_qp)"] + image / 2
+    table.columns["v(bb_qn)"] = table.columns["v(bb_qn)"] - image / 2
+    values = gain_step.gain_step_figures(table)
+    # Q gains 5 mV in phase with I: V_Q = j A + 0.005, so the wanted sideband is |2A - 0.005 j| / 2
+    expected = 20 * math.log10(abs(2 * FULL_AMPLITUDE - 0.005j) / 2 / RF_AMPLITUDE)
+    assert values["conversion_gain_full_db"] == pytest.approx(expected, abs=1e-3)
+    assert clean["conversion_gain_full_db"] == pytest.approx(20 * math.log10(FULL_AMPLITUDE / RF_AMPLITUDE), abs=1e-3)
 
 
 def test_level_settling_known_answer():
     # 50 mV for 0.3 us: the window mean is off by more than 10 mV while over
-    # 50 ns of it is in the window, which ends up to 200 ns after it
+    # 100 ns of it is in the window, which ends up to 400 ns after it
     values = gain_step.gain_step_figures(record(level_steps={2: ("cm_i", 50e-3, 0.3e-6)}))
-    assert values["settle_2_us"] == pytest.approx(0.5, abs=0.01)
-    assert values["settle_us"] == pytest.approx(0.5, abs=0.01)
+    assert values["settle_2_us"] == pytest.approx(0.7, abs=0.01)
+    assert values["settle_us"] == pytest.approx(0.7, abs=0.01)
 
 
 def test_amplitude_settling_known_answer():
-    # 5% high for 0.2 us: outside 0.1 dB while more than 58 ns of it is in the window
+    # 5% high for the first 0.2 us: the first window holds all of it, and
+    # every window that ends 0.7 us after the step holds none
     values = gain_step.gain_step_figures(record(amplitude_steps={1: (0.05, 0.2e-6)}))
-    inside = WINDOW * (10 ** (0.1 / 20) - 1) / 0.05
-    assert values["settle_1_us"] == pytest.approx((0.2e-6 + WINDOW - inside) * 1e6, abs=0.005)
+    assert 0.51 < values["settle_1_us"] < 0.7
+    assert values["settle_2_us"] == pytest.approx(0.5, abs=0.01)
 
 
 @pytest.mark.parametrize("slow", [1, 3])
 def test_worst_settling_in_both_orders(slow):
     other = 4 - slow
     values = gain_step.gain_step_figures(record(level_steps={slow: ("out_p", 50e-3, 0.3e-6),
-                                                             other: ("out_n", -50e-3, 0.1e-6)}))
-    assert values["settle_us"] == pytest.approx(0.5, abs=0.01)
-    assert values[f"settle_{slow}_us"] == pytest.approx(0.5, abs=0.01)
-    assert values[f"settle_{other}_us"] == pytest.approx(0.3, abs=0.01)
+                                                             other: ("out_n", -50e-3, 0.15e-6)}))
+    assert values["settle_us"] == pytest.approx(0.7, abs=0.01)
+    assert values[f"settle_{slow}_us"] == pytest.approx(0.7, abs=0.01)
+    assert values[f"settle_{other}_us"] == pytest.approx(0.55, abs=0.01)
 
 
 @pytest.mark.parametrize("ratios, worst", [((1.0, 0.4, 0.6, 0.8), 1), ((1.0, 0.5, 0.75, 1.1), 3)])
@@ -129,7 +162,7 @@ def test_mode_still_settling_at_its_end_fails():
 
 def test_skewed_enables_are_one_step():
     values = gain_step.gain_step_figures(record(skew=2e-9))
-    assert values["settle_us"] == pytest.approx(0.25, abs=0.01)
+    assert values["settle_us"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_enables_that_miss_a_step_fail():
@@ -177,6 +210,13 @@ def test_missing_column_fails():
 CONTROL_LINES = (".param", ".model", "vclk", "vrst", "vload", "vcode_", "acontrol", "alogic", "aenable", "renable_")
 
 
+def bench_parameter(name):
+    """A time parameter of benches/gain_step.sp in seconds, written in us or ns."""
+    text = (Path(__file__).parents[1] / "benches" / "gain_step.sp").read_text()
+    value, unit = re.search(rf"(?m)^\.param {name}=([0-9.]+)([un])$", text).groups()
+    return float(value) * {"u": 1e-6, "n": 1e-9}[unit]
+
+
 def control_deck(root):
     """benches/gain_step.sp cut down to its control sources, gain_control and the enable drivers."""
     logical = []
@@ -189,7 +229,7 @@ def control_deck(root):
     return "\n".join([
         "* gain_step control only", ".param vdd=1.8", "vdd vdd 0 {vdd}", *kept,
         "cenable_0 seg_en_0 0 1p", "cenable_1 seg_en_1 0 1p",
-        ".control", "tran 1n 3.2u", "set wr_vecnames", "set wr_singlescale",
+        ".control", f"tran 1n {bench_parameter('first') + 3 * bench_parameter('dwell'):.4g}", "set wr_vecnames", "set wr_singlescale",
         "wrdata control.txt v(seg_en_0) v(seg_en_1) v(clk)", ".endc", ".end", ""])
 
 
@@ -213,6 +253,7 @@ def test_bench_logic_steps_the_enables_on_clock_edges(tmp_path):
 
     # each step follows the rising edge after its strobe by the logic's 1 ns and the bridge's edge
     clock = 1 / 26e6
-    for (start, _, _), target in zip(segments[2:], EDGES):
+    first, dwell = (bench_parameter(name) for name in ("first", "dwell"))
+    for (start, _, _), target in zip(segments[2:], (first, first + dwell, first + 2 * dwell)):
         edge = (math.floor(target / clock) + 0.5) * clock
         assert edge + 0.5e-9 < start < edge + 3e-9

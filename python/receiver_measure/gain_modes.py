@@ -23,8 +23,17 @@ MODEL_BENCH = "model"
 
 
 def run_folder(runs, bench, corner, code):
-    """One run as signoff sim --out RUNS/BENCH --at gain_code=0,1,2 leaves it."""
-    return Path(runs) / bench / "spec" / bench / f"{corner}_gain_code_{float(code):.1f}"
+    """One run as signoff sim --out RUNS/BENCH --at gain_code=0,1,2 leaves it.
+
+    The corners of a bench may also be split over several signoff sim runs,
+    each with an --out folder of its own named RUNS/BENCH_SOMETHING.
+    """
+    leaf = Path("spec") / bench / f"{corner}_gain_code_{float(code):.1f}"
+    found = [folder / leaf for folder in sorted(Path(runs).glob(f"{bench}*")) if (folder / leaf).is_dir()
+             and (folder.name == bench or folder.name.startswith(f"{bench}_"))]
+    if len(found) > 1:
+        raise MeasurementError(f"{bench} at {corner} with gain code {code} ran more than once: {', '.join(map(str, found))}")
+    return found[0] if found else Path(runs) / bench / leaf
 
 
 def collect(runs, corners=CORNERS):

@@ -6,10 +6,14 @@ import numpy as np
 
 from . import figures
 from .noise_table import report
-from .waveform import MeasurementError, phasor, read_wrdata, window
+from .waveform import MeasurementError, read_wrdata, window
 
 LO_HZ = 960e6
-TONE_OFFSET_HZ = 4e6
+TONE_OFFSET_HZ = 1e6
+
+# Half a baseband period, over which a fit of the tone and the window's own DC
+# is exact, where a plain phasor needs a whole period.
+WINDOW_S = 0.5 / TONE_OFFSET_HZ
 
 # enables (seg_en_1, seg_en_0) of each mode, and its gain against full gain
 MODES = {
@@ -73,17 +77,39 @@ def running_integral(t, x):
     return np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
 
 
-def sliding_phasor(t, x, frequency, length, ends):
-    """Complex amplitude of x at frequency over [end - length, end] for each end."""
-    integral = running_integral(t, x * np.exp(-2j * math.pi * frequency * t))
-    at_end = np.interp(ends, t, integral.real) + 1j * np.interp(ends, t, integral.imag)
-    at_start = np.interp(ends - length, t, integral.real) + 1j * np.interp(ends - length, t, integral.imag)
-    return 2.0 * (at_end - at_start) / length
+def window_integral(t, x, length, ends):
+    integral = running_integral(t, x)
+    return np.interp(ends, t, integral) - np.interp(ends - length, t, integral)
+
+
+def sliding_fit(t, x, frequency, length, ends):
+    """Phasor V of x at frequency over [end - length, end] for each end.
+
+    Each window is fitted by least squares with d + Re(V exp(j w t)), so a
+    constant level in the window does not leak into V, and half a period of
+    the tone is enough.
+    """
+    phase = 2.0 * math.pi * frequency * t
+    basis = (np.ones_like(t), np.cos(phase), np.sin(phase))
+    gram = np.empty((len(ends), 3, 3))
+    for row in range(3):
+        for column in range(row, 3):
+            gram[:, row, column] = gram[:, column, row] = window_integral(t, basis[row] * basis[column], length, ends)
+    moments = np.stack([window_integral(t, x * function, length, ends) for function in basis], axis=-1)
+    _, cosine, sine = np.linalg.solve(gram, moments[..., None])[..., 0].T
+    return cosine - 1j * sine
 
 
 def sliding_mean(t, x, length, ends):
-    integral = running_integral(t, x)
-    return (np.interp(ends, t, integral) - np.interp(ends - length, t, integral)) / length
+    return window_integral(t, x, length, ends) / length
+
+
+def wanted_amplitude(table, length, ends):
+    """Wanted sideband |V_I - j V_Q| / 2 at the TIA outputs over each window."""
+    t = table.scale
+    v_i, v_q = baseband(table)
+    return np.abs(sliding_fit(t, v_i, TONE_OFFSET_HZ, length, ends)
+                  - 1j * sliding_fit(t, v_q, TONE_OFFSET_HZ, length, ends)) / 2.0
 
 
 def baseband(table):
@@ -103,8 +129,7 @@ def level_signals(table):
 def settle_time(table, start, stop, length):
     """Time from start until the wanted amplitude and the levels stay settled up to stop.
 
-    The wanted amplitude |V_I - j V_Q| over a sliding window of one baseband
-    period must stay within AMPLITUDE_TOLERANCE_DB of its value over the last
+    The wanted amplitude |V_I - j V_Q| / 2 over a sliding window must stay within AMPLITUDE_TOLERANCE_DB of its value over the last
     window before stop, and each level's mean over the same windows within
     LEVEL_TOLERANCE_V of its last. The time counts to the end of the first
     window that stays settled, so it includes the window's own length. A mode
@@ -118,9 +143,7 @@ def settle_time(table, start, stop, length):
         raise MeasurementError(f"the mode from {start * 1e6:.4f} us is shorter than one window of {length * 1e9:.0f} ns")
     ends = np.append(ends, stop) if ends[-1] < stop else ends
 
-    v_i, v_q = baseband(table)
-    wanted = np.abs(sliding_phasor(t, v_i, TONE_OFFSET_HZ, length, ends)
-                    - 1j * sliding_phasor(t, v_q, TONE_OFFSET_HZ, length, ends))
+    wanted = wanted_amplitude(table, length, ends)
     if wanted[-1] == 0:
         raise MeasurementError(f"no wanted tone in the mode ending at {stop * 1e6:.4f} us")
     outside = np.abs(20.0 * np.log10(np.maximum(wanted, 1e-30) / wanted[-1])) > AMPLITUDE_TOLERANCE_DB
@@ -140,23 +163,24 @@ def settle_time(table, start, stop, length):
 def mode_gain(table, stop, length):
     """Conversion gain over the last window before stop, in dB, and the TIA output offsets from vcm."""
     t = table.scale
-    start = stop - length
+    window(t, stop - length, stop)
+    end = np.array([stop])
     v_i, v_q = baseband(table)
-    gain = figures.conversion_gain_db(phasor(t, v_i, TONE_OFFSET_HZ, start, stop),
-                                      phasor(t, v_q, TONE_OFFSET_HZ, start, stop),
-                                      phasor(t, table["v(rf_in)"], LO_HZ + TONE_OFFSET_HZ, start, stop))
-    vcm = sliding_mean(t, table["v(xrx.vcm)"], length, np.array([stop]))[0]
+    gain = figures.conversion_gain_db(sliding_fit(t, v_i, TONE_OFFSET_HZ, length, end)[0],
+                                      sliding_fit(t, v_q, TONE_OFFSET_HZ, length, end)[0],
+                                      sliding_fit(t, table["v(rf_in)"], LO_HZ + TONE_OFFSET_HZ, length, end)[0])
+    vcm = sliding_mean(t, table["v(xrx.vcm)"], length, end)[0]
     offsets = {}
     for channel in ("i", "q"):
         common = (table[f"v(bb_{channel}p)"] + table[f"v(bb_{channel}n)"]) / 2.0
-        offsets[channel] = sliding_mean(t, common, length, np.array([stop]))[0] - vcm
+        offsets[channel] = sliding_mean(t, common, length, end)[0] - vcm
     return gain, offsets
 
 
 def gain_step_figures(table):
     """Figures of one gain-step record, by name."""
     t = table.scale
-    length = 1.0 / TONE_OFFSET_HZ
+    length = WINDOW_S
     threshold = float(np.median(table["v(vdd)"])) / 2.0
     segments = mode_segments(t, table["v(seg_en_1)"], table["v(seg_en_0)"], threshold)
 
