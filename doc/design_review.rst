@@ -240,8 +240,8 @@ layout, the OTA's noise gain with the LO running and a transistor two-tone.
 The plan was then revised (supply network, noise estimate, baseband budget,
 gain steps) and read again from the specification and the plan alone. R9
 and R11 concern the supply network, and R10, R12 and R13 the noise estimate
-with the LO running. All five are covered below. R14 and R15 (the gain steps)
-belong to later work and have no covering run yet.
+with the LO running, and R14 and R15 the gain steps. All seven are covered
+below.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +313,22 @@ belong to later work and have no covering run yet.
        harmonic-recombination baseband of later work removes most of F_fold.
      - Row ``nf`` (figures ``f_fold_3`` to ``f_fold_9`` of rf_noise) at
        every corner, and the pending row of the nf row at ss_hot.
+   * - R14
+     - A -3 dB code of 17 gmn and 3 gmp units leaves the full-gain ratio of
+       6.0, and moves the gain imbalance by about 0.5 dB. No unit count
+       gives exactly -3 dB at a fixed ratio, because gmp would need
+       N/sqrt2 units.
+     - minor
+     - Steps of -2.5 dB (18 and 3 units) and -6 dB (12 and 2), both at the
+       full-gain ratio, with segments of 12 and 2, 6 and 1, and 6 and 1
+       units.
+     - The project's rows ``gain_step_size`` and ``gain_step_settle`` of the
+       gain_step testbench (the whole receiver with the LO running and
+       gain_control in Icarus) at every corner, and the mode table of
+       ``make gain_modes`` (S11, Gm, NF and the model's IIP3 in each mode).
+   * - R15
+     - A 26 MHz control clock (38.46 ns) fails a flow-period row of 38.4 ns.
+     - minor
+     - The row allows 38.5 ns, and the flow's SDC sets 38.46 ns.
+     - Row ``gain_flow_period`` of the gain_flow testbench, with the slack
+       rows ``gain_flow_slack_slow`` and ``gain_flow_slack_fast``.

@@ -181,6 +181,7 @@ The receiver is the SPICE subcircuit `lnta_rx` in `spice/lnta_rx.spice`.
 | rf_in | input | antenna, 50 ohm, 450 to 960 MHz, AC coupled on chip |
 | lo_0, lo_90, lo_180, lo_270 | input | 25% LO phases from 0 V to the LO driver supply; lo_k is lo_0 delayed by k/360 of the LO period |
 | bb_ip, bb_in, bb_qp, bb_qn | output | baseband I and Q at a common mode of VDD/3, each loaded by 2 pF in the testbenches |
+| seg_en_0, seg_en_1 | input | gain segment enables from gain_control, 0 V or vdd (both at vdd for full gain) |
 | ibias | input | 20 uA into the pin |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -194,6 +195,44 @@ core's layout is the Magic script `layout/lnta_core.tcl`, and the testbenches
 are plain ngspice decks in `benches/`. The figures that ngspice's own measures
 can't give are computed by the Python package in `python/receiver_measure`,
 which has its own tests.
+
+### Gain steps
+
+The LNTA has two reduced-gain modes. Each one switches off units of both
+banks in proportion, so gmn/gmp stays at 6.0 and the cancellation and the
+balance hold, while Am and Rf stay on and keep the match. Every bank unit
+sits between a header and a footer (`xschem/lnta_unit_sw.sch`), and the
+units are grouped in three segments: segment 0 (12 gmn and 2 gmp units) is
+always on, segment 1 (6 and 1) follows seg_en_0 and segment 2 (6 and 1)
+follows seg_en_1.
+
+| gain_code | Mode | gmn / gmp units on | seg_en[1:0] |
+|---|---|---|---|
+| 0 | full gain | 24 / 4 | 11 |
+| 1 | -2.5 dB | 18 / 3 | 01 |
+| 2 | -6 dB | 12 / 2 | 00 |
+| 3 | reserved, full gain | 24 / 4 | 11 |
+
+The enables come from `gain_control` (`rtl/gain_control.sv`), a small
+synthesisable SystemVerilog block on the node's 26 MHz reference clock. It
+takes gain_code when load is high at a rising clock edge and changes both
+enables on that edge. Reset selects full gain.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | control clock, 26 MHz |
+| rst_n | input | 1 | reset, active low, asserted asynchronously and released on a clock edge through a two-stage synchroniser |
+| gain_code | input | 2 | 0 full gain, 1 -2.5 dB, 2 -6 dB, 3 reserved (full gain) |
+| load | input | 1 | takes gain_code at the next rising edge of clk |
+| seg_en | output | 2 | registered segment enables, to seg_en_1 and seg_en_0 of `lnta_rx` |
+
+| Register | Width | Reset | Description |
+|---|---|---|---|
+| reset_sync | 2 | 00 | reset synchroniser, cleared by rst_n at once, shifts in ones on clk |
+| seg_en | 2 | 11 | set while the synchroniser's output is low, loads the decoded gain_code when load is high |
+
+`flow/gain_control/run` takes the block through the stock OpenROAD flow on
+sky130hd at the slow and fast corners with a 5% derate (FLOW_SUMMARY).
 
 ## Running it
 
