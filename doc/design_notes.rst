@@ -639,7 +639,34 @@ Gm falls by 1.5% at tt and 1.6% at ss_hot, and the noise figure rises by
 0.03 dB at tt (0.21 dB of margin left against 4.5 dB) and 0.04 dB at ss_hot,
 where the row stays pending (5.68 dB). The switches make 0.27% of the output
 noise at 960 MHz at tt and 0.31% at ss_hot (switches_noise_pct). The rest of
-the rise is F_bb, which is referred to the source through the lower Gm.
+the rise is F_bb, which is referred to the source through the lower Gm. Over
+all four corners the worst phase imbalance of the 20 samples is 19.8 degrees
+(ss_cold) with the segments, against 19.3 degrees in the CI run before them.
+
+In full gain the rows hold at every corner on the extracted core with the
+segments (``signoff sim signoff/rx.toml BENCH`` at tt, ss_cold, ss_hot and
+ff_cold, and ``make ir_drop`` for the drop rows), except the pending nf row
+at ss_hot:
+
+==========================  =======  =======  =======  =======
+Figure (full gain)          tt       ss_cold  ss_hot   ff_cold
+==========================  =======  =======  =======  =======
+Gm, mS                      52.76    40.58    37.75    70.35
+S11 worst, dB               -14.06   -16.24   -14.54   -11.49
+nf_db                       4.29     3.95     5.68     3.29
+phase imbalance worst, deg  15.99    19.77    18.67    13.45
+gain imbalance worst, dB    0.105    0.516    0.634    0.144
+blocker drop, dB            0.29     0.57     0.42     0.14
+settling, us                0.96     1.02     0.95     0.84
+power, mW                   32.99    17.72    22.99    48.88
+ir_drop, mV                 1.77     0.98     1.55     1.83
+rc_gm, mS                   45.54    32.84    31.22    63.43
+==========================  =======  =======  =======  =======
+
+The power row is judged at tt only. Am's loop keeps 140 degrees of phase
+margin or more, the TIA's 60 and its common-mode loop's 77 at every corner
+(loops). The model bench at tt reads an IIP3 of 2.3 dBm and agrees with the
+transistors within 0.02 dB; it was not run at the other corners here.
 
 Each mode switches as intended. rf_ac at tt on the extracted core with
 ``--at gain_code=0,1,2``:
