@@ -504,12 +504,12 @@ The held-on noise gain missed the OTA's noise by about ten times
   "timestep too small" where the LO edges' breakpoints stop merging. On the
   extracted core it reads:
 
-  ======  ======  ======  =====  ========================  =============
+  ======  ======  ======  =====  =========================  =============
   Corner  40 kHz  80 kHz  1 MHz  rf_noise's figure (1 MHz)  Estimate over
-  ======  ======  ======  =====  ========================  =============
-  tt      3.653   3.655   3.930  3.928                     7.5%
-  ss_hot  3.835   3.851   4.277  4.294                     11.5%
-  ======  ======  ======  =====  ========================  =============
+  ======  ======  ======  =====  =========================  =============
+  tt      3.653   3.655   3.930  3.928                      7.5%
+  ss_hot  3.835   3.851   4.277  4.294                      11.5%
+  ======  ======  ======  =====  =========================  =============
 
   The noise gain is flat across the channel, and the estimate reads 7.5 to
   11.5% above it, which puts 16 to 24% on the OTA's part of F_bb. At ss_hot
