@@ -96,8 +96,9 @@ aenable [seg_en_1_d seg_en_0_d] [seg_en_1_drive seg_en_0_drive] enable_out
 renable_1 seg_en_1_drive seg_en_1 500
 renable_0 seg_en_0_drive seg_en_0 500
 
-* The maximum step is 100 ps, as in clocked_noise_gain, rather than rx_tran's
-* 20 ps (STEP_CHECK).
+* The maximum step is 100 ps, as in clocked_noise_gain. At 50 ps the three
+* steps read within 0.015 dB and the conversion gains within 0.03 dB of these
+* at tt (Design notes, section Gain steps).
 * XSPICE lowers trtol from 7 to 1 for the whole circuit once any A device is
 * in it, which makes the run slower and its time steps unlike every other
 * bench's; xtrtol keeps the default.

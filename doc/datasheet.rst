@@ -387,8 +387,9 @@ amplitude over a sliding 500 ns window stays within 0.1 dB of the mode's
 final value, and am_out, out_p, out_n and the TIA output common modes within
 10 mV. At tt on the extracted core (signoff sim of gain_step) the steps read
 -5.44, +3.24 and +2.20 dB against -6.02, +3.52 and +2.50 dB, and each step
-settles in 0.57 to 0.59 us. The -6 dB step misses the project's 0.5 dB row
-there, as Design notes, section Gain steps, explains. Each mode's S11, Gm,
+settles in 0.57 to 0.59 us. At ss_hot the steps read -5.47, +3.25 and
++2.21 dB and settle in 0.64 to 0.73 us. The -6 dB step misses the project's
+0.5 dB row at both corners, as Design notes, section Gain steps, explains. Each mode's S11, Gm,
 noise figure and model IIP3 at every corner are in the Gain modes table,
 made by ``make gain_modes``.
 

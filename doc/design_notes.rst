@@ -747,10 +747,11 @@ Step sizes move with the baseband frequency
   (500 ns), which reads the wanted sideband as a whole period does, with any
   baseband offset and the image left out, and keeps the record at 5.2 us.
 
-The -6 dB step misses its row by 0.08 dB at tt
-  gain_step reads the steps as -5.44, +3.24 and +2.20 dB against -6.02,
-  +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives 31.22 dB at
-  tt). Held on, rf_ac gives Gm of 52.76, 40.47 and 27.60 mS at tt, steps of
+The -6 dB step misses its row at tt and ss_hot
+  gain_step reads the steps at tt as -5.44, +3.24 and +2.20 dB against
+  -6.02, +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives
+  31.22 dB at tt). At ss_hot they read -5.47, +3.25 and +2.21 dB, so the
+  worst step is 0.58 dB from nominal at tt and 0.56 dB at ss_hot. Held on, rf_ac gives Gm of 52.76, 40.47 and 27.60 mS at tt, steps of
   -2.30 and -5.63 dB. A switched-off unit takes its output conductance with
   it, so the units left on deliver a larger share of their current to the
   mixer and the steps come out smaller than the unit counts. The row
@@ -762,11 +763,20 @@ Settling and wall time
   The settling is counted from the enable edge at the seg_en pins to the end
   of the first 500 ns window after which every window stays within 0.1 dB
   of the mode's last and every level (am_out, out_p, out_n and the TIA
-  output common modes) within 10 mV. It reads 0.57 to 0.59 us, the 500 ns
-  window included. The 5.2 us
+  output common modes) within 10 mV. It reads 0.57 to 0.59 us at tt and
+  0.64 to 0.73 us at ss_hot, the 500 ns window included. Each mode dwells
+  1.3 us, so a reading above 0.8 us would fail the run rather than pass. The 5.2 us
   record takes 10.6 minutes at tt on the extracted core, extraction
   included, and did not finish in 20 minutes on the schematic, whose bank
   units are separate instances.
+
+Time step of gain_step
+  The bench takes a maximum step of 100 ps, as clocked_noise_gain does. Run
+  again at 50 ps (``--at max_step=50p``, tt, extracted core), the steps read
+  -5.430, +3.229 and +2.197 dB against -5.439, +3.243 and +2.198 dB, the
+  full-gain conversion gain 31.074 against 31.048 dB and the worst settling
+  0.597 against 0.594 us. The 50 ps run took 11.8 minutes against 10.6,
+  so the maximum step sets few of the time points.
 
 Linearity records
 -----------------

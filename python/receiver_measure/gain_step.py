@@ -129,11 +129,12 @@ def level_signals(table):
 def settle_time(table, start, stop, length):
     """Time from start until the wanted amplitude and the levels stay settled up to stop.
 
-    The wanted amplitude |V_I - j V_Q| / 2 over a sliding window must stay within AMPLITUDE_TOLERANCE_DB of its value over the last
-    window before stop, and each level's mean over the same windows within
-    LEVEL_TOLERANCE_V of its last. The time counts to the end of the first
-    window that stays settled, so it includes the window's own length. A mode
-    that is not settled for at least one whole window before stop fails,
+    The wanted amplitude |V_I - j V_Q| / 2 over a sliding window must stay
+    within AMPLITUDE_TOLERANCE_DB of its value over the last window before
+    stop, and each level's mean over the same windows within
+    LEVEL_TOLERANCE_V of its last. The time counts to the end of the last
+    window outside those bounds, so it includes the window's own length. A
+    mode that is not settled for at least one whole window before stop fails,
     because its settling is longer than the record shows.
     """
     t = table.scale
