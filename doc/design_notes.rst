@@ -865,9 +865,10 @@ Step sizes move with the baseband frequency
   fitted a 250 ns window. On the schematic it read the -6 dB step as
   -5.29 dB, where rf_ac gives -5.67 dB of held-on Gm. The likely cause is
   that the running mixer shows each bank the TIA input impedance, which
-  rises with frequency as the OTA's loop gain falls, so that the bank's own
-  output conductance, which falls with the units switched off, takes a
-  larger share of its current. The bench went back to rx_tran's 1 MHz. Its
+  rises with frequency as the OTA's loop gain falls. The bank's own output
+  conductance then takes a larger share of its current in full gain than in
+  the reduced modes, where it is smaller, so the steps shrink. The bench
+  went back to rx_tran's 1 MHz. Its
   post script fits the tone and a DC level to windows of half a period
   (500 ns), which reads the wanted sideband as a whole period does, with any
   baseband offset and the image left out, and keeps the record at 5.2 us.
@@ -876,13 +877,12 @@ The -6 dB step misses its row at tt and ss_hot
   gain_step reads the steps at tt as -5.44, +3.24 and +2.20 dB against
   -6.02, +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives
   31.22 dB at tt). At ss_hot they read -5.47, +3.25 and +2.21 dB, so the
-  worst step is 0.58 dB from nominal at tt and 0.56 dB at ss_hot. Held on, rf_ac gives Gm of 52.76, 40.47 and 27.60 mS at tt, steps of
-  -2.30 and -5.63 dB. A switched-off unit takes its output conductance with
-  it, so the units left on deliver a larger share of their current to the
-  mixer and the steps come out smaller than the unit counts. The row
-  gain_step_size stands in signoff/pending. The unit counts are fixed by
-  the interface, so the fix is a change of the design, such as a load that
-  follows the units switched off.
+  worst step is 0.58 dB from nominal at tt and 0.56 dB at ss_hot. Held on,
+  the Gm steps are already -2.30 and -5.63 dB at tt (section Gain segments
+  gives the likely causes), and with the LO running the -6 dB step loses a
+  further 0.19 dB. The row gain_step_size stands in signoff/pending. The
+  unit counts are fixed by the interface, so the fix is a change of the
+  design.
 
 Settling and wall time
   The settling is counted from the enable edge at the seg_en pins to the end
