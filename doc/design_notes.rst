@@ -877,7 +877,8 @@ The -6 dB step misses its row at tt and ss_hot
   gain_step reads the steps at tt as -5.44, +3.24 and +2.20 dB against
   -6.02, +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives
   31.22 dB at tt). At ss_hot they read -5.47, +3.25 and +2.21 dB, so the
-  worst step is 0.58 dB from nominal at tt and 0.56 dB at ss_hot. Held on,
+  worst step is 0.58 dB from nominal at tt and 0.56 dB at ss_hot. ss_cold
+  meets the row at 0.43 dB (-5.59, +3.32 and +2.26 dB). Held on,
   the Gm steps are already -2.30 and -5.63 dB at tt (section Gain segments
   gives the likely causes), and with the LO running the -6 dB step loses a
   further 0.19 dB. The row gain_step_size stands in signoff/pending. The
@@ -889,10 +890,11 @@ Settling and wall time
   of the first 500 ns window after which every window stays within 0.1 dB
   of the mode's last and every level (am_out, out_p, out_n and the TIA
   output common modes) within 10 mV. It reads 0.57 to 0.59 us at tt and
-  0.64 to 0.73 us at ss_hot, the 500 ns window included. Each mode dwells
+  0.64 to 0.73 us at ss_hot and 0.60 to 0.67 us at ss_cold, the 500 ns
+  window included. Each mode dwells
   1.3 us, so a reading above 0.8 us would fail the run rather than pass. The 5.2 us
-  record takes 10.6 minutes at tt on the extracted core, extraction
-  included, and did not finish in 20 minutes on the schematic, whose bank
+  record takes 10.6 minutes at tt and 12.6 minutes at ss_cold on the
+  extracted core, extraction included, and did not finish in 20 minutes on the schematic, whose bank
   units are separate instances.
 
 Time step of gain_step
