@@ -892,33 +892,45 @@ Step sizes move with the baseband frequency
   fitted a 250 ns window. On the schematic it read the -6 dB step as
   -5.29 dB, where rf_ac gives -5.67 dB of held-on Gm. The likely cause is
   that the running mixer shows each bank the TIA input impedance, which
-  rises with frequency as the OTA's loop gain falls, so that the bank's own
-  output conductance, which falls with the units switched off, takes a
-  larger share of its current. The bench went back to rx_tran's 1 MHz. Its
+  rises with frequency as the OTA's loop gain falls. The bank's own output
+  conductance then takes a larger share of its current in full gain than in
+  the reduced modes, where it is smaller, so the steps shrink. The bench
+  went back to rx_tran's 1 MHz. Its
   post script fits the tone and a DC level to windows of half a period
   (500 ns), which reads the wanted sideband as a whole period does, with any
   baseband offset and the image left out, and keeps the record at 5.2 us.
 
-The -6 dB step misses its row by 0.08 dB at tt
-  gain_step reads the steps as -5.44, +3.24 and +2.20 dB against -6.02,
-  +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives 31.22 dB at
-  tt). Held on, rf_ac gives Gm of 52.76, 40.47 and 27.60 mS at tt, steps of
-  -2.30 and -5.63 dB. A switched-off unit takes its output conductance with
-  it, so the units left on deliver a larger share of their current to the
-  mixer and the steps come out smaller than the unit counts. The row
-  gain_step_size stands in signoff/pending. The unit counts are fixed by
-  the interface, so the fix is a change of the design, such as a load that
-  follows the units switched off.
+The -6 dB step misses its row at tt and ss_hot
+  gain_step reads the steps at tt as -5.44, +3.24 and +2.20 dB against
+  -6.02, +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives
+  31.22 dB at tt). At ss_hot they read -5.47, +3.25 and +2.21 dB, so the
+  worst step is 0.58 dB from nominal at tt and 0.56 dB at ss_hot. ss_cold
+  meets the row at 0.43 dB (-5.59, +3.32 and +2.26 dB). Held on,
+  the Gm steps are already -2.30 and -5.63 dB at tt (section Gain segments
+  gives the likely causes), and with the LO running the -6 dB step loses a
+  further 0.19 dB. The row gain_step_size stands in signoff/pending. The
+  unit counts are fixed by the interface, so the fix is a change of the
+  design.
 
 Settling and wall time
   The settling is counted from the enable edge at the seg_en pins to the end
   of the first 500 ns window after which every window stays within 0.1 dB
   of the mode's last and every level (am_out, out_p, out_n and the TIA
-  output common modes) within 10 mV. It reads 0.57 to 0.59 us, the 500 ns
-  window included. The 5.2 us
-  record takes 10.6 minutes at tt on the extracted core, extraction
-  included, and did not finish in 20 minutes on the schematic, whose bank
+  output common modes) within 10 mV. It reads 0.57 to 0.59 us at tt and
+  0.64 to 0.73 us at ss_hot and 0.60 to 0.67 us at ss_cold, the 500 ns
+  window included. Each mode dwells
+  1.3 us, so a reading above 0.8 us would fail the run rather than pass. The 5.2 us
+  record takes 10.6 minutes at tt and 12.6 minutes at ss_cold on the
+  extracted core, extraction included, and did not finish in 20 minutes on the schematic, whose bank
   units are separate instances.
+
+Time step of gain_step
+  The bench takes a maximum step of 100 ps, as clocked_noise_gain does. Run
+  again at 50 ps (``--at max_step=50p``, tt, extracted core), the steps read
+  -5.430, +3.229 and +2.197 dB against -5.439, +3.243 and +2.198 dB, the
+  full-gain conversion gain 31.074 against 31.048 dB and the worst settling
+  0.597 against 0.594 us. The 50 ps run took 11.8 minutes against 10.6,
+  so the maximum step sets few of the time points.
 
 Linearity records
 -----------------
