@@ -90,6 +90,13 @@ The pins of ``lnta_rx``, in its port order:
      - common mode VDD/3 (0.57 to 0.63 V); the output stage was sized for a
        swing of 0.45 V per side below it
      - I and Q; a tone above the LO gives Q leading I by 90 degrees
+   * - seg_en_0, seg_en_1
+     - digital
+     - input
+     - 0 V or vdd, from gain_control's seg_en[0] and seg_en[1]
+     - gain segment enables, high for on (both high in full gain); each
+       drives one segment's seven footer gates and, through an inverter in
+       the core, its seven header gates
    * - ibias
      - bias
      - input
