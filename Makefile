@@ -47,10 +47,17 @@ $(BENCHES): netlist merged_core model
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic
 
+# the configurations run side by side, because the core's resistance
+# extraction and the receiver's transients each leave cores idle; each log is
+# printed whole once its run ends
 signoff: netlist layout merged_core model
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/signoff_logs; runs=""; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff_logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; status=0; for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/signoff_logs/$${run#*:}.log; \
 	done; exit $$status
 
 check: netlist test signoff model_check
