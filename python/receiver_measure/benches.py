@@ -75,20 +75,10 @@ def settle_of(table, release, finals):
     t = table.scale
     period = 1.0 / LO_HZ
     worst = 0.0
-    for name, signal in settle_signals(table).items():
+    for name, signal in figures.settle_signals(table).items():
         ends, means = period_averages(t, signal, period, 0.0, t[-1])
         worst = max(worst, figures.settle_time(ends, means, finals[name], SETTLE_TOLERANCE_V, release))
     return worst
-
-
-def settle_signals(table):
-    return {
-        "am_out": table["v(xrx.am_out)"],
-        "out_p": table["v(xrx.out_p)"],
-        "out_n": table["v(xrx.out_n)"],
-        "cm_i": (table["v(bb_ip)"] + table["v(bb_in)"]) / 2.0,
-        "cm_q": (table["v(bb_qp)"] + table["v(bb_qn)"]) / 2.0,
-    }
 
 
 def last_baseband_period(table):
@@ -131,7 +121,7 @@ def rx_tran(folder):
 
     # final values from the ramp start, which both starts must reach
     finals = {}
-    for name, signal in settle_signals(ramp).items():
+    for name, signal in figures.settle_signals(ramp).items():
         _, means = period_averages(t, signal, 1.0 / LO_HZ, start, stop)
         finals[name] = float(np.mean(means))
     settle_ramp = settle_of(ramp, RAMP_END_S, finals)
@@ -170,7 +160,7 @@ def drift_in_window(table):
     t = table.scale
     start, stop = last_baseband_period(table)
     drift = {}
-    for name, signal in settle_signals(table).items():
+    for name, signal in figures.settle_signals(table).items():
         _, means = period_averages(t, signal, SETTLE_BLOCK_S, start, stop)
         drift[name] = float(np.max(np.abs(means - means[-1])))
     return drift

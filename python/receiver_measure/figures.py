@@ -97,6 +97,17 @@ def gain_db_at(frequency, loop_gain, target):
     return float(np.interp(math.log10(target), np.log10(frequency), magnitude))
 
 
+def settle_signals(table):
+    """The receiver's levels that a start or a step must settle: the core's nodes and both TIA common modes."""
+    return {
+        "am_out": table["v(xrx.am_out)"],
+        "out_p": table["v(xrx.out_p)"],
+        "out_n": table["v(xrx.out_n)"],
+        "cm_i": (table["v(bb_ip)"] + table["v(bb_in)"]) / 2.0,
+        "cm_q": (table["v(bb_qp)"] + table["v(bb_qn)"]) / 2.0,
+    }
+
+
 def settle_time(ends, means, final, tolerance, release):
     """Time after release until every later period average stays within tolerance of final.
 

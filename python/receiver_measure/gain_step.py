@@ -116,16 +116,6 @@ def baseband(table):
     return table["v(bb_ip)"] - table["v(bb_in)"], table["v(bb_qp)"] - table["v(bb_qn)"]
 
 
-def level_signals(table):
-    return {
-        "am_out": table["v(xrx.am_out)"],
-        "out_p": table["v(xrx.out_p)"],
-        "out_n": table["v(xrx.out_n)"],
-        "cm_i": (table["v(bb_ip)"] + table["v(bb_in)"]) / 2.0,
-        "cm_q": (table["v(bb_qp)"] + table["v(bb_qn)"]) / 2.0,
-    }
-
-
 def settle_time(table, start, stop, length):
     """Time from start until the wanted amplitude and the levels stay settled up to stop.
 
@@ -148,7 +138,7 @@ def settle_time(table, start, stop, length):
     if wanted[-1] == 0:
         raise MeasurementError(f"no wanted tone in the mode ending at {stop * 1e6:.4f} us")
     outside = np.abs(20.0 * np.log10(np.maximum(wanted, 1e-30) / wanted[-1])) > AMPLITUDE_TOLERANCE_DB
-    for signal in level_signals(table).values():
+    for signal in figures.settle_signals(table).values():
         means = sliding_mean(t, signal, length, ends)
         outside |= np.abs(means - means[-1]) > LEVEL_TOLERANCE_V
 
