@@ -462,3 +462,232 @@ C {devices/lab_pin.sym} 1020 730 0 1 {name=l1069 sig_type=std_logic lab=seg_en_1
 C {devices/lab_pin.sym} 980 760 0 0 {name=l1070 sig_type=std_logic lab=seg_en_1}
 C {devices/lab_pin.sym} 1020 790 0 1 {name=l1071 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 760 0 1 {name=l1072 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 640 0 0 {name=Mload_n0_p
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 610 0 1 {name=l2001 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 640 0 1 {name=l2002 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l2003 sig_type=std_logic lab=load_n0_up}
+C {devices/lab_pin.sym} 1280 640 0 0 {name=l2004 sig_type=std_logic lab=seg_en_0}
+C {sky130_fd_pr/res_high_po.sym} 1320 730 0 0 {name=Rload_n0_up
+W=2.85
+L=4.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1320 700 0 1 {name=l2005 sig_type=std_logic lab=load_n0_up}
+C {devices/lab_pin.sym} 1320 760 0 1 {name=l2006 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1300 730 0 0 {name=l2007 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1320 830 0 0 {name=Rload_n0_dn
+W=2.85
+L=4.0
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l2008 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1320 860 0 1 {name=l2009 sig_type=std_logic lab=load_n0_dn}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l2010 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 940 0 0 {name=Mload_n0_n
+L=0.15
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 910 0 1 {name=l2011 sig_type=std_logic lab=load_n0_dn}
+C {devices/lab_pin.sym} 1320 940 0 1 {name=l2012 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 970 0 1 {name=l2013 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 940 0 0 {name=l2014 sig_type=std_logic lab=seg_en_0_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 640 0 0 {name=Mload_n1_p
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 610 0 1 {name=l2015 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1540 640 0 1 {name=l2016 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1540 670 0 1 {name=l2017 sig_type=std_logic lab=load_n1_up}
+C {devices/lab_pin.sym} 1500 640 0 0 {name=l2018 sig_type=std_logic lab=seg_en_1}
+C {sky130_fd_pr/res_high_po.sym} 1540 730 0 0 {name=Rload_n1_up
+W=2.85
+L=4.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1540 700 0 1 {name=l2019 sig_type=std_logic lab=load_n1_up}
+C {devices/lab_pin.sym} 1540 760 0 1 {name=l2020 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1520 730 0 0 {name=l2021 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1540 830 0 0 {name=Rload_n1_dn
+W=2.85
+L=4.0
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1540 800 0 1 {name=l2022 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1540 860 0 1 {name=l2023 sig_type=std_logic lab=load_n1_dn}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l2024 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 940 0 0 {name=Mload_n1_n
+L=0.15
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 910 0 1 {name=l2025 sig_type=std_logic lab=load_n1_dn}
+C {devices/lab_pin.sym} 1540 940 0 1 {name=l2026 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 970 0 1 {name=l2027 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 940 0 0 {name=l2028 sig_type=std_logic lab=seg_en_1_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 640 0 0 {name=Mload_p0_p
+L=0.15
+W=9.6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 610 0 1 {name=l2029 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1760 640 0 1 {name=l2030 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1760 670 0 1 {name=l2031 sig_type=std_logic lab=load_p0_up}
+C {devices/lab_pin.sym} 1720 640 0 0 {name=l2032 sig_type=std_logic lab=seg_en_0}
+C {sky130_fd_pr/res_high_po.sym} 1760 730 0 0 {name=Rload_p0_up
+W=0.69
+L=7.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1760 700 0 1 {name=l2033 sig_type=std_logic lab=load_p0_up}
+C {devices/lab_pin.sym} 1760 760 0 1 {name=l2034 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 1740 730 0 0 {name=l2035 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1760 830 0 0 {name=Rload_p0_dn
+W=0.69
+L=6.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1760 800 0 1 {name=l2036 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 1760 860 0 1 {name=l2037 sig_type=std_logic lab=load_p0_dn}
+C {devices/lab_pin.sym} 1740 830 0 0 {name=l2038 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 940 0 0 {name=Mload_p0_n
+L=0.15
+W=4.8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 910 0 1 {name=l2039 sig_type=std_logic lab=load_p0_dn}
+C {devices/lab_pin.sym} 1760 940 0 1 {name=l2040 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1760 970 0 1 {name=l2041 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 940 0 0 {name=l2042 sig_type=std_logic lab=seg_en_0_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 640 0 0 {name=Mload_p1_p
+L=0.15
+W=9.6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 610 0 1 {name=l2043 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 640 0 1 {name=l2044 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 670 0 1 {name=l2045 sig_type=std_logic lab=load_p1_up}
+C {devices/lab_pin.sym} 1940 640 0 0 {name=l2046 sig_type=std_logic lab=seg_en_1}
+C {sky130_fd_pr/res_high_po.sym} 1980 730 0 0 {name=Rload_p1_up
+W=0.69
+L=7.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1980 700 0 1 {name=l2047 sig_type=std_logic lab=load_p1_up}
+C {devices/lab_pin.sym} 1980 760 0 1 {name=l2048 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 1960 730 0 0 {name=l2049 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1980 830 0 0 {name=Rload_p1_dn
+W=0.69
+L=6.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1980 800 0 1 {name=l2050 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 1980 860 0 1 {name=l2051 sig_type=std_logic lab=load_p1_dn}
+C {devices/lab_pin.sym} 1960 830 0 0 {name=l2052 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 940 0 0 {name=Mload_p1_n
+L=0.15
+W=4.8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 910 0 1 {name=l2053 sig_type=std_logic lab=load_p1_dn}
+C {devices/lab_pin.sym} 1980 940 0 1 {name=l2054 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 970 0 1 {name=l2055 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 940 0 0 {name=l2056 sig_type=std_logic lab=seg_en_1_b}
+T {shunt loads of segments 1 and 2, on while their segment is off: each pair stands in
+for the output conductance of the units that are switched off, so that the units left
+on deliver the same share of their current and the steps keep their unit-count sizes.
+The Thevenin voltage of a pair is 0.86 V at tt, the banks' trip point, so the pairs
+draw 1.3 mA (gmn) and 0.22 mA (gmp) from vdd while on, and nothing in full gain} 1300 440 0 0 0.3 0.3 {}
+T {gmn pairs: 4.2 and 4.0 um of 2.85 um poly, switches 40/0.15 and 16/0.15: 341 ohm
+at tt, 2.2 times the gds of six units (740 ohm, 4.44 kohm a unit at the trip point).
+The factor was set with rf_ac so that both steps land on their nominal size at tt.
+It also covers the lighter gate load of a disabled unit} 1300 1010 0 0 0.25 0.25 {}
+T {gmp pairs: 7.1 and 6.8 um of 0.69 um poly, switches 9.6/0.15 and 4.8/0.15: 2.04 kohm
+at tt, 2.2 times one unit's gds. The switches sit at the rails, so that in full gain
+each output sees the poly and a switch drain behind it, about 0.1% of Gm.
+The pfet switch is twice the nfet's width to hold the Thevenin voltage} 1740 1010 0 0 0.25 0.25 {}
