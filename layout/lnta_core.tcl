@@ -753,6 +753,136 @@ via_box [expr {$tie_x - 0.5}] [expr {$ring_y - 0.085}] [expr {$tie_x + 0.5}] [ex
 via_box [expr {$tie_x - 0.4}] [expr {$ring_y - 0.13}] [expr {$tie_x + 0.4}] [expr {$ring_y + 0.13}] via1_draw
 rect li [expr {[lindex $rbp_box 2] - 0.3}] [expr {$rbn_y - 0.15}] [expr {[lindex $rbn_box 0] + 0.3}] [expr {$rbn_y + 0.15}]
 
+# Shunt loads left of the core, one column a pair: the pfet switch at the top,
+# its resistor to the output node, the resistor to the nfet switch and the
+# nfet switch at the bottom. The switches' sources line up at load_vdd_y and
+# load_vss_y on metal4 stubs from the spines, and the gates come out on
+# metal2 above and below the columns to the enable lines beside the inverters.
+set load_vdd_y 62.0
+set load_vss_y 27.0
+set load_pitch 7.0
+set load_right -20.0
+
+# four-finger switch with its source strap on a stack to metal4 at source_y and
+# its drain strap a quarter of the finger from the centre on the other side
+proc load_switch {gencell name x source_y w gate_end} {
+    set sign [expr {$gate_end eq "top" ? 1 : -1}]
+    set yc [expr {$source_y - $sign * $w / 4.0}]
+    device $gencell $name $x $yc w $w l 0.15 nf 4 guard 1 topc 1 botc 1
+    set half [expr {$w / 2.0}]
+    set strap [expr {$w < 3.0 ? 0.18 : 0.25}]
+    rect li [expr {$x + 0.96}] [expr {$yc - 0.085}] [expr {$x + 1.53}] [expr {$yc + 0.085}]
+    rect li [expr {$x - 1.53}] [expr {$yc - 0.085}] [expr {$x - 0.96}] [expr {$yc + 0.085}]
+
+    foreach dx {-0.96 0 0.96} { via1v [expr {$x + $dx}] $source_y }
+    rect m2 [expr {$x - 1.09}] [expr {$source_y - $strap}] [expr {$x + 1.65}] [expr {$source_y + $strap}]
+    rect m2 [expr {$x + 0.95}] [expr {$source_y - 0.3}] [expr {$x + 1.65}] [expr {$source_y + 0.3}]
+    stack [expr {$x + 0.95}] [expr {$x + 1.65}] [expr {$x + 1.05}] [expr {$source_y - 0.2}] \
+        [expr {$x + 1.55}] [expr {$source_y + 0.2}] [expr {$source_y - 0.3}] [expr {$source_y + 0.3}]
+    set drain_y [expr {$yc - $sign * $w / 4.0}]
+    foreach dx {-0.48 0.48} { via1v [expr {$x + $dx}] $drain_y }
+    rect m2 [expr {$x - 0.61}] [expr {$drain_y - $strap}] [expr {$x + 0.61}] [expr {$drain_y + $strap}]
+
+    set edge [expr {$yc + $sign * $half}]
+    set poly_far [expr {$edge + $sign * ($gencell eq "sky130_fd_pr__pfet_01v8" ? 0.485 : 0.44)}]
+    set poly_near [expr {$edge + $sign * 0.10}]
+    rect poly [expr {$x - 0.885}] [expr {min($poly_near, $poly_far)}] [expr {$x + 0.885}] [expr {max($poly_near, $poly_far)}]
+    set pad_near [expr {$edge + $sign * 0.205}]
+    set pad_far [expr {$edge + $sign * 0.60}]
+    rect m1 [expr {$x - 0.865}] [expr {min($pad_near, $pad_far)}] [expr {$x + 0.865}] [expr {max($pad_near, $pad_far)}]
+    set far_edge [expr {$yc - $sign * $half}]
+    rect m1 [expr {$x - 0.865}] [expr {min($far_edge - $sign * 0.205, $far_edge - $sign * 0.44)}] \
+        [expr {$x + 0.865}] [expr {max($far_edge - $sign * 0.205, $far_edge - $sign * 0.44)}]
+    set via_y [expr {$edge + $sign * 0.40}]
+    set stub_x [expr {$x + $sign * 0.24}]
+    via1 $stub_x $via_y
+    return [list $drain_y $stub_x $via_y [expr {$yc + $sign * ($half + 1.095)}]]
+}
+
+# straight res_high_po with its ring; returns the centres of its two end pads
+proc load_resistor {cell name x yc w l} {
+    device $cell $name $x $yc w $w l $l nx 1 guard 1
+    set pad [expr {$l / 2.0 + 1.05}]
+    set via_half [expr {$w > 2.0 ? 1.0 : 0.13}]
+    foreach y [list [expr {$yc + $pad}] [expr {$yc - $pad}]] {
+        via_box [expr {$x - $via_half}] [expr {$y - 0.5}] [expr {$x + $via_half}] [expr {$y + 0.5}] via1_draw
+    }
+    return [list [expr {$yc + $pad}] [expr {$yc - $pad}]]
+}
+
+# one pair: returns the x of its out line and the ends of its gate stubs
+proc load_pair {index x res_cell res_w res_half up_l down_l n_w p_w} {
+    global load_vdd_y load_vss_y
+    lassign [load_switch sky130_fd_pr__pfet_01v8 load_p$index $x $load_vdd_y $p_w top] p_drain p_stub_x p_via_y p_bottom
+    set p_bottom [expr {$load_vdd_y - $p_w / 4.0 - $p_w / 2.0 - 1.095}]
+    set up_half [expr {$up_l / 2.0 + 2.855}]
+    set down_half [expr {$down_l / 2.0 + 2.855}]
+    set up_y [expr {$p_bottom - 0.6 - $up_half}]
+    set down_y [expr {$up_y - $up_half - 0.6 - $down_half}]
+    lassign [load_resistor $res_cell load_ru$index $x $up_y $res_w $up_l] up_top up_bottom
+    lassign [load_resistor $res_cell load_rd$index $x $down_y $res_w $down_l] down_top down_bottom
+    lassign [load_switch sky130_fd_pr__nfet_01v8 load_n$index $x $load_vss_y $n_w bottom] n_drain n_stub_x n_via_y n_top
+
+    # drains to the resistor ends, the output node between the resistors
+    rect m2 [expr {$x - 0.25}] $up_top [expr {$x + 0.25}] $p_drain
+    rect m2 [expr {$x - 0.25}] $n_drain [expr {$x + 0.25}] $down_bottom
+    rect m2 [expr {$x - 0.25}] $down_top [expr {$x + 0.25}] $up_bottom
+    set node_y [expr {($up_bottom + $down_top) / 2.0}]
+    via2 $x $node_y
+    set line_x [expr {$x - 3.0}]
+    rect m3 [expr {$line_x - 0.19}] [expr {$node_y - 0.2}] [expr {$x + 0.19}] [expr {$node_y + 0.2}]
+
+    # resistor rings to the nfet ring, which its sources tie to vss
+    set ring_x [expr {$x + 0.8}]
+    rect li [expr {$ring_x - 0.15}] [expr {$down_y + $down_half - 0.2}] [expr {$ring_x + 0.15}] [expr {$up_y - $up_half + 0.2}]
+    rect li [expr {$ring_x - 0.15}] [expr {$load_vss_y + $n_w / 4.0 + $n_w / 2.0 + 0.83}] [expr {$ring_x + 0.15}] [expr {$down_y - $down_half + 0.2}]
+    return [list $line_x $node_y $p_stub_x $p_via_y $n_stub_x $n_via_y]
+}
+
+# Columns from the left: gmp segment 1, gmn segment 1, gmn segment 2, gmp
+# segment 2, so that both banks' loads sit symmetrically about the group centre
+set load_columns {
+    {p 0 sky130_fd_pr__res_high_po_0p69 0.69 7.1 6.8 1.2 2.4}
+    {n 0 sky130_fd_pr__res_high_po_2p85 2.85 4.2 4.0 4 10}
+    {n 1 sky130_fd_pr__res_high_po_2p85 2.85 4.2 4.0 4 10}
+    {p 1 sky130_fd_pr__res_high_po_0p69 0.69 7.1 6.8 1.2 2.4}
+}
+set load_left [expr {$load_right - 3 * $load_pitch}]
+set en_lines [list [expr {[lindex $inv_x 0] - 0.24}] [expr {[lindex $inv_x 1] - 0.24}]]
+set en_b_lines [list [expr {[lindex $inv_x 0] + $inv_out_x}] [expr {[lindex $inv_x 1] + $inv_out_x}]]
+set bus_left [expr {$load_left - 4.0}]
+bus $out_n_bus $gm_y $bus_left $out_start
+bus $out_p_bus $gm_y $bus_left [expr {$out_start - 1.2}]
+set column 0
+foreach entry $load_columns {
+    lassign $entry bank segment res_cell res_w up_l down_l n_w p_w
+    set x [expr {$load_left + $column * $load_pitch}]
+    lassign [load_pair $bank$segment $x $res_cell $res_w 0 $up_l $down_l $n_w $p_w] line_x node_y p_stub_x p_via_y n_stub_x n_via_y
+    bus_tap $line_x [expr {$node_y + 0.2 - $gm_y}] [set out_${bank}_bus] $gm_y
+
+    # gates: the leftmost column takes the outermost line
+    set p_line [expr {$load_vdd_y + 8.0 - $column}]
+    set n_line [expr {$load_vss_y - 6.5 + $column}]
+    foreach {stub_x via_y line target} [list $p_stub_x $p_via_y $p_line [lindex $en_lines $segment] \
+            $n_stub_x $n_via_y $n_line [lindex $en_b_lines $segment]] {
+        rect m2 [expr {$stub_x - 0.2}] [expr {min($via_y, $line) - 0.2}] [expr {$stub_x + 0.2}] [expr {max($via_y, $line) + 0.2}]
+        rect m2 [expr {$stub_x - 0.2}] [expr {$line - 0.2}] [expr {$target + 0.2}] [expr {$line + 0.2}]
+        via2 $target $line
+    }
+    incr column
+}
+
+# the inverted enables run down from the inverters past the lowest gate line
+foreach x $en_b_lines {
+    rect m3 [expr {$x - 0.19}] [expr {$load_vss_y - 7.0}] [expr {$x + 0.19}] [expr {$inv_y + 0.9}]
+}
+
+# supply stubs: vdd onto the header strap, vss onto the left spine
+set stub_x1 [expr {$load_left + 0.5}]
+rect m4 $stub_x1 [expr {$load_vdd_y - 1.0}] [expr {[lindex $vdd_left 0] + 0.6}] [expr {$load_vdd_y + 1.0}]
+rect m4 $stub_x1 [expr {$load_vss_y - 1.0}] [lindex $vss_left 1] [expr {$load_vss_y + 1.0}]
+via4_under [expr {[lindex $vss_left 0] + 0.12}] [expr {$load_vss_y - 0.8}] [expr {[lindex $vss_left 1] - 0.12}] [expr {$load_vss_y + 0.8}]
+
 gds write $out_dir/lnta_core.gds
 select top cell
 set bbox {}
