@@ -271,3 +271,16 @@ def test_capacitor_to_an_inner_net_with_no_switch_on_fails(tmp_path):
     signoff.write_text(SWITCHED_CELL.replace("X1 net_5_0 seg_en_0 vss", "X1 net_5_0 out_p vss"))
     with pytest.raises(MeasurementError, match="net_5_0"):
         ir_drop.signoff_capacitors(signoff)
+
+
+def test_capacitor_to_a_shunt_load_goes_to_its_resistor_port(tmp_path):
+    signoff = tmp_path / "cells.spice"
+    load = ("X6 out_n load_n0_dn vss sky130_fd_pr__res_high_po_2p85 l=4\n"
+            "X7 load_n0_dn seg_en_0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
+            "Cw5 load_n0_dn gate_n 0.3f\n.ends lnta_core")
+    signoff.write_text(SWITCHED_CELL.replace(".ends lnta_core", load))
+    assert ir_drop.signoff_capacitors(signoff)[-1] == "Cw5 out_n gate_n 0.3f"
+    # with no resistor to a port, the inner net has nothing to follow
+    signoff.write_text(SWITCHED_CELL.replace(".ends lnta_core", load.replace("X6 out_n", "X6 net_9")))
+    with pytest.raises(MeasurementError, match="load_n0_dn"):
+        ir_drop.signoff_capacitors(signoff)

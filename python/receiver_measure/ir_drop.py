@@ -302,10 +302,12 @@ def signoff_capacitors(netlist, cell=CELL):
 
     The resistance-extracted network names the inner nets otherwise, so a
     capacitor to an inner net is put on the supply that the net's switch
-    holds it at in full gain, and one between two such nets is left out.
+    holds it at in full gain, and one between two such nets is left out. A
+    shunt load's inner net, whose switch is off in full gain, follows the
+    port at the other end of its resistor and takes the capacitor there.
     """
     lines = Path(netlist).read_text(errors="replace").splitlines()
-    inside, found, devices = False, [], []
+    inside, found, devices, resistors = False, [], [], []
     for line in lines:
         words = line.split()
         if words[:2] == [".subckt", cell]:
@@ -319,7 +321,13 @@ def signoff_capacitors(netlist, cell=CELL):
         elif inside and words and words[0][0] in "xX" and len(words) > 5 and "fet_" in words[5]:
             polarity = "p" if "pfet" in words[5] else "n"
             devices.append((polarity, *(word.lower() for word in words[1:4])))
+        elif inside and words and words[0][0] in "xX" and len(words) > 4 and "res_" in words[4]:
+            resistors.append((words[1].lower(), words[2].lower()))
     rails = switched_rails(devices)
+    for ends in resistors:
+        for inner, port in (ends, ends[::-1]):
+            if port in PORTS and inner not in PORTS:
+                rails.setdefault(inner, port)
     capacitors = []
     for words in found:
         ends = []
