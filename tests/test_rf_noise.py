@@ -124,6 +124,8 @@ SEGMENT_SWITCHES = """X30 a_10_20# seg_en_0 vss vss sky130_fd_pr__nfet_01v8_lvt 
 X31 a_10_90# seg_en_0_b vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.15
 X32 a_14_20# vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15
 X33 seg_en_1_b seg_en_1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+X34 load_n0_up out_n vss sky130_fd_pr__res_high_po_2p85 l=4.2
+X35 load_n0_up seg_en_0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
 """
 
 
@@ -132,7 +134,7 @@ def test_segment_switches_are_a_group_of_their_own(tmp_path):
     cells.write_text((CASES / "noise_core_extracted.spice").read_text().replace(".ends", SEGMENT_SWITCHES + ".ends", 1))
     devices = {device.path: noise_table.core_group(device)
                for device in subcircuit_devices(read_netlist(cells), "lnta_core")}
-    assert [devices[name] for name in ("x30", "x31", "x32", "x33")] == ["switches"] * 4
+    assert [devices[name] for name in ("x30", "x31", "x32", "x33", "x34", "x35")] == ["switches"] * 6
     assert devices["x6"] == "gmn"
 
 
@@ -186,3 +188,11 @@ def test_missing_total_fails(tmp_path):
     (tmp_path / "noise_contributions.txt").write_text("onoise_rsource = 1e-11\n")
     with pytest.raises(MeasurementError, match="onoise_spectrum"):
         rf_figures(tmp_path)
+
+
+def test_resistor_from_an_output_to_another_port_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    stray = "X36 out_n gate_n vss sky130_fd_pr__res_high_po_2p85 l=4.2\n.ends"
+    cells.write_text((CASES / "noise_core_extracted.spice").read_text().replace(".ends", stray, 1))
+    with pytest.raises(MeasurementError, match=r"x36 .* fits no noise group"):
+        [noise_table.core_group(device) for device in subcircuit_devices(read_netlist(cells), "lnta_core")]

@@ -47,7 +47,7 @@ LABELS = {
         "rf_noise_pct": "Share of Rf",
         "gmn_noise_pct": "Share of the gmn bank",
         "gmp_noise_pct": "Share of the gmp bank",
-        "switches_noise_pct": "Share of the segment headers, footers and enable inverters",
+        "switches_noise_pct": "Share of the segment headers, footers, enable inverters and shunt loads",
         "bias_resistors_noise_pct": "Share of Rbn and Rbp",
         "dummy_noise_pct": "Share of the dummy units",
         "mixer_noise_pct": "Share of the mixer switches",

@@ -27,6 +27,8 @@ RAILS = ("vdd", "vss")
 # gates of the segment headers, footers and enable inverters: the enables,
 # their inverted nets and, in the always-on segment, the rails
 SWITCH_GATES = ("seg_en_0", "seg_en_1", "seg_en_0_b", "seg_en_1_b") + RAILS
+CORE_PORTS = ("rf", "rf_fb", "am_out", "gate_n", "gate_n_fb", "gate_p", "gate_p_fb", "out_n", "out_p",
+              "seg_en_0", "seg_en_1") + RAILS
 DUMMY_SHARE_MAX = 1e-3
 
 NOISE_PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|corl)|_(1overf|thermal))$")
@@ -133,6 +135,10 @@ def core_group(device):
             return "rf"
         if ends in ({"out_n", "gate_n_fb"}, {"out_p", "gate_p_fb"}):
             return "bias_resistors"
+        # a shunt load's resistor goes from a bank output to its own switch
+        inner = ends - {"out_n", "out_p"}
+        if len(ends) == 2 and len(inner) == 1 and not inner & set(CORE_PORTS):
+            return "switches"
     raise MeasurementError(
         f"{CORE_CELL} device {device.path} ({device.kind} {device.model}) on nets {' '.join(device.nets)} fits no noise group"
     )
