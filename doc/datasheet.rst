@@ -31,10 +31,10 @@ resistive-sense common-mode feedback that also sets the mixer's DC level. A
 current mirror copies the 20 uA reference into each TIA, and a res_high_po
 divider makes vcm = VDD/3.
 
-Only the LNTA core (``lnta_core``: Am, Rf, both banks with Rbn and Rbp, and
-C_lag) is drawn, in 8,319 um2 (``signoff run signoff/lnta_core.toml``). The
-couplers, the mixer, the TIAs and the bias mirror are schematics with
-estimated wire loads. Their MIM capacitors, counted from the schematics in
+Only the LNTA core (``lnta_core``: Am, Rf, both banks with Rbn and Rbp,
+C_lag, and the gain segments' switches and shunt loads) is drawn, in 34,908
+um2 (``signoff run signoff/lnta_core.toml``). The couplers, the mixer, the
+TIAs and the bias mirror are schematics with estimated wire loads. Their MIM capacitors, counted from the schematics in
 30 x 30 um units, take about 0.43 mm2, of which 0.26 mm2 is C_F and C_sh
 and 0.12 mm2 the OTAs' Miller capacitors.
 
@@ -385,10 +385,12 @@ mode's conversion gain is rx_tran's wanted sideband, read over the last
 500 ns of the mode. The settling runs from the enable edge until the wanted
 amplitude over a sliding 500 ns window stays within 0.1 dB of the mode's
 final value, and am_out, out_p, out_n and the TIA output common modes within
-10 mV. At tt on the extracted core (signoff sim of gain_step) the steps read
--5.44, +3.24 and +2.20 dB against -6.02, +3.52 and +2.50 dB, and each step
-settles in 0.57 to 0.59 us. The -6 dB step misses the project's 0.5 dB row
-there, as Design notes, section Gain steps, explains. Each mode's S11, Gm,
+10 mV. A shunt load on each bank output stands in for the units of each
+switched-off segment, so that the steps keep their unit-count sizes. At tt on
+the extracted core (signoff sim of gain_step) the steps read -6.18, +3.61 and
++2.57 dB against -6.02, +3.52 and +2.50 dB, and each step settles in 0.58 to
+0.63 us. The worst step error is 0.38 dB at ss_hot and 0.03 dB at ff_cold
+(Design notes, section Gain steps). Each mode's S11, Gm,
 noise figure and model IIP3 at every corner are in the Gain modes table,
 made by ``make gain_modes``.
 

@@ -642,7 +642,7 @@ noise at 960 MHz at tt and 0.31% at ss_hot (switches_noise_pct). The rest of
 the rise is F_bb, which is referred to the source through the lower Gm.
 
 Each mode switches as intended. rf_ac at tt on the extracted core with
-``--at gain_code=0,1,2``:
+``--at gain_code=0,1,2``, before the shunt loads below:
 
 =========  ========  =========  ===========  ===============
 gain_code  Gm, mS    step, dB   nominal, dB  S11 worst, dB
@@ -652,11 +652,123 @@ gain_code  Gm, mS    step, dB   nominal, dB  S11 worst, dB
 2          27.60     -5.63      -6.02        -14.35
 =========  ========  =========  ===========  ===============
 
-The steps are 0.2 and 0.4 dB smaller than the unit counts give. A likely
-cause is that a disabled unit's gates load the gate coupler less, and that
-the banks' output resistance rises as units go off, which improves the gate
-division and the current division into the mixer. No run here separates the
-two.
+These steps are 0.2 and 0.4 dB smaller than the unit counts give. A switched-off unit takes its output conductance
+with it, so the units left on deliver a larger share of their current into
+the mixer and TIA input. With N units of output resistance r_o into a load
+Z_L, the current into the load scales as N r_o / (r_o + N Z_L), and from 24
+to 12 units the gain rises by (r_o + 24 Z_L) / (r_o + 12 Z_L). A disabled
+unit's gates, with their sources floating, also load the gate couplers less
+(about 26 fF a unit against C_gn of 15 pF), which makes the steps smaller
+again by up to about 0.15 dB.
+
+Each switchable segment has a shunt load on each bank's output (out_n for
+gmn, out_p for gmp) that is switched in only while the segment is off. A
+load is a res_high_po pair, one resistor from the output to vdd through a
+pfet_01v8 switch and one to vss through an nfet_01v8 switch. The pfet's gate
+is the segment's enable and the nfet's gate its inverse from the segment's
+inverter, so both switches are off in full gain. The pair's Thevenin voltage
+is 0.86 V at tt, the units' trip point, so it moves no output's DC level and
+no DC current flows while it is off. The switches sit at the rails, and in
+full gain each output sees the poly and a switch drain behind it.
+
+One unit's output resistance at its trip point is 4.44 kohm at tt (gds of
+both devices from an .op of the schematic core), so six gmn units give
+740 ohm. A load of exactly that size removed only half the step error. The
+rest is most likely the gate couplers' part, which does not scale with the
+output load (with the LO running, where the outputs see a higher load, the
+same loads overshoot, see section Gain steps). The loads are made 2.2 times
+the units' conductance, which puts both held-on steps on their nominal sizes
+at tt. rf_ac at tt on the schematic core with ``--at gain_code=0,1,2``, with
+the loads at about the multiples of the gds value given:
+
+================================  =========  =========
+Load conductance                  step 1     step 2
+================================  =========  =========
+none                              -2.31 dB   -5.67 dB
+1.0 times the units' gds          -2.41 dB   -5.85 dB
+2.0 times                         -2.46 dB   -5.95 dB
+2.2 times (as built)              -2.51 dB   -6.04 dB
+2.7 times                         -2.55 dB   -6.13 dB
+nominal                           -2.50 dB   -6.02 dB
+================================  =========  =========
+
+===================  =============================  ===============================
+Device               Size                           Why
+===================  =============================  ===============================
+gmn load resistors   2.85/4.2 um (to vdd) and       341 ohm with the switches, 2.2
+                     2.85/4.0 um (to vss)           times the gds of six units; the
+                                                    lengths set 0.86 V
+gmn load switches    pfet 40/0.15 um, nfet 16/0.15  about 10% of the pair's
+                     um, nf 4                       resistance; the pfet is 2.5
+                                                    times the nfet
+gmp load resistors   0.69/7.1 um and 0.69/6.8 um    2.04 kohm, 2.2 times one unit's
+                                                    gds
+gmp load switches    pfet 9.6/0.15 um, nfet         about 7% of the pair's
+                     4.8/0.15 um, nf 4              resistance, four fingers as
+                                                    in the gmn switches
+===================  =============================  ===============================
+
+We kept the pair over three other forms. Keeping the disabled units running
+into a dump node would hold both their output conductance and their gate
+load, but it saves no current and puts a switch in each unit's RF path. A
+resistor with a MIM capacitor to vss in series would draw no DC current, but
+the capacitor must be several picofarads a segment to be small against 341
+ohm at the bottom of the band. A switched capacitor on gate_n and gate_p for
+the gate part would put switch junctions on the gate nets in full gain,
+where the noise figure is made, so the output loads are oversized to cover
+it instead.
+
+Over the corners the poly and the units' gds do not track, so the steps move
+by about 0.3 dB. rf_ac on the schematic core, held on:
+
+=========  ==========  ==========
+Corner     step 1, dB  step 2, dB
+=========  ==========  ==========
+tt         -2.51       -6.04
+ss_cold    -2.61       -6.28
+ss_hot     -2.58       -6.19
+ff_cold    -2.46       -5.94
+=========  ==========  ==========
+
+The loads cost little in full gain and some current in the reduced modes. On
+the extracted core at tt (rf_ac with ``--at gain_code=0,1,2``):
+
+=========  ==============  =============  ==========  =================
+gain_code  Gm before, mS   Gm after, mS   step, dB    S11 worst, dB
+=========  ==============  =============  ==========  =================
+0          52.76           52.58          0           -14.06
+1          40.47           39.49          -2.49       -14.21
+2          27.60           26.37          -6.00       -14.35
+=========  ==============  =============  ==========  =================
+
+Full-gain Gm falls by 0.35% at tt, from the switch drains and the longer
+out_n and out_p buses (0.06% on the schematic). The buses run on under the
+left spines to the loads, both to the same end, and ``make wiring`` gives
+out_p 91.6 fF and out_n 257.2 fF, so the two still differ by 166 fF, as
+before the loads (see Drawn core). While on, a gmn pair draws
+1.31 mA and a gmp pair 0.22 mA at tt (.op of the schematic core), so the
+core takes 12.75, 12.21 and 11.67 mA in the three modes, where it would take
+about 10.7 and 8.6 mA without the loads.
+
+A load of the units' gds removed half the step error
+  The first shunt loads were sized to the gds of the units they stand in
+  for (740 ohm for six gmn units at tt). rf_ac on the schematic then gave
+  steps of -2.41 and -5.85 dB, where the bare output conductance accounts
+  for only about half of the 0.35 dB error at -6 dB. The loads are now 2.2
+  times the gds, which covers the gate part as well.
+
+Resistor ring tie across the end contacts
+  The li strip that ties each load resistor's guard ring to the next ring
+  first ran the whole column at 0.8 um from the centre. On the 2.85 um
+  resistors that crosses the end contacts, and LVS found out_n shorted to
+  vss. The strips now bridge only the gaps between the rings.
+
+ir_drop refused the load's inner nets
+  The testbench puts a capacitor on an inner net onto the supply that the
+  net's switch holds it at in full gain. A load's switches are off in full
+  gain, so it stopped at the capacitor between load_n0_dn and load_n1_dn.
+  Such a net now follows the port at the other end of its resistor (out_n
+  or out_p).
 
 Transients four times slower with a header and footer on each unit
   With each switched unit's sources on nets of its own, no two units of a
@@ -872,16 +984,32 @@ Step sizes move with the baseband frequency
   (500 ns), which reads the wanted sideband as a whole period does, with any
   baseband offset and the image left out, and keeps the record at 5.2 us.
 
-The -6 dB step misses its row by 0.08 dB at tt
-  gain_step reads the steps as -5.44, +3.24 and +2.20 dB against -6.02,
+The -6 dB step missed its row by 0.08 dB at tt before the shunt loads
+  gain_step read the steps as -5.44, +3.24 and +2.20 dB against -6.02,
   +3.52 and +2.50 dB, and full gain as 31.05 dB (rx_tran gives 31.22 dB at
-  tt). Held on, rf_ac gives Gm of 52.76, 40.47 and 27.60 mS at tt, steps of
+  tt). Held on, rf_ac gave Gm of 52.76, 40.47 and 27.60 mS at tt, steps of
   -2.30 and -5.63 dB. A switched-off unit takes its output conductance with
   it, so the units left on deliver a larger share of their current to the
-  mixer and the steps come out smaller than the unit counts. The row
-  gain_step_size stands in signoff/pending. The unit counts are fixed by
-  the interface, so the fix is a change of the design, such as a load that
-  follows the units switched off.
+  mixer and the steps come out smaller than the unit counts. The shunt loads
+  of section Gain segments fix it.
+
+With the shunt loads, gain_step on the extracted core gives:
+
+=========  ==============  =========  =========  =========  ===========  ===========
+Corner     full gain, dB   step 1     step 2     step 3     worst error  settling
+=========  ==============  =========  =========  =========  ===========  ===========
+tt         31.04           -6.18      +3.61      +2.57      0.16 dB      0.63 us
+ss_hot     29.45           -6.40      +3.73      +2.66      0.38 dB      0.77 us
+ff_cold    31.81           -5.99      +3.50      +2.48      0.03 dB      0.58 us
+nominal                    -6.02      +3.52      +2.50
+=========  ==============  =========  =========  =========  ===========  ===========
+
+Held on, the same loads put the steps within 0.03 dB of nominal at tt, so
+with the LO running the steps overshoot by up to 0.16 dB at tt. The part of
+the error that the 2.2 times oversized loads cover does not grow with the
+outputs' load as the conductance part does. The slow corners overshoot most
+(0.38 dB at ss_hot), where the units' gds falls against the poly, and a
+smaller factor would centre the corners better.
 
 Settling and wall time
   The settling is counted from the enable edge at the seg_en pins to the end

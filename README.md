@@ -42,7 +42,10 @@ segment. Each segment's gmn units sit in pairs mirrored about the row centre
 and the switched gmp units at the centre, so that every gain step keeps the
 row's centroid. C_lag (two MIM units) is on the right at the out_n pin, the
 two serpentines at the bottom are Rbp and Rbn, and the two inverters at the
-top left drive the headers of segments 1 and 2. vdd and vss run on metal4
+top left drive the headers of segments 1 and 2. The four shunt loads at the
+left (a resistor pair and two switches each, gmp, gmn, gmn, gmp from the left)
+stand in for the switched-off units on out_n and out_p, whose buses run on to
+them. vdd and vss run on metal4
 straps with metal5 over them, over the Am row and over the gm row's headers
 (vdd) and footers (vss), fed at both ends from metal5 spines that carry a vdd
 and a vss pin on each side, with a via stack on every source strap of every
@@ -50,7 +53,7 @@ switch. The gm row's gates (gate_n, gate_p) run on metal4 buses below the
 units, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
 buses above them, the segment enables on metal3 lines under the footers and
 over the headers, and Am's gates (rf) on a metal4 bus below the Am row. The
-core's bounding box is 166 by 178 um.
+core's bounding box is 196 by 178 um.
 
 ## Results
 
@@ -155,6 +158,7 @@ paths, so the equaliser roughly doubles the residual Am noise.
 | Am | 15 units | input resistance 47 ohm at tt and 59 ohm at ss_hot (the model's fit); two units over the first 13 return the Gm that the units' source contacts take |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
 | gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
+| Shunt loads | one a segment and bank: res_high_po pair to vdd and vss through pfet_01v8 and nfet_01v8 switches, 341 ohm (gmn) and 2.04 kohm (gmp) at 0.86 V | on only while the segment is off, 2.2 times the gds of the units switched off, so that the steps keep their unit-count sizes (the rest of the factor covers the gate couplers) |
 | C_lag | cap_mim_m3_1, two units of 17.3 x 17.3 um, 1.2 pF | half the value that balances the phase, because the running mixer switches C_lag's charge into the TIA inputs and so sets the OTA's noise gain; the phase imbalance is 13 to 19 degrees over the mismatch samples (row at most 25) |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 15, 3, 30, 30 pF | reactance at 450 MHz and the gate and output divisions; C_gn, C_gp and the output couplers were raised for the resistance-extracted Gm |
 | Mixer switches | nfet_01v8 120/0.15 um in 24 fingers | 14 ohm on at tt and 21 ohm at ss_hot (the model's fit), so that less of the n bank's current goes into C_lag |
