@@ -750,6 +750,20 @@ before the loads (see Drawn core). While on, a gmn pair draws
 core takes 12.75, 12.21 and 11.67 mA in the three modes, where it would take
 about 10.7 and 8.6 mA without the loads.
 
+In full gain rf_noise at tt on the extracted core reads nf_db 4.336 against
+4.294 before the loads, and nf_rf_db 2.888 against 2.884. The rise is mostly
+F_bb, referred to the source through the lower Gm, and 0.16 dB of margin is
+left against 4.5 dB. In the reduced modes the loads make noise of their own,
+counted with the segment switches (switches_noise_pct, same run):
+
+=========  ========  ==========  ===================
+gain_code  nf_db     nf_rf_db    switches and loads
+=========  ========  ==========  ===================
+0          4.336     2.888       0.29%
+1          5.403     3.372       2.02%
+2          7.425     4.324       6.36%
+=========  ========  ==========  ===================
+
 A load of the units' gds removed half the step error
   The first shunt loads were sized to the gds of the units they stand in
   for (740 ohm for six gmn units at tt). rf_ac on the schematic then gave
