@@ -385,21 +385,102 @@ Gain code  Mode                gmn units    gmp units    seg_en[1:0]
 3          reserved, full      24           4            11
 =========  ==================  ===========  ===========  ===========
 
-The gain_step testbench runs the receiver with the LO running and
-gain_control co-simulated in Icarus, and steps from full gain to -6 dB,
+A disabled unit is off at both devices, and its drain stays on its bank's
+output. Switching units off would also take their output conductance off the
+bank outputs, so that the units left on would deliver more of their current
+to the mixer and the steps would come out smaller than the unit counts (the
+-6 dB step read -5.44 dB at tt). A shunt load on each bank output, a
+res_high_po pair to vdd and vss that is switched in while its segment is off,
+takes that conductance's place. Its Thevenin voltage sits at the units' trip
+point, so it draws no current from the bank, but it takes 1.31 mA from the
+supply for each gmn segment and 0.22 mA for each gmp segment while it is in.
+The core then takes 12.75, 12.21 and 11.67 mA in the three modes at tt.
+
+The gain_step testbench runs the whole receiver with the LO running and
+gain_control co-simulated in Icarus, and steps from full gain to -6 dB, to
 -2.5 dB and back to full gain. The tone is at LO + 1 MHz at -50 dBm, and each
-mode's conversion gain is rx_tran's wanted sideband, read over the last
-500 ns of the mode. The settling runs from the enable edge until the wanted
-amplitude over a sliding 500 ns window stays within 0.1 dB of the mode's
-final value, and am_out, out_p, out_n and the TIA output common modes within
-10 mV. A shunt load on each bank output stands in for the units of each
-switched-off segment, so that the steps keep their unit-count sizes. At tt on
-the extracted core (signoff sim of gain_step) the steps read -6.18, +3.61 and
-+2.57 dB against -6.02, +3.52 and +2.50 dB, and each step settles in 0.58 to
-0.63 us. The worst step error is 0.43 dB at ss_cold, 0.38 dB at ss_hot and
-0.03 dB at ff_cold (Design notes, section Gain steps). Each mode's S11, Gm,
-noise figure and model IIP3 at every corner are in the Gain modes table,
-made by ``make gain_modes``.
+mode's conversion gain is the wanted sideband, as in rx_tran, fitted over the
+last 500 ns of the mode. The settling runs from the enable edge until the
+wanted amplitude over a 500 ns window stays within 0.1 dB of the mode's final
+value, and am_out, out_p, out_n and the TIA output common modes within 10 mV.
+The rows are the project's own: each step within 0.5 dB of its nominal size
+(-6.02, +3.52 and +2.50 dB) and each settling within 2 us, at every corner.
+
+GAIN_STEP_TABLE
+
+Each mode's S11, Gm, noise figure and model IIP3 at every corner are in the
+*Gain modes* table, made by ``make gain_modes``. The rows of the
+specification apply in full gain.
+
+Gain control logic
+~~~~~~~~~~~~~~~~~~
+
+gain_control (rtl/gain_control.sv) is synthesisable SystemVerilog on the
+node's 26 MHz reference clock. It decodes gain_code when load is high at a
+rising edge of clk and registers both enables on that edge, so the segments
+switch together. rst_n asserts reset at once and is released on a clock edge
+through a two-stage synchroniser, and reset selects full gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk
+     - input
+     - 1
+     - control clock, 26 MHz (38.46 ns)
+   * - rst_n
+     - input
+     - 1
+     - reset, active low, asserted asynchronously, released synchronously
+   * - gain_code
+     - input
+     - 2
+     - 0 full gain, 1 -2.5 dB, 2 -6 dB, 3 reserved (full gain)
+   * - load
+     - input
+     - 1
+     - synchronous to clk; takes gain_code at the next rising edge
+   * - seg_en
+     - output
+     - 2
+     - registered enables, seg_en[0] to seg_en_0 and seg_en[1] to seg_en_1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset value
+     - Description
+   * - reset_sync
+     - 2
+     - 00
+     - reset synchroniser, cleared by rst_n at once, shifts in ones on clk
+   * - seg_en
+     - 2
+     - 11
+     - held at 11 while the synchroniser's output is low, loads the decoded
+       gain_code when load is high
+
+The gain_logic testbench (tb/gain_control_tb.sv) drives every code from every
+other code, code changes without load, back-to-back loads, resets between
+edges and the reserved code. At every check it compares the enables with
+the code's and the behavioural model's Gm for those enables with the code's
+nominal step, within 0.1 dB. The model's Gm for each enable pattern comes from
+an .ac of the Verilog-A model in ngspice in the same run. The reset test
+(tb/gain_control_reset_tb.sv) starts with clock, reset and inputs unknown and
+counts every unknown enable once reset has been asserted.
+
+``flow/gain_control/run`` takes the block through the stock OpenROAD flow on
+sky130hd, repaired and reported at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) corners, each judged alone, with a 5% derate on every
+delay.
+
+GAIN_FLOW_TABLE
 
 Power
 ~~~~~

@@ -325,3 +325,14 @@ own source contacts, which the kit's generator draws and which cost 6 to 11%.
 The Gm rows of the resistance-extracted core (at least 30 mS) still hold at
 every corner. The mixer's switches are twice the first cut's, so each LO
 phase drives about 0.36 pF of gate when on.
+
+The gain segments cost area and a little of the noise margin. Every bank unit
+has a header (pfet_01v8, 300/0.15 um) and a footer (nfet_01v8_lvt,
+120/0.15 um) sized for about 2% of Gm, and the headers take most of the
+core's 34,908 um2, four times the core without segments. The nf row at tt has
+0.16 dB left. The shunt loads that hold the steps at their nominal sizes
+were sized at tt and overcompensate at the slow corners, where the -6 dB
+step reads up to 0.43 dB larger than nominal against the 0.5 dB row
+(ss_cold). In the reduced modes the loads draw about three quarters of the
+current that the units switched off would save, so the modes save little
+power (the core takes 12.75, 12.21 and 11.67 mA in the three modes at tt).
