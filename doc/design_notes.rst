@@ -902,6 +902,16 @@ A missed row read as a failed sweep point
   rows that the specification limits to tt at every corner it runs, so the
   sweep leaves stretch rows and rows of other corners out of that column.
 
+The core's resistance extraction ran out of time beside the receiver
+  With the gain segments, the rx_tran and gain_step runs take 11 to 14
+  minutes a corner, so ``make signoff`` runs the two configurations side by
+  side rather than one after the other. In the first clean-clone CI run so
+  made, the four ir_drop runs of signoff/lnta_core.toml shared the cores
+  with the receiver's transients (and a make gain_modes record run at the
+  lowest priority) and none finished within the bench's 12
+  minutes, so its two rows had no value and the core's sign-off failed. The
+  bench now has 30 minutes.
+
 Behavioural model
 -----------------
 
