@@ -406,7 +406,44 @@ value, and am_out, out_p, out_n and the TIA output common modes within 10 mV.
 The rows are the project's own: each step within 0.5 dB of its nominal size
 (-6.02, +3.52 and +2.50 dB) and each settling within 2 us, at every corner.
 
-GAIN_STEP_TABLE
+.. list-table:: Gain steps, gain_step, extracted core with the schematic mixer, TIAs and bias mirror, gain_control in Icarus, the clean-clone CI run of commit 7f57130 (2026-12-19)
+   :header-rows: 1
+
+   * - Corner
+     - Full gain, dB
+     - -6 dB mode, dB
+     - -2.5 dB mode, dB
+     - Steps, dB
+     - Worst step error, dB
+     - Worst settling, us
+   * - tt
+     - 31.04
+     - 24.86
+     - 28.47
+     - -6.18, +3.61, +2.57
+     - 0.16
+     - 0.63
+   * - ss_cold
+     - 29.50
+     - 23.05
+     - 26.80
+     - -6.45, +3.76, +2.69
+     - 0.43
+     - 0.70
+   * - ss_hot
+     - 29.45
+     - 23.04
+     - 26.78
+     - -6.40, +3.73, +2.66
+     - 0.38
+     - 0.77
+   * - ff_cold
+     - 31.81
+     - 25.82
+     - 29.32
+     - -5.99, +3.50, +2.48
+     - 0.03
+     - 0.58
 
 Each mode's S11, Gm, noise figure and model IIP3 at every corner are in the
 *Gain modes* table, made by ``make gain_modes``. The rows of the
@@ -480,7 +517,30 @@ sky130hd, repaired and reported at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) corners, each judged alone, with a 5% derate on every
 delay.
 
-GAIN_FLOW_TABLE
+.. list-table:: gain_control after the stock flow, gain_flow, the clean-clone CI run of commit 7f57130 (2026-12-19), 5% derate, each corner reported alone after extraction
+   :header-rows: 1
+
+   * - Figure
+     - Slow (ss, 100 C, 1.60 V)
+     - Fast (ff, -40 C, 1.95 V)
+   * - Setup slack, clk paths
+     - 28.26 ns
+     - 29.90 ns
+   * - Hold slack, clk paths
+     - 0.665 ns
+     - 0.200 ns
+   * - Recovery slack (reset synchroniser to seg_en)
+     - 37.98 ns
+     - 38.31 ns
+   * - Removal slack (reset synchroniser to seg_en)
+     - 0.337 ns
+     - 0.100 ns
+
+The clock period is 38.46 ns. The routed block has 19 cells besides fill and
+taps (4 flip-flops, 3 clock buffers, 6 hold delay buffers, a tie cell and 5
+logic cells) in 285 um2 of cell area, on a 50 by 50 um core, with no routing,
+DRC or antenna violation. The fast corner's removal slack sits at the
+0.1 ns hold margin that the flow repairs to.
 
 Power
 ~~~~~

@@ -725,3 +725,9 @@ def test_core_table_names_the_resistance_extraction(tmp_path, monkeypatch):
     assert lines[2].split("|")[1:-1] == [" Gm ", " at least 30 mS ", " 52.5 ", " 36.7 ", " ss_hot ", " extracted core ", " met "]
     assert lines[3].split("|")[1:-1] == [" Drop ", " at most 10 mV ", " 2.5 ", " 12 ", " ss_hot ", " resistance-extracted core ",
                                          " missed "]
+
+
+def test_logic_benches_name_their_tools():
+    assert datasheet.bench_source(None, "gain_flow", "configured") == "OpenROAD flow"
+    assert datasheet.bench_source(None, "gain_logic", "configured") == "Icarus, with the model's Gm"
+    assert datasheet.bench_source(None, "rf_ac", "schematic") == "schematic"

@@ -11,6 +11,7 @@ from .waveform import MeasurementError
 
 # the command bench of the behavioural model, whose figures are the model's
 MODEL_BENCH = "model"
+LOGIC_SOURCES = {"gain_logic": "Icarus, with the model's Gm", "gain_flow": "OpenROAD flow"}
 
 BEGIN = "<!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->"
 END = "<!-- end of results table -->"
@@ -76,6 +77,8 @@ def bench_source(run_folder, bench, netlist):
     """Source of a bench's figures: the csv's netlist, naming the extracted core where the run used it."""
     if bench == MODEL_BENCH:
         return "model"
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
     if run_folder is None:
         return netlist
     runs = sorted((Path(run_folder) / bench).glob("*/cells.spice"))
