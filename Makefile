@@ -47,20 +47,29 @@ $(BENCHES): netlist merged_core model
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic
 
-# the configurations run side by side, because the core's resistance
-# extraction and the receiver's transients each leave cores idle; each log is
-# printed whole once its run ends
+# The configurations run side by side, each with twice the machine's cores.
+# The eight long transients (rx_tran and gain_step) then share the cores with
+# the short benches rather than holding every slot for 11 minutes while those
+# wait, and each planted fault, which gets its share of the slots, runs its
+# corners at once. Each log is printed whole once its run ends.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 signoff: netlist layout merged_core model
 	@mkdir -p build/signoff_logs; runs=""; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff_logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff_logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; status=0; for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \
 	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/signoff_logs/$${run#*:}.log; \
 	done; exit $$status
 
-check: netlist test signoff model_check
+# the tests run beside the sign-off, which saves their 100 s of wall time
+check: netlist layout merged_core model
+	@mkdir -p build; $(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tested=$$?; echo "== make test"; cat build/test.log; \
+	[ $$status -eq 0 ] && [ $$tested -eq 0 ]
+	@$(MAKE) --no-print-directory model_check
 
 # the model's conversion gain against rx_tran's, from the same sign-off run
 .PHONY: model_check
@@ -266,12 +275,13 @@ GAIN_CODES := 0,1,2
 GAIN_MODE_CORNERS := tt,ss_cold,ss_hot,ff_cold
 GAIN_MODE_BENCHES := rf_ac rf_noise model
 GAIN_MODE_FLAGS ?=
+GAIN_MODE_JOBS ?= 2
 .PHONY: gain_modes
 gain_modes: netlist merged_core model
 	@test -n "$(RUN)" || { echo 'make gain_modes needs RUN="name of the run"'; exit 1; }
 	@mkdir -p build/gain_modes; for bench in $(GAIN_MODE_BENCHES); do \
 	  rm -rf build/gain_modes/$$bench; \
-	  signoff sim signoff/rx.toml $$bench --corner $(GAIN_MODE_CORNERS) --at gain_code=$(GAIN_CODES) -j 2 \
+	  signoff sim signoff/rx.toml $$bench --corner $(GAIN_MODE_CORNERS) --at gain_code=$(GAIN_CODES) -j $(GAIN_MODE_JOBS) \
 	    $(GAIN_MODE_FLAGS) --out build/gain_modes/$$bench > build/gain_modes/$$bench.log 2>&1 || \
 	    { grep -q '^row [^ ]*, missed' build/gain_modes/$$bench.log && ! grep -q ', not measured' build/gain_modes/$$bench.log; } || \
 	    { tail -n 5 build/gain_modes/$$bench.log; echo "$$bench failed, see build/gain_modes/$$bench.log"; exit 1; }; \
