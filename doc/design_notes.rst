@@ -700,13 +700,11 @@ full gain each output sees the poly and a switch drain behind it.
 
 One unit's output resistance at its trip point is 4.44 kohm at tt (gds of
 both devices from an .op of the schematic core), so six gmn units give
-740 ohm. A load of exactly that size removed only half the step error. The
-rest is most likely the gate couplers' part, which does not scale with the
-output load (with the LO running, where the outputs see a higher load, the
-same loads overshoot, see section Gain steps). The loads are made 2.2 times
-the units' conductance, which puts both held-on steps on their nominal sizes
-at tt. rf_ac at tt on the schematic core with ``--at gain_code=0,1,2``, with
-the loads at about the multiples of the gds value given:
+740 ohm. Held on, a load of exactly that size removed only half the step
+error. The rest is most likely the gate couplers' part, which does not scale
+with the output load. rf_ac at tt on the schematic core with
+``--at gain_code=0,1,2``, with the first loads at about the multiples of the
+gds value given:
 
 ================================  =========  =========
 Load conductance                  step 1     step 2
@@ -714,23 +712,32 @@ Load conductance                  step 1     step 2
 none                              -2.31 dB   -5.67 dB
 1.0 times the units' gds          -2.41 dB   -5.85 dB
 2.0 times                         -2.46 dB   -5.95 dB
-2.2 times (as built)              -2.51 dB   -6.04 dB
+2.2 times (first loads)           -2.51 dB   -6.04 dB
 2.7 times                         -2.55 dB   -6.13 dB
 nominal                           -2.50 dB   -6.02 dB
 ================================  =========  =========
 
+The first loads were 2.2 times the units' conductance, which put both
+held-on steps on their nominal sizes at tt. With the LO running they
+overshot (see section Gain steps), because the running mixer shows each bank
+output about twice the held-on impedance, so the loads move the steps about
+twice as far. The row judges the running receiver, so the loads are now
+1.55 times the units' gds. That factor makes the worst step errors at
+ss_cold and ff_cold about equal with the LO running, and held on it leaves
+the -6 dB step 0.13 dB short at tt (extracted core, table below).
+
 ===================  =============================  ===============================
 Device               Size                           Why
 ===================  =============================  ===============================
-gmn load resistors   2.85/4.2 um (to vdd) and       341 ohm with the switches, 2.2
-                     2.85/4.0 um (to vss)           times the gds of six units; the
+gmn load resistors   2.85/6.69 um (to vdd) and      480 ohm with the switches, 1.55
+                     2.85/6.26 um (to vss)          times the gds of six units; the
                                                     lengths set 0.86 V
-gmn load switches    pfet 40/0.15 um, nfet 16/0.15  about 10% of the pair's
+gmn load switches    pfet 40/0.15 um, nfet 16/0.15  about 8% of the pair's
                      um, nf 4                       resistance; the pfet is 2.5
                                                     times the nfet
-gmp load resistors   0.69/7.1 um and 0.69/6.8 um    2.04 kohm, 2.2 times one unit's
-                                                    gds
-gmp load switches    pfet 9.6/0.15 um, nfet         about 7% of the pair's
+gmp load resistors   0.69/10.69 um and 0.69/10.04   2.86 kohm, 1.55 times one
+                     um                             unit's gds
+gmp load switches    pfet 9.6/0.15 um, nfet         about 5% of the pair's
                      4.8/0.15 um, nf 4              resistance, four fingers as
                                                     in the gmn switches
 ===================  =============================  ===============================
@@ -739,64 +746,100 @@ We kept the pair over three other forms. Keeping the disabled units running
 into a dump node would hold both their output conductance and their gate
 load, but it saves no current and puts a switch in each unit's RF path. A
 resistor with a MIM capacitor to vss in series would draw no DC current, but
-the capacitor must be several picofarads a segment to be small against 341
+the capacitor must be several picofarads a segment to be small against 480
 ohm at the bottom of the band. A switched capacitor on gate_n and gate_p for
 the gate part would put switch junctions on the gate nets in full gain,
 where the noise figure is made, so the output loads are oversized to cover
 it instead.
 
-Over the corners the poly and the units' gds do not track, so the steps move
-by about 0.3 dB. rf_ac on the schematic core, held on:
+Over the corners the poly and the units' gds do not track. A unit's output
+resistance moves from 2.66 kohm at ff_cold to 7.95 kohm at ss_cold, while a
+gmn pair only moves from 400 to 529 ohm, so the load is 1.1 times the units'
+gds at ff_cold and 2.5 times at ss_cold, and the steps move by about 0.25 dB.
+The resistances are from .op runs of the schematic core and of one pair at
+each corner, the steps from rf_ac on the schematic core, held on:
 
-=========  ==========  ==========
-Corner     step 1, dB  step 2, dB
-=========  ==========  ==========
-tt         -2.51       -6.04
-ss_cold    -2.61       -6.28
-ss_hot     -2.58       -6.19
-ff_cold    -2.46       -5.94
-=========  ==========  ==========
+=========  ===========  =========  =======  ==========  ==========
+Corner     unit r_o     gmn pair   of gds   step 1, dB  step 2, dB
+=========  ===========  =========  =======  ==========  ==========
+tt         4.44 kohm    480 ohm    1.54     -2.46       -5.94
+ss_cold    7.95 kohm    529 ohm    2.51     -2.53       -6.10
+ss_hot     7.09 kohm    561 ohm    2.11     -2.51       -6.05
+ff_cold    2.66 kohm    400 ohm    1.11     -2.42       -5.86
+=========  ===========  =========  =======  ==========  ==========
+
+A pair carries most current at ff_cold, 1.19 mA in the gmn loads, which is
+0.42 mA/um of width. The kit's res_high_po model holds up to 0.5 mA/um. The
+first loads carried 1.65 mA there (0.58 mA/um), and the 1.41 um cell, which
+would have kept the new lengths short, would carry 0.84 mA/um, so the gmn
+loads stay on the 2.85 um cell and the gmp loads on the 0.69 um cell
+(0.29 mA/um). The load columns are 4.5 um longer than before, with their vss
+stub moved down.
 
 The loads cost little in full gain and some current in the reduced modes. On
 the extracted core at tt (rf_ac with ``--at gain_code=0,1,2``):
 
-=========  ==============  =============  ==========  =================
-gain_code  Gm before, mS   Gm after, mS   step, dB    S11 worst, dB
-=========  ==============  =============  ==========  =================
-0          52.76           52.58          0           -14.06
-1          40.47           39.49          -2.49       -14.21
-2          27.60           26.37          -6.00       -14.35
-=========  ==============  =============  ==========  =================
+=========  ===============  =============  ==========  =================
+gain_code  Gm no loads, mS  Gm loads, mS   step, dB    S11 worst, dB
+=========  ===============  =============  ==========  =================
+0          52.76            52.57          0           -14.06
+1          40.47            39.73          -2.43       -14.20
+2          27.60            26.69          -5.89       -14.35
+=========  ===============  =============  ==========  =================
 
-Full-gain Gm falls by 0.35% at tt, from the switch drains and the longer
-out_n and out_p buses (0.06% on the schematic). The buses run on under the
-left spines to the loads, both to the same end, and ``make wiring`` gives
-out_p 91.6 fF and out_n 257.2 fF, so the two still differ by 166 fF, as
-before the loads (see Drawn core). While on, a gmn pair draws
-1.31 mA and a gmp pair 0.22 mA at tt (.op of the schematic core), so the
-core takes 12.75, 12.21 and 11.67 mA in the three modes, where it would take
-about 10.7 and 8.6 mA without the loads.
+Full-gain Gm falls by 0.37% at tt, from the switch drains, the poly and the
+longer out_n and out_p buses. The buses run on under the left spines to the
+loads, both to the same end, and ``make wiring`` gives out_p 91.1 fF and
+out_n 256.9 fF, so the two still differ by 166 fF, as before the loads (see
+Drawn core). While on, a gmn pair draws 0.94 mA and a gmp pair 0.16 mA at
+tt (.op of the schematic core), so the core takes 12.75, 11.78 and 10.81 mA
+in the three modes, where it would take about 10.7 and 8.6 mA without the
+loads. With the resistance-extracted core (ir_drop at tt) the worst drop is
+1.78 mV and rc_gm 45.39 mS, against 1.77 mV and 45.54 mS before the loads,
+and rf_ac at ss_hot reads 37.57 mS in full gain (row 30 mS). The layout
+passes DRC and LVS (``signoff run signoff/lnta_core.toml --only drc,lvs``).
 
-In full gain rf_noise at tt on the extracted core reads nf_db 4.336 against
+In full gain rf_noise at tt on the extracted core reads nf_db 4.337 against
 4.294 before the loads, and nf_rf_db 2.888 against 2.884. The rise is mostly
 F_bb, referred to the source through the lower Gm, and 0.16 dB of margin is
 left against 4.5 dB. In the reduced modes the loads make noise of their own,
-counted with the segment switches (switches_noise_pct, same run):
+counted with the segment switches (switches_noise_pct, same run with
+``--at gain_code=0,1,2``):
 
 =========  ========  ==========  ===================
 gain_code  nf_db     nf_rf_db    switches and loads
 =========  ========  ==========  ===================
-0          4.336     2.888       0.29%
-1          5.403     3.372       2.02%
-2          7.425     4.324       6.36%
+0          4.337     2.888       0.30%
+1          5.314     3.353       1.56%
+2          7.159     4.252       4.79%
 =========  ========  ==========  ===================
+
+The first loads, at 2.2 times the gds, gave 5.403 and 7.425 dB in the two
+reduced modes, with 2.02% and 6.36% from the switches and loads.
 
 A load of the units' gds removed half the step error
   The first shunt loads were sized to the gds of the units they stand in
   for (740 ohm for six gmn units at tt). rf_ac on the schematic then gave
   steps of -2.41 and -5.85 dB, where the bare output conductance accounts
-  for only about half of the 0.35 dB error at -6 dB. The loads are now 2.2
-  times the gds, which covers the gate part as well.
+  for only about half of the 0.35 dB error at -6 dB. The loads were then
+  made 2.2 times the gds, which covered the gate part as well, held on.
+
+Loads set held on overshot with the LO running
+  At 2.2 times the units' gds (341 ohm for a gmn pair at tt) the held-on
+  steps sat within 0.03 dB of nominal at tt, but gain_step read the -6 dB
+  step as -6.18 dB at tt and -6.45 dB at ss_cold, which left 0.07 dB of the
+  row. With the LO running each bank output sees about twice the held-on
+  load (the mixer's input is 27 ohm against 14 ohm at tt), so the loads'
+  conductance moves the steps twice as far. From no loads to 2.2 times,
+  gain_step's -6 dB step moved by 0.74 dB at tt and rf_ac's by 0.37 dB. The
+  slow corners overshot most, because there the units' gds falls further
+  than the poly's conductance. A factor of 1.0, which would have centred tt
+  if the offset between the held-on and running steps stayed fixed, would by
+  the slopes of these runs leave ff_cold about 0.35 dB short. The loads were
+  resized to 1.55 times, the factor that moves the running steps by about
+  0.2 dB on the slope at tt and so evens out ss_cold and ff_cold. The steps
+  now read 0.17 dB over nominal at ss_cold and 0.19 dB under at ff_cold
+  (section Gain steps).
 
 Resistor ring tie across the end contacts
   The li strip that ties each load resistor's guard ring to the next ring
@@ -1045,38 +1088,39 @@ The -6 dB step missed its row by 0.08 dB at tt before the shunt loads
   mixer and the steps come out smaller than the unit counts. The shunt loads
   of section Gain segments fix it.
 
-With the shunt loads, gain_step on the extracted core gives:
+With the shunt loads at 1.55 times the units' gds, gain_step on the
+extracted core gives the steps below, one run a corner
+(``signoff sim signoff/rx.toml gain_step --corner CORNER --out
+build/gs_CORNER``). The last column is the worst error of the first loads,
+at 2.2 times, from the same bench:
 
-=========  ==============  =========  =========  =========  ===========  ===========
-Corner     full gain, dB   step 1     step 2     step 3     worst error  settling
-=========  ==============  =========  =========  =========  ===========  ===========
-tt         31.04           -6.18      +3.61      +2.57      0.16 dB      0.63 us
-ss_hot     29.45           -6.40      +3.73      +2.66      0.38 dB      0.77 us
-ss_cold    29.50           -6.45      +3.76      +2.69      0.43 dB      0.70 us
-ff_cold    31.81           -5.99      +3.50      +2.48      0.03 dB      0.58 us
-nominal                    -6.02      +3.52      +2.50
-=========  ==============  =========  =========  =========  ===========  ===========
+=========  =============  ======  ======  ======  ===========  ========  ===========
+Corner     full gain, dB  step 1  step 2  step 3  worst error  settling  at 2.2 times
+=========  =============  ======  ======  ======  ===========  ========  ===========
+tt         31.04          -5.97   +3.51   +2.47   0.05 dB      0.62 us   0.16 dB
+ss_hot     29.45          -6.16   +3.61   +2.55   0.14 dB      0.75 us   0.38 dB
+ss_cold    29.49          -6.19   +3.63   +2.56   0.17 dB      0.68 us   0.43 dB
+ff_cold    31.81          -5.83   +3.43   +2.38   0.19 dB      0.65 us   0.03 dB
+nominal                   -6.02   +3.52   +2.50
+=========  =============  ======  ======  ======  ===========  ========  ===========
 
-Held on, the same loads put the steps within 0.03 dB of nominal at tt, so
-with the LO running the steps overshoot by up to 0.16 dB at tt. The part of
-the error that the 2.2 times oversized loads cover does not grow with the
-outputs' load as the conductance part does. The slow corners overshoot most
-(0.43 dB at ss_cold and 0.38 dB at ss_hot), where the units' gds falls
-against the poly, which leaves 0.07 dB of the row at ss_cold. A factor near
-1.8 in place of 2.2 would centre the corners better (ff_cold has 0.47 dB to
-spare), and was not run.
+The slow corners overshoot and ff_cold falls short, by 0.17 and 0.19 dB,
+so the worst error is balanced within 0.02 dB and 0.31 dB of the row is
+left. The steps can't be closer at every corner with a fixed poly load,
+because the units' gds and the poly's conductance move apart over the
+corners (section Gain segments). Full gain is as before within 0.01 dB.
 
 Settling and wall time
   The settling is counted from the enable edge at the seg_en pins to the end
-  of the first 500 ns window after which every window stays within 0.1 dB
-  of the mode's last and every level (am_out, out_p, out_n and the TIA
-  output common modes) within 10 mV. It reads 0.57 to 0.59 us at tt and
-  0.64 to 0.73 us at ss_hot and 0.60 to 0.67 us at ss_cold, the 500 ns
-  window included. Each mode dwells
-  1.3 us, so a reading above 0.8 us would fail the run rather than pass. The 5.2 us
-  record takes 10.6 minutes at tt and 12.6 minutes at ss_cold on the
-  extracted core, extraction included, and did not finish in 20 minutes on the schematic, whose bank
-  units are separate instances.
+  of the first 500 ns window after which every window stays within 0.1 dB of
+  the mode's last and every level (am_out, out_p, out_n and the TIA output
+  common modes) within 10 mV. With the loads at 1.55 times it reads 0.58 to
+  0.63 us at tt, 0.66 to 0.75 us at ss_hot, 0.60 to 0.68 us at ss_cold and
+  0.50 to 0.65 us at ff_cold, the 500 ns window included. Each mode dwells
+  1.3 us, so a reading above 0.8 us would fail the run rather than pass. The
+  5.2 us record takes 10.6 minutes at tt and 12.6 minutes at ss_cold on the
+  extracted core, extraction included, and did not finish in 20 minutes on
+  the schematic, whose bank units are separate instances.
 
 Time step of gain_step
   The bench takes a maximum step of 100 ps, as clocked_noise_gain does. Run

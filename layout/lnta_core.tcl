@@ -759,7 +759,7 @@ rect li [expr {[lindex $rbp_box 2] - 0.3}] [expr {$rbn_y - 0.15}] [expr {[lindex
 # load_vss_y on metal4 stubs from the spines, and the gates come out on
 # metal2 above and below the columns to the enable lines beside the inverters.
 set load_vdd_y 62.0
-set load_vss_y 27.0
+set load_vss_y 22.5
 set load_pitch 7.0
 set load_right -20.0
 
@@ -842,10 +842,10 @@ proc load_pair {index x res_cell res_w res_half up_l down_l n_w p_w} {
 # Columns from the left: gmp segment 1, gmn segment 1, gmn segment 2, gmp
 # segment 2, so that both banks' loads sit symmetrically about the group centre
 set load_columns {
-    {p 0 sky130_fd_pr__res_high_po_0p69 0.69 7.1 6.8 1.2 2.4}
-    {n 0 sky130_fd_pr__res_high_po_2p85 2.85 4.2 4.0 4 10}
-    {n 1 sky130_fd_pr__res_high_po_2p85 2.85 4.2 4.0 4 10}
-    {p 1 sky130_fd_pr__res_high_po_0p69 0.69 7.1 6.8 1.2 2.4}
+    {p 0 sky130_fd_pr__res_high_po_0p69 0.69 10.69 10.04 1.2 2.4}
+    {n 0 sky130_fd_pr__res_high_po_2p85 2.85 6.69 6.26 4 10}
+    {n 1 sky130_fd_pr__res_high_po_2p85 2.85 6.69 6.26 4 10}
+    {p 1 sky130_fd_pr__res_high_po_0p69 0.69 10.69 10.04 1.2 2.4}
 }
 set load_left [expr {$load_right - 3 * $load_pitch}]
 set en_lines [list [expr {[lindex $inv_x 0] - 0.24}] [expr {[lindex $inv_x 1] - 0.24}]]

@@ -482,7 +482,7 @@ C {devices/lab_pin.sym} 1320 670 0 1 {name=l2003 sig_type=std_logic lab=load_n0_
 C {devices/lab_pin.sym} 1280 640 0 0 {name=l2004 sig_type=std_logic lab=seg_en_0}
 C {sky130_fd_pr/res_high_po.sym} 1320 730 0 0 {name=Rload_n0_up
 W=2.85
-L=4.2
+L=6.69
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 1320 760 0 1 {name=l2006 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1300 730 0 0 {name=l2007 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1320 830 0 0 {name=Rload_n0_dn
 W=2.85
-L=4.0
+L=6.26
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 1540 670 0 1 {name=l2017 sig_type=std_logic lab=load_n1_
 C {devices/lab_pin.sym} 1500 640 0 0 {name=l2018 sig_type=std_logic lab=seg_en_1}
 C {sky130_fd_pr/res_high_po.sym} 1540 730 0 0 {name=Rload_n1_up
 W=2.85
-L=4.2
+L=6.69
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -545,7 +545,7 @@ C {devices/lab_pin.sym} 1540 760 0 1 {name=l2020 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1520 730 0 0 {name=l2021 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1540 830 0 0 {name=Rload_n1_dn
 W=2.85
-L=4.0
+L=6.26
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -590,7 +590,7 @@ C {devices/lab_pin.sym} 1760 670 0 1 {name=l2031 sig_type=std_logic lab=load_p0_
 C {devices/lab_pin.sym} 1720 640 0 0 {name=l2032 sig_type=std_logic lab=seg_en_0}
 C {sky130_fd_pr/res_high_po.sym} 1760 730 0 0 {name=Rload_p0_up
 W=0.69
-L=7.1
+L=10.69
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -599,7 +599,7 @@ C {devices/lab_pin.sym} 1760 760 0 1 {name=l2034 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1740 730 0 0 {name=l2035 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1760 830 0 0 {name=Rload_p0_dn
 W=0.69
-L=6.8
+L=10.04
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -644,7 +644,7 @@ C {devices/lab_pin.sym} 1980 670 0 1 {name=l2045 sig_type=std_logic lab=load_p1_
 C {devices/lab_pin.sym} 1940 640 0 0 {name=l2046 sig_type=std_logic lab=seg_en_1}
 C {sky130_fd_pr/res_high_po.sym} 1980 730 0 0 {name=Rload_p1_up
 W=0.69
-L=7.1
+L=10.69
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -653,7 +653,7 @@ C {devices/lab_pin.sym} 1980 760 0 1 {name=l2048 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1960 730 0 0 {name=l2049 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1980 830 0 0 {name=Rload_p1_dn
 W=0.69
-L=6.8
+L=10.04
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -682,12 +682,13 @@ T {shunt loads of segments 1 and 2, on while their segment is off: each pair sta
 for the output conductance of the units that are switched off, so that the units left
 on deliver the same share of their current and the steps keep their unit-count sizes.
 The Thevenin voltage of a pair is 0.86 V at tt, the banks' trip point, so the pairs
-draw 1.3 mA (gmn) and 0.22 mA (gmp) from vdd while on, and nothing in full gain} 1300 440 0 0 0.3 0.3 {}
-T {gmn pairs: 4.2 and 4.0 um of 2.85 um poly, switches 40/0.15 and 16/0.15: 341 ohm
-at tt, 2.2 times the gds of six units (740 ohm, 4.44 kohm a unit at the trip point).
-The factor was set with rf_ac so that both steps land on their nominal size at tt.
-It also covers the lighter gate load of a disabled unit} 1300 1010 0 0 0.25 0.25 {}
-T {gmp pairs: 7.1 and 6.8 um of 0.69 um poly, switches 9.6/0.15 and 4.8/0.15: 2.04 kohm
-at tt, 2.2 times one unit's gds. The switches sit at the rails, so that in full gain
+draw 0.94 mA (gmn) and 0.16 mA (gmp) from vdd while on, and nothing in full gain} 1300 440 0 0 0.3 0.3 {}
+T {gmn pairs: 6.69 and 6.26 um of 2.85 um poly, switches 40/0.15 and 16/0.15: 480 ohm
+at tt, 1.55 times the gds of six units (740 ohm, 4.44 kohm a unit at the trip point).
+The factor centres the steps of gain_step, with the LO running, between ss_cold and
+ff_cold. 2.2 times, set held on with rf_ac, overshot with the LO running.
+A 1.41 um cell would be shorter but carry 0.84 mA/um at ff_cold (kit: 0.5 mA/um)} 1300 1010 0 0 0.25 0.25 {}
+T {gmp pairs: 10.69 and 10.04 um of 0.69 um poly, switches 9.6/0.15 and 4.8/0.15: 2.86 kohm
+at tt, 1.55 times one unit's gds. The switches sit at the rails, so that in full gain
 each output sees the poly and a switch drain behind it, about 0.1% of Gm.
 The pfet switch is twice the nfet's width to hold the Thevenin voltage} 1740 1010 0 0 0.25 0.25 {}

@@ -158,7 +158,7 @@ paths, so the equaliser roughly doubles the residual Am noise.
 | Am | 15 units | input resistance 47 ohm at tt and 59 ohm at ss_hot (the model's fit); two units over the first 13 return the Gm that the units' source contacts take |
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
 | gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
-| Shunt loads | one a segment and bank: res_high_po pair to vdd and vss through pfet_01v8 and nfet_01v8 switches, 341 ohm (gmn) and 2.04 kohm (gmp) at 0.86 V | on only while the segment is off, 2.2 times the gds of the units switched off, so that the steps keep their unit-count sizes (the rest of the factor covers the gate couplers) |
+| Shunt loads | one a segment and bank: res_high_po pair to vdd and vss through pfet_01v8 and nfet_01v8 switches, 480 ohm (gmn) and 2.86 kohm (gmp) at 0.86 V | on only while the segment is off, 1.55 times the gds of the units switched off, which keeps the steps near their unit-count sizes with the LO running and evens the worst error between ss_cold and ff_cold |
 | C_lag | cap_mim_m3_1, two units of 17.3 x 17.3 um, 1.2 pF | half the value that balances the phase, because the running mixer switches C_lag's charge into the TIA inputs and so sets the OTA's noise gain; the phase imbalance is 13 to 19 degrees over the mismatch samples (row at most 25) |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 15, 3, 30, 30 pF | reactance at 450 MHz and the gate and output divisions; C_gn, C_gp and the output couplers were raised for the resistance-extracted Gm |
 | Mixer switches | nfet_01v8 120/0.15 um in 24 fingers | 14 ohm on at tt and 21 ohm at ss_hot (the model's fit), so that less of the n bank's current goes into C_lag |
@@ -334,8 +334,9 @@ has a header (pfet_01v8, 300/0.15 um) and a footer (nfet_01v8_lvt,
 120/0.15 um) sized for about 2% of Gm, and the headers take most of the
 core's 34,908 um2, four times the core without segments. The nf row at tt has
 0.16 dB left. The shunt loads that hold the steps at their nominal sizes
-were sized at tt and overcompensate at the slow corners, where the -6 dB
-step reads up to 0.43 dB larger than nominal against the 0.5 dB row
-(ss_cold). In the reduced modes the loads draw about three quarters of the
-current that the units switched off would save, so the modes save little
-power (the core takes 12.75, 12.21 and 11.67 mA in the three modes at tt).
+can't follow the units over the corners, because the poly and the units'
+gds move apart. With the LO running the -6 dB step reads 0.17 dB larger
+than nominal at ss_cold and 0.19 dB smaller at ff_cold, against the 0.5 dB
+row. In the reduced modes the loads draw about half the current that the
+units switched off would save (the core takes 12.75, 11.78 and 10.81 mA in
+the three modes at tt).
