@@ -392,9 +392,11 @@ to the mixer and the steps would come out smaller than the unit counts (the
 -6 dB step read -5.44 dB at tt). A shunt load on each bank output, a
 res_high_po pair to vdd and vss that is switched in while its segment is off,
 takes that conductance's place. Its Thevenin voltage sits at the units' trip
-point, so it draws no current from the bank, but it takes 1.31 mA from the
-supply for each gmn segment and 0.22 mA for each gmp segment while it is in.
-The core then takes 12.75, 12.21 and 11.67 mA in the three modes at tt.
+point, so it draws no current from the bank, but it takes 0.94 mA from the
+supply for each gmn segment and 0.16 mA for each gmp segment while it is in.
+The core then takes 12.75, 11.78 and 10.81 mA in the three modes at tt. Each
+load is 1.55 times the output conductance of the units it stands in for,
+which centres the steps over the corners with the LO running.
 
 The gain_step testbench runs the whole receiver with the LO running and
 gain_control co-simulated in Icarus, and steps from full gain to -6 dB, to

@@ -691,4 +691,4 @@ A 1.41 um cell would be shorter but carry 0.84 mA/um at ff_cold (kit: 0.5 mA/um)
 T {gmp pairs: 10.69 and 10.04 um of 0.69 um poly, switches 9.6/0.15 and 4.8/0.15: 2.86 kohm
 at tt, 1.55 times one unit's gds. The switches sit at the rails, so that in full gain
 each output sees the poly and a switch drain behind it, about 0.1% of Gm.
-The pfet switch is twice the nfet's width to hold the Thevenin voltage} 1740 1010 0 0 0.25 0.25 {}
+The pfet switch is twice the nfet's width to hold the Thevenin voltage} 1300 1110 0 0 0.25 0.25 {}

@@ -15,7 +15,7 @@ HOME = ROOT / "build" / "xschem_home" / "pictures"
 # source view, picture under doc/, window size
 VIEWS = (
     ("lnta_core.sym", "lnta_core_symbol.png", "900x600"),
-    ("lnta_core.sch", "lnta_core_schematic.png", "2000x1000"),
+    ("lnta_core.sch", "lnta_core_schematic.png", "1500x750"),
     ("lnta_unit.sch", "lnta_unit_schematic.png", "900x600"),
 )
 MAX_BYTES = 200_000
