@@ -448,13 +448,12 @@ The rows are the project's own: each step within 0.5 dB of its nominal size
      - 0.58
 
 Each mode's S11, Gm, noise figure and model IIP3 at every corner are in the
-*Gain modes* table, made by ``make gain_modes``. Its last run (commit 4f0887d)
-predates the shunt loads, so its reduced-mode Gm steps (-2.30 and -5.63 dB at
-tt) and noise figures are those of the core without them, and it has not been
-rerun since. With the loads, rf_ac at tt gives Gm of 52.58, 39.49 and
-26.37 mS (steps of -2.49 and -6.00 dB) and S11 of -14.06 to -14.35 dB, and
-rf_noise at tt gives 4.34, 5.40 and 7.43 dB in the three modes (Design notes,
-section Gain segments). The rows of the specification apply in full gain.
+*Gain modes* table, made by ``make gain_modes`` from signoff sim runs of
+rf_ac, rf_noise and model at every corner on commit 4ca1b95 (2026-12-20),
+extracted core. Held on, the Gm steps are -2.43 and -5.89 dB at tt and -2.40
+to -2.50 and -5.82 to -6.05 dB over the corners, S11 stays at -11.5 dB or
+better in every mode, and the noise figure at tt is 4.34, 5.31 and 7.16 dB in
+the three modes. The rows of the specification apply in full gain.
 
 Gain control logic
 ~~~~~~~~~~~~~~~~~~
