@@ -408,7 +408,7 @@ value, and am_out, out_p, out_n and the TIA output common modes within 10 mV.
 The rows are the project's own: each step within 0.5 dB of its nominal size
 (-6.02, +3.52 and +2.50 dB) and each settling within 2 us, at every corner.
 
-.. list-table:: Gain steps, gain_step, extracted core with the schematic mixer, TIAs and bias mirror, gain_control in Icarus, the clean-clone CI run of commit 7f57130 (2026-12-19)
+.. list-table:: Gain steps, gain_step, extracted core with the schematic mixer, TIAs and bias mirror, gain_control in Icarus, the clean-clone CI run of commit 58e7d37 (2026-12-20)
    :header-rows: 1
 
    * - Corner
@@ -419,33 +419,33 @@ The rows are the project's own: each step within 0.5 dB of its nominal size
      - Worst step error, dB
      - Worst settling, us
    * - tt
-     - 31.04
-     - 24.86
-     - 28.47
-     - -6.18, +3.61, +2.57
-     - 0.16
-     - 0.63
+     - 31.03
+     - 25.06
+     - 28.57
+     - -5.97, +3.51, +2.47
+     - 0.05
+     - 0.62
    * - ss_cold
-     - 29.50
-     - 23.05
-     - 26.80
-     - -6.45, +3.76, +2.69
-     - 0.43
-     - 0.70
+     - 29.49
+     - 23.30
+     - 26.93
+     - -6.19, +3.63, +2.56
+     - 0.17
+     - 0.68
    * - ss_hot
      - 29.45
-     - 23.04
-     - 26.78
-     - -6.40, +3.73, +2.66
-     - 0.38
-     - 0.77
+     - 23.29
+     - 26.90
+     - -6.16, +3.61, +2.55
+     - 0.14
+     - 0.75
    * - ff_cold
      - 31.81
-     - 25.82
-     - 29.32
-     - -5.99, +3.50, +2.48
-     - 0.03
-     - 0.58
+     - 25.98
+     - 29.41
+     - -5.83, +3.43, +2.38
+     - 0.19
+     - 0.65
 
 Each mode's S11, Gm, noise figure and model IIP3 at every corner are in the
 *Gain modes* table, made by ``make gain_modes`` from signoff sim runs of
@@ -523,7 +523,7 @@ sky130hd, repaired and reported at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) corners, each judged alone, with a 5% derate on every
 delay.
 
-.. list-table:: gain_control after the stock flow, gain_flow, the clean-clone CI run of commit 7f57130 (2026-12-19), 5% derate, each corner reported alone after extraction
+.. list-table:: gain_control after the stock flow, gain_flow, the clean-clone CI run of commit 58e7d37 (2026-12-20), 5% derate, each corner reported alone after extraction
    :header-rows: 1
 
    * - Figure

@@ -955,6 +955,22 @@ The core's resistance extraction ran out of time beside the receiver
   minutes, so its two rows had no value and the core's sign-off failed. The
   bench now has 30 minutes.
 
+CI ran 39 minutes with the gain segments
+  The clean-clone run of 7f57130 took 2330 s against the 30 minutes that CI
+  aims at. signoff hands out as many slots as it is given cores and starts
+  the benches in the order of the rows, so the eight rx_tran and gain_step
+  runs (11 to 14 minutes a corner alone) held most of the eight slots while
+  the short benches waited, and gain_step started last. The three planted
+  faults share the slots between them, two each, so the TIA fault ran the
+  model testbench's four corners two at a time, 458 s after the spec check.
+  ``make signoff`` now gives each configuration twice the machine's cores
+  (16 on 8), so that every bench shares the cores from the start and each
+  fault gets five slots, and ``make check`` runs the tests beside the
+  sign-off. The model testbench has 20 minutes and the two long transients
+  40, because a run that shares the cores takes longer. The clean-clone run
+  of 58e7d37 took 1560 s, with the receiver's spec check in 1311 s and its
+  faults in 184 s.
+
 Behavioural model
 -----------------
 

@@ -85,15 +85,15 @@ table below names the core's view from each run's own netlist.
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -14.06 | -11.49 | ff_cold | extracted core | met |
-| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 4.336 | 5.766 | ss_hot | extracted core | missed |
-| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 4.336 | 4.336 | tt | extracted core | missed (stretch) |
-| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.58 | 37.58 | ss_hot | extracted core | met |
-| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.1084 | 0.6198 | ss_hot sample 7 | extracted core | met |
-| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.83 | 19.59 | ss_cold sample 9 | extracted core | met |
+| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 4.337 | 5.769 | ss_hot | extracted core | missed |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 4.337 | 4.337 | tt | extracted core | missed (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.57 | 37.57 | ss_hot | extracted core | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.1539 | 0.5689 | ss_hot sample 1 | extracted core | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.92 | 19.73 | ss_cold sample 9 | extracted core | met |
 | Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2918 | 0.5742 | ss_cold | extracted core | met |
 | LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 32.99 | 32.99 | tt | extracted core | met |
 | Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.08 | 31.08 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.08 | 29.5 | ss_hot | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.08 | 29.49 | ss_hot | extracted core | met |
 | Settling from the supply ramp with the LO running | at most 2 us | 0.9635 | 1.018 | ss_cold | extracted core | met |
 | Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.7 | 140.1 | ss_hot | extracted core | met |
 | Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 61.8 | 60.06 | ff_cold | extracted core | met |
@@ -101,8 +101,8 @@ table below names the core's view from each run's own netlist.
 | Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.464 | -1.868 | ss_hot | extracted core | shown |
 | TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 46.54 | 44.73 | ss_hot | extracted core | shown |
 | TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 33.03 | 31.69 | ss_hot | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | 2.182 | -0.03077 | ss_hot | model | met |
-| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.01939 | 0.01939 | tt | model | met |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | 2.178 | -0.02123 | ss_hot | model | met |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.01938 | 0.01938 | tt | model | met |
 | Failed checks of the gain-step logic's self-checking testbench around the behavioural model | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
 | Outputs of the gain-step logic still unknown after reset, in Icarus | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
 | Routing and DRC violations of the gain-step logic after the stock OpenROAD flow | at most 0 count | 0 | 0 | tt | OpenROAD flow | met |
@@ -111,15 +111,15 @@ table below names the core's view from each run's own netlist.
 | Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.3365 | 0.3365 | tt | OpenROAD flow | met |
 | Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.0999 | 0.0999 | tt | OpenROAD flow | met |
 
-Figures from the clean-clone CI run of commit 7f57130 (2026-12-19). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 58e7d37 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 52.58 | 37.06 | ss_hot | extracted core | met |
+| Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 52.57 | 37.05 | ss_hot | extracted core | met |
 | Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.775 | 1.828 | ff_cold | resistance-extracted core | met |
-| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.09 | ss_hot | resistance-extracted core | met |
+| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.08 | ss_hot | resistance-extracted core | met |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 7f57130 (2026-12-19). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 58e7d37 (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -127,20 +127,20 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 7f57130 (2
 | Unit inverter current | mA | 0.2992 | 0.1245 | 0.1922 | 0.4615 |
 | Unit inverter input capacitance, output at AC ground | fF | 26.11 | 24.02 | 25.25 | 26.71 |
 | Transconductance at 450 MHz | mS | 52.92 | 42.25 | 39.5 | 67.71 |
-| Output noise from the 50 ohm source at 960 MHz | % | 51.43 | 53.89 | 40.71 | 61.31 |
-| Residual Am noise at 960 MHz | % | 4.314 | 5.302 | 7.868 | 1.919 |
+| Output noise from the 50 ohm source at 960 MHz | % | 51.43 | 53.88 | 40.7 | 61.3 |
+| Residual Am noise at 960 MHz | % | 4.317 | 5.306 | 7.873 | 1.92 |
 | Rf noise at 960 MHz | % | 11.77 | 9.582 | 10.96 | 11.76 |
-| gmn bank noise at 960 MHz | % | 25.34 | 24.21 | 30.92 | 19.67 |
-| gmp bank noise at 960 MHz | % | 5.998 | 5.634 | 7.491 | 4.682 |
-| Mixer switch noise at 960 MHz | % | 0.7578 | 1.09 | 1.608 | 0.3714 |
+| gmn bank noise at 960 MHz | % | 25.33 | 24.2 | 30.91 | 19.66 |
+| gmp bank noise at 960 MHz | % | 5.999 | 5.634 | 7.492 | 4.683 |
+| Mixer switch noise at 960 MHz | % | 0.7595 | 1.092 | 1.612 | 0.3721 |
 | Am loop 0 dB crossing | MHz | 315.8 | 216 | 146.1 | 680.6 |
-| gmn bank self-bias loop phase margin | deg | 91.28 | 86.46 | 88.71 | 93.57 |
+| gmn bank self-bias loop phase margin | deg | 91.28 | 86.46 | 88.7 | 93.57 |
 | gmp bank self-bias loop phase margin | deg | 76.75 | 63.42 | 69.05 | 83.86 |
-| Wanted 900 MHz current at -40 dBm, alone | uA | 158.5 | 131.2 | 126.9 | 192 |
+| Wanted 900 MHz current at -40 dBm, alone | uA | 158.4 | 131.2 | 126.9 | 192 |
 | Settling after the supply ramp | us | 0.9635 | 1.018 | 0.95 | 0.8406 |
 | Settling from the TIA nodes preset to vdd | us | 0.926 | 1.014 | 0.924 | 0.7948 |
 
-Figures from the clean-clone CI run of commit 7f57130 (2026-12-19) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
+Figures from the clean-clone CI run of commit 58e7d37 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ## Design choices
@@ -237,7 +237,7 @@ enables on that edge. Reset selects full gain.
 
 `flow/gain_control/run` takes the block through the stock OpenROAD flow on
 sky130hd at the slow and fast corners with a 5% derate. In the clean-clone
-CI run of commit 7f57130 it closed at 38.46 ns with 19 cells in 285 um2 and
+CI run of commit 58e7d37 it closed at 38.46 ns with 19 cells in 285 um2 and
 no violation, and the worse of setup and hold slack was 0.337 ns at the
 slow corner and 0.100 ns at the fast one.
 
