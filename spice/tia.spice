@@ -32,3 +32,36 @@ cbfn fbn vss {29*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 cbdp inn vss {32*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 cbdn inp vss {32*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 .ends tia
+
+* tia_hr: the path TIA of the harmonic-recombination receiver, tia with R_F
+* 2.23 times larger and C_F and C_sh smaller by the same factor
+.subckt tia_hr inp inn outp outn vcm ib vdd vss
+* OTA input probes
+Vin_probe_p inp ota_p 0
+Vin_probe_n inn ota_n 0
+xota ota_p ota_n outp outn vcm ib vdd vss tia_ota
+
+* feedback, 1655 ohm and 23.8 pF (4.1 MHz at tt), probes at the output end
+* A 12.5% path takes 0.244 of i_d and the recombiner passes 0.83 of it, so
+* R_F goes up by 29/13 with C_F at 13 units. That keeps tia's conversion gain
+* and its feedback pole exactly. R_F keeps tia's 5.73 um width, which holds
+* its mismatch near 0.2% and its head resistance small.
+Vfb_probe_p outp fbp 0
+Vfb_probe_n outn fbn 0
+xrfp fbp inn vss sky130_fd_pr__res_high_po w=5.73 l=27.9
+xrfn fbn inp vss sky130_fd_pr__res_high_po w=5.73 l=27.9
+xcfp inn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=13 m=13
+xcfn inp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=13 m=13
+
+* input shunt, 2 x 51 pF + 11 pF = 4.8 C_F in differential mode, as in tia
+xcdp inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=14 m=14
+xcdn inn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=14 m=14
+xcsp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6
+xcsn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6
+
+* estimated wire load of the bottom plates
+cbfp fbp vss {13*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbfn fbn vss {13*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbdp inn vss {14*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbdn inp vss {14*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+.ends tia_hr
