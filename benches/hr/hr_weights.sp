@@ -1,0 +1,69 @@
+* hr_weights: gain of each path TIA into the recombined I and Q outputs, one path driven at a time
+.include spice/tia.spice
+
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
+
+* path TIAs and the recombiner
+xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vdd 0 tia_hr
+xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd 0 tia_hr
+xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd 0 tia_hr
+xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd 0 tia_hr
+xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
+
+* baseband loads
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+* path drive
+* Each input gets a differential current through 500 ohm, about the
+* switched-capacitor resistance that the running mixer shows a path at
+* baseband, so the TIA input impedance counts as it does in the receiver.
+rsource_0 p0_p p0_n 500
+rsource_45 p45_p p45_n 500
+rsource_90 p90_p p90_n 500
+rsource_135 p135_p p135_n 500
+idrive_0 p0_n p0_p dc 0 ac 0
+idrive_45 p45_n p45_p dc 0 ac 0
+idrive_90 p90_n p90_p dc 0 ac 0
+idrive_135 p135_n p135_p dc 0 ac 0
+
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+set wr_vecnames
+set wr_singlescale
+
+alter @idrive_0[acmag]=1
+ac lin 10 100e3 1e6
+let v_i = v(bb_ip) - v(bb_in)
+let v_q = v(bb_qp) - v(bb_qn)
+wrdata weights_0.txt v_i v_q
+destroy all
+alter @idrive_0[acmag]=0
+
+alter @idrive_45[acmag]=1
+ac lin 10 100e3 1e6
+let v_i = v(bb_ip) - v(bb_in)
+let v_q = v(bb_qp) - v(bb_qn)
+wrdata weights_45.txt v_i v_q
+destroy all
+alter @idrive_45[acmag]=0
+
+alter @idrive_90[acmag]=1
+ac lin 10 100e3 1e6
+let v_i = v(bb_ip) - v(bb_in)
+let v_q = v(bb_qp) - v(bb_qn)
+wrdata weights_90.txt v_i v_q
+destroy all
+alter @idrive_90[acmag]=0
+
+alter @idrive_135[acmag]=1
+ac lin 10 100e3 1e6
+let v_i = v(bb_ip) - v(bb_in)
+let v_q = v(bb_qp) - v(bb_qn)
+wrdata weights_135.txt v_i v_q
+.endc
+.end
