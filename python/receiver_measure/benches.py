@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, gain_step, hr_weights, linearity, noise_estimate, noise_gain, supply_leads
+from . import budget, diagnosis, figures, gain_step, hr_noise, hr_weights, linearity, noise_estimate, noise_gain, supply_leads
 from .noise_table import report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
@@ -205,6 +205,7 @@ BENCHES = {
     "linear_tones": diagnosis.linear_tones,
     "clocked_tone": diagnosis.clocked_tone,
     "hr_weights": hr_weights.hr_weights,
+    "hr_noise": hr_noise.hr_noise,
 }
 
 
