@@ -43,9 +43,9 @@ xota ota_p ota_n outp outn vcm ib vdd vss tia_ota
 
 * feedback, 1655 ohm and 23.8 pF (4.1 MHz at tt), probes at the output end
 * A 12.5% path takes 0.244 of i_d and the recombiner passes 0.83 of it, so
-* R_F goes up by 29/13 with C_F at 13 units. That keeps tia's conversion gain
-* and its feedback pole exactly. R_F keeps tia's 5.73 um width, which holds
-* its mismatch near 0.2% and its head resistance small.
+* R_F goes up by 29/13 with C_F at 13 units. That keeps tia's conversion
+* gain within 0.1 dB and its feedback pole. R_F keeps tia's 5.73 um width,
+* which holds its mismatch near 0.2% and its head resistance small.
 Vfb_probe_p outp fbp 0
 Vfb_probe_n outn fbn 0
 xrfp fbp inn vss sky130_fd_pr__res_high_po w=5.73 l=27.9
