@@ -1293,3 +1293,124 @@ In-band compression at ff_cold
   of vdd. The 1.5 times larger R_F takes the outputs to the same swing at a
   3.5 dB lower input, so this is the linearity that the noise lever R_F
   cost. It stays 4.6 dB above the -20 dBm that an IIP3 of -10 dBm implies.
+
+Recombiner
+----------
+
+The baseband of lnta_rx_hr has four path TIAs (tia_hr), the passive
+recombiner hr_comb and bias_mirror_hr, which gives each TIA its own 20 uA
+tail reference from the bench's ibias and keeps bias_mirror's vcm divider.
+hr_comb forms I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135 as
+conductances of equal res_high_po units into each output node, with the
+minus sign as a crossed pair. For example bb_ip is fed by 17 units from
+v0_p and 12 units each from v45_p and v135_n.
+
+==============================  ====================  =================================================
+Device                          Size                  Why
+==============================  ====================  =================================================
+tia_hr R_F                      5.73/27.9 um          1655 ohm at tt, 29/13 of tia's 742 ohm, which keeps
+                                                      the conversion gain with a 12.5% path (0.244 of
+                                                      i_d) and the recombiner's 0.83
+tia_hr C_F                      13 MIM units          23.8 pF, the same 4.1 MHz pole as tia
+tia_hr C_sh                     2 x 14 and 2 x 6      4.8 C_F in differential mode, as in tia
+hr_comb unit                    2/60 um               9.94 kohm at tt, 120 um2 a unit, so a branch of 12
+                                                      units matches within about 0.06%
+weight 1 branch                 12 units              828 ohm (R_unit), half of R_F
+weight sqrt2 branch             17 units              17/12 is 0.17% above sqrt2
+dummy branch                    7 + 7 units           2.84 kohm (3.43 R_unit) across the outputs of paths
+                                                      0 and 90, which then load their TIAs as paths 45
+                                                      and 135 do
+bias_mirror_hr outputs          8/4 um, 2 fingers     bias_mirror's devices
+==============================  ====================  =================================================
+
+Each output node sees 41 units in parallel, so the output resistance of
+bb_ip, bb_in, bb_qp and bb_qn is 242 ohm at tt, and it follows the poly's
+sheet resistance over the corners. Into the benches' 2 pF that is a pole
+near 330 MHz. The branches carry almost no DC current, because every TIA output
+sits near vcm.
+
+Weights
+~~~~~~~
+
+hr_weights drives each path's input in turn with a differential current
+through 500 ohm, about the switched-capacitor resistance that the running
+mixer shows a path, and takes each path's gain into I and Q at 100 kHz and
+1 MHz. A share's error is its gain over its nominal share, against the mean
+of that ratio over the six nonzero shares. A share that should be zero
+counts against a unit weight. HR3 and HR5 come from these weights with
+ideal eight-phase commutation, as the conversion gain against the worse of
+I and Q for a tone on either side of 3 and 5 LO. A relative error e on one
+sqrt2 share gives 20 log10((4 + e) / 2e) plus 1.89 dB for HR3, which is
+near 20 log10(2.5/e).
+
+Without mismatch every corner reads the same figures, because the loads
+are equal and only the 17 : 12 ratio is left (``signoff sim signoff/rx.toml
+hr_weights --corner CORNER``, schematic). Over 20 mismatch samples
+(``--samples 20``) the worst sample reads:
+
+=========  ==============  ======  ======  ==================  ===============  ===============
+Corner     gain error, %   HR3 dB  HR5 dB  gain error, %       HR3 dB, worst    HR3 dB, worst
+           nominal                         worst sample        at 100 kHz       at 1 MHz
+=========  ==============  ======  ======  ==================  ===============  ===============
+tt         0.116           63.1    67.6    1.81                49.4             39.6
+ss_cold    0.116           63.1    67.6    1.88                49.6             39.2
+ss_hot     0.116           63.1    67.6    1.90                49.7             39.0
+ff_cold    0.116           63.1    67.6    1.57                49.3             40.9
+=========  ==============  ======  ======  ==================  ===============  ===============
+
+HR5 is 4.4 dB above HR3 in every sample. With the four dummy resistors
+taken out of the netlist, the nominal gain error at tt is 1.58% at 100 kHz
+and 3.12% at 1 MHz, and HR3 34.5 dB (33.2 dB at ss_hot), so the dummy
+branches are what keep the TIAs' output resistance out of the weights.
+
+The planted fault tests/faults/circuit_hr_sqrt2_unit_count.patch draws the
+sqrt2 branch into bb_ip with 12 units. Applied to a copy, it reads a gain
+error of 10.1% and HR3 of 23.7 dB at tt.
+
+HR3 under 40 dB at 1 MHz in the worst mismatch sample
+  At 1 MHz the path gain depends on the OTA's loop gain. The 500 ohm source
+  and C_sh lower the feedback factor to about 0.13 (hand estimate), and the
+  path gain there lags by 34 degrees against 14 degrees from the C_F pole
+  alone, so each OTA's own mismatch moves its path's gain by up to about
+  2%. The bias references are not the cause. In the worst tt sample,
+  ideal equal 20 uA tails in place of bias_mirror_hr moved HR3 at 1 MHz only
+  from 39.9 to 40.1 dB (hand run of the sample's deck), and mirror devices
+  of nine times the area moved the worst of the 20 samples from 39.6 to
+  39.9 dB, so bias_mirror_hr kept bias_mirror's sizes. In the channel, at
+  100 kHz, the worst sample reads 49.3 dB. The 1 MHz figure stays under the
+  40 dB that the mismatch rows will ask for until the OTA's loop gain at
+  1 MHz is raised or those rows are taken in the channel.
+
+A hand-run sample deck drew other mismatch
+  A copy of a sample's run.sp run with plain ngspice read 48.0 dB where the
+  same sample had read 39.9 dB. The sign-off's start-up file sets
+  ``ngbehavior=hsa`` and the model's OSDI modules, and the plain run had
+  neither. Hand runs of a sample's deck now set SPICE_USERINIT_DIR to the
+  run's own spice folder, and then reproduce the sample.
+
+Noise
+~~~~~
+
+hr_noise drives path 0 through the same noiseless 500 ohm and integrates
+the I output noise from 1 to 90 kHz with all four TIAs and the recombiner
+in place (``signoff sim signoff/rx.toml hr_noise``, schematic):
+
+====================================  =======  =======
+Figure                                tt       ss_hot
+====================================  =======  =======
+I output noise, nV/rtHz (average)     13.6     17.1
+path 0 into I, ohm (10 kHz)           1298     1511
+referred to path 0's input, pA/rtHz   10.5     11.3
+OTAs, %                               86.2     87.8
+R_F, %                                9.5      8.4
+recombiner, %                         4.3      3.9
+recombiner over R_F                   0.459    0.463
+====================================  =======  =======
+
+The recombiner adds 0.46 of R_F's own share, near the 0.43 that
+0.85 R_unit/R_F gives at R_unit = R_F/2. The OTAs dominate here because
+500 ohm across the input gives them a noise gain of about 7.6
+(1 + 2 R_F/500 ohm). The
+receiver's own estimate must take that gain from the running eight-phase
+mixer. Path 90's TIA adds nothing to I, and paths 45 and 135 each half of
+path 0's OTA share, as their unit weights against sqrt2 give.

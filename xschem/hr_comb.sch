@@ -11,7 +11,7 @@ T {I = sqrt2 v0 + v45 - v135, Q = sqrt2 v90 + v45 + v135, as conductances into e
 T {unit W 2 um L 60 um, 9.94 kohm at tt
 a weight of 1 is 12 units (828 ohm, R_F/2), sqrt2 is 17 units (0.2% high)
 120 um2 a unit keeps a branch's mismatch near 0.06%, and R_F/2 keeps the
-resistors' noise near 0.43 of R_F's own share of F_bb} 0 -220 0 0 0.25 0.25 {}
+resistors' noise near 0.46 of R_F's own share of F_bb} 0 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R1
 W=2
 L=60
