@@ -9,7 +9,7 @@ BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff sim rtl_test flow unit_table clocked_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
+.PHONY: all netlist test check signoff sim rtl_test flow unit_table mixer_oct_records clocked_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
 
 all: netlist
 
@@ -84,6 +84,20 @@ unit_table: netlist
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim signoff/rx.toml unit --schematic --corner $$corner | head -n 1; \
 	done | tee build/unit_table.txt
+
+# the eight-phase mixer's records at every corner: switch on-resistance against
+# mixer_quad's, the bench LO's conduction slots, and the commutation with exact
+# recombination weights, each run in build/mixer_oct/BENCH/CORNER
+MIXER_OCT_BENCHES := mixer_ron lo_oct_edges hr_commutation
+mixer_oct_records: netlist
+	@for bench in $(MIXER_OCT_BENCHES); do \
+	  for corner in $(RECORD_CORNERS); do \
+	    mkdir -p build/mixer_oct/$$bench; \
+	    signoff sim signoff/rx.toml $$bench --corner $$corner -j 1 --out build/mixer_oct/$$bench/$$corner \
+	      > build/mixer_oct/$$bench/$$corner.log 2>&1 || { tail -n 5 build/mixer_oct/$$bench/$$corner.log; exit 1; }; \
+	    head -n 1 build/mixer_oct/$$bench/$$corner.log; \
+	  done; \
+	done
 
 # the wanted tone at LO + 1 MHz under a -20 dBm blocker 100 MHz below the LO, a record at tt and ss_hot
 clocked_blocker: netlist merged_core

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, gain_step, linearity, noise_estimate, noise_gain, supply_leads
+from . import budget, diagnosis, figures, gain_step, hr_tones, linearity, noise_estimate, noise_gain, supply_leads
 from .noise_table import report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
@@ -204,6 +204,7 @@ BENCHES = {
     "held_tones": diagnosis.held_tones,
     "linear_tones": diagnosis.linear_tones,
     "clocked_tone": diagnosis.clocked_tone,
+    "hr_commutation": hr_tones.hr_commutation,
 }
 
 

@@ -1,0 +1,148 @@
+"""Harmonic rejection of the eight-phase receiver over one 1 us baseband window."""
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from .noise_table import report
+from .tones import phasor
+from .waveform import MeasurementError, read_wrdata
+
+WINDOW_S = 1e-6
+WANTED_HZ = 1e6
+THIRD_HZ = 2e6
+FIFTH_HZ = 3e6
+BASEBAND_HZ = (WANTED_HZ, THIRD_HZ, FIFTH_HZ)
+
+# recombination weights of paths 0, 45, 90 and 135, as hr_comb scales them
+ROOT2 = math.sqrt(2.0)
+WEIGHTS_I = (ROOT2, 1.0, 0.0, -1.0)
+WEIGHTS_Q = (0.0, 1.0, ROOT2, 1.0)
+COMBINER_SCALE = 1.0 / (2.0 + ROOT2)
+
+# a commutation run whose three mixer input currents differ more than this is mis-driven
+LEVEL_SPREAD = 0.2
+
+
+def rf_frequencies(lo_hz):
+    """RF frequencies of the wanted, 3 LO and 5 LO tones.
+
+    We put the 3 LO tone below 3 LO and the 5 LO tone above 5 LO. With lo_m
+    delayed by m/360 of the period, those sides land with Q leading I by 90
+    degrees, as the wanted tone does, so the wanted-sideband sum V_I - j V_Q
+    keeps their residue. 3 LO + 2 MHz and 5 LO - 3 MHz would land with Q
+    lagging, like the image, and cancel in that sum.
+    """
+    if not (math.isfinite(lo_hz) and lo_hz > 0):
+        raise MeasurementError(f"LO frequency {lo_hz!r} is not a positive number")
+    return lo_hz + WANTED_HZ, 3.0 * lo_hz - THIRD_HZ, 5.0 * lo_hz + FIFTH_HZ
+
+
+class OutputTones(NamedTuple):
+    amplitudes: tuple
+    gains: tuple
+    hr3_db: float
+    hr5_db: float
+
+
+class Rejection(NamedTuple):
+    i: OutputTones
+    q: OutputTones
+    hr3_db: float
+    hr5_db: float
+    hr3_output: str
+    hr5_output: str
+
+
+def _three(name, values):
+    try:
+        values = tuple(complex(value) for value in values)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be three numbers, one a tone") from None
+    if len(values) != 3:
+        raise MeasurementError(f"{name} must be three numbers, one a tone, not {len(values)}")
+    for value in values:
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
+            raise MeasurementError(f"{name} holds {value!r}, which is zero or not finite")
+    return values
+
+
+def output_tones(t, v, start, transfer, levels):
+    """Tones of one output over the 1 us window from start.
+
+    transfer holds the baseband transfer at 1, 2 and 3 MHz (magnitudes are
+    used) and levels the source amplitudes of the wanted, 3 LO and 5 LO
+    tones, both in any units that are the same for the three tones.
+    """
+    transfer = _three("transfer", transfer)
+    levels = _three("levels", levels)
+    for level in levels:
+        if level.imag != 0 or level.real <= 0:
+            raise MeasurementError(f"source level {level!r} is not a positive number")
+
+    amplitudes = tuple(abs(phasor(t, v, frequency, start, start + WINDOW_S)) for frequency in BASEBAND_HZ)
+    gains = tuple(amplitude / (abs(h) * level.real) for amplitude, h, level in zip(amplitudes, transfer, levels))
+    if gains[0] == 0:
+        raise MeasurementError("the wanted tone is missing at 1 MHz")
+    for name, gain in (("3 LO", gains[1]), ("5 LO", gains[2])):
+        if gain == 0:
+            raise MeasurementError(f"the {name} tone left nothing at all, so the record can't be right")
+    return OutputTones(amplitudes, gains, 20.0 * math.log10(gains[0] / gains[1]), 20.0 * math.log10(gains[0] / gains[2]))
+
+
+def harmonic_rejection(t, v_i, v_q, start, transfer_i, transfer_q, levels):
+    """HR3 and HR5 of the I and Q outputs, each figure the worse of the two."""
+    i = output_tones(t, v_i, start, transfer_i, levels)
+    q = output_tones(t, v_q, start, transfer_q, levels)
+    hr3_output = "I" if i.hr3_db <= q.hr3_db else "Q"
+    hr5_output = "I" if i.hr5_db <= q.hr5_db else "Q"
+    return Rejection(i, q, min(i.hr3_db, q.hr3_db), min(i.hr5_db, q.hr5_db), hr3_output, hr5_output)
+
+
+def recombine(paths):
+    """I and Q from the differential outputs of paths 0, 45, 90 and 135."""
+    if len(paths) != 4:
+        raise MeasurementError(f"recombination takes four paths, not {len(paths)}")
+    paths = [np.asarray(path) for path in paths]
+    v_i = COMBINER_SCALE * sum(weight * path for weight, path in zip(WEIGHTS_I, paths))
+    v_q = COMBINER_SCALE * sum(weight * path for weight, path in zip(WEIGHTS_Q, paths))
+    return v_i, v_q
+
+
+# hr_commutation bench
+
+LO_HZ = 960e6
+PATHS = (0, 45, 90, 135)
+
+
+def hr_commutation(folder):
+    table = read_wrdata(folder / "commutation.txt")
+    t = table.scale
+    start = t[-1] - WINDOW_S
+    if start < 0:
+        raise MeasurementError(f"the record ends at {t[-1]:.4g} s, shorter than one {WINDOW_S:.0e} s window")
+    stop = t[-1]
+
+    # mixed-mode currents into the mixer and out of each path
+    i_d = (table["i(vmix_p)"] - table["i(vmix_n)"]) / 2.0
+    paths = [(table[f"i(vp{k}_p)"] - table[f"i(vp{k}_n)"]) / 2.0 for k in PATHS]
+
+    levels = tuple(abs(phasor(t, i_d, frequency, start, stop)) for frequency in rf_frequencies(LO_HZ))
+    if max(levels) > (1.0 + LEVEL_SPREAD) * min(levels):
+        described = ", ".join(f"{level * 1e6:.2f} uA" for level in levels)
+        raise MeasurementError(f"the three tones enter the mixer unequal ({described}), so one is not driven")
+    for name, level in zip(("wanted", "3lo", "5lo"), levels):
+        report(f"mixer_{name}_ua", level * 1e6)
+
+    for k, path in zip(PATHS, paths):
+        report(f"path_gain_{k}", abs(phasor(t, path, WANTED_HZ, start, stop)) / levels[0])
+
+    # the loads are resistors, so the baseband transfer is flat
+    v_i, v_q = recombine(paths)
+    rejection = harmonic_rejection(t, v_i, v_q, start, (1, 1, 1), (1, 1, 1), levels)
+    for output, tones in (("i", rejection.i), ("q", rejection.q)):
+        report(f"hr3_{output}_db", tones.hr3_db)
+        report(f"hr5_{output}_db", tones.hr5_db)
+    report("hr3_db", rejection.hr3_db)
+    report("hr5_db", rejection.hr5_db)
