@@ -1293,3 +1293,123 @@ In-band compression at ff_cold
   of vdd. The 1.5 times larger R_F takes the outputs to the same swing at a
   3.5 dB lower input, so this is the linearity that the noise lever R_F
   cost. It stays 4.6 dB above the -20 dBm that an IIP3 of -10 dBm implies.
+
+Eight-phase mixer
+-----------------
+
+mixer_oct is the mixer of lnta_rx_hr. It has sixteen nfet_01v8 switches, two
+on each of the eight 12.5% LO phases. During lo_m with m = 45k (k = 0 to 3),
+path k takes mix_p on its p input and mix_n on its n input, and during
+lo_(m + 180) the other way round. Every switch is the switch of mixer_quad
+(W 120 um in 24 fingers, L 0.15 um, drain to the mix side). A switch carries
+the whole RF current while it is on in either mixer, so with the same switch
+the LNTA sees the same RF load in both receivers and one C_lag serves both.
+Each mix node carries eight drains instead of four.
+
+The records below come from ``make mixer_oct_records`` on 05eeb3b, which runs
+``signoff sim signoff/rx.toml BENCH --corner CORNER`` for the three record
+benches at tt, ss_cold, ss_hot and ff_cold. mixer_oct and mixer_quad are
+schematics in all of them, and no row judges them.
+
+Switch on-resistance
+  mixer_ron holds both ends of one switch of each mixer 0.5 mV either side
+  of vdd/3, with its gate at vlo, and reads the current in an .op:
+
+  =========  ==================  =================  =====
+  Corner     mixer_quad, ohm     mixer_oct, ohm     ratio
+  =========  ==================  =================  =====
+  tt         14.20               14.20              1.000
+  ss_cold    17.27               17.27              1.000
+  ss_hot     20.75               20.75              1.000
+  ff_cold    9.40                9.40               1.000
+  =========  ==================  =================  =====
+
+  The two switches are the same device at the same operating point, so the
+  ratio is 1 to the simulator's precision, well inside the 5% that one C_lag
+  for both receivers allows.
+
+Bench LO
+  benches/common/lo_oct.spice gives the subcircuit lo_oct with eight phases
+  12.5% wide at their 50% points, 50 ps edges and 25 ohm drivers, lo_m being
+  lo_0 delayed by m/360 of the deck's period. Its parameter running=0 holds
+  lo_0 at vlo and the other seven phases at 0 V. lo_oct_edges drives
+  mixer_oct's gates from lo_oct at 960 MHz with every switch end at vdd/3. We
+  take a switch to conduct while its gate is above vdd/3 plus its threshold
+  (the model's vth with the body effect at that operating point), and read
+  the third LO period:
+
+  =========  ======  ==============  ==============  ==========
+  Corner     vth, V  turn-on, % vlo  conducting, ps  gap, ps
+  =========  ======  ==============  ==============  ==========
+  tt         0.806   78.1            103.1           27.1
+  ss_cold    0.877   84.9            95.7            34.5
+  ss_hot     0.779   79.2            101.8           28.4
+  ff_cold    0.831   77.1            104.3           25.9
+  =========  ======  ==============  ==============  ==========
+
+  The eight slots agree within 0.01 ps at every corner, and the gap follows
+  every phase, lo_315 to lo_0 included, so adjacent phases never conduct
+  together.
+
+Switches conduct for less of their slot than planned
+  The plan expected turn-on at 62 to 78% of vlo and 102 to 118 ps of
+  conduction in each 130 ps slot. The kit's threshold at vdd/3 is higher
+  (see Switch threshold above the plan's figure), so turn-on comes at 77 to
+  85% of vlo and a switch conducts for 95.7 to 104.3 ps, ss_cold falling
+  below the planned range. Nothing was changed. The recombination cancels
+  the 3rd and 5th harmonics for any pulse shape that all eight slots share,
+  and in the gaps the RF current charges the mix nodes and passes to the
+  next switch, so the path gain stays within 1.1% of its ideal value (see
+  the commutation record below).
+
+Harmonic-rejection tones
+  Path k commutates with lo_0's pattern delayed by k/8 of the period, so a
+  tone at n f_LO + f lands on path k with a phase of +45 n k degrees and one
+  at n f_LO - f with -45 n k degrees, besides a phase common to all paths.
+  After recombination Q follows I by a quarter period, so an upper-side tone
+  gives Q = exp(j n pi/2) I and a lower-side one Q = exp(-j n pi/2) I. The
+  wanted tone above the LO gives Q = j I. 3 f_LO - 2 MHz and 5 f_LO + 3 MHz
+  land with Q = j I as well, while 3 f_LO + 2 MHz and 5 f_LO - 3 MHz land with
+  Q = -j I, like the image. Exact weights cancel both sides, but the residue
+  of a weight error keeps this sign. We use 961, 2878 and 4803 MHz at a
+  960 MHz LO, so the wanted-sideband sum V_I - j V_Q of the conversion gain
+  keeps the residue rather than cancelling it. The three tones land at 1, 2
+  and 3 MHz, so one 1 us window separates them and holds 960 whole LO
+  periods.
+
+  ``receiver_measure.hr_tones`` takes the I and Q records, the baseband
+  transfer of each output at 1, 2 and 3 MHz and the source levels of the
+  three tones. It divides each tone's output amplitude by the transfer at its
+  own frequency and by its source level, gives HR3 and HR5 as the wanted
+  tone's normalised gain over the 3 LO and 5 LO tones' in dB, and prints the
+  worse of I and Q. For the receiver the transfer comes from an .ac of the
+  same netlist in the same bench.
+
+Commutation with exact weights
+  hr_commutation drives mixer_oct from lo_oct at 960 MHz. Each path input
+  goes through an ammeter into 10 ohm to vdd/3, a bench stand-in for the TIA
+  input. The RF current comes from a bench source with 1 kohm to vdd/3 on
+  each side, 100 uA peak a tone at 961, 2878 and 4803 MHz. The three tones
+  share one run of 1.05 us measured over its last 1 us, because the window
+  must hold a whole period of the 1 MHz tone. The paths are recombined in
+  Python with the weights sqrt2, 1 and -1, and the levels are the
+  mixed-mode currents (i_p - i_n)/2 measured into the mixer at each tone
+  (95.4 to 97.6 uA). The path gain is each path's differential current at
+  1 MHz over the wanted tone's current into the mixer, against
+  (2/pi) sin(pi/8) = 0.2436 for ideal slots:
+
+  =========  =================  =========  =========  =========  =========
+  Corner     path gain          HR3 I, dB  HR3 Q, dB  HR5 I, dB  HR5 Q, dB
+  =========  =================  =========  =========  =========  =========
+  tt         0.2422 to 0.2423   86.8       83.2       97.0       85.2
+  ss_cold    0.2415             85.7       80.5       98.6       83.2
+  ss_hot     0.2409 to 0.2410   81.0       77.5       93.0       79.7
+  ff_cold    0.2429             93.5       91.4       99.1       92.3
+  =========  =================  =========  =========  =========  =========
+
+  With exact weights and no mismatch, the commutation and the measurement
+  leave HR3 and HR5 above 77 dB at every corner. The weights will set the
+  figure in the receiver. Recombining the tt record again by hand (in Python,
+  not kept in the project), 17/12 in place of sqrt2 gives HR3 of 63.6 dB and
+  HR5 of 67.5 dB, and 1% too much on path 45 alone gives HR3 of 51.1 dB and
+  HR5 of 56.3 dB, the worse of I and Q each time. A run takes 52 s at tt.

@@ -275,6 +275,7 @@ On a fresh machine, from the project's root:
 | `make bb_noise` | the TIAs' baseband noise at 100 kHz referred to the pin, at four corners |
 | `make power_split` | the power of the core, each TIA and the bias at tt |
 | `make supply_leads` | the held-on receiver with ideal supplies and with 1 nH and 0.1 ohm in each of vdd and vss, side by side at tt and ss_hot, into `build/supply_leads/table.txt` |
+| `make mixer_oct_records` | the eight-phase mixer's switch on-resistance against mixer_quad's, the bench LO's conduction slots and the commutation with exact recombination weights, at four corners, into `build/mixer_oct/` |
 | `make gain_modes RUN="name of the run"` | each gain mode's S11, Gm, NF and the model's IIP3 at every corner, into `doc/gain_modes.rst` |
 | `make pictures` | the core's symbol and schematics exported by xschem (needs xvfb-run) |
 | `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off runs in `SPEC_RUN` and `CORE_RUN` (default `build/signoff/rx/spec` and `build/signoff/lnta_core/spec`), `make unit_table` and the record of `make power_split` where it exists |
