@@ -1,6 +1,6 @@
 # ochre-canceller: netlists, benches, tests and sign-off
 
-CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota bias_mirror bias_mirror_hr hr_comb
+CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODULES := lnta mixer tia
 OSDI := $(MODULES:%=build/model/%.osdi)

@@ -1541,4 +1541,90 @@ Four TIAs at lnta_rx's bias take the receiver over the power row
   because each tia_ota runs at the bias that lnta_rx's two TIAs use. The
   plan allows each of the four TIAs at most 2.45 mW, so the OTA's bias must
   come down before the receiver's rows can be run, with the noise that this
-  costs counted in F_bb. Not fixed yet.
+  costs counted in F_bb. tia_hr now has an OTA of its own (section Path
+  TIAs), and rx_hr_op reads 33.23 mW at tt.
+
+Path TIAs
+---------
+
+Each tia_hr runs on tia_ota_hr, a copy of tia_ota's topology at half its
+first-stage current, so that four TIAs fit the power row. lnta_rx keeps
+tia_ota. We kept the input pair as it is, because its area is what holds the
+flicker noise down, and halved the rest with the current: the loads keep
+their length and their overdrive, and M6 and M8, which are the loads' unit,
+halve the output stage with them. bias_mirror_hr still gives every TIA 20 uA,
+so the mirror's matching is unchanged.
+
+==============================  ====================  =================================================
+Device of tia_ota_hr            Size                  Why
+==============================  ====================  =================================================
+MT (pair tail)                  80 x 8/1 um, nf 2     0.8 mA, half of tia_ota's, 2.34 mW a TIA at tt
+M1P, M1N (input pair)           6 x 960/2 um, nf 48   as tia_ota, the area that sets the pair's flicker
+M3P, M3N (loads)                20 x 28/8 um          half the width at half the current keeps Vov near
+                                                      0.2 V, so xa stays clear of the pair's headroom
+M6, M8                          the 28/8 unit         they copy the loads, so the output stage falls to
+                                                      about 78 uA sink and 210 uA pull-up a side
+R1P, R1N                        0.35/15.2 um          16 kohm, twice tia_ota's against the halved gm1;
+                                                      the loads' halved gate keeps the cmx pole
+CCP, CCN (Miller)               16 MIM units          30 pF, halved with gm1 to keep the bandwidth
+RZP, RZN                        2/4.4 um              about 1.1 kohm, doubled with 1/gm of the output
+                                                      stage, so gm1 RZ is as in tia_ota
+M10P, M10N (CM pull-downs)      13 x 2/0.6 um         the smaller pull-up current at the CM amplifier's
+                                                      balance
+==============================  ====================  =================================================
+
+The figures below come from rx_hr_op (extracted core, held on), hr_loops
+and hr_noise (schematic baseband), each from ``signoff sim signoff/rx.toml
+BENCH --corner CORNER``. hr_loops breaks the loops of paths 0 and 45 (the
+sqrt2 branch with the dummy, and two unit branches) with 500 ohm across every
+path's inputs, and gives the supply power of each TIA, with the 20 uA of its
+ib diode. The OTA's input noise is path 0's OTA devices' output noise in
+hr_noise, referred back through the gain from its input probe to I.
+
+=========  ========  =======  ======  =======  ======  =======  ======  =======  =========
+Corner     rx_hr_op  TIA      DM PM   DM gain  CM PM   CM gain  e_n     e_n      e_n
+           mW        mW       deg     dB       deg     dB       10 kHz  100 kHz  1-90 kHz
+=========  ========  =======  ======  =======  ======  =======  ======  =======  =========
+tt         33.23     2.34     100.2   16.1     106.7   3.9      4.03    3.24     3.64
+ss_cold    17.96     2.14     107.1   18.5     106.0   5.7      3.36    2.61     2.99
+ss_hot     23.23     2.21     105.0   14.8     105.6   4.3      4.42    3.66     4.04
+ff_cold    49.13     2.47     94.4    18.0     108.0   3.8      3.45    2.69     3.08
+=========  ========  =======  ======  =======  ======  =======  ======  =======  =========
+
+Loop gains are at 100 kHz, the worse of the two paths, and the noise is in
+nV/rtHz. The power row is judged at tt only. At ff_cold a TIA takes 2.47 mW.
+With tia_ota in tia_hr the same benches at tt read 3.35 and 2.63 nV/rtHz at
+10 and 100 kHz, 3.00 nV/rtHz over 1 to 90 kHz, a DM loop gain of 21.0 dB
+(103.5 degrees) and a CM loop gain of 8.6 dB (97.8 degrees). Halving the
+current therefore costs 47% of OTA noise power at tt, less than the factor
+of 2 that the pair's thermal noise alone would give, because a fifth of the
+OTA's noise in the band is flicker, which the kept areas hold. F_bb of the
+receiver needs the noise gain of the running eight-phase mixer, which no
+bench measures yet.
+
+The nominal weights do not move (gain error 0.116%, HR3 63.1 dB, HR5 67.6 dB
+at every corner, hr_weights). Over 20 mismatch samples (``--samples 20``) the
+worst sample reads:
+
+=========  ==================  ==================  ===============  ===============
+Corner     gain error, %       gain error, %       HR3 dB, worst    HR3 dB, worst
+           at 100 kHz          at 1 MHz            at 100 kHz       at 1 MHz
+=========  ==================  ==================  ===============  ===============
+tt         0.88                2.48                45.2             36.9
+ss_hot     0.81                2.54                45.8             36.7
+=========  ==================  ==================  ===============  ===============
+
+HR3 in the mismatch samples fell by about 4 dB
+  With tia_ota the worst samples read 49.4 and 39.6 dB at tt and 49.7 and
+  39.0 dB at ss_hot (section Recombiner). The DM loop gain at 100 kHz fell
+  from 21.0 to 16.1 dB at tt, although the Miller capacitor was halved with
+  gm1. At 100 kHz the loop is still below its dominant pole, where the gain
+  is set by the output stage's gm into R_F and the recombiner, and that gm
+  halved with the output stage. Each OTA's own mismatch then moves its
+  path's gain further. The nominal weights hold. Not fixed yet.
+
+A longer R1 did not return the loop gain
+  R1 at 32 kohm (0.35/30.4 um) raised the DM loop gain at 100 kHz only from
+  16.1 to 18.1 dB and took 0.04 nV/rtHz off the band's noise, while path 45's
+  CM loop read -172.9 degrees of margin (hr_loops and hr_noise at tt). R1
+  stays at 16 kohm.

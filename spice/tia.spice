@@ -34,12 +34,13 @@ cbdn inp vss {32*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 .ends tia
 
 * tia_hr: the path TIA of the harmonic-recombination receiver, tia with R_F
-* 2.23 times larger and C_F and C_sh smaller by the same factor
+* 2.23 times larger and C_F and C_sh smaller by the same factor, on
+* tia_ota_hr at half tia_ota's current so that four TIAs fit the power row
 .subckt tia_hr inp inn outp outn vcm ib vdd vss
 * OTA input probes
 Vin_probe_p inp ota_p 0
 Vin_probe_n inn ota_n 0
-xota ota_p ota_n outp outn vcm ib vdd vss tia_ota
+xota ota_p ota_n outp outn vcm ib vdd vss tia_ota_hr
 
 * feedback, 1655 ohm and 23.8 pF (4.1 MHz at tt), probes at the output end
 * A 12.5% path takes 0.244 of i_d and the recombiner passes 0.83 of it, so

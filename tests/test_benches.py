@@ -261,3 +261,43 @@ def test_clocked_blocker_still_settling_fails(tmp_path):
     blocker_run(tmp_path / "blocked.txt", 18.0, blocker=31.6e-3)
     with pytest.raises(MeasurementError, match="alone is still settling .*out_p"):
         benches.run("clocked_blocker", tmp_path)
+
+
+# hr_loops
+
+def write_hr_loops(folder, path_0_second_pole, path_45_second_pole, powers=(2.3, 2.3, 2.4, 2.3)):
+    frequency = np.logspace(2, 10.3, 167)
+    for path, second in ((0, path_0_second_pole), (45, path_45_second_pole)):
+        write_loop(folder, f"tia_{path}_dm", frequency, two_pole(frequency, 1000.0, 1e4, second))
+        write_loop(folder, f"tia_{path}_cm", frequency, two_pole(frequency, 300.0, 1e4, second))
+    lines = [f"tia_{path}_mw = {power:.10e}" for path, power in zip((0, 45, 90, 135), powers)]
+    (folder / "supply.txt").write_text("\n".join(lines + ["baseband_mw = 9.5"]) + "\n")
+
+
+@pytest.mark.parametrize("order", ["path_0_worse", "path_45_worse"])
+def test_hr_loops_take_worse_path(tmp_path, capsys, order):
+    worse, better = 1e6, 1e8
+    write_hr_loops(tmp_path, *((worse, better) if order == "path_0_worse" else (better, worse)))
+    benches.run("hr_loops", tmp_path)
+    figures = figures_of(capsys)
+    # 1000 at a 10 kHz pole with a second pole at 1 MHz crosses near 3 MHz with about 18 degrees
+    assert figures["tia_pm_deg"] == pytest.approx(18.2, abs=0.5)
+    assert max(figures["tia_0_pm_deg"], figures["tia_45_pm_deg"]) > 80
+    # 1000 at a 10 kHz pole reads 40 dB at 100 kHz, within the second pole's share
+    assert figures["tia_gain_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["tia_cm_gain_db"] == pytest.approx(20 * math.log10(30), abs=0.1)
+    assert figures["tia_mw"] == pytest.approx(2.4)
+
+
+def test_hr_loops_without_supply_fail(tmp_path):
+    write_hr_loops(tmp_path, 1e8, 1e8)
+    (tmp_path / "supply.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.run("hr_loops", tmp_path)
+
+
+def test_hr_loops_with_a_missing_path_fail(tmp_path):
+    write_hr_loops(tmp_path, 1e8, 1e8)
+    (tmp_path / "tia_45_cm_ti.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.run("hr_loops", tmp_path)

@@ -37,5 +37,20 @@ wrdata noise_gain.txt v_i
 noise v(bb_ip,bb_in) idrive_0 lin 90 1e3 90e3 1
 setplot noise2
 print all > noise_totals.txt
+destroy all
+
+* path 0's OTA input noise: its devices' output noise over the gain from its
+* input probe, on a 1 kHz grid that holds 10 and 100 kHz
+alter @idrive_0[acmag]=0
+alter @v.xtia_0.vin_probe_p[acmag]=1
+ac lin 100 1e3 100e3
+let v_i = v(bb_ip) - v(bb_in)
+wrdata ota_gain.txt v_i
+destroy all
+alter @v.xtia_0.vin_probe_p[acmag]=0
+alter @idrive_0[acmag]=1
+noise v(bb_ip,bb_in) idrive_0 lin 100 1e3 100e3 1
+setplot noise1
+wrdata ota_spectra.txt all
 .endc
 .end

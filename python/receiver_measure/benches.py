@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import budget, diagnosis, figures, gain_step, hr_noise, hr_tones, hr_weights, linearity, noise_estimate, noise_gain, supply_leads
-from .noise_table import report, single_point
+from .noise_table import read_printed, report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
 LO_HZ = 960e6
@@ -67,6 +67,37 @@ def loops(folder):
             frequency, gain = loop_gain(folder, f"tia_{channel}_{mode}")
             margins.append(figures.phase_margin(frequency, gain)[0])
             gains.append(figures.gain_db_at(frequency, gain, 100e3))
+        report(f"{prefix}_pm_deg", min(margins))
+        report(f"{prefix}_gain_db", min(gains))
+
+
+HR_LOOP_PATHS = (0, 45)
+
+
+def hr_loops(folder):
+    supply = read_printed(folder / "supply.txt")
+    powers = []
+    for path in (0, 45, 90, 135):
+        name = f"tia_{path}_mw"
+        if name not in supply:
+            raise MeasurementError(f"supply.txt has no {name}")
+        powers.append(supply[name])
+    if min(powers) <= 0:
+        raise MeasurementError("a path TIA draws no supply current")
+    report("tia_mw", max(powers))
+    report("baseband_mw", supply.get("baseband_mw", math.nan))
+
+    for mode, prefix in (("dm", "tia"), ("cm", "tia_cm")):
+        margins = []
+        gains = []
+        for path in HR_LOOP_PATHS:
+            frequency, gain = loop_gain(folder, f"tia_{path}_{mode}")
+            margin = figures.phase_margin(frequency, gain)[0]
+            gain_db = figures.gain_db_at(frequency, gain, 100e3)
+            report(f"{prefix}_{path}_pm_deg", margin)
+            report(f"{prefix}_{path}_gain_db", gain_db)
+            margins.append(margin)
+            gains.append(gain_db)
         report(f"{prefix}_pm_deg", min(margins))
         report(f"{prefix}_gain_db", min(gains))
 
@@ -191,6 +222,7 @@ BENCHES = {
     "rf_balance": rf_balance,
     "rf_blocker": rf_blocker,
     "loops": loops,
+    "hr_loops": hr_loops,
     "rx_tran": rx_tran,
     "clocked_blocker": clocked_blocker,
     "clocked_noise_gain": noise_gain.clocked_noise_gain,
