@@ -7,13 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from . import budget, diagnosis, figures, gain_step, linearity, noise_estimate, noise_gain, supply_leads
+from .figures import CM_TOLERANCE_V, read_loop_gain
 from .noise_table import report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
 LO_HZ = 960e6
 TONE_OFFSET_HZ = 1e6
 SETTLE_TOLERANCE_V = 10e-3
-CM_TOLERANCE_V = 30e-3
 RAMP_END_S = 100e-9
 WANTED_HZ = 900e6
 BLOCKER_WINDOW_S = 10e-9
@@ -39,23 +39,15 @@ def rf_blocker(folder):
     report("drop_db", figures.drop_db(amplitudes["blocked"], amplitudes["alone"]))
 
 
-def loop_gain(folder, name):
-    voltage = read_wrdata(folder / f"{name}_tv.txt")
-    current = read_wrdata(folder / f"{name}_ti.txt")
-    if len(voltage.scale) != len(current.scale) or np.any(voltage.scale != current.scale):
-        raise MeasurementError(f"the two injections of loop {name} use different frequencies")
-    return voltage.scale, figures.middlebrook(voltage["tv"], current["ti"])
-
-
 def loops(folder):
-    frequency, gain = loop_gain(folder, "am")
+    frequency, gain = read_loop_gain(folder, "am")
     margin, crossing = figures.phase_margin(frequency, gain)
     report("am_pm_deg", margin)
     report("am_crossing_mhz", crossing / 1e6 if math.isfinite(crossing) else 0.0)
     report("am_gain_db", figures.gain_db_at(frequency, gain, 450e6))
 
     for bank in ("gmn", "gmp"):
-        frequency, gain = loop_gain(folder, f"{bank}_bias")
+        frequency, gain = read_loop_gain(folder, f"{bank}_bias")
         margin, _ = figures.phase_margin(frequency, gain)
         report(f"{bank}_bias_pm_deg", margin)
         report(f"{bank}_bias_gain_db", figures.gain_db_at(frequency, gain, frequency[0]))
@@ -64,7 +56,7 @@ def loops(folder):
         margins = []
         gains = []
         for channel in ("i", "q"):
-            frequency, gain = loop_gain(folder, f"tia_{channel}_{mode}")
+            frequency, gain = read_loop_gain(folder, f"tia_{channel}_{mode}")
             margins.append(figures.phase_margin(frequency, gain)[0])
             gains.append(figures.gain_db_at(frequency, gain, 100e3))
         report(f"{prefix}_pm_deg", min(margins))

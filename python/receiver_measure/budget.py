@@ -4,6 +4,7 @@ import math
 import re
 
 from . import noise_table
+from .figures import CM_TOLERANCE_V
 from .netlist import parse_instance, read_netlist
 from .noise_table import read_printed, report, single_point
 from .waveform import MeasurementError, read_wrdata
@@ -132,7 +133,7 @@ def power_split(folder):
     # a false operating point shows as a TIA output common mode away from vcm
     for channel in ("i", "q"):
         common = (values[f"v(bb_{channel}p)"] + values[f"v(bb_{channel}n)"]) / 2.0
-        if abs(common - values["v(vcm)"]) > benches.CM_TOLERANCE_V:
+        if abs(common - values["v(vcm)"]) > CM_TOLERANCE_V:
             raise MeasurementError(
                 f"{channel.upper()} TIA output common mode {common:.3f} V is away from vcm {values['v(vcm)']:.3f} V"
             )
@@ -149,8 +150,3 @@ def power_split(folder):
     for block, power in parts.items():
         report(f"{block}_mw", power * 1e3)
     report("total_mw", total * 1e3)
-
-
-# benches imports this module to register its post scripts, so it is
-# imported last, once every function here is defined
-from . import benches  # noqa: E402

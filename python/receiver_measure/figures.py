@@ -4,7 +4,10 @@ import math
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, read_wrdata
+
+# a TIA output common mode further from vcm than this has found another operating point
+CM_TOLERANCE_V = 30e-3
 
 
 def db20(ratio):
@@ -51,6 +54,15 @@ def middlebrook(voltage_ratio, current_ratio):
     tv = np.asarray(voltage_ratio, dtype=complex)
     ti = np.asarray(current_ratio, dtype=complex)
     return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def read_loop_gain(folder, name):
+    """Frequencies and loop gain of one loop from the two injection tables that its deck wrote."""
+    voltage = read_wrdata(folder / f"{name}_tv.txt")
+    current = read_wrdata(folder / f"{name}_ti.txt")
+    if len(voltage.scale) != len(current.scale) or np.any(voltage.scale != current.scale):
+        raise MeasurementError(f"the two injections of loop {name} use different frequencies")
+    return voltage.scale, middlebrook(voltage["tv"], current["ti"])
 
 
 def phase_margin(frequency, loop_gain):

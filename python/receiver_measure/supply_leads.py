@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, budget, figures
+from . import budget, figures
 from .netlist import logical_lines, read_netlist
+from .noise_table import report, single_point
 from .waveform import MeasurementError, read_wrdata
 
 BAND_HZ = (450e6, 960e6)
@@ -59,11 +60,11 @@ def measure(folder):
     balance = read_wrdata(folder / "balance.txt")
     if len(balance.scale) != 1 or not np.isclose(balance.scale[0], BALANCE_HZ):
         raise MeasurementError(f"{folder / 'balance.txt'} is not one point at 960 MHz")
-    i_p = benches.single_point(balance, "i_p")
-    i_n = benches.single_point(balance, "i_n")
+    i_p = single_point(balance, "i_p")
+    i_n = single_point(balance, "i_n")
     imbalance_db, imbalance_deg = figures.imbalance(i_p, i_n)
 
-    loop_frequency, loop = benches.loop_gain(folder, "am")
+    loop_frequency, loop = figures.read_loop_gain(folder, "am")
     margin, crossing = figures.phase_margin(loop_frequency, loop)
     return Run(sweep.scale, gm, s11_max_db, i_p / -i_n, imbalance_db, imbalance_deg, margin, crossing)
 
@@ -72,12 +73,12 @@ def supply_leads(folder):
     folder = Path(folder)
     budget.check_like_receiver(read_netlist(folder / "run.sp"), {"rf_fb": "rf"}, outside=(LEAD_CELL, budget.ENABLES_CELL))
     run = measure(folder)
-    benches.report("gm_ms", run.gm[-1] * 1e3)
-    benches.report("s11_max_db", run.s11_max_db)
-    benches.report("imbalance_db", run.imbalance_db)
-    benches.report("imbalance_deg", run.imbalance_deg)
-    benches.report("am_pm_deg", run.margin_deg)
-    benches.report("am_crossing_mhz", run.crossing_hz / 1e6 if math.isfinite(run.crossing_hz) else 0.0)
+    report("gm_ms", run.gm[-1] * 1e3)
+    report("s11_max_db", run.s11_max_db)
+    report("imbalance_db", run.imbalance_db)
+    report("imbalance_deg", run.imbalance_deg)
+    report("am_pm_deg", run.margin_deg)
+    report("am_crossing_mhz", run.crossing_hz / 1e6 if math.isfinite(run.crossing_hz) else 0.0)
 
 
 def lead_of(deck):
