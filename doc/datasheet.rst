@@ -155,11 +155,12 @@ so the ratio sits between them and we accept some residual Am noise for it.
 The drawn core has Rf = 275 ohm (Rf/Rs = 5.5, res_high_po 5.73 um wide so that
 its head resistance stays small) and gmn/gmp = 24/4 = 6.0, between the balance
 ratio abs(Av) of 4.7 to 5.1 at 960 MHz and the cancellation ratio of 6.5.
-C_lag is two 17.3 x 17.3 um MIM units, 1.2 pF. That is half the value that
-balances the phase on the extracted core, because with the LO running the
+C_lag is two 17.3 x 17.3 um MIM units, 1.2 pF. With the LO running the
 mixer switches C_lag's charge into the TIA inputs, which raises the OTA's
-noise gain (*Design notes*, section TIA, C_lag halved for the running noise
-gain).
+noise gain, and each 0.4 pF more buys only 1.5 to 2 degrees of phase for
+about 0.1 dB of noise figure at tt, where the nf row has 0.16 dB to spare.
+The same value serves the harmonic-recombination receiver (*Design notes*,
+section TIA, Phase imbalance after the 120 um switches).
 
 C_lag corrects the phase of the signal but not of Am's own noise, which
 reaches rf from am_out through Rf and so carries Am's output pole on both

@@ -556,6 +556,50 @@ C_lag halved for the running noise gain
   harmonic-recombination variant of later work is to set C_lag again for
   both variants, against this cost.
 
+Phase imbalance after the 120 um switches
+  C_lag's pole is formed with the mixer's input resistance, which the 120 um
+  switches halved. With C_lag at 1.2 pF the phase imbalance over the 20
+  mismatch samples reads 15.9 degrees at tt and 19.7 degrees at worst
+  (ss_cold), where it was 4.3 to 8.3 degrees with the 60 um switches. We set
+  C_lag again on the extracted core (merged fingers, layout of e1ed0cb). The
+  1.2 pF row is the drawn core as it stands. For the other rows both C_lag
+  units were resized to squares of 20.0, 22.36 and 24.49 um, in the
+  extracted netlist and in the schematic netlist that it is checked
+  against, so those rows keep the wiring of the drawn 1.2 pF. Each row
+  comes from ``signoff sim`` of rf_balance at every corner (20 samples),
+  rf_noise at tt and ss_hot and rf_ac at ss_hot:
+
+  =====  ==============  =========  ==============  ============  =====  ======  =====
+  C_lag  Phase worst     Phase tt   Gain worst      Noise gain    nf_db  nf_db   Gm mS
+  pF     deg             deg        dB              tt            tt     ss_hot  ss_hot
+  =====  ==============  =========  ==============  ============  =====  ======  =====
+  1.2    19.73 ss_cold   15.92      0.569 ss_hot    4.02          4.337  5.769   37.57
+  1.6    17.57 ss_cold   14.28      0.359 ss_hot    4.21          4.441  5.989   37.22
+  2.0    15.54 ss_cold   12.71      0.444 tt        4.40          4.554  6.225   36.84
+  2.4    13.61 ss_cold   11.22      0.590 tt        4.59          4.675  6.473   36.45
+  =====  ==============  =========  ==============  ============  =====  ======  =====
+
+  Each 0.4 pF buys only 1.5 to 2 degrees of phase and raises the OTA's
+  running noise gain (noise_gain_running) by about 0.19 at tt, which costs 0.10 to 0.12 dB of NF there and
+  0.22 to 0.25 dB at ss_hot. The RF path alone (nf_rf_db) moves by 0.01 to
+  0.02 dB a step at tt, so nearly all of the cost is F_bb. Balancing the
+  phase to the 60 um switches' figures would take about 2.5 pF more, far past
+  what the nf row allows. Only 1.6 pF keeps the nf row at tt, with 0.06 dB
+  left, and the gate resistance that no simulation holds adds about 0.05 dB
+  there (the datasheet's hand estimate), so 1.6 pF would leave about
+  0.01 dB. We kept C_lag at 1.2 pF. The phase row keeps 5.3 degrees of
+  margin at ss_cold, against a mismatch sigma of 0.23 degrees there. Against
+  1.2 pF, the 1.6 pF point would have cost 0.35 mS of Gm at ss_hot (0.9%),
+  0.10 dB of NF at tt and 0.22 dB at ss_hot, where the row stays pending at
+  5.77 dB. S11 at ss_hot moves by less than 0.1 dB over the sweep.
+
+  The same value serves lnta_rx_hr. mixer_oct keeps mixer_quad's
+  on-resistance, so C_lag's pole stays where it is, and its four extra off
+  switches put about 0.22 pF on each mix node, which lags both paths alike
+  (about 1.7 degrees at ss_hot) and leaves the imbalance as it is. The
+  running noise gain of the eight-phase mixer, which C_lag raises in the
+  same way, is not measured yet, because lnta_rx_hr is not built.
+
 The nf row is out of reach at ss_hot
   At ss_hot the circuit runs at 358 K against a 290 K source and Gm is at
   its lowest, so F_rf is 2.45 and F_fold 0.28, 2.73 together against the

@@ -159,7 +159,7 @@ paths, so the equaliser roughly doubles the residual Am noise.
 | Rf | 275 ohm (Rf/Rs = 5.5), res_high_po 5.73 um wide | abs(Av) near 5 at 960 MHz, head resistance kept small |
 | gmn / gmp | 24 / 4 units (6.0) | cancellation asks 6.5, balance asks abs(Av), 4.7 to 5.1 at 960 MHz; the two units over the first cut's 22 return the gain that C_lag takes from the n path |
 | Shunt loads | one a segment and bank: res_high_po pair to vdd and vss through pfet_01v8 and nfet_01v8 switches, 480 ohm (gmn) and 2.86 kohm (gmp) at 0.86 V | on only while the segment is off, 1.55 times the gds of the units switched off, which keeps the steps near their unit-count sizes with the LO running and evens the worst error between ss_cold and ff_cold |
-| C_lag | cap_mim_m3_1, two units of 17.3 x 17.3 um, 1.2 pF | half the value that balances the phase, because the running mixer switches C_lag's charge into the TIA inputs and so sets the OTA's noise gain; the phase imbalance is 13 to 19 degrees over the mismatch samples (row at most 25) |
+| C_lag | cap_mim_m3_1, two units of 17.3 x 17.3 um, 1.2 pF | the running mixer switches C_lag's charge into the TIA inputs and so sets the OTA's noise gain, and each 0.4 pF more buys only 1.5 to 2 degrees of phase for about 0.1 dB of NF at tt; the phase imbalance is 13 to 20 degrees over the mismatch samples (row at most 25), and the same value serves lnta_rx_hr |
 | C_in, C_gn, C_gp, C_op, C_on | 30, 15, 3, 30, 30 pF | reactance at 450 MHz and the gate and output divisions; C_gn, C_gp and the output couplers were raised for the resistance-extracted Gm |
 | Mixer switches | nfet_01v8 120/0.15 um in 24 fingers | 14 ohm on at tt and 21 ohm at ss_hot (the model's fit), so that less of the n bank's current goes into C_lag |
 | R_F, C_F | 742 ohm, 53 pF per side | 4 MHz baseband pole; R_F 1.5 times the first cut's lowers what R_F and the OTA add against the signal, for 3.5 dB less TIA swing headroom |
