@@ -301,3 +301,38 @@ def test_hr_loops_with_a_missing_path_fail(tmp_path):
     (tmp_path / "tia_45_cm_ti.txt").unlink()
     with pytest.raises(MeasurementError):
         benches.run("hr_loops", tmp_path)
+
+
+# rx_hr_loops
+
+def write_rx_hr_loops(folder, worst_path):
+    frequency = np.logspace(2, 10.3, 167)
+    write_loop(folder, "am", frequency, two_pole(frequency, 20.0, 5e6, 5e9))
+    write_loop(folder, "gmn_bias", frequency, two_pole(frequency, 19.0, 3e5, 1e8))
+    write_loop(folder, "gmp_bias", frequency, two_pole(frequency, 19.0, 3e5, 2e8))
+    for path in (0, 45, 90, 135):
+        second, dc_gain = (1e6, 300.0) if path == worst_path else (1e8, 1000.0)
+        write_loop(folder, f"tia_{path}_dm", frequency, two_pole(frequency, dc_gain, 1e4, second))
+        write_loop(folder, f"tia_{path}_cm", frequency, two_pole(frequency, dc_gain / 10, 1e4, second))
+
+
+@pytest.mark.parametrize("worst_path", [0, 45, 90, 135])
+def test_rx_hr_loops_take_worst_path(tmp_path, capsys, worst_path):
+    write_rx_hr_loops(tmp_path, worst_path)
+    benches.run("rx_hr_loops", tmp_path)
+    figures = figures_of(capsys)
+    # 300 at a 10 kHz pole with a second pole at 1 MHz crosses near 1.6 MHz with about 32 degrees
+    assert figures["tia_pm_deg"] == pytest.approx(32.5, abs=0.5)
+    assert figures[f"tia_{worst_path}_pm_deg"] == figures["tia_pm_deg"]
+    assert min(figures[f"tia_{path}_pm_deg"] for path in (0, 45, 90, 135) if path != worst_path) > 80
+    # 300 at a 10 kHz pole reads 29.5 dB at 100 kHz, 1000 reads 40 dB
+    assert figures["tia_gain_db"] == pytest.approx(20 * math.log10(30), abs=0.1)
+    assert figures["tia_cm_gain_db"] == pytest.approx(20 * math.log10(3), abs=0.1)
+    assert figures["am_pm_deg"] > 80
+
+
+def test_rx_hr_loops_with_a_missing_path_fail(tmp_path):
+    write_rx_hr_loops(tmp_path, 0)
+    (tmp_path / "tia_135_dm_tv.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.run("rx_hr_loops", tmp_path)

@@ -47,7 +47,7 @@ def loop_gain(folder, name):
     return voltage.scale, figures.middlebrook(voltage["tv"], current["ti"])
 
 
-def loops(folder):
+def loops(folder, channels=("i", "q"), each=False):
     frequency, gain = loop_gain(folder, "am")
     margin, crossing = figures.phase_margin(frequency, gain)
     report("am_pm_deg", margin)
@@ -63,12 +63,22 @@ def loops(folder):
     for mode, prefix in (("dm", "tia"), ("cm", "tia_cm")):
         margins = []
         gains = []
-        for channel in ("i", "q"):
+        for channel in channels:
             frequency, gain = loop_gain(folder, f"tia_{channel}_{mode}")
             margins.append(figures.phase_margin(frequency, gain)[0])
             gains.append(figures.gain_db_at(frequency, gain, 100e3))
+            if each:
+                report(f"{prefix}_{channel}_pm_deg", margins[-1])
+                report(f"{prefix}_{channel}_gain_db", gains[-1])
         report(f"{prefix}_pm_deg", min(margins))
         report(f"{prefix}_gain_db", min(gains))
+
+
+HR_PATHS = (0, 45, 90, 135)
+
+
+def rx_hr_loops(folder):
+    loops(folder, channels=HR_PATHS, each=True)
 
 
 HR_LOOP_PATHS = (0, 45)
@@ -223,6 +233,7 @@ BENCHES = {
     "rf_blocker": rf_blocker,
     "loops": loops,
     "hr_loops": hr_loops,
+    "rx_hr_loops": rx_hr_loops,
     "rx_tran": rx_tran,
     "clocked_blocker": clocked_blocker,
     "clocked_noise_gain": noise_gain.clocked_noise_gain,
