@@ -1628,3 +1628,66 @@ A longer R1 did not return the loop gain
   16.1 to 18.1 dB and took 0.04 nV/rtHz off the band's noise, while path 45's
   CM loop read -172.9 degrees of margin (hr_loops and hr_noise at tt). R1
   stays at 16 kohm.
+
+Second top level
+----------------
+
+signoff/rx_hr.toml judges lnta_rx_hr against the specification's rows for
+this variant. As in signoff/rx.toml, only the leaf blocks are listed
+(lnta_core as the merged extraction, mixer_oct, tia_ota_hr, bias_mirror_hr
+and hr_comb), and the decks include lnta_rx.spice, lnta_rx_hr.spice and
+tia.spice. The held-on benches share benches/hr/held_on.spice, where lo_0
+sits at vlo and the other seven phases are tied to ground through 25 ohm.
+Path 0's switches then join mix_p and mix_n to its TIA's p and n inputs, and
+the other three TIAs see only their off switches.
+
+rf_ac, rf_balance and rf_blocker are lnta_rx's decks on that include, with
+the same post scripts, and they read the mixer input ammeters of the shared
+couplers. loops breaks Am's loop and both banks' self-bias loops as on
+lnta_rx, then every path TIA's differential and common-mode loop in turn at
+its own probes, with the other three TIAs closed. It prints each path's
+margin and loop gain and the worst of the four (``receiver_measure
+rx_hr_loops``).
+
+The figures below come from ``signoff run signoff/rx_hr.toml --only spec``
+on 9db970c, with the extracted core and the mixer, TIAs and recombiner as
+schematics.
+The imbalance rows are the worst of 20 mismatch samples at each corner. The
+whole run took 7.4 CPU-minutes for the four corners.
+
+===============================  =======  =======  =======  =======  =========
+Figure                           tt       ss_cold  ss_hot   ff_cold  limit
+===============================  =======  =======  =======  =======  =========
+S11 worst, dB                    -14.05   -16.25   -14.55   -11.48   -10
+Gm, mS                           52.20    40.05    37.20    69.67    30
+gain imbalance worst, dB         0.245    0.335    0.430    0.278    2
+phase imbalance worst, deg       15.68    19.38    18.45    13.20    25
+blocker drop, dB                 0.30     0.58     0.42     0.14     1
+Am loop margin, deg              145.7    144.2    140.1    140.4    45
+Am loop gain at 450 MHz, dB      -0.47    -1.05    -1.88    0.59     shown
+TIA DM margin, deg               54.0     68.7     57.4     51.4     45
+TIA DM loop gain, dB             35.4     38.3     35.0     36.1     shown
+TIA CM margin, deg               106.7    105.9    105.5    107.5    45
+TIA CM loop gain, dB             3.94     5.73     4.29     3.83     shown
+===============================  =======  =======  =======  =======  =========
+
+The TIA loop gains are at 100 kHz. Every row that these benches judge is
+met at every corner. The banks' self-bias loops keep at least 87 degrees
+(gmn) and 66 degrees (gmp). Gm is 1.1% below lnta_rx's at tt (52.76 mS) and
+the phase imbalance 0.3 degrees better, because the four extra off switches
+add the same capacitance to both mix nodes, so one C_lag still serves both
+receivers.
+
+The worst DM margin is path 0's at ff_cold. Held on, the TIA inputs carry
+only C_sh and the switches, so the feedback factor is much higher than in
+hr_loops with 500 ohm across every input, and the margin is about half of
+that record's 94 to 107 degrees. The held-on loop gain at 100 kHz is 35 dB
+against hr_loops' 15 to 19 dB for the same reason.
+
+The CM loop gain at 100 kHz is low on every path, 3.8 to 5.7 dB on paths
+45 and 135 and 7.9 to 9.9 dB on paths 0 and 90, where lnta_rx's tia reads
+31.7 to 34.5 dB. Each TIA output drives the recombiner's branches into bb
+nodes that the other TIAs hold, which is 24 units a side on paths 45 and
+135 against 17 on paths 0 and 90, whose dummy branch is differential and
+carries no common mode. No row bounds this gain. The margins hold, and the
+common-mode settling is judged by rx_tran's startup rows.
