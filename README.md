@@ -55,6 +55,32 @@ buses above them, the segment enables on metal3 lines under the footers and
 over the headers, and Am's gates (rf) on a metal4 bus below the Am row. The
 core's bounding box is 196 by 178 um.
 
+## Harmonic-recombination variant (in progress)
+
+lnta_rx_hr (spice/lnta_rx_hr.spice) is a second top level beside lnta_rx,
+for a receiver that must also reject what reaches the mixer at 3 and 5 times
+the LO, where a 25% mixer converts at -9.5 and -14 dB. It keeps the drawn
+lnta_core and its couplers and drives an eight-phase 12.5% mixer (mixer_oct),
+four path TIAs (tia_hr on tia_ota_hr, each biased from its own bias_mirror_hr
+output) and a passive recombiner of res_high_po units (hr_comb), which forms
+I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135. lnta_rx stays the
+lower-power variant.
+
+```
+out_p -|C_op|- mix_p --+                     +--> tia_hr (path 0)   --> v0   --+
+                       | mixer_oct, 12.5%  --+--> tia_hr (path 45)  --> v45  --+--> hr_comb --> bb_ip, bb_in (I)
+out_n -|C_on|- mix_n --+ lo_0 ... lo_315     +--> tia_hr (path 90)  --> v90  --+          --> bb_qp, bb_qn (Q)
+                                             +--> tia_hr (path 135) --> v135 --+
+```
+
+signoff/rx_hr.toml judges the variant's held-on rows (S11, Gm, gain and
+phase imbalance, blocker drop, loop margins), which it meets at every corner.
+Its transients, noise estimate and behavioural model are not in the
+configuration yet, and those rows stand in signoff/pending with the
+harmonic-rejection rows of the project's own. The design notes (sections
+Eight-phase mixer, Recombiner, Path TIAs and Second top level) give the
+records so far.
+
 ## Results
 
 The figures of the rows on S11, noise, transconductance, imbalance and the
