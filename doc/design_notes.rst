@@ -1735,3 +1735,21 @@ nodes that the other TIAs hold, which is 24 units a side on paths 45 and
 135 against 17 on paths 0 and 90, whose dummy branch is differential and
 carries no common mode. No row bounds this gain. The margins hold, and the
 common-mode settling is judged by rx_tran's startup rows.
+
+signoff/rx_hr.toml also runs hr_weights with the project's own rows: each
+path's gain into each output within 0.5% of its share at every corner, and
+HR3 and HR5 of at least 40 dB in each of 20 mismatch samples at every corner,
+the worse of 100 kHz and 1 MHz. ``signoff run signoff/rx_hr.toml --only spec``
+on those rows (schematic baseband) gives a gain error of 0.116% at every
+corner and HR5 of 41.0 dB at worst (ss_cold sample 16). HR3 reads 36.5 dB
+at worst (ss_cold sample 16) and 4 of the 80 samples fall under 40 dB, all at
+1 MHz, while 100 kHz gives 44.9 dB or more. That row stays pending. The
+planted fault (the bb_ip sqrt2 branch drawn with 12 units) is a ``[[fault]]``
+of the configuration, rebuilt with ``make netlist`` in the copy, and the gain
+error row catches it.
+
+The first fault entry had no build command
+  signoff's copy of the project kept the netlist of hr_comb built before the
+  patch, so the patched schematic never reached the bench and the gain error
+  read 0.116% again. The entry now rebuilds the netlists with ``make netlist``
+  in the copy, as the layout fault rebuilds the layout.
