@@ -1628,3 +1628,131 @@ A longer R1 did not return the loop gain
   16.1 to 18.1 dB and took 0.04 nV/rtHz off the band's noise, while path 45's
   CM loop read -172.9 degrees of margin (hr_loops and hr_noise at tt). R1
   stays at 16 kohm.
+
+Second top level
+----------------
+
+The transients of lnta_rx_hr are two benches. benches/hr/rx_tran.sp starts
+the receiver from a 100 ns supply ramp with lo_oct running at 960 MHz and
+five tones in series behind the 50 ohm source. benches/hr/rx_preset.sp holds
+the supply steady and releases every TIA input, TIA output and recombiner
+output from vdd. Their posts are ``receiver_measure rx_hr_tran`` and
+``receiver_measure rx_hr_preset``.
+
+=============  ========  ===========================================================
+Tone           Level     Lands at
+=============  ========  ===========================================================
+LO + 1 MHz     -50 dBm   1 MHz, wanted sideband (the wanted tone)
+3 LO - 2 MHz   -40 dBm   2 MHz, wanted sideband
+5 LO + 3 MHz   -40 dBm   3 MHz, wanted sideband
+LO - 2 MHz     -50 dBm   2 MHz, image sideband (calibration)
+LO - 3 MHz     -50 dBm   3 MHz, image sideband (calibration)
+=============  ========  ===========================================================
+
+rx_tran runs 2.6 us and measures over its last 1 us. settle_us is counted
+from the end of the ramp against the means of that last microsecond, with the
+rules of lnta_rx (LO-period averages of am_out, out_p, out_n and both output
+common modes within 10 mV). The window must not move by more than 10 mV in
+100 ns blocks, and both output common modes must end within 30 mV of vcm,
+or the post fails. power_mw and conversion_gain_db are taken as on lnta_rx.
+
+HR3 and HR5 are read in the wanted sideband V_I - j V_Q. Each tone's level is
+its mixed-mode current into mixer_oct, read from the couplers' ammeters, so
+the LNTA's own roll-off at 3 and 5 LO stays out of the figure. Each residue
+is normalised by what a wanted tone gets at its own baseband frequency. At
+1 MHz that is the wanted tone itself, and at 2 and 3 MHz it is the
+calibration tone in the image sideband, which passes the same I and Q chains
+(the image rejection shows how well they match). The residues are small, so
+hr3_db and hr5_db add two things that may hide a residue before taking the
+ratio. These are the floor (the larger sideband at 4 and 5 MHz, where no tone
+lands) and the calibration tone's leak into the wanted sideband at the wanted
+tone's image ratio. They therefore read low rather than high, and
+hr3_read_db and hr5_read_db give the plain readings. hr3_pin_db and
+hr5_pin_db give the rejection against the voltage at the RF pin, with the
+LNTA's response included.
+
+rx_preset runs 1.6 us. Its final values are the means over its own last
+100 ns, and the post fails if any level moved by more than 2 mV against the
+100 ns before, or if an output common mode ends more than 30 mV from vcm.
+
+The figures come from ``signoff sim`` of a configuration that includes
+signoff/rx_hr.limits.toml and lists the two benches, with the extracted core
+and the schematic baseband. The tt figures of rx_tran come from its post run
+again on the same run folder after the rejection's floor and leak terms were
+added.
+
+================================  =======  =======
+Figure                            tt       ss_hot
+================================  =======  =======
+settle_us, ramp start             0.920    0.865
+settle_us, preset start           1.002
+power_mw                          33.26    23.24
+conversion_gain_db                31.39    29.68
+image_rejection_db                69.3     99.2
+transfer at 2 MHz, dB             -1.08    -1.92
+transfer at 3 MHz, dB             -1.43    -3.35
+3 LO residue, uV                  70.0     39.9
+5 LO residue, uV                  43.5     10.3
+floor, uV                         27.5     13.1
+hr3_read_db                       63.1     65.0
+hr5_read_db                       62.8     70.4
+hr3_db                            58.9     62.4
+hr5_db                            56.9     63.1
+hr3_pin_db                        62.4     67.1
+hr5_pin_db                        61.8     70.0
+wall time of the run, minutes     19.1     17.9
+================================  =======  =======
+
+The preset run took 12.1 minutes at tt. hr3_read_db at tt agrees with the
+63.1 dB that the nominal weights give (section Recombiner). At tt the image
+rejection and the floor are both near the residues, so the bounds sit 4 to
+6 dB under the readings. Every figure is on one nominal run (no mismatch).
+
+An .ac with the switches open gave the wrong baseband transfer
+  The first rx_tran normalised the residues by an .ac of the same netlist,
+  with every path input driven in the wanted tone's pattern and every LO
+  phase at 0 V. At tt its transfer rose by 0.8 dB from 1 to 2 MHz and by
+  0.3 dB to 3 MHz, with 82 degrees of lag at 3 MHz. A copy of the deck with
+  500 ohm across each path input, the resistance that hr_weights takes for
+  the running mixer, fell by 2.0 and 4.3 dB instead. The open switches leave
+  each TIA on its C_sh alone, where its loop peaks. The .ac was dropped, and
+  the calibration tones now give the running receiver's own transfer, which
+  reads -1.1 and -1.4 dB at tt.
+
+A 1.6 us ramp start left the residues under its own settling
+  The ramp start settles in 0.92 us at tt, where lnta_rx had settled in
+  0.49 us when the run length was planned. In a 2 us run measured from
+  1.0 us, the tail of the start left 200 to 460 uV in both sidebands from 4 to
+  7 MHz, as large as the 3 LO residue. The floor at 4 MHz in the wanted
+  sideband fell with the start of the window (the 2 and 2.6 us runs at tt,
+  which agree where they overlap):
+
+  ===============  ======  ======  ======  ======  ======  ======
+  Window from, us  0.6     0.8     0.9     1.0     1.3     1.6
+  ===============  ======  ======  ======  ======  ======  ======
+  floor, uV        3202    1789    588     305     65      27.5
+  ===============  ======  ======  ======  ======  ======  ======
+
+  The run now lasts 2.6 us. It takes 19 minutes at tt, which is more than the
+  15 minutes of wall time that the plan gives the whole rx_hr configuration
+  in CI. Not fixed.
+
+A 1.2 us preset start had not stopped moving
+  Between its last two 100 ns blocks out_p moved by 8.4 mV and cm_q by
+  2.1 mV at tt, so the start's own final values were not known and the post
+  failed. The preset start now runs 1.6 us and settles in 1.00 us at tt.
+
+The output common modes ring after both starts
+  Both starts show a ring of about 0.3 to 0.4 us period in the output common
+  modes and out_p, with the 100 ns means of cm_i swinging between 0.49 and
+  1.03 V before 0.7 us and within a few mV of vcm after 1.1 us (tt). It
+  decays within the settling figures above. The cause was not looked into.
+
+A leak test voided the run at tt
+  The first post failed the rejection whenever the calibration tone's leak
+  exceeded a tenth of the residue. The image ratio at 1 MHz that sets the
+  leak was itself near the floor (50.7 dB in the 2 us run, 69.3 dB in the
+  2.6 us run, against 99.2 dB at ss_hot), so a clean run failed. The leak and
+  the floor are now counted against the residue in hr3_db and hr5_db. A
+  rejection that can't be read leaves those two figures out and prints the
+  reason, so their rows fail while the start's own rows are still judged.

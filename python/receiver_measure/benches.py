@@ -2,11 +2,12 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, gain_step, hr_noise, hr_tones, hr_weights, linearity, noise_estimate, noise_gain, supply_leads
+from . import budget, diagnosis, figures, gain_step, hr_noise, hr_tones, hr_weights, linearity, noise_estimate, noise_gain, supply_leads, tones
 from .noise_table import read_printed, report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
 
@@ -112,6 +113,15 @@ def settle_of(table, release, finals):
     return worst
 
 
+def finals_over(table, start, stop):
+    """Mean of each settling level over [start, stop], from its LO-period averages."""
+    finals = {}
+    for name, signal in figures.settle_signals(table).items():
+        _, means = period_averages(table.scale, signal, 1.0 / LO_HZ, start, stop)
+        finals[name] = float(np.mean(means))
+    return finals
+
+
 def last_baseband_period(table):
     stop = table.scale[-1]
     return stop - 1.0 / TONE_OFFSET_HZ, stop
@@ -151,10 +161,7 @@ def rx_tran(folder):
     start, stop = last_baseband_period(ramp)
 
     # final values from the ramp start, which both starts must reach
-    finals = {}
-    for name, signal in figures.settle_signals(ramp).items():
-        _, means = period_averages(t, signal, 1.0 / LO_HZ, start, stop)
-        finals[name] = float(np.mean(means))
+    finals = finals_over(ramp, start, stop)
     settle_ramp = settle_of(ramp, RAMP_END_S, finals)
     settle_preset = settle_of(starts["preset"], 0.0, finals)
     report("settle_ramp_us", settle_ramp * 1e6)
@@ -197,14 +204,18 @@ def drift_in_window(table):
     return drift
 
 
+def require_settled(table, run):
+    moving = {name: value for name, value in drift_in_window(table).items() if value > SETTLE_TOLERANCE_V}
+    if moving:
+        described = ", ".join(f"{name} by {value * 1e3:.1f} mV" for name, value in sorted(moving.items()))
+        raise MeasurementError(f"{run} is still settling in its measurement window ({described})")
+
+
 def clocked_blocker(folder):
     gains = {}
     for case in ("alone", "blocked"):
         table = read_wrdata(folder / f"{case}.txt")
-        moving = {name: value for name, value in drift_in_window(table).items() if value > SETTLE_TOLERANCE_V}
-        if moving:
-            described = ", ".join(f"{name} by {value * 1e3:.1f} mV" for name, value in sorted(moving.items()))
-            raise MeasurementError(f"the run {case} is still settling in its measurement window ({described})")
+        require_settled(table, f"the run {case}")
         offsets = common_mode_offsets(table)
         worst = max(offsets.values(), key=abs)
         if abs(worst) > CM_TOLERANCE_V:
@@ -215,6 +226,115 @@ def clocked_blocker(folder):
     report("conversion_gain_db", gains["alone"])
     report("conversion_gain_blocked_db", gains["blocked"])
     report("drop_db", abs(gains["alone"] - gains["blocked"]))
+
+
+# lnta_rx_hr starts
+
+MIXER_P = "i(v.xrx.xcpl.vmix_p)"
+MIXER_N = "i(v.xrx.xcpl.vmix_n)"
+PRESET_BLOCK_S = 100e-9
+
+# A level that moves by less than this between the last two 100 ns blocks,
+# against 10 mV of settling tolerance, has stopped moving for the preset start.
+PRESET_DRIFT_V = 2e-3
+
+
+def tone_levels(t, signal, frequencies, start, stop):
+    return tuple(abs(tones.phasor(t, signal, frequency, start, stop)) for frequency in frequencies)
+
+
+def rx_hr_tran(folder):
+    ramp = read_wrdata(folder / "rx_ramp.txt")
+    t = ramp.scale
+    start, stop = last_baseband_period(ramp)
+
+    finals = finals_over(ramp, start, stop)
+    report("settle_us", settle_of(ramp, RAMP_END_S, finals) * 1e6)
+    report("power_mw", figures.mean_power(t, ramp["v(vdd)"], -ramp["i(vdd)"], start, stop) * 1e3)
+
+    require_settled(ramp, "the ramp start")
+    offsets = common_mode_offsets(ramp)
+    worst = max(offsets.values(), key=abs)
+    report("cm_offset_mv", abs(worst) * 1e3)
+    if abs(worst) > CM_TOLERANCE_V:
+        raise MeasurementError(
+            f"TIA output common mode {worst * 1e3:+.1f} mV from vcm after the ramp start, so the receiver is not at its operating point"
+        )
+
+    gain, image = wanted_gain(ramp)
+    report("conversion_gain_db", gain)
+    report("image_rejection_db", image)
+
+    # A rejection that can't be read leaves hr3_db and hr5_db unprinted, so
+    # that their rows fail while the start's own rows are still judged.
+    try:
+        harmonic_rejection(ramp, start, stop)
+    except MeasurementError as error:
+        print(f"harmonic rejection not measured: {error}", file=sys.stderr)
+
+
+def harmonic_rejection(ramp, start, stop):
+    t = ramp.scale
+
+    # The levels are the tones' mixed-mode currents into mixer_oct, so that the
+    # LNTA's roll-off at 3 and 5 LO stays out of the rejection.
+    v_i = ramp["v(bb_ip)"] - ramp["v(bb_in)"]
+    v_q = ramp["v(bb_qp)"] - ramp["v(bb_qn)"]
+    tone_hz = hr_tones.rf_frequencies(LO_HZ)
+    calibration_hz = hr_tones.calibration_frequencies(LO_HZ)
+    mixer_current = (ramp[MIXER_P] - ramp[MIXER_N]) / 2.0
+    levels = tone_levels(t, mixer_current, tone_hz, start, stop)
+    calibration = tone_levels(t, mixer_current, calibration_hz, start, stop)
+    for name, level in zip(("wanted", "3lo", "5lo", "cal_2mhz", "cal_3mhz"), levels + calibration):
+        report(f"mixer_{name}_ua", level * 1e6)
+    rejection = hr_tones.sideband_rejection(t, v_i, v_q, start, levels, calibration)
+    report("transfer_2mhz_db", figures.db20(rejection.transfer[1] / rejection.transfer[0]))
+    report("transfer_3mhz_db", figures.db20(rejection.transfer[2] / rejection.transfer[0]))
+    report("residue_3lo_uv", rejection.reading.amplitudes[1] * 1e6)
+    report("residue_5lo_uv", rejection.reading.amplitudes[2] * 1e6)
+    report("floor_uv", rejection.floor * 1e6)
+    report("leak_uv", max(rejection.leaks) * 1e6)
+    report("hr3_read_db", rejection.reading.hr3_db)
+    report("hr5_read_db", rejection.reading.hr5_db)
+    report("hr3_db", rejection.hr3_db)
+    report("hr5_db", rejection.hr5_db)
+
+    # the same tones referred to the RF pin, with the LNTA's response in the figure
+    pin = ramp["v(rf_in)"]
+    pin_rejection = hr_tones.sideband_rejection(
+        t, v_i, v_q, start, tone_levels(t, pin, tone_hz, start, stop), tone_levels(t, pin, calibration_hz, start, stop)
+    )
+    report("hr3_pin_db", pin_rejection.hr3_db)
+    report("hr5_pin_db", pin_rejection.hr5_db)
+
+
+def rx_hr_preset(folder):
+    preset = read_wrdata(folder / "rx_preset.txt")
+    t = preset.scale
+    stop = t[-1]
+    if stop < 2 * PRESET_BLOCK_S:
+        raise MeasurementError(f"the preset start ends at {stop:.4g} s, too short for its final values")
+
+    # final values from the start's own last 100 ns, once it has stopped moving
+    finals = finals_over(preset, stop - PRESET_BLOCK_S, stop)
+    before = finals_over(preset, stop - 2 * PRESET_BLOCK_S, stop - PRESET_BLOCK_S)
+    moving = {name: abs(finals[name] - before[name]) for name in finals}
+    moving = {name: value for name, value in moving.items() if value > PRESET_DRIFT_V}
+    if moving:
+        described = ", ".join(f"{name} by {value * 1e3:.1f} mV" for name, value in sorted(moving.items()))
+        raise MeasurementError(f"the preset start still moves over its last {2 * PRESET_BLOCK_S * 1e9:.0f} ns ({described})")
+
+    vcm = mean_over(t, preset["v(xrx.vcm)"], stop - PRESET_BLOCK_S, stop)
+    offsets = {channel: finals[f"cm_{channel}"] - vcm for channel in ("i", "q")}
+    worst = max(offsets.values(), key=abs)
+    report("cm_offset_mv", abs(worst) * 1e3)
+    if abs(worst) > CM_TOLERANCE_V:
+        channel = max(offsets, key=lambda name: abs(offsets[name]))
+        raise MeasurementError(
+            f"{channel.upper()} TIA output common mode {worst * 1e3:+.1f} mV from vcm at the end of the preset start, "
+            "so it has not reached the operating point"
+        )
+    report("settle_us", settle_of(preset, 0.0, finals) * 1e6)
 
 
 BENCHES = {
@@ -239,6 +359,8 @@ BENCHES = {
     "hr_weights": hr_weights.hr_weights,
     "hr_noise": hr_noise.hr_noise,
     "hr_commutation": hr_tones.hr_commutation,
+    "rx_hr_tran": rx_hr_tran,
+    "rx_hr_preset": rx_hr_preset,
 }
 
 

@@ -21,6 +21,13 @@ WEIGHTS_I = (ROOT2, 1.0, 0.0, -1.0)
 WEIGHTS_Q = (0.0, 1.0, ROOT2, 1.0)
 COMBINER_SCALE = 1.0 / (2.0 + ROOT2)
 
+# The image sideband's transfer stands in for the wanted sideband's. Both pass
+# the I and Q chains alike, and the image rejection shows how well they match.
+MIN_IMAGE_REJECTION_DB = 30.0
+
+# baseband bins where no tone lands, for the floor under the residues
+EMPTY_HZ = (4e6, 5e6)
+
 # a commutation run whose three mixer input currents differ more than this is mis-driven
 LEVEL_SPREAD = 0.2
 
@@ -98,6 +105,79 @@ def harmonic_rejection(t, v_i, v_q, start, transfer_i, transfer_q, levels):
     hr3_output = "I" if i.hr3_db <= q.hr3_db else "Q"
     hr5_output = "I" if i.hr5_db <= q.hr5_db else "Q"
     return Rejection(i, q, min(i.hr3_db, q.hr3_db), min(i.hr5_db, q.hr5_db), hr3_output, hr5_output)
+
+
+def calibration_frequencies(lo_hz):
+    """RF frequencies of the tones that give the receiver's transfer at 2 and 3 MHz.
+
+    LO - 2 MHz and LO - 3 MHz land at 2 and 3 MHz in the image sideband, so they
+    share those bins with the 3 LO and 5 LO residues but not their sideband.
+    """
+    if not (math.isfinite(lo_hz) and lo_hz > 0):
+        raise MeasurementError(f"LO frequency {lo_hz!r} is not a positive number")
+    return lo_hz - THIRD_HZ, lo_hz - FIFTH_HZ
+
+
+class SidebandRejection(NamedTuple):
+    reading: OutputTones
+    transfer: tuple
+    floor: float
+    leaks: tuple
+    hr3_db: float
+    hr5_db: float
+
+
+def sideband_rejection(t, v_i, v_q, start, levels, calibration_levels):
+    """HR3 and HR5 in the wanted sideband V_I - j V_Q, each tone against the running receiver's own transfer.
+
+    levels are the RF amplitudes of the wanted, 3 LO and 5 LO tones, and
+    calibration_levels those of the tones at LO - 2 and LO - 3 MHz. The
+    transfer at 1 MHz is the wanted tone's own, and at 2 and 3 MHz that of the
+    calibration tones in the image sideband V_I + j V_Q. With I and Q matched
+    both sidebands see the same baseband, which the image rejection shows.
+
+    A residue may hide under the floor (the larger sideband at 4 and 5 MHz,
+    where no tone lands) and under the calibration tone's leak into the wanted
+    sideband, taken at the wanted tone's image ratio. hr3_db and hr5_db count
+    both against the residue, so they read low rather than high.
+    """
+    levels = _three("levels", levels)
+    try:
+        calibration_levels = tuple(float(level) for level in calibration_levels)
+    except (TypeError, ValueError):
+        raise MeasurementError("calibration levels must be two numbers") from None
+    if len(calibration_levels) != 2 or not all(math.isfinite(level) and level > 0 for level in calibration_levels):
+        raise MeasurementError(f"calibration levels {calibration_levels!r} are not two positive numbers")
+
+    wanted = np.asarray(v_i) - 1j * np.asarray(v_q)
+    image = np.asarray(v_i) + 1j * np.asarray(v_q)
+    stop = start + WINDOW_S
+
+    def amplitude(signal, frequency):
+        return abs(phasor(t, signal, frequency, start, stop))
+
+    wanted_1 = amplitude(wanted, WANTED_HZ)
+    image_1 = amplitude(image, WANTED_HZ)
+    if image_1 * 10.0 ** (MIN_IMAGE_REJECTION_DB / 20.0) > wanted_1:
+        raise MeasurementError(
+            f"the wanted tone is only {20.0 * math.log10(wanted_1 / max(image_1, 1e-300)):.1f} dB above its image sideband, "
+            f"so the two sidebands can't stand for each other (at least {MIN_IMAGE_REJECTION_DB:.0f} dB)"
+        )
+    floor = max(amplitude(signal, frequency) for signal in (wanted, image) for frequency in EMPTY_HZ)
+
+    transfer = [wanted_1 / levels[0].real]
+    leaks = []
+    for frequency, level in zip((THIRD_HZ, FIFTH_HZ), calibration_levels):
+        calibration = amplitude(image, frequency)
+        transfer.append(calibration / level)
+        leaks.append(calibration * image_1 / wanted_1)
+    reading = output_tones(t, wanted, start, transfer, levels)
+
+    bounds = []
+    for residue, leak, gain_index in zip(reading.amplitudes[1:], leaks, (1, 2)):
+        gain = (residue + floor + leak) / (transfer[gain_index] * levels[gain_index].real)
+        bounds.append(20.0 * math.log10(reading.gains[0] / gain))
+    return SidebandRejection(reading, tuple(transfer), floor, tuple(leaks), bounds[0], bounds[1])
 
 
 def recombine(paths):

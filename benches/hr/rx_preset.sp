@@ -1,0 +1,43 @@
+* rx_preset of lnta_rx_hr: steady supply, TIA nodes released from vdd, eight-phase LO running
+.include spice/lnta_rx.spice
+.include spice/lnta_rx_hr.spice
+.include spice/tia.spice
+.include benches/common/gain_enables.spice
+.include benches/common/lo_oct.spice
+
+.param period={1/960e6}
+.param lo_hz={1/period}
+
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+
+* -50 dBm at LO + 1 MHz from 50 ohm
+vrf source 0 dc 0 sin(0 2m {lo_hz + 1e6})
+rsource source rf_in 50
+
+xlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 0 lo_oct
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx_hr
+
+* baseband loads
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+* held at vdd only while the operating point is found
+.ic v(xrx.p0_p)={vdd} v(xrx.p0_n)={vdd} v(xrx.p45_p)={vdd} v(xrx.p45_n)={vdd}
+.ic v(xrx.p90_p)={vdd} v(xrx.p90_n)={vdd} v(xrx.p135_p)={vdd} v(xrx.p135_n)={vdd}
+.ic v(xrx.v0_p)={vdd} v(xrx.v0_n)={vdd} v(xrx.v45_p)={vdd} v(xrx.v45_n)={vdd}
+.ic v(xrx.v90_p)={vdd} v(xrx.v90_n)={vdd} v(xrx.v135_p)={vdd} v(xrx.v135_n)={vdd}
+.ic v(bb_ip)={vdd} v(bb_in)={vdd} v(bb_qp)={vdd} v(bb_qn)={vdd}
+
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch
+set wr_vecnames
+set wr_singlescale
+
+tran 20p 1.6u 0 20p
+wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
+.endc
+.end

@@ -1,0 +1,44 @@
+* rx_tran of lnta_rx_hr: supply ramp with the eight-phase LO running and the harmonic-rejection tones
+.include spice/lnta_rx.spice
+.include spice/lnta_rx_hr.spice
+.include spice/tia.spice
+.include benches/common/gain_enables.spice
+.include benches/common/lo_oct.spice
+
+.param period={1/960e6}
+.param lo_hz={1/period}
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+iref vdd ibias 20u
+
+* Tones in series behind 50 ohm. The wanted tone (LO + 1 MHz, -50 dBm) and the
+* 3 LO - 2 MHz and 5 LO + 3 MHz tones (-40 dBm) land in the wanted sideband at
+* 1, 2 and 3 MHz. The tones at LO - 2 and LO - 3 MHz (-50 dBm) land at 2 and
+* 3 MHz in the image sideband, where they give the running receiver's own
+* baseband transfer at those frequencies.
+vrf tone_1 0 dc 0 sin(0 2m {lo_hz + 1e6})
+vrf3 tone_3 tone_1 dc 0 sin(0 6.325m {3*lo_hz - 2e6})
+vrf5 tone_5 tone_3 dc 0 sin(0 6.325m {5*lo_hz + 3e6})
+vcal2 tone_c2 tone_5 dc 0 sin(0 2m {lo_hz - 2e6})
+vcal3 source tone_c2 dc 0 sin(0 2m {lo_hz - 3e6})
+rsource source rf_in 50
+
+xlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 0 lo_oct
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx_hr
+
+* baseband loads
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
+set wr_vecnames
+set wr_singlescale
+
+tran 20p 2.6u 0 20p
+wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
+.endc
+.end
