@@ -1685,7 +1685,7 @@ added.
 Figure                            tt       ss_hot
 ================================  =======  =======
 settle_us, ramp start             0.920    0.865
-settle_us, preset start           1.002
+settle_us, preset start           1.002    1.039
 power_mw                          33.26    23.24
 conversion_gain_db                31.39    29.68
 image_rejection_db                69.3     99.2
@@ -1703,7 +1703,7 @@ hr5_pin_db                        61.8     70.0
 wall time of the run, minutes     19.1     17.9
 ================================  =======  =======
 
-The preset run took 12.1 minutes at tt. hr3_read_db at tt agrees with the
+The preset runs took 12.1 minutes at tt and 10.1 minutes at ss_hot. hr3_read_db at tt agrees with the
 63.1 dB that the nominal weights give (section Recombiner). At tt the image
 rejection and the floor are both near the residues, so the bounds sit 4 to
 6 dB under the readings. Every figure is on one nominal run (no mismatch).
