@@ -1703,10 +1703,11 @@ hr5_pin_db                        61.8     70.0
 wall time of the run, minutes     19.1     17.9
 ================================  =======  =======
 
-The preset runs took 12.1 minutes at tt and 10.1 minutes at ss_hot. hr3_read_db at tt agrees with the
-63.1 dB that the nominal weights give (section Recombiner). At tt the image
-rejection and the floor are both near the residues, so the bounds sit 4 to
-6 dB under the readings. Every figure is on one nominal run (no mismatch).
+The preset runs took 12.1 minutes at tt and 10.1 minutes at ss_hot.
+hr3_read_db at tt agrees with the 63.1 dB that the nominal weights give
+(section Recombiner). At tt the image rejection and the floor are both near
+the residues, so the bounds sit 4 to 6 dB under the readings. Every figure is
+on one nominal run (no mismatch).
 
 An .ac with the switches open gave the wrong baseband transfer
   The first rx_tran normalised the residues by an .ac of the same netlist,
