@@ -75,9 +75,12 @@ out_n -|C_on|- mix_n --+ lo_0 ... lo_315     +--> tia_hr (path 90)  --> v90  --+
 
 signoff/rx_hr.toml judges the variant's held-on rows (S11, Gm, gain and
 phase imbalance, blocker drop, loop margins), which it meets at every corner.
-Its transients, noise estimate and behavioural model are not in the
-configuration yet, and those rows stand in signoff/pending with the
-harmonic-rejection rows of the project's own. The design notes (sections
+It also judges the recombiner's weights over 20 mismatch samples (rows of
+the project's own). Its two transients run as records (rx_hr_tran and
+rx_hr_preset in signoff/rx.toml, 19 and 12 minutes at tt), which the
+configuration's CI budget can't carry yet. They, the noise estimate and the
+behavioural model are not in the configuration, and those rows stand in
+signoff/pending. The design notes (sections
 Eight-phase mixer, Recombiner, Path TIAs and Second top level) give the
 records so far.
 
