@@ -1015,6 +1015,13 @@ CI ran 39 minutes with the gain segments
   of 58e7d37 took 1560 s, with the receiver's spec check in 1311 s and its
   faults in 184 s.
 
+CI ran 34 minutes once signoff/rx_hr.toml joined it
+  The clean-clone run of a7d75ba took 2026 s. signoff/rx_hr.toml's benches
+  take about 10 CPU-minutes, but at 16 slots beside the other two
+  configurations about 40 runs shared the 8 cores, every run slowed (rx_tran
+  took 1500 s a corner against 850 s, the tests 441 s against 151 s) and the
+  receiver's spec check took 1747 s. rx_hr now runs on four slots.
+
 Behavioural model
 -----------------
 
