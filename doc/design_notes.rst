@@ -1021,6 +1021,10 @@ CI ran 34 minutes once signoff/rx_hr.toml joined it
   configurations about 40 runs shared the 8 cores, every run slowed (rx_tran
   took 1500 s a corner against 850 s, the tests 441 s against 151 s) and the
   receiver's spec check took 1747 s. rx_hr now runs on four slots.
+  The clean-clone run of 63e464f then took 1919 s, still over the 30
+  minutes. The receiver's spec check took 1638 s, because its fourth gain_step
+  run waits for a free slot (rf_noise, rx_tran, model and the other three
+  gain_step runs fill the sixteen) and then runs on alone at the end. Not fixed yet.
 
 Behavioural model
 -----------------
