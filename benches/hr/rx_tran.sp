@@ -5,6 +5,9 @@
 .include benches/common/gain_enables.spice
 .include benches/common/lo_oct.spice
 
+* KLU measured 17% faster than the default solver on this deck (tt, 200 ns)
+.option klu
+
 .param period={1/960e6}
 .param lo_hz={1/period}
 
