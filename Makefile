@@ -9,7 +9,7 @@ BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff sim rtl_test flow unit_table mixer_oct_records clocked_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
+.PHONY: all netlist test check signoff sim rtl_test flow unit_table mixer_oct_records clocked_blocker hr_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
 
 all: netlist
 
@@ -109,16 +109,29 @@ clocked_blocker: netlist merged_core
 	  signoff sim signoff/rx.toml clocked_blocker --corner $$corner || exit 1; \
 	done
 
+# a -30 dBm blocker at 3 LO + 1 MHz on the wanted channel, both receivers at tt and
+# ss_hot, each run in build/hr_blocker/CONFIG/CORNER
+hr_blocker: netlist merged_core
+	@for config in rx rx_hr; do \
+	  for corner in tt ss_hot; do \
+	    mkdir -p build/hr_blocker/$$config; \
+	    signoff sim signoff/$$config.toml hr_blocker --corner $$corner -j 1 --out build/hr_blocker/$$config/$$corner \
+	      > build/hr_blocker/$$config/$$corner.log 2>&1 || { tail -n 5 build/hr_blocker/$$config/$$corner.log; exit 1; }; \
+	    head -n 1 build/hr_blocker/$$config/$$corner.log; \
+	  done; \
+	done
+
 # the README's results tables and doc/datasheet_figures.rst, from the last
 # signoff run of signoff/rx.toml, make unit_table and the record of
 # make power_split where it exists; RUN names the run
 SPEC_RUN ?= build/signoff/rx/spec
 CORE_RUN ?= build/signoff/lnta_core/spec
+HR_RUN ?= build/signoff/rx_hr/spec
 DATASHEET_RECORDS ?= $(wildcard build/power_split/*/spec)
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="name of the run"'; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
-	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)" $(CORE_RUN)
+	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)" $(CORE_RUN) $(HR_RUN)
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet_figures signoff/rx.limits.toml \
 	  $(SPEC_RUN) build/unit_table.txt doc/datasheet_figures.rst "$(RUN)" --core-run $(CORE_RUN) \
 	  $(DATASHEET_RECORDS:%=--records %)

@@ -263,6 +263,68 @@ def test_clocked_blocker_still_settling_fails(tmp_path):
         benches.run("clocked_blocker", tmp_path)
 
 
+# hr_blocker
+
+def hr_blocker_run(path, wanted, residue=0.0, residue_phase=0.0, swapped=False, common_mode=0.6):
+    t = np.linspace(1.0e-6, 2.0e-6, 80001)
+    lo = 960e6
+    blocker = 10e-3 if residue else 0.0
+    v_rf = 1e-3 * np.cos(2 * math.pi * (lo - 1e6) * t) + blocker * np.cos(2 * math.pi * (3 * lo + 1e6) * t)
+
+    # a tone below the LO has Q lagging I by a quarter period
+    lag = -math.pi / 2 if not swapped else math.pi / 2
+    w = 2 * math.pi * 1e6 * t
+    v_i = wanted * np.cos(w + 0.4) + residue * np.cos(w + residue_phase)
+    v_q = wanted * np.cos(w + 0.4 + lag) + residue * np.cos(w + residue_phase + lag)
+    columns = {
+        "v(bb_ip)": common_mode + v_i / 2, "v(bb_in)": common_mode - v_i / 2,
+        "v(bb_qp)": common_mode + v_q / 2, "v(bb_qn)": common_mode - v_q / 2,
+        "v(rf_in)": v_rf, "v(xrx.vcm)": np.full_like(t, 0.6),
+        "v(xrx.am_out)": np.full_like(t, 0.85), "v(xrx.out_p)": np.full_like(t, 0.85), "v(xrx.out_n)": np.full_like(t, 0.85),
+    }
+    write_table(path, "time", t, columns)
+
+
+@pytest.mark.parametrize("wanted, residue", [(20e-3, 2e-3), (2e-3, 20e-3)])
+def test_hr_blocker_residue_on_the_channel(tmp_path, capsys, wanted, residue):
+    hr_blocker_run(tmp_path / "alone.txt", wanted)
+    hr_blocker_run(tmp_path / "blocked.txt", wanted, residue=residue, residue_phase=1.1)
+    benches.run("hr_blocker", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["wanted_uv"] == pytest.approx(wanted * 1e6, rel=1e-3)
+    assert figures["blocker_uv"] == pytest.approx(residue * 1e6, rel=1e-3)
+    assert figures["blocker_to_wanted_db"] == pytest.approx(20 * math.log10(residue / wanted), abs=0.01)
+    assert figures["pin_ratio_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["rejection_pin_db"] == pytest.approx(20.0 - 20 * math.log10(residue / wanted), abs=0.01)
+
+
+def test_hr_blocker_swapped_outputs_fail(tmp_path):
+    hr_blocker_run(tmp_path / "alone.txt", 20e-3, swapped=True)
+    hr_blocker_run(tmp_path / "blocked.txt", 20e-3, residue=2e-3, swapped=True)
+    with pytest.raises(MeasurementError, match="swapped"):
+        benches.run("hr_blocker", tmp_path)
+
+
+def test_hr_blocker_run_without_blocker_fails(tmp_path):
+    hr_blocker_run(tmp_path / "alone.txt", 20e-3)
+    hr_blocker_run(tmp_path / "blocked.txt", 20e-3)
+    with pytest.raises(MeasurementError, match="blocker is missing"):
+        benches.run("hr_blocker", tmp_path)
+
+
+def test_hr_blocker_away_from_vcm_fails(tmp_path):
+    hr_blocker_run(tmp_path / "alone.txt", 20e-3)
+    hr_blocker_run(tmp_path / "blocked.txt", 20e-3, residue=2e-3, common_mode=0.66)
+    with pytest.raises(MeasurementError, match="blocked"):
+        benches.run("hr_blocker", tmp_path)
+
+
+def test_hr_blocker_missing_run_fails(tmp_path):
+    hr_blocker_run(tmp_path / "blocked.txt", 20e-3, residue=2e-3)
+    with pytest.raises(MeasurementError, match="alone.txt"):
+        benches.run("hr_blocker", tmp_path)
+
+
 # hr_loops
 
 def write_hr_loops(folder, path_0_second_pole, path_45_second_pole, powers=(2.3, 2.3, 2.4, 2.3)):

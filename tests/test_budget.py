@@ -90,17 +90,18 @@ def test_missing_baseband_table_fails(tmp_path):
 CURRENTS = {"ref": 20e-6, "core": 12.6e-3, "tia_i": 1.0e-3, "tia_q": 1.0e-3, "bias": 70e-6}
 
 
-def write_power_run(folder, deck_edit=None, extra_current=0.0, common_mode=0.6):
-    deck = (ROOT / "benches" / "power_split.sp").read_text()
-    for name in ("lnta_rx", "tia"):
+def write_power_run(folder, deck_edit=None, extra_current=0.0, common_mode=0.6, deck_path="power_split.sp",
+                    currents=CURRENTS):
+    deck = (ROOT / "benches" / deck_path).read_text()
+    for name in ("lnta_rx", "lnta_rx_hr", "tia"):
         deck = deck.replace(f".include spice/{name}.spice", f".include {ROOT}/spice/{name}.spice")
     if deck_edit:
         deck = deck_edit(deck)
     (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text("")
 
-    lines = ["v(vdd) = 1.8", f"i(vdd) = {-(sum(CURRENTS.values()) + extra_current):.10e}"]
-    lines += [f"i(vmeter_{block}) = {current:.10e}" for block, current in CURRENTS.items()]
+    lines = ["v(vdd) = 1.8", f"i(vdd) = {-(sum(currents.values()) + extra_current):.10e}"]
+    lines += [f"i(vmeter_{block}) = {current:.10e}" for block, current in currents.items()]
     lines += [f"v({node}) = {common_mode}" for node in ("bb_ip", "bb_in", "bb_qp", "bb_qn")] + ["v(vcm) = 0.6"]
     (folder / "power_op.txt").write_text("\n".join(lines) + "\n")
 
@@ -141,3 +142,27 @@ def test_garbled_operating_point_fails(tmp_path):
     table.write_text(table.read_text().replace("i(vmeter_core) = ", "i(vmeter_core) = x"))
     with pytest.raises(MeasurementError, match="not a number"):
         benches.run("power_split", tmp_path)
+
+
+HR_CURRENTS = {"ref": 20e-6, "core": 12.6e-3, "tia_0": 1.3e-3, "tia_45": 1.29e-3, "tia_90": 1.31e-3, "tia_135": 1.3e-3,
+               "bias": 90e-6}
+
+
+def write_hr_power_run(folder, deck_edit=None):
+    write_power_run(folder, deck_edit, deck_path="hr/power_split.sp", currents=HR_CURRENTS)
+
+
+def test_hr_power_split_names_each_path_tia(tmp_path, capsys):
+    write_hr_power_run(tmp_path)
+    benches.run("rx_hr_power_split", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["tia_45_mw"] == pytest.approx(1.8 * 1.29, rel=1e-6)
+    assert figures["tia_90_mw"] == pytest.approx(1.8 * 1.31, rel=1e-6)
+    assert figures["bias_mw"] == pytest.approx(1.8 * 0.11, rel=1e-6)
+    assert figures["total_mw"] == pytest.approx(1.8 * sum(HR_CURRENTS.values()) * 1e3, rel=1e-6)
+
+
+def test_hr_deck_with_crossed_recombiner_fails(tmp_path):
+    write_hr_power_run(tmp_path, deck_edit=lambda deck: deck.replace("xcomb v0_p v0_n", "xcomb v0_n v0_p"))
+    with pytest.raises(MeasurementError, match="differ from lnta_rx_hr"):
+        benches.run("rx_hr_power_split", tmp_path)

@@ -731,3 +731,26 @@ def test_logic_benches_name_their_tools():
     assert datasheet.bench_source(None, "gain_flow", "configured") == "OpenROAD flow"
     assert datasheet.bench_source(None, "gain_logic", "configured") == "Icarus, with the model's Gm"
     assert datasheet.bench_source(None, "rf_ac", "schematic") == "schematic"
+
+
+def test_hr_table_puts_own_rows_after_the_locked_ones(tmp_path, monkeypatch):
+    rows = {"HR_LIMITS": ("gm", "rf_ac.gm_ms", "mS", "Gm", 30), "HR_CONFIG": ("hr3", "rx_tran.hr3_db", "dB", "HR3", 40)}
+    for attribute, (name, figure, unit, about, least) in rows.items():
+        path = tmp_path / f"{attribute}.toml"
+        path.write_text(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\nmin = {least}\nunit = "{unit}"\nabout = "{about}"\n')
+        monkeypatch.setattr(datasheet, attribute, path)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "gm,tt,52.2,mS,schematic\ngm,ss_hot,37.2,mS,schematic\n"
+                                         "hr3,ss_hot,38.5,dB,schematic\nhr3,tt,61.2,dB,schematic\n")
+    lines = datasheet.hr_table(tmp_path, "a run").splitlines()
+    assert lines[2].split("|")[1:-1] == [" Gm ", " at least 30 mS ", " 52.2 ", " 37.2 ", " ss_hot ", " schematic ", " met "]
+    assert lines[3].split("|")[1:-1] == [" HR3 ", " at least 40 dB ", " 61.2 ", " 38.5 ", " ss_hot ", " schematic ", " missed "]
+
+
+def test_readme_without_the_hr_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{datasheet.BEGIN}\nold\n{datasheet.END}\n")
+    with pytest.raises(MeasurementError, match="markers"):
+        datasheet.update_readme(readme, "new", datasheet.BEGIN_HR, datasheet.END_HR)
+    datasheet.update_readme(readme, "new")
+    assert "new" in readme.read_text() and "old" not in readme.read_text()

@@ -232,6 +232,52 @@ def clocked_blocker(folder):
     report("drop_db", abs(gains["alone"] - gains["blocked"]))
 
 
+def held_at_operating_point(table, run):
+    require_settled(table, run)
+    offsets = common_mode_offsets(table)
+    worst = max(offsets.values(), key=abs)
+    if abs(worst) > CM_TOLERANCE_V:
+        raise MeasurementError(
+            f"TIA output common mode {worst * 1e3:+.1f} mV from vcm in the run {run}, so the receiver is not at its operating point"
+        )
+
+
+def hr_blocker(folder):
+    """What a blocker at 3 LO + 1 MHz puts on the channel of a wanted tone at LO - 1 MHz.
+
+    Both land at -1 MHz, in the sideband V_I + j V_Q, so the blocker's part is
+    the change of that sideband between the runs with and without it. Any
+    compression of the wanted tone by the blocker is counted in that change.
+    """
+    channels = {}
+    pins = {}
+    for case in ("alone", "blocked"):
+        table = read_wrdata(folder / f"{case}.txt")
+        held_at_operating_point(table, case)
+        t = table.scale
+        start, stop = last_baseband_period(table)
+        v_i = phasor(t, table["v(bb_ip)"] - table["v(bb_in)"], TONE_OFFSET_HZ, start, stop)
+        v_q = phasor(t, table["v(bb_qp)"] - table["v(bb_qn)"], TONE_OFFSET_HZ, start, stop)
+        channels[case] = (v_i + 1j * v_q, v_i - 1j * v_q)
+        pins[case] = tuple(abs(phasor(t, table["v(rf_in)"], frequency, start, stop))
+                           for frequency in (LO_HZ - TONE_OFFSET_HZ, 3 * LO_HZ + TONE_OFFSET_HZ))
+
+    wanted, other = channels["alone"]
+    if abs(wanted) <= abs(other):
+        raise MeasurementError(
+            "the wanted tone at LO - 1 MHz did not land in the sideband V_I + j V_Q, so the I and Q outputs are swapped"
+        )
+    blocker = channels["blocked"][0] - wanted
+    if pins["blocked"][1] <= 10 * pins["alone"][1]:
+        raise MeasurementError("the blocker is missing at the RF pin in the run blocked")
+    report("wanted_uv", abs(wanted) / 2 * 1e6)
+    report("blocker_uv", abs(blocker) / 2 * 1e6)
+    report("blocker_to_wanted_db", figures.db20(abs(blocker) / abs(wanted)))
+    pin_ratio_db = figures.db20(pins["blocked"][1] / pins["blocked"][0])
+    report("pin_ratio_db", pin_ratio_db)
+    report("rejection_pin_db", pin_ratio_db - figures.db20(abs(blocker) / abs(wanted)))
+
+
 # lnta_rx_hr starts
 
 MIXER_P = "i(v.xrx.xcpl.vmix_p)"
@@ -355,6 +401,7 @@ BENCHES = {
     "compression": linearity.compression,
     "bb_noise": budget.bb_noise,
     "power_split": budget.power_split,
+    "rx_hr_power_split": lambda folder: budget.power_split(folder, "lnta_rx_hr"),
     "supply_leads": supply_leads.supply_leads,
     "gain_step": gain_step.gain_step,
     "lnta_tones": diagnosis.lnta_tones,
@@ -366,6 +413,7 @@ BENCHES = {
     "hr_commutation": hr_tones.hr_commutation,
     "rx_hr_tran": rx_hr_tran,
     "rx_hr_preset": rx_hr_preset,
+    "hr_blocker": hr_blocker,
 }
 
 

@@ -96,13 +96,13 @@ def supply_meters(deck):
     return meters
 
 
-def check_like_receiver(deck, rename, outside=()):
-    """The deck's blocks must be lnta_rx's own once rename maps its nets onto lnta_rx's.
+def check_like_receiver(deck, rename, outside=(), receiver=RECEIVER):
+    """The deck's blocks must be the receiver's own once rename maps its nets onto the receiver's.
 
     Instances of the subcircuits in outside stand beside the receiver and are not compared.
     """
-    if RECEIVER not in deck.subcircuits:
-        raise MeasurementError(f"the run's netlist has no subcircuit {RECEIVER}")
+    if receiver not in deck.subcircuits:
+        raise MeasurementError(f"the run's netlist has no subcircuit {receiver}")
 
     def instances(lines, nets):
         found = {}
@@ -112,17 +112,18 @@ def check_like_receiver(deck, rename, outside=()):
                 found[name] = (model, tuple(nets.get(node, node) for node in nodes))
         return found
 
-    wanted = instances(deck.subcircuits[RECEIVER].lines, {})
+    wanted = instances(deck.subcircuits[receiver].lines, {})
     built = instances(deck.top, rename)
     if wanted != built:
         differing = sorted(set(wanted.items()) ^ set(built.items()))
-        raise MeasurementError(f"the deck's blocks differ from {RECEIVER}: {differing[:4]}")
+        raise MeasurementError(f"the deck's blocks differ from {receiver}: {differing[:4]}")
 
 
-def power_split(folder):
+def power_split(folder, receiver=RECEIVER):
     deck = read_netlist(folder / "run.sp")
     meters = supply_meters(deck)
-    check_like_receiver(deck, {**{net: "vdd" for net in meters.values()}, "0": "vss"}, outside=(ENABLES_CELL,))
+    check_like_receiver(deck, {**{net: "vdd" for net in meters.values()}, "0": "vss"}, outside=(ENABLES_CELL,),
+                        receiver=receiver)
 
     values = read_printed(folder / "power_op.txt")
     nodes = ["v(vdd)", "i(vdd)", "v(vcm)", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)"]

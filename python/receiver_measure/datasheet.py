@@ -15,6 +15,8 @@ LOGIC_SOURCES = {"gain_logic": "Icarus, with the model's Gm", "gain_flow": "Open
 
 BEGIN = "<!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->"
 END = "<!-- end of results table -->"
+BEGIN_HR = "<!-- results table of lnta_rx_hr: made by make datasheet from the last signoff run; edit the generator, not the table -->"
+END_HR = "<!-- end of results table of lnta_rx_hr -->"
 
 
 def limit_text(row):
@@ -123,25 +125,41 @@ def spec_rows(limits_path, values_path, run_folder=None, extra_rows=()):
     return rows
 
 
-def rows_note(run_name, rows):
+def rows_note(run_name, rows, baseband="the mixer, TIAs and bias mirror"):
     text = f"Figures from {run_name}. The worst figure of a row with samples is the worst sample."
     sources = {row[5] for row in rows}
     if "extracted core" in sources:
-        text += " Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics."
+        text += f" Extracted core means the LNTA core as extracted from its layout, with {baseband} as schematics."
     if "model" in sources:
         text += " Model means the Verilog-A behavioural model, fitted to block runs of the same corner."
     return text
 
 
-def table(limits_path, values_path, run_name, run_folder=None):
-    rows = spec_rows(limits_path, values_path, run_folder)
+def markdown_rows(rows):
     lines = ["| " + " | ".join(ROW_HEADER) + " |", "|" + "---|" * len(ROW_HEADER)]
     for row in rows:
         cells = [row[0].replace("|", "\\|")] + row[1:]
         lines.append("|" + "|".join(f" {cell} " if cell else " " for cell in cells) + "|")
+    return lines
+
+
+def table(limits_path, values_path, run_name, run_folder=None, extra_rows=(), baseband="the mixer, TIAs and bias mirror"):
+    rows = spec_rows(limits_path, values_path, run_folder, extra_rows)
+    lines = markdown_rows(rows)
     lines.append("")
-    lines.append(rows_note(run_name, rows))
+    lines.append(rows_note(run_name, rows, baseband))
     return "\n".join(lines)
+
+
+HR_LIMITS = Path("signoff/rx_hr.limits.toml")
+HR_CONFIG = Path("signoff/rx_hr.toml")
+
+
+def hr_table(spec_folder, run_name):
+    """Rows of lnta_rx_hr: the locked rows of its configuration, then the project's own."""
+    own = tomllib.loads(HR_CONFIG.read_text()).get("spec", [])
+    return table(HR_LIMITS, Path(spec_folder) / "values.csv", run_name, spec_folder, own,
+                 "the eight-phase mixer, the path TIAs, the recombiner and the bias mirror")
 
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -265,33 +283,33 @@ def core_table(spec_folder, run_name):
     for row, bench in zip(rows, benches):
         if row[5] == "layout":
             row[5] = "resistance-extracted core" if bench == "ir_drop" else "extracted core"
-    lines = ["| " + " | ".join(ROW_HEADER) + " |", "|" + "---|" * len(ROW_HEADER)]
-    for row in rows:
-        cells = [row[0].replace("|", "\\|")] + row[1:]
-        lines.append("|" + "|".join(f" {cell} " if cell else " " for cell in cells) + "|")
+    lines = markdown_rows(rows)
     lines.append("")
     lines.append(f"Rows of signoff/lnta_core.toml, from {run_name}. The ir_drop rows are the project's own and run on"
                  " the core as Magic's resistance extraction gives it, with the core_ac load.")
     return "\n".join(lines)
 
 
-def update_readme(readme, text):
+def update_readme(readme, text, begin=BEGIN, end=END):
     content = Path(readme).read_text()
-    if BEGIN not in content or END not in content:
-        raise MeasurementError(f"{readme} has no results table markers")
-    head, rest = content.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(readme).write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    if begin not in content or end not in content:
+        raise MeasurementError(f"{readme} has no results table markers ({begin})")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(readme).write_text(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 7:
-        sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER UNIT_TABLE README RUN_NAME CORE_SPEC_FOLDER")
+    if len(sys.argv) != 8:
+        sys.exit("usage: python3 -m receiver_measure.datasheet LIMITS RUN_SPEC_FOLDER UNIT_TABLE README RUN_NAME"
+                 " CORE_SPEC_FOLDER HR_SPEC_FOLDER")
     try:
-        limits, folder, unit_table, readme, run_name, core_folder = sys.argv[1:]
+        limits, folder, unit_table, readme, run_name, core_folder, hr_folder = sys.argv[1:]
         rows = table(limits, Path(folder) / "values.csv", run_name, folder)
         shown = shown_table(folder, run_name, unit_table, "make unit_table")
         core = core_table(core_folder, run_name)
+        hr_rows = hr_table(hr_folder, run_name)
         update_readme(readme, rows + "\n\n" + core + "\n\n" + shown)
+        update_readme(readme, hr_rows, BEGIN_HR, END_HR)
     except MeasurementError as error:
         sys.exit(f"datasheet failed: {error}")

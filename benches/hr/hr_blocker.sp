@@ -1,0 +1,49 @@
+* hr_blocker of lnta_rx_hr: wanted tone at LO - 1 MHz with the eight-phase LO running, with and without a -30 dBm blocker at 3 LO + 1 MHz
+.include spice/lnta_rx.spice
+.include spice/lnta_rx_hr.spice
+.include spice/tia.spice
+.include benches/common/gain_enables.spice
+.include benches/common/lo_oct.spice
+
+* KLU, as in the other transients of this receiver
+.option klu
+
+* blocker=0 for the run without the blocker
+.param blocker=1
+.param period={1/960e6}
+.param lo_hz={1/period}
+
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+
+* -50 dBm at LO - 1 MHz and -30 dBm at 3 LO + 1 MHz, both available from 50 ohm;
+* what is left of the blocker lands at -1 MHz, on the wanted tone's channel
+vrf source blocker_drive dc 0 sin(0 2m {lo_hz - 1e6})
+vblocker blocker_drive 0 dc 0 sin(0 {blocker*20m} {3*lo_hz + 1e6})
+rsource source rf_in 50
+
+xlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 0 lo_oct
+xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx_hr
+
+cload_ip bb_ip 0 2p
+cload_in bb_in 0 2p
+cload_qp bb_qp 0 2p
+cload_qn bb_qn 0 2p
+
+* The output common modes ring for about 1 us after a start, so the runs
+* last 2 us and are measured over their last microsecond.
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
+set wr_vecnames
+set wr_singlescale
+
+tran 20p 2u 0 20p
+wrdata blocked.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
+
+alterparam blocker=0
+reset
+tran 20p 2u 0 20p
+wrdata alone.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
+.endc
+.end
