@@ -128,13 +128,14 @@ SPEC_RUN ?= build/signoff/rx/spec
 CORE_RUN ?= build/signoff/lnta_core/spec
 HR_RUN ?= build/signoff/rx_hr/spec
 DATASHEET_RECORDS ?= $(wildcard build/power_split/*/spec)
+DATASHEET_HR_RECORDS ?= $(wildcard build/power_split_hr/*/spec)
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="name of the run"'; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet signoff/rx.limits.toml \
 	  $(SPEC_RUN) build/unit_table.txt README.md "$(RUN)" $(CORE_RUN) $(HR_RUN)
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.datasheet_figures signoff/rx.limits.toml \
 	  $(SPEC_RUN) build/unit_table.txt doc/datasheet_figures.rst "$(RUN)" --core-run $(CORE_RUN) \
-	  $(DATASHEET_RECORDS:%=--records %)
+	  $(DATASHEET_RECORDS:%=--records %) --hr-run $(HR_RUN) $(DATASHEET_HR_RECORDS:%=--hr-records %)
 
 # the gm ratio, Rf and C_lag choice rerun on the schematic at tt and ss_hot,
 # each point with its own configuration under build/ratio_sweep
@@ -262,6 +263,7 @@ bb_noise: netlist merged_core
 
 power_split: netlist merged_core
 	signoff sim signoff/rx.toml power_split --corner tt -j 1 --out build/power_split/tt
+	signoff sim signoff/rx_hr.toml power_split --corner tt -j 1 --out build/power_split_hr/tt
 
 # the held-on receiver with ideal supplies and through 1 nH and 0.1 ohm in
 # each of vdd and vss, side by side at tt and ss_hot

@@ -13,6 +13,9 @@ hd_n id_out id_half v.xrx.xcpl.vmix_n -0.5
 * 1 A into i_p and out of i_n, idle until the baseband runs
 iinj xrx.i_n xrx.i_p dc 0 ac 0
 
+* The maximum step is a 64th of the 960 MHz LO period. The LO has no
+* breakpoints, so every step after the start is exactly that long and every
+* LO slot sees the same grid, which keeps the phases' numerical errors alike.
 .control
 set wr_vecnames
 set wr_singlescale
@@ -75,7 +78,7 @@ reset
 alter @vrf[sin] = [ 0 2m 962e6 ]
 alter @v.xrx.xtia_i.vin_probe_p[sin] = [ 0 1m 1e6 ]
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(source) v(xrx.vcm)
-tran 20p 1.5u 0.5u 20p
+tran 20p 1.5u 0.45u 16.276041666667p
 wrdata bb_running.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(source) v(xrx.vcm)
 .endc
 .end

@@ -734,3 +734,170 @@ offset, ``make clocked_blocker`` on the extracted core with merged fingers)
 holds the blocker for 1.6 us and measures over the last 1 us, so it includes
 part of this drift. It reads a drop of 0.34 dB at tt and 0.51 dB at ss_hot
 with the present TIA.
+
+Harmonic-recombination receiver
+--------------------------------
+
+``lnta_rx_hr`` (spice/lnta_rx_hr.spice) is the second receiver. It keeps
+lnta_core, its couplers and its gain-step pins, and replaces the four-phase
+mixer and the two TIAs with an eight-phase 12.5% mixer (mixer_oct), four path
+TIAs (tia_hr) and a passive recombiner (hr_comb). A 25% mixer converts tones
+and noise at 3 and 5 times the LO at -9.5 and -14 dB against the wanted
+signal. Path k of mixer_oct commutates with lo_0's pattern delayed by k/8 of
+the period, and hr_comb forms
+
+- I = sqrt2 v0 + v45 - v135
+- Q = sqrt2 v90 + v45 + v135
+
+from the path outputs v_k, which cancels the 3rd and 5th harmonics of the
+effective LO and leaves the 7th and 9th. lnta_rx stays the lower-power
+receiver.
+
+The mixer's 16 switches are mixer_quad's (nfet_01v8, 120/0.15 um in 24
+fingers), two on each phase. During lo_(45k) path k takes mix_p on its p
+input and mix_n on its n input, and during lo_(45k + 180) the other way round.
+A switch carries the whole RF current while it is on in either mixer, so the
+LNTA sees the same load in both receivers and one C_lag serves both.
+
+Each tia_hr is the TIA of lnta_rx with R_F of 1655 ohm (29/13 of 742 ohm),
+C_F of 13 MIM units (23.8 pF, the same 4.1 MHz pole) and C_sh scaled with it,
+on its own OTA (tia_ota_hr) at half tia_ota's first-stage current, so that
+four TIAs fit the power row. A 12.5% path takes (2/pi) sin(pi/8) = 0.244 of
+the RF current against 0.45 in the four-phase mixer, and the recombiner
+passes 2.83/(2 + sqrt2) = 0.83 of a path's output, so this R_F keeps the
+conversion gain of lnta_rx. bias_mirror_hr gives each TIA its own 20 uA tail
+reference and keeps bias_mirror's vcm divider.
+
+hr_comb has conductances of equal res_high_po units (2/60 um, 9.94 kohm at
+tt) into each output node: 17 units for the sqrt2 weight and 12 for a unit
+weight, and a crossed pair for each minus sign. Each output node therefore
+sees 41 units in parallel, and the output resistance of bb_ip, bb_in, bb_qp
+and bb_qn is 242 ohm at tt. It scales with the kit's res_high_po sheet
+resistance over the corners. A dummy branch of 7 + 7 units across the outputs
+of paths 0 and 90 loads them as the two unit branches load paths 45 and 135,
+so every TIA sees the same load and its closed-loop output resistance stays
+out of the weights.
+
+Pins of lnta_rx_hr
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Direction
+     - Voltage range
+     - Notes
+   * - rf_in
+     - RF
+     - input
+     - as lnta_rx
+     - 50 ohm, 450 to 960 MHz, through the on-chip 30 pF C_in
+   * - lo_0, lo_45, lo_90, lo_135, lo_180, lo_225, lo_270, lo_315
+     - clock
+     - input
+     - 0 V to vlo, with vlo = vdd in every testbench
+     - 12.5% LO phases; lo_m is lo_0 delayed by m/360 of the LO period; two
+       switch gates a phase, as in lnta_rx
+   * - bb_ip, bb_in, bb_qp, bb_qn
+     - analog
+     - output
+     - common mode VDD/3
+     - I and Q from hr_comb, 242 ohm each at tt; a tone above the LO gives Q
+       leading I by 90 degrees
+   * - seg_en_0, seg_en_1
+     - digital
+     - input
+     - as lnta_rx
+     - gain segment enables of lnta_core
+   * - ibias
+     - bias
+     - input
+     - as lnta_rx
+     - 20 uA into the pin
+   * - vdd, vss
+     - supply
+     - power
+     - 1.7 to 1.9 V, 0 V
+     - LNTA, four TIAs and bias
+
+Figures of lnta_rx_hr
+~~~~~~~~~~~~~~~~~~~~~
+
+The tables come from the sign-off run of signoff/rx_hr.toml, with the
+extracted core and the eight-phase mixer, the path TIAs, the recombiner and
+the bias mirror as schematics. The held-on testbenches hold lo_0 at vlo and
+the other seven phases at 0 V, so path 0's switches join the mixer to its TIA
+and the other three TIAs see only their off switches.
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_rows>
+   :end-before: .. </hr_rows>
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_rf>
+   :end-before: .. </hr_rf>
+
+Noise is estimated as for lnta_rx, as F = F_rf + F_fold + F_bb. F_fold takes
+the held-on noise at 7 and 9 LO weighted 1/49 and 1/81, and the noise at 3
+and 5 LO scaled by the rejection that the same testbench measures. F_bb
+counts the four TIAs and hr_comb's resistors at the I output, with the noise
+gain of the running eight-phase mixer.
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_noise>
+   :end-before: .. </hr_noise>
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_loops>
+   :end-before: .. </hr_loops>
+
+The ramp start carries, besides the wanted tone at LO + 1 MHz (-50 dBm), a
+tone at 3 LO - 2 MHz and one at 5 LO + 3 MHz (-40 dBm each), which land in
+the wanted sideband at 2 and 3 MHz, and two calibration tones at LO - 2 and
+LO - 3 MHz (-50 dBm), which land in the image sideband and give the running
+receiver's own baseband transfer at 2 and 3 MHz. hr3_db and hr5_db are the
+wanted tone's conversion over each residue's, each normalised by the transfer
+at its own frequency and by the tone's current into the mixer, so the LNTA's
+roll-off at 3 and 5 LO stays out of them. The floor and the calibration
+tones' leak are counted against the residues, so those two figures read low
+rather than high. hr3_pin_db and hr5_pin_db refer the same tones to the RF
+pin instead.
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_tones>
+   :end-before: .. </hr_tones>
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_starts>
+   :end-before: .. </hr_starts>
+
+The weights testbench (hr_weights) drives each path input of the four TIAs
+and hr_comb in turn through 500 ohm and takes each path's gain into I and Q
+at 100 kHz and 1 MHz. A gain error is a share's gain against the mean of the
+six nonzero shares, and HR3 and HR5 follow from the gains with the ideal
+eight-phase commutation. The nominal figures are the same at every corner,
+because the loads are equal and only the 17 : 12 ratio is left.
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_weights>
+   :end-before: .. </hr_weights>
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_samples>
+   :end-before: .. </hr_samples>
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_power>
+   :end-before: .. </hr_power>
+
+.. include:: datasheet_figures_hr.rst
+   :start-after: .. <hr_model>
+   :end-before: .. </hr_model>
+
+A -30 dBm blocker at 3 LO + 1 MHz lands at -1 MHz in both receivers, on the
+channel of a wanted tone at LO - 1 MHz. ``make hr_blocker`` runs both
+receivers at tt and ss_hot with the wanted tone at -50 dBm, with and without
+the blocker, and gives what the blocker puts on that channel against the
+wanted tone (*Design notes*, section Second top level).

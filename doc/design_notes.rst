@@ -1890,3 +1890,49 @@ A leak test voided the run at tt
   the floor are now counted against the residue in hr3_db and hr5_db. A
   rejection that can't be read leaves those two figures out and prints the
   reason, so their rows fail while the start's own rows are still judged.
+
+The pulse LO's corners set the transients' step
+  Every corner of a pulse source is a breakpoint, and after a breakpoint
+  ngspice cuts the step to a tenth of the interval to the next one. The
+  eight phases of lo_oct put 16 breakpoints into every 1.04 ns period, 50
+  and 80 ps apart, so the ramp start took about 127 time points a nanosecond
+  and 19 minutes at tt, although its maximum step was 20 ps. The bench LOs
+  (benches/common/lo_oct.spice, and lo_quad.spice for lnta_rx) are now
+  behavioural sources of time with raised-cosine edges over 67.8 ps. They
+  keep the 50% points of the pulses and their 40 ps from 10 to 90%, and set
+  no breakpoints. The first 200 ns of the ramp start of lnta_rx_hr at tt took
+  these CPU times (hand runs of a copy of the sign-off run folder):
+
+  ==============================================  ============
+  LO source, solver and maximum step              CPU time, s
+  ==============================================  ============
+  pulse, default solver, 20 ps                    89
+  pulse, KLU, 20 ps                               74
+  raised cosine, default solver, 20 ps            56
+  raised cosine, KLU, 20 ps                       49
+  raised cosine, KLU, 16.28 ps (a 64th of LO)     45
+  raised cosine, KLU, 10.85 ps (a 96th)           47
+  raised cosine, KLU, 8.14 ps (a 128th)           55
+  ==============================================  ============
+
+  Gear integration made it 18% slower. The rx_tran of lnta_rx took 28.2 s
+  with its pulse LO and 17.3 s with the raised cosine, KLU and a 64th of the
+  period over the same 200 ns.
+
+A step that the truncation error sets made the phases unlike
+  With a 20 ps maximum step the raised-cosine LO leaves the step to the
+  truncation error, so each LO slot sees a grid of its own. The figures that
+  compare phases moved: the image rejection of lnta_rx_hr's ramp start at
+  ss_hot fell from 99.2 to 43.8 dB and its hr5_db to 37.0 dB, and lnta_rx's
+  conversion gain at tt rose from 31.08 to 31.46 dB with an image rejection
+  of 40.1 dB. The maximum step of every LO-running transient that compares
+  phases is now a 64th of the LO period (16.276041666667 ps, typed as a
+  number, because ``$&`` substitution rounds it to five digits). Past the
+  start every step is exactly that long (checked on the time column of the
+  ss_hot record), so the eight slots of a period see the same grid. lnta_rx's
+  rx_tran at tt then reads 31.09 dB with 83.5 dB of image rejection and the
+  same settling (0.964 us), and took 10.9 minutes beside the other work
+  against 14 minutes alone before. gain_step keeps 100 ps: at a 64th of the
+  period it stopped at a clock edge with the timestep too small, because
+  ngspice merges only breakpoints closer than 1e-10 of the maximum step and
+  the clock's and the co-simulation's edges are not.

@@ -332,3 +332,107 @@ below.
      - The row allows 38.5 ns, and the flow's SDC sets 38.46 ns.
      - Row ``gain_flow_period`` of the gain_flow testbench, with the slack
        rows ``gain_flow_slack_slow`` and ``gain_flow_slack_fast``.
+
+Fourth round
+------------
+
+The harmonic-recombination receiver was planned after the supply network had
+landed. The plan's section on it was read from the specification, the plan
+and the landed netlists, with hand calculations and three short runs (the
+landed TIA's output impedance, and 150 ns transients of lnta_rx and of a
+mock-up of the eight-phase receiver). R16 to R23 came out of it. R22 and R23
+also concern lnta_rx.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R16
+     - Summing amplifiers add more noise than the whole baseband budget. A
+       summer that keeps the output swing attenuates by 0.354 a unit weight,
+       so its resistors and OTA compete with R_F directly. At ss_hot a
+       tia_ota summer alone would add 0.97 to F and the row would read
+       5.9 dB before any TIA noise.
+     - serious
+     - A passive recombiner of res_high_po units (hr_comb, 17 : 12), whose
+       resistors are counted in F_bb, with R_F about 2.2 times the
+       four-phase TIA's for the conversion gain (tia_hr, 1655 ohm).
+     - Row ``nf`` of signoff/rx_hr.toml (rf_noise, every part printed), and
+       the record hr_noise of one path with the recombiner at tt and ss_hot
+       (*Design notes*, section Recombiner).
+   * - R17
+     - Six OTAs or four quiet TIAs do not fit the power row. Six tia_ota
+       draw 34.96 mW, and four TIAs at the noise that F_bb of 0.28 asks for
+       draw 36.7 mW. bias_mirror has two outputs for four TIAs.
+     - serious
+     - Four TIAs of at most 2.45 mW each on tia_ota_hr, at half tia_ota's
+       first-stage current, and bias_mirror_hr with an output for each TIA.
+       The nf row at ss_hot is closed as far as the power allows.
+     - Row ``power`` of signoff/rx_hr.toml (rx_tran at tt), and the record
+       power_split of lnta_rx_hr (each block at the held-on operating point).
+   * - R18
+     - Unequal loads on the TIAs break the weights. Paths 0 and 90 drive one
+       sqrt2 branch and paths 45 and 135 two unit branches, so the TIAs'
+       closed-loop output resistance enters the weights, an error of about
+       2.5% and HR3 near 40 dB with no room for mismatch.
+     - serious
+     - A differential dummy branch of 3.43 R_unit across the outputs of
+       paths 0 and 90, so that every TIA sees the same load.
+     - Row ``hr_weights_error`` of signoff/rx_hr.toml (each path's gain into
+       each output within 0.5% of its share, at 100 kHz and 1 MHz, every
+       corner).
+   * - R19
+     - CI overruns. The eight-phase receiver simulates about five times
+       slower per nanosecond than lnta_rx, so a 3.2 us ramp start and a
+       2.3 us preset start would take about 39 minutes at tt.
+     - serious
+     - The preset start is a bench of its own (rx_preset) that runs beside
+       the ramp start, and the 3 LO and 5 LO tones ride in the ramp run. The
+       LO phases are raised-cosine sources without breakpoints and the
+       transients load KLU, which halved their time (*Design notes*, section
+       Second top level).
+     - The wall and CPU times that .ci/run prints.
+   * - R20
+     - The plan's HR3 sensitivity was 8 dB optimistic. A 12.5% pulse keeps
+       0.80 of its fundamental at the 3rd harmonic, so an error e on a
+       weight gives HR3 near 20 log10(2.5/e), 48 dB at 1%.
+     - minor
+     - Formulas restated, 17 : 12, and each path's gain within about 0.7%
+       (one sigma) for 40 dB in every sample.
+     - Rows ``hr3_weights`` and ``hr5_weights`` of signoff/rx_hr.toml (20
+       mismatch samples at every corner), and rows ``hr3`` and ``hr5`` (the
+       ramp start's own tones).
+   * - R21
+     - F_fold on lnta_rx left out 7 and 9 LO, which a 25% LO also has, at
+       1/49 and 1/81, about 0.024 at ss_hot.
+     - minor
+     - Added to F_fold on both receivers.
+     - Row ``nf`` of both configurations (figures ``f_fold_7`` and
+       ``f_fold_9`` of rf_noise).
+   * - R22
+     - Phase imbalance regressed from 4.3 to 8.3 degrees to 9.8 to 13.2
+       degrees over the samples when the switches went from 60 to 120 um,
+       because C_lag's pole forms with the mixer's input resistance, which
+       the wider switches halved.
+     - minor
+     - C_lag was swept on the extracted core from 1.2 to 2.4 pF and kept at
+       1.2 pF for both receivers, because each 0.4 pF buys 1.5 to 2 degrees
+       for about 0.1 dB of NF at tt, where the nf row has 0.16 dB left.
+     - Rows ``imbalance_phase`` of both configurations (20 samples, every
+       corner), and the C_lag sweep in *Design notes* (section TIA,
+       Phase imbalance after the 120 um switches).
+   * - R23
+     - The OTA's noise gain with the LO running rose from 2.64 to 3.24 at
+       1 MHz (tt) with the wider switches, because each mix node's switched
+       capacitance sets the impedance that each OTA input sees through the
+       running mixer. An eight-phase mixer puts eight switches on each node.
+     - serious
+     - The running noise gain is measured on each receiver, and F_bb takes
+       it from the same bench.
+     - The records ``make clocked_noise_gain`` (lnta_rx) and the running
+       noise-gain record of lnta_rx_hr, beside rf_noise's figure.

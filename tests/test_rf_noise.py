@@ -196,3 +196,10 @@ def test_resistor_from_an_output_to_another_port_fails(tmp_path):
     cells.write_text((CASES / "noise_core_extracted.spice").read_text().replace(".ends", stray, 1))
     with pytest.raises(MeasurementError, match=r"x36 .* fits no noise group"):
         [noise_table.core_group(device) for device in subcircuit_devices(read_netlist(cells), "lnta_core")]
+
+
+def test_lo_drivers_inside_the_bench_lo_subcircuit():
+    patterns = [pattern for group, pattern in noise_table.PATH_GROUPS if group == "lo_drivers"]
+    assert any(re.search(pattern, "xlo.rlo_90") for pattern in patterns)
+    assert any(re.search(pattern, "rlo_0") for pattern in patterns)
+    assert not any(re.search(pattern, "xrx.xlo.rlo_0") for pattern in patterns)

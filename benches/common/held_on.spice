@@ -2,6 +2,7 @@
 .include spice/lnta_rx.spice
 .include spice/tia.spice
 .include benches/common/gain_enables.spice
+.include benches/common/lo_quad.spice
 
 * supply and bias reference
 vdd vdd 0 {vdd}
@@ -11,14 +12,7 @@ iref vdd ibias 20u
 * gives the four-phase 25% LO of rx_tran
 .param running=0
 .param period={1/960e6}
-vlo_0 lo_0_drive 0 pulse({vlo*(1-running)} {vlo} 0 50p 50p {period/4-50p} {period})
-vlo_90 lo_90_drive 0 pulse(0 {vlo*running} {period/4} 50p 50p {period/4-50p} {period})
-vlo_180 lo_180_drive 0 pulse(0 {vlo*running} {period/2} 50p 50p {period/4-50p} {period})
-vlo_270 lo_270_drive 0 pulse(0 {vlo*running} {3*period/4} 50p 50p {period/4-50p} {period})
-rlo_0 lo_0_drive lo_0 25
-rlo_90 lo_90_drive lo_90 25
-rlo_180 lo_180_drive lo_180 25
-rlo_270 lo_270_drive lo_270 25
+xlo lo_0 lo_90 lo_180 lo_270 0 lo_quad running={running}
 
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx

@@ -33,17 +33,20 @@ cload_qn bb_qn 0 2p
 
 * The output common modes ring for about 1 us after a start, so the runs
 * last 2 us and are measured over their last microsecond.
+* The maximum step is a 64th of the 960 MHz LO period. The LO has no
+* breakpoints, so every step after the start is exactly that long and every
+* LO slot sees the same grid, which keeps the phases' numerical errors alike.
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 2u 0 20p
+tran 20p 2u 0 16.276041666667p
 wrdata blocked.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
 
 alterparam blocker=0
 reset
-tran 20p 2u 0 20p
+tran 20p 2u 0 16.276041666667p
 wrdata alone.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
 .endc
 .end

@@ -35,12 +35,15 @@ cload_qn bb_qn 0 2p
 .ic v(xrx.v90_p)={vdd} v(xrx.v90_n)={vdd} v(xrx.v135_p)={vdd} v(xrx.v135_n)={vdd}
 .ic v(bb_ip)={vdd} v(bb_in)={vdd} v(bb_qp)={vdd} v(bb_qn)={vdd}
 
+* The maximum step is a 64th of the 960 MHz LO period. The LO has no
+* breakpoints, so every step after the start is exactly that long and every
+* LO slot sees the same grid, which keeps the phases' numerical errors alike.
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 1.6u 0 20p
+tran 20p 1.6u 0 16.276041666667p
 wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
 .endc
 .end

@@ -36,12 +36,15 @@ cload_in bb_in 0 2p
 cload_qp bb_qp 0 2p
 cload_qn bb_qn 0 2p
 
+* The maximum step is a 64th of the 960 MHz LO period. The LO has no
+* breakpoints, so every step after the start is exactly that long and every
+* LO slot sees the same grid, which keeps the phases' numerical errors alike.
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 2.6u 0 20p
+tran 20p 2.6u 0 16.276041666667p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
 .endc
 .end

@@ -18,7 +18,7 @@ PATH_GROUPS = (
     ("mixer", r"^xrx\.xmix\."),
     ("tia", r"^xrx\.xtia_[iq]\."),
     ("bias", r"^xrx\.xbias\."),
-    ("lo_drivers", r"^rlo_\d+$"),
+    ("lo_drivers", r"^(xlo\.)?rlo_\d+$"),
 )
 NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
 OPTIONAL_GROUPS = ("dummy", "switches")

@@ -6,17 +6,27 @@ of a SKY130 sensor-node chip. It takes 450 to 960 MHz from a 50 ohm antenna
 with no SAW filter, runs from 1.7 to 1.9 V over -40 to 85 C, and hands I and Q
 voltages to the baseband at a common mode of VDD/3.
 
+The project has two receivers on one drawn LNTA core. Both are judged against
+the whole specification, each in a configuration of its own.
+
+| Receiver | For | Mixer and baseband | Configuration |
+|---|---|---|---|
+| `lnta_rx` (spice/lnta_rx.spice) | the lower-power receiver | 25% four-phase mixer, two TIAs | signoff/rx.toml |
+| `lnta_rx_hr` (spice/lnta_rx_hr.spice) | a receiver that also rejects what reaches the mixer at 3 and 5 times the LO | 12.5% eight-phase mixer, four path TIAs and a passive recombiner | signoff/rx_hr.toml |
+
 A shunt-feedback CMOS inverter (Am, with its feedback resistor Rf) matches the
 antenna. A gmn inverter bank senses the RF node and a gmp bank senses Am's
 output. Am's own noise reaches both banks with the same sign, so it leaves
 them as common mode and cancels in the differential output current, while the
 signal adds. A MIM capacitor on out_n (C_lag) lags the n path towards Am's
-output pole on the p path, so the two outputs stay close to phase. The
-balanced current goes through AC couplers into a 25% passive mixer of
-nfet_01v8 switches, and two TIAs turn the I and Q currents into voltages.
-Voltage gain appears only at baseband, after the TIA input capacitors have
-shunted the blockers away. All three inverters are built from one unit
-inverter, so the cancellation and balance ratios are unit counts.
+output pole on the p path, so the two outputs stay close to phase. All three
+inverters are built from one unit inverter, so the cancellation and balance
+ratios are unit counts. The balanced current goes through AC couplers into a
+passive mixer of nfet_01v8 switches, and TIAs turn the baseband currents into
+voltages. Voltage gain appears only at baseband, after the TIA input
+capacitors have shunted the blockers away.
+
+## lnta_rx
 
 ```
 rf_in -|C_in|- rf --+-- Am (15 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (4 units) - out_p -|C_op|- mix_p --+
@@ -26,10 +36,37 @@ rf_in -|C_in|- rf --+-- Am (15 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (
 ibias (20 uA) --> bias_mirror --> TIA tail references, vcm = VDD/3
 ```
 
+A 25% mixer also converts what reaches it at 3 and 5 times the LO, at -9.5
+and -14 dB against the wanted tone. That folds the LNTA's noise at those
+frequencies into the channel and passes blockers there, where with no SAW
+filter LTE, NR and WLAN transmitters sit.
+
+## lnta_rx_hr
+
+```
+out_p -|C_op|- mix_p --+                     +--> tia_hr (path 0)   --> v0   --+
+                       | mixer_oct, 12.5%  --+--> tia_hr (path 45)  --> v45  --+--> hr_comb --> bb_ip, bb_in (I)
+out_n -|C_on|- mix_n --+ lo_0 ... lo_315     +--> tia_hr (path 90)  --> v90  --+          --> bb_qp, bb_qn (Q)
+                                             +--> tia_hr (path 135) --> v135 --+
+ibias (20 uA) --> bias_mirror_hr --> a tail reference for each TIA, vcm = VDD/3
+```
+
+lnta_rx_hr keeps the core, its couplers and its gain-step pins, and drives an
+eight-phase 12.5% mixer (mixer_oct, 16 switches of mixer_quad's size), four
+path TIAs (tia_hr on tia_ota_hr, each biased from its own bias_mirror_hr
+output) and a passive recombiner of res_high_po units (hr_comb), which forms
+I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135. With these weights
+the 3rd and 5th harmonics of the eight-phase LO cancel, and the 7th and 9th
+remain. A dummy branch across the outputs of paths 0 and 90 gives every TIA
+the same load. The four TIAs take half the first-stage current of lnta_rx's,
+so that the power row holds.
+
+## The drawn core
+
 The LNTA core (Am, Rf, both banks with their self-bias resistors, and C_lag)
 is drawn. Every receiver testbench simulates the core as extracted from its
-layout in the same sign-off run, with the mixer, the TIAs and the bias mirror
-as schematics.
+layout in the same sign-off run, with the mixer, the TIAs, the recombiner and
+the bias mirror as schematics.
 
 ![LNTA core layout](doc/lnta_core_layout.png)
 
@@ -54,35 +91,6 @@ units, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
 buses above them, the segment enables on metal3 lines under the footers and
 over the headers, and Am's gates (rf) on a metal4 bus below the Am row. The
 core's bounding box is 196 by 178 um.
-
-## Harmonic-recombination variant (in progress)
-
-lnta_rx_hr (spice/lnta_rx_hr.spice) is a second top level beside lnta_rx,
-for a receiver that must also reject what reaches the mixer at 3 and 5 times
-the LO, where a 25% mixer converts at -9.5 and -14 dB. It keeps the drawn
-lnta_core and its couplers and drives an eight-phase 12.5% mixer (mixer_oct),
-four path TIAs (tia_hr on tia_ota_hr, each biased from its own bias_mirror_hr
-output) and a passive recombiner of res_high_po units (hr_comb), which forms
-I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135. lnta_rx stays the
-lower-power variant.
-
-```
-out_p -|C_op|- mix_p --+                     +--> tia_hr (path 0)   --> v0   --+
-                       | mixer_oct, 12.5%  --+--> tia_hr (path 45)  --> v45  --+--> hr_comb --> bb_ip, bb_in (I)
-out_n -|C_on|- mix_n --+ lo_0 ... lo_315     +--> tia_hr (path 90)  --> v90  --+          --> bb_qp, bb_qn (Q)
-                                             +--> tia_hr (path 135) --> v135 --+
-```
-
-signoff/rx_hr.toml judges the variant's held-on rows (S11, Gm, gain and
-phase imbalance, blocker drop, loop margins), which it meets at every corner.
-It also judges the recombiner's weights over 20 mismatch samples (rows of
-the project's own). Its two transients run as records (rx_hr_tran and
-rx_hr_preset in signoff/rx.toml, 19 and 12 minutes at tt), which the
-configuration's CI budget can't carry yet. They, the noise estimate and the
-behavioural model are not in the configuration, and those rows stand in
-signoff/pending. The design notes (sections
-Eight-phase mixer, Recombiner, Path TIAs and Second top level) give the
-records so far.
 
 ## Results
 
@@ -109,6 +117,8 @@ that bench. signoff's own row lines
 read "on the schematic" in this configuration of kind models, while its note
 names only the mixer, the TIA OTA and the bias mirror as schematic, so the
 table below names the core's view from each run's own netlist.
+
+### lnta_rx
 
 <!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->
 | Row | Limit | At tt | Worst | Worst at | From | Status |
@@ -171,6 +181,21 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 58e7d37 (2
 
 Figures from the clean-clone CI run of commit 58e7d37 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
+
+### lnta_rx_hr
+
+signoff/rx_hr.toml judges the same rows of the specification on this
+receiver, in its own locked limits, and rows of the project's own on the
+harmonic rejection: hr3 and hr5 from 3 LO and 5 LO tones that ride in the
+ramp start and land in the wanted sideband at 2 and 3 MHz, and the
+recombiner's weights from an .ac of the four path TIAs and hr_comb with their
+real loads, whose gain error and HR3 and HR5 (with the ideal eight-phase
+commutation) are judged at every corner and over 20 mismatch samples. Its
+noise row is estimated as lnta_rx's is, with the folding from 3 and 5 LO
+scaled by the measured rejection.
+
+<!-- results table of lnta_rx_hr: made by make datasheet from the last signoff run; edit the generator, not the table -->
+<!-- end of results table of lnta_rx_hr -->
 
 ## Design choices
 
