@@ -2,7 +2,7 @@
 
 CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-MODULES := lnta mixer tia
+MODULES := lnta mixer tia hr_comb
 OSDI := $(MODULES:%=build/model/%.osdi)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
@@ -73,12 +73,16 @@ check: netlist layout merged_core model
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$tests; tested=$$?; echo "== make test"; cat build/test.log; \
 	[ $$status -eq 0 ] && [ $$tested -eq 0 ]
-	@$(MAKE) --no-print-directory model_check
+	@$(MAKE) --no-print-directory model_check model_check_hr
 
 # the model's conversion gain against rx_tran's, from the same sign-off run
-.PHONY: model_check
+.PHONY: model_check model_check_hr
 model_check:
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.model_check build/signoff/rx/spec
+
+# the same for lnta_rx_hr, its model and rx_tran in signoff/rx_hr.toml
+model_check_hr:
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.model_check build/signoff/rx_hr/spec
 
 clean:
 	rm -rf build

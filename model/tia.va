@@ -16,10 +16,12 @@ module tia(inp, inn, outp, outn);
     parameter real rin = 1 from (0:inf);
     parameter real csh = 0 from [0:inf);
 
-    // cubic of the differential output, 1/V^2
+    // cubic of the differential output, 1/V^2, and a cubic in quadrature with
+    // it, s/V^2, for distortion that grows with frequency
     parameter real c3 = 0;
+    parameter real d3 = 0;
 
-    real out;
+    real cube, out;
 
     analog begin
         I(inp) <+ V(inp)/rin + csh*ddt(V(inp));
@@ -28,7 +30,8 @@ module tia(inp, inn, outp, outn);
         // the current taken by the virtual grounds, through R_F and C_F
         I(swing) <+ V(swing) - rf*V(inp, inn)/rin + rf*cf*ddt(V(swing));
 
-        out = V(swing) + c3*V(swing)*V(swing)*V(swing);
+        cube = V(swing)*V(swing)*V(swing);
+        out = V(swing) + c3*cube + d3*ddt(cube);
         V(outp) <+ out/2;
         V(outn) <+ -out/2;
     end

@@ -35,11 +35,11 @@ save v(rf_in) i(v.xcpl.vmix_p) i(v.xcpl.vmix_n)
 set wr_singlescale
 set wr_vecnames
 
-* the same source levels as lnta_tran
+* the same source levels and steps as lnta_tran
 foreach level 0.02 0.06 0.1 0.14 0.18 0.22
   alterparam amplitude=$level
   reset
-  tran 2p 45n 0 2p
+  tran 5p 45n 0 5p
   wrdata mixer_tone_$level v(rf_in) i(v.xcpl.vmix_p) i(v.xcpl.vmix_n)
 end
 .endc

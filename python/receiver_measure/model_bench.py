@@ -26,7 +26,7 @@ SIMULATOR_FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|times
 # The run's gain code sets the mode of the assembled model and of its
 # transistor reference. The block fits stay in full gain, because the model's
 # own enables take the mode's share of the fitted Gm.
-MODE_DECKS = ("model_ac", "receiver_ac")
+MODE_DECKS = ("model_ac", "receiver_ac", "hr_receiver_ac")
 GAIN_CODES = (0, 1, 2, 3)
 
 
@@ -99,21 +99,32 @@ def write_parameters(folder, lnta, mixer, tia, carrier_gm=None):
         indent=2, default=float) + "\n")
 
 
-def fit_blocks(folder):
+def fit_lnta_blocks(folder):
+    """The LNTA into short circuits: small signal, cubic, and the levels of its swept tone."""
     lnta, fit_error = fit.fit_lnta_small_signal(read_wrdata(folder / "lnta_forward.txt"),
                                                 read_wrdata(folder / "lnta_reverse.txt"))
     levels = [fit.tone_phasors(read_wrdata(folder / f"lnta_tone_{level}"), "v(rf_in)",
                                ("i(vshort_p)", "i(vshort_n)"), fit.CARRIER, LNTA_PERIODS)
               for level in swept_levels("lnta_tran")]
     lnta.c3 = fit.fit_cubic(levels)
+    return lnta, fit_error, levels
 
+
+def fit_mixer_blocks(folder, lnta_levels, deck="mixer_tran"):
+    """The held-on mixer, and its cubic from the LNTA driving it at the LNTA run's levels."""
     mixer = fit.fit_mixer(read_wrdata(folder / "mixer_baseband.txt"), read_wrdata(folder / "mixer_carrier.txt"))
     driven = [fit.tone_phasors(read_wrdata(folder / f"mixer_tone_{level}"), "v(rf_in)",
                                ("i(v.xcpl.vmix_p)", "i(v.xcpl.vmix_n)"), fit.CARRIER, LNTA_PERIODS)
-              for level in swept_levels("mixer_tran")]
-    if swept_levels("mixer_tran") != swept_levels("lnta_tran"):
-        raise MeasurementError("lnta_tran and mixer_tran must sweep the same source levels")
-    mixer.c3 = fit.fit_mixer_cubic(levels, driven)
+              for level in swept_levels(deck)]
+    if swept_levels(deck) != swept_levels("lnta_tran"):
+        raise MeasurementError(f"lnta_tran and {deck} must sweep the same source levels")
+    mixer.c3 = fit.fit_mixer_cubic(lnta_levels, driven)
+    return mixer
+
+
+def fit_blocks(folder):
+    lnta, fit_error, levels = fit_lnta_blocks(folder)
+    mixer = fit_mixer_blocks(folder, levels)
 
     tia = fit.fit_tia_small_signal(read_wrdata(folder / "tia_transimpedance.txt"), read_wrdata(folder / "tia_carrier.txt"))
     tones = []
@@ -124,38 +135,24 @@ def fit_blocks(folder):
     return lnta, fit_error, mixer, tia
 
 
-def run_tones(folder, lnta, supply):
+def run_tones(folder, lnta, supply, deck="model_tones", pin="v(pin_i)"):
     """The model's two-tone runs in full gain, one a level, each a two_tone_record."""
     rows = []
     for level in TONE_LEVELS_DBM:
         (folder / "model_level.spice").write_text(f".param pin_amplitude={fit.pin_amplitude(level, lnta):.9g}\n"
                                                   f".param supply={supply:.6g}\n")
-        simulate("model_tones", folder, None, None, (DECKS / "model_tones.sp").read_text())
+        simulate(deck, folder, None, None, (DECKS / f"{deck}.sp").read_text())
         table = read_wrdata(folder / "model_tones.txt")
-        rows.append(fit.two_tone_record(table, level, *TONES_WINDOW))
+        rows.append(fit.two_tone_record(table, level, *TONES_WINDOW, pin=pin))
         (folder / "model_tones.txt").rename(folder / f"model_tones_{level}dbm.txt")
-    return rows
-
-
-def figures(folder, header, netlist, supply, code=0):
-    for name in ("lnta_ac", "lnta_tran", "mixer_ac", "mixer_tran", "tia_ac", "tia_tran", "receiver_ac"):
-        simulate(name, folder, header, netlist, code=code)
-    lnta, fit_error, mixer, tia = fit_blocks(folder)
-    write_parameters(folder, lnta, mixer, tia)
-
-    simulate("model_ac", folder, header, netlist, code=code)
-    model_gm = fit.differential_gm(read_wrdata(folder / "model_carrier.txt"))
-    receiver_gm = fit.differential_gm(read_wrdata(folder / "receiver_carrier.txt"),
-                                      currents=("i(v.xrx.xcpl.vmix_p)", "i(v.xrx.xcpl.vmix_n)"))
-    write_parameters(folder, lnta, mixer, tia, model_gm)
-
-    rows = run_tones(folder, lnta, supply)
     with (folder / "model_tones.csv").open("w") as table:
         table.write(",".join(rows[0]) + "\n")
         for row in rows:
             table.write(",".join(f"{value:.6g}" for value in row.values()) + "\n")
-    judged = next(row for row in rows if row["input_dbm"] == JUDGED_LEVEL_DBM)
+    return rows
 
+
+def block_figures(lnta, fit_error, mixer):
     return {
         "lnta_rin_ohm": lnta.rin,
         "lnta_crf_pf": lnta.crf * 1e12,
@@ -174,11 +171,23 @@ def figures(folder, header, netlist, supply, code=0):
         "mixer_ron_ohm": mixer.ron,
         "mixer_cin_pf": mixer.cin * 1e12,
         "mixer_c3_per_a2": mixer.c3,
+    }
+
+
+def tia_figures(tia):
+    return {
         "tia_rf_ohm": tia.rf,
         "tia_cf_pf": tia.cf * 1e12,
         "tia_rin_ohm": tia.rin,
         "tia_csh_pf": tia.csh * 1e12,
         "tia_c3_per_v2": tia.c3,
+    }
+
+
+def model_figures(model_gm, receiver_gm, rows):
+    """The model against the held-on transistors, its conversion gain and the judged level's intercepts."""
+    judged = next(row for row in rows if row["input_dbm"] == JUDGED_LEVEL_DBM)
+    return {
         "gm_model_ms": abs(model_gm) * 1e3,
         "gm_receiver_ms": abs(receiver_gm) * 1e3,
         "gm_error_db": fit.gm_error_db(model_gm, receiver_gm),
@@ -189,7 +198,29 @@ def figures(folder, header, netlist, supply, code=0):
     }
 
 
-def main():
+def held_on_gm(folder):
+    """The assembled model's and the receiver's held-on transconductance at the carrier."""
+    model_gm = fit.differential_gm(read_wrdata(folder / "model_carrier.txt"))
+    receiver_gm = fit.differential_gm(read_wrdata(folder / "receiver_carrier.txt"),
+                                      currents=("i(v.xrx.xcpl.vmix_p)", "i(v.xrx.xcpl.vmix_n)"))
+    return model_gm, receiver_gm
+
+
+def figures(folder, header, netlist, supply, code=0):
+    for name in ("lnta_ac", "lnta_tran", "mixer_ac", "mixer_tran", "tia_ac", "tia_tran", "receiver_ac"):
+        simulate(name, folder, header, netlist, code=code)
+    lnta, fit_error, mixer, tia = fit_blocks(folder)
+    write_parameters(folder, lnta, mixer, tia)
+
+    simulate("model_ac", folder, header, netlist, code=code)
+    model_gm, receiver_gm = held_on_gm(folder)
+    write_parameters(folder, lnta, mixer, tia, model_gm)
+
+    rows = run_tones(folder, lnta, supply)
+    return {**block_figures(lnta, fit_error, mixer), **tia_figures(tia), **model_figures(model_gm, receiver_gm, rows)}
+
+
+def main(figures=figures):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()

@@ -15,6 +15,10 @@ SOURCE_OHM = linearity.SOURCE_OHM
 # 25% mixer: fundamental of one channel's quarter-period window
 CHANNEL_SHARE = 2 / math.pi * math.sin(math.pi / 4)
 
+# eight-phase mixer: each path's eighth-period window, path k commutating 45k degrees behind path 0
+PATH_SHARE = 2 / math.pi * math.sin(math.pi / 8)
+PATH_PHASES_DEG = (0, 45, 90, 135)
+
 TONE_LOW = linearity.LOW_TONE_HZ
 TONE_HIGH = linearity.HIGH_TONE_HZ
 
@@ -64,6 +68,7 @@ class Tia:
     rin: float
     csh: float
     c3: float
+    d3: float = 0.0
 
     def transimpedance(self, frequency):
         """Differential output per differential input current (ip - in)/2."""
@@ -239,16 +244,22 @@ def fit_mixer(baseband, carrier_run, carrier=CARRIER):
 
 
 TIA_DRIVE = 0.5
+TIA_NODES = ("inp", "inn", "outp", "outn")
 
 
-def fit_tia_small_signal(transimpedance_run, carrier_run, band_edge=1.5e6, carrier=CARRIER):
+def fit_tia_small_signal(transimpedance_run, carrier_run, band_edge=1.5e6, carrier=CARRIER, nodes=TIA_NODES, phase_deg=0.0,
+                         exact_at=None):
     """R_F and the C_F pole from the transimpedance's magnitude up to band_edge; input from both runs.
 
-    The testbench drives +0.5 A into inp and -0.5 A into inn.
+    The testbench drives +0.5 A into the first input node and -0.5 A into the
+    second, at phase_deg. With exact_at, R_F and C_F are then scaled together,
+    which keeps the pole, so that the magnitude is exact at that frequency.
     """
+    inp, inn, outp, outn = (f"v({node})" for node in nodes)
+    drive = TIA_DRIVE * np.exp(1j * math.radians(phase_deg))
     frequency = np.asarray(transimpedance_run.scale, dtype=float)
-    output = _checked(transimpedance_run["v(outp)"], "the TIA output") - _checked(transimpedance_run["v(outn)"], "the TIA output")
-    impedance = output / TIA_DRIVE
+    output = _checked(transimpedance_run[outp], "the TIA output") - _checked(transimpedance_run[outn], "the TIA output")
+    impedance = output / drive
     inside = frequency <= band_edge
     if np.count_nonzero(inside) < 3:
         raise MeasurementError(f"the transimpedance run has fewer than 3 points below {band_edge:.3g} Hz")
@@ -265,14 +276,80 @@ def fit_tia_small_signal(transimpedance_run, carrier_run, band_edge=1.5e6, carri
         cf = 1 / (2 * math.pi * rf * pole)
 
     # input of each side: v(inp) - v(inn) per 0.5 A is one side's impedance
-    low = _checked(transimpedance_run["v(inp)"], "the TIA input")[0] - _checked(transimpedance_run["v(inn)"], "the TIA input")[0]
-    rin = (low / (2 * TIA_DRIVE)).real
-    high = _checked(carrier_run["v(inp)"], "the TIA input")[0] - _checked(carrier_run["v(inn)"], "the TIA input")[0]
-    side = high / (2 * TIA_DRIVE)
+    low = _checked(transimpedance_run[inp], "the TIA input")[0] - _checked(transimpedance_run[inn], "the TIA input")[0]
+    rin = (low / (2 * drive)).real
+    high = _checked(carrier_run[inp], "the TIA input")[0] - _checked(carrier_run[inn], "the TIA input")[0]
+    side = high / (2 * drive)
     if rin <= 0 or side == 0:
         raise MeasurementError("the TIA input impedance is not usable")
     csh = (1 / side - 1 / rin).imag / (2 * math.pi * carrier)
-    return Tia(rf, cf, rin, max(csh, 0.0), 0.0)
+    tia = Tia(rf, cf, rin, max(csh, 0.0), 0.0)
+
+    if exact_at is not None:
+        if not frequency[0] <= exact_at <= frequency[-1]:
+            raise MeasurementError(f"the transimpedance run does not reach {exact_at:.6g} Hz")
+        measured = np.interp(math.log(exact_at), np.log(frequency), np.abs(impedance))
+        ratio = measured / abs(tia.transimpedance(exact_at))
+        tia.rf *= ratio
+        tia.cf /= ratio
+    return tia
+
+
+COMB_PROBE = 0.5
+
+
+@dataclass
+class Comb:
+    gain_i: float
+    gain_q: float
+    rout: float
+
+
+def path_output(table, path, index=None):
+    """Differential output v(v{path}_p) - v(v{path}_n) of one path TIA."""
+    output = _checked(table[f"v(v{path}_p)"], f"path {path}'s output") - _checked(table[f"v(v{path}_n)"], f"path {path}'s output")
+    return output if index is None else output[index]
+
+
+def fit_comb(transfer, output_i, output_q, phase_tolerance_deg=5.0):
+    """Gain of each channel per unit-weight path, and the output resistance of the recombiner.
+
+    transfer: the path TIAs driven at their own phases, with every path output
+    and the four baseband outputs. Each channel's gain is its output over the
+    weighted sum of the measured path outputs (I = sqrt2 v0 + v45 - v135,
+    Q = sqrt2 v90 + v45 + v135) at the lowest frequency. A ratio that is not
+    real means that the recombiner does not form that sum.
+    output_i, output_q: the paths undriven, +0.5 A into bb_ip (bb_qp) and
+    -0.5 A into bb_in (bb_qn).
+    """
+    v = {path: path_output(transfer, path, 0) for path in PATH_PHASES_DEG}
+    sums = {"i": math.sqrt(2) * v[0] + v[45] - v[135], "q": math.sqrt(2) * v[90] + v[45] + v[135]}
+    gains = {}
+    for channel, weighted in sums.items():
+        output = (_checked(transfer[f"v(bb_{channel}p)"], "the recombiner output")[0]
+                  - _checked(transfer[f"v(bb_{channel}n)"], "the recombiner output")[0])
+        if abs(weighted) == 0 or abs(output) == 0:
+            raise MeasurementError(f"the {channel.upper()} channel carries no signal")
+        ratio = output / weighted
+        angle = math.degrees(np.angle(ratio))
+        if abs(angle) > phase_tolerance_deg:
+            raise MeasurementError(f"the {channel.upper()} output is {angle:+.1f} degrees from the weighted sum of the paths, "
+                                   "so hr_comb does not form it")
+        gains[channel] = abs(ratio)
+
+    resistance = []
+    for channel, run in (("i", output_i), ("q", output_q)):
+        voltage = (_checked(run[f"v(bb_{channel}p)"], "the recombiner output")[0]
+                   - _checked(run[f"v(bb_{channel}n)"], "the recombiner output")[0])
+        resistance.append((voltage / (2 * COMB_PROBE)).real)
+    if min(resistance) <= 0:
+        raise MeasurementError(f"the recombiner's output resistance is not positive ({resistance})")
+    return Comb(gains["i"], gains["q"], float(np.mean(resistance)))
+
+
+def path_tone_current(carrier_gm, lnta, level_dbm, carrier=CARRIER):
+    """Peak current per tone at a path TIA's input for two tones of level_dbm each at the pin."""
+    return PATH_SHARE * abs(carrier_gm) * pin_amplitude(level_dbm, lnta, carrier)
 
 
 def two_tone_products(t, output, start, stop, low=TONE_LOW, high=TONE_HIGH):
@@ -318,6 +395,34 @@ def fit_tia_cubic(levels):
         magnitude, drive = fitted(linear)
 
     return -magnitude if _compressive(levels) else magnitude
+
+
+def fit_tia_distortion(levels):
+    """c3 and d3 of v = s + c3 s^3 + d3 d(s^3)/dt on the differential output, from two-tone runs at several levels.
+
+    levels: dicts of phasors from two_tone_products. Each IM3 product is
+    (3/4) (c3 + j w d3) S1^2 conj(S2) at its own frequency w, so c3 carries the
+    part in phase with the tones that make it and d3 the part in quadrature.
+    Both are fitted to the complex products of both sides at every level by
+    least squares, which the largest level dominates.
+    """
+    if len(levels) < 2:
+        raise MeasurementError(f"the TIA distortion fit needs at least 2 levels, got {len(levels)}")
+    below, above = intermod_frequencies(TONE_LOW, TONE_HIGH)
+    rows, measured = [], []
+    for products in levels:
+        for name, first, second, frequency in (("im3_low", "low", "high", below), ("im3_high", "high", "low", above)):
+            drive = 0.75 * products[first] ** 2 * np.conj(products[second])
+            if not (np.isfinite(drive) and abs(drive) > 0):
+                raise MeasurementError("a level of the TIA distortion fit has no tone")
+            rows.append((drive, 2j * math.pi * frequency * drive))
+            measured.append(products[name])
+    rows = np.array(rows)
+    measured = np.array(measured)
+    matrix = np.concatenate([rows.real, rows.imag])
+    target = np.concatenate([measured.real, measured.imag])
+    (c3, d3), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    return float(c3), float(d3)
 
 
 def _compressive(levels):
@@ -386,5 +491,6 @@ def lnta_iip3_dbm(lnta, carrier=CARRIER):
     return available_power_dbm(pin / lnta.pin_ratio(carrier))
 
 
-def parameters(lnta, mixer, tia):
-    return {"lnta": asdict(lnta), "mixer": asdict(mixer), "tia": asdict(tia)}
+def parameters(lnta, mixer, tia, **others):
+    return {"lnta": asdict(lnta), "mixer": asdict(mixer), "tia": asdict(tia),
+            **{name: asdict(block) for name, block in others.items()}}
