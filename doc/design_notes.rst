@@ -1890,3 +1890,144 @@ A leak test voided the run at tt
   the floor are now counted against the residue in hr3_db and hr5_db. A
   rejection that can't be read leaves those two figures out and prints the
   reason, so their rows fail while the start's own rows are still judged.
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+The model of lnta_rx_hr uses lnta_rx's modules for the LNTA, the mixer and
+the TIA, and adds hr_comb (model/hr_comb.va). As in lnta_rx's model the mixer
+is not commutated. Path k takes (2/pi) sin(pi/8) = 0.2436 of i_d, and because
+it commutates 45k degrees behind path 0, a tone above the LO reaches it 45k
+degrees ahead of path 0. The two-tone run therefore gives each path its own
+LNTA instance, driven by the pin voltage in that path's phase, so the LNTA's
+cubic acts on what the path really gets. Paths 0 and 90 are then exactly the
+I and Q drives of lnta_rx's model. Each path has its own TIA card, and
+hr_comb forms I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135, each
+with its own gain per unit-weight path, behind the recombiner's output
+resistance, into the benches' 2 pF.
+
+The command bench model of signoff/rx_hr.toml (``receiver_measure
+model_bench_hr``) fits every parameter from block runs of its own corner,
+with the extracted core of the same run. Nothing in it is typed from a
+netlist's values, so a change to tia_hr, tia_ota_hr or hr_comb reaches the
+model at its next run.
+
+================  =====================================================  ==============================================
+Deck              Circuit                                                Fits
+================  =====================================================  ==============================================
+lnta_ac,          the core and its input couplers into short circuits,    Rin, C_rf, Gm and pole of each side, output
+lnta_tran         as in lnta_rx's model                                  admittance, the LNTA's cubic
+hr_mixer_ac       mixer_oct with path 0 held on, every path input at     on-resistance, input shunt (the off switches
+                  vcm                                                    included)
+hr_mixer_tran     the LNTA into the held-on mixer_oct, lnta_tran's       the cubic of the mixer current
+                  levels
+hr_tia_ac         bias_mirror_hr, four tia_hr into hr_comb and 2 pF,     each path's R_F, C_F pole and input, the gain
+                  each path driven at its own phase                      of each channel, the output resistance
+hr_tia_tran       the same with two tones (1.0 and 1.2 MHz) a path,      each path's c3 and d3
+                  up to the current that the judged level gives it
+hr_receiver_ac    lnta_rx_hr held on (benches/hr/held_on.spice)          the Gm that gm_error_db compares with
+================  =====================================================  ==============================================
+
+The assembled held-on model (model_ac, the deck of lnta_rx's model) and
+the two-tone runs (hr_model_tones) then give the figures. The TIA tones
+are 0.25, 0.5, 0.75 and 1 times the current per tone that a path gets in
+the model at the judged level of -30 dBm a tone, which is 121 uA at tt.
+
+The figures below come from ``signoff sim signoff/rx_hr.toml model --corner
+tt,ss_cold,ss_hot,ff_cold`` on 8c93996, with the extracted core and the
+mixer, TIAs, recombiner and bias as schematics. The model's conversion gain
+is read at -40 dBm a tone, as in lnta_rx's model. rx_hr_tran is the record
+of signoff/rx.toml on the extracted core.
+
+==================================  =======  =======  =======  =======
+Figure                              tt       ss_cold  ss_hot   ff_cold
+==================================  =======  =======  =======  =======
+iip3_dbm (model), row -10           -6.16    -5.10    -9.20    -2.53
+gm_error_db, row 0.5                0.0077   0.0001   0.0035   0.0011
+Gm of the held-on receiver, mS      52.20    40.05    37.20    69.67
+conversion_gain_db (model)          31.13    29.55    29.70    31.88
+conversion_gain_db (rx_hr_tran)     31.36    not run  29.68    not read
+difference, dB                      -0.23             +0.02
+fitted R_F of path 0, ohm           1712     1859     2037     1397
+d3 of path 0, ns/V2                 -3.20    -3.00    -7.98    -0.91
+comb gain per unit path             0.2929   0.2929   0.2929   0.2929
+comb output resistance, ohm         245      269      287      204
+==================================  =======  =======  =======  =======
+
+rx_hr_tran read 31.36 dB at tt on 2dbcf45. The ss_hot figure was read with
+the earlier pulse-source LO, which gave 31.39 dB at tt. The ff_cold run is
+described below. Both rows are met at every corner, with the worst IIP3
+0.8 dB above the row at ss_hot, where the upper IM3 product sets it (the
+lower one gives -6.96 dBm). The comb gain of 0.29294 is what the 17 : 12
+units give against the sqrt2 weight of the model, 0.015% above the
+1/(2 + sqrt2) of exact weights.
+
+``make model_check_hr`` compares the model's conversion_gain_db with that of
+rx_tran in the sign-off run folder build/signoff/rx_hr/spec within 0.5 dB at
+every corner, as ``make model_check`` does for lnta_rx. It needs rx_tran as a
+bench of signoff/rx_hr.toml, and ``make check`` runs it after the sign-off.
+
+The command takes 85 s of CPU at tt (run by hand from a copy of its run
+folder). Of that, lnta_tran takes about 25 s, hr_mixer_tran 39 s,
+hr_tia_tran 17 s and the six two-tone runs of the model 2 s, each on one
+thread. The whole ``signoff sim`` call at tt takes 138 s of CPU, because
+signoff checks the extracted core against its schematic for about 53 s
+before the bench starts. The call at the four corners, two at a time, took
+6.7 CPU-minutes and 4.0 minutes of wall time.
+
+The LNTA's transients step at 5 ps
+  In the first run of the bench, lnta_tran and hr_mixer_tran stepped at
+  2 ps, 520 steps a carrier period, and took 56 and 76 s at tt. At 5 ps
+  (hand runs from a copy of that run folder) the LNTA's cubic moved from
+  -22.5771 to -22.5769 1/V^2 and mixer_oct's current cubic from -1314.4 to
+  -1314.9 1/A^2, in less than half the time. All three LNTA transients of
+  the model, mixer_tran of lnta_rx included, now step at 5 ps. lnta_rx's
+  model, rerun the same way at tt, reads the same figures within
+  0.0002 dB (iip3_dbm 2.1776 against 2.1778), and with the patch of the
+  planted fault tia_feedback_width applied to the copy's tia.spice it reads
+  -21.35 dBm, still under the row. The run length is not a free choice.
+  A 35 ns run measured over its last 24 periods gave a mixer cubic of
+  -1085 1/A^2, so the 45 ns runs were kept.
+
+The TIA fit found no C_F pole
+  Driven from an ideal current, tia_hr's transimpedance peaks by 1.3 dB near
+  2.2 MHz (3785 against 3260 ohm at 10 kHz, tt), so the fit of its
+  magnitude up to 1.5 MHz found no pole. The model took the 10 kHz value,
+  while the TIA gives 3423 ohm at 1 MHz, and its conversion gain read
+  30.71 dB against rx_hr_tran's 31.36 dB at tt (first run of the bench). R_F
+  and C_F are now scaled together after the fit, which keeps the pole, so
+  that the magnitude is exact at 1 MHz, where the conversion gain is read.
+  The model then reads 31.13 dB.
+
+A memoryless TIA cubic gave the IM3 an arbitrary sign
+  tia_hr's IM3 products lie 75 to 130 degrees from the phase that a cubic
+  of the output gives, and the upper product is about twice the lower at
+  ss_hot. This is distortion that grows with frequency, and a real c3 can't
+  carry it. Its sign flipped from path to path (paths 0 and 90 compressive,
+  45 and 135 expansive at tt), so the paths' IM3 partly cancelled with the
+  LNTA's. The first four-corner run read +0.30 dBm at tt and -14.87 dBm at
+  ss_hot. At ss_hot the fit was set by its top level, 1.5 times the judged
+  current, where the IM3 was ten times that of the judged level. tia.va now
+  has d3, a cubic in quadrature (v = s + c3 s^3 + d3 d(s^3)/dt), fitted with
+  c3 to the complex products of both sides (``fit_tia_distortion``), and the
+  tones end at the judged current. d3 carries almost all of it (c3 is at
+  most 0.006 1/V^2). lnta_rx's model keeps its own fit, with d3 at 0.
+
+Limits of the TIA fit
+  The TIA runs drive each path from an ideal current, with only C_sh at its
+  inputs. With the LO running, each path input also sees the other paths
+  through the switched capacitance of the mix nodes, which lowers the
+  TIA's loop gain at 1 MHz, so the running TIA may distort more than the
+  model says. No two-tone run of lnta_rx_hr on transistors was made to
+  measure it.
+
+rx_hr_tran did not settle at ff_cold
+  The one run of rx_hr_tran at ff_cold (``signoff sim signoff/rx.toml
+  rx_hr_tran --corner ff_cold`` with the circuits of 2dbcf45, 11.6 minutes)
+  failed its post,
+  so no conversion gain was read there. The I and Q output common modes
+  keep jumping between 0.64 and 1.66 V, every 0.2 to 0.3 us, to the end of
+  the 2.6 us run, while vcm holds 0.633 V, and the supply takes 55.2 mW. It
+  looks like the ring of the output common modes that decays at tt (see
+  above), sustained here. The cause was not looked into, and the model
+  check at ff_cold waits on it. rx_hr_tran was not run at ss_cold.
