@@ -18,14 +18,12 @@ reset
 alter @v.xrx.xtia_i.vin_probe_p[sffm] = [ 0 2m 40e3 1 40e3 ]
 alter @v.xrx.xtia_i.vin_probe_n[sin] = [ 0 1m 1e6 ]
 
-* The maximum step is 100 ps, not rx_tran's 20 ps. ngspice merges breakpoints
-* closer than 1e-10 of the maximum step, 2e-21 s at 20 ps, and past 15.26 us
-* (2^-16 s) the time axis resolves only 3.4e-21 s. The abutting edges of two
-* LO phases then stop merging, and a 20 ps run stalls at every edge until the
-* timestep is too small (minbreak does not change it). Over the first 2.5 us
-* the two give the same 1 MHz noise gain within 0.2%.
+* The maximum step is a 64th of the 960 MHz LO period, as in rf_noise, so
+* every LO slot sees the same grid. The LO of held_on.spice has no
+* breakpoints, which had stalled a pulse LO past 15.26 us (2^-16 s), where
+* the time axis resolves only 3.4e-21 s and abutting edges stop merging.
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.vcm) v(xrx.i_p) v(xrx.i_n) v(xrx.xtia_i.ota_p) v(xrx.xtia_i.ota_n)
-tran 130.2083333p 25.5u 0 100p
+tran 130.2083333p 25.5u 0 16.276041666667p
 
 * eight points an LO period on a uniform grid, which keeps the table small
 linearize

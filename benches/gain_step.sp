@@ -1,7 +1,6 @@
 * gain_step: the receiver steps full gain, -6 dB, -2.5 dB and back to full gain with the LO running, gain_control co-simulated in Icarus
 .include spice/lnta_rx.spice
 .include spice/tia.spice
-.include benches/common/lo_quad.spice
 
 .param period={1/960e6}
 .param clock={1/26e6}
@@ -29,13 +28,20 @@ iref vdd ibias 20u
 vrf source 0 dc 0 sin(0 2m {1/period + offset})
 rsource source rf_in 50
 
-* four-phase 25% bench LO
-* Every phase is held high from the operating point until its own first
-* slot (start_high=1). The mixer nodes then start at the TIA input common
-* mode rather than floating, and the LNTA outputs start within 1 mV of their
+* four-phase 25% LO, 50 ps edges, 25 ohm drivers
+* Each phase is written as its low part, so that all four are high at the
+* operating point. The mixer nodes then start at the TIA input common mode
+* rather than floating, and the LNTA outputs start within 1 mV of their
 * running levels rather than 15 mV away and 0.8 us from them. The phases
 * overlap only in the first LO period.
-xlo lo_0 lo_90 lo_180 lo_270 0 lo_quad start_high=1
+vlo_0 lo_0_drive 0 pulse({vlo} 0 {period/4} 50p 50p {3*period/4-50p} {period})
+vlo_90 lo_90_drive 0 pulse({vlo} 0 {period/2} 50p 50p {3*period/4-50p} {period})
+vlo_180 lo_180_drive 0 pulse({vlo} 0 {3*period/4} 50p 50p {3*period/4-50p} {period})
+vlo_270 lo_270_drive 0 pulse({vlo} 0 {period} 50p 50p {3*period/4-50p} {period})
+rlo_0 lo_0_drive lo_0 25
+rlo_90 lo_90_drive lo_90 25
+rlo_180 lo_180_drive lo_180 25
+rlo_270 lo_270_drive lo_270 25
 
 xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx
 
@@ -90,10 +96,9 @@ aenable [seg_en_1_d seg_en_0_d] [seg_en_1_drive seg_en_0_drive] enable_out
 renable_1 seg_en_1_drive seg_en_1 500
 renable_0 seg_en_0_drive seg_en_0 500
 
-* The maximum step is 100 ps, as in clocked_noise_gain. A 64th of the LO
-* period, as in rx_tran, stopped the run at a clock edge with the timestep too
-* small, because ngspice merges only breakpoints closer than 1e-10 of the
-* maximum step and the clock's and the co-simulation's edges are not.
+* The maximum step is 100 ps, as in clocked_noise_gain. At 50 ps the three
+* steps read within 0.015 dB and the conversion gains within 0.03 dB of these
+* at tt (Design notes, section Gain steps).
 * XSPICE lowers trtol from 7 to 1 for the whole circuit once any A device is
 * in it, which makes the run slower and its time steps unlike every other
 * bench's; xtrtol keeps the default.

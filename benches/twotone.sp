@@ -2,7 +2,6 @@
 .include spice/lnta_rx.spice
 .include spice/tia.spice
 .include benches/common/gain_enables.spice
-.include benches/common/lo_quad.spice
 
 * level: available power of each tone from 50 ohm, in dBm (make twotone sweeps it)
 .param level=-30
@@ -16,8 +15,15 @@ vtone_low source between dc 0 sin(0 {sqrt(400e-3*pwr(10, level/10))} 961e6)
 vtone_high between 0 dc 0 sin(0 {sqrt(400e-3*pwr(10, level/10))} 961.2e6)
 rsource source rf_in 50
 
-* four-phase 25% bench LO
-xlo lo_0 lo_90 lo_180 lo_270 0 lo_quad
+* four-phase 25% LO, 50 ps edges, 25 ohm drivers
+vlo_0 lo_0_drive 0 pulse(0 {vlo} 0 50p 50p {period/4-50p} {period})
+vlo_90 lo_90_drive 0 pulse(0 {vlo} {period/4} 50p 50p {period/4-50p} {period})
+vlo_180 lo_180_drive 0 pulse(0 {vlo} {period/2} 50p 50p {period/4-50p} {period})
+vlo_270 lo_270_drive 0 pulse(0 {vlo} {3*period/4} 50p 50p {period/4-50p} {period})
+rlo_0 lo_0_drive lo_0 25
+rlo_90 lo_90_drive lo_90 25
+rlo_180 lo_180_drive lo_180 25
+rlo_270 lo_270_drive lo_270 25
 
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx

@@ -1469,6 +1469,26 @@ Commutation with exact weights
   HR5 of 67.5 dB, and 1% too much on path 45 alone gives HR3 of 51.1 dB and
   HR5 of 56.3 dB, the worse of I and Q each time. A run takes 52 s at tt.
 
+Both records again with the raised-cosine LO
+  lo_oct's phases later became raised-cosine sources with the same 50%
+  points and 10 to 90% time (section Second top level, The pulse LO's
+  corners set the transients' step). ``make mixer_oct_records`` on the new
+  LO gives these figures (schematic mixer, the switch on-resistance as
+  above):
+
+  =========  ==============  ==========  ==========  ==========
+  Corner     conducting, ps  gap, ps     HR3, dB     HR5, dB
+  =========  ==============  ==========  ==========  ==========
+  tt         104.5           25.7        77.1        80.9
+  ss_cold    96.2            34.0        75.2        78.1
+  ss_hot     103.2           27.0        73.1        75.7
+  ff_cold    105.8           24.4        85.7        90.6
+  =========  ==============  ==========  ==========  ==========
+
+  HR3 and HR5 are the worse of I and Q with exact weights. The path gains
+  are within 0.05% of those of the pulse LO, the slots agree within 0.01 ps
+  and the gaps still separate every pair of adjacent phases.
+
 Recombiner
 ----------
 
@@ -1917,7 +1937,8 @@ The pulse LO's corners set the transients' step
 
   Gear integration made it 18% slower. The rx_tran of lnta_rx took 28.2 s
   with its pulse LO and 17.3 s with the raised cosine, KLU and a 64th of the
-  period over the same 200 ns.
+  period over the same 200 ns. The linearity records (twotone, compression
+  and clocked_tone) keep the pulse LO that they were recorded with.
 
 A step that the truncation error sets made the phases unlike
   With a 20 ps maximum step the raised-cosine LO leaves the step to the
@@ -1932,10 +1953,13 @@ A step that the truncation error sets made the phases unlike
   ss_hot record), so the eight slots of a period see the same grid. lnta_rx's
   rx_tran at tt then reads 31.09 dB with 83.5 dB of image rejection and the
   same settling (0.964 us), and took 10.9 minutes beside the other work
-  against 14 minutes alone before. gain_step keeps 100 ps: at a 64th of the
-  period it stopped at a clock edge with the timestep too small, because
-  ngspice merges only breakpoints closer than 1e-10 of the maximum step and
-  the clock's and the co-simulation's edges are not.
+  against 14 minutes alone before. gain_step keeps its pulse LO and its
+  100 ps. At a 64th of the period it stopped at a clock edge with the
+  timestep too small, because ngspice merges only breakpoints closer than
+  1e-10 of the maximum step and the clock's and the co-simulation's edges
+  are not. With the raised cosine at 100 ps, which leaves the edges to the
+  truncation error, its first mode read as still settling 0.93 us after the
+  start at tt, so the post failed.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
