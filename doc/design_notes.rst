@@ -1961,6 +1961,19 @@ A step that the truncation error sets made the phases unlike
   truncation error, its first mode read as still settling 0.93 us after the
   start at tt, so the post failed.
 
+A 64th of the LO period left the 3 LO and 5 LO residues too large
+  On the uniform 64th the ramp start of lnta_rx_hr at ss_hot read residues
+  of 213 and 122 uV at 3 and 5 LO, hr3_db 49.5 and hr5_db 47.4 dB, and an
+  image rejection of 75.4 dB. The tones at 2.88 and 4.80 GHz then get only
+  21 and 13 steps a period. A 128th (8.138 ps) gave 40.1 and 10.7 uV,
+  62.4 and 63.1 dB and 98.0 dB, which is what the pulse LO had read (39.9
+  and 10.3 uV, 62.4 and 63.1 dB, 99.2 dB), with the gain and the settling
+  unchanged (hand runs of copies of the ss_hot run folder). rx_tran and
+  hr_blocker of lnta_rx_hr now step at a 128th, which costs 22% more than a
+  64th and is still 38% cheaper than the pulse LO. rx_preset, which reads
+  only the start, and lnta_rx's transients, whose figures are the
+  fundamental's, keep the 64th.
+
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 

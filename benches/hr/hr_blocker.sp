@@ -33,20 +33,22 @@ cload_qn bb_qn 0 2p
 
 * The output common modes ring for about 1 us after a start, so the runs
 * last 2 us and are measured over their last microsecond.
-* The maximum step is a 64th of the 960 MHz LO period. The LO has no
+* The maximum step is a 128th of the 960 MHz LO period. The LO has no
 * breakpoints, so every step after the start is exactly that long and every
 * LO slot sees the same grid, which keeps the phases' numerical errors alike.
+* The residues of the 3 LO and 5 LO tones need the 128th: at a 64th they
+* read five to ten times larger at ss_hot than with the pulse LO.
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 2u 0 16.276041666667p
+tran 20p 2u 0 8.1380208333333p
 wrdata blocked.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
 
 alterparam blocker=0
 reset
-tran 20p 2u 0 16.276041666667p
+tran 20p 2u 0 8.1380208333333p
 wrdata alone.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm)
 .endc
 .end

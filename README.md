@@ -95,8 +95,9 @@ core's bounding box is 196 by 178 um.
 ## Results
 
 The figures of the rows on S11, noise, transconductance, imbalance and the
-blocker, and the transient rows, come from the extracted core with the
-schematic mixer, TIAs and bias mirror. The extracted core is Magic's netlist
+blocker, and the transient rows, come from the extracted core with the mixer,
+the TIAs, the bias mirror and, in lnta_rx_hr, the recombiner as schematics.
+Both receivers' tables come from the same clean-clone CI run. The extracted core is Magic's netlist
 with each group of parallel fingers merged into devices of the schematic's
 geometry (`make merged_core`), which keeps every extracted capacitor and makes
 the transients four times faster. The MIM couplers, which are not drawn,
@@ -310,29 +311,31 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job |
-| `make deps check` | netlists, the model and the core layout from source, the measurement tests, `signoff run` on every configuration and `make model_check`; `.ci/run` calls it |
+| `make deps check` | netlists, the model and the core layout from source, the measurement tests, `signoff run` on every configuration, `make model_check` and `make model_check_hr`; `.ci/run` calls it and prints its wall and CPU time |
 | `make layout` | the core layout into `build/layout/` |
 | `make wiring` | the extracted wiring of am_out, out_p and out_n |
 | `make ir_drop CORNER=tt` | the core's supply drop, current and Gm with Magic's resistance extraction, and each bank's gate resistance, at one corner (after `make layout netlist`) |
 | `make ratio_sweep` | the gm ratio, Rf and C_lag sweep on the schematic, into `doc/ratio_sweep.rst` |
 | `make tia_levers` | the TIA's baseband noise levers, from the landed TIA to the chosen one and three side points, on the schematic at tt and ss_hot, into `doc/tia_levers.rst` |
 | `make clocked_blocker` | the wanted tone under a blocker 100 MHz below the LO, with the LO running, at tt and ss_hot |
+| `make hr_blocker` | a -30 dBm blocker at 3 LO + 1 MHz on the channel of a -50 dBm wanted tone at LO - 1 MHz, both receivers at tt and ss_hot, into `build/hr_blocker/` |
 | `make clocked_noise_gain` | the I OTA's noise gain with the LO running at 40 and 80 kHz and at 1 MHz, beside rf_noise's figure, at tt and ss_hot, into `build/clocked_noise_gain/table.txt` |
 | `make unit_table` | the unit inverter at every corner, on the schematic |
 | `make model` | the Verilog-A model compiled by OpenVAF into `build/model/`; every simulation of `signoff/rx.toml` loads it |
 | `make model_check` | the model's conversion gain against rx_tran's at every corner of the last sign-off run, within 0.5 dB |
+| `make model_check_hr` | the same for lnta_rx_hr, from the last sign-off run of `signoff/rx_hr.toml` |
 | `make twotone` | the transistors' two-tone run at tt at three levels, the model at tt beside it, and `doc/twotone.png` |
 | `make compression` | the in-band 1 dB compression of the transistors at ff_cold |
 | `make model_diagnosis` | the RF path's own two-tone runs (LNTA alone, held on, linear switches) and the clocked mixer's load at tt, where the model's IIP3 parts from the transistors' |
 | `make plots` | S11, Gm and the held-on RF path's noise figure over the band at four corners, into `doc/` |
 | `make noise_density` | rf_noise at tt and ss_hot and the I output's noise density of its estimate from 1 kHz to 10 MHz, into `doc/rf_noise_density.png` |
 | `make bb_noise` | the TIAs' baseband noise at 100 kHz referred to the pin, at four corners |
-| `make power_split` | the power of the core, each TIA and the bias at tt |
+| `make power_split` | the power of the core, each TIA and the bias at tt, on both receivers |
 | `make supply_leads` | the held-on receiver with ideal supplies and with 1 nH and 0.1 ohm in each of vdd and vss, side by side at tt and ss_hot, into `build/supply_leads/table.txt` |
 | `make mixer_oct_records` | the eight-phase mixer's switch on-resistance against mixer_quad's, the bench LO's conduction slots and the commutation with exact recombination weights, at four corners, into `build/mixer_oct/` |
 | `make gain_modes RUN="name of the run"` | each gain mode's S11, Gm, NF and the model's IIP3 at every corner, into `doc/gain_modes.rst` |
 | `make pictures` | the core's symbol and schematics exported by xschem (needs xvfb-run) |
-| `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off runs in `SPEC_RUN` and `CORE_RUN` (default `build/signoff/rx/spec` and `build/signoff/lnta_core/spec`), `make unit_table` and the record of `make power_split` where it exists |
+| `make datasheet RUN="name of the run"` | the results tables here and `doc/datasheet_figures.rst`, from the sign-off runs in `SPEC_RUN` and `CORE_RUN` (default `build/signoff/rx/spec` and `build/signoff/lnta_core/spec`), `make unit_table` and the records of `make power_split` where they exist; `doc/datasheet_figures_hr.rst` from `HR_RUN` (default `build/signoff/rx_hr/spec`) |
 
 While working, `make rf_ac CORNER=ss_hot` runs one testbench at one
 corner, and `signoff extract signoff/lnta_core.toml lnta_core` checks the
@@ -340,8 +343,9 @@ core's LVS in seconds.
 
 ## Documents
 
-- `doc/datasheet.rst` is the datasheet for integrating the IP. Its tables are
-  `doc/datasheet_figures.rst`, generated by `make datasheet`.
+- `doc/datasheet.rst` is the datasheet for integrating the IP, both
+  receivers. Its tables are `doc/datasheet_figures.rst` and
+  `doc/datasheet_figures_hr.rst`, generated by `make datasheet`.
 - `doc/design_review.rst` keeps the plan's review findings and what covers each.
 - `doc/design_notes.rst` keeps each design failure met, with its cause and fix.
 - `doc/ratio_sweep.rst` is the ratio and equaliser sweep, generated by `make ratio_sweep`.
