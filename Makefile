@@ -272,6 +272,21 @@ clocked_noise_gain: netlist merged_core
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.noise_gain build/clocked_noise_gain/table.txt \
 	  build/clocked_noise_gain $(NOISE_GAIN_CORNERS)
 
+# every path OTA's noise gain into I of lnta_rx_hr with the LO running, a record
+# beside its rf_noise's figures at tt and ss_hot, run as clocked_noise_gain is
+# but from signoff/rx_hr.toml
+HR_NOISE_GAIN_CORNERS := tt ss_hot
+hr_record_run = $(subst signoff/rx.toml,signoff/rx_hr.toml,$(call record_run,$(1),$(2),$(3)))
+.PHONY: hr_noise_gain
+hr_noise_gain: netlist merged_core
+	@mkdir -p build/hr_noise_gain; pids=""; for corner in $(HR_NOISE_GAIN_CORNERS); do \
+	  ( $(call hr_record_run,rf_noise,$$corner,build/hr_noise_gain/rf_noise_$$corner); \
+	    $(call hr_record_run,clocked_noise_gain,$$corner,build/hr_noise_gain/$$corner) ) & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; test $$status = 0
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.hr_noise_gain build/hr_noise_gain/table.txt \
+	  build/hr_noise_gain $(HR_NOISE_GAIN_CORNERS)
+
 # the I output's noise density of rf_noise's estimate at tt and ss_hot, into doc/
 NOISE_DENSITY_CORNERS := tt ss_hot
 noise_density: netlist merged_core

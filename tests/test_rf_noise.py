@@ -57,10 +57,10 @@ EXTRACTED_CORE = {
 EXPECTED_PCT = {"am": 5, "rf": 10, "gmn": 20, "gmp": 7, "bias_resistors": 3, "mixer": 1, "tia": 1.5, "bias": 0.5, "lo_drivers": 2}
 
 
-def write_run(folder, core_case, shares, source_k=290.0, gain=0.025):
+def write_run(folder, core_case, shares, source_k=290.0, gain=0.025, run="noise_run.sp", blocks="noise_blocks.spice"):
     """A run folder as signoff leaves it: run.sp, cells.spice and the noise1 print-out."""
-    shutil.copy(CASES / "noise_run.sp", folder / "run.sp")
-    (folder / "cells.spice").write_text((CASES / core_case).read_text() + (CASES / "noise_blocks.spice").read_text())
+    shutil.copy(CASES / run, folder / "run.sp")
+    (folder / "cells.spice").write_text((CASES / core_case).read_text() + (CASES / blocks).read_text())
 
     source = math.sqrt(4 * BOLTZMANN * source_k * 50) * gain
     total_power = 2 * source**2

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import budget, diagnosis, figures, gain_step, hr_noise, hr_tones, hr_weights, linearity, noise_estimate, noise_gain, supply_leads, tones
+from . import hr_estimate, hr_noise_gain
 from .figures import CM_TOLERANCE_V, read_loop_gain
 from .noise_table import read_printed, report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
@@ -366,6 +367,8 @@ BENCHES = {
     "hr_commutation": hr_tones.hr_commutation,
     "rx_hr_tran": rx_hr_tran,
     "rx_hr_preset": rx_hr_preset,
+    "rx_hr_noise": hr_estimate.rx_hr_noise,
+    "rx_hr_noise_gain": hr_noise_gain.clocked_noise_gain,
 }
 
 

@@ -32,8 +32,8 @@ EMPTY_HZ = (4e6, 5e6)
 LEVEL_SPREAD = 0.2
 
 
-def rf_frequencies(lo_hz):
-    """RF frequencies of the wanted, 3 LO and 5 LO tones.
+def rf_frequencies(lo_hz, baseband=BASEBAND_HZ):
+    """RF frequencies of the wanted, 3 LO and 5 LO tones, landing at the three baseband frequencies.
 
     We put the 3 LO tone below 3 LO and the 5 LO tone above 5 LO. With lo_m
     delayed by m/360 of the period, those sides land with Q leading I by 90
@@ -43,7 +43,8 @@ def rf_frequencies(lo_hz):
     """
     if not (math.isfinite(lo_hz) and lo_hz > 0):
         raise MeasurementError(f"LO frequency {lo_hz!r} is not a positive number")
-    return lo_hz + WANTED_HZ, 3.0 * lo_hz - THIRD_HZ, 5.0 * lo_hz + FIFTH_HZ
+    wanted, third, fifth = baseband
+    return lo_hz + wanted, 3.0 * lo_hz - third, 5.0 * lo_hz + fifth
 
 
 class OutputTones(NamedTuple):
@@ -75,10 +76,11 @@ def _three(name, values):
     return values
 
 
-def output_tones(t, v, start, transfer, levels):
+def output_tones(t, v, start, transfer, levels, baseband=BASEBAND_HZ):
     """Tones of one output over the 1 us window from start.
 
-    transfer holds the baseband transfer at 1, 2 and 3 MHz (magnitudes are
+    transfer holds the baseband transfer where the wanted, 3 LO and 5 LO tones
+    land, 1, 2 and 3 MHz unless baseband says otherwise (magnitudes are
     used) and levels the source amplitudes of the wanted, 3 LO and 5 LO
     tones, both in any units that are the same for the three tones.
     """
@@ -88,10 +90,10 @@ def output_tones(t, v, start, transfer, levels):
         if level.imag != 0 or level.real <= 0:
             raise MeasurementError(f"source level {level!r} is not a positive number")
 
-    amplitudes = tuple(abs(phasor(t, v, frequency, start, start + WINDOW_S)) for frequency in BASEBAND_HZ)
+    amplitudes = tuple(abs(phasor(t, v, frequency, start, start + WINDOW_S)) for frequency in baseband)
     gains = tuple(amplitude / (abs(h) * level.real) for amplitude, h, level in zip(amplitudes, transfer, levels))
     if gains[0] == 0:
-        raise MeasurementError("the wanted tone is missing at 1 MHz")
+        raise MeasurementError(f"the wanted tone is missing at {baseband[0] / 1e6:g} MHz")
     for name, gain in (("3 LO", gains[1]), ("5 LO", gains[2])):
         if gain == 0:
             raise MeasurementError(f"the {name} tone left nothing at all, so the record can't be right")
@@ -107,15 +109,15 @@ def harmonic_rejection(t, v_i, v_q, start, transfer_i, transfer_q, levels):
     return Rejection(i, q, min(i.hr3_db, q.hr3_db), min(i.hr5_db, q.hr5_db), hr3_output, hr5_output)
 
 
-def calibration_frequencies(lo_hz):
-    """RF frequencies of the tones that give the receiver's transfer at 2 and 3 MHz.
+def calibration_frequencies(lo_hz, baseband=BASEBAND_HZ):
+    """RF frequencies of the tones that give the receiver's transfer where the 3 LO and 5 LO tones land.
 
     LO - 2 MHz and LO - 3 MHz land at 2 and 3 MHz in the image sideband, so they
     share those bins with the 3 LO and 5 LO residues but not their sideband.
     """
     if not (math.isfinite(lo_hz) and lo_hz > 0):
         raise MeasurementError(f"LO frequency {lo_hz!r} is not a positive number")
-    return lo_hz - THIRD_HZ, lo_hz - FIFTH_HZ
+    return lo_hz - baseband[1], lo_hz - baseband[2]
 
 
 class SidebandRejection(NamedTuple):
@@ -127,7 +129,7 @@ class SidebandRejection(NamedTuple):
     hr5_db: float
 
 
-def sideband_rejection(t, v_i, v_q, start, levels, calibration_levels):
+def sideband_rejection(t, v_i, v_q, start, levels, calibration_levels, baseband=BASEBAND_HZ, empty=EMPTY_HZ):
     """HR3 and HR5 in the wanted sideband V_I - j V_Q, each tone against the running receiver's own transfer.
 
     levels are the RF amplitudes of the wanted, 3 LO and 5 LO tones, and
@@ -135,6 +137,8 @@ def sideband_rejection(t, v_i, v_q, start, levels, calibration_levels):
     transfer at 1 MHz is the wanted tone's own, and at 2 and 3 MHz that of the
     calibration tones in the image sideband V_I + j V_Q. With I and Q matched
     both sidebands see the same baseband, which the image rejection shows.
+    baseband and empty move the landing bins (1, 2 and 3 MHz) and the floor's
+    bins (4 and 5 MHz) for a bench that lays its tones out otherwise.
 
     A residue may hide under the floor (the larger sideband at 4 and 5 MHz,
     where no tone lands) and under the calibration tone's leak into the wanted
@@ -156,22 +160,22 @@ def sideband_rejection(t, v_i, v_q, start, levels, calibration_levels):
     def amplitude(signal, frequency):
         return abs(phasor(t, signal, frequency, start, stop))
 
-    wanted_1 = amplitude(wanted, WANTED_HZ)
-    image_1 = amplitude(image, WANTED_HZ)
+    wanted_1 = amplitude(wanted, baseband[0])
+    image_1 = amplitude(image, baseband[0])
     if image_1 * 10.0 ** (MIN_IMAGE_REJECTION_DB / 20.0) > wanted_1:
         raise MeasurementError(
             f"the wanted tone is only {20.0 * math.log10(wanted_1 / max(image_1, 1e-300)):.1f} dB above its image sideband, "
             f"so the two sidebands can't stand for each other (at least {MIN_IMAGE_REJECTION_DB:.0f} dB)"
         )
-    floor = max(amplitude(signal, frequency) for signal in (wanted, image) for frequency in EMPTY_HZ)
+    floor = max(amplitude(signal, frequency) for signal in (wanted, image) for frequency in empty)
 
     transfer = [wanted_1 / levels[0].real]
     leaks = []
-    for frequency, level in zip((THIRD_HZ, FIFTH_HZ), calibration_levels):
+    for frequency, level in zip(baseband[1:], calibration_levels):
         calibration = amplitude(image, frequency)
         transfer.append(calibration / level)
         leaks.append(calibration * image_1 / wanted_1)
-    reading = output_tones(t, wanted, start, transfer, levels)
+    reading = output_tones(t, wanted, start, transfer, levels, baseband)
 
     bounds = []
     for residue, leak, gain_index in zip(reading.amplitudes[1:], leaks, (1, 2)):

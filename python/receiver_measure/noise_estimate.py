@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import noise_table
-from .noise_table import BOLTZMANN, DUMMY_SHARE_MAX, NOISE_GROUPS, OPTIONAL_GROUPS, SOURCE_K, SOURCE_OHM, report
+from .noise_table import BOLTZMANN, DUMMY_SHARE_MAX, RECEIVER, SOURCE_K, SOURCE_OHM, report
 from .waveform import MeasurementError, phasor, read_wrdata
 
 HARMONICS = (3, 5, 7, 9)
@@ -64,7 +64,7 @@ def source_density():
     return 4 * BOLTZMANN * SOURCE_K * SOURCE_OHM
 
 
-def rf_part(folder):
+def rf_part(folder, receiver=RECEIVER):
     """F_rf and the noise groups' shares of i_d at the LO, with the source's own output noise."""
     output, referred, devices = noise_table.read_noise_summary(folder / "noise_contributions.txt")
     if referred <= 0 or output <= 0:
@@ -76,9 +76,9 @@ def rf_part(folder):
     if not devices.get("rsource", 0) > 0:
         raise MeasurementError("the noise table has no output noise of rsource")
 
-    shares, members = noise_table.group_shares(folder, devices, total_power)
-    for group in NOISE_GROUPS:
-        if members[group] == 0 and group not in OPTIONAL_GROUPS:
+    shares, members = noise_table.group_shares(folder, devices, total_power, receiver)
+    for group in receiver.names:
+        if members[group] == 0 and group not in receiver.optional:
             raise MeasurementError(f"no device of group {group} in the noise table")
 
     # the source must sit at 290 K, whatever the circuit's temperature
@@ -89,9 +89,9 @@ def rf_part(folder):
     return RfPart(referred**2 / source_density(), devices["rsource"], source_k, shares)
 
 
-def report_groups(rf):
+def report_groups(rf, receiver=RECEIVER):
     report("source_k", rf.source_k)
-    for group in NOISE_GROUPS:
+    for group in receiver.names:
         report(f"{group}_noise_pct", 100 * rf.shares[group])
 
     # a dummy has every terminal on a rail, so noise from one means a wrong tie
@@ -99,10 +99,10 @@ def report_groups(rf):
         raise MeasurementError(f"the dummy devices make {100 * rf.shares['dummy']:.3g}% of the output noise")
 
 
-def fold_parts(folder, source_output):
-    """Folded noise of each odd LO harmonic over the source's own output noise at the LO."""
-    parts = {}
-    for harmonic in HARMONICS:
+def fold_ratios(folder, source_output, harmonics=HARMONICS):
+    """i_d noise power at each odd LO harmonic over the source's own i_d noise power at the LO."""
+    ratios = {}
+    for harmonic in harmonics:
         path = folder / f"noise_lo{harmonic}.txt"
         values = noise_table.read_printed(path)
         if "onoise_spectrum" not in values:
@@ -110,8 +110,13 @@ def fold_parts(folder, source_output):
         output = values["onoise_spectrum"]
         if not output > 0:
             raise MeasurementError(f"{path}: the output noise {output!r} is not positive")
-        parts[harmonic] = (output / harmonic / source_output) ** 2
-    return parts
+        ratios[harmonic] = (output / source_output) ** 2
+    return ratios
+
+
+def fold_parts(folder, source_output):
+    """Folded noise of each odd LO harmonic over the source's own output noise, with a 25% mixer's 1/n conversion."""
+    return {harmonic: ratio / harmonic**2 for harmonic, ratio in fold_ratios(folder, source_output).items()}
 
 
 def running_gains(folder):
@@ -158,48 +163,68 @@ def band_integral(frequency, values, band):
     return float(np.trapezoid(interpolate(frequency, values, points), points))
 
 
-def baseband_noise(folder, running):
-    """Noise power densities at the I output (V^2/Hz), the estimate beside its held-on parts."""
-    spectra_path = folder / "bb_noise_spectra.txt"
+def read_spectra(folder, name="bb_noise_spectra.txt"):
+    """Frequencies, output noise and each device's output noise at baseband, checked to add up."""
+    spectra_path = folder / name
     frequency, output, devices = noise_table.read_noise_spectra(spectra_path)
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{spectra_path}: the frequencies do not rise")
     if not np.all(output > 0):
         raise MeasurementError(f"{spectra_path}: the output noise is not positive everywhere")
 
-    transimpedance_path = folder / "bb_transimpedance.txt"
-    transimpedance_frequency, transimpedance = read_sweep(transimpedance_path)
-    same_grid(frequency, transimpedance_frequency, transimpedance_path)
-    held_path = folder / "bb_noise_gain_held.txt"
-    held_frequency, noise_gain_held = read_sweep(held_path)
-    same_grid(frequency, held_frequency, held_path)
-    transimpedance = np.abs(transimpedance)
-    noise_gain_held = np.abs(noise_gain_held)
-    if not np.all(transimpedance > 0) or not np.all(noise_gain_held > 0):
-        raise MeasurementError("the transimpedance or the held-on noise gain is zero somewhere")
-
     # every device noise must be accounted for, as at RF
     total = sum(values**2 for values in devices.values())
     worst = float(np.max(np.abs(total / output**2 - 1)))
     if worst > SUM_TOLERANCE:
         raise MeasurementError(f"the device contributions do not add up to the baseband output noise (off by {worst:.3g})")
+    return frequency, output, devices
+
+
+def gain_sweep(folder, name, frequency):
+    """Magnitude of an .ac sweep on the baseband noise's grid, which must be nonzero everywhere."""
+    path = folder / name
+    sweep_frequency, values = read_sweep(path)
+    same_grid(frequency, sweep_frequency, path)
+    values = np.abs(values)
+    if not np.all(values > 0):
+        raise MeasurementError(f"{path} is zero somewhere")
+    return values
+
+
+def referred_source(frequency, transimpedance, conversion_gain, landing_hz):
+    """Source noise density at the I output, both sidebands, with the running gain at landing_hz and the held-on shape."""
+    if not frequency[0] <= landing_hz <= frequency[-1]:
+        raise MeasurementError(f"the baseband sweep does not reach {landing_hz:g} Hz")
+    landing = interpolate(frequency, transimpedance, np.array([landing_hz]))[0]
+    return 2 * source_density() * (conversion_gain * transimpedance / landing) ** 2
+
+
+def group_powers(devices, prefixes, frequency, where, of=""):
+    """Output noise power of each group of devices, by the first path prefix that a device's name starts with.
+
+    Every group must hold a device; what no prefix takes goes into "excluded".
+    """
+    members = {group: [] for group, _ in prefixes}
+    members["excluded"] = []
+    for name in devices:
+        group = next((group for group, prefix in prefixes if name.startswith(prefix)), "excluded")
+        members[group].append(name)
+    for group, _ in prefixes:
+        if not members[group]:
+            raise MeasurementError(f"{where} has no device of the {group} group{of}")
+    return {group: sum(devices[name] ** 2 for name in names) if names else np.zeros_like(frequency)
+            for group, names in members.items()}
+
+
+def baseband_noise(folder, running):
+    """Noise power densities at the I output (V^2/Hz), the estimate beside its held-on parts."""
+    frequency, output, devices = read_spectra(folder)
+    transimpedance = gain_sweep(folder, "bb_transimpedance.txt", frequency)
+    noise_gain_held = gain_sweep(folder, "bb_noise_gain_held.txt", frequency)
 
     # I TIA and bias mirror, the rest held on
-    members = {"ota": [], "feedback": [], "bias": [], "excluded": []}
-    for name in devices:
-        if name.startswith(OTA_PATH):
-            members["ota"].append(name)
-        elif name.startswith(TIA_PATH):
-            members["feedback"].append(name)
-        elif name.startswith(BIAS_PATH):
-            members["bias"].append(name)
-        else:
-            members["excluded"].append(name)
-    for group in ("ota", "feedback", "bias"):
-        if not members[group]:
-            raise MeasurementError(f"{spectra_path} has no device of the {group} group of the I channel")
-    powers = {group: sum(devices[name] ** 2 for name in names) if names else np.zeros_like(frequency)
-              for group, names in members.items()}
+    powers = group_powers(devices, (("ota", OTA_PATH), ("feedback", TIA_PATH), ("bias", BIAS_PATH)), frequency,
+                          folder / "bb_noise_spectra.txt", " of the I channel")
 
     noise_gain = np.maximum(running.noise_gain, noise_gain_held)
     ota_scaled = powers["ota"] * (noise_gain / noise_gain_held) ** 2
@@ -207,11 +232,7 @@ def baseband_noise(folder, running):
     held = powers["ota"] + powers["feedback"] + powers["bias"]
 
     # both sidebands of the source noise land on I
-    if not frequency[0] <= LANDING_HZ <= frequency[-1]:
-        raise MeasurementError(f"the baseband sweep does not reach {LANDING_HZ:g} Hz")
-    landing = interpolate(frequency, transimpedance, np.array([LANDING_HZ]))[0]
-    conversion_gain = running.conversion_gain * transimpedance / landing
-    source = 2 * source_density() * conversion_gain**2
+    source = referred_source(frequency, transimpedance, running.conversion_gain, LANDING_HZ)
 
     return Baseband(frequency, estimate, held, source, ota_scaled, powers["ota"], powers["feedback"], powers["bias"],
                     powers["excluded"], output**2, noise_gain_held)
@@ -222,6 +243,21 @@ def write_density(folder, baseband):
     data = np.column_stack([columns[0]] + [np.sqrt(values) for values in columns[1:]])
     header = " ".join(("frequency",) + DENSITY_COLUMNS)
     np.savetxt(folder / DENSITY_TABLE, data, fmt="%.10e", header=header, comments="")
+
+
+def report_parts(f_rf, fold, f_bb, f_bb_inner, f_bb_held):
+    """The estimate F_rf + F_fold + F_bb in dB, and each part."""
+    f_fold = sum(fold.values())
+    report("nf_db", 10 * math.log10(f_rf + f_fold + f_bb))
+    report("nf_rf_db", 10 * math.log10(f_rf))
+    report("nf_rf_bb_db", 10 * math.log10(f_rf + f_bb))
+    report("f_rf", f_rf)
+    report("f_fold", f_fold)
+    for harmonic, part in fold.items():
+        report(f"f_fold_{harmonic}", part)
+    report("f_bb", f_bb)
+    report("f_bb_inner", f_bb_inner)
+    report("f_bb_held", f_bb_held)
 
 
 def rf_noise(folder):
@@ -236,21 +272,12 @@ def rf_noise(folder):
 
     source = in_band(baseband.source)
     estimate = in_band(baseband.estimate)
-    f_fold = sum(fold.values())
     f_bb = estimate / source
     if not f_bb > 0:
         raise MeasurementError("the baseband noise in band is not positive")
 
-    report("nf_db", 10 * math.log10(rf.factor + f_fold + f_bb))
-    report("nf_rf_db", 10 * math.log10(rf.factor))
-    report("nf_rf_bb_db", 10 * math.log10(rf.factor + f_bb))
-    report("f_rf", rf.factor)
-    report("f_fold", f_fold)
-    for harmonic, part in fold.items():
-        report(f"f_fold_{harmonic}", part)
-    report("f_bb", f_bb)
-    report("f_bb_inner", in_band(baseband.estimate, INNER_BAND_HZ) / in_band(baseband.source, INNER_BAND_HZ))
-    report("f_bb_held", in_band(baseband.held) / source)
+    report_parts(rf.factor, fold, f_bb, in_band(baseband.estimate, INNER_BAND_HZ) / in_band(baseband.source, INNER_BAND_HZ),
+                 in_band(baseband.held) / source)
     report("noise_gain_running", running.noise_gain)
     report("noise_gain_held", in_band(baseband.noise_gain_held) / (BAND_HZ[1] - BAND_HZ[0]))
 

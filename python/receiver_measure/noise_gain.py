@@ -76,6 +76,38 @@ def block_drift(t, x, start, stop):
     return float(np.max(np.abs(means - np.mean(means))))
 
 
+def output_common_mode(table, start, stop):
+    """The worse of the two TIA output common modes against vcm over [start, stop], where both must hold still."""
+    t = table.scale
+    vcm = float(np.mean(period_averages(t, table["v(xrx.vcm)"], stop - start, start, stop)[1]))
+    offsets = {}
+    for channel in ("i", "q"):
+        common = (table[f"v(bb_{channel}p)"] + table[f"v(bb_{channel}n)"]) / 2.0
+        offsets[channel] = float(period_averages(t, common, stop - start, start, stop)[1][0]) - vcm
+        moved = block_drift(t, common, start, stop)
+        if moved > SETTLE_TOLERANCE_V:
+            raise MeasurementError(
+                f"the {channel.upper()} output common mode moves by {moved * 1e3:.1f} mV in the window, so it has not settled"
+            )
+    worst = max(offsets.values(), key=abs)
+    if abs(worst) > CM_TOLERANCE_V:
+        raise MeasurementError(
+            f"TIA output common mode {worst * 1e3:+.1f} mV from vcm, so the receiver is not at its operating point"
+        )
+    return worst
+
+
+def own_tones(probes, carriers):
+    """Each probe's fitted phasors must hold its own tone, and no other probe may carry that tone."""
+    for carrier, frequency in carriers:
+        carried = abs(probes[carrier][frequency])
+        if carried < TONE_MIN_V:
+            raise MeasurementError(f"{carrier} carries no {frequency / 1e3:g} kHz tone ({carried * 1e3:.3g} mV)")
+        for other in probes:
+            if other != carrier and abs(probes[other][frequency]) > CROSSTALK_MAX * carried:
+                raise MeasurementError(f"{other} carries the {frequency / 1e3:g} kHz tone of {carrier} as well")
+
+
 def measure(folder):
     """Noise gain at each tone, the worst common-mode offset from vcm and the output drift, checked."""
     path = Path(folder) / TABLE_FILE
@@ -89,32 +121,11 @@ def measure(folder):
             f"short of {SETTLE_S * 1e6:.1f} us of settling and a {WINDOW_S * 1e6:.0f} us window"
         )
 
-    # operating point and settling of both TIAs
-    vcm = float(np.mean(period_averages(t, table["v(xrx.vcm)"], WINDOW_S, start, stop)[1]))
-    offsets = {}
-    for channel in ("i", "q"):
-        common = (table[f"v(bb_{channel}p)"] + table[f"v(bb_{channel}n)"]) / 2.0
-        offsets[channel] = float(period_averages(t, common, WINDOW_S, start, stop)[1][0]) - vcm
-        moved = block_drift(t, common, start, stop)
-        if moved > SETTLE_TOLERANCE_V:
-            raise MeasurementError(
-                f"the {channel.upper()} output common mode moves by {moved * 1e3:.1f} mV in the window, so it has not settled"
-            )
-    worst = max(offsets.values(), key=abs)
-    if abs(worst) > CM_TOLERANCE_V:
-        raise MeasurementError(
-            f"TIA output common mode {worst * 1e3:+.1f} mV from vcm, so the receiver is not at its operating point"
-        )
+    worst = output_common_mode(table, start, stop)
 
     # each tone must be on its own probe only
     probes = {name: tone_fit(t, table[name], FIT_HZ, start, stop)[0] for name in PROBES}
-    for frequency, carrier, _ in TONES:
-        carried = abs(probes[carrier][frequency])
-        if carried < TONE_MIN_V:
-            raise MeasurementError(f"{carrier} carries no {frequency / 1e3:g} kHz tone ({carried * 1e3:.3g} mV)")
-        for other in PROBES:
-            if other != carrier and abs(probes[other][frequency]) > CROSSTALK_MAX * carried:
-                raise MeasurementError(f"{other} carries the {frequency / 1e3:g} kHz tone of {carrier} as well")
+    own_tones(probes, [(carrier, frequency) for frequency, carrier, _ in TONES])
 
     output, ts, residual = tone_fit(t, table["v(bb_ip)"] - table["v(bb_in)"], FIT_HZ, start, stop)
     gains = {name: abs(output[frequency]) / abs(probes[carrier][frequency]) for frequency, carrier, name in TONES}
@@ -136,8 +147,8 @@ def clocked_noise_gain(folder):
     report("drift_uv", drift * 1e6)
 
 
-def printed(log, name):
-    """A figure that a run printed into one log as 'name = number'."""
+def printed(log, name, gain=True):
+    """A figure that a run printed into one log as 'name = number', a positive gain unless gain is false."""
     if not log.is_file():
         raise MeasurementError(f"{log} is missing")
     values = re.findall(rf"^{re.escape(name)} = (\S+)$", log.read_text(), re.M)
@@ -147,7 +158,7 @@ def printed(log, name):
         value = float(values[-1])
     except ValueError:
         raise MeasurementError(f"{log}: {name} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(value) or (gain and value <= 0):
         raise MeasurementError(f"{log}: {name} = {values[-1]} is no gain")
     return value
 
@@ -216,14 +227,8 @@ def table(runs, corners):
         rows.append((corner, *(f"{gains[name]:.3f}" for _, _, name in TONES), f"{estimate:.3f}", verdict))
 
     header = ("Corner", "40 kHz", "80 kHz", "1 MHz", "rf_noise at 1 MHz", "Estimate against the record")
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-
-    def format_row(row):
-        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-
     text = ["Noise gain of the I OTA with the LO running, per volt at Vin_probe_p (1 MHz at Vin_probe_n)", ""]
-    text += [format_row(header), format_row(["-" * width for width in widths])]
-    text += [format_row(row) for row in rows]
+    text += columns(header, rows)
     if below:
         text += ["", f"rf_noise's {ESTIMATE_FIGURE} reads below the largest in-channel figure at {', '.join(below)}, "
                  "so the estimate understates the OTA's noise there."]
@@ -232,18 +237,33 @@ def table(runs, corners):
     return "\n".join(text) + "\n", below
 
 
-def main(argv):
+def columns(header, rows):
+    """Lines of a plain text table, each column as wide as its widest cell, with a rule under the header."""
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+
+    def format_row(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [format_row(header), format_row(["-" * width for width in widths])] + [format_row(row) for row in rows]
+
+
+def write_record(argv, make_table, module):
+    """The record's command line: write the table, print it, and fail where the estimate reads short of the record."""
     if len(argv) < 3:
-        sys.exit("usage: python3 -m receiver_measure.noise_gain TABLE RUNS CORNER [CORNER ...]")
+        sys.exit(f"usage: python3 -m receiver_measure.{module} TABLE RUNS CORNER [CORNER ...]")
     try:
-        text, below = table(Path(argv[1]), argv[2:])
+        text, short = make_table(Path(argv[1]), argv[2:])
     except MeasurementError as error:
         sys.exit(f"measurement failed: {error}")
     Path(argv[0]).parent.mkdir(parents=True, exist_ok=True)
     Path(argv[0]).write_text(text)
     print(text, end="")
-    if below:
+    if short:
         sys.exit(1)
+
+
+def main(argv):
+    write_record(argv, table, "noise_gain")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -22,6 +23,32 @@ PATH_GROUPS = (
 )
 NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
 OPTIONAL_GROUPS = ("dummy", "switches")
+
+# lnta_rx_hr: four path TIAs, the recombiner, and the LO drivers inside lo_oct
+HR_PATH_GROUPS = (
+    ("source", r"^rsource$"),
+    ("mixer", r"^xrx\.xmix\."),
+    ("tia", r"^xrx\.xtia_\d+\."),
+    ("recombiner", r"^xrx\.xcomb\."),
+    ("bias", r"^xrx\.xbias\."),
+    ("lo_drivers", r"^xlo\.rlo_\d+$"),
+)
+HR_NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "recombiner", "bias",
+                   "lo_drivers")
+
+
+@dataclass(frozen=True)
+class Groups:
+    """Noise groups of one receiver: device paths outside the core, every group's name, and those that may be empty."""
+
+    paths: tuple
+    names: tuple
+    optional: tuple
+
+
+RECEIVER = Groups(PATH_GROUPS, NOISE_GROUPS, OPTIONAL_GROUPS)
+HR_RECEIVER = Groups(HR_PATH_GROUPS, HR_NOISE_GROUPS, OPTIONAL_GROUPS)
+
 CORE_CELL = "lnta_core"
 RAILS = ("vdd", "vss")
 # gates of the segment headers, footers and enable inverters: the enables,
@@ -144,7 +171,7 @@ def core_group(device):
     )
 
 
-def noise_device_groups(folder):
+def noise_device_groups(folder, path_groups=PATH_GROUPS):
     """Noise group of each device path of the run, from its own run.sp and cells.spice.
 
     The core is classified inside lnta_core, where rf_fb, gate_n_fb and gate_p_fb
@@ -160,7 +187,7 @@ def noise_device_groups(folder):
     for device in top:
         if device.kind == "instance":
             continue
-        for group, pattern in PATH_GROUPS:
+        for group, pattern in path_groups:
             if re.search(pattern, device.path):
                 groups[device.path] = group
     for device in subcircuit_devices(deck, CORE_CELL):
@@ -181,11 +208,11 @@ def group_of(name, groups):
     return None
 
 
-def group_shares(folder, devices, total_power):
+def group_shares(folder, devices, total_power, receiver=RECEIVER):
     """Each noise group's share of the output noise power, and how many devices it holds."""
-    groups = noise_device_groups(folder)
-    shares = dict.fromkeys(NOISE_GROUPS, 0.0)
-    members = dict.fromkeys(NOISE_GROUPS, 0)
+    groups = noise_device_groups(folder, receiver.paths)
+    shares = dict.fromkeys(receiver.names, 0.0)
+    members = dict.fromkeys(receiver.names, 0)
     outside = []
     for name, value in devices.items():
         group = group_of(name, groups)
