@@ -273,17 +273,17 @@ clocked_noise_gain: netlist merged_core
 	  build/clocked_noise_gain $(NOISE_GAIN_CORNERS)
 
 # every path OTA's noise gain into I of lnta_rx_hr with the LO running, a record
-# beside its rf_noise's figures at tt and ss_hot, run as clocked_noise_gain is
-# but from signoff/rx_hr.toml
+# beside its rf_noise's figures at tt and ss_hot (signoff/rx_hr.toml). The
+# corners run one after another, because two signoff sim calls of one bench
+# at once spoil each other; the record takes about two hours a corner.
 HR_NOISE_GAIN_CORNERS := tt ss_hot
 hr_record_run = $(subst signoff/rx.toml,signoff/rx_hr.toml,$(call record_run,$(1),$(2),$(3)))
 .PHONY: hr_noise_gain
 hr_noise_gain: netlist merged_core
-	@mkdir -p build/hr_noise_gain; pids=""; for corner in $(HR_NOISE_GAIN_CORNERS); do \
-	  ( $(call hr_record_run,rf_noise,$$corner,build/hr_noise_gain/rf_noise_$$corner); \
-	    $(call hr_record_run,clocked_noise_gain,$$corner,build/hr_noise_gain/$$corner) ) & \
-	  pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; test $$status = 0
+	@mkdir -p build/hr_noise_gain; for corner in $(HR_NOISE_GAIN_CORNERS); do \
+	  $(call hr_record_run,rf_noise,$$corner,build/hr_noise_gain/rf_noise_$$corner); \
+	  $(call hr_record_run,clocked_noise_gain,$$corner,build/hr_noise_gain/$$corner); \
+	done
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.hr_noise_gain build/hr_noise_gain/table.txt \
 	  build/hr_noise_gain $(HR_NOISE_GAIN_CORNERS)
 

@@ -1890,3 +1890,160 @@ A leak test voided the run at tt
   the floor are now counted against the residue in hr3_db and hr5_db. A
   rejection that can't be read leaves those two figures out and prints the
   reason, so their rows fail while the start's own rows are still judged.
+
+Noise estimate
+~~~~~~~~~~~~~~
+
+rf_noise gives lnta_rx_hr the estimate that lnta_rx's nf row judges,
+F = F_rf + F_fold + F_bb at the I output at 960 MHz (benches/hr/rf_noise.sp,
+``receiver_measure rx_hr_noise``). ngspice has no periodic noise analysis,
+so this is an estimate of the clocked receiver from .noise. The deck holds
+lo_oct at running=0, which joins the mix nodes to path 0's TIA, and runs
+every .noise and .ac of the estimate in that state. It then starts lo_oct
+and runs the receiver for 1.7 us from the held-on operating point, for the
+gains that no held-on analysis holds.
+
+F_rf
+  The i_d noise at 960 MHz referred to the source, over the source's own,
+  with the source resistor at 290 K, as on lnta_rx.
+
+F_fold
+  The i_d noise at 7 and 9 LO (6.72 and 8.64 GHz) at 1/49 and 1/81, and at
+  3 and 5 LO (2.88 and 4.8 GHz) at the rejection that the same run
+  measures. That rejection is the 3 LO or 5 LO tone's gain per mixer input
+  current against the wanted tone's, the same quantity as the held-on i_d
+  noise, so it already holds what the 1/9 and 1/25 of a 25% mixer stand for
+  and is applied as it is. We take hr3_db and hr5_db, which count the floor
+  and the calibration tone's leak against the residue and so read low.
+
+F_bb
+  The four path TIAs, the recombiner and the bias mirror at the I output,
+  averaged over 1 to 90 kHz, with f_bb_inner giving 1 to 15 kHz. Each OTA's
+  input noise is its devices' held-on output noise over the held-on gain
+  from its own Vin_probe_p, and it reaches I with that OTA's running noise
+  gain, or the held-on one where that is larger. R_F, the recombiner and
+  the bias mirror are taken as held on. The sum is referred to the source
+  through the running conversion gain at 1 MHz, shaped over the band by path
+  0's held-on transimpedance, with both sidebands of the source noise, as on
+  lnta_rx.
+
+The transient carries these signals, and its last 1 us holds whole periods
+of all of them and of the LO:
+
+============================  =======  ==================================================
+Signal                        Level    Lands at
+============================  =======  ==================================================
+LO + 1 MHz                    -50 dBm  1 MHz, wanted sideband (the conversion gain)
+path 0's Vin_probe_p, 2 MHz   1 mV     2 MHz, I and Q (the noise gains)
+3 LO - 3 MHz                  -40 dBm  3 MHz, wanted sideband
+5 LO + 4 MHz                  -40 dBm  4 MHz, wanted sideband
+LO - 3 MHz, LO - 4 MHz        -50 dBm  3 and 4 MHz, image sideband (calibration)
+============================  =======  ==================================================
+
+5 and 6 MHz stay empty for the floor. HR3 and HR5 come from
+``hr_tones.sideband_rejection`` with these bins, as rx_hr_tran reads them.
+
+Every path's noise gain from one probe
+  With the LO running, each mix node carries the voltage of the path that it
+  leaves into the next one, so a probe on one OTA's input drives the other
+  paths too. At tt, 1 mV at 1 MHz on path 0's probe gave 5.06 mV at path 0's
+  own differential output, 2.51 mV at path 45's, 1.09 mV at path 90's and
+  0.54 mV at path 135's (a hand run of the deck's first form on a tt run
+  folder). The recombiner's weights alone therefore do not give each OTA's
+  gain into I. A shift of an eighth of the LO period moves each path's slots
+  onto the next path, path 135 onto path 0 with its inputs swapped, and
+  takes I into (I + Q)/sqrt2 and Q into (Q - I)/sqrt2. So path 0's gains
+  into I and Q, a and b, give all four: a for path 0, (a - b)/sqrt2 for
+  path 45, -b for path 90 and -(a + b)/sqrt2 for path 135. With the probe
+  moved to path 45 and to path 135, hand runs read 1.954 and 0.759 into I
+  against 1.967 and 0.765 from path 0's a and b (1 MHz, tt). The four OTAs
+  are one cell at one bias and their input noise agrees within 0.05%, so
+  what counts is the root sum of squares of the four gains, whose square is
+  ``2(|a|^2 + |b|^2)``. It rose by 1.8% from 1 to 2 MHz, while the single paths
+  moved by up to 60%.
+
+Solver
+  KLU refuses .noise. ngspice's ``option`` command chooses the solver for
+  the next analysis, so the deck runs its held-on analyses after ``option
+  sparse`` and sets ``option klu`` after the reset for the transient. The
+  whole deck took 322.7 s of CPU at tt this way and 399.9 s with the default
+  solver throughout (hand runs of one tt run folder on the shared machine).
+  The held-on analyses take about 9 s, so a separate run for the transient
+  would save nothing over the switch.
+
+Length of the transient
+  The window starts 0.7 us after the start from the held-on operating point.
+  Against a window from 1.0 us, path 0's gain into I read 1.2% high from
+  0.5 us and 0.3% from 0.7 us, and the conversion gain moved by less than
+  0.05% (a 2 us hand run at tt). The eight-phase receiver costs about
+  3.5 CPU-minutes a simulated microsecond there with KLU.
+
+The figures come from ``signoff sim signoff/rx_hr.toml rf_noise --corner
+CORNER`` on 16cea47, with the extracted core and the schematic mixer, TIAs
+and recombiner. Noise gains are per volt at the probe into I at 2 MHz, the
+conversion gain is per EMF volt behind the 50 ohm source (so about 6 dB
+under the gain per volt at rf_in), and e_n is the band average of each
+OTA's input noise.
+
+=====================================  =========  =========  =========  =========  =========
+Figure                                 tt         ss_cold    ss_hot     ff_cold    limit
+=====================================  =========  =========  =========  =========  =========
+nf_db                                  3.626      3.385      4.746      2.703      4.5
+F_rf                                   1.937      1.852      2.450      1.625
+F_fold                                 0.0231     0.0186     0.0274     0.0214
+of which 3 and 5 LO                    6.5e-6     2.2e-6     1.8e-4     5.1e-6
+F_bb                                   0.344      0.310      0.506      0.217
+F_bb over 1 to 15 kHz                  0.553      0.519      0.763      0.367
+OTA of path 0                          0.112      0.095      0.157      0.071
+OTA of path 45                         0.096      0.084      0.101      0.066
+OTA of path 90                         0.029      0.028      0.041      0.018
+OTA of path 135                        0.046      0.039      0.098      0.023
+R_F and the TIAs' other resistors      0.043      0.045      0.076      0.028
+recombiner                             0.019      0.019      0.033      0.012
+F_bb held on                           0.072      0.072      0.125      0.047
+e_n, nV/rtHz                           3.64       2.99       4.04       3.07
+noise gain, paths 0, 45, 90, 135       1.92 1.77  1.95 1.84  1.81 1.45  1.80 1.73
+                                       0.97 1.22  1.07 1.25  0.93 1.43  0.90 1.02
+noise gain, root sum of squares        3.04       3.14       2.88       2.85
+conversion gain at 1 MHz, dB           24.91      23.89      24.08      24.66
+conversion gain in the channel, dB     24.31      23.48      23.28      24.30
+hr3_db, hr5_db                         57.3 54.7  61.3 58.1  45.7 39.2  58.5 55.1
+=====================================  =========  =========  =========  =========  =========
+
+The bias mirror adds under 1e-10 to F_bb. The stretch row (3.5 dB at tt)
+reads 3.626 dB and is missed. One corner costs 403 s of CPU at ss_hot for
+the whole signoff sim call, of which 59 s is the call's own check of the
+extracted core (a call of rf_ac takes that long). The four corners' decks
+take about 24 CPU-minutes together, ff_cold the longest at about 426 s. hr3_db and hr5_db here are bounds from one 1 us
+window with a floor of 17 to 73 uV, and they stand for nothing beyond
+their share of F_fold, which stays under 2e-4.
+
+Path 90's held-on gain into I is zero
+  The first post read path 90's OTA at I like the others, and at tt it gave
+  F_bb 1.7e7. Path 90 feeds only the Q outputs, and its pull on paths 45 and
+  135 through their output resistance enters I with opposite signs, so its
+  held-on gain into I (2e-10) is the solver's rounding and so is its noise
+  there. Its OTA is now read at Q, where its held-on gain is 0.41, and the
+  four e_n agree.
+
+A wanted tone at 2 MHz read the channel's conversion gain 1.5 dB low
+  The first form put the probe at 1 MHz and the wanted tone at LO + 2 MHz,
+  as lnta_rx's rf_noise does. Held on, path 0's TIA input sees C_sh and the
+  off couplers, and its transimpedance peaks near 2 MHz (1613 ohm against
+  1352 ohm in the channel, tt), while the running one falls
+  with frequency (rx_hr_tran reads -1.1 dB from 1 to 2 MHz). Shaped by the
+  held-on curve, the 24.05 dB measured at 2 MHz became 22.52 dB in the
+  channel, and F_bb read about 0.51 at tt. The wanted tone now lands at
+  1 MHz, where the held-on curve rises by 0.6 dB, and the probe moved to
+  2 MHz, where the four paths' noise gain is 1.8% above its 1 MHz figure.
+  F_bb reads 0.344 at tt. The held-on shape still reads the channel low, so
+  the estimate errs high, by as much as the record below shows.
+
+The nf row misses at ss_hot
+  At ss_hot F_rf is 2.450 and F_fold 0.027, which leaves 0.341 of F_bb for
+  the 4.5 dB row, and F_bb reads 0.506. The four OTAs take 0.397 of it,
+  R_F 0.076 and the recombiner 0.033, so the row would hold with the OTAs'
+  noise 42% lower (e_n near 3.1 nV/rtHz at the same noise gain) or their
+  running noise gain 24% lower. The TIAs are not changed here. The row stays
+  pending at 4.746 dB with this analysis, and it holds at tt, ss_cold and
+  ff_cold.
