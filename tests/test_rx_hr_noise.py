@@ -174,6 +174,12 @@ def test_path_gains_in_both_orders(to_i, to_q):
     assert sum(abs(gain) ** 2 for gain in gains.values()) == pytest.approx(2 * (abs(to_i) ** 2 + abs(to_q) ** 2))
 
 
+def test_tones_land_in_the_bins_of_the_deck():
+    assert hr_estimate.hr_tones.rf_frequencies(LO_HZ, hr_estimate.TONE_HZ) == pytest.approx((961e6, 2877e6, 4804e6))
+    assert hr_estimate.hr_tones.calibration_frequencies(LO_HZ, hr_estimate.TONE_HZ) == pytest.approx((957e6, 956e6))
+    assert hr_estimate.PROBE_HZ not in hr_estimate.TONE_HZ + hr_estimate.EMPTY_HZ
+
+
 # the whole estimate
 
 def test_known_run(tmp_path, capsys):

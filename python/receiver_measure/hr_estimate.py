@@ -64,8 +64,6 @@ def root_sum_square(gains):
 @dataclass
 class Running:
     noise_gains: dict
-    to_i: complex
-    to_q: complex
     conversion_gain: float
     rejection: hr_tones.SidebandRejection
     cm_offset: float
@@ -127,7 +125,7 @@ def running_gains(folder):
                         for frequency in hr_tones.calibration_frequencies(LO_HZ, TONE_HZ))
     rejection = hr_tones.sideband_rejection(t, v_i, v_q, start, levels, calibration, TONE_HZ, EMPTY_HZ)
 
-    return Running(path_gains(to_i, to_q), to_i, to_q, conversion_gain, rejection, cm_offset)
+    return Running(path_gains(to_i, to_q), conversion_gain, rejection, cm_offset)
 
 
 def fold_parts(folder, source_output, hr3_db, hr5_db):
