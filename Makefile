@@ -51,17 +51,14 @@ unit: SIM_FLAGS = --schematic
 # The eight long transients (rx_tran and gain_step) then share the cores with
 # the short benches rather than holding every slot for 11 minutes while those
 # wait, and each planted fault, which gets its share of the slots, runs its
-# corners at once. rx_hr's benches are short and take four slots, which keeps
-# the machine's load near twice its cores. Each log is printed whole once its
-# run ends.
+# corners at once. rx_hr's starts and rf_noise are long as well, so rx_hr
+# gets the same slots. Each log is printed whole once its run ends.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
-SIGNOFF_JOBS_SHORT ?= 4
 signoff: netlist layout merged_core model
 	@mkdir -p build/signoff_logs; runs=""; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  case $$name in rx_hr) jobs=$(SIGNOFF_JOBS_SHORT);; *) jobs=$(SIGNOFF_JOBS);; esac; \
-	  signoff run $$config -j $$jobs > build/signoff_logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff_logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; status=0; for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \
 	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/signoff_logs/$${run#*:}.log; \
