@@ -1473,7 +1473,7 @@ Recombiner
 ----------
 
 The baseband of lnta_rx_hr has four path TIAs (tia_hr), the passive
-recombiner hr_comb and bias_mirror_hr, which gives each TIA its own 20 uA
+recombiner hr_comb and bias_mirror_hr, which gives each TIA its own 40 uA
 tail reference from the bench's ibias and keeps bias_mirror's vcm divider.
 hr_comb forms I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135 as
 conductances of equal res_high_po units into each output node, with the
@@ -1495,7 +1495,8 @@ weight sqrt2 branch             17 units              17/12 is 0.17% above sqrt2
 dummy branch                    7 + 7 units           2.84 kohm (3.43 R_unit) across the outputs of paths
                                                       0 and 90, which then load their TIAs as paths 45
                                                       and 135 do
-bias_mirror_hr outputs          8/4 um, 2 fingers     bias_mirror's devices
+bias_mirror_hr outputs          2 x 8/4 um, nf 2      bias_mirror's device twice, 40 uA for each
+                                                      tia_ota_hr (section Path TIAs)
 ==============================  ====================  =================================================
 
 Each output node sees 41 units in parallel, so the output resistance of
@@ -1539,22 +1540,23 @@ and 3.12% at 1 MHz, and HR3 34.5 dB (33.2 dB at ss_hot), so the dummy
 branches are what keep the TIAs' output resistance out of the weights.
 
 The planted fault tests/faults/circuit_hr_sqrt2_unit_count.patch draws the
-sqrt2 branch into bb_ip with 12 units. Applied to a copy, it reads a gain
-error of 10.1% and HR3 of 23.7 dB at tt.
+sqrt2 branch into bb_ip with 12 units. Applied to a copy, it read a gain
+error of 10.1% and HR3 of 23.7 dB at tt with tia_ota in tia_hr, and it reads
+9.58% and 24.2 dB on the present tia_ota_hr.
 
 HR3 under 40 dB at 1 MHz in the worst mismatch sample
   At 1 MHz the path gain depends on the OTA's loop gain. The 500 ohm source
   and C_sh lower the feedback factor to about 0.13 (hand estimate), and the
   path gain there lags by 34 degrees against 14 degrees from the C_F pole
   alone, so each OTA's own mismatch moves its path's gain by up to about
-  2%. The bias references are not the cause. In the worst tt sample,
+  2%. bias_mirror_hr is not the cause. In the worst tt sample,
   ideal equal 20 uA tails in place of bias_mirror_hr moved HR3 at 1 MHz only
   from 39.9 to 40.1 dB (hand run of the sample's deck), and mirror devices
   of nine times the area moved the worst of the 20 samples from 39.6 to
-  39.9 dB, so bias_mirror_hr kept bias_mirror's sizes. In the channel, at
-  100 kHz, the worst sample reads 49.3 dB. The 1 MHz figure stays under the
-  40 dB that the mismatch rows will ask for until the OTA's loop gain at
-  1 MHz is raised or those rows are taken in the channel.
+  39.9 dB, so bias_mirror_hr first kept bias_mirror's sizes. In the
+  channel, at 100 kHz, the worst sample reads 49.3 dB. The 1 MHz figure
+  stayed under 40 dB until the OTA's own tail mirror, which held the larger
+  part of that mismatch, was enlarged in tia_ota_hr (section Path TIAs).
 
 A hand-run sample deck drew other mismatch
   A copy of a sample's run.sp run with plain ngspice read 48.0 dB where the
@@ -1602,33 +1604,42 @@ Four TIAs at lnta_rx's bias take the receiver over the power row
 Path TIAs
 ---------
 
-Each tia_hr runs on tia_ota_hr, a copy of tia_ota's topology at half its
-first-stage current, so that four TIAs fit the power row. lnta_rx keeps
-tia_ota. We kept the input pair as it is, because its area is what holds the
-flicker noise down, and halved the rest with the current: the loads keep
-their length and their overdrive, and M6 and M8, which are the loads' unit,
-halve the output stage with them. bias_mirror_hr still gives every TIA 20 uA,
-so the mirror's matching is unchanged.
+Each tia_hr runs on tia_ota_hr, tia_ota's circuit at half its first-stage
+current, so that four TIAs fit the power row. lnta_rx keeps tia_ota. We kept
+the input pair as it is, because its area is what holds the flicker noise
+down, and halved the rest with the current: the loads keep their length and
+their overdrive, and M6 and M8, which are the loads' unit, halve the output
+stage with them. Two parts then differ from tia_ota for the mismatch rows
+and the start (see the notes below). The tail mirror runs at L 2 on a 40 uA
+reference, and the compensation capacitors join the two halves of the first
+stage instead of each half to its output.
 
 ==============================  ====================  =================================================
 Device of tia_ota_hr            Size                  Why
 ==============================  ====================  =================================================
-MT (pair tail)                  80 x 8/1 um, nf 2     0.8 mA, half of tia_ota's, 2.34 mW a TIA at tt
+MB (ib diode)                   4 x 8/2 um, nf 2      40 uA from bias_mirror_hr, four times the area of
+                                                      a 20 uA diode, because its match sets the tail
+MT (pair tail)                  80 x 8/2 um, nf 2     0.8 mA, half of tia_ota's, 2.38 mW a TIA at tt
+MTC (CM amplifier tail)         4 x 8/2 um, nf 2      40 uA
 M1P, M1N (input pair)           6 x 960/2 um, nf 48   as tia_ota, the area that sets the pair's flicker
 M3P, M3N (loads)                20 x 28/8 um          half the width at half the current keeps Vov near
                                                       0.2 V, so xa stays clear of the pair's headroom
 M6, M8                          the 28/8 unit         they copy the loads, so the output stage falls to
                                                       about 78 uA sink and 210 uA pull-up a side
-R1P, R1N                        0.35/15.2 um          16 kohm, twice tia_ota's against the halved gm1;
-                                                      the loads' halved gate keeps the cmx pole
-CCP, CCN (Miller)               16 MIM units          30 pF, halved with gm1 to keep the bandwidth
-RZP, RZN                        2/4.4 um              about 1.1 kohm, doubled with 1/gm of the output
-                                                      stage, so gm1 RZ is as in tia_ota
+R1P, R1N                        0.35/7.6 um           about 8 kohm, half the time constant of cmx on the
+                                                      loads' 50 pF a side, which holds the first
+                                                      stage's CM after a start
+CCP, CCN                        4 MIM units each      7.5 pF from each half's RZ to the other half's
+                                                      xa or xb, 30 pF a side in DM and none in CM
+RZP, RZN                        2/17.6 um             about 4.4 kohm, a zero near 5 MHz that keeps the
+                                                      held-on DM margin above 55 degrees
 M10P, M10N (CM pull-downs)      13 x 2/0.6 um         the smaller pull-up current at the CM amplifier's
                                                       balance
 ==============================  ====================  =================================================
 
-The figures below come from rx_hr_op (extracted core, held on), hr_loops
+The first tia_ota_hr (MB 2 x 8/1 um on 20 uA, MT and MTC at L 1, R1 16 kohm,
+Miller capacitors of 16 units to the outputs, RZ 1.1 kohm) gave the figures
+below. They come from rx_hr_op (extracted core, held on), hr_loops
 and hr_noise (schematic baseband), each from ``signoff sim signoff/rx.toml
 BENCH --corner CORNER``. hr_loops breaks the loops of paths 0 and 45 (the
 sqrt2 branch with the dummy, and two unit branches) with 500 ohm across every
@@ -1676,13 +1687,219 @@ HR3 in the mismatch samples fell by about 4 dB
   gm1. At 100 kHz the loop is still below its dominant pole, where the gain
   is set by the output stage's gm into R_F and the recombiner, and that gm
   halved with the output stage. Each OTA's own mismatch then moves its
-  path's gain further. The nominal weights hold. Not fixed yet.
+  path's gain further. The nominal weights hold. The loop gain was only
+  part of it (note on the tail mirror below).
 
 A longer R1 did not return the loop gain
   R1 at 32 kohm (0.35/30.4 um) raised the DM loop gain at 100 kHz only from
   16.1 to 18.1 dB and took 0.04 nV/rtHz off the band's noise, while path 45's
   CM loop read -172.9 degrees of margin (hr_loops and hr_noise at tt). R1
-  stays at 16 kohm.
+  stayed at 16 kohm until the fix of the start halved it (below).
+
+HR3 in the mismatch samples was set by the tail mirror
+  In the worst sample (tt sample 16 of hr_weights) path 90's gain into Q was
+  2.48% off at 1 MHz and 0.88% at 100 kHz. The four tail currents of that
+  sample were 782, 762, 802 and 752 uA, and at 1 MHz the phases of the four
+  path gains spread over 1.7 degrees, which alone is a 3% error (hand run of
+  the sample's deck). The tail is a 40 : 1 copy of the ib diode MB, then
+  2 x 8/1 um with 16 um2 of gate. Its mismatch moved each tail current by
+  1.17% (one sigma over the 80 TIAs of the 20 tt samples) and by up to 6.4%
+  between two TIAs of one sample. gm1 follows the tail, and the loop gain at
+  1 MHz was only 5.5 dB (hr_loops' deck with all four DM loops broken at once
+  in the pattern +, -, +, -), so a 1% step of gm1 moved the path gain by
+  about 0.4%.
+
+  Each attempt below ran the 20 samples at tt and ss_cold in copies of the
+  sign-off run folders of hr_weights (schematic baseband) with their
+  cells.spice edited, so that the mismatch draws stayed those of the
+  sign-off.
+
+  ======================================  ==============  ==============
+  Attempt                                 HR3 worst, dB   HR3 worst, dB
+                                          tt              ss_cold
+  ======================================  ==============  ==============
+  none (the first tia_ota_hr)             36.9            36.5
+  hr_comb unit 2/120 um (R_unit = R_F)    38.9            38.5
+  Miller capacitors halved (8 units)      39.9            39.9
+  M6 doubled (8 units)                    37.6            37.3
+  MB, MT and MTC at L 2                   41.4            41.2
+  MB, MT and MTC at L 4                   45.4            45.4
+  ======================================  ==============  ==============
+
+  The mirror's length did more than any lever on the loop gain. At L 4 the
+  tail's 2560 um2 of gate hangs on the 20 uA reference, which needs about
+  0.5 us to pull it down after a supply ramp, and the ramp start of the
+  baseband deck (next note) took 1.39 us. We took L 2 on twice the reference
+  instead. bias_mirror_hr sinks 40 uA for each TIA with two of its units, and
+  MB is 4 x 8/2 um, four times the old diode's area at the same overdrive.
+  The ib node's gate and its current both double, so it settles as fast as
+  before. The tail now spreads by 0.49% (one sigma at tt) and by 2.3% at
+  worst, and the four TIAs take 0.14 mW more. The compensation of the next
+  note raised the loop gain at 1 MHz from 5.5 to 9.5 dB as well.
+
+The output common modes rang after every start
+  hr_loops' deck alone shows the ring. With its TIA inputs, TIA outputs and
+  bb nodes preset to vdd as in rx_preset, or with its supply ramped in 100 ns
+  as in rx_tran, its output common modes settle within 10 mV in 1.00 and
+  0.92 us at tt, as the receiver does (hand runs of the deck in a copy of the
+  hr_loops run folder of ``signoff sim`` at tt, schematic). In rx_hr_preset
+  cm_i and cm_q are equal throughout, so the four common modes move together,
+  and in that pattern hr_comb carries no current. The CM loop gain at 100 kHz
+  is then 34.5 dB, not the 3.9 dB that loops reads for path 45 while the
+  other three TIAs hold the bb nodes. The same deck with all four CM loops
+  broken at once, their vcm probes driven in the patterns that hr_comb
+  couples, gave the table below. In the common pattern the return ratio's
+  phase rises through 180 degrees near 4 MHz at 7.4 dB, so the OTA with its
+  CM loop open has a pair of right-half-plane poles. The closed loop's CM
+  impedance peaks in every pattern, most in the common one.
+
+  ===================  ===============  ===============  ===============  ===============
+  Paths 0, 45, 90,     CM loop gain     CM impedance     CM loop gain     CM impedance
+  135 driven           at 100 kHz, dB   peak, first      at 100 kHz, dB   peak, present
+                       first            tia_ota_hr       present
+  ===================  ===============  ===============  ===============  ===============
+  +, +, +, +           34.5             1.79 at 4.0 MHz  36.6             1.09 at 11 MHz
+  +, -, +, -           0.6              1.30 at 3.8 MHz  0.6              1.03 at 11 MHz
+  +, 0, -, 0           6.5              1.43 at 3.8 MHz  6.5              1.04 at 11 MHz
+  0, +, 0, -           -1.0             1.26 at 3.8 MHz  -1.0             1.03 at 11 MHz
+  ===================  ===============  ===============  ===============  ===============
+
+  The peak is the closed-loop CM impedance at the TIA outputs over its value
+  at 10 kHz. In the other patterns hr_comb's branches load the outputs
+  against each other, and that load holds them where the CM loop gain is
+  low. The cause is the output stage. Each pull-up copies the opposite
+  sink 2.67 times, so the pull-ups outgrow M6 by the current in M10, and the
+  stage raises its CM when xa and xb rise together: 1.85 mS of pull-up
+  against 0.69 mS of M6 a side at tt. The Miller capacitors from xa and xb
+  to the outputs therefore fed the output CM back into xa and xb in phase,
+  and only cmx, fed through 16 kohm a side into the loads' 50 pF a side of
+  gate, held the first stage's CM. After a start the CM amplifier saturates,
+  this loop drives xa to 1.5 V, the output stage conducts 2.4 mA a side, and
+  the output CM climbs to 1.28 V until cmx catches up. That repeats every
+  0.4 to 0.5 us.
+
+  CCP and CCN now each run from one half's RZ to the other half's first-stage
+  output. In DM that still puts 30 pF a side behind RZ, and in CM it puts
+  nothing, so the loop is gone. RZ is 4.4 kohm, which holds the held-on DM
+  margin at 57.5 degrees or more with 4 units a capacitor. R1 is halved to
+  8 kohm, which halves cmx's time constant. The loop gain at 1 MHz lies above
+  the dominant pole and does not depend on R1. At 100 kHz it falls by
+  2.5 dB, and the OTA's noise over 1 to 90 kHz rises by 2.4% (table below).
+  The common pattern's CM margin is now 70.8 degrees at 30 MHz.
+
+  The attempts, in the same baseband deck at tt, each with its output common
+  modes settled within 10 mV:
+
+  ====================================================  ==========  ==========
+  Attempt                                               ramp, us    preset, us
+  ====================================================  ==========  ==========
+  none (the first tia_ota_hr)                           0.92        1.00
+  R1 halved, Miller capacitors kept                     0.55        0.60
+  loads, M6 and M8 at W 14 um, Miller capacitors kept   0.47        0.53
+  nfet followers 4/0.5 um from xa and xb onto cmx       not run     1.03
+  5 MIM units across each R1                            not run     0.89
+  differential capacitors (8 units), R1 16 kohm         0.69        0.63
+  differential capacitors (4 units), RZ 4.4 kohm        0.79        0.70
+  as above with R1 8 kohm (taken)                       0.51        0.42
+  as taken, lvt diodes 2/0.5 um from xa and xb to cmx   0.46        0.42
+  as taken, R1 6 kohm                                   0.45        0.36
+  ====================================================  ==========  ==========
+
+  The narrower loads lower the output stage's gm with their overdrive, so
+  they cost loop gain. The diodes read 0.55 and 0.47 us at ff_cold against
+  0.44 and 0.36 us without them, and R1 at 6 kohm raised the OTA's noise by
+  4.5% against 2.6%, so neither was kept. The taken version settles in 0.44
+  to 0.58 us (ramp) and 0.36 to 0.48 us (preset) in the same deck at the
+  four corners, against 0.86 to 1.40 and 0.94 to 1.49 us before.
+
+The present tia_ota_hr reads as follows. hr_weights ran with ``signoff sim
+signoff/rx_hr.toml hr_weights --corner tt,ss_cold,ss_hot,ff_cold --samples
+20`` (schematic baseband). The worst sample is sample 16 at every corner.
+
+=========  ==============  ==============  ==============  ===============  ===============  ==========
+Corner     gain error, %   gain error, %   gain error, %   HR3 dB, worst    HR3 dB, worst    HR5 dB,
+           nominal         worst, 100 kHz  worst, 1 MHz    at 100 kHz       at 1 MHz         worst
+=========  ==============  ==============  ==============  ===============  ===============  ==========
+tt         0.116           0.67            0.84            48.0             45.2             49.6
+ss_cold    0.116           0.58            0.84            49.0             45.4             49.9
+ss_hot     0.116           0.66            0.87            48.6             44.8             49.3
+ff_cold    0.116           0.65            0.77            48.1             45.9             50.4
+=========  ==============  ==============  ==============  ===============  ===============  ==========
+
+The rows hr_weights_error, hr3_weights and hr5_weights are met at every
+corner. The planted fault, applied to a copy and rebuilt with ``make
+netlist``, reads a gain error of 9.58% and HR3 of 24.2 dB at tt, so the
+gain error row still catches it.
+
+The next figures come from loops (held on, extracted core, ``signoff sim
+signoff/rx_hr.toml loops``), hr_loops, hr_noise and rx_hr_op (``signoff sim
+signoff/rx.toml``, rx_hr_op at tt only). Loop gains are at 100 kHz, the
+margins and gains are the worst path's, and e_n is in nV/rtHz.
+
+=========  ==========  ==========  ========  ========  ======  =======  ======  =======  ======  =======  =========
+Corner     held on     held on     rx_hr_op  TIA       DM PM   DM gain  CM PM   CM gain  e_n     e_n      e_n
+           DM PM, deg  CM PM, deg  mW        mW        deg     dB       deg     dB       10 kHz  100 kHz  1-90 kHz
+=========  ==========  ==========  ========  ========  ======  =======  ======  =======  ======  =======  =========
+tt         61.0        96.0        33.37     2.38      100.6   13.6     95.9    3.96     4.15    3.29     3.73
+ss_cold    62.0        89.3        not run   2.18      93.1    16.4     89.3    5.78     3.43    2.63     3.04
+ss_hot     64.6        95.1        not run   2.23      107.1   12.6     95.0    4.31     4.56    3.71     4.14
+ff_cold    57.5        95.5        not run   2.51      92.0    15.2     95.6    3.85     3.55    2.73     3.15
+=========  ==========  ==========  ========  ========  ======  =======  ======  =======  ======  =======  =========
+
+Every loops row is met (the held-on DM margin at least 45 degrees, every
+path, every corner). The held-on DM loop gain at 100 kHz is 33.0 to 36.5 dB
+and the CM loop gain 3.9 to 5.8 dB, which hr_comb's load sets as before.
+rx_hr_op draws 18.54 mA, 33.37 mW against the 34 mW row. hr_noise's
+I output noise falls from 15.50 to 15.26 nV/rtHz at tt (19.40 to 19.06 at
+ss_hot), but only because the lower loop gain at 10 kHz lowers path 0's
+transimpedance from 1237 to 1187 ohm. Referred to path 0's input, the noise
+rises from 12.53 to 12.86 pA/rtHz at tt and from 13.55 to 13.91 pA/rtHz at
+ss_hot (2.6%), almost all from the halved R1.
+
+The transients ran with ``signoff sim signoff/rx.toml rx_hr_tran`` and
+``rx_hr_preset`` at tt and ss_hot (extracted core, schematic baseband). The
+ramp runs took 12.3 minutes for both corners side by side, the preset runs
+6.4 minutes.
+
+================================  =======  =======
+Figure                            tt       ss_hot
+================================  =======  =======
+settle_us, ramp start             0.474    0.542
+settle_us, preset start           0.459    0.606
+power_mw                          33.40    23.35
+conversion_gain_db                30.41    28.61
+image_rejection_db                67.7     43.8
+transfer at 2 MHz, dB             -0.71    -1.07
+transfer at 3 MHz, dB             -1.03    -1.94
+3 LO residue, uV                  70.5     51.3
+5 LO residue, uV                  10.4     158.7
+floor, uV                         33.0     269.2
+hr3_read_db                       63.3     63.1
+hr5_read_db                       74.9     46.8
+hr3_db                            58.3     41.6
+hr5_db                            59.2     34.2
+================================  =======  =======
+
+The conversion gain fell by about 1 dB at tt with the loop gain at low
+frequency, and the baseband transfer at 2 and 3 MHz is flatter, because the
+loop gain there rose. The weak rejection at ss_hot does not come from this
+change. The same ss_hot deck with the first tia_ota_hr's cells (hand run in
+a copy of this run folder) reads settle_us 0.865, image rejection 43.8 dB,
+a 5 LO residue of 130 uV, a floor of 123 uV, hr3_db 41.0 and hr5_db 37.0,
+against the 99.2 dB of image rejection that an earlier run recorded in
+section Second top level. Its cause was not looked into here.
+
+The ramp run could now end much sooner. The post run on the first part of
+the tt run, as if the run had ended there, reads:
+
+=================  ==========  =========  ========  ========
+Run ends at, us    settle_us   floor, uV  hr3_db    hr5_db
+=================  ==========  =========  ========  ========
+1.6                0.474       159        52.2      47.8
+1.8                0.474       70         54.9      53.2
+2.0                0.474       37         59.3      61.1
+2.6                0.474       33         58.3      59.2
+=================  ==========  =========  ========  ========
 
 Second top level
 ----------------
@@ -1754,7 +1971,9 @@ the worse of 100 kHz and 1 MHz. ``signoff run signoff/rx_hr.toml --only spec``
 on those rows (schematic baseband) gives a gain error of 0.116% at every
 corner and HR5 of 41.0 dB at worst (ss_cold sample 16). HR3 reads 36.5 dB
 at worst (ss_cold sample 16) and 4 of the 80 samples fall under 40 dB, all at
-1 MHz, while 100 kHz gives 44.9 dB or more. That row stays pending. The
+1 MHz, while 100 kHz gives 44.9 dB or more. That row stayed pending until
+tia_ota_hr's tail mirror and compensation were redrawn, and it now reads
+44.8 dB at worst (section Path TIAs). The
 planted fault (the bb_ip sqrt2 branch drawn with 12 units) is a ``[[fault]]``
 of the configuration, rebuilt with ``make netlist`` in the copy, and the gain
 error row catches it.
@@ -1880,7 +2099,9 @@ The output common modes ring after both starts
   Both starts show a ring of about 0.3 to 0.4 us period in the output common
   modes and out_p, with the 100 ns means of cm_i swinging between 0.49 and
   1.03 V before 0.7 us and within a few mV of vcm after 1.1 us (tt). It
-  decays within the settling figures above. The cause was not looked into.
+  decays within the settling figures above. The cause was in tia_ota_hr's
+  compensation and first-stage CM, and both starts now settle in about half
+  the time (section Path TIAs).
 
 A leak test voided the run at tt
   The first post failed the rejection whenever the calibration tone's leak

@@ -7,10 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {four equal TIA tail references, 1:1 from the bench's 20 uA} 0 -160 0 0 0.3 0.3 {}
-T {W 8 um L 4 um, 2 fingers
-Vgs near 0.82 V sits inside the pins' 0.8 to 1.4 V range,
-so the copies stay within 2% without a cascode} 60 70 0 0 0.25 0.25 {}
+T {four equal TIA tail references, 2:1 from the bench's 20 uA (40 uA each)} 0 -160 0 0 0.3 0.3 {}
+T {W 8 um L 4 um, 2 fingers, each output two units for its TIA's 40 uA
+the ib pins sit at 0.33 V (ss_cold) to 0.56 V (ff_cold), above the outputs'
+0.2 to 0.3 V Vdsat, so the copies need no cascode} 60 70 0 0 0.25 0.25 {}
 T {three equal strips of 8.6 kohm, two above vcm
 VDD/3 at about 70 uA at tt} 1120 -140 0 0 0.25 0.25 {}
 T {3.6 pF, two 30 um units, holds vcm against LO kick
@@ -37,7 +37,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
 L=4
 W=8
 nf=2
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -55,7 +55,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M3
 L=4
 W=8
 nf=2
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -73,7 +73,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=M4
 L=4
 W=8
 nf=2
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -91,7 +91,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=M5
 L=4
 W=8
 nf=2
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -7,27 +7,32 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {ib diode, bias_mirror_hr sinks 20 uA; L 1 for matching} -60 -720 0 0 0.25 0.25 {}
-T {tails: 80 units for the pair (0.8 mA, half of tia_ota's, for 2.34 mW a TIA at tt), 4 for the CM amplifier (40 uA)} -60 -690 0 0 0.25 0.25 {}
+T {ib diode, 4 units at L 2 with the 40 uA that bias_mirror_hr sinks: four times the area of a 20 uA diode,
+because this diode's match sets the tail current, gm1 and so each path's loop gain at 1 MHz} -60 -745 0 0 0.25 0.25 {}
+T {tails at the diode's L 2: 80 units for the pair (0.8 mA, half of tia_ota's, 2.38 mW a TIA at tt), 4 for the CM amplifier (40 uA);
+twice the gate area of L 1 on twice the bias current, so ib settles as fast after a start as it did} -60 -690 0 0 0.25 0.25 {}
 T {lvt pair with its well on the tail, for the 0.57 to 0.63 V input common mode} -60 -490 0 0 0.25 0.25 {}
 T {6 x 960/2 um each as in tia_ota, 0.4 mA a side: the area holds flicker down in 1 to 90 kHz at the lower current} -60 -465 0 0 0.25 0.25 {}
 T {loads 20 x 28/8 um: half of tia_ota's W for half the current, so Vov stays near 0.2 V and xa where it was} -60 -140 0 0 0.25 0.25 {}
-T {R1 about 16 k each: twice tia_ota's against the halved gm1, and the loads' 50 pF keep the cmx pole where it was} -60 -115 0 0 0.25 0.25 {}
+T {R1 about 8 k each: half the time constant of the loads' 50 pF on cmx, which holds the first stage's CM after a start;
+the loop gain at 1 MHz is above the dominant pole and does not depend on R1} -60 -115 0 0 0.25 0.25 {}
 T {class AB: each pull-up copies the opposite sink, 1/4 x 32/3 = 2.67 times} 640 -620 0 0 0.25 0.25 {}
 T {M6 and M8 are the loads' 28/8 unit, so the output stage halves with them: about 78 uA sink, 210 uA pull-up per side} 640 -595 0 0 0.25 0.25 {}
 T {M6 at Vov near 0.2 V keeps the gm that the output needs for in-band linearity} 640 -570 0 0 0.25 0.25 {}
-T {Miller cap 16 units (30 pF), bottom plate on the output, halved with gm1 to keep the bandwidth} 640 90 0 0 0.25 0.25 {}
-T {RZ about 1.1 k: doubled with 1/gm of the halved output stage, and gm1 RZ stays as in tia_ota} 640 115 0 0 0.25 0.25 {}
+T {CC 4 units (7.5 pF) from each side's RZ to the opposite side, bottom plates one on xa and one on xb:
+30 pF a side in DM and none in CM. The output stage raises its CM with xa and xb (its pull-ups outgrow M6
+by M10's current), so Miller caps to the outputs closed a positive CM loop that rang after every start} 640 90 0 0 0.25 0.25 {}
+T {RZ about 4.4 k: its zero near 5 MHz holds the held-on DM margin above 55 degrees} 640 185 0 0 0.25 0.25 {}
 T {CM sense 21 k each, about 8 % of the R_F load} 1540 -640 0 0 0.25 0.25 {}
 T {M11 returns half of the MEP current into cmd, so MD2 carries 10 uA; M10 is 13 units for the smaller pull-up current} 1540 160 0 0 0.25 0.25 {}
 T {and the gain into the pull-downs is three times a plain diode} 1540 185 0 0 0.25 0.25 {}
 T {a high sensed CM steers the whole tail into the pull-downs, which} 1540 210 0 0 0.25 0.25 {}
 T {also pulls the outputs off vdd when the input pair is cut off} 1540 235 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MB
-L=1
+L=2
 W=8
 nf=2
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -42,7 +47,7 @@ C {devices/lab_pin.sym} 20 -570 0 1 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l4 sig_type=std_logic lab=ib}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MT
-L=1
+L=2
 W=8
 nf=2
 mult=80
@@ -60,7 +65,7 @@ C {devices/lab_pin.sym} 220 -570 0 1 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l8 sig_type=std_logic lab=ib}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MTC
-L=1
+L=2
 W=8
 nf=2
 mult=4
@@ -151,7 +156,7 @@ C {devices/lab_pin.sym} 220 -200 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l28 sig_type=std_logic lab=cmx}
 C {sky130_fd_pr/res_high_po.sym} 400 -260 0 0 {name=R1P
 W=0.35
-L=15.2
+L=7.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -160,7 +165,7 @@ C {devices/lab_pin.sym} 400 -230 0 1 {name=l30 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 -260 0 0 {name=R1N
 W=0.35
-L=15.2
+L=7.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -313,7 +318,7 @@ C {devices/lab_pin.sym} 920 -500 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l66 sig_type=std_logic lab=yn}
 C {sky130_fd_pr/res_high_po.sym} 800 -80 0 0 {name=RZP
 W=2
-L=4.4
+L=17.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -322,19 +327,19 @@ C {devices/lab_pin.sym} 800 -50 0 1 {name=l68 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 780 -80 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 -80 0 0 {name=RZN
 W=2
-L=4.4
+L=17.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 -110 0 1 {name=l70 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1000 -50 0 1 {name=l71 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 980 -80 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 20 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 20 0 0 {name=CCP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -10 0 1 {name=l73 sig_type=std_logic lab=zp}
-C {devices/lab_pin.sym} 700 50 0 1 {name=l74 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 20 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
+C {devices/lab_pin.sym} 700 50 0 1 {name=l74 sig_type=std_logic lab=xb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 20 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -10 0 1 {name=l75 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 900 50 0 1 {name=l76 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 900 50 0 1 {name=l76 sig_type=std_logic lab=xa}
 C {devices/vsource.sym} 1600 -560 0 0 {name=Vcm_probe_p value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1600 -590 0 1 {name=l77 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1600 -530 0 1 {name=l78 sig_type=std_logic lab=senp}

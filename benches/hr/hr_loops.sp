@@ -40,7 +40,7 @@ iinj_45n 0 v45_n dc 0 ac 0
 set wr_vecnames
 set wr_singlescale
 
-* supply power of each TIA, with the 20 uA that its ib diode passes to the mirror
+* supply power of each TIA, with the 40 uA that its ib diode passes to the mirror
 op
 let tia_0_mw = i(vsupply_0)*v(vdd)*1000
 let tia_45_mw = i(vsupply_45)*v(vdd)*1000
