@@ -1827,7 +1827,10 @@ ff_cold    0.116           0.65            0.77            48.1             45.9
 =========  ==============  ==============  ==============  ===============  ===============  ==========
 
 The rows hr_weights_error, hr3_weights and hr5_weights are met at every
-corner. The planted fault, applied to a copy and rebuilt with ``make
+corner. The held-on RF rows are unchanged (``signoff sim signoff/rx_hr.toml
+rf_ac rf_balance rf_blocker`` at the four corners, 20 samples): S11 -11.48 dB
+at ff_cold, Gm 37.20 mS at ss_hot, gain and phase imbalance 0.43 dB and
+19.40 degrees at worst, blocker drop 0.58 dB at ss_cold. The planted fault, applied to a copy and rebuilt with ``make
 netlist``, reads a gain error of 9.58% and HR3 of 24.2 dB at tt, so the
 gain error row still catches it.
 
