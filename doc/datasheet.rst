@@ -765,8 +765,14 @@ on its own OTA (tia_ota_hr) at half tia_ota's first-stage current, so that
 four TIAs fit the power row. A 12.5% path takes (2/pi) sin(pi/8) = 0.244 of
 the RF current against 0.45 in the four-phase mixer, and the recombiner
 passes 2.83/(2 + sqrt2) = 0.83 of a path's output, so this R_F keeps the
-conversion gain of lnta_rx. bias_mirror_hr gives each TIA its own 20 uA tail
-reference and keeps bias_mirror's vcm divider.
+conversion gain near lnta_rx's. The OTA's compensation capacitors join the
+two halves of its first stage rather than running to the outputs, so they act
+in differential mode only. Its class-AB output stage follows the first
+stage's common mode, and capacitors to the outputs made a positive
+common-mode loop that rang after every start and did not settle at ff_cold.
+bias_mirror_hr gives each TIA its own 40 uA tail reference, which the OTA's
+tail mirror copies at L 2 so that the four tails match, and keeps
+bias_mirror's vcm divider.
 
 hr_comb has conductances of equal res_high_po units (2/60 um, 9.94 kohm at
 tt) into each output node: 17 units for the sqrt2 weight and 12 for a unit

@@ -2336,8 +2336,17 @@ rx_hr_tran did not settle at ff_cold
   keep jumping between 0.64 and 1.66 V, every 0.2 to 0.3 us, to the end of
   the 2.6 us run, while vcm holds 0.633 V, and the supply takes 55.2 mW. It
   looks like the ring of the output common modes that decays at tt (see
-  above), sustained here. The cause was not looked into, and the model
-  check at ff_cold waits on it. rx_hr_tran was not run at ss_cold.
+  above), sustained here. The preset start did the same at ff_cold, while
+  the same circuit started from its operating point with a steady supply
+  held every common mode within 10 mV of vcm for 1 us (a hand run of a copy
+  of the run folder). Both starts therefore fell into a limit cycle around a
+  stable operating point. In it all four TIAs moved together: the input
+  common modes rose to 1.4 V, which took each pair's tail to 1.87 V
+  against the 1.9 V supply, and xa rose to 1.2 V. That is the positive
+  common-mode loop through the Miller capacitors (section Path TIAs). With
+  the compensation between the halves of the first stage, the preset start
+  at ff_cold settles in 0.36 us (``signoff sim signoff/rx_hr.toml rx_preset
+  --corner ff_cold`` after the merge of the path TIA change).
 
 Noise estimate
 ~~~~~~~~~~~~~~
@@ -2495,3 +2504,16 @@ The nf row misses at ss_hot
   running noise gain 24% lower. The TIAs are not changed here. The row stays
   pending at 4.746 dB with this analysis, and it holds at tt, ss_cold and
   ff_cold.
+
+The path TIA change cost 0.26 dB at ss_hot
+  With tia_ota_hr's compensation between the halves of its first stage and
+  its tail at L 2 (section Path TIAs), rf_noise at ss_hot reads 5.009 dB
+  against the 4.746 dB above. F_rf and F_fold stay at 2.450 and 0.027,
+  while F_bb rose from 0.506 to 0.692: the four OTAs take 0.578, their
+  running noise gain into I (root sum of squares) is 3.31 against 2.88, and
+  e_n is 4.14 nV/rtHz against 4.04 (``signoff sim signoff/rx_hr.toml
+  rf_noise --corner ss_hot`` after the merge of the path TIA change, with
+  the transient at a 128th of the LO period). The same step at tt on the
+  earlier TIA read 3.632 dB against 3.626, so the rise is the TIAs'. The
+  change is kept, because the HR3 rows over the mismatch samples and the
+  starts at ff_cold need it, and the nf row at ss_hot was missed before it.

@@ -43,7 +43,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(x
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 1.6u 0 16.276041666667p
+tran 20p 1.2u 0 16.276041666667p
 wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
 .endc
 .end

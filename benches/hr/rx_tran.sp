@@ -46,7 +46,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(x
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 2.6u 0 8.1380208333333p
+tran 20p 2u 0 8.1380208333333p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
 .endc
 .end
