@@ -2517,3 +2517,15 @@ The path TIA change cost 0.26 dB at ss_hot
   earlier TIA read 3.632 dB against 3.626, so the rise is the TIAs'. The
   change is kept, because the HR3 rows over the mismatch samples and the
   starts at ff_cold need it, and the nf row at ss_hot was missed before it.
+
+CI with both receivers' transients
+  The clean-clone run of e6d9767 took 3109 s of wall time and 341
+  CPU-minutes (user and system time, as .ci/run prints them) on 8 cores.
+  signoff/rx.toml and signoff/rx_hr.toml each took about 2880 s for their
+  rows, beside the drawn core's configuration and the tests (919 s beside
+  the sign-off). With 16 slots for every configuration about 40 runs shared
+  the 8 cores. The four ir_drop runs of signoff/lnta_core.toml then spent
+  15 minutes in the resistance extraction, which takes 2.5 minutes alone,
+  and ran out of their 30 minutes, so the core's sign-off failed. The
+  bench now has 60 minutes. The run is over the 30 minutes and the 200
+  CPU-minutes that CI aims at, and not fixed here.

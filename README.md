@@ -125,23 +125,23 @@ table below names the core's view from each run's own netlist.
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -14.06 | -11.49 | ff_cold | extracted core | met |
-| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 4.337 | 5.769 | ss_hot | extracted core | missed |
-| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 4.337 | 4.337 | tt | extracted core | missed (stretch) |
+| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 4.333 | 5.735 | ss_hot | extracted core | missed |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 4.333 | 4.333 | tt | extracted core | missed (stretch) |
 | Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.57 | 37.57 | ss_hot | extracted core | met |
 | Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.1539 | 0.5689 | ss_hot sample 1 | extracted core | met |
 | Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.92 | 19.73 | ss_cold sample 9 | extracted core | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2918 | 0.5742 | ss_cold | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2918 | 0.5741 | ss_cold | extracted core | met |
 | LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 32.99 | 32.99 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.08 | 31.08 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.08 | 29.49 | ss_hot | extracted core | met |
-| Settling from the supply ramp with the LO running | at most 2 us | 0.9635 | 1.018 | ss_cold | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.09 | 31.09 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.09 | 29.48 | ss_hot | extracted core | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.9635 | 1.044 | ss_cold | extracted core | met |
 | Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.7 | 140.1 | ss_hot | extracted core | met |
 | Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 61.8 | 60.06 | ff_cold | extracted core | met |
 | Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 77.09 | 76.99 | ss_hot | extracted core | met |
 | Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.464 | -1.868 | ss_hot | extracted core | shown |
 | TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 46.54 | 44.73 | ss_hot | extracted core | shown |
 | TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 33.03 | 31.69 | ss_hot | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | 2.178 | -0.02123 | ss_hot | model | met |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | 2.178 | -0.02163 | ss_hot | model | met |
 | Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.01938 | 0.01938 | tt | model | met |
 | Failed checks of the gain-step logic's self-checking testbench around the behavioural model | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
 | Outputs of the gain-step logic still unknown after reset, in Icarus | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
@@ -151,15 +151,15 @@ table below names the core's view from each run's own netlist.
 | Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.3365 | 0.3365 | tt | OpenROAD flow | met |
 | Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.0999 | 0.0999 | tt | OpenROAD flow | met |
 
-Figures from the clean-clone CI run of commit 58e7d37 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit e6d9767 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 52.57 | 37.05 | ss_hot | extracted core | met |
-| Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.775 | 1.828 | ff_cold | resistance-extracted core | met |
-| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.08 | ss_hot | resistance-extracted core | met |
+| Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | not run | | | | open |
+| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | not run | | | | open |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 58e7d37 (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit e6d9767 (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -171,16 +171,16 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 58e7d37 (2
 | Residual Am noise at 960 MHz | % | 4.317 | 5.306 | 7.873 | 1.92 |
 | Rf noise at 960 MHz | % | 11.77 | 9.582 | 10.96 | 11.76 |
 | gmn bank noise at 960 MHz | % | 25.33 | 24.2 | 30.91 | 19.66 |
-| gmp bank noise at 960 MHz | % | 5.999 | 5.634 | 7.492 | 4.683 |
+| gmp bank noise at 960 MHz | % | 5.999 | 5.634 | 7.492 | 4.682 |
 | Mixer switch noise at 960 MHz | % | 0.7595 | 1.092 | 1.612 | 0.3721 |
 | Am loop 0 dB crossing | MHz | 315.8 | 216 | 146.1 | 680.6 |
 | gmn bank self-bias loop phase margin | deg | 91.28 | 86.46 | 88.7 | 93.57 |
 | gmp bank self-bias loop phase margin | deg | 76.75 | 63.42 | 69.05 | 83.86 |
 | Wanted 900 MHz current at -40 dBm, alone | uA | 158.4 | 131.2 | 126.9 | 192 |
 | Settling after the supply ramp | us | 0.9635 | 1.018 | 0.95 | 0.8406 |
-| Settling from the TIA nodes preset to vdd | us | 0.926 | 1.014 | 0.924 | 0.7948 |
+| Settling from the TIA nodes preset to vdd | us | 0.9375 | 1.044 | 0.9354 | 0.8146 |
 
-Figures from the clean-clone CI run of commit 58e7d37 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
+Figures from the clean-clone CI run of commit e6d9767 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ### lnta_rx_hr
@@ -196,6 +196,35 @@ noise row is estimated as lnta_rx's is, with the folding from 3 and 5 LO
 scaled by the measured rejection.
 
 <!-- results table of lnta_rx_hr: made by make datasheet from the last signoff run; edit the generator, not the table -->
+| Row | Limit | At tt | Worst | Worst at | From | Status |
+|---|---|---|---|---|---|---|
+| Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -14.05 | -11.48 | ff_cold | extracted core | met |
+| Noise figure at 960 MHz, estimate of the clocked receiver from .noise with the path-0 switches held on | at most 4.5 dB | 3.728 | 5.009 | ss_hot | extracted core | missed |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 3.728 | 3.728 | tt | extracted core | missed (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.2 | 37.2 | ss_hot | extracted core | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.2465 | 0.4291 | ss_hot sample 1 | extracted core | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.69 | 19.4 | ss_cold sample 19 | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2959 | 0.5773 | ss_cold | extracted core | met |
+| LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 33.4 | 33.4 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 30.42 | 30.42 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 30.42 | 28.66 | ss_hot | extracted core | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.474 | 0.5417 | ss_hot | extracted core | met |
+| Settling with the LO running from a start with the TIA nodes preset to vdd | at most 2 us | 0.4594 | 0.6052 | ss_hot | extracted core | met |
+| Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.7 | 140.1 | ss_hot | extracted core | met |
+| Phase margin of the TIA differential loop, worst of the four path TIAs | at least 45 deg | 61.04 | 57.48 | ff_cold | extracted core | met |
+| Phase margin of the TIA common-mode loop, worst of the four path TIAs | at least 45 deg | 96 | 89.34 | ss_cold | extracted core | met |
+| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.4727 | -1.875 | ss_hot | extracted core | shown |
+| TIA differential loop gain at 100 kHz, worst of the four path TIAs, shown | shown | 33.02 | 33.02 | tt | extracted core | shown |
+| TIA common-mode loop gain at 100 kHz, worst of the four path TIAs, shown | shown | 3.963 | 3.904 | ff_cold | extracted core | shown |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -3.132 | -5.891 | ss_hot | model | met |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.006974 | 0.006974 | tt | model | met |
+| Worst error of a path's gain into an output of hr_comb against its nominal share, at 100 kHz and 1 MHz | at most 0.5 % | 0.1156 | 0.1156 | tt | schematic | met |
+| HR3 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 45.17 | 44.82 | ss_hot sample 16 | schematic | met |
+| HR5 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 49.6 | 49.26 | ss_hot sample 16 | schematic | met |
+| Rejection of a 3 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 61.26 | 59.3 | ss_hot | extracted core | met |
+| Rejection of a 5 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 62.25 | 52.95 | ss_hot | extracted core | met |
+
+Figures from the clean-clone CI run of commit e6d9767 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 <!-- end of results table of lnta_rx_hr -->
 
 ## Design choices
@@ -357,6 +386,24 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 4.2, Gain switching LNTA based RX).
 
 ## Known limits
+
+lnta_rx_hr meets every row but one at every corner. Its noise row misses at
+ss_hot, where the held-on RF path and the folding from 7 and 9 LO leave
+0.34 of the noise factor for the baseband and the four path TIAs and the
+recombiner take 0.69 (5.0 dB). The recombination takes the 3 LO and 5 LO
+folding out of the estimate, and lnta_rx_hr reads 0.5 to 0.7 dB below
+lnta_rx at every corner. Each path TIA runs at half lnta_rx's first-stage
+current, so that four fit the power row, which keeps 0.6 mW of margin at
+tt. The harmonic rows of the ramp start are read from one 1 us window of a
+2 us run, where the residues of 30 to 100 uV sit near the start's floor,
+so the figures near 60 dB are known to a few dB.
+
+CI takes longer than its aims. The clean-clone run of commit e6d9767 took
+3109 s of wall time and 341 CPU-minutes on 8 cores, against 30 minutes and
+200 CPU-minutes, because both receivers' long transients run at four
+corners (lnta_rx_hr's ramp start needs a step of a 128th of the LO period
+for its harmonic residues). On a machine with two cores that is about three
+hours, past CI's limit.
 
 The noise row judges an estimate of the clocked receiver's noise, because
 ngspice has no periodic noise analysis: the held-on RF path at 960 MHz, the
