@@ -15,6 +15,15 @@ GENERATOR = "python/receiver_measure/datasheet_figures.py"
 RECORD_BENCHES = {"power_split": "make power_split"}
 
 LABELS = {
+    "hr_weights": {
+        "gain_error_pct": "Worst error of a path's share in I or Q",
+        "hr3_100khz_db": "HR3 from the path gains at 100 kHz",
+        "hr3_1mhz_db": "HR3 from the path gains at 1 MHz",
+        "hr5_100khz_db": "HR5 from the path gains at 100 kHz",
+        "hr5_1mhz_db": "HR5 from the path gains at 1 MHz",
+        "hr3_db": "HR3 from the path gains, worse of 100 kHz and 1 MHz",
+        "hr5_db": "HR5 from the path gains, worse of 100 kHz and 1 MHz",
+    },
     "rf_ac": {
         "s11_max_db": "S11, worst from 450 to 960 MHz",
         "s11_960_db": "S11 at 960 MHz",
