@@ -2529,3 +2529,30 @@ CI with both receivers' transients
   and ran out of their 30 minutes, so the core's sign-off failed. The
   bench now has 60 minutes. The run is over the 30 minutes and the 200
   CPU-minutes that CI aims at, and not fixed here.
+
+Blocker at 3 LO + 1 MHz on the wanted channel
+  hr_blocker (both configurations, ``make hr_blocker``) puts a -50 dBm
+  wanted tone at LO - 1 MHz and a -30 dBm blocker at 3 LO + 1 MHz, which
+  lands at -1 MHz as well, in the sideband V_I + j V_Q of the wanted tone.
+  Two runs, with and without the blocker, give the blocker's part as the
+  change of that sideband. The only runs so far are at tt on 813a363, before
+  the path TIA change and with the raised-cosine LO on a step that the
+  truncation error set (``signoff sim signoff/CONFIG.toml hr_blocker
+  --corner tt``):
+
+  ===================================  =========  ===========
+  Figure at tt                         lnta_rx    lnta_rx_hr
+  ===================================  =========  ===========
+  wanted tone at each output, uV       29530      26624
+  blocker's part, uV                   76878      420.5
+  blocker over wanted, dB              +8.3       -36.0
+  rejection at the RF pin, dB          12.0       55.9
+  ===================================  =========  ===========
+
+  lnta_rx passes the blocker 8.3 dB above the wanted tone, 12 dB under its
+  20 dB lead at the pin, which is a 25% mixer's 9.5 dB for the 3rd
+  harmonic and the LNTA's roll-off from 960 MHz to 2.88 GHz. lnta_rx_hr
+  puts it 36 dB under the wanted tone. The record was started again at tt
+  and ss_hot on the final circuits, at the lowest priority beside the CI
+  run, and had not finished when these notes were written, so it stands as
+  not run on them.
