@@ -434,5 +434,8 @@ also concern lnta_rx.
      - serious
      - The running noise gain is measured on each receiver, and F_bb takes
        it from the same bench.
-     - The records ``make clocked_noise_gain`` (lnta_rx) and the running
-       noise-gain record of lnta_rx_hr, beside rf_noise's figure.
+     - The record ``make clocked_noise_gain`` (lnta_rx) beside rf_noise's
+       figure, and the running noise gain of every path in rf_noise of
+       lnta_rx_hr. Its own record (``make hr_noise_gain``) has given no
+       figure on the final path TIAs yet: its one run at tt, on the earlier
+       TIAs, failed its steadiness check.
