@@ -2024,7 +2024,7 @@ LO - 2 MHz     -50 dBm   2 MHz, image sideband (calibration)
 LO - 3 MHz     -50 dBm   3 MHz, image sideband (calibration)
 =============  ========  ===========================================================
 
-rx_tran runs 2.6 us and measures over its last 1 us. settle_us is counted
+rx_tran runs 2 us and measures over its last 1 us. settle_us is counted
 from the end of the ramp against the means of that last microsecond, with the
 rules of lnta_rx (LO-period averages of am_out, out_p, out_n and both output
 common modes within 10 mV). The window must not move by more than 10 mV in
@@ -2046,7 +2046,7 @@ hr3_read_db and hr5_read_db give the plain readings. hr3_pin_db and
 hr5_pin_db give the rejection against the voltage at the RF pin, with the
 LNTA's response included.
 
-rx_preset runs 1.6 us. Its final values are the means over its own last
+rx_preset runs 1.2 us. Its final values are the means over its own last
 100 ns, and the post fails if any level moved by more than 2 mV against the
 100 ns before, or if an output common mode ends more than 30 mV from vcm.
 
@@ -2109,14 +2109,17 @@ A 1.6 us ramp start left the residues under its own settling
   floor, uV        3202    1789    588     305     65      27.5
   ===============  ======  ======  ======  ======  ======  ======
 
-  The run now lasts 2.6 us. It takes 19 minutes at tt, which is more than the
-  15 minutes of wall time that the plan gives the whole rx_hr configuration
-  in CI. Not fixed.
+  The run then lasted 2.6 us and took 19 minutes at tt, more than the 15
+  minutes of wall time that the plan gives the whole rx_hr configuration in
+  CI. Once the path TIAs' common modes settled in about 0.5 us (section Path
+  TIAs), the run went to 2 us. A 1.6 us run at tt read a floor of 143 uV
+  and hr5_db 48.8 dB, and a 2 us run about 37 uV.
 
 A 1.2 us preset start had not stopped moving
   Between its last two 100 ns blocks out_p moved by 8.4 mV and cm_q by
   2.1 mV at tt, so the start's own final values were not known and the post
-  failed. The preset start now runs 1.6 us and settles in 1.00 us at tt.
+  failed. The preset start then ran 1.6 us and settled in 1.00 us at tt.
+  With the later path TIAs it runs 1.2 us and settles in 0.46 us at tt.
 
 The output common modes ring after both starts
   Both starts show a ring of about 0.3 to 0.4 us period in the output common
