@@ -151,15 +151,15 @@ table below names the core's view from each run's own netlist.
 | Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.3365 | 0.3365 | tt | OpenROAD flow | met |
 | Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.0999 | 0.0999 | tt | OpenROAD flow | met |
 
-Figures from the clean-clone CI run of commit e6d9767 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 56e2a20 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 52.57 | 37.05 | ss_hot | extracted core | met |
-| Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | not run | | | | open |
-| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | not run | | | | open |
+| Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.775 | 1.828 | ff_cold | resistance-extracted core | met |
+| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.08 | ss_hot | resistance-extracted core | met |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit e6d9767 (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 56e2a20 (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -180,7 +180,7 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit e6d9767 (2
 | Settling after the supply ramp | us | 0.9635 | 1.018 | 0.95 | 0.8406 |
 | Settling from the TIA nodes preset to vdd | us | 0.9375 | 1.044 | 0.9354 | 0.8146 |
 
-Figures from the clean-clone CI run of commit e6d9767 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
+Figures from the clean-clone CI run of commit 56e2a20 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ### lnta_rx_hr
@@ -224,7 +224,7 @@ scaled by the measured rejection.
 | Rejection of a 3 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 61.26 | 59.3 | ss_hot | extracted core | met |
 | Rejection of a 5 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 62.25 | 52.95 | ss_hot | extracted core | met |
 
-Figures from the clean-clone CI run of commit e6d9767 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 56e2a20 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 <!-- end of results table of lnta_rx_hr -->
 
 ## Design choices
