@@ -64,10 +64,16 @@ def write_record(folder, **case):
     (folder / hr_noise_gain.TABLE_FILE).write_text(record_text(**case))
 
 
+# rf_noise's F_bb and its OTA parts
+F_BB = 0.35
+F_BB_OTA = {0: 0.11, 45: 0.09, 90: 0.03, 135: 0.05}
+
+
 def write_estimate(runs, corner, gains, channel_db=25.0, running_db=25.5, feedback="l=27.9"):
     folder = hr_noise_gain.run_folder(runs, "rf_noise", corner)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["nf_db = 3.6"] + [f"noise_gain_running_{path} = {gain}" for path, gain in gains.items()]
+    lines = ["nf_db = 3.6", f"f_bb = {F_BB}"] + [f"f_bb_ota_{path} = {part}" for path, part in F_BB_OTA.items()]
+    lines += [f"noise_gain_running_{path} = {gain}" for path, gain in gains.items()]
     lines += [f"conversion_gain_channel_db = {channel_db}", f"conversion_gain_running_db = {running_db}"]
     (folder / "post.log").write_text("\n".join(lines) + "\n")
     write_circuit(folder, "rf_noise", corner, feedback)
@@ -142,6 +148,14 @@ def test_missing_record_fails(tmp_path):
 
 # the record beside rf_noise
 
+def record_f_bb(gains, channel_db=25.0):
+    """rf_noise's F_bb with the record's root sum of squares and conversion gain in place of its own."""
+    ota = sum(F_BB_OTA.values())
+    estimate = math.sqrt(sum(gain**2 for gain in gains.values()))
+    referral = 10 ** ((channel_db - 20 * math.log10(CONVERSION[0])) / 10)
+    return (ota * (RSS / estimate) ** 2 + F_BB - ota) * referral
+
+
 def test_table_known_answer(tmp_path):
     for corner in ("tt", "ss_hot"):
         write_corner(tmp_path, corner, ABOVE)
@@ -151,7 +165,10 @@ def test_table_known_answer(tmp_path):
     estimate = math.sqrt(sum(gain**2 for gain in ABOVE.values()))
     assert f"{RSS:.3f}" in text and f"{estimate:.3f}" in text
     assert f"at or above ({100 * (estimate / RSS - 1):+.1f}%)" in text
-    assert f"at or below ({25.0 - 20 * math.log10(CONVERSION[0]):+.2f} dB)" in text
+    f_bb = record_f_bb(ABOVE)
+    assert f_bb < F_BB
+    assert f"{f_bb:.3f}" in text and f"at or above ({100 * (F_BB / f_bb - 1):+.1f}%)" in text
+    assert f"{25.0 - 20 * math.log10(CONVERSION[0]):+.2f} dB" in text
 
 
 @pytest.mark.parametrize("low", ["tt", "ss_hot"])
@@ -160,16 +177,19 @@ def test_estimate_below_the_record_at_one_corner(tmp_path, low):
         gains = {path: 0.9 * abs(gain) for path, gain in TO_I.items()} if corner == low else ABOVE
         write_corner(tmp_path, corner, gains)
     text, short = hr_noise_gain.table(tmp_path, ["tt", "ss_hot"])
-    assert short == [f"{low} noise gain"]
+    assert short[0] == f"{low} noise gain"
+    assert all(item.startswith(low) for item in short)
     assert "understates" in text
 
 
 @pytest.mark.parametrize("high", ["tt", "ss_hot"])
-def test_conversion_gain_above_the_record_at_one_corner(tmp_path, high):
+def test_conversion_gain_read_high_at_one_corner(tmp_path, high):
+    # 2.4 dB too much conversion gain refers the baseband noise to the source too low
     for corner in ("tt", "ss_hot"):
-        write_corner(tmp_path, corner, ABOVE, channel_db=26.0 if corner == high else 25.0)
+        write_corner(tmp_path, corner, ABOVE, channel_db=28.0 if corner == high else 25.0)
+    assert record_f_bb(ABOVE, 28.0) > F_BB > record_f_bb(ABOVE)
     _, short = hr_noise_gain.table(tmp_path, ["tt", "ss_hot"])
-    assert short == [f"{high} conversion gain"]
+    assert short == [f"{high} F_bb"]
 
 
 def test_main_writes_the_table_and_fails_when_short(tmp_path):

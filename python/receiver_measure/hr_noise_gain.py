@@ -21,6 +21,11 @@ TABLE_FILE = "noise_gain.txt"
 # periods of both RF tones, give its level.
 SOURCE_WINDOW_S = 5e-6
 
+# The I output's settling is judged on 5 us averages of what the fit leaves,
+# because the RF tones' products (400 kHz, 800 kHz, 1.2 MHz and so on) move
+# 1 us averages by about 25 uV and vanish over whole periods of 200 kHz.
+RESIDUE_BLOCK_S = 5e-6
+
 # each path's p probe and its tone, path 0's n probe at rf_noise's 2 MHz,
 # and the RF tones just above the channel and at rf_noise's 1 MHz
 PROBE_HZ = {0: 40e3, 45: 80e3, 90: 120e3, 135: 160e3}
@@ -69,7 +74,7 @@ def measure(folder):
     output_i, times, residual = tone_fit(t, v_i, FIT_HZ, start, stop)
     output_q = tone_fit(t, v_q, FIT_HZ, start, stop)[0]
     smallest = min(abs(output_i[frequency]) for frequency in PROBE_HZ.values())
-    drift = block_drift(times, residual, times[0], times[-1])
+    drift = block_drift(times, residual, times[0], times[-1], RESIDUE_BLOCK_S)
     if drift > DRIFT_SHARE_MAX * smallest:
         raise MeasurementError(
             f"the I output drifts by {drift * 1e6:.0f} uV in the window, more than {DRIFT_SHARE_MAX:g} of its "
@@ -115,7 +120,7 @@ def run_folder(runs, bench, corner):
 
 
 def corner_rows(runs, corner):
-    """The record's rows at one corner, and what the estimate reads below it (or, for the conversion gain, above)."""
+    """The record's rows at one corner, and where the estimate reads short of it."""
     record_folder = run_folder(runs, RECORD_BENCH, corner)
     estimate_folder = run_folder(runs, ESTIMATE_BENCH, corner)
     record = measure(record_folder)
@@ -123,10 +128,18 @@ def corner_rows(runs, corner):
     estimates = {path: printed(log, f"noise_gain_running_{path}") for path in PATHS}
     estimate_conversion = printed(log, "conversion_gain_channel_db", gain=False)
     estimate_running = printed(log, "conversion_gain_running_db", gain=False)
+    f_bb = printed(log, "f_bb")
+    f_bb_ota = sum(printed(log, f"f_bb_ota_{path}") for path in PATHS)
     same_circuit(record_folder, estimate_folder, corner)
 
     rows = []
     short = []
+
+    def verdict(name, margin, unit="%"):
+        if margin < 0:
+            short.append(f"{corner} {name}")
+        return f"{'at or above' if margin >= 0 else 'below'} ({margin:+.1f}{unit})"
+
     expected = predicted(record.to_i, record.to_q)
     for path in PATHS:
         rows.append((corner, f"noise gain, path {path}", f"{abs(record.to_i[path]):.3f}", f"{expected[path]:.3f}",
@@ -135,25 +148,21 @@ def corner_rows(runs, corner):
     # the four OTAs are one cell, so the noise goes with the root sum of squares
     record_rss = root_sum_square(record.to_i.values())
     estimate_rss = root_sum_square(estimates.values())
-    margin = 100 * (estimate_rss / record_rss - 1)
-    if margin < 0:
-        short.append(f"{corner} noise gain")
-    verdict = "at or above" if margin >= 0 else "below"
     rows.append((corner, "noise gain, root sum of squares", f"{record_rss:.3f}", f"{root_sum_square(expected.values()):.3f}",
-                 f"{estimate_rss:.3f}", f"{verdict} ({margin:+.1f}%)"))
+                 f"{estimate_rss:.3f}", verdict("noise gain", 100 * (estimate_rss / record_rss - 1))))
     rows.append((corner, f"noise gain, path 0 at {PROBE_N_HZ / 1e6:g} MHz", f"{record.at_probe_n:.3f}", "",
                  f"{estimates[0]:.3f}", f"{100 * (estimates[0] / record.at_probe_n - 1):+.1f}%"))
 
-    # a conversion gain read high refers the baseband noise to the source too low
     channel, running = (20 * math.log10(gain) for gain in record.conversion_gains)
-    margin = estimate_conversion - channel
-    if margin > 0:
-        short.append(f"{corner} conversion gain")
-    verdict = "at or below" if margin <= 0 else "above"
     rows.append((corner, f"conversion gain at {RF_OFFSET_HZ[0] / 1e3:g} kHz, dB", f"{channel:.2f}", "",
-                 f"{estimate_conversion:.2f}", f"{verdict} ({margin:+.2f} dB)"))
+                 f"{estimate_conversion:.2f}", f"{estimate_conversion - channel:+.2f} dB"))
     rows.append((corner, f"conversion gain at {RF_OFFSET_HZ[1] / 1e6:g} MHz, dB", f"{running:.2f}", "",
                  f"{estimate_running:.2f}", f"{estimate_running - running:+.2f} dB"))
+
+    # F_bb again with the record's noise gain and conversion gain in place of the estimate's
+    referral = 10 ** ((estimate_conversion - channel) / 10)
+    f_bb_record = (f_bb_ota * (record_rss / estimate_rss) ** 2 + f_bb - f_bb_ota) * referral
+    rows.append((corner, "F_bb", f"{f_bb_record:.3f}", "", f"{f_bb:.3f}", verdict("F_bb", 100 * (f_bb / f_bb_record - 1))))
     return rows, short
 
 
@@ -169,16 +178,16 @@ def table(runs, corners):
     header = ("Corner", "Figure", "Record", "From path 0", "rf_noise", "Estimate against the record")
     text = [
         "Noise gain of each path OTA into I with the LO running, per volt at its p probe (40, 80, 120 and 160 kHz), and",
-        "the conversion gain into I per EMF volt. rf_noise's noise gains are its 2 MHz figures, and its conversion",
-        "gain against the record's in-channel one is the figure that refers the baseband noise to the source. The",
-        "verdicts are on the four paths' root sum of squares, because the four OTAs are one cell.",
+        "the conversion gain into I per EMF volt. rf_noise's noise gains are its 2 MHz figures and its conversion gain",
+        "the channel's figure that refers the baseband noise to the source. The verdicts are on the four paths' root",
+        "sum of squares, because the four OTAs are one cell, and on F_bb taken again with the record's gains.",
         "",
     ]
     text += columns(header, rows)
     if short:
         text += ["", f"rf_noise understates the baseband noise against the record at {', '.join(short)}."]
     else:
-        text += ["", "rf_noise's noise gain is at or above the record and its conversion gain at or below it at every corner."]
+        text += ["", "rf_noise's noise gain and F_bb are at or above the record at every corner."]
     return "\n".join(text) + "\n", short
 
 

@@ -70,9 +70,9 @@ def tone_fit(t, x, frequencies, start, stop):
     return phasors, ts, residual
 
 
-def block_drift(t, x, start, stop):
-    """Largest move of x's 1 us averages over [start, stop] from their mean."""
-    _, means = period_averages(t, x, BLOCK_S, start, stop)
+def block_drift(t, x, start, stop, block=BLOCK_S):
+    """Largest move of x's averages over blocks of 1 us, unless block says otherwise, over [start, stop] from their mean."""
+    _, means = period_averages(t, x, block, start, stop)
     return float(np.max(np.abs(means - np.mean(means))))
 
 
