@@ -1959,8 +1959,9 @@ Every path's noise gain from one probe
   against 1.967 and 0.765 from path 0's a and b (1 MHz, tt). The four OTAs
   are one cell at one bias and their input noise agrees within 0.05%, so
   what counts is the root sum of squares of the four gains, whose square is
-  ``2(|a|^2 + |b|^2)``. It rose by 1.8% from 1 to 2 MHz, while the single paths
-  moved by up to 60%.
+  ``2(|a|^2 + |b|^2)``. It rose by 1.8% from 1 to 2 MHz, while the single
+  paths moved by up to 60%. In the channel the record below reads paths 45
+  and 90 within 0.1% of what path 0's gains give.
 
 Solver
   KLU refuses .noise. ngspice's ``option`` command chooses the solver for
@@ -2018,6 +2019,36 @@ take about 24 CPU-minutes together, ff_cold the longest at about 426 s. hr3_db a
 window with a floor of 17 to 73 uV, and they stand for nothing beyond
 their share of F_fold, which stays under 2e-4.
 
+``make hr_noise_gain`` holds the estimate against the running receiver in
+the channel. Its record, clocked_noise_gain (benches/hr/clocked_noise_gain.sp,
+``receiver_measure rx_hr_noise_gain``), runs lnta_rx_hr with the LO running
+for 25.7 us from its operating point and fits every tone over the last
+25 us. Each path's Vin_probe_p carries 1 mV at a tone of its own (40, 80,
+120 and 160 kHz for paths 0, 45, 90 and 135), path 0's Vin_probe_n carries
+rf_noise's 2 MHz, and the source carries -50 dBm at LO + 200 kHz, just
+above the channel, and at LO + 1 MHz. The record reads each path's gain
+into I, and beside it the gain that path 0's own gains into I and Q give by
+the eight-phase symmetry. ``receiver_measure.hr_noise_gain`` sets rf_noise's
+figures of the same corner beside them, and takes rf_noise's F_bb again with
+the record's root sum of squares and conversion gain in place of its own.
+The target fails where rf_noise's root sum of squares or its F_bb reads
+below the record. The runs are ``signoff sim signoff/rx_hr.toml BENCH
+--corner CORNER`` on 16cea47, with rf_noise's runs of the table above.
+
+HR_RECORD_TABLE
+
+The symmetry holds in the channel: paths 45 and 90 read within 0.1% of
+what path 0's gains give, and path 135, whose gain into I is the smallest,
+within 0.03. rf_noise's root sum of squares at 2 MHz reads 12.9% above the
+channel at tt. The running conversion gain falls by 0.89 dB from 1 MHz to
+200 kHz at tt, more than path 0's held-on transimpedance (0.60 dB), so
+rf_noise's figure for the channel reads 0.28 dB high and its R_F and
+recombiner parts about 6% low. The noise gain's excess outweighs that, and
+F_bb with the record's gains reads 0.302 at tt against rf_noise's 0.344.
+Path 0's gain at 2 MHz agrees with rf_noise's within 0.3%, so rf_noise's
+0.7 us of settling is enough for it. The record costs about 109 CPU-minutes
+a corner, and the target runs its corners one after another.
+
 Path 90's held-on gain into I is zero
   The first post read path 90's OTA at I like the others, and at tt it gave
   F_bb 1.7e7. Path 90 feeds only the Q outputs, and its pull on paths 45 and
@@ -2036,8 +2067,20 @@ A wanted tone at 2 MHz read the channel's conversion gain 1.5 dB low
   channel, and F_bb read about 0.51 at tt. The wanted tone now lands at
   1 MHz, where the held-on curve rises by 0.6 dB, and the probe moved to
   2 MHz, where the four paths' noise gain is 1.8% above its 1 MHz figure.
-  F_bb reads 0.344 at tt. The held-on shape still reads the channel low, so
-  the estimate errs high, by as much as the record below shows.
+  F_bb reads 0.344 at tt. The record shows that the running gain falls from
+  1 MHz into the channel as well, so the channel's figure now reads 0.28 dB
+  high at tt, while the noise gain at 2 MHz reads 12.9% high, and F_bb errs
+  high overall.
+
+The record's first post failed its settling test at tt
+  The post asks the fit's residue at I to hold its 1 us averages within a
+  tenth of the smallest probe tone there, as lnta_rx's record does. Path
+  135's tone reaches I at only 0.25 mV, and the products of the tones
+  (240 kHz to 1.8 MHz, each under 30 uV) moved the 1 us averages by 26 uV,
+  so the post failed a settled run. The 5 us averages, which hold a whole
+  period of 200 kHz and several of each product, keep within 3.9 uV, and
+  the post now judges those. The tt figures come from the post run again on
+  the same run folder.
 
 The nf row misses at ss_hot
   At ss_hot F_rf is 2.450 and F_fold 0.027, which leaves 0.341 of F_bb for

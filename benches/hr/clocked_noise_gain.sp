@@ -14,10 +14,12 @@
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
 
-* -50 dBm at LO + 200 kHz, just above the channel, and at rf_noise's LO + 1 MHz,
-* in series behind 50 ohm
-vrf tone_1 0 dc 0 sin(0 2m {lo_hz + 200e3})
-vrf2 source tone_1 dc 0 sin(0 2m {lo_hz + 1e6})
+* -70 dBm at LO + 200 kHz, just above the channel, and at rf_noise's LO + 1 MHz,
+* in series behind 50 ohm. At -50 dBm the products of the 200 kHz tone with
+* the probes (200 kHz less each probe's tone lands on another's) reached
+* 60 uV at ss_hot and moved the path gains into I by up to 5%.
+vrf tone_1 0 dc 0 sin(0 0.2m {lo_hz + 200e3})
+vrf2 source tone_1 dc 0 sin(0 0.2m {lo_hz + 1e6})
 rsource source rf_in 50
 
 xlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 0 lo_oct

@@ -22,8 +22,8 @@ TABLE_FILE = "noise_gain.txt"
 SOURCE_WINDOW_S = 5e-6
 
 # The I output's settling is judged on 5 us averages of what the fit leaves,
-# because the RF tones' products (400 kHz, 800 kHz, 1.2 MHz and so on) move
-# 1 us averages by about 25 uV and vanish over whole periods of 200 kHz.
+# because the tones' products (240 kHz to 1.8 MHz) move 1 us averages by
+# about 25 uV and largely average out over a whole period of 200 kHz.
 RESIDUE_BLOCK_S = 5e-6
 
 # each path's p probe and its tone, path 0's n probe at rf_noise's 2 MHz,
