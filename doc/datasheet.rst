@@ -906,4 +906,14 @@ A -30 dBm blocker at 3 LO + 1 MHz lands at -1 MHz in both receivers, on the
 channel of a wanted tone at LO - 1 MHz. ``make hr_blocker`` runs both
 receivers at tt and ss_hot with the wanted tone at -50 dBm, with and without
 the blocker, and gives what the blocker puts on that channel against the
-wanted tone (*Design notes*, section Second top level).
+wanted tone (*Design notes*, section Second top level). The figures below
+are from ``make hr_blocker``'s runs on the extracted core, lnta_rx's on
+56e2a20 and lnta_rx_hr's on 5bc00a4, which has the same circuits.
+
+=============================  ===========  ===========  ===========  ===========
+Receiver and corner            lnta_rx tt   lnta_rx      lnta_rx_hr   lnta_rx_hr
+                                            ss_hot       tt           ss_hot
+=============================  ===========  ===========  ===========  ===========
+Blocker over wanted, dB        +8.3         +6.8         -39.5        -41.9
+Rejection at the RF pin, dB    11.7         13.0         59.4         61.6
+=============================  ===========  ===========  ===========  ===========

@@ -2582,24 +2582,24 @@ Blocker at 3 LO + 1 MHz on the wanted channel
   lands at -1 MHz as well, in the sideband V_I + j V_Q of the wanted tone.
   Two runs, with and without the blocker, give the blocker's part as the
   change of that sideband. lnta_rx's figures come from ``signoff sim
-  signoff/rx.toml hr_blocker`` at tt and ss_hot on 56e2a20. lnta_rx_hr's
-  come from the one run at tt on 813a363, before the path TIA change and
-  with the raised-cosine LO on a step that the truncation error set. Its
-  rerun on the final circuits, started at the lowest priority beside the CI
-  run, had not finished when these notes were written, so it stands as not
-  run there and at ss_hot.
+  signoff/rx.toml hr_blocker`` at tt and ss_hot on 56e2a20, and lnta_rx_hr's
+  from ``signoff sim signoff/rx_hr.toml hr_blocker --corner tt,ss_hot`` on
+  5bc00a4, whose circuits and benches are those of 56e2a20. Both run on the
+  extracted core.
 
-  ===================================  ============  ============  ===========
-  Figure                               lnta_rx, tt   lnta_rx,      lnta_rx_hr,
-                                                     ss_hot        tt (813a363)
-  ===================================  ============  ============  ===========
-  wanted tone at each output, uV       29552         26373         26624
-  blocker's part, uV                   77095         57509         420.5
-  blocker over wanted, dB              +8.3          +6.8          -36.0
-  rejection at the RF pin, dB          11.7          13.0          55.9
-  ===================================  ============  ============  ===========
+  ===================================  ============  ============  ============  ============
+  Figure                               lnta_rx, tt   lnta_rx,      lnta_rx_hr,   lnta_rx_hr,
+                                                     ss_hot        tt            ss_hot
+  ===================================  ============  ============  ============  ============
+  wanted tone at each output, uV       29552         26373         28032         24835
+  blocker's part, uV                   77095         57509         296.2         199.7
+  blocker over wanted, dB              +8.3          +6.8          -39.5         -41.9
+  rejection at the RF pin, dB          11.7          13.0          59.4          61.6
+  ===================================  ============  ============  ============  ============
 
   lnta_rx passes the blocker 7 to 8 dB above the wanted tone, 12 to 13 dB
   under its 20 dB lead at the pin, which is a 25% mixer's 9.5 dB for the
   3rd harmonic and the LNTA's roll-off from 960 MHz to 2.88 GHz. lnta_rx_hr
-  put it 36 dB under the wanted tone.
+  puts it 39.5 to 41.9 dB under the wanted tone. The one run of lnta_rx_hr
+  at tt on 813a363, before the path TIA change and with a step that the
+  truncation error set, read -36.0 dB.
