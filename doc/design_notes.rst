@@ -1590,27 +1590,29 @@ Noise
 
 hr_noise drives path 0 through the same noiseless 500 ohm and integrates
 the I output noise from 1 to 90 kHz with all four TIAs and the recombiner
-in place (``signoff sim signoff/rx.toml hr_noise``, schematic):
+in place (``signoff sim signoff/rx.toml hr_noise --corner tt,ss_hot`` on
+187b57f, schematic, with the path TIAs of section Path TIAs):
 
 ====================================  =======  =======
 Figure                                tt       ss_hot
 ====================================  =======  =======
-I output noise, nV/rtHz (average)     13.6     17.1
-path 0 into I, ohm (10 kHz)           1298     1511
-referred to path 0's input, pA/rtHz   10.5     11.3
-OTAs, %                               86.2     87.8
-R_F, %                                9.5      8.4
-recombiner, %                         4.3      3.9
-recombiner over R_F                   0.459    0.463
+I output noise, nV/rtHz (average)     15.3     19.1
+path 0 into I, ohm (10 kHz)           1187     1371
+referred to path 0's input, pA/rtHz   12.9     13.9
+OTAs, %                               89.8     90.9
+R_F, %                                6.7      5.9
+recombiner, %                         3.5      3.1
+recombiner over R_F                   0.516    0.525
 ====================================  =======  =======
 
-The recombiner adds 0.46 of R_F's own share, near the 0.43 that
+The recombiner adds about half of R_F's own share, near the 0.43 that
 0.85 R_unit/R_F gives at R_unit = R_F/2. The OTAs dominate here because
 500 ohm across the input gives them a noise gain of about 7.6
-(1 + 2 R_F/500 ohm). The
-receiver's own estimate must take that gain from the running eight-phase
-mixer. Path 90's TIA adds nothing to I, and paths 45 and 135 each half of
-path 0's OTA share, as their unit weights against sqrt2 give.
+(1 + 2 R_F/500 ohm). The receiver's own estimate must take that gain from
+the running eight-phase mixer. Path 90's TIA adds nothing to I, and paths
+45 and 135 each half of path 0's OTA share, as their unit weights against
+sqrt2 give. Before the path TIA change of section Path TIAs the same run
+read 13.6 and 17.1 nV/rtHz, with the OTAs at 86.2 and 87.8%.
 
 Four TIAs at lnta_rx's bias take the receiver over the power row
   The first operating point of lnta_rx_hr (rx_hr_op, signoff sim at tt,
