@@ -86,7 +86,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1P
 L=2
 W=960
 nf=48
-mult=24
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -104,7 +104,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M1N
 L=2
 W=960
 nf=48
-mult=24
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
