@@ -49,20 +49,20 @@ xota ota_p ota_n outp outn vcm ib vdd vss tia_ota_hr
 * which holds its mismatch near 0.2% and its head resistance small.
 Vfb_probe_p outp fbp 0
 Vfb_probe_n outn fbn 0
-xrfp fbp inn vss sky130_fd_pr__res_high_po w=5.73 l=41.85
-xrfn fbn inp vss sky130_fd_pr__res_high_po w=5.73 l=41.85
-xcfp inn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9
-xcfn inp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9
+xrfp fbp inn vss sky130_fd_pr__res_high_po w=5.73 l=27.9
+xrfn fbn inp vss sky130_fd_pr__res_high_po w=5.73 l=27.9
+xcfp inn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=13 m=13
+xcfn inp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=13 m=13
 
 * input shunt, 2 x 51 pF + 11 pF = 4.8 C_F in differential mode, as in tia
-xcdp inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9
-xcdn inn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9
-xcsp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4
-xcsn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4
+xcdp inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=14 m=14
+xcdn inn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=14 m=14
+xcsp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6
+xcsn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6
 
 * estimated wire load of the bottom plates
-cbfp fbp vss {9*(12.4e-18*30*30 + 41e-18*2*(30+30))}
-cbfn fbn vss {9*(12.4e-18*30*30 + 41e-18*2*(30+30))}
-cbdp inn vss {9*(12.4e-18*30*30 + 41e-18*2*(30+30))}
-cbdn inp vss {9*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbfp fbp vss {13*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbfn fbn vss {13*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbdp inn vss {14*(12.4e-18*30*30 + 41e-18*2*(30+30))}
+cbdn inp vss {14*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 .ends tia_hr

@@ -50,7 +50,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MT
 L=2
 W=8
 nf=2
-mult=96
+mult=80
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -86,7 +86,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1P
 L=2
 W=960
 nf=48
-mult=24
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -104,7 +104,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M1N
 L=2
 W=960
 nf=48
-mult=24
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M3P
 L=8
 W=28
 nf=1
-mult=24
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M3N
 L=8
 W=28
 nf=1
-mult=24
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -284,7 +284,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=M7P
 L=1
 W=8
 nf=1
-mult=24
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -302,7 +302,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=M7N
 L=1
 W=8
 nf=1
-mult=24
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -458,7 +458,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -100 0 0 {name=M10P
 L=0.6
 W=2
 nf=1
-mult=8
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -476,7 +476,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -100 0 0 {name=M10N
 L=0.6
 W=2
 nf=1
-mult=8
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
