@@ -2564,6 +2564,108 @@ The path TIA change cost 0.26 dB at ss_hot
   change is kept, because the HR3 rows over the mismatch samples and the
   starts at ff_cold need it, and the nf row at ss_hot was missed before it.
 
+Three attempts at the nf row at ss_hot
+  The path OTA's own noise was taken apart first. In the held-on .noise of
+  rf_noise at ss_hot (the as-drawn run of the second table), the loads M3P and M3N make 51% of
+  the OTA's input noise over 1 to 90 kHz, the input pair 40% and the output
+  stage and the rest 9%. The pair runs at 14.5 /V of gm/Id (5.64 mS at
+  0.39 mA a side), well short of weak inversion, so a larger pair still buys
+  gm at the same current. Held-on hand runs of rf_noise's deck without its
+  transient, in copies of the ss_hot run folder with tia_ota_hr edited in
+  cells.spice, gave the OTA's e_n over 1 to 90 kHz at ss_hot as follows
+  (4.137 nV/rtHz as drawn).
+
+  ===========================================================  ===============
+  tia_ota_hr changed                                           e_n, nV/rtHz
+  ===========================================================  ===============
+  pair at L 1, same width                                      4.215
+  pair 12 x 960/2 um                                           3.723
+  pair 24 x 960/2 um                                           3.467
+  pair 24 x 960/4 um                                           3.669
+  loads, M6 and M8 at W 14 um (higher Vov)                     4.303
+  loads, M6 and M8 at W 7 um                                   8.672
+  loads, M6 and M8 at W 56 um                                  4.287
+  loads, M6 and M8 at 56/16 um                                 3.975
+  tail 96 units, loads 24, M7 24 units, M10 8 units            3.879
+  the last line with the pair 24 x 960/2 um and loads 56/16    3.063
+  ===========================================================  ===============
+
+  A narrower load raises its flicker more than it lowers its thermal noise,
+  and at W 7 um the pair leaves saturation. Loads of 56/16 um put four times
+  the gate on xa and cmx, which set the compensation and the first stage's
+  common mode after a start, for 8% of noise power, so they were not carried
+  on. The three attempts are the levers with the largest gains: the pair's
+  current, the pair's size, and R_F against the running mixer's impedance. Six phases
+  were judged by analysis (next note). Each attempt was committed on the
+  branch and reverted after its runs. Every figure comes from ``signoff sim
+  signoff/rx_hr.toml BENCH --corner ss_hot,tt -j 2`` (rf_noise and loops),
+  ``--corner tt`` (power_split, and hr_weights with its 20 mismatch samples)
+  and ``model --corner ss_hot,tt -j 2``, with the merged extracted core and
+  the mixer, TIAs, recombiner and bias as schematics.
+
+  ========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  Attempt                                   Commit   nf, dB   nf, dB   F_bb     e_n      noise    power    DM PM    CM PM    HR3 w.   IIP3
+                                                     ss_hot   tt       ss_hot   ss_hot   gain     tt, mW   deg      deg      tt, dB   ss_hot
+  ========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  as drawn                                  5bc00a4  5.009    3.728    0.692    4.137    3.31     33.37    61.0     95.1     45.2     -5.89
+  1: tail 96, loads 24, M7 24, M10 8 units  12ee40a  4.901    3.651    0.615    3.879    3.25     33.74    64.2     115.9    45.1     -7.43
+  2: pair 24 x 960/2 um, same current       c16c3eb  4.826    3.579    0.561    3.467    3.47     33.39    55.7     98.7     44.7     -8.35
+  3: 1 and 2, R_F, C_F and C_sh by 1.5      8fff242  4.469    3.330    0.322    3.214    4.00     33.76    62.8     -171.0   43.4     -15.46
+  ========================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+  The noise gain is the running root sum of squares of the four OTAs' gains
+  into I, and e_n is path 0's OTA over 1 to 90 kHz, both from rf_noise at
+  ss_hot. DM PM is the worst held-on differential margin of the four paths at
+  ss_hot and tt and CM PM the worst common-mode one (rows at least 45
+  degrees), HR3 w. the worst of the 20 samples of hr3_weights (row at least
+  40 dB), and IIP3 the model's in-band IIP3 (row at least -10 dBm). The
+  as-drawn margins and HR3 come from the tables of section Path TIAs, on the
+  same circuits.
+
+  Attempt 1 puts the power row's room and 0.1 mA a TIA from the pull-ups
+  into the pair. The pull-ups copy the opposite sink twice instead of 2.67
+  times, M10 shrinks with the excess that it sinks, and the loads grow with
+  the pair, so that M6 keeps its current. e_n falls by 6% and F_bb by 11%,
+  and power_split keeps 0.26 mW under the row. M10's current sets the CM
+  loop gain, so that of paths 45 and 135 at 100 kHz fell from 3.9 to 0.8 dB
+  (tt). Attempt 2 lifts the pair's gm by 18% at the same current and cuts
+  its flicker, for an e_n 16% lower. The pair's gate grows from 32 to 107 pF
+  a device, which raises the running noise gain at the 2 MHz probe by 5%,
+  costs about 6 degrees of held-on DM margin, and lowers rf_noise's hr5_db
+  at tt from 61.4 to 45.9 dB (a bound from one window, judged by no row).
+
+  Attempt 3 meets the nf row at ss_hot, and at tt it reads 3.330 dB, under
+  the stretch row's 3.5 dB. It gets there because the larger R_F raises the
+  signal by 1.5 while the OTAs' noise gain rises only from 3.47 (attempt 2)
+  to 4.00. It misses two locked rows, so it can't be kept. The running conversion gain is 3.3 dB higher, and the TIAs' larger
+  swing takes the model's IIP3 to -15.46 dBm at ss_hot and -9.17 dBm at tt.
+  Attempts 1 and 2 alone already cost 1.5 and 2.5 dB of it at ss_hot. The
+  CM loop of paths 45 and 135 stays near 0.8 dB from 100 kHz to 10 MHz, and
+  loops reads its margin as -171.0 degrees at tt and -167.4 degrees at
+  ss_hot. R_F is the one lever that closed the row, and the IIP3 row bounds
+  it. R_F 1.5 times larger on attempt 2 alone would leave F_bb near 0.36
+  (scaled from the parts above), still over the 0.341 that the row allows,
+  with an IIP3 below attempt 2's -8.35 dBm. The circuits of main are
+  therefore kept, and the best figure with every row that was run still met
+  is attempt 2's 4.826 dB. rx_tran, rx_preset, rf_ac, rf_balance and
+  rf_blocker were not run on any attempt, nor any attempt at ss_cold or
+  ff_cold.
+
+Six phases with three TIAs reject no 5 LO
+  With paths at 0, 60 and 120 degrees, I = v0 + (v60 - v120)/2 cancels the
+  3rd harmonic, but cos(5 x 60) and cos(5 x 120) are 0.5 and -0.5 again, so
+  the 5th and 7th harmonics reach I with the fundamental's weights. A
+  one-sixth pulse converts its 5th harmonic at 1/5 of its fundamental, so
+  HR5 would be 14.0 dB against the project's 40 dB rows (hr5 and
+  hr5_weights), and blockers near 5 LO would pass as on lnta_rx. The folding
+  rises as well. From the held-on .noise of the as-drawn rf_noise run at
+  ss_hot (i_d noise at 5 and 7 LO over the source's own at the LO, 1.098 and
+  0.864), F_fold becomes 1.098/25 + 0.864/49 = 0.0615 against 0.0272 with
+  7 and 9 LO at 1/49 and 1/81. That leaves 0.307 for F_bb at ss_hot, where
+  three TIAs would free one TIA's 1.320 mA (2.38 mW at tt), so that each of
+  three could draw about 1.88 mA with the row's room. No six-phase circuit
+  was built, because it can't hold the hr5 rows.
+
 CI with both receivers' transients
   The clean-clone run of e6d9767 took 3109 s of wall time and 341
   CPU-minutes (user and system time, as .ci/run prints them) on 8 cores.
