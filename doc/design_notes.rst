@@ -2648,8 +2648,10 @@ Three attempts at the nf row at ss_hot
   it. R_F 1.5 times larger on attempt 2 alone would leave F_bb near 0.36
   (scaled from the parts above), still over the 0.341 that the row allows,
   with an IIP3 below attempt 2's -8.35 dBm. The circuits of main are
-  therefore kept, and the best figure with every row that was run still met
-  is attempt 2's 4.826 dB. rx_tran, rx_preset, rf_ac, rf_balance and
+  therefore kept, because attempt 2 still misses the row by 0.33 dB, takes
+  2.5 dB of the model's IIP3 and 6 degrees of DM margin at ss_hot, and
+  more than triples the pair's gate. The best figure with every row that
+  was run still met is attempt 2's 4.826 dB. rx_tran, rx_preset, rf_ac, rf_balance and
   rf_blocker were not run on any attempt, nor any attempt at ss_cold or
   ff_cold.
 

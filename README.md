@@ -394,7 +394,10 @@ recombiner take 0.69 (5.0 dB). The recombination takes the 3 LO and 5 LO
 folding out of the estimate, and lnta_rx_hr reads 0.5 to 0.7 dB below
 lnta_rx at every corner. Each path TIA runs at half lnta_rx's first-stage
 current, so that four fit the power row, which keeps 0.6 mW of margin at
-tt. The harmonic rows of the ramp start are read from one 1 us window of a
+tt. Three recorded attempts on the path OTAs (more pair current, a larger
+pair, and a larger R_F on both) reached 4.83 dB with every row that was run
+still met, and 4.47 dB only with the model's IIP3 and the common-mode
+margin of two paths past their rows. The harmonic rows of the ramp start are read from one 1 us window of a
 2 us run, where the residues of 30 to 100 uV sit near the start's floor,
 so the figures near 60 dB are known to a few dB.
 
