@@ -36,12 +36,16 @@ cload_qn bb_qn 0 2p
 * The maximum step is a 64th of the 960 MHz LO period. The LO has no
 * breakpoints, so every step after the start is exactly that long and every
 * LO slot sees the same grid, which keeps the phases' numerical errors alike.
+* Each start ends one baseband period (1 us) after about a quarter microsecond
+* of margin past its slowest settling (1.12 us from t = 0 after the ramp and
+* 1.04 us after the preset, both at ss_cold). The post refuses a window that
+* still moves.
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 3.2u 0 16.276041666667p
+tran 20p 2.4u 0 16.276041666667p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
 
 alterparam preset=1

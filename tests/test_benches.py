@@ -155,9 +155,9 @@ def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_curre
 
 @pytest.mark.parametrize("slower", ["ramp", "preset"])
 def test_rx_tran_figures_and_worse_start(tmp_path, capsys, slower):
-    slow, fast = 300e-9, 50e-9
+    slow, fast = 200e-9, 50e-9
     ramp_gain, preset_gain = (20.0, 14.0) if slower == "ramp" else (14.0, 20.0)
-    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, slow if slower == "ramp" else fast, 0.2, gain=ramp_gain)
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, slow if slower == "ramp" else fast, 0.2, gain=ramp_gain)
     receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, slow if slower == "preset" else fast, 1.2, gain=preset_gain)
     benches.run("rx_tran", tmp_path)
     figures = figures_of(capsys)
@@ -173,7 +173,7 @@ def test_rx_tran_figures_and_worse_start(tmp_path, capsys, slower):
 
 
 def test_rx_tran_preset_latched_at_vdd_fails(tmp_path, capsys):
-    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2)
     receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 1.0, 1.2)
     with pytest.raises(MeasurementError, match="common mode .* preset start"):
         benches.run("rx_tran", tmp_path)
@@ -184,7 +184,7 @@ def test_rx_tran_preset_latched_at_vdd_fails(tmp_path, capsys):
 
 
 def test_rx_tran_preset_that_never_arrives_reads_whole_span(tmp_path, capsys):
-    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2)
     receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 100e-9, 1.2, end_offset=25e-3)
     benches.run("rx_tran", tmp_path)
     figures = figures_of(capsys)
@@ -195,7 +195,7 @@ def test_rx_tran_preset_that_never_arrives_reads_whole_span(tmp_path, capsys):
 
 @pytest.mark.parametrize("q_shift, fails", [(-40e-3, True), (40e-3, True), (-20e-3, False)])
 def test_rx_tran_q_common_mode_check(tmp_path, capsys, q_shift, fails):
-    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2)
     receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 50e-9, 1.2, q_shift=q_shift)
     if fails:
         with pytest.raises(MeasurementError, match="Q after the preset start"):
@@ -205,8 +205,17 @@ def test_rx_tran_q_common_mode_check(tmp_path, capsys, q_shift, fails):
     assert figures_of(capsys)["cm_offset_preset_mv"] == pytest.approx(abs(q_shift) * 1e3, abs=0.1)
 
 
+@pytest.mark.parametrize("slower", ["ramp", "preset"])
+def test_rx_tran_start_still_moving_in_its_window_fails(tmp_path, capsys, slower):
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 500e-9 if slower == "ramp" else 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 300e-9 if slower == "preset" else 50e-9, 1.2)
+    with pytest.raises(MeasurementError, match=f"the {slower} start is still settling"):
+        benches.run("rx_tran", tmp_path)
+    assert figures_of(capsys)["settle_us"] > 1.2
+
+
 def test_rx_tran_missing_vector_fails(tmp_path):
-    receiver_run(tmp_path / "rx_ramp.txt", 3.2e-6, 100e-9, 50e-9, 0.2)
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2)
     write_table(tmp_path / "rx_preset.txt", "time", [0, 1e-9], {"v(bb_ip)": [0.0, 0.1]})
     with pytest.raises(MeasurementError):
         benches.run("rx_tran", tmp_path)

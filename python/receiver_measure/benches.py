@@ -176,6 +176,10 @@ def rx_tran(folder):
     supply_current = -ramp["i(vdd)"]
     report("power_mw", figures.mean_power(t, ramp["v(vdd)"], supply_current, start, stop) * 1e3)
 
+    # both starts end a quarter microsecond past their settling, so the window must hold still
+    for name, table in starts.items():
+        require_settled(table, f"the {name} start")
+
     # a start that ends away from vcm has found another operating point
     stuck = []
     for name, table in starts.items():

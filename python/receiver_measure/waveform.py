@@ -51,16 +51,22 @@ def read_wrdata(path):
             complex_flags.append(False)
             position += 1
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    data = np.array(rows)
+    # numpy's parser first, which is several times faster on a long
+    # transient; a table that it refuses is read again line by line to name the fault
+    try:
+        data = np.loadtxt(lines[1:], dtype=float, comments=None, ndmin=2)
+        if data.shape[1] != len(header):
+            raise ValueError
+    except ValueError:
+        for number, line in enumerate(lines[1:], start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}") from None
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        raise MeasurementError(f"{path} can't be read as a table") from None
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
 
