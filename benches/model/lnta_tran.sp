@@ -25,12 +25,13 @@ set wr_singlescale
 set wr_vecnames
 
 * source peak amplitudes, from small signal to past the in-band limit
-* Steps of 5 ps (208 a carrier period) give the same cubic as 2 ps within
-* 1e-5 at tt in less than half the time.
+* Steps of 10 ps (104 a carrier period) give the same cubic as 5 ps within
+* 2e-4 and the model's IIP3 within 0.001 dB at tt and ss_hot, in 56% of the
+* time (Design notes, section CI time).
 foreach level 0.02 0.06 0.1 0.14 0.18 0.22
   alterparam amplitude=$level
   reset
-  tran 5p 45n 0 5p
+  tran 10p 45n 0 10p
   wrdata lnta_tone_$level v(rf_in) i(vshort_p) i(vshort_n)
 end
 .endc

@@ -39,7 +39,7 @@ set wr_vecnames
 foreach level 0.02 0.06 0.1 0.14 0.18 0.22
   alterparam amplitude=$level
   reset
-  tran 5p 45n 0 5p
+  tran 10p 45n 0 10p
   wrdata mixer_tone_$level v(rf_in) i(v.xcpl.vmix_p) i(v.xcpl.vmix_n)
 end
 .endc
