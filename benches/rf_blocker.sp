@@ -12,15 +12,17 @@ save v.xrx.xcpl.vmix_p#branch v.xrx.xcpl.vmix_n#branch
 set wr_vecnames
 set wr_singlescale
 
-* the couplers settle over 30 ns, then the last whole 10 ns period is measured
-tran 5p 40n 0 5p
+* The couplers settle over 30 ns, then the last whole 10 ns period is
+* measured. Steps of 10 ps read drop_db within 0.004 dB of 5 ps at tt and
+* ss_cold in 58% of the time.
+tran 10p 40n 0 10p
 let i_p = i(v.xrx.xcpl.vmix_p)
 let i_n = i(v.xrx.xcpl.vmix_n)
 wrdata blocker_alone.txt i_p i_n
 
 alterparam blocker=63.25m
 reset
-tran 5p 40n 0 5p
+tran 10p 40n 0 10p
 let i_p = i(v.xrx.xcpl.vmix_p)
 let i_n = i(v.xrx.xcpl.vmix_n)
 wrdata blocker_blocked.txt i_p i_n
