@@ -77,8 +77,8 @@ alterparam running=1
 reset
 alter @vrf[sin] = [ 0 2m 962e6 ]
 alter @v.xrx.xtia_i.vin_probe_p[sin] = [ 0 1m 1e6 ]
-save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(source) v(xrx.vcm)
+save v(bb_ip) v(bb_in) v(source)
 tran 20p 1.5u 0.45u 16.276041666667p
-wrdata bb_running.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(source) v(xrx.vcm)
+wrdata bb_running.txt v(bb_ip) v(bb_in) v(source)
 .endc
 .end
