@@ -37,7 +37,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test:
-	$(PYTHON) -m pytest -q tests
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 # one bench at one corner while working: make rf_ac CORNER=ss_hot
 # (make rx_tran is the whole-circuit transient at typical, the receiver's main job)
@@ -47,19 +47,27 @@ $(BENCHES): netlist merged_core model
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic
 
-# The configurations run side by side, each with twice the machine's cores.
-# The eight long transients (rx_tran and gain_step) then share the cores with
-# the short benches rather than holding every slot for 11 minutes while those
-# wait, and each planted fault, which gets its share of the slots, runs its
-# corners at once. rx_hr's starts and rf_noise are long as well, so rx_hr
-# gets the same slots. Each log is printed whole once its run ends.
+# The configurations run side by side. signoff starts a configuration's runs
+# in the order of its rows and holds a slot for each until it ends, so each
+# receiver gets twice the machine's cores, which starts its long transients
+# (rows near the end, gain_step last) within the first minutes rather than
+# after the short benches. Every run then shares the cores, and the whole
+# sign-off takes about its CPU time over the cores. lnta_core starts once
+# make rc_extract has built its resistance extractions beside the receivers'
+# first runs, and four slots are enough for its four ir_drop runs. Nothing
+# runs at a lower priority, because a starved run would only finish alone at
+# the end. Each log is printed whole once its run ends.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+CORE_JOBS ?= 4
+RECEIVER_CONFIGS := $(filter-out signoff/lnta_core.toml %.limits.toml,$(CONFIGS))
 signoff: netlist layout merged_core model
-	@mkdir -p build/signoff_logs; runs=""; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@mkdir -p build/signoff_logs; runs=""; for config in $(RECEIVER_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff_logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
-	done; status=0; for run in $$runs; do \
+	done; \
+	{ $(MAKE) --no-print-directory rc_extract && signoff run signoff/lnta_core.toml -j $(CORE_JOBS); } \
+	  > build/signoff_logs/lnta_core.log 2>&1 & runs="$$runs $$!:lnta_core"; \
+	status=0; for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \
 	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/signoff_logs/$${run#*:}.log; \
 	done; exit $$status
@@ -183,10 +191,20 @@ build/extracted/lnta_core_merged.spice: build/layout/lnta_core.gds build/xschem/
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.fingers build/extracted/lnta_core.spice \
 	  build/xschem/lnta_core.spice lnta_core $@
 
+# Magic's resistance extraction of the drawn core in each style that the
+# corners use (nominal, hrhc for ss_cold and ss_hot, lrlc), side by side.
+# ir_drop takes these rather than extracting again at every corner.
+RC_EXTRACTIONS := $(foreach style,nominal hrhc lrlc,build/extracted/rc/$(style)/layout.sha256)
+.PHONY: rc_extract
+rc_extract: $(RC_EXTRACTIONS)
+
+$(RC_EXTRACTIONS) &: build/layout/lnta_core.gds python/receiver_measure/ir_drop.py signoff/lnta_core.limits.toml
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.ir_drop --extract
+
 # supply drop and Gm of the drawn core with Magic's resistance extraction,
 # one corner a run: make ir_drop CORNER=ff_cold
 .PHONY: ir_drop
-ir_drop: netlist layout
+ir_drop: netlist layout rc_extract
 	signoff sim signoff/lnta_core.toml ir_drop --corner $(CORNER) -j 1 --out build/ir_drop/$(CORNER)
 
 # extracted wiring capacitance of the core's output nets

@@ -284,3 +284,49 @@ def test_capacitor_to_a_shunt_load_goes_to_its_resistor_port(tmp_path):
     signoff.write_text(SWITCHED_CELL.replace(".ends lnta_core", load.replace("X6 out_n", "X6 net_9")))
     with pytest.raises(MeasurementError, match="load_n0_dn"):
         ir_drop.signoff_capacitors(signoff)
+
+
+# Extractions made once by make
+
+def prebuilt_folder(root, style, layout, digest=None):
+    folder = ir_drop.style_folder(style, root)
+    folder.mkdir(parents=True)
+    (folder / f"{ir_drop.FLAT_CELL}.spice").write_text((CASES / "ir_drop_network.spice").read_text())
+    (folder / f"{ir_drop.FLAT_CELL}.res.ext").write_text((CASES / "ir_drop_network_nodes.txt").read_text())
+    labels = "".join(f"ir_drop label {supply}\n" for supply, count in network("ir_drop_network").labels.items()
+                     if supply in rc.SUPPLIES for _ in range(count))
+    ports = "".join(f"ir_drop port {net} {index}\n" for index, net in enumerate(rc.BANKS, start=20))
+    (folder / "extract_rc.log").write_text(f'{labels}{ports}Extraction style is now "{style}"\nir_drop extraction finished\n')
+    (folder / ir_drop.STAMP).write_text((digest or ir_drop.layout_digest(layout)) + "\n")
+    return folder
+
+
+def test_prebuilt_extraction_of_the_same_layout_is_taken(tmp_path):
+    layout = tmp_path / "core.gds"
+    layout.write_bytes(b"drawn core")
+    prebuilt_folder(tmp_path / "rc", "ngspice(hrhc)", layout)
+    taken = ir_drop.prebuilt_network("ngspice(hrhc)", layout, tmp_path / "rc")
+    assert len(taken.resistors) == len(network("ir_drop_network").resistors)
+    assert ir_drop.prebuilt_network("ngspice(lrlc)", layout, tmp_path / "rc") is None
+
+
+def test_prebuilt_extraction_of_another_layout_is_not_taken(tmp_path):
+    layout = tmp_path / "core.gds"
+    layout.write_bytes(b"drawn core")
+    prebuilt_folder(tmp_path / "rc", "ngspice()", layout, digest="0" * 64)
+    assert ir_drop.prebuilt_network("ngspice()", layout, tmp_path / "rc") is None
+
+
+def test_prebuilt_extraction_in_another_style_fails(tmp_path):
+    layout = tmp_path / "core.gds"
+    layout.write_bytes(b"drawn core")
+    folder = prebuilt_folder(tmp_path / "rc", "ngspice(hrhc)", layout)
+    log = folder / "extract_rc.log"
+    log.write_text(log.read_text().replace("ngspice(hrhc)", "ngspice(lrlc)"))
+    with pytest.raises(MeasurementError, match="style ngspice\\(hrhc\\)"):
+        ir_drop.prebuilt_network("ngspice(hrhc)", layout, tmp_path / "rc")
+
+
+def test_style_folders():
+    assert ir_drop.style_folder("ngspice()").name == "nominal"
+    assert ir_drop.style_folder("ngspice(hrhc)").name == "hrhc"

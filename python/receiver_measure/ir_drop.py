@@ -1,5 +1,6 @@
 """The ir_drop testbench: supply drop and Gm of the drawn core with Magic's resistance extraction."""
 
+import hashlib
 import math
 import os
 import re
@@ -102,6 +103,11 @@ def extract(folder, style, layout=None):
     layout = Path(layout if layout is not None else LAYOUT).resolve()
     if not layout.is_file():
         raise MeasurementError(f"{layout} is missing (make layout)")
+    run_magic(folder, style, layout)
+    return checked_network(folder, style, layout)
+
+
+def run_magic(folder, style, layout):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise MeasurementError("PDK_ROOT is not set")
@@ -117,9 +123,19 @@ def extract(folder, style, layout=None):
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
                                f"{pdk_root}/sky130A/libs.tech/magic/sky130A.magicrc", script.name],
                               cwd=folder, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
-    report = log.read_text(errors="replace")
-    if done.returncode != 0 or "ir_drop extraction finished" not in report:
+    if done.returncode != 0 or "ir_drop extraction finished" not in log.read_text(errors="replace"):
         raise MeasurementError(f"Magic did not finish the extraction (exit status {done.returncode}); see {log}")
+
+
+def checked_network(folder, style, layout):
+    """The network of an extraction in folder, once its log shows the style, the ports and every supply pin."""
+    netlist, nodes = folder / f"{FLAT_CELL}.spice", folder / f"{FLAT_CELL}.res.ext"
+    log = folder / "extract_rc.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log} is missing")
+    report = log.read_text(errors="replace")
+    if "ir_drop extraction finished" not in report:
+        raise MeasurementError(f"Magic did not finish the extraction; see {log}")
     if f'Extraction style is now "{style}"' not in report:
         raise MeasurementError(f"Magic did not take the extraction style {style}; see {log}")
     for net in rc.BANKS:
@@ -135,6 +151,56 @@ def extract(folder, style, layout=None):
             raise MeasurementError(f"the layout labels {supply} {drawn} times, and Magic's network keeps "
                                    f"{network.labels.get(supply, 0)} of them as pins")
     return network
+
+
+# Extractions made once by make (make rc_extract), one for each style of the
+# corners, because ss_cold and ss_hot share theirs and each takes minutes.
+# A run takes one only where its stamp holds the digest of the present GDS,
+# and extracts in its own folder otherwise (a planted layout fault, say).
+PREBUILT = Path("build/extracted/rc")
+STAMP = "layout.sha256"
+
+
+def style_folder(style, root=PREBUILT):
+    inner = style[len("ngspice("):-1]
+    return Path(root) / (inner or "nominal")
+
+
+def layout_digest(layout):
+    return hashlib.sha256(Path(layout).read_bytes()).hexdigest()
+
+
+def prebuilt_network(style, layout=None, root=PREBUILT):
+    """The network of the make-built extraction of this style, or None where there is none for this GDS."""
+    layout = Path(layout if layout is not None else LAYOUT).resolve()
+    folder = style_folder(style, root)
+    stamp = folder / STAMP
+    if not layout.is_file() or not stamp.is_file() or stamp.read_text().strip() != layout_digest(layout):
+        return None
+    return checked_network(folder, style, layout)
+
+
+def build_extractions(corners, root=PREBUILT, layout=None):
+    """Extract every style that the corners use, side by side, each into a folder of its own."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    layout = Path(layout if layout is not None else LAYOUT).resolve()
+    if not layout.is_file():
+        raise MeasurementError(f"{layout} is missing (make layout)")
+    styles = sorted({extraction_style(corner) for corner in corners})
+    digest = layout_digest(layout)
+
+    def one(style):
+        folder = style_folder(style, root)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / STAMP).unlink(missing_ok=True)
+        run_magic(folder, style, layout)
+        checked_network(folder, style, layout)
+        (folder / STAMP).write_text(digest + "\n")
+        return folder
+
+    with ThreadPoolExecutor(len(styles)) as pool:
+        return list(pool.map(one, styles))
 
 
 # Simulation
@@ -344,7 +410,12 @@ def signoff_capacitors(netlist, cell=CELL):
 
 
 def figures(folder, corner, header, netlist):
-    network = extract(folder, extraction_style(corner))
+    style = extraction_style(corner)
+    network = prebuilt_network(style)
+    if network is None:
+        network = extract(folder, style)
+    else:
+        print(f"resistance extraction taken from {style_folder(style)}", file=sys.stderr)
     gates = rc.gate_resistances(network)
     stacks = {supply: rc.contact_stacks(network, supply) for supply in rc.SUPPLIES}
 
@@ -383,6 +454,14 @@ def figures(folder, corner, header, netlist):
 
 
 def main():
+    if sys.argv[1:2] == ["--extract"]:
+        try:
+            corners = [entry["name"] for entry in tomllib.loads(LIMITS.read_text())["corner"]]
+            for folder in build_extractions(corners):
+                print(f"wrote {folder}")
+        except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+            sys.exit(f"ir_drop extraction failed: {error}")
+        return
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         corner = os.environ["SIGNOFF_CORNER"]
