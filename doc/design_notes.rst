@@ -2297,7 +2297,8 @@ The LNTA's transients step at 5 ps
   planted fault tia_feedback_width applied to the copy's tia.spice it reads
   -21.35 dBm, still under the row. The run length is not a free choice.
   A 35 ns run measured over its last 24 periods gave a mixer cubic of
-  -1085 1/A^2, so the 45 ns runs were kept.
+  -1085 1/A^2, so the 45 ns runs were kept. The three transients later went
+  to 10 ps (section CI time).
 
 The TIA fit found no C_F pole
   Driven from an ideal current, tia_hr's transimpedance peaks by 1.3 dB near
@@ -2603,3 +2604,193 @@ Blocker at 3 LO + 1 MHz on the wanted channel
   under its 20 dB lead at the pin, which is a 25% mixer's 9.5 dB for the
   3rd harmonic and the LNTA's roll-off from 960 MHz to 2.88 GHz. lnta_rx_hr
   put it 36 dB under the wanted tone.
+
+CI time
+-------
+
+CI (.ci/run) runs ``make deps check`` on 8 cores. It builds the netlists,
+the layout, the merged extracted core and the model, then runs ``signoff
+run`` on signoff/lnta_core.toml, signoff/rx.toml and signoff/rx_hr.toml side
+by side beside ``make test``, and then the two model checks. The whole run
+must finish within 30 minutes of wall time and 200 CPU-minutes of user and
+system time, so that a 2-core machine finishes within 120 minutes. The
+clean-clone run of 56e2a20 took 3318 s and 363 CPU-minutes. Because every
+run shares the cores, the sign-off takes about its CPU time over the cores,
+and the CPU time sets the wall time as well.
+
+The CPU times below are user plus system time from ``/usr/bin/time -f '%U
+%S %e'`` at tt on the extracted core. They were measured on the shared
+8-core machine at a load average of 6 to 12 from other work, so they
+scatter by about 10%. Most are hand runs of copies of the run folders of
+the clean-clone run of 56e2a20 (ngspice and the post alone). A ``signoff
+sim`` call adds about 40 s for its check of the extracted core against its
+schematic, which ``signoff run`` does once for a configuration. The slow
+corners take up to 20% longer than tt (gain_step at ss_cold), which the
+totals leave out.
+
+Where the CPU goes
+~~~~~~~~~~~~~~~~~~
+
+The table gives each run's CPU time at tt before and after the cuts below,
+and the total over its runs in CI. The last column is the wall time of those
+runs summed, in the clean-clone run of 56e2a20, where about 4 wall-minutes
+passed for each CPU-minute of a long run. lnta_rx_hr's rows give that column
+only.
+
+============================  ====  ============  ============  ========  ========  ========
+Configuration, bench          Runs  CPU s a run,  CPU s a run,  CPU-min,  CPU-min,  CI wall-
+                                    before        after         before    after     minutes
+============================  ====  ============  ============  ========  ========  ========
+rx, gain_step                 4     674           674           44.9      44.9      204.4
+rx, rx_tran                   4     681           590           45.4      39.3      178.7
+rx, rf_noise                  4     165           162           11.0      10.8      72.1
+rx, model                     4     83            47            5.5       3.1       32.7
+rx, rf_balance                80    1.9           1.9           2.5       2.5       15.1
+rx, rf_blocker                4     24.6          14.7          1.6       1.0       13.5
+rx, gain_flow                 1     97            97            1.6       1.6       11.3
+rx, loops                     4     4.7           4.7           0.3       0.3       4.1
+rx, rf_ac                     4     0.8           0.8           0.1       0.1       0.3
+rx, gain_logic                1     2             2             0.0       0.0       0.1
+rx, check of the core         1     40            40            0.7       0.7
+rx, fault tia_feedback_width  4     83            47            5.5       3.1       2.7
+rx, the other two faults      5     1             1             0.1       0.1       1.2
+lnta_core, ir_drop            4     411           289           27.4      19.3      145.3
+make rc_extract               3                   177                     8.8
+lnta_core, core_ac            4     5.5           5.5           0.4       0.4       2.3
+lnta_core, pex, lvs, drc      1     about 180     about 180     3.0       3.0       3.0
+lnta_core, its fault          1     about 200     about 200     3.3       3.3       3.3
+make test                     1     220           165           3.7       2.8       16.3
+build, netlists to model      1     71            71            1.2       1.2       1.2
+rx and lnta_core, total                                         158.3     146.3
+rx_hr, rx_tran                4                                                     195.8
+rx_hr, rf_noise               4                                                     179.7
+rx_hr, rx_preset              4                                                     123.4
+rx_hr, model                  4                                                     36.0
+rx_hr, rf_blocker             4                                                     23.4
+rx_hr, rf_balance             80                                                    21.7
+rx_hr, loops                  4                                                     10.6
+rx_hr, hr_weights             84                                                    8.9
+rx_hr, rf_ac and its fault    5                                                     1.1
+============================  ====  ============  ============  ========  ========  ========
+
+rx_tran's two runs at tt were hand runs side by side. gain_step's and
+ir_drop's are ``signoff sim`` calls less the 40 s check. lnta_core's layout
+checks and its fault were not measured, and their CPU time is taken as
+their wall time in CI, where they ran first. The build was timed on a copy
+of the committed tree, one target after another.
+
+Cuts
+~~~~
+
+Every row, corner, sample and fault stays, and so does every window and
+settling check that a figure is defined by. CPU times are in seconds at
+the corner named, and a figure is given as before / after.
+
+======================  ======  ======  =====================================  ====================================
+Bench, corner           CPU s,  CPU s,  What was changed                       Figures, before / after
+                        before  after
+======================  ======  ======  =====================================  ====================================
+rx_tran, tt             681     590     ramp start 2.4 us rather than 3.2 us,  settle_us 0.9635 / 0.9635
+                                        and a start whose 100 ns means move    conversion_gain_db 31.0917 / 31.0915
+                                        by more than 10 mV in its window is    power_mw 32.9864 / 32.9863
+                                        refused (hand runs side by side,       image_rejection_db 83.49 / 82.64
+                                        359127 and 306903 time points, 664
+                                        and 617 s by signoff sim)
+rx_tran, ss_cold                544     the same                               settle_us 1.0437 / 1.0437
+                                                                               conversion_gain_db 29.5506 / 29.5509
+                                                                               power_mw 17.722 / 17.724
+rx_tran, ss_hot                         the same, read on the record of        settle_us 0.9500 / 0.9500
+                                        56e2a20 cut at 2.4 us                  conversion_gain_db 29.4846 / 29.4878
+rx_tran, ff_cold                        the same, read on the record of        settle_us 0.8406 / 0.8406
+                                        56e2a20 cut at 2.4 us                  conversion_gain_db 31.7495 / 31.7475
+model, tt               83.2    46.5    lnta_tran and mixer_tran step at       iip3_dbm 2.1776 / 2.1781
+                                        10 ps rather than 5 ps                 gm_error_db 0.01938 / 0.01938
+                                                                               LNTA cubic -22.5769 / -22.5738 1/V^2
+model, ss_hot                   50.2    the same                               iip3_dbm -0.0216 / -0.0222
+model, tt, fault                50.6    the same, with tia_feedback_width's    iip3_dbm -21.35 (recorded at 5 ps)
+                                        patch                                  / -21.35
+model of rx_hr, tt      107.5   68.1    lnta_tran and hr_mixer_tran at 10 ps   iip3_dbm -3.1320 / -3.1318
+model of rx_hr, ss_hot          67.2    the same                               iip3_dbm -5.8908 / -5.8907
+rf_blocker, tt          24.6    14.7    steps of 10 ps rather than 5 ps        drop_db 0.2918 / 0.2937
+rf_blocker, ss_cold             14.9    the same                               drop_db 0.5741 / 0.5772
+rf_noise, tt            164.5   161.7   the running transient saves the three  identical, nf_db 4.33336
+                                        vectors that the post reads, not six
+ir_drop, tt             450     328     the extraction is made once for each   identical, drop_mv 1.7753
+                                        extraction style by make rc_extract    and gm_ms 45.389
+                                        (signoff sim)
+ir_drop, ss_hot                 307     the same, with the hrhc extraction     identical to 56e2a20,
+                                        that ss_cold shares                    gm_ms 31.0819
+make test               220     165     wrdata tables read by numpy's parser,  576 passed before, 582 after
+                                        one BLAS thread, and rx_tran's tests
+                                        on the shorter ramp start
+======================  ======  ======  =====================================  ====================================
+
+The ramp start of rx_tran settles in at most 1.12 us from t = 0 (ss_cold),
+and the preset start in at most 1.04 us. With runs of 2.4 and 2.3 us, each
+start has about a quarter microsecond of margin before its last whole
+baseband period, over which the figures are taken. The records of 56e2a20
+cut at 2.2 us gave the same settling at every corner, but their 100 ns
+means moved by up to 3 mV in the window, so the margin was not cut further.
+The new window check reads at most 0.9 mV on the 2.4 and 2.3 us records.
+
+``make rc_extract`` took 703 CPU-seconds for its three extractions side by
+side beside two of our other runs, and one of them alone took 177 s. One
+extraction in four is saved overall, which is within the scatter of these
+figures. The gain is that no ir_drop run extracts any more, so the runs are
+shorter and the extraction runs beside the receivers' first runs. The numpy
+parser reads rx_tran's 45 MB ramp record in 0.62 s against 2.0 s, with the
+same values bit for bit.
+
+Tried and not kept
+~~~~~~~~~~~~~~~~~~
+
+gain_step on the raised-cosine LO
+  gain_step was run with lo_quad's raised-cosine phases (each held high
+  until its first slot ends, as the pulse LO is), a behavioural 26 MHz clock
+  and ramped control inputs, on a uniform 64th of the LO period. It had
+  used 11.3 CPU-minutes at tt without finishing, against 10.7 for the whole
+  pulse-LO run. The pulse LO's breakpoints already give 62 time points an
+  LO period (334975 over the 5.2 us), about what a uniform 64th gives.
+
+KLU in gain_step
+  With ``.option klu`` the pulse-LO run had used 11.2 CPU-minutes at tt
+  without finishing, so the default solver stays.
+
+A shorter lead-in for rf_noise's running transient
+  The I OTA's noise gain over a 1 us window read 4.0453 from 0.3 us, 4.0165
+  from 0.4 us and 4.0191 from 0.5 us (tt, run from t = 0), so the record is
+  still moving at 0.4 us and the 0.5 us lead-in stays.
+
+A parallel build
+  ``make -j 8 netlist layout merged_core model`` took 80 s against 74 s one
+  target after another, because Magic's layout and the core's extraction
+  form one chain that takes most of the time.
+
+The parse of the resistance-extracted core
+  ngspice spends 35 s of op_rc's 43 s reading the 322 thousand resistors of
+  Magic's network with the kit's models loaded, against 3.5 s without them.
+  Short node names cut that parse by about a quarter on a sample of 50
+  thousand resistors, which would save about 2 CPU-minutes over the four
+  corners. This was not pursued.
+
+Schedule
+~~~~~~~~
+
+signoff starts a configuration's runs in the order of its rows and keeps a
+slot for each run until it ends. The receivers keep twice the machine's
+cores each, so that their long transients (gain_step's rows come last)
+start within the first minutes and every run shares the cores.
+signoff/lnta_core.toml now starts once ``make rc_extract`` has built its
+three extractions beside the receivers' first runs, on four slots for its
+four ir_drop runs. A lower priority for the tests and lnta_core was
+considered and not kept, because a starved run would finish alone at the
+end. The tests run with one BLAS thread, because numpy's threads only
+compete with the sign-off's runs.
+
+With these cuts, and lnta_rx_hr as it stood at 56e2a20 apart from its
+model, we estimate a clean-clone CI run at about 345 CPU-minutes and 53
+minutes of wall time on 8 cores, still over both targets. The estimate
+takes lnta_rx_hr's runs at about 128 CPU-minutes (their CI wall time over
+the ratio that lnta_rx's and lnta_core's runs show), scales the run of
+56e2a20 by the CPU times above, and was not checked with a clean-clone run.
+gain_step, rx_tran and ir_drop take most of lnta_rx's and lnta_core's part.
