@@ -13,14 +13,15 @@ set wr_vecnames
 set wr_singlescale
 
 * the couplers settle over 30 ns, then the last whole 10 ns period is measured
-tran 5p 40n 0 5p
+* A 10 ps step reads the drop within 0.004 dB of a 5 ps step (tt, ss_cold, ss_hot).
+tran 10p 40n 0 10p
 let i_p = i(v.xrx.xcpl.vmix_p)
 let i_n = i(v.xrx.xcpl.vmix_n)
 wrdata blocker_alone.txt i_p i_n
 
 alterparam blocker=63.25m
 reset
-tran 5p 40n 0 5p
+tran 10p 40n 0 10p
 let i_p = i(v.xrx.xcpl.vmix_p)
 let i_n = i(v.xrx.xcpl.vmix_n)
 wrdata blocker_blocked.txt i_p i_n
