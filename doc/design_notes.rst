@@ -2046,7 +2046,7 @@ hr3_read_db and hr5_read_db give the plain readings. hr3_pin_db and
 hr5_pin_db give the rejection against the voltage at the RF pin, with the
 LNTA's response included.
 
-rx_preset runs 1.2 us. Its final values are the means over its own last
+rx_preset runs 1.0 us. Its final values are the means over its own last
 100 ns, and the post fails if any level moved by more than 2 mV against the
 100 ns before, or if an output common mode ends more than 30 mV from vcm.
 
@@ -2119,7 +2119,8 @@ A 1.2 us preset start had not stopped moving
   Between its last two 100 ns blocks out_p moved by 8.4 mV and cm_q by
   2.1 mV at tt, so the start's own final values were not known and the post
   failed. The preset start then ran 1.6 us and settled in 1.00 us at tt.
-  With the later path TIAs it runs 1.2 us and settles in 0.46 us at tt.
+  With the later path TIAs it ran 1.2 us and settled in 0.46 us at tt. It
+  now runs 1.0 us (section CI time).
 
 The output common modes ring after both starts
   Both starts show a ring of about 0.3 to 0.4 us period in the output common
@@ -2199,7 +2200,8 @@ A 64th of the LO period left the 3 LO and 5 LO residues too large
   hr_blocker of lnta_rx_hr now step at a 128th, which costs 22% more than a
   64th and is still 38% cheaper than the pulse LO. rx_preset, which reads
   only the start, and lnta_rx's transients, whose figures are the
-  fundamental's, keep the 64th.
+  fundamental's, keep the 64th. rx_tran and rf_noise of lnta_rx_hr have
+  since moved to a 96th (section CI time).
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
@@ -2603,3 +2605,102 @@ Blocker at 3 LO + 1 MHz on the wanted channel
   under its 20 dB lead at the pin, which is a 25% mixer's 9.5 dB for the
   3rd harmonic and the LNTA's roll-off from 960 MHz to 2.88 GHz. lnta_rx_hr
   put it 36 dB under the wanted tone.
+
+CI time
+~~~~~~~
+
+Most of the CPU time of signoff/rx_hr.toml goes into its three transients
+with the LO running: rx_tran (2 us from the supply ramp), rf_noise (1.7 us
+after its held-on analyses) and rx_preset. Every time point of the
+eight-phase receiver takes about 3.3 Newton iterations, and about two thirds
+of the time is the devices' load, so the cost of these runs follows their
+number of time points. We therefore cut time points and kept every row,
+corner, sample and fault. rx_preset ends sooner, rx_tran and rf_noise step
+at a 96th of the LO period instead of a 128th, and rf_blocker steps at
+10 ps instead of 5 ps.
+
+The CPU times below are user plus system time from ``/usr/bin/time``
+around ``signoff sim signoff/rx_hr.toml BENCH --corner CORNER --out DIR``,
+which includes the call's own check of the extracted core (about 52 s), or
+around ``ngspice -b run.sp`` in a copy of a sign-off run folder (marked
+hand), which does not. The decks are those of 5bc00a4 (before) and of
+53f59a2 (after), with the extracted core and the schematic mixer, TIAs and
+recombiner. The machine was shared with other simulations throughout, at a
+load average of 5 to 12 on its 8 cores and of 27 to 47 during the rx_preset
+run before the change, so single times carry some tens of percent of
+noise. The two rx_tran runs and the two rf_noise runs at tt ran side by
+side. The figures before at ss_cold and ss_hot come from the clean-clone CI
+run of 56e2a20, whose decks of these benches are those of 5bc00a4, and
+rx_tran's tt run before reproduced that run's figures exactly.
+
+====================  ==========  =========  ========================  ==================================  ==================================
+Bench, corner         CPU before  CPU after  Change                    Figures before                      Figures after
+====================  ==========  =========  ========================  ==================================  ==================================
+rx_tran, tt           870 s       696 s      step a 96th of the LO     hr3_db 61.26, hr5_db 62.25,         hr3_db 61.30, hr5_db 62.20,
+                                             period, not a 128th       gain 30.418 dB, settle 0.474 us,    gain 30.418 dB, settle 0.474 us,
+                                                                       power 33.402 mW                     power 33.402 mW
+rx_tran, ss_hot       not run     574 s      as at tt                  hr3_db 59.30, hr5_db 52.95,         hr3_db 59.30, hr5_db 52.85,
+                                  (hand)                               gain 28.662 dB, settle 0.542 us     gain 28.664 dB, settle 0.542 us
+rf_noise, tt          652 s       499 s      running transient on a    nf_db 3.7277, noise gain 3.0426,    nf_db 3.7284, noise gain 3.0445,
+                                             96th, not a 128th         gain 23.951 dB                      gain 23.951 dB
+rf_noise, ss_hot      not run     421 s      as at tt                  nf_db 5.0090, noise gain 3.3111,    nf_db 5.0092, noise gain 3.3122,
+                                  (hand)                               gain 23.141 dB                      gain 23.143 dB
+rx_preset, tt         406 s       298 s      run ends at 1.0 us,       settle 0.4594 us, last move         settle 0.4594 us, last move
+                                             not 1.2 us                0.02 mV                             0.06 mV
+rx_preset, ss_hot     not run     304 s      as at tt                  settle 0.6052 us, last move         settle 0.6063 us, last move
+                                                                       0.10 mV                             1.10 mV
+rf_blocker, tt        32.5 s      21.6 s     step 10 ps, not 5 ps      drop 0.2959 dB                      drop 0.2977 dB
+                      (hand)      (hand)
+rf_blocker, ss_cold   not run     19.9 s     as at tt                  drop 0.5773 dB                      drop 0.5803 dB
+                                  (hand)
+rf_blocker, ss_hot    not run     18.4 s     as at tt                  drop 0.4222 dB                      drop 0.4260 dB
+                                  (hand)
+====================  ==========  =========  ========================  ==================================  ==================================
+
+The gains are rx_tran's conversion gain and rf_noise's running conversion
+gain at 1 MHz, and rf_noise's noise gain is the root sum of squares of the
+four paths. The last move is the largest change of a settling level
+between the preset start's last two 100 ns blocks, which the post bounds at
+2 mV. Every row that these benches judge is met as before, and the nf row
+at ss_hot is missed by as much as before.
+
+A 96th of the LO period
+  A 96th (10.85 ps) still puts a whole number of steps into every LO slot.
+  The truncation error shortens some steps during the start, up to 0.46 us
+  at tt and 0.43 us at ss_hot, and from there every step of rx_tran is
+  exactly a 96th, so its measurement window (the last 1 us) lies on a
+  uniform grid as before. rf_noise starts from the held-on operating point,
+  and every step of its transient is a 96th. hr3_db and hr5_db of rx_tran
+  move by 0.1 dB at most, where a 64th had made the residues five to ten
+  times larger, and the image rejection, which no row bounds, by 0.8 dB at
+  tt and 0.5 dB at ss_hot. In rf_noise, nf_db moves by under 0.001 dB at both
+  corners. Its hr3_db and hr5_db move by up to 0.4 dB there, but they enter
+  F_fold at about 1e-6. The Newton iterations per time point stayed at
+  3.3, so the 25% fewer time points save about a fifth of each run.
+
+The end of the preset start
+  The preset start's figures at 1.0 us were first read from the 1.2 us runs
+  of the CI run at all four corners, cut at 1.0 us. On the same grid a
+  shorter run is exactly the beginning of the longer one. The settling moved
+  by one LO period at most (ss_cold and ss_hot), and the largest move over
+  the last two blocks was 1.10 mV (out_p at ss_hot) against the post's
+  2 mV. An end at 0.9 us moved the settling at ss_hot by five LO periods,
+  and an end at 0.8 us failed the 2 mV test at ss_cold and ss_hot, so the
+  run ends at 1.0 us. The runs of the table confirm the cut figures.
+
+What was not changed
+  Over the first 300 ns of the ramp start at tt (hand runs), ngspice's
+  bypass, reltol = 2e-3 and abstol = 1e-10 each left the Newton iterations
+  within 2.5% of the defaults and the CPU time unchanged, so no tolerance
+  was changed. rx_tran keeps its 2 us. Cut at 1.9 us, its window starts
+  in the tail of the start, and at ss_hot the floor rises from 35 to 44 uV
+  and hr5_db falls from 52.95 to 51.92 dB (41.3 dB when cut at 1.8 us).
+  rf_noise keeps its 0.7 us of settling (section Noise estimate).
+  rf_blocker keeps its 40 ns, because the couplers are still settling at
+  30 ns, where the drop at ss_cold reads 0.007 dB lower.
+
+Taking tt's times less the check for every corner, the three long
+transients take about 89 CPU-minutes for the four corners, against about
+118 before, and one run of rx_tran takes under 12 minutes alone. The short
+benches add about 10 CPU-minutes (hand runs at tt: loops 13 s, rf_balance,
+hr_weights and rf_ac under 2 s a run, before their posts).
