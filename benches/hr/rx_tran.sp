@@ -36,18 +36,17 @@ cload_in bb_in 0 2p
 cload_qp bb_qp 0 2p
 cload_qn bb_qn 0 2p
 
-* The maximum step is a 96th of the 960 MHz LO period. The LO has no
-* breakpoints, so from about 0.46 us on every step is exactly that long and
-* every LO slot in the window sees the same grid, which keeps the phases'
-* numerical errors alike. The 3 LO and 5 LO residues set the step: at a 64th
-* they read five to ten times larger at ss_hot than with the pulse LO, while
-* a 96th reads hr3_db and hr5_db within 0.1 dB of a 128th at tt and ss_hot.
+* The maximum step is a 128th of the 960 MHz LO period. The LO has no
+* breakpoints, so every step after the start is exactly that long and every
+* LO slot sees the same grid, which keeps the phases' numerical errors alike.
+* The residues of the 3 LO and 5 LO tones need the 128th: at a 64th they
+* read five to ten times larger at ss_hot than with the pulse LO.
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 2u 0 10.850694444444p
+tran 20p 2u 0 8.1380208333333p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
 .endc
 .end
