@@ -40,7 +40,8 @@ cload_qn bb_qn 0 2p
 * breakpoints, so every step after the start is exactly that long and every
 * LO slot sees the same grid, which keeps the phases' numerical errors alike.
 * The residues of the 3 LO and 5 LO tones need the 128th: at a 64th they
-* read five to ten times larger at ss_hot than with the pulse LO.
+* read five to ten times larger at ss_hot than with the pulse LO, and at a
+* 96th the truncation error still shortens steps in the window at ff_cold.
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n)
 set wr_vecnames
