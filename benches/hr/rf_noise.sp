@@ -129,11 +129,13 @@ destroy all
 * five tones. Its I and Q give every path's noise gain into I, by the
 * eight-phase symmetry. The window is the last 1 us, after 0.7 us of
 * settling from the held-on operating point, and the table starts 10 ns
-* before it. The maximum step is a 96th of the LO period, as in rx_tran.
-* Against a 128th it moves nf_db by under 0.001 dB at tt and ss_hot.
+* before it. The maximum step is a 96th of the LO period, which moves
+* nf_db by at most 0.002 dB against a 128th. trtol = 14 keeps the
+* truncation error from cutting steps below it, which at ff_cold shortened a
+* sixth of the window's steps, so every LO slot sees the same grid.
 alterparam running=1
 reset
-option klu
+option klu trtol=14
 alter @v.xrx.xtia_0.vin_probe_p[sin] = [ 0 1m 2e6 ]
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(source) v(xrx.vcm) v(xrx.p0_p) v(xrx.xtia_0.ota_p) v.xrx.xcpl.vmix_p#branch v.xrx.xcpl.vmix_n#branch
 tran 20p 1.7u 0.69u 10.850694444444p
