@@ -2200,8 +2200,8 @@ A 64th of the LO period left the 3 LO and 5 LO residues too large
   hr_blocker of lnta_rx_hr now step at a 128th, which costs 22% more than a
   64th and is still 38% cheaper than the pulse LO. rx_preset, which reads
   only the start, and lnta_rx's transients, whose figures are the
-  fundamental's, keep the 64th. rx_tran and rf_noise of lnta_rx_hr have
-  since moved to a 96th (section CI time).
+  fundamental's, keep the 64th. rf_noise of lnta_rx_hr has since moved to
+  a 96th, which rx_tran can't take (section CI time).
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
@@ -2615,68 +2615,88 @@ after its held-on analyses) and rx_preset. Every time point of the
 eight-phase receiver takes about 3.3 Newton iterations, and about two thirds
 of the time is the devices' load, so the cost of these runs follows their
 number of time points. We therefore cut time points and kept every row,
-corner, sample and fault. rx_preset ends sooner, rx_tran and rf_noise step
-at a 96th of the LO period instead of a 128th, and rf_blocker steps at
-10 ps instead of 5 ps.
+corner, sample and fault. rx_preset ends at 1.0 us instead of 1.2 us,
+rf_noise's running transient steps at a 96th of the LO period instead of a
+128th, and rf_blocker steps at 10 ps instead of 5 ps. rx_tran keeps its
+2 us on a 128th.
 
-The CPU times below are user plus system time from ``/usr/bin/time``
-around ``signoff sim signoff/rx_hr.toml BENCH --corner CORNER --out DIR``,
-which includes the call's own check of the extracted core (about 52 s), or
-around ``ngspice -b run.sp`` in a copy of a sign-off run folder (marked
-hand), which does not. The decks are those of 5bc00a4 (before) and of
-53f59a2 (after), with the extracted core and the schematic mixer, TIAs and
-recombiner. The machine was shared with other simulations throughout, at a
-load average of 5 to 12 on its 8 cores and of 27 to 47 during the rx_preset
-run before the change, so single times carry some tens of percent of
-noise. The two rx_tran runs and the two rf_noise runs at tt ran side by
-side. The figures before at ss_cold and ss_hot come from the clean-clone CI
-run of 56e2a20, whose decks of these benches are those of 5bc00a4, and
-rx_tran's tt run before reproduced that run's figures exactly.
+The CPU times are user plus system time from ``/usr/bin/time``. For
+``signoff sim signoff/rx_hr.toml BENCH --corner CORNER --out DIR`` the
+call's own check of the extracted core (about 52 s) is taken off, and the
+hand runs are ``ngspice -b run.sp`` in a copy of a sign-off run folder. The
+decks are those of 5bc00a4 (before) and of this change (after), with the
+extracted core and the schematic mixer, TIAs and recombiner. The machine
+was shared with other simulations throughout, at a load average of 5 to 12
+on its 8 cores and of 27 to 47 during the rx_preset run before the change,
+so single times carry some tens of percent of noise. The figures before at
+corners other than tt come from the clean-clone CI run of 56e2a20, whose
+decks of these benches are those of 5bc00a4, and the runs before at tt
+reproduced that run's figures exactly.
 
-====================  ==========  =========  ========================  ==================================  ==================================
-Bench, corner         CPU before  CPU after  Change                    Figures before                      Figures after
-====================  ==========  =========  ========================  ==================================  ==================================
-rx_tran, tt           870 s       696 s      step a 96th of the LO     hr3_db 61.26, hr5_db 62.25,         hr3_db 61.30, hr5_db 62.20,
-                                             period, not a 128th       gain 30.418 dB, settle 0.474 us,    gain 30.418 dB, settle 0.474 us,
-                                                                       power 33.402 mW                     power 33.402 mW
-rx_tran, ss_hot       not run     574 s      as at tt                  hr3_db 59.30, hr5_db 52.95,         hr3_db 59.30, hr5_db 52.85,
-                                  (hand)                               gain 28.662 dB, settle 0.542 us     gain 28.664 dB, settle 0.542 us
-rf_noise, tt          652 s       499 s      running transient on a    nf_db 3.7277, noise gain 3.0426,    nf_db 3.7284, noise gain 3.0445,
-                                             96th, not a 128th         gain 23.951 dB                      gain 23.951 dB
-rf_noise, ss_hot      not run     421 s      as at tt                  nf_db 5.0090, noise gain 3.3111,    nf_db 5.0092, noise gain 3.3122,
-                                  (hand)                               gain 23.141 dB                      gain 23.143 dB
-rx_preset, tt         406 s       298 s      run ends at 1.0 us,       settle 0.4594 us, last move         settle 0.4594 us, last move
-                                             not 1.2 us                0.02 mV                             0.06 mV
-rx_preset, ss_hot     not run     304 s      as at tt                  settle 0.6052 us, last move         settle 0.6063 us, last move
-                                                                       0.10 mV                             1.10 mV
-rf_blocker, tt        32.5 s      21.6 s     step 10 ps, not 5 ps      drop 0.2959 dB                      drop 0.2977 dB
-                      (hand)      (hand)
-rf_blocker, ss_cold   not run     19.9 s     as at tt                  drop 0.5773 dB                      drop 0.5803 dB
-                                  (hand)
-rf_blocker, ss_hot    not run     18.4 s     as at tt                  drop 0.4222 dB                      drop 0.4260 dB
-                                  (hand)
-====================  ==========  =========  ========================  ==================================  ==================================
+=====================  ==========  =========  ========================  ==================================  ==================================
+Bench, corner          CPU before  CPU after  Change                    Figures before                      Figures after
+=====================  ==========  =========  ========================  ==================================  ==================================
+rf_noise, tt           600 s       400 s      running transient on a    nf_db 3.7277, noise gain 3.0426,    nf_db 3.7284, noise gain 3.0454,
+                                   (hand)     96th, not a 128th, with   gain 23.951 dB                      gain 23.954 dB
+                                              trtol = 14
+rf_noise, ss_hot       not run     412 s      as at tt                  nf_db 5.0090, noise gain 3.3111,    nf_db 5.0088, noise gain 3.3116,
+                                   (hand)                               gain 23.141 dB                      gain 23.143 dB
+rf_noise, ss_cold      not run     418 s      as at tt                  nf_db 3.4972, noise gain 3.2642,    nf_db 3.4965, noise gain 3.2625,
+                                   (hand)                               gain 23.039 dB                      gain 23.040 dB
+rf_noise, ff_cold      not run     414 s      as at tt                  nf_db 2.7091, noise gain 2.6659,    nf_db 2.7108, noise gain 2.6727,
+                                   (hand)                               gain 23.967 dB                      gain 23.971 dB
+rx_preset, tt          354 s       246 s      run ends at 1.0 us,       settle 0.4594 us, last move         settle 0.4594 us, last move
+                                              not 1.2 us                0.02 mV                             0.06 mV
+rx_preset, ss_hot      not run     252 s      as at tt                  settle 0.6052 us, last move         settle 0.6063 us, last move
+                                                                        0.10 mV                             1.10 mV
+rf_blocker, tt         32.5 s      21.6 s     step 10 ps, not 5 ps      drop 0.2959 dB                      drop 0.2977 dB
+                       (hand)      (hand)
+rf_blocker, ss_cold    not run     19.9 s     as at tt                  drop 0.5773 dB                      drop 0.5803 dB
+                                   (hand)
+rf_blocker, ss_hot     not run     18.4 s     as at tt                  drop 0.4222 dB                      drop 0.4260 dB
+                                   (hand)
+=====================  ==========  =========  ========================  ==================================  ==================================
 
-The gains are rx_tran's conversion gain and rf_noise's running conversion
-gain at 1 MHz, and rf_noise's noise gain is the root sum of squares of the
-four paths. The last move is the largest change of a settling level
-between the preset start's last two 100 ns blocks, which the post bounds at
-2 mV. Every row that these benches judge is met as before, and the nf row
-at ss_hot is missed by as much as before.
+rf_noise's noise gain is the root sum of squares of the four paths, and its
+gain the running conversion gain at 1 MHz. The last move is the largest
+change of a settling level between the preset start's last two 100 ns
+blocks, which the post bounds at 2 mV. Every row that these benches judge
+is met as before, and the nf row at ss_hot is missed by as much as before.
 
-A 96th of the LO period
-  A 96th (10.85 ps) still puts a whole number of steps into every LO slot.
-  The truncation error shortens some steps during the start, up to 0.46 us
-  at tt and 0.43 us at ss_hot, and from there every step of rx_tran is
-  exactly a 96th, so its measurement window (the last 1 us) lies on a
-  uniform grid as before. rf_noise starts from the held-on operating point,
-  and every step of its transient is a 96th. hr3_db and hr5_db of rx_tran
-  move by 0.1 dB at most, where a 64th had made the residues five to ten
-  times larger, and the image rejection, which no row bounds, by 0.8 dB at
-  tt and 0.5 dB at ss_hot. In rf_noise, nf_db moves by under 0.001 dB at both
-  corners. Its hr3_db and hr5_db move by up to 0.4 dB there, but they enter
-  F_fold at about 1e-6. The Newton iterations per time point stayed at
-  3.3, so the 25% fewer time points save about a fifth of each run.
+A 96th of the LO period for rf_noise
+  A 96th (10.85 ps) still puts a whole number of steps (12) into every LO
+  slot. At tt, ss_cold and ss_hot every step of rf_noise's window was
+  exactly a 96th. At ff_cold the truncation error shortened 16459 of its
+  94225 steps to 0.86 to 0.99 of a 96th, and hr3_db and hr5_db, which
+  enter F_fold at about 1e-6, moved by 0.3 and 0.7 dB. ``option trtol=14``
+  before the transient lets the error estimate ask for a longer step than
+  the maximum, so every step of the window is a 96th again at every corner,
+  and hr3_db and hr5_db at ff_cold read within 0.02 dB of a 128th. nf_db
+  then moves by at most 0.002 dB. The Newton iterations per time point
+  stay at 3.3, so the 25% fewer time points save about a quarter of the
+  transient.
+
+A 96th of the LO period was not enough for rx_tran
+  The ramp start on a 96th read these figures against the 128th (hand runs
+  of copies of the CI run folders):
+
+  =========  ===============  ===============  ================  ======================
+  Corner     hr3_db           hr5_db           image rejection,  steps cut in the
+             128th, 96th      128th, 96th      dB, 128th, 96th   window on a 96th
+  =========  ===============  ===============  ================  ======================
+  tt         61.26, 61.30     62.25, 62.20     77.5, 78.3        none
+  ss_cold    60.80, 60.83     57.96, 57.65     76.2, 75.2        none
+  ss_hot     59.30, 59.30     52.95, 52.85     71.1, 70.6        none
+  ff_cold    60.83, 59.18     64.10, 63.78     78.7, 73.4        16300 of 93299
+  =========  ===============  ===============  ================  ======================
+
+  At ff_cold the truncation error shortened steps throughout the window,
+  the phases' grids differed and hr3_db fell by 1.7 dB. The run at tt took
+  644 s of CPU against 818 s on the 128th. rx_tran stays on a 128th. An
+  80th was worse, with 18884 of the window's 78339 steps cut and hr5_db
+  2.6 dB low already at tt. A 96th with trtol = 14, as rf_noise now runs,
+  was not tried on the ramp start, whose start would change at every
+  corner.
 
 The end of the preset start
   The preset start's figures at 1.0 us were first read from the 1.2 us runs
@@ -2699,8 +2719,8 @@ What was not changed
   rf_blocker keeps its 40 ns, because the couplers are still settling at
   30 ns, where the drop at ss_cold reads 0.007 dB lower.
 
-Taking tt's times less the check for every corner, the three long
-transients take about 89 CPU-minutes for the four corners, against about
-118 before, and one run of rx_tran takes under 12 minutes alone. The short
-benches add about 10 CPU-minutes (hand runs at tt: loops 13 s, rf_balance,
-hr_weights and rf_ac under 2 s a run, before their posts).
+Taking tt's times for every corner, the three long transients take about
+100 CPU-minutes for the four corners, against about 118 before, and one run
+of rx_tran takes under 14 minutes alone. The short benches add about
+10 CPU-minutes (hand runs at tt: loops 13 s, rf_balance, hr_weights and
+rf_ac under 2 s a run, before their posts).

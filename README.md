@@ -401,7 +401,7 @@ so the figures near 60 dB are known to a few dB.
 CI takes longer than its aims. The clean-clone run of commit e6d9767 took
 3109 s of wall time and 341 CPU-minutes on 8 cores, against 30 minutes and
 200 CPU-minutes, because both receivers' long transients run at four
-corners (lnta_rx_hr's ramp start needs a step of a 96th of the LO period
+corners (lnta_rx_hr's ramp start needs a step of a 128th of the LO period
 for its harmonic residues). On a machine with two cores that is about three
 hours, past CI's limit.
 
