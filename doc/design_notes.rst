@@ -2490,29 +2490,62 @@ the channel. Its record, clocked_noise_gain (benches/hr/clocked_noise_gain.sp,
 for 25.7 us from its operating point and fits every tone over the last
 25 us. Each path's Vin_probe_p carries 1 mV at a tone of its own (40, 80,
 120 and 160 kHz for paths 0, 45, 90 and 135), path 0's Vin_probe_n carries
-rf_noise's 2 MHz, and the source carries -50 dBm at LO + 200 kHz, just
+rf_noise's 2 MHz, and the source carries -70 dBm at LO + 200 kHz, just
 above the channel, and at LO + 1 MHz. The record reads each path's gain
 into I, and beside it the gain that path 0's own gains into I and Q give by
 the eight-phase symmetry. ``receiver_measure.hr_noise_gain`` sets rf_noise's
 figures of the same corner beside them, and takes rf_noise's F_bb again with
 the record's root sum of squares and conversion gain in place of its own.
 The target fails where rf_noise's root sum of squares or its F_bb reads
-below the record. The runs are ``signoff sim signoff/rx_hr.toml BENCH
---corner CORNER`` on 16cea47, with rf_noise's runs of the table above.
+below the record. The figures below come from ``signoff sim
+signoff/rx_hr.toml clocked_noise_gain --corner tt,ss_hot -j 2`` and
+``signoff sim signoff/rx_hr.toml rf_noise --corner tt,ss_hot -j 2`` on
+5bc00a4 (extracted core, the path TIAs of section Path TIAs, rf_noise's
+running transient still on a 128th of the LO period), with the target's
+post run on their folders.
 
-HR_RECORD_TABLE
+=======  ===============================  ======  ===========  ========  ==============
+Corner   Figure                           Record  From path 0  rf_noise  rf_noise
+                                                                         against record
+=======  ===============================  ======  ===========  ========  ==============
+tt       noise gain, path 0               1.470   1.470        1.853     +26.0%
+tt       noise gain, path 45              1.836   1.838        1.889     +2.9%
+tt       noise gain, path 90              1.135   1.129        1.094     -3.6%
+tt       noise gain, path 135             0.246   0.242        1.030     +319%
+tt       noise gain, root sum of squares  2.623   2.621        3.043     +16.0%
+tt       noise gain, path 0 at 2 MHz      1.839                1.853     +0.7%
+tt       conversion gain at 200 kHz, dB   23.68                23.84     +0.16 dB
+tt       conversion gain at 1 MHz, dB     23.97                23.95     -0.02 dB
+tt       F_bb                             0.326                0.399     +22.4%
+ss_hot   noise gain, path 0               1.642   1.642        2.034     +23.9%
+ss_hot   noise gain, path 45              2.091   2.103        1.990     -4.8%
+ss_hot   noise gain, path 90              1.329   1.332        1.159     -12.8%
+ss_hot   noise gain, path 135             0.243   0.220        1.233     +406%
+ss_hot   noise gain, root sum of squares  2.982   2.990        3.311     +11.0%
+ss_hot   noise gain, path 0 at 2 MHz      2.037                2.034     -0.1%
+ss_hot   conversion gain at 200 kHz, dB   22.91                23.06     +0.15 dB
+ss_hot   conversion gain at 1 MHz, dB     23.14                23.14     -0.00 dB
+ss_hot   F_bb                             0.604                0.692     +14.7%
+=======  ===============================  ======  ===========  ========  ==============
 
-The symmetry holds in the channel: paths 45 and 90 read within 0.1% of
+The symmetry holds in the channel: paths 45 and 90 read within 0.6% of
 what path 0's gains give, and path 135, whose gain into I is the smallest,
-within 0.03. rf_noise's root sum of squares at 2 MHz reads 12.9% above the
-channel at tt. The running conversion gain falls by 0.89 dB from 1 MHz to
-200 kHz at tt, more than path 0's held-on transimpedance (0.60 dB), so
-rf_noise's figure for the channel reads 0.28 dB high and its R_F and
-recombiner parts about 6% low. The noise gain's excess outweighs that, and
-F_bb with the record's gains reads 0.302 at tt against rf_noise's 0.344.
-Path 0's gain at 2 MHz agrees with rf_noise's within 0.3%, so rf_noise's
-0.7 us of settling is enough for it. The record costs about 109 CPU-minutes
-a corner, and the target runs its corners one after another.
+within 0.023. The single paths' noise gains move a lot between the channel
+and rf_noise's 2 MHz, but the root sum of squares, which is what the four
+like OTAs' noise follows, reads 16.0% (tt) and 11.0% (ss_hot) higher at
+2 MHz than in the channel. The running conversion gain falls by 0.29 dB
+(tt) and 0.23 dB (ss_hot) from 1 MHz to 200 kHz, so rf_noise's figure for
+the channel reads 0.15 to 0.16 dB high, and its R_F and recombiner parts
+about 4% low. The noise gain's excess outweighs that, and F_bb with the
+record's gains reads 0.326 at tt and 0.604 at ss_hot against rf_noise's
+0.399 and 0.692, so the estimate errs high. With the record's F_bb the
+noise figure at ss_hot would read 4.89 dB, still over the row's 4.5 dB.
+Path 0's gain at 2 MHz agrees with rf_noise's within 0.7%, so rf_noise's
+0.7 us of settling is enough for it. The record took about 115 (tt) and
+100 (ss_hot) CPU-minutes on a shared machine, and the target runs its
+corners one after another, because two calls of one bench at once share a
+run folder. The first run of the record, at tt on 16cea47 with the earlier
+path TIAs and -50 dBm RF tones, read F_bb 0.302 against rf_noise's 0.344.
 
 Path 90's held-on gain into I is zero
   The first post read path 90's OTA at I like the others, and at tt it gave

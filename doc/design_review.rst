@@ -436,6 +436,8 @@ also concern lnta_rx.
        it from the same bench.
      - The record ``make clocked_noise_gain`` (lnta_rx) beside rf_noise's
        figure, and the running noise gain of every path in rf_noise of
-       lnta_rx_hr. Its own record (``make hr_noise_gain``) has given no
-       figure on the final path TIAs yet: its one run at tt, on the earlier
-       TIAs, failed its steadiness check.
+       lnta_rx_hr. Its own record (``make hr_noise_gain``), run at tt and
+       ss_hot on the final path TIAs, reads the four paths' root sum of
+       squares 11 to 16% under rf_noise's and F_bb 0.326 and 0.604 against
+       rf_noise's 0.399 and 0.692, so the estimate errs high (*Design
+       notes*, section Second top level, Noise estimate).
