@@ -3024,9 +3024,41 @@ A 96th of the LO period was not enough for rx_tran
   the phases' grids differed and hr3_db fell by 1.7 dB. The run at tt took
   644 s of CPU against 818 s on the 128th. rx_tran stays on a 128th. An
   80th was worse, with 18884 of the window's 78339 steps cut and hr5_db
-  2.6 dB low already at tt. A 96th with trtol = 14, as rf_noise now runs,
-  was not tried on the ramp start, whose start would change at every
-  corner.
+  2.6 dB low already at tt.
+
+A 96th with trtol = 14 was not enough for rx_tran either
+  The ramp start was then run on a 96th with ``option trtol=14`` before the
+  transient, as rf_noise runs (``signoff sim signoff/rx_hr.toml rx_tran
+  --corner tt,ss_cold -j 2`` and then ss_hot,ff_cold, on 8e02b23 with the deck
+  changed, extracted core and schematic baseband). The figures on the 128th
+  are those of the clean-clone CI run of 56e2a20, whose deck is unchanged.
+
+  =========  ==============  ==============  ==============  ===============  ==========  ========
+  Corner     hr3_db,         hr5_db,         image           conversion       steps cut   CPU s a
+             128th / 96th    128th / 96th    rejection, dB   gain, dB         in the      run, 96th
+                                                                              window
+  =========  ==============  ==============  ==============  ===============  ==========  ========
+  tt         61.26 / 61.10   62.25 / 62.30   77.48 / 77.84   30.418 / 30.420  none        603
+  ss_cold    60.80 / 60.71   57.96 / 57.75   76.15 / 75.58   28.874 / 28.869  none        603
+  ss_hot     59.30 / 59.24   52.95 / 53.00   71.07 / 71.71   28.662 / 28.661  none        629
+  ff_cold    60.83 / 60.78   64.10 / 63.94   78.67 / 79.84   31.247 / 31.251  none        629
+  =========  ==============  ==============  ==============  ===============  ==========  ========
+
+  trtol = 14 kept every step of the window at exactly a 96th at every
+  corner (92160 steps), apart from the last, which ends the run at 2 us as
+  it does on the 128th. hr3_db and hr5_db stayed within 0.21 dB of the
+  128th. settle_us was unchanged at every corner, power_mw moved by at most
+  0.001 mW, cm_offset_mv by 0.003 mV, the transfers at 2 and 3 MHz by
+  0.003 dB, the tones' mixer currents by at most 1.0% (5 LO at ss_cold),
+  and the largest 100 ns move in the window by 0.009 mV (1.12 mV at ff_cold
+  against the post's 10 mV). The image rejection at ff_cold rose by 1.17 dB,
+  over the 1 dB that was asked of it, and hr3_read_db at ss_hot fell by
+  0.45 dB, over the 0.3 dB asked of the plain readings, so rx_tran stays on
+  a 128th. The CPU time is user plus system time of each pair of corners
+  side by side, less the call's 52 s check, halved. It compares with 818 s
+  on the 128th at tt, so the change would have saved about 14 CPU-minutes
+  over the four corners. The machine carried other work at a load average
+  of 3.8 to 5.7 on its 8 cores.
 
 The end of the preset start
   The preset start's figures at 1.0 us were first read from the 1.2 us runs
