@@ -2760,14 +2760,14 @@ rx, gain_logic                1     2             2             0.0       0.0   
 rx, check of the core         1     40            40            0.7       0.7
 rx, fault tia_feedback_width  4     83            47            5.5       3.1       2.7
 rx, the other two faults      5     1             1             0.1       0.1       1.2
-lnta_core, ir_drop            4     411           289           27.4      19.3      145.3
+lnta_core, ir_drop            4     411           168           27.4      11.2      145.3
 make rc_extract               3                   177                     8.8
 lnta_core, core_ac            4     5.5           5.5           0.4       0.4       2.3
 lnta_core, pex, lvs, drc      1     about 180     about 180     3.0       3.0       3.0
 lnta_core, its fault          1     about 200     about 200     3.3       3.3       3.3
 make test                     1     220           165           3.7       2.8       16.3
 build, netlists to model      1     71            71            1.2       1.2       1.2
-rx and lnta_core, total                                         158.3     146.3
+rx and lnta_core, total                                         158.3     138.2
 rx_hr, rx_tran                4                                                     195.8
 rx_hr, rf_noise               4                                                     179.7
 rx_hr, rx_preset              4                                                     123.4
@@ -2829,7 +2829,45 @@ ir_drop, ss_hot                 307     the same, with the hrhc extraction     i
 make test               220     165     wrdata tables read by numpy's parser,  576 passed before, 582 after
                                         one BLAS thread, and rx_tran's tests
                                         on the shorter ramp start
+ir_drop, tt and ss_hot  642     376     both receiver runs start from six      identical at the six digits printed,
+                                        nodesets, the network is written with  drop_mv 1.77531 and 1.55,
+                                        short node names, and the post runs    gm_ms 45.389 and 31.0819,
+                                        on one BLAS thread (signoff sim, one   gm_no_contacts_ms 47.0525 and
+                                        call for both corners after, one call  32.5294, gm_c_ms 52.5679 and
+                                        a corner before)                       37.0481
 ======================  ======  ======  =====================================  ====================================
+
+ir_drop's time went into three runs of the resistance-extracted core (the
+other two, on the capacitance-only core, take about 4 s each). ngspice's
+``rusage`` on copies of the tt run folder of a592302 gave the table below
+(the last row is the run's wall time in the ``signoff sim`` call).
+
+==========================  =========  ================  ===============
+Run                         Total, s   Netlist loading   Analysis
+==========================  =========  ================  ===============
+op_rc, core alone           51         41                3.5 (9 steps)
+ac_rc, core_ac              94         43                46.5 (403 steps)
+ac_rc_no_contacts, core_ac  105        not read          not read
+==========================  =========  ================  ===============
+
+The loading time is ngspice's front end, which scans every element line
+once for each ``.param`` of the kit. The same 322 thousand resistors load
+in 2 s without the kit, and the scan costs less on a shorter line. The
+receiver's operating point needs 100 plain Newton steps and then 300 of
+gmin stepping, which on 206 thousand equations cost 46 s. Started from the
+four TIA outputs and the two TIA bias inputs, as the capacitance-only
+ac_c run finds them, it converges in 10 or 11 steps (3.8 s) at tt and
+ss_hot. At ss_hot the two bias inputs alone still led to gmin stepping.
+A nodeset is only a starting point, so the operating point is the same and
+every figure prints the same digits. Should a corner still need gmin
+stepping, the run only takes longer. Node names such as n4711 in place of
+Magic's a_1039_n125.n40 shortened op_rc from 51 to 44 s. The gate
+resistance solves took 45 CPU-seconds in numpy's spinning threads, against
+0.5 s on one thread.
+
+With these cuts a run at tt spends about 23 s in Python, 44 s in op_rc,
+41 s in ac_rc and 53 s in ac_rc_no_contacts, so the loading of the three
+large netlists is now most of it. ``make rc_extract`` was not changed.
 
 The ramp start of rx_tran settles in at most 1.12 us from t = 0 (ss_cold),
 and the preset start in at most 1.04 us. With runs of 2.4 and 2.3 us, each
@@ -2872,12 +2910,24 @@ A parallel build
   target after another, because Magic's layout and the core's extraction
   form one chain that takes most of the time.
 
-The parse of the resistance-extracted core
-  ngspice spends 35 s of op_rc's 43 s reading the 322 thousand resistors of
-  Magic's network with the kit's models loaded, against 3.5 s without them.
-  Short node names cut that parse by about a quarter on a sample of 50
-  thousand resistors, which would save about 2 CPU-minutes over the four
-  corners. This was not pursued.
+One deck for ir_drop's three large runs
+  An op, then core_ac's ac, then the contact stacks shorted by ``alter`` and
+  the ac again, in one ngspice run, read the network once. Each analysis
+  after the first took about 70 s more than the analysis itself, because
+  ngspice set the circuit up again and spent the time in a linked-list
+  search over its nodes (perf on the stripped binary). That is more than a
+  second load, so ir_drop keeps one analysis a run.
+
+Nodesets on every node outside the core
+  All 91 such nodes from ac_c's operating point gave 10 Newton steps, but
+  each step then took 1.5 s, because ngspice handles every nodeset with a
+  pass over all the nodes. Six are set.
+
+Star-mesh elimination of the network's inner nodes
+  Almost every unlabelled node of the network joins three resistors whose
+  far ends are not joined to each other. Eliminating them where no
+  resistor is added leaves 274 thousand of the 322 thousand resistors,
+  which was not worth a netlist that differs from Magic's.
 
 Schedule
 ~~~~~~~~

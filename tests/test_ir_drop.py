@@ -69,6 +69,21 @@ def test_shorted_stacks_keep_the_rails():
     assert "floating" not in text.lower()
 
 
+def test_short_names_reach_every_piece_and_device():
+    extracted = network("ir_drop_network")
+    names = ir_drop.short_names(extracted)
+    assert "vdd.t1" in names and "vdd.n1" in names and "vdd" not in names and "vss" not in names
+    assert len(set(names.values())) == len(names)
+    lines = rc.subcircuit(extracted, "lnta_core_rc", ["vdd", "vss", "in", "out"], names=names).splitlines()
+    assert f"r1 vdd {names['vdd.n1']} 2" in lines
+    device = f"x1 {names['out']} {names['in']} {names['vdd.t1']} {names['vdd.t3']} sky130_fd_pr__pfet_01v8_lvt"
+    assert any(line.startswith(device) for line in lines)
+    assert not any(word in names for line in lines[1:-1] for word in line.split()[1:3])
+
+    values = {f"v(xcore.{names['vdd.n1']})": 1.79, "v(vdd)": 1.8}
+    assert ir_drop.core_voltages(values, extracted, names) == {"vdd.n1": 1.79, "vdd": 1.8}
+
+
 def test_port_missing_from_the_netlist_fails():
     with pytest.raises(MeasurementError, match="rf_fb"):
         rc.subcircuit(network("ir_drop_network"), "lnta_core_rc", ["vdd", "vss", "rf_fb"])

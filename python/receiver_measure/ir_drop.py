@@ -70,6 +70,13 @@ quit -noprompt
 # times faster than the default solver on the resistance-extracted core.
 SOLVER = ".option klu"
 
+# Started from the TIAs' outputs and bias inputs at the capacitance-only
+# run's values, the receiver with the resistance-extracted core converges in
+# about ten Newton steps, where the default start takes 400 with gmin
+# stepping (the bias inputs alone were enough at tt but not at ss_hot). Each
+# nodeset costs a pass over every node at each step, so only these six are set.
+START_NODES = ("bb_ip", "bb_in", "bb_qp", "bb_qn", "xrx.ib_i", "xrx.ib_q")
+
 TRANSIENT_OP = re.compile(r"transient op", re.I)
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
@@ -237,12 +244,16 @@ def read_operating_point(path):
         raise MeasurementError(f"{path} holds a value that is not a number") from None
 
 
-def core_voltages(values, network):
-    """Node voltages of the instance xcore, with its ports on the deck's own nets."""
+def core_voltages(values, network, names=None):
+    """Node voltages of the instance xcore, with its ports on the deck's own nets.
+
+    names maps a node to the name that the subcircuit gives it.
+    """
     top = {port: JOINED.get(port, port) for port in PORTS}
+    names = names or {}
     voltages = {}
     for node in network.nodes():
-        key = f"v({top[node]})" if node in top else f"v(xcore.{node})"
+        key = f"v({top[node]})" if node in top else f"v(xcore.{names.get(node, node)})"
         if key in values:
             voltages[node] = values[key]
     return voltages
@@ -312,19 +323,49 @@ def receiver_on(folder, cell):
     return held_on_file
 
 
-def core_gm_ms(folder, name, header, netlist, cell):
-    """Gm at 960 MHz of the core_ac testbench with the given core."""
+def core_gm_ms(folder, name, header, netlist, cell, nodesets=None, op_raw=None):
+    """Gm at 960 MHz of the core_ac testbench with the given core.
+
+    With op_raw given, the run writes the operating point there first. ngspice
+    sets the circuit up again for a second analysis, which takes over a
+    minute on the resistance-extracted core, so only the small decks do this.
+    """
     deck = CORE_AC.read_text().split("\n", 1)[1]
     held_on = receiver_on(folder, cell)
     if str(HELD_ON) not in deck:
         raise MeasurementError(f"{CORE_AC} does not include {HELD_ON}")
-    text = (f"* {name}: core_ac with {cell}\n.include \"{header}\"\n.include \"{netlist}\"\n{SOLVER}\n"
-            + absolute_includes(deck, {str(HELD_ON): held_on}))
+    deck = absolute_includes(deck, {str(HELD_ON): held_on})
+    if op_raw is not None:
+        if len(re.findall(r"(?im)^\.control\s*$", deck)) != 1:
+            raise MeasurementError(f"{CORE_AC} does not hold exactly one control block")
+        deck = re.sub(r"(?im)^\.control\s*$", f".control\nop\nset filetype=ascii\nwrite {op_raw}", deck)
+    nodeset = ""
+    if nodesets:
+        nodeset = ".nodeset " + " ".join(f"v({node})={value:.12g}" for node, value in nodesets.items()) + "\n"
+    text = f"* {name}: core_ac with {cell}\n.include \"{header}\"\n.include \"{netlist}\"\n{SOLVER}\n{nodeset}" + deck
     run_deck(folder, name, text)
     printed = re.findall(rf"(?m)^gm_ms = {NUMBER}\s*$", (folder / f"{name}.log").read_text(errors="replace"))
     if len(printed) != 1:
         raise MeasurementError(f"{name} printed gm_ms {len(printed)} times; see {folder / name}.log")
     return float(printed[0])
+
+
+def start_nodesets(point, name):
+    try:
+        return {node: point[f"v({node})"] for node in START_NODES}
+    except KeyError as missing:
+        raise MeasurementError(f"{name} wrote no voltage {missing}") from None
+
+
+def short_names(network):
+    """A short name for every node of the network and its devices but the ports."""
+    nodes = set(network.nodes())
+    for element in network.lines:
+        if isinstance(element, str) and element.lower().startswith("x"):
+            words = element.split()
+            model_at = next(index for index, word in enumerate(words) if word.lower().startswith("sky130_"))
+            nodes.update(word.lower() for word in words[1:model_at])
+    return {node: f"n{index}" for index, node in enumerate(sorted(nodes - set(PORTS)))}
 
 
 # Figures
@@ -424,12 +465,17 @@ def figures(folder, corner, header, netlist):
     # 31 fF over the pieces, against 16 fF in the capacitance-only extraction).
     # The sign-off extraction's capacitors, on the port nodes, take their place,
     # so that the two Gm figures differ by the resistance alone.
+    # Short node names, because ngspice reads each line of the network once
+    # for every parameter of the kit, and its 322 thousand resistors take
+    # most of each run. Magic's names (vdd.t12, a_1039_n125.n40) are kept
+    # for the ports alone.
     capacitors = signoff_capacitors(netlist)
+    names = short_names(network)
     rc_netlist = folder / f"{RC_CELL}.spice"
-    rc_netlist.write_text(rc.subcircuit(network, RC_CELL, PORTS, capacitors=capacitors))
+    rc_netlist.write_text(rc.subcircuit(network, RC_CELL, PORTS, capacitors=capacitors, names=names))
     shorted = rc.stack_resistors(network, [stack for pieces in stacks.values() for stack in pieces])
     no_contacts = folder / f"{RC_CELL}_no_contacts.spice"
-    no_contacts.write_text(rc.subcircuit(network, RC_CELL, PORTS, shorted, capacitors))
+    no_contacts.write_text(rc.subcircuit(network, RC_CELL, PORTS, shorted, capacitors, names))
 
     # core alone at DC
     rc_point = operating_point(folder, "op_rc", header, rc_netlist, RC_CELL)
@@ -437,14 +483,16 @@ def figures(folder, corner, header, netlist):
     values = {"current_ma": core_current_ma(rc_point, "op_rc"), "current_c_ma": core_current_ma(c_point, "op_c")}
     for supply in rc.SUPPLIES:
         values[f"{supply}_pins"] = network.labels[supply]
-    voltages = core_voltages(rc_point, network)
+    voltages = core_voltages(rc_point, network, names)
     values.update(rc.drop_figures(stacks, voltages))
     write_stacks(folder / "ir_drop_stacks.csv", stacks, voltages, network.positions)
 
     # Gm with the core_ac load
-    values["gm_ms"] = core_gm_ms(folder, "ac_rc", header, rc_netlist, RC_CELL)
-    values["gm_c_ms"] = core_gm_ms(folder, "ac_c", header, netlist, CELL)
-    values["gm_no_contacts_ms"] = core_gm_ms(folder, "ac_rc_no_contacts", header, no_contacts, RC_CELL)
+    gm_c = core_gm_ms(folder, "ac_c", header, netlist, CELL, op_raw="ac_c_op.raw")
+    nodesets = start_nodesets(read_operating_point(folder / "ac_c_op.raw"), "ac_c")
+    values["gm_ms"] = core_gm_ms(folder, "ac_rc", header, rc_netlist, RC_CELL, nodesets)
+    values["gm_c_ms"] = gm_c
+    values["gm_no_contacts_ms"] = core_gm_ms(folder, "ac_rc_no_contacts", header, no_contacts, RC_CELL, nodesets)
     # both losses are shares of the capacitance-only Gm, so the contacts' part is a part of the whole
     values["gm_loss_pct"] = (values["gm_c_ms"] - values["gm_ms"]) / values["gm_c_ms"] * 100
     values["contact_gm_loss_pct"] = (values["gm_no_contacts_ms"] - values["gm_ms"]) / values["gm_c_ms"] * 100

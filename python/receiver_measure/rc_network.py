@@ -146,10 +146,11 @@ def read_extraction(netlist, nodes):
     return network
 
 
-def subcircuit(network, name, ports, shorted=(), capacitors=None):
+def subcircuit(network, name, ports, shorted=(), capacitors=None, names=None):
     """The flat netlist as one subcircuit, with the resistors in shorted set to SHORT_OHM.
 
     With capacitors given, those lines stand in place of the network's own.
+    names maps a node to the name written for it, a device's nodes as well.
     """
     used = {word.lower() for element in network.lines if isinstance(element, str) for word in element.split()[1:]}
     used |= network.nodes()
@@ -157,13 +158,21 @@ def subcircuit(network, name, ports, shorted=(), capacitors=None):
     if missing:
         raise MeasurementError(f"the extracted netlist has no net {missing[0]} for the port of {name}")
     shorted = set(shorted)
+    names = names or {}
     body = []
     for element in network.lines:
         if isinstance(element, Resistor):
             ohms = SHORT_OHM if element.name in shorted else element.ohms
-            body.append(f"{element.name} {element.ends[0]} {element.ends[1]} {ohms:.9g}")
-        elif capacitors is None or not element.lower().startswith("c"):
-            body.append(element)
+            first, second = (names.get(end, end) for end in element.ends)
+            body.append(f"{element.name} {first} {second} {ohms:.9g}")
+        elif element.lower().startswith("x"):
+            words = element.split()
+            model_at = next(index for index, word in enumerate(words) if word.lower().startswith("sky130_"))
+            nodes = [names.get(word.lower(), word) for word in words[1:model_at]]
+            body.append(" ".join([words[0], *nodes, *words[model_at:]]))
+        elif capacitors is None:
+            words = element.split()
+            body.append(" ".join([words[0], *(names.get(word.lower(), word) for word in words[1:3]), *words[3:]]))
     if capacitors is not None:
         body.extend(capacitors)
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}", ""])
