@@ -2835,6 +2835,10 @@ ir_drop, tt and ss_hot  642     376     both receiver runs start from six      i
                                         on one BLAS thread (signoff sim, one   gm_no_contacts_ms 47.0525 and
                                         call for both corners after, one call  32.5294, gm_c_ms 52.5679 and
                                         a corner before)                       37.0481
+ir_drop, ss_cold and            574     the same, one call for both corners    identical to 56e2a20 at both,
+ff_cold                                                                        drop_mv 1.8277 and gm_ms 63.24
+                                                                               at ff_cold, gm_ms 32.7108 at
+                                                                               ss_cold
 ======================  ======  ======  =====================================  ====================================
 
 ir_drop's time went into three runs of the resistance-extracted core (the
@@ -2859,8 +2863,12 @@ four TIA outputs and the two TIA bias inputs, as the capacitance-only
 ac_c run finds them, it converges in 10 or 11 steps (3.8 s) at tt and
 ss_hot. At ss_hot the two bias inputs alone still led to gmin stepping.
 A nodeset is only a starting point, so the operating point is the same and
-every figure prints the same digits. Should a corner still need gmin
-stepping, the run only takes longer. Node names such as n4711 in place of
+every figure prints the same digits. ss_cold starts as well, but ff_cold
+still falls back to gmin stepping in both runs of the resistance-extracted
+core. There the capacitance-only run needs 773 steps, and nodesets on all
+91 nodes outside the core still left 450 to 526, so ff_cold is now the
+slowest corner (about 360 CPU-seconds against 168 at tt, estimated from
+the two calls). Node names such as n4711 in place of
 Magic's a_1039_n125.n40 shortened op_rc from 51 to 44 s. The gate
 resistance solves took 45 CPU-seconds in numpy's spinning threads, against
 0.5 s on one thread.
