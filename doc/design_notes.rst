@@ -2835,8 +2835,8 @@ ir_drop, tt and ss_hot  642     376     both receiver runs start from six      i
                                         on one BLAS thread (signoff sim, one   gm_no_contacts_ms 47.0525 and
                                         call for both corners after, one call  32.5294, gm_c_ms 52.5679 and
                                         a corner before)                       37.0481
-ir_drop, ss_cold and            574     the same, one call for both corners    identical to 56e2a20 at both,
-ff_cold                                                                        drop_mv 1.8277 and gm_ms 63.24
+ir_drop, cold corners           574     the same (ss_cold and ff_cold, one     identical to 56e2a20 at both,
+                                        call for both corners)                 drop_mv 1.8277 and gm_ms 63.24
                                                                                at ff_cold, gm_ms 32.7108 at
                                                                                ss_cold
 ======================  ======  ======  =====================================  ====================================
