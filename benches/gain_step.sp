@@ -96,14 +96,19 @@ aenable [seg_en_1_d seg_en_0_d] [seg_en_1_drive seg_en_0_drive] enable_out
 renable_1 seg_en_1_drive seg_en_1 500
 renable_0 seg_en_0_drive seg_en_0 500
 
-* The maximum step is 100 ps, as in clocked_noise_gain. At 50 ps the three
-* steps read within 0.015 dB and the conversion gains within 0.03 dB of these
-* at tt (Design notes, section Gain steps).
+* The maximum step is 100 ps, as in clocked_noise_gain. At 50 ps and xtrtol 7
+* the three steps read within 0.015 dB and the conversion gains within
+* 0.03 dB of these at tt (Design notes, section Gain steps).
 * XSPICE lowers trtol from 7 to 1 for the whole circuit once any A device is
-* in it, which makes the run slower and its time steps unlike every other
-* bench's; xtrtol keeps the default.
+* in it, and xtrtol sets it. At 7 the truncation error held the steps between
+* the LO's breakpoints to 5 to 20 ps, with 67 time points an LO period and a
+* seventh of the steps rejected. At 100 it cuts no step, so the breakpoints
+* and the maximum step set the grid (43 points a period). The steps, gains
+* and settling then read within 0.003 dB, 0.007 dB and 0.001 us of the run at
+* 7 at tt, and within 0.010 dB, 0.014 dB and 0.006 us at ss_hot (Design
+* notes, section CI time).
 .control
-set xtrtol=7
+set xtrtol=100
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd)
 tran 130.2083333p $&stop 0 $&max_step
 

@@ -1026,6 +1026,18 @@ CI ran 34 minutes once signoff/rx_hr.toml joined it
   run waits for a free slot (rf_noise, rx_tran, model and the other three
   gain_step runs fill the sixteen) and then runs on alone at the end. Not fixed yet.
 
+The truncation error still cut rx_tran's steps at the LO edges
+  rx_tran's deck held that every step past the start was a 64th of the LO
+  period. The time column of the clean-clone run of 56e2a20 shows 68 steps
+  an LO period at tt, because the truncation error cut the five steps across
+  each raised-cosine edge to 0.6 to 0.9 of a 64th, and 11% of the steps
+  tried were rejected. At ss_hot and ff_cold the four slots of a period were
+  not cut alike (66 and 69.5 steps a period, with unlike counts of short
+  steps in the four quarters), and the image rejection read 54.3 and 39.3 dB
+  against 83.5 dB at tt. rx_tran now raises trtol to 100, so the truncation
+  error cuts no step, and it steps at a 48th of the period. ss_hot then
+  reads 75.2 dB (section CI time).
+
 Behavioural model
 -----------------
 
@@ -1125,8 +1137,9 @@ XSPICE devices lowered trtol for the whole receiver
   ngspice sets trtol to 1 for the whole circuit once it holds any XSPICE A
   device, here the bridges and d_cosim, while every other bench runs at the
   default of 7. The run log says so ("Reducing trtol to 1 for xspice 'A'
-  devices"). ``set xtrtol=7`` before the transient keeps the default, so
-  gain_step takes its time steps as rx_tran does.
+  devices"). ``set xtrtol=7`` before the transient kept the default, so
+  gain_step took its time steps as rx_tran did. It is now 100, as rx_tran's
+  trtol is (Time step of gain_step).
 
 Slow start with the LO held low at the operating point
   With every LO phase low at t = 0, all mixer switches are off at the
@@ -1200,6 +1213,14 @@ Time step of gain_step
   full-gain conversion gain 31.074 against 31.048 dB and the worst settling
   0.597 against 0.594 us. The 50 ps run took 11.8 minutes against 10.6,
   so the maximum step sets few of the time points.
+
+  The truncation error set them. At xtrtol 7 the run took 67 time points an
+  LO period, most of them 5 to 10 ps apart, and rejected a seventh of the
+  steps it tried. At xtrtol 100 the truncation error cuts no step, the
+  breakpoints and the 100 ps set the grid (43 points a period), and the run
+  uses about 40% less CPU time. The figures stay within 0.007 dB and
+  0.001 us at tt and within 0.014 dB and 0.006 us at ss_hot (section CI
+  time).
 
 Linearity records
 -----------------
@@ -2747,8 +2768,8 @@ only.
 Configuration, bench          Runs  CPU s a run,  CPU s a run,  CPU-min,  CPU-min,  CI wall-
                                     before        after         before    after     minutes
 ============================  ====  ============  ============  ========  ========  ========
-rx, gain_step                 4     674           674           44.9      44.9      204.4
-rx, rx_tran                   4     681           590           45.4      39.3      178.7
+rx, gain_step                 4     674           466           44.9      31.1      204.4
+rx, rx_tran                   4     681           344           45.4      22.9      178.7
 rx, rf_noise                  4     165           162           11.0      10.8      72.1
 rx, model                     4     83            47            5.5       3.1       32.7
 rx, rf_balance                80    1.9           1.9           2.5       2.5       15.1
@@ -2767,7 +2788,7 @@ lnta_core, pex, lvs, drc      1     about 180     about 180     3.0       3.0   
 lnta_core, its fault          1     about 200     about 200     3.3       3.3       3.3
 make test                     1     220           165           3.7       2.8       16.3
 build, netlists to model      1     71            71            1.2       1.2       1.2
-rx and lnta_core, total                                         158.3     146.3
+rx and lnta_core, total                                         158.3     116.1
 rx_hr, rx_tran                4                                                     195.8
 rx_hr, rf_noise               4                                                     179.7
 rx_hr, rx_preset              4                                                     123.4
@@ -2780,9 +2801,10 @@ rx_hr, rf_ac and its fault    5                                                 
 ============================  ====  ============  ============  ========  ========  ========
 
 rx_tran's two runs at tt were hand runs side by side. gain_step's and
-ir_drop's are ``signoff sim`` calls less the 40 s check. lnta_core's layout
-checks and its fault were not measured, and their CPU time is taken as
-their wall time in CI, where they ran first. The build was timed on a copy
+ir_drop's are ``signoff sim`` calls less the 40 s check. The after column of
+gain_step and rx_tran is from the hand runs of the uniform steps below.
+lnta_core's layout checks and its fault were not measured, and their CPU
+time is taken as their wall time in CI, where they ran first. The build was timed on a copy
 of the committed tree, one target after another.
 
 Cuts
@@ -2809,6 +2831,26 @@ rx_tran, ss_hot                         the same, read on the record of        s
                                         56e2a20 cut at 2.4 us                  conversion_gain_db 29.4846 / 29.4878
 rx_tran, ff_cold                        the same, read on the record of        settle_us 0.8406 / 0.8406
                                         56e2a20 cut at 2.4 us                  conversion_gain_db 31.7495 / 31.7475
+gain_step, tt           766     466     xtrtol 100 rather than 7, so that      step_error_db 0.04741 / 0.04725
+                                        the truncation error cuts no step      settle_us 0.6237 / 0.6235
+                                        (hand runs, 334975 time points and     conversion_gain_full_db 31.0349 / 31.0398
+                                        59920 rejected, against 222093 and     step_1_db -5.9732 / -5.9734
+                                        none)                                  step_2_db 3.5076 / 3.5095
+                                                                               step_3_db 2.4671 / 2.4646
+gain_step, ss_hot       769     477     the same (after: signoff sim, its      step_error_db 0.1398 / 0.1302
+                                        check included)                        settle_us 0.7523 / 0.7585
+                                                                               conversion_gain_full_db 29.4517 / 29.4560
+rx_tran, tt             614     344     a 48th of the LO period rather than    settle_us 0.9635 / 0.9635
+                                        a 64th, and trtol 100, so that the     conversion_gain_db 31.0915 / 31.0758
+                                        truncation error cuts no step (hand    power_mw 32.9863 / 32.9863
+                                        runs, 150030 time points and 23683     image_rejection_db 82.64 / 82.59
+                                        rejected in the preset start,          settle_preset_us 0.9375 / 0.9375
+                                        against 105995 and none, and 443 s
+                                        by signoff sim)
+rx_tran, ss_hot                 437     the same (signoff sim, its check       settle_us 0.9500 / 0.9500
+                                        included), read against the record     conversion_gain_db 29.4878 / 29.4947
+                                        of 56e2a20 cut at 2.4 us               power_mw 22.9902 / 22.9902
+                                                                               image_rejection_db 54.20 / 75.21
 model, tt               83.2    46.5    lnta_tran and mixer_tran step at       iip3_dbm 2.1776 / 2.1781
                                         10 ps rather than 5 ps                 gm_error_db 0.01938 / 0.01938
                                                                                LNTA cubic -22.5769 / -22.5738 1/V^2
@@ -2839,6 +2881,19 @@ cut at 2.2 us gave the same settling at every corner, but their 100 ns
 means moved by up to 3 mV in the window, so the margin was not cut further.
 The new window check reads at most 0.9 mV on the 2.4 and 2.3 us records.
 
+The uniform steps were measured by hand runs of copies of the run folders
+of 56e2a20 at a load average of 5 to 7, and checked with ``signoff sim`` at
+tt and ss_hot on the committed decks. On rx_tran's 64th, trtol 30 alone,
+which already cut no step, took 473 s at tt and read the gain as 31.0735 dB,
+so the raised trtol and the 48th each save about a quarter. The grid is
+uniform past the first 5 ns at tt, ss_hot and ff_cold (six shorter
+steps, at the end of the supply ramp), and the image rejection at ss_hot
+rose from 54.2 to 75.2 dB, because the four slots now see the same grid.
+gain_step's figures moved by at most 0.007 dB in the gains, 0.003 dB in the
+steps and 0.001 us in the settling at tt, and by at most 0.014 dB, 0.010 dB and
+0.006 us at ss_hot, where its first step's 0.75 us is closest to the 0.8 us
+that the post allows.
+
 ``make rc_extract`` took 703 CPU-seconds for its three extractions side by
 side beside two of our other runs, and one of them alone took 177 s. One
 extraction in four is saved overall, which is within the scatter of these
@@ -2855,12 +2910,36 @@ gain_step on the raised-cosine LO
   until its first slot ends, as the pulse LO is), a behavioural 26 MHz clock
   and ramped control inputs, on a uniform 64th of the LO period. It had
   used 11.3 CPU-minutes at tt without finishing, against 10.7 for the whole
-  pulse-LO run. The pulse LO's breakpoints already give 62 time points an
-  LO period (334975 over the 5.2 us), about what a uniform 64th gives.
+  pulse-LO run. The pulse LO's breakpoints and the truncation error already
+  gave 67 time points an LO period (334975 over the 5.2 us), about what a
+  uniform 64th gives.
 
 KLU in gain_step
   With ``.option klu`` the pulse-LO run had used 11.2 CPU-minutes at tt
   without finishing, so the default solver stays.
+
+Device bypass
+  ``.option bypass=1`` saved 17% of the CPU time of 300 ns of rx_tran and of
+  gain_step at tt. On the whole of rx_tran at tt, with trtol 30, the ramp
+  start's 100 ns means still moved by 7.2 mV in its window (0.35 mV without
+  bypass), settle_us read 1.113 against 0.964 us and the gain 30.952
+  against 31.074 dB. Bypass keeps a device's last currents while its
+  terminal voltages move by less than reltol, and the slow common-mode
+  settling moves them that little over many steps.
+
+rx_tran at a 32nd of the LO period
+  On a uniform 32nd (trtol 100, hand run at tt) rx_tran took 280 s against
+  344 s at a 48th, but the gain read 31.0232 dB against 31.0915 dB at the
+  64th and 31.0758 dB at the 48th, and the image rejection 81.29 dB. The
+  48th, within 0.02 dB of the 64th, is kept.
+
+gain_step's first mode started in full gain
+  The operating point has both enables low, so the first mode starts with a
+  step from -6 dB to full gain at 1 ns. With the enables held at vdd by an
+  ``.ic`` while the operating point is found, the first mode read settled on
+  its first window (settle_start_us 0.501 against 0.626 at tt, a 1.3 us hand
+  run of 157 s), so it could end about 0.3 us sooner, 6% of the run. It was
+  run at tt only and is not adopted.
 
 A shorter lead-in for rf_noise's running transient
   The I OTA's noise gain over a 1 us window read 4.0453 from 0.3 us, 4.0165
@@ -2894,8 +2973,8 @@ end. The tests run with one BLAS thread, because numpy's threads only
 compete with the sign-off's runs.
 
 With these cuts, and lnta_rx_hr as it stood at 56e2a20 apart from its
-model, we estimate a clean-clone CI run at about 345 CPU-minutes and 53
-minutes of wall time on 8 cores, still over both targets. The estimate
+model, we estimate a clean-clone CI run at about 315 CPU-minutes and
+48 minutes of wall time on 8 cores, still over both targets. The estimate
 takes lnta_rx_hr's runs at about 128 CPU-minutes (their CI wall time over
 the ratio that lnta_rx's and lnta_core's runs show), scales the run of
 56e2a20 by the CPU times above, and was not checked with a clean-clone run.
