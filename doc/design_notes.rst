@@ -2835,7 +2835,7 @@ gain_step, tt           766     466     xtrtol 100 rather than 7, so that      s
                                         the truncation error cuts no step      settle_us 0.6237 / 0.6235
                                         (hand runs, 334975 time points and     conversion_gain_full_db 31.0349 / 31.0398
                                         59920 rejected, against 222093 and     step_1_db -5.9732 / -5.9734
-                                        none)                                  step_2_db 3.5076 / 3.5095
+                                        none, and 523 s by signoff sim)        step_2_db 3.5076 / 3.5095
                                                                                step_3_db 2.4671 / 2.4646
 gain_step, ss_hot       769     477     the same (after: signoff sim, its      step_error_db 0.1398 / 0.1302
                                         check included)                        settle_us 0.7523 / 0.7585
