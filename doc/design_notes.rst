@@ -3066,13 +3066,22 @@ considered and not kept, because a starved run would finish alone at the
 end. The tests run with one BLAS thread, because numpy's threads only
 compete with the sign-off's runs.
 
-With these cuts, and lnta_rx_hr as it stood at 56e2a20 apart from its
-model, we estimate a clean-clone CI run at about 315 CPU-minutes and
-48 minutes of wall time on 8 cores, still over both targets. The estimate
-takes lnta_rx_hr's runs at about 128 CPU-minutes (their CI wall time over
-the ratio that lnta_rx's and lnta_core's runs show), scales the run of
-56e2a20 by the CPU times above, and was not checked with a clean-clone run.
-gain_step, rx_tran and ir_drop take most of lnta_rx's and lnta_core's part.
+With every cut of this section (lnta_rx_hr's below included), the
+clean-clone run of 80f119c (.ci/run with an empty HOME on 8 cores) took
+2100 s of wall time and 260.1 CPU-minutes (user 15362 s, system 246 s),
+against 3318 s and 363 CPU-minutes for 56e2a20, with the same verdicts:
+SIGNOFF PASS for signoff/lnta_core.toml and SIGNOFF OPEN for both
+receivers with only their nf rows pending. It is still over both aims.
+The long transients' wall times summed over their corners were 124
+minutes for lnta_rx_hr's rx_tran, 115 for its rf_noise, 104 for gain_step,
+102 for lnta_rx's rx_tran, 86 for rx_preset and 55 for lnta_rx's rf_noise,
+about 2.3 wall-minutes a CPU-minute beside one another. The tests took
+725 s of wall time beside the sign-off. lnta_rx_hr's configuration took
+2028 s for its rows in that run, against its own aim of 15 minutes alone
+on 8 cores, which no run measured. With the 48th and trtol = 100, lnta_rx's
+rx_tran read the image rejection at 75.2 to 93.3 dB over the corners in
+that run, where the cut steps of the 64th had given 54.3 dB at ss_hot and
+39.3 dB at ff_cold in the run of 56e2a20.
 
 lnta_rx_hr's transients
 ~~~~~~~~~~~~~~~~~~~~~~~

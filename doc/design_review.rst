@@ -396,7 +396,10 @@ also concern lnta_rx.
        LO phases are raised-cosine sources without breakpoints and the
        transients load KLU, which halved their time (*Design notes*, section
        Second top level).
-     - The wall and CPU times that .ci/run prints.
+     - The wall and CPU times that .ci/run prints: 2100 s and 260
+       CPU-minutes for the clean-clone run of 80f119c on 8 cores, still
+       over the 30 minutes and 200 CPU-minutes that CI aims at (*Design
+       notes*, section CI time).
    * - R20
      - The plan's HR3 sensitivity was 8 dB optimistic. A 12.5% pulse keeps
        0.80 of its fundamental at the 3rd harmonic, so an error e on a

@@ -130,10 +130,10 @@ table below names the core's view from each run's own netlist.
 | Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.57 | 37.57 | ss_hot | extracted core | met |
 | Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.1539 | 0.5689 | ss_hot sample 1 | extracted core | met |
 | Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.92 | 19.73 | ss_cold sample 9 | extracted core | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2918 | 0.5741 | ss_cold | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2937 | 0.5772 | ss_cold | extracted core | met |
 | LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 32.99 | 32.99 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.09 | 31.09 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.09 | 29.48 | ss_hot | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.08 | 31.08 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.08 | 29.49 | ss_hot | extracted core | met |
 | Settling from the supply ramp with the LO running | at most 2 us | 0.9635 | 1.044 | ss_cold | extracted core | met |
 | Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.7 | 140.1 | ss_hot | extracted core | met |
 | Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 61.8 | 60.06 | ff_cold | extracted core | met |
@@ -141,7 +141,7 @@ table below names the core's view from each run's own netlist.
 | Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.464 | -1.868 | ss_hot | extracted core | shown |
 | TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 46.54 | 44.73 | ss_hot | extracted core | shown |
 | TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 33.03 | 31.69 | ss_hot | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | 2.178 | -0.02163 | ss_hot | model | met |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | 2.178 | -0.02222 | ss_hot | model | met |
 | Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.01938 | 0.01938 | tt | model | met |
 | Failed checks of the gain-step logic's self-checking testbench around the behavioural model | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
 | Outputs of the gain-step logic still unknown after reset, in Icarus | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
@@ -151,7 +151,7 @@ table below names the core's view from each run's own netlist.
 | Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.3365 | 0.3365 | tt | OpenROAD flow | met |
 | Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.0999 | 0.0999 | tt | OpenROAD flow | met |
 
-Figures from the clean-clone CI run of commit 56e2a20 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 80f119c (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
@@ -159,7 +159,7 @@ Figures from the clean-clone CI run of commit 56e2a20 (2026-12-20). The worst fi
 | Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.775 | 1.828 | ff_cold | resistance-extracted core | met |
 | Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.08 | ss_hot | resistance-extracted core | met |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 56e2a20 (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 80f119c (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -176,11 +176,11 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 56e2a20 (2
 | Am loop 0 dB crossing | MHz | 315.8 | 216 | 146.1 | 680.6 |
 | gmn bank self-bias loop phase margin | deg | 91.28 | 86.46 | 88.7 | 93.57 |
 | gmp bank self-bias loop phase margin | deg | 76.75 | 63.42 | 69.05 | 83.86 |
-| Wanted 900 MHz current at -40 dBm, alone | uA | 158.4 | 131.2 | 126.9 | 192 |
+| Wanted 900 MHz current at -40 dBm, alone | uA | 158.5 | 131.2 | 126.9 | 192 |
 | Settling after the supply ramp | us | 0.9635 | 1.018 | 0.95 | 0.8406 |
 | Settling from the TIA nodes preset to vdd | us | 0.9375 | 1.044 | 0.9354 | 0.8146 |
 
-Figures from the clean-clone CI run of commit 56e2a20 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
+Figures from the clean-clone CI run of commit 80f119c (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ### lnta_rx_hr
@@ -204,12 +204,12 @@ scaled by the measured rejection.
 | Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.2 | 37.2 | ss_hot | extracted core | met |
 | Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.2465 | 0.4291 | ss_hot sample 1 | extracted core | met |
 | Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.69 | 19.4 | ss_cold sample 19 | extracted core | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2959 | 0.5773 | ss_cold | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2977 | 0.5803 | ss_cold | extracted core | met |
 | LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 33.4 | 33.4 | tt | extracted core | met |
 | Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 30.42 | 30.42 | tt | extracted core | met |
 | Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 30.42 | 28.66 | ss_hot | extracted core | met |
 | Settling from the supply ramp with the LO running | at most 2 us | 0.474 | 0.5417 | ss_hot | extracted core | met |
-| Settling with the LO running from a start with the TIA nodes preset to vdd | at most 2 us | 0.4594 | 0.6052 | ss_hot | extracted core | met |
+| Settling with the LO running from a start with the TIA nodes preset to vdd | at most 2 us | 0.4594 | 0.6062 | ss_hot | extracted core | met |
 | Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.7 | 140.1 | ss_hot | extracted core | met |
 | Phase margin of the TIA differential loop, worst of the four path TIAs | at least 45 deg | 61.04 | 57.48 | ff_cold | extracted core | met |
 | Phase margin of the TIA common-mode loop, worst of the four path TIAs | at least 45 deg | 96 | 89.34 | ss_cold | extracted core | met |
@@ -221,10 +221,10 @@ scaled by the measured rejection.
 | Worst error of a path's gain into an output of hr_comb against its nominal share, at 100 kHz and 1 MHz | at most 0.5 % | 0.1156 | 0.1156 | tt | schematic | met |
 | HR3 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 45.17 | 44.82 | ss_hot sample 16 | schematic | met |
 | HR5 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 49.6 | 49.26 | ss_hot sample 16 | schematic | met |
-| Rejection of a 3 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 61.26 | 59.3 | ss_hot | extracted core | met |
-| Rejection of a 5 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 62.25 | 52.95 | ss_hot | extracted core | met |
+| Rejection of a 3 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 61.1 | 59.24 | ss_hot | extracted core | met |
+| Rejection of a 5 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 62.3 | 53 | ss_hot | extracted core | met |
 
-Figures from the clean-clone CI run of commit 56e2a20 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 80f119c (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 <!-- end of results table of lnta_rx_hr -->
 
 ## Design choices
@@ -401,12 +401,13 @@ margin of two paths past their rows. The harmonic rows of the ramp start are rea
 2 us run, where the residues of 30 to 100 uV sit near the start's floor,
 so the figures near 60 dB are known to a few dB.
 
-CI takes longer than its aims. The clean-clone run of commit e6d9767 took
-3109 s of wall time and 341 CPU-minutes on 8 cores, against 30 minutes and
-200 CPU-minutes, because both receivers' long transients run at four
-corners (lnta_rx_hr's ramp start needs a step of a 128th of the LO period
-for its harmonic residues). On a machine with two cores that is about three
-hours, past CI's limit.
+CI takes longer than its aims. The clean-clone run of commit 80f119c took
+2100 s of wall time and 260 CPU-minutes on 8 cores (3318 s and 363
+CPU-minutes for 56e2a20 before the cuts of the design notes' section CI
+time), against 30 minutes and 200 CPU-minutes. Both receivers' long
+transients run at four corners, and lnta_rx_hr's eight-phase receiver
+costs several times lnta_rx's per time point. On a machine with two cores
+260 CPU-minutes take a little over two hours, past CI's limit.
 
 The noise row judges an estimate of the clocked receiver's noise, because
 ngspice has no periodic noise analysis: the held-on RF path at 960 MHz, the
