@@ -3083,6 +3083,14 @@ rx_tran read the image rejection at 75.2 to 93.3 dB over the corners in
 that run, where the cut steps of the 64th had given 54.3 dB at ss_hot and
 39.3 dB at ff_cold in the run of 56e2a20.
 
+Two transients of that run still have steps that the truncation error cut
+at the LO edges, read from their saved time columns. In lnta_rx's rf_noise
+(a 64th of the LO period, default trtol) 13441 to 19201 of the last 1 us's
+63360 to 66720 steps are shorter than a 64th over the four corners, and in
+lnta_rx_hr's rx_preset (a 64th, default trtol) 29424 to 37712 of its
+66204 to 71348 steps are. Neither has been run with a raised trtol, so
+neither the saving nor what it does to their figures is known.
+
 lnta_rx_hr's transients
 ~~~~~~~~~~~~~~~~~~~~~~~
 
