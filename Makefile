@@ -5,11 +5,17 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODULES := lnta mixer tia hr_comb
 OSDI := $(MODULES:%=build/model/%.osdi)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := rf_ac rf_balance rf_noise rf_blocker loops rx_tran unit
+BENCHES := rf_ac rf_balance rf_noise rf_blocker loops unit
 CORNER ?= tt
+
+# The project's Python packages live in its own virtual environment, whose
+# python3 comes first on every recipe's PATH, so the posts that signoff runs
+# find them too. A stock Debian python3 refuses pip outside one.
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all netlist test check signoff sim rtl_test flow unit_table mixer_oct_records clocked_blocker hr_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
+.PHONY: rx_tran all netlist test check signoff sim rtl_test flow unit_table mixer_oct_records clocked_blocker hr_blocker clocked_noise_gain noise_density datasheet ratio_sweep tia_levers layout merged_core wiring layout_png deps clean $(BENCHES)
 
 all: netlist
 
@@ -33,8 +39,12 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 
 build/xschem/lnta_core.spice: xschem/lnta_unit.sch xschem/lnta_unit_sw.sch
 
-deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 test:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
@@ -43,6 +53,12 @@ test:
 # (make rx_tran is the whole-circuit transient at typical, the receiver's main job)
 $(BENCHES): netlist merged_core model
 	signoff sim signoff/rx.toml $@ --corner $(CORNER) $(SIM_FLAGS)
+
+# the receiver's main job, which ends with a picture of the start and the baseband tones
+RX_TRAN_RUN := build/rx_tran/spec/rx_tran/$(CORNER)
+rx_tran: netlist merged_core model
+	signoff sim signoff/rx.toml rx_tran --corner $(CORNER) -j 1 --out build/rx_tran
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.start_plot $(RX_TRAN_RUN) build/rx_tran/rx_tran_$(CORNER).png
 
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic

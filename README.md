@@ -330,8 +330,12 @@ slow corner and 0.100 ns at the fast one.
 ## Running it
 
 The project needs the tools of the machine image: xschem, ngspice, OpenVAF,
-Magic, Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and
-`signoff`, the project's sign-off tool. `signoff` runs every testbench at
+Magic, Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with its
+venv module, and `signoff`, the project's sign-off tool. `make deps` installs
+the pinned packages of requirements.txt into the project's own virtual
+environment in `.venv/`, whose python3 comes first on the PATH of every
+recipe, so a stock Debian python3 that refuses pip outside a virtual
+environment serves as well. `signoff` runs every testbench at
 every corner of the specification and judges each figure against its limit,
 and for the drawn core it also runs DRC, LVS and the extraction. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -350,7 +354,7 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job |
+| `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job: two starts with the LO running, about 6 CPU-minutes, and then `build/rx_tran/rx_tran_tt.png` with the supply, the core's levels and the output common modes over the ramp start, and the baseband I and Q tones of its last microsecond (`CORNER=ss_hot` for another corner) |
 | `make deps check` | netlists, the model and the core layout from source, the measurement tests, `signoff run` on every configuration, `make model_check` and `make model_check_hr`; `.ci/run` calls it and prints its wall and CPU time |
 | `make layout` | the core layout into `build/layout/` |
 | `make wiring` | the extracted wiring of am_out, out_p and out_n |
