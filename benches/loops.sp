@@ -31,7 +31,7 @@ vbp_probe gate_p_fb gate_p 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd 0 tia
-xbias ibias ib_i ib_q vcm vdd 0 bias_mirror
+xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p

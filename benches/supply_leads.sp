@@ -43,7 +43,7 @@ vam_probe rf_fb rf 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd vss tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd vss tia
-xbias ibias ib_i ib_q vcm vdd vss bias_mirror
+xbias ibias ib_i ib_q ib_s vcm vdd vss bias_mirror
 
 * baseband loads
 cload_ip bb_ip 0 2p

@@ -49,5 +49,5 @@ xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd vss tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd vss tia
-xbias ibias ib_i ib_q vcm vdd vss bias_mirror
+xbias ibias ib_i ib_q ib_s vcm vdd vss bias_mirror
 .ends lnta_rx

@@ -18,5 +18,5 @@ xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd vss tia_hr
 
 * I = sqrt2 v0 + v45 - v135, Q = sqrt2 v90 + v45 + v135
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn vss hr_comb
-xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd vss bias_mirror_hr
+xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd vss bias_mirror_hr
 .ends lnta_rx_hr

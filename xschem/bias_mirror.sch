@@ -69,6 +69,26 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=ib_q}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=M4
+L=4
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 -30 0 1 {name=l24 sig_type=std_logic lab=ib_s}
+C {devices/lab_pin.sym} 630 0 0 0 {name=l25 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 670 30 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 670 0 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {ib_s for gm_sense, 1:1 (20 uA). It conducts only while the sensor
+closes its bias switch, so it costs nothing outside the sense window} 610 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=R1
 W=1
 L=25
@@ -102,6 +122,7 @@ C {devices/lab_pin.sym} 1000 170 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} -100 -100 0 0 {name=p1 lab=ibias}
 C {devices/iopin.sym} -100 -80 0 0 {name=p2 lab=ib_i}
 C {devices/iopin.sym} -100 -60 0 0 {name=p3 lab=ib_q}
-C {devices/iopin.sym} -100 -40 0 0 {name=p4 lab=vcm}
-C {devices/iopin.sym} -100 -20 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -100 0 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} -100 -40 0 0 {name=p4 lab=ib_s}
+C {devices/iopin.sym} -100 -20 0 0 {name=p5 lab=vcm}
+C {devices/iopin.sym} -100 0 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -100 20 0 0 {name=p7 lab=vss}

@@ -105,6 +105,26 @@ C {devices/lab_pin.sym} 680 -30 0 1 {name=l17 sig_type=std_logic lab=ib_135}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6
+L=4
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l32 sig_type=std_logic lab=ib_s}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {ib_s for gm_sense, 1:1 (20 uA). It conducts only while the sensor
+closes its bias switch, so it costs nothing outside the sense window} 760 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -100 0 0 {name=R1
 W=1
 L=25
@@ -140,6 +160,7 @@ C {devices/iopin.sym} -100 -80 0 0 {name=p2 lab=ib_0}
 C {devices/iopin.sym} -100 -60 0 0 {name=p3 lab=ib_45}
 C {devices/iopin.sym} -100 -40 0 0 {name=p4 lab=ib_90}
 C {devices/iopin.sym} -100 -20 0 0 {name=p5 lab=ib_135}
-C {devices/iopin.sym} -100 0 0 0 {name=p6 lab=vcm}
-C {devices/iopin.sym} -100 20 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -100 40 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} -100 0 0 0 {name=p6 lab=ib_s}
+C {devices/iopin.sym} -100 20 0 0 {name=p7 lab=vcm}
+C {devices/iopin.sym} -100 40 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -100 60 0 0 {name=p9 lab=vss}

@@ -23,7 +23,7 @@ rswitch_p mix_p i_p 14.2
 rswitch_n mix_n i_n 14.2
 xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd 0 tia
-xbias ibias ib_i ib_q vcm vdd 0 bias_mirror
+xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p

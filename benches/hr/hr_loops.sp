@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
+xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
 
 * path TIAs, each on a supply probe of its own, and the recombiner
 vsupply_0 vdd vdd_0 0

@@ -3,7 +3,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
+xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
 
 * path TIAs and the recombiner
 xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vdd 0 tia_hr

@@ -38,7 +38,7 @@ xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd 0 tia_hr
 xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd 0 tia_hr
 xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd 0 tia_hr
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
-xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
+xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p

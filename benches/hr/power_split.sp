@@ -32,7 +32,7 @@ xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd_tia_45 0 tia_hr
 xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd_tia_90 0 tia_hr
 xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd_tia_135 0 tia_hr
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
-xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd_bias 0 bias_mirror_hr
+xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd_bias 0 bias_mirror_hr
 
 vmeter_core vdd vdd_core 0
 vmeter_tia_0 vdd vdd_tia_0 0

@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
+xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
 
 * path k leads path 0 by 45k degrees, as a tone above the LO gives it
 iin_0p 0 p0_p dc 0 ac 0.5 0

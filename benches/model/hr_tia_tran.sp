@@ -6,7 +6,7 @@
 .param amplitude=50u
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
+xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
 
 * the two tones of the in-band test after the mixer, 1.0 and 1.2 MHz, path k
 * leading path 0 by 45k degrees

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
 * the Q TIA's mirror output sinks its current from vdd
-xbias ibias ib vdd vcm vdd 0 bias_mirror
+xbias ibias ib vdd ib_s vcm vdd 0 bias_mirror
 
 iin_p 0 inp dc 0 ac 0.5
 iin_n 0 inn dc 0 ac 0.5 180

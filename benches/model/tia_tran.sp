@@ -6,7 +6,7 @@
 .param amplitude=50u
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias ib vdd vcm vdd 0 bias_mirror
+xbias ibias ib vdd ib_s vcm vdd 0 bias_mirror
 
 * the two tones of the in-band test after the mixer, 1.0 and 1.2 MHz
 iin_p1 0 inp sin(0 {amplitude} 1.0e6)
