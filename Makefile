@@ -1,6 +1,6 @@
 # ochre-canceller: netlists, benches, tests and sign-off
 
-CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb
+CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb gm_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODULES := lnta mixer tia hr_comb
 OSDI := $(MODULES:%=build/model/%.osdi)
@@ -32,6 +32,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
 build/xschem/lnta_core.spice: xschem/lnta_unit.sch xschem/lnta_unit_sw.sch
+build/xschem/gm_sense.spice: xschem/gm_sense_unit.sch
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
