@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, gain_step, hr_noise, hr_tones, hr_weights, linearity, noise_estimate, noise_gain, supply_leads, tones
+from . import budget, diagnosis, figures, gain_step, gm_sense, hr_noise, hr_tones, hr_weights, linearity, noise_estimate, noise_gain, supply_leads, tones
 from . import hr_estimate, hr_noise_gain
 from .figures import CM_TOLERANCE_V, read_loop_gain
 from .noise_table import read_printed, report, single_point
@@ -432,6 +432,7 @@ BENCHES = {
     "rx_hr_power_split": lambda folder: budget.power_split(folder, "lnta_rx_hr"),
     "supply_leads": supply_leads.supply_leads,
     "gain_step": gain_step.gain_step,
+    "gm_sense": gm_sense.gm_sense,
     "lnta_tones": diagnosis.lnta_tones,
     "held_tones": diagnosis.held_tones,
     "linear_tones": diagnosis.linear_tones,
