@@ -4,19 +4,27 @@
 `timescale 1ns / 1ps
 
 module gain_control_cosim (
-    input  logic [4:0] in,
-    output logic [1:0] out
+    input  logic [6:0] in,
+    output logic [8:0] out
 );
 
-    // in = {gain_code, load, rst_n, clk}
-    // d_cosim maps its node lists most significant bit first, so the
-    // instance line reads [gain_code_1 gain_code_0 load rst_n clk] [seg_en_1 seg_en_0].
+    // in = {weak, retrim, gain_code, load, rst_n, clk}
+    // out = {trim_load, trim_en, trim, sense_en, seg_en}
+    // d_cosim maps its node lists most significant bit first, so the instance
+    // line reads [weak retrim gain_code_1 gain_code_0 load rst_n clk]
+    // [trim_load_1 trim_load_0 trim_en_2 trim_en_1 trim_en_0 trim sense_en seg_en_1 seg_en_0].
     gain_control control (
         .clk       (in[0]),
         .rst_n     (in[1]),
         .load      (in[2]),
         .gain_code (in[4:3]),
-        .seg_en    (out)
+        .retrim    (in[5]),
+        .\weak     (in[6]),
+        .seg_en    (out[1:0]),
+        .sense_en  (out[2]),
+        .trim      (out[3]),
+        .trim_en   (out[6:4]),
+        .trim_load (out[8:7])
     );
 
 endmodule

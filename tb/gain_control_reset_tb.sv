@@ -1,4 +1,4 @@
-// Reset test of gain_control: no unknown enable once reset has been asserted
+// Reset test of gain_control: no unknown output once reset has been asserted
 
 `timescale 1ns / 1ps
 
@@ -10,9 +10,18 @@ module gain_control_reset_tb;
     logic       rst_n = 1'bx;
     logic [1:0] gain_code = 2'bxx;
     logic       load = 1'bx;
+    logic       retrim = 1'bx;
+    logic       sensor_weak = 1'bx;
     logic [1:0] seg_en;
+    logic       sense_en;
+    logic       trim;
+    logic [2:0] trim_en;
+    logic [1:0] trim_load;
 
-    gain_control dut (.*);
+    gain_control dut (
+        .clk, .rst_n, .gain_code, .load, .retrim, .\weak (sensor_weak),
+        .seg_en, .sense_en, .trim, .trim_en, .trim_load
+    );
 
     int  samples = 0;
     int  unknown_outputs = 0;
@@ -27,9 +36,10 @@ module gain_control_reset_tb;
 
     task automatic sample(input string what);
         samples++;
-        if ($isunknown(seg_en)) begin
+        if ((^{seg_en, sense_en, trim, trim_en, trim_load}) === 1'bx) begin
             unknown_outputs++;
-            $display("UNKNOWN %0t %s: seg_en = %b", $time, what, seg_en);
+            $display("UNKNOWN %0t %s: seg_en %b sense_en %b trim %b trim_en %b trim_load %b",
+                     $time, what, seg_en, sense_en, trim, trim_en, trim_load);
         end
     endtask
 
@@ -49,11 +59,17 @@ module gain_control_reset_tb;
         repeat (3) @(posedge clk);
         gain_code = 2'bzz;
         load = 1'bz;
+        retrim = 1'bz;
+        sensor_weak = 1'bz;
         repeat (3) @(posedge clk);
 
-        // release between edges with no load and an unknown code
+        // Release between edges with no load and an unknown code. weak comes
+        // from the sensor, which holds it at a logic level once powered, so it
+        // is known from here on, as is the idle retrim strobe.
         @(negedge clk);
         load = 1'b0;
+        retrim = 1'b0;
+        sensor_weak = 1'b0;
         gain_code = 2'bxx;
         #5 rst_n = 1'b1;
         #1 sample("released");
@@ -62,6 +78,20 @@ module gain_control_reset_tb;
         // a floating code bus without load
         gain_code = 2'bzz;
         repeat (3) @(posedge clk);
+
+        // a window that trims, then a retrim that clears the trim
+        @(negedge clk);
+        sensor_weak = 1'b1;
+        retrim = 1'b1;
+        @(negedge clk);
+        retrim = 1'b0;
+        repeat (16) @(posedge clk);
+        @(negedge clk);
+        sensor_weak = 1'b0;
+        retrim = 1'b1;
+        @(negedge clk);
+        retrim = 1'b0;
+        repeat (16) @(posedge clk);
 
         // a known load, then reset again between edges with unknown inputs
         @(negedge clk);
@@ -72,17 +102,21 @@ module gain_control_reset_tb;
         #3 begin
             gain_code = 2'bxx;
             load = 1'bx;
+            retrim = 1'bx;
+            sensor_weak = 1'bx;
             rst_n = 1'b0;
         end
         #1 sample("reset asserted again, inputs unknown");
         repeat (4) @(posedge clk);
 
-        // release again with a known idle strobe
+        // release again with known idle strobes
         @(negedge clk);
         load = 1'b0;
+        retrim = 1'b0;
+        sensor_weak = 1'b1;
         #5 rst_n = 1'b1;
         #1 sample("released again");
-        repeat (6) @(posedge clk);
+        repeat (20) @(posedge clk);
 
         watching = 1'b0;
         $display("reset_samples = %0d", samples);
