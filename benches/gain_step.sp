@@ -78,15 +78,22 @@ vcode_0 code_0 0 pwl(0 0
 + {strobe_2 - clock} 0 {strobe_2 - clock + edge} {vdd}
 + {strobe_3 - clock} {vdd} {strobe_3 - clock + edge} 0)
 
+* The sensor's decision comes in on weak and the retrim strobe is held
+* low; both will come from the receiver once the trim is wired there. With
+* weak low the window after reset release decides no trim.
+vweak weak 0 0
+vretrim retrim 0 0
+
 * logic inputs at half the supply
 * XSPICE bridges and d_cosim default to 1 ns of delay. The bridges get 10 ps,
 * and the logic's own 1 ns stays as a gate delay.
-acontrol [code_1 code_0 load rst_n clk] [code_1_d code_0_d load_d rst_n_d clk_d] control_in
+acontrol [weak retrim code_1 code_0 load rst_n clk] [weak_d retrim_d code_1_d code_0_d load_d rst_n_d clk_d] control_in
 .model control_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * gain_control behind its d_cosim wrapper; vlnggen and ivlng take the first
 * node of a vector as its most significant bit
-alogic [code_1_d code_0_d load_d rst_n_d clk_d] [seg_en_1_d seg_en_0_d] gain_logic
+alogic [weak_d retrim_d code_1_d code_0_d load_d rst_n_d clk_d]
++ [trim_load_1_d trim_load_0_d trim_en_2_d trim_en_1_d trim_en_0_d trim_d sense_en_d seg_en_1_d seg_en_0_d] gain_logic
 .model gain_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gain_control_cosim.vvp"]
 
 * enables at vdd levels with 200 ps edges, through 500 ohm for the output
@@ -95,6 +102,10 @@ aenable [seg_en_1_d seg_en_0_d] [seg_en_1_drive seg_en_0_drive] enable_out
 .model enable_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 renable_1 seg_en_1_drive seg_en_1 500
 renable_0 seg_en_0_drive seg_en_0 500
+
+* sense window and trim enables, at vdd levels on nodes of their own names
+atrim [sense_en_d trim_d trim_en_0_d trim_en_1_d trim_en_2_d trim_load_0_d trim_load_1_d]
++ [sense_en trim trim_en_0 trim_en_1 trim_en_2 trim_load_0 trim_load_1] enable_out
 
 * The maximum step is 100 ps, as in clocked_noise_gain. At 50 ps and xtrtol 7
 * the three steps read within 0.015 dB and the conversion gains within
