@@ -97,6 +97,21 @@ unit_table: netlist
 	  signoff sim signoff/rx.toml unit --schematic --corner $$corner | head -n 1; \
 	done | tee build/unit_table.txt
 
+# the gm/T sensor at the sixteen points of the trim table, one after another,
+# into build/gm_sense_points/table.md; benches/gm_sense_points.toml adds the
+# points that are not locked corners. signoff sim exits 1 where a row of the
+# sensor misses at a point, which the table shows, so the target fails only
+# where a figure was not measured.
+GM_SENSE_POINTS := ff_cold,ff_35,fs_27,tt,ss_cold,tt_1v75,sf_27,tt_40,ff_85,fs_1v7,tt_1v7,sf_1v7,tt_85,ss_27,tt_1v7_85,ss_hot
+.PHONY: gm_sense_points
+gm_sense_points: netlist
+	@mkdir -p build
+	signoff sim benches/gm_sense_points.toml gm_sense --corner $(GM_SENSE_POINTS) --samples 0 -j 1 \
+	  --out build/gm_sense_points > build/gm_sense_points.log 2>&1 || \
+	  { grep -q '^row [^ ]*, missed' build/gm_sense_points.log && ! grep -q ', not measured' build/gm_sense_points.log; } || \
+	  { tail -n 5 build/gm_sense_points.log; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.gm_sense build/gm_sense_points/spec/gm_sense build/gm_sense_points/table.md
+
 # the eight-phase mixer's records at every corner: switch on-resistance against
 # mixer_quad's, the bench LO's conduction slots, and the commutation with exact
 # recombination weights, each run in build/mixer_oct/BENCH/CORNER

@@ -1,6 +1,5 @@
 """The gm/T sensor's figures from its bench, and the table of make gm_sense_points."""
 
-import csv
 import math
 import os
 import sys
@@ -123,17 +122,18 @@ COLUMNS = ("unit_gm_t_us_per_k", "reading_us_per_k", "margin_pct", "weak", "thre
            "settle_ns", "on_ma", "idle_ua")
 
 
-def points_table(values_csv, output):
-    """A text table of the points from the values.csv of one signoff sim run."""
+def points_table(runs, output):
+    """A table of the points from the post logs of one signoff sim run, RUNS/POINT/post.log."""
     found = {}
-    with open(values_csv, newline="") as handle:
-        for row in csv.DictReader(handle):
-            bench, _, name = row.get("figure", "").partition(".")
-            if bench == "gm_sense" and name in COLUMNS:
-                found.setdefault(row["corner"], {})[name] = float(row["value"])
-    missing = [point for point in POINTS if point not in found or len(found[point]) < len(COLUMNS)]
-    if missing:
-        raise MeasurementError(f"{values_csv} lacks the figures of {', '.join(missing)}")
+    for point in POINTS:
+        log = Path(runs) / point / "post.log"
+        if not log.is_file():
+            raise MeasurementError(f"{log} was not written")
+        values = read_printed(log)
+        missing = [name for name in COLUMNS if name not in values]
+        if missing:
+            raise MeasurementError(f"{log} lacks {', '.join(missing)}")
+        found[point] = values
     lines = ["| Point | Unit gm/T, uS/K | Reading, uS/K | Margin, % | weak | Threshold there, uS/K | Settling, ns | On, mA | Off, uA |",
              "|---|---|---|---|---|---|---|---|---|"]
     for point in POINTS:
@@ -147,7 +147,7 @@ def points_table(values_csv, output):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m receiver_measure.gm_sense VALUES_CSV TABLE")
+        sys.exit("usage: python3 -m receiver_measure.gm_sense RUNS TABLE")
     try:
         for line in points_table(sys.argv[1], sys.argv[2]):
             print(line)
