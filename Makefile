@@ -112,6 +112,16 @@ gm_sense_points: netlist
 	  { tail -n 5 build/gm_sense_points.log; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.gm_sense build/gm_sense_points/spec/gm_sense build/gm_sense_points/table.md
 
+# the sensor's error budget at tt: the bench's rows with their mismatch samples,
+# then what-ifs on copies of the 20 tt samples with the mismatch of one part
+# alone, into build/gm_sense_budget/parts/table.md
+.PHONY: gm_sense_budget
+gm_sense_budget: netlist
+	@mkdir -p build
+	signoff sim signoff/rx.toml gm_sense -j 2 --out build/gm_sense_budget/run > build/gm_sense_budget.log 2>&1 || \
+	  { tail -n 5 build/gm_sense_budget.log; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.gm_sense_budget build/gm_sense_budget/run build/gm_sense_budget/parts
+
 # the eight-phase mixer's records at every corner: switch on-resistance against
 # mixer_quad's, the bench LO's conduction slots, and the commutation with exact
 # recombination weights, each run in build/mixer_oct/BENCH/CORNER

@@ -207,7 +207,7 @@ def test_missing_column_fails():
 
 # the bench's own control sources and logic, co-simulated without the receiver
 
-CONTROL_LINES = (".param", ".model", "vclk", "vrst", "vload", "vcode_", "acontrol", "alogic", "aenable", "renable_")
+CONTROL_LINES = (".param", ".model", "vclk", "vrst", "vload", "vcode_", "vweak", "vretrim", "acontrol", "alogic", "aenable", "renable_", "atrim")
 
 
 def bench_parameter(name):
@@ -230,7 +230,12 @@ def control_deck(root):
         "* gain_step control only", ".param vdd=1.8", "vdd vdd 0 {vdd}", *kept,
         "cenable_0 seg_en_0 0 1p", "cenable_1 seg_en_1 0 1p",
         ".control", f"tran 1n {bench_parameter('first') + 3 * bench_parameter('dwell'):.4g}", "set wr_vecnames", "set wr_singlescale",
-        "wrdata control.txt v(seg_en_0) v(seg_en_1) v(clk)", ".endc", ".end", ""])
+        "wrdata control.txt v(seg_en_0) v(seg_en_1) v(clk) v(sense_en) v(trim) v(trim_load_0) v(trim_en_0)", ".endc", ".end", ""])
+
+
+def crossings_of(t, signal, level):
+    above = signal > level
+    return [t[k] for k in range(1, len(t)) if above[k] != above[k - 1]]
 
 
 def test_bench_logic_steps_the_enables_on_clock_edges(tmp_path):
@@ -250,6 +255,12 @@ def test_bench_logic_steps_the_enables_on_clock_edges(tmp_path):
     segments = gain_step.mode_segments(table.scale, table["v(seg_en_1)"], table["v(seg_en_0)"], 0.9)
     assert segments[0][1] < 100e-9
     assert tuple(state for _, _, state in segments[1:]) == STATES
+
+    # one sense window of 12 cycles from the third edge after reset release, and with weak low no trim
+    sense = crossings_of(table.scale, table["v(sense_en)"], 0.9)
+    assert len(sense) == 2
+    assert sense[1] - sense[0] == pytest.approx(12 / 26e6, abs=1e-9)
+    assert max(table["v(trim)"]) < 0.1 and max(table["v(trim_load_0)"]) < 0.1 and max(table["v(trim_en_0)"]) < 0.1
 
     # each step follows the rising edge after its strobe by the logic's 1 ns and the bridge's edge
     clock = 1 / 26e6
