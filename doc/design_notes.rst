@@ -1175,6 +1175,158 @@ The rest of the gap is the running mixer's own effect on the TIA
   itself needs a 5 us window for the 200 kHz tone spacing, about 7
   CPU-minutes a level, which the model bench's CI budget can't carry.
 
+gm/T sensor
+-----------
+
+gm_sense tells the logic whether the bank units are weak, from the gm/T of a
+replica of the unit, and gain_control takes its decision into the trim
+register at reset release and at each retrim strobe. Figures are from the
+gm_sense testbench on the schematic: ``signoff sim signoff/rx.toml gm_sense``
+for the rows and their mismatch samples, ``make gm_sense_points`` for the
+sixteen points of the trim table and ``make gm_sense_budget`` for the error
+budget.
+
+Two replica units with input tied to output set ``trip``, the units' own trip
+point. Array xh (four units) has its gates 0.1 (vdd - trip) above trip and
+array xl (four units) 0.1 trip below it, both from resistor dividers, so the
+two gates are 0.1 vdd apart. Copies of one PTAT current push Isrc into
+out_high and pull Isnk out of out_low. Near balance each array works into its
+own output resistance, so out_high - out_low is about (Isrc + Isnk minus the
+arrays' current difference) over the arrays' output conductance, and the
+comparator raises weak while out_high is above out_low, that is while gm
+times 0.1 vdd falls short of the injections. The even-order part of the
+arrays' current leaves the difference, and so does the trip units' own
+mismatch, which moves both arrays alike. The comparator sees about 16 mV for
+each percent of imbalance, so its 3.4 mV offset at one sigma is about 0.2%.
+Every device is a replica unit or one of the kit's, and all of them are off
+with sense_en low, weak then held low by the comparator.
+
+The PTAT core puts (kT/q) ln 24 across Rp, with Q1 of 4 pnp carrying three
+times the current of Q2 of 32, and an OTA holds the two emitters together.
+Isrc and Isnk are 15.4 times the current in Rp, through nfet mirrors so that
+the OTA drives only the core's own pfet gates.
+
+Threshold
+  The sensor trips at 7.66 uS/K a unit at tt, 1.8 V and 27 C, in the gm/T of
+  the unit bench's device pair. The step is a ratio of strips of one
+  resistor, so no corner moves it, and the threshold follows 1/(Rp vdd). A
+  step of ib times a strip of the same resistor would double the resistor's
+  corner rather than cancel it, because gm times the step is compared with
+  dVbe/Rp and the reading would go with the resistance squared. At the slow
+  corners (res high, +14%) the reading therefore rises by 14%, away from the
+  trim, and at the fast ones (res low, -15%) it falls, towards the trim. Their
+  supplies take part of it back, because 1.7 V reads 6% low and 1.9 V 6%
+  high. The threshold reads 6.78 uS/K at ss_hot and 9.01 uS/K at ff_cold.
+  res_high_po's own temperature coefficient lowers it by about 3% from 27 to
+  85 C. The bias reference sets only the OTA's and the comparator's currents:
+  ib at 18 and 22 uA moves the reading by +0.11 and -0.10%.
+
+The error budget at tt, each part's mismatch alone on copies of the 20
+samples, as 3 sigma of the reading (``make gm_sense_budget``):
+
+========================================================  =======
+Part                                                      3 sigma
+========================================================  =======
+replica arrays                                            3.20%
+PTAT pfets, OTA loads and comparator pair (pfet lvt)      3.79%
+OTA input pair (nfet lvt)                                 1.47%
+nfet mirrors and comparator load                          1.20%
+step dividers and Rp                                      0.92%
+pfet mirror and bias                                      0.83%
+PTAT pnp                                                  0.15%
+root sum of squares                                       5.45%
+every part at once, the same 20 samples                   4.77%
+========================================================  =======
+
+The row gm_sense_spread judges the last line (sigma/mean 1.59% against
+3.33%). Over the 20 samples the margin reads +23.4 to +30.4% at tt, -14.6 to
+-9.4% at ss_hot and -11.6 to -6.9% at tt, 1.7 V and 85 C, so tt never trims
+and both others always do.
+
+The sixteen points (``make gm_sense_points``, nominal). The margin is the
+arrays' current over the injections, less one, and the threshold column is
+the unit's gm/T at which the sensor would trip at that point:
+
+==========  ===========  =========  =======  ====  ==========  ========
+Point       Unit gm/T    Reading    Margin   weak  Threshold   Settling
+            uS/K         uS/K       %              uS/K        ns
+==========  ===========  =========  =======  ====  ==========  ========
+ff_cold     17.23        14.65      +91.3    0     9.01        75
+ff_35       11.50        10.24      +33.7    0     8.60        91
+fs_27       9.94         9.91       +29.4    0     7.68        95
+tt          9.74         9.75       +27.2    0     7.66        89
+ss_cold     9.48         9.85       +28.7    0     7.37        81
+tt_1v75     9.33         9.11       +18.9    0     7.85        91
+sf_27       9.31         9.30       +21.5    0     7.67        87
+tt_40       9.20         9.28       +21.2    0     7.59        92
+ff_85       9.18         8.46       +10.4    0     8.31        109
+fs_1v7      9.13         8.65       +13.0    0     8.08        102
+tt_1v7      8.89         8.46       +10.4    0     8.05        94
+sf_1v7      8.41         8.00       +4.4     0     8.05        158
+tt_85       7.64         7.94       +3.6     0     7.37        199
+ss_27       7.34         7.98       +4.2     0     7.04        160
+tt_1v7_85   7.06         6.98       -8.9     1     7.75        146
+ss_hot      5.99         6.76       -11.7    1     6.78        141
+==========  ===========  =========  =======  ====  ==========  ========
+
+ff at 85 C and tt at 1.7 V and 85 C bound the threshold from both sides with
++10.4 and -8.9%, about twice the 4.8% of mismatch at 3 sigma, and the
+threshold's resistor and supply dependence is what keeps them that close.
+tt at 85 C, ss at 27 C and sf at 1.7 V land within 4.4% above their own
+thresholds and do not trim. They meet the nf row on lnta_rx_hr untrimmed,
+and on lnta_rx they miss it in the architecture's table, so the trim map
+lists them.
+
+With sense_en high the sensor draws 4.36 mA at tt (2.31 mA at ss_cold, 6.74
+mA at ff at 85 C), most of it the ten replica units' crowbar current and the
+two injections, for the 12 cycles of a window. With sense_en low it draws
+leakage only, 7.4 nA at tt and 2.0 uA at ff at 85 C, and bias_mirror's ib_s
+conducts nothing, because the sensor's bias switch leaves the pin floating.
+weak settles 75 to 199 ns after sense_en rises, and the window gives the
+synchroniser's sample 10 cycles (385 ns).
+
+A pfet bias switch starved the sensor
+  The first bias switch was a pfet between the sensor's pbias diode and the
+  ib pin. The diode sits at 0.4 to 0.75 V, so the pfet's gate drive was no
+  more than that, and ib ran at 0.7 uA instead of 20 uA. The OTA's tail then
+  had 2.6 uA, and the PTAT loop took over a microsecond to settle. An nfet
+  switch with its gate at en now carries the full 20 uA.
+
+The PTAT sources left the OTA no output range at 1.7 V
+  With pfet_01v8 sources the core's gate line sat near 0.4 V at ss_cold,
+  under the OTA's lowest output, and the loop lost hold: 58 mV between the
+  emitters at ss_cold and 18 mV at sf at 1.7 V, both reading weak. The
+  sources are pfet_01v8_lvt units, whose gate sits at 0.9 to 1.3 V. Their
+  poorer matching is the largest line of the budget.
+
+The OTA's load set a 5 mV offset
+  With pfet_01v8 loads the OTA's mirror node sat 0.19 V from its output, and
+  the emitters stood 5 mV apart at tt. The loads are now lvt pfets at the
+  current density of the core's sources, so both nodes sit near the gate
+  line's voltage, and the emitters stand 0.6 mV apart.
+
+A DC sweep of the reading found a second state
+  The reading was first a DC sweep of the test current between out_high and
+  out_low. Started at -1 mA, the sweep held a solution with the PTAT loop at
+  full current and the comparator's inputs apart at every point, while an
+  operating point at the same current gave the normal state. The reading now
+  comes from a transient ramp of the test current after the window, which
+  keeps the state it starts in. In a copy of the bench's tt run, 2 mA pulled
+  from the gate line for 20 ns inside the window took it to -0.76 V, and the
+  loop came back to its current with weak still low.
+
+The points off the locked corners
+  An ``.if`` around an include of another process's parameters stopped the
+  deck, so benches/gm_sense_points.toml adds the twelve other points as
+  corners of its own on top of signoff/rx.toml, each with the passive corner
+  that its process takes at the locked corners.
+
+Leakage at ff and 85 C over the first idle limit
+  The idle row first allowed 1 uA. ff at 85 C reads 2.0 uA, nearly all of it
+  the lvt footers of the ten replica units, which are those of the bank
+  units, so the row now allows 5 uA, a thousandth of the current with
+  sense_en high.
+
 Gain-step logic
 ---------------
 
@@ -1189,7 +1341,30 @@ The co-simulated logic never moved without a timescale
 d_cosim takes its node lists most significant bit first
   The same wire-through module showed that the first node of each list is
   the top bit of the vector. An instance of the wrapper therefore lists
-  [gain_code_1 gain_code_0 load rst_n clk] and [seg_en_1 seg_en_0].
+  [weak retrim gain_code_1 gain_code_0 load rst_n clk] and [trim_load_1
+  trim_load_0 trim_en_2 trim_en_1 trim_en_0 trim sense_en seg_en_1
+  seg_en_0].
+
+weak is a SystemVerilog keyword
+  Icarus and slang both refused ``input logic weak``, because weak is a
+  property operator in SystemVerilog 2009 and later. The port is the escaped
+  identifier ``\weak``, which is the plain name weak in the netlist and the
+  SDC, and the testbenches connect a signal of their own to it.
+
+$isunknown on a concatenation
+  In Icarus, ``$isunknown`` of the concatenated enables reported every check
+  unknown while each printed as 0 or 1. The testbenches test the reduction
+  XOR of the concatenation against x instead.
+
+Which trim fault the testbench catches
+  Of the two planted faults the plan names, the one kept takes weak into trim
+  past both synchroniser flops. The testbench moves weak on the falling edge
+  after the window's edge N-2 and after its edge N-3, and expects trim to
+  read weak as it stood at edge N-2, so the fault reads the other level in
+  both cases (2 failed checks). A trim that follows weak continuously is
+  caught as well, by the check that trim moves only on a window's last edge
+  (52 failed checks), but that fault skips the register rather than the
+  synchroniser.
 
 The conb_1 padding wants master names
   Given the lib cells from ``get_lib_cells``, ``set_placement_padding

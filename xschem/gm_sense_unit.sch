@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 80 180 0 0 {name=l14 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 120 210 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 180 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {header and footer as in lnta_unit_sw (300/0.15 and 120/0.15),
-so that the replica's gm carries the same 1.8% switch loss} 160 -200 0 0 0.25 0.25 {}
+so that the replica's gm carries the banks' switch loss} 160 -200 0 0 0.25 0.25 {}
 T {M1 and M2 are the unit inverter of the banks, four fingers each,
 so that the replica's gm/T follows the banks' at every point} 160 -70 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -100 -100 0 0 {name=p1 lab=in}
