@@ -305,8 +305,13 @@ follows seg_en_1.
 
 The enables come from `gain_control` (`rtl/gain_control.sv`), a small
 synthesisable SystemVerilog block on the node's 26 MHz reference clock. It
-takes gain_code when load is high at a rising clock edge and changes both
-enables on that edge. Reset selects full gain.
+takes gain_code when load is high at a rising clock edge and changes the
+enables on that edge. At reset release and at each retrim strobe it opens the
+gm/T sensor with sense_en for 12 cycles, and the window's last edge takes
+weak, through two synchroniser flops, into trim. The segment enables, trim
+and the trim groups' enables are one register, so a gain load and a trim
+decision each move them on one edge, and a gain load never changes trim.
+Reset selects full gain with the trim off.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -314,18 +319,45 @@ enables on that edge. Reset selects full gain.
 | rst_n | input | 1 | reset, active low, asserted asynchronously and released on a clock edge through a two-stage synchroniser |
 | gain_code | input | 2 | 0 full gain, 1 -2.5 dB, 2 -6 dB, 3 reserved (full gain) |
 | load | input | 1 | takes gain_code at the next rising edge of clk |
+| retrim | input | 1 | strobe: opens a sense window at the next rising edge, or starts an open one again |
+| weak | input | 1 | the sensor's decision, asynchronous (the escaped identifier `\weak` in the RTL, since weak is a SystemVerilog keyword) |
 | seg_en | output | 2 | registered segment enables, to seg_en_1 and seg_en_0 of `lnta_rx` |
+| sense_en | output | 1 | high for SENSE_CYCLES (12) periods from the first edge after reset release and from each strobe |
+| trim | output | 1 | the trim register |
+| trim_en | output | 3 | trim, trim and seg_en[0], trim and seg_en[1]: the trim groups of the fixed part and of each segment |
+| trim_load | output | 2 | trim and not seg_en[0], trim and not seg_en[1]: each switchable trim group's shunt load |
 
 | Register | Width | Reset | Description |
 |---|---|---|---|
 | reset_sync | 2 | 00 | reset synchroniser, cleared by rst_n at once, shifts in ones on clk |
-| seg_en | 2 | 11 | set while the synchroniser's output is low, loads the decoded gain_code when load is high |
+| weak_sync | 2 | 00 | weak's synchroniser, cleared with the reset synchroniser's output |
+| sense_en, remaining | 1, 4 | 0, 0 | the sense window and the periods left in it; a window is pending from reset |
+| seg_en, trim, trim_en, trim_load | 2, 1, 3, 2 | 11, 0, 000, 00 | the enable register: a load takes the decoded gain_code, a window's last edge the synchronised weak |
 
 `flow/gain_control/run` takes the block through the stock OpenROAD flow on
-sky130hd at the slow and fast corners with a 5% derate. In the clean-clone
-CI run of commit 58e7d37 it closed at 38.46 ns with 19 cells in 285 um2 and
-no violation, and the worse of setup and hold slack was 0.337 ns at the
-slow corner and 0.100 ns at the fast one.
+sky130hd at the slow and fast corners with a 5% derate. In the run of
+`signoff sim signoff/rx.toml gain_flow --corner tt` on the trim logic it
+closed at 38.46 ns with 76 cells in 933 um2 and no violation, and the worse
+of setup and hold slack was 0.262 ns at the slow corner and 0.126 ns at the
+fast one.
+
+### Trim sensor
+
+`gm_sense` (`xschem/gm_sense.sch`) decides on the gm/T of a replica of the
+bank unit. Two arrays of four units, 0.1 vdd apart about the units' own trip
+point, draw a current difference of gm times the step, which the comparator
+weighs against copies of a PTAT current from the delta-Vbe of kit pnp
+devices. weak is high while the replica is under the threshold, 7.66 uS/K a
+unit at tt (doc/design_notes.rst, section gm/T sensor, has the threshold's
+dependence, the error budget and the sixteen points). It draws leakage only
+while sense_en is low.
+
+| Port | Direction | Description |
+|---|---|---|
+| sense_en | input | logic level; high powers the sensor for one window |
+| ib | input | 20 uA into the sensor, from ib_s of bias_mirror or bias_mirror_hr; it floats while sense_en is low |
+| weak | output | logic level, valid within 300 ns of sense_en rising, low while sense_en is low |
+| vdd, vss | | supply |
 
 ## Running it
 
@@ -361,6 +393,8 @@ On a fresh machine, from the project's root:
 | `make hr_blocker` | a -30 dBm blocker at 3 LO + 1 MHz on the channel of a -50 dBm wanted tone at LO - 1 MHz, both receivers at tt and ss_hot, into `build/hr_blocker/` |
 | `make clocked_noise_gain` | the I OTA's noise gain with the LO running at 40 and 80 kHz and at 1 MHz, beside rf_noise's figure, at tt and ss_hot, into `build/clocked_noise_gain/table.txt` |
 | `make unit_table` | the unit inverter at every corner, on the schematic |
+| `make gm_sense_points` | the gm/T sensor at the sixteen points of the trim table, one after another, into `build/gm_sense_points/table.md` |
+| `make gm_sense_budget` | the sensor's rows with their mismatch samples, and its error budget at tt part by part, into `build/gm_sense_budget/parts/table.md` |
 | `make model` | the Verilog-A model compiled by OpenVAF into `build/model/`; every simulation of `signoff/rx.toml` loads it |
 | `make model_check` | the model's conversion gain against rx_tran's at every corner of the last sign-off run, within 0.5 dB |
 | `make model_check_hr` | the same for lnta_rx_hr, from the last sign-off run of `signoff/rx_hr.toml` |
