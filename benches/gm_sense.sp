@@ -31,9 +31,9 @@ xunit_p unit unit vdd_unit vdd_unit sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=4
 .param ramp_start={window_start + window + 40n}
 .param ramp=1u
 itest xsense.out_low xsense.out_high pwl(0 0 {window_start + window} 0 {ramp_start} -1m {ramp_start + ramp} 1m)
-.csparam stop={window_start + window + 40n + 1u}
-.csparam ramp_begin={window_start + window + 40n}
-.csparam ramp_length=1u
+.csparam stop={ramp_start + ramp}
+.csparam ramp_begin={ramp_start}
+.csparam ramp_length={ramp}
 .csparam window_end={window_start + window}
 
 .control
