@@ -1207,7 +1207,7 @@ Isrc and Isnk are 15.4 times the current in Rp, through nfet mirrors so that
 the OTA drives only the core's own pfet gates.
 
 Threshold
-  The sensor trips at 7.66 uS/K a unit at tt, 1.8 V and 27 C, in the gm/T of
+  The sensor trips at 7.64 uS/K a unit at tt, 1.8 V and 27 C, in the gm/T of
   the unit bench's device pair. The step is a ratio of strips of one
   resistor, so no corner moves it, and the threshold follows 1/(Rp vdd). A
   step of ib times a strip of the same resistor would double the resistor's
@@ -1216,10 +1216,10 @@ Threshold
   corners (res high, +14%) the reading therefore rises by 14%, away from the
   trim, and at the fast ones (res low, -15%) it falls, towards the trim. Their
   supplies take part of it back, because 1.7 V reads 6% low and 1.9 V 6%
-  high. The threshold reads 6.78 uS/K at ss_hot and 9.01 uS/K at ff_cold.
+  high. The threshold reads 6.76 uS/K at ss_hot and 9.00 uS/K at ff_cold.
   res_high_po's own temperature coefficient lowers it by about 3% from 27 to
   85 C. The bias reference sets only the OTA's and the comparator's currents:
-  ib at 18 and 22 uA moves the reading by +0.11 and -0.10%.
+  ib at 18 and 22 uA moves the reading by +0.08 and -0.07%.
 
 The error budget at tt, each part's mismatch alone on copies of the 20
 samples, as 3 sigma of the reading (``make gm_sense_budget``):
@@ -1228,19 +1228,19 @@ samples, as 3 sigma of the reading (``make gm_sense_budget``):
 Part                                                      3 sigma
 ========================================================  =======
 replica arrays                                            3.20%
-PTAT pfets, OTA loads and comparator pair (pfet lvt)      3.79%
-OTA input pair (nfet lvt)                                 1.47%
+PTAT pfets, OTA loads and comparator pair (pfet lvt)      2.76%
+OTA input pair (nfet lvt)                                 1.48%
 nfet mirrors and comparator load                          1.20%
 step dividers and Rp                                      0.92%
 pfet mirror and bias                                      0.83%
 PTAT pnp                                                  0.15%
-root sum of squares                                       5.45%
-every part at once, the same 20 samples                   4.77%
+root sum of squares                                       4.80%
+every part at once, the same 20 samples                   4.19%
 ========================================================  =======
 
-The row gm_sense_spread judges the last line (sigma/mean 1.59% against
-3.33%). Over the 20 samples the margin reads +23.4 to +30.4% at tt, -14.6 to
--9.4% at ss_hot and -11.6 to -6.9% at tt, 1.7 V and 85 C, so tt never trims
+The row gm_sense_spread judges the last line (sigma/mean 1.40% against
+3.33%). Over the 20 samples the margin reads +24.3 to +30.1% at tt, -14.0 to
+-9.3% at ss_hot and -11.2 to -6.8% at tt, 1.7 V and 85 C, so tt never trims
 and both others always do.
 
 The sixteen points (``make gm_sense_points``, nominal). The margin is the
@@ -1251,38 +1251,39 @@ the unit's gm/T at which the sensor would trip at that point:
 Point       Unit gm/T    Reading    Margin   weak  Threshold   Settling
             uS/K         uS/K       %              uS/K        ns
 ==========  ===========  =========  =======  ====  ==========  ========
-ff_cold     17.23        14.65      +91.3    0     9.01        75
-ff_35       11.50        10.24      +33.7    0     8.60        91
-fs_27       9.94         9.91       +29.4    0     7.68        95
-tt          9.74         9.75       +27.2    0     7.66        89
-ss_cold     9.48         9.85       +28.7    0     7.37        81
-tt_1v75     9.33         9.11       +18.9    0     7.85        91
-sf_27       9.31         9.30       +21.5    0     7.67        87
-tt_40       9.20         9.28       +21.2    0     7.59        92
-ff_85       9.18         8.46       +10.4    0     8.31        109
-fs_1v7      9.13         8.65       +13.0    0     8.08        102
-tt_1v7      8.89         8.46       +10.4    0     8.05        94
-sf_1v7      8.41         8.00       +4.4     0     8.05        158
-tt_85       7.64         7.94       +3.6     0     7.37        199
-ss_27       7.34         7.98       +4.2     0     7.04        160
-tt_1v7_85   7.06         6.98       -8.9     1     7.75        146
-ss_hot      5.99         6.76       -11.7    1     6.78        141
+ff_cold     17.23        14.62      +91.4    0     9.00        82
+ff_35       11.50        10.24      +34.0    0     8.58        109
+fs_27       9.94         9.91       +29.7    0     7.66        107
+tt          9.74         9.74       +27.5    0     7.64        100
+ss_cold     9.48         9.84       +28.8    0     7.36        94
+tt_1v75     9.33         9.10       +19.1    0     7.83        105
+sf_27       9.31         9.30       +21.7    0     7.65        100
+tt_40       9.20         9.28       +21.4    0     7.58        106
+ff_85       9.18         8.46       +10.7    0     8.29        138
+fs_1v7      9.13         8.65       +13.3    0     8.06        118
+tt_1v7      8.89         8.45       +10.7    0     8.03        110
+sf_1v7      8.41         8.00       +4.7     0     8.04        111
+tt_85       7.64         7.94       +3.9     0     7.35        132
+ss_27       7.34         7.97       +4.4     0     7.03        197
+tt_1v7_85   7.06         6.98       -8.7     1     7.74        73
+ss_hot      5.99         6.76       -11.5    1     6.76        183
 ==========  ===========  =========  =======  ====  ==========  ========
 
 ff at 85 C and tt at 1.7 V and 85 C bound the threshold from both sides with
-+10.4 and -8.9%, about twice the 4.8% of mismatch at 3 sigma, and the
++10.7 and -8.7%, about twice the 4.2% of mismatch at 3 sigma, and the
 threshold's resistor and supply dependence is what keeps them that close.
-tt at 85 C, ss at 27 C and sf at 1.7 V land within 4.4% above their own
+tt at 85 C, ss at 27 C and sf at 1.7 V land within 4.7% above their own
 thresholds and do not trim. They meet the nf row on lnta_rx_hr untrimmed,
 and on lnta_rx they miss it in the architecture's table, so the trim map
 lists them.
 
-With sense_en high the sensor draws 4.36 mA at tt (2.31 mA at ss_cold, 6.74
+With sense_en high the sensor draws 4.40 mA at tt (2.37 mA at ss_cold, 6.77
 mA at ff at 85 C), most of it the ten replica units' crowbar current and the
 two injections, for the 12 cycles of a window. With sense_en low it draws
 leakage only, 7.4 nA at tt and 2.0 uA at ff at 85 C, and bias_mirror's ib_s
 conducts nothing, because the sensor's bias switch leaves the pin floating.
-weak settles 75 to 199 ns after sense_en rises, and the window gives the
+weak settles 73 to 197 ns after sense_en rises at the sixteen points and
+within 189 ns in every mismatch sample, and the window gives the
 synchroniser's sample 10 cycles (385 ns).
 
 A pfet bias switch starved the sensor
@@ -1296,14 +1297,21 @@ The PTAT sources left the OTA no output range at 1.7 V
   With pfet_01v8 sources the core's gate line sat near 0.4 V at ss_cold,
   under the OTA's lowest output, and the loop lost hold: 58 mV between the
   emitters at ss_cold and 18 mV at sf at 1.7 V, both reading weak. The
-  sources are pfet_01v8_lvt units, whose gate sits at 0.9 to 1.3 V. Their
-  poorer matching is the largest line of the budget.
+  sources are pfet_01v8_lvt units, whose gate sits at 0.80 V at ss_cold and
+  1.10 V at ff_cold.
+
+The lvt sources' matching at L 2
+  With lvt units of 37/2 the PTAT sources, the OTA's loads and the
+  comparator's pair took 3.79% of the reading at 3 sigma, more than the
+  replica arrays, and all parts together 4.77%. At L 3 (56/3) with the OTA's
+  tail doubled to 160 uA, so that the loop keeps its speed under the larger
+  gates, they take 2.76% and all parts 4.19%, while the slowest settling
+  among the sixteen points stays near 200 ns.
 
 The OTA's load set a 5 mV offset
   With pfet_01v8 loads the OTA's mirror node sat 0.19 V from its output, and
-  the emitters stood 5 mV apart at tt. The loads are now lvt pfets at the
-  current density of the core's sources, so both nodes sit near the gate
-  line's voltage, and the emitters stand 0.6 mV apart.
+  the emitters stood 5 mV apart at tt. With lvt loads the mirror node sits
+  within 60 mV of the gate line, and the emitters stand 0.4 mV apart.
 
 A DC sweep of the reading found a second state
   The reading was first a DC sweep of the test current between out_high and
@@ -1312,7 +1320,7 @@ A DC sweep of the reading found a second state
   operating point at the same current gave the normal state. The reading now
   comes from a transient ramp of the test current after the window, which
   keeps the state it starts in. In a copy of the bench's tt run, 2 mA pulled
-  from the gate line for 20 ns inside the window took it to -0.76 V, and the
+  from the gate line for 20 ns inside the window took it to -0.65 V, and the
   loop came back to its current with weak still low.
 
 The points off the locked corners

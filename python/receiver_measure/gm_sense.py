@@ -13,7 +13,7 @@ from .waveform import MeasurementError, read_wrdata
 # The sensor's threshold at tt, 1.8 V and 27 C in the reference unit's gm/T,
 # from the nominal run of the bench there (schematic). The reading is this
 # threshold times the ratio of the arrays' current to the PTAT injections.
-THRESHOLD_US_PER_K = 7.66
+THRESHOLD_US_PER_K = 7.64
 
 RAMP_SPAN_A = 2e-3
 RAMP_FROM_A = -1e-3

@@ -347,7 +347,7 @@ fast one.
 bank unit. Two arrays of four units, 0.1 vdd apart about the units' own trip
 point, draw a current difference of gm times the step, which the comparator
 weighs against copies of a PTAT current from the delta-Vbe of kit pnp
-devices. weak is high while the replica is under the threshold, 7.66 uS/K a
+devices. weak is high while the replica is under the threshold, 7.64 uS/K a
 unit at tt (doc/design_notes.rst, section gm/T sensor, has the threshold's
 dependence, the error budget and the sixteen points). It draws leakage only
 while sense_en is low.
