@@ -1,6 +1,6 @@
 # ochre-canceller: netlists, benches, tests and sign-off
 
-CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb
+CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb gm_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODULES := lnta mixer tia hr_comb
 OSDI := $(MODULES:%=build/model/%.osdi)
@@ -38,6 +38,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
 build/xschem/lnta_core.spice: xschem/lnta_unit.sch xschem/lnta_unit_sw.sch
+build/xschem/gm_sense.spice: xschem/gm_sense_unit.sch
 
 deps: $(VENV)/installed
 
@@ -111,6 +112,31 @@ unit_table: netlist
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim signoff/rx.toml unit --schematic --corner $$corner | head -n 1; \
 	done | tee build/unit_table.txt
+
+# the gm/T sensor at the sixteen points of the trim table, one after another,
+# into build/gm_sense_points/table.md; benches/gm_sense_points.toml adds the
+# points that are not locked corners. signoff sim exits 1 where a row of the
+# sensor misses at a point, which the table shows, so the target fails only
+# where a figure was not measured.
+GM_SENSE_POINTS := ff_cold,ff_35,fs_27,tt,ss_cold,tt_1v75,sf_27,tt_40,ff_85,fs_1v7,tt_1v7,sf_1v7,tt_85,ss_27,tt_1v7_85,ss_hot
+.PHONY: gm_sense_points
+gm_sense_points: netlist
+	@mkdir -p build
+	signoff sim benches/gm_sense_points.toml gm_sense --corner $(GM_SENSE_POINTS) --samples 0 -j 1 \
+	  --out build/gm_sense_points > build/gm_sense_points.log 2>&1 || \
+	  { grep -q '^row [^ ]*, missed' build/gm_sense_points.log && ! grep -q ', not measured' build/gm_sense_points.log; } || \
+	  { tail -n 5 build/gm_sense_points.log; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.gm_sense build/gm_sense_points/spec/gm_sense build/gm_sense_points/table.md
+
+# the sensor's error budget at tt: the bench's rows with their mismatch samples,
+# then what-ifs on copies of the 20 tt samples with the mismatch of one part
+# alone, into build/gm_sense_budget/parts/table.md
+.PHONY: gm_sense_budget
+gm_sense_budget: netlist
+	@mkdir -p build
+	signoff sim signoff/rx.toml gm_sense -j 2 --out build/gm_sense_budget/run > build/gm_sense_budget.log 2>&1 || \
+	  { tail -n 5 build/gm_sense_budget.log; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.gm_sense_budget build/gm_sense_budget/run build/gm_sense_budget/parts
 
 # the eight-phase mixer's records at every corner: switch on-resistance against
 # mixer_quad's, the bench LO's conduction slots, and the commutation with exact
