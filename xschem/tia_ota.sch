@@ -23,6 +23,15 @@ T {M11 returns half of the MEP current into cmd, so MD2 carries 10 uA} 1540 160 
 T {and the gain into the pull-downs is three times a plain diode} 1540 185 0 0 0.25 0.25 {}
 T {a high sensed CM steers the whole tail into the pull-downs, which} 1540 210 0 0 0.25 0.25 {}
 T {also pulls the outputs off vdd when the input pair is cut off} 1540 235 0 0 0.25 0.25 {}
+T {trim high doubles the output stage: M6PT to M10NT copy M6, M8, M9, M7 and M10 at their own sizes,} -60 300 0 0 0.25 0.25 {}
+T {so the trimmed quiescent is twice today's for the twice larger signal current of R_F/2} -60 325 0 0 0.25 0.25 {}
+T {the pull-up copy has its own M8/M9 mirror, so yp keeps its pole in both states} 1160 325 0 0 0.25 0.25 {}
+T {MSWA, MSWB 40/0.15 um: about 70 ohm at ss_hot into the copies' 12 pF of gate, a pole near 180 MHz} 160 665 0 0 0.25 0.25 {}
+T {MSWC 4/0.15 um into the 0.3 pF of M10PT and M10NT; MOFFA to MOFFC hold the copies' gates at vss while trim is low} 160 690 0 0 0.25 0.25 {}
+T {MINVP, MINVN: trim_b for the gate clamps, minimum size} -60 715 0 0 0.25 0.25 {}
+T {Miller branch, switched in with the output stage: RZT with its switch about RZ, CCT 24 units,} 160 900 0 0 0.25 0.25 {}
+T {so RZ halves and Cc rises 1.75 times for the doubled gm2 and the larger feedback factor of the doubled C_F} 160 925 0 0 0.25 0.25 {}
+T {Off, the branch floats on the output behind CCT, and the switch's leakage holds it near xa.} 160 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MB
 L=1
 W=8
@@ -493,3 +502,388 @@ C {devices/iopin.sym} -300 -520 0 0 {name=p5 lab=vcm}
 C {devices/iopin.sym} -300 -500 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} -300 -480 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 -460 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MINVP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l116 sig_type=std_logic lab=trim_b}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 420 0 0 {name=l118 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MINVN
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l119 sig_type=std_logic lab=trim_b}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l122 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MSWA
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 390 0 1 {name=l123 sig_type=std_logic lab=xa_trim}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l124 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 220 420 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 420 0 0 {name=l126 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 200 620 0 0 {name=MOFFA
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 590 0 1 {name=l127 sig_type=std_logic lab=xa_trim}
+C {devices/lab_pin.sym} 220 650 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 620 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 620 0 0 {name=l130 sig_type=std_logic lab=trim_b}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MSWB
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 390 0 1 {name=l131 sig_type=std_logic lab=xb_trim}
+C {devices/lab_pin.sym} 420 450 0 1 {name=l132 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 420 420 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 420 0 0 {name=l134 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 400 620 0 0 {name=MOFFB
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 590 0 1 {name=l135 sig_type=std_logic lab=xb_trim}
+C {devices/lab_pin.sym} 420 650 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 620 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 620 0 0 {name=l138 sig_type=std_logic lab=trim_b}
+C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=MSWC
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 390 0 1 {name=l139 sig_type=std_logic lab=cmd_trim}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l140 sig_type=std_logic lab=cmd}
+C {devices/lab_pin.sym} 620 420 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 420 0 0 {name=l142 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 600 620 0 0 {name=MOFFC
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 590 0 1 {name=l143 sig_type=std_logic lab=cmd_trim}
+C {devices/lab_pin.sym} 620 650 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 620 0 0 {name=l146 sig_type=std_logic lab=trim_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 620 0 0 {name=M6PT
+L=8
+W=56
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 590 0 1 {name=l147 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 820 650 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 620 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 620 0 0 {name=l150 sig_type=std_logic lab=xa_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 620 0 0 {name=M6NT
+L=8
+W=56
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 590 0 1 {name=l151 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1020 650 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 620 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 620 0 0 {name=l154 sig_type=std_logic lab=xb_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 620 0 0 {name=M8PT
+L=8
+W=56
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 590 0 1 {name=l155 sig_type=std_logic lab=yn_trim}
+C {devices/lab_pin.sym} 1220 650 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 620 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 620 0 0 {name=l158 sig_type=std_logic lab=xa_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 620 0 0 {name=M8NT
+L=8
+W=56
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l159 sig_type=std_logic lab=yp_trim}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 620 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l162 sig_type=std_logic lab=xb_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=M9PT
+L=1
+W=8
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 390 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l164 sig_type=std_logic lab=yp_trim}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 420 0 0 {name=l166 sig_type=std_logic lab=yp_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 420 0 0 {name=M9NT
+L=1
+W=8
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 390 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 450 0 1 {name=l168 sig_type=std_logic lab=yn_trim}
+C {devices/lab_pin.sym} 1420 420 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 420 0 0 {name=l170 sig_type=std_logic lab=yn_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=M7PT
+L=1
+W=8
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 450 0 1 {name=l172 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 820 420 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 420 0 0 {name=l174 sig_type=std_logic lab=yp_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 420 0 0 {name=M7NT
+L=1
+W=8
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 390 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 450 0 1 {name=l176 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1020 420 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 420 0 0 {name=l178 sig_type=std_logic lab=yn_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 620 0 0 {name=M10PT
+L=0.6
+W=2
+nf=1
+mult=25
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 590 0 1 {name=l179 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 620 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 620 0 0 {name=l182 sig_type=std_logic lab=cmd_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 620 0 0 {name=M10NT
+L=0.6
+W=2
+nf=1
+mult=25
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 590 0 1 {name=l183 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l185 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 620 0 0 {name=l186 sig_type=std_logic lab=cmd_trim}
+C {sky130_fd_pr/nfet_01v8.sym} 200 820 0 0 {name=MSWZP
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 790 0 1 {name=l187 sig_type=std_logic lab=rzp_trim}
+C {devices/lab_pin.sym} 220 850 0 1 {name=l188 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 220 820 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 820 0 0 {name=l190 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 400 820 0 0 {name=MSWZN
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 790 0 1 {name=l191 sig_type=std_logic lab=rzn_trim}
+C {devices/lab_pin.sym} 420 850 0 1 {name=l192 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 420 820 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 820 0 0 {name=l194 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/res_high_po.sym} 600 820 0 0 {name=RZTP
+W=2
+L=1.92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 790 0 1 {name=l195 sig_type=std_logic lab=zp_trim}
+C {devices/lab_pin.sym} 600 850 0 1 {name=l196 sig_type=std_logic lab=rzp_trim}
+C {devices/lab_pin.sym} 580 820 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 820 0 0 {name=RZTN
+W=2
+L=1.92
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 790 0 1 {name=l198 sig_type=std_logic lab=zn_trim}
+C {devices/lab_pin.sym} 800 850 0 1 {name=l199 sig_type=std_logic lab=rzn_trim}
+C {devices/lab_pin.sym} 780 820 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 820 0 0 {name=CCTP model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 790 0 1 {name=l201 sig_type=std_logic lab=zp_trim}
+C {devices/lab_pin.sym} 1000 850 0 1 {name=l202 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 820 0 0 {name=CCTN model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 790 0 1 {name=l203 sig_type=std_logic lab=zn_trim}
+C {devices/lab_pin.sym} 1200 850 0 1 {name=l204 sig_type=std_logic lab=outn}
+C {devices/iopin.sym} -300 -440 0 0 {name=p9 lab=trim}

@@ -30,6 +30,16 @@ T {M11 returns half of the MEP current into cmd, so MD2 carries 10 uA; M10 is 13
 T {and the gain into the pull-downs is three times a plain diode} 1540 185 0 0 0.25 0.25 {}
 T {a high sensed CM steers the whole tail into the pull-downs, which} 1540 210 0 0 0.25 0.25 {}
 T {also pulls the outputs off vdd when the input pair is cut off} 1540 235 0 0 0.25 0.25 {}
+T {trim high doubles the output stage: M6PT to M10NT copy M6, M8, M9, M7 and M10 at their own sizes,} -60 300 0 0 0.25 0.25 {}
+T {so the trimmed quiescent is twice today's for the twice larger signal current of R_F/2} -60 325 0 0 0.25 0.25 {}
+T {the pull-up copy has its own M8/M9 mirror, so yp keeps its pole in both states} 1160 325 0 0 0.25 0.25 {}
+T {MSWA, MSWB 40/0.15 um: about 70 ohm at ss_hot into the copies' 6 pF of gate, a pole near 360 MHz} 160 665 0 0 0.25 0.25 {}
+T {MSWC 4/0.15 um into the 0.2 pF of M10PT and M10NT; MOFFA to MOFFC hold the copies' gates at vss while trim is low} 160 690 0 0 0.25 0.25 {}
+T {MINVP, MINVN: trim_b for the gate clamps, minimum size} -60 715 0 0 0.25 0.25 {}
+T {shunt branch, switched in with the output stage: CCT 12 units across the halves behind RZT, 2 k with its switch;} 160 900 0 0 0.25 0.25 {}
+T {the output stage is outside the shunt and doubles, and the doubled C_F raises the feedback factor about 1.8 times,} 160 925 0 0 0.25 0.25 {}
+T {so the shunt grows 4 times, with its zero lower than RZ's alone would put it for the margin at ss_cold} 160 950 0 0 0.25 0.25 {}
+T {Off, the branch floats behind CCT, and the switch's leakage holds it near xa.} 160 975 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MB
 L=2
 W=8
@@ -506,3 +516,388 @@ C {devices/lab_pin.sym} 600 -230 0 1 {name=l201 sig_type=std_logic lab=cmx}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -260 0 0 {name=CRN model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -290 0 1 {name=l202 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l203 sig_type=std_logic lab=cmx}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MINVP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l205 sig_type=std_logic lab=trim_b}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 420 0 0 {name=l207 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MINVN
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l208 sig_type=std_logic lab=trim_b}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l211 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MSWA
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 390 0 1 {name=l212 sig_type=std_logic lab=xa_trim}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l213 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 220 420 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 420 0 0 {name=l215 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 200 620 0 0 {name=MOFFA
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 590 0 1 {name=l216 sig_type=std_logic lab=xa_trim}
+C {devices/lab_pin.sym} 220 650 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 620 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 620 0 0 {name=l219 sig_type=std_logic lab=trim_b}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MSWB
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 390 0 1 {name=l220 sig_type=std_logic lab=xb_trim}
+C {devices/lab_pin.sym} 420 450 0 1 {name=l221 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 420 420 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 420 0 0 {name=l223 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 400 620 0 0 {name=MOFFB
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 590 0 1 {name=l224 sig_type=std_logic lab=xb_trim}
+C {devices/lab_pin.sym} 420 650 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 620 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 620 0 0 {name=l227 sig_type=std_logic lab=trim_b}
+C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=MSWC
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 390 0 1 {name=l228 sig_type=std_logic lab=cmd_trim}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l229 sig_type=std_logic lab=cmd}
+C {devices/lab_pin.sym} 620 420 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 420 0 0 {name=l231 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 600 620 0 0 {name=MOFFC
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 590 0 1 {name=l232 sig_type=std_logic lab=cmd_trim}
+C {devices/lab_pin.sym} 620 650 0 1 {name=l233 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 620 0 0 {name=l235 sig_type=std_logic lab=trim_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 620 0 0 {name=M6PT
+L=8
+W=28
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 590 0 1 {name=l236 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 820 650 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 620 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 620 0 0 {name=l239 sig_type=std_logic lab=xa_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 620 0 0 {name=M6NT
+L=8
+W=28
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 590 0 1 {name=l240 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1020 650 0 1 {name=l241 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 620 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 620 0 0 {name=l243 sig_type=std_logic lab=xb_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 620 0 0 {name=M8PT
+L=8
+W=28
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 590 0 1 {name=l244 sig_type=std_logic lab=yn_trim}
+C {devices/lab_pin.sym} 1220 650 0 1 {name=l245 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 620 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 620 0 0 {name=l247 sig_type=std_logic lab=xa_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 620 0 0 {name=M8NT
+L=8
+W=28
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l248 sig_type=std_logic lab=yp_trim}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l249 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 620 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l251 sig_type=std_logic lab=xb_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=M9PT
+L=1
+W=8
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 390 0 1 {name=l252 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l253 sig_type=std_logic lab=yp_trim}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l254 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 420 0 0 {name=l255 sig_type=std_logic lab=yp_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 420 0 0 {name=M9NT
+L=1
+W=8
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 390 0 1 {name=l256 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 450 0 1 {name=l257 sig_type=std_logic lab=yn_trim}
+C {devices/lab_pin.sym} 1420 420 0 1 {name=l258 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 420 0 0 {name=l259 sig_type=std_logic lab=yn_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=M7PT
+L=1
+W=8
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l260 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 450 0 1 {name=l261 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 820 420 0 1 {name=l262 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 420 0 0 {name=l263 sig_type=std_logic lab=yp_trim}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 420 0 0 {name=M7NT
+L=1
+W=8
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 390 0 1 {name=l264 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 450 0 1 {name=l265 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1020 420 0 1 {name=l266 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 420 0 0 {name=l267 sig_type=std_logic lab=yn_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 620 0 0 {name=M10PT
+L=0.6
+W=2
+nf=1
+mult=13
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 590 0 1 {name=l268 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l269 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 620 0 1 {name=l270 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 620 0 0 {name=l271 sig_type=std_logic lab=cmd_trim}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 620 0 0 {name=M10NT
+L=0.6
+W=2
+nf=1
+mult=13
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 590 0 1 {name=l272 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l274 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 620 0 0 {name=l275 sig_type=std_logic lab=cmd_trim}
+C {sky130_fd_pr/nfet_01v8.sym} 200 820 0 0 {name=MSWZP
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 790 0 1 {name=l276 sig_type=std_logic lab=rzp_trim}
+C {devices/lab_pin.sym} 220 850 0 1 {name=l277 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 220 820 0 1 {name=l278 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 820 0 0 {name=l279 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/nfet_01v8.sym} 400 820 0 0 {name=MSWZN
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 790 0 1 {name=l280 sig_type=std_logic lab=rzn_trim}
+C {devices/lab_pin.sym} 420 850 0 1 {name=l281 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 420 820 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 820 0 0 {name=l283 sig_type=std_logic lab=trim}
+C {sky130_fd_pr/res_high_po.sym} 600 820 0 0 {name=RZTP
+W=2
+L=10.79
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 790 0 1 {name=l284 sig_type=std_logic lab=zp_trim}
+C {devices/lab_pin.sym} 600 850 0 1 {name=l285 sig_type=std_logic lab=rzp_trim}
+C {devices/lab_pin.sym} 580 820 0 0 {name=l286 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 820 0 0 {name=RZTN
+W=2
+L=10.79
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 790 0 1 {name=l287 sig_type=std_logic lab=zn_trim}
+C {devices/lab_pin.sym} 800 850 0 1 {name=l288 sig_type=std_logic lab=rzn_trim}
+C {devices/lab_pin.sym} 780 820 0 0 {name=l289 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 820 0 0 {name=CCTP model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 790 0 1 {name=l290 sig_type=std_logic lab=zp_trim}
+C {devices/lab_pin.sym} 1000 850 0 1 {name=l291 sig_type=std_logic lab=xb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 820 0 0 {name=CCTN model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 790 0 1 {name=l292 sig_type=std_logic lab=zn_trim}
+C {devices/lab_pin.sym} 1200 850 0 1 {name=l293 sig_type=std_logic lab=xa}
+C {devices/iopin.sym} -300 -440 0 0 {name=p9 lab=trim}
