@@ -10,11 +10,11 @@ xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd
 * path k takes mix_p on its p input during lo_(45k) and on its n input during lo_(45k+180)
 xmix mix_p mix_n lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 p0_p p0_n p45_p p45_n p90_p p90_n p135_p p135_n vss mixer_oct
 
-* path TIAs
-xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vdd vss tia_hr
-xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd vss tia_hr
-xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd vss tia_hr
-xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd vss tia_hr
+* path TIAs, trim held low until the gain logic drives it
+xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vss vdd vss tia_hr
+xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vss vdd vss tia_hr
+xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vss vdd vss tia_hr
+xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vss vdd vss tia_hr
 
 * I = sqrt2 v0 + v45 - v135, Q = sqrt2 v90 + v45 + v135
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn vss hr_comb
