@@ -6,6 +6,9 @@
 * The blocks are joined here as lnta_rx joins them, so that the Am loop's and
 * the banks' probe nodes (rf, gate_n, gate_p) can take an injected current.
 vdd vdd 0 {vdd}
+* the TIAs' trim, held low; --at trim=1 runs them trimmed
+.param trim=0
+vtrim trim 0 {trim*vdd}
 iref vdd ibias 20u
 vrf source 0 dc 0 ac 0
 rsource source rf_in 50
@@ -29,8 +32,8 @@ vam_probe rf_fb rf 0
 vbn_probe gate_n_fb gate_n 0
 vbp_probe gate_p_fb gate_p 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd 0 tia
 xbias ibias ib_i ib_q vcm vdd 0 bias_mirror
 
 cload_ip bb_ip 0 2p

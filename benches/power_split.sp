@@ -25,8 +25,8 @@ xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 lnta_core
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd_tia_i 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd_tia_q 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd_tia_i 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd_tia_q 0 tia
 xbias ibias ib_i ib_q vcm vdd_bias 0 bias_mirror
 
 vmeter_core vdd vdd_core 0

@@ -41,8 +41,8 @@ xenables seg_en_0 seg_en_1 vdd vss gain_enables
 xcore rf rf_fb am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss lnta_core
 vam_probe rf_fb rf 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd vss tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd vss tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i vss vdd vss tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q vss vdd vss tia
 xbias ibias ib_i ib_q vcm vdd vss bias_mirror
 
 * baseband loads

@@ -132,6 +132,26 @@ def test_mode_reaches_model_and_reference_only(tmp_path):
         assert text.rstrip().splitlines()[-2:] == [".param gain_code=0", ".end"]
 
 
+def test_trim_from_signoff():
+    assert model_bench.trim_state(None) == 0
+    assert model_bench.trim_state("1.0") == 1
+    assert model_bench.trim_state("0") == 0
+    for text in ("0.5", "2", "high", ""):
+        with pytest.raises(MeasurementError):
+            model_bench.trim_state(text)
+
+
+def test_trim_reaches_every_deck_after_its_own(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIM", "1")
+    for name in ("tia_ac", "tia_tran", "hr_tia_ac", "hr_tia_tran"):
+        lines = model_bench.deck_text(name, tmp_path / "header.spice", tmp_path / "cells.spice").rstrip().splitlines()
+        assert ".param trim=0" in lines
+        assert lines[-3:] == [".param trim=1", ".param gain_code=0", ".end"]
+    monkeypatch.delenv("SIGNOFF_TRIM")
+    lines = model_bench.deck_text("tia_ac", tmp_path / "header.spice", tmp_path / "cells.spice").rstrip().splitlines()
+    assert lines[-3] == ".param trim=0"
+
+
 def test_deck_without_end_fails(tmp_path, monkeypatch):
     (tmp_path / "broken.sp").write_text("* broken\nr1 a 0 1\n")
     monkeypatch.setattr(model_bench, "DECKS", tmp_path)

@@ -21,8 +21,8 @@ xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 rswitch_p mix_p i_p 14.2
 rswitch_n mix_n i_n 14.2
-xtia_i i_p i_n bb_ip bb_in vcm ib_i vdd 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q vdd 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd 0 tia
 xbias ibias ib_i ib_q vcm vdd 0 bias_mirror
 
 cload_ip bb_ip 0 2p

@@ -12,10 +12,10 @@ vsupply_0 vdd vdd_0 0
 vsupply_45 vdd vdd_45 0
 vsupply_90 vdd vdd_90 0
 vsupply_135 vdd vdd_135 0
-xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vdd_0 0 tia_hr
-xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd_45 0 tia_hr
-xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd_90 0 tia_hr
-xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd_135 0 tia_hr
+xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 0 vdd_0 0 tia_hr
+xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 0 vdd_45 0 tia_hr
+xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 0 vdd_90 0 tia_hr
+xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 0 vdd_135 0 tia_hr
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
 
 * baseband loads

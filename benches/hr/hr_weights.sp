@@ -2,14 +2,17 @@
 .include spice/tia.spice
 
 vdd vdd 0 {vdd}
+* the TIAs' trim, held low; --at trim=1 runs them trimmed
+.param trim=0
+vtrim trim 0 {trim*vdd}
 iref vdd ibias 20u
 xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
 
 * path TIAs and the recombiner
-xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vdd 0 tia_hr
-xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd 0 tia_hr
-xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd 0 tia_hr
-xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd 0 tia_hr
+xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 trim vdd 0 tia_hr
+xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 trim vdd 0 tia_hr
+xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 trim vdd 0 tia_hr
+xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 trim vdd 0 tia_hr
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
 
 * baseband loads

@@ -27,10 +27,10 @@ xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 lnta_core
 xmix mix_p mix_n lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 p0_p p0_n p45_p p45_n p90_p p90_n p135_p p135_n 0 mixer_oct
-xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vdd_tia_0 0 tia_hr
-xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd_tia_45 0 tia_hr
-xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd_tia_90 0 tia_hr
-xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd_tia_135 0 tia_hr
+xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 0 vdd_tia_0 0 tia_hr
+xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 0 vdd_tia_45 0 tia_hr
+xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 0 vdd_tia_90 0 tia_hr
+xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 0 vdd_tia_135 0 tia_hr
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
 xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd_bias 0 bias_mirror_hr
 

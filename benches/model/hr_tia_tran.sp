@@ -5,6 +5,9 @@
 
 .param amplitude=50u
 vdd vdd 0 {vdd}
+* the TIAs' trim, held low; --at trim=1 runs them trimmed
+.param trim=0
+vtrim trim 0 {trim*vdd}
 iref vdd ibias 20u
 xbias ibias ib_0 ib_45 ib_90 ib_135 vcm vdd 0 bias_mirror_hr
 
@@ -27,10 +30,10 @@ iin_135p2 0 p135_p sin(0 {amplitude} 1.2e6 0 0 225)
 iin_135n1 0 p135_n sin(0 {-amplitude} 1.0e6 0 0 225)
 iin_135n2 0 p135_n sin(0 {-amplitude} 1.2e6 0 0 225)
 
-xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 vdd 0 tia_hr
-xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 vdd 0 tia_hr
-xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 vdd 0 tia_hr
-xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 vdd 0 tia_hr
+xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 trim vdd 0 tia_hr
+xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 trim vdd 0 tia_hr
+xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 trim vdd 0 tia_hr
+xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 trim vdd 0 tia_hr
 
 * With the LO running, each path input sees the others through the mix
 * nodes' switched capacitance, about 0.85 kohm across its inputs (1 mV on

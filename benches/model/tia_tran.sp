@@ -5,6 +5,9 @@
 
 .param amplitude=50u
 vdd vdd 0 {vdd}
+* the TIAs' trim, held low; --at trim=1 runs them trimmed
+.param trim=0
+vtrim trim 0 {trim*vdd}
 iref vdd ibias 20u
 xbias ibias ib vdd vcm vdd 0 bias_mirror
 
@@ -13,7 +16,7 @@ iin_p1 0 inp sin(0 {amplitude} 1.0e6)
 iin_p2 0 inp sin(0 {amplitude} 1.2e6)
 iin_n1 0 inn sin(0 {-amplitude} 1.0e6)
 iin_n2 0 inn sin(0 {-amplitude} 1.2e6)
-xtia inp inn outp outn vcm ib vdd 0 tia
+xtia inp inn outp outn vcm ib trim vdd 0 tia
 
 * With the LO running, the mix nodes' switched capacitance puts about 0.5 kohm
 * across the TIA inputs (from the running noise gain of 3.93 at 1 MHz, tt),

@@ -51,18 +51,33 @@ def gain_code(text):
     return int(value)
 
 
+def trim_state(text):
+    """The TIAs' trim as signoff gives it in SIGNOFF_TRIM (1.0 for --at trim=1), 0 when unset."""
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TRIM is {text!r}, not 0 or 1") from None
+    if value not in (0, 1):
+        raise MeasurementError(f"SIGNOFF_TRIM is {text!r}, not 0 or 1")
+    return int(value)
+
+
 def deck_text(name, header, netlist, code=0):
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace(".include header.spice", f'.include "{header}"')
     text = text.replace(".include cells.spice", f'.include "{netlist}"')
 
-    # A later .param wins in ngspice, so the deck's own gain_code=0 would
-    # override the header's from --at. Each deck ends with its mode instead.
+    # A later .param wins in ngspice, so the deck's own gain_code=0 and
+    # trim=0 would override the header's from --at. Each deck ends with its
+    # mode and trim instead.
     lines = text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasurementError(f"{DECKS / name}.sp does not end with .end")
     mode = code if name in MODE_DECKS else 0
-    return "\n".join(lines[:-1] + [f".param gain_code={mode}", ".end"]) + "\n"
+    trim = trim_state(os.environ.get("SIGNOFF_TRIM"))
+    return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".end"]) + "\n"
 
 
 def swept_levels(name):
