@@ -2,10 +2,13 @@
 
 * outn feeds back to inp and outp to inn, so a current into inp raises outp
 * and lowers outn. tia_ota itself comes from the netlisted schematic.
-* trim high divides R_F and multiplies C_F by trim_ratio, which is the
-* trimmed LNTA's Gm over the untrimmed one, so the conversion gain and the
-* swing hold; tia_ota doubles its output stage with it.
-.subckt tia inp inn outp outn vcm ib trim vdd vss trim_ratio=2
+* trim high divides R_F and multiplies C_F by trim_ratio, so that the
+* conversion gain and the swing hold when the trim raises the LNTA's Gm;
+* tia_ota doubles its output stage with it. The ratio is the running
+* conversion gain's step, not Gm's: banks x2 with Am 15 at ss_hot take
+* rx_tran from 29.48 to 28.14 dB at 2 (what-if on the extracted core), so
+* it is 1.7, which reads 29.57 dB. Set it again from rx_tran for another trim.
+.subckt tia inp inn outp outn vcm ib trim vdd vss trim_ratio=1.7
 * OTA input probes; the noise benches drive them as the OTA's input noise voltage
 Vin_probe_p inp ota_p 0
 Vin_probe_n inn ota_n 0
@@ -54,7 +57,9 @@ cbdn inp vss {32*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 * tia_hr: the path TIA of the harmonic-recombination receiver, tia with R_F
 * 2.23 times larger and C_F and C_sh smaller by the same factor, on
 * tia_ota_hr at half tia_ota's current so that four TIAs fit the power row
-.subckt tia_hr inp inn outp outn vcm ib trim vdd vss trim_ratio=2
+* trim_ratio as in tia: banks x2 with Am 15 at ss_hot take lnta_rx_hr's
+* rx_tran from 28.72 to 27.87 dB at 2 and to 28.81 dB at 1.8 (what-ifs).
+.subckt tia_hr inp inn outp outn vcm ib trim vdd vss trim_ratio=1.8
 * OTA input probes
 Vin_probe_p inp ota_p 0
 Vin_probe_n inn ota_n 0
