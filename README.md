@@ -437,6 +437,18 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 
 ## Known limits
 
+The PVT trim is built in part. The gm/T sensor is a cell with its own
+testbench and rows, gain_control takes its decision into a trim register,
+and the TIAs have their trimmed state (a switched R_F strip and C_F part, and
+a stepped output stage) with trim held low in both receivers. The trim
+groups of the core are not in it: drawn as full twins of the gain segments,
+their off state raised the noise at tt to 4.50 to 4.78 dB and took S11 at
+ss_hot, trimmed, to -9.8 dB (design notes, section PVT trim). The sensor is
+not in the receivers yet either, because it doubles the transistors that
+every receiver simulation carries for a decision that nothing uses until the
+trim groups land. Both receivers therefore run untrimmed at every point, and
+the noise row at ss_hot stays open on both.
+
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
 judged on the behavioural model, while its transistors miss -10 dBm (below).
 Its noise row misses at
