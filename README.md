@@ -125,41 +125,41 @@ table below names the core's view from each run's own netlist.
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -14.06 | -11.49 | ff_cold | extracted core | met |
-| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 4.34 | 5.773 | ss_hot | extracted core | missed |
-| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 4.34 | 4.34 | tt | extracted core | missed (stretch) |
-| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.57 | 37.57 | ss_hot | extracted core | met |
-| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.1539 | 0.5689 | ss_hot sample 1 | extracted core | met |
-| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.92 | 19.73 | ss_cold sample 9 | extracted core | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2937 | 0.5772 | ss_cold | extracted core | met |
+| Noise figure at 960 MHz, estimate from .noise with the I switches held on | at most 4.5 dB | 4.341 | 5.774 | ss_hot | extracted core | missed |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 4.341 | 4.341 | tt | extracted core | missed (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.57 | 37.58 | ss_hot | extracted core | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.1456 | 0.5752 | ss_hot sample 1 | extracted core | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.91 | 19.69 | ss_cold sample 9 | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2935 | 0.5772 | ss_cold | extracted core | met |
 | LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 32.99 | 32.99 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.08 | 31.08 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.08 | 29.49 | ss_hot | extracted core | met |
-| Settling from the supply ramp with the LO running | at most 2 us | 0.9635 | 1.044 | ss_cold | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 31.07 | 31.07 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 31.07 | 29.48 | ss_hot | extracted core | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.9667 | 1.042 | ss_cold | extracted core | met |
 | Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.7 | 140.1 | ss_hot | extracted core | met |
-| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 61.8 | 60.06 | ff_cold | extracted core | met |
-| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 77.09 | 76.99 | ss_hot | extracted core | met |
-| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.464 | -1.868 | ss_hot | extracted core | shown |
-| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 46.54 | 44.73 | ss_hot | extracted core | shown |
-| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 33.03 | 31.69 | ss_hot | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -5.038 | -5.961 | ss_hot | model | met |
-| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.01938 | 0.01938 | tt | model | met |
+| Phase margin of the TIA differential loop, worse of I and Q | at least 45 deg | 61.45 | 59.68 | ff_cold | extracted core | met |
+| Phase margin of the TIA common-mode loop, worse of I and Q | at least 45 deg | 76.41 | 76.37 | ss_hot | extracted core | met |
+| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.4639 | -1.868 | ss_hot | extracted core | shown |
+| TIA differential loop gain at 100 kHz, worse of I and Q, shown | shown | 46.54 | 44.72 | ss_hot | extracted core | shown |
+| TIA common-mode loop gain at 100 kHz, worse of I and Q, shown | shown | 33 | 31.65 | ss_hot | extracted core | shown |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -5.047 | -5.971 | ss_hot | model | met |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.01984 | 0.01984 | tt | model | met |
 | Failed checks of the gain-step logic's self-checking testbench around the behavioural model | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
 | Outputs of the gain-step logic still unknown after reset, in Icarus | at most 0 count | 0 | 0 | tt | Icarus, with the model's Gm | met |
 | Routing and DRC violations of the gain-step logic after the stock OpenROAD flow | at most 0 count | 0 | 0 | tt | OpenROAD flow | met |
 | Clock period the flow closes the gain-step logic at, 26 MHz (38.46 ns) or faster | at most 38.5 ns | 38.46 | 38.46 | tt | OpenROAD flow | met |
 | Timing derate applied at both flow corners | at least 5 % | 5 | 5 | tt | OpenROAD flow | met |
-| Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.3365 | 0.3365 | tt | OpenROAD flow | met |
-| Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.0999 | 0.0999 | tt | OpenROAD flow | met |
+| Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.2622 | 0.2622 | tt | OpenROAD flow | met |
+| Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.1256 | 0.1256 | tt | OpenROAD flow | met |
 
-Figures from the clean-clone CI run of commit e2d6114 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 9f71f0a (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | Differential transconductance of the extracted core at 960 MHz, (ip - in)/2 per volt at the RF input pin | at least 30 mS | 52.57 | 37.05 | ss_hot | extracted core | met |
 | Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.775 | 1.828 | ff_cold | resistance-extracted core | met |
-| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.08 | ss_hot | resistance-extracted core | met |
+| Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.09 | ss_hot | resistance-extracted core | met |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit e2d6114 (2026-12-20). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 9f71f0a (2026-12-21). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -167,20 +167,20 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit e2d6114 (2
 | Unit inverter current | mA | 0.2992 | 0.1245 | 0.1922 | 0.4615 |
 | Unit inverter input capacitance, output at AC ground | fF | 26.11 | 24.02 | 25.25 | 26.71 |
 | Transconductance at 450 MHz | mS | 52.92 | 42.25 | 39.5 | 67.71 |
-| Output noise from the 50 ohm source at 960 MHz | % | 51.43 | 53.88 | 40.7 | 61.3 |
-| Residual Am noise at 960 MHz | % | 4.317 | 5.306 | 7.873 | 1.92 |
-| Rf noise at 960 MHz | % | 11.77 | 9.582 | 10.96 | 11.76 |
-| gmn bank noise at 960 MHz | % | 25.33 | 24.2 | 30.91 | 19.66 |
-| gmp bank noise at 960 MHz | % | 5.999 | 5.634 | 7.492 | 4.682 |
-| Mixer switch noise at 960 MHz | % | 0.7595 | 1.092 | 1.612 | 0.3721 |
-| Am loop 0 dB crossing | MHz | 315.8 | 216 | 146.1 | 680.6 |
+| Output noise from the 50 ohm source at 960 MHz | % | 51.42 | 53.87 | 40.7 | 61.3 |
+| Residual Am noise at 960 MHz | % | 4.314 | 5.3 | 7.866 | 1.923 |
+| Rf noise at 960 MHz | % | 11.76 | 9.575 | 10.95 | 11.75 |
+| gmn bank noise at 960 MHz | % | 25.35 | 24.22 | 30.93 | 19.69 |
+| gmp bank noise at 960 MHz | % | 5.99 | 5.627 | 7.483 | 4.675 |
+| Mixer switch noise at 960 MHz | % | 0.7602 | 1.093 | 1.613 | 0.3725 |
+| Am loop 0 dB crossing | MHz | 315.8 | 216 | 146.1 | 680.7 |
 | gmn bank self-bias loop phase margin | deg | 91.28 | 86.46 | 88.7 | 93.57 |
 | gmp bank self-bias loop phase margin | deg | 76.75 | 63.42 | 69.05 | 83.86 |
 | Wanted 900 MHz current at -40 dBm, alone | uA | 158.5 | 131.2 | 126.9 | 192 |
-| Settling after the supply ramp | us | 0.9635 | 1.018 | 0.95 | 0.8406 |
-| Settling from the TIA nodes preset to vdd | us | 0.9375 | 1.044 | 0.9354 | 0.8146 |
+| Settling after the supply ramp | us | 0.9667 | 1.02 | 0.9521 | 0.8438 |
+| Settling from the TIA nodes preset to vdd | us | 0.8615 | 1.042 | 0.9646 | 0.8542 |
 
-Figures from the clean-clone CI run of commit e2d6114 (2026-12-20) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
+Figures from the clean-clone CI run of commit 9f71f0a (2026-12-21) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ### lnta_rx_hr
@@ -199,34 +199,34 @@ scaled by the measured rejection.
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | Input reflection S11, worst from 450 to 960 MHz | at most -10 dB | -14.05 | -11.48 | ff_cold | extracted core | met |
-| Noise figure at 960 MHz, estimate of the clocked receiver from .noise with the path-0 switches held on | at most 4.5 dB | 3.728 | 4.999 | ss_hot | extracted core | missed |
-| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 3.728 | 3.728 | tt | extracted core | missed (stretch) |
-| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.2 | 37.2 | ss_hot | extracted core | met |
-| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.2378 | 0.4335 | ss_hot sample 1 | extracted core | met |
-| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.69 | 19.38 | ss_cold sample 19 | extracted core | met |
-| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2975 | 0.58 | ss_cold | extracted core | met |
+| Noise figure at 960 MHz, estimate of the clocked receiver from .noise with the path-0 switches held on | at most 4.5 dB | 3.731 | 5.002 | ss_hot | extracted core | missed |
+| Noise figure at 960 MHz, typical corner, stretch goal | at most 3.5 dB | 3.731 | 3.731 | tt | extracted core | missed (stretch) |
+| Differential transconductance (ip - in)/2 per volt at the RF input pin, 960 MHz | at least 30 mS | 52.21 | 37.21 | ss_hot | extracted core | met |
+| Output gain imbalance \|ip/in\| at 960 MHz, every mismatch sample | at most 2 dB | 0.2339 | 0.4328 | ss_hot sample 1 | extracted core | met |
+| Output phase imbalance, deviation from 180 degrees at 960 MHz, every mismatch sample | at most 25 deg | 15.74 | 19.44 | ss_cold sample 7 | extracted core | met |
+| Drop of a 900 MHz wanted tone's output current under a -20 dBm blocker at 800 MHz | at most 1 dB | 0.2972 | 0.5795 | ss_cold | extracted core | met |
 | LNTA, TIA and bias power with the LO running, LO drivers excluded | at most 34 mW | 33.4 | 33.4 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 30.46 | 30.46 | tt | extracted core | met |
-| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 30.46 | 28.71 | ss_hot | extracted core | met |
-| Settling from the supply ramp with the LO running | at most 2 us | 0.5208 | 0.6135 | ss_hot | extracted core | met |
-| Settling with the LO running from a start with the TIA nodes preset to vdd | at most 2 us | 0.5188 | 0.6333 | ss_hot | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, typical corner | at least 25 dB | 30.47 | 30.47 | tt | extracted core | met |
+| Wanted-sideband conversion gain, RF pin to baseband, LO running, every corner | at least 23 dB | 30.47 | 28.72 | ss_hot | extracted core | met |
+| Settling from the supply ramp with the LO running | at most 2 us | 0.5219 | 0.6135 | ss_hot | extracted core | met |
+| Settling with the LO running from a start with the TIA nodes preset to vdd | at most 2 us | 0.5208 | 0.6333 | ss_hot | extracted core | met |
 | Phase margin of the Am shunt-feedback loop | at least 45 deg | 145.7 | 140.1 | ss_hot | extracted core | met |
-| Phase margin of the TIA differential loop, worst of the four path TIAs | at least 45 deg | 60.95 | 57.55 | ff_cold | extracted core | met |
-| Phase margin of the TIA common-mode loop, worst of the four path TIAs | at least 45 deg | 95.28 | 88.65 | ss_cold | extracted core | met |
-| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.4726 | -1.875 | ss_hot | extracted core | shown |
+| Phase margin of the TIA differential loop, worst of the four path TIAs | at least 45 deg | 60.5 | 57.09 | ff_cold | extracted core | met |
+| Phase margin of the TIA common-mode loop, worst of the four path TIAs | at least 45 deg | 95.61 | 88.98 | ss_cold | extracted core | met |
+| Loop gain of the Am shunt-feedback loop at 450 MHz, shown | shown | -0.4723 | -1.875 | ss_hot | extracted core | shown |
 | TIA differential loop gain at 100 kHz, worst of the four path TIAs, shown | shown | 33.01 | 33.01 | tt | extracted core | shown |
 | TIA common-mode loop gain at 100 kHz, worst of the four path TIAs, shown | shown | 3.963 | 3.904 | ff_cold | extracted core | shown |
-| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -5.498 | -8.206 | ss_hot | model | met |
-| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.007302 | 0.007302 | tt | model | met |
+| In-band IIP3 at the RF input pin, behavioural model with coefficients from the same corner | at least -10 dBm | -5.76 | -8.349 | ss_hot | model | met |
+| Model transconductance against the extracted transistors at 960 MHz | at most 0.5 dB | 0.008183 | 0.008183 | tt | model | met |
 | Worst error of a path's gain into an output of hr_comb against its nominal share, at 100 kHz and 1 MHz | at most 0.5 % | 0.1156 | 0.1156 | tt | schematic | met |
-| HR3 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 47.13 | 46.67 | ss_hot sample 3 | schematic | met |
-| HR5 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 51.57 | 51.11 | ss_hot sample 3 | schematic | met |
-| Rejection of a 3 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 60.95 | 57.3 | ss_hot | extracted core | met |
-| Rejection of a 5 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 62.67 | 53.55 | ss_hot | extracted core | met |
-| Phase margin of the four path TIAs' common-mode loops broken at once, worst of the patterns that hr_comb couples | at least 45 deg | 74.28 | 72.69 | ss_cold | extracted core | met |
+| HR3 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 47.22 | 47.11 | ss_hot sample 7 | schematic | met |
+| HR5 from the path gains of every mismatch sample with the ideal eight-phase commutation, worse of 100 kHz and 1 MHz | at least 40 dB | 51.66 | 51.55 | ss_hot sample 7 | schematic | met |
+| Rejection of a 3 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 60.95 | 57.32 | ss_hot | extracted core | met |
+| Rejection of a 5 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 62.65 | 53.58 | ss_hot | extracted core | met |
+| Phase margin of the four path TIAs' common-mode loops broken at once, worst of the patterns that hr_comb couples | at least 45 deg | 74.51 | 72.97 | ss_cold | extracted core | met |
 | Loop gain at 100 kHz of the four path TIAs' common-mode loops broken at once, worst of the patterns that hr_comb couples, shown | shown | -0.9673 | -1.055 | ff_cold | extracted core | shown |
 
-Figures from the clean-clone CI run of commit e2d6114 (2026-12-20). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 9f71f0a (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 <!-- end of results table of lnta_rx_hr -->
 
 ## Design choices
@@ -373,12 +373,11 @@ and for the drawn core it also runs DRC, LVS and the extraction. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is on the list in `signoff/pending`.
 
-The clean-clone run of commit e2d6114 (`.ci/run` with an empty HOME on 8
-cores) took 1567 s of wall time and 153 CPU-minutes of user and system
+The clean-clone run of commit 9f71f0a (`.ci/run` with an empty HOME on 8
+cores) took 1462 s of wall time and 145 CPU-minutes of user and system
 time, against CI's aims of 30 minutes and 200 CPU-minutes. The sign-off
 gives each receiver half the cores and lnta_core a quarter, so that about as
-many runs as cores share the machine. signoff/rx_hr.toml alone took 515 s
-on 8 cores. No run was made on 2 cores, where a
+many runs as cores share the machine. No run was made on 2 cores, where a
 model of the schedule gives about 100 minutes (design notes, section CI
 time).
 
