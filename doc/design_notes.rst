@@ -3628,15 +3628,19 @@ slower.
 CI time
 -------
 
-CI (.ci/run) runs ``make deps check`` on 8 cores. It builds the netlists,
-the layout, the merged extracted core and the model, then runs ``signoff
-run`` on signoff/lnta_core.toml, signoff/rx.toml and signoff/rx_hr.toml side
-by side beside ``make test``, and then the two model checks. The whole run
-must finish within 30 minutes of wall time and 200 CPU-minutes of user and
-system time, so that a 2-core machine finishes within 120 minutes. The
-clean-clone run of 56e2a20 took 3318 s and 363 CPU-minutes. Because every
-run shares the cores, the sign-off takes about its CPU time over the cores,
-and the CPU time sets the wall time as well.
+CI (.ci/run) runs ``make deps check`` on 8 cores. It builds the netlists, the
+layout, the merged extracted core and the model, then runs ``signoff run`` on
+signoff/lnta_core.toml, signoff/rx.toml and signoff/rx_hr.toml side by side
+beside ``make test``, and then the two model checks. The whole run must
+finish within 30 minutes of wall time and 200 CPU-minutes of user and system
+time, so that a 2-core machine finishes within 120 minutes. The clean-clone
+run of 56e2a20 took 3318 s and 363 CPU-minutes. Because every run shares the
+cores, the sign-off takes about its CPU time over the cores, and the CPU time
+sets the wall time as well. The clean-clone run of 9f71f0a, with the gm/T
+sensor's own bench and the trim logic, took 1462 s and 145.0 CPU-minutes. The
+run of b5c3a59 before it, with the sensor in both receivers and two other
+simulations sharing the machine, took 2540 s and 205.0 CPU-minutes (section
+PVT trim).
 
 The CPU times below are user plus system time from ``/usr/bin/time -f '%U
 %S %e'`` at tt on the extracted core. They were measured on the shared
