@@ -7,6 +7,16 @@ rsource rf_in 0 50
 * The window is the last 25 us, after 0.5 us of settling from the operating
 * point. It holds whole periods of 40 kHz, 80 kHz, 1 MHz and the LO.
 .control
+* the sensor's decision at an operating point with sense_en high, which
+* gain_control would take into its trim register; the analysis below runs
+* with sense_en low
+op
+let trim_sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim_sensed = $&trim_sensed"
+alterparam sense = 0
+reset
 alterparam running=1
 reset
 

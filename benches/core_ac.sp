@@ -1,15 +1,26 @@
 * core_ac: transconductance of the extracted core at 960 MHz, I switches held on
 .include benches/common/held_on.spice
 
-* the mixer, the TIA OTA and the bias mirror stay as their schematics here
+* the mixer, the TIA OTA, the bias mirror and the sensor stay as their schematics here
 .include build/xschem/mixer_quad.spice
 .include build/xschem/tia_ota.spice
 .include build/xschem/bias_mirror.spice
+.include build/xschem/gm_sense.spice
 
 vrf source 0 dc 0 ac 1
 rsource source rf_in 50
 
 .control
+* the sensor's decision at an operating point with sense_en high, which
+* gain_control would take into its trim register; the analysis below runs
+* with sense_en low
+op
+let trim_sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim_sensed = $&trim_sensed"
+alterparam sense = 0
+reset
 save v(rf_in) v.xrx.xcpl.vmix_p#branch v.xrx.xcpl.vmix_n#branch
 ac lin 1 960e6 960e6
 

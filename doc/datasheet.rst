@@ -97,6 +97,19 @@ The pins of ``lnta_rx``, in its port order:
      - gain segment enables, high for on (both high in full gain); each
        drives one segment's seven footer gates and, through an inverter in
        the core, its seven header gates
+   * - sense_en
+     - digital
+     - input
+     - 0 V or vdd, from gain_control's sense_en
+     - high for the sense window; the gm/T sensor draws leakage only while
+       it is low
+   * - weak
+     - digital
+     - output
+     - 0 V or vdd, valid within 300 ns of sense_en rising, low while
+       sense_en is low
+     - the sensor's decision, high while the unit's gm/T is under the
+       threshold; into gain_control's weak
    * - ibias
      - bias
      - input
@@ -455,6 +468,52 @@ extracted core. Held on, the Gm steps are -2.43 and -5.89 dB at tt and -2.40
 to -2.50 and -5.82 to -6.05 dB over the corners, S11 stays at -11.5 dB or
 better in every mode, and the noise figure at tt is 4.34, 5.31 and 7.16 dB in
 the three modes. The rows of the specification apply in full gain.
+
+Trim sensor
+~~~~~~~~~~~
+
+Both receivers carry gm_sense, which tells gain_control whether the bank
+units are weak. Its decision is printed by every bench (trim_sensed) and
+taken by the logic into its trim register, but the trim groups that the
+register is meant to switch in are not part of the core yet (design notes,
+section PVT trim), so the receivers run untrimmed at every point and the
+noise row at ss_hot stays open. The figures below are from the gm_sense
+testbench on the schematic (``signoff sim signoff/rx.toml gm_sense`` and
+``make gm_sense_points``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+   * - Threshold, gm/T of the unit
+     - 7.64 uS/K
+     - tt, 1.8 V, 27 C; it follows 1/(Rp vdd), 6.76 uS/K at ss_hot and
+       9.00 uS/K at ff_cold
+   * - Error at 3 sigma, every part's mismatch together
+     - 4.2% (4.8% as the root sum of the parts)
+     - 20 fixed-seed samples at tt
+   * - Bias reference assumed
+     - 20 uA within 10%
+     - ib at 18 and 22 uA moves the reading by +0.08% and -0.07%; the
+       threshold itself is set by the PTAT resistor, not by ib
+   * - Decision over 20 samples
+     - never weak at tt (margin +24 to +30%), always weak at ss_hot (-14 to
+       -9%) and at tt, 1.7 V, 85 C (-11 to -7%)
+     - rows gm_sense_typical, gm_sense_hot and gm_sense_hot_low
+   * - Settling, sense_en to weak
+     - at most 300 ns (73 to 197 ns at the sixteen points)
+     - row gm_sense_settle
+   * - Supply current
+     - 4.4 mA with sense_en high, 7 nA with it low (2 uA at ff, 85 C)
+     - tt unless named; row gm_sense_idle at most 5 uA
+
+The decision is taken at reset release and at each retrim strobe, never
+during reception. A retrim is due before reception whenever the die
+temperature or the supply has moved since the last decision, and reset must
+be released only with vdd in its range, because a decision taken on a
+ramping supply reads a weak gm.
 
 Gain control logic
 ~~~~~~~~~~~~~~~~~~

@@ -3431,6 +3431,163 @@ Blocker at 3 LO + 1 MHz on the wanted channel
   at tt on 813a363, before the path TIA change and with a step that the
   truncation error set, read -36.0 dB.
 
+PVT trim
+--------
+
+The noise follows T/gm of the unit, so the nf row missed at ss_hot on both
+receivers (5.77 and 5.00 dB) and at held-out points where gm/T is low. Where
+the sensor gm_sense reads the unit's gm/T under its threshold, the trim
+doubles both banks: every segment has a twin group of its own size (12 gmn
+and 2 gmp units for segment 0, 6 and 1 for segments 1 and 2), which is on
+when trim is high and its segment is on. The gain steps then keep their unit
+ratios in both states, and gmn/gmp stays 6.0. Am and Rf are not trimmed. The
+TIAs step R_F down and their output stages up in the trimmed state (section
+TIA trimmed state below), and a switched part of C_lag holds the phase
+balance.
+
+Choice of the form
+~~~~~~~~~~~~~~~~~~
+
+The form was chosen from what-ifs on copies of sign-off run folders of
+07a9ac3 (merged extracted core, the twins added as devices in cells.spice
+with headers and footers of their own and no wiring of their own). The first
+constraint is the off state at tt, which every point that does not trim
+runs in.
+
+====================================================  =======  =====  =====  ===========
+Off state at tt (rf_noise)                            nf_db    F_rf   F_bb   OTA noise
+                                                                              gain
+====================================================  =======  =====  =====  ===========
+main (no twins)                                       4.340    1.945  0.520  4.02
+main, C_gn's plate on gate_n                          4.354    1.949  0.523  4.02
+twins off, C_gn 15 pF, plate on rf                    4.489    1.986  0.581  4.15
+twins off, C_gn 27 pF, plate on gate_n                4.439    1.975  0.565  4.14
+twins off, C_gn 33 pF, plate on gate_n                4.429    1.975  0.563  4.14
+as above, off units' sources clamped to the far rail  4.430    1.974  0.563  4.15
+as above, C_lag 0.6 + 0.3 pF (17.3 and 12.3 um)       4.352    1.970         4.00
+as above, C_lag 0.6 + 0.13 pF (17.3 and 8 um)         4.309    1.968         3.91
+====================================================  =======  =====  =====  ===========
+
+The off twins cost 0.15 dB at tt with the couplers of main, as the plan's
+what-if found. A larger C_gn gives back the gate division that the off gates
+take (0.06 dB). Clamping an off unit's sources to the far rail, so that its
+channel is off rather than at threshold, gives nothing, so the cost is not
+in the off gates' channel charge. The rest is the off units' drains on
+out_n, which act as part of C_lag: the OTA's noise gain with the LO running
+rises with the capacitance that the mixer switches, so C_lag gives up what
+the drains add. C_lag of 0.9 pF (one unit of 17.3 um and one of 12.3 um)
+brings the untrimmed noise at tt back to main's, within the plan's 0.05 dB.
+The phase balance pays for it at ss_cold, which never trims: sample 9 reads
+22.2 degrees (0.65 dB) against 19.7 degrees on main, and 23.3 degrees with
+the 8 um unit, so the 12.3 um unit was kept.
+
+In the trimmed state the phase moves the other way, because eight gmp gates
+load am_out and the gmn bank's output resistance halves. At ss_hot, sample 9
+of rf_balance, with C_lag 0.9 pF on and a switched part added:
+
+===========================  ==========  ==========  =======  ======================
+Switched part of C_lag       phase, deg  gain, dB    nf_db    conversion gain, dB
+                                                     (R_F     (rf_noise's running
+                                                     scaled)  transient)
+===========================  ==========  ==========  =======  ======================
+none                         25.82       0.765
+0.3 pF (12.3 um)             23.89       0.608       4.376    22.40 (R_F / 1.82)
+0.45 pF (15 um)              23.04       0.519       4.416    22.45 (R_F / 1.8)
+0.6 pF (17.3 um)             22.23       0.424       4.462    22.27 (R_F / 1.82)
+1.2 pF (two of 17.3 um)      19.81       0.034       4.680    21.27 (R_F / 2)
+1.8 pF (three of 17.3 um)    18.32       0.378
+===========================  ==========  ==========  =======  ======================
+
+Untrimmed, ss_hot reads 5.773 dB with a conversion gain of 22.14 dB. Every
+0.15 pF of the switched part costs about 0.045 dB of nf in the trimmed state
+and buys about 0.85 degrees. We chose 0.45 pF, which keeps about 2 degrees to the
+25 degree row and about 0.08 dB to the 4.5 dB row. The plan's 4.3 dB budget
+for the trimmed noise is not met by any point of the table that holds the
+phase row with margin.
+
+Three other forms were tried as attempts and not kept:
+
+- Am trim with a switched Rf strip that holds gm_Am Rf (Am 20 units, Rf 258
+  to 196 ohm at ss_hot): 4.844 dB with C_lag's part at 0.6 pF and R_F / 1.6,
+  against 4.437 dB without the Am units. A lower Rf raises Rs/Rf, the Rf
+  noise, and moves the cancellation ratio Rf/Rs + 1 from 6.2 to 4.9, away
+  from the banks' 6.0.
+- Banks x2 with R_F kept: 4.637 dB with the 1.2 pF part and a conversion
+  gain 4.05 dB over untrimmed (Gm ratio 1.59), which the swing budget does not
+  allow.
+- Forward body bias and a regulated core supply were not run again. The
+  plan's what-if gives 5.47 dB at ss_hot for 0.45 V of forward bias, and a
+  regulated supply lowers tt's gm, where tt at 1.7 V already misses.
+
+S11 in the trimmed state at ss_hot reads -10.51 dB (what-if, rf_ac), from
+-14.54 dB untrimmed, because the gmn twins' gates reach rf through C_gn;
+this misses the plan's -11 dB budget and meets the specification's -10 dB.
+Untrimmed at ff_cold the off twins take S11 from -11.49 to -10.95 dB.
+
+The drawn twins
+~~~~~~~~~~~~~~~
+
+The 28 twin units were drawn into the gm row (n12 p2 n12 p4 n12 p2 n12 with
+the twins interdigitated, each group on its segment's centroid), with shunt
+loads for trim groups 1 and 2 and a switched part of C_lag of two 0.6 pF
+units behind nfet_01v8 switches of 2 x 100/0.15 um. The row's buses then run
+twice as far, and the extraction of that layout gives out_n 500 fF of wiring
+(257 fF on main), out_p 185 fF (91), gate_n 429 fF (226) and gate_p 115 fF
+(65), on top of the twins' own drain and gate capacitance that the what-ifs
+above counted. The untrimmed noise at tt on that extracted core, rf_noise
+in a copy of its run folder:
+
+=====================================================  =======  =====  =====  =========  ==========
+Drawn twins off, tt                                    nf_db    F_rf   F_bb   OTA noise  conversion
+                                                                                gain       gain, dB
+=====================================================  =======  =====  =====  =========  ==========
+C_lag 1.2 pF, part 1.2 pF off (as drawn), C_gn 33 pF   4.709    2.017  0.713  4.50       23.42
+C_lag 0.9 pF, part 0.45 pF off, 40 um switch           4.591    2.010  0.642  4.32       23.56
+the same with C_gn 15 pF                               4.677    2.029  0.671  4.32       23.38
+C_lag 0.73 pF, part 0.45 pF off, 40 um switch          4.541    2.007  0.613  4.23       23.61
+C_lag 0.6 pF and no part                               4.496    2.004  0.587  4.15       23.66
+=====================================================  =======  =====  =====  =========  ==========
+
+Main reads 4.340 dB there. No choice of C_lag keeps the row at tt with
+margin, and the last line already gives up the phase balance. S11 misses
+too: at ss_hot trimmed (rf_ac) it reads -9.81 dB with C_gn 33 pF, where the
+specification asks for -10 dB, and -10.69 dB with C_gn 15 pF, which costs
+0.09 dB of nf at tt; more Am units with the Rf strip that holds gm_Am Rf help
+S11 (Am 18 units with C_gn 33 pF -11.07 dB, Am 17 with C_gn 15 pF -11.76 dB)
+but cost nf, as the table above shows. Untrimmed at ff_cold the drawn twins
+take S11 from -11.49 to -10.63 dB.
+
+So full twins do not fit the off-state budget once drawn, as the plan's
+estimate of about 0.005 dB an off bank unit warned. The trim groups were
+therefore not landed, and the nf row at ss_hot stays pending on both
+receivers. What did land is the part of the trim that does not load the RF
+path: the sensor (section gm/T sensor), the trim logic in gain_control
+(section Gain-step logic), the TIAs' trimmed state with trim held low in both
+receivers (section TIA trimmed state), and the sensor's decision in every
+bench. The next form to try keeps the off units off the output buses and
+the rf node: each trim group's drains on a bus of its own, joined to out_n
+or out_p by one switch near the pin, which carries only the group's signal
+current (an inverter's DC drain currents cancel) and adds no current noise,
+because it sits in series with a current source; and twins of higher gm per
+gate area (pfet at L 0.15 um), so that fewer off gates sit on gate_n.
+
+Sensed state in the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both receivers carry gm_sense, fed from bias_mirror's ib_s, with sense_en
+and weak as pins. Every receiver bench first runs an operating point with
+sense_en high and prints the sensor's decision (trim_sensed) and its
+comparator input (sense_compare_mv), then runs its analysis with sense_en
+low, where the sensor draws leakage only. The decision drives no circuit
+yet. The starts follow the chip's sequence: reset released 50 ns after the
+ramp, sense_en for 12 cycles of the 26 MHz clock, and weak taken into a trim
+register at the window's last edge (an XSPICE flip-flop standing for
+gain_control's register, whose two synchroniser flops gain_step
+co-simulates). Each start's post fails if its decision differs from the
+operating point's, or if sense_en is still high at the end. gain_step's
+co-simulated gain_control takes weak from the receiver's sensor and runs the
+start itself before the steps.
+
 CI time
 -------
 

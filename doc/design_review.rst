@@ -446,3 +446,152 @@ also concern lnta_rx.
        squares 11 to 16% under rf_noise's and F_bb 0.326 and 0.604 against
        rf_noise's 0.399 and 0.692, so the estimate errs high (*Design
        notes*, section Second top level, Noise estimate).
+
+Fifth round
+-----------
+
+The PVT trim was planned once every row but the noise row at ss_hot had
+landed on lnta_rx. One reader took the plan's trim from the specification,
+the plan and the landed netlists, by hand calculation, and a second reader
+took the revised trim with the work order (R42 to R49). R24 to R32, R36 and
+R41 come from that round and from the plan's own what-ifs. The trim groups of
+the core are not landed (design notes, section PVT trim), so the rows that
+judge the trimmed state are not covered yet, and this table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R24
+     - A sensor of the replica's current misses the hot points, where the
+       noise follows T/gm while heat raises the current, and it trims
+       ss_cold, which meets untrimmed.
+     - serious
+     - gm_sense decides on gm/T: two replica arrays 0.1 vdd apart against a
+       PTAT current from kit pnp devices.
+     - Rows gm_sense_typical, gm_sense_hot and gm_sense_hot_low, and
+       ``make gm_sense_points`` at the sixteen points. The trim map is not
+       run yet.
+   * - R25
+     - Doubled banks overdrive the baseband: about 5 dB more conversion
+       gain, and the transistors' IIP3 under the row.
+     - serious
+     - R_F steps down with Gm (switched strip at the virtual-ground end,
+       trim_ratio 1.7 on tia and 1.8 on tia_hr) and the output stages step
+       up.
+     - The TIAs' trimmed state with trim held low in the receivers; the
+       trimmed two-tone records are not run, because the trim groups are
+       not landed.
+   * - R26
+     - Trim units unbalance the outputs (1.35 dB and 24 to 25 degrees in the
+       what-ifs).
+     - serious
+     - A switched part of C_lag; Am trim only with an Rf strip that holds
+       gm_Am Rf.
+     - What-ifs in the design notes (section PVT trim, Choice of the form):
+       0.45 pF holds 23.0 degrees at ss_hot sample 9. Not covered by a row
+       yet.
+   * - R27
+     - Twin loads that follow the inverse of their units' enable conduct with
+       trim low, 2.2 mA at tt.
+     - serious
+     - gain_control registers trim_load as trim and not seg_en.
+     - Row gain_logic_bench (no trim load with trim low, and none with its
+       group on) and the fault trim_unsynchronised.
+   * - R28
+     - Off trim units load rf, and S11 at ff_cold falls to about -10.3 dB.
+     - serious
+     - The off state counted in the rf node's budget; C_gn's plate on gate_n.
+     - Measured on the drawn twins: -10.63 dB at ff_cold untrimmed and
+       -9.81 dB at ss_hot trimmed, which is why the twins were not landed
+       (design notes, section PVT trim, The drawn twins).
+   * - R29
+     - A comparator output taken straight into the trim register can be
+       metastable.
+     - minor
+     - Two synchroniser flops before the trim register.
+     - Row gain_logic_bench and the fault trim_unsynchronised.
+   * - R30
+     - A start preset from an operating point never shows the chip's
+       sequence.
+     - minor
+     - The starts run the sense window and the trim register after the ramp.
+     - rx_tran of lnta_rx and rx_tran and rx_preset of lnta_rx_hr, whose
+       posts fail where a start's decision differs from the operating
+       point's. The trim edge itself moves nothing yet.
+   * - R31
+     - The threshold is a ratio to the bias reference.
+     - minor
+     - The datasheet states the reference tolerance assumed.
+     - *Datasheet*, section Trim sensor: ib at 18 and 22 uA moves the reading
+       by +0.08 and -0.07%.
+   * - R32
+     - The off units cost about 0.05 dB at tt; full twins read 0.15 dB.
+     - serious
+     - Size the trim to each point's need or add no units.
+     - The drawn full twins cost 0.16 to 0.37 dB at tt (design notes,
+       section PVT trim); not landed.
+   * - R36
+     - The trim had no linearity budget.
+     - serious
+     - Trimmed conversion gain within 0.5 dB of untrimmed; two-tones in the
+       trimmed state.
+     - Not covered: the trimmed state is not landed.
+   * - R41
+     - The line between meeting and missing on lnta_rx lies within 5% of
+       tt at 27 C.
+     - serious
+     - One threshold near 8 uS/K; the misses between 8.4 and 9.2 uS/K stay
+       listed.
+     - ``make gm_sense_points``: threshold 7.64 uS/K at tt; the nf trim map
+       is not run.
+   * - R42
+     - A temperature trip can't place the trim.
+     - serious
+     - The rule rests on gm/T alone.
+     - As R41.
+   * - R43
+     - Two replica units can't resolve the threshold (about 14% a sigma).
+     - serious
+     - Replica arrays; an error budget of about 10% at 3 sigma.
+     - Row gm_sense_spread (sigma/mean 1.40% against 3.33%) and
+       ``make gm_sense_budget`` (4.2% at 3 sigma).
+   * - R44
+     - An absolute resistor value moves the threshold by about 14%.
+     - serious
+     - The step is a resistor ratio; the PTAT resistor's corner remains and
+       moves the reading away from the trim at the slow corners.
+     - ``make gm_sense_points``, threshold 6.76 uS/K at ss_hot and
+       9.00 uS/K at ff_cold.
+   * - R45
+     - One step applies ss_hot's hardware wherever the sensor trips.
+     - serious
+     - ff never trims under the gm/T rule.
+     - ``make gm_sense_points``: ff_85 reads +10.7% of margin.
+   * - R46
+     - tt's off state is that of the largest step.
+     - serious
+     - Forms weighed before drawing.
+     - Design notes, section PVT trim.
+   * - R47
+     - A reset released on a slow ramp reads a weak gm.
+     - minor
+     - Retrim when the temperature or supply moved; reset only with vdd in
+       range.
+     - *Datasheet*, section Trim sensor.
+   * - R48
+     - The sense window and settling must fit the 2 us start-up row.
+     - minor
+     - A 12-cycle window; the starts print their decision beside the
+       operating point's.
+     - Row startup at every corner, with the window in both starts.
+   * - R49
+     - Two what-ifs disagree on the trimmed conversion gain.
+     - minor
+     - rx_tran's running gain judges it.
+     - Not covered: the trimmed state is not landed.

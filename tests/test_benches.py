@@ -135,7 +135,8 @@ def test_loops_with_mismatched_sweeps_fail(tmp_path):
 
 # rx_tran
 
-def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_current=14e-3, q_shift=0.0, end_offset=0.0):
+def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_current=14e-3, q_shift=0.0, end_offset=0.0,
+                 trim=0, sense_en=0.0, trim_op=None):
     t = np.linspace(0, stop, int(stop / 25e-12) + 1)
     f_rf = 961e6
     settle = 0.6 + end_offset + (start_offset - end_offset) * np.exp(-np.maximum(t - release, 0) / tau)
@@ -149,8 +150,12 @@ def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_curre
         "v(xrx.am_out)": 0.2 + settle, "v(xrx.out_p)": 0.3 + settle, "v(xrx.out_n)": 0.3 + settle,
         "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -supply_current),
+        "v(trim)": np.full_like(t, 1.8 * trim), "v(sense_en)": np.full_like(t, sense_en),
     }
     write_table(path, "time", t, columns)
+    log = Path(path).parent / "run.log"
+    if not log.exists():
+        log.write_text(f"Note: a line ngspice prints\ntrim_op = {trim if trim_op is None else trim_op}\n")
 
 
 @pytest.mark.parametrize("slower", ["ramp", "preset"])
@@ -459,3 +464,38 @@ def test_cm_patterns_with_a_garbled_table_fail(tmp_path):
     (tmp_path / "cm_alternating_tv.txt").write_text((CASES / "garbled_table.txt").read_text())
     with pytest.raises(MeasurementError):
         benches.run("rx_hr_cm_patterns", tmp_path)
+
+
+def write_starts(folder, ramp_trim=0, preset_trim=0, trim_op=0, sense_en=0.0):
+    (folder / "run.log").write_text(f"trim_op = {trim_op}\n")
+    receiver_run(folder / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2, trim=ramp_trim, sense_en=sense_en)
+    receiver_run(folder / "rx_preset.txt", 2.3e-6, 0.0, 50e-9, 1.2, trim=preset_trim)
+
+
+@pytest.mark.parametrize("trim", [0, 1])
+def test_rx_tran_reports_the_trim_that_every_decision_reached(tmp_path, capsys, trim):
+    write_starts(tmp_path, trim, trim, trim)
+    benches.run("rx_tran", tmp_path)
+    assert figures_of(capsys)["trim"] == trim
+
+
+@pytest.mark.parametrize("decisions", [(1, 0, 1), (0, 1, 1), (1, 1, 0), (0, 0, 1)])
+def test_rx_tran_decisions_that_differ_fail(tmp_path, decisions):
+    write_starts(tmp_path, *decisions)
+    with pytest.raises(MeasurementError, match="decisions differ"):
+        benches.run("rx_tran", tmp_path)
+
+
+@pytest.mark.parametrize("level, message", [(1.8, "still high"), (0.9, "between the logic levels")])
+def test_rx_tran_sense_en_left_high_or_between_fails(tmp_path, level, message):
+    write_starts(tmp_path, sense_en=level)
+    with pytest.raises(MeasurementError, match=message):
+        benches.run("rx_tran", tmp_path)
+
+
+@pytest.mark.parametrize("log", ["", "trim_op = 0\ntrim_op = 1\n", "trim_op = maybe\n"])
+def test_rx_tran_without_one_operating_point_decision_fails(tmp_path, log):
+    write_starts(tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasurementError, match="operating point's decision"):
+        benches.run("rx_tran", tmp_path)

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -75,8 +76,10 @@ def hr_ramp_run(path, stop=2e-6, tau=100e-9, start_offset=0.2, i_shift=0.0, q_sh
         "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -18e-3),
         mixer_name: 1e-3 + mixer, "i(v.xrx.xcpl.vmix_n)": 1e-3 - mixer,
+        "v(trim)": np.zeros_like(t), "v(sense_en)": np.zeros_like(t),
     }
     write_table(path, "time", t, columns)
+    (Path(path).parent / "run.log").write_text("trim_op = 0\n")
 
 
 # rejection in the wanted sideband
@@ -222,8 +225,10 @@ def preset_run(path, stop=1.2e-6, taus=None, end=None, drift=0.0, ring=None):
         "v(xrx.am_out)": level(0.8, 1.0, taus["am_out"]), "v(xrx.out_p)": np.full_like(t, 0.9),
         "v(xrx.out_n)": np.full_like(t, 0.9), "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -18e-3),
+        "v(trim)": np.zeros_like(t), "v(sense_en)": np.zeros_like(t),
     }
     write_table(path, "time", t, columns)
+    (Path(path).parent / "run.log").write_text("trim_op = 0\n")
 
 
 @pytest.mark.parametrize("slower", ["am_out", "cm_q"])

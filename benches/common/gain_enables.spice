@@ -6,3 +6,11 @@
 eseg_en_0 seg_en_0 vss vdd vss {gain_code == 2 ? 0 : 1}
 eseg_en_1 seg_en_1 vss vdd vss {gain_code == 1 || gain_code == 2 ? 0 : 1}
 .ends gain_enables
+
+* sense_en as gain_control drives it, at the level of the supply given. Each
+* deck runs an operating point with sense=1, which gives the sensor's
+* decision, and its analysis with sense=0.
+.param sense=1
+.subckt sense_enable sense_en vdd vss
+esense_en sense_en vss vdd vss {sense}
+.ends sense_enable

@@ -31,7 +31,8 @@ rsource source rf_in 50 temp=-10.15
 
 xlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 0 lo_oct running={running}
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx_hr
+xsense_en sense_en vdd 0 sense_enable
+xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak ibias vdd 0 lnta_rx_hr
 
 * baseband loads
 cload_ip bb_ip 0 2p
@@ -47,6 +48,16 @@ hd_n id_out id_half v.xrx.xcpl.vmix_n -0.5
 iinj xrx.p0_n xrx.p0_p dc 0 ac 0
 
 .control
+* the sensor's decision at an operating point with sense_en high, which
+* gain_control would take into its trim register; the analysis below runs
+* with sense_en low
+op
+let trim_sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim_sensed = $&trim_sensed"
+alterparam sense = 0
+reset
 set wr_vecnames
 set wr_singlescale
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -178,8 +179,36 @@ def common_mode_offsets(table):
     return offsets
 
 
+def logic_level(table, name):
+    """A logic node's level at the end of a start: 0 within a tenth of the supply of vss, 1 of vdd."""
+    level = table[name][-1]
+    supply = table["v(vdd)"][-1]
+    if level < 0.1 * supply:
+        return 0
+    if level > 0.9 * supply:
+        return 1
+    raise MeasurementError(f"{name} ends at {level:.3f} V, between the logic levels")
+
+
+def start_trim(folder, starts):
+    """The trim that both starts reached, which must be the operating point's decision."""
+    trims = {name: logic_level(table, "v(trim)") for name, table in starts.items()}
+    for name, table in starts.items():
+        if logic_level(table, "v(sense_en)"):
+            raise MeasurementError(f"sense_en is still high at the end of the {name} start")
+    printed = re.findall(r"(?m)^trim_op = (\S+)\s*$", (folder / "run.log").read_text(errors="replace"))
+    if len(printed) != 1 or printed[0] not in ("0", "1"):
+        raise MeasurementError(f"run.log gives the operating point's decision as {printed!r}, not one 0 or 1")
+    decisions = {**trims, "operating point": int(printed[0])}
+    if len(set(decisions.values())) != 1:
+        described = ", ".join(f"{name} {value}" for name, value in decisions.items())
+        raise MeasurementError(f"the trim decisions differ ({described})")
+    return next(iter(trims.values()))
+
+
 def rx_tran(folder):
     starts = {"ramp": read_wrdata(folder / "rx_ramp.txt"), "preset": read_wrdata(folder / "rx_preset.txt")}
+    report("trim", start_trim(folder, starts))
     ramp = starts["ramp"]
     t = ramp.scale
     start, stop = last_baseband_period(ramp)
@@ -319,6 +348,7 @@ def tone_levels(t, signal, frequencies, start, stop):
 
 def rx_hr_tran(folder):
     ramp = read_wrdata(folder / "rx_ramp.txt")
+    report("trim", start_trim(folder, {"ramp": ramp}))
     t = ramp.scale
     start, stop = last_baseband_period(ramp)
 
@@ -385,6 +415,7 @@ def harmonic_rejection(ramp, start, stop):
 
 def rx_hr_preset(folder):
     preset = read_wrdata(folder / "rx_preset.txt")
+    report("trim", start_trim(folder, {"preset": preset}))
     t = preset.scale
     stop = t[-1]
     if stop < 2 * PRESET_BLOCK_S:

@@ -216,6 +216,27 @@ def gain_step_figures(table):
     return values
 
 
+def start_trim(table):
+    """The trim that the co-simulated start took, with sense_en low again by the end."""
+    supply = float(np.median(table["v(vdd)"]))
+    levels = {}
+    for name in ("v(trim)", "v(sense_en)"):
+        level = table[name][-1]
+        if level < 0.1 * supply:
+            levels[name] = 0
+        elif level > 0.9 * supply:
+            levels[name] = 1
+        else:
+            raise MeasurementError(f"{name} ends at {level:.3f} V, between the logic levels")
+    if levels["v(sense_en)"]:
+        raise MeasurementError("sense_en is still high at the end of the gain steps")
+    if np.max(table["v(sense_en)"]) < 0.9 * supply:
+        raise MeasurementError("sense_en never rose, so the start took no decision")
+    return levels["v(trim)"]
+
+
 def gain_step(folder):
-    for name, value in gain_step_figures(read_wrdata(folder / "gain_step.txt")).items():
+    table = read_wrdata(folder / "gain_step.txt")
+    report("trim", start_trim(table))
+    for name, value in gain_step_figures(table).items():
         report(name, value)

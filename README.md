@@ -272,6 +272,8 @@ The receiver is the SPICE subcircuit `lnta_rx` in `spice/lnta_rx.spice`.
 | lo_0, lo_90, lo_180, lo_270 | input | 25% LO phases from 0 V to the LO driver supply; lo_k is lo_0 delayed by k/360 of the LO period |
 | bb_ip, bb_in, bb_qp, bb_qn | output | baseband I and Q at a common mode of VDD/3, each loaded by 2 pF in the testbenches |
 | seg_en_0, seg_en_1 | input | gain segment enables from gain_control, 0 V or vdd (both at vdd for full gain) |
+| sense_en | input | gm/T sensor window from gain_control's sense_en, 0 V or vdd |
+| weak | output | the sensor's decision, into gain_control's weak |
 | ibias | input | 20 uA into the pin |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -436,6 +438,16 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 4.2, Gain switching LNTA based RX).
 
 ## Known limits
+
+The PVT trim is built in part. The gm/T sensor sits in both receivers and
+every testbench prints its decision, gain_control takes that decision into
+its trim register, and the TIAs have their trimmed state (a switched R_F
+strip and C_F part, and a stepped output stage) with trim held low. The
+trim groups of the core are not in it: drawn as full twins of the gain
+segments, their off state raised the noise at tt to 4.50 to 4.71 dB and took
+S11 at ss_hot, trimmed, to -9.8 dB (design notes, section PVT trim). Both
+receivers therefore run untrimmed at every point, and the noise row at
+ss_hot stays open on both.
 
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
 judged on the behavioural model, while its transistors miss -10 dBm (below).
