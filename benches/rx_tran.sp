@@ -80,6 +80,10 @@ alterparam sense=0
 alterparam preset=0
 reset
 
+* XSPICE lowers trtol to 1 for the whole circuit once any A device is in it,
+* and xtrtol sets it, so the start logic's bridges keep the grid of trtol 100
+set xtrtol=100
+
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch v(trim) v(sense_en)
 set wr_vecnames
 set wr_singlescale

@@ -76,6 +76,10 @@ echo "trim_op = $&trim_op"
 alterparam sense=0
 reset
 
+* XSPICE lowers trtol to 1 for the whole circuit once any A device is in it,
+* and xtrtol sets it, so the start logic's bridges keep the grid of trtol 100
+set xtrtol=100
+
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n) v(trim) v(sense_en)
 set wr_vecnames
 set wr_singlescale
