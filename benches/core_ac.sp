@@ -7,20 +7,13 @@
 .include build/xschem/bias_mirror.spice
 .include build/xschem/gm_sense.spice
 
+* the sensor held off, as in reception
+.param sense=0
+
 vrf source 0 dc 0 ac 1
 rsource source rf_in 50
 
 .control
-* the sensor's decision at an operating point with sense_en high, which
-* gain_control would take into its trim register; the analysis below runs
-* with sense_en low
-op
-let trim_sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim_sensed = $&trim_sensed"
-alterparam sense = 0
-reset
 save v(rf_in) v.xrx.xcpl.vmix_p#branch v.xrx.xcpl.vmix_n#branch
 ac lin 1 960e6 960e6
 

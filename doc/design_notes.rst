@@ -3434,16 +3434,18 @@ Blocker at 3 LO + 1 MHz on the wanted channel
 PVT trim
 --------
 
-The noise follows T/gm of the unit, so the nf row missed at ss_hot on both
-receivers (5.77 and 5.00 dB) and at held-out points where gm/T is low. Where
-the sensor gm_sense reads the unit's gm/T under its threshold, the trim
-doubles both banks: every segment has a twin group of its own size (12 gmn
-and 2 gmp units for segment 0, 6 and 1 for segments 1 and 2), which is on
-when trim is high and its segment is on. The gain steps then keep their unit
-ratios in both states, and gmn/gmp stays 6.0. Am and Rf are not trimmed. The
-TIAs step R_F down and their output stages up in the trimmed state (section
-TIA trimmed state below), and a switched part of C_lag holds the phase
-balance.
+The noise follows T/gm of the unit, so the nf row misses at ss_hot on both
+receivers (5.77 and 5.00 dB) and at held-out points where gm/T is low. The
+trim was planned as twin segments: where the sensor gm_sense reads the
+unit's gm/T under its threshold, every segment gets a twin group of its own
+size (12 gmn and 2 gmp units for segment 0, 6 and 1 for segments 1 and 2),
+on when trim is high and its segment is on, so that both banks double, the
+gain steps keep their unit ratios in both states and gmn/gmp stays 6.0. Am
+and Rf are not trimmed. The TIAs step R_F down and their output stages up in
+the trimmed state (TIA trimmed state, below), and a switched part of C_lag
+holds the phase balance. The sensor, the logic and the TIAs' trimmed state
+landed; the twin groups did not, because their off state, once drawn, costs
+more at tt than the noise row has (The drawn twins, below).
 
 Choice of the form
 ~~~~~~~~~~~~~~~~~~
@@ -3523,6 +3525,26 @@ S11 in the trimmed state at ss_hot reads -10.51 dB (what-if, rf_ac), from
 -14.54 dB untrimmed, because the gmn twins' gates reach rf through C_gn;
 this misses the plan's -11 dB budget and meets the specification's -10 dB.
 Untrimmed at ff_cold the off twins take S11 from -11.49 to -10.95 dB.
+
+TIA trimmed state
+~~~~~~~~~~~~~~~~~
+
+tia and tia_hr have a trim pin. With trim high a res_high_po strip of R_F's
+width and a part of C_F, both on one nfet_01v8 switch at the OTA input end,
+where there is no swing, divide R_F and multiply C_F by trim_ratio (1.7 for
+tia, 1.8 for tia_hr), so that the conversion gain and the output swing hold
+when the banks double. The ratio is set from the running conversion gain of
+rx_tran on what-if cores with the banks doubled at ss_hot (29.48 dB
+untrimmed, 28.14 dB at a ratio of 2 and 29.57 dB at 1.7 on lnta_rx; 28.72,
+27.87 and 28.81 dB at 1.8 on lnta_rx_hr), not from the Gm ratio, which the
+off units and the switched part of C_lag make less than two. tia_ota and
+tia_ota_hr double their output stages with trim (copies of M6 to M10 on
+switched gates, held at vss while trim is low) and switch in a compensation
+branch for the doubled gm2 and the larger feedback factor of the doubled
+C_F: a Miller branch in tia_ota and a larger shunt branch across the first
+stage's halves in tia_ota_hr. Both receivers hold trim low, so every row of
+this landing judges the untrimmed cells; the loops decks take trim=1 from
+``--at`` for the trimmed margins, which no row judges yet.
 
 The drawn twins
 ~~~~~~~~~~~~~~~

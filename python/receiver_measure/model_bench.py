@@ -77,7 +77,7 @@ def deck_text(name, header, netlist, code=0):
         raise MeasurementError(f"{DECKS / name}.sp does not end with .end")
     mode = code if name in MODE_DECKS else 0
     trim = trim_state(os.environ.get("SIGNOFF_TRIM"))
-    return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".end"]) + "\n"
+    return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".param sense=0", ".end"]) + "\n"
 
 
 def swept_levels(name):
