@@ -3601,6 +3601,106 @@ cancel) and adds no current noise, because it sits in series with a current
 source; and twins of higher gm per gate area (pfet at L 0.15 um), so that
 fewer off gates sit on gate_n.
 
+Switched twin groups
+~~~~~~~~~~~~~~~~~~~~
+
+That next form was tried as a what-if on copies of the run folders of
+``signoff sim signoff/rx.toml BENCH --corner C`` at 890ddd7 (merged
+extracted core, ngspice with the run's own start-up file). The twins were
+plain units (24 gmn and 4 gmp, no source switches) on a gate bus and a drain
+bus of their own. A transmission gate of nfet_01v8_lvt and pfet_01v8 at L
+0.15 um joined the gate bus to gate_n (200 um each, a sixth of that for
+gmp), another joined the drain bus to out_n (60 um each), and a small nfet
+held the gate bus at vss while off. C_lag had a switched 15 um part and the
+TIAs took trim high in the trimmed state.
+
+=========================================  =======  ========  ========
+Switched twin groups (what-if)             nf_db    Gm, mS    S11, dB
+=========================================  =======  ========  ========
+main, tt                                   4.341    52.6      -14.06
+off, tt                                    4.414
+off, ff_cold                                                  -11.42
+main, ss_hot                               5.774    37.6      -14.54
+trimmed, ss_hot                            5.621    52.0      -9.20
+trimmed, ss_hot, drain switches 600 um              55.7      -9.42
+=========================================  =======  ========  ========
+
+Full twins with their drains straight on out_n read 67.5 mS trimmed at
+ss_hot. The switches cost in both states, because an on switch carries its
+channel capacitance (about Cox W L) at both ends, so its R C product is
+fixed by L (about 3 ps at 0.15 um). At 200 um the gate switch still gives
+5% of the output noise, and at 1000 um its channel capacitance on gate_n
+took S11 to -4.5 dB. The drain switch has no noise of its own, but at a
+width that keeps its channel capacitance off out_n it drops a quarter of the
+twins' current. The form was not taken further.
+
+A regulated supply for doubled banks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's alternative is a core supply that a replica sets, so that no unit
+is ever off. With the banks doubled, the supply at tt can sit low enough
+that the doubled banks draw less than the single ones at 1.8 V, and at
+ss_hot it runs in dropout at the full supply. The what-ifs took an ideal
+source vcore for the units (the same run folders, no regulator). In the
+schematic what-ifs every bank device and its switch had twice its
+multiplier, with Am either doubled on vcore or left as it is on vdd.
+
+=================================  ======  =======  ========  ========
+Doubled banks on vcore             vcore   nf_db    Gm, mS    S11, dB
+(schematic multipliers)            V
+=================================  ======  =======  ========  ========
+Am doubled, tt                     1.35             51.3      -11.86
+Am doubled, tt                     1.36    4.660
+Am doubled, tt                     1.45    4.134    68.1      -11.31
+Am doubled, ss_hot                 1.60    4.371    73.3      -11.74
+Am doubled, ss_hot                 1.70    4.030    85.2      -11.22
+Am doubled, ff_cold                1.30             54.5      -10.93
+Am on vdd, tt                      1.45    4.135    62.8      -12.32
+Am on vdd, ss_hot                  1.70    4.357    66.6      -11.30
+=================================  ======  =======  ========  ========
+
+At tt and 1.4 V the doubled banks and Am draw 8.26 mA from vcore, against
+13.17 mA for main's core at 1.8 V, so the power row would gain room rather
+than lose it. The same form was then run on the drawn twin core of branch
+trim_core (its extraction, with every twin group enabled with its own
+segment and the trim loads off), which carries the doubled wiring that sank
+the switched form.
+
+=====================================================  ======  =======  =======  ========  ==========
+Drawn doubled banks on vcore, Am on vcore              vcore   nf_db    Gm, mS   S11, dB   phase, deg
+unless noted                                           V                                   (sample 9)
+=====================================================  ======  =======  =======  ========  ==========
+C_lag 1.2 pF and the 1.2 pF part off, tt               1.50    4.379    57.7     -10.64
+the same, ss_hot                                       1.70    4.675    63.5     -10.49
+C_lag 1.2 pF, no part, tt                              1.50    4.349
+the same, ss_hot                                       1.70    4.632
+C_lag 0.6 pF, no part, tt                              1.50    4.216    58.4     -10.60
+the same, ss_hot                                       1.70    4.445    64.3     -10.41
+C_lag 0.6 pF, ss_cold                                  1.50             34.1     -8.20
+C_lag 0.6 pF, Am on vdd, tt                            1.45             61.0     -11.75    22.86
+the same, ss_cold                                      1.55                                27.63
+the same, ss_cold                                      1.60             57.3     -12.22
+the same, ss_hot                                       1.70             64.3     -10.41    29.03
+the same, ff_cold                                      1.35             63.2     -10.67    17.75
+C_lag 1.2 pF, Am on vdd, ss_cold                       1.55                                24.29
+=====================================================  ======  =======  =======  ========  ==========
+
+Main's phase reads 15.9, 19.7, 18.5 and 13.4 degrees at tt, ss_cold,
+ss_hot and ff_cold on sample 9. With Am on vcore, Am loses its gm with the
+supply and the match goes (ss_cold at 1.5 V), so Am must stay on vdd. The
+noise row then holds at tt and ss_hot only with C_lag at 0.6 pF, where the
+phase row misses at ss_cold and ss_hot, and with the 1.2 pF that holds the
+phase, ss_hot reads 4.63 dB. S11 keeps about 0.4 dB to its row at ss_hot.
+So the supply form moves the problem from the off state to the doubled
+banks themselves, which load am_out with twice the gmp gates and halve the
+gmn bank's output resistance, the two causes of the phase shift named
+above. With the drawn twins, the Am trim and forward body bias, five forms
+of the trim are now recorded, and none holds the noise, phase and S11 rows
+together on a drawn core. The supply form is the nearest. Making it close needs a layout
+of the doubled bank whose shared wiring stays near main's, and a phase
+correction that does not sit on out_n, where every picofarad raises the
+OTA's noise gain with the LO running.
+
 The sensor in the receivers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -537,7 +537,11 @@ covered yet, and this table says so.
      - serious
      - Size the trim to each point's need or add no units.
      - The drawn full twins cost 0.16 to 0.37 dB at tt (design notes,
-       section PVT trim); not landed.
+       section PVT trim); not landed. Twins behind gate and drain switches
+       cost 0.07 dB at tt but missed at ss_hot trimmed, and doubled banks on
+       a regulated supply, which leave no unit off, missed the phase row
+       where they met the noise row (design notes, sections Switched twin
+       groups and A regulated supply for doubled banks, what-ifs).
    * - R36
      - The trim had no linearity budget.
      - serious
