@@ -3659,6 +3659,15 @@ Am on vdd, tt                      1.45    4.135    62.8      -12.32
 Am on vdd, ss_hot                  1.70    4.357    66.6      -11.30
 =================================  ======  =======  ========  ========
 
+On the same schematic multipliers with Am on vdd and main's C_lag of
+1.2 pF, sample 9 of rf_balance reads 19.6 degrees at tt (1.45 V), 23.5 at
+ss_cold (1.55 V), 24.4 at ss_hot (1.70 V) and 15.0 at ff_cold (1.30 V),
+with the gain imbalance under 0.3 dB. With Am doubled on vcore the gain
+imbalance reaches 3.5 dB at ss_hot. A regulator with no bandwidth at RF
+(its output through 1 mH) and 50 pF of decoupling on vcore reads Gm
+62.76 mS at tt against 62.84 mS on the ideal supply, so the banks need
+little decoupling at RF.
+
 At tt and 1.4 V the doubled banks and Am draw 8.26 mA from vcore, against
 13.17 mA for main's core at 1.8 V, so the power row would gain room rather
 than lose it. The same form was then run on the drawn twin core of branch
@@ -3696,10 +3705,14 @@ banks themselves, which load am_out with twice the gmp gates and halve the
 gmn bank's output resistance, the two causes of the phase shift named
 above. With the drawn twins, the Am trim and forward body bias, five forms
 of the trim are now recorded, and none holds the noise, phase and S11 rows
-together on a drawn core. The supply form is the nearest. Making it close needs a layout
-of the doubled bank whose shared wiring stays near main's, and a phase
-correction that does not sit on out_n, where every picofarad raises the
-OTA's noise gain with the LO running.
+together on a drawn core. The supply form is the nearest. On schematic multipliers it
+holds all three rows with Am on vdd (4.14 dB at tt, 4.36 dB at ss_hot, 24.4
+degrees), so what the drawn core adds is its wiring, about 0.28 dB at
+ss_hot. Making it close needs a layout of the doubled bank whose shared
+wiring stays near main's, a supply that holds gm/T (so that the hot corners
+run in dropout and the cold ones near 1.3 to 1.6 V), and a phase margin
+that does not come from more C_lag on out_n, where every picofarad raises
+the OTA's noise gain with the LO running.
 
 The sensor in the receivers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
