@@ -3714,6 +3714,46 @@ run in dropout and the cold ones near 1.3 to 1.6 V), and a phase margin
 that does not come from more C_lag on out_n, where every picofarad raises
 the OTA's noise gain with the LO running.
 
+A core supply that the trim bypasses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply form needs no servo if the core supply comes through a resistor
+and the trim bypasses it. Inverter units draw more current where they are
+strong, so a series resistor drops more there, and the core supply settles
+lower at the fast and cold corners and higher at the slow ones. Where the
+sensor reads a weak gm/T, trim switches a pfet across the resistor and the
+banks run at the full supply. This uses the sensor, the trim register and
+the TIAs' trim pin that landed, and no unit is ever off. The what-ifs below
+took main's extraction with every bank device and its switch at twice its
+multiplier (so main's wiring, as a drawn bank of units twice as tall would
+keep it), Am on vdd, 50 ohm from vdd to vcore with 100 pF on vcore, and
+C_lag raised by one 12.3 um unit (0.3 pF). The bypassed state is vcore at
+the full supply.
+
+=======================  ======  =======  ======  ========  ==========  ========
+Resistor-fed core        vcore   nf_db    Gm, mS  S11, dB   phase, deg  supply,
+supply (what-if)         V                                  (sample 9)  mA
+=======================  ======  =======  ======  ========  ==========  ========
+tt                       1.463   4.140    63.9    -12.37    18.2        16.5
+ss_cold                  1.535            49.3    -13.71    21.1        10.2
+ff_cold                  1.474   3.191    82.2    -10.86    15.6        20.9
+ss_hot, not bypassed     1.444   5.398                                           13.2
+ss_hot, bypassed         1.700   4.452    66.6    -11.30    22.2
+the same, TIA trim high  1.700   4.631
+=======================  ======  =======  ======  ========  ==========  ========
+
+Gm and S11 at ss_hot bypassed come from the same run without the added
+0.3 pF. The supply current is the whole receiver's from vdd, against
+18.3 mA on main at tt, so the power row gains about 3 mW. At ss_cold an ideal 1.55 V
+supply reads 3.50 dB. At ss_hot the running conversion gain is 23.80 dB
+not bypassed and 26.54 dB bypassed, against 25.52 dB at tt, and the TIAs'
+trim at its landed ratio of 1.7 takes it to 21.88 dB and costs 0.18 dB of
+noise, because R_F's share of F_bb grows. So the bypassed state would want
+a TIA ratio near 1.37, if any, and even without it ss_hot keeps only
+0.05 dB to the noise row before the taller units' own wiring. That margin,
+the resistor's corner (which moves vcore at the slow corners) and the
+decoupling's area are what this form must still answer.
+
 The sensor in the receivers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
