@@ -3740,6 +3740,8 @@ ff_cold                  1.474   3.191    82.2    -10.86    15.6        20.9
 ss_hot, not bypassed     1.444   5.398                                           13.2
 ss_hot, bypassed         1.700   4.452    66.6    -11.30    22.2
 the same, TIA trim high  1.700   4.631
+bypassed, OTA tails x2   1.700   4.144
+the same, TIA trim high  1.700   4.276
 =======================  ======  =======  ======  ========  ==========  ========
 
 Gm and S11 at ss_hot bypassed come from the same run without the added
@@ -3752,7 +3754,14 @@ noise, because R_F's share of F_bb grows. So the bypassed state would want
 a TIA ratio near 1.37, if any, and even without it ss_hot keeps only
 0.05 dB to the noise row before the taller units' own wiring. That margin,
 the resistor's corner (which moves vcore at the slow corners) and the
-decoupling's area are what this form must still answer.
+decoupling's area are what this form must still answer. The baseband gives
+the margin back: with tia_ota's first-stage tail doubled in the bypassed
+state (XMT at twice its multiplier, what-if, no loop run), F_bb falls from
+0.47 to 0.25 and ss_hot reads 4.14 dB, or 4.28 dB with the TIA trim high.
+At ss_hot the doubled tails add about 6.4 mA for the two TIAs, which the
+power row, judged at tt, does not see. The banks cannot grow much further
+instead, because S11 at ss_hot bypassed reads -10.07 dB with the banks at
+2.5 times and -8.95 dB at 3 times.
 
 The sensor in the receivers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
