@@ -3759,7 +3759,11 @@ the margin back: with tia_ota's first-stage tail doubled in the bypassed
 state (XMT at twice its multiplier, what-if, no loop run), F_bb falls from
 0.47 to 0.25 and ss_hot reads 4.14 dB, or 4.28 dB with the TIA trim high.
 At ss_hot the doubled tails add about 6.4 mA for the two TIAs, which the
-power row, judged at tt, does not see. The banks cannot grow much further
+power row, judged at tt, does not see. But the OTA's compensation must
+follow its gm: the loops bench at ss_hot on a copy with the tail doubled
+reads the TIA loop's margin at 33.7 degrees with trim low and 16.2 degrees
+with trim high, against 65.3 and 69.4 degrees as built, so a trimmed tail
+needs a compensation branch that scales with it. The banks cannot grow much further
 instead, because S11 at ss_hot bypassed reads -10.07 dB with the banks at
 2.5 times and -8.95 dB at 3 times.
 
