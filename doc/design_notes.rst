@@ -3762,8 +3762,12 @@ At ss_hot the doubled tails add about 6.4 mA for the two TIAs, which the
 power row, judged at tt, does not see. But the OTA's compensation must
 follow its gm: the loops bench at ss_hot on a copy with the tail doubled
 reads the TIA loop's margin at 33.7 degrees with trim low and 16.2 degrees
-with trim high, against 65.3 and 69.4 degrees as built, so a trimmed tail
-needs a compensation branch that scales with it. The banks cannot grow much further
+with trim high, against 65.3 and 69.4 degrees as built. Doubling CC and
+the trim branch's CCT as well leaves it at 15.5 degrees, so more Miller
+capacitance is not the cure. The output stage's M6 and M8 take their gates
+from xa and xb, whose level the first stage's loads set, so the tail
+also moves the output stage's bias, and a trimmed tail needs the first
+stage redesigned with it. The banks cannot grow much further
 instead, because S11 at ss_hot bypassed reads -10.07 dB with the banks at
 2.5 times and -8.95 dB at 3 times.
 
