@@ -3798,7 +3798,9 @@ slower.
 Hand runs of ``signoff sim`` at tt, side by side on the shared machine, put
 the cost on the transients: rx_tran took 381 s of CPU on 890ddd7 and 583 s
 with the sensor, sense window and trim register of b5c3a59, and rf_noise
-139 s against 231 s, whose running transient carries the sensor too. Of the
+139 s against 231 s, whose running transient carries the sensor too. Run
+alone from copies of the two rf_noise run folders, ngspice took 115 s and
+147 s. Of the
 sensor's devices, 36 are pnp units in two parallel groups and 10 are
 replica units in three parallel groups, so the sensed state needs a sensor
 that simulates as few devices before it can fit CI.
