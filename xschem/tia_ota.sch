@@ -139,7 +139,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l21 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l24 sig_type=std_logic lab=cmx}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l24 sig_type=std_logic lab=cmx_load}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M3N
 L=8
 W=56
@@ -157,7 +157,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l25 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l28 sig_type=std_logic lab=cmx}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l28 sig_type=std_logic lab=cmx_load}
 C {sky130_fd_pr/res_high_po.sym} 400 -260 0 0 {name=R1P
 W=0.35
 L=7.6
@@ -344,6 +344,9 @@ C {devices/lab_pin.sym} 700 50 0 1 {name=l74 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 20 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -10 0 1 {name=l75 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 900 50 0 1 {name=l76 sig_type=std_logic lab=outn}
+C {devices/vsource.sym} 800 -330 0 0 {name=Vcmx_probe value=0 savecurrent=false}
+C {devices/lab_pin.sym} 800 -360 0 1 {name=l300 sig_type=std_logic lab=cmx}
+C {devices/lab_pin.sym} 800 -300 0 1 {name=l301 sig_type=std_logic lab=cmx_load}
 C {devices/vsource.sym} 1600 -560 0 0 {name=Vcm_probe_p value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1600 -590 0 1 {name=l77 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1600 -530 0 1 {name=l78 sig_type=std_logic lab=senp}
