@@ -50,6 +50,10 @@ iinj_in 0 bb_in dc 0 ac 0
 iinj_qp 0 bb_qp dc 0 ac 0
 iinj_qn 0 bb_qn dc 0 ac 0
 
+* current injection at the OTAs' load gates, by their node names inside the cells
+iinj_cmx_i 0 xtia_i.xota.cmx_load dc 0 ac 0
+iinj_cmx_q 0 xtia_q.xota.cmx_load dc 0 ac 0
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -158,5 +162,29 @@ let tv = -(v(bb_qp) + v(bb_qn))/(v(xtia_q.xota.senp) + v(xtia_q.xota.senn))
 wrdata tia_q_cm_tv.txt tv
 alter @v.xtia_q.xota.vcm_probe_p[acmag]=0
 alter @v.xtia_q.xota.vcm_probe_n[acmag]=0
+
+* TIA I first-stage common-mode loop: R1 drives cmx, the loads' gates load
+alter @v.xtia_i.xota.vcmx_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xtia_i.xota.cmx)/v(xtia_i.xota.cmx_load)
+wrdata tia_i_cmx_tv.txt tv
+alter @v.xtia_i.xota.vcmx_probe[acmag]=0
+alter @iinj_cmx_i[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xtia_i.xota.vcmx_probe)/(1 + i(v.xtia_i.xota.vcmx_probe))
+wrdata tia_i_cmx_ti.txt ti
+alter @iinj_cmx_i[acmag]=0
+
+* TIA Q first-stage common-mode loop: R1 drives cmx, the loads' gates load
+alter @v.xtia_q.xota.vcmx_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xtia_q.xota.cmx)/v(xtia_q.xota.cmx_load)
+wrdata tia_q_cmx_tv.txt tv
+alter @v.xtia_q.xota.vcmx_probe[acmag]=0
+alter @iinj_cmx_q[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xtia_q.xota.vcmx_probe)/(1 + i(v.xtia_q.xota.vcmx_probe))
+wrdata tia_q_cmx_ti.txt ti
+alter @iinj_cmx_q[acmag]=0
 .endc
 .end

@@ -61,6 +61,12 @@ iinj_90n 0 v90_n dc 0 ac 0
 iinj_135p 0 v135_p dc 0 ac 0
 iinj_135n 0 v135_n dc 0 ac 0
 
+* current injection at the OTAs' load gates, by their node names inside the cells
+iinj_cmx_0 0 xtia_0.xota.cmx_load dc 0 ac 0
+iinj_cmx_45 0 xtia_45.xota.cmx_load dc 0 ac 0
+iinj_cmx_90 0 xtia_90.xota.cmx_load dc 0 ac 0
+iinj_cmx_135 0 xtia_135.xota.cmx_load dc 0 ac 0
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -235,5 +241,53 @@ let tv = -(v(v135_p) + v(v135_n))/(v(xtia_135.xota.senp) + v(xtia_135.xota.senn)
 wrdata tia_135_cm_tv.txt tv
 alter @v.xtia_135.xota.vcm_probe_p[acmag]=0
 alter @v.xtia_135.xota.vcm_probe_n[acmag]=0
+
+* path 0 first-stage common-mode loop: R1 and CR drive cmx, the loads' gates load
+alter @v.xtia_0.xota.vcmx_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xtia_0.xota.cmx)/v(xtia_0.xota.cmx_load)
+wrdata tia_0_cmx_tv.txt tv
+alter @v.xtia_0.xota.vcmx_probe[acmag]=0
+alter @iinj_cmx_0[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xtia_0.xota.vcmx_probe)/(1 + i(v.xtia_0.xota.vcmx_probe))
+wrdata tia_0_cmx_ti.txt ti
+alter @iinj_cmx_0[acmag]=0
+
+* path 45 first-stage common-mode loop: R1 and CR drive cmx, the loads' gates load
+alter @v.xtia_45.xota.vcmx_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xtia_45.xota.cmx)/v(xtia_45.xota.cmx_load)
+wrdata tia_45_cmx_tv.txt tv
+alter @v.xtia_45.xota.vcmx_probe[acmag]=0
+alter @iinj_cmx_45[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xtia_45.xota.vcmx_probe)/(1 + i(v.xtia_45.xota.vcmx_probe))
+wrdata tia_45_cmx_ti.txt ti
+alter @iinj_cmx_45[acmag]=0
+
+* path 90 first-stage common-mode loop: R1 and CR drive cmx, the loads' gates load
+alter @v.xtia_90.xota.vcmx_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xtia_90.xota.cmx)/v(xtia_90.xota.cmx_load)
+wrdata tia_90_cmx_tv.txt tv
+alter @v.xtia_90.xota.vcmx_probe[acmag]=0
+alter @iinj_cmx_90[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xtia_90.xota.vcmx_probe)/(1 + i(v.xtia_90.xota.vcmx_probe))
+wrdata tia_90_cmx_ti.txt ti
+alter @iinj_cmx_90[acmag]=0
+
+* path 135 first-stage common-mode loop: R1 and CR drive cmx, the loads' gates load
+alter @v.xtia_135.xota.vcmx_probe[acmag]=1
+ac dec 20 100 20e9
+let tv = -v(xtia_135.xota.cmx)/v(xtia_135.xota.cmx_load)
+wrdata tia_135_cmx_tv.txt tv
+alter @v.xtia_135.xota.vcmx_probe[acmag]=0
+alter @iinj_cmx_135[acmag]=1
+ac dec 20 100 20e9
+let ti = -i(v.xtia_135.xota.vcmx_probe)/(1 + i(v.xtia_135.xota.vcmx_probe))
+wrdata tia_135_cmx_ti.txt ti
+alter @iinj_cmx_135[acmag]=0
 .endc
 .end

@@ -57,6 +57,7 @@ def loops(folder, channels=("i", "q"), each=False):
     for mode, prefix in (("dm", "tia"), ("cm", "tia_cm")):
         named = [(f"tia_{channel}_{mode}", f"{prefix}_{channel}") for channel in channels]
         report_worst_loops(folder, named, prefix, each)
+    report_first_stage_loops(folder, channels, each)
 
 
 def report_worst_loops(folder, named, prefix, each=True):
@@ -72,6 +73,25 @@ def report_worst_loops(folder, named, prefix, each=True):
             report(f"{name}_gain_db", gains[-1])
     report(f"{prefix}_pm_deg", min(margins))
     report(f"{prefix}_gain_db", min(gains))
+
+
+def report_first_stage_loops(folder, channels, each=False):
+    """Each OTA's first-stage CM loop, broken at cmx: the worst margin with its 0 dB crossing, and the worst 100 kHz gain."""
+    loops = []
+    gains = []
+    for channel in channels:
+        frequency, gain = read_loop_gain(folder, f"tia_{channel}_cmx")
+        margin, crossing = figures.phase_margin(frequency, gain)
+        crossing_mhz = crossing / 1e6 if math.isfinite(crossing) else 0.0
+        loops.append((margin, crossing_mhz))
+        gains.append(figures.gain_db_at(frequency, gain, 100e3))
+        if each:
+            report(f"tia_cmx_{channel}_pm_deg", margin)
+            report(f"tia_cmx_{channel}_crossing_mhz", crossing_mhz)
+    margin, crossing_mhz = min(loops)
+    report("tia_cmx_pm_deg", margin)
+    report("tia_cmx_crossing_mhz", crossing_mhz)
+    report("tia_cmx_gain_db", min(gains))
 
 
 HR_PATHS = (0, 45, 90, 135)
@@ -137,6 +157,21 @@ def common_mode_swings(table, release, finals):
     return max(counts)
 
 
+# the starts' common modes must stay within this of their final values from 0.5 us after the release
+EXCURSION_BAND_V = 5e-3
+
+
+def common_mode_excursion(table, release, finals):
+    """Time after release of the last LO-period average of cm_i or cm_q beyond EXCURSION_BAND_V of its final value."""
+    t = table.scale
+    signals = figures.settle_signals(table)
+    latest = 0.0
+    for name in ("cm_i", "cm_q"):
+        ends, means = period_averages(t, signals[name], 1.0 / LO_HZ, 0.0, t[-1])
+        latest = max(latest, figures.settle_time(ends, means, finals[name], EXCURSION_BAND_V, release))
+    return latest
+
+
 def finals_over(table, start, stop):
     """Mean of each settling level over [start, stop], from its LO-period averages."""
     finals = {}
@@ -191,6 +226,13 @@ def rx_tran(folder):
     report("settle_ramp_us", settle_ramp * 1e6)
     report("settle_preset_us", settle_preset * 1e6)
     report("settle_us", max(settle_ramp, settle_preset) * 1e6)
+
+    excursions = []
+    for name, release in (("ramp", RAMP_END_S), ("preset", 0.0)):
+        own = finals_over(starts[name], *last_baseband_period(starts[name]))
+        excursions.append(common_mode_excursion(starts[name], release, own))
+        report(f"cm_excursion_{name}_us", excursions[-1] * 1e6)
+    report("cm_excursion_us", max(excursions) * 1e6)
 
     supply_current = -ramp["i(vdd)"]
     report("power_mw", figures.mean_power(t, ramp["v(vdd)"], supply_current, start, stop) * 1e3)
@@ -325,6 +367,7 @@ def rx_hr_tran(folder):
     finals = finals_over(ramp, start, stop)
     report("settle_us", settle_of(ramp, RAMP_END_S, finals) * 1e6)
     report("cm_swings", common_mode_swings(ramp, RAMP_END_S, finals))
+    report("cm_excursion_us", common_mode_excursion(ramp, RAMP_END_S, finals) * 1e6)
     report("power_mw", figures.mean_power(t, ramp["v(vdd)"], -ramp["i(vdd)"], start, stop) * 1e3)
 
     require_settled(ramp, "the ramp start")
@@ -411,6 +454,7 @@ def rx_hr_preset(folder):
         )
     report("settle_us", settle_of(preset, 0.0, finals) * 1e6)
     report("cm_swings", common_mode_swings(preset, 0.0, finals))
+    report("cm_excursion_us", common_mode_excursion(preset, 0.0, finals) * 1e6)
 
 
 BENCHES = {
