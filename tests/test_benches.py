@@ -109,6 +109,8 @@ def write_all_loops(folder, tia_i_second_pole, tia_q_second_pole):
     write_loop(folder, "tia_q_dm", frequency, two_pole(frequency, 1000.0, 1e4, tia_q_second_pole))
     write_loop(folder, "tia_i_cm", frequency, two_pole(frequency, 300.0, 1e4, tia_q_second_pole))
     write_loop(folder, "tia_q_cm", frequency, two_pole(frequency, 300.0, 1e4, tia_i_second_pole))
+    write_loop(folder, "tia_i_cmx", frequency, two_pole(frequency, 100.0, 1e5, tia_i_second_pole))
+    write_loop(folder, "tia_q_cmx", frequency, two_pole(frequency, 100.0, 1e5, tia_q_second_pole))
 
 
 @pytest.mark.parametrize("order", ["i_worse", "q_worse"])
@@ -124,6 +126,40 @@ def test_loops_take_worse_channel(tmp_path, capsys, order):
     assert figures["tia_cm_pm_deg"] < 70
     assert figures["am_pm_deg"] > 80
     assert figures["gmn_bias_pm_deg"] > figures["gmp_bias_pm_deg"] - 20
+
+
+@pytest.mark.parametrize("order", ["i_worse", "q_worse"])
+def test_loops_first_stage_cm_takes_worse_channel(tmp_path, capsys, order):
+    write_all_loops(tmp_path, *((1e6, 1e8) if order == "i_worse" else (1e8, 1e6)))
+    benches.run("loops", tmp_path)
+    figures = figures_of(capsys)
+    # 100 with poles at 100 kHz and 1 MHz crosses 0 dB near 3.1 MHz with about 20 degrees left
+    frequency = np.logspace(6, 7, 100001)
+    crossing = frequency[np.argmin(np.abs(np.abs(two_pole(frequency, 100.0, 1e5, 1e6)) - 1))]
+    margin = 180 - math.degrees(math.atan(crossing / 1e5) + math.atan(crossing / 1e6))
+    assert figures["tia_cmx_pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["tia_cmx_crossing_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert figures["tia_cmx_gain_db"] == pytest.approx(20 * math.log10(abs(two_pole(1e5, 100.0, 1e5, 1e6))), abs=0.05)
+
+
+def test_loops_without_the_first_stage_cm_tables_fail(tmp_path):
+    write_all_loops(tmp_path, 1e6, 1e8)
+    (tmp_path / "tia_q_cmx_ti.txt").unlink()
+    with pytest.raises(MeasurementError, match="tia_q_cmx_ti"):
+        benches.run("loops", tmp_path)
+
+
+def test_first_stage_cm_loops_from_case_tables(capsys):
+    # Every fourth point of the loops runs at tt: lnta_rx's I OTA and lnta_rx_hr's
+    # path 0 OTA, which read 35.38 and 67.33 degrees (3.12 and 7.90 MHz) at full density.
+    benches.report_first_stage_loops(CASES / "first_stage_cm", ("i", 0), each=True)
+    figures = figures_of(capsys)
+    assert figures["tia_cmx_i_pm_deg"] == pytest.approx(35.38, abs=0.5)
+    assert figures["tia_cmx_0_pm_deg"] == pytest.approx(67.33, abs=0.5)
+    assert figures["tia_cmx_i_crossing_mhz"] == pytest.approx(3.12, rel=0.01)
+    assert figures["tia_cmx_0_crossing_mhz"] == pytest.approx(7.90, rel=0.01)
+    assert figures["tia_cmx_pm_deg"] == figures["tia_cmx_i_pm_deg"]
+    assert figures["tia_cmx_crossing_mhz"] == figures["tia_cmx_i_crossing_mhz"]
 
 
 def test_loops_with_mismatched_sweeps_fail(tmp_path):
@@ -170,6 +206,12 @@ def test_rx_tran_figures_and_worse_start(tmp_path, capsys, slower):
     assert figures["settle_us"] == pytest.approx(expected, abs=0.01)
     assert figures["settle_us"] == max(figures["settle_ramp_us"], figures["settle_preset_us"])
     assert figures["cm_offset_preset_mv"] < 10
+    # Each start is judged against its own final common mode. The slow preset's
+    # last microsecond still holds about 1 mV of its decay, which reads it 14 ns short.
+    ramp_tau, preset_tau = (slow, fast) if slower == "ramp" else (fast, slow)
+    assert figures["cm_excursion_ramp_us"] == pytest.approx(ramp_tau * math.log(0.2 / 5e-3) * 1e6, abs=0.01)
+    assert figures["cm_excursion_preset_us"] == pytest.approx(preset_tau * math.log(1.2 / 5e-3) * 1e6, abs=0.02)
+    assert figures["cm_excursion_us"] == max(figures["cm_excursion_ramp_us"], figures["cm_excursion_preset_us"])
 
 
 def test_rx_tran_preset_latched_at_vdd_fails(tmp_path, capsys):
@@ -392,6 +434,7 @@ def write_rx_hr_loops(folder, worst_path):
         second, dc_gain = (1e6, 300.0) if path == worst_path else (1e8, 1000.0)
         write_loop(folder, f"tia_{path}_dm", frequency, two_pole(frequency, dc_gain, 1e4, second))
         write_loop(folder, f"tia_{path}_cm", frequency, two_pole(frequency, dc_gain / 10, 1e4, second))
+        write_loop(folder, f"tia_{path}_cmx", frequency, two_pole(frequency, dc_gain, 1e4, second))
 
 
 @pytest.mark.parametrize("worst_path", [0, 45, 90, 135])
@@ -402,6 +445,9 @@ def test_rx_hr_loops_take_worst_path(tmp_path, capsys, worst_path):
     assert_worst_loop(figures, "tia", worst_path, (0, 45, 90, 135))
     assert figures["tia_gain_db"] == pytest.approx(20 * math.log10(30), abs=0.1)
     assert figures["tia_cm_gain_db"] == pytest.approx(20 * math.log10(3), abs=0.1)
+    assert_worst_loop(figures, "tia_cmx", worst_path, (0, 45, 90, 135))
+    assert figures["tia_cmx_crossing_mhz"] == figures[f"tia_cmx_{worst_path}_crossing_mhz"]
+    assert figures["tia_cmx_crossing_mhz"] == pytest.approx(1.6, abs=0.05)
     assert figures["am_pm_deg"] > 80
 
 

@@ -6,9 +6,9 @@ import pytest
 
 from receiver_measure import benches, hr_tones
 from receiver_measure.figures import swings
-from receiver_measure.waveform import MeasurementError
+from receiver_measure.waveform import MeasurementError, read_wrdata
 
-from test_benches import write_table
+from test_benches import CASES, write_table
 
 LO = 960e6
 STEP = 25e-12
@@ -139,6 +139,7 @@ def test_rx_hr_tran_figures(tmp_path, capsys):
     figures = figures_of(capsys)
     assert figures["settle_us"] == pytest.approx(0.1 * math.log(0.2 / 10e-3), abs=0.01)
     assert figures["cm_swings"] == 0
+    assert figures["cm_excursion_us"] == pytest.approx(0.1 * math.log(0.2 / 5e-3), abs=0.01)
     assert figures["power_mw"] == pytest.approx(1.8 * 18, rel=1e-4)
     assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(1e3 * 0.03), abs=0.01)
     assert figures["image_rejection_db"] > 100
@@ -244,6 +245,8 @@ def test_rx_hr_preset_counts_swings_of_the_ringing_output(tmp_path, capsys, ring
     figures = figures_of(capsys)
     assert figures["cm_swings"] == 3
     assert figures["settle_us"] == pytest.approx(0.7, abs=0.002)
+    # the last block 20 mV below the final value ends at 0.7 us
+    assert figures["cm_excursion_us"] == pytest.approx(0.7, abs=0.002)
 
 
 def test_swings_count_only_beyond_the_band():
@@ -261,6 +264,19 @@ def test_swings_with_no_band_or_no_data_fail():
         swings(ends, np.zeros(4), 0.0, 0.0, 0.0)
     with pytest.raises(MeasurementError, match="after the release"):
         swings(ends, np.zeros(4), 0.0, 5e-3, 1e-6)
+
+
+def test_common_mode_excursion_of_the_case_ring():
+    # The case is sampled every 5 ns, so each LO period takes its 5 ns segment's
+    # trapezoid mean. cm_i's last lobe peaks 9 mV over 0.6 V at 550 ns, and its
+    # last segment beyond 5 mV ends at 570 ns, the period across that edge at
+    # 570.83 ns. cm_q's 4 mV bump at 750 ns stays inside the band.
+    table = read_wrdata(CASES / "cm_excursion_ring.txt")
+    finals = {"cm_i": 0.6, "cm_q": 0.6}
+    assert benches.common_mode_excursion(table, 0.0, finals) == pytest.approx(570.83e-9, abs=0.1e-9)
+    assert benches.common_mode_excursion(table, 100e-9, finals) == pytest.approx(470.83e-9, abs=0.1e-9)
+    # against a final value 3 mV lower the bump passes the band until 775 ns
+    assert benches.common_mode_excursion(table, 0.0, {"cm_i": 0.6, "cm_q": 0.597}) == pytest.approx(775.0e-9, abs=0.1e-9)
 
 
 def test_rx_hr_preset_latched_at_vdd_fails(tmp_path, capsys):
