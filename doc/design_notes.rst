@@ -2552,6 +2552,126 @@ nf at ss_hot rose with CRP and CRN
   RZ at 22 um. RZ is now 2/22 um (about 5.5 kohm), and rf_noise at ss_hot
   reads 4.997 dB, with F_bb 0.683 and a noise gain of 3.286.
 
+Inner loops' guards
+~~~~~~~~~~~~~~~~~~~
+
+The first stage of each OTA has a common-mode loop of its own. xa and xb
+drive cmx through R1P and R1N (and, in tia_ota_hr, through CRP and CRN), and
+cmx drives the gates of the loads M3P and M3N, which set xa and xb. No row
+judged it, so the ring that it caused after both starts of lnta_rx_hr was
+found in the transients, and the 66 to 73 degrees after CR came from hand
+runs only. It is now guarded by rows of the project's own, three in
+signoff/rx.toml and four in signoff/rx_hr.toml:
+
+===============================  ==========================  ===========  =====================
+Row                              Figure                      Limit        Configurations
+===============================  ==========================  ===========  =====================
+tia_first_stage_cm_margin        loops.tia_cmx_pm_deg        at least 45  rx, rx_hr
+                                                             deg
+tia_first_stage_cm_crossing      loops.tia_cmx_crossing_mhz  shown        rx, rx_hr
+startup_cm_excursion             rx_tran.cm_excursion_us     at most      rx, rx_hr
+                                                             0.5 us
+startup_preset_cm_excursion      rx_preset.cm_excursion_us   at most      rx_hr
+                                                             0.5 us
+===============================  ==========================  ===========  =====================
+
+The loop node is inside the leaf cell, so the probe is in the schematic,
+as the output CM loop's Vcm_probe_p and Vcm_probe_n are. Vcmx_probe, a
+zero-volt source, joins cmx (its p pin, on the side of R1 and CR) to the
+loads' gates (cmx_load) in tia_ota and in tia_ota_hr. The loops testbench of
+each receiver breaks the loop there by double injection, one OTA at a time
+with the others closed, as it does for the TIAs' other loops. The voltage is
+injected through the probe's AC magnitude, and the current from a source in
+the testbench on xtia_k.xota.cmx_load, a node that ngspice reaches by its
+name inside the cells. The margin row takes the worst OTA (I and Q on
+lnta_rx, the four path TIAs on lnta_rx_hr), and the crossing row gives that
+OTA's 0 dB crossing. The probe is a short in every other testbench. With it
+in place, loops at tt reads the DM and CM margins of the clean-clone run of
+9f71f0a again (61.45 and 76.41 degrees on lnta_rx, 60.50 and 95.61 degrees
+on lnta_rx_hr), and both starts at tt read that run's settle_us and
+power_mw.
+
+The figures below come from ``signoff sim signoff/rx.toml loops --corner
+CORNER -j 1`` and the same call on signoff/rx_hr.toml, one corner at a time,
+on the cells and decks of c6d9dc7 (extracted core, schematic baseband). The
+loop gain is at 100 kHz.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     lnta_rx      lnta_rx      lnta_rx      lnta_rx_hr   lnta_rx_hr   lnta_rx_hr
+           margin, deg  0 dB, MHz    gain, dB     margin, deg  0 dB, MHz    gain, dB
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+tt         35.38        3.12         37.2         67.33        7.90         40.6
+ss_cold    38.81        3.24         37.1         72.46        9.34         40.6
+ss_hot     38.28        2.67         35.9         69.55        7.23         39.6
+ff_cold    32.63        3.83         38.8         65.23        9.12         41.7
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+
+On lnta_rx_hr the worst OTA is path 0's at every corner, and the other three
+read within 0.5 degrees of it. One OTA at a time reads much as the hand runs
+with all four broken at once did (66 to 73 degrees). The same loops deck at
+tt without CRP and CRN (a copy of the run folder with the two capacitors
+taken out of cells.spice, ``ngspice -b run.sp`` and the post) reads
+23.65 degrees at 7.16 MHz, against the 24 degrees at 7.3 MHz of the hand
+runs before CR, so the margin row would have caught the cells that rang.
+
+tia_ota has the same loop without CR, and the margin row misses on lnta_rx
+at every corner. Its common modes ring after both starts too (below), with
+a period near 0.3 us, which matches the 2.7 to 3.8 MHz crossing. Both rows
+stay in and are listed in signoff/pending. We have not changed tia_ota here.
+The what-if of the same kind on lnta_rx's loops run at tt, with
+tia_ota_hr's capacitors added across R1P and R1N, reads:
+
+=======================  ===============  ========  ============
+Across each R1           First-stage CM   0 dB,     DM margin,
+                         margin, deg      MHz       deg
+=======================  ===============  ========  ============
+nothing (as drawn)       35.38            3.12      61.45
+2 MIM units (3.75 pF)    63.47            3.20      58.79
+4 MIM units (7.5 pF)     83.37            3.85      56.22
+=======================  ===============  ========  ============
+
+No noise, transient or model run was made with them. On tia_ota_hr the
+same capacitors cost 0.016 dB of nf at ss_hot until RZ was lengthened
+(entry above), and lnta_rx's nf row keeps 0.16 dB at tt.
+
+The starts' posts read cm_i and cm_q, the LO-period means of (bb_ip +
+bb_in)/2 and (bb_qp + bb_qn)/2 that settle_us and cm_swings use, and print
+cm_excursion_us, the time after the release of the last mean more than
+5 mV from its final value. The release is the instant that settle_us
+starts from: the end of the supply ramp at 100 ns in the ramp starts, and
+t = 0 in the preset starts, where the TIA nodes leave vdd. Each start has
+its own final values, the means over its last baseband period, except
+lnta_rx_hr's rx_preset, which takes its last 100 ns as its post already
+does. lnta_rx's rx_tran prints each start's figure and the worse of the
+two. The decks already wrote the four outputs and are unchanged, so the
+starts take the same CPU time (rx_tran about 400 CPU-seconds a corner on
+both receivers and rx_preset about 180, each with the call's check of the
+extracted core).
+The figures come from ``signoff sim signoff/rx.toml rx_tran``,
+``signoff/rx_hr.toml rx_tran`` and ``rx_preset``, each ``--corner CORNER
+-j 1``, one corner at a time, on the same cells and decks:
+
+=========  ==========  ==========  ==========  ==========
+Corner     lnta_rx     lnta_rx     lnta_rx_hr  lnta_rx_hr
+           ramp, us    preset, us  ramp, us    preset, us
+=========  ==========  ==========  ==========  ==========
+tt         0.995       1.007       0.343       0.320
+ss_cold    1.049       1.083       0.339       0.372
+ss_hot     1.130       0.999       0.260       0.389
+ff_cold    0.948       0.879       0.307       0.292
+=========  ==========  ==========  ==========  ==========
+
+lnta_rx_hr keeps at least 0.11 us of the row. On lnta_rx the means of the
+ramp start at tt still swing by 12 mV about their final values at
+t = 1.0 us, after swings of up to 0.4 V before t = 0.8 us, and the last one
+beyond 5 mV ends later than the 10 mV settling (0.97 us at tt), so the
+settling row holds while this row misses.
+
+The loops testbenches gain two AC sweeps for each OTA. Their ngspice runs
+at tt took about 3 CPU-seconds more on lnta_rx_hr (10 to 12 s before, 14 to
+15 s after, two runs each in copies of the run folder) and about 1 s more on
+lnta_rx (3 to 5 s before, 5 s after).
+
 Second top level
 ----------------
 
