@@ -354,6 +354,15 @@ because both banks are made of the same unit at the same trip point.
    :start-after: .. <loops>
    :end-before: .. </loops>
 
+The OTA's first stage has a common-mode loop of its own (xa and xb through
+R1 onto cmx, the loads' gates), which the loops testbench breaks at the
+zero-volt probe Vcmx_probe of each OTA. Two rows of the project's own judge
+it: tia_first_stage_cm_margin (at least 45 degrees, worse of I and Q) and
+tia_first_stage_cm_crossing (its 0 dB crossing, shown). On lnta_rx the
+margin reads 35.4 degrees at 3.1 MHz at tt and 32.6 to 38.8 degrees over
+the corners (``signoff sim signoff/rx.toml loops`` at each corner, extracted
+core), so the row misses and is in signoff/pending.
+
 Whole receiver with the LO running
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -362,7 +371,13 @@ at LO + 1 MHz at -50 dBm, then starts again with the TIA nodes preset to vdd.
 The conversion gain is abs(V_I - j V_Q)/(2 abs(v(rf_in))) over the last whole
 1 MHz period, the lower of the two starts. Settling is the time until the
 LO-period averages of am_out, out_p, out_n and both TIA output common modes
-stay within 10 mV of their final values.
+stay within 10 mV of their final values. The row startup_cm_excursion, of
+the project's own, asks each start's TIA output common modes to stay within
+5 mV of their own final values from 0.5 us after the release (the end of
+the ramp, or t = 0 for the preset start). They ring after both starts, and
+the last excursion ends 0.88 to 1.13 us after the release over the corners
+(``signoff sim signoff/rx.toml rx_tran`` at each corner), so that row misses
+and is in signoff/pending.
 
 .. include:: datasheet_figures.rst
    :start-after: .. <transient>
@@ -851,7 +866,13 @@ broken at once and driven in the patterns that hr_comb couples, the worst
 margin is 72.7 degrees (ss_cold, clean-clone CI run of e2d6114, extracted
 core), and in the runs of *Design notes* (section Path TIAs) no output
 common mode swings more than 5 mV across its final value later than
-0.28 us after either start.
+0.28 us after either start. Rows of the project's own now judge both: the
+first-stage CM loop of each path OTA, broken at its probe Vcmx_probe, must
+keep 45 degrees (65.2 degrees at worst, ff_cold), and the output common
+modes must stay within 5 mV of their final values from 0.5 us after the
+release of either start (0.39 us at worst, the preset start at ss_hot),
+both from ``signoff sim signoff/rx_hr.toml`` at each corner on the extracted
+core.
 bias_mirror_hr gives each TIA its own 40 uA tail reference, which the OTA's
 tail mirror copies at L 2 so that the four tails match, and keeps
 bias_mirror's vcm divider.

@@ -119,6 +119,23 @@ read "on the schematic" in this configuration of kind models, while its note
 names only the mixer, the TIA OTA and the bias mirror as schematic, so the
 table below names the core's view from each run's own netlist.
 
+Both configurations also hold rows of the project's own on the TIAs' inner
+loops, which the results tables list once `make datasheet` runs on a
+sign-off run that has them. The loops testbench breaks each OTA's
+first-stage common-mode loop (xa and xb through R1 onto cmx, the loads'
+gates) at its zero-volt probe Vcmx_probe and asks for 45 degrees of margin
+at every corner, with the 0 dB crossing shown (tia_first_stage_cm_margin and
+tia_first_stage_cm_crossing). After each start the TIA output common modes
+must stay within 5 mV of their final values from 0.5 us after the release
+(startup_cm_excursion, and startup_preset_cm_excursion on lnta_rx_hr).
+lnta_rx_hr meets them at every corner, with 65.2 degrees at worst (ff_cold)
+and a last excursion at 0.39 us (preset start, ss_hot). lnta_rx misses both
+at every corner, with 32.6 to 38.8 degrees and last excursions at 0.88 to
+1.13 us, because tia_ota has that loop without the capacitors across R1
+that tia_ota_hr carries. The figures are from `signoff sim` runs of each
+bench at the four corners, and the design notes (section Inner loops'
+guards) give them all.
+
 ### lnta_rx
 
 <!-- results table: made by make datasheet from the last signoff run; edit the generator, not the table -->
@@ -191,7 +208,8 @@ harmonic rejection: hr3 and hr5 from 3 LO and 5 LO tones that ride in the
 ramp start and land in the wanted sideband at 2 and 3 MHz, and the
 recombiner's weights from an .ac of the four path TIAs and hr_comb with their
 real loads, whose gain error and HR3 and HR5 (with the ideal eight-phase
-commutation) are judged at every corner and over 20 mismatch samples. Its
+commutation) are judged at every corner and over 20 mismatch samples, and
+on the path TIAs' coupled common modes and inner loops (above). Its
 noise row is estimated as lnta_rx's is, with the folding from 3 and 5 LO
 scaled by the measured rejection.
 
@@ -463,6 +481,15 @@ still met, and 4.47 dB only with the model's IIP3 and the common-mode
 margin of two paths past their rows. The harmonic rows of the ramp start are read from one 1 us window of a
 1.8 us run, where the residues of 30 to 100 uV sit near the start's floor,
 so the figures near 60 dB are known to a few dB.
+
+On lnta_rx the OTA's first-stage common-mode loop has 32.6 to 38.8 degrees
+of margin, and the TIA output common modes ring after both starts with a
+period near 0.3 us. They leave the 5 mV band last at 0.88 to 1.13 us after
+the release, so the two rows on them miss and are in signoff/pending, while
+the 10 mV settling row still holds. tia_ota has no capacitors across R1. In
+a what-if of the loops run at tt, tia_ota_hr's 2 MIM units across each R1
+raise the margin to 63.5 degrees for 2.7 degrees of DM margin, and no other
+row has been run with them.
 
 The noise row judges an estimate of the clocked receiver's noise, because
 ngspice has no periodic noise analysis: the held-on RF path at 960 MHz, the
