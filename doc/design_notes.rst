@@ -2613,6 +2613,11 @@ tt without CRP and CRN (a copy of the run folder with the two capacitors
 taken out of cells.spice, ``ngspice -b run.sp`` and the post) reads
 23.65 degrees at 7.16 MHz, against the 24 degrees at 7.3 MHz of the hand
 runs before CR, so the margin row would have caught the cells that rang.
+The starts of those cells (copies of the tt run folders of rx_tran and
+rx_preset with CRP and CRN taken out, hand runs) read cm_excursion_us
+0.591 us after the ramp, which misses its row, and 0.488 us after the
+preset, which meets it by 12 ns, with 9 and 7 swings. The ramp start's row
+and the margin row both catch them.
 
 tia_ota has the same loop without CR, and the margin row misses on lnta_rx
 at every corner. Its common modes ring after both starts too (below), with
@@ -2630,9 +2635,17 @@ nothing (as drawn)       35.38            3.12      61.45
 4 MIM units (7.5 pF)     83.37            3.85      56.22
 =======================  ===============  ========  ============
 
-No noise, transient or model run was made with them. On tia_ota_hr the
-same capacitors cost 0.016 dB of nf at ss_hot until RZ was lengthened
-(entry above), and lnta_rx's nf row keeps 0.16 dB at tt.
+rx_tran at tt with the 2 units (a copy of the run folder, hand run) reads
+cm_excursion_us 0.801 us after the ramp and 0.841 us after the preset, and
+settle_us 0.799 us. The ring after 0.6 us is damped, but the swings of up
+to 0.4 V in the first 0.6 us are left, so these capacitors alone do not
+meet the excursion row. tia_ota still has its Miller capacitors from RZ to
+the outputs, the arrangement that closed a positive CM loop in the first
+tia_ota_hr (entry The output common modes rang after every start). How much
+of lnta_rx's start that loop sets was not looked into. No noise or model run
+was made with the capacitors. On tia_ota_hr they cost 0.016 dB of nf at
+ss_hot until RZ was lengthened (entry above), and lnta_rx's nf row keeps
+0.16 dB at tt.
 
 The starts' posts read cm_i and cm_q, the LO-period means of (bb_ip +
 bb_in)/2 and (bb_qp + bb_qn)/2 that settle_us and cm_swings use, and print

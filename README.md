@@ -488,8 +488,9 @@ period near 0.3 us. They leave the 5 mV band last at 0.88 to 1.13 us after
 the release, so the two rows on them miss and are in signoff/pending, while
 the 10 mV settling row still holds. tia_ota has no capacitors across R1. In
 a what-if of the loops run at tt, tia_ota_hr's 2 MIM units across each R1
-raise the margin to 63.5 degrees for 2.7 degrees of DM margin, and no other
-row has been run with them.
+raise the margin to 63.5 degrees for 2.7 degrees of DM margin, but the
+starts' last excursion only falls to 0.84 us, so the fix needs more than
+that loop.
 
 The noise row judges an estimate of the clocked receiver's noise, because
 ngspice has no periodic noise analysis: the held-on RF path at 960 MHz, the
