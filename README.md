@@ -131,10 +131,10 @@ must stay within 5 mV of their final values from 0.5 us after the release
 lnta_rx_hr meets them at every corner, with 65.2 degrees at worst (ff_cold)
 and a last excursion at 0.39 us (preset start, ss_hot). lnta_rx misses both
 at every corner, with 32.6 to 38.8 degrees and last excursions at 0.88 to
-1.13 us, because tia_ota has that loop without the capacitors across R1
-that tia_ota_hr carries. The figures are from `signoff sim` runs of each
-bench at the four corners, and the design notes (section Inner loops'
-guards) give them all.
+1.13 us. Its OTA, tia_ota, has that loop without the capacitors across R1
+that tia_ota_hr carries (Known limits below). The figures are from
+`signoff sim` runs of each bench at the four corners, and the design notes
+(section Inner loops' guards) give them all.
 
 ### lnta_rx
 
@@ -489,8 +489,8 @@ the release, so the two rows on them miss and are in signoff/pending, while
 the 10 mV settling row still holds. tia_ota has no capacitors across R1. In
 a what-if of the loops run at tt, tia_ota_hr's 2 MIM units across each R1
 raise the margin to 63.5 degrees for 2.7 degrees of DM margin, but the
-starts' last excursion only falls to 0.84 us, so the fix needs more than
-that loop.
+starts' last excursion at tt only falls to 0.84 us, so the fix needs more
+than that loop.
 
 The noise row judges an estimate of the clocked receiver's noise, because
 ngspice has no periodic noise analysis: the held-on RF path at 960 MHz, the
