@@ -3936,7 +3936,10 @@ alone from copies of the two rf_noise run folders, ngspice took 115 s and
 147 s. Of the
 sensor's devices, 36 are pnp units in two parallel groups and 10 are
 replica units in three parallel groups, so the sensed state needs a sensor
-that simulates as few devices before it can fit CI.
+that simulates as few devices before it can fit CI. The kit's pnp
+subcircuit divides its mismatch by the square root of its mult parameter,
+so one instance with mult and m at 32 carries the spread of 32 units in
+parallel.
 
 CI time
 -------
