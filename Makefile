@@ -138,6 +138,28 @@ gm_sense_budget: netlist
 	  { tail -n 5 build/gm_sense_budget.log; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.gm_sense_budget build/gm_sense_budget/run build/gm_sense_budget/parts
 
+# The untrimmed receivers beside the sensor's decision at the 28 points of the
+# trim map, into build/trim_map/table.md and table.json. benches/trim_map_*.toml
+# add the points that are not locked corners. signoff/rx_hr.toml carries no
+# sensor bench, so both tables take the sensor's columns from lnta_rx's run,
+# where gm_sense runs alone beside the receiver. As in gm_sense_points, a missed
+# row fails the target only where a figure was not measured.
+TRIM_MAP_POINTS := tt_1v7_m40,tt_1v9_m40,tt_1v7_27,tt_1v9_27,tt_1v7_55,tt_1v9_55,tt_1v7_85,tt_1v9_85,ss_cold,ss_1v9_m40,ss_1v7_27,ss_1v9_27,ss_1v7_55,ss_1v9_55,ss_hot,ss_1v9_85,ff_1v7_m40,ff_cold,ff_1v7_27,ff_1v9_27,ff_1v7_55,ff_1v9_55,ff_1v7_85,ff_1v9_85,tt,sf_1v8_27,fs_1v8_27,tt_1v8_40
+TRIM_MAP_JOBS ?= 2
+
+# $(call trim_map_run,RECEIVER,BENCHES), with its log in build/trim_map/RECEIVER.log
+trim_map_run = signoff sim benches/trim_map_$(1).toml $(2) --corner $(TRIM_MAP_POINTS) --samples 0 -j $(TRIM_MAP_JOBS) \
+	  --out build/trim_map/$(1) > build/trim_map/$(1).log 2>&1 || \
+	  { grep -q '^row [^ ]*, missed' build/trim_map/$(1).log && ! grep -q ', not measured' build/trim_map/$(1).log; } || \
+	  { tail -n 5 build/trim_map/$(1).log; exit 1; }
+
+.PHONY: trim_map
+trim_map: netlist merged_core model
+	@mkdir -p build/trim_map
+	$(call trim_map_run,rx,rf_noise rf_balance rf_ac gm_sense)
+	$(call trim_map_run,rx_hr,rf_noise rf_balance rf_ac)
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.trim_map build/trim_map/rx/spec build/trim_map/rx_hr/spec build/trim_map/table.md
+
 # the eight-phase mixer's records at every corner: switch on-resistance against
 # mixer_quad's, the bench LO's conduction slots, and the commutation with exact
 # recombination weights, each run in build/mixer_oct/BENCH/CORNER
