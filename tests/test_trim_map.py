@@ -32,8 +32,8 @@ def test_table_known_answer(tmp_path):
     assert "not landed" in text and "no mismatch sample" in text
     assert "| Limit | | | | | | | at most 4.5 dB | at most -10 dB | at least 30 mS | at most 25 deg | at most 2 dB | |" in text
     assert "| tt_1v7_85 | tt | 1.7 | 85 | 7.06 | 6.98 | 1 | 4.912 missed | -14.01 met | 42.80 met | 17.20 met | 0.210 met | nf |" in text
-    assert ("1 of 2 points miss a row, and the sensor reads weak at 1 of them. It reads weak at 0 points that meet every row, "
-            "and leaves 0 points that miss a row untrimmed.") in text
+    assert ("1 of 2 points miss a row, and the sensor reads weak at 1 of them. It would trim 0 points where every row is met, "
+            "and leaves 0 points with a missed row untrimmed.") in text
     record = json.loads(output.with_suffix(".json").read_text())
     assert record["receivers"]["lnta_rx"]["points"][0]["rows"]["s11"]["value"] == -14.06
 

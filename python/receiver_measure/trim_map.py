@@ -99,6 +99,10 @@ def collect(runs, sensor_runs, points, limits_path):
     return {"rows": rows, "points": records, "core": views.pop() if views else "unknown"}
 
 
+def points(records):
+    return "1 point" if len(records) == 1 else f"{len(records)} points"
+
+
 def named(records):
     return f" ({', '.join(record['point'] for record in records)})" if records else ""
 
@@ -110,8 +114,8 @@ def summary(records):
     left = [record for record in missing if not record["weak"]]
     spare = [record for record in records if record["weak"] and not record["missed"]]
     return (f"{len(missing)} of {len(records)} points miss a row, and the sensor reads weak at {len(trimmed)} of them. "
-            f"It reads weak at {len(spare)} points that meet every row{named(spare)}, and leaves {len(left)} "
-            f"points that miss a row untrimmed{named(left)}.")
+            f"It would trim {points(spare)} where every row is met{named(spare)}, and leaves {points(left)} "
+            f"with a missed row untrimmed{named(left)}.")
 
 
 def markdown(receiver, found):

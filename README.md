@@ -397,6 +397,7 @@ On a fresh machine, from the project's root:
 | `make clocked_noise_gain` | the I OTA's noise gain with the LO running at 40 and 80 kHz and at 1 MHz, beside rf_noise's figure, at tt and ss_hot, into `build/clocked_noise_gain/table.txt` |
 | `make unit_table` | the unit inverter at every corner, on the schematic |
 | `make gm_sense_points` | the gm/T sensor at the sixteen points of the trim table, one after another, into `build/gm_sense_points/table.md` |
+| `make trim_map` | both receivers untrimmed (nf, S11, Gm and the nominal imbalance) beside the sensor's reading and decision at the 28 points of the trim map, into `build/trim_map/table.md` and `table.json`, about 160 CPU-minutes and 80 minutes at two runs at a time |
 | `make gm_sense_budget` | the sensor's rows with their mismatch samples, and its error budget at tt part by part, into `build/gm_sense_budget/parts/table.md` |
 | `make model` | the Verilog-A model compiled by OpenVAF into `build/model/`; every simulation of `signoff/rx.toml` loads it |
 | `make model_check` | the model's conversion gain against rx_tran's at every corner of the last sign-off run, within 0.5 dB |
