@@ -502,6 +502,113 @@ temperature or the supply has moved since the last decision, and reset must
 be released only with vdd in its range, because a decision taken on a
 ramping supply reads a weak gm.
 
+Trim map
+~~~~~~~~
+
+The trim map puts each receiver's rows beside the sensor's decision at 28
+points: tt, ss and ff at -40, 27, 55 and 85 C and at 1.7 and 1.9 V, and tt,
+sf and fs at 1.8 V and 27 C, and tt at 1.8 V and 40 C. Each point takes the
+passive corner of its process (high at ss, low at ff, nominal otherwise).
+Only the untrimmed state exists, because the core's trim groups are not
+landed, so both receivers run with the TIAs' trim held low and the columns of
+the trimmed state are not built. The decision stands beside each point as
+the sensor would take it there.
+
+The figures are from one run of ``make trim_map``, its simulations at commit
+2de57ff and its table from trim_map.py of 19086ca, on the schematic blocks
+with the extracted core (merged fingers): nf from rf_noise, S11 and
+Gm from rf_ac, and the phase and gain imbalance from rf_balance's nominal
+circuit, with no mismatch sample. The sensor's columns come from the gm_sense
+testbench at the same points (schematic). Neither receiver carries the
+sensor, so both tables take them from lnta_rx's run. The reading is the
+figure that the sensor decides on (weak under 7.64 uS/K), and the unit's
+gm/T is that of the unit bench's device pair at the point. The points are
+in falling reading, and a point's name gives its process, supply and
+temperature (m40 for -40 C) unless it is a locked corner. A figure marked
+missed misses its row, and every other figure meets it.
+
+lnta_rx:
+
+==========  =========  =======  ====  ============  =======  ======  ======  =====
+Point       Unit gm/T  Reading  weak  nf            S11      Gm      Phase   Gain
+            uS/K       uS/K           dB            dB       mS      deg     dB
+==========  =========  =======  ====  ============  =======  ======  ======  =====
+limit                                 4.5 max       -10 max  30 min  25 max  2 max
+tt_1v9_m40  14.91      14.93    0     3.174         -12.80   66.67   15.75   0.907
+ff_cold     17.23      14.62    0     3.310         -11.49   70.13   13.24   0.104
+ss_1v9_m40  12.61      14.41    0     3.243         -14.70   58.83   18.29   1.206
+ff_1v7_m40  14.65      11.34    0     3.632         -12.16   57.81   13.50   0.459
+tt_1v7_m40  12.10      11.01    0     3.646         -14.00   51.43   16.50   0.015
+tt_1v9_27   10.49      10.98    0     4.125         -13.70   57.52   15.43   0.332
+ss_1v9_27   9.07       10.87    0     4.228         -15.53   52.24   18.07   0.725
+ff_1v9_27   11.95      10.59    0     4.257         -12.33   59.99   13.48   0.591
+fs_1v8_27   9.94       9.91     0     4.417         -13.87   52.57   14.69   0.023
+tt_1v9_55   9.24       9.86     0     4.520 missed  -13.91   54.34   15.34   0.098
+ss_cold     9.48       9.84     0     4.002         -16.24   40.41   19.21   0.296
+ss_1v9_55   8.05       9.83     0     4.630 missed  -15.37   49.81   17.98   0.532
+tt          9.74       9.74     0     4.341         -14.06   52.57   15.65   0.063
+ff_1v9_55   10.47      9.45     0     4.646 missed  -12.47   55.96   12.90   0.767
+sf_1v8_27   9.31       9.30     0     4.406         -14.28   50.30   16.51   0.155
+tt_1v8_40   9.20       9.28     0     4.527 missed  -14.18   51.34   15.58   0.033
+ss_1v9_85   7.14       8.90     0     5.056 missed  -15.01   47.33   17.87   0.321
+tt_1v9_85   8.14       8.87     0     4.943 missed  -13.81   51.18   15.26   0.160
+ff_1v9_85   9.18       8.46     0     5.069 missed  -12.49   52.12   12.52   0.994
+tt_1v7_27   8.89       8.45     0     4.634 missed  -14.48   46.77   15.78   0.324
+ff_1v7_27   10.44      8.41     0     4.637 missed  -12.84   50.95   13.56   1.046
+ss_1v7_27   7.34       7.97     0     4.965 missed  -15.45   39.53   18.55   0.300
+tt_1v7_55   7.93       7.68     0     5.038 missed  -14.30   44.86   15.58   0.493
+ff_1v7_55   9.23       7.57     1     5.047 missed  -12.82   47.89   12.80   1.176
+ss_1v7_55   6.64       7.35     1     5.357 missed  -15.04   38.68   18.33   0.366
+tt_1v7_85   7.06       6.98     1     5.473 missed  -14.01   42.80   15.40   0.696
+ff_1v7_85   8.15       6.82     1     5.499 missed  -12.72   44.91   12.29   1.368
+ss_hot      5.99       6.76     1     5.774 missed  -14.54   37.58   18.12   0.468
+==========  =========  =======  ====  ============  =======  ======  ======  =====
+
+lnta_rx_hr:
+
+==========  =========  =======  ====  ============  =======  ======  ======  =====
+Point       Unit gm/T  Reading  weak  nf            S11      Gm      Phase   Gain
+            uS/K       uS/K           dB            dB       mS      deg     dB
+==========  =========  =======  ====  ============  =======  ======  ======  =====
+limit                                 4.5 max       -10 max  30 min  25 max  2 max
+tt_1v9_m40  14.91      14.93    0     2.611         -12.79   66.31   15.45   0.980
+ff_cold     17.23      14.62    0     2.715         -11.48   69.68   13.15   0.198
+ss_1v9_m40  12.61      14.41    0     2.694         -14.69   58.49   17.93   1.280
+ff_1v7_m40  14.65      11.34    0     3.079         -12.15   57.40   13.54   0.356
+tt_1v7_m40  12.10      11.01    0     3.130         -13.99   51.07   16.37   0.111
+tt_1v9_27   10.49      10.98    0     3.492         -13.69   57.15   15.29   0.420
+ss_1v9_27   9.07       10.87    0     3.558         -15.52   51.89   17.84   0.814
+ff_1v9_27   11.95      10.59    0     3.628         -12.32   59.56   13.53   0.483
+fs_1v8_27   9.94       9.91     0     3.766         -13.87   52.19   14.72   0.120
+tt_1v9_55   9.24       9.86     0     3.846         -13.90   53.97   15.25   0.191
+ss_cold     9.48       9.84     0     3.499         -16.25   40.06   19.14   0.178
+ss_1v9_55   8.05       9.83     0     3.898         -15.36   49.46   17.80   0.626
+tt          9.74       9.74     0     3.731         -14.05   52.21   15.57   0.158
+ff_1v9_55   10.47      9.45     0     4.005         -12.47   55.54   13.05   0.657
+sf_1v8_27   9.31       9.30     0     3.814         -14.27   49.95   16.37   0.058
+tt_1v8_40   9.20       9.28     0     3.900         -14.17   50.98   15.52   0.064
+ss_1v9_85   7.14       8.90     0     4.251         -15.01   46.98   17.75   0.421
+tt_1v9_85   8.14       8.87     0     4.218         -13.80   50.81   15.24   0.061
+ff_1v9_85   9.18       8.46     0     4.409         -12.48   51.72   12.76   0.881
+tt_1v7_27   8.89       8.45     0     4.056         -14.47   46.41   15.79   0.219
+ff_1v7_27   10.44      8.41     0     4.062         -12.83   50.56   13.71   0.932
+ss_1v7_27   7.34       7.97     0     4.334         -15.46   39.17   18.57   0.179
+tt_1v7_55   7.93       7.68     0     4.421         -14.30   44.50   15.65   0.383
+ff_1v7_55   9.23       7.57     1     4.468         -12.82   47.51   13.06   1.061
+ss_1v7_55   6.64       7.35     1     4.661 missed  -15.06   38.31   18.40   0.242
+tt_1v7_85   7.06       6.98     1     4.803 missed  -14.02   42.44   15.53   0.582
+ff_1v7_85   8.15       6.82     1     4.908 missed  -12.72   44.54   12.66   1.251
+ss_hot      5.99       6.76     1     5.002 missed  -14.56   37.21   18.23   0.341
+==========  =========  =======  ====  ============  =======  ======  ======  =====
+
+Every miss on either receiver is the noise row. On lnta_rx it misses at 16
+points: every point from 55 C up, tt at 40 C, and the three points at 1.7 V
+and 27 C. The sensor is weak at the five of them with the lowest readings. On
+lnta_rx_hr it misses at four points, all at 1.7 V and 55 C or above, and the
+sensor is weak at each of them and at ff, 1.7 V, 55 C, which meets with
+0.03 dB to spare. The design notes (section PVT trim) discuss what this
+means for the threshold.
+
 Gain control logic
 ~~~~~~~~~~~~~~~~~~
 
