@@ -3625,6 +3625,45 @@ testbench until the trim groups land. The starts' bridges also need
 once any A device is in it, which made rx_tran at ss_hot about three times
 slower.
 
+The trim map
+~~~~~~~~~~~~
+
+``make trim_map`` runs both receivers untrimmed at the 28 points of the map
+with the sensor's decision beside each (simulations at 2de57ff, extracted
+core, tables in the datasheet, section Trim map). S11, Gm and the nominal
+imbalance hold at every point on both receivers, with S11 no worse than
+-11.48 dB (ff_cold), Gm no less than 37.2 mS (ss_hot) and the phase no more
+than 19.2 degrees (ss_cold), so every miss is the noise row.
+
+lnta_rx misses nf at 16 of the 28 points: all twelve at 55 and 85 C (4.52 to
+5.77 dB), tt at 1.8 V and 40 C (4.53 dB), and tt, ss and ff at 1.7 V and
+27 C (4.63, 4.97 and 4.64 dB). The sensor reads 6.76 to 9.86 uS/K at these
+points and 9.30 to 14.93 uS/K at the twelve that meet, so the two ranges
+overlap. It is weak at the five lowest readings (ss_hot, tt and ff at 1.7 V
+and 85 C, ss and ff at 1.7 V and 55 C, 6.76 to 7.57 uS/K) and trims no point
+that meets, but it leaves eleven misses untrimmed, from tt at 1.7 V and
+55 C (7.68 uS/K, 5.04 dB) to tt at 1.9 V and 55 C (9.86 uS/K, 4.52 dB). Two
+of them read above tt at 27 C (9.74 uS/K), which must never trim, and
+ss_cold (9.84 uS/K) and sf at 1.8 V (9.30 uS/K) meet among them. A threshold
+that trimmed every miss of lnta_rx would therefore trim tt, ss_cold and sf
+as well. The unit's own gm/T does not separate them either, because ff at
+1.9 V and 55 C misses at 10.47 uS/K while ss at 1.9 V and 27 C meets at
+9.07 uS/K.
+
+lnta_rx_hr misses nf at four points, all at 1.7 V and 55 C or more: ss at
+55 C (4.66 dB), tt and ff at 85 C (4.80 and 4.91 dB) and ss_hot (5.00 dB).
+The sensor is weak at all four (6.76 to 7.35 uS/K), so on lnta_rx_hr its
+decision does separate the points that miss from those that meet. It would
+also trim one point that meets, ff at 1.7 V and 55 C (7.57 uS/K), where
+4.47 dB leaves 0.03 dB to the row. The next point up, tt at 1.7 V and 55 C,
+meets at 4.42 dB and is not trimmed, but it reads only 0.5% above the
+threshold, well inside the sensor's 4.2% of mismatch at 3 sigma. At that
+point weak also settles 415 ns after sense_en, past the 300 ns of the row
+gm_sense_settle (judged at the locked corners only) and the 385 ns that the
+window gives the synchroniser, so the register's decision there can fall
+either way. Each point that misses a row is listed in signoff/pending under
+a trim-map key of its own.
+
 CI time
 -------
 
