@@ -476,8 +476,8 @@ covered yet, and this table says so.
      - gm_sense decides on gm/T: two replica arrays 0.1 vdd apart against a
        PTAT current from kit pnp devices.
      - Rows gm_sense_typical, gm_sense_hot and gm_sense_hot_low, and
-       ``make gm_sense_points`` at the sixteen points. The trim map is not
-       run yet.
+       ``make gm_sense_points`` at the sixteen points, and ``make trim_map``
+       with both receivers untrimmed at 28 points.
    * - R25
      - Doubled banks overdrive the baseband: about 5 dB more conversion
        gain, and the transistors' IIP3 under the row.
@@ -550,8 +550,9 @@ covered yet, and this table says so.
      - serious
      - One threshold near 8 uS/K; the misses between 8.4 and 9.2 uS/K stay
        listed.
-     - ``make gm_sense_points``: threshold 7.64 uS/K at tt; the nf trim map
-       is not run.
+     - ``make gm_sense_points``: threshold 7.64 uS/K at tt. ``make
+       trim_map``: lnta_rx's misses read up to 9.86 uS/K, above tt's 9.74,
+       so no threshold separates them; the trimmed state is not built.
    * - R42
      - A temperature trip can't place the trim.
      - serious
