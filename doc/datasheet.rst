@@ -514,8 +514,8 @@ landed, so both receivers run with the TIAs' trim held low and the columns of
 the trimmed state are not built. The decision stands beside each point as
 the sensor would take it there.
 
-The figures are from one run of ``make trim_map``, its simulations at commit
-2de57ff and its table from trim_map.py of 19086ca, on the schematic blocks
+The figures are from one run of ``make trim_map`` with its simulations at
+commit 2de57ff, which later commits leave unchanged, on the schematic blocks
 with the extracted core (merged fingers): nf from rf_noise, S11 and
 Gm from rf_ac, and the phase and gain imbalance from rf_balance's nominal
 circuit, with no mismatch sample. The sensor's columns come from the gm_sense
@@ -527,7 +527,7 @@ in falling reading, and a point's name gives its process, supply and
 temperature (m40 for -40 C) unless it is a locked corner. A figure marked
 missed misses its row, and every other figure meets it.
 
-lnta_rx:
+lnta_rx untrimmed, imbalance of the nominal circuit (no mismatch sample):
 
 ==========  =========  =======  ====  ============  =======  ======  ======  =====
 Point       Unit gm/T  Reading  weak  nf            S11      Gm      Phase   Gain
@@ -564,7 +564,7 @@ ff_1v7_85   8.15       6.82     1     5.499 missed  -12.72   44.91   12.29   1.3
 ss_hot      5.99       6.76     1     5.774 missed  -14.54   37.58   18.12   0.468
 ==========  =========  =======  ====  ============  =======  ======  ======  =====
 
-lnta_rx_hr:
+lnta_rx_hr untrimmed, imbalance of the nominal circuit (no mismatch sample):
 
 ==========  =========  =======  ====  ============  =======  ======  ======  =====
 Point       Unit gm/T  Reading  weak  nf            S11      Gm      Phase   Gain

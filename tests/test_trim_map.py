@@ -28,7 +28,7 @@ def test_table_known_answer(tmp_path):
     output = tmp_path / "map" / "table.md"
     lines = trim_map.write({"lnta_rx": found}, output)
     text = output.read_text()
-    assert lines[0] == "### lnta_rx, untrimmed"
+    assert lines[0] == "### lnta_rx untrimmed, imbalance of the nominal circuit (no mismatch sample)"
     assert "not landed" in text and "no mismatch sample" in text
     assert "| Limit | | | | | | | at most 4.5 dB | at most -10 dB | at least 30 mS | at most 25 deg | at most 2 dB | |" in text
     assert "| tt_1v7_85 | tt | 1.7 | 85 | 7.06 | 6.98 | 1 | 4.912 missed | -14.01 met | 42.80 met | 17.20 met | 0.210 met | nf |" in text

@@ -120,7 +120,7 @@ def summary(records):
 
 def markdown(receiver, found):
     rows = found["rows"]
-    lines = [f"### {receiver}, untrimmed", "",
+    lines = [f"### {receiver} untrimmed, imbalance of the nominal circuit (no mismatch sample)", "",
              f"The LNTA core is the {found['core']} one, and the other blocks are schematics. The imbalance "
              "columns are rf_balance's nominal circuit, with no mismatch sample. " + NOT_BUILT, "",
              HEADING, "|" + "---|" * HEADING.count(" | ") + "---|",
