@@ -3911,10 +3911,11 @@ lnta_rx. Not bypassed, with the resistor, tt at 1.9 V and 55 C reads
 55 C 4.52 (4.65), tt at 1.8 V and 40 C 4.32 (4.53), tt at 1.9 V and 85 C
 4.72 (4.94), ss at 1.7 V and 27 C 4.62 (4.97) and tt at 1.7 V and 55 C
 4.79 (5.04). Bypassed, tt at 1.9 V and 85 C reads 3.86 dB and tt at 1.7 V
-and 55 C 3.88 dB. So every point of the map that reads under about
-9.0 uS/K would be bypassed, the points above it meet without the bypass
-except ff at 1.9 V and 55 C (9.45 uS/K, 0.02 dB over), and tt at 27 C
-(9.74 uS/K) must stay unbypassed for the power row. The sensor's threshold
+and 55 C 3.88 dB. With the threshold near 9.0 uS/K, the points under it
+would run bypassed (three of them were run bypassed: these two and
+ss_hot), the points above it that were run meet without the bypass except
+ff at 1.9 V and 55 C (9.45 uS/K, 0.02 dB over), and tt at 27 C
+(9.74 uS/K) stays unbypassed for the power row. The sensor's threshold
 would move from 7.64 to about 9.0 uS/K, and the resistor would come down
 a little from 50 ohm for the points just above it.
 
