@@ -465,7 +465,12 @@ ss_hot, trimmed, to -9.8 dB (design notes, section PVT trim). The sensor is
 not in the receivers yet either, because it doubles the transistors that
 every receiver simulation carries for a decision that nothing uses until the
 trim groups land. Both receivers therefore run untrimmed at every point, and
-the noise row at ss_hot stays open on both.
+the noise row at ss_hot stays open on both. Twin groups behind switches and
+doubled banks on a regulated supply were tried as what-ifs and missed too.
+The nearest form found keeps the banks doubled and always on, on a core
+supply fed from vdd through a resistor that the trim bypasses; on main's
+extraction with doubled multipliers it reads 4.14 dB at tt and 4.45 dB at
+ss_hot, and it is not built yet (design notes, section PVT trim).
 
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
 judged on the behavioural model, while its transistors miss -10 dBm (below).
