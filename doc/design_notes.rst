@@ -3994,6 +3994,113 @@ window gives the synchroniser, so the register's decision there can fall
 either way. Each point that misses a row is listed in signoff/pending under
 a trim-map key of its own.
 
+Supply form, drawn
+~~~~~~~~~~~~~~~~~~
+
+The resistor-fed supply of the subsection above is now in the schematics and
+the layout of branch supply_trim. Every bank unit (lnta_unit_sw) is an
+inverter of twice lnta_unit's widths in the same four fingers (nfet_01v8_lvt
+10/0.15 um, pfet_01v8_lvt 20/0.35 um), with its header at 600/0.15 um and its
+footer at 240/0.15 um. The segments switch as before. lnta_core has a new
+port vcore, last in its port list, which carries the headers' sources, the gm
+row's n-well and the upper switches of the shunt loads. Am, Rf, the enable
+inverters and the footer gates of segment 0 stay on vdd. The shunt loads
+stand for the doubled units, so the gmn pairs are on 5.73 um poly at the old
+lengths and the gmp pairs on 1.41 um poly at 10.86 and 10.19 um, each about
+half the old resistance, with switches of twice the width. C_lag gets a third
+unit of 12.3 um (0.3 pF), so it holds 1.5 pF.
+
+A new leaf cell, core_feed, feeds vcore from vdd. It is not drawn.
+
+===========  ==========================================================
+Port         Use
+===========  ==========================================================
+trim         high to bypass the resistor (the trim register's output)
+vdd          receiver supply
+vcore        the banks' supply, to lnta_core's vcore
+vss          ground
+===========  ==========================================================
+
+=============  ===========================================  =======================================
+Device         Size                                         Figure (ngspice op or ac, device alone)
+=============  ===========================================  =======================================
+Rfeed          res_high_po, five strips of 5.73 by 3.12 um  51.1 ohm at ss and 85 C,
+                                                            48.9 ohm at ff and -40 C
+Mbypass        pfet_01v8 2400/0.15 um, 48 fingers           1.8 ohm at ss, 85 C and 1.7 V
+Minv_p/_n      pfet_01v8 4/0.15, nfet_01v8 2/0.15 um        drives Mbypass's gate from trim
+Mdecap         640 nfet_01v8 gates of 10/2 um               100.8 pF at ss, 85 C and 1.45 V
+=============  ===========================================  =======================================
+
+The resistor is sized for 13 mA at ff_cold, which is 0.45 mA/um of width on
+the 0.5 mA/um that the project takes for the kit's poly. In the ff_cold run
+below it drops 0.41 V, so it carries about 8.4 mA (0.29 mA/um). The decoupling is
+MOS, not MIM, because a thin-oxide gate holds about 7.9 fF/um2 against the
+MIM's 2 fF/um2 (12,800 um2 of gate against 50,000 um2), and vcore always sits
+far above the threshold, so the gate's voltage dependence does not matter.
+
+In the layout the gm row keeps its 4.2 um pitch and interdigitation. Its
+units, their own dummies, the footers (-71 to -11 um) and the headers (16.2
+to 166.2 um) are twice as tall, and every constant tied to them moved with
+them, so the Am row now sits 78.1 um higher. The core's bounding box is
+208.8 by 285.4 um, or 59,596 um2 (196 by 178 um and 34,908 um2 on main). The
+inner spines are split. Their lower part carries vcore from the gm row's
+dummies up to the top of the header strap, with a vcore pin on each side
+halfway up the headers, and their upper part carries vdd over the Am row,
+with the vdd pins there. vdd
+for the inverters and for segment 0's footer line comes down from the Am
+row's vdd strap on a metal3 drop at the left of the inverters. The load
+columns are 10 um apart (7 on main) and taller, and the third C_lag unit
+sits 3.2 um above the column. On a709272 ``signoff extract
+signoff/lnta_core.toml lnta_core`` matches the layout to the new schematic,
+and ``signoff run signoff/lnta_core.toml`` passes with ``--only drc`` and
+with ``--only faults``, so the planted layout fault is still caught.
+
+The extracted wiring capacitance of the shared nets (receiver_measure.wiring
+on the capacitance-only extraction, the same tool on main's):
+
+=========  ===========  ==============
+Net        main, fF     drawn form, fF
+=========  ===========  ==============
+out_n      256.9        349.0
+out_p      91.1         112.7
+gate_n     225.6        244.9
+gate_p     64.9         68.0
+=========  ===========  ==============
+
+out_n gains the most, because its bus also reaches the taller load columns
+and the third C_lag unit. The what-ifs below ran on copies of the rf_noise,
+rf_ac and rf_balance run folders of 890ddd7 (electrically main's receiver),
+with the merged extracted core of a709272 in place of main's and core_feed
+placed in lnta_rx, trim low except at ss_hot. The TIAs' trim stays low. In
+the noise groups, core_feed counts as bias. The rows at tt, ss_cold and
+ff_cold ran with a bypass of 1200 um, which is off there, and tt gave the
+same figures again with 2400 um.
+
+=========  ======  =======  =======  ======  ========  ==========  ========
+Corner     trim    vcore    nf_db    Gm, mS  S11, dB   phase, deg  vdd, mA
+                   V                                   (sample 9)  (op)
+=========  ======  =======  =======  ======  ========  ==========  ========
+tt         low     1.455    4.201    66.5    -12.31    18.0        16.7
+ss_cold    low     1.526    3.732    50.1    -13.80    20.5        10.0
+ss_hot     high    1.681    4.493    68.0    -11.34    21.7        19.1
+ff_cold    low     1.490    3.246    88.7    -10.80    16.2        22.2
+=========  ======  =======  =======  ======  ========  ==========  ========
+
+vcore and the vdd current are read from the operating point of the rf_noise
+run. Main reads 4.341 and 5.774 dB at tt and ss_hot, and the what-if on main's
+extraction with doubled multipliers read 4.140 and 4.452 dB. The drawn form
+therefore meets the noise row at every corner, at ss_hot by only 0.007 dB.
+With the first bypass of 1200 um (3.6 ohm) vcore sat at 1.664 V, 36 mV under
+the supply, and ss_hot read 4.529 dB, so the bypass was doubled. The rest of
+the gap to the what-if's 4.452 dB is not separated by any run. It holds the
+19 mV that the bypass still drops and the 92 fF of extra wiring on out_n.
+
+The phase, gain imbalance (0.64 dB at worst, ff_cold) and S11 rows hold at
+every corner, with S11 at ff_cold 0.8 dB inside its row. No other row has
+been run on this core. The branch does not yet wire vcore in any receiver
+or bench, so their decks must be given a vcore node and core_feed before it
+can merge.
+
 CI time
 -------
 
