@@ -2685,6 +2685,28 @@ at tt took about 3 CPU-seconds more on lnta_rx_hr (10 to 12 s before, 14 to
 15 s after, two runs each in copies of the run folder) and about 1 s more on
 lnta_rx (3 to 5 s before, 5 s after).
 
+One change to tia_ota was tried for both rows and is kept on branch ota_cm,
+not landed. Hand runs of the first 1.2 us of both starts at tt (copies of
+the tt run folder of rx_tran with the first stage's nodes saved) show two
+causes. After the release the tail drives xa and xb to 1.4 to 1.5 V while
+cmx, charged through R1 into the loads' gates, is still at 0.2 to 0.4 V,
+and cmx then overshoots, so the output stage passes each swing to the
+outputs. The Miller capacitors then close the same positive CM loop as in
+the first tia_ota_hr, because the output stage raises its CM with xa and
+xb. Each cause alone leaves the row missed (ramp start 0.48 to 0.71 us with
+the Miller capacitors kept and clamps added). The branch moves CC across
+the first stage's halves as in tia_ota_hr (64 units a side, RZ 1.65 k), puts
+2 MIM units across each R1 and clamps xa and xb to cmx with nfet_01v8_lvt
+diodes that are off at the operating point. Run one corner at a time with
+``signoff sim signoff/rx.toml BENCH``, it meets both rows at every corner
+(first-stage CM margin 62.7 to 72.4 degrees, last excursion 0.28 to
+0.47 us), but the TIA loop's margin at ss_cold falls to 45.06 degrees
+against the 45 of its row, nf at ff_cold rises from 3.310 to 3.372 dB, the
+running conversion gain falls by 1.0 to 1.4 dB, and ``make model_check``
+fails at tt and ss_hot (0.75 and 1.13 dB against 0.5), because the model's
+TIA fit no longer finds the C_F pole. So the two rows stay open on
+lnta_rx, and the model's TIA must follow such a cell before it can land.
+
 Second top level
 ----------------
 
