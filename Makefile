@@ -289,6 +289,17 @@ twotone_model: netlist merged_core model
 	  PYTHONPATH=python $(PYTHON) -m receiver_measure.twotone_plot build/twotone_model/tt/spec/model/tt doc/twotone.png \
 	    build/twotone/tt/spec/twotone/tt_level_*; fi
 
+# where lnta_rx's IM3 comes from at the judged tones (-30 dBm, LO + 1.0 and
+# + 1.2 MHz): the mixer and TIAs behind the core's Norton currents at RF and
+# behind the same currents at baseband, each with one part linear at a time
+# (benches/diagnosis/im3_split.toml), beside the receiver's own two-tone run.
+# Two simulations run at a time, about an hour a corner at ss_hot, into
+# build/im3_split/CORNER/table.txt. A record outside CI.
+IM3_SPLIT_CORNERS ?= ss_hot
+.PHONY: im3_split
+im3_split: netlist merged_core
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.im3_split run build/im3_split $(IM3_SPLIT_CORNERS)
+
 compression: netlist merged_core
 	signoff sim signoff/rx.toml compression --corner $(COMPRESSION_CORNER) --at level=$(COMPRESSION_LEVELS) -j $(TWOTONE_JOBS) \
 	  --out build/compression/$(COMPRESSION_CORNER)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, diagnosis, figures, gain_step, gm_sense, hr_noise, hr_tones, hr_weights, linearity, noise_estimate, noise_gain, supply_leads, tones
+from . import budget, diagnosis, figures, gain_step, gm_sense, hr_noise, hr_tones, hr_weights, im3_split, linearity, noise_estimate, noise_gain, supply_leads, tones
 from . import hr_estimate, hr_noise_gain
 from .figures import CM_TOLERANCE_V, read_loop_gain
 from .noise_table import read_printed, report, single_point
@@ -437,6 +437,7 @@ BENCHES = {
     "held_tones": diagnosis.held_tones,
     "linear_tones": diagnosis.linear_tones,
     "clocked_tone": diagnosis.clocked_tone,
+    "im3_split": im3_split.post,
     "hr_weights": hr_weights.hr_weights,
     "hr_noise": hr_noise.hr_noise,
     "hr_commutation": hr_tones.hr_commutation,

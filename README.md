@@ -405,6 +405,7 @@ On a fresh machine, from the project's root:
 | `make twotone_hr CORNER=ss_hot` | lnta_rx_hr's two-tone run on the transistors at two levels |
 | `make compression CORNER=ss_hot` | the in-band 1 dB compression of the transistors (ff_cold if no corner is given) |
 | `make model_diagnosis` | the RF path's own two-tone runs (LNTA alone, held on, linear switches) and the clocked mixer's load at tt, where the model's IIP3 parts from the transistors' |
+| `make im3_split` | where lnta_rx's IM3 comes from at ss_hot: the mixer and TIAs behind the core's Norton currents at RF and behind the same currents at baseband, each with the switches, the TIA output stages or the common mode made linear in turn, into `build/im3_split/ss_hot/table.txt` (`IM3_SPLIT_CORNERS="ss_hot tt"` for more corners) |
 | `make plots` | S11, Gm and the held-on RF path's noise figure over the band at four corners, into `doc/` |
 | `make noise_density` | rf_noise at tt and ss_hot and the I output's noise density of its estimate from 1 kHz to 10 MHz, into `doc/rf_noise_density.png` |
 | `make bb_noise` | the TIAs' baseband noise at 100 kHz referred to the pin, at four corners |
