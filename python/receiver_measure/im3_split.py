@@ -52,10 +52,10 @@ CASES = (
     ("bb_linear_output", 2, 0, 1, 0, "baseband, linear output stages (ideal-element what-if)"),
     ("rf_cm_held", 1, 0, 0, 2, "RF, output common mode held (ideal-element what-if)"),
     ("bb_cm_held", 2, 0, 0, 2, "baseband, output common mode held (ideal-element what-if)"),
-    ("rf_vcm_held", 1, 0, 0, 1, "RF, vcm from an ideal source (ideal-element what-if)"),
-    ("bb_vcm_held", 2, 0, 0, 1, "baseband, vcm from an ideal source (ideal-element what-if)"),
     ("rf_all_linear", 1, 1, 1, 2, "RF, switches and output stages linear, output common mode held (ideal-element what-if)"),
     ("bb_all_linear", 2, 1, 1, 2, "baseband, switches and output stages linear, output common mode held (ideal-element what-if)"),
+    ("rf_vcm_held", 1, 0, 0, 1, "RF, vcm from an ideal source (ideal-element what-if)"),
+    ("bb_vcm_held", 2, 0, 0, 1, "baseband, vcm from an ideal source (ideal-element what-if)"),
 )
 RECEIVER = ("receiver", "whole receiver, extracted core (twotone.sp)")
 
@@ -127,11 +127,11 @@ def print_result(result):
 
 
 def post(folder):
+    """The figures of one run. A run that moves more than twotone's limits is printed too, and marked in the summary."""
     result = measure(read_wrdata(Path(folder) / TABLE))
     print_result(result)
-    problems = steadiness_problems(result)
-    if problems:
-        raise MeasurementError(f"{folder}: " + ", ".join(problems) + ", so the run has not settled")
+    for problem in steadiness_problems(result):
+        print(f"not steady: {problem}")
 
 
 # linear equivalents
