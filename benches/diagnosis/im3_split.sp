@@ -26,13 +26,25 @@ inorton_p_high 0 out_p sin(0 {drive_rf*norton_p_high_amp} 961.2e6 0 0 {norton_p_
 inorton_n_low 0 out_n sin(0 {drive_rf*norton_n_low_amp} 961e6 0 0 {norton_n_low_deg})
 inorton_n_high 0 out_n sin(0 {drive_rf*norton_n_high_amp} 961.2e6 0 0 {norton_n_high_deg})
 
-* the core's output admittance at 961 MHz, with the coupling between its outputs
+* the core's output admittance at 961 MHz
 rout_pp out_p 0 {1/y_pp_g}
 cout_pp out_p 0 {y_pp_c}
 rout_nn out_n 0 {1/y_nn_g}
 cout_nn out_n 0 {y_nn_c}
-bout_pn out_p 0 i={y_pn_g}*v(out_n) + {y_pn_c}*ddt(v(out_n))
-bout_np out_n 0 i={y_np_g}*v(out_p) + {y_np_c}*ddt(v(out_p))
+
+* The coupling between the outputs takes its capacitive part from a capacitor
+* on a copy of the other output, whose current is copied over. A B-source's
+* ddt() left the RF runs' IM3 moving by 0.4 dB between windows.
+gout_pn out_p 0 out_n 0 {y_pn_g}
+gout_np out_n 0 out_p 0 {y_np_g}
+ecopy_n copy_n 0 out_n 0 1
+ecopy_p copy_p 0 out_p 0 1
+ccopy_n copy_n sense_pn {abs(y_pn_c)}
+ccopy_p copy_p sense_np {abs(y_np_c)}
+vsense_pn sense_pn 0 0
+vsense_np sense_np 0 0
+fout_pn out_p 0 vsense_pn {y_pn_c < 0 ? -1 : 1}
+fout_np out_n 0 vsense_np {y_np_c < 0 ? -1 : 1}
 
 * output couplers and mixer input ammeters as in lnta_rx
 xout out_n out_p cop con 0 rx_output_couplers
