@@ -293,7 +293,7 @@ twotone_model: netlist merged_core model
 # + 1.2 MHz): the mixer and TIAs behind the core's Norton currents at RF and
 # behind the same currents at baseband, each with one part linear at a time
 # (benches/diagnosis/im3_split.toml), beside the receiver's own two-tone run.
-# Two simulations run at a time, about an hour a corner at ss_hot, into
+# Two simulations run at a time, about 80 minutes a corner at ss_hot, into
 # build/im3_split/CORNER/table.txt. A record outside CI.
 IM3_SPLIT_CORNERS ?= ss_hot
 .PHONY: im3_split

@@ -1766,6 +1766,141 @@ Two-tone intercept of lnta_rx_hr
   the same circuits (``make twotone``, -35 to -30 dBm) rises 3.00 and
   3.03 dB/dB and gives -5.91 dBm, 0.88 dB under the model's -5.04 dBm.
 
+Where the IM3 comes from
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the model's mixer and TIA change, we place lnta_rx's IM3 at ss_hot on
+the judged tones: two tones of -30 dBm at LO + 1.0 and + 1.2 MHz, run for
+7 us from the operating point with twotone.sp's 20 ps steps and measured over
+the last 5 us. ``make im3_split`` runs benches/diagnosis/im3_split.sp, which
+holds lnta_rx's output couplers, mixer, both TIAs and bias mirror, in two
+drives:
+
+- RF drive. The core is replaced by its Norton currents at the two tones and
+  its output admittance at 961 MHz, a conductance and a capacitance on each
+  output and the coupling between them. Both come from an .ac of the
+  extracted core with its input couplers at the same level
+  (benches/diagnosis/im3_linearise.sp), so the LNTA's own distortion is left
+  out.
+- Baseband drive. The currents that the mixer puts into the four TIA inputs
+  at 1.0 and 1.2 MHz in the RF run are put straight into those inputs by
+  current sources. The mixer keeps running between them and the core's
+  admittance with no RF current, as in the earlier what-if of the entry The
+  rest of the gap.
+
+Within each drive one part at a time is made linear, in copies of the cells
+(mixer_quad_whatif, tia_ota_whatif and tia_whatif), which
+receiver_measure.im3_split writes from the netlisted schematics into
+build/im3_split/whatif.spice. Every case but the whole receiver is therefore
+driven by ideal sources, and these what-ifs also put ideal elements in the
+circuit:
+
+=================  ==========================================================
+What-if            What stands in for the part
+=================  ==========================================================
+linear switches    each switch a linear resistor of the held-on switch's
+                   resistance at vdd/3 (20.75 ohm at ss_hot, as mixer_ron.sp
+                   measures it) behind an ideal switch that closes as its LO
+                   phase passes vlo/2, with the off switch's junction
+                   capacitance as a linear capacitor at each end; the LO then
+                   drives no gates
+linear output      M6, M7, M8 and M9 in both halves of each OTA as linear
+                   macromodels of their own operating point (id, gm and gds,
+                   with cgs, cgd and the drain junction as linear capacitors)
+output CM held     a 1 S conductance from each output pair's common mode to
+                   its own operating point, which leaves the differential
+                   mode alone
+vcm held           the TIAs' vcm from an ideal source at the mirror's
+                   operating point
+all three          linear switches, linear output and output CM held at once
+=================  ==========================================================
+
+A replaced transistor keeps a millionth of its multiplier, because at m=0
+the kit's body-resistor nodes leave the .op singular.
+
+Each figure is an IM3 product over the tones that make it, P / (S1^2
+conj(S2)) in 1/V^2, with S1 the tone next to the product, on the wanted
+sideband halved, (V_I - j V_Q)/2, which reads as one channel's differential
+output. This is the scale of the bullets of the entry The rest of the gap,
+where the TIA's own IM3 is (3/4)(c3 + j w d3) and the TIAs behind the
+running mixer gave -0.025 - 0.059j with the Norton current and
+-0.011 - 0.042j at baseband (upper product). That entry's first paragraph
+gives the whole receiver on V_I - j V_Q, a quarter of this scale. Here the
+receiver reads -0.0462 - 0.0395j at the upper product, four times its
+-0.0115 - 0.0098j.
+
+From ``make im3_split`` at 18a2e8f (ss_hot, the extracted merged core in the
+receiver and in im3_linearise.sp, the schematic mixer, TIAs and bias
+mirror). The whole receiver is twotone.sp at -30 dBm, and each magnitude is
+given in dB against it. The column Ideal elements says whether a case is
+driven by ideal sources in place of the core and whether one of its parts is
+an ideal-element what-if:
+
+================================  ================  ==================  ======  ==================  ======
+Case                              Ideal elements    Lower, 1/V^2        dB      Upper, 1/V^2        dB
+================================  ================  ==================  ======  ==================  ======
+whole receiver                    none              -0.0377 - 0.0342j     +0.0  -0.0462 - 0.0395j     +0.0
+RF, transistors                   sources           -0.0079 - 0.0371j     -2.6  -0.0181 - 0.0427j     -2.4
+baseband, transistors             sources           -0.0064 - 0.0173j     -8.8  -0.0117 - 0.0284j     -5.9
+RF, linear switches               sources, part     -0.0012 - 0.0234j     -6.7  -0.0038 - 0.0323j     -5.4
+baseband, linear switches         sources, part     -0.0061 - 0.0195j     -7.9  -0.0122 - 0.0306j     -5.3
+RF, linear output stages          sources, part     -0.0023 - 0.0175j     -9.2  -0.0068 - 0.0206j     -9.0
+baseband, linear output stages    sources, part     -0.0049 - 0.0122j    -11.8  -0.0079 - 0.0185j     -9.6
+RF, output CM held                sources, part     -0.0007 - 0.0243j     -6.4  -0.0038 - 0.0340j     -5.0
+baseband, output CM held          sources, part     -0.0036 - 0.0193j     -8.3  -0.0054 - 0.0317j     -5.5
+RF, all three                     sources, part     0.0020 - 0.0150j     -10.5  -0.0021 - 0.0218j     -8.9
+baseband, all three               sources, part     -0.0048 - 0.0127j    -11.5  -0.0081 - 0.0190j     -9.4
+RF, vcm held                      sources, part     -0.0078 - 0.0371j     -2.6  -0.0181 - 0.0427j     -2.4
+baseband, vcm held                sources, part     -0.0064 - 0.0173j     -8.8  -0.0117 - 0.0284j     -5.9
+================================  ================  ==================  ======  ==================  ======
+
+The parts below are differences between cases: a drive with its transistors
+less the same drive with one part linear, and the RF drive less the baseband
+drive, again in dB against the whole receiver:
+
+================================  ==================  ======  ==================  ======
+Case                              Lower, 1/V^2        dB      Upper, 1/V^2        dB
+================================  ==================  ======  ==================  ======
+RF less baseband                  -0.0014 - 0.0198j     -8.2  -0.0064 - 0.0143j    -11.8
+RF, switches                      -0.0066 - 0.0137j    -10.5  -0.0143 - 0.0104j    -10.7
+RF, output stages                 -0.0055 - 0.0196j     -7.9  -0.0113 - 0.0221j     -7.8
+RF, CM shift                      -0.0072 - 0.0128j    -10.8  -0.0143 - 0.0087j    -11.2
+RF, vcm                           0.0000               -73.6  0.0000               -72.3
+baseband, switches                -0.0004 + 0.0022j    -27.2  0.0006 + 0.0022j     -28.6
+baseband, output stages           -0.0016 - 0.0051j    -19.5  -0.0037 - 0.0099j    -15.2
+baseband, CM shift                -0.0028 + 0.0020j    -23.4  -0.0062 + 0.0033j    -18.7
+baseband, vcm                     0.0000               -69.7  0.0000               -69.1
+================================  ==================  ======  ==================  ======
+
+Under RF drive the mixer and TIAs alone come within 2.4 dB of the whole
+receiver at the upper product, and the same currents at baseband read 5.9 dB
+under it. The part that only RF drive shows, -0.0064 - 0.0143j at the upper
+product and -0.0014 - 0.0198j at the lower, is mostly in quadrature with the
+tones, like the gap between the model and the transistors. Under RF drive
+the switches' part and the common-mode shift's part are nearly the same
+figure (-0.0143 - 0.0104j and -0.0143 - 0.0087j at the upper product), and
+at baseband both are small (28.6 and 18.7 dB under the receiver). One
+reading is that they are one mechanism. The output common mode moves the TIA
+inputs through R_F, and with them the switches' gate drive and
+on-resistance, which matters only while the switches carry the RF current.
+The record alone does not show that. The output stages' part is the largest
+single part under both drives, and vcm's is more than 69 dB under the
+receiver. The parts overlap and don't add up to their case. With all three
+linear at once, -0.0021 - 0.0218j is left under RF drive (8.9 dB under the
+receiver), which belongs to what stays transistors: the OTAs' first stages,
+the CM loops' devices and the poly resistors.
+
+Every run keeps its IM3 within twotone's 0.3 dB of the same window 0.5 us
+earlier, except the linear switches under RF drive, which move 0.32 dB
+(0.001 1/V^2 in either figure). The RF runs first took the coupling between
+the core's outputs from a B-source's ddt(). Their IM3 then moved 0.38 dB,
+and with all transistors the upper product read -0.0001 - 0.0520j
+(``signoff sim benches/diagnosis/im3_split.toml im3_split --corner ss_hot``
+with the bench of c5323a3). With a capacitor and a copied current in its
+place, the same case moves less than 0.001 dB. The thirteen runs of the
+record took 10 to 13 minutes each on one thread, about 2.4 hours in all. The
+record was not run at tt.
+
 Eight-phase mixer
 -----------------
 

@@ -33,8 +33,8 @@ rout_nn out_n 0 {1/y_nn_g}
 cout_nn out_n 0 {y_nn_c}
 
 * The coupling between the outputs takes its capacitive part from a capacitor
-* on a copy of the other output, whose current is copied over. A B-source's
-* ddt() left the RF runs' IM3 moving by 0.4 dB between windows.
+* on a copy of the other output, whose current is copied over, because a
+* B-source's ddt() left the RF runs' IM3 moving from one window to the next.
 gout_pn out_p 0 out_n 0 {y_pn_g}
 gout_np out_n 0 out_p 0 {y_np_g}
 ecopy_n copy_n 0 out_n 0 1

@@ -404,12 +404,12 @@ def summary(base):
     results = gather(Path(base))
     if not results or results[0][0] != RECEIVER[0]:
         raise MeasurementError(f"{base} holds no measured receiver run to refer the cases to")
-    lines = ["case                  lower, 1/V^2          dB      upper, 1/V^2          dB      steady",
-             "--------------------  --------------------  ------  --------------------  ------  ------"]
+    lines = ["case                  lower, 1/V^2          dB      upper, 1/V^2          dB      moved dB",
+             "--------------------  --------------------  ------  --------------------  ------  --------"]
     for (name, lower, lower_db, upper, upper_db), (_, _, result) in zip(split_rows(results), results):
-        steady = "no" if steadiness_problems(result) else "yes"
+        flag = " not steady" if steadiness_problems(result) else ""
         lines.append(f"{name:20s}  {lower.real:+.4f} {lower.imag:+.4f}j  {lower_db:+6.2f}  "
-                     f"{upper.real:+.4f} {upper.imag:+.4f}j  {upper_db:+6.2f}  {steady}")
+                     f"{upper.real:+.4f} {upper.imag:+.4f}j  {upper_db:+6.2f}  {result['steady_im3_db']:8.3f}{flag}")
     for name, lower, lower_db, upper, upper_db, _ in part_rows(results):
         lines.append(f"{name:20s}  {lower.real:+.4f} {lower.imag:+.4f}j  {lower_db:+6.2f}  "
                      f"{upper.real:+.4f} {upper.imag:+.4f}j  {upper_db:+6.2f}")
