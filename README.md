@@ -168,7 +168,7 @@ that tia_ota_hr carries (Known limits below). The figures are from
 | Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.2622 | 0.2622 | tt | OpenROAD flow | met |
 | Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.1256 | 0.1256 | tt | OpenROAD flow | met |
 
-Figures from the clean-clone CI run of commit 9f71f0a (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 93e6680 (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ Figures from the clean-clone CI run of commit 9f71f0a (2026-12-21). The worst fi
 | Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.775 | 1.828 | ff_cold | resistance-extracted core | met |
 | Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.09 | ss_hot | resistance-extracted core | met |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 9f71f0a (2026-12-21). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 93e6680 (2026-12-21). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -197,7 +197,7 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 9f71f0a (2
 | Settling after the supply ramp | us | 0.9667 | 1.02 | 0.9521 | 0.8438 |
 | Settling from the TIA nodes preset to vdd | us | 0.8615 | 1.042 | 0.9646 | 0.8542 |
 
-Figures from the clean-clone CI run of commit 9f71f0a (2026-12-21) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
+Figures from the clean-clone CI run of commit 93e6680 (2026-12-21) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ### lnta_rx_hr
@@ -243,8 +243,12 @@ scaled by the measured rejection.
 | Rejection of a 5 LO tone in the wanted sideband against the wanted tone, ramp start with the LO running, each normalised by the baseband transfer at its own frequency | at least 40 dB | 62.65 | 53.58 | ss_hot | extracted core | met |
 | Phase margin of the four path TIAs' common-mode loops broken at once, worst of the patterns that hr_comb couples | at least 45 deg | 74.51 | 72.97 | ss_cold | extracted core | met |
 | Loop gain at 100 kHz of the four path TIAs' common-mode loops broken at once, worst of the patterns that hr_comb couples, shown | shown | -0.9673 | -1.055 | ff_cold | extracted core | shown |
+| Phase margin of the path OTAs' first-stage common-mode loops, each broken at its cmx, worst of the four path TIAs | at least 45 deg | 67.33 | 65.23 | ff_cold | extracted core | met |
+| 0 dB crossing of the path OTAs' first-stage common-mode loop at the worst margin, shown | shown | 7.903 | 7.232 | ss_hot | extracted core | shown |
+| Last excursion of the baseband common modes beyond 5 mV of their final values after the supply ramp | at most 0.5 us | 0.3427 | 0.3427 | tt | extracted core | met |
+| Last excursion of the baseband common modes beyond 5 mV of their final values after the release from the preset | at most 0.5 us | 0.3198 | 0.3885 | ss_hot | extracted core | met |
 
-Figures from the clean-clone CI run of commit 9f71f0a (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 93e6680 (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 <!-- end of results table of lnta_rx_hr -->
 
 ## Design choices
