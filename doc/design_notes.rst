@@ -4273,7 +4273,10 @@ sets the wall time as well. The clean-clone run of 9f71f0a, with the gm/T
 sensor's own bench and the trim logic, took 1462 s and 145.0 CPU-minutes. The
 run of b5c3a59 before it, with the sensor in both receivers and two other
 simulations sharing the machine, took 2540 s and 205.0 CPU-minutes (section
-PVT trim).
+PVT trim). The clean-clone run of 93e6680, with the inner loops' guards and
+the im3_split and trim_map records (which CI does not run), took 1611 s and
+160.3 CPU-minutes, with two hand runs of unit_table and power_split beside
+it for part of the time.
 
 The CPU times below are user plus system time from ``/usr/bin/time -f '%U
 %S %e'`` at tt on the extracted core. They were measured on the shared

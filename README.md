@@ -395,8 +395,8 @@ and for the drawn core it also runs DRC, LVS and the extraction. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is on the list in `signoff/pending`.
 
-The clean-clone run of commit 9f71f0a (`.ci/run` with an empty HOME on 8
-cores) took 1462 s of wall time and 145 CPU-minutes of user and system
+The clean-clone run of commit 93e6680 (`.ci/run` with an empty HOME on 8
+cores) took 1611 s of wall time and 160.3 CPU-minutes of user and system
 time, against CI's aims of 30 minutes and 200 CPU-minutes. The sign-off
 gives each receiver half the cores and lnta_core a quarter, so that about as
 many runs as cores share the machine. No run was made on 2 cores, where a
