@@ -352,6 +352,8 @@ C {devices/lab_pin.sym} 700 50 0 1 {name=l74 sig_type=std_logic lab=xb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 20 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -10 0 1 {name=l75 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 900 50 0 1 {name=l76 sig_type=std_logic lab=xa}
+T {Vcmx_probe: 0 V loop probe between R1 and the loads' gates, for the loops testbench's first-stage CM margin.
+It stands here, as Vcm_probe_p and _n do, because the OTA is not drawn; a drawn OTA takes it one level up} 820 -420 0 0 0.25 0.25 {}
 C {devices/vsource.sym} 800 -330 0 0 {name=Vcmx_probe value=0 savecurrent=false}
 C {devices/lab_pin.sym} 800 -360 0 1 {name=l300 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 800 -300 0 1 {name=l301 sig_type=std_logic lab=cmx_load}
