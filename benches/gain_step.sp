@@ -93,7 +93,7 @@ acontrol [weak retrim code_1 code_0 load rst_n clk] [weak_d retrim_d code_1_d co
 * gain_control behind its d_cosim wrapper; vlnggen and ivlng take the first
 * node of a vector as its most significant bit
 alogic [weak_d retrim_d code_1_d code_0_d load_d rst_n_d clk_d]
-+ [trim_load_1_d trim_load_0_d trim_en_2_d trim_en_1_d trim_en_0_d trim_d sense_en_d seg_en_1_d seg_en_0_d] gain_logic
++ [trim_d sense_en_d seg_en_1_d seg_en_0_d] gain_logic
 .model gain_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gain_control_cosim.vvp"]
 
 * enables at vdd levels with 200 ps edges, through 500 ohm for the output
@@ -103,9 +103,8 @@ aenable [seg_en_1_d seg_en_0_d] [seg_en_1_drive seg_en_0_drive] enable_out
 renable_1 seg_en_1_drive seg_en_1 500
 renable_0 seg_en_0_drive seg_en_0 500
 
-* sense window and trim enables, at vdd levels on nodes of their own names
-atrim [sense_en_d trim_d trim_en_0_d trim_en_1_d trim_en_2_d trim_load_0_d trim_load_1_d]
-+ [sense_en trim trim_en_0 trim_en_1 trim_en_2 trim_load_0 trim_load_1] enable_out
+* sense window and trim, at vdd levels on nodes of their own names
+atrim [sense_en_d trim_d] [sense_en trim] enable_out
 
 * The maximum step is 100 ps, as in clocked_noise_gain. At 50 ps and xtrtol 7
 * the three steps read within 0.015 dB and the conversion gains within

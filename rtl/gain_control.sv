@@ -4,9 +4,10 @@
 // control clock and decoded into one enable a switchable segment. At reset
 // release and at each retrim strobe we open the gm/T sensor with sense_en for
 // SENSE_CYCLES cycles, and the window's last edge takes weak, through two
-// synchroniser flops, into the trim register. Segment enables, trim and the trim
-// groups' enables and load enables are one register, so a gain load or a trim
-// decision moves them all on one edge, and a load never touches trim.
+// synchroniser flops, into the trim register. trim bypasses the core's feed
+// resistor, so it raises every bank unit alike. Segment enables and trim are one
+// register, so a gain load or a trim decision moves them on one edge, and a load
+// never touches trim.
 
 `timescale 1ns / 1ps
 
@@ -21,9 +22,7 @@ module gain_control #(
     input  logic       \weak ,
     output logic [1:0] seg_en,
     output logic       sense_en,
-    output logic       trim,
-    output logic [2:0] trim_en,
-    output logic [1:0] trim_load
+    output logic       trim
 );
 
     localparam logic [1:0] FULL_GAIN = 2'b11;
@@ -96,13 +95,9 @@ module gain_control #(
         if (!reset_done) begin
             seg_en <= FULL_GAIN;
             trim <= 1'b0;
-            trim_en <= 3'b000;
-            trim_load <= 2'b00;
         end else if (load || decide) begin
             seg_en <= next_seg_en;
             trim <= next_trim;
-            trim_en <= {next_trim & next_seg_en[1], next_trim & next_seg_en[0], next_trim};
-            trim_load <= {next_trim & ~next_seg_en[1], next_trim & ~next_seg_en[0]};
         end
     end
 

@@ -5,14 +5,14 @@
 
 module gain_control_cosim (
     input  logic [6:0] in,
-    output logic [8:0] out
+    output logic [3:0] out
 );
 
     // in = {weak, retrim, gain_code, load, rst_n, clk}
-    // out = {trim_load, trim_en, trim, sense_en, seg_en}
+    // out = {trim, sense_en, seg_en}
     // d_cosim maps its node lists most significant bit first, so the instance
     // line reads [weak retrim gain_code_1 gain_code_0 load rst_n clk]
-    // [trim_load_1 trim_load_0 trim_en_2 trim_en_1 trim_en_0 trim sense_en seg_en_1 seg_en_0].
+    // [trim sense_en seg_en_1 seg_en_0].
     gain_control control (
         .clk       (in[0]),
         .rst_n     (in[1]),
@@ -22,9 +22,7 @@ module gain_control_cosim (
         .\weak     (in[6]),
         .seg_en    (out[1:0]),
         .sense_en  (out[2]),
-        .trim      (out[3]),
-        .trim_en   (out[6:4]),
-        .trim_load (out[8:7])
+        .trim      (out[3])
     );
 
 endmodule

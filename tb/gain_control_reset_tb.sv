@@ -15,12 +15,10 @@ module gain_control_reset_tb;
     logic [1:0] seg_en;
     logic       sense_en;
     logic       trim;
-    logic [2:0] trim_en;
-    logic [1:0] trim_load;
 
     gain_control dut (
         .clk, .rst_n, .gain_code, .load, .retrim, .\weak (sensor_weak),
-        .seg_en, .sense_en, .trim, .trim_en, .trim_load
+        .seg_en, .sense_en, .trim
     );
 
     int  samples = 0;
@@ -36,10 +34,10 @@ module gain_control_reset_tb;
 
     task automatic sample(input string what);
         samples++;
-        if ((^{seg_en, sense_en, trim, trim_en, trim_load}) === 1'bx) begin
+        if ((^{seg_en, sense_en, trim}) === 1'bx) begin
             unknown_outputs++;
-            $display("UNKNOWN %0t %s: seg_en %b sense_en %b trim %b trim_en %b trim_load %b",
-                     $time, what, seg_en, sense_en, trim, trim_en, trim_load);
+            $display("UNKNOWN %0t %s: seg_en %b sense_en %b trim %b",
+                     $time, what, seg_en, sense_en, trim);
         end
     endtask
 

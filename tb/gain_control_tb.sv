@@ -17,30 +17,23 @@ module gain_control_tb;
     logic [1:0] seg_en;
     logic       sense_en;
     logic       trim;
-    logic [2:0] trim_en;
-    logic [1:0] trim_load;
 
     gain_control #(.SENSE_CYCLES(WINDOW)) dut (
         .clk, .rst_n, .gain_code, .load, .retrim, .\weak (sensor_weak),
-        .seg_en, .sense_en, .trim, .trim_en, .trim_load
+        .seg_en, .sense_en, .trim
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // Gm of the model for each pattern of segment enables, indexed by
-    // {seg_en_1, seg_en_0}. The trim groups are twins of the fixed part and of
-    // each segment, so their Gm is that part's share of the table.
+    // {seg_en_1, seg_en_0}. The trim raises every unit alike, so the steps hold
+    // in both states.
     real gm_ms [4];
     int  checks = 0;
     int  failures = 0;
 
-    function automatic real gm_of(input logic [1:0] segments, input logic [2:0] twins);
-        real total;
-        total = gm_ms[segments];
-        if (twins[0]) total += gm_ms[0];
-        if (twins[1]) total += gm_ms[1] - gm_ms[0];
-        if (twins[2]) total += gm_ms[2] - gm_ms[0];
-        return total;
+    function automatic real gm_of(input logic [1:0] segments);
+        return gm_ms[segments];
     endfunction
 
     // step of each mode from full gain: 18 and 12 of the 24 units on
@@ -103,53 +96,30 @@ module gain_control_tb;
                 $fatal(1, "%s has no Gm for enables %b", path, pattern[1:0]);
     endtask
 
-    // The trim groups follow trim and the segments: each group's enable is on
-    // with trim and its segment, and its load with trim and its segment off.
-    function automatic bit groups_follow;
-        return trim_en === {trim & seg_en[1], trim & seg_en[0], trim}
-            && trim_load === {trim & ~seg_en[1], trim & ~seg_en[0]};
-    endfunction
-
     // one check: the registered enables and the model's Gm for them
     task automatic check(input int mode, input logic [1:0] expected, input logic expected_trim, input string what);
-        real step_db, trim_db;
+        real step_db;
         checks++;
-        if ((^{seg_en, trim, trim_en, trim_load}) === 1'bx) begin
-            fail($sformatf("%s: unknown enables %b %b %b %b", what, seg_en, trim, trim_en, trim_load));
+        if ((^{seg_en, trim}) === 1'bx) begin
+            fail($sformatf("%s: unknown enables %b %b", what, seg_en, trim));
             return;
         end
         if (seg_en !== expected)
             fail($sformatf("%s: seg_en = %b, expected %b", what, seg_en, expected));
         if (trim !== expected_trim)
             fail($sformatf("%s: trim = %b, expected %b", what, trim, expected_trim));
-        if (!groups_follow())
-            fail($sformatf("%s: trim_en = %b and trim_load = %b with trim %b and seg_en %b", what, trim_en, trim_load, trim, seg_en));
-        step_db = 20.0 * $log10(gm_of(seg_en, trim_en) / gm_of(2'b11, {3{trim}}));
+        step_db = 20.0 * $log10(gm_of(seg_en) / gm_of(2'b11));
         if (step_db - nominal_db(mode) > TOLERANCE_DB || nominal_db(mode) - step_db > TOLERANCE_DB)
             fail($sformatf("%s: Gm step %.3f dB, nominal %.3f dB", what, step_db, nominal_db(mode)));
-        if (trim === 1'b1) begin
-            trim_db = 20.0 * $log10(gm_of(seg_en, trim_en) / gm_of(seg_en, 3'b000));
-            if (trim_db - 6.02 > TOLERANCE_DB || 6.02 - trim_db > TOLERANCE_DB)
-                fail($sformatf("%s: the trim raises Gm by %.3f dB, not 6.02 dB", what, trim_db));
-        end
     endtask
 
     // The enables may move only on a rising clock edge or at reset, and all
     // of them on the same one.
     realtime last_edge = -1.0;
     always @(posedge clk) last_edge = $realtime;
-    always @(seg_en or trim or trim_en or trim_load) begin
+    always @(seg_en or trim) begin
         if (rst_n === 1'b1 && $realtime != last_edge && $realtime > 0)
-            fail($sformatf("enables moved between clock edges: %b %b %b %b", seg_en, trim, trim_en, trim_load));
-    end
-
-    // Between edges the trim groups must follow trim and the segments, and no
-    // load may be on with trim low.
-    always @(negedge clk) begin
-        if (rst_n === 1'b1 && (^{seg_en, trim}) !== 1'bx && !groups_follow())
-            fail($sformatf("trim_en = %b and trim_load = %b with trim %b and seg_en %b", trim_en, trim_load, trim, seg_en));
-        if (trim === 1'b0 && trim_load !== 2'b00)
-            fail($sformatf("trim_load = %b with trim low", trim_load));
+            fail($sformatf("enables moved between clock edges: %b %b", seg_en, trim));
     end
 
     // Window monitor: the length of each window in clock periods, counted
@@ -252,7 +222,7 @@ module gain_control_tb;
         #1 expect_window("window after reset");
         check(0, 2'b11, 1'b0, "after the first window, weak low");
 
-        // weak high through a window trims, and the groups follow trim
+        // weak high through a window trims
         window_with(1'b1, 1'b1, WINDOW);
         expect_window("retrim window");
         check(0, 2'b11, 1'b1, "window with weak high");

@@ -230,7 +230,7 @@ def control_deck(root):
         "* gain_step control only", ".param vdd=1.8", "vdd vdd 0 {vdd}", *kept,
         "cenable_0 seg_en_0 0 1p", "cenable_1 seg_en_1 0 1p",
         ".control", f"tran 1n {bench_parameter('first') + 3 * bench_parameter('dwell'):.4g}", "set wr_vecnames", "set wr_singlescale",
-        "wrdata control.txt v(seg_en_0) v(seg_en_1) v(clk) v(sense_en) v(trim) v(trim_load_0) v(trim_en_0)", ".endc", ".end", ""])
+        "wrdata control.txt v(seg_en_0) v(seg_en_1) v(clk) v(sense_en) v(trim)", ".endc", ".end", ""])
 
 
 def crossings_of(t, signal, level):
@@ -260,7 +260,7 @@ def test_bench_logic_steps_the_enables_on_clock_edges(tmp_path):
     sense = crossings_of(table.scale, table["v(sense_en)"], 0.9)
     assert len(sense) == 2
     assert sense[1] - sense[0] == pytest.approx(12 / 26e6, abs=1e-9)
-    assert max(table["v(trim)"]) < 0.1 and max(table["v(trim_load_0)"]) < 0.1 and max(table["v(trim_en_0)"]) < 0.1
+    assert max(table["v(trim)"]) < 0.1
 
     # each step follows the rising edge after its strobe by the logic's 1 ns and the bridge's edge
     clock = 1 / 26e6

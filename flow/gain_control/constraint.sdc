@@ -10,9 +10,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # synchronous inputs and outputs
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {gain_code[*] load retrim}]
-set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {seg_en[*] sense_en trim trim_en[*] trim_load[*]}]
+set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {seg_en[*] sense_en trim}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {gain_code[*] load retrim rst_n weak}]
-set_load 0.05 [get_ports {seg_en[*] sense_en trim trim_en[*] trim_load[*]}]
+set_load 0.05 [get_ports {seg_en[*] sense_en trim}]
 
 # weak comes from the analog sensor with no relation to clk and enters through
 # the two synchroniser flops, so its own path into the first of them is not timed

@@ -330,9 +330,9 @@ synthesisable SystemVerilog block on the node's 26 MHz reference clock. It
 takes gain_code when load is high at a rising clock edge and changes the
 enables on that edge. At reset release and at each retrim strobe it opens the
 gm/T sensor with sense_en for 12 cycles, and the window's last edge takes
-weak, through two synchroniser flops, into trim. The segment enables, trim
-and the trim groups' enables are one register, so a gain load and a trim
-decision each move them on one edge, and a gain load never changes trim.
+weak, through two synchroniser flops, into trim. The segment enables and
+trim are one register, so a gain load and a trim decision each move them on
+one edge, and a gain load never changes trim.
 Reset selects full gain with the trim off.
 
 | Port | Direction | Width | Description |
@@ -345,23 +345,21 @@ Reset selects full gain with the trim off.
 | weak | input | 1 | the sensor's decision, asynchronous (the escaped identifier `\weak` in the RTL, since weak is a SystemVerilog keyword) |
 | seg_en | output | 2 | registered segment enables, to seg_en_1 and seg_en_0 of `lnta_rx` |
 | sense_en | output | 1 | high for SENSE_CYCLES (12) periods from the first edge after reset release and from each strobe |
-| trim | output | 1 | the trim register |
-| trim_en | output | 3 | trim, trim and seg_en[0], trim and seg_en[1]: the trim groups of the fixed part and of each segment |
-| trim_load | output | 2 | trim and not seg_en[0], trim and not seg_en[1]: each switchable trim group's shunt load |
+| trim | output | 1 | the trim register, to trim of `lnta_rx` |
 
 | Register | Width | Reset | Description |
 |---|---|---|---|
 | reset_sync | 2 | 00 | reset synchroniser, cleared by rst_n at once, shifts in ones on clk |
 | weak_sync | 2 | 00 | weak's synchroniser, cleared with the reset synchroniser's output |
 | sense_en, remaining | 1, 4 | 0, 0 | the sense window and the periods left in it; a window is pending from reset |
-| seg_en, trim, trim_en, trim_load | 2, 1, 3, 2 | 11, 0, 000, 00 | the enable register: a load takes the decoded gain_code, a window's last edge the synchronised weak |
+| seg_en, trim | 2, 1 | 11, 0 | the enable register: a load takes the decoded gain_code, a window's last edge the synchronised weak |
 
 `flow/gain_control/run` takes the block through the stock OpenROAD flow on
 sky130hd at the slow and fast corners with a 5% derate. In the run of
-`signoff sim signoff/rx.toml gain_flow --corner tt` on the trim logic it
-closed at 38.46 ns with 76 cells in 933 um2 and no violation, and the worse
-of setup and hold slack was 0.262 ns at the slow corner and 0.126 ns at the
-fast one.
+`signoff sim signoff/rx.toml gain_flow --corner tt` on the trim logic with
+the single trim output it closed at 38.46 ns with 56 cells in 699 um2 and no
+violation, and the worse of setup and hold slack was 0.174 ns at the slow
+corner and 0.108 ns at the fast one.
 
 ### Trim sensor
 
