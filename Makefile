@@ -1,6 +1,6 @@
 # ochre-canceller: netlists, benches, tests and sign-off
 
-CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb gm_sense
+CELLS := lnta_unit lnta_unit_sw lnta_core core_feed mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb gm_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODULES := lnta mixer tia hr_comb
 OSDI := $(MODULES:%=build/model/%.osdi)

@@ -4154,18 +4154,18 @@ a trim-map key of its own.
 Supply form, drawn
 ~~~~~~~~~~~~~~~~~~
 
-The resistor-fed supply of the subsection above is now in the schematics and
-the layout of branch supply_trim. Every bank unit (lnta_unit_sw) is an
-inverter of twice lnta_unit's widths in the same four fingers (nfet_01v8_lvt
-10/0.15 um, pfet_01v8_lvt 20/0.35 um), with its header at 600/0.15 um and its
-footer at 240/0.15 um. The segments switch as before. lnta_core has a new
-port vcore, last in its port list, which carries the headers' sources, the gm
-row's n-well and the upper switches of the shunt loads. Am, Rf, the enable
-inverters and the footer gates of segment 0 stay on vdd. The shunt loads
-stand for the doubled units, so the gmn pairs are on 5.73 um poly at the old
-lengths and the gmp pairs on 1.41 um poly at 10.86 and 10.19 um, each about
-half the old resistance, with switches of twice the width. C_lag gets a third
-unit of 12.3 um (0.3 pF), so it holds 1.5 pF.
+The resistor-fed supply of the subsection above is drawn on this branch.
+Every bank unit (lnta_unit_sw) is an inverter of twice lnta_unit's widths in
+the same four fingers (nfet_01v8_lvt 10/0.15 um, pfet_01v8_lvt 20/0.35 um),
+with its header at 600/0.15 um and its footer at 240/0.15 um. The segments
+switch as before. lnta_core has a new port vcore, last in its port list,
+which carries the headers' sources, the gm row's n-well and the upper
+switches of the shunt loads. Am, Rf, the enable inverters and the footer
+gates of segment 0 stay on vdd. The shunt loads stand for the doubled units,
+so the gmn pairs are on 5.73 um poly at the old lengths and the gmp pairs on
+1.41 um poly at 10.86 and 10.19 um, each about half the old resistance, with
+switches of twice the width. C_lag holds 1.35 pF in three units, two of
+17.3 um and one of 8.5 um (see Margin at ss_hot below).
 
 A new leaf cell, core_feed, feeds vcore from vdd. It is not drawn.
 
@@ -4179,84 +4179,186 @@ vss          ground
 ===========  ==========================================================
 
 =============  ===========================================  =======================================
-Device         Size                                         Figure (ngspice op or ac, device alone)
+Device         Size                                         Figure
 =============  ===========================================  =======================================
 Rfeed          res_high_po, five strips of 5.73 by 3.12 um  51.1 ohm at ss and 85 C,
                                                             48.9 ohm at ff and -40 C
-Mbypass        pfet_01v8 2400/0.15 um, 48 fingers           1.8 ohm at ss, 85 C and 1.7 V
+Mbypass        pfet_01v8 4800/0.15 um, 96 fingers           drops 10 mV at ss_hot (what-if below)
 Minv_p/_n      pfet_01v8 4/0.15, nfet_01v8 2/0.15 um        drives Mbypass's gate from trim
 Mdecap         640 nfet_01v8 gates of 10/2 um               100.8 pF at ss, 85 C and 1.45 V
 =============  ===========================================  =======================================
 
 The resistor is sized for 13 mA at ff_cold, which is 0.45 mA/um of width on
-the 0.5 mA/um that the project takes for the kit's poly. In the ff_cold run
-below it drops 0.41 V, so it carries about 8.4 mA (0.29 mA/um). The decoupling is
+the 0.5 mA/um that the project takes for the kit's poly. The decoupling is
 MOS, not MIM, because a thin-oxide gate holds about 7.9 fF/um2 against the
-MIM's 2 fF/um2 (12,800 um2 of gate against 50,000 um2), and vcore always sits
-far above the threshold, so the gate's voltage dependence does not matter.
+MIM's 2 fF/um2 (12,800 um2 of gate against 50,000 um2), and vcore always
+sits far above the threshold. Mdecap is one instance with nf 16 and mult 40,
+so it simulates as one device.
 
-In the layout the gm row keeps its 4.2 um pitch and interdigitation. Its
-units, their own dummies, the footers (-71 to -11 um) and the headers (16.2
-to 166.2 um) are twice as tall, and every constant tied to them moved with
-them, so the Am row now sits 78.1 um higher. The core's bounding box is
-208.8 by 285.4 um, or 59,596 um2 (196 by 178 um and 34,908 um2 on main). The
-inner spines are split. Their lower part carries vcore from the gm row's
-dummies up to the top of the header strap, with a vcore pin on each side
-halfway up the headers, and their upper part carries vdd over the Am row,
-with the vdd pins there. vdd
-for the inverters and for segment 0's footer line comes down from the Am
-row's vdd strap on a metal3 drop at the left of the inverters. The load
-columns are 10 um apart (7 on main) and taller, and the third C_lag unit
-sits 3.2 um above the column. On a709272 ``signoff extract
-signoff/lnta_core.toml lnta_core`` matches the layout to the new schematic,
-and ``signoff run signoff/lnta_core.toml`` passes with ``--only drc`` and
-with ``--only faults``, so the planted layout fault is still caught.
+Layout
+^^^^^^
 
-The extracted wiring capacitance of the shared nets (receiver_measure.wiring
-on the capacitance-only extraction, the same tool on main's):
+The gm row keeps its 4.2 um pitch, interdigitation, centroids and dummies.
+Its units, their dummies, the footers (-71.6 to -11.6 um) and the headers
+(16.2 to 166.2 um) are twice as tall. The script draws both unit heights
+from one set of offsets (``use_geometry`` in ``layout/lnta_core.tcl``), so
+every rail, strap and bus keeps its distance from the finger ends. The Am
+row keeps its own units and now sits at 176.1 um, 78.1 um higher. The core's
+bounding box is 204.8 by 287.0 um, or 58,782 um2 (196 by 178 um and
+34,908 um2 on main).
+
+The inner spines are split. Their lower part carries vcore from the gm
+row's dummies to the top of the header strap, with a vcore pin on each side
+between the dummies' stacks and the headers. Their upper part carries vdd
+over the Am row, with the vdd pins there. The vcore pins were first placed
+halfway up the headers, where the spine lies on the metal5 sheet over the
+header strap, and Magic's extresist then kept only one of the two vcore
+labels as a node, so the ir_drop testbench refused the extraction. vdd for
+the enable inverters and for segment 0's footer line comes down from the
+Am row's vdd strap on a metal3 drop left of the inverters. Segment 0's line
+is now the lowest of the footer lines, so that the drop crosses no other
+enable line. The load columns are 10 um apart (7 on main) and taller, and
+the third C_lag unit sits 3.2 um above the column, with a metal4 strip to
+the column's top plates and a metal3 bridge of its own to the vss spine.
+
+The supply paths were sized for the doubled units at ff_cold with vcore at
+the full supply (the bypassed state, about 1 mA a unit), against the kit's
+limits in section Supply current and electromigration:
+
+========================================  ===========  ==========  =========
+Element                                   Size         Current     Limit
+========================================  ===========  ==========  =========
+unit nfet middle source stripe, via1      3 cuts       0.49 mA     0.87 mA
+unit nfet rail to its source line, via2   5 cuts       0.98 mA     2.40 mA
+unit pfet rail to its source line, via2   6 cuts       0.98 mA     2.88 mA
+gmn load switch straps, via1              14 cuts      2.4 mA      4.06 mA
+gmn load switch stacks, via2              6 cuts       2.4 mA      2.88 mA
+gmn load drain lines, metal2              1.2 um       2.4 mA      3.36 mA
+========================================  ===========  ==========  =========
+
+The via2 columns replace one via2 cut at each rail of a unit on main, which
+carried the whole unit's 0.49 mA against 0.48 mA. A gmn pair is on only in
+the reduced gain modes, and its current is twice main's 1.19 mA at ff_cold.
+The counts are the fewest of each kind, read from the GDS.
+
+``signoff run signoff/lnta_core.toml`` passes DRC, LVS and its layout fault
+on this layout. Its core_ac and ir_drop testbenches drive vcore from an
+ideal source at the supply. The core is judged alone there, core_feed
+belongs to the receiver, and the bypassed state draws the most current, so
+it is the worst case for the drop rows. The ir_drop testbench reads the
+drop on vcore with vdd and vss:
+
+=====================================  =======  =======  =======  =======
+Figure (signoff run, vcore ideal)      tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+core_gm, mS (core_ac, C only)          96.06    74.53    68.81    123.53
+rc_gm, mS (ir_drop, R and C)           81.29    60.70    56.50    108.46
+ir_drop, mV (worst supply, vss)        5.35     2.74     4.37     5.88
+vcore drop, mV                         0.51     0.29     0.46     0.62
+vdd drop, mV                           0.51     0.30     0.47     0.50
+core current, mA (R and C)             20.71    8.14     12.90    33.19
+of it from vcore, mA                   16.33    6.43     10.20    26.15
+=====================================  =======  =======  =======  =======
+
+The vss drop is now the worst, because the footers' strap carries the
+doubled banks' current. The resistance-extracted Gm stays 12 to 19% under
+the capacitance-only one, against 8 to 14% on main, and the units' contacts
+take 2 to 4% of it. The bank gates' resistance grows with the taller
+fingers: ir_drop reads 3.27 ohm to the gmn nfets and 19.9 ohm to the gmp
+nfets at tt, before the correction of section Gate resistance of the metal2
+tracks. No simulation holds its noise.
+
+The extracted wiring capacitance of the shared nets (``make wiring``, the
+same tool on main's extraction):
 
 =========  ===========  ==============
 Net        main, fF     drawn form, fF
 =========  ===========  ==============
-out_n      256.9        349.0
-out_p      91.1         112.7
-gate_n     225.6        244.9
-gate_p     64.9         68.0
+am_out     106.4        106.4
+out_n      256.9        356.5
+out_p      91.1         120.1
+gate_n     225.6        261.6
+gate_p     64.9         70.6
 =========  ===========  ==============
 
 out_n gains the most, because its bus also reaches the taller load columns
-and the third C_lag unit. The what-ifs below ran on copies of the rf_noise,
-rf_ac and rf_balance run folders of 890ddd7 (electrically main's receiver),
-with the merged extracted core of a709272 in place of main's and core_feed
-placed in lnta_rx, trim low except at ss_hot. The TIAs' trim stays low. In
-the noise groups, core_feed counts as bias. The rows at tt, ss_cold and
-ff_cold ran with a bypass of 1200 um, which is off there, and tt gave the
-same figures again with 2400 um.
+and the third C_lag unit.
 
-=========  ======  =======  =======  ======  ========  ==========  ========
-Corner     trim    vcore    nf_db    Gm, mS  S11, dB   phase, deg  vdd, mA
-                   V                                   (sample 9)  (op)
-=========  ======  =======  =======  ======  ========  ==========  ========
-tt         low     1.455    4.201    66.5    -12.31    18.0        16.7
-ss_cold    low     1.526    3.732    50.1    -13.80    20.5        10.0
-ss_hot     high    1.681    4.493    68.0    -11.34    21.7        19.1
-ff_cold    low     1.490    3.246    88.7    -10.80    16.2        22.2
-=========  ======  =======  =======  ======  ========  ==========  ========
+What-ifs in the receiver
+^^^^^^^^^^^^^^^^^^^^^^^^
 
-vcore and the vdd current are read from the operating point of the rf_noise
-run. Main reads 4.341 and 5.774 dB at tt and ss_hot, and the what-if on main's
-extraction with doubled multipliers read 4.140 and 4.452 dB. The drawn form
-therefore meets the noise row at every corner, at ss_hot by only 0.007 dB.
-With the first bypass of 1200 um (3.6 ohm) vcore sat at 1.664 V, 36 mV under
-the supply, and ss_hot read 4.529 dB, so the bypass was doubled. The rest of
-the gap to the what-if's 4.452 dB is not separated by any run. It holds the
-19 mV that the bypass still drops and the 92 fF of extra wiring on out_n.
+No receiver wires vcore yet, so the receiver figures are what-ifs. They ran
+on copies of the run folders of ``signoff sim signoff/rx.toml BENCH
+--corner C`` for rf_noise, rf_ac and rf_balance at 8a463e2 (main), with the
+merged extraction of this branch's core in cells.spice in place of main's,
+core_feed added as xfeed in lnta_rx with trim tied high at ss_hot and low
+elsewhere, ``ngspice -b run.sp`` with the run's own start-up file, and the
+bench's post script of this branch. In the noise groups, core_feed counts
+as bias. vcore and the vdd current come from an operating point of the
+rf_noise deck. The TIAs' trim stays low.
 
-The phase, gain imbalance (0.64 dB at worst, ff_cold) and S11 rows hold at
-every corner, with S11 at ff_cold 0.8 dB inside its row. No other row has
-been run on this core. The branch does not yet wire vcore in any receiver
-or bench, so their decks must be given a vcore node and core_feed before it
-can merge.
+=========  ======  =======  =======  ======  ========  ===============  ==========  ========
+Corner     trim    vcore    nf_db    Gm, mS  S11, dB   phase, deg       gain, dB    vdd, mA
+(what-if)          V                                   (sample 9,       (worst of   (op)
+                                                       worst of 20)     20)
+=========  ======  =======  =======  ======  ========  ===============  ==========  ========
+tt         low     1.455    4.177    66.5    -12.28    18.61, 18.92     0.351       16.7
+ss_cold    low     1.526    3.697    50.2    -13.73    21.19, 21.77     0.416       10.0
+ss_hot     high    1.690    4.433    68.7    -11.24    22.57, 23.07     0.229       19.4
+ff_cold    low     1.490    3.240    88.7    -10.79    16.56, 16.73     0.585       22.2
+=========  ======  =======  =======  ======  ========  ===============  ==========  ========
+
+The same runs on main read nf 4.341, 4.002, 5.774 and 3.310 dB, S11
+-14.06, -16.24, -14.54 and -11.49 dB and a worst phase of 15.91, 19.69,
+18.54 and 13.38 degrees at tt, ss_cold, ss_hot and ff_cold. So the drawn
+form meets the nf row at every corner, with 0.067 dB to spare at ss_hot, and
+keeps at least 1.9 degrees to the phase row and 0.79 dB to the S11 row
+(ff_cold, untrimmed, where main keeps 1.49 dB).
+
+Margin at ss_hot
+^^^^^^^^^^^^^^^^
+
+An earlier drawing of this form held C_lag at 1.5 pF (a third unit of
+12.3 um) with a 2400 um bypass, and read 4.493 dB at ss_hot, 0.007 dB
+inside the row. The levers are C_lag, whose charge the running mixer
+switches into the TIA inputs, and the bypass, which dropped 19 mV. C_lag
+trades noise against phase at ss_hot at about 0.3 dB and 6 degrees a
+picofarad, so we took the smallest third unit that keeps about 2 degrees
+to the phase row. These what-ifs ran at ss_hot with trim high, as above.
+The first two rows ran on this branch's extraction before the third unit
+was drawn, and the last one on the final extraction with the 8.5 um unit's
+line changed to 12.3 um:
+
+================================================  =======  =======  ================
+Core at ss_hot, trim high (what-if)               vcore V  nf_db    phase, deg
+                                                                    (worst of 20)
+================================================  =======  =======  ================
+C_lag 1.2 pF (two units drawn), bypass 2400 um    1.681    4.403    23.95
+the same, bypass 4800 um                          1.690    4.386
+C_lag 1.35 pF (8.5 um unit in cells.spice alone)  1.690    4.430    23.03
+C_lag 1.35 pF, third unit drawn (chosen)          1.690    4.433    23.07
+C_lag 1.5 pF (12.3 um unit in place of 8.5 um)    1.690    4.481    22.13
+================================================  =======  =======  ================
+
+The doubled bypass gives 0.018 dB. A part of C_lag that switches off with
+trim would not help, because ss_hot, the only corner that trims, is also
+where the phase row is closest, and the untrimmed corners keep their margins
+at 1.35 pF. The drawn third unit
+adds its own wiring on out_n and moves nf by 0.003 dB over the capacitor
+alone.
+
+What is still open
+^^^^^^^^^^^^^^^^^^
+
+No receiver or bench of signoff/rx.toml or signoff/rx_hr.toml wires vcore
+or core_feed yet, and the sensor is not in the receivers, so the form is not
+landed. Only the rows above have been run on this core. The loops, blocker,
+start-up and power rows have not.
+
+The enable inverters keep their 24/12 um. Into the doubled headers and the
+load switches their edges grow from 1.3 ns or less to 1.4 to 2.3 ns (10 to
+90% at tt, ss_cold and ss_hot, a hand-run deck of one inverter and its gate
+load), and gain_step has not been run on them.
 
 CI time
 -------

@@ -475,8 +475,8 @@ doubled banks on a regulated supply were tried as what-ifs and missed too.
 The nearest form found keeps the banks doubled and always on, on a core
 supply fed from vdd through a resistor that the trim bypasses; on main's
 extraction with doubled multipliers it reads 4.14 dB at tt and 4.45 dB at
-ss_hot. Drawn on a branch with its own extraction it reads 4.20 and
-4.49 dB there, and it is not in the receivers yet (design notes, section PVT
+ss_hot. Drawn on a branch with its own extraction it reads 4.18 and
+4.43 dB there, and it is not in the receivers yet (design notes, section PVT
 trim).
 
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
