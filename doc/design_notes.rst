@@ -4179,11 +4179,11 @@ vss          ground
 ===========  ==========================================================
 
 =============  ===========================================  =======================================
-Device         Size                                         Figure
+Device         Size                                         Figure (ngspice op or ac, device alone)
 =============  ===========================================  =======================================
 Rfeed          res_high_po, five strips of 5.73 by 3.12 um  51.1 ohm at ss and 85 C,
                                                             48.9 ohm at ff and -40 C
-Mbypass        pfet_01v8 4800/0.15 um, 96 fingers           drops 10 mV at ss_hot (what-if below)
+Mbypass        pfet_01v8 4800/0.15 um, 96 fingers           drops 10 mV at ss_hot (in the receiver)
 Minv_p/_n      pfet_01v8 4/0.15, nfet_01v8 2/0.15 um        drives Mbypass's gate from trim
 Mdecap         640 nfet_01v8 gates of 10/2 um               100.8 pF at ss, 85 C and 1.45 V
 =============  ===========================================  =======================================
@@ -4261,12 +4261,12 @@ of it from vcore, mA                   16.33    6.43     10.20    26.15
 =====================================  =======  =======  =======  =======
 
 The vss drop is now the worst, because the footers' strap carries the
-doubled banks' current. The resistance-extracted Gm stays 12 to 19% under
-the capacitance-only one, against 8 to 14% on main, and the units' contacts
-take 2 to 4% of it. The bank gates' resistance grows with the taller
-fingers: ir_drop reads 3.27 ohm to the gmn nfets and 19.9 ohm to the gmp
-nfets at tt, before the correction of section Gate resistance of the metal2
-tracks. No simulation holds its noise.
+doubled banks' current. ``make ir_drop CORNER=ss_hot`` at 8a463e2 (main)
+reads 1.55 mV of drop, 16.1% of Gm lost to resistance and 3.02 and
+18.6 ohm to the gmn and gmp nfet gates, against 4.37 mV, 17.9%, 4.23 and
+25.9 ohm here. The gate figures are before the correction of section Gate
+resistance of the metal2 tracks. The taller fingers raise them by about 40%,
+and no simulation holds that noise.
 
 The extracted wiring capacitance of the shared nets (``make wiring``, the
 same tool on main's extraction):
