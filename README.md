@@ -74,23 +74,26 @@ The picture is made by `make layout_png` from the layout that
 `layout/lnta_core.tcl` draws. The 15 Am units sit in the top row beside Rf.
 The 24 gmn and 4 gmp units share the row below it (n6 p n6 p p n6 p n6, a
 dummy at each end of each row), each unit between its footer (below, to vss)
-and its header (above, to vdd), which switch it in and out with its gain
-segment. Each segment's gmn units sit in pairs mirrored about the row centre
-and the switched gmp units at the centre, so that every gain step keeps the
-row's centroid. C_lag (two MIM units) is on the right at the out_n pin, the
+and its header (above, to vcore), which switch it in and out with its gain
+segment. The gm row's units are twice lnta_unit's width and twice as tall,
+on the core supply vcore that core_feed brings from vdd (design notes,
+section Supply form, drawn). Each segment's gmn units sit in pairs mirrored
+about the row centre and the switched gmp units at the centre, so that every
+gain step keeps the row's centroid. C_lag (three MIM units) is on the right at the out_n pin, the
 two serpentines at the bottom are Rbp and Rbn, and the two inverters at the
 top left drive the headers of segments 1 and 2. The four shunt loads at the
 left (a resistor pair and two switches each, gmp, gmn, gmn, gmp from the left)
 stand in for the switched-off units on out_n and out_p, whose buses run on to
-them. vdd and vss run on metal4
-straps with metal5 over them, over the Am row and over the gm row's headers
-(vdd) and footers (vss), fed at both ends from metal5 spines that carry a vdd
-and a vss pin on each side, with a via stack on every source strap of every
-switch. The gm row's gates (gate_n, gate_p) run on metal4 buses below the
+them. vdd, vcore and vss run on metal4
+straps with metal5 over them, over the Am row (vdd and vss) and over the gm
+row's headers (vcore) and footers (vss), fed at both ends from metal5 spines
+that carry a vdd, a vcore and a vss pin on each side, with a via stack on
+every source strap of every switch. The inverters and segment 0's footer
+gates take vdd from the Am row on a metal3 drop. The gm row's gates (gate_n, gate_p) run on metal4 buses below the
 units, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
 buses above them, the segment enables on metal3 lines under the footers and
 over the headers, and Am's gates (rf) on a metal4 bus below the Am row. The
-core's bounding box is 196 by 178 um.
+core's bounding box is 204.8 by 287.0 um (196 by 178 um on main).
 
 ## Results
 
