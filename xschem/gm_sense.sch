@@ -125,7 +125,9 @@ T {en_b drives the ten replica headers, about 4 pF of gate
 (hand estimate), so the last inverter is the widest} 560 -940 0 0 0.25 0.25 {}
 T {replica: two trip-point units and two arrays of four, stepped up and down} 960 -1060 0 0 0.3 0.3 {}
 T {xh and xl sit interleaved in common centroid (h l l h h l l h). Four units a side
-keep the arrays' mismatch at 1.1% of the reading at one sigma (make gm_sense_budget, schematic)} 960 -1020 0 0 0.25 0.25 {}
+keep the arrays' mismatch at 1.3% of the reading at one sigma (make gm_sense_budget, schematic).
+Each group is one instance at its unit count, which the kit's mismatch divides by sqrt(mult),
+so the simulation carries the spread of separate units with a quarter of the devices} 960 -1020 0 0 0.25 0.25 {}
 C {gm_sense_unit.sym} 1000 -900 0 0 {name=xt units=2}
 C {devices/lab_pin.sym} 980 -900 0 0 {name=l25 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 1020 -900 0 1 {name=l26 sig_type=std_logic lab=trip}
@@ -147,7 +149,7 @@ C {devices/lab_pin.sym} 980 -580 0 0 {name=l63 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 980 -620 0 0 {name=l64 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1000 -630 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 -570 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {xt1 and xt2 set trip, the units' own trip point;
+T {xt (two units) sets trip, the units' own trip point;
 their mismatch moves both arrays alike and cancels in out_high - out_low} 1500 -920 0 0 0.25 0.25 {}
 T {gate steps, 0.1 vdd in all} 2060 -1060 0 0 0.3 0.3 {}
 T {one unit strip of ten on each side (W 1, L 30, about 9.9 kohm): gate_high sits
@@ -559,7 +561,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l201 sig_type=std_logic lab=emitter_q2}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {3.4 um pnp. Q1 sits as the 2x2 centre of a 6x6 array with Q2 around it;
+T {3.4 um pnp, one instance a group at m = mult. Q1 sits as the 2x2 centre of a 6x6 array with Q2 around it;
 37.5 uA a device in Q1 keeps it at a tenth of the model's knee current} 960 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 150 0 0 {name=Rp
 W=8
