@@ -1,10 +1,14 @@
 * core_ac: transconductance of the extracted core at 960 MHz, I switches held on
 .include benches/common/held_on.spice
 
-* the mixer, the TIA OTA and the bias mirror stay as their schematics here
+* the mixer, the TIA OTA, the bias mirror and the sensor stay as their schematics here
 .include build/xschem/mixer_quad.spice
 .include build/xschem/tia_ota.spice
 .include build/xschem/bias_mirror.spice
+.include build/xschem/gm_sense.spice
+
+* the sensor held off, as in reception
+.param sense=0
 
 vrf source 0 dc 0 ac 1
 rsource source rf_in 50

@@ -24,6 +24,7 @@ rlo_270 lo_270_drive lo_270 25
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
+xsense_en sense_en vdd 0 sense_enable
 xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
 
 * loop probes between the core's feedback ports and the nodes they close on,
@@ -35,6 +36,7 @@ xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
+xsense sense_en ib_s weak vdd 0 gm_sense
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p
@@ -55,6 +57,15 @@ iinj_cmx_i 0 xtia_i.xota.cmx_load dc 0 ac 0
 iinj_cmx_q 0 xtia_q.xota.cmx_load dc 0 ac 0
 
 .control
+* the sensor's decision at an operating point with sense_en high, then the
+* analysis with sense_en low
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sense=0
+reset
 set wr_vecnames
 set wr_singlescale
 

@@ -71,13 +71,13 @@ def deck_text(name, header, netlist, code=0):
 
     # A later .param wins in ngspice, so the deck's own gain_code=0 and
     # trim=0 would override the header's from --at. Each deck ends with its
-    # mode and trim instead.
+    # mode and trim instead, and with the sensor off, as in reception.
     lines = text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasurementError(f"{DECKS / name}.sp does not end with .end")
     mode = code if name in MODE_DECKS else 0
     trim = trim_state(os.environ.get("SIGNOFF_TRIM"))
-    return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".end"]) + "\n"
+    return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".param sense=0", ".end"]) + "\n"
 
 
 def swept_levels(name):

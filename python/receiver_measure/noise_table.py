@@ -19,10 +19,12 @@ PATH_GROUPS = (
     ("mixer", r"^xrx\.xmix\."),
     ("tia", r"^xrx\.xtia_[iq]\."),
     ("bias", r"^xrx\.xbias\."),
+    ("sensor", r"^xrx\.xsense\."),
     ("lo_drivers", r"^(xlo\.)?rlo_\d+$"),
 )
-NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
-OPTIONAL_GROUPS = ("dummy", "switches")
+NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "bias", "sensor",
+                "lo_drivers")
+OPTIONAL_GROUPS = ("dummy", "switches", "sensor")
 
 # lnta_rx_hr: four path TIAs, the recombiner, and the LO drivers inside lo_oct
 HR_PATH_GROUPS = (
@@ -31,10 +33,11 @@ HR_PATH_GROUPS = (
     ("tia", r"^xrx\.xtia_\d+\."),
     ("recombiner", r"^xrx\.xcomb\."),
     ("bias", r"^xrx\.xbias\."),
+    ("sensor", r"^xrx\.xsense\."),
     ("lo_drivers", r"^xlo\.rlo_\d+$"),
 )
 HR_NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "recombiner", "bias",
-                   "lo_drivers")
+                   "sensor", "lo_drivers")
 
 
 @dataclass(frozen=True)
