@@ -35,7 +35,15 @@ xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 vsense_window sense_window 0 pwl(0 0 {t_release} 0 {t_release + 200p} {vdd} {t_sample} {vdd} {t_sample + 200p} 0)
 vsense_op sense_drive sense_window dc {sense*vdd}
 rsense_en sense_drive sense_en 500
-vsample sample 0 pwl(0 0 {t_sample} 0 {t_sample + 200p} {vdd})
+
+* The window's corners and the register's events are breakpoints, and each
+* restarts the time grid at another phase of the LO. The last corner of
+* vsample, at 700 ns (a whole number of maximum steps from t = 0, after every
+* event of the window), puts the grid back where the supply ramp's end leaves
+* it, which is the grid that the step was checked on. Without it the mixer
+* currents of lnta_rx_hr's rx_tran moved by up to 0.3% at tt.
+.param t_align=700n
+vsample sample 0 pwl(0 0 {t_sample} 0 {t_sample + 200p} {vdd} {t_align} {vdd})
 alogic [weak sample] [weak_d sample_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aregister weak_d sample_d null null trim_d null trim_register

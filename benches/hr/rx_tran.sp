@@ -41,7 +41,15 @@ xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 vsense_window sense_window 0 pwl(0 0 {t_release} 0 {t_release + 200p} {vdd} {t_sample} {vdd} {t_sample + 200p} 0)
 vsense_op sense_drive sense_window dc {sense*vdd}
 rsense_en sense_drive sense_en 500
-vsample sample 0 pwl(0 0 {t_sample} 0 {t_sample + 200p} {vdd})
+
+* The window's corners and the register's events are breakpoints, and each
+* restarts the time grid at another phase of the LO. The last corner of
+* vsample, at 700 ns (a whole number of maximum steps from t = 0, after every
+* event of the window), puts the grid back where the supply ramp's end leaves
+* it, which is the grid that the step was checked on. Without it the mixer
+* currents of lnta_rx_hr's rx_tran moved by up to 0.3% at tt.
+.param t_align=700n
+vsample sample 0 pwl(0 0 {t_sample} 0 {t_sample + 200p} {vdd} {t_align} {vdd})
 alogic [weak sample] [weak_d sample_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aregister weak_d sample_d null null trim_d null trim_register
@@ -64,9 +72,12 @@ cload_qn bb_qn 0 2p
 * LO slot sees the same grid, which keeps the phases' numerical errors
 * alike. The 64th reads hr3_db and hr5_db within 0.41 dB of a 96th with
 * trtol = 14 at every corner, and a 48th missed that by up to 0.89 dB
-* (Design notes, section CI time). The run ends at 1.8 us and is measured
-* over its last microsecond. An end at 1.7 us left out_p's tail in the
-* window at ss_hot, and hr5_db fell to 47 dB there.
+* (Design notes, section CI time). The run is measured over its last
+* microsecond. An end at 1.7 us left out_p's tail in the window at ss_hot,
+* and hr5_db fell to 47 dB there. The sense window then moved the bias
+* mirror's outputs, whose tail still stood in a window from 0.8 us (HR3 55.4
+* and HR5 54.4 dB at tt against 61.0 and 62.6 dB without the sensor), so the
+* run ends at 2.0 us.
 .control
 * the operating point's decision at the steady supply, which the start must reach too
 op
@@ -86,7 +97,7 @@ set wr_vecnames
 set wr_singlescale
 
 option trtol=100
-tran 20p 1.8u 0 16.276041666667p
+tran 20p 2.0u 0 16.276041666667p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n) v(trim) v(sense_en)
 .endc
 .end
