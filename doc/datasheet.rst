@@ -476,12 +476,12 @@ Trim sensor
 
 gm_sense tells gain_control whether the bank units are weak, and the logic
 takes its decision into its trim register. The cell stands on its own with
-its testbench and rows: the trim groups that the register is meant to switch
-in are not part of the core yet (design notes, section PVT trim), so neither
-receiver carries the sensor, both run untrimmed at every point, and the
-noise row at ss_hot stays open. The figures below are from the gm_sense
-testbench on the schematic (``signoff sim signoff/rx.toml gm_sense`` and
-``make gm_sense_points``).
+its testbench and rows. Both receivers carry it and put its decision on
+their trim pin, but the trim groups that the register is meant to switch in
+are not part of the core yet (design notes, section PVT trim), so both run
+untrimmed at every point, and the noise row at ss_hot stays open. The
+figures below are from the gm_sense testbench on the schematic (``signoff
+sim signoff/rx.toml gm_sense`` and ``make gm_sense_points``).
 
 .. list-table::
    :header-rows: 1
@@ -533,14 +533,16 @@ The figures are from one run of ``make trim_map`` with its simulations at
 commit 2de57ff, which later commits leave unchanged, on the schematic blocks
 with the extracted core (merged fingers): nf from rf_noise, S11 and
 Gm from rf_ac, and the phase and gain imbalance from rf_balance's nominal
-circuit, with no mismatch sample. The sensor's columns come from the gm_sense
-testbench at the same points (schematic). Neither receiver carries the
-sensor, so both tables take them from lnta_rx's run. The reading is the
-figure that the sensor decides on (weak under 7.64 uS/K), and the unit's
-gm/T is that of the unit bench's device pair at the point. The points are
-in falling reading, and a point's name gives its process, supply and
-temperature (m40 for -40 C) unless it is a locked corner. A figure marked
-missed misses its row, and every other figure meets it.
+circuit, with no mismatch sample. The sensor's columns come from the
+gm_sense testbench at the same points (schematic). At 2de57ff neither
+receiver carried the sensor, so both tables take them from lnta_rx's run.
+Both receivers now carry it, and the next run of ``make trim_map`` adds a
+trim column with each receiver's own decision, which has not been run yet.
+The reading is the figure that the sensor decides on (weak under 7.64 uS/K),
+and the unit's gm/T is that of the unit bench's device pair at the point.
+The points are in falling reading, and a point's name gives its process,
+supply and temperature (m40 for -40 C) unless it is a locked corner. A
+figure marked missed misses its row, and every other figure meets it.
 
 lnta_rx untrimmed, imbalance of the nominal circuit (no mismatch sample):
 

@@ -1222,26 +1222,32 @@ Threshold
   ib at 18 and 22 uA moves the reading by +0.08 and -0.07%.
 
 The error budget at tt, each part's mismatch alone on copies of the 20
-samples, as 3 sigma of the reading (``make gm_sense_budget``):
+samples, as 3 sigma of the reading (``make gm_sense_budget``). The sensor has
+been a netlist of merged instances since it went into the receivers (The
+sensor in the receivers, below), so the draws of these samples are not those
+of the first cut, whose figures stand beside them:
 
-========================================================  =======
-Part                                                      3 sigma
-========================================================  =======
-replica arrays                                            3.20%
-PTAT pfets, OTA loads and comparator pair (pfet lvt)      2.76%
-OTA input pair (nfet lvt)                                 1.48%
-nfet mirrors and comparator load                          1.20%
-step dividers and Rp                                      0.92%
-pfet mirror and bias                                      0.83%
-PTAT pnp                                                  0.15%
-root sum of squares                                       4.80%
-every part at once, the same 20 samples                   4.19%
-========================================================  =======
+========================================================  =======  =========
+Part                                                      3 sigma  first cut
+========================================================  =======  =========
+replica arrays                                            3.91%    3.20%
+PTAT pfets, OTA loads and comparator pair (pfet lvt)      2.22%    2.76%
+OTA input pair (nfet lvt)                                 1.39%    1.48%
+nfet mirrors and comparator load                          1.42%    1.20%
+step dividers and Rp                                      1.19%    0.92%
+pfet mirror and bias                                      0.73%    0.83%
+PTAT pnp                                                  0.10%    0.15%
+root sum of squares                                       5.12%    4.80%
+every part at once, the same 20 samples                   4.71%    4.19%
+========================================================  =======  =========
 
-The row gm_sense_spread judges the last line (sigma/mean 1.40% against
-3.33%). Over the 20 samples the margin reads +24.3 to +30.1% at tt, -14.0 to
--9.3% at ss_hot and -11.2 to -6.8% at tt, 1.7 V and 85 C, so tt never trims
-and both others always do.
+The row gm_sense_spread judges the last line (sigma/mean 1.57% against
+3.33%). Over the 20 samples the margin reads +25.0 to +32.3% at tt, -13.4 to
+-8.0% at ss_hot and -10.6 to -5.5% at tt, 1.7 V and 85 C, so tt never trims
+and both others always do. Twenty samples give the spread to about 16%. A
+run of 100 samples at tt (``signoff sim signoff/rx.toml gm_sense --corner tt
+--samples 100``) reads sigma/mean 1.83%, or 5.5% at 3 sigma, against 2.10% for
+the first cut's netlist over its own 100 samples.
 
 The sixteen points (``make gm_sense_points``, nominal). The margin is the
 arrays' current over the injections, less one, and the threshold column is
@@ -4079,38 +4085,180 @@ a little from 50 ohm for the points just above it.
 The sensor in the receivers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sensed state was built and run once and then taken out again. Both
-receivers carried gm_sense, fed from bias_mirror's ib_s, with sense_en and
-weak as pins, and every receiver bench first ran an operating point with
-sense_en high, printed the sensor's decision and its comparator input, and
-then ran its analysis with sense_en low. The starts ran the chip's sequence
-(reset released 50 ns after the ramp, sense_en for 12 cycles, and weak taken
-into an XSPICE flip-flop that stood for the trim register) and failed where
-their decision differed from the operating point's. In the clean-clone run
-of b5c3a59 every row that main meets was met, the noise figures within
-0.002 dB of main's, and the decision was 1 at ss_hot and 0 at tt, ss_cold
-and ff_cold in every bench and start that carried the sensor, in each of
-rf_balance's 20 samples too. The worst start settled at 1.06 us (ss_hot,
-with the window) against 1.04 us on main. But the sensor's 152 devices,
-70 of them MOSFETs and 8 pnp, about double the transistors of every receiver
-simulation, and that run took 205 CPU-minutes against CI's 200, for a
-decision that no circuit used. The sensor therefore stays in its own
-testbench until the trim groups land. The starts' bridges also need
-``set xtrtol=100``, because XSPICE lowers trtol to 1 for the whole circuit
-once any A device is in it, which made rx_tran at ss_hot about three times
-slower.
+Both receivers carry gm_sense, fed from ib_s of their bias mirror, and have
+three pins for it after seg_en_1:
 
-Hand runs of ``signoff sim`` at tt, side by side on the shared machine, put
-the cost on the transients: rx_tran took 381 s of CPU on 890ddd7 and 583 s
-with the sensor, sense window and trim register of b5c3a59, and rf_noise
-139 s against 231 s, whose running transient carries the sensor too. Run
-alone from copies of the two rf_noise run folders, ngspice took 115 s and
-147 s. Of the sensor's devices, 36 are pnp units in two parallel groups and 10 are
-replica units in three parallel groups, so the sensed state needs a sensor
-that simulates as few devices before it can fit CI. The kit's pnp
-subcircuit divides its mismatch by the square root of its mult parameter,
-so one instance with mult and m at 32 carries the spread of 32 units in
-parallel.
+==========  =========  ===================================================
+Pin         Direction  Description
+==========  =========  ===================================================
+sense_en    input      gain_control's sense window, which powers the sensor
+weak        output     the sensor's decision, into gain_control's weak
+trim        input      gain_control's trim register; it reaches no circuit
+                       inside the receiver yet, and the TIAs' own trim
+                       pins stay at vss
+==========  =========  ===================================================
+
+So lnta_rx is ``rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn
+seg_en_0 seg_en_1 sense_en weak trim ibias vdd vss``, and lnta_rx_hr has the
+same pins with its eight LO phases. The trim pin is the input that core_feed
+will take.
+
+Every receiver bench first finds an operating point with sense_en high
+(``sense=1`` in benches/common/gain_enables.spice). It prints the decision
+as trim and the comparator's input (out_high - out_low) as sense_compare_mv,
+puts the decision on the receiver's trim pin through ``sensed_trim``, and
+runs its analysis with sense_en low. The decks that build the receiver from
+its blocks (loops, power_split, supply_leads, linear_tones and cm_patterns)
+carry the sensor and print the decision too, and have no trim pin. core_ac
+and the model's decks run with the sensor off and trim low, as in reception.
+No bench takes trim from its corner's name.
+
+The starts run the chip's sequence. Reset is released 50 ns after the ramp,
+sense_en is high for 12 cycles of the 26 MHz clock, and an XSPICE flip-flop
+that stands for the trim register takes weak at the window's last edge and
+drives the trim pin through 500 ohm. That holds for both starts of lnta_rx's
+rx_tran and for rx_tran and rx_preset of lnta_rx_hr. Each start deck first
+runs an operating point with sense_en high at the steady supply and prints
+it as trim_op, and the post (``receiver_measure.trim_decision``) fails when
+a start's register differs from it, when sense_en never rose, or when it is
+still high at the end. The starts need ``set xtrtol=100``, because XSPICE
+lowers trtol to 1 for the whole circuit once any A device is in it.
+gain_step takes weak from the receiver into the co-simulated gain_control
+and drives the trim pin from its trim output, and its post prints trim and
+the comparator's input at the window's last point. The trim map prints the
+receiver's own decision from rf_noise, rf_ac and rf_balance beside the
+sensor bench's weak (The trim map, below).
+
+Merged instances
+  The sensor now simulates one instance for each group of parallel devices.
+  The kit's MOSFET subcircuits (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+  pfet_01v8_lvt) divide their threshold mismatch by sqrt(l w mult), and the
+  pnp subcircuit divides its bf and is mismatch by sqrt(mult). So one
+  instance with mult and m both at N has the spread of N units in parallel,
+  while m alone would give all N one unit's draw. gm_sense_unit takes a
+  ``units`` parameter into mult of its four devices, which the kit's symbols
+  also write as m. The trip pair is xt at units=2, the arrays are xh and xl
+  at units=4, and the pnp are Q1 at m=4 and Q2 at m=32. The nominal circuit
+  is unchanged (at tt the reading is 9.7408 uS/K and the threshold
+  7.6428 uS/K before and after), and the sensor's rows and its error budget
+  were run again on the merged netlist (section gm/T sensor).
+
+  ===========================  =========  ======
+  Kit instances in gm_sense    first cut  merged
+  ===========================  =========  ======
+  MOSFETs                      85         57
+  pnp_05v5                     36         2
+  res_high_po                  21         21
+  all                          142        80
+  ===========================  =========  ======
+
+What the sensor costs
+  A first sensed state with the first cut's netlist (b5c3a59) ran once in a
+  clean clone, met every row that main meets and took CI to 205
+  CPU-minutes, and was taken out again. An off MOSFET costs ngspice as much
+  as an on one. Over 0.3 us of
+  rf_noise's running transient at tt (a copy of the run folder, ngspice
+  alone), the receiver took 47,299 iterations and 13,832 time points without
+  the sensor and 47,344 and 13,832 with it, so the sensor adds no steps, only
+  its device evaluations. The same copy over 0.1 us, one change at a time:
+
+  ===============================================  =======  ============
+  0.1 us of rf_noise's running transient, tt       CPU, s   load time, s
+  ===============================================  =======  ============
+  no sensor                                        8.65     5.73
+  the first cut's sensor (142 instances)           13.81    9.02
+  merged sensor (80 instances)                     13.06    8.49
+  merged, res_high_po as plain resistors           12.45
+  merged, no pnp                                   13.13
+  merged, ``option bypass=1`` before the tran      9.05     5.42
+  no sensor, ``option bypass=1``                   7.62     4.73
+  ===============================================  =======  ============
+
+  The sensor's 57 MOSFETs therefore set its cost. The merge removed the pnp
+  and two thirds of the replica's devices but only 15% of the cost. With
+  sense_en low every node of the sensor moves by less than 0.2 nV over that
+  transient, so its nodes are already quiet, and holding more of them at a
+  rail saves nothing while ngspice bypasses no device. Removing the
+  divider's top switch Mdivp, which parks the divider, trip and both gate
+  lines at vdd and saves a device, moved the threshold to 7.629 uS/K, so it
+  was not kept.
+
+  Device bypass is what turns quiet nodes into saved time. With ``option
+  bypass=1`` before rf_noise's transient, ngspice alone took 133 s for the
+  whole deck at tt, against about 165 s without it (the 208 s of the
+  ``signoff sim`` call less its check of the core), but nf_db moved from
+  4.341 to 4.361 dB and the running
+  conversion gain from 23.95 to 23.90 dB, because the receiver's own devices
+  are bypassed as well. It is a choice for every deck, not for the sensor,
+  and was not taken.
+
+CPU time at tt
+  User plus system CPU time of ``signoff sim CONFIG BENCH --corner tt``
+  from ``/usr/bin/time``, each run beside one to five other simulations on
+  the 8-core machine, so the figures scatter by about 10%. Each includes
+  about 40 s for the check of the extracted core. main is 8a463e2, run from a
+  worktree of its own on the same machine.
+
+  ===========================  ==============  ======  =======  =====
+  Run at tt                    main (8a463e2)  sensed  added    ratio
+                               s               s       s        less
+                                                                check
+  ===========================  ==============  ======  =======  =====
+  lnta_rx, rx_tran             432             580     +148     1.38
+  lnta_rx, rf_noise            161             210     +49      1.40
+  lnta_rx, gain_step           502             736     +234     1.51
+  lnta_rx_hr, rx_tran, 1.8 us  419             537     +118     1.31
+  lnta_rx_hr, rx_tran, 2.0 us                  482
+  lnta_rx_hr, rf_noise         275             387     +112     1.48
+  ===========================  ==============  ======  =======  =====
+
+  lnta_rx_hr's rx_tran now ends at 2.0 us rather than 1.8 us. The sense
+  window moves the outputs of bias_mirror_hr, which feeds the sensor's ib,
+  and their tail still stood in a measured window from 0.8 us: HR3 read
+  55.4 dB and HR5 54.4 dB at tt, against 61.0 and 62.6 dB on main, with the
+  baseband outputs 0.15 mV off main's over 0.8 to 1.0 us and within 0.1 uV
+  of them after 1.0 us. With the run at 2.0 us they read 60.9 and 64.0 dB.
+  Its 482 s in the table came from a later hour with fewer simulations
+  beside it, which shows how far the figures scatter. The estimate below
+  takes the run at 1.8 us and scales its transient by 2.0/1.8.
+
+  The starts also put a last breakpoint at 700 ns, a whole number of
+  maximum steps from t = 0, after the window's corners and the register's
+  events. Each breakpoint restarts the time grid at another phase of the LO,
+  and without it the mixer currents of lnta_rx_hr's rx_tran moved by up to
+  0.34% against main's. With it they agree within 0.03%, and lnta_rx's
+  conversion gain at tt reads 31.075 dB as on main.
+
+  With the ratios above (less the check), the after column of Where the
+  CPU goes (section CI time) gives about 53 CPU-minutes more for CI: gain_step
+  16, lnta_rx's rx_tran 8.7, rf_noise 3.5, lnta_rx_hr's rx_tran 12.5,
+  rf_noise 6.3 and rx_preset (taken at rx_tran's ratio) 2.9, and about 3 for the
+  short benches, which were not measured on main. The sensed state may add about 10, so it does not fit CI
+  yet. This is an estimate from runs at tt, not a CI run. Fitting it needs a
+  sensor of far fewer MOSFETs than this form allows, or device bypass in the
+  transients once its effect on the receiver's figures has been checked.
+
+Decisions
+  Every receiver bench run at tt printed trim = 0, and so did every one of
+  rf_balance's 20 samples on both receivers. The starts' registers agreed
+  with their operating points (trim_op = 0, trim = 0), and gain_step's
+  co-simulated register read 0. rx_tran of lnta_rx at ss_hot read
+  trim_op = 1 and trim = 1.
+
+  The benches run at tt on this branch with ``signoff sim`` were, of
+  signoff/rx.toml: rx_tran, gain_step, rf_ac, rf_balance, rf_noise,
+  rf_blocker, loops, model, gain_logic, gain_flow, gm_sense, unit, bb_noise,
+  power_split, supply_leads, rx_hr_op, hr_loops, hr_noise, mixer_ron,
+  lo_oct_edges, hr_commutation, lnta_tones, clocked_blocker, compression and
+  clocked_tone. Of signoff/rx_hr.toml: rx_tran, rf_noise, rx_preset, rf_ac,
+  rf_balance, rf_blocker, loops, cm_patterns, hr_weights, model and
+  power_split. Every row of these runs that main meets was met. The misses
+  are main's own: loops' tia_first_stage_cm_margin (35.4 degrees), rx_tran's
+  startup_cm_excursion (0.998 us at tt, 1.131 us at ss_hot) and the stretch
+  row nf_typical. held_tones, linear_tones, twotone and hr_blocker of
+  signoff/rx.toml were stopped after their operating points, where each
+  printed trim = 0. hr_blocker and twotone of signoff/rx_hr.toml, both
+  clocked_noise_gain records and make trim_map were not run.
 
 The trim map
 ~~~~~~~~~~~~

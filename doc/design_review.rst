@@ -455,9 +455,9 @@ landed on lnta_rx. One reader took the plan's trim from the specification,
 the plan and the landed netlists, by hand calculation, and a second reader
 took the revised trim with the work order (R42 to R49). R24 to R32, R36 and
 R41 come from that round and from the plan's own what-ifs. The trim groups of
-the core are not landed, and neither is the sensor in the receivers (design
-notes, section PVT trim), so the rows that judge the trimmed state are not
-covered yet, and this table says so.
+the core are not landed, and the sensor's decision in the receivers drives no
+circuit yet (design notes, section PVT trim), so the rows that judge the
+trimmed state are not covered yet, and this table says so.
 
 .. list-table::
    :header-rows: 1
@@ -566,8 +566,8 @@ covered yet, and this table says so.
      - Two replica units can't resolve the threshold (about 14% a sigma).
      - serious
      - Replica arrays; an error budget of about 10% at 3 sigma.
-     - Row gm_sense_spread (sigma/mean 1.40% against 3.33%) and
-       ``make gm_sense_budget`` (4.2% at 3 sigma).
+     - Row gm_sense_spread (sigma/mean 1.57% against 3.33%) and
+       ``make gm_sense_budget`` (4.7% at 3 sigma).
    * - R44
      - An absolute resistor value moves the threshold by about 14%.
      - serious

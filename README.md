@@ -51,15 +51,16 @@ out_n -|C_on|- mix_n --+ lo_0 ... lo_315     +--> tia_hr (path 90)  --> v90  --+
 ibias (20 uA) --> bias_mirror_hr --> a tail reference for each TIA, vcm = VDD/3
 ```
 
-lnta_rx_hr keeps the core, its couplers and its gain-step pins, and drives an
-eight-phase 12.5% mixer (mixer_oct, 16 switches of mixer_quad's size), four
-path TIAs (tia_hr on tia_ota_hr, each biased from its own bias_mirror_hr
-output) and a passive recombiner of res_high_po units (hr_comb), which forms
-I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135. With these weights
-the 3rd and 5th harmonics of the eight-phase LO cancel, and the 7th and 9th
-remain. A dummy branch across the outputs of paths 0 and 90 gives every TIA
-the same load. The four TIAs take half the first-stage current of lnta_rx's,
-so that the power row holds.
+lnta_rx_hr keeps the core, its couplers, its gain-step pins and the sensor
+with its sense_en, weak and trim pins, and drives an eight-phase 12.5% mixer
+(mixer_oct, 16 switches of mixer_quad's size), four path TIAs (tia_hr on
+tia_ota_hr, each biased from its own bias_mirror_hr output) and a passive
+recombiner of res_high_po units (hr_comb), which forms I = sqrt2 v0 + v45 -
+v135 and Q = sqrt2 v90 + v45 + v135. With these weights the 3rd and 5th
+harmonics of the eight-phase LO cancel, and the 7th and 9th remain. A dummy
+branch across the outputs of paths 0 and 90 gives every TIA the same load.
+The four TIAs take half the first-stage current of lnta_rx's, so that the
+power row holds.
 
 ## The drawn core
 
@@ -294,6 +295,9 @@ The receiver is the SPICE subcircuit `lnta_rx` in `spice/lnta_rx.spice`.
 | lo_0, lo_90, lo_180, lo_270 | input | 25% LO phases from 0 V to the LO driver supply; lo_k is lo_0 delayed by k/360 of the LO period |
 | bb_ip, bb_in, bb_qp, bb_qn | output | baseband I and Q at a common mode of VDD/3, each loaded by 2 pF in the testbenches |
 | seg_en_0, seg_en_1 | input | gain segment enables from gain_control, 0 V or vdd (both at vdd for full gain) |
+| sense_en | input | gain_control's sense window, which powers the gm/T sensor `gm_sense` inside the receiver |
+| weak | output | the sensor's decision, into gain_control's weak input |
+| trim | input | gain_control's trim register; no circuit of the receiver takes it yet |
 | ibias | input | 20 uA into the pin |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -372,7 +376,9 @@ weighs against copies of a PTAT current from the delta-Vbe of kit pnp
 devices. weak is high while the replica is under the threshold, 7.64 uS/K a
 unit at tt (doc/design_notes.rst, section gm/T sensor, has the threshold's
 dependence, the error budget and the sixteen points). It draws leakage only
-while sense_en is low.
+while sense_en is low. Both receivers carry it behind their sense_en and
+weak pins, and every receiver testbench takes its decision at an operating
+point with sense_en high.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -466,11 +472,12 @@ and the TIAs have their trimmed state (a switched R_F strip and C_F part, and
 a stepped output stage) with trim held low in both receivers. The trim
 groups of the core are not in it: drawn as full twins of the gain segments,
 their off state raised the noise at tt to 4.50 to 4.78 dB and took S11 at
-ss_hot, trimmed, to -9.8 dB (design notes, section PVT trim). The sensor is
-not in the receivers yet either, because it doubles the transistors that
-every receiver simulation carries for a decision that nothing uses until the
-trim groups land. Both receivers therefore run untrimmed at every point, and
-the noise row at ss_hot stays open on both. Twin groups behind switches and
+ss_hot, trimmed, to -9.8 dB (design notes, section PVT trim). Both
+receivers carry the sensor, and every receiver testbench drives the new trim
+pin from the sensor's decision, but no circuit takes trim yet, and the
+sensor's devices add 38 to 51% to the CPU time of the receivers' transients.
+Both receivers therefore run untrimmed at every point, and the noise row at
+ss_hot stays open on both. Twin groups behind switches and
 doubled banks on a regulated supply were tried as what-ifs and missed too.
 The nearest form found keeps the banks doubled and always on, on a core
 supply fed from vdd through a resistor that the trim bypasses; on main's
