@@ -4,14 +4,10 @@
 .include benches/common/gain_enables.spice
 .include benches/common/lo_quad.spice
 
-* the mixer, the TIA OTA, the bias mirror and the sensor stay as their schematics here
+* the mixer, the TIA OTA and the bias mirror stay as their schematics here
 .include build/xschem/mixer_quad.spice
 .include build/xschem/tia_ota.spice
 .include build/xschem/bias_mirror.spice
-.include build/xschem/gm_sense.spice
-
-* the sensor held off, as in reception
-.param sense=0
 
 * lnta_rx with the core's vcore brought out. The core is judged alone, so
 * vcore comes from an ideal source at the supply, which is core_feed's

@@ -25,7 +25,10 @@ rlo_270 lo_270_drive lo_270 25
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xsense_en sense_en vdd 0 sense_enable
-xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed core_trim vdd vcore 0 core_feed
+* core_feed's trim from the operating point's decision
+xtrim core_trim vdd 0 trim_level
 
 * loop probes between the core's feedback ports and the nodes they close on,
 * each with its p pin on the driver side
@@ -64,6 +67,7 @@ let sensed = v(weak) gt 0.5*v(vdd)
 let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
 echo "sense_compare_mv = $&sense_compare_mv"
 echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
 alterparam sense=0
 reset
 set wr_vecnames

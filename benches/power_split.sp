@@ -24,7 +24,10 @@ rsource source rf_in 50
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xsense_en sense_en vdd 0 sense_enable
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 vcore lnta_core
+xfeed trim vdd_core vcore 0 core_feed
+* core_feed's trim from the operating point's decision
+xtrim trim vdd_core 0 trim_level
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd_tia_i 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd_tia_q 0 tia
@@ -49,6 +52,7 @@ let sensed = v(weak) gt 0.5*v(vdd)
 let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
 echo "sense_compare_mv = $&sense_compare_mv"
 echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
 alterparam sense=0
 reset
 op

@@ -19,7 +19,10 @@ rsource source rf_in 50
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xsense_en sense_en vdd 0 sense_enable
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed core_trim vdd vcore 0 core_feed
+* core_feed's trim from the operating point's decision
+xtrim core_trim vdd 0 trim_level
 rswitch_p mix_p i_p 14.2
 rswitch_n mix_n i_n 14.2
 xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd 0 tia
@@ -40,6 +43,7 @@ let sensed = v(weak) gt 0.5*v(vdd)
 let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
 echo "sense_compare_mv = $&sense_compare_mv"
 echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
 alterparam sense=0
 reset
 save v(source) v(rf_in) v(mix_p) v(mix_n) v.xcpl.vmix_p#branch v.xcpl.vmix_n#branch

@@ -26,7 +26,10 @@ rsource source rf_in 50
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xsense_en sense_en vdd 0 sense_enable
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 vcore lnta_core
+xfeed trim vdd_core vcore 0 core_feed
+* core_feed's trim from the operating point's decision
+xtrim trim vdd_core 0 trim_level
 xmix mix_p mix_n lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 p0_p p0_n p45_p p45_n p90_p p90_n p135_p p135_n 0 mixer_oct
 xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 0 vdd_tia_0 0 tia_hr
 xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 0 vdd_tia_45 0 tia_hr
@@ -56,6 +59,7 @@ let sensed = v(weak) gt 0.5*v(vdd)
 let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
 echo "sense_compare_mv = $&sense_compare_mv"
 echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
 alterparam sense=0
 reset
 op
