@@ -29,8 +29,8 @@ xfeed trim vdd_core vcore 0 core_feed
 * core_feed's trim from the operating point's decision
 xtrim trim vdd_core 0 trim_level
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd_tia_i 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd_tia_q 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd_tia_i 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd_tia_q 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd_bias 0 bias_mirror
 xsense sense_en ib_s weak vdd_bias 0 gm_sense
 

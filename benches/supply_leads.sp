@@ -45,8 +45,8 @@ xfeed trim vdd vcore vss core_feed
 xtrim trim vdd vss trim_level
 vam_probe rf_fb rf 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i vss vdd vss tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q vss vdd vss tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd vss tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd vss tia
 xbias ibias ib_i ib_q ib_s vcm vdd vss bias_mirror
 xsense sense_en ib_s weak vdd vss gm_sense
 

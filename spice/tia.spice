@@ -8,7 +8,7 @@
 * conversion gain's step, not Gm's: banks x2 with Am 15 at ss_hot take
 * rx_tran from 29.48 to 28.14 dB at 2 (what-if on the extracted core), so
 * it is 1.7, which reads 29.57 dB. Set it again from rx_tran for another trim.
-.subckt tia inp inn outp outn vcm ib trim vdd vss trim_ratio=1.7
+.subckt tia inp inn outp outn vcm ib trim vdd vss trim_ratio=1.02
 * OTA input probes; the noise benches drive them as the OTA's input noise voltage
 Vin_probe_p inp ota_p 0
 Vin_probe_n inn ota_n 0

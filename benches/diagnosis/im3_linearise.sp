@@ -30,8 +30,8 @@ xout out_n_rx out_p_rx cop con 0 rx_output_couplers
 rbias_p out_p_rx 0 1meg
 rbias_n out_n_rx 0 1meg
 xmix cop con 0 0 0 0 i_p i_n q_p q_n 0 mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i core_trim vdd 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q core_trim vdd 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p

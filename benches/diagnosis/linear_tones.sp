@@ -25,8 +25,8 @@ xfeed core_trim vdd vcore 0 core_feed
 xtrim core_trim vdd 0 trim_level
 rswitch_p mix_p i_p 14.2
 rswitch_n mix_n i_n 14.2
-xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i core_trim vdd 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q core_trim vdd 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
 xsense sense_en ib_s weak vdd 0 gm_sense
 

@@ -7,9 +7,10 @@
 * The blocks are joined here as lnta_rx_hr joins them, so that the Am loop's
 * and the banks' probe nodes (rf, gate_n, gate_p) can take an injected current.
 vdd vdd 0 {vdd}
-* the TIAs' trim, held low; --at trim=1 runs them trimmed
+* the trim on core_feed and the TIAs, from the operating point's decision;
+* --at trim=1 runs them trimmed
 .param trim=0
-vtrim trim 0 {trim*vdd}
+vtrim trim 0 {max(trim, sensed_trim)*vdd}
 iref vdd ibias 20u
 vrf source 0 dc 0 ac 0
 rsource source rf_in 50
@@ -29,9 +30,7 @@ xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 xsense_en sense_en vdd 0 sense_enable
 xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
-xfeed core_trim vdd vcore 0 core_feed
-* core_feed's trim from the operating point's decision
-xtrim core_trim vdd 0 trim_level
+xfeed trim vdd vcore 0 core_feed
 
 * loop probes between the core's feedback ports and the nodes they close on,
 * each with its p pin on the driver side

@@ -76,7 +76,8 @@ def deck_text(name, header, netlist, code=0, sensed_trim=0):
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasurementError(f"{DECKS / name}.sp does not end with .end")
     mode = code if name in MODE_DECKS else 0
-    trim = trim_state(os.environ.get("SIGNOFF_TRIM"))
+    # the TIAs take the sensed trim as the receiver's do, or trim=1 from --at
+    trim = trim_state(os.environ.get("SIGNOFF_TRIM")) or sensed_trim
     return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".param sense=0",
                                    f".param sensed_trim={sensed_trim}", ".end"]) + "\n"
 
@@ -163,9 +164,9 @@ def swept_tia_deck(text, currents):
     return text, levels
 
 
-def judged_tia_deck(name, header, netlist, judged_current):
+def judged_tia_deck(name, header, netlist, judged_current, sensed_trim=0):
     """A TIA tone deck swept over TIA_TONE_FRACTIONS of the judged level's current per tone."""
-    return swept_tia_deck(deck_text(name, header, netlist),
+    return swept_tia_deck(deck_text(name, header, netlist, sensed_trim=sensed_trim),
                           [fraction * judged_current for fraction in TIA_TONE_FRACTIONS])
 
 
@@ -269,7 +270,7 @@ def figures(folder, header, netlist, supply, code=0):
     model_gm, receiver_gm = held_on_gm(folder)
 
     judged_current = fit.channel_tone_current(model_gm, lnta, JUDGED_LEVEL_DBM)
-    text, tone_levels = judged_tia_deck("tia_tran", header, netlist, judged_current)
+    text, tone_levels = judged_tia_deck("tia_tran", header, netlist, judged_current, trim)
     simulate("tia_tran", folder, header, netlist, text=text)
     tia.c3 = fit_tia_tones(folder, tone_levels)
     write_parameters(folder, lnta, mixer, tia, model_gm)

@@ -67,7 +67,7 @@ def figures(folder, header, netlist, supply, code=0):
     model_gm, receiver_gm = bench.held_on_gm(folder)
 
     judged_current = fit.path_tone_current(model_gm, lnta, bench.JUDGED_LEVEL_DBM)
-    text, tone_levels = bench.judged_tia_deck("hr_tia_tran", header, netlist, judged_current)
+    text, tone_levels = bench.judged_tia_deck("hr_tia_tran", header, netlist, judged_current, trim)
     bench.simulate("hr_tia_tran", folder, header, netlist, text=text)
     fit_path_distortion(folder, tias, tone_levels)
     write_parameters(folder, lnta, mixer, tias, comb, model_gm)
