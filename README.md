@@ -300,7 +300,7 @@ The receiver is the SPICE subcircuit `lnta_rx` in `spice/lnta_rx.spice`.
 | seg_en_0, seg_en_1 | input | gain segment enables from gain_control, 0 V or vdd (both at vdd for full gain) |
 | sense_en | input | gain_control's sense window, which powers the gm/T sensor `gm_sense` inside the receiver |
 | weak | output | the sensor's decision, into gain_control's weak input |
-| trim | input | gain_control's trim register; no circuit of the receiver takes it yet |
+| trim | input | gain_control's trim register: high bypasses core_feed's resistor and steps the TIAs' R_F down |
 | ibias | input | 20 uA into the pin |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -467,25 +467,19 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 
 ## Known limits
 
-The PVT trim is built in part. The gm/T sensor is a cell with its own
-testbench and rows, gain_control takes its decision into a trim register,
-and the TIAs have their trimmed state (a switched R_F strip and C_F part, and
-a stepped output stage) with trim held low in both receivers. The trim
-groups of the core are not in it: drawn as full twins of the gain segments,
-their off state raised the noise at tt to 4.50 to 4.78 dB and took S11 at
-ss_hot, trimmed, to -9.8 dB (design notes, section PVT trim). Both
-receivers carry the sensor, and every receiver testbench drives the new trim
-pin from the sensor's decision, but no circuit takes trim yet, and the
-sensor's devices add 38 to 51% to the CPU time of the receivers' transients.
-Both receivers therefore run untrimmed at every point, and the noise row at
-ss_hot stays open on both. Twin groups behind switches and
-doubled banks on a regulated supply were tried as what-ifs and missed too.
-The nearest form found keeps the banks doubled and always on, on a core
-supply fed from vdd through a resistor that the trim bypasses; on main's
-extraction with doubled multipliers it reads 4.14 dB at tt and 4.45 dB at
-ss_hot. Drawn on a branch with its own extraction it reads 4.18 and
-4.43 dB there, and it is not in the receivers yet (design notes, section PVT
-trim).
+The PVT trim is built as a core supply that the trim bypasses. Every bank
+unit is doubled and always on, and core_feed feeds the units' supply vcore
+from vdd through about 51 ohm, so that at tt the doubled banks run at about
+1.46 V and draw less than main's single banks did at 1.8 V. Where the
+sensor reads the unit's gm/T under its threshold, the trim register turns on
+a pfet across the resistor, vcore rises to the supply, and the TIAs step R_F
+down by their switched strips (1.45 on lnta_rx, 1.8 on lnta_rx_hr), which
+holds the model's IIP3 at ss_hot. Every receiver testbench takes the trim
+from the sensor's decision at its own operating point, and the starts run
+the sense window into a trim register. core_feed is a schematic cell and is
+not drawn. The trim map was recorded on the core before this form and has
+not been run again, and the trimmed linearity records are not run (design
+notes, section PVT trim).
 
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
 judged on the behavioural model, while its transistors miss -10 dBm (below).
