@@ -1349,9 +1349,9 @@ The co-simulated logic never moved without a timescale
 d_cosim takes its node lists most significant bit first
   The same wire-through module showed that the first node of each list is
   the top bit of the vector. An instance of the wrapper therefore lists
-  [weak retrim gain_code_1 gain_code_0 load rst_n clk] and [trim_load_1
-  trim_load_0 trim_en_2 trim_en_1 trim_en_0 trim sense_en seg_en_1
-  seg_en_0].
+  [weak retrim gain_code_1 gain_code_0 load rst_n clk] and [trim sense_en
+  seg_en_1 seg_en_0]. The trim groups' enables and load enables were taken
+  out of gain_control with the twin groups, so trim is its only trim output.
 
 weak is a SystemVerilog keyword
   Icarus and slang both refused ``input logic weak``, because weak is a
@@ -3733,9 +3733,17 @@ on when trim is high and its segment is on, so that both banks double, the
 gain steps keep their unit ratios in both states and gmn/gmp stays 6.0. Am
 and Rf are not trimmed. The TIAs step R_F down and their output stages up in
 the trimmed state (TIA trimmed state, below), and a switched part of C_lag
-holds the phase balance. The sensor, the logic and the TIAs' trimmed state
-landed; the twin groups did not, because their off state, once drawn, costs
-more at tt than the noise row has (The drawn twins, below).
+holds the phase balance. The twin groups did not land, because their off
+state, once drawn, costs more at tt than the noise row has (The drawn twins,
+below). The sixth form keeps every bank unit doubled and always on, on a
+core supply vcore that core_feed feeds from vdd through about 51 ohm, which
+the trim bypasses (Supply form, drawn, below). It is built with the sensor
+in both receivers and the TIAs' R_F strips on the same trim on branch
+integrate, which main keeps in its history but not in its tree, because
+its starts at ss_hot do not settle in their windows after the trim edge and
+its sensor takes CI over its CPU budget (Why the form is not landed,
+below). main's receivers and benches are still untrimmed, and the sensor
+stays in its own testbench.
 
 Choice of the form
 ~~~~~~~~~~~~~~~~~~
@@ -4079,38 +4087,180 @@ a little from 50 ohm for the points just above it.
 The sensor in the receivers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sensed state was built and run once and then taken out again. Both
-receivers carried gm_sense, fed from bias_mirror's ib_s, with sense_en and
-weak as pins, and every receiver bench first ran an operating point with
-sense_en high, printed the sensor's decision and its comparator input, and
-then ran its analysis with sense_en low. The starts ran the chip's sequence
-(reset released 50 ns after the ramp, sense_en for 12 cycles, and weak taken
-into an XSPICE flip-flop that stood for the trim register) and failed where
-their decision differed from the operating point's. In the clean-clone run
-of b5c3a59 every row that main meets was met, the noise figures within
-0.002 dB of main's, and the decision was 1 at ss_hot and 0 at tt, ss_cold
-and ff_cold in every bench and start that carried the sensor, in each of
-rf_balance's 20 samples too. The worst start settled at 1.06 us (ss_hot,
-with the window) against 1.04 us on main. But the sensor's 152 devices,
-70 of them MOSFETs and 8 pnp, about double the transistors of every receiver
-simulation, and that run took 205 CPU-minutes against CI's 200, for a
-decision that no circuit used. The sensor therefore stays in its own
-testbench until the trim groups land. The starts' bridges also need
-``set xtrtol=100``, because XSPICE lowers trtol to 1 for the whole circuit
-once any A device is in it, which made rx_tran at ss_hot about three times
-slower.
+This subsection describes branch integrate, not main's tree.
 
-Hand runs of ``signoff sim`` at tt, side by side on the shared machine, put
-the cost on the transients: rx_tran took 381 s of CPU on 890ddd7 and 583 s
-with the sensor, sense window and trim register of b5c3a59, and rf_noise
-139 s against 231 s, whose running transient carries the sensor too. Run
-alone from copies of the two rf_noise run folders, ngspice took 115 s and
-147 s. Of the sensor's devices, 36 are pnp units in two parallel groups and 10 are
-replica units in three parallel groups, so the sensed state needs a sensor
-that simulates as few devices before it can fit CI. The kit's pnp
-subcircuit divides its mismatch by the square root of its mult parameter,
-so one instance with mult and m at 32 carries the spread of 32 units in
-parallel.
+Both receivers carry gm_sense, fed from ib_s of their bias mirror, and have
+three pins for it after seg_en_1:
+
+==========  =========  ===================================================
+Pin         Direction  Description
+==========  =========  ===================================================
+sense_en    input      gain_control's sense window, which powers the sensor
+weak        output     the sensor's decision, into gain_control's weak
+trim        input      gain_control's trim register, to core_feed and to
+                       the TIAs' R_F strips
+==========  =========  ===================================================
+
+So lnta_rx is ``rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn
+seg_en_0 seg_en_1 sense_en weak trim ibias vdd vss``, and lnta_rx_hr has the
+same pins with its eight LO phases.
+
+Every receiver bench first finds an operating point with sense_en high
+(``sense=1`` in benches/common/gain_enables.spice). It prints the decision
+as trim and the comparator's input (out_high - out_low) as sense_compare_mv,
+puts the decision on the receiver's trim pin through ``sensed_trim``, and
+runs its analysis with sense_en low. The decks that build the receiver from
+its blocks (loops, power_split, supply_leads, linear_tones and cm_patterns)
+carry the sensor and print the decision too, and have no trim pin. core_ac
+and the model's decks run with the sensor off and trim low, as in reception.
+No bench takes trim from its corner's name.
+
+The starts run the chip's sequence. Reset is released 50 ns after the ramp,
+sense_en is high for 12 cycles of the 26 MHz clock, and an XSPICE flip-flop
+that stands for the trim register takes weak at the window's last edge and
+drives the trim pin through 500 ohm. That holds for both starts of lnta_rx's
+rx_tran and for rx_tran and rx_preset of lnta_rx_hr. Each start deck first
+runs an operating point with sense_en high at the steady supply and prints
+it as trim_op, and the post (``receiver_measure.trim_decision``) fails when
+a start's register differs from it, when sense_en never rose, or when it is
+still high at the end. The starts need ``set xtrtol=100``, because XSPICE
+lowers trtol to 1 for the whole circuit once any A device is in it.
+gain_step takes weak from the receiver into the co-simulated gain_control
+and drives the trim pin from its trim output, and its post prints trim and
+the comparator's input at the window's last point. The trim map prints the
+receiver's own decision from rf_noise, rf_ac and rf_balance beside the
+sensor bench's weak (The trim map, below).
+
+Merged instances
+  The sensor now simulates one instance for each group of parallel devices.
+  The kit's MOSFET subcircuits (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+  pfet_01v8_lvt) divide their threshold mismatch by sqrt(l w mult), and the
+  pnp subcircuit divides its bf and is mismatch by sqrt(mult). So one
+  instance with mult and m both at N has the spread of N units in parallel,
+  while m alone would give all N one unit's draw. gm_sense_unit takes a
+  ``units`` parameter into mult of its four devices, which the kit's symbols
+  also write as m. The trip pair is xt at units=2, the arrays are xh and xl
+  at units=4, and the pnp are Q1 at m=4 and Q2 at m=32. The nominal circuit
+  is unchanged (at tt the reading is 9.7408 uS/K and the threshold
+  7.6428 uS/K before and after), and the sensor's rows and its error budget
+  were run again on the merged netlist (section gm/T sensor).
+
+  ===========================  =========  ======
+  Kit instances in gm_sense    first cut  merged
+  ===========================  =========  ======
+  MOSFETs                      85         57
+  pnp_05v5                     36         2
+  res_high_po                  21         21
+  all                          142        80
+  ===========================  =========  ======
+
+What the sensor costs
+  A first sensed state with the first cut's netlist (b5c3a59) ran once in a
+  clean clone, met every row that main meets and took CI to 205
+  CPU-minutes, and was taken out again. An off MOSFET costs ngspice as much
+  as an on one. Over 0.3 us of
+  rf_noise's running transient at tt (a copy of the run folder, ngspice
+  alone), the receiver took 47,299 iterations and 13,832 time points without
+  the sensor and 47,344 and 13,832 with it, so the sensor adds no steps, only
+  its device evaluations. The same copy over 0.1 us, one change at a time:
+
+  ===============================================  =======  ============
+  0.1 us of rf_noise's running transient, tt       CPU, s   load time, s
+  ===============================================  =======  ============
+  no sensor                                        8.65     5.73
+  the first cut's sensor (142 instances)           13.81    9.02
+  merged sensor (80 instances)                     13.06    8.49
+  merged, res_high_po as plain resistors           12.45
+  merged, no pnp                                   13.13
+  merged, ``option bypass=1`` before the tran      9.05     5.42
+  no sensor, ``option bypass=1``                   7.62     4.73
+  ===============================================  =======  ============
+
+  The sensor's 57 MOSFETs therefore set its cost. The merge removed the pnp
+  and two thirds of the replica's devices but only 15% of the cost. With
+  sense_en low every node of the sensor moves by less than 0.2 nV over that
+  transient, so its nodes are already quiet, and holding more of them at a
+  rail saves nothing while ngspice bypasses no device. Removing the
+  divider's top switch Mdivp, which parks the divider, trip and both gate
+  lines at vdd and saves a device, moved the threshold to 7.629 uS/K, so it
+  was not kept.
+
+  Device bypass is what turns quiet nodes into saved time. With ``option
+  bypass=1`` before rf_noise's transient, ngspice alone took 133 s for the
+  whole deck at tt, against about 165 s without it (the 208 s of the
+  ``signoff sim`` call less its check of the core), but nf_db moved from
+  4.341 to 4.361 dB and the running
+  conversion gain from 23.95 to 23.90 dB, because the receiver's own devices
+  are bypassed as well. It is a choice for every deck, not for the sensor,
+  and was not taken.
+
+CPU time at tt
+  User plus system CPU time of ``signoff sim CONFIG BENCH --corner tt``
+  from ``/usr/bin/time``, each run beside one to five other simulations on
+  the 8-core machine, so the figures scatter by about 10%. Each includes
+  about 40 s for the check of the extracted core. main is 8a463e2, run from a
+  worktree of its own on the same machine.
+
+  ===========================  ==============  ======  =======  =====
+  Run at tt                    main (8a463e2)  sensed  added    ratio
+                               s               s       s        less
+                                                                check
+  ===========================  ==============  ======  =======  =====
+  lnta_rx, rx_tran             432             580     +148     1.38
+  lnta_rx, rf_noise            161             210     +49      1.40
+  lnta_rx, gain_step           502             736     +234     1.51
+  lnta_rx_hr, rx_tran, 1.8 us  419             537     +118     1.31
+  lnta_rx_hr, rx_tran, 2.0 us                  482
+  lnta_rx_hr, rf_noise         275             387     +112     1.48
+  ===========================  ==============  ======  =======  =====
+
+  lnta_rx_hr's rx_tran now ends at 2.0 us rather than 1.8 us. The sense
+  window moves the outputs of bias_mirror_hr, which feeds the sensor's ib,
+  and their tail still stood in a measured window from 0.8 us: HR3 read
+  55.4 dB and HR5 54.4 dB at tt, against 61.0 and 62.6 dB on main, with the
+  baseband outputs 0.15 mV off main's over 0.8 to 1.0 us and within 0.1 uV
+  of them after 1.0 us. With the run at 2.0 us they read 60.9 and 64.0 dB.
+  Its 482 s in the table came from a later hour with fewer simulations
+  beside it, which shows how far the figures scatter. The estimate below
+  takes the run at 1.8 us and scales its transient by 2.0/1.8.
+
+  The starts also put a last breakpoint at 700 ns, a whole number of
+  maximum steps from t = 0, after the window's corners and the register's
+  events. Each breakpoint restarts the time grid at another phase of the LO,
+  and without it the mixer currents of lnta_rx_hr's rx_tran moved by up to
+  0.34% against main's. With it they agree within 0.03%, and lnta_rx's
+  conversion gain at tt reads 31.075 dB as on main.
+
+  With the ratios above (less the check), the after column of Where the
+  CPU goes (section CI time) gives about 53 CPU-minutes more for CI: gain_step
+  16, lnta_rx's rx_tran 8.7, rf_noise 3.5, lnta_rx_hr's rx_tran 12.5,
+  rf_noise 6.3 and rx_preset (taken at rx_tran's ratio) 2.9, and about 3 for the
+  short benches, which were not measured on main. The sensed state may add about 10, so it does not fit CI
+  yet. This is an estimate from runs at tt, not a CI run. Fitting it needs a
+  sensor of far fewer MOSFETs than this form allows, or device bypass in the
+  transients once its effect on the receiver's figures has been checked.
+
+Decisions
+  Every receiver bench run at tt printed trim = 0, and so did every one of
+  rf_balance's 20 samples on both receivers. The starts' registers agreed
+  with their operating points (trim_op = 0, trim = 0), and gain_step's
+  co-simulated register read 0. rx_tran of lnta_rx at ss_hot read
+  trim_op = 1 and trim = 1.
+
+  The benches run at tt on this branch with ``signoff sim`` were, of
+  signoff/rx.toml: rx_tran, gain_step, rf_ac, rf_balance, rf_noise,
+  rf_blocker, loops, model, gain_logic, gain_flow, gm_sense, unit, bb_noise,
+  power_split, supply_leads, rx_hr_op, hr_loops, hr_noise, mixer_ron,
+  lo_oct_edges, hr_commutation, lnta_tones, clocked_blocker, compression and
+  clocked_tone. Of signoff/rx_hr.toml: rx_tran, rf_noise, rx_preset, rf_ac,
+  rf_balance, rf_blocker, loops, cm_patterns, hr_weights, model and
+  power_split. Every row of these runs that main meets was met. The misses
+  are main's own: loops' tia_first_stage_cm_margin (35.4 degrees), rx_tran's
+  startup_cm_excursion (0.998 us at tt, 1.131 us at ss_hot) and the stretch
+  row nf_typical. held_tones, linear_tones, twotone and hr_blocker of
+  signoff/rx.toml were stopped after their operating points, where each
+  printed trim = 0. hr_blocker and twotone of signoff/rx_hr.toml, both
+  clocked_noise_gain records and make trim_map were not run.
 
 The trim map
 ~~~~~~~~~~~~
@@ -4154,18 +4304,20 @@ a trim-map key of its own.
 Supply form, drawn
 ~~~~~~~~~~~~~~~~~~
 
-The resistor-fed supply of the subsection above is now in the schematics and
-the layout of branch supply_trim. Every bank unit (lnta_unit_sw) is an
-inverter of twice lnta_unit's widths in the same four fingers (nfet_01v8_lvt
-10/0.15 um, pfet_01v8_lvt 20/0.35 um), with its header at 600/0.15 um and its
-footer at 240/0.15 um. The segments switch as before. lnta_core has a new
-port vcore, last in its port list, which carries the headers' sources, the gm
-row's n-well and the upper switches of the shunt loads. Am, Rf, the enable
-inverters and the footer gates of segment 0 stay on vdd. The shunt loads
-stand for the doubled units, so the gmn pairs are on 5.73 um poly at the old
-lengths and the gmp pairs on 1.41 um poly at 10.86 and 10.19 um, each about
-half the old resistance, with switches of twice the width. C_lag gets a third
-unit of 12.3 um (0.3 pF), so it holds 1.5 pF.
+This subsection describes branch integrate, not main's tree.
+
+The resistor-fed supply of the subsection above is drawn on this branch.
+Every bank unit (lnta_unit_sw) is an inverter of twice lnta_unit's widths in
+the same four fingers (nfet_01v8_lvt 10/0.15 um, pfet_01v8_lvt 20/0.35 um),
+with its header at 600/0.15 um and its footer at 240/0.15 um. The segments
+switch as before. lnta_core has a new port vcore, last in its port list,
+which carries the headers' sources, the gm row's n-well and the upper
+switches of the shunt loads. Am, Rf, the enable inverters and the footer
+gates of segment 0 stay on vdd. The shunt loads stand for the doubled units,
+so the gmn pairs are on 5.73 um poly at the old lengths and the gmp pairs on
+1.41 um poly at 10.86 and 10.19 um, each about half the old resistance, with
+switches of twice the width. C_lag holds 1.35 pF in three units, two of
+17.3 um and one of 8.5 um (see Margin at ss_hot below).
 
 A new leaf cell, core_feed, feeds vcore from vdd. It is not drawn.
 
@@ -4183,80 +4335,259 @@ Device         Size                                         Figure (ngspice op o
 =============  ===========================================  =======================================
 Rfeed          res_high_po, five strips of 5.73 by 3.12 um  51.1 ohm at ss and 85 C,
                                                             48.9 ohm at ff and -40 C
-Mbypass        pfet_01v8 2400/0.15 um, 48 fingers           1.8 ohm at ss, 85 C and 1.7 V
+Mbypass        pfet_01v8 4800/0.15 um, 96 fingers           drops 10 mV at ss_hot (in the receiver)
 Minv_p/_n      pfet_01v8 4/0.15, nfet_01v8 2/0.15 um        drives Mbypass's gate from trim
 Mdecap         640 nfet_01v8 gates of 10/2 um               100.8 pF at ss, 85 C and 1.45 V
 =============  ===========================================  =======================================
 
 The resistor is sized for 13 mA at ff_cold, which is 0.45 mA/um of width on
-the 0.5 mA/um that the project takes for the kit's poly. In the ff_cold run
-below it drops 0.41 V, so it carries about 8.4 mA (0.29 mA/um). The decoupling is
+the 0.5 mA/um that the project takes for the kit's poly. The decoupling is
 MOS, not MIM, because a thin-oxide gate holds about 7.9 fF/um2 against the
-MIM's 2 fF/um2 (12,800 um2 of gate against 50,000 um2), and vcore always sits
-far above the threshold, so the gate's voltage dependence does not matter.
+MIM's 2 fF/um2 (12,800 um2 of gate against 50,000 um2), and vcore always
+sits far above the threshold. Mdecap is one instance with nf 16 and mult 40,
+so it simulates as one device.
 
-In the layout the gm row keeps its 4.2 um pitch and interdigitation. Its
-units, their own dummies, the footers (-71 to -11 um) and the headers (16.2
-to 166.2 um) are twice as tall, and every constant tied to them moved with
-them, so the Am row now sits 78.1 um higher. The core's bounding box is
-208.8 by 285.4 um, or 59,596 um2 (196 by 178 um and 34,908 um2 on main). The
-inner spines are split. Their lower part carries vcore from the gm row's
-dummies up to the top of the header strap, with a vcore pin on each side
-halfway up the headers, and their upper part carries vdd over the Am row,
-with the vdd pins there. vdd
-for the inverters and for segment 0's footer line comes down from the Am
-row's vdd strap on a metal3 drop at the left of the inverters. The load
-columns are 10 um apart (7 on main) and taller, and the third C_lag unit
-sits 3.2 um above the column. On a709272 ``signoff extract
-signoff/lnta_core.toml lnta_core`` matches the layout to the new schematic,
-and ``signoff run signoff/lnta_core.toml`` passes with ``--only drc`` and
-with ``--only faults``, so the planted layout fault is still caught.
+Layout
+^^^^^^
 
-The extracted wiring capacitance of the shared nets (receiver_measure.wiring
-on the capacitance-only extraction, the same tool on main's):
+The gm row keeps its 4.2 um pitch, interdigitation, centroids and dummies.
+Its units, their dummies, the footers (-71.6 to -11.6 um) and the headers
+(16.2 to 166.2 um) are twice as tall. The script draws both unit heights
+from one set of offsets (``use_geometry`` in ``layout/lnta_core.tcl``), so
+every rail, strap and bus keeps its distance from the finger ends. The Am
+row keeps its own units and now sits at 176.1 um, 78.1 um higher. The core's
+bounding box is 204.8 by 287.0 um, or 58,782 um2 (196 by 178 um and
+34,908 um2 on main).
+
+The inner spines are split. Their lower part carries vcore from the gm
+row's dummies to the top of the header strap, with a vcore pin on each side
+between the dummies' stacks and the headers. Their upper part carries vdd
+over the Am row, with the vdd pins there. The vcore pins were first placed
+halfway up the headers, where the spine lies on the metal5 sheet over the
+header strap, and Magic's extresist then kept only one of the two vcore
+labels as a node, so the ir_drop testbench refused the extraction. vdd for
+the enable inverters and for segment 0's footer line comes down from the
+Am row's vdd strap on a metal3 drop left of the inverters. Segment 0's line
+is now the lowest of the footer lines, so that the drop crosses no other
+enable line. The load columns are 10 um apart (7 on main) and taller, and
+the third C_lag unit sits 3.2 um above the column, with a metal4 strip to
+the column's top plates and a metal3 bridge of its own to the vss spine.
+
+The supply paths were sized for the doubled units at ff_cold with vcore at
+the full supply (the bypassed state, about 1 mA a unit), against the kit's
+limits in section Supply current and electromigration:
+
+========================================  ===========  ==========  =========
+Element                                   Size         Current     Limit
+========================================  ===========  ==========  =========
+unit nfet middle source stripe, via1      3 cuts       0.49 mA     0.87 mA
+unit nfet rail to its source line, via2   5 cuts       0.98 mA     2.40 mA
+unit pfet rail to its source line, via2   6 cuts       0.98 mA     2.88 mA
+gmn load switch straps, via1              14 cuts      2.4 mA      4.06 mA
+gmn load switch stacks, via2              6 cuts       2.4 mA      2.88 mA
+gmn load drain lines, metal2              1.2 um       2.4 mA      3.36 mA
+========================================  ===========  ==========  =========
+
+The via2 columns replace one via2 cut at each rail of a unit on main, which
+carried the whole unit's 0.49 mA against 0.48 mA. A gmn pair is on only in
+the reduced gain modes, and its current is twice main's 1.19 mA at ff_cold.
+The counts are the fewest of each kind, read from the GDS.
+
+``signoff run signoff/lnta_core.toml`` passes DRC, LVS and its layout fault
+on this layout. Its core_ac and ir_drop testbenches drive vcore from an
+ideal source at the supply. The core is judged alone there, core_feed
+belongs to the receiver, and the bypassed state draws the most current, so
+it is the worst case for the drop rows. The ir_drop testbench reads the
+drop on vcore with vdd and vss:
+
+=====================================  =======  =======  =======  =======
+Figure (signoff run, vcore ideal)      tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+core_gm, mS (core_ac, C only)          96.06    74.53    68.81    123.53
+rc_gm, mS (ir_drop, R and C)           81.29    60.70    56.50    108.46
+ir_drop, mV (worst supply, vss)        5.35     2.74     4.37     5.88
+vcore drop, mV                         0.51     0.29     0.46     0.62
+vdd drop, mV                           0.51     0.30     0.47     0.50
+core current, mA (R and C)             20.71    8.14     12.90    33.19
+of it from vcore, mA                   16.33    6.43     10.20    26.15
+=====================================  =======  =======  =======  =======
+
+The vss drop is now the worst, because the footers' strap carries the
+doubled banks' current. ``make ir_drop CORNER=ss_hot`` at 8a463e2 (main)
+reads 1.55 mV of drop, 16.1% of Gm lost to resistance and 3.02 and
+18.6 ohm to the gmn and gmp nfet gates, against 4.37 mV, 17.9%, 4.23 and
+25.9 ohm here. The gate figures are before the correction of section Gate
+resistance of the metal2 tracks. The taller fingers raise them by about 40%,
+and no simulation holds that noise.
+
+The extracted wiring capacitance of the shared nets (``make wiring``, the
+same tool on main's extraction):
 
 =========  ===========  ==============
 Net        main, fF     drawn form, fF
 =========  ===========  ==============
-out_n      256.9        349.0
-out_p      91.1         112.7
-gate_n     225.6        244.9
-gate_p     64.9         68.0
+am_out     106.4        106.4
+out_n      256.9        356.5
+out_p      91.1         120.1
+gate_n     225.6        261.6
+gate_p     64.9         70.6
 =========  ===========  ==============
 
 out_n gains the most, because its bus also reaches the taller load columns
-and the third C_lag unit. The what-ifs below ran on copies of the rf_noise,
-rf_ac and rf_balance run folders of 890ddd7 (electrically main's receiver),
-with the merged extracted core of a709272 in place of main's and core_feed
-placed in lnta_rx, trim low except at ss_hot. The TIAs' trim stays low. In
-the noise groups, core_feed counts as bias. The rows at tt, ss_cold and
-ff_cold ran with a bypass of 1200 um, which is off there, and tt gave the
-same figures again with 2400 um.
+and the third C_lag unit.
 
-=========  ======  =======  =======  ======  ========  ==========  ========
-Corner     trim    vcore    nf_db    Gm, mS  S11, dB   phase, deg  vdd, mA
-                   V                                   (sample 9)  (op)
-=========  ======  =======  =======  ======  ========  ==========  ========
-tt         low     1.455    4.201    66.5    -12.31    18.0        16.7
-ss_cold    low     1.526    3.732    50.1    -13.80    20.5        10.0
-ss_hot     high    1.681    4.493    68.0    -11.34    21.7        19.1
-ff_cold    low     1.490    3.246    88.7    -10.80    16.2        22.2
-=========  ======  =======  =======  ======  ========  ==========  ========
+What-ifs in the receiver
+^^^^^^^^^^^^^^^^^^^^^^^^
 
-vcore and the vdd current are read from the operating point of the rf_noise
-run. Main reads 4.341 and 5.774 dB at tt and ss_hot, and the what-if on main's
-extraction with doubled multipliers read 4.140 and 4.452 dB. The drawn form
-therefore meets the noise row at every corner, at ss_hot by only 0.007 dB.
-With the first bypass of 1200 um (3.6 ohm) vcore sat at 1.664 V, 36 mV under
-the supply, and ss_hot read 4.529 dB, so the bypass was doubled. The rest of
-the gap to the what-if's 4.452 dB is not separated by any run. It holds the
-19 mV that the bypass still drops and the 92 fF of extra wiring on out_n.
+No receiver wires vcore yet, so the receiver figures are what-ifs. They ran
+on copies of the run folders of ``signoff sim signoff/rx.toml BENCH
+--corner C`` for rf_noise, rf_ac and rf_balance at 8a463e2 (main), with the
+merged extraction of this branch's core in cells.spice in place of main's,
+core_feed added as xfeed in lnta_rx with trim tied high at ss_hot and low
+elsewhere, ``ngspice -b run.sp`` with the run's own start-up file, and the
+bench's post script of this branch. In the noise groups, core_feed counts
+as bias. vcore and the vdd current come from an operating point of the
+rf_noise deck. The TIAs' trim stays low.
 
-The phase, gain imbalance (0.64 dB at worst, ff_cold) and S11 rows hold at
-every corner, with S11 at ff_cold 0.8 dB inside its row. No other row has
-been run on this core. The branch does not yet wire vcore in any receiver
-or bench, so their decks must be given a vcore node and core_feed before it
-can merge.
+=========  ======  =======  =======  ======  ========  ===============  ==========  ========
+Corner     trim    vcore    nf_db    Gm, mS  S11, dB   phase, deg       gain, dB    vdd, mA
+(what-if)          V                                   (sample 9,       (worst of   (op)
+                                                       worst of 20)     20)
+=========  ======  =======  =======  ======  ========  ===============  ==========  ========
+tt         low     1.455    4.177    66.5    -12.28    18.61, 18.92     0.351       16.7
+ss_cold    low     1.526    3.697    50.2    -13.73    21.19, 21.77     0.416       10.0
+ss_hot     high    1.690    4.433    68.7    -11.24    22.57, 23.07     0.229       19.4
+ff_cold    low     1.490    3.240    88.7    -10.79    16.56, 16.73     0.585       22.2
+=========  ======  =======  =======  ======  ========  ===============  ==========  ========
+
+The same runs on main read nf 4.341, 4.002, 5.774 and 3.310 dB, S11
+-14.06, -16.24, -14.54 and -11.49 dB and a worst phase of 15.91, 19.69,
+18.54 and 13.38 degrees at tt, ss_cold, ss_hot and ff_cold. So the drawn
+form meets the nf row at every corner, with 0.067 dB to spare at ss_hot, and
+keeps at least 1.9 degrees to the phase row and 0.79 dB to the S11 row
+(ff_cold, untrimmed, where main keeps 1.49 dB).
+
+Margin at ss_hot
+^^^^^^^^^^^^^^^^
+
+An earlier drawing of this form held C_lag at 1.5 pF (a third unit of
+12.3 um) with a 2400 um bypass, and read 4.493 dB at ss_hot, 0.007 dB
+inside the row. The levers are C_lag, whose charge the running mixer
+switches into the TIA inputs, and the bypass, which dropped 19 mV. C_lag
+trades noise against phase at ss_hot at about 0.3 dB and 6 degrees a
+picofarad, so we took the smallest third unit that keeps about 2 degrees
+to the phase row. These what-ifs ran at ss_hot with trim high, as above.
+The first two rows ran on this branch's extraction before the third unit
+was drawn, and the last one on the final extraction with the 8.5 um unit's
+line changed to 12.3 um:
+
+================================================  =======  =======  ================
+Core at ss_hot, trim high (what-if)               vcore V  nf_db    phase, deg
+                                                                    (worst of 20)
+================================================  =======  =======  ================
+C_lag 1.2 pF (two units drawn), bypass 2400 um    1.681    4.403    23.95
+the same, bypass 4800 um                          1.690    4.386
+C_lag 1.35 pF (8.5 um unit in cells.spice alone)  1.690    4.430    23.03
+C_lag 1.35 pF, third unit drawn (chosen)          1.690    4.433    23.07
+C_lag 1.5 pF (12.3 um unit in place of 8.5 um)    1.690    4.481    22.13
+================================================  =======  =======  ================
+
+The doubled bypass gives 0.018 dB. A part of C_lag that switches off with
+trim would not help, because ss_hot, the only corner that trims, is also
+where the phase row is closest, and the untrimmed corners keep their margins
+at 1.35 pF. The drawn third unit
+adds its own wiring on out_n and moves nf by 0.003 dB over the capacitor
+alone.
+
+In the receivers
+^^^^^^^^^^^^^^^^
+
+Both receivers now place core_feed as xfeed between vdd and the core's
+vcore, with its trim on the receiver's trim pin, so the trim register
+bypasses the feed resistor. Every deck that builds the receiver from its
+blocks places core_feed the same way and drives its trim from the decision
+of its own operating point, and the model bench takes the decision from an
+operating point of the held-on receiver (benches/model/sense_op.sp and
+hr_sense_op.sp) before it runs its block decks, so its blocks are fitted in
+the sensed state. core_ac and ir_drop keep vcore on an ideal source at the
+supply, as above.
+
+The first run of the model bench at ss_hot showed that the trimmed core
+alone overdrives lnta_rx's TIAs. With the TIAs' trim held low, the model's
+IIP3 read -11.47 dBm, under the specification's -10 dBm, where the other
+corners read -7.44 dBm (tt) and -6.31 dBm (ff_cold). The TIAs' trim therefore
+follows the same pin. Its first form, R_F's strip together with tia_ota's
+own trimmed state (doubled output stage and its compensation branch), cost
+noise and gave little linearity, while the strip alone cost nothing. These
+ran with ``signoff sim signoff/rx.toml BENCH --corner ss_hot`` (rf_noise and
+model), with trim = 1 from the sensor in every run:
+
+=============================================  =======  ==============  ============
+lnta_rx at ss_hot, TIAs' trimmed state         nf_db    model IIP3,     running
+                                                        dBm             gain, dB
+=============================================  =======  ==============  ============
+TIAs' trim low                                 4.433    -11.47          26.74
+R_F / 1.3 with tia_ota's trimmed state         4.618    -10.14          23.65
+R_F / 1.02 with tia_ota's trimmed state        4.669    -12.80          24.90
+R_F / 1.3, strip alone                         4.416    -9.04           24.94
+R_F / 1.45, strip alone (kept)                 4.425    -8.31           24.19
+=============================================  =======  ==============  ============
+
+tia_ota's trimmed state read worse than the untrimmed OTA even with R_F
+nearly unchanged, so its output stage copies and compensation branch are
+left out of the trim, and its trim pin is held low inside tia. The strip
+alone trades noise for linearity only weakly, because R_F's own noise is a
+small part of F_bb. lnta_rx_hr has the same form with tia_hr's ratio of 1.8,
+where its rf_noise at ss_hot read 3.800 dB with the TIAs' trim low, 3.901 dB
+with tia_ota_hr's trimmed state and 3.985 dB with the strip alone (kept), and
+the model's IIP3 -9.33 and -9.41 dBm with the last two. The loops bench at
+ss_hot then read the TIA loop's margin at 60.4 degrees on lnta_rx (65.3 on
+main), the blocker row 0.42 dB.
+
+The conversion gain at ss_hot trimmed (24.19 dB) was not compared with the
+untrimmed gain of the same point, which no bench runs, since each bench
+takes the sensor's decision. The trim's 0.5 dB aim against that point is
+therefore not shown.
+
+The enable inverters keep their 24/12 um. Into the doubled headers and the
+load switches their edges grow from 1.3 ns or less to 1.4 to 2.3 ns (10 to
+90% at tt, ss_cold and ss_hot, a hand-run deck of one inverter and its gate
+load).
+
+Why the form is not landed
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A clean clone of branch integrate at 93906e1 (``.ci/run``, TIAs at an
+earlier trimmed state that the table above replaced) passed
+signoff/lnta_core.toml, but lnta_rx_hr's starts failed at ss_hot, the one
+corner that trims. The trim register takes weak at the window's last edge,
+about 0.65 us into rx_tran, and core_feed's bypass then steps vcore from
+about 1.44 V to 1.69 V. The banks' outputs jump by about 0.5 V and settle
+back with a time constant near 0.1 us through their self-bias (out_n 1.26 V
+at 0.7 us, 0.90 V at 0.9 us, 0.830 V at 1.3 us and 0.829 V from 1.4 us, each
+a 200-point mean of rx_tran's record at ss_hot). The start still settles
+well inside the row's 2 us, but the deck's measurement window opens at
+0.8 us, where out_n still moved by 14.3 mV, and rx_preset's last 200 ns moved
+by 184 mV, so the posts refused both runs and every row that reads them
+(startup, conversion_gain, hr3, hr5 and the common-mode rows) had no value.
+The starts need their windows after the trim edge's settling, that is later
+windows and longer runs at every corner, since the decks do not know which
+corner trims, or a trim edge that the banks follow faster.
+
+The same run failed elsewhere too. lnta_rx's rx_tran at ss_hot failed in
+the same way (the preset start's common modes still moved by 16 mV in its
+window), gain_step's post refused two of its four runs (at ss_cold the mode
+from 1.29 to 2.60 us still settled 1.08 us after its start, within one
+window of its end), and the iip3 row missed at ss_hot with that run's TIAs,
+which also left the fault tia_feedback_width nothing to catch. Its CI took
+283.3 CPU-minutes and 3229 s, against 167.9 CPU-minutes and 1612 s for
+main's clean clone of 8a463e2. Other simulations of ours shared the machine
+for most of that run, which inflates its CPU time, so the run does not
+measure the branch's cost exactly, but the gap is twice the estimate of 53
+CPU-minutes above and far over the budget of 200. The next step is a
+sensor of far fewer MOSFETs or decks that take the sensor's decision
+without carrying its devices through the analysis, the starts' windows moved
+past the trim edge, and gain_step's settling on the doubled banks.
 
 CI time
 -------

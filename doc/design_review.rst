@@ -501,9 +501,11 @@ covered yet, and this table says so.
      - Twin loads that follow the inverse of their units' enable conduct with
        trim low, 2.2 mA at tt.
      - serious
-     - gain_control registers trim_load as trim and not seg_en.
-     - Row gain_logic_bench (no trim load with trim low, and none with its
-       group on) and the fault trim_unsynchronised.
+     - gain_control registered trim_load as trim and not seg_en while the
+       twin groups were planned. With the twins not landed, gain_control has
+       no trim loads, and its trim output alone is registered.
+     - Row gain_logic_bench (trim moves only on a window's last edge) and
+       the fault trim_unsynchronised.
    * - R28
      - Off trim units load rf, and S11 at ff_cold falls to about -10.3 dB.
      - serious

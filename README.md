@@ -345,7 +345,7 @@ Reset selects full gain with the trim off.
 | weak | input | 1 | the sensor's decision, asynchronous (the escaped identifier `\weak` in the RTL, since weak is a SystemVerilog keyword) |
 | seg_en | output | 2 | registered segment enables, to seg_en_1 and seg_en_0 of `lnta_rx` |
 | sense_en | output | 1 | high for SENSE_CYCLES (12) periods from the first edge after reset release and from each strobe |
-| trim | output | 1 | the trim register, to trim of `lnta_rx` |
+| trim | output | 1 | the trim register; the receivers on main take no trim yet |
 
 | Register | Width | Reset | Description |
 |---|---|---|---|
@@ -460,22 +460,19 @@ for NB-IoT user equipment* (section 3.2.2, Noise Cancellation, and section
 
 The PVT trim is built in part. The gm/T sensor is a cell with its own
 testbench and rows, gain_control takes its decision into a trim register,
-and the TIAs have their trimmed state (a switched R_F strip and C_F part, and
-a stepped output stage) with trim held low in both receivers. The trim
-groups of the core are not in it: drawn as full twins of the gain segments,
-their off state raised the noise at tt to 4.50 to 4.78 dB and took S11 at
-ss_hot, trimmed, to -9.8 dB (design notes, section PVT trim). The sensor is
-not in the receivers yet either, because it doubles the transistors that
-every receiver simulation carries for a decision that nothing uses until the
-trim groups land. Both receivers therefore run untrimmed at every point, and
-the noise row at ss_hot stays open on both. Twin groups behind switches and
-doubled banks on a regulated supply were tried as what-ifs and missed too.
-The nearest form found keeps the banks doubled and always on, on a core
-supply fed from vdd through a resistor that the trim bypasses; on main's
-extraction with doubled multipliers it reads 4.14 dB at tt and 4.45 dB at
-ss_hot. Drawn on a branch with its own extraction it reads 4.20 and
-4.49 dB there, and it is not in the receivers yet (design notes, section PVT
-trim).
+and the TIAs have a trimmed state (a switched R_F strip and C_F part) with
+trim held low in both receivers, so both receivers run untrimmed at every
+point and the noise row at ss_hot stays open on both. Full twins of the gain
+segments, twin groups behind switches and doubled banks on a regulated
+supply were tried and missed (design notes, section PVT trim). The form that
+meets the noise row keeps the banks doubled and always on, on a core supply
+fed from vdd through a resistor that the trim bypasses. It is drawn and
+wired into both receivers, with the sensor in every testbench, on branch
+integrate, which main keeps in its history only. There rf_noise at ss_hot
+reads 4.43 dB on lnta_rx and 3.99 dB on lnta_rx_hr, with the TIAs' R_F
+strips on the trim to hold the IIP3 row, but lnta_rx_hr's starts at ss_hot
+do not settle in their measurement windows after the trim edge, and the
+sensor's devices take CI over its CPU budget.
 
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
 judged on the behavioural model, while its transistors miss -10 dBm (below).
