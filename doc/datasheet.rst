@@ -692,30 +692,29 @@ sky130hd, repaired and reported at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) corners, each judged alone, with a 5% derate on every
 delay.
 
-.. list-table:: gain_control after the stock flow, gain_flow, the clean-clone CI run of commit 58e7d37 (2026-12-20), 5% derate, each corner reported alone after extraction
+.. list-table:: gain_control after the stock flow, gain_flow, the clean-clone CI run of commit 7af4fff (2026-12-21), 5% derate, each corner reported alone after extraction
    :header-rows: 1
 
    * - Figure
      - Slow (ss, 100 C, 1.60 V)
      - Fast (ff, -40 C, 1.95 V)
-   * - Setup slack, clk paths
-     - 28.26 ns
-     - 29.90 ns
-   * - Hold slack, clk paths
-     - 0.665 ns
-     - 0.200 ns
-   * - Recovery slack (reset synchroniser to seg_en)
-     - 37.98 ns
-     - 38.31 ns
-   * - Removal slack (reset synchroniser to seg_en)
-     - 0.337 ns
-     - 0.100 ns
+   * - Setup slack, clk paths (seg_en to its output port)
+     - 28.25 ns
+     - 29.89 ns
+   * - Hold slack, clk paths (weak's synchroniser)
+     - 0.679 ns
+     - 0.206 ns
+   * - Recovery slack (reset synchroniser to the sense window)
+     - 37.49 ns
+     - 38.11 ns
+   * - Removal slack (reset synchroniser to the window's counter)
+     - 0.174 ns
+     - 0.108 ns
 
-The clock period is 38.46 ns. The routed block has 19 cells besides fill and
-taps (4 flip-flops, 3 clock buffers, 6 hold delay buffers, a tie cell and 5
-logic cells) in 285 um2 of cell area, on a 50 by 50 um core, with no routing,
-DRC or antenna violation. The fast corner's removal slack sits at the
-0.1 ns hold margin that the flow repairs to.
+The clock period is 38.46 ns. gain_flow counts 56 cells in 699 um2 of cell
+area for the routed block, with no routing, DRC or antenna violation. The
+fast corner's removal slack sits near the 0.1 ns hold margin that the flow
+repairs to.
 
 Power
 ~~~~~

@@ -4520,7 +4520,9 @@ follows the same pin. Its first form, R_F's strip together with tia_ota's
 own trimmed state (doubled output stage and its compensation branch), cost
 noise and gave little linearity, while the strip alone cost nothing. These
 ran with ``signoff sim signoff/rx.toml BENCH --corner ss_hot`` (rf_noise and
-model), with trim = 1 from the sensor in every run:
+model) on branch integrate, the first line at 20580c1, the last at 4e9a390
+and the others on the tree between them with spice/tia.spice as the line
+gives, with trim = 1 from the sensor in every run:
 
 =============================================  =======  ==============  ============
 lnta_rx at ss_hot, TIAs' trimmed state         nf_db    model IIP3,     running
@@ -4538,7 +4540,8 @@ nearly unchanged, so its output stage copies and compensation branch are
 left out of the trim, and its trim pin is held low inside tia. The strip
 alone trades noise for linearity only weakly, because R_F's own noise is a
 small part of F_bb. lnta_rx_hr has the same form with tia_hr's ratio of 1.8,
-where its rf_noise at ss_hot read 3.800 dB with the TIAs' trim low, 3.901 dB
+where its rf_noise at ss_hot (the same states) read 3.800 dB with the TIAs'
+trim low, 3.901 dB
 with tia_ota_hr's trimmed state and 3.985 dB with the strip alone (kept), and
 the model's IIP3 -9.33 and -9.41 dBm with the last two. The loops bench at
 ss_hot then read the TIA loop's margin at 60.4 degrees on lnta_rx (65.3 on
@@ -4607,7 +4610,10 @@ simulations sharing the machine, took 2540 s and 205.0 CPU-minutes (section
 PVT trim). The clean-clone run of 93e6680, with the inner loops' guards and
 the im3_split and trim_map records (which CI does not run), took 1611 s and
 160.3 CPU-minutes, with two hand runs of unit_table and power_split beside
-it for part of the time.
+it for part of the time. The clean-clone run of 7af4fff, whose circuits are
+93e6680's with gain_control's single trim output, took 1795 s and 179.7
+CPU-minutes with nothing else of ours running. The 12% over 93e6680 was not
+traced to a bench.
 
 The CPU times below are user plus system time from ``/usr/bin/time -f '%U
 %S %e'`` at tt on the extracted core. They were measured on the shared

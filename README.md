@@ -165,10 +165,10 @@ that tia_ota_hr carries (Known limits below). The figures are from
 | Routing and DRC violations of the gain-step logic after the stock OpenROAD flow | at most 0 count | 0 | 0 | tt | OpenROAD flow | met |
 | Clock period the flow closes the gain-step logic at, 26 MHz (38.46 ns) or faster | at most 38.5 ns | 38.46 | 38.46 | tt | OpenROAD flow | met |
 | Timing derate applied at both flow corners | at least 5 % | 5 | 5 | tt | OpenROAD flow | met |
-| Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.2622 | 0.2622 | tt | OpenROAD flow | met |
-| Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.1256 | 0.1256 | tt | OpenROAD flow | met |
+| Worse of setup and hold slack of the routed gain-step logic at the slow corner, with the derate | at least 0 ns | 0.1741 | 0.1741 | tt | OpenROAD flow | met |
+| Worse of setup and hold slack of the routed gain-step logic at the fast corner, with the derate | at least 0 ns | 0.1079 | 0.1079 | tt | OpenROAD flow | met |
 
-Figures from the clean-clone CI run of commit 93e6680 (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 7af4fff (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the mixer, TIAs and bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 
 | Row | Limit | At tt | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ Figures from the clean-clone CI run of commit 93e6680 (2026-12-21). The worst fi
 | Worse of the vdd and vss drops from the core's pins to the top of each unit's source contact stacks, DC, resistance-extracted core | at most 10 mV | 1.775 | 1.828 | ff_cold | resistance-extracted core | met |
 | Differential transconductance at 960 MHz of the resistance-extracted core with the core_ac load | at least 30 mS | 45.39 | 31.09 | ss_hot | resistance-extracted core | met |
 
-Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 93e6680 (2026-12-21). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
+Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 7af4fff (2026-12-21). The ir_drop rows are the project's own and run on the core as Magic's resistance extraction gives it, with the core_ac load.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -197,7 +197,7 @@ Rows of signoff/lnta_core.toml, from the clean-clone CI run of commit 93e6680 (2
 | Settling after the supply ramp | us | 0.9667 | 1.02 | 0.9521 | 0.8438 |
 | Settling from the TIA nodes preset to vdd | us | 0.8615 | 1.042 | 0.9646 | 0.8542 |
 
-Figures from the clean-clone CI run of commit 93e6680 (2026-12-21) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
+Figures from the clean-clone CI run of commit 7af4fff (2026-12-21) on the extracted core, and the unit's from make unit_table on the schematic. Noise shares are parts of the held-on RF path's output noise power at 960 MHz.
 <!-- end of results table -->
 
 ### lnta_rx_hr
@@ -248,7 +248,7 @@ scaled by the measured rejection.
 | Last excursion of the baseband common modes beyond 5 mV of their final values after the supply ramp | at most 0.5 us | 0.3427 | 0.3427 | tt | extracted core | met |
 | Last excursion of the baseband common modes beyond 5 mV of their final values after the release from the preset | at most 0.5 us | 0.3198 | 0.3885 | ss_hot | extracted core | met |
 
-Figures from the clean-clone CI run of commit 93e6680 (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
+Figures from the clean-clone CI run of commit 7af4fff (2026-12-21). The worst figure of a row with samples is the worst sample. Extracted core means the LNTA core as extracted from its layout, with the eight-phase mixer, the path TIAs, the recombiner and the bias mirror as schematics. Model means the Verilog-A behavioural model, fitted to block runs of the same corner.
 <!-- end of results table of lnta_rx_hr -->
 
 ## Design choices
@@ -393,8 +393,8 @@ and for the drawn core it also runs DRC, LVS and the extraction. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is on the list in `signoff/pending`.
 
-The clean-clone run of commit 93e6680 (`.ci/run` with an empty HOME on 8
-cores) took 1611 s of wall time and 160.3 CPU-minutes of user and system
+The clean-clone run of commit 7af4fff (`.ci/run` with an empty HOME on 8
+cores) took 1795 s of wall time and 179.7 CPU-minutes of user and system
 time, against CI's aims of 30 minutes and 200 CPU-minutes. The sign-off
 gives each receiver half the cores and lnta_core a quarter, so that about as
 many runs as cores share the machine. No run was made on 2 cores, where a
