@@ -51,12 +51,16 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(x
 set wr_vecnames
 set wr_singlescale
 
+* stages for make rx_tran, which prints the last one while ngspice runs
+echo "progress: ramp start, 2.4 us of transient (about half the run)"
 tran 20p 2.4u 0 21.701388888889p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
 
 alterparam preset=1
 reset
+echo "progress: preset start, 2.3 us of transient (the second half)"
 tran 20p 2.3u 0 21.701388888889p
 wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd)
+echo "progress: both starts simulated, measuring"
 .endc
 .end

@@ -405,7 +405,7 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job: two starts with the LO running, about 6 CPU-minutes, and then `build/rx_tran/rx_tran_tt.png` with the supply, the core's levels and the output common modes over the ramp start, and the baseband I and Q tones of its last microsecond (`CORNER=ss_hot` for another corner) |
+| `make deps rx_tran` | the whole-circuit transient at typical, the receiver's main job: two starts with the LO running, about 6 CPU-minutes. While ngspice runs it prints the stage and the elapsed time every 30 s, then every row's figure and verdict, and writes `build/rx_tran/rx_tran_tt.png` with the supply, the core's levels and the output common modes over the ramp start, and the baseband I and Q tones of its last microsecond (`CORNER=ss_hot` for another corner). It exits non-zero only when the run gave no figures or no picture, so a missed row is printed as missed and the picture is still written |
 | `make deps check` | netlists, the model and the core layout from source, the measurement tests, `signoff run` on every configuration, `make model_check` and `make model_check_hr`; `.ci/run` calls it and prints its wall and CPU time |
 | `make layout` | the core layout into `build/layout/` |
 | `make wiring` | the extracted wiring of am_out, out_p and out_n |
