@@ -4592,6 +4592,111 @@ sensor of far fewer MOSFETs or decks that take the sensor's decision
 without carrying its devices through the analysis, the starts' windows moved
 past the trim edge, and gain_step's settling on the doubled banks.
 
+Branch supply: the sensed state within the budget
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+This subsection describes branch supply, which takes branch integrate
+further. main keeps it in its history only, for the two misses at the end.
+Its runs are ``signoff sim`` calls of single benches at single corners on
+that branch (merged extracted core, the other blocks as schematics), and
+what-ifs on copies of their run folders where named.
+
+The sensor's decision from a second circuit
+  Both receivers have a copy without the sensor (lnta_rx_path and
+  lnta_rx_hr_path, with the bias mirror's ib_s as a pin). Every deck that
+  runs a transient builds its circuit on that copy, and its control block
+  first loads a second circuit, the whole receiver held on with sense_en
+  high under the run's own corner header, takes the decision at its
+  operating point and returns to its own circuit with the decision on trim
+  (benches/common/sense_decision.spice). The decks that run only op, ac and
+  noise keep the sensor in their one circuit. Every converted deck read the
+  same decision and figures at tt as the sensor in the circuit, within 5e-5
+  of a waveform, and trim = 1 at ss_hot. ngspice alone took 70.7 s for
+  lnta_rx's rf_noise at tt against 102.0 s with the sensor in the circuit,
+  and 139.6 against 175.1 s on lnta_rx_hr. The non-start decks of CI save
+  only about 5 CPU-minutes this way, because the rest of the sensor's cost
+  was in the starts and gain_step.
+
+The starts on the sensor's port behaviour
+  The starts and gain_step run the receiver without the sensor beside a
+  subcircuit that, while sense_en is high, draws what the real sensor draws
+  from vdd and from ib_s and drives weak with the real sensor's decision,
+  all taken from operating points of the second circuit, and draws nothing
+  with sense_en low. The window and the trim edge follow gain_control's
+  cycles (reset synchroniser, 12 cycles of sense_en, two synchroniser flops
+  on weak): sense_en rises at 0.246 us and the trim edge falls at 0.708 us in
+  the ramp start, 0.146 and 0.608 us in the preset start, where integrate's
+  decks had them 2.5 cycles early. The posts refuse a window that opens
+  before the levels settle within 10 mV. lnta_rx_hr's rx_tran ends at 2.4 us,
+  rx_preset at 1.4 us and gain_step at 7.4 us. A record with the real sensor
+  in the circuit (``make start_records`` on that branch) read the same
+  decisions, conversion gains and window levels at tt and ss_hot on both
+  receivers, within 0.0001 dB and 0.1 uV. The sixteen start and gain_step
+  runs of CI took about 67 CPU-minutes less signoff's check of the core,
+  against 91 in main's table of Where the CPU goes.
+
+Threshold and feed resistor
+  The threshold moved to 9.06 uS/K (Rp 8/35.2 um) and Rfeed to 29.5 ohm
+  (eight strips of 5.73 by 2.88 um), chosen together with a band of 6.2% of
+  the reading (5.5% of mismatch over 100 samples, the comparator's offset
+  again and 0.1% for ib at +-10%). tt at 27 C reads 9.75 uS/K and never
+  trims. The six points of the band meet the nf row in both states, ss at
+  1.9 V and 85 C by 0.004 dB untrimmed, and rx_tran at tt reads 33.87 mW,
+  0.13 mW under the power row, so Rfeed has no room either way. At the
+  locked corners lnta_rx reads nf 3.889, 3.423, 4.425 and 3.029 dB at tt,
+  ss_cold, ss_hot (trimmed) and ff_cold, S11 at worst -10.74 dB (ff_cold),
+  the phase at worst 23.07 degrees over 20 samples (ss_hot), and the model's
+  IIP3 -8.13 dBm at tt. ff at 1.7 V and 85 C misses the nf row in both
+  states (4.568 dB trimmed, 5.111 dB untrimmed) through its baseband (F_bb
+  0.602 against 0.458 at ss_hot), which the TIAs must take up. A tt die with
+  low poly always trims and then draws 49.5 mW.
+
+Why the form is still not landed
+  Two rows that main meets miss on the branch.
+
+  lnta_rx_hr's startup_cm_excursion and startup_preset_cm_excursion read
+  0.873 and 0.876 us at ss_hot at 51 ohm, and the ramp start 0.708 us at
+  29.5 ohm (at most 0.5 us). The trim edge comes 0.61 us after the ramp's
+  end, after the rows' 0.5 us, and core_feed's bypass steps vcore within
+  tens of nanoseconds. out_n jumps from 0.763 to 1.292 V and settles back
+  with a time constant near 0.12 us through its self-bias, and the output
+  couplers carry that slope into the TIAs as common mode: 60 mV for about
+  20 ns, then -5.6 mV for 0.2 us (averages over 20 LO periods). A slewed
+  bypass, a 20 pF MIM from the bypass gate to vcore with a 25 to 51 kohm
+  res_high_po in series with the gate's pull-down (what-ifs on a copy of
+  the ss_hot run folder), keeps both common modes within 3.2 mV after the
+  edge, but vcore then starts 0.3 to 0.5 us after the edge and the levels
+  settle by about 1.75 us (25 kohm) or past 1.9 us (51 kohm). So every start
+  needs its windows about 0.4 us later, about a sixth more CPU time for the
+  starts, or a short settle pulse across Rbn and Rbp must shorten the banks'
+  recovery as well. An ideal 50 ns short across Rbn and Rbp alone settled
+  the start by 0.73 us but still let the edge kick the common modes by
+  20 mV. Neither is built.
+
+  gain_step_size misses at ss_cold (3.33 dB at 51 ohm, at most 0.5 dB).
+  Behind Rfeed vcore moves with the gain mode, because the shunt loads that
+  stand in for the off units draw a current that does not follow the units'
+  own. At 29.5 ohm and ss_cold vcore reads 1.569, 1.554 and 1.536 V in the
+  three modes, and at ss_cold the units' gm is steep in vcore, since
+  Vtn + |Vtp| of the lvt devices comes near it. Scaling every load strip's
+  length moves all corners together (held-on rf_ac at gain codes 0, 1 and 2,
+  copies of the run folders):
+
+  ==============  ==============  ==============  ==============
+  Load length     ss_cold, dB     tt, dB          ff_cold, dB
+  ==============  ==============  ==============  ==============
+  as drawn        -3.00, -7.34    -2.35, -5.71    -2.22, -5.42
+  1.3 times       -2.73, -6.65    -2.22, -5.43    -2.12, -5.21
+  1.6 times       -2.55, -6.21    -2.13, -5.24    -2.05, -5.07
+  ==============  ==============  ==============  ==============
+
+  The -6 dB step spreads by about 1.1 to 1.9 dB over the corners whatever
+  the length (nominal -2.50 and -6.02 dB), so resistor loads can't hold the
+  row behind a resistor feed. The loads need a current that follows the
+  units, for instance segments whose off units keep their current and only
+  have their outputs steered away. Trimmed, with vcore at the supply, the
+  steps read within 0.03 dB.
+
 CI time
 -------
 

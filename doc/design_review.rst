@@ -606,3 +606,90 @@ covered yet, and this table says so.
      - minor
      - rx_tran's running gain judges it.
      - Not covered: the trimmed state is not landed.
+
+Seventh round
+-------------
+
+The trim's supply form, built on a branch that did not land, was read by
+one reader with the branch's cells, decks and records, by reading and hand
+calculation, and the plan's trim was rewritten around it. The form is now
+on branch supply, which main keeps in its history only (design notes,
+section PVT trim, Branch supply), so every entry below is covered by runs
+on that branch and by no row on main.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R50
+     - Points just under the threshold miss the nf row when the sensor
+       leaves them untrimmed (tt at 1.9 V and 85 C, 4.72 dB at 51 ohm).
+     - serious
+     - Threshold and Rfeed chosen together so that every point in the
+       sensor's 3-sigma band meets the row in both states.
+     - Branch supply: threshold 9.06 uS/K and Rfeed 29.5 ohm, with the six
+       band points meeting the row in both states, ss at 1.9 V and 85 C by
+       0.004 dB; tt draws 33.87 mW, so no Rfeed leaves margin on both rows.
+   * - R51
+     - The ff points that a threshold near 9 uS/K trims have no S11 figure
+       bypassed.
+     - serious
+     - rf_ac bypassed at the ff points before the threshold is chosen.
+     - Branch supply: S11 bypassed no worse than -10.49 dB over the map
+       (ff at 1.9 V and 85 C).
+   * - R52
+     - The doubled banks overdrive the TIAs, and the transistors' two-tone
+       falls under the row at the slow corners.
+     - serious
+     - Base R_F lowered by the untrimmed Gm ratio, trim ratios from each
+       receiver's Gm ratio, two-tone records in the sensed state.
+     - Not covered: R_F was not changed on branch supply. The model's IIP3
+       reads -8.13 dBm at tt there, and lnta_rx_hr's twotone post refuses
+       its run at tt (a TIA output common mode 33.4 mV from vcm).
+   * - R53
+     - The poly corner moves the sensor's reading, so a tt die with low
+       poly trims.
+     - serious
+     - The map gains tt with low and high passives, and the datasheet gives
+       the power of both states there.
+     - Branch supply: tt with low passives reads 8.31 uS/K, trims and draws
+       49.54 mW held on (35.04 mW untrimmed); with high passives 32.92 mW
+       untrimmed.
+   * - R54
+     - CI can't reach 200 CPU-minutes by moving only the non-start decks off
+       the sensor.
+     - serious
+     - Transients take the decision from a second circuit, and the starts
+       run on the sensor's port behaviour beside a record start with the
+       real sensor.
+     - Branch supply: the non-start decks save about 5 CPU-minutes, and the
+       sixteen start and gain_step runs take about 67 CPU-minutes less the
+       core check; no clean-clone run of the branch was made.
+   * - R55
+     - tia_hr keeps the twin form's trim ratio of 1.8.
+     - minor
+     - Each ratio from its own receiver's Gm ratio.
+     - Not covered: the ratios were not changed.
+   * - R56
+     - rx_tran's sense window is not gain_control's sequence.
+     - minor
+     - The start's window and trim edge timed as gain_control's cycles.
+     - Branch supply: sense_en rises at 0.246 us and the trim edge falls at
+       0.708 us in the ramp start, as the RTL gives them, and the posts
+       print both.
+   * - R57
+     - The sensor's mismatch is 5.5% at 3 sigma, not 4.2%.
+     - minor
+     - The band uses 5.5%.
+     - Branch supply: 1.82% a sigma over 100 samples at the new threshold,
+       and a band of 6.2% with the comparator's offset and the reference.
+   * - R58
+     - core_feed's decoupling and bypass take the core past its area budget.
+     - minor
+     - The budget covers core and feed, at most 80,000 um2.
+     - Not covered: core_feed is not drawn.

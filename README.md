@@ -467,12 +467,15 @@ segments, twin groups behind switches and doubled banks on a regulated
 supply were tried and missed (design notes, section PVT trim). The form that
 meets the noise row keeps the banks doubled and always on, on a core supply
 fed from vdd through a resistor that the trim bypasses. It is drawn and
-wired into both receivers, with the sensor in every testbench, on branch
-integrate, which main keeps in its history only. There rf_noise at ss_hot
-reads 4.43 dB on lnta_rx and 3.99 dB on lnta_rx_hr, with the TIAs' R_F
-strips on the trim to hold the IIP3 row, but lnta_rx_hr's starts at ss_hot
-do not settle in their measurement windows after the trim edge, and the
-sensor's devices take CI over its CPU budget.
+wired into both receivers, with the sensor's decision in every testbench, on
+branch supply, which main keeps in its history only. There the threshold
+sits at 9.06 uS/K and the feed at 29.5 ohm, lnta_rx reads nf 4.425 dB and
+lnta_rx_hr 3.985 dB at ss_hot trimmed, and the transients take the sensor's
+decision from a second circuit, so that CI's CPU time stays near main's.
+Two rows that main meets miss there: lnta_rx_hr's start common modes at
+ss_hot, which the trim edge kicks after their 0.5 us, and the gain steps at
+ss_cold, where the shunt loads move the core supply with the gain mode
+(design notes, section PVT trim, Branch supply).
 
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
 judged on the behavioural model, while its transistors miss -10 dBm (below).
