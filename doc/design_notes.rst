@@ -4671,7 +4671,15 @@ Why the form is still not landed
   starts, or a short settle pulse across Rbn and Rbp must shorten the banks'
   recovery as well. An ideal 50 ns short across Rbn and Rbp alone settled
   the start by 0.73 us but still let the edge kick the common modes by
-  20 mV. Neither is built.
+  20 mV. The slewed bypass is on the branch (Rslew 0.35/27.5 um, Cslew 11
+  MIM units), with the ramp starts run to 2.8 and 2.7 us and gain_step's
+  first mode to 2.4 us, and at ss_hot the common modes stay within 3.2 mV,
+  but the gate's own tail (about 25 kohm into 26 pF) still raises vcore
+  slowly, so out_n moves by 11.4 mV in rx_tran's window from 1.8 us on both
+  receivers and gain_step's first mode is still settling 2.07 us after its
+  start. The bypass needs a definite end to its slew, for instance a strong
+  pull-down that a delayed trim turns on once vcore is up, or the settle
+  pulse.
 
   gain_step_size misses at ss_cold (3.33 dB at 51 ohm, at most 0.5 dB).
   Behind Rfeed vcore moves with the gain mode, because the shunt loads that
@@ -4693,9 +4701,36 @@ Why the form is still not landed
   The -6 dB step spreads by about 1.1 to 1.9 dB over the corners whatever
   the length (nominal -2.50 and -6.02 dB), so resistor loads can't hold the
   row behind a resistor feed. The loads need a current that follows the
-  units, for instance segments whose off units keep their current and only
-  have their outputs steered away. Trimmed, with vcore at the supply, the
-  steps read within 0.03 dB.
+  units. Trimmed, with vcore at the supply, the steps read within 0.03 dB.
+
+  Forms that keep vcore the same in every mode were tried as what-ifs on
+  the schematic core, held on, in copies of rf_ac's run folders at gain
+  codes 0, 1 and 2 (steps in dB, nominal -2.50 and -6.02):
+
+  ==========================================  =============  =============  =============  =============
+  Form                                        ss_cold        ss_hot         tt             ff_cold
+  ==========================================  =============  =============  =============  =============
+  schematic core as drawn                     -3.03, -7.39   -2.45, -5.92   -2.39, -5.79   -2.25, -5.50
+  outputs steered to a dump node              -2.38, -5.73   -2.24, -5.37   -2.34, -5.66   -2.31, -5.59
+  loads hung from vdd                         -2.22, -5.47                  -2.00, -4.98   -1.96, -4.90
+  Rfeed strips switched with the segments     -2.72, -6.62   -2.47, -6.00   -2.43, -5.86   -2.32, -5.64
+  replica units as loads                      -2.41, -5.84   -2.31, -5.65   -2.34, -5.69   -2.28, -5.58
+  gates parked, dummy gate load at 0.8        -2.53, -6.05   -2.51, -5.94   -2.52, -6.06   -2.51, -6.06
+  ==========================================  =============  =============  =============  =============
+
+  Steering needs mid-rail switches in the signal path, whose junctions and
+  on-resistance take current from the segments, and it misses at ss_hot.
+  The last form keeps every unit running with its output on out_n, so
+  neither vcore's current nor out_n's conductance moves with the mode, and
+  no shunt loads are needed. An off segment's gates are switched from
+  gate_n to a park node held at out_n's DC level, and a dummy gate load of
+  0.8 of the segment's gate area is switched onto gate_n in its place, so
+  the gate coupler's division does not move either. At full gain it costs
+  0.22 to 0.57 dB of Gm, 0.4 to 1.2 dB of S11 (about -10.35 dB expected at
+  ff_cold once extracted) and 0.27 dB of nf at tt (3.778 against 4.046 dB on
+  the schematic core, mostly the gate switches' channel noise), and the low
+  modes no longer save current. It has not been drawn, and gain_step, the
+  mismatch samples and lnta_rx_hr have not been run on it.
 
 CI time
 -------
