@@ -1,6 +1,6 @@
 # ochre-canceller: netlists, benches, tests and sign-off
 
-CELLS := lnta_unit lnta_unit_sw lnta_core mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb gm_sense
+CELLS := lnta_unit lnta_unit_sw lnta_core core_feed mixer_quad mixer_oct tia_ota tia_ota_hr bias_mirror bias_mirror_hr hr_comb gm_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODULES := lnta mixer tia hr_comb
 OSDI := $(MODULES:%=build/model/%.osdi)
@@ -141,9 +141,10 @@ gm_sense_budget: netlist
 # The untrimmed receivers beside the sensor's decision at the 28 points of the
 # trim map, into build/trim_map/table.md and table.json. benches/trim_map_*.toml
 # add the points that are not locked corners. signoff/rx_hr.toml carries no
-# sensor bench, so both tables take the sensor's columns from lnta_rx's run,
-# where gm_sense runs alone beside the receiver. As in gm_sense_points, a missed
-# row fails the target only where a figure was not measured.
+# sensor bench, so both tables take the sensor bench's columns from lnta_rx's
+# run, where gm_sense runs alone beside the receiver, and each receiver's own
+# decision from its rf_noise, rf_ac and rf_balance. As in gm_sense_points, a
+# missed row fails the target only where a figure was not measured.
 TRIM_MAP_POINTS := tt_1v7_m40,tt_1v9_m40,tt_1v7_27,tt_1v9_27,tt_1v7_55,tt_1v9_55,tt_1v7_85,tt_1v9_85,ss_cold,ss_1v9_m40,ss_1v7_27,ss_1v9_27,ss_1v7_55,ss_1v9_55,ss_hot,ss_1v9_85,ff_1v7_m40,ff_cold,ff_1v7_27,ff_1v9_27,ff_1v7_55,ff_1v9_55,ff_1v7_85,ff_1v9_85,tt,sf_1v8_27,fs_1v8_27,tt_1v8_40
 TRIM_MAP_JOBS ?= 2
 

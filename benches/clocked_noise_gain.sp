@@ -7,6 +7,16 @@ rsource rf_in 0 50
 * The window is the last 25 us, after 0.5 us of settling from the operating
 * point. It holds whole periods of 40 kHz, 80 kHz, 1 MHz and the LO.
 .control
+* the sensor's decision at an operating point with sense_en high; the
+* analysis then runs with sense_en low and the decision on trim
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sense=0
+alterparam sensed_trim=$&sensed
+reset
 alterparam running=1
 reset
 

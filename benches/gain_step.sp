@@ -43,7 +43,7 @@ rlo_90 lo_90_drive lo_90 25
 rlo_180 lo_180_drive lo_180 25
 rlo_270 lo_270_drive lo_270 25
 
-xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd 0 lnta_rx
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p
@@ -78,10 +78,9 @@ vcode_0 code_0 0 pwl(0 0
 + {strobe_2 - clock} 0 {strobe_2 - clock + edge} {vdd}
 + {strobe_3 - clock} {vdd} {strobe_3 - clock + edge} 0)
 
-* The sensor's decision comes in on weak and the retrim strobe is held
-* low; both will come from the receiver once the trim is wired there. With
-* weak low the window after reset release decides no trim.
-vweak weak 0 0
+* weak comes from the receiver's sensor and the retrim strobe is held low,
+* so the logic runs the chip's start: reset release, the sense window, the
+* trim decision into the receiver's trim pin, then the gain steps
 vretrim retrim 0 0
 
 * logic inputs at half the supply
@@ -103,8 +102,10 @@ aenable [seg_en_1_d seg_en_0_d] [seg_en_1_drive seg_en_0_drive] enable_out
 renable_1 seg_en_1_drive seg_en_1 500
 renable_0 seg_en_0_drive seg_en_0 500
 
-* sense window and trim, at vdd levels on nodes of their own names
-atrim [sense_en_d trim_d] [sense_en trim] enable_out
+* sense window and trim through the same 500 ohm
+atrim [sense_en_d trim_d] [sense_en_drive trim_drive] enable_out
+rsense_en sense_en_drive sense_en 500
+rtrim trim_drive trim 500
 
 * The maximum step is 100 ps, as in clocked_noise_gain. At 50 ps and xtrtol 7
 * the three steps read within 0.015 dB and the conversion gains within
@@ -119,13 +120,13 @@ atrim [sense_en_d trim_d] [sense_en trim] enable_out
 * notes, section CI time).
 .control
 set xtrtol=100
-save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd)
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd) v(trim) v(sense_en) v(xrx.xsense.out_high) v(xrx.xsense.out_low)
 tran 130.2083333p $&stop 0 $&max_step
 
 * eight points an LO period on a uniform grid, which keeps the table small
 linearize
 set wr_vecnames
 set wr_singlescale
-wrdata gain_step.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd)
+wrdata gain_step.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd) v(trim) v(sense_en) v(xrx.xsense.out_high) v(xrx.xsense.out_low)
 .endc
 .end

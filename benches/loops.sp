@@ -6,9 +6,10 @@
 * The blocks are joined here as lnta_rx joins them, so that the Am loop's and
 * the banks' probe nodes (rf, gate_n, gate_p) can take an injected current.
 vdd vdd 0 {vdd}
-* the TIAs' trim, held low; --at trim=1 runs them trimmed
+* the trim on core_feed and the TIAs, from the operating point's decision;
+* --at trim=1 runs them trimmed
 .param trim=0
-vtrim trim 0 {trim*vdd}
+vtrim trim 0 {max(trim, sensed_trim)*vdd}
 iref vdd ibias 20u
 vrf source 0 dc 0 ac 0
 rsource source rf_in 50
@@ -24,7 +25,9 @@ rlo_270 lo_270_drive lo_270 25
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xsense_en sense_en vdd 0 sense_enable
+xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed trim vdd vcore 0 core_feed
 
 * loop probes between the core's feedback ports and the nodes they close on,
 * each with its p pin on the driver side
@@ -35,6 +38,7 @@ xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
 xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
+xsense sense_en ib_s weak vdd 0 gm_sense
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p
@@ -55,6 +59,16 @@ iinj_cmx_i 0 xtia_i.xota.cmx_load dc 0 ac 0
 iinj_cmx_q 0 xtia_q.xota.cmx_load dc 0 ac 0
 
 .control
+* the sensor's decision at an operating point with sense_en high, then the
+* analysis with sense_en low
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
+alterparam sense=0
+reset
 set wr_vecnames
 set wr_singlescale
 

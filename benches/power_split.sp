@@ -23,11 +23,16 @@ rsource source rf_in 50
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 lnta_core
+xsense_en sense_en vdd 0 sense_enable
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd_core 0 vcore lnta_core
+xfeed trim vdd_core vcore 0 core_feed
+* core_feed's trim from the operating point's decision
+xtrim trim vdd_core 0 trim_level
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n 0 mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd_tia_i 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd_tia_q 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd_tia_i 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd_tia_q 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd_bias 0 bias_mirror
+xsense sense_en ib_s weak vdd_bias 0 gm_sense
 
 vmeter_core vdd vdd_core 0
 vmeter_tia_i vdd vdd_tia_i 0
@@ -40,6 +45,16 @@ cload_qp bb_qp 0 2p
 cload_qn bb_qn 0 2p
 
 .control
+* the sensor's decision at an operating point with sense_en high, then the
+* analysis with sense_en low
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
+alterparam sense=0
+reset
 op
 print v(vdd) i(vdd) i(vmeter_core) i(vmeter_tia_i) i(vmeter_tia_q) i(vmeter_bias) i(vmeter_ref) > power_op.txt
 print v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(vcm) >> power_op.txt

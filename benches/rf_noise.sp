@@ -14,6 +14,16 @@ hd_n id_out id_half v.xrx.xcpl.vmix_n -0.5
 iinj xrx.i_n xrx.i_p dc 0 ac 0
 
 .control
+* the sensor's decision at an operating point with sense_en high; the
+* analysis then runs with sense_en low and the decision on trim
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sense=0
+alterparam sensed_trim=$&sensed
+reset
 set wr_vecnames
 set wr_singlescale
 

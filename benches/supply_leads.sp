@@ -38,12 +38,17 @@ rlo_270 lo_270_drive lo_270 25
 * between rf_fb and rf. The post script checks them against lnta_rx.
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss rx_couplers
 xenables seg_en_0 seg_en_1 vdd vss gain_enables
-xcore rf rf_fb am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss lnta_core
+xsense_en sense_en vdd vss sense_enable
+xcore rf rf_fb am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss vcore lnta_core
+xfeed trim vdd vcore vss core_feed
+* core_feed's trim from the operating point's decision
+xtrim trim vdd vss trim_level
 vam_probe rf_fb rf 0
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i vss vdd vss tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q vss vdd vss tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd vss tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd vss tia
 xbias ibias ib_i ib_q ib_s vcm vdd vss bias_mirror
+xsense sense_en ib_s weak vdd vss gm_sense
 
 * baseband loads
 cload_ip bb_ip 0 2p
@@ -57,6 +62,16 @@ cload_qn bb_qn 0 2p
 iinj_rf 0 rf dc 0 ac 0
 
 .control
+* the sensor's decision at an operating point with sense_en high, then the
+* analysis with sense_en low
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
+alterparam sense=0
+reset
 set wr_vecnames
 set wr_singlescale
 

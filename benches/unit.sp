@@ -3,7 +3,10 @@
 
 vdd vdd 0 {vdd}
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed core_trim vdd vcore 0 core_feed
+* core_feed's trim from sensed_trim, held low unless a run sets it
+xtrim core_trim vdd 0 trim_level
 
 .control
 op

@@ -1,42 +1,56 @@
 # LNTA core layout from the kit's device generators, written to build/layout/lnta_core.gds
 
-# C_lag, two units of 0.6 pF; the running mixer switches its charge into the TIA inputs
+# C_lag, two units of 0.6 pF in a column and a third of 0.15 pF above it; the
+# running mixer switches its charge into the TIA inputs
 set clag_w 17.3
 set clag_l 17.3
 set clag_ny 2
+set clag_third 8.5
 
 set out_dir build/layout
 file mkdir $out_dir
 
-# unit pitch and the pfet above the nfet in every unit
 set pitch 4.2
-set pfet_y 4.6
-
-# metal2 rails and nfet drain strap, metal4 straps, relative to a row's nfet centre line.
-# A strap end carries 6.9 mA and a spine 12.4 mA at ff_cold; the widths are set
-# by the 10 mV drop budget, well above what electromigration asks.
-set vss_rail_bottom -0.58
-set vss_rail_top 0.0
-set vdd_rail_bottom [expr {$pfet_y - 1.23}]
-set vdd_rail_top [expr {$pfet_y + 0.16}]
-set vss_strap_bottom -1.8
-set vss_strap_top 1.75
-set vdd_strap_bottom 2.15
-set vdd_strap_top 7.0
 set drain_y 0.32
 set spine_w 4.8
 set spine_gap 1.6
 
-# In lines' end, Am row's metal2 am_out track and the metal4 buses (bottom and
-# top), relative to a row's nfet centre line. Metal4 wider than 3 um needs 0.4
-# um of space, so the buses keep that from the straps and from gate_n. The Am
-# row's rf bus sits between the gm row's out_p bus and the Am vss strap.
-set track_in -2.2
-set track_out 7.4
-set gate_n_bus {-7.0 -2.2}
-set gate_p_bus {-9.0 -7.4}
-set out_p_bus {9.5 11.3}
-set out_n_bus {7.4 9.2}
+# Unit geometry of a row, relative to its nfet centre line: the Am row's units
+# (scale 1) and the gm row's, whose devices are twice as tall (scale 2). The
+# nfet grows by head_n at each end and the pfet by head_p, and every rail,
+# strap and line keeps its distance from the finger ends. Metal2 rails, metal4
+# straps at the row ends, the in line's end and the out line's end.
+proc use_geometry {scale} {
+    global nfet_w pfet_w head_n head_p pfet_y vss_rail_bottom vss_rail_top vdd_rail_bottom vdd_rail_top
+    global vss_strap_bottom vss_strap_top vdd_strap_bottom vdd_strap_top track_in track_out in_bottom out_top
+    set nfet_w [expr {1.25 * $scale}]
+    set pfet_w [expr {2.5 * $scale}]
+    set head_n [expr {0.625 * ($scale - 1)}]
+    set head_p [expr {1.25 * ($scale - 1)}]
+    set pfet_y [expr {4.6 + $head_n + $head_p}]
+    set vss_rail_bottom [expr {-0.58 - $head_n}]
+    set vss_rail_top 0.0
+    set vdd_rail_bottom [expr {$pfet_y - 1.23 - $head_p}]
+    set vdd_rail_top [expr {$pfet_y + 0.16}]
+    set vss_strap_bottom [expr {-1.8 - $head_n}]
+    set vss_strap_top [expr {1.75 + $head_n}]
+    set vdd_strap_bottom [expr {$pfet_y - 2.45 - $head_p}]
+    set vdd_strap_top [expr {$pfet_y + 2.4 + $head_p}]
+    set track_in [expr {-2.2 - $head_n}]
+    set track_out [expr {$vdd_strap_top + 0.4}]
+    set in_bottom [expr {$track_in - 0.45}]
+    set out_top [expr {$track_out + 0.35}]
+}
+
+# Metal4 buses of the gm row (bottom and top) and the Am row's rf bus. Metal4
+# wider than 3 um needs 0.4 um of space, so the buses keep that from the
+# straps and from gate_n. The Am row's rf bus sits between the gm row's
+# headers and the Am vss strap.
+use_geometry 2
+set gate_n_bus [list [expr {$vss_strap_bottom - 4.8 - 0.4}] [expr {$vss_strap_bottom - 0.4}]]
+set gate_p_bus [list [expr {[lindex $gate_n_bus 0] - 2.0}] [expr {[lindex $gate_n_bus 0] - 0.4}]]
+set out_n_bus [list [expr {$vdd_strap_top + 0.4}] [expr {$vdd_strap_top + 2.2}]]
+set out_p_bus [list [expr {$vdd_strap_top + 2.5}] [expr {$vdd_strap_top + 4.3}]]
 set rf_bus {-3.3 -2.2}
 
 # x of the unit's vertical metal3 lines, relative to the unit centre
@@ -48,19 +62,21 @@ set out_x 1.6
 # foot_y and head_y. The source lines (metal3 at source_x) join each device's
 # sources to its switch's drains. The enable lines run along the row on
 # metal3, under the footers and over the headers, one for each segment.
-set foot_w 30
-set head_w 75
-set foot_y -26.0
-set head_y 50.6
+set foot_w 60
+set head_w 150
+set foot_y -41.625
+set head_y 91.2
 set source_x -1.3
-set foot_lines {-43.2 -44.2 -45.2}
-set head_lines {90.2 91.2 92.2}
+# Segment 0's footer line (vdd) is the lowest, so that its drop from the Am
+# row's vdd strap crosses no other enable line.
+set foot_lines {-75.825 -73.825 -74.825}
+set head_lines {168.3 169.3 170.3}
 set switch_strap_pitch 2.0
 # The units of one segment share their source nets, on metal2 buses between
 # the switches' straps: gmn segments 0, 1 and 2 and gmp segment 0, relative
 # to foot_y and head_y. gmp segments 1 and 2 have one unit each.
-set foot_buses {-11 -9 -7 -5}
-set head_buses {-35 -33 -31 -29}
+set foot_buses {-25 -23 -21 -19}
+set head_buses {-73 -71 -69 -67}
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -159,14 +175,14 @@ proc center_cell {name x y} {
 # ties nor rails that reach its neighbours; its rings tie through the
 # substrate and the row's common n-well.
 proc unit_devices {{switched 0}} {
-    global pfet_y pitch vss_rail_bottom vss_rail_top vdd_rail_bottom vdd_rail_top
-    device sky130_fd_pr__nfet_01v8_lvt mn 0 0 w 1.25 l 0.15 nf 4 guard 1 topc 1 botc 1
-    device sky130_fd_pr__pfet_01v8_lvt mp 0 $pfet_y w 2.5 l 0.35 nf 4 guard 1 topc 1 botc 1
+    global pfet_y pitch vss_rail_bottom vss_rail_top vdd_rail_bottom vdd_rail_top nfet_w pfet_w head_n head_p
+    device sky130_fd_pr__nfet_01v8_lvt mn 0 0 w $nfet_w l 0.15 nf 4 guard 1 topc 1 botc 1
+    device sky130_fd_pr__pfet_01v8_lvt mp 0 $pfet_y w $pfet_w l 0.35 nf 4 guard 1 topc 1 botc 1
 
     # At this length the generator contacts each nfet finger at one end only, so
     # a poly strap joins the finger heads at both ends, with a contact on every
     # finger and one beyond each outer finger.
-    foreach y {0.9 -0.9} {
+    foreach y [list [expr {0.9 + $head_n}] [expr {-0.9 - $head_n}]] {
         rect poly -1.275 [expr {$y - 0.165}] 1.275 [expr {$y + 0.165}]
         rect li -1.275 [expr {$y - 0.085}] 1.275 [expr {$y + 0.085}]
         foreach x {-1.11 -0.72 -0.24 0.24 0.72 1.11} {
@@ -179,7 +195,7 @@ proc unit_devices {{switched 0}} {
     }
 
     # pfet gates are contacted at both ends
-    foreach y [list [expr {$pfet_y - 1.57}] [expr {$pfet_y + 1.57}]] {
+    foreach y [list [expr {$pfet_y - 1.57 - $head_p}] [expr {$pfet_y + 1.57 + $head_p}]] {
         foreach x {-0.96 -0.32 0.32 0.96} { via1 $x $y }
         rect m2 -1.09 [expr {$y - 0.18}] 1.09 [expr {$y + 0.18}]
     }
@@ -200,21 +216,21 @@ proc unit_devices {{switched 0}} {
     foreach x {-1.28 0 1.28} { via1_column $x [expr {$vdd_rail_bottom + 0.08}] [expr {$vdd_rail_top - 0.09}] }
 }
 
-set in_bottom [expr {$track_in - 0.45}]
-set out_top [expr {$track_out + 0.35}]
-
 # drain straps, in and out lines of an active unit
 proc unit_wiring {} {
-    global pfet_y drain_y out_x in_x in_bottom out_top
+    global pfet_y drain_y out_x in_x in_bottom out_top head_n head_p
     foreach x {-0.48 0.48} { via1v $x $drain_y }
     rect m2 -0.66 [expr {$drain_y - 0.18}] [expr {$out_x + 0.19}] [expr {$drain_y + 0.18}]
     foreach x {-0.64 0.64} { via1v $x [expr {$pfet_y + 0.5}] }
     rect m2 -0.82 [expr {$pfet_y + 0.32}] [expr {$out_x + 0.19}] [expr {$pfet_y + 0.68}]
 
-    rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 2.15}]
+    rect m3 [expr {$in_x - 0.19}] $in_bottom [expr {$in_x + 0.19}] [expr {$pfet_y + 2.15 + $head_p}]
     # two via2 cuts from each gate strap to the in line, on a tab away from the device
-    foreach {y1 y2} [list 0.72 1.4 -1.4 -0.72 [expr {$pfet_y - 2.07}] [expr {$pfet_y - 1.39}] \
-            [expr {$pfet_y + 1.39}] [expr {$pfet_y + 2.07}]] {
+    set n_tab [expr {0.72 + $head_n}]
+    set p_tab [expr {1.39 + $head_p}]
+    foreach {y1 y2} [list $n_tab [expr {$n_tab + 0.68}] [expr {-$n_tab - 0.68}] [expr {-$n_tab}] \
+            [expr {$pfet_y - $p_tab - 0.68}] [expr {$pfet_y - $p_tab}] \
+            [expr {$pfet_y + $p_tab}] [expr {$pfet_y + $p_tab + 0.68}]] {
         via2_pair $in_x $y1 $y2
     }
     rect m3 [expr {$out_x - 0.19}] [expr {$drain_y - 0.165}] [expr {$out_x + 0.19}] $out_top
@@ -273,25 +289,31 @@ proc switch_device {gencell name yc w end} {
     return [list $count $stub_x $stub_end]
 }
 
-# active unit
+# active unit of the Am row
+use_geometry 1
 load lnta_unit
 unit_devices
 unit_wiring
 
-# switched unit: the unit between its footer (nfet, to vss) and header (pfet, to vdd)
+# switched unit of the gm row, twice as tall: the unit between its footer
+# (nfet, to vss) and header (pfet, to vcore)
+use_geometry 2
 load lnta_unit_sw
 unit_devices 1
 unit_wiring
 lassign [switch_device sky130_fd_pr__nfet_01v8_lvt mf $foot_y $foot_w bottom] foot_count foot_stub_x foot_stub_end
 lassign [switch_device sky130_fd_pr__pfet_01v8 mh $head_y $head_w top] head_count head_stub_x head_stub_end
-set nfet_rail_y [expr {($vss_rail_bottom + $vss_rail_top) / 2.0}]
-set pfet_rail_y [expr {($vdd_rail_bottom + $vdd_rail_top) / 2.0}]
-via2 $source_x $nfet_rail_y
-via2 $source_x $pfet_rail_y
+# The whole unit's current (about 1 mA at ff_cold with vcore at the full
+# supply) leaves each rail for its source line, more than two via2 cuts
+# carry, so the nfet rail has a metal2 tab below it for a column of cuts.
+set tab_bottom [expr {$vss_rail_bottom - 0.8}]
+rect m2 [expr {$source_x - 0.25}] $tab_bottom [expr {$source_x + 0.25}] $vss_rail_top
+rect via2 [expr {$source_x - 0.14}] [expr {$tab_bottom + 0.05}] [expr {$source_x + 0.14}] [expr {$vss_rail_top - 0.05}]
+rect via2 [expr {$source_x - 0.14}] [expr {$vdd_rail_bottom + 0.05}] [expr {$source_x + 0.14}] [expr {$vdd_rail_top - 0.05}]
 set foot_last [expr {$foot_y - ($foot_count - 1) * $switch_strap_pitch}]
 set head_last [expr {$head_y + ($head_count - 1) * $switch_strap_pitch}]
-rect m3 [expr {$source_x - 0.19}] [expr {$foot_last - 0.2}] [expr {$source_x + 0.19}] [expr {$nfet_rail_y + 0.165}]
-rect m3 [expr {$source_x - 0.19}] [expr {$pfet_rail_y - 0.165}] [expr {$source_x + 0.19}] [expr {$head_last + 0.2}]
+rect m3 [expr {$source_x - 0.19}] [expr {$foot_last - 0.2}] [expr {$source_x + 0.19}] [expr {$vss_rail_top + 0.015}]
+rect m3 [expr {$source_x - 0.19}] [expr {$vdd_rail_bottom - 0.015}] [expr {$source_x + 0.19}] [expr {$head_last + 0.2}]
 
 # Header drive of one switched segment: an inverter with its rails on stacks
 # at the left, its input (via2 at in_y) and output (metal3 at x 1.0) on metal3
@@ -324,15 +346,27 @@ rect m2 -0.44 1.72 -0.04 [expr {$inv_pfet_y - 3.22}]
 via2 -0.24 $inv_in_y
 rect m3 [expr {$inv_out_x - 0.19}] 0.735 [expr {$inv_out_x + 0.19}] [expr {$inv_pfet_y - 1.035}]
 
-# shorted dummy: drains and gates on the rails, no in or out lines
-load lnta_dummy
-unit_devices
-foreach x {-0.48 0.48} { via1_column $x $vss_rail_bottom $vss_rail_top }
-foreach x {-0.64 0.64} { via1_column $x [expr {$vdd_rail_bottom + 0.08}] [expr {$vdd_rail_top - 0.09}] }
-rect m3 [expr {$in_x - 0.19}] -1.065 [expr {$in_x + 0.19}] 1.065
-foreach y {-0.9 -0.3 0.9} { via2_line $in_x $y }
-rect m3 [expr {$in_x - 0.19}] [expr {$pfet_y - 1.735}] [expr {$in_x + 0.19}] [expr {$pfet_y + 1.735}]
-foreach y [list [expr {$pfet_y - 1.57}] [expr {$pfet_y - 0.5}] [expr {$pfet_y + 1.57}]] { via2_line $in_x $y }
+# shorted dummy: drains and gates on the rails, no in or out lines; one for
+# each row's unit height
+proc dummy_cell {name} {
+    global vss_rail_bottom vss_rail_top vdd_rail_bottom vdd_rail_top in_x pfet_y head_n head_p
+    load $name
+    unit_devices
+    foreach x {-0.48 0.48} { via1_column $x $vss_rail_bottom $vss_rail_top }
+    foreach x {-0.64 0.64} { via1_column $x [expr {$vdd_rail_bottom + 0.08}] [expr {$vdd_rail_top - 0.09}] }
+    set n_end [expr {1.065 + $head_n}]
+    rect m3 [expr {$in_x - 0.19}] -$n_end [expr {$in_x + 0.19}] $n_end
+    foreach y [list [expr {-0.9 - $head_n}] -0.3 [expr {0.9 + $head_n}]] { via2_line $in_x $y }
+    set p_end [expr {1.735 + $head_p}]
+    rect m3 [expr {$in_x - 0.19}] [expr {$pfet_y - $p_end}] [expr {$in_x + 0.19}] [expr {$pfet_y + $p_end}]
+    foreach y [list [expr {$pfet_y - 1.57 - $head_p}] [expr {$pfet_y - 0.5}] [expr {$pfet_y + 1.57 + $head_p}]] {
+        via2_line $in_x $y
+    }
+}
+use_geometry 1
+dummy_cell lnta_dummy
+use_geometry 2
+dummy_cell lnta_dummy_tall
 
 load lnta_core
 
@@ -340,14 +374,15 @@ load lnta_core
 # rails. The metal3 pads keep about 0.5 um from the in and out lines, which they
 # flank over most of their length, to hold down the lines' capacitance.
 proc boundary_stacks {xb y0} {
-    global vss_strap_bottom vss_strap_top vdd_strap_bottom vdd_strap_top
+    global vss_strap_bottom vss_strap_top vdd_strap_bottom vdd_strap_top pfet_y head_n head_p
     set x1 [expr {$xb + 0.165}]
     set x2 [expr {$xb + 1.11}]
-    rect m2 [expr {$xb + 0.19}] [expr {$y0 - 1.7}] [expr {$xb + 1.06}] [expr {$y0 + 1.6}]
-    stack $x1 $x2 [expr {$xb + 0.19}] [expr {$y0 - 1.65}] [expr {$xb + 1.02}] [expr {$y0 + 1.55}] \
+    rect m2 [expr {$xb + 0.19}] [expr {$y0 - 1.7 - $head_n}] [expr {$xb + 1.06}] [expr {$y0 + 1.6 + $head_n}]
+    stack $x1 $x2 [expr {$xb + 0.19}] [expr {$y0 - 1.65 - $head_n}] [expr {$xb + 1.02}] [expr {$y0 + 1.55 + $head_n}] \
         [expr {$y0 + $vss_strap_bottom}] [expr {$y0 + $vss_strap_top}]
-    rect m2 [expr {$xb + 0.19}] [expr {$y0 + 2.3}] [expr {$xb + 0.87}] [expr {$y0 + 6.9}]
-    stack $x1 $x2 [expr {$xb + 0.19}] [expr {$y0 + 2.35}] [expr {$xb + 0.87}] [expr {$y0 + 6.85}] \
+    set pad [expr {2.3 + $head_p}]
+    rect m2 [expr {$xb + 0.19}] [expr {$y0 + $pfet_y - $pad}] [expr {$xb + 0.87}] [expr {$y0 + $pfet_y + $pad}]
+    stack $x1 $x2 [expr {$xb + 0.19}] [expr {$y0 + $pfet_y - $pad + 0.05}] [expr {$xb + 0.87}] [expr {$y0 + $pfet_y + $pad - 0.05}] \
         [expr {$y0 + $vdd_strap_bottom}] [expr {$y0 + $vdd_strap_top}]
 }
 
@@ -417,7 +452,7 @@ proc gm_row {prefix y0 kinds segments} {
     global gmn foot_y head_y foot_buses head_buses source_x
     set slot 0
     set members {}
-    place lnta_dummy ${prefix}_dummy_left [expr {$pitch / 2.0}] $y0
+    place lnta_dummy_tall ${prefix}_dummy_left [expr {$pitch / 2.0}] $y0
     foreach kind $kinds segment $segments {
         incr slot
         set xc [expr {$pitch * $slot + $pitch / 2.0}]
@@ -443,7 +478,7 @@ proc gm_row {prefix y0 kinds segments} {
         }
     }
     incr slot
-    place lnta_dummy ${prefix}_dummy_right [expr {$pitch * $slot + $pitch / 2.0}] $y0
+    place lnta_dummy_tall ${prefix}_dummy_right [expr {$pitch * $slot + $pitch / 2.0}] $y0
     boundary_stacks 0 $y0
     boundary_stacks [expr {$pitch * $slot}] $y0
     return [expr {$pitch * ($slot + 1)}]
@@ -472,34 +507,43 @@ for {set slot 1} {$slot <= 28} {incr slot} {
     lappend segments [lindex $gmn_pattern [lsearch -exact $gmn_left $left]]
 }
 set gm_y 0
+use_geometry 2
 set gm_end [gm_row xg $gm_y $kinds $segments]
+set gm_vss_strap [list $vss_strap_bottom $vss_strap_top]
+set gm_vdd_strap [list $vdd_strap_bottom $vdd_strap_top]
 
 # The row's pfets share one n-well from the units' pfets to the header tops,
-# tied to vdd by the header rings: the units' own rings have no metal.
+# tied to vcore by the header rings: the units' own rings have no metal.
 set well_top [expr {$gm_y + $head_y + $head_w / 2.0 + 1.095}]
-rect nwell 0 [expr {$gm_y + $pfet_y + 1.4}] $gm_end $well_top
+rect nwell 0 [expr {$gm_y + $pfet_y + 1.4 + $head_p}] $gm_end $well_top
 
 # Am row above it, its gates on a metal4 rf bus below the vss strap
-set am_y 98
+use_geometry 1
+set am_y 176.1
 set am_kinds {}
 for {set i 0} {$i < 15} {incr i} { lappend am_kinds [list $rf_bus $track_out] }
 set am_end [row xa $am_y $am_kinds]
 
 # Supply network: metal4 straps over both rows, fed at both ends from metal5
 # spines that carry the pins. The right spines stand between the gm row's end
-# and C_lag, whose top plate is metal4, and every strap ends at them.
+# and C_lag, whose top plate is metal4, and every strap ends at them. The
+# inner spines are split: vcore from the gm row's dummies to the top of the
+# header strap, vdd above it over the Am row.
 set vss_left [list -4.5 [expr {-4.5 + $spine_w}]]
 set vdd_left [list [expr {-4.5 + $spine_w + $spine_gap}] [expr {-4.5 + 2 * $spine_w + $spine_gap}]]
 set vss_right [list [expr {$gm_end + 0.5}] [expr {$gm_end + 0.5 + $spine_w}]]
 set vdd_right [list [expr {$gm_end + 0.5 - $spine_gap - $spine_w}] [expr {$gm_end + 0.5 - $spine_gap}]]
-# The gm row's vss strap lies over the footers and its vdd strap over the
-# headers. The vss spines run from the footers' strap to the Am row, the vdd
-# spines from the dummies' vdd stacks.
+# The gm row's vss strap lies over the footers and its vcore strap over the
+# headers. The vss spines run from the footers' strap to the Am row, the vcore
+# spines from the dummies' stacks.
 set foot_strap [list [expr {$foot_y - $foot_w / 2.0 - 0.5}] [expr {$foot_y + $foot_w / 2.0 + 1.5}]]
 set head_strap [list [expr {$head_y - $head_w / 2.0 - 0.3}] [expr {$head_y + $head_w / 2.0 + 0.8}]]
-set spine_bottom [expr {$gm_y + [lindex $foot_strap 0]}]
+# the vss spines reach 0.4 um below the strap to enclose its lowest via4 cuts
+set spine_bottom [expr {$gm_y + [lindex $foot_strap 0] - 0.4}]
 set spine_top [expr {$am_y + $vdd_strap_top}]
-set vdd_spine_bottom [expr {$gm_y + $vdd_strap_bottom}]
+set vcore_spine_bottom [expr {$gm_y + [lindex $gm_vdd_strap 0]}]
+set vcore_spine_top [expr {$gm_y + [lindex $head_strap 1]}]
+set vdd_spine_bottom [expr {$vcore_spine_top + $spine_gap}]
 
 # Metal5 over each strap, split at the 1.6 um metal5 space between vss and
 # vdd. The Am row's vss metal5 ends short of the vdd spines and reaches the
@@ -540,20 +584,22 @@ strap [list $vss_left $vss_right] [expr {$gm_y + $foot_bottom}] [expr {$gm_y + $
 # via3 and via4 painted on one spot leave only the later one, so the via4
 # under the right vdd spine keeps clear of the last unit's header stacks
 set vdd_right_clear [list [expr {$gm_end - 2 * $pitch + $pitch / 2.0 + 2.0}] [lindex $vdd_right 1]]
-strap [list $vdd_left $vdd_right_clear] [expr {$gm_y + $head_bottom}] [expr {$gm_y + $head_top}] $vdd_spine_bottom
+strap [list $vdd_left $vdd_right_clear] [expr {$gm_y + $head_bottom}] [expr {$gm_y + $head_top}] $vcore_spine_bottom
 m5_strap [lindex $vss_left 0] [lindex $vss_right 1] [expr {$gm_y + $foot_bottom}] [expr {$gm_y + $foot_top}]
 m5_strap [lindex $vdd_left 0] [lindex $vdd_right 1] [expr {$gm_y + $head_bottom}] [expr {$gm_y + $head_top}]
 
 # the dummies' stacks to the spines at each end of the gm row
+lassign $gm_vss_strap y1 y2
 foreach {x1 x2 spine} [list [lindex $vss_left 0] 1.11 $vss_left \
         [expr {$gm_end - $pitch + 0.165}] [lindex $vss_right 1] $vss_right] {
-    rect m4 $x1 [expr {$gm_y + $vss_strap_bottom}] $x2 [expr {$gm_y + $vss_strap_top}]
-    rect via4 [expr {[lindex $spine 0] + 0.12}] [expr {$gm_y + $vss_strap_bottom}] [expr {[lindex $spine 1] - 0.12}] [expr {$gm_y + $vss_strap_top}]
+    rect m4 $x1 [expr {$gm_y + $y1}] $x2 [expr {$gm_y + $y2}]
+    rect via4 [expr {[lindex $spine 0] + 0.12}] [expr {$gm_y + $y1}] [expr {[lindex $spine 1] - 0.12}] [expr {$gm_y + $y2}]
 }
+lassign $gm_vdd_strap y1 y2
 foreach {x1 x2 spine} [list 0.165 [lindex $vdd_left 1] $vdd_left \
         [expr {$gm_end - $pitch + 0.165}] [lindex $vdd_right 1] [list [expr {$gm_end - $pitch + 1.4}] [lindex $vdd_right 1]]] {
-    rect m4 $x1 [expr {$gm_y + $vdd_strap_bottom}] $x2 [expr {$gm_y + $vdd_strap_top}]
-    rect via4 [expr {[lindex $spine 0] + 0.12}] [expr {$gm_y + $vdd_strap_bottom}] [expr {[lindex $spine 1] - 0.12}] [expr {$gm_y + $vdd_strap_top}]
+    rect m4 $x1 [expr {$gm_y + $y1}] $x2 [expr {$gm_y + $y2}]
+    rect via4 [expr {[lindex $spine 0] + 0.12}] [expr {$gm_y + $y1}] [expr {[lindex $spine 1] - 0.12}] [expr {$gm_y + $y2}]
 }
 
 strap [list $vss_left $vss_right] [expr {$am_y + $vss_strap_bottom}] [expr {$am_y + $vss_strap_top}] $spine_bottom
@@ -562,10 +608,17 @@ m5_strap [lindex $vdd_left 0] [lindex $vdd_right 1] [expr {$am_y + $vdd_m5_botto
 m5_strap [expr {[lindex $vdd_left 1] + $spine_gap}] [expr {[lindex $vdd_right 0] - $spine_gap}] \
     [expr {$am_y + $vss_strap_bottom}] [expr {$am_y + $vss_m5_top}]
 
-# pins halfway up the headers
+# vss pins halfway up the headers, vdd pins beside the Am row. The vcore pins
+# sit below the header strap: on the metal5 sheet over the strap, extresist
+# kept only one of the two vcore labels as a node.
 set pin_y [expr {$gm_y + $head_y}]
+set vcore_pin_y [expr {$gm_y + ([lindex $gm_vdd_strap 1] + $head_y - $head_w / 2.0) / 2.0}]
+set vdd_pin_y [expr {($vdd_spine_bottom + $spine_top) / 2.0}]
 foreach x_range [list $vss_left $vss_right] { spine vss {*}$x_range $spine_bottom $spine_top $pin_y }
-foreach x_range [list $vdd_left $vdd_right] { spine vdd {*}$x_range $vdd_spine_bottom $spine_top $pin_y }
+foreach x_range [list $vdd_left $vdd_right] {
+    spine vcore {*}$x_range $vcore_spine_bottom $vcore_spine_top $vcore_pin_y
+    spine vdd {*}$x_range $vdd_spine_bottom $spine_top $vdd_pin_y
+}
 
 # am_out track, rf bus and Rf beside the Am row end
 set track_start 5.0
@@ -592,7 +645,7 @@ set gate_p_end [expr {$pitch * [last_slot $kinds $gmp] + $pitch / 2.0 + $in_x + 
 bus $gate_n_bus $gm_y $core_left $gate_n_end
 bus $gate_p_bus $gm_y $core_left $gate_p_end
 set gate_m5_bottom [expr {$gm_y + [lindex $gate_n_bus 0]}]
-set gate_m5_top [expr {$gm_y + $vss_strap_bottom - 1.6}]
+set gate_m5_top [expr {$gm_y + [lindex $gm_vss_strap 0] - 1.6}]
 set gate_m5_left [expr {[lindex $vss_left 1] + $spine_gap}]
 rect m5 $gate_m5_left $gate_m5_bottom $gate_n_end $gate_m5_top
 # Drawn as one array along the bus, the via4 made extresist leave the metal5
@@ -606,18 +659,23 @@ bus_pin gate_p $gate_p_bus $gm_y $core_left [expr {$core_left + 1.0}]
 
 # Enable lines on metal3 along the row: under the footers vdd (segment 0),
 # seg_en_0 and seg_en_1, over the headers vss, seg_en_0_b and seg_en_1_b. The
-# inverters stand left of the core, their rails on metal4 stubs from the
-# spines, and seg_en_0 and seg_en_1 come up to them from the pins.
+# inverters stand left of the core, their vss on a metal4 stub from the
+# spine, and seg_en_0 and seg_en_1 come up to them from the pins. The header
+# strap is vcore, so the inverters' vdd and segment 0's footer line come down
+# on a metal3 drop from the Am row's vdd strap, left of the inverters.
 set line_end [expr {$gm_end - $pitch - 0.8}]
-set inv_y [expr {$gm_y + 78.0}]
+set inv_y [expr {$gm_y + 128.0}]
 set inv_x {-8.5 -13.5}
-set vdd_drop_x 2.8
+set vdd_drop_x -16.5
 lassign $foot_lines foot_vdd foot_en_0 foot_en_1
 lassign $head_lines head_vss head_en_0 head_en_1
 proc line {y x1 x2} { rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
 
-rect m3 [expr {$vdd_drop_x - 0.2}] [expr {$gm_y + $foot_vdd - 0.25}] [expr {$vdd_drop_x + 0.2}] [expr {$gm_y + $vdd_strap_top - 0.5}]
-via3 $vdd_drop_x [expr {$gm_y + $vdd_strap_top - 0.8}]
+set am_vdd_y1 [expr {$am_y + $vdd_strap_bottom}]
+set am_vdd_y2 [expr {$am_y + $vdd_strap_top}]
+rect m4 [expr {$vdd_drop_x - 0.6}] $am_vdd_y1 [lindex $vdd_left 0] $am_vdd_y2
+rect m3 [expr {$vdd_drop_x - 0.2}] [expr {$gm_y + $foot_vdd - 0.25}] [expr {$vdd_drop_x + 0.2}] [expr {$am_vdd_y2 - 0.3}]
+foreach dy {0.6 1.4 2.2} { via3 $vdd_drop_x [expr {$am_vdd_y2 - $dy}] }
 line [expr {$gm_y + $foot_vdd}] [expr {$vdd_drop_x - 0.2}] $line_end
 
 lassign $vss_left spine_x1 spine_x2
@@ -629,7 +687,9 @@ line [expr {$gm_y + $head_vss}] $spine_x1 $line_end
 set stub_left [expr {[lindex $inv_x end] - 2.0}]
 rect m4 $stub_left [expr {$inv_y - 1.0}] $spine_x2 [expr {$inv_y + 1.0}]
 via4_under [expr {$spine_x1 + 0.12}] [expr {$inv_y - 0.8}] [expr {$spine_x2 - 0.12}] [expr {$inv_y + 0.8}]
-rect m4 $stub_left [expr {$inv_y + $inv_pfet_y - 1.0}] [expr {[lindex $vdd_left 0] + 0.6}] [expr {$inv_y + $inv_pfet_y + 1.0}]
+set inv_vdd_y [expr {$inv_y + $inv_pfet_y}]
+rect m4 [expr {$vdd_drop_x - 0.6}] [expr {$inv_vdd_y - 1.0}] [expr {[lindex $inv_x 0] - 0.95}] [expr {$inv_vdd_y + 1.0}]
+foreach dy {-0.4 0.4} { via3 $vdd_drop_x [expr {$inv_vdd_y + $dy}] }
 
 foreach x $inv_x index {0 1} foot_y_line [list $foot_en_0 $foot_en_1] head_y_line [list $head_en_0 $head_en_1] {
     place lnta_enable_inverter xinv$index $x $inv_y
@@ -679,7 +739,7 @@ set rbn_nx 10
 set rbn_seg 13.67
 set rbp_nx 40
 set rbp_seg 17.18
-set res_y [expr {$gm_y + [lindex $foot_lines end] - 13.0}]
+set res_y [expr {$gm_y + [tcl::mathfunc::min {*}$foot_lines] - 13.0}]
 set rbn_x [expr {$gm_end - 5.0}]
 set rbn_y $res_y
 device sky130_fd_pr__res_high_po_0p69 rbn $rbn_x $rbn_y w 0.69 l $rbn_seg nx $rbn_nx snake 1 guard 1
@@ -725,16 +785,32 @@ lassign $vss_right drop_x1 drop_x2
 set bridge_x2 [expr {$clag_left + 1.0}]
 set column_x1 [expr {$out_n_drop + 0.7}]
 set lower_bottom [expr {$gm_y + [lindex $gate_p_bus 0]}]
-set lower_top [expr {$gm_y + $vss_strap_bottom - 0.6}]
+set lower_top [expr {$gm_y + [lindex $gm_vss_strap 0] - 0.6}]
 set upper_bottom [expr {$gm_y + [lindex $out_p_bus 1] + 1.5}]
 set upper_top [expr {$upper_bottom + 5.0}]
-rect m4 $column_x1 [expr {$gm_y + $foot_top - 0.5}] $drop_x2 [expr {$gm_y + $vss_strap_bottom + 0.5}]
+rect m4 $column_x1 [expr {$gm_y + $foot_top - 0.5}] $drop_x2 [expr {$gm_y + [lindex $gm_vss_strap 0] + 0.5}]
 rect m4 $drop_x1 $upper_bottom $drop_x2 $upper_top
 via4_under [expr {$drop_x1 + 0.12}] [expr {$upper_bottom + 0.12}] [expr {$drop_x1 + 2.2}] [expr {$upper_top - 0.12}]
 foreach {x1 y1 y2} [list $column_x1 $lower_bottom $lower_top [expr {$drop_x1 + 2.5}] $upper_bottom $upper_top] {
     rect m3 $x1 $y1 $bridge_x2 $y2
     rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$drop_x2 - 0.1}] [expr {$y2 - 0.1}]
 }
+
+# The third unit sits 3.2 um above the column, right-aligned with it. Its
+# top plate joins the column's on a metal4 strip, and its bottom plate has a
+# metal3 bridge of its own to the spine.
+device sky130_fd_pr__cap_mim_m3_1 clag3 $clag_x [expr {$clag_top + 10.0}] w $clag_third l $clag_third nx 1 ny 1
+lassign [cell_box clag3] x1 y1 x2 y2
+center_cell clag3 [expr {$clag_right - ($x2 - $x1) / 2.0}] [expr {$clag_top + 3.2 + ($y2 - $y1) / 2.0}]
+lassign [cell_box clag3] third_left third_bottom third_right third_top
+select clear
+rect m4 [expr {$third_left + 2.0}] [expr {$clag_top - 2.0}] [expr {$third_left + 4.0}] [expr {$third_bottom + 2.0}]
+set third_y1 [expr {$third_bottom + 1.0}]
+set third_y2 [expr {$third_top - 1.0}]
+rect m4 $drop_x1 $third_y1 $drop_x2 $third_y2
+via4_under [expr {$drop_x1 + 0.12}] [expr {$third_y1 + 0.12}] [expr {$drop_x1 + 2.2}] [expr {$third_y2 - 0.12}]
+rect m3 [expr {$drop_x1 + 2.5}] $third_y1 [expr {$third_left + 1.0}] $third_y2
+rect via3 [expr {$drop_x1 + 2.6}] [expr {$third_y1 + 0.1}] [expr {$drop_x2 - 0.1}] [expr {$third_y2 - 0.1}]
 
 # Resistor guard rings to vss: Rf from the Am rail, Rbp from the footers'
 # vss strap on a metal2 drop that passes under the enable lines, Rbn through Rbp.
@@ -758,29 +834,40 @@ rect li [expr {[lindex $rbp_box 2] - 0.3}] [expr {$rbn_y - 0.15}] [expr {[lindex
 # nfet switch at the bottom. The switches' sources line up at load_vdd_y and
 # load_vss_y on metal4 stubs from the spines, and the gates come out on
 # metal2 above and below the columns to the enable lines beside the inverters.
-set load_vdd_y 62.0
-set load_vss_y 22.5
-set load_pitch 7.0
+set load_vdd_y 112.0
+set load_vss_y 60.0
+set load_pitch 10.0
 set load_right -20.0
 
-# four-finger switch with its source strap on a stack to metal4 at source_y and
-# its drain strap a quarter of the finger from the centre on the other side
+# Four-finger switch with its source strap on a stack to metal4 at source_y and
+# its drain strap a quarter of the finger from the centre on the other side.
+# A gmn pair carries about 2.4 mA at ff_cold with vcore at the full supply,
+# so the straps of the long fingers grow along them for more via1 and via2 cuts.
 proc load_switch {gencell name x source_y w gate_end} {
     set sign [expr {$gate_end eq "top" ? 1 : -1}]
     set yc [expr {$source_y - $sign * $w / 4.0}]
     device $gencell $name $x $yc w $w l 0.15 nf 4 guard 1 topc 1 botc 1
     set half [expr {$w / 2.0}]
-    set strap [expr {$w < 3.0 ? 0.18 : 0.25}]
+    set strap [expr {$w < 3.0 ? 0.18 : max(0.25, min(2.0, $w / 4.0 - 0.8))}]
     rect li [expr {$x + 0.96}] [expr {$yc - 0.085}] [expr {$x + 1.53}] [expr {$yc + 0.085}]
     rect li [expr {$x - 1.53}] [expr {$yc - 0.085}] [expr {$x - 0.96}] [expr {$yc + 0.085}]
 
-    foreach dx {-0.96 0 0.96} { via1v [expr {$x + $dx}] $source_y }
+    if {$strap > 0.25} {
+        foreach dx {-0.96 0 0.96} { via1_column [expr {$x + $dx}] [expr {$source_y - $strap + 0.1}] [expr {$source_y + $strap - 0.1}] }
+    } else {
+        foreach dx {-0.96 0 0.96} { via1v [expr {$x + $dx}] $source_y }
+    }
+    set tab [expr {max(0.3, $strap + 0.05)}]
     rect m2 [expr {$x - 1.09}] [expr {$source_y - $strap}] [expr {$x + 1.65}] [expr {$source_y + $strap}]
-    rect m2 [expr {$x + 0.95}] [expr {$source_y - 0.3}] [expr {$x + 1.65}] [expr {$source_y + 0.3}]
-    stack [expr {$x + 0.95}] [expr {$x + 1.65}] [expr {$x + 1.05}] [expr {$source_y - 0.2}] \
-        [expr {$x + 1.55}] [expr {$source_y + 0.2}] [expr {$source_y - 0.3}] [expr {$source_y + 0.3}]
+    rect m2 [expr {$x + 0.95}] [expr {$source_y - $tab}] [expr {$x + 1.65}] [expr {$source_y + $tab}]
+    stack [expr {$x + 0.95}] [expr {$x + 1.65}] [expr {$x + 1.05}] [expr {$source_y - $tab + 0.1}] \
+        [expr {$x + 1.55}] [expr {$source_y + $tab - 0.1}] [expr {$source_y - $tab}] [expr {$source_y + $tab}]
     set drain_y [expr {$yc - $sign * $w / 4.0}]
-    foreach dx {-0.48 0.48} { via1v [expr {$x + $dx}] $drain_y }
+    if {$strap > 0.25} {
+        foreach dx {-0.48 0.48} { via1_column [expr {$x + $dx}] [expr {$drain_y - $strap + 0.1}] [expr {$drain_y + $strap - 0.1}] }
+    } else {
+        foreach dx {-0.48 0.48} { via1v [expr {$x + $dx}] $drain_y }
+    }
     rect m2 [expr {$x - 0.61}] [expr {$drain_y - $strap}] [expr {$x + 0.61}] [expr {$drain_y + $strap}]
 
     set edge [expr {$yc + $sign * $half}]
@@ -824,9 +911,10 @@ proc load_pair {index x res_cell res_w res_half up_l down_l n_w p_w} {
     lassign [load_switch sky130_fd_pr__nfet_01v8 load_n$index $x $load_vss_y $n_w bottom] n_drain n_stub_x n_via_y n_top
 
     # drains to the resistor ends, the output node between the resistors
-    rect m2 [expr {$x - 0.25}] $up_top [expr {$x + 0.25}] $p_drain
-    rect m2 [expr {$x - 0.25}] $n_drain [expr {$x + 0.25}] $down_bottom
-    rect m2 [expr {$x - 0.25}] $down_top [expr {$x + 0.25}] $up_bottom
+    set half_w [expr {$res_w > 2.0 ? 0.6 : 0.25}]
+    rect m2 [expr {$x - $half_w}] $up_top [expr {$x + $half_w}] $p_drain
+    rect m2 [expr {$x - $half_w}] $n_drain [expr {$x + $half_w}] $down_bottom
+    rect m2 [expr {$x - $half_w}] $down_top [expr {$x + $half_w}] $up_bottom
     set node_y [expr {($up_bottom + $down_top) / 2.0}]
     via2 $x $node_y
     set line_x [expr {$x - 3.0}]
@@ -842,10 +930,10 @@ proc load_pair {index x res_cell res_w res_half up_l down_l n_w p_w} {
 # Columns from the left: gmp segment 1, gmn segment 1, gmn segment 2, gmp
 # segment 2, so that both banks' loads sit symmetrically about the group centre
 set load_columns {
-    {p 0 sky130_fd_pr__res_high_po_0p69 0.69 10.69 10.04 1.2 2.4}
-    {n 0 sky130_fd_pr__res_high_po_2p85 2.85 6.69 6.26 4 10}
-    {n 1 sky130_fd_pr__res_high_po_2p85 2.85 6.69 6.26 4 10}
-    {p 1 sky130_fd_pr__res_high_po_0p69 0.69 10.69 10.04 1.2 2.4}
+    {p 0 sky130_fd_pr__res_high_po_1p41 1.41 10.86 10.19 2.4 4.8}
+    {n 0 sky130_fd_pr__res_high_po_5p73 5.73 6.69 6.26 8 20}
+    {n 1 sky130_fd_pr__res_high_po_5p73 5.73 6.69 6.26 8 20}
+    {p 1 sky130_fd_pr__res_high_po_1p41 1.41 10.86 10.19 2.4 4.8}
 }
 set load_left [expr {$load_right - 3 * $load_pitch}]
 set en_lines [list [expr {[lindex $inv_x 0] - 0.24}] [expr {[lindex $inv_x 1] - 0.24}]]
@@ -861,7 +949,7 @@ foreach entry $load_columns {
     bus_tap $line_x [expr {$node_y + 0.2 - $gm_y}] [set out_${bank}_bus] $gm_y
 
     # gates: the leftmost column takes the outermost line
-    set p_line [expr {$load_vdd_y + 8.0 - $column}]
+    set p_line [expr {$load_vdd_y + 11.0 - $column}]
     set n_line [expr {$load_vss_y - 6.5 + $column}]
     foreach {stub_x via_y line target} [list $p_stub_x $p_via_y $p_line [lindex $en_lines $segment] \
             $n_stub_x $n_via_y $n_line [lindex $en_b_lines $segment]] {

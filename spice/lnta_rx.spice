@@ -42,13 +42,15 @@ vmix_p cop mix_p 0
 vmix_n con mix_n 0
 .ends rx_couplers
 
-.subckt lnta_rx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd vss
+.subckt lnta_rx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd vss
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss rx_couplers
 * the far ends of Rf, Rbn and Rbp close their loops here, outside the drawn core
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss vcore lnta_core
+xfeed trim vdd vcore vss core_feed
 xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
-* trim held low until the gain logic drives it
-xtia_i i_p i_n bb_ip bb_in vcm ib_i vss vdd vss tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q vss vdd vss tia
+* the TIAs step R_F down with the trim
+xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd vss tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd vss tia
 xbias ibias ib_i ib_q ib_s vcm vdd vss bias_mirror
+xsense sense_en ib_s weak vdd vss gm_sense
 .ends lnta_rx

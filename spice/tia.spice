@@ -3,16 +3,16 @@
 * outn feeds back to inp and outp to inn, so a current into inp raises outp
 * and lowers outn. tia_ota itself comes from the netlisted schematic.
 * trim high divides R_F and multiplies C_F by trim_ratio, so that the
-* conversion gain and the swing hold when the trim raises the LNTA's Gm;
-* tia_ota doubles its output stage with it. The ratio is the running
-* conversion gain's step, not Gm's: banks x2 with Am 15 at ss_hot take
-* rx_tran from 29.48 to 28.14 dB at 2 (what-if on the extracted core), so
-* it is 1.7, which reads 29.57 dB. Set it again from rx_tran for another trim.
-.subckt tia inp inn outp outn vcm ib trim vdd vss trim_ratio=1.7
+* conversion gain and the swing hold when the bypassed core feed raises the
+* LNTA's Gm. At ss_hot rf_noise's running gain reads 24.19 dB at 1.45 and
+* 24.94 dB at 1.3. tia_ota's own trim (its doubled output stage) stays low,
+* because at ss_hot it read nf 4.62 dB and a model IIP3 of -10.1 dBm at 1.3,
+* against 4.42 dB and -9.0 dBm with the strip alone (Design notes, PVT trim).
+.subckt tia inp inn outp outn vcm ib trim vdd vss trim_ratio=1.45
 * OTA input probes; the noise benches drive them as the OTA's input noise voltage
 Vin_probe_p inp ota_p 0
 Vin_probe_n inn ota_n 0
-xota ota_p ota_n outp outn vcm ib trim vdd vss tia_ota
+xota ota_p ota_n outp outn vcm ib vss vdd vss tia_ota
 
 * feedback, 742 ohm and 53 pF (4.1 MHz at tt), probes at the output end
 Vfb_probe_p outp fbp 0
@@ -59,11 +59,12 @@ cbdn inp vss {32*(12.4e-18*30*30 + 41e-18*2*(30+30))}
 * tia_ota_hr at half tia_ota's current so that four TIAs fit the power row
 * trim_ratio as in tia: banks x2 with Am 15 at ss_hot take lnta_rx_hr's
 * rx_tran from 28.72 to 27.87 dB at 2 and to 28.81 dB at 1.8 (what-ifs).
+* tia_ota_hr's own trim stays low, as tia_ota's does.
 .subckt tia_hr inp inn outp outn vcm ib trim vdd vss trim_ratio=1.8
 * OTA input probes
 Vin_probe_p inp ota_p 0
 Vin_probe_n inn ota_n 0
-xota ota_p ota_n outp outn vcm ib trim vdd vss tia_ota_hr
+xota ota_p ota_n outp outn vcm ib vss vdd vss tia_ota_hr
 
 * feedback, 1655 ohm and 23.8 pF (4.1 MHz at tt), probes at the output end
 * A 12.5% path takes 0.244 of i_d and the recombiner passes 0.83 of it, so

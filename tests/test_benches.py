@@ -171,7 +171,8 @@ def test_loops_with_mismatched_sweeps_fail(tmp_path):
 
 # rx_tran
 
-def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_current=14e-3, q_shift=0.0, end_offset=0.0):
+def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_current=14e-3, q_shift=0.0, end_offset=0.0,
+                 trim=0, trim_op=None):
     t = np.linspace(0, stop, int(stop / 25e-12) + 1)
     f_rf = 961e6
     settle = 0.6 + end_offset + (start_offset - end_offset) * np.exp(-np.maximum(t - release, 0) / tau)
@@ -185,8 +186,12 @@ def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_curre
         "v(xrx.am_out)": 0.2 + settle, "v(xrx.out_p)": 0.3 + settle, "v(xrx.out_n)": 0.3 + settle,
         "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -supply_current),
+        "v(trim)": np.where(t > 0.62e-6, 1.8 * trim, 0.0), "v(sense_en)": np.where((t > 0.15e-6) & (t < 0.61e-6), 1.8, 0.0),
     }
     write_table(path, "time", t, columns)
+    log = Path(path).parent / "run.log"
+    if not log.exists():
+        log.write_text(f"Note: a line that ngspice prints\ntrim_op = {trim if trim_op is None else trim_op}\n")
 
 
 @pytest.mark.parametrize("slower", ["ramp", "preset"])
@@ -505,3 +510,22 @@ def test_cm_patterns_with_a_garbled_table_fail(tmp_path):
     (tmp_path / "cm_alternating_tv.txt").write_text((CASES / "garbled_table.txt").read_text())
     with pytest.raises(MeasurementError):
         benches.run("rx_hr_cm_patterns", tmp_path)
+
+
+# the starts' trim decision
+
+@pytest.mark.parametrize("trim", [0, 1])
+def test_rx_tran_reports_the_trim_that_every_decision_reached(tmp_path, capsys, trim):
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2, trim=trim)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 50e-9, 1.2, trim=trim)
+    benches.run("rx_tran", tmp_path)
+    assert figures_of(capsys)["trim"] == trim
+
+
+@pytest.mark.parametrize("ramp, preset, operating_point", [(1, 0, 1), (0, 1, 1), (1, 1, 0), (0, 0, 1)])
+def test_rx_tran_decisions_that_differ_fail(tmp_path, ramp, preset, operating_point):
+    (tmp_path / "run.log").write_text(f"trim_op = {operating_point}\n")
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2, trim=ramp)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 50e-9, 1.2, trim=preset)
+    with pytest.raises(MeasurementError, match="decisions differ"):
+        benches.run("rx_tran", tmp_path)

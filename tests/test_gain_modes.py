@@ -126,10 +126,10 @@ def test_gain_code_from_signoff():
 def test_mode_reaches_model_and_reference_only(tmp_path):
     for name in ("model_ac", "receiver_ac"):
         text = model_bench.deck_text(name, tmp_path / "header.spice", tmp_path / "cells.spice", 2)
-        assert text.rstrip().splitlines()[-2:] == [".param gain_code=2", ".end"]
+        assert text.rstrip().splitlines()[-4:] == [".param gain_code=2", ".param sense=0", ".param sensed_trim=0", ".end"]
     for name in ("lnta_ac", "lnta_tran", "mixer_tran"):
         text = model_bench.deck_text(name, tmp_path / "header.spice", tmp_path / "cells.spice", 2)
-        assert text.rstrip().splitlines()[-2:] == [".param gain_code=0", ".end"]
+        assert text.rstrip().splitlines()[-4:] == [".param gain_code=0", ".param sense=0", ".param sensed_trim=0", ".end"]
 
 
 def test_trim_from_signoff():
@@ -146,10 +146,15 @@ def test_trim_reaches_every_deck_after_its_own(tmp_path, monkeypatch):
     for name in ("tia_ac", "tia_tran", "hr_tia_ac", "hr_tia_tran"):
         lines = model_bench.deck_text(name, tmp_path / "header.spice", tmp_path / "cells.spice").rstrip().splitlines()
         assert ".param trim=0" in lines
-        assert lines[-3:] == [".param trim=1", ".param gain_code=0", ".end"]
+        assert lines[-5:] == [".param trim=1", ".param gain_code=0", ".param sense=0", ".param sensed_trim=0", ".end"]
     monkeypatch.delenv("SIGNOFF_TRIM")
     lines = model_bench.deck_text("tia_ac", tmp_path / "header.spice", tmp_path / "cells.spice").rstrip().splitlines()
-    assert lines[-3] == ".param trim=0"
+    assert lines[-5] == ".param trim=0"
+
+
+def test_sensed_trim_reaches_the_block_decks(tmp_path):
+    lines = model_bench.deck_text("lnta_ac", tmp_path / "header.spice", tmp_path / "cells.spice", 0, 1).rstrip().splitlines()
+    assert lines[-2:] == [".param sensed_trim=1", ".end"]
 
 
 def test_deck_without_end_fails(tmp_path, monkeypatch):

@@ -207,7 +207,8 @@ def test_missing_column_fails():
 
 # the bench's own control sources and logic, co-simulated without the receiver
 
-CONTROL_LINES = (".param", ".model", "vclk", "vrst", "vload", "vcode_", "vweak", "vretrim", "acontrol", "alogic", "aenable", "renable_", "atrim")
+CONTROL_LINES = (".param", ".model", "vclk", "vrst", "vload", "vcode_", "vretrim", "acontrol", "alogic", "aenable", "renable_",
+                 "atrim", "rsense_en", "rtrim")
 
 
 def bench_parameter(name):
@@ -227,7 +228,7 @@ def control_deck(root):
             logical.append(line)
     kept = [line.replace("$ROOT", str(root)) for line in logical if line.lower().startswith(CONTROL_LINES)]
     return "\n".join([
-        "* gain_step control only", ".param vdd=1.8", "vdd vdd 0 {vdd}", *kept,
+        "* gain_step control only", ".param vdd=1.8", "vdd vdd 0 {vdd}", "vweak weak 0 0", *kept,
         "cenable_0 seg_en_0 0 1p", "cenable_1 seg_en_1 0 1p",
         ".control", f"tran 1n {bench_parameter('first') + 3 * bench_parameter('dwell'):.4g}", "set wr_vecnames", "set wr_singlescale",
         "wrdata control.txt v(seg_en_0) v(seg_en_1) v(clk) v(sense_en) v(trim)", ".endc", ".end", ""])
@@ -268,3 +269,29 @@ def test_bench_logic_steps_the_enables_on_clock_edges(tmp_path):
     for (start, _, _), target in zip(segments[2:], (first, first + dwell, first + 2 * dwell)):
         edge = (math.floor(target / clock) + 0.5) * clock
         assert edge + 0.5e-9 < start < edge + 3e-9
+
+
+# the start's trim decision and the comparator's input as the window closes
+
+def with_start(table, trim, sense_end=0.0, window=True):
+    t = table.scale
+    sense = np.where((t > 0.1e-6) & (t < 0.5e-6), VDD if window else 0.0, 0.0)
+    sense[-1] = sense_end
+    columns = dict(table.columns)
+    columns["v(trim)"] = np.where(t > 0.5e-6, VDD * trim, 0.0)
+    columns["v(sense_en)"] = sense
+    columns["v(xrx.xsense.out_high)"] = np.where(t < 0.3e-6, 0.9, 0.7)
+    columns["v(xrx.xsense.out_low)"] = np.full_like(t, 0.8)
+    return Table(t, columns)
+
+
+@pytest.mark.parametrize("trim", [0, 1])
+def test_start_trim_is_the_level_after_the_window(trim):
+    assert gain_step.start_trim(with_start(record(), trim)) == (trim, pytest.approx(-100.0))
+
+
+@pytest.mark.parametrize("options, message", [({"sense_end": VDD}, "still high"), ({"sense_end": VDD / 2}, "between"),
+                                              ({"window": False}, "never rose")])
+def test_start_trim_without_a_clean_window_fails(options, message):
+    with pytest.raises(MeasurementError, match=message):
+        gain_step.start_trim(with_start(record(), 0, **options))

@@ -8,6 +8,9 @@ from receiver_measure.waveform import MeasurementError
 
 CASES = Path("tests/cases")
 
+# the supplies of the test networks, which have no vcore
+NETWORK_SUPPLIES = ("vdd", "vss")
+
 
 def network(name):
     return rc.read_extraction(CASES / f"{name}.spice", CASES / f"{name}_nodes.txt")
@@ -15,7 +18,7 @@ def network(name):
 
 def drops(point):
     extracted = network("ir_drop_network")
-    stacks = {supply: rc.contact_stacks(extracted, supply) for supply in rc.SUPPLIES}
+    stacks = {supply: rc.contact_stacks(extracted, supply) for supply in NETWORK_SUPPLIES}
     values = ir_drop.read_operating_point(CASES / point)
     return rc.drop_figures(stacks, ir_drop.core_voltages(values, extracted)), values
 
@@ -36,6 +39,20 @@ def test_drop_of_a_known_network():
     assert ir_drop.core_current_ma(values, "op_rc") == pytest.approx(3.0)
 
 
+def test_vcore_drops_like_vdd(tmp_path):
+    # the same network and point with vdd renamed vcore: the drop reads positive, 10 mV
+    for name in ("ir_drop_network.spice", "ir_drop_network_nodes.txt", "ir_drop_point_vdd_worse.txt"):
+        (tmp_path / name).write_text((CASES / name).read_text().replace("vdd", "vcore"))
+    extracted = rc.read_extraction(tmp_path / "ir_drop_network.spice", tmp_path / "ir_drop_network_nodes.txt")
+    stacks = {supply: rc.contact_stacks(extracted, supply) for supply in ("vcore", "vss")}
+    values = ir_drop.read_operating_point(tmp_path / "ir_drop_point_vdd_worse.txt")
+    figures = rc.drop_figures(stacks, ir_drop.core_voltages(values, extracted))
+    assert figures["vcore_drop_mv"] == pytest.approx(10.0, abs=3e-3)
+    assert figures["vcore_contact_drop_mv"] == pytest.approx(140.0, abs=3e-3)
+    assert figures["drop_mv"] == pytest.approx(10.0, abs=3e-3)
+    assert "vdd_drop_mv" not in figures
+
+
 def test_worse_supply_is_picked_either_way():
     vdd_worse, _ = drops("ir_drop_point_vdd_worse.txt")
     assert vdd_worse["drop_mv"] == pytest.approx(10.0, abs=3e-3)
@@ -48,7 +65,7 @@ def test_worse_supply_is_picked_either_way():
 
 def test_dummies_have_no_stack():
     extracted = network("ir_drop_network")
-    for supply in rc.SUPPLIES:
+    for supply in NETWORK_SUPPLIES:
         stacks = rc.contact_stacks(extracted, supply)
         assert sorted(stack.terminal for stack in stacks) == [f"{supply}.t1", f"{supply}.t2"]
         assert {stack.terminal: stack.top for stack in stacks} == {f"{supply}.t1": f"{supply}.n1",
@@ -57,7 +74,7 @@ def test_dummies_have_no_stack():
 
 def test_shorted_stacks_keep_the_rails():
     extracted = network("ir_drop_network")
-    stacks = [stack for supply in rc.SUPPLIES for stack in rc.contact_stacks(extracted, supply)]
+    stacks = [stack for supply in NETWORK_SUPPLIES for stack in rc.contact_stacks(extracted, supply)]
     shorted = rc.stack_resistors(extracted, stacks)
     assert shorted == {"r3", "r4", "r5", "r6", "r13", "r14", "r15", "r16"}
     text = rc.subcircuit(extracted, "lnta_core_rc", ["vdd", "vss", "in", "out"], shorted)
@@ -173,7 +190,7 @@ def test_network_without_a_supply_fails():
 
 def test_missing_voltage_fails():
     extracted = network("ir_drop_network")
-    stacks = {supply: rc.contact_stacks(extracted, supply) for supply in rc.SUPPLIES}
+    stacks = {supply: rc.contact_stacks(extracted, supply) for supply in NETWORK_SUPPLIES}
     with pytest.raises(MeasurementError, match="no voltage"):
         rc.drop_figures(stacks, {"vdd": 1.8, "vss": 0.0})
 
@@ -204,13 +221,14 @@ def test_extraction_style_of_each_corner(monkeypatch):
         ir_drop.extraction_style("ss_hot")
 
 
-def test_receiver_instantiates_the_resistance_extracted_core(tmp_path):
-    held_on = ir_drop.receiver_on(tmp_path, "lnta_core_rc")
-    receiver = (tmp_path / "lnta_rx_lnta_core_rc.spice").read_text()
-    original = ir_drop.RECEIVER.read_text()
-    assert "xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss lnta_core_rc" in receiver
-    assert receiver.replace("lnta_core_rc", "lnta_core") == original
-    assert f'.include "{tmp_path / "lnta_rx_lnta_core_rc.spice"}"' in held_on.read_text()
+def test_core_ac_instantiates_the_resistance_extracted_core():
+    original = ir_drop.CORE_AC.read_text()
+    deck = ir_drop.core_on(original, "lnta_core_rc")
+    line = "xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss vcore lnta_core_rc"
+    assert line in deck
+    assert deck.replace("lnta_core_rc", "lnta_core") == original
+    with pytest.raises(MeasurementError, match="xcore"):
+        ir_drop.core_on(original.replace("vcore lnta_core\n", "vcore lnta_kore\n"), "lnta_core_rc")
 
 
 # Capacitors of the sign-off netlist in place of extresist's own

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -18,6 +19,11 @@ MIXER_LEVELS = (10e-6, 30e-6, 30e-6, 10e-6, 12e-6)
 
 # the LNTA's transconductance at each of those tones, S
 LNTA_GAIN = (0.03, 0.015, 0.006, 0.03, 0.03)
+
+
+def start_window(t):
+    """sense_en's window of a start and the register's trim, which stays low."""
+    return {"v(trim)": np.zeros_like(t), "v(sense_en)": np.where((t > 0.15e-6) & (t < 0.61e-6), 1.8, 0.0)}
 
 
 def figures_of(capsys):
@@ -75,8 +81,10 @@ def hr_ramp_run(path, stop=2e-6, tau=100e-9, start_offset=0.2, i_shift=0.0, q_sh
         "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -18e-3),
         mixer_name: 1e-3 + mixer, "i(v.xrx.xcpl.vmix_n)": 1e-3 - mixer,
+        **start_window(t),
     }
     write_table(path, "time", t, columns)
+    (Path(path).parent / "run.log").write_text("trim_op = 0\n")
 
 
 # rejection in the wanted sideband
@@ -223,8 +231,10 @@ def preset_run(path, stop=1.2e-6, taus=None, end=None, drift=0.0, ring=None):
         "v(xrx.am_out)": level(0.8, 1.0, taus["am_out"]), "v(xrx.out_p)": np.full_like(t, 0.9),
         "v(xrx.out_n)": np.full_like(t, 0.9), "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -18e-3),
+        **start_window(t),
     }
     write_table(path, "time", t, columns)
+    (Path(path).parent / "run.log").write_text("trim_op = 0\n")
 
 
 @pytest.mark.parametrize("slower", ["am_out", "cm_q"])

@@ -125,78 +125,31 @@ T {en_b drives the ten replica headers, about 4 pF of gate
 (hand estimate), so the last inverter is the widest} 560 -940 0 0 0.25 0.25 {}
 T {replica: two trip-point units and two arrays of four, stepped up and down} 960 -1060 0 0 0.3 0.3 {}
 T {xh and xl sit interleaved in common centroid (h l l h h l l h). Four units a side
-keep the arrays' mismatch at 1.1% of the reading at one sigma (make gm_sense_budget, schematic)} 960 -1020 0 0 0.25 0.25 {}
-C {gm_sense_unit.sym} 1000 -900 0 0 {name=xt1}
+keep the arrays' mismatch at 1.3% of the reading at one sigma (make gm_sense_budget, schematic).
+Each group is one instance at its unit count, which the kit's mismatch divides by sqrt(mult),
+so the simulation carries the spread of separate units with a quarter of the devices} 960 -1020 0 0 0.25 0.25 {}
+C {gm_sense_unit.sym} 1000 -900 0 0 {name=xt units=2}
 C {devices/lab_pin.sym} 980 -900 0 0 {name=l25 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 1020 -900 0 1 {name=l26 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 980 -880 0 0 {name=l27 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 980 -920 0 0 {name=l28 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1000 -930 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 -870 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1220 -900 0 0 {name=xt2}
-C {devices/lab_pin.sym} 1200 -900 0 0 {name=l31 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1240 -900 0 1 {name=l32 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1200 -880 0 0 {name=l33 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1200 -920 0 0 {name=l34 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1220 -930 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 -870 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1000 -750 0 0 {name=xh1}
+C {gm_sense_unit.sym} 1000 -750 0 0 {name=xh units=4}
 C {devices/lab_pin.sym} 980 -750 0 0 {name=l37 sig_type=std_logic lab=gate_high}
 C {devices/lab_pin.sym} 1020 -750 0 1 {name=l38 sig_type=std_logic lab=out_high}
 C {devices/lab_pin.sym} 980 -730 0 0 {name=l39 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 980 -770 0 0 {name=l40 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1000 -780 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 -720 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1220 -750 0 0 {name=xh2}
-C {devices/lab_pin.sym} 1200 -750 0 0 {name=l43 sig_type=std_logic lab=gate_high}
-C {devices/lab_pin.sym} 1240 -750 0 1 {name=l44 sig_type=std_logic lab=out_high}
-C {devices/lab_pin.sym} 1200 -730 0 0 {name=l45 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1200 -770 0 0 {name=l46 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1220 -780 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 -720 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1440 -750 0 0 {name=xh3}
-C {devices/lab_pin.sym} 1420 -750 0 0 {name=l49 sig_type=std_logic lab=gate_high}
-C {devices/lab_pin.sym} 1460 -750 0 1 {name=l50 sig_type=std_logic lab=out_high}
-C {devices/lab_pin.sym} 1420 -730 0 0 {name=l51 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1420 -770 0 0 {name=l52 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1440 -780 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1440 -720 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1660 -750 0 0 {name=xh4}
-C {devices/lab_pin.sym} 1640 -750 0 0 {name=l55 sig_type=std_logic lab=gate_high}
-C {devices/lab_pin.sym} 1680 -750 0 1 {name=l56 sig_type=std_logic lab=out_high}
-C {devices/lab_pin.sym} 1640 -730 0 0 {name=l57 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1640 -770 0 0 {name=l58 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1660 -780 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1660 -720 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1000 -600 0 0 {name=xl1}
+C {gm_sense_unit.sym} 1000 -600 0 0 {name=xl units=4}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l61 sig_type=std_logic lab=gate_low}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l62 sig_type=std_logic lab=out_low}
 C {devices/lab_pin.sym} 980 -580 0 0 {name=l63 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 980 -620 0 0 {name=l64 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1000 -630 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 -570 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1220 -600 0 0 {name=xl2}
-C {devices/lab_pin.sym} 1200 -600 0 0 {name=l67 sig_type=std_logic lab=gate_low}
-C {devices/lab_pin.sym} 1240 -600 0 1 {name=l68 sig_type=std_logic lab=out_low}
-C {devices/lab_pin.sym} 1200 -580 0 0 {name=l69 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1200 -620 0 0 {name=l70 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1220 -630 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 -570 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1440 -600 0 0 {name=xl3}
-C {devices/lab_pin.sym} 1420 -600 0 0 {name=l73 sig_type=std_logic lab=gate_low}
-C {devices/lab_pin.sym} 1460 -600 0 1 {name=l74 sig_type=std_logic lab=out_low}
-C {devices/lab_pin.sym} 1420 -580 0 0 {name=l75 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1420 -620 0 0 {name=l76 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1440 -630 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1440 -570 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {gm_sense_unit.sym} 1660 -600 0 0 {name=xl4}
-C {devices/lab_pin.sym} 1640 -600 0 0 {name=l79 sig_type=std_logic lab=gate_low}
-C {devices/lab_pin.sym} 1680 -600 0 1 {name=l80 sig_type=std_logic lab=out_low}
-C {devices/lab_pin.sym} 1640 -580 0 0 {name=l81 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1640 -620 0 0 {name=l82 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1660 -630 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1660 -570 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {xt1 and xt2 set trip, the units' own trip point;
+T {xt (two units) sets trip, the units' own trip point;
 their mismatch moves both arrays alike and cancels in out_high - out_low} 1500 -920 0 0 0.25 0.25 {}
 T {gate steps, 0.1 vdd in all} 2060 -1060 0 0 0.3 0.3 {}
 T {one unit strip of ten on each side (W 1, L 30, about 9.9 kohm): gate_high sits
@@ -594,293 +547,21 @@ C {devices/lab_pin.sym} 1420 -70 0 1 {name=l187 sig_type=std_logic lab=ptat_gate
 C {devices/lab_pin.sym} 1420 -100 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pnp_05v5.sym} 1000 150 0 0 {name=Q1
 model=pnp_05v5_W3p40L3p40
-m=1
+m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 120 0 1 {name=l189 sig_type=std_logic lab=emitter_a}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1120 150 0 0 {name=Q2
+C {sky130_fd_pr/pnp_05v5.sym} 1000 300 0 0 {name=Q2
 model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 120 0 1 {name=l192 sig_type=std_logic lab=emitter_a}
-C {devices/lab_pin.sym} 1100 150 0 0 {name=l193 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 180 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1240 150 0 0 {name=Q3
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 120 0 1 {name=l195 sig_type=std_logic lab=emitter_a}
-C {devices/lab_pin.sym} 1220 150 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 180 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1360 150 0 0 {name=Q4
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 120 0 1 {name=l198 sig_type=std_logic lab=emitter_a}
-C {devices/lab_pin.sym} 1340 150 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 180 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 300 0 0 {name=Q5
-model=pnp_05v5_W3p40L3p40
-m=1
+m=32
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l201 sig_type=std_logic lab=emitter_q2}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l203 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1120 300 0 0 {name=Q6
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 270 0 1 {name=l204 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1100 300 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 330 0 1 {name=l206 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1240 300 0 0 {name=Q7
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 270 0 1 {name=l207 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 330 0 1 {name=l209 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1360 300 0 0 {name=Q8
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 270 0 1 {name=l210 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1340 300 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 330 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1480 300 0 0 {name=Q9
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 270 0 1 {name=l213 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1460 300 0 0 {name=l214 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1500 330 0 1 {name=l215 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1600 300 0 0 {name=Q10
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 270 0 1 {name=l216 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l217 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 330 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1720 300 0 0 {name=Q11
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 270 0 1 {name=l219 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1700 300 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1740 330 0 1 {name=l221 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1840 300 0 0 {name=Q12
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1860 270 0 1 {name=l222 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1820 300 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 330 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 420 0 0 {name=Q13
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 390 0 1 {name=l225 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 980 420 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 450 0 1 {name=l227 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1120 420 0 0 {name=Q14
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 390 0 1 {name=l228 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1100 420 0 0 {name=l229 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 450 0 1 {name=l230 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1240 420 0 0 {name=Q15
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 390 0 1 {name=l231 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1220 420 0 0 {name=l232 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 450 0 1 {name=l233 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1360 420 0 0 {name=Q16
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 390 0 1 {name=l234 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1340 420 0 0 {name=l235 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 450 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1480 420 0 0 {name=Q17
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 390 0 1 {name=l237 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1460 420 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1500 450 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1600 420 0 0 {name=Q18
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 390 0 1 {name=l240 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1580 420 0 0 {name=l241 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 450 0 1 {name=l242 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1720 420 0 0 {name=Q19
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 390 0 1 {name=l243 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1700 420 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1740 450 0 1 {name=l245 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1840 420 0 0 {name=Q20
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1860 390 0 1 {name=l246 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1820 420 0 0 {name=l247 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 450 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 540 0 0 {name=Q21
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 510 0 1 {name=l249 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 980 540 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l251 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1120 540 0 0 {name=Q22
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 510 0 1 {name=l252 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1100 540 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 570 0 1 {name=l254 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1240 540 0 0 {name=Q23
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 510 0 1 {name=l255 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1220 540 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 570 0 1 {name=l257 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1360 540 0 0 {name=Q24
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 510 0 1 {name=l258 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1340 540 0 0 {name=l259 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 570 0 1 {name=l260 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1480 540 0 0 {name=Q25
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 510 0 1 {name=l261 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1460 540 0 0 {name=l262 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1500 570 0 1 {name=l263 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1600 540 0 0 {name=Q26
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 510 0 1 {name=l264 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1580 540 0 0 {name=l265 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=l266 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1720 540 0 0 {name=Q27
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 510 0 1 {name=l267 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1700 540 0 0 {name=l268 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1740 570 0 1 {name=l269 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1840 540 0 0 {name=Q28
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1860 510 0 1 {name=l270 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1820 540 0 0 {name=l271 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 570 0 1 {name=l272 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 660 0 0 {name=Q29
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l273 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 980 660 0 0 {name=l274 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 690 0 1 {name=l275 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1120 660 0 0 {name=Q30
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 630 0 1 {name=l276 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1100 660 0 0 {name=l277 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 690 0 1 {name=l278 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1240 660 0 0 {name=Q31
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 630 0 1 {name=l279 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1220 660 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 690 0 1 {name=l281 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1360 660 0 0 {name=Q32
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 630 0 1 {name=l282 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1340 660 0 0 {name=l283 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 690 0 1 {name=l284 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1480 660 0 0 {name=Q33
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 630 0 1 {name=l285 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1460 660 0 0 {name=l286 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1500 690 0 1 {name=l287 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1600 660 0 0 {name=Q34
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l288 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1580 660 0 0 {name=l289 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 690 0 1 {name=l290 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1720 660 0 0 {name=Q35
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 630 0 1 {name=l291 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1700 660 0 0 {name=l292 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1740 690 0 1 {name=l293 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1840 660 0 0 {name=Q36
-model=pnp_05v5_W3p40L3p40
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1860 630 0 1 {name=l294 sig_type=std_logic lab=emitter_q2}
-C {devices/lab_pin.sym} 1820 660 0 0 {name=l295 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 690 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {3.4 um pnp. Q1 sits as the 2x2 centre of a 6x6 array with Q2 around it;
+T {3.4 um pnp, one instance a group at m = mult. Q1 sits as the 2x2 centre of a 6x6 array with Q2 around it;
 37.5 uA a device in Q1 keeps it at a tenth of the model's knee current} 960 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 150 0 0 {name=Rp
 W=8

@@ -13,7 +13,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 100 -180 0 0 {name=M4
 L=0.15
 W=300
 nf=4
-mult=1
+mult=units
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -31,7 +31,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=M2
 L=0.35
 W=10
 nf=4
-mult=1
+mult=units
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -49,7 +49,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 60 0 0 {name=M1
 L=0.15
 W=5
 nf=4
-mult=1
+mult=units
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -67,7 +67,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 180 0 0 {name=M3
 L=0.15
 W=120
 nf=4
-mult=1
+mult=units
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

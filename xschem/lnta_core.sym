@@ -24,6 +24,7 @@ L 4 80 60 100 60 {}
 L 4 80 80 100 80 {}
 L 4 0 -140 0 -120 {}
 L 4 0 120 0 140 {}
+L 4 40 -140 40 -120 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=rf dir=inout}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=rf_fb dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=am_out dir=inout}
@@ -37,6 +38,7 @@ B 5 97.5 57.5 102.5 62.5 {name=seg_en_0 dir=inout}
 B 5 97.5 77.5 102.5 82.5 {name=seg_en_1 dir=inout}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
+B 5 37.5 -142.5 42.5 -137.5 {name=vcore dir=inout}
 T {rf} -75 -107 0 0 0.2 0.2 {}
 T {rf_fb} -75 -87 0 0 0.2 0.2 {}
 T {am_out} -75 -47 0 0 0.2 0.2 {}
@@ -50,5 +52,6 @@ T {seg_en_0} 75 53 0 1 0.2 0.2 {}
 T {seg_en_1} 75 73 0 1 0.2 0.2 {}
 T {vdd} 5 -117 0 0 0.2 0.2 {}
 T {vss} 5 105 0 0 0.2 0.2 {}
+T {vcore} 45 -117 0 0 0.2 0.2 {}
 T {@name} 85 -135 0 0 0.2 0.2 {}
 T {lnta_core} -30 -5 0 0 0.25 0.25 {}

@@ -7,19 +7,19 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {switchable bank unit: the lnta_unit inverter between a header and a footer.
-The sources are pins, which the units of one segment share, so that they are
-parallel devices: the extracted core then simulates as 32 devices, not 120} 0 -340 0 0 0.3 0.3 {}
-T {header, 300/0.15 in triode, about 11 ohm at tt, which takes 1.3% of Gm.
-It is 2.5 times the footer, because a pfet in triode has about
-4.5 times the resistance of an nfet of the same width} 160 -200 0 0 0.25 0.25 {}
-T {four fingers each: the models have no gate resistance,
+T {switchable bank unit: the lnta_unit inverter at twice its widths, between a header
+and a footer, on the core supply vcore (the vdd pin here). The sources are pins, which
+the units of one segment share, so that the extracted core simulates as 32 devices, not 120} 0 -340 0 0 0.3 0.3 {}
+T {header, 600/0.15 in triode, about 5.5 ohm at tt for the doubled unit's current,
+which takes 1.3% of Gm. It is 2.5 times the footer, because a pfet in triode has
+about 4.5 times the resistance of an nfet of the same width} 160 -200 0 0 0.25 0.25 {}
+T {20/0.35 and 10/0.15 in four fingers each: the models have no gate resistance,
 so a long single finger would add noise that no figure shows} 160 -70 0 0 0.25 0.25 {}
-T {footer, 120/0.15 lvt in triode, about 6 ohm at tt, which takes 0.5% of Gm.
+T {footer, 240/0.15 lvt in triode, about 3 ohm at tt, which takes 0.5% of Gm.
 Its gate is the segment enable itself} 160 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -180 0 0 {name=M4
 L=0.15
-W=300
+W=600
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,7 +33,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=M2
 L=0.35
-W=10
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,7 +47,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 60 0 0 {name=M1
 L=0.15
-W=5
+W=10
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,7 +61,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 180 0 0 {name=M3
 L=0.15
-W=120
+W=240
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,7 +15,9 @@ iref vdd ibias 20u
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_quad running={running}
 
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx
+xsense_en sense_en vdd 0 sense_enable
+xtrim trim vdd 0 trim_level
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd 0 lnta_rx
 
 * baseband loads
 cload_ip bb_ip 0 2p

@@ -16,7 +16,10 @@ xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 vtone source 0 dc 0 ac {sqrt(400e-3*pwr(10, level/10))}
 rsource source rf_in 50
 xin rf_in rf am_out gate_n gate_p 0 rx_input_couplers
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed core_trim vdd vcore 0 core_feed
+* core_feed's trim from sensed_trim, held low unless a run sets it
+xtrim core_trim vdd 0 trim_level
 cblock_p out_p short_p 1u
 cblock_n out_n short_n 1u
 vshort_p short_p 0 dc 0 ac 0
@@ -27,8 +30,8 @@ xout out_n_rx out_p_rx cop con 0 rx_output_couplers
 rbias_p out_p_rx 0 1meg
 rbias_n out_n_rx 0 1meg
 xmix cop con 0 0 0 0 i_p i_n q_p q_n 0 mixer_quad
-xtia_i i_p i_n bb_ip bb_in vcm ib_i 0 vdd 0 tia
-xtia_q q_p q_n bb_qp bb_qn vcm ib_q 0 vdd 0 tia
+xtia_i i_p i_n bb_ip bb_in vcm ib_i core_trim vdd 0 tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q core_trim vdd 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p

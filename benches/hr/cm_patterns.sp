@@ -7,9 +7,10 @@
 * The blocks are joined here as lnta_rx_hr joins them, so that the Am loop's
 * and the banks' probe nodes (rf, gate_n, gate_p) can take an injected current.
 vdd vdd 0 {vdd}
-* the TIAs' trim, held low; --at trim=1 runs them trimmed
+* the trim on core_feed and the TIAs, from the operating point's decision;
+* --at trim=1 runs them trimmed
 .param trim=0
-vtrim trim 0 {trim*vdd}
+vtrim trim 0 {max(trim, sensed_trim)*vdd}
 iref vdd ibias 20u
 vrf source 0 dc 0 ac 0
 rsource source rf_in 50
@@ -27,7 +28,9 @@ rlo_315 lo_315 0 25
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xsense_en sense_en vdd 0 sense_enable
+xcore rf rf_fb am_out gate_n gate_n_fb gate_p gate_p_fb out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed trim vdd vcore 0 core_feed
 
 * the core's own loops closed, as in lnta_rx_hr
 vam_close rf_fb rf 0
@@ -41,6 +44,7 @@ xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 trim vdd 0 tia_hr
 xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 trim vdd 0 tia_hr
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
 xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
+xsense sense_en ib_s weak vdd 0 gm_sense
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p
@@ -58,6 +62,16 @@ iinj_135p 0 v135_p dc 0 ac 0
 iinj_135n 0 v135_n dc 0 ac 0
 
 .control
+* the sensor's decision at an operating point with sense_en high, then the
+* analysis with sense_en low
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sensed_trim=$&sensed
+alterparam sense=0
+reset
 set wr_vecnames
 set wr_singlescale
 

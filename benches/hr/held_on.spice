@@ -20,7 +20,9 @@ rlo_270 lo_270 0 25
 rlo_315 lo_315 0 25
 
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 ibias vdd 0 lnta_rx_hr
+xsense_en sense_en vdd 0 sense_enable
+xtrim trim vdd 0 trim_level
+xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd 0 lnta_rx_hr
 
 * baseband loads
 cload_ip bb_ip 0 2p

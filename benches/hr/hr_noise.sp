@@ -1,15 +1,20 @@
 * hr_noise: I output noise of the recombined baseband from 1 to 90 kHz, per element
 .include spice/tia.spice
+.include benches/common/gain_enables.spice
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
+* the TIAs' trim from the operating point's decision
+xtrim trim vdd 0 trim_level
 xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
+xsense_en sense_en vdd 0 sense_enable
+xsense sense_en ib_s weak vdd 0 gm_sense
 
 * path TIAs and the recombiner
-xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 0 vdd 0 tia_hr
-xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 0 vdd 0 tia_hr
-xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 0 vdd 0 tia_hr
-xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 0 vdd 0 tia_hr
+xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 trim vdd 0 tia_hr
+xtia_45 p45_p p45_n v45_p v45_n vcm ib_45 trim vdd 0 tia_hr
+xtia_90 p90_p p90_n v90_p v90_n vcm ib_90 trim vdd 0 tia_hr
+xtia_135 p135_p p135_n v135_p v135_n vcm ib_135 trim vdd 0 tia_hr
 xcomb v0_p v0_n v45_p v45_n v90_p v90_n v135_p v135_n bb_ip bb_in bb_qp bb_qn 0 hr_comb
 
 * baseband loads
@@ -29,6 +34,16 @@ rsource_135 p135_p p135_n 500 noisy=0
 idrive_0 p0_n p0_p dc 0 ac 1
 
 .control
+* the sensor's decision at an operating point with sense_en high; the
+* analysis then runs with sense_en low and the decision on the TIAs' trim
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sense=0
+alterparam sensed_trim=$&sensed
+reset
 set wr_vecnames
 set wr_singlescale
 ac lin 1 10e3 10e3

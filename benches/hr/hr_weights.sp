@@ -1,12 +1,15 @@
 * hr_weights: gain of each path TIA into the recombined I and Q outputs, one path driven at a time
 .include spice/tia.spice
+.include benches/common/gain_enables.spice
 
 vdd vdd 0 {vdd}
-* the TIAs' trim, held low; --at trim=1 runs them trimmed
+* the TIAs' trim, from the operating point's decision; --at trim=1 runs them trimmed
 .param trim=0
-vtrim trim 0 {trim*vdd}
+vtrim trim 0 {max(trim, sensed_trim)*vdd}
 iref vdd ibias 20u
 xbias ibias ib_0 ib_45 ib_90 ib_135 ib_s vcm vdd 0 bias_mirror_hr
+xsense_en sense_en vdd 0 sense_enable
+xsense sense_en ib_s weak vdd 0 gm_sense
 
 * path TIAs and the recombiner
 xtia_0 p0_p p0_n v0_p v0_n vcm ib_0 trim vdd 0 tia_hr
@@ -35,6 +38,16 @@ idrive_90 p90_n p90_p dc 0 ac 0
 idrive_135 p135_n p135_p dc 0 ac 0
 
 .control
+* the sensor's decision at an operating point with sense_en high; the
+* analysis then runs with sense_en low and the decision on the TIAs' trim
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim = $&sensed"
+alterparam sense=0
+alterparam sensed_trim=$&sensed
+reset
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 set wr_vecnames
 set wr_singlescale

@@ -23,7 +23,10 @@ rsource source rf_in 50
 
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed core_trim vdd vcore 0 core_feed
+* core_feed's trim from sensed_trim, which the model bench sets from its sensed operating point
+xtrim core_trim vdd 0 trim_level
 xmix mix_p mix_n lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 p0_p p0_n p45_p p45_n p90_p p90_n p135_p p135_n 0 mixer_oct
 
 * the TIA inputs are below 1 ohm at RF and hold the mixer at vcm

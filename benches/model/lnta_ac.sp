@@ -11,7 +11,10 @@ rsource source rf_in 50
 
 xin rf_in rf am_out gate_n gate_p 0 rx_input_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 lnta_core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
+xfeed core_trim vdd vcore 0 core_feed
+* core_feed's trim from sensed_trim, which the model bench sets from its sensed operating point
+xtrim core_trim vdd 0 trim_level
 
 * The banks self-bias through their output, so each short holds the output
 * only at RF, through an ideal DC block.

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import budget, diagnosis, figures, gain_step, gm_sense, hr_noise, hr_tones, hr_weights, im3_split, linearity, noise_estimate, noise_gain, supply_leads, tones
-from . import hr_estimate, hr_noise_gain
+from . import hr_estimate, hr_noise_gain, trim_decision
 from .figures import CM_TOLERANCE_V, read_loop_gain
 from .noise_table import read_printed, report, single_point
 from .waveform import MeasurementError, period_averages, phasor, read_wrdata
@@ -215,6 +215,7 @@ def common_mode_offsets(table):
 
 def rx_tran(folder):
     starts = {"ramp": read_wrdata(folder / "rx_ramp.txt"), "preset": read_wrdata(folder / "rx_preset.txt")}
+    report("trim", trim_decision.start_trim(folder, starts))
     ramp = starts["ramp"]
     t = ramp.scale
     start, stop = last_baseband_period(ramp)
@@ -361,6 +362,7 @@ def tone_levels(t, signal, frequencies, start, stop):
 
 def rx_hr_tran(folder):
     ramp = read_wrdata(folder / "rx_ramp.txt")
+    report("trim", trim_decision.start_trim(folder, {"ramp": ramp}))
     t = ramp.scale
     start, stop = last_baseband_period(ramp)
 
@@ -432,6 +434,7 @@ def rx_hr_preset(folder):
     stop = t[-1]
     if stop < 2 * PRESET_BLOCK_S:
         raise MeasurementError(f"the preset start ends at {stop:.4g} s, too short for its final values")
+    report("trim", trim_decision.start_trim(folder, {"preset": preset}))
 
     # final values from the start's own last 100 ns, once it has stopped moving
     finals = finals_over(preset, stop - PRESET_BLOCK_S, stop)

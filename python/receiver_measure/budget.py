@@ -16,8 +16,10 @@ MIXER_FACTOR = math.sqrt(2.0) / math.pi
 BASEBAND_GROUPS = ("tia", "bias", "mixer")
 SUPPLY_METER = re.compile(r"^vmeter_(\w+)$")
 RECEIVER = "lnta_rx"
-# the bench drivers of the segment enables, which stand for the gain logic
+# the bench drivers of the segment enables and sense_en, which stand for the gain logic
 ENABLES_CELL = "gain_enables"
+SENSE_CELL = "sense_enable"
+TRIM_CELL = "trim_level"
 
 
 def source_kelvin(output, referred, devices):
@@ -122,7 +124,7 @@ def check_like_receiver(deck, rename, outside=(), receiver=RECEIVER):
 def power_split(folder, receiver=RECEIVER):
     deck = read_netlist(folder / "run.sp")
     meters = supply_meters(deck)
-    check_like_receiver(deck, {**{net: "vdd" for net in meters.values()}, "0": "vss"}, outside=(ENABLES_CELL,),
+    check_like_receiver(deck, {**{net: "vdd" for net in meters.values()}, "0": "vss"}, outside=(ENABLES_CELL, SENSE_CELL, TRIM_CELL),
                         receiver=receiver)
 
     values = read_printed(folder / "power_op.txt")

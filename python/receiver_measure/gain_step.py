@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import figures
+from . import figures, trim_decision
 from .noise_table import report
 from .waveform import MeasurementError, read_wrdata, window
 
@@ -216,6 +216,16 @@ def gain_step_figures(table):
     return values
 
 
+def start_trim(table):
+    """The trim that the co-simulated start took, and the comparator's input as the window closed."""
+    trim_decision.window_closed(table, "gain steps")
+    return trim_decision.logic_level(table, "v(trim)"), trim_decision.window_compare_mv(table)
+
+
 def gain_step(folder):
-    for name, value in gain_step_figures(read_wrdata(folder / "gain_step.txt")).items():
+    table = read_wrdata(folder / "gain_step.txt")
+    trim, compare_mv = start_trim(table)
+    report("trim", trim)
+    report("sense_compare_mv", compare_mv)
+    for name, value in gain_step_figures(table).items():
         report(name, value)

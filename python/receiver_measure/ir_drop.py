@@ -16,17 +16,16 @@ from .waveform import MeasurementError
 LAYOUT = Path("build/layout/lnta_core.gds")
 LIMITS = Path("signoff/lnta_core.limits.toml")
 CORE_AC = Path("benches/core_ac.sp")
-HELD_ON = Path("benches/common/held_on.spice")
-RECEIVER = Path("spice/lnta_rx.spice")
 
 CELL = "lnta_core"
 FLAT_CELL = "lnta_core_flat"
 RC_CELL = "lnta_core_rc"
 PORTS = ("rf", "rf_fb", "am_out", "gate_n", "gate_n_fb", "gate_p", "gate_p_fb", "out_n", "out_p",
-         "seg_en_0", "seg_en_1", "vdd", "vss")
+         "seg_en_0", "seg_en_1", "vdd", "vss", "vcore")
 
 # the feedback ends as lnta_rx joins them, and the segment enables on vdd for
-# full gain; out_n and out_p stay open at DC
+# full gain; out_n and out_p stay open at DC. vcore has an ideal source of its
+# own at the supply, as in core_ac.
 JOINED = {"rf_fb": "rf", "gate_n_fb": "gate_n", "gate_p_fb": "gate_p", "seg_en_0": "vdd", "seg_en_1": "vdd"}
 
 MAGIC_SCRIPT = """\
@@ -259,11 +258,11 @@ def core_voltages(values, network, names=None):
     return voltages
 
 
-def core_current_ma(values, name):
+def core_current_ma(values, name, source="vsupply"):
     try:
-        return -values["i(vsupply)"] * 1e3
+        return -values[f"i({source})"] * 1e3
     except KeyError:
-        raise MeasurementError(f"{name} wrote no supply current") from None
+        raise MeasurementError(f"{name} wrote no current for {source}") from None
 
 
 def operating_point(folder, name, header, netlist, cell):
@@ -277,6 +276,7 @@ def operating_point(folder, name, header, netlist, cell):
 {SOLVER}
 
 vsupply vdd 0 {{vdd}}
+vcore_supply vcore 0 {{vdd}}
 vground vss 0 0
 xcore {connections} {cell}
 
@@ -291,36 +291,22 @@ write {raw}
     return read_operating_point(folder / raw)
 
 
-def absolute_includes(text, replacements=None):
-    """Every .include of a project file as an absolute path, some of them replaced."""
-    replacements = replacements or {}
+def absolute_includes(text):
+    """Every .include of a project file as an absolute path."""
 
     def rewrite(match):
-        target = match.group(1).strip("'\"")
-        if target in replacements:
-            return f'.include "{replacements[target]}"'
-        path = Path(target)
+        path = Path(match.group(1).strip("'\""))
         return f'.include "{path if path.is_absolute() else path.resolve()}"'
 
     return re.sub(r"(?im)^\.include\s+(\S+)\s*$", rewrite, text)
 
 
-def receiver_on(folder, cell):
-    """held_on.spice, and lnta_rx.spice with its core instance on cell, in the run folder."""
-    receiver = RECEIVER.read_text()
-    if cell != CELL:
-        pattern = re.compile(rf"(?im)^(xcore\s.*\s){CELL}\s*$")
-        if len(pattern.findall(receiver)) != 1:
-            raise MeasurementError(f"{RECEIVER} does not hold exactly one xcore instance of {CELL}")
-        receiver = pattern.sub(lambda match: match.group(1) + cell, receiver)
-    receiver_file = folder / f"lnta_rx_{cell}.spice"
-    receiver_file.write_text(absolute_includes(receiver))
-    held_on = absolute_includes(HELD_ON.read_text(), {str(RECEIVER): receiver_file})
-    if str(receiver_file) not in held_on:
-        raise MeasurementError(f"{HELD_ON} does not include {RECEIVER}")
-    held_on_file = folder / f"held_on_{cell}.spice"
-    held_on_file.write_text(held_on)
-    return held_on_file
+def core_on(deck, cell):
+    """core_ac's deck with its receiver's core instance on cell."""
+    pattern = re.compile(rf"(?im)^(xcore\s.*\s){CELL}\s*$")
+    if len(pattern.findall(deck)) != 1:
+        raise MeasurementError(f"{CORE_AC} does not hold exactly one xcore instance of {CELL}")
+    return pattern.sub(lambda match: match.group(1) + cell, deck)
 
 
 def core_gm_ms(folder, name, header, netlist, cell, nodesets=None, op_raw=None):
@@ -330,11 +316,7 @@ def core_gm_ms(folder, name, header, netlist, cell, nodesets=None, op_raw=None):
     sets the circuit up again for a second analysis, which takes over a
     minute on the resistance-extracted core, so only the small decks do this.
     """
-    deck = CORE_AC.read_text().split("\n", 1)[1]
-    held_on = receiver_on(folder, cell)
-    if str(HELD_ON) not in deck:
-        raise MeasurementError(f"{CORE_AC} does not include {HELD_ON}")
-    deck = absolute_includes(deck, {str(HELD_ON): held_on})
+    deck = absolute_includes(core_on(CORE_AC.read_text().split("\n", 1)[1], cell))
     if op_raw is not None:
         if len(re.findall(r"(?im)^\.control\s*$", deck)) != 1:
             raise MeasurementError(f"{CORE_AC} does not hold exactly one control block")
@@ -374,7 +356,7 @@ def write_stacks(path, stacks, voltages, positions):
     with open(path, "w") as table:
         table.write("supply,device,terminal,top,x_um,y_um,rail_drop_mv,contact_drop_mv\n")
         for supply, pieces in stacks.items():
-            sign = 1.0 if supply == "vdd" else -1.0
+            sign = -1.0 if supply == "vss" else 1.0
             pin = voltages[supply]
             for stack in pieces:
                 x, y = (value * rc.UNIT_UM for value in positions[stack.top])
@@ -399,7 +381,7 @@ def switched_rails(devices):
         if gate not in ON_GATES[polarity]:
             continue
         for inner, rail in ((drain, source), (source, drain)):
-            if rail in ("vdd", "vss") and inner not in PORTS:
+            if rail in rc.SUPPLIES and inner not in PORTS:
                 rails[inner] = rail
     return rails
 
@@ -480,7 +462,9 @@ def figures(folder, corner, header, netlist):
     # core alone at DC
     rc_point = operating_point(folder, "op_rc", header, rc_netlist, RC_CELL)
     c_point = operating_point(folder, "op_c", header, netlist, CELL)
-    values = {"current_ma": core_current_ma(rc_point, "op_rc"), "current_c_ma": core_current_ma(c_point, "op_c")}
+    values = {"current_ma": core_current_ma(rc_point, "op_rc") + core_current_ma(rc_point, "op_rc", "vcore_supply"),
+              "vcore_current_ma": core_current_ma(rc_point, "op_rc", "vcore_supply"),
+              "current_c_ma": core_current_ma(c_point, "op_c") + core_current_ma(c_point, "op_c", "vcore_supply")}
     for supply in rc.SUPPLIES:
         values[f"{supply}_pins"] = network.labels[supply]
     voltages = core_voltages(rc_point, network, names)

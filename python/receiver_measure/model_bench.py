@@ -64,20 +64,22 @@ def trim_state(text):
     return int(value)
 
 
-def deck_text(name, header, netlist, code=0):
+def deck_text(name, header, netlist, code=0, sensed_trim=0):
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace(".include header.spice", f'.include "{header}"')
     text = text.replace(".include cells.spice", f'.include "{netlist}"')
 
     # A later .param wins in ngspice, so the deck's own gain_code=0 and
     # trim=0 would override the header's from --at. Each deck ends with its
-    # mode and trim instead.
+    # mode and trim instead, and with the sensor off, as in reception.
     lines = text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasurementError(f"{DECKS / name}.sp does not end with .end")
     mode = code if name in MODE_DECKS else 0
-    trim = trim_state(os.environ.get("SIGNOFF_TRIM"))
-    return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".end"]) + "\n"
+    # the TIAs take the sensed trim as the receiver's do, or trim=1 from --at
+    trim = trim_state(os.environ.get("SIGNOFF_TRIM")) or sensed_trim
+    return "\n".join(lines[:-1] + [f".param trim={trim}", f".param gain_code={mode}", ".param sense=0",
+                                   f".param sensed_trim={sensed_trim}", ".end"]) + "\n"
 
 
 def swept_levels(name):
@@ -88,10 +90,10 @@ def swept_levels(name):
     return found.group(1).split()
 
 
-def simulate(name, folder, header, netlist, text=None, code=0):
+def simulate(name, folder, header, netlist, text=None, code=0, sensed_trim=0):
     """Run one deck in the run folder; any simulator error fails the bench."""
     deck = folder / f"{name}.sp"
-    deck.write_text(text if text is not None else deck_text(name, header, netlist, code))
+    deck.write_text(text if text is not None else deck_text(name, header, netlist, code, sensed_trim))
     log = folder / f"{name}.log"
     with log.open("w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -162,9 +164,9 @@ def swept_tia_deck(text, currents):
     return text, levels
 
 
-def judged_tia_deck(name, header, netlist, judged_current):
+def judged_tia_deck(name, header, netlist, judged_current, sensed_trim=0):
     """A TIA tone deck swept over TIA_TONE_FRACTIONS of the judged level's current per tone."""
-    return swept_tia_deck(deck_text(name, header, netlist),
+    return swept_tia_deck(deck_text(name, header, netlist, sensed_trim=sensed_trim),
                           [fraction * judged_current for fraction in TIA_TONE_FRACTIONS])
 
 
@@ -248,23 +250,33 @@ def held_on_gm(folder):
     return model_gm, receiver_gm
 
 
+def sensed_trim(folder, header, netlist, deck="sense_op"):
+    """The sensor's decision at the held-on receiver's operating point, which every block deck then runs with."""
+    simulate(deck, folder, header, netlist, text=deck_text(deck, header, netlist).replace(".param sense=0\n", ""))
+    printed = re.findall(r"(?m)^sensed_trim = (\S+)\s*$", (folder / f"{deck}.log").read_text(errors="replace"))
+    if len(printed) != 1 or printed[0] not in ("0", "1"):
+        raise MeasurementError(f"{deck} gives sensed_trim as {printed!r}, not one 0 or 1")
+    return int(printed[0])
+
+
 def figures(folder, header, netlist, supply, code=0):
+    trim = sensed_trim(folder, header, netlist)
     for name in ("lnta_ac", "lnta_tran", "mixer_ac", "mixer_tran", "tia_ac", "receiver_ac"):
-        simulate(name, folder, header, netlist, code=code)
+        simulate(name, folder, header, netlist, code=code, sensed_trim=trim)
     lnta, fit_error, mixer, tia = fit_blocks(folder)
     write_parameters(folder, lnta, mixer, tia)
 
-    simulate("model_ac", folder, header, netlist, code=code)
+    simulate("model_ac", folder, header, netlist, code=code, sensed_trim=trim)
     model_gm, receiver_gm = held_on_gm(folder)
 
     judged_current = fit.channel_tone_current(model_gm, lnta, JUDGED_LEVEL_DBM)
-    text, tone_levels = judged_tia_deck("tia_tran", header, netlist, judged_current)
+    text, tone_levels = judged_tia_deck("tia_tran", header, netlist, judged_current, trim)
     simulate("tia_tran", folder, header, netlist, text=text)
     tia.c3 = fit_tia_tones(folder, tone_levels)
     write_parameters(folder, lnta, mixer, tia, model_gm)
 
     rows = run_tones(folder, lnta, supply)
-    return {**block_figures(lnta, fit_error, mixer), **tia_figures(tia), "tia_tone_ua": judged_current * 1e6,
+    return {"trim": trim, **block_figures(lnta, fit_error, mixer), **tia_figures(tia), "tia_tone_ua": judged_current * 1e6,
             **model_figures(model_gm, receiver_gm, rows)}
 
 

@@ -53,8 +53,9 @@ def write_parameters(folder, lnta, mixer, tias, comb, carrier_gm=None):
 
 
 def figures(folder, header, netlist, supply, code=0):
+    trim = bench.sensed_trim(folder, header, netlist, "hr_sense_op")
     for name in ("lnta_ac", "lnta_tran", "hr_mixer_ac", "hr_mixer_tran", "hr_tia_ac", "hr_receiver_ac"):
-        bench.simulate(name, folder, header, netlist, code=code)
+        bench.simulate(name, folder, header, netlist, code=code, sensed_trim=trim)
     lnta, fit_error, levels = bench.fit_lnta_blocks(folder)
     mixer = bench.fit_mixer_blocks(folder, levels, "hr_mixer_tran")
     tias = fit_path_tias(folder)
@@ -62,11 +63,11 @@ def figures(folder, header, netlist, supply, code=0):
                         read_wrdata(folder / "comb_output_q.txt"))
     write_parameters(folder, lnta, mixer, tias, comb)
 
-    bench.simulate("model_ac", folder, header, netlist, code=code)
+    bench.simulate("model_ac", folder, header, netlist, code=code, sensed_trim=trim)
     model_gm, receiver_gm = bench.held_on_gm(folder)
 
     judged_current = fit.path_tone_current(model_gm, lnta, bench.JUDGED_LEVEL_DBM)
-    text, tone_levels = bench.judged_tia_deck("hr_tia_tran", header, netlist, judged_current)
+    text, tone_levels = bench.judged_tia_deck("hr_tia_tran", header, netlist, judged_current, trim)
     bench.simulate("hr_tia_tran", folder, header, netlist, text=text)
     fit_path_distortion(folder, tias, tone_levels)
     write_parameters(folder, lnta, mixer, tias, comb, model_gm)
@@ -74,6 +75,7 @@ def figures(folder, header, netlist, supply, code=0):
     rows = bench.run_tones(folder, lnta, supply, "hr_model_tones", "v(pin_0)")
     resistances = np.array([tia.rf for tia in tias.values()])
     return {
+        "trim": trim,
         **bench.block_figures(lnta, fit_error, mixer),
         **bench.tia_figures(tias[0]),
         "tia_rf_spread_pct": 100 * float(np.ptp(resistances) / np.mean(resistances)),

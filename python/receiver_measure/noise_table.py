@@ -13,16 +13,18 @@ BOLTZMANN = 1.380649e-23
 SOURCE_K = 290.0
 SOURCE_OHM = 50.0
 
-# devices outside the core are grouped by their instance path
+# devices outside the core are grouped by their instance path, and core_feed (xfeed) counts as bias
 PATH_GROUPS = (
     ("source", r"^rsource$"),
     ("mixer", r"^xrx\.xmix\."),
     ("tia", r"^xrx\.xtia_[iq]\."),
-    ("bias", r"^xrx\.xbias\."),
+    ("bias", r"^xrx\.x(bias|feed)\."),
+    ("sensor", r"^xrx\.xsense\."),
     ("lo_drivers", r"^(xlo\.)?rlo_\d+$"),
 )
-NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "bias", "lo_drivers")
-OPTIONAL_GROUPS = ("dummy", "switches")
+NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "bias", "sensor",
+                "lo_drivers")
+OPTIONAL_GROUPS = ("dummy", "switches", "sensor")
 
 # lnta_rx_hr: four path TIAs, the recombiner, and the LO drivers inside lo_oct
 HR_PATH_GROUPS = (
@@ -30,11 +32,12 @@ HR_PATH_GROUPS = (
     ("mixer", r"^xrx\.xmix\."),
     ("tia", r"^xrx\.xtia_\d+\."),
     ("recombiner", r"^xrx\.xcomb\."),
-    ("bias", r"^xrx\.xbias\."),
+    ("bias", r"^xrx\.x(bias|feed)\."),
+    ("sensor", r"^xrx\.xsense\."),
     ("lo_drivers", r"^xlo\.rlo_\d+$"),
 )
 HR_NOISE_GROUPS = ("source", "am", "rf", "gmn", "gmp", "switches", "bias_resistors", "dummy", "mixer", "tia", "recombiner", "bias",
-                   "lo_drivers")
+                   "sensor", "lo_drivers")
 
 
 @dataclass(frozen=True)
@@ -50,7 +53,7 @@ RECEIVER = Groups(PATH_GROUPS, NOISE_GROUPS, OPTIONAL_GROUPS)
 HR_RECEIVER = Groups(HR_PATH_GROUPS, HR_NOISE_GROUPS, OPTIONAL_GROUPS)
 
 CORE_CELL = "lnta_core"
-RAILS = ("vdd", "vss")
+RAILS = ("vdd", "vss", "vcore")
 # gates of the segment headers, footers and enable inverters: the enables,
 # their inverted nets and, in the always-on segment, the rails
 SWITCH_GATES = ("seg_en_0", "seg_en_1", "seg_en_0_b", "seg_en_1_b") + RAILS

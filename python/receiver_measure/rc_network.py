@@ -12,7 +12,8 @@ from .netlist import logical_lines
 from .waveform import MeasurementError
 from .wiring import spice_number
 
-SUPPLIES = ("vdd", "vss")
+# vcore feeds the gm banks, vdd Am and the enable inverters
+SUPPLIES = ("vdd", "vss", "vcore")
 
 # the bank of a MOS by the net on its gate
 BANKS = {"rf": "am", "gate_n": "gmn", "gate_p": "gmp"}
@@ -298,18 +299,19 @@ def stack_resistors(network, stacks):
 def drop_figures(stacks, voltages):
     """Worst drops in mV, from the pins to a stack top and from a stack top to its terminal.
 
-    Every drop reads positive: vdd falls from its pins to the devices, and vss rises.
+    Every drop reads positive: vdd and vcore fall from their pins to the devices, and vss rises.
     """
     figures, contacts = {}, {}
-    for supply in SUPPLIES:
-        sign = 1.0 if supply == "vdd" else -1.0
+    supplies = [supply for supply in SUPPLIES if supply in stacks]
+    for supply in supplies:
+        sign = -1.0 if supply == "vss" else 1.0
         pin = voltage(voltages, supply)
         tops = [voltage(voltages, stack.top) for stack in stacks[supply]]
         terminals = [voltage(voltages, stack.terminal) for stack in stacks[supply]]
         figures[f"{supply}_drop_mv"] = max(sign * (pin - top) for top in tops) * 1e3
         contacts[f"{supply}_contact_drop_mv"] = max(sign * (top - terminal)
                                                     for top, terminal in zip(tops, terminals)) * 1e3
-    figures["drop_mv"] = max(figures["vdd_drop_mv"], figures["vss_drop_mv"])
+    figures["drop_mv"] = max(figures[f"{supply}_drop_mv"] for supply in supplies)
     figures.update(contacts)
     return figures
 

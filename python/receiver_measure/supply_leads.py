@@ -71,7 +71,7 @@ def measure(folder):
 
 def supply_leads(folder):
     folder = Path(folder)
-    budget.check_like_receiver(read_netlist(folder / "run.sp"), {"rf_fb": "rf"}, outside=(LEAD_CELL, budget.ENABLES_CELL))
+    budget.check_like_receiver(read_netlist(folder / "run.sp"), {"rf_fb": "rf"}, outside=(LEAD_CELL, budget.ENABLES_CELL, budget.SENSE_CELL, budget.TRIM_CELL))
     run = measure(folder)
     report("gm_ms", run.gm[-1] * 1e3)
     report("s11_max_db", run.s11_max_db)

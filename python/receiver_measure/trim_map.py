@@ -24,8 +24,10 @@ ROWS = (
 )
 SENSOR_BENCH = "gm_sense"
 SENSOR_FIGURES = ("unit_gm_t_us_per_k", "reading_us_per_k", "weak")
+# the receiver benches of the map, each of which prints its own sensed operating point's decision
+DECISION_BENCHES = ("rf_noise", "rf_ac", "rf_balance")
 
-HEADING = ("| Point | Process | VDD, V | Temp, C | Unit gm/T, uS/K | Reading, uS/K | weak | "
+HEADING = ("| Point | Process | VDD, V | Temp, C | Unit gm/T, uS/K | Reading, uS/K | weak | trim | "
            + " | ".join(label for _, label, _ in ROWS) + " | Missed |")
 
 NOT_BUILT = ("The trimmed state's columns are not built, because the core's trim groups are not landed. "
@@ -75,6 +77,15 @@ def judged(value, row):
     return "met" if met else "missed"
 
 
+def receiver_decision(runs, point):
+    """The trim that the receiver's own sensor gave at the point, the same in every bench."""
+    decisions = {bench: figure_of(runs, bench, point, "trim") for bench in DECISION_BENCHES}
+    if len(set(decisions.values())) != 1 or next(iter(decisions.values())) not in (0, 1):
+        described = ", ".join(f"{bench} {value:g}" for bench, value in decisions.items())
+        raise MeasurementError(f"the receiver's decisions at {point} are not one 0 or 1 ({described})")
+    return int(next(iter(decisions.values())))
+
+
 def collect(runs, sensor_runs, points, limits_path):
     """One record for each point, in falling sensor reading; a figure not measured fails."""
     rows = spec_rows(limits_path)
@@ -84,6 +95,7 @@ def collect(runs, sensor_runs, points, limits_path):
         record = {"point": point, **where}
         for name in SENSOR_FIGURES:
             record[name] = figure_of(sensor_runs, SENSOR_BENCH, point, name)
+        record["trim"] = receiver_decision(runs, point)
         record["rows"] = {}
         for name, row in rows.items():
             value = figure_of(runs, row["bench"], point, row["figure"])
@@ -108,14 +120,17 @@ def named(records):
 
 
 def summary(records):
-    """Where the sensor's decision and the rows part, in one paragraph."""
+    """Where the receiver's own decision and the rows part, in one paragraph."""
     missing = [record for record in records if record["missed"]]
-    trimmed = [record for record in missing if record["weak"]]
-    left = [record for record in missing if not record["weak"]]
-    spare = [record for record in records if record["weak"] and not record["missed"]]
-    return (f"{len(missing)} of {len(records)} points miss a row, and the sensor reads weak at {len(trimmed)} of them. "
+    trimmed = [record for record in missing if record["trim"]]
+    left = [record for record in missing if not record["trim"]]
+    spare = [record for record in records if record["trim"] and not record["missed"]]
+    apart = [record for record in records if record["trim"] != int(record["weak"])]
+    agreement = ("The receiver's own sensor and the sensor bench decide alike at every point." if not apart else
+                 f"The receiver's own sensor and the sensor bench decide differently at {points(apart)}{named(apart)}.")
+    return (f"{len(missing)} of {len(records)} points miss a row, and the receiver's sensor decides to trim at {len(trimmed)} of them. "
             f"It would trim {points(spare)} where every row is met{named(spare)}, and leaves {points(left)} "
-            f"with a missed row untrimmed{named(left)}.")
+            f"with a missed row untrimmed{named(left)}. " + agreement)
 
 
 def markdown(receiver, found):
@@ -124,10 +139,11 @@ def markdown(receiver, found):
              f"The LNTA core is the {found['core']} one, and the other blocks are schematics. The imbalance "
              "columns are rf_balance's nominal circuit, with no mismatch sample. " + NOT_BUILT, "",
              HEADING, "|" + "---|" * HEADING.count(" | ") + "---|",
-             "| Limit | | | | | | | " + " | ".join(limit_text(rows[name]) for name, _, _ in ROWS) + " | |"]
+             "| Limit | | | | | | | | " + " | ".join(limit_text(rows[name]) for name, _, _ in ROWS) + " | |"]
     for record in found["points"]:
         cells = [record["point"], record["process"], f"{record['vdd']:g}", f"{record['temp']:g}",
-                 f"{record['unit_gm_t_us_per_k']:.2f}", f"{record['reading_us_per_k']:.2f}", f"{int(record['weak'])}"]
+                 f"{record['unit_gm_t_us_per_k']:.2f}", f"{record['reading_us_per_k']:.2f}", f"{int(record['weak'])}",
+                 f"{record['trim']}"]
         for name, _, style in ROWS:
             figure = record["rows"][name]
             cells.append(f"{style.format(figure['value'])} {figure['status']}")
@@ -152,10 +168,11 @@ def write(receivers, output, sensor_note=""):
     return lines
 
 
-SENSOR_NOTE = ("The sensor's columns of both tables come from gm_sense in lnta_rx's run at the same points, "
-               "because signoff/rx_hr.toml carries no sensor bench and neither receiver carries the sensor. "
-               "The reading is the figure that the sensor's post decides on, and the unit's gm/T is that of the "
-               "unit bench's device pair at the point.")
+SENSOR_NOTE = ("The columns unit gm/T, reading and weak of both tables come from gm_sense in lnta_rx's run at the "
+               "same points, because signoff/rx_hr.toml carries no sensor bench. The reading is the figure that the "
+               "sensor's post decides on, and the unit's gm/T is that of the unit bench's device pair at the point. "
+               "The trim column is the receiver's own decision, from the operating point with sense_en high that "
+               "rf_noise, rf_ac and rf_balance each run before their analysis, which must agree.")
 
 
 def main():

@@ -1,0 +1,104 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=trim}
+C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vdd}
+C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=vcore}
+C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=Rfeed
+W=5.73
+L=3.12
+model=res_high_po
+spiceprefix=X
+mult=5}
+C {devices/lab_pin.sym} 0 -110 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -50 0 1 {name=l2 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l3 sig_type=std_logic lab=vss}
+T {Rfeed, five strips of 5.73 by 3.12 um in parallel: 51 ohm at ss and 85 C, 49 ohm at
+ff and -40 C. It drops more where the units are strong, so vcore settles lower at the
+fast and cold corners. 13 mA at ff_cold is 0.45 mA/um of the 28.7 um of poly} 60 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=Mbypass
+L=0.15
+W=4800
+nf=96
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -110 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -80 0 0 {name=l5 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 420 -50 0 1 {name=l6 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 420 -80 0 1 {name=l7 sig_type=std_logic lab=vdd}
+T {Mbypass, 4800/0.15 in 96 fingers: on while trim is high, so that the banks run at the
+full supply where the sensor reads a weak gm/T. It drops 10 mV at ss_hot (19 mV at
+2400 um, which cost 0.018 dB of nf there)} 460 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 120 0 0 {name=Minv_p
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 120 0 0 {name=l9 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l10 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 420 120 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=Minv_n
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l12 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 380 240 0 0 {name=l13 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 240 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {Mbypass's gate drive, pfet 4/0.15 and nfet 2/0.15: the gate only moves when trim does} 460 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=Mdecap
+L=2
+W=160
+nf=16
+mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l17 sig_type=std_logic lab=vcore}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {Mdecap, 640 gates of 10/2 um as one device (nf 16, mult 40): 100 pF on vcore. A thin-oxide
+gate holds about 7.9 fF/um2 against the MIM's 2 fF/um2, and vcore stays far above the
+threshold, so the gate's voltage dependence does not matter} 60 300 0 0 0.25 0.25 {}
