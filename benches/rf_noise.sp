@@ -1,5 +1,5 @@
 * rf_noise: noise figure estimate F_rf + F_fold + F_bb at 960 MHz from the held-on receiver, with the running mixer's gains
-.include benches/common/held_on.spice
+.include benches/common/held_on_path.spice
 
 * ngspice takes a resistor's own temp as 27 C above the value given, so
 * -10.15 holds the source at 290 K at every corner; the post script checks it
@@ -14,14 +14,21 @@ hd_n id_out id_half v.xrx.xcpl.vmix_n -0.5
 iinj xrx.i_n xrx.i_p dc 0 ac 0
 
 .control
-* the sensor's decision at an operating point with sense_en high; the
-* analysis then runs with sense_en low and the decision on trim
+* The sensor's decision comes from an operating point of a second circuit,
+* the whole receiver with sense_en high under this run's own header, so that
+* the running transient below does not carry the sensor's devices. ngspice
+* takes > as its own redirection, so sed writes the header itself.
+shell sed -n -e wsense_op.cir -e /^.include.cells.spice/q run.sp
+echo .include benches/common/sense_op.spice >> sense_op.cir
+echo .end >> sense_op.cir
+source sense_op.cir
 op
 let sensed = v(weak) gt 0.5*v(vdd)
 let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
 echo "sense_compare_mv = $&sense_compare_mv"
 echo "trim = $&sensed"
-alterparam sense=0
+remcirc
+setcirc 1
 alterparam sensed_trim=$&sensed
 reset
 set wr_vecnames

@@ -54,3 +54,18 @@ xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd vss tia
 xbias ibias ib_i ib_q ib_s vcm vdd vss bias_mirror
 xsense sense_en ib_s weak vdd vss gm_sense
 .ends lnta_rx
+
+* The receiver without its gm/T sensor, whose bias output ib_s is a pin. A
+* transient that needs only the sensor's decision runs this cell and takes the
+* decision from an operating point of the whole receiver.
+.subckt lnta_rx_path rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 trim ib_s ibias vdd vss
+xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n vss rx_couplers
+* the far ends of Rf, Rbn and Rbp close their loops here, outside the drawn core
+xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd vss vcore lnta_core
+xfeed trim vdd vcore vss core_feed
+xmix mix_p mix_n lo_0 lo_90 lo_180 lo_270 i_p i_n q_p q_n vss mixer_quad
+* the TIAs step R_F down with the trim
+xtia_i i_p i_n bb_ip bb_in vcm ib_i trim vdd vss tia
+xtia_q q_p q_n bb_qp bb_qn vcm ib_q trim vdd vss tia
+xbias ibias ib_i ib_q ib_s vcm vdd vss bias_mirror
+.ends lnta_rx_path
