@@ -55,11 +55,12 @@ test:
 $(BENCHES): netlist merged_core model
 	signoff sim signoff/rx.toml $@ --corner $(CORNER) $(SIM_FLAGS)
 
-# the receiver's main job, which ends with a picture of the start and the baseband tones
-RX_TRAN_RUN := build/rx_tran/spec/rx_tran/$(CORNER)
+# The receiver's main job, which ends with a picture of the start and the
+# baseband tones. It prints the deck's stage while ngspice runs and every
+# row's figure and verdict, and fails only when the run gave no figures or no
+# picture.
 rx_tran: netlist merged_core model
-	signoff sim signoff/rx.toml rx_tran --corner $(CORNER) -j 1 --out build/rx_tran
-	PYTHONPATH=python $(PYTHON) -m receiver_measure.start_plot $(RX_TRAN_RUN) build/rx_tran/rx_tran_$(CORNER).png
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.main_job $(CORNER) build/rx_tran build/rx_tran/rx_tran_$(CORNER).png
 
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic
