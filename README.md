@@ -34,6 +34,8 @@ rf_in -|C_in|- rf --+-- Am (15 units, Rf) -- am_out -|C_gp|- gate_p - gmp bank (
                     +-|C_gn|- gate_n - gmn bank (24 units) --------------------------------- out_n -+-|C_on|- mix_n --+            --> Q --> tia --> bb_qp, bb_qn
                                                                                            C_lag 1.2 pF          lo_0, lo_90, lo_180, lo_270
 ibias (20 uA) --> bias_mirror --> TIA tail references, vcm = VDD/3
+                              --> ib_s --> gm_sense (sense_en in, weak out)
+vdd --> core_feed (Rfeed, bypassed while trim is high) --> vcore, the gmn and gmp banks' supply
 ```
 
 A 25% mixer also converts what reaches it at 3 and 5 times the LO, at -9.5
@@ -49,17 +51,19 @@ out_p -|C_op|- mix_p --+                     +--> tia_hr (path 0)   --> v0   --+
 out_n -|C_on|- mix_n --+ lo_0 ... lo_315     +--> tia_hr (path 90)  --> v90  --+          --> bb_qp, bb_qn (Q)
                                              +--> tia_hr (path 135) --> v135 --+
 ibias (20 uA) --> bias_mirror_hr --> a tail reference for each TIA, vcm = VDD/3
+                                 --> ib_s --> gm_sense (sense_en in, weak out)
 ```
 
-lnta_rx_hr keeps the core, its couplers and its gain-step pins, and drives an
-eight-phase 12.5% mixer (mixer_oct, 16 switches of mixer_quad's size), four
-path TIAs (tia_hr on tia_ota_hr, each biased from its own bias_mirror_hr
-output) and a passive recombiner of res_high_po units (hr_comb), which forms
-I = sqrt2 v0 + v45 - v135 and Q = sqrt2 v90 + v45 + v135. With these weights
-the 3rd and 5th harmonics of the eight-phase LO cancel, and the 7th and 9th
-remain. A dummy branch across the outputs of paths 0 and 90 gives every TIA
-the same load. The four TIAs take half the first-stage current of lnta_rx's,
-so that the power row holds.
+lnta_rx_hr keeps the core, its couplers, its gain-step pins and the sensor
+with its sense_en, weak and trim pins, and drives an eight-phase 12.5% mixer
+(mixer_oct, 16 switches of mixer_quad's size), four path TIAs (tia_hr on
+tia_ota_hr, each biased from its own bias_mirror_hr output) and a passive
+recombiner of res_high_po units (hr_comb), which forms I = sqrt2 v0 + v45 -
+v135 and Q = sqrt2 v90 + v45 + v135. With these weights the 3rd and 5th
+harmonics of the eight-phase LO cancel, and the 7th and 9th remain. A dummy
+branch across the outputs of paths 0 and 90 gives every TIA the same load.
+The four TIAs take half the first-stage current of lnta_rx's, so that the
+power row holds.
 
 ## The drawn core
 
@@ -74,23 +78,26 @@ The picture is made by `make layout_png` from the layout that
 `layout/lnta_core.tcl` draws. The 15 Am units sit in the top row beside Rf.
 The 24 gmn and 4 gmp units share the row below it (n6 p n6 p p n6 p n6, a
 dummy at each end of each row), each unit between its footer (below, to vss)
-and its header (above, to vdd), which switch it in and out with its gain
-segment. Each segment's gmn units sit in pairs mirrored about the row centre
-and the switched gmp units at the centre, so that every gain step keeps the
-row's centroid. C_lag (two MIM units) is on the right at the out_n pin, the
+and its header (above, to vcore), which switch it in and out with its gain
+segment. The gm row's units are twice lnta_unit's width and twice as tall,
+on the core supply vcore that core_feed brings from vdd (design notes,
+section Supply form, drawn). Each segment's gmn units sit in pairs mirrored
+about the row centre and the switched gmp units at the centre, so that every
+gain step keeps the row's centroid. C_lag (three MIM units) is on the right at the out_n pin, the
 two serpentines at the bottom are Rbp and Rbn, and the two inverters at the
 top left drive the headers of segments 1 and 2. The four shunt loads at the
 left (a resistor pair and two switches each, gmp, gmn, gmn, gmp from the left)
 stand in for the switched-off units on out_n and out_p, whose buses run on to
-them. vdd and vss run on metal4
-straps with metal5 over them, over the Am row and over the gm row's headers
-(vdd) and footers (vss), fed at both ends from metal5 spines that carry a vdd
-and a vss pin on each side, with a via stack on every source strap of every
-switch. The gm row's gates (gate_n, gate_p) run on metal4 buses below the
+them. vdd, vcore and vss run on metal4
+straps with metal5 over them, over the Am row (vdd and vss) and over the gm
+row's headers (vcore) and footers (vss), fed at both ends from metal5 spines
+that carry a vdd, a vcore and a vss pin on each side, with a via stack on
+every source strap of every switch. The inverters and segment 0's footer
+gates take vdd from the Am row on a metal3 drop. The gm row's gates (gate_n, gate_p) run on metal4 buses below the
 units, gate_n with metal5 over its bus, its outputs (out_n, out_p) on metal4
 buses above them, the segment enables on metal3 lines under the footers and
 over the headers, and Am's gates (rf) on a metal4 bus below the Am row. The
-core's bounding box is 196 by 178 um.
+core's bounding box is 204.8 by 287.0 um (196 by 178 um on main).
 
 ## Results
 
@@ -294,6 +301,9 @@ The receiver is the SPICE subcircuit `lnta_rx` in `spice/lnta_rx.spice`.
 | lo_0, lo_90, lo_180, lo_270 | input | 25% LO phases from 0 V to the LO driver supply; lo_k is lo_0 delayed by k/360 of the LO period |
 | bb_ip, bb_in, bb_qp, bb_qn | output | baseband I and Q at a common mode of VDD/3, each loaded by 2 pF in the testbenches |
 | seg_en_0, seg_en_1 | input | gain segment enables from gain_control, 0 V or vdd (both at vdd for full gain) |
+| sense_en | input | gain_control's sense window, which powers the gm/T sensor `gm_sense` inside the receiver |
+| weak | output | the sensor's decision, into gain_control's weak input |
+| trim | input | gain_control's trim register: high bypasses core_feed's resistor and steps the TIAs' R_F down |
 | ibias | input | 20 uA into the pin |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -345,7 +355,7 @@ Reset selects full gain with the trim off.
 | weak | input | 1 | the sensor's decision, asynchronous (the escaped identifier `\weak` in the RTL, since weak is a SystemVerilog keyword) |
 | seg_en | output | 2 | registered segment enables, to seg_en_1 and seg_en_0 of `lnta_rx` |
 | sense_en | output | 1 | high for SENSE_CYCLES (12) periods from the first edge after reset release and from each strobe |
-| trim | output | 1 | the trim register; the receivers on main take no trim yet |
+| trim | output | 1 | the trim register, to trim of `lnta_rx` |
 
 | Register | Width | Reset | Description |
 |---|---|---|---|
@@ -370,7 +380,9 @@ weighs against copies of a PTAT current from the delta-Vbe of kit pnp
 devices. weak is high while the replica is under the threshold, 7.64 uS/K a
 unit at tt (doc/design_notes.rst, section gm/T sensor, has the threshold's
 dependence, the error budget and the sixteen points). It draws leakage only
-while sense_en is low.
+while sense_en is low. Both receivers carry it behind their sense_en and
+weak pins, and every receiver testbench takes its decision at an operating
+point with sense_en high.
 
 | Port | Direction | Description |
 |---|---|---|
