@@ -138,27 +138,41 @@ gm_sense_budget: netlist
 	  { tail -n 5 build/gm_sense_budget.log; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.gm_sense_budget build/gm_sense_budget/run build/gm_sense_budget/parts
 
-# The untrimmed receivers beside the sensor's decision at the 28 points of the
-# trim map, into build/trim_map/table.md and table.json. benches/trim_map_*.toml
-# add the points that are not locked corners. signoff/rx_hr.toml carries no
-# sensor bench, so both tables take the sensor bench's columns from lnta_rx's
-# run, where gm_sense runs alone beside the receiver, and each receiver's own
-# decision from its rf_noise, rf_ac and rf_balance. As in gm_sense_points, a
-# missed row fails the target only where a figure was not measured.
-TRIM_MAP_POINTS := tt_1v7_m40,tt_1v9_m40,tt_1v7_27,tt_1v9_27,tt_1v7_55,tt_1v9_55,tt_1v7_85,tt_1v9_85,ss_cold,ss_1v9_m40,ss_1v7_27,ss_1v9_27,ss_1v7_55,ss_1v9_55,ss_hot,ss_1v9_85,ff_1v7_m40,ff_cold,ff_1v7_27,ff_1v9_27,ff_1v7_55,ff_1v9_55,ff_1v7_85,ff_1v9_85,tt,sf_1v8_27,fs_1v8_27,tt_1v8_40
+# Both receivers in both trim states beside the sensor's decision at the 33
+# points of the trim map, into build/trim_map/table.md and table.json.
+# benches/trim_map_*.toml add the points that are not locked corners and the
+# other state's benches, whose decks are records built here from the judged
+# decks with the sensor's decision inverted on its way to trim. signoff/rx_hr.toml
+# carries no sensor bench, so both tables take the sensor bench's columns from
+# lnta_rx's run, where gm_sense runs alone beside the receiver, and each
+# receiver's own decision from its rf_noise, rf_ac, rf_balance and power_split.
+# As in gm_sense_points, a missed row fails the target only where a figure was
+# not measured.
+TRIM_MAP_POINTS := tt_1v7_m40,tt_1v9_m40,tt_1v7_27,tt_1v9_27,tt_1v7_55,tt_1v9_55,tt_1v7_85,tt_1v9_85,ss_cold,ss_1v9_m40,ss_1v7_27,ss_1v9_27,ss_1v7_55,ss_1v9_55,ss_hot,ss_1v9_85,ff_1v7_m40,ff_cold,ff_1v7_27,ff_1v9_27,ff_1v7_55,ff_1v9_55,ff_1v7_85,ff_1v9_85,tt,sf_1v8_27,fs_1v8_27,tt_1v8_40,tt_1v8_70,tt_1v8_85,ss_1v8_55,tt_1v8_27_res_low,tt_1v8_27_res_high
 TRIM_MAP_JOBS ?= 2
+TRIM_MAP_BENCHES := rf_noise rf_balance rf_ac power_split
+TRIM_MAP_RECORDS := $(foreach receiver,rx rx_hr,$(TRIM_MAP_BENCHES:%=build/trim_map/decks/$(receiver)/%_other.sp))
 
-# $(call trim_map_run,RECEIVER,BENCHES), with its log in build/trim_map/RECEIVER.log
-trim_map_run = signoff sim benches/trim_map_$(1).toml $(2) --corner $(TRIM_MAP_POINTS) --samples 0 -j $(TRIM_MAP_JOBS) \
+build/trim_map/decks/rx/%_other.sp: benches/%.sp python/receiver_measure/trim_map.py
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.trim_map --other-deck $< $@
+
+build/trim_map/decks/rx_hr/%_other.sp: benches/hr/%.sp python/receiver_measure/trim_map.py
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.trim_map --other-deck $< $@
+
+# $(call trim_map_run,RECEIVER,BENCHES,POINTS), with its log in build/trim_map/RECEIVER.log
+trim_map_run = signoff sim benches/trim_map_$(1).toml $(2) --corner $(3) --samples 0 -j $(TRIM_MAP_JOBS) \
 	  --out build/trim_map/$(1) > build/trim_map/$(1).log 2>&1 || \
 	  { grep -q '^row [^ ]*, missed' build/trim_map/$(1).log && ! grep -q ', not measured' build/trim_map/$(1).log; } || \
 	  { tail -n 5 build/trim_map/$(1).log; exit 1; }
+TRIM_MAP_RUNS := $(TRIM_MAP_BENCHES) $(TRIM_MAP_BENCHES:%=%_other)
 
-.PHONY: trim_map
-trim_map: netlist merged_core model
+.PHONY: trim_map trim_map_records
+trim_map_records: $(TRIM_MAP_RECORDS)
+
+trim_map: netlist merged_core model trim_map_records
 	@mkdir -p build/trim_map
-	$(call trim_map_run,rx,rf_noise rf_balance rf_ac gm_sense)
-	$(call trim_map_run,rx_hr,rf_noise rf_balance rf_ac)
+	$(call trim_map_run,rx,$(TRIM_MAP_RUNS) gm_sense,$(TRIM_MAP_POINTS))
+	$(call trim_map_run,rx_hr,$(TRIM_MAP_RUNS),$(TRIM_MAP_POINTS))
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.trim_map build/trim_map/rx/spec build/trim_map/rx_hr/spec build/trim_map/table.md
 
 # the eight-phase mixer's records at every corner: switch on-resistance against

@@ -15,6 +15,12 @@ from .waveform import MeasurementError, read_wrdata
 # threshold times the ratio of the arrays' current to the PTAT injections.
 THRESHOLD_US_PER_K = 7.64
 
+# The sensor's error at 3 sigma, a fraction of the reading: the mismatch of
+# 100 samples of the merged sensor (5.5%), the comparator's offset once more
+# (0.6%, although its pair is among those samples) and ib at +-10% (0.1%),
+# added rather than root-summed. Within it a die may trim either way.
+BAND = 0.062
+
 RAMP_SPAN_A = 2e-3
 RAMP_FROM_A = -1e-3
 ON_AVERAGE_S = 100e-9
