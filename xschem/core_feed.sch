@@ -13,16 +13,18 @@ C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=vcore}
 C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=Rfeed
 W=5.73
-L=3.12
+L=2.88
 model=res_high_po
 spiceprefix=X
-mult=5}
+mult=8}
 C {devices/lab_pin.sym} 0 -110 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l2 sig_type=std_logic lab=vcore}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {Rfeed, five strips of 5.73 by 3.12 um in parallel: 51 ohm at ss and 85 C, 49 ohm at
-ff and -40 C. It drops more where the units are strong, so vcore settles lower at the
-fast and cold corners. 13 mA at ff_cold is 0.45 mA/um of the 28.7 um of poly} 60 -140 0 0 0.25 0.25 {}
+T {Rfeed, eight strips of 5.73 by 2.88 um in parallel: 29.5 ohm at tt and 27 C, 34.2 ohm
+at ss and 85 C, 24.8 ohm at ff and -40 C. It drops more where the units are strong, so
+vcore settles lower at the fast and cold corners. 29.5 ohm is as low as the power row at
+tt allows (33.9 mW), so that ss at 1.9 V and 85 C, which the sensor may leave untrimmed,
+still meets the nf row (trim map, both states)} 60 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=Mbypass
 L=0.15
 W=4800

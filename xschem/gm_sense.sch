@@ -565,15 +565,18 @@ T {3.4 um pnp, one instance a group at m = mult. Q1 sits as the 2x2 centre of a 
 37.5 uA a device in Q1 keeps it at a tenth of the model's knee current} 960 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 150 0 0 {name=Rp
 W=8
-L=42
+L=35.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 120 0 1 {name=l297 sig_type=std_logic lab=emitter_b}
 C {devices/lab_pin.sym} 2100 180 0 1 {name=l298 sig_type=std_logic lab=emitter_q2}
 C {devices/lab_pin.sym} 2080 150 0 0 {name=l299 sig_type=std_logic lab=vss}
-T {Rp 8/42, about 1.74 kohm, sets the threshold: 49 uA at tt (gm_sense bench,
-schematic). Its 336 um2 keep its mismatch near 0.13% (hand estimate)} 2160 200 0 0 0.25 0.25 {}
+T {Rp 8/35.2, about 1.47 kohm, sets the threshold at 9.06 uS/K a unit: 57 uA at tt
+(gm_sense bench, schematic). 9.06 sits 7.6% under tt's reading and outside the sensor's
+6.2% of error at 3 sigma, while the points just under it meet the nf row untrimmed
+with the 29.5 ohm feed (design notes, PVT trim). Its 282 um2 keep its mismatch near
+0.14% (hand estimate)} 2160 200 0 0 0.25 0.25 {}
 T {OTA: holds emitter_b at emitter_a} 2960 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -100 0 0 {name=Mota_b
 L=6
@@ -891,7 +894,7 @@ C {devices/lab_pin.sym} 1820 1030 0 1 {name=l366 sig_type=std_logic lab=source_g
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l367 sig_type=std_logic lab=vdd}
 T {The large copies hang on nfet mirrors, which match in a third of a pfet's area,
 so that the OTA sees only the Mp gates. Mp3 copies Mp2 twice; Mnout is 7.7 Mnref
-and Mpout 3.85 Mpref behind a 2x Mnmid, about 750 uA each at tt (gm_sense bench,
+and Mpout 3.85 Mpref behind a 2x Mnmid, about 880 uA each at tt (gm_sense bench,
 schematic), the arrays' gm x 0.1 vdd at the threshold. Mnref 52 um2 and Mpref
 148 um2 keep each copy within 0.4% at one sigma (hand estimate)} 960 1280 0 0 0.25 0.25 {}
 T {comparator: weak high while out_high is above out_low} 2260 840 0 0 0.3 0.3 {}

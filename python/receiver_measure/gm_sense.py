@@ -13,7 +13,7 @@ from .waveform import MeasurementError, read_wrdata
 # The sensor's threshold at tt, 1.8 V and 27 C in the reference unit's gm/T,
 # from the nominal run of the bench there (schematic). The reading is this
 # threshold times the ratio of the arrays' current to the PTAT injections.
-THRESHOLD_US_PER_K = 7.64
+THRESHOLD_US_PER_K = 9.06
 
 # The sensor's error at 3 sigma, a fraction of the reading: the mismatch of
 # 100 samples of the merged sensor (5.5%), the comparator's offset once more
