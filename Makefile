@@ -147,7 +147,7 @@ gm_sense_budget: netlist
 # lnta_rx's run, where gm_sense runs alone beside the receiver, and each
 # receiver's own decision from its rf_noise, rf_ac, rf_balance and power_split.
 # As in gm_sense_points, a missed row fails the target only where a figure was
-# not measured.
+# not measured. make trim_map TRIM_MAP_POINTS=tt,ss_1v9_85 maps those points alone.
 TRIM_MAP_POINTS := tt_1v7_m40,tt_1v9_m40,tt_1v7_27,tt_1v9_27,tt_1v7_55,tt_1v9_55,tt_1v7_85,tt_1v9_85,ss_cold,ss_1v9_m40,ss_1v7_27,ss_1v9_27,ss_1v7_55,ss_1v9_55,ss_hot,ss_1v9_85,ff_1v7_m40,ff_cold,ff_1v7_27,ff_1v9_27,ff_1v7_55,ff_1v9_55,ff_1v7_85,ff_1v9_85,tt,sf_1v8_27,fs_1v8_27,tt_1v8_40,tt_1v8_70,tt_1v8_85,ss_1v8_55,tt_1v8_27_res_low,tt_1v8_27_res_high
 TRIM_MAP_JOBS ?= 2
 TRIM_MAP_BENCHES := rf_noise rf_balance rf_ac power_split
@@ -173,7 +173,8 @@ trim_map: netlist merged_core model trim_map_records
 	@mkdir -p build/trim_map
 	$(call trim_map_run,rx,$(TRIM_MAP_RUNS) gm_sense,$(TRIM_MAP_POINTS))
 	$(call trim_map_run,rx_hr,$(TRIM_MAP_RUNS),$(TRIM_MAP_POINTS))
-	PYTHONPATH=python $(PYTHON) -m receiver_measure.trim_map build/trim_map/rx/spec build/trim_map/rx_hr/spec build/trim_map/table.md
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.trim_map build/trim_map/rx/spec build/trim_map/rx_hr/spec build/trim_map/table.md \
+	  $(TRIM_MAP_POINTS)
 
 # the eight-phase mixer's records at every corner: switch on-resistance against
 # mixer_quad's, the bench LO's conduction slots, and the commutation with exact

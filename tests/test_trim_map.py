@@ -165,3 +165,11 @@ def test_the_map_has_33_points_with_their_passive_corners():
             "tt_1v8_27_res_low", "tt_1v8_27_res_high"}
         grid = {(where["process"], where["vdd"], where["temp"]) for where in points.values() if where["vdd"] != 1.8}
         assert grid == {(process, vdd, temp) for process in ("tt", "ss", "ff") for vdd in (1.7, 1.9) for temp in (-40, 27, 55, 85)}
+
+
+def test_a_map_of_named_points_only():
+    every = trim_map.map_points(LIMITS, ROOT / trim_map.POINTS_FILE)
+    assert list(trim_map.chosen_points(every, ["tt,ss_1v9_85"])) == ["tt", "ss_1v9_85"]
+    assert trim_map.chosen_points(every) == every
+    with pytest.raises(MeasurementError, match="no map point tt_2v0_27"):
+        trim_map.chosen_points(every, ["tt,tt_2v0_27"])

@@ -75,6 +75,17 @@ def map_points(limits_path, points_path=POINTS_FILE):
     return found
 
 
+def chosen_points(points, names=()):
+    """The map's points, or those named in one comma-separated list, each of which must be a point of the map."""
+    if not names:
+        return points
+    wanted = [name for name in names[0].split(",") if name]
+    unknown = [name for name in wanted if name not in points]
+    if unknown or not wanted:
+        raise MeasurementError(f"no map point {', '.join(unknown) or 'named'}")
+    return {name: points[name] for name in wanted}
+
+
 def spec_rows(limits_path):
     """Each map row's bench, figure and limits, from the locked file."""
     rows = {row["name"]: row for row in tomllib.loads(Path(limits_path).read_text())["spec"]}
@@ -254,13 +265,13 @@ def main():
         if len(arguments) == 3 and arguments[0] == "--other-deck":
             write_other_deck(*arguments[1:])
             return
-        if len(arguments) != 3:
-            sys.exit("usage: python3 -m receiver_measure.trim_map RX_RUNS RX_HR_RUNS TABLE\n"
+        if len(arguments) not in (3, 4):
+            sys.exit("usage: python3 -m receiver_measure.trim_map RX_RUNS RX_HR_RUNS TABLE [POINT,POINT...]\n"
                      "       python3 -m receiver_measure.trim_map --other-deck DECK RECORD_DECK")
-        rx_runs, hr_runs, output = arguments
+        rx_runs, hr_runs, output = arguments[:3]
         receivers = {}
         for (receiver, limits), runs in zip(RECEIVERS, (rx_runs, hr_runs)):
-            receivers[receiver] = collect(runs, rx_runs, map_points(limits), limits)
+            receivers[receiver] = collect(runs, rx_runs, chosen_points(map_points(limits), arguments[3:]), limits)
         for line in write(receivers, output, SENSOR_NOTE):
             print(line)
     except MeasurementError as error:
