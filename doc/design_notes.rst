@@ -1207,8 +1207,10 @@ Isrc and Isnk are 15.4 times the current in Rp, through nfet mirrors so that
 the OTA drives only the core's own pfet gates.
 
 Threshold
-  The sensor trips at 7.64 uS/K a unit at tt, 1.8 V and 27 C, in the gm/T of
-  the unit bench's device pair. The step is a ratio of strips of one
+  The sensor trips at 9.06 uS/K a unit at tt, 1.8 V and 27 C, in the gm/T of
+  the unit bench's device pair, with Rp at 8/35.2 (section PVT trim,
+  Threshold and feed resistor). The figures of this section are those of
+  Rp at 8/42, where it tripped at 7.64 uS/K. The step is a ratio of strips of one
   resistor, so no corner moves it, and the threshold follows 1/(Rp vdd). A
   step of ib times a strip of the same resistor would double the resistor's
   corner rather than cancel it, because gm times the step is compared with
@@ -4591,6 +4593,180 @@ CPU-minutes above and far over the budget of 200. The next step is a
 sensor of far fewer MOSFETs or decks that take the sensor's decision
 without carrying its devices through the analysis, the starts' windows moved
 past the trim edge, and gain_step's settling on the doubled banks.
+
+Threshold and feed resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sensor's threshold and Rfeed are chosen together, because a die whose
+reading lies near the threshold may take either state. We take the sensor's
+error at 3 sigma as 6.2% of its reading: 5.5% of mismatch over 100 samples
+of the merged sensor, the comparator's offset once more at 0.6% (its pair is
+among those samples, so this counts it twice) and 0.1% for ib at +-10%,
+which is the tolerance assumed for the bias reference. A point whose reading
+r has r (1 - 0.062) < T < r (1 + 0.062) lies in the band and must meet every
+row in both states. The replica runs on vdd, so no reading depends on Rfeed,
+and the threshold can be placed first.
+
+Three conditions set it. tt at 27 C with nominal poly reads 9.75 uS/K and
+must stay above the band, so T is at most 9.14 uS/K. ff at 1.9 V and 85 C
+(8.44), tt at 1.7 V and 27 C (8.45) and ff at 1.7 V and 27 C (8.41) read
+just under the old band, and each would have to meet the nf row untrimmed
+if the band reached it, which ff at 1.9 V and 85 C does not come near. They
+stay under the band for T of at least 8.98 uS/K. We took the middle, 9.06
+uS/K, which leaves 0.8% to each edge. Rp sets it alone, because the
+threshold follows 1/(Rp vdd). From copies of the gm_sense run at tt with
+only Rp's length changed:
+
+==========  ===========
+Rp, um      Threshold
+            at tt, uS/K
+==========  ===========
+8/42        7.643
+8/36        8.862
+8/35.3      9.031
+8/35.2      9.055 (chosen)
+8/35.1      9.080
+8/35        9.105
+8/34        9.363
+==========  ===========
+
+With Rp at 8/35.2 (``signoff sim benches/trim_map_rx.toml gm_sense`` at
+all 33 points of the map, schematic) the readings move by less than 0.1%
+from those of 8/42, so gm_sense's post keeps them in the same unit gm/T
+with its threshold constant at 9.06. The sensor trims at the 17 points
+that read 8.86 uS/K or less and at none above 9.28 uS/K. Six points lie in
+the band, which runs from 8.53 to 9.66 uS/K:
+
+===========  =======  ====  =========  ========
+Point        Reading  weak  Margin, %  Settling
+             uS/K                      ns
+===========  =======  ====  =========  ========
+tt           9.75     0     +7.6       111
+ff_1v9_55    9.45     0     +4.3       142
+sf_1v8_27    9.31     0     +2.7       112
+tt_1v8_40    9.28     0     +2.4       121
+ss_1v9_85    8.90     1     -1.8       200
+tt_1v9_85    8.86     1     -2.2       201
+ss_1v8_55    8.61     1     -5.0       174
+tt_1v7_27    8.45     1     -6.8       65
+ff_1v9_85    8.44     1     -6.8       74
+===========  =======  ====  =========  ========
+
+Weak settles within 201 ns at every point of the map, inside the row's
+300 ns and the window's 385 ns. tt at 1.7 V and 55 C, which took 415 ns at
+the old threshold where it read 0.5% above it, now settles in 68 ns. The
+rows' own runs: at tt 20 samples read 9.56 to 10.11 uS/K, all with weak
+low (spread 1.55%), at tt, 1.7 V and 85 C 20 samples read 21 to 25% under
+the threshold, and at ss_hot 20 samples 23 to 28% under it, all with weak
+high (spread 1.77%).
+
+Rfeed then has to hold the three points of the band under the threshold
+untrimmed, while tt, which never trims, draws more the lower it is. On
+copies of the rf_noise and power_split run folders of ``signoff sim
+benches/trim_map_rx.toml`` (lnta_rx, merged extracted core) with only
+Rfeed's strip count or length changed, resistance at tt and 27 C, the
+sensor's decision forced low:
+
+==============  ==========  =============  =========  =========  ==========
+Rfeed, ohm      Strips, um  Power at tt,   tt_1v9_85  ss_1v9_85  ss_1v9_55
+(tt, 27 C)                  mW (held on)   nf, dB     nf, dB     nf, dB
+==============  ==========  =============  =========  =========  ==========
+49.9            5 x 3.12    30.07          4.788      4.836      4.418
+41.6            6 x 3.12    31.35          4.663
+35.6            7 x 3.12    32.47          4.570
+31.2            8 x 3.12    33.45          4.496      4.527      4.133
+29.6            8 x 2.90    33.84                     4.499
+29.5            8 x 2.88    33.87 (rx_tran)           4.496
+29.3            8 x 2.85    33.93                     4.492
+28.9            8 x 2.80    34.02
+25.0            10 x 3.12   35.12          4.389      4.414      4.029
+20.8            12 x 3.12   36.47
+bypassed                    49.50          3.913      3.894      3.556
+==============  ==========  =============  =========  =========  ==========
+
+ss at 1.9 V and 85 C binds. It meets the nf row untrimmed only below about
+29.6 ohm, and tt meets the power row only above about 29.2 ohm, so no
+choice holds both with any margin. We took eight strips of 5.73 by 2.88 um,
+29.5 ohm at tt and 27 C: rx_tran reads 33.87 mW at tt (0.13 mW to the row)
+and ss at 1.9 V and 85 C 4.496 dB untrimmed (0.004 dB to it). The
+untrimmed tt at 1.9 V and 85 C read 4.788 dB at 51 ohm here, against the
+4.72 dB of the plan's review, which is why the plan's estimate of 35 ohm
+was not enough. Bypassed, tt draws 49.5 mW, 19.4 mW more than at 51 ohm
+and 15.5 mW over the row, so a tt die that trims (tt with low poly reads
+8.31 uS/K and always does) is out of the power row.
+
+The map's points near the band in both states at the chosen values, on
+lnta_rx (``signoff sim benches/trim_map_rx.toml rf_noise`` in the sensed
+state, the other state from copies of those run folders with the decision
+inverted; at ss_1v9_85 and tt_1v9_85 both states also come from ``make
+trim_map TRIM_MAP_POINTS=ss_1v9_85,tt_1v9_85``, with the same figures):
+
+===================  =======  ====  ======  ======  ========
+Point                Reading  trim  nf, dB  nf, dB  S11, dB
+                     uS/K           sensed  other   bypassed
+===================  =======  ====  ======  ======  ========
+tt_1v9_55            9.86     0     4.071           -11.61
+tt                   9.75     0     3.889   3.403
+ff_1v9_55            9.45     0     4.314   3.856   -10.63
+sf_1v8_27            9.31     0     3.934   3.459   -12.09
+tt_1v8_40            9.28     0     4.062   3.554   -11.78
+ss_1v9_85            8.90     1     3.894   4.496   -11.85
+tt_1v9_85            8.86     1     3.913   4.468   -11.37
+ss_1v8_55            8.61     1     3.778   4.363   -12.08
+ff_1v9_85            8.44     1     4.229   4.729   -10.49
+tt_1v8_70            8.33     1     3.904   4.464   -11.53
+tt_1v8_27_res_low    8.31     1     3.699           -11.68
+===================  =======  ====  ======  ======  ========
+
+Every point of the table meets the nf row in the state that the sensor
+picks, and the six points of the band meet it in both, ss at 1.9 V and 85 C by 0.004 dB.
+ff at 1.9 V and 85 C reads 4.729 dB untrimmed, so it must stay under the
+band, which it does by 1.0% of its reading. The bypassed state's S11
+(rf_ac, copies of its run folders at 51 ohm with trim forced high) is the
+worse of the two states at every point and does not depend on Rfeed (the
+figures at 49.9 and 35.6 ohm agree within 0.001 dB). The untrimmed S11 moves
+by less than 0.06 dB from 49.9 to 31.2 ohm. In the trim map's run, ss at
+1.9 V and 85 C reads 22.46 degrees of phase bypassed and 21.38 untrimmed
+(nominal circuit), tt at 1.9 V and 85 C 19.89 and 18.86.
+
+At the locked corners on lnta_rx (``signoff sim signoff/rx.toml BENCH
+--corner tt,ss_cold,ss_hot,ff_cold``, rf_balance over its 20 samples), each
+run taking the sensor's decision, which was 0 at tt, ss_cold and ff_cold and
+1 at ss_hot in every bench and sample:
+
+==========================  ======  =======  =======  =======
+Row figure                  tt      ss_cold  ss_hot   ff_cold
+==========================  ======  =======  =======  =======
+nf_db                       3.889   3.423    4.425    3.029
+s11_max_db                  -12.16  -13.40   -11.24   -10.74
+gm_ms                       74.95   57.18    68.74    98.51
+imbalance_db, worst of 20   0.435   0.354    0.230    0.693
+imbalance_deg, worst of 20  19.45   22.51    23.07    17.24
+drop_db                     0.520   0.452    0.420    0.429
+am_pm_deg                   142.1   141.0    136.5    139.4
+tia_pm_deg                  61.3    77.5     60.4     59.0
+tia_cm_pm_deg               76.5    80.0     75.3     77.2
+tia_cmx_pm_deg              35.2    38.6     37.4     32.6
+==========================  ======  =======  =======  =======
+
+rx_tran at tt reads 33.87 mW and a conversion gain of 33.98 dB. Against 51
+ohm, the lower feed raises tt's untrimmed Gm from 66.5 to 75.0 mS and its
+phase from 18.92 to 19.45 degrees, and ss_cold's phase from 21.77 to 22.51
+degrees, 1.5 degrees inside the plan's 24. tia_cmx_pm_deg misses its row
+(45 degrees) at every corner as on main, and so does rx_tran's
+startup_cm_excursion (1.105 us at tt).
+
+No threshold and feed together meet the plan's three conditions with a
+margin worth the name
+  tt's power row allows Rfeed down to about 29.2 ohm, and ss at 1.9 V and
+  85 C, which reads 8.90 uS/K and lies in the band of any threshold that
+  keeps tt untrimmed, meets nf untrimmed only from about 29.6 ohm down. The
+  chosen 29.5 ohm meets both, by 0.13 mW and 0.004 dB. The threshold cannot
+  take ss at 1.9 V and 85 C out of the band, because that needs it above
+  9.45 uS/K, where tt at 27 C trims at 3 sigma. What would open the window
+  is outside these two elements: a step that does not follow vdd (the 1.9 V
+  points read 6% high), or a lower untrimmed noise at ss and 85 C. The runs
+  are the tables above.
 
 CI time
 -------

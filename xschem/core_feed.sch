@@ -24,7 +24,8 @@ T {Rfeed, eight strips of 5.73 by 2.88 um in parallel: 29.5 ohm at tt and 27 C, 
 at ss and 85 C, 24.8 ohm at ff and -40 C. It drops more where the units are strong, so
 vcore settles lower at the fast and cold corners. 29.5 ohm is as low as the power row at
 tt allows (33.9 mW), so that ss at 1.9 V and 85 C, which the sensor may leave untrimmed,
-still meets the nf row (trim map, both states)} 60 -140 0 0 0.25 0.25 {}
+still meets the nf row (trim map, both states). 13.0 mA at ff_cold is 0.28 mA/um
+of the 45.8 um of poly} 60 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=Mbypass
 L=0.15
 W=4800
