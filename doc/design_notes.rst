@@ -4607,13 +4607,13 @@ r has r (1 - 0.062) < T < r (1 + 0.062) lies in the band and must meet every
 row in both states. The replica runs on vdd, so no reading depends on Rfeed,
 and the threshold can be placed first.
 
-Three conditions set it. tt at 27 C with nominal poly reads 9.75 uS/K and
-must stay above the band, so T is at most 9.14 uS/K. ff at 1.9 V and 85 C
-(8.44), tt at 1.7 V and 27 C (8.45) and ff at 1.7 V and 27 C (8.41) read
-just under the old band, and each would have to meet the nf row untrimmed
-if the band reached it, which ff at 1.9 V and 85 C does not come near. They
-stay under the band for T of at least 8.98 uS/K. We took the middle, 9.06
-uS/K, which leaves 0.8% to each edge. Rp sets it alone, because the
+Two things set it. tt at 27 C with nominal poly reads 9.75 uS/K and must
+stay above the band, so T is at most 9.14 uS/K. Under it, ff at 1.9 V and
+85 C (8.44), tt at 1.7 V and 27 C (8.45) and ff at 1.7 V and 27 C (8.41)
+would have to meet the nf row untrimmed if the band reached them, and ff at
+1.9 V and 85 C reads 4.73 dB untrimmed. They stay under the band for T of at
+least 8.98 uS/K. We took the middle, 9.06 uS/K, which leaves 0.8% to each
+edge. Rp sets it alone, because the
 threshold follows 1/(Rp vdd). From copies of the gm_sense run at tt with
 only Rp's length changed:
 
@@ -4676,7 +4676,7 @@ Rfeed, ohm      Strips, um  Power at tt,   tt_1v9_85  ss_1v9_85  ss_1v9_55
 35.6            7 x 3.12    32.47          4.570
 31.2            8 x 3.12    33.45          4.496      4.527      4.133
 29.6            8 x 2.90    33.84                     4.499
-29.5            8 x 2.88    33.87 (rx_tran)           4.496
+29.5            8 x 2.88    33.87 (rx_tran)  4.468      4.496
 29.3            8 x 2.85    33.93                     4.492
 28.9            8 x 2.80    34.02
 25.0            10 x 3.12   35.12          4.389      4.414      4.029
@@ -4691,9 +4691,10 @@ choice holds both with any margin. We took eight strips of 5.73 by 2.88 um,
 and ss at 1.9 V and 85 C 4.496 dB untrimmed (0.004 dB to it). The
 untrimmed tt at 1.9 V and 85 C read 4.788 dB at 51 ohm here, against the
 4.72 dB of the plan's review, which is why the plan's estimate of 35 ohm
-was not enough. Bypassed, tt draws 49.5 mW, 19.4 mW more than at 51 ohm
-and 15.5 mW over the row, so a tt die that trims (tt with low poly reads
-8.31 uS/K and always does) is out of the power row.
+was not enough. Bypassed, tt draws 49.5 mW (held on), 15.5 mW over the row, so a tt die
+with low poly, which reads 8.31 uS/K and always trims, draws that much. The
+row judges only tt with nominal poly, and the datasheet must give both
+states' power there.
 
 The map's points near the band in both states at the chosen values, on
 lnta_rx (``signoff sim benches/trim_map_rx.toml rf_noise`` in the sensed
