@@ -4757,6 +4757,38 @@ degrees, 1.5 degrees inside the plan's 24. tia_cmx_pm_deg misses its row
 (45 degrees) at every corner as on main, and so does rx_tran's
 startup_cm_excursion (1.105 us at tt).
 
+Power at tt and 1.8 V with each poly corner, power_split's held-on
+operating point (the state the sensor picks is marked):
+
+=============  ================  ===============
+Passives       untrimmed, mW     bypassed, mW
+=============  ================  ===============
+nominal        33.87 (sensed)    49.51
+low            35.04             49.54 (sensed)
+high           32.92 (sensed)    49.49
+=============  ================  ===============
+
+lnta_rx_hr at the same values (``signoff sim signoff/rx_hr.toml BENCH``
+at ss_hot and tt, ``signoff sim benches/trim_map_rx_hr.toml`` at the band's
+points, the other state from copies of their run folders, and ss_1v9_85
+and tt_1v9_85 from the trim map's run):
+
+===========  ====  ======  ======  ========
+Point        trim  nf, dB  nf, dB  S11, dB
+                   sensed  other   sensed
+===========  ====  ======  ======  ========
+tt           0     3.290           -12.14
+ff_1v9_55    0     3.610   3.312   -10.78
+tt_1v8_40    0     3.441   3.095   -12.05
+ss_1v9_85    1     3.402   3.766   -11.85
+tt_1v9_85    1     3.384   3.743   -11.35
+ss_1v8_55    1     3.345   3.705   -12.08
+ss_hot       1     3.985           -11.27
+===========  ====  ======  ======  ========
+
+lnta_rx_hr keeps at least 0.5 dB to the nf row at every point of this
+table in both states.
+
 No threshold and feed together meet the plan's three conditions with a
 margin worth the name
   tt's power row allows Rfeed down to about 29.2 ohm, and ss at 1.9 V and
