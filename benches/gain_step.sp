@@ -13,10 +13,13 @@
 * offset and image left out, and so keep the record short.
 .param offset=1e6
 
-* the first mode from the operating point, then three steps, each mode long
-* enough to show a settling of up to 0.8 us on 500 ns windows
-.param first=1.3u
-.param dwell=1.3u
+* The first mode holds the start: the sense window, the trim edge at
+* 0.635 us and the banks' settling from it (about 0.75 us on 500 ns windows
+* where the trim engages), then its own last window. Each later mode is long
+* enough to show a settling of up to 1.3 us on those windows, because the
+* doubled banks settle from a step in up to about 1.1 us (ss_cold).
+.param first=2.0u
+.param dwell=1.8u
 .param max_step=100p
 .csparam stop={first + 3*dwell}
 .csparam max_step={max_step}
@@ -43,7 +46,13 @@ rlo_90 lo_90_drive lo_90 25
 rlo_180 lo_180_drive lo_180 25
 rlo_270 lo_270_drive lo_270 25
 
-xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd 0 lnta_rx
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 trim ib_s ibias vdd 0 lnta_rx_path
+
+* gm_sense stands as its port behaviour, from the second circuit's operating point
+.include benches/common/sense_port.spice
+.param port_current=0 port_level=0 port_conductance=0 port_draw=0 port_decision=0
+xport sense_en ib_s weak vdd 0 sense_port supply={vdd} current={port_current} level={port_level}
++ conductance={port_conductance} draw={port_draw} decision={port_decision}
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p
@@ -78,7 +87,7 @@ vcode_0 code_0 0 pwl(0 0
 + {strobe_2 - clock} 0 {strobe_2 - clock + edge} {vdd}
 + {strobe_3 - clock} {vdd} {strobe_3 - clock + edge} 0)
 
-* weak comes from the receiver's sensor and the retrim strobe is held low,
+* weak comes from the sensor's port behaviour and the retrim strobe is held low,
 * so the logic runs the chip's start: reset release, the sense window, the
 * trim decision into the receiver's trim pin, then the gain steps
 vretrim retrim 0 0
@@ -119,14 +128,57 @@ rtrim trim_drive trim 500
 * 7 at tt, and within 0.010 dB, 0.014 dB and 0.006 us at ss_hot (Design
 * notes, section CI time).
 .control
+* The sensor's decision and its port behaviour come from two operating points
+* of a second circuit, the receiver held on beside the sensor with sense_en
+* high under this run's own header. ngspice takes > as its own redirection,
+* so sed writes the header itself.
+shell sed -n -e wsense_port_op.cir -e /^.include.cells.spice/q run.sp
+echo .include benches/common/sense_port_op.spice >> sense_port_op.cir
+echo .end >> sense_port_op.cir
+source sense_port_op.cir
+op
+let sensed = v(weak) gt 0.5*v(vdd)
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+let port_current = -i(vport_ib)
+let port_level = v(ib_s)
+let port_draw = i(vport_vdd)
+echo "sense_compare_mv = $&sense_compare_mv"
+echo "trim_op = $&sensed"
+set decision = "$&sensed"
+set current = "$&port_current"
+set level = "$&port_level"
+set draw = "$&port_draw"
+
+* 1 uA more into the mirror output for the sensor's port conductance
+alter iport_probe dc = 1u
+op
+let conductance = ($current + i(vport_ib))/(v(ib_s) - $level)
+set conductance = "$&conductance"
+let sense_ib_ua = 1e6*$current
+let sense_ib_kohm = 1e-3/conductance
+let sense_vdd_ma = 1e3*$draw
+echo "sense_ib_ua = $&sense_ib_ua"
+echo "sense_ib_v = $level"
+echo "sense_ib_kohm = $&sense_ib_kohm"
+echo "sense_vdd_ma = $&sense_vdd_ma"
+remcirc
+setcirc 1
+
+alterparam port_decision=$decision
+alterparam port_current=$current
+alterparam port_level=$level
+alterparam port_conductance=$conductance
+alterparam port_draw=$draw
+reset
+
 set xtrtol=100
-save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd) v(trim) v(sense_en) v(xrx.xsense.out_high) v(xrx.xsense.out_low)
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd) v(trim) v(sense_en) v(weak) v(ib_s)
 tran 130.2083333p $&stop 0 $&max_step
 
 * eight points an LO period on a uniform grid, which keeps the table small
 linearize
 set wr_vecnames
 set wr_singlescale
-wrdata gain_step.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd) v(trim) v(sense_en) v(xrx.xsense.out_high) v(xrx.xsense.out_low)
+wrdata gain_step.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(seg_en_0) v(seg_en_1) v(vdd) v(trim) v(sense_en) v(weak) v(ib_s)
 .endc
 .end

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from receiver_measure import benches
-from receiver_measure.waveform import MeasurementError, read_wrdata
+from receiver_measure.waveform import MeasurementError, Table, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -186,7 +186,7 @@ def receiver_run(path, stop, release, tau, start_offset, gain=20.0, supply_curre
         "v(xrx.am_out)": 0.2 + settle, "v(xrx.out_p)": 0.3 + settle, "v(xrx.out_n)": 0.3 + settle,
         "v(xrx.vcm)": np.full_like(t, 0.6),
         "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -supply_current),
-        "v(trim)": np.where(t > 0.62e-6, 1.8 * trim, 0.0), "v(sense_en)": np.where((t > 0.15e-6) & (t < 0.61e-6), 1.8, 0.0),
+        "v(trim)": np.where(t > 0.612e-6, 1.8 * trim, 0.0), "v(sense_en)": np.where((t > 0.15e-6) & (t < 0.61e-6), 1.8, 0.0),
     }
     write_table(path, "time", t, columns)
     log = Path(path).parent / "run.log"
@@ -259,6 +259,37 @@ def test_rx_tran_start_still_moving_in_its_window_fails(tmp_path, capsys, slower
     with pytest.raises(MeasurementError, match=f"the {slower} start is still settling"):
         benches.run("rx_tran", tmp_path)
     assert figures_of(capsys)["settle_us"] > 1.2
+
+
+def test_rx_tran_reports_the_window_and_the_load_edge(tmp_path, capsys):
+    receiver_run(tmp_path / "rx_ramp.txt", 2.4e-6, 100e-9, 50e-9, 0.2, trim=1)
+    receiver_run(tmp_path / "rx_preset.txt", 2.3e-6, 0.0, 50e-9, 1.2, trim=1)
+    benches.run("rx_tran", tmp_path)
+    figures = figures_of(capsys)
+    assert figures["trim"] == 1
+    assert figures["sense_open_ramp_us"] == pytest.approx(0.15, abs=1e-4)
+    assert figures["trim_load_preset_us"] == pytest.approx(0.61, abs=1e-4)
+    # 50 ns from 0.2 V to 10 mV after the ramp's end
+    assert figures["settled_at_ramp_us"] == pytest.approx(0.1 + 0.05 * math.log(0.2 / 10e-3), abs=0.002)
+
+
+def window_step_run(step_at):
+    """A settled start whose out_n steps by 20 mV at step_at, and its window from 1.4 us."""
+    t = np.linspace(0, 2.4e-6, 96001)
+    columns = {name: np.full_like(t, 0.6) for name in ("v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)", "v(xrx.am_out)", "v(xrx.out_p)")}
+    columns["v(xrx.out_n)"] = np.where(t < step_at, 0.62, 0.6)
+    return Table(t, columns)
+
+
+def test_window_opening_before_the_levels_settle_fails():
+    assert benches.require_settled_before(window_step_run(1.39e-6), 0.1e-6, 1.4e-6, 0.7e-6, "the ramp start") < 1.4e-6
+    with pytest.raises(MeasurementError, match="after its measurement window opens"):
+        benches.require_settled_before(window_step_run(1.41e-6), 0.1e-6, 1.4e-6, 0.7e-6, "the ramp start")
+
+
+def test_trim_load_inside_the_window_fails():
+    with pytest.raises(MeasurementError, match="loads at 1.5000 us"):
+        benches.require_settled_before(window_step_run(0.5e-6), 0.1e-6, 1.4e-6, 1.5e-6, "the ramp start")
 
 
 def test_rx_tran_missing_vector_fails(tmp_path):

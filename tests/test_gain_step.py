@@ -271,27 +271,12 @@ def test_bench_logic_steps_the_enables_on_clock_edges(tmp_path):
         assert edge + 0.5e-9 < start < edge + 3e-9
 
 
-# the start's trim decision and the comparator's input as the window closes
+# the trim register's load edge against the first mode's last window
 
-def with_start(table, trim, sense_end=0.0, window=True):
-    t = table.scale
-    sense = np.where((t > 0.1e-6) & (t < 0.5e-6), VDD if window else 0.0, 0.0)
-    sense[-1] = sense_end
-    columns = dict(table.columns)
-    columns["v(trim)"] = np.where(t > 0.5e-6, VDD * trim, 0.0)
-    columns["v(sense_en)"] = sense
-    columns["v(xrx.xsense.out_high)"] = np.where(t < 0.3e-6, 0.9, 0.7)
-    columns["v(xrx.xsense.out_low)"] = np.full_like(t, 0.8)
-    return Table(t, columns)
+def test_trim_load_before_the_first_window_passes():
+    assert gain_step.gain_step_figures(record(), trim_load=0.6e-6)["settle_start_us"] >= 0
 
 
-@pytest.mark.parametrize("trim", [0, 1])
-def test_start_trim_is_the_level_after_the_window(trim):
-    assert gain_step.start_trim(with_start(record(), trim)) == (trim, pytest.approx(-100.0))
-
-
-@pytest.mark.parametrize("options, message", [({"sense_end": VDD}, "still high"), ({"sense_end": VDD / 2}, "between"),
-                                              ({"window": False}, "never rose")])
-def test_start_trim_without_a_clean_window_fails(options, message):
-    with pytest.raises(MeasurementError, match=message):
-        gain_step.start_trim(with_start(record(), 0, **options))
+def test_trim_load_inside_the_first_window_fails():
+    with pytest.raises(MeasurementError, match="inside the first mode's last window"):
+        gain_step.gain_step_figures(record(), trim_load=FIRST - 0.2e-6)

@@ -19,9 +19,7 @@ def start(trim, sense_end=0.0, window=True, trim_end=None):
     trim_level = np.where(t > WINDOW[1], VDD * trim, 0.0)
     if trim_end is not None:
         trim_level[-1] = trim_end
-    return Table(t, {"v(vdd)": np.full_like(t, VDD), "v(trim)": trim_level, "v(sense_en)": sense,
-                     "v(xrx.xsense.out_high)": np.where(t < 0.5e-6, 0.95, 0.70),
-                     "v(xrx.xsense.out_low)": np.full_like(t, 0.75)})
+    return Table(t, {"v(vdd)": np.full_like(t, VDD), "v(trim)": trim_level, "v(sense_en)": sense})
 
 
 def with_log(tmp_path, case):
@@ -71,11 +69,23 @@ def test_start_trim_without_a_closed_window_fails(tmp_path, options, message):
         trim_decision.start_trim(folder, {"ramp": start(1, **options)})
 
 
-def test_window_compare_reads_the_last_point_inside_the_window():
-    # out_high falls 250 mV under out_low at 0.5 us, inside the window
-    assert trim_decision.window_compare_mv(start(0)) == pytest.approx(-50.0)
+def test_start_timing_reads_the_window_edges():
+    opened, closed = trim_decision.start_timing(start(1), "ramp start")
+    assert opened == pytest.approx(WINDOW[0], abs=1e-9)
+    assert closed == pytest.approx(WINDOW[1], abs=1e-9)
 
 
-def test_window_compare_without_a_window_fails():
-    with pytest.raises(MeasurementError, match="never rose"):
-        trim_decision.window_compare_mv(start(0, window=False))
+def test_start_timing_with_trim_moving_away_from_the_last_edge_fails():
+    table = start(1)
+    t = table.scale
+    table.columns["v(trim)"] = np.where(t > 0.5e-6, VDD, 0.0)
+    with pytest.raises(MeasurementError, match="not on the window's last edge"):
+        trim_decision.start_timing(table, "ramp start")
+
+
+def test_start_timing_with_two_windows_fails():
+    table = start(0)
+    t = table.scale
+    table.columns["v(sense_en)"] = np.where((t > 0.7e-6) & (t < 0.8e-6), VDD, table["v(sense_en)"])
+    with pytest.raises(MeasurementError, match="one window"):
+        trim_decision.start_timing(table, "ramp start")

@@ -21,35 +21,50 @@ rsource source rf_in 50
 xlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 0 lo_oct
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
 
-* The chip's start as gain_control runs it: reset released 50 ns after the
-* ramp, sense_en high for 12 cycles of the 26 MHz control clock, and weak
-* taken into the trim register at the window's last edge. The register
-* drives the receiver's trim pin. Its two synchroniser flops are in the logic
-* that gain_step co-simulates. sense=1 raises sense_en for the operating
-* point that the deck's own decision comes from.
-.param t_release=150n
-.param t_sample={t_release + 12/26e6}
-vsense_window sense_window 0 pwl(0 0 {t_release} 0 {t_release + 200p} {vdd} {t_sample} {vdd} {t_sample + 200p} 0)
-vsense_op sense_drive sense_window dc {sense*vdd}
+* The chip's start as gain_control runs it (rtl/gain_control.sv). Reset is
+* released 50 ns after the supply is up, half a clock period before a rising
+* edge of the 26 MHz control clock, as in gain_step. The reset synchroniser
+* ends at the second edge and sense_en rises at the third. The window lasts
+* SENSE_CYCLES = 12 cycles, and its last edge closes it and loads the trim
+* register with weak as the synchroniser's two flops took it, so weak is
+* sampled two cycles before the trim edge. The three flops below run only on
+* those last three edges; the synchroniser's earlier samples never reach the
+* register.
+.param clock={1/26e6}
+.param t_release=50n
+.param t_open={t_release + clock/2 + 2*clock}
+.param t_decide={t_open + 12*clock}
+.param t_sync={t_decide - 2*clock}
+vsense_en sense_drive 0 pwl(0 0 {t_open} 0 {t_open + 200p} {vdd} {t_decide} {vdd} {t_decide + 200p} 0)
 rsense_en sense_drive sense_en 500
 
 * The window's corners and the register's events are breakpoints, and each
 * restarts the time grid at another phase of the LO. The last corner of
-* vsample, at 700 ns (a whole number of maximum steps from t = 0, after every
-* event of the window), puts the grid back where the supply ramp's end leaves
-* it, which is the grid that the step was checked on. Without it the mixer
-* currents of lnta_rx_hr's rx_tran moved by up to 0.3% at tt.
-.param t_align=700n
-vsample sample 0 pwl(0 0 {t_sample} 0 {t_sample + 200p} {vdd} {t_align} {vdd})
+* vsample, a whole number of LO periods from t = 0 and after every event of
+* the window, puts the grid back where the supply ramp's end leaves it, which
+* is the grid that the step was checked on. Without it the mixer currents of
+* lnta_rx_hr's rx_tran moved by up to 0.3% at tt.
+.param t_align={(floor((t_decide + 20n)/period) + 1)*period}
+vsample sample 0 pwl(0 0 {t_sync} 0 {t_sync + 200p} {vdd} {t_sync + clock/2} {vdd} {t_sync + clock/2 + 200p} 0
++ {t_sync + clock} 0 {t_sync + clock + 200p} {vdd} {t_sync + 1.5*clock} {vdd} {t_sync + 1.5*clock + 200p} 0
++ {t_decide} 0 {t_decide + 200p} {vdd} {t_align} {vdd})
 alogic [weak sample] [weak_d sample_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-aregister weak_d sample_d null null trim_d null trim_register
+async_1 weak_d sample_d null null weak_1 null trim_register
+async_2 weak_1 sample_d null null weak_2 null trim_register
+aregister weak_2 sample_d null null trim_d null trim_register
 .model trim_register d_dff ic=0
 adrive [trim_d] [trim_drive] trim_out
 .model trim_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 rtrim trim_drive trim 500
 
-xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd 0 lnta_rx_hr
+* gm_sense stands as its port behaviour, from the second circuit's operating point
+.include benches/common/sense_port.spice
+.param port_current=0 port_level=0 port_conductance=0 port_draw=0 port_decision=0
+xport sense_en ib_s weak vdd 0 sense_port supply={vdd} current={port_current} level={port_level}
++ conductance={port_conductance} draw={port_draw} decision={port_decision}
+
+xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 trim ib_s ibias vdd 0 lnta_rx_hr_path
 
 * baseband loads
 cload_ip bb_ip 0 2p
@@ -73,25 +88,59 @@ cload_qn bb_qn 0 2p
 * out_p, and ss_cold then moves by 1.1 mV between the last two 100 ns blocks,
 * under the post's 2 mV. An end at 0.8 us failed that test at ss_hot.
 .control
-* the operating point's decision at the steady supply, which the start must reach too
+* The sensor's decision and its port behaviour come from two operating points
+* of a second circuit, the receiver held on beside the sensor with sense_en
+* high under this run's own header. ngspice takes > as its own redirection,
+* so sed writes the header itself.
+shell sed -n -e wsense_port_op.cir -e /^.include.cells.spice/q run.sp
+echo .include benches/hr/sense_port_op.spice >> sense_port_op.cir
+echo .end >> sense_port_op.cir
+source sense_port_op.cir
 op
 let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
+let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
+let port_current = -i(vport_ib)
+let port_level = v(ib_s)
+let port_draw = i(vport_vdd)
 echo "sense_compare_mv = $&sense_compare_mv"
 echo "trim_op = $&sensed"
-alterparam sense=0
+set decision = "$&sensed"
+set current = "$&port_current"
+set level = "$&port_level"
+set draw = "$&port_draw"
+
+* 1 uA more into the mirror output for the sensor's port conductance
+alter iport_probe dc = 1u
+op
+let conductance = ($current + i(vport_ib))/(v(ib_s) - $level)
+set conductance = "$&conductance"
+let sense_ib_ua = 1e6*$current
+let sense_ib_kohm = 1e-3/conductance
+let sense_vdd_ma = 1e3*$draw
+echo "sense_ib_ua = $&sense_ib_ua"
+echo "sense_ib_v = $level"
+echo "sense_ib_kohm = $&sense_ib_kohm"
+echo "sense_vdd_ma = $&sense_vdd_ma"
+remcirc
+setcirc 1
+
+alterparam port_decision=$decision
+alterparam port_current=$current
+alterparam port_level=$level
+alterparam port_conductance=$conductance
+alterparam port_draw=$draw
 reset
 
 * XSPICE lowers trtol to 1 for the whole circuit once any A device is in it,
 * and xtrtol sets it, so the start logic's bridges keep the grid of trtol 100
 set xtrtol=100
 
-save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch v(trim) v(sense_en)
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) vdd#branch v(trim) v(sense_en) v(weak) v(ib_s)
 set wr_vecnames
 set wr_singlescale
 
 option trtol=100
-tran 20p 0.9u 0 21.701388888889p
-wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) v(trim) v(sense_en)
+tran 20p 1.6u 0 21.701388888889p
+wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) v(trim) v(sense_en) v(weak) v(ib_s)
 .endc
 .end

@@ -242,6 +242,13 @@ def rx_tran(folder):
     for name, table in starts.items():
         require_settled(table, f"the {name} start")
 
+    # and each window opens after the trim edge and the banks' settling from it
+    for name, release in (("ramp", RAMP_END_S), ("preset", 0.0)):
+        table = starts[name]
+        trim_load = report_start_timing(table, name)
+        settled = require_settled_before(table, release, last_baseband_period(table)[0], trim_load, f"the {name} start")
+        report(f"settled_at_{name}_us", settled * 1e6)
+
     # a start that ends away from vcm has found another operating point
     stuck = []
     for name, table in starts.items():
@@ -273,6 +280,33 @@ def drift_in_window(table):
         _, means = period_averages(t, signal, SETTLE_BLOCK_S, start, stop)
         drift[name] = float(np.max(np.abs(means - means[-1])))
     return drift
+
+
+def report_start_timing(table, name):
+    """sense_en's rise and the trim register's load edge of one start, in us; the load edge is returned, in s."""
+    opened, closed = trim_decision.start_timing(table, f"{name} start")
+    suffix = f"_{name}" if name else ""
+    report(f"sense_open{suffix}_us", opened * 1e6)
+    report(f"trim_load{suffix}_us", closed * 1e6)
+    return closed
+
+
+def require_settled_before(table, release, window_start, trim_load, run):
+    """A start's levels must stay within SETTLE_TOLERANCE_V of their values in its window from before the window opens.
+
+    The trim register must load before then too, so that the banks have
+    settled from the trim edge wherever the trim engages. The time at which
+    they settle, from t = 0, is returned.
+    """
+    if trim_load >= window_start:
+        raise MeasurementError(f"the trim register loads at {trim_load * 1e6:.4f} us in {run}, "
+                               f"after its measurement window opens at {window_start * 1e6:.4f} us")
+    finals = finals_over(table, window_start, table.scale[-1])
+    settled = release + settle_of(table, release, finals)
+    if settled > window_start:
+        raise MeasurementError(f"{run} settles at {settled * 1e6:.4f} us, after its measurement window opens "
+                               f"at {window_start * 1e6:.4f} us")
+    return settled
 
 
 def require_settled(table, run):
@@ -373,6 +407,8 @@ def rx_hr_tran(folder):
     report("power_mw", figures.mean_power(t, ramp["v(vdd)"], -ramp["i(vdd)"], start, stop) * 1e3)
 
     require_settled(ramp, "the ramp start")
+    trim_load = report_start_timing(ramp, "")
+    report("settled_at_us", require_settled_before(ramp, RAMP_END_S, start, trim_load, "the ramp start") * 1e6)
     offsets = common_mode_offsets(ramp)
     worst = max(offsets.values(), key=abs)
     report("cm_offset_mv", abs(worst) * 1e3)
@@ -445,6 +481,13 @@ def rx_hr_preset(folder):
         described = ", ".join(f"{name} by {value * 1e3:.1f} mV" for name, value in sorted(moving.items()))
         raise MeasurementError(f"the preset start still moves over its last {2 * PRESET_BLOCK_S * 1e9:.0f} ns ({described})")
 
+    # the last two blocks are the window, which opens after the trim edge's settling
+    trim_load = report_start_timing(preset, "")
+    window_start = stop - 2 * PRESET_BLOCK_S
+    if trim_load >= window_start:
+        raise MeasurementError(f"the trim register loads at {trim_load * 1e6:.4f} us in the preset start, "
+                               f"after its last {2 * PRESET_BLOCK_S * 1e9:.0f} ns open at {window_start * 1e6:.4f} us")
+
     vcm = mean_over(t, preset["v(xrx.vcm)"], stop - PRESET_BLOCK_S, stop)
     offsets = {channel: finals[f"cm_{channel}"] - vcm for channel in ("i", "q")}
     worst = max(offsets.values(), key=abs)
@@ -455,7 +498,11 @@ def rx_hr_preset(folder):
             f"{channel.upper()} TIA output common mode {worst * 1e3:+.1f} mV from vcm at the end of the preset start, "
             "so it has not reached the operating point"
         )
-    report("settle_us", settle_of(preset, 0.0, finals) * 1e6)
+    settle = settle_of(preset, 0.0, finals)
+    if settle > window_start:
+        raise MeasurementError(f"the preset start settles at {settle * 1e6:.4f} us, after its last "
+                               f"{2 * PRESET_BLOCK_S * 1e9:.0f} ns open at {window_start * 1e6:.4f} us")
+    report("settle_us", settle * 1e6)
     report("cm_swings", common_mode_swings(preset, 0.0, finals))
     report("cm_excursion_us", common_mode_excursion(preset, 0.0, finals) * 1e6)
 

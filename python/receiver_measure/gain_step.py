@@ -168,8 +168,12 @@ def mode_gain(table, stop, length):
     return gain, offsets
 
 
-def gain_step_figures(table):
-    """Figures of one gain-step record, by name."""
+def gain_step_figures(table, trim_load=None):
+    """Figures of one gain-step record, by name.
+
+    trim_load, the trim register's load edge, must come before the first
+    mode's last window, from which the first step is read.
+    """
     t = table.scale
     length = WINDOW_S
     threshold = float(np.median(table["v(vdd)"])) / 2.0
@@ -197,6 +201,9 @@ def gain_step_figures(table):
         gains.append(gain)
 
     first_start, first_stop, _ = segments[0]
+    if trim_load is not None and trim_load > first_stop - length:
+        raise MeasurementError(f"the trim register loads at {trim_load * 1e6:.4f} us, inside the first mode's last window "
+                               f"from {(first_stop - length) * 1e6:.4f} us")
     values["settle_start_us"] = settle_time(table, first_start, first_stop, length) * 1e6
 
     errors = []
@@ -216,16 +223,11 @@ def gain_step_figures(table):
     return values
 
 
-def start_trim(table):
-    """The trim that the co-simulated start took, and the comparator's input as the window closed."""
-    trim_decision.window_closed(table, "gain steps")
-    return trim_decision.logic_level(table, "v(trim)"), trim_decision.window_compare_mv(table)
-
-
 def gain_step(folder):
     table = read_wrdata(folder / "gain_step.txt")
-    trim, compare_mv = start_trim(table)
-    report("trim", trim)
-    report("sense_compare_mv", compare_mv)
-    for name, value in gain_step_figures(table).items():
+    report("trim", trim_decision.start_trim(folder, {"gain steps": table}))
+    opened, closed = trim_decision.start_timing(table, "gain steps")
+    report("sense_open_us", opened * 1e6)
+    report("trim_load_us", closed * 1e6)
+    for name, value in gain_step_figures(table, closed).items():
         report(name, value)

@@ -8,6 +8,10 @@ from .waveform import MeasurementError
 
 OPERATING_POINT_NAME = "trim_op"
 
+# The trim register loads on the clock edge that closes the window, so its
+# output crosses within the flop's delay and its driver's edge of sense_en's fall.
+LOAD_DELAY_S = 5e-9
+
 
 def logic_level(table, name):
     """A logic node's level at the end of a record, 0 within a tenth of the supply of vss and 1 of vdd."""
@@ -53,11 +57,28 @@ def start_trim(folder, starts):
     return decisions["operating point"]
 
 
-def window_compare_mv(table):
-    """out_high - out_low at the last point of the record where sense_en is still above half the supply."""
-    supply = float(np.median(table["v(vdd)"]))
-    inside = np.flatnonzero(table["v(sense_en)"] > 0.5 * supply)
-    if inside.size == 0:
-        raise MeasurementError("sense_en never rose, so the comparator was never read")
-    last = inside[-1]
-    return 1000.0 * float(table["v(xrx.xsense.out_high)"][last] - table["v(xrx.xsense.out_low)"][last])
+def crossings(t, x, threshold):
+    """Each crossing of threshold as (time, rising), interpolated."""
+    above = x > threshold
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    times = t[changes] + (threshold - x[changes]) * (t[changes + 1] - t[changes]) / (x[changes + 1] - x[changes])
+    return list(zip(times.tolist(), above[changes + 1].tolist()))
+
+
+def start_timing(table, run):
+    """sense_en's rise and fall in a start, in seconds; the fall is the trim register's load edge.
+
+    The window must open and close once, and trim may move only on the
+    window's last edge.
+    """
+    t = table.scale
+    threshold = 0.5 * float(np.median(table["v(vdd)"]))
+    window = crossings(t, table["v(sense_en)"], threshold)
+    if [rising for _, rising in window] != [True, False]:
+        raise MeasurementError(f"sense_en does not open and close one window in the {run}")
+    (opened, _), (closed, _) = window
+    for time, _ in crossings(t, table["v(trim)"], threshold):
+        if abs(time - closed) > LOAD_DELAY_S:
+            raise MeasurementError(f"trim moves at {time * 1e6:.4f} us in the {run}, "
+                                   f"not on the window's last edge at {closed * 1e6:.4f} us")
+    return opened, closed
