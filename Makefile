@@ -436,3 +436,29 @@ gain_modes: netlist merged_core model
 	  head -n 12 build/gain_modes/$$bench.log; \
 	done
 	PYTHONPATH=python $(PYTHON) -m receiver_measure.gain_modes build/gain_modes doc/gain_modes.rst "$(RUN)"
+
+# The starts with gm_sense in the receiver at tt and ss_hot, a record beside
+# the starts that carry its port behaviour. Each sensed deck is its start deck
+# with the whole receiver in place of lnta_rx_path and the port, and each pair
+# is compared in build/start_records/RECEIVER_CORNER.md.
+START_RECORD_CORNERS := tt ss_hot
+SENSOR_DECK = sed -e '1s/:/ with gm_sense in the receiver, a record:/' \
+	  -e '/^\.include benches\/common\/sense_port\.spice/d' -e '/^\* gm_sense stands as its port behaviour/d' \
+	  -e '/^xport /,/^+ conductance=/d' -e 's/seg_en_1 trim ib_s ibias vdd 0 $(1)_path$$/seg_en_1 sense_en weak trim ibias vdd 0 $(1)/' \
+	  -e '/^save \|^wrdata /s/v(ib_s)/v(xrx.ib_s)/g' $(2) > $(3) && grep -q ' $(1)$$' $(3) && ! grep -q '^xport' $(3)
+.PHONY: start_records
+start_records: netlist merged_core model
+	@mkdir -p build/start_records
+	$(call SENSOR_DECK,lnta_rx,benches/rx_tran.sp,build/start_records/rx_tran_sensor.sp)
+	$(call SENSOR_DECK,lnta_rx_hr,benches/hr/rx_tran.sp,build/start_records/rx_hr_tran_sensor.sp)
+	@for corner in $(START_RECORD_CORNERS); do \
+	  for receiver in rx rx_hr; do \
+	    out=build/start_records/$$receiver; \
+	    signoff sim signoff/$$receiver.toml rx_tran --corner $$corner -j 1 --out $$out/port/$$corner \
+	      > $$out/port_$$corner.log 2>&1 || { tail -n 5 $$out/port_$$corner.log; exit 1; }; \
+	    signoff sim benches/start_records_$$receiver.toml rx_tran_sensor --corner $$corner -j 1 --out $$out/sensor/$$corner \
+	      > $$out/sensor_$$corner.log 2>&1 || { tail -n 5 $$out/sensor_$$corner.log; exit 1; }; \
+	    PYTHONPATH=python $(PYTHON) -m receiver_measure.start_compare $$out/port/$$corner/spec/rx_tran/$$corner \
+	      $$out/sensor/$$corner/spec/rx_tran_sensor/$$corner "$$receiver at $$corner" build/start_records/$${receiver}_$$corner.md || exit 1; \
+	  done; \
+	done
