@@ -84,9 +84,11 @@ cload_qn bb_qn 0 2p
 * step (at the default it cut about half of a 64th's steps at the LO edges),
 * so every LO slot sees the same grid, which keeps the phases' numerical
 * errors alike.
-* The run ends at 0.9 us. The slowest start (ss_hot) settles by 0.63 us, on
-* out_p, and ss_cold then moves by 1.1 mV between the last two 100 ns blocks,
-* under the post's 2 mV. An end at 0.8 us failed that test at ss_hot.
+* Reset is released 50 ns after t = 0, where the supply is already up, so the
+* trim edge falls at 0.608 us. The run ends at 1.4 us. At ss_hot, where the
+* trim engages, the start settles to 10 mV by 1.07 us, and out_n moves by
+* 3.0 mV between the last two 100 ns blocks of a run to 1.3 us, over the
+* post's 2 mV. Without the trim the slowest start (ss_hot) settled by 0.63 us.
 .control
 * The sensor's decision and its port behaviour come from two operating points
 * of a second circuit, the receiver held on beside the sensor with sense_en
@@ -140,7 +142,7 @@ set wr_vecnames
 set wr_singlescale
 
 option trtol=100
-tran 20p 1.6u 0 21.701388888889p
+tran 20p 1.4u 0 21.701388888889p
 wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) v(trim) v(sense_en) v(weak) v(ib_s)
 .endc
 .end
