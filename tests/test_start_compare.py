@@ -44,3 +44,9 @@ def test_a_start_missing_on_one_side_fails(tmp_path):
 def test_no_start_at_all_fails(tmp_path):
     with pytest.raises(MeasurementError, match="holds a start"):
         start_compare.compare(tmp_path, tmp_path)
+
+
+def test_table_names_each_start_and_figure(tmp_path):
+    text = start_compare.table_text(start_compare.compare(*runs(tmp_path, 10.0, sensor_trim=1)), "lnta_rx at tt")
+    assert "| ramp | trim | 0 | 1 | +1 |" in text
+    assert "| ramp | out_n, mV | 900.000 | 903.000 | +3.0000 |" in text

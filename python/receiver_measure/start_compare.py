@@ -38,7 +38,10 @@ def compare(port_folder, sensor_folder):
 def table_text(rows, title):
     lines = [f"| {title} | figure | port behaviour | real sensor | difference |", "|---|---|---|---|---|"]
     for start, figure, port, sensor, difference in rows:
-        lines.append(f"| {start} | {figure} | {port:.3f} | {sensor:.3f} | {difference:+.3f} |")
+        if figure == "trim":
+            lines.append(f"| {start} | {figure} | {port} | {sensor} | {difference:+d} |")
+        else:
+            lines.append(f"| {start} | {figure} | {port:.3f} | {sensor:.3f} | {difference:+.4f} |")
     return "\n".join(lines) + "\n"
 
 
