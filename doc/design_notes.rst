@@ -4592,6 +4592,183 @@ sensor of far fewer MOSFETs or decks that take the sensor's decision
 without carrying its devices through the analysis, the starts' windows moved
 past the trim edge, and gain_step's settling on the doubled banks.
 
+The starts on the sensor's port behaviour
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+This subsection describes branch starts, which builds on the supply form
+above.
+
+The starts (rx_tran of both receivers and lnta_rx_hr's rx_preset) and
+gain_step run lnta_rx_path or lnta_rx_hr_path, the receiver without
+gm_sense, and stand the sensor by its port behaviour, which the plan allows
+in the starts only. While sense_en is high, the subcircuit sense_port draws
+from vdd and from the bias mirror's ib_s what the real sensor draws at its
+operating point, and drives weak with that operating point's decision. The
+ib_s load is a current that follows the node through the sensor's own port
+resistance, so the mirror's output settles where the sensor would hold it.
+With sense_en low it draws nothing and holds weak low, as the sensor does.
+Each deck takes these values from two operating points of a second circuit
+under the run's own header: the receiver held on, the real sensor beside it
+on ammeters at ib and vdd, and sense_en high, the second point with 1 uA
+more into ib_s. The first point's decision is trim_op, which every start's
+register must reach. The sensor's own settling is not modelled, because its
+bench judges it.
+
+=========  =======  ==========  ========  ========  ==========  ===========
+Corner     trim_op  comparator  ib, uA    ib, V     port, kohm  vdd, mA
+                    input, mV
+=========  =======  ==========  ========  ========  ==========  ===========
+tt         0        -456.55     19.670    0.428     9.27        4.40
+ss_cold    0        -590.42     19.193    0.254     8.27        2.37
+ss_hot     1        333.41      19.494    0.377     10.33       3.40
+ff_cold    0        -848.90     19.725    0.475     8.02        5.83
+=========  =======  ==========  ========  ========  ==========  ===========
+
+The starts time the window as gain_control does. Reset is released 50 ns
+after the supply is up (150 ns in the ramp starts, 50 ns in the preset
+starts, whose supply is up from t = 0), half a clock period before a rising
+edge of the 26 MHz clock, as gain_step releases it. The reset synchroniser
+ends on the second edge and sense_en rises on the third. The window lasts
+SENSE_CYCLES = 12 cycles, and its last edge loads the trim register with
+weak as the synchroniser took it two edges earlier. Three XSPICE flip-flops
+clocked on those last three edges stand for the synchroniser and the
+register. Branch integrate raised sense_en at the release and loaded the
+register 12 cycles later, so its trim edge came 2.5 cycles (96 ns) early.
+The posts print sense_en's rise and the register's load edge of every start
+(from the record, in us):
+
+=====================  =======  ==============  =============  ==========
+Start                  release  sense_en rises  weak sampled   trim edge
+=====================  =======  ==============  =============  ==========
+ramp (rx_tran)         0.150    0.246           0.631          0.708
+preset (both)          0.050    0.146           0.531          0.608
+gain_step (RTL)        0.077    0.175           0.559          0.636
+=====================  =======  ==============  =============  ==========
+
+gain_step co-simulates gain_control, whose outputs follow the clock by the
+logic's 1 ns.
+
+Windows after the trim edge
+  Where the trim engages (ss_hot), the trim edge steps vcore from about
+  1.44 to 1.69 V, and the bank outputs jump by about 0.5 V and settle back
+  with a time constant near 0.1 us. In lnta_rx's ramp start the levels are
+  within 10 mV of their final values at 1.17 us and within 1 mV at 1.42 us,
+  and in its preset start at 1.08 and 1.29 us. The posts now also print
+  settled_at, the time at which every level has come within 10 mV of its
+  value in the window, and refuse a start whose window opens before that
+  time or before the trim edge. The edge can't come earlier, because the
+  RTL puts it 14 to 15 cycles after the release whatever the clock's phase,
+  so the windows moved later. lnta_rx's starts keep their 2.4 and 2.3 us,
+  whose windows already open at 1.4 and 1.3 us. lnta_rx_hr's rx_tran now
+  ends at 2.4 us (2.0 on integrate, 1.8 on main). At ss_hot its hr3_db reads
+  56.4, 57.0, 59.2 and 60.2 dB over windows from 1.2, 1.3, 1.4 and 1.6 us
+  (the post alone on the first cut's record to 2.6 us, cut short). rx_preset
+  ends at 1.4 us (0.9 on main), the shortest end at which out_n moves by less
+  than the post's 2 mV between the last two 100 ns blocks at ss_hot (3.0 mV
+  at 1.3 us). gain_step's first mode lasts 2.0 us and each later mode
+  1.8 us (1.3 us each before), because at ss_hot the first mode settles
+  1.44 us after its start on 500 ns windows and at ss_cold the -6 dB mode
+  1.22 us after its step.
+
+Common modes after the trim edge
+  startup_cm_excursion and startup_preset_cm_excursion of lnta_rx_hr miss at
+  ss_hot (0.873 and 0.879 us, at most 0.5 us), where main meets them. The
+  trim edge falls 0.61 us after the ramp's end or the preset's release,
+  already past the rows' 0.5 us, and the banks' recovery from the vcore step
+  pushes both baseband common modes up by 15 mV and then down by 6 mV until
+  0.97 us, where before the edge they were within 1 mV. No timing that the
+  RTL allows helps. The fix is a trim edge that the banks follow, such as a
+  bypass gate that core_feed drives slowly or the settle pulse across Rbn and
+  Rbp that the plan names, and it is not made here. A 50 kohm resistor in
+  series with the bypass gate's pull-down (a what-if on a copy of the ss_hot
+  run folder) only delays the step by about 0.1 us, because the 4800 um
+  bypass turns on over a small part of its gate swing. vcore still rises by
+  0.23 V within 50 ns, and the figure reads 0.954 us. A slow edge has to
+  ramp the gate across that range, for example with a current-limited
+  pull-down, so that vcore rises over about a microsecond, and the
+  couplers' current (30 pF times the bank outputs' slope) then falls about
+  twentyfold (hand estimate). Runs: ``signoff sim
+  signoff/rx_hr.toml rx_tran --corner ss_hot`` and the same for rx_preset.
+  lnta_rx's own row is open already and reads 1.006, 1.089, 1.032 and
+  1.092 us at tt, ss_cold, ss_hot and ff_cold (main 1.007, 1.083, 1.130 and
+  0.948 us).
+
+Gain steps at ss_cold
+  gain_step_size misses at ss_cold (3.33 dB, at most 0.5 dB), where main
+  meets it. The -6 dB mode reads 9.35 dB and the -2.5 dB mode 3.76 dB under
+  full gain, while ss_hot, trimmed, reads every step within 0.03 dB, and tt
+  and ff_cold within 0.32 and 0.30 dB (main 0.047 dB at tt). The held-on
+  receiver shows the same, so the fault is in the supply form's core
+  untrimmed at ss_cold, not in the bench. rf_ac's Gm reads 50.17, 33.14 and
+  17.62 mS at gain codes 0, 1 and 2 (-3.60 and -9.09 dB) against 66.50,
+  49.80 and 32.89 mS at tt (-2.51 and -6.12 dB), and main's core reads -2.50
+  and -6.05 dB at ss_cold (Gain modes, runs of 4ca1b95). In the reduced
+  modes the bank outputs sit 12 and 33 mV under their full-gain level. The off segments' shunt loads are the cause. In the -6 dB mode
+  they draw more current than the units they stand for, so the receiver
+  draws 13.50 mA against 12.41 mA at full gain, vcore falls from 1.526 to
+  1.465 V through Rfeed, and the remaining units lose gm. With the eight
+  load resistors disconnected from out_n and out_p (a what-if on a copy of
+  rf_ac's run folder at gain code 2), vcore rises to 1.581 V and Gm reads
+  31.73 mS, 3.97 dB under full gain. Trimmed, the bypass holds vcore at the
+  supply whatever the loads draw, which is why ss_hot is right. The loads
+  were halved for the doubled units as if vcore were stiff, so behind Rfeed
+  they need a current that follows the units they replace. This is not
+  fixed here. Runs: ``signoff sim signoff/rx.toml gain_step --corner
+  ss_cold`` and ``signoff sim signoff/rx.toml rf_ac --corner ss_cold,tt --at
+  gain_code=0,1,2``.
+
+CPU time
+  User plus system CPU time of each ``signoff sim`` call, which includes
+  about 92 s for its check of the extracted core (an rf_ac call at tt took
+  93 s in all). Each ran beside one other simulation of ours and others'
+  work on the 8-core machine. main's column is its figure at tt from Where
+  the CPU goes (section CI time), measured without the check.
+
+  ====================  ==============  ======  =======  ======  =======  ==========
+  Run                   end, us         tt      ss_cold  ss_hot  ff_cold  main, tt
+                                        s       s        s       s        s, no check
+  ====================  ==============  ======  =======  ======  =======  ==========
+  lnta_rx, rx_tran      2.4 and 2.3     323.0   318.3    323.0   315.8    344
+  lnta_rx_hr, rx_tran   2.4 (main 1.8)  369.6   368.7    372.2   366.0    412
+  lnta_rx_hr, preset    1.4 (main 0.9)  233.5   236.6    222.5   226.5    143
+  gain_step             7.4 (main 5.2)  429.3   439.7    439.4   469.4    466
+  ====================  ==============  ======  =======  ======  =======  ==========
+
+  Less the check, that is about 231, 278, 138 and 358 s a run, or about
+  67 CPU-minutes for the 16 runs in CI, against 91 in main's table. The
+  later windows cost about 70 s a run on lnta_rx_hr's rx_tran, 49 s on
+  rx_preset and 107 s on gain_step at each run's own CPU time per
+  microsecond, and nothing on lnta_rx's rx_tran. The machine and its load
+  differ from those of main's table, so the fair measure of the sensor's
+  cost is the record below, which runs the same decks with the real sensor
+  on the same machine.
+
+Record with the real sensor
+  ``make start_records`` runs rx_tran of both receivers at tt and ss_hot
+  twice, with the port behaviour and with gm_sense in the receiver (the
+  start deck with the whole receiver in place of lnta_rx_path and the port),
+  and compares each pair. In every pair the register took the same decision
+  as trim_op, and the conversion gain, the levels in every window (am_out,
+  out_p, out_n and both baseband common modes), settle_us, hr3_db and hr5_db
+  agree within 0.0001 dB and 0.1 uV. Only cm_excursion_us of lnta_rx's
+  preset start at tt moved, by 1 ns (0.99479 against 0.99375 us). So the
+  port behaviour leaves every row's figure as the sensor gives it, while the
+  sensor's devices cost a transient 16 to 39% more:
+
+  ====================  ==============  ===========  =====  ============
+  Run                   port behaviour  real sensor  added  added, less
+                        s               s            s      the check
+  ====================  ==============  ===========  =====  ============
+  lnta_rx, tt           323.0           413.8        +90.8  +39%
+  lnta_rx, ss_hot       323.0           391.8        +68.8  +30%
+  lnta_rx_hr, tt        369.6           436.7        +67.1  +24%
+  lnta_rx_hr, ss_hot    372.2           418.1        +45.9  +16%
+  ====================  ==============  ===========  =====  ============
+
+  The sensed runs here used the target's own commands one at a time beside
+  the runs above, and the port half of each pair is the run of the CPU
+  table, the same deck and command.
+
 CI time
 -------
 
