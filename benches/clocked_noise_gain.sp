@@ -1,5 +1,5 @@
 * clocked_noise_gain: noise gain of the I TIA's OTA with the LO running, at 40 and 80 kHz in the channel and at 1 MHz
-.include benches/common/held_on.spice
+.include benches/common/held_on_path.spice
 
 * quiet antenna
 rsource rf_in 0 50
@@ -7,16 +7,10 @@ rsource rf_in 0 50
 * The window is the last 25 us, after 0.5 us of settling from the operating
 * point. It holds whole periods of 40 kHz, 80 kHz, 1 MHz and the LO.
 .control
-* the sensor's decision at an operating point with sense_en high; the
-* analysis then runs with sense_en low and the decision on trim
-op
-let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim = $&sensed"
-alterparam sense=0
-alterparam sensed_trim=$&sensed
-reset
+* the sensor's decision from a second circuit, then the analysis without
+* the sensor's devices
+set sense_circuit = benches/common/sense_op.spice
+source benches/common/sense_decision.spice
 alterparam running=1
 reset
 

@@ -25,9 +25,8 @@ rlo_180 lo_180_drive lo_180 25
 rlo_270 lo_270_drive lo_270 25
 
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xsense_en sense_en vdd 0 sense_enable
 xtrim trim vdd 0 trim_level
-xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd 0 lnta_rx
+xrx rf_in lo_0 lo_90 lo_180 lo_270 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 trim ib_s ibias vdd 0 lnta_rx_path
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p
@@ -37,16 +36,10 @@ cload_qn bb_qn 0 2p
 * The record starts at 1.4 us. The last 1 us is measured, and the same
 * window 0.5 us earlier shows that the tone has settled.
 .control
-* the sensor's decision at an operating point with sense_en high; the
-* analysis then runs with sense_en low and the decision on trim
-op
-let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim = $&sensed"
-alterparam sense=0
-alterparam sensed_trim=$&sensed
-reset
+* the sensor's decision from a second circuit, then the analysis without
+* the sensor's devices
+set sense_circuit = benches/common/sense_op.spice
+source benches/common/sense_decision.spice
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(source) v(rf_in) v(xrx.vcm) v(vdd)
 set wr_vecnames
 set wr_singlescale

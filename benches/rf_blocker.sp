@@ -1,5 +1,5 @@
 * rf_blocker: wanted 900 MHz tone at -40 dBm, alone and under a -20 dBm blocker at 800 MHz
-.include benches/common/held_on.spice
+.include benches/common/held_on_path.spice
 
 * source amplitudes are 2*sqrt(2*50*P) for available power P
 .param blocker=0
@@ -8,16 +8,10 @@ vblocker source source_mid dc 0 sin(0 {blocker} 800e6)
 rsource source rf_in 50
 
 .control
-* the sensor's decision at an operating point with sense_en high; the
-* analysis then runs with sense_en low and the decision on trim
-op
-let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim = $&sensed"
-alterparam sense=0
-alterparam sensed_trim=$&sensed
-reset
+* the sensor's decision from a second circuit, then the analysis without
+* the sensor's devices
+set sense_circuit = benches/common/sense_op.spice
+source benches/common/sense_decision.spice
 save v.xrx.xcpl.vmix_p#branch v.xrx.xcpl.vmix_n#branch
 set wr_vecnames
 set wr_singlescale

@@ -14,23 +14,10 @@ hd_n id_out id_half v.xrx.xcpl.vmix_n -0.5
 iinj xrx.i_n xrx.i_p dc 0 ac 0
 
 .control
-* The sensor's decision comes from an operating point of a second circuit,
-* the whole receiver with sense_en high under this run's own header, so that
-* the running transient below does not carry the sensor's devices. ngspice
-* takes > as its own redirection, so sed writes the header itself.
-shell sed -n -e wsense_op.cir -e /^.include.cells.spice/q run.sp
-echo .include benches/common/sense_op.spice >> sense_op.cir
-echo .end >> sense_op.cir
-source sense_op.cir
-op
-let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim = $&sensed"
-remcirc
-setcirc 1
-alterparam sensed_trim=$&sensed
-reset
+* the sensor's decision from a second circuit, then the analysis without
+* the sensor's devices
+set sense_circuit = benches/common/sense_op.spice
+source benches/common/sense_decision.spice
 set wr_vecnames
 set wr_singlescale
 

@@ -9,7 +9,8 @@ eseg_en_1 seg_en_1 vss vdd vss {gain_code == 1 || gain_code == 2 ? 0 : 1}
 
 * sense_en and the trim register's output as gain_control drives them. Each
 * deck takes weak at an operating point with sense=1 into sensed_trim, then
-* runs its analysis with sense=0.
+* runs its analysis with sense=0. A deck whose own circuit has no sensor
+* takes that operating point from a second circuit (sense_decision.spice).
 .param sense=1
 .param sensed_trim=0
 .subckt sense_enable sense_en vdd vss

@@ -1,5 +1,5 @@
 * held_tones: the receiver with the I switches held on, two tones at LO + 1.0 and LO + 1.2 MHz, mixer input currents
-.include benches/common/held_on.spice
+.include benches/common/held_on_path.spice
 
 * available power of each tone, dBm
 .param level=-30
@@ -9,16 +9,10 @@ vtone_high between 0 dc 0 sin(0 {sqrt(400e-3*pwr(10, level/10))} 961.2e6)
 rsource source rf_in 50
 
 .control
-* the sensor's decision at an operating point with sense_en high; the
-* analysis then runs with sense_en low and the decision on trim
-op
-let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim = $&sensed"
-alterparam sense=0
-alterparam sensed_trim=$&sensed
-reset
+* the sensor's decision from a second circuit, then the analysis without
+* the sensor's devices
+set sense_circuit = benches/common/sense_op.spice
+source benches/common/sense_decision.spice
 save v(source) v(rf_in) v(xrx.mix_p) v(xrx.mix_n) v.xrx.xcpl.vmix_p#branch v.xrx.xcpl.vmix_n#branch
 set wr_vecnames
 set wr_singlescale

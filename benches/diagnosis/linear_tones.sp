@@ -18,17 +18,15 @@ rsource source rf_in 50
 * paths are open, as their switches are held off.
 xcpl rf_in rf am_out gate_n gate_p out_n out_p mix_p mix_n 0 rx_couplers
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xsense_en sense_en vdd 0 sense_enable
 xcore rf rf am_out gate_n gate_n gate_p gate_p out_n out_p seg_en_0 seg_en_1 vdd 0 vcore lnta_core
 xfeed core_trim vdd vcore 0 core_feed
-* core_feed's trim from the operating point's decision
+* core_feed's trim from the sensor's decision
 xtrim core_trim vdd 0 trim_level
 rswitch_p mix_p i_p 14.2
 rswitch_n mix_n i_n 14.2
 xtia_i i_p i_n bb_ip bb_in vcm ib_i core_trim vdd 0 tia
 xtia_q q_p q_n bb_qp bb_qn vcm ib_q core_trim vdd 0 tia
 xbias ibias ib_i ib_q ib_s vcm vdd 0 bias_mirror
-xsense sense_en ib_s weak vdd 0 gm_sense
 
 cload_ip bb_ip 0 2p
 cload_in bb_in 0 2p
@@ -36,16 +34,10 @@ cload_qp bb_qp 0 2p
 cload_qn bb_qn 0 2p
 
 .control
-* the sensor's decision at an operating point with sense_en high, then the
-* analysis with sense_en low
-op
-let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xsense.out_high) - v(xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim = $&sensed"
-alterparam sensed_trim=$&sensed
-alterparam sense=0
-reset
+* the sensor's decision from a second circuit, then the analysis without
+* the sensor's devices
+set sense_circuit = benches/common/sense_op.spice
+source benches/common/sense_decision.spice
 save v(source) v(rf_in) v(mix_p) v(mix_n) v.xcpl.vmix_p#branch v.xcpl.vmix_n#branch
 set wr_vecnames
 set wr_singlescale

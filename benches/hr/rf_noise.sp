@@ -31,9 +31,8 @@ rsource source rf_in 50 temp=-10.15
 
 xlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 0 lo_oct running={running}
 xenables seg_en_0 seg_en_1 vdd 0 gain_enables
-xsense_en sense_en vdd 0 sense_enable
 xtrim trim vdd 0 trim_level
-xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 sense_en weak trim ibias vdd 0 lnta_rx_hr
+xrx rf_in lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 bb_ip bb_in bb_qp bb_qn seg_en_0 seg_en_1 trim ib_s ibias vdd 0 lnta_rx_hr_path
 
 * baseband loads
 cload_ip bb_ip 0 2p
@@ -49,16 +48,10 @@ hd_n id_out id_half v.xrx.xcpl.vmix_n -0.5
 iinj xrx.p0_n xrx.p0_p dc 0 ac 0
 
 .control
-* the sensor's decision at an operating point with sense_en high; the
-* analysis then runs with sense_en low and the decision on trim
-op
-let sensed = v(weak) gt 0.5*v(vdd)
-let sense_compare_mv = 1000*(v(xrx.xsense.out_high) - v(xrx.xsense.out_low))
-echo "sense_compare_mv = $&sense_compare_mv"
-echo "trim = $&sensed"
-alterparam sense=0
-alterparam sensed_trim=$&sensed
-reset
+* the sensor's decision from a second circuit, then the analysis without
+* the sensor's devices
+set sense_circuit = benches/hr/sense_op.spice
+source benches/common/sense_decision.spice
 set wr_vecnames
 set wr_singlescale
 
