@@ -36,7 +36,7 @@ cload_qn bb_qn 0 2p
 .control
 * the sensor's decision from a second circuit, then the analysis without
 * the sensor's devices
-set sense_circuit = benches/common/sense_op.spice
+set sense_circuit = benches/common/sense_op_blocks.spice
 source benches/common/sense_decision.spice
 save v(source) v(rf_in) v(mix_p) v(mix_n) v.xcpl.vmix_p#branch v.xcpl.vmix_n#branch
 set wr_vecnames
