@@ -4677,18 +4677,17 @@ Common modes after the trim edge
   already past the rows' 0.5 us, and the banks' recovery from the vcore step
   pushes both baseband common modes up by 15 mV and then down by 6 mV until
   0.97 us, where before the edge they were within 1 mV. No timing that the
-  RTL allows helps. The fix is a trim edge that the banks follow, such as a
-  bypass gate that core_feed drives slowly or the settle pulse across Rbn and
-  Rbp that the plan names, and it is not made here. A 50 kohm resistor in
-  series with the bypass gate's pull-down (a what-if on a copy of the ss_hot
-  run folder) only delays the step by about 0.1 us, because the 4800 um
-  bypass turns on over a small part of its gate swing. vcore still rises by
-  0.23 V within 50 ns, and the figure reads 0.954 us. A slow edge has to
-  ramp the gate across that range, for example with a current-limited
-  pull-down, so that vcore rises over about a microsecond, and the
-  couplers' current (30 pF times the bank outputs' slope) then falls about
-  twentyfold (hand estimate). Runs: ``signoff sim
-  signoff/rx_hr.toml rx_tran --corner ss_hot`` and the same for rx_preset.
+  RTL allows helps. The fix is a trim edge that the banks follow, or the
+  settle pulse across Rbn and Rbp that the plan names, and it is not made
+  here. Slowing the bypass gate alone does not do it. In two what-ifs on copies of the ss_hot run folder,
+  a 50 kohm resistor in series with the gate's pull-down, and a 10 uA
+  pull-down in its place that moves the gate at about 1.25 V/us, only
+  delayed the step, because the 4800 um bypass goes from off to on over
+  about a tenth of a volt of its gate. vcore still rose by 0.2 V within
+  about 0.1 us, and the figure read 0.954 and 1.105 us. The edge has to be
+  slewed on vcore itself, or the banks' recovery shortened as the settle
+  pulse would. Runs: ``signoff sim signoff/rx_hr.toml rx_tran --corner
+  ss_hot`` and the same for rx_preset.
   lnta_rx's own row is open already and reads 1.006, 1.089, 1.032 and
   1.092 us at tt, ss_cold, ss_hot and ff_cold (main 1.007, 1.083, 1.130 and
   0.948 us).
