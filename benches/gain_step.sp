@@ -14,10 +14,11 @@
 .param offset=1e6
 
 * The first mode holds the start: the sense window, the trim edge at
-* 0.635 us and the banks' settling from it (about 0.75 us on 500 ns windows
-* where the trim engages), then its own last window. Each later mode is long
-* enough to show a settling of up to 1.3 us on those windows, because the
-* doubled banks settle from a step in up to about 1.1 us (ss_cold).
+* 0.636 us and the banks' settling from it, then its own last window. Where
+* the trim engages (ss_hot) the mode settles 1.44 us after its start on
+* 500 ns windows. Each later mode is long enough to show a settling of up to
+* 1.3 us on those windows, because the doubled banks settle from a step in
+* up to 1.22 us (ss_cold, the -6 dB mode).
 .param first=2.0u
 .param dwell=1.8u
 .param max_step=100p
