@@ -440,7 +440,8 @@ gain_modes: netlist merged_core model
 # The starts with gm_sense in the receiver at tt and ss_hot, a record beside
 # the starts that carry its port behaviour. Each sensed deck is its start deck
 # with the whole receiver in place of lnta_rx_path and the port, and each pair
-# is compared in build/start_records/RECEIVER_CORNER.md.
+# is compared in build/start_records/RECEIVER_CORNER.md. The port runs judge
+# the rows, so a run fails the target only where a row was not measured.
 START_RECORD_CORNERS := tt ss_hot
 SENSOR_DECK = sed -e '1s/:/ with gm_sense in the receiver, a record:/' \
 	  -e '/^\.include benches\/common\/sense_port\.spice/d' -e '/^\* gm_sense stands as its port behaviour/d' \
@@ -455,7 +456,9 @@ start_records: netlist merged_core model
 	  for receiver in rx rx_hr; do \
 	    out=build/start_records/$$receiver; \
 	    signoff sim signoff/$$receiver.toml rx_tran --corner $$corner -j 1 --out $$out/port/$$corner \
-	      > $$out/port_$$corner.log 2>&1 || { tail -n 5 $$out/port_$$corner.log; exit 1; }; \
+	      > $$out/port_$$corner.log 2>&1 || \
+	      { grep -q '^row [^ ]*, missed' $$out/port_$$corner.log && ! grep -q ', not measured' $$out/port_$$corner.log; } || \
+	      { tail -n 5 $$out/port_$$corner.log; exit 1; }; \
 	    signoff sim benches/start_records_$$receiver.toml rx_tran_sensor --corner $$corner -j 1 --out $$out/sensor/$$corner \
 	      > $$out/sensor_$$corner.log 2>&1 || { tail -n 5 $$out/sensor_$$corner.log; exit 1; }; \
 	    PYTHONPATH=python $(PYTHON) -m receiver_measure.start_compare $$out/port/$$corner/spec/rx_tran/$$corner \
