@@ -4684,9 +4684,15 @@ Common modes after the trim edge
   pull-down in its place that moves the gate at about 1.25 V/us, only
   delayed the step, because the 4800 um bypass goes from off to on over
   about a tenth of a volt of its gate. vcore still rose by 0.2 V within
-  about 0.1 us, and the figure read 0.954 and 1.105 us. The edge has to be
-  slewed on vcore itself, or the banks' recovery shortened as the settle
-  pulse would. Runs: ``signoff sim signoff/rx_hr.toml rx_tran --corner
+  about 0.1 us, and the figure read 0.954 and 1.105 us. An ideal settle
+  pulse, both self-bias resistors shorted by 10 ohm switches for 50 ns from
+  the trim edge (a third what-if), lets the start settle by 0.73 us
+  (settle_us 0.629 against 1.073) with hr3_db at 60.3 dB, and holds both
+  common modes within 5 mV from 0.74 us on. The edge itself still kicks them
+  by 20 mV for about 20 ns, so the figure reads 0.636 us. A pulse would also
+  let the windows open about 0.6 us earlier, which is about 70 s a run of
+  lnta_rx_hr's rx_tran. The edge must therefore be both slewed on vcore and
+  followed by a fast recovery to meet the rows. Runs: ``signoff sim signoff/rx_hr.toml rx_tran --corner
   ss_hot`` and the same for rx_preset.
   lnta_rx's own row is open already and reads 1.006, 1.089, 1.032 and
   1.092 us at tt, ss_cold, ss_hot and ff_cold (main 1.007, 1.083, 1.130 and
