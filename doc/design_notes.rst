@@ -4691,8 +4691,8 @@ Common modes after the trim edge
   common modes within 5 mV from 0.74 us on. The edge itself still kicks them
   by 20 mV for about 20 ns, so the figure reads 0.636 us. A pulse would also
   let the windows open about 0.6 us earlier, which is about 70 s a run of
-  lnta_rx_hr's rx_tran. The edge must therefore be both slewed on vcore and
-  followed by a fast recovery to meet the rows. Runs: ``signoff sim signoff/rx_hr.toml rx_tran --corner
+  lnta_rx_hr's rx_tran. Meeting the rows therefore needs the step's own
+  kick reduced as well, for example by slewing vcore. Runs: ``signoff sim signoff/rx_hr.toml rx_tran --corner
   ss_hot`` and the same for rx_preset.
   lnta_rx's own row is open already and reads 1.006, 1.089, 1.032 and
   1.092 us at tt, ss_cold, ss_hot and ff_cold (main 1.007, 1.083, 1.130 and
