@@ -4770,9 +4770,10 @@ Record with the real sensor
   lnta_rx_hr, ss_hot    372.2           418.1        +45.9  +16%
   ====================  ==============  ===========  =====  ============
 
-  The sensed runs here used the target's own commands one at a time beside
-  the runs above, and the port half of each pair is the run of the CPU
-  table, the same deck and command.
+  ``make start_records START_RECORD_CORNERS=tt`` ran whole in 1555 CPU-s
+  for its four runs and printed the same tables at tt. The ss_hot pairs
+  come from the target's own commands run one at a time, with the port half
+  of each pair the run of the CPU table, the same deck and command.
 
 CI time
 -------
