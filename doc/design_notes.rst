@@ -4886,18 +4886,23 @@ Common modes after the trim edge
   already past the rows' 0.5 us, and the banks' recovery from the vcore step
   pushes both baseband common modes up by 15 mV and then down by 6 mV until
   0.97 us, where before the edge they were within 1 mV. No timing that the
-  RTL allows helps. The fix is a trim edge that the banks follow, such as a
-  bypass gate that core_feed drives slowly or the settle pulse across Rbn and
-  Rbp that the plan names, and it is not made here. A 50 kohm resistor in
-  series with the bypass gate's pull-down (a what-if on a copy of the ss_hot
-  run folder) only delays the step by about 0.1 us, because the 4800 um
-  bypass turns on over a small part of its gate swing. vcore still rises by
-  0.23 V within 50 ns, and the figure reads 0.954 us. A slow edge has to
-  ramp the gate across that range, for example with a current-limited
-  pull-down, so that vcore rises over about a microsecond, and the
-  couplers' current (30 pF times the bank outputs' slope) then falls about
-  twentyfold (hand estimate). Runs: ``signoff sim
-  signoff/rx_hr.toml rx_tran --corner ss_hot`` and the same for rx_preset.
+  RTL allows helps. The fix is a trim edge that the banks follow, or the
+  settle pulse across Rbn and Rbp that the plan names, and it is not made
+  here. Slowing the bypass gate alone does not do it. In two what-ifs on copies of the ss_hot run folder,
+  a 50 kohm resistor in series with the gate's pull-down, and a 10 uA
+  pull-down in its place that moves the gate at about 1.25 V/us, only
+  delayed the step, because the 4800 um bypass goes from off to on over
+  about a tenth of a volt of its gate. vcore still rose by 0.2 V within
+  about 0.1 us, and the figure read 0.954 and 1.105 us. An ideal settle
+  pulse, both self-bias resistors shorted by 10 ohm switches for 50 ns from
+  the trim edge (a third what-if), lets the start settle by 0.73 us
+  (settle_us 0.629 against 1.073) with hr3_db at 60.3 dB, and holds both
+  common modes within 5 mV from 0.74 us on. The edge itself still kicks them
+  by 20 mV for about 20 ns, so the figure reads 0.636 us. A pulse would also
+  let the windows open about 0.6 us earlier, which is about 70 s a run of
+  lnta_rx_hr's rx_tran. Meeting the rows therefore needs the step's own
+  kick reduced as well, for example by slewing vcore. Runs: ``signoff sim signoff/rx_hr.toml rx_tran --corner
+  ss_hot`` and the same for rx_preset.
   lnta_rx's own row is open already and reads 1.006, 1.089, 1.032 and
   1.092 us at tt, ss_cold, ss_hot and ff_cold (main 1.007, 1.083, 1.130 and
   0.948 us).
@@ -4974,9 +4979,10 @@ Record with the real sensor
   lnta_rx_hr, ss_hot    372.2           418.1        +45.9  +16%
   ====================  ==============  ===========  =====  ============
 
-  The sensed runs here used the target's own commands one at a time beside
-  the runs above, and the port half of each pair is the run of the CPU
-  table, the same deck and command.
+  ``make start_records START_RECORD_CORNERS=tt`` ran whole in 1555 CPU-s
+  for its four runs and printed the same tables at tt. The ss_hot pairs
+  come from the target's own commands run one at a time, with the port half
+  of each pair the run of the CPU table, the same deck and command.
 
 CI time
 -------
