@@ -4109,11 +4109,13 @@ Every receiver bench first finds an operating point with sense_en high
 (``sense=1`` in benches/common/gain_enables.spice). It prints the decision
 as trim and the comparator's input (out_high - out_low) as sense_compare_mv,
 puts the decision on the receiver's trim pin through ``sensed_trim``, and
-runs its analysis with sense_en low. The decks that build the receiver from
-its blocks (loops, power_split, supply_leads, linear_tones and cm_patterns)
-carry the sensor and print the decision too, and have no trim pin. core_ac
-and the model's decks run with the sensor off and trim low, as in reception.
-No bench takes trim from its corner's name.
+runs its analysis with sense_en low. The decks with a transient, other than
+the starts and gain_step, take that operating point from a second circuit
+(The sensor's decision from a second circuit, below). The decks that build
+the receiver from its blocks (loops, power_split, supply_leads and
+cm_patterns) carry the sensor and print the decision too, and have no trim
+pin. core_ac and the model's decks run with the sensor off and trim low, as
+in reception. No bench takes trim from its corner's name.
 
 The starts run the chip's sequence. Reset is released 50 ns after the ramp,
 sense_en is high for 12 cycles of the 26 MHz clock, and an XSPICE flip-flop
@@ -4261,6 +4263,161 @@ Decisions
   signoff/rx.toml were stopped after their operating points, where each
   printed trim = 0. hr_blocker and twotone of signoff/rx_hr.toml, both
   clocked_noise_gain records and make trim_map were not run.
+
+The sensor's decision from a second circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An off MOSFET costs a transient as much as an on one, so every deck that
+runs a transient of the receiver, except the starts (rx_tran, rx_preset)
+and gain_step, simulates the receiver without its sensor and takes the
+sensor's decision from a second circuit in the same ngspice run. The deck's
+own circuit is lnta_rx_path or lnta_rx_hr_path, the receiver without
+gm_sense, whose ib_s is a pin that the deck leaves open. Its control block
+begins with::
+
+    set sense_circuit = benches/common/sense_op.spice
+    source benches/common/sense_decision.spice
+
+and lnta_rx_hr's decks name benches/hr/sense_op.spice instead. The script
+copies the run's header out of run.sp with sed, up to its ``.include
+cells.spice`` line, so that the second circuit has the run's models, seed,
+temperature, supply and corner parameters. sed writes the file because
+ngspice takes > as its own redirection. The script then appends the
+include of sense_op.spice, loads the file with ``source``, takes the
+operating point with sense_en high and prints trim and sense_compare_mv as
+before. ``remcirc`` drops the second circuit, ``setcirc 1`` returns to the
+deck's own, ``alterparam sensed_trim`` puts the decision on the trim pin
+and ``reset`` reloads the circuit for the analysis. The script's first line
+is ``*ng_script``, so ngspice runs it as commands rather than loading it as
+a circuit.
+
+signoff lists in cells.spice only the blocks that the deck's own circuit
+instantiates, so sense_op.spice includes the sensor's schematic netlist
+(build/xschem/gm_sense.spice) itself. ngspice finds that file, the script
+and sense_op.spice through the sourcepath that signoff's start-up file sets
+to the root of the project that runs. A planted fault runs ``signoff run``
+in its copy of the project, so there the sourcepath is the copy's root, and
+a patched sensor is the one that the second circuit includes.
+
+The second circuit is always the whole receiver held on, with the antenna's
+50 ohm, whatever LO and sources the deck has. The sensor sees only the bias
+mirror's ib_s and the supply, so its decision does not follow the LO.
+linear_tones builds lnta_rx from its blocks with the mixer left out, so its
+cells.spice lacks mixer_quad, and it names
+benches/common/sense_op_blocks.spice, which includes the mixer's schematic
+netlist and then sense_op.spice. Its decision therefore comes from the same
+whole receiver.
+
+==================  ================================================
+Configuration       Decks with the decision from a second circuit
+==================  ================================================
+signoff/rx.toml     rf_noise, rf_blocker, clocked_blocker,
+                    clocked_noise_gain, compression, twotone,
+                    hr_blocker, held_tones, linear_tones, clocked_tone
+signoff/rx_hr.toml  rf_noise, rf_blocker, clocked_noise_gain,
+                    hr_blocker, twotone
+==================  ================================================
+
+The decks that run only op, ac and noise analyses (rf_ac, rf_balance,
+loops, cm_patterns, hr_loops, hr_noise, hr_weights, power_split,
+supply_leads, bb_noise and rx_hr_op) keep the sensor in their one circuit,
+where it costs almost nothing, and rf_balance's mismatch samples keep their
+draws. Whether a second circuit's sensor would draw the same mismatch as
+the in-circuit sensor at the same seed was not checked, and no converted
+deck runs mismatch samples. The model's decks, lnta_tones and im3_split
+carry no sensor.
+
+Checks
+  Each converted deck ran with ``signoff sim CONFIG BENCH --corner CORNER``
+  on this tree, and the same bench with the sensor in its circuit ran from
+  a worktree of 669a078 on the same machine. At 669a078 lnta_rx's rf_noise
+  already had the second circuit, so its in-circuit run is a hand run of a
+  copy of its run folder with the sensor and the in-circuit operating point
+  put back. Every run printed the same decision as its in-circuit run
+  (sense_compare_mv -456.548 mV and trim = 0 at tt, 333.41 mV and trim = 1
+  at ss_hot). All are runs of the merged extracted core and the other
+  blocks' schematics. CPU is user plus system time of the ``signoff sim``
+  call from ``/usr/bin/time``.
+
+  ==============================  ==================  =========  =========  =======  =======
+  Run (tt unless named)           Figure              sensor in  second     CPU s,   CPU s,
+                                                      circuit    circuit    sensor   second
+                                                                            in       circuit
+                                                                            circuit
+  ==============================  ==================  =========  =========  =======  =======
+  lnta_rx, rf_noise               nf_db               4.177      4.177               179.1
+  lnta_rx, rf_noise, ss_hot       nf_db               4.425      4.4247              166.8
+  lnta_rx, rf_blocker             drop_db             0.539519   0.539519   103.1    98.7
+  lnta_rx, rf_blocker, ss_hot     drop_db             0.42       0.420445            102.4
+  lnta_rx, clocked_blocker        drop_db             0.588378   0.588378   429.7    342.1
+  lnta_rx, compression            conversion_gain_db  32.2857    32.2857    512.2    377.4
+  lnta_rx, clocked_tone           mixer_input_ohm     31.7931    31.7931    409.7    313.4
+  lnta_rx, held_tones             iip3_dbm            -7.64858   -7.64858   798.3    604.7
+  lnta_rx, linear_tones           iip3_dbm            -7.59955   -7.59955   725.8    533.2
+  HRB_ROW
+  lnta_rx, twotone                iip3_dbm            -9.61      -9.6074             704.5
+  lnta_rx_hr, rf_noise            nf_db               3.56678    3.56678    250.9    245.2
+  lnta_rx_hr, rf_noise, ss_hot    nf_db               3.985      3.98534             235.7
+  lnta_rx_hr, rf_blocker          drop_db             0.540939   0.540939   113.2    110.2
+  lnta_rx_hr, rf_blocker, ss_hot  drop_db                        0.413265            122.7
+  lnta_rx_hr, twotone             iip3_dbm            -13.4501   -13.4618   1022.5   852.8
+  HRHR_ROW
+  ==============================  ==================  =========  =========  =======  =======
+
+  The in-circuit figures at ss_hot are those of the supply form on branch
+  integrate (In the receivers, above), and lnta_rx's two-tone there is the
+  held-out run of the design review (round seven, R52). lnta_rx's rf_noise
+  at tt with the sensor in its circuit is the hand run of the CPU table
+  below. Where a figure moved, it moved at about 5e-5 of the waveform,
+  because the solver takes slightly different Newton iterations without the
+  sensor's nodes (47,299 against 47,344 over 0.3 us of rf_noise's
+  transient, What the sensor costs, above). compression's swing moved by
+  24 uV, and lnta_rx_hr's IM3 products, 34 dB under the fundamentals, by
+  0.025 dB.
+
+lnta_rx_hr's two-tone at tt
+  The post of lnta_rx_hr's twotone refuses the run at tt both with the
+  sensor in its circuit and with the second circuit, because a TIA output
+  common mode sits +33.4 mV from vcm, over the 30 mV that the post allows.
+  Its IIP3 reads -13.45 dBm. The likely cause is the doubled banks' swing
+  into TIAs whose R_F has not come down with the Gm (design review, round
+  seven, R52), and the fix is the lower base R_F that the plan gives. The
+  runs are lnta_rx_hr's twotone rows of the table above.
+
+CPU time
+  A ``signoff sim`` call here includes 70 to 95 s for the check of the
+  extracted core, more than the 40 s of earlier runs, and its figures
+  scatter by about 10% with the machine's load, which hides much of the
+  saving on the short benches. The ngspice columns are hand runs of copies
+  of the run folders at tt, ngspice alone, with the in-circuit and the
+  second-circuit run one after the other on the same core. main's column
+  and the in-circuit figures of rf_noise repeat the table of CPU time at tt
+  (The sensor in the receivers, above), and the in-circuit figures of
+  rf_blocker are the runs of the 669a078 worktree.
+
+  ===========================  ==============  =======  =======  =========  =========
+  Run at tt                    main (8a463e2)  sensor   sensor   ngspice,   ngspice,
+                               s               in       from a   sensor in  second
+                                               circuit  second   circuit    circuit
+                                               s        circuit  s          s
+                                                        s
+  ===========================  ==============  =======  =======  =========  =========
+  lnta_rx, rf_noise            161             210      179.1    102.0      70.7
+  lnta_rx, rf_blocker                          103.1    98.7     12.9       9.0
+  lnta_rx_hr, rf_noise         275             387      245.2    175.1      139.6
+  lnta_rx_hr, rf_blocker                       113.2    110.2    19.3       16.2
+  ===========================  ==============  =======  =======  =========  =========
+
+  lnta_rx_hr's rf_noise read 250.9 s with the sensor in its circuit in the
+  same hour as the 245.2 s, so the 387 s of the earlier table carried the
+  load of its hour. By the ngspice columns the second circuit saves 31% of
+  lnta_rx's rf_noise and rf_blocker and 16 to 20% of lnta_rx_hr's, whose
+  receiver has four path TIAs and hr_comb beside the sensor's 57 MOSFETs.
+  Over the four corners of CI that is about 2.1 CPU-minutes for lnta_rx's
+  rf_noise, 2.4 for lnta_rx_hr's and 0.5 for both rf_blocker benches, about
+  5 CPU-minutes in all, where the estimate above gave the two rf_noise
+  benches about 10. The records have no row, so CI does not run them. The
+  rest of the sensor's cost in CI is in the starts and gain_step.
 
 The trim map
 ~~~~~~~~~~~~
