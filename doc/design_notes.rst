@@ -4354,14 +4354,14 @@ Checks
   lnta_rx, clocked_tone           mixer_input_ohm     31.7931    31.7931    409.7    313.4
   lnta_rx, held_tones             iip3_dbm            -7.64858   -7.64858   798.3    604.7
   lnta_rx, linear_tones           iip3_dbm            -7.59955   -7.59955   725.8    533.2
-  HRB_ROW
+  lnta_rx, hr_blocker             rejection_pin_db    12.2367    12.2367    455.9    336.9
   lnta_rx, twotone                iip3_dbm            -9.61      -9.6074             704.5
   lnta_rx_hr, rf_noise            nf_db               3.56678    3.56678    250.9    245.2
   lnta_rx_hr, rf_noise, ss_hot    nf_db               3.985      3.98534             235.7
   lnta_rx_hr, rf_blocker          drop_db             0.540939   0.540939   113.2    110.2
   lnta_rx_hr, rf_blocker, ss_hot  drop_db                        0.413265            122.7
   lnta_rx_hr, twotone             iip3_dbm            -13.4501   -13.4618   1022.5   852.8
-  HRHR_ROW
+  lnta_rx_hr, hr_blocker          rejection_pin_db    57.6524    57.6524    1106.4   934.0
   ==============================  ==================  =========  =========  =======  =======
 
   The in-circuit figures at ss_hot are those of the supply form on branch
@@ -4373,7 +4373,9 @@ Checks
   sensor's nodes (47,299 against 47,344 over 0.3 us of rf_noise's
   transient, What the sensor costs, above). compression's swing moved by
   24 uV, and lnta_rx_hr's IM3 products, 34 dB under the fundamentals, by
-  0.025 dB.
+  0.025 dB. The records' transients took 17 to 27% less CPU time. Both
+  clocked_noise_gain decks, whose transients run over 25 us, were converted
+  in the same way but not run.
 
 lnta_rx_hr's two-tone at tt
   The post of lnta_rx_hr's twotone refuses the run at tt both with the
