@@ -4373,7 +4373,7 @@ Checks
   sensor's nodes (47,299 against 47,344 over 0.3 us of rf_noise's
   transient, What the sensor costs, above). compression's swing moved by
   24 uV, and lnta_rx_hr's IM3 products, 34 dB under the fundamentals, by
-  0.025 dB. The records' transients took 17 to 27% less CPU time. Both
+  0.025 dB. The records took 16 to 27% less CPU time. Both
   clocked_noise_gain decks, whose transients run over 25 us, were converted
   in the same way but not run.
 
