@@ -4633,8 +4633,10 @@ Rp, um      Threshold
 With Rp at 8/35.2 (``signoff sim benches/trim_map_rx.toml gm_sense`` at
 all 33 points of the map, schematic) the readings move by less than 0.1%
 from those of 8/42, so gm_sense's post keeps them in the same unit gm/T
-with its threshold constant at 9.06. The sensor trims at the 17 points
-that read 8.86 uS/K or less and at none above 9.28 uS/K. Six points lie in
+with its threshold constant at 9.06. The sensor trims at the 16 points
+that read 8.90 uS/K or less and at none of those from 9.28 uS/K up, and
+each receiver bench's own sensor decides as the sensor bench does at every
+point. Six points lie in
 the band, which runs from 8.53 to 9.66 uS/K:
 
 ===========  =======  ====  =========  ========
@@ -4676,7 +4678,7 @@ Rfeed, ohm      Strips, um  Power at tt,   tt_1v9_85  ss_1v9_85  ss_1v9_55
 35.6            7 x 3.12    32.47          4.570
 31.2            8 x 3.12    33.45          4.496      4.527      4.133
 29.6            8 x 2.90    33.84                     4.499
-29.5            8 x 2.88    33.87 (rx_tran)  4.468      4.496
+29.5            8 x 2.88    33.87 (rx_tran)  4.468      4.496      4.105
 29.3            8 x 2.85    33.93                     4.492
 28.9            8 x 2.80    34.02
 25.0            10 x 3.12   35.12          4.389      4.414      4.029
@@ -4729,6 +4731,18 @@ figures at 49.9 and 35.6 ohm agree within 0.001 dB). The untrimmed S11 moves
 by less than 0.06 dB from 49.9 to 31.2 ohm. In the trim map's run, ss at
 1.9 V and 85 C reads 22.46 degrees of phase bypassed and 21.38 untrimmed
 (nominal circuit), tt at 1.9 V and 85 C 19.89 and 18.86.
+
+Over the whole map in the sensed state (lnta_rx, ``signoff sim
+benches/trim_map_rx.toml`` with rf_noise, rf_ac and rf_balance's nominal
+circuit at all 33 points), S11 is no worse than -10.49 dB (ff_1v9_85,
+bypassed), Gm no less than 57.2 mS (ss_cold), the phase no more than 23.10
+degrees (ss_1v7_27, bypassed) and the gain imbalance no more than 1.36 dB
+(ss_1v9_m40). nf meets its row at 32 points, from 2.83 dB (tt_1v9_m40) to
+4.425 dB (ss_hot), and misses at one (ff at 1.7 V and 85 C, below).
+
+The sensor's spread at tt over 100 samples with Rp at 8/35.2 is 1.82% a
+sigma (5.47% at 3 sigma), as with 8/42, so the band stands. Every sample
+stays untrimmed, the lowest 3.3% above the threshold.
 
 At the locked corners on lnta_rx (``signoff sim signoff/rx.toml BENCH
 --corner tt,ss_cold,ss_hot,ff_cold``, rf_balance over its 20 samples), each
@@ -4789,6 +4803,12 @@ ss_hot       1     3.985           -11.27
 lnta_rx_hr keeps at least 0.5 dB to the nf row at every point of this
 table in both states.
 
+The model's IIP3 (``signoff sim signoff/rx.toml model``) reads -8.13 dBm at
+tt, -7.32 dBm at ss_cold and -6.45 dBm at ff_cold untrimmed, against -7.44
+dBm at tt and -6.31 dBm at ff_cold at 51 ohm (plan, PVT trim), so the
+higher untrimmed Gm costs about 0.7 dB at tt and keeps the row's -10 dBm
+with 1.9 dB or more. ss_hot runs bypassed and does not move with Rfeed.
+
 No threshold and feed together meet the plan's three conditions with a
 margin worth the name
   tt's power row allows Rfeed down to about 29.2 ohm, and ss at 1.9 V and
@@ -4800,6 +4820,19 @@ margin worth the name
   is outside these two elements: a step that does not follow vdd (the 1.9 V
   points read 6% high), or a lower untrimmed noise at ss and 85 C. The runs
   are the tables above.
+
+ff at 1.7 V and 85 C misses the nf row in both states
+  It reads 6.78 uS/K and trims, and reads 4.568 dB bypassed (5.111 dB
+  untrimmed at 29.5 ohm), where ss_hot reads 4.425 dB. Its F_rf is lower
+  than ss_hot's (2.04 against 2.15), but F_fold (0.221 against 0.165) and
+  F_bb (0.602 against 0.458, 88% of it the OTAs) are higher, and the
+  running conversion gain is 23.1 dB against 24.2. So the miss is in the
+  fast, hot baseband with low poly, not in the banks, and neither Rfeed nor
+  the threshold reaches it. The runs are ``signoff sim
+  benches/trim_map_rx.toml rf_noise --corner ff_1v7_85`` and a copy of its
+  run folder with the decision inverted. The fix belongs to the TIAs (their
+  noise at ff and 85 C, or a trimmed R_F ratio that follows the poly
+  corner), and the point stays listed with its figure.
 
 CI time
 -------
