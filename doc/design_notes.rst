@@ -4603,9 +4603,12 @@ error at 3 sigma as 6.2% of its reading: 5.5% of mismatch over 100 samples
 of the merged sensor, the comparator's offset once more at 0.6% (its pair is
 among those samples, so this counts it twice) and 0.1% for ib at +-10%,
 which is the tolerance assumed for the bias reference. A point whose reading
-r has r (1 - 0.062) < T < r (1 + 0.062) lies in the band and must meet every
-row in both states. The replica runs on vdd, so no reading depends on Rfeed,
-and the threshold can be placed first.
+r has r (1 - 0.062) < T < r (1 + 0.062) lies in the band. Three conditions
+follow: tt at 27 C with nominal poly, the die that the power row judges,
+never trims at 3 sigma, every point of the map meets every row in the
+state that the sensor picks there, and every point in the band meets every
+row in both states. The replica runs on vdd, so no reading depends on
+Rfeed, and the threshold can be placed first.
 
 Two things set it. tt at 27 C with nominal poly reads 9.75 uS/K and must
 stay above the band, so T is at most 9.14 uS/K. Under it, ff at 1.9 V and
@@ -4678,7 +4681,7 @@ Rfeed, ohm      Strips, um  Power at tt,   tt_1v9_85  ss_1v9_85  ss_1v9_55
 35.6            7 x 3.12    32.47          4.570
 31.2            8 x 3.12    33.45          4.496      4.527      4.133
 29.6            8 x 2.90    33.84                     4.499
-29.5            8 x 2.88    33.87 (rx_tran)  4.468      4.496      4.105
+29.5            8 x 2.88    33.87          4.468      4.496      4.105
 29.3            8 x 2.85    33.93                     4.492
 28.9            8 x 2.80    34.02
 25.0            10 x 3.12   35.12          4.389      4.414      4.029
@@ -4690,10 +4693,11 @@ ss at 1.9 V and 85 C binds. It meets the nf row untrimmed only below about
 29.6 ohm, and tt meets the power row only above about 29.2 ohm, so no
 choice holds both with any margin. We took eight strips of 5.73 by 2.88 um,
 29.5 ohm at tt and 27 C: rx_tran reads 33.87 mW at tt (0.13 mW to the row)
-and ss at 1.9 V and 85 C 4.496 dB untrimmed (0.004 dB to it). The
+and ss at 1.9 V and 85 C 4.496 dB untrimmed (0.004 dB to it). The power
+of that line is rx_tran's, the others power_split's. The
 untrimmed tt at 1.9 V and 85 C read 4.788 dB at 51 ohm here, against the
-4.72 dB of the plan's review, which is why the plan's estimate of 35 ohm
-was not enough. Bypassed, tt draws 49.5 mW (held on), 15.5 mW over the row, so a tt die
+4.72 dB of the design review's seventh round, which is why its estimate of
+35 ohm was not enough. Bypassed, tt draws 49.5 mW (held on), 15.5 mW over the row, so a tt die
 with low poly, which reads 8.31 uS/K and always trims, draws that much. The
 row judges only tt with nominal poly, and the datasheet must give both
 states' power there.
@@ -4722,7 +4726,8 @@ tt_1v8_27_res_low    8.31     1     3.699           -11.68
 ===================  =======  ====  ======  ======  ========
 
 Every point of the table meets the nf row in the state that the sensor
-picks, and the six points of the band meet it in both, ss at 1.9 V and 85 C by 0.004 dB.
+picks, and the six points of the band meet it in both, ss at 1.9 V and
+85 C by 0.004 dB.
 ff at 1.9 V and 85 C reads 4.729 dB untrimmed, so it must stay under the
 band, which it does by 1.0% of its reading. The bypassed state's S11
 (rf_ac, copies of its run folders at 51 ohm with trim forced high) is the
@@ -4767,7 +4772,8 @@ tia_cmx_pm_deg              35.2    38.6     37.4     32.6
 rx_tran at tt reads 33.87 mW and a conversion gain of 33.98 dB. Against 51
 ohm, the lower feed raises tt's untrimmed Gm from 66.5 to 75.0 mS and its
 phase from 18.92 to 19.45 degrees, and ss_cold's phase from 21.77 to 22.51
-degrees, 1.5 degrees inside the plan's 24. tia_cmx_pm_deg misses its row
+degrees, 1.5 degrees inside the 24 degrees that Architecture, PVT trim,
+budgets. tia_cmx_pm_deg misses its row
 (45 degrees) at every corner as on main, and so does rx_tran's
 startup_cm_excursion (1.105 us at tt).
 
@@ -4805,12 +4811,11 @@ table in both states.
 
 The model's IIP3 (``signoff sim signoff/rx.toml model``) reads -8.13 dBm at
 tt, -7.32 dBm at ss_cold and -6.45 dBm at ff_cold untrimmed, against -7.44
-dBm at tt and -6.31 dBm at ff_cold at 51 ohm (plan, PVT trim), so the
+dBm at tt and -6.31 dBm at ff_cold at 51 ohm (Architecture, PVT trim), so the
 higher untrimmed Gm costs about 0.7 dB at tt and keeps the row's -10 dBm
 with 1.9 dB or more. ss_hot runs bypassed and does not move with Rfeed.
 
-No threshold and feed together meet the plan's three conditions with a
-margin worth the name
+No threshold and feed meet the three conditions with margin
   tt's power row allows Rfeed down to about 29.2 ohm, and ss at 1.9 V and
   85 C, which reads 8.90 uS/K and lies in the band of any threshold that
   keeps tt untrimmed, meets nf untrimmed only from about 29.6 ohm down. The
