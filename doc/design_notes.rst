@@ -4745,6 +4745,12 @@ degrees (ss_1v7_27, bypassed) and the gain imbalance no more than 1.36 dB
 (ss_1v9_m40). nf meets its row at 32 points, from 2.83 dB (tt_1v9_m40) to
 4.425 dB (ss_hot), and misses at one (ff at 1.7 V and 85 C, below).
 
+rf_balance over its 20 samples (``signoff sim benches/trim_map_rx.toml
+rf_balance --samples 20``) reads at most 23.47 degrees at ss_1v7_27, 23.27
+at ss_1v7_55 and 23.10 at ss_1v8_55, all bypassed, and at ss_1v9_85, where
+3 of the 20 samples stayed untrimmed and 17 trimmed, at most 22.68 degrees
+and 0.70 dB. That point's samples show the band at work.
+
 The sensor's spread at tt over 100 samples with Rp at 8/35.2 is 1.82% a
 sigma (5.47% at 3 sigma), as with 8/42, so the band stands. Every sample
 stays untrimmed, the lowest 3.3% above the threshold.
