@@ -4810,6 +4810,9 @@ ss_1v9_85    1     3.402   3.766   -11.85
 tt_1v9_85    1     3.384   3.743   -11.35
 ss_1v8_55    1     3.345   3.705   -12.08
 ss_hot       1     3.985           -11.27
+ss_1v7_55    1     3.682
+tt_1v7_85    1     3.840
+ff_1v7_85    1     4.086
 ===========  ====  ======  ======  ========
 
 lnta_rx_hr keeps at least 0.5 dB to the nf row at every point of this
@@ -4843,7 +4846,9 @@ ff at 1.7 V and 85 C misses the nf row in both states
   benches/trim_map_rx.toml rf_noise --corner ff_1v7_85`` and a copy of its
   run folder with the decision inverted. The fix belongs to the TIAs (their
   noise at ff and 85 C, or a trimmed R_F ratio that follows the poly
-  corner), and the point stays listed with its figure.
+  corner), and the point stays listed with its figure. lnta_rx_hr, whose
+  recombination leaves F_fold at 0.017 there, reads 4.086 dB at the same
+  point.
 
 CI time
 -------
