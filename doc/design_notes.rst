@@ -4762,9 +4762,12 @@ error at 3 sigma as 6.2% of its reading: 5.5% of mismatch over 100 samples
 of the merged sensor, the comparator's offset once more at 0.6% (its pair is
 among those samples, so this counts it twice) and 0.1% for ib at +-10%,
 which is the tolerance assumed for the bias reference. A point whose reading
-r has r (1 - 0.062) < T < r (1 + 0.062) lies in the band and must meet every
-row in both states. The replica runs on vdd, so no reading depends on Rfeed,
-and the threshold can be placed first.
+r has r (1 - 0.062) < T < r (1 + 0.062) lies in the band. Three conditions
+follow: tt at 27 C with nominal poly, the die that the power row judges,
+never trims at 3 sigma, every point of the map meets every row in the
+state that the sensor picks there, and every point in the band meets every
+row in both states. The replica runs on vdd, so no reading depends on
+Rfeed, and the threshold can be placed first.
 
 Two things set it. tt at 27 C with nominal poly reads 9.75 uS/K and must
 stay above the band, so T is at most 9.14 uS/K. Under it, ff at 1.9 V and
@@ -4792,8 +4795,10 @@ Rp, um      Threshold
 With Rp at 8/35.2 (``signoff sim benches/trim_map_rx.toml gm_sense`` at
 all 33 points of the map, schematic) the readings move by less than 0.1%
 from those of 8/42, so gm_sense's post keeps them in the same unit gm/T
-with its threshold constant at 9.06. The sensor trims at the 17 points
-that read 8.86 uS/K or less and at none above 9.28 uS/K. Six points lie in
+with its threshold constant at 9.06. The sensor trims at the 16 points
+that read 8.90 uS/K or less and at none of those from 9.28 uS/K up, and
+each receiver bench's own sensor decides as the sensor bench does at every
+point. Six points lie in
 the band, which runs from 8.53 to 9.66 uS/K:
 
 ===========  =======  ====  =========  ========
@@ -4835,7 +4840,7 @@ Rfeed, ohm      Strips, um  Power at tt,   tt_1v9_85  ss_1v9_85  ss_1v9_55
 35.6            7 x 3.12    32.47          4.570
 31.2            8 x 3.12    33.45          4.496      4.527      4.133
 29.6            8 x 2.90    33.84                     4.499
-29.5            8 x 2.88    33.87 (rx_tran)  4.468      4.496
+29.5            8 x 2.88    33.87          4.468      4.496      4.105
 29.3            8 x 2.85    33.93                     4.492
 28.9            8 x 2.80    34.02
 25.0            10 x 3.12   35.12          4.389      4.414      4.029
@@ -4847,10 +4852,11 @@ ss at 1.9 V and 85 C binds. It meets the nf row untrimmed only below about
 29.6 ohm, and tt meets the power row only above about 29.2 ohm, so no
 choice holds both with any margin. We took eight strips of 5.73 by 2.88 um,
 29.5 ohm at tt and 27 C: rx_tran reads 33.87 mW at tt (0.13 mW to the row)
-and ss at 1.9 V and 85 C 4.496 dB untrimmed (0.004 dB to it). The
+and ss at 1.9 V and 85 C 4.496 dB untrimmed (0.004 dB to it). The power
+of that line is rx_tran's, the others power_split's. The
 untrimmed tt at 1.9 V and 85 C read 4.788 dB at 51 ohm here, against the
-4.72 dB of the plan's review, which is why the plan's estimate of 35 ohm
-was not enough. Bypassed, tt draws 49.5 mW (held on), 15.5 mW over the row, so a tt die
+4.72 dB of the design review's seventh round, which is why its estimate of
+35 ohm was not enough. Bypassed, tt draws 49.5 mW (held on), 15.5 mW over the row, so a tt die
 with low poly, which reads 8.31 uS/K and always trims, draws that much. The
 row judges only tt with nominal poly, and the datasheet must give both
 states' power there.
@@ -4879,7 +4885,8 @@ tt_1v8_27_res_low    8.31     1     3.699           -11.68
 ===================  =======  ====  ======  ======  ========
 
 Every point of the table meets the nf row in the state that the sensor
-picks, and the six points of the band meet it in both, ss at 1.9 V and 85 C by 0.004 dB.
+picks, and the six points of the band meet it in both, ss at 1.9 V and
+85 C by 0.004 dB.
 ff at 1.9 V and 85 C reads 4.729 dB untrimmed, so it must stay under the
 band, which it does by 1.0% of its reading. The bypassed state's S11
 (rf_ac, copies of its run folders at 51 ohm with trim forced high) is the
@@ -4888,6 +4895,24 @@ figures at 49.9 and 35.6 ohm agree within 0.001 dB). The untrimmed S11 moves
 by less than 0.06 dB from 49.9 to 31.2 ohm. In the trim map's run, ss at
 1.9 V and 85 C reads 22.46 degrees of phase bypassed and 21.38 untrimmed
 (nominal circuit), tt at 1.9 V and 85 C 19.89 and 18.86.
+
+Over the whole map in the sensed state (lnta_rx, ``signoff sim
+benches/trim_map_rx.toml`` with rf_noise, rf_ac and rf_balance's nominal
+circuit at all 33 points), S11 is no worse than -10.49 dB (ff_1v9_85,
+bypassed), Gm no less than 57.2 mS (ss_cold), the phase no more than 23.10
+degrees (ss_1v7_27, bypassed) and the gain imbalance no more than 1.36 dB
+(ss_1v9_m40). nf meets its row at 32 points, from 2.83 dB (tt_1v9_m40) to
+4.425 dB (ss_hot), and misses at one (ff at 1.7 V and 85 C, below).
+
+rf_balance over its 20 samples (``signoff sim benches/trim_map_rx.toml
+rf_balance --samples 20``) reads at most 23.47 degrees at ss_1v7_27, 23.27
+at ss_1v7_55 and 23.10 at ss_1v8_55, all bypassed, and at ss_1v9_85, where
+3 of the 20 samples stayed untrimmed and 17 trimmed, at most 22.68 degrees
+and 0.70 dB. That point's samples show the band at work.
+
+The sensor's spread at tt over 100 samples with Rp at 8/35.2 is 1.82% a
+sigma (5.47% at 3 sigma), as with 8/42, so the band stands. Every sample
+stays untrimmed, the lowest 3.3% above the threshold.
 
 At the locked corners on lnta_rx (``signoff sim signoff/rx.toml BENCH
 --corner tt,ss_cold,ss_hot,ff_cold``, rf_balance over its 20 samples), each
@@ -4912,7 +4937,8 @@ tia_cmx_pm_deg              35.2    38.6     37.4     32.6
 rx_tran at tt reads 33.87 mW and a conversion gain of 33.98 dB. Against 51
 ohm, the lower feed raises tt's untrimmed Gm from 66.5 to 75.0 mS and its
 phase from 18.92 to 19.45 degrees, and ss_cold's phase from 21.77 to 22.51
-degrees, 1.5 degrees inside the plan's 24. tia_cmx_pm_deg misses its row
+degrees, 1.5 degrees inside the 24 degrees that Architecture, PVT trim,
+budgets. tia_cmx_pm_deg misses its row
 (45 degrees) at every corner as on main, and so does rx_tran's
 startup_cm_excursion (1.105 us at tt).
 
@@ -4943,13 +4969,21 @@ ss_1v9_85    1     3.402   3.766   -11.85
 tt_1v9_85    1     3.384   3.743   -11.35
 ss_1v8_55    1     3.345   3.705   -12.08
 ss_hot       1     3.985           -11.27
+ss_1v7_55    1     3.682
+tt_1v7_85    1     3.840
+ff_1v7_85    1     4.086
 ===========  ====  ======  ======  ========
 
 lnta_rx_hr keeps at least 0.5 dB to the nf row at every point of this
 table in both states.
 
-No threshold and feed together meet the plan's three conditions with a
-margin worth the name
+The model's IIP3 (``signoff sim signoff/rx.toml model``) reads -8.13 dBm at
+tt, -7.32 dBm at ss_cold and -6.45 dBm at ff_cold untrimmed, against -7.44
+dBm at tt and -6.31 dBm at ff_cold at 51 ohm (Architecture, PVT trim), so the
+higher untrimmed Gm costs about 0.7 dB at tt and keeps the row's -10 dBm
+with 1.9 dB or more. ss_hot runs bypassed and does not move with Rfeed.
+
+No threshold and feed meet the three conditions with margin
   tt's power row allows Rfeed down to about 29.2 ohm, and ss at 1.9 V and
   85 C, which reads 8.90 uS/K and lies in the band of any threshold that
   keeps tt untrimmed, meets nf untrimmed only from about 29.6 ohm down. The
@@ -5142,6 +5176,21 @@ Record with the real sensor
   for its four runs and printed the same tables at tt. The ss_hot pairs
   come from the target's own commands run one at a time, with the port half
   of each pair the run of the CPU table, the same deck and command.
+
+ff at 1.7 V and 85 C misses the nf row in both states
+  It reads 6.78 uS/K and trims, and reads 4.568 dB bypassed (5.111 dB
+  untrimmed at 29.5 ohm), where ss_hot reads 4.425 dB. Its F_rf is lower
+  than ss_hot's (2.04 against 2.15), but F_fold (0.221 against 0.165) and
+  F_bb (0.602 against 0.458, 88% of it the OTAs) are higher, and the
+  running conversion gain is 23.1 dB against 24.2. So the miss is in the
+  fast, hot baseband with low poly, not in the banks, and neither Rfeed nor
+  the threshold reaches it. The runs are ``signoff sim
+  benches/trim_map_rx.toml rf_noise --corner ff_1v7_85`` and a copy of its
+  run folder with the decision inverted. The fix belongs to the TIAs (their
+  noise at ff and 85 C, or a trimmed R_F ratio that follows the poly
+  corner), and the point stays listed with its figure. lnta_rx_hr, whose
+  recombination leaves F_fold at 0.017 there, reads 4.086 dB at the same
+  point.
 
 CI time
 -------
