@@ -79,11 +79,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 210 0 1 {name=l12 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l12 sig_type=std_logic lab=pull}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l13 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 240 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {Mbypass's gate drive, pfet 4/0.15 and nfet 2/0.15: the gate only moves when trim does} 460 100 0 0 0.25 0.25 {}
+T {Mbypass's gate drive, pfet 4/0.15 and nfet 2/0.15: the gate only moves when trim does.
+The pull-down runs through Rslew, so the bypass turns off at once but on slowly} 460 100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=Mdecap
 L=2
 W=160
@@ -105,3 +106,21 @@ C {devices/lab_pin.sym} 20 240 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {Mdecap, 640 gates of 10/2 um as one device (nf 16, mult 40): 100 pF on vcore. A thin-oxide
 gate holds about 7.9 fF/um2 against the MIM's 2 fF/um2, and vcore stays far above the
 threshold, so the gate's voltage dependence does not matter} 60 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 800 180 0 0 {name=Rslew
+W=0.35
+L=27.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 150 0 1 {name=l30 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 800 210 0 1 {name=l31 sig_type=std_logic lab=pull}
+C {devices/lab_pin.sym} 780 180 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 180 0 0 {name=Cslew model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 150 0 1 {name=l33 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 1000 210 0 1 {name=l34 sig_type=std_logic lab=vcore}
+T {Rslew 0.35/27.5 (about 25 kohm) and Cslew 11 MIM units (about 20 pF) from the gate to vcore,
+bottom plate on vcore: once Mbypass starts to conduct, vcore's rise pulls the gate back through
+Cslew, so vcore climbs at Rslew's current over Cslew, about 0.25 us for the step at ss_hot.
+A step within tens of nanoseconds made the bank outputs jump by 0.5 V and kicked the TIAs'
+common modes by 60 mV through the output couplers (lnta_rx_hr's rx_tran at ss_hot);
+slewed, they stay within 3.2 mV} 760 260 0 0 0.25 0.25 {}
