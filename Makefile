@@ -60,7 +60,7 @@ $(BENCHES): netlist merged_core model
 # row's figure and verdict, and fails only when the run gave no figures or no
 # picture.
 rx_tran: netlist merged_core model
-	PYTHONPATH=python $(PYTHON) -m receiver_measure.main_job $(CORNER) build/rx_tran build/rx_tran/rx_tran_$(CORNER).png
+	PYTHONPATH=python $(PYTHON) -m receiver_measure.main_job $(CORNER) build/rx_tran
 
 # the unit bench reads devices by name, which the extracted core renumbers
 unit: SIM_FLAGS = --schematic

@@ -15,11 +15,11 @@
 
 * The first mode holds the start: the sense window, the trim edge at
 * 0.636 us and the banks' settling from it, then its own last window. Where
-* the trim engages (ss_hot) the mode settles 1.44 us after its start on
-* 500 ns windows. Each later mode is long enough to show a settling of up to
+* the trim engages (ss_hot) core_feed slews vcore up from about 0.3 us
+* after that edge, and the levels settle near 1.75 us. Each later mode is long enough to show a settling of up to
 * 1.3 us on those windows, because the doubled banks settle from a step in
 * up to 1.22 us (ss_cold, the -6 dB mode).
-.param first=2.0u
+.param first=2.4u
 .param dwell=1.8u
 .param max_step=100p
 .csparam stop={first + 3*dwell}

@@ -87,11 +87,11 @@ cload_qn bb_qn 0 2p
 * figures within 0.02 dB and 0.001 us of that run at tt (Design notes,
 * section CI time).
 * Each start ends one baseband period (1 us) after its slowest settling plus
-* a quarter microsecond or so. Where the trim engages (ss_hot), the banks
-* settle from the trim edge to within 10 mV at 1.17 us after the ramp and
-* 1.08 us after the preset, and to within 1 mV at 1.42 and 1.29 us. The
-* post refuses a window that still moves or that opens before the levels
-* have settled.
+* a little margin. Where the trim engages (ss_hot), core_feed slews vcore
+* up from about 0.3 us after the trim edge, and the bank outputs are within
+* 10 mV of their final levels at about 1.75 us after t = 0 in the ramp start.
+* The post refuses a window that still moves or that opens before the
+* levels have settled.
 .control
 * The sensor's decision and its port behaviour come from two operating points
 * of a second circuit, the receiver held on beside the sensor with sense_en
@@ -145,12 +145,16 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(x
 set wr_vecnames
 set wr_singlescale
 
-tran 20p 2.4u 0 21.701388888889p
+* stages for make rx_tran, which prints the last one while ngspice runs
+echo "progress: ramp start, 2.8 us of transient (about half the run)"
+tran 20p 2.8u 0 21.701388888889p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) v(trim) v(sense_en) v(weak) v(ib_s)
 
 alterparam preset=1
 reset
-tran 20p 2.3u 0 21.701388888889p
+echo "progress: preset start, 2.7 us of transient (the second half)"
+tran 20p 2.7u 0 21.701388888889p
 wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) v(trim) v(sense_en) v(weak) v(ib_s)
+echo "progress: both starts simulated, measuring"
 .endc
 .end

@@ -85,10 +85,10 @@ cload_qn bb_qn 0 2p
 * so every LO slot sees the same grid, which keeps the phases' numerical
 * errors alike.
 * Reset is released 50 ns after t = 0, where the supply is already up, so the
-* trim edge falls at 0.608 us. The run ends at 1.4 us. At ss_hot, where the
-* trim engages, the start settles to 10 mV by 1.07 us, and out_n moves by
-* 3.0 mV between the last two 100 ns blocks of a run to 1.3 us, over the
-* post's 2 mV. Without the trim the slowest start (ss_hot) settled by 0.63 us.
+* trim edge falls at 0.608 us. Where the trim engages (ss_hot), core_feed
+* slews vcore up from about 0.3 us after that edge and the gate's slow tail
+* still moves out_n by 2.6 mV over the last 200 ns of a run to 2.0 us, over
+* the post's 2 mV, so the run ends at 2.3 us.
 .control
 * The sensor's decision and its port behaviour come from two operating points
 * of a second circuit, the receiver held on beside the sensor with sense_en
@@ -142,7 +142,7 @@ set wr_vecnames
 set wr_singlescale
 
 option trtol=100
-tran 20p 1.4u 0 21.701388888889p
+tran 20p 2.3u 0 21.701388888889p
 wrdata rx_preset.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) v(trim) v(sense_en) v(weak) v(ib_s)
 .endc
 .end

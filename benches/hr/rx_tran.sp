@@ -88,10 +88,9 @@ cload_qn bb_qn 0 2p
 * trtol = 14 at every corner, and a 48th missed that by up to 0.89 dB
 * (Design notes, section CI time). The run is measured over its last
 * microsecond, which must open after the banks have settled from the trim
-* edge at 0.708 us. At ss_hot they are within 10 mV at 1.17 us and within
-* 1 mV at 1.38 us, and over a window from 1.2, 1.3 and 1.4 us hr3_db reads
-* 56.4, 57.0 and 59.2 dB against 60.2 dB from 1.6 us, so the run ends at
-* 2.4 us.
+* edge at 0.708 us. At ss_hot, where core_feed slews vcore up from about
+* 0.3 us after that edge, out_n is within 10 mV of its final level at about
+* 1.75 us, so the run ends at 2.8 us.
 .control
 * The sensor's decision and its port behaviour come from two operating points
 * of a second circuit, the receiver held on beside the sensor with sense_en
@@ -145,7 +144,7 @@ set wr_vecnames
 set wr_singlescale
 
 option trtol=100
-tran 20p 2.4u 0 16.276041666667p
+tran 20p 2.8u 0 16.276041666667p
 wrdata rx_ramp.txt v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(xrx.am_out) v(xrx.out_p) v(xrx.out_n) v(xrx.vcm) v(vdd) i(vdd) i(v.xrx.xcpl.vmix_p) i(v.xrx.xcpl.vmix_n) v(trim) v(sense_en) v(weak) v(ib_s)
 .endc
 .end

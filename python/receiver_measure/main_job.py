@@ -57,12 +57,16 @@ def watch(process, run_log, corner, out=sys.stdout):
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: python3 -m receiver_measure.main_job CORNER OUT_FOLDER PNG")
-    corner, out, png = argv[1], Path(argv[2]), Path(argv[3])
-    out.mkdir(parents=True, exist_ok=True)
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m receiver_measure.main_job CORNER FOLDER")
+    corner, top = argv[1], Path(argv[2])
+    top.mkdir(parents=True, exist_ok=True)
+
+    # signoff wants an --out folder of its own, so the log and the picture sit beside it
+    out = top / corner
     folder = out / "spec" / "rx_tran" / corner
-    log = out / f"signoff_sim_{corner}.log"
+    log = top / f"rx_tran_{corner}.log"
+    png = top / f"rx_tran_{corner}.png"
     command = ["signoff", "sim", "signoff/rx.toml", "rx_tran", "--corner", corner, "-j", "1", "--out", str(out)]
     print(" ".join(command), flush=True)
     with open(log, "w") as sink:
