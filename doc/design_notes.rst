@@ -4677,7 +4677,12 @@ Why the form is still not landed
   but the gate's own tail (about 25 kohm into 26 pF) still raises vcore
   slowly, so out_n moves by 11.4 mV in rx_tran's window from 1.8 us on both
   receivers and gain_step's first mode is still settling 2.07 us after its
-  start. The bypass needs a definite end to its slew, for instance a strong
+  start. lnta_rx_hr's rx_preset, run to 2.3 us, reads startup_preset
+  1.753 us (met) and startup_preset_cm_excursion 0.614 us (missed), because
+  the trim edge itself still kicks the common modes by up to 5.4 mV within
+  ten LO periods, through the gates of the TIAs' R_F strip switches and of
+  the bypass driver. So the trim needs a slewed edge at the TIAs' strips as
+  well, and the bypass a definite end to its slew, for instance a strong
   pull-down that a delayed trim turns on once vcore is up, or the settle
   pulse.
 
