@@ -393,9 +393,13 @@ and for the drawn core it also runs DRC, LVS and the extraction. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is on the list in `signoff/pending`.
 
-The clean-clone run of commit 7af4fff (`.ci/run` with an empty HOME on 8
-cores) took 1795 s of wall time and 179.7 CPU-minutes of user and system
-time, against CI's aims of 30 minutes and 200 CPU-minutes. The sign-off
+The clean-clone run of commit 697d305 (`.ci/run` with an empty HOME and only
+the system directories on PATH, on 8 cores, beside one or two other
+simulations for its first minutes) took 1107 s of wall time and 112.0
+CPU-minutes of user and system time, against CI's aims of 30 minutes and
+200 CPU-minutes. Its verdicts were those of the run of 7af4fff, whose
+figures the results tables give for the same circuits (1795 s and 179.7
+CPU-minutes then). The sign-off
 gives each receiver half the cores and lnta_core a quarter, so that about as
 many runs as cores share the machine. No run was made on 2 cores, where a
 model of the schedule gives about 100 minutes (design notes, section CI
