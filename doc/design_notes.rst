@@ -4681,10 +4681,14 @@ Why the form is still not landed
   1.753 us (met) and startup_preset_cm_excursion 0.614 us (missed), because
   the trim edge itself still kicks the common modes by up to 5.4 mV within
   ten LO periods, through the gates of the TIAs' R_F strip switches and of
-  the bypass driver. So the trim needs a slewed edge at the TIAs' strips as
-  well, and the bypass a definite end to its slew, for instance a strong
-  pull-down that a delayed trim turns on once vcore is up, or the settle
-  pulse.
+  the bypass driver. With the strip switches' gates of tia_hr fed through
+  a res_high_po strip of 0.35 by 110 um and a 200 um2 MOS gate (a what-if
+  on a copy of that run folder, about 0.17 us), the same start reads
+  startup_preset_cm_excursion 0.372 us and startup_preset 1.753 us, both
+  met. So the trim needs that slewed edge at the TIAs' strips as well, and
+  the bypass a definite end to its slew, for instance a strong pull-down
+  that a delayed trim turns on once vcore is up, or the settle pulse, so
+  that the windows need not move later than the ramp starts' 1.8 us.
 
   gain_step_size misses at ss_cold (3.33 dB at 51 ohm, at most 0.5 dB).
   Behind Rfeed vcore moves with the gain mode, because the shunt loads that
