@@ -4688,7 +4688,14 @@ Why the form is still not landed
   met. So the trim needs that slewed edge at the TIAs' strips as well, and
   the bypass a definite end to its slew, for instance a strong pull-down
   that a delayed trim turns on once vcore is up, or the settle pulse, so
-  that the windows need not move later than the ramp starts' 1.8 us.
+  that the windows need not move later than the ramp starts' 1.8 us. A
+  first such pull-down (nfet 2/0.15 um behind two inverters on trim through
+  about 100 kohm into a 1200 um2 MOS gate, with the strips slewed as above,
+  a what-if on a copy of lnta_rx_hr's rx_tran run folder at ss_hot) settled
+  the ramp start by 1.66 us, so the post took its window from 1.8 us, but it
+  fired about 0.55 us after the trim edge, while vcore was still rising, and
+  its own step kicked the common modes by 14.8 mV (cm_excursion_us 1.351).
+  It has to fire later and softer, after the slew's end near 0.65 us.
 
   gain_step_size misses at ss_cold (3.33 dB at 51 ohm, at most 0.5 dB).
   Behind Rfeed vcore moves with the gain mode, because the shunt loads that
