@@ -32,8 +32,12 @@ xrtn fbn strip_n vss sky130_fd_pr__res_high_po w=5.73 l={(742.2/(trim_ratio - 1)
 xctp strip_p fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult={floor(29*(trim_ratio - 1) + 0.5)} m={floor(29*(trim_ratio - 1) + 0.5)}
 xctn strip_n fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult={floor(29*(trim_ratio - 1) + 0.5)} m={floor(29*(trim_ratio - 1) + 0.5)}
 * 140/0.15 um: 2% of the strip at tt, 3% at ss_hot
-xstp strip_p trim inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xstn strip_n trim inp vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the strip switches take trim through about 0.17 us, so that the trim edge
+* does not kick the TIA common modes past 5 mV after the start
+xrts trim trim_slow vss sky130_fd_pr__res_high_po w=0.35 l=110 mult=1 m=1
+xcts vss trim_slow vss vss sky130_fd_pr__nfet_01v8 l=10 w=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xstp strip_p trim_slow inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xstn strip_n trim_slow inp vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * input shunt, 2 x 116 pF + 22 pF = 4.8 C_F in differential mode
 * The differential part is two halves with swapped plates, so each input
@@ -83,8 +87,12 @@ xrtp fbp strip_p vss sky130_fd_pr__res_high_po w=5.73 l={(1655.6/(trim_ratio - 1
 xrtn fbn strip_n vss sky130_fd_pr__res_high_po w=5.73 l={(1655.6/(trim_ratio - 1) - 31 - 58.8)/56.73 - 0.247}
 xctp strip_p fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult={floor(13*(trim_ratio - 1) + 0.5)} m={floor(13*(trim_ratio - 1) + 0.5)}
 xctn strip_n fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult={floor(13*(trim_ratio - 1) + 0.5)} m={floor(13*(trim_ratio - 1) + 0.5)}
-xstp strip_p trim inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xstn strip_n trim inp vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the strip switches take trim through about 0.17 us, so that the trim edge
+* does not kick the TIA common modes past 5 mV after the start
+xrts trim trim_slow vss sky130_fd_pr__res_high_po w=0.35 l=110 mult=1 m=1
+xcts vss trim_slow vss vss sky130_fd_pr__nfet_01v8 l=10 w=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xstp strip_p trim_slow inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xstn strip_n trim_slow inp vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * input shunt, 2 x 51 pF + 11 pF = 4.8 C_F in differential mode, as in tia
 xcdp inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=14 m=14

@@ -124,3 +124,126 @@ Cslew, so vcore climbs at Rslew's current over Cslew, about 0.25 us for the step
 A step within tens of nanoseconds made the bank outputs jump by 0.5 V and kicked the TIAs'
 common modes by 60 mV through the output couplers (lnta_rx_hr's rx_tran at ss_hot);
 slewed, they stay within 3.2 mV} 760 260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 180 0 0 {name=Rdelay
+W=0.35
+L=110
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 150 0 1 {name=l101 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 1300 210 0 1 {name=l102 sig_type=std_logic lab=trim_delay}
+C {devices/lab_pin.sym} 1280 180 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 180 0 0 {name=Cdelay
+L=10
+W=140
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 150 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 210 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 180 0 0 {name=l106 sig_type=std_logic lab=trim_delay}
+C {devices/lab_pin.sym} 1520 180 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 120 0 0 {name=Mdelay1_p
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 150 0 1 {name=l108 sig_type=std_logic lab=delay_b}
+C {devices/lab_pin.sym} 1720 90 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 120 0 0 {name=l110 sig_type=std_logic lab=trim_delay}
+C {devices/lab_pin.sym} 1720 120 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=Mdelay1_n
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 210 0 1 {name=l112 sig_type=std_logic lab=delay_b}
+C {devices/lab_pin.sym} 1720 270 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 240 0 0 {name=l114 sig_type=std_logic lab=trim_delay}
+C {devices/lab_pin.sym} 1720 240 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 120 0 0 {name=Mdelay2_p
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 150 0 1 {name=l116 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 1920 90 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1880 120 0 0 {name=l118 sig_type=std_logic lab=delay_b}
+C {devices/lab_pin.sym} 1920 120 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 240 0 0 {name=Mdelay2_n
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 210 0 1 {name=l120 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 1920 270 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 240 0 0 {name=l122 sig_type=std_logic lab=delay_b}
+C {devices/lab_pin.sym} 1920 240 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 240 0 0 {name=Mfinish
+L=0.5
+W=0.7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 210 0 1 {name=l124 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 240 0 0 {name=l126 sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 2120 240 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {Mfinish 0.7/0.5 ends the slew: trim delayed by Rdelay (0.35/110, about 100 kohm) into
+Cdelay's 1400 um2 of gate and two inverters turns it on about 0.7 us after the trim edge,
+once vcore is up, and it takes the gate the rest of the way down within about 0.2 us.
+Without it the gate's tail through Rslew kept vcore rising, and out_n moved by 11.4 mV
+in rx_tran's window from 1.8 us at ss_hot. Fired 0.55 us after the edge at 2/0.15 it
+kicked the TIAs' common modes by 14.8 mV} 1300 320 0 0 0.25 0.25 {}
