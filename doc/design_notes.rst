@@ -4695,7 +4695,15 @@ Why the form is still not landed
   the ramp start by 1.66 us, so the post took its window from 1.8 us, but it
   fired about 0.55 us after the trim edge, while vcore was still rising, and
   its own step kicked the common modes by 14.8 mV (cm_excursion_us 1.351).
-  It has to fire later and softer, after the slew's end near 0.65 us.
+  Fired later and softer (Mfinish 0.7/0.5 um, the delay's MOS gate
+  1400 um2), it leaves the ramp start of lnta_rx_hr at ss_hot with
+  cm_excursion_us 0.332, settle_us 1.664 and every level settled at
+  1.764 us, before the window from 1.8 us, with a conversion gain of
+  28.50 dB and hr3 and hr5 at 57.9 and 53.3 dB (rows at least 40 dB). These
+  three pieces (the slewed bypass, its delayed end and the slewed strip
+  gates) are in core_feed and tia on the branch, and only the runs named
+  here were made with them: no other corner, no other start, no gain_step,
+  and nothing on lnta_rx.
 
   gain_step_size misses at ss_cold (3.33 dB at 51 ohm, at most 0.5 dB).
   Behind Rfeed vcore moves with the gain mode, because the shunt loads that
