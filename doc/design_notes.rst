@@ -4701,9 +4701,29 @@ Why the form is still not landed
   1.764 us, before the window from 1.8 us, with a conversion gain of
   28.50 dB and hr3 and hr5 at 57.9 and 53.3 dB (rows at least 40 dB). These
   three pieces (the slewed bypass, its delayed end and the slewed strip
-  gates) are in core_feed and tia on the branch, and only the runs named
-  here were made with them: no other corner, no other start, no gain_step,
-  and nothing on lnta_rx.
+  gates) are in core_feed and tia on the branch, where ``signoff sim`` at
+  ss_hot then read:
+
+  ==========================  ===================================================
+  Run at ss_hot               Figures
+  ==========================  ===================================================
+  lnta_rx_hr, rx_tran         every row met: cm excursion 0.332 us, startup
+                              1.664 us, hr3 57.9 dB, hr5 53.3 dB, 28.50 dB
+  lnta_rx_hr, rx_preset       startup_preset 1.671 us, cm excursion 0.371 us, met
+  lnta_rx, rx_tran            startup 1.663 us and 31.12 dB met; cm excursion
+                              1.180 us, open as on main (tia_ota's own loop)
+  lnta_rx, gain_step          refused: the first mode (2.4 us) still settles
+                              2.03 us after its start, within a window of its end
+  ==========================  ===================================================
+
+  So gain_step's first mode needs about 0.3 us more. lnta_rx_hr's rx_tran
+  at tt on the same branch draws 34.30 mW, over the power row's 34 mW,
+  because Rfeed at 29.5 ohm was chosen on lnta_rx's 33.87 mW, and lnta_rx_hr
+  draws about 0.4 mW more there. ss at 1.9 V and 85 C needs Rfeed under
+  about 29.6 ohm on lnta_rx, and lnta_rx_hr's power needs it above about
+  31 ohm (estimate from lnta_rx's slope of the table above), so one feed
+  can't serve both receivers as they stand: lnta_rx_hr's TIAs or the
+  untrimmed noise at ss and 85 C have to give.
 
   gain_step_size misses at ss_cold (3.33 dB at 51 ohm, at most 0.5 dB).
   Behind Rfeed vcore moves with the gain mode, because the shunt loads that
