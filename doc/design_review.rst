@@ -634,7 +634,8 @@ on that branch and by no row on main.
        sensor's 3-sigma band meets the row in both states.
      - Branch supply: threshold 9.06 uS/K and Rfeed 29.5 ohm, with the six
        band points meeting the row in both states, ss at 1.9 V and 85 C by
-       0.004 dB; tt draws 33.87 mW, so no Rfeed leaves margin on both rows.
+       0.004 dB; lnta_rx draws 33.87 mW at tt, so no Rfeed leaves margin on
+       both rows, and lnta_rx_hr draws 34.30 mW there, over the power row.
    * - R51
      - The ff points that a threshold near 9 uS/K trims have no S11 figure
        bypassed.

@@ -476,10 +476,13 @@ branch supply, which main keeps in its history only. There the threshold
 sits at 9.06 uS/K and the feed at 29.5 ohm, lnta_rx reads nf 4.425 dB and
 lnta_rx_hr 3.985 dB at ss_hot trimmed, and the transients take the sensor's
 decision from a second circuit, so that CI's CPU time stays near main's.
-Two rows that main meets miss there: lnta_rx_hr's start common modes at
-ss_hot, which the trim edge kicks after their 0.5 us, and the gain steps at
-ss_cold, where the shunt loads move the core supply with the gain mode
-(design notes, section PVT trim, Branch supply).
+Rows that main meets miss there: lnta_rx_hr's start common modes at
+ss_hot, which the trim edge kicks after their 0.5 us (a slewed trim edge,
+also on the branch, meets them in the runs made so far), the gain steps at
+ss_cold, where the shunt loads move the core supply with the gain mode, and
+lnta_rx_hr's power at tt, since the feed resistor that lnta_rx's noise and
+power leave is too low for it (design notes, section PVT trim, Branch
+supply).
 
 lnta_rx_hr meets every row but one at every corner, with its IIP3 row
 judged on the behavioural model, while its transistors miss -10 dBm (below).
